@@ -1,0 +1,106 @@
+# chargesheet::check gates -- every tolerance check goes through here.
+#
+# A gate compares a figure with its reference under a limit class of
+# spec/brief.tcl: pass when |got - want| <= max(rel * |want|, abs). A class
+# may be widened only in check/widen.tcl, with a measured reason, by at most
+# the brief's widen_max; tests/spec.test holds the classes in use against
+# the brief.
+
+package require Tcl 8.6
+package require chargesheet::common
+
+namespace eval ::chargesheet::check {
+    variable spec ""
+    # Widened classes: class -> {factor F reason "..."}; empty: none widened.
+    variable widened [source [file join [file dirname [info script]] widen.tcl]]
+}
+
+# spec -- the brief's limits and settings (spec/brief.tcl), read once.
+proc ::chargesheet::check::spec {} {
+    variable spec
+    if {$spec eq ""} {
+        set spec [source [::chargesheet::common::root spec brief.tcl]]
+    }
+    return $spec
+}
+
+# limit class -- the limit in use for a class: dict {rel R abs A factor F}.
+# An unknown class, or a widening beyond widen_max or without a reason, is
+# an error naming the class.
+proc ::chargesheet::check::limit {class} {
+    variable widened
+    set limits [dict get [spec] limits]
+    if {![dict exists $limits $class]} {
+        return -code error "gate class $class: not in spec/brief.tcl (known: [dict keys $limits])"
+    }
+    set l [dict get $limits $class]
+    set f 1.0
+    if {[dict exists $widened $class]} {
+        set w [dict get $widened $class]
+        set f [dict get $w factor]
+        if {$f > [dict get [spec] widen_max] || [string trim [dict get $w reason]] eq ""} {
+            return -code error "gate class $class: widened by $f (max [dict get [spec] widen_max], reason required)"
+        }
+    }
+    return [dict create rel [expr {[dict get $l rel] * $f}] abs [expr {[dict get $l abs] * $f}] factor $f]
+}
+
+# compare got want limit -- the comparator: dict {got want err rel_err
+# bound pass}. limit is a dict {rel abs}.
+proc ::chargesheet::check::compare {got want limit} {
+    set err [expr {double($got) - $want}]
+    set bound [expr {max([dict get $limit rel] * abs($want), [dict get $limit abs])}]
+    set rel [expr {$want != 0 ? $err / abs($want) : ($err == 0 ? 0.0 : Inf)}]
+    return [dict create got $got want $want err $err rel_err $rel bound $bound \
+        pass [expr {abs($err) <= $bound}]]
+}
+
+# gate name class got want ?note? -- compare under a class and record the
+# result (see gates). Result: the compare dict plus name, class, note.
+proc ::chargesheet::check::gate {name class got want {note ""}} {
+    variable log
+    set r [compare $got $want [limit $class]]
+    dict set r name $name
+    dict set r class $class
+    dict set r note $note
+    lappend log $r
+    return $r
+}
+
+# median_gate name class errors -- the median of relative errors (signed
+# fractions) must lie within the class's rel bound on either side.
+proc ::chargesheet::check::median_gate {name class errors {note ""}} {
+    package require chargesheet::fit
+    set m [::chargesheet::fit::median $errors]
+    set l [limit $class]
+    set r [dict create got $m want 0.0 err $m rel_err $m bound [dict get $l rel] \
+        pass [expr {abs($m) <= [dict get $l rel]}] name $name class $class \
+        note "median of [llength $errors] errors. $note"]
+    variable log
+    lappend log $r
+    return $r
+}
+
+# count_gate name got want ?note? -- an exact count (DRC errors, tool
+# warnings, unannotated arcs): pass when got == want.
+proc ::chargesheet::check::count_gate {name got want {note ""}} {
+    variable log
+    set r [dict create got $got want $want err [expr {$got - $want}] rel_err 0 \
+        bound 0 pass [expr {$got == $want}] name $name class count note $note]
+    lappend log $r
+    return $r
+}
+
+# gates ?-clear? -- the gates recorded so far, in order.
+proc ::chargesheet::check::gates {args} {
+    variable log
+    if {![info exists log]} { set log {} }
+    set out $log
+    if {"-clear" in $args} { set log {} }
+    return $out
+}
+
+# failed gates -- the failing ones of a list of gate dicts.
+proc ::chargesheet::check::failed {gates} {
+    return [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
+}

@@ -1,0 +1,61 @@
+# chargesheet::decks -- SPICE decks from templates with @NAME@ placeholders.
+#
+# Substitution is one pass (a value containing @X@ is not expanded again),
+# and every placeholder must be used exactly as given: a placeholder without
+# a value, or a value the template does not use, is an error, so a renamed
+# placeholder cannot silently leave a default or a stale number in a deck.
+
+package require Tcl 8.6
+package require chargesheet::common
+package provide chargesheet::decks 0.1
+
+namespace eval ::chargesheet::decks {
+    variable dir [file dirname [file normalize [info script]]]
+}
+
+# template_path template -- absolute path of a template: an absolute path as
+# given, else a file name under decks/templates/.
+proc ::chargesheet::decks::template_path {template} {
+    variable dir
+    if {[file pathtype $template] eq "absolute"} { return $template }
+    return [file join $dir templates $template]
+}
+
+# placeholders text -- the placeholder names used in text, sorted, unique.
+proc ::chargesheet::decks::placeholders {text} {
+    set names {}
+    foreach {- n} [regexp -all -inline {@([A-Z0-9_]+)@} $text] { lappend names $n }
+    return [lsort -unique $names]
+}
+
+# render template values -- the template's text with each @NAME@ replaced by
+# the value of NAME in the dict `values`. Errors name the template and key.
+proc ::chargesheet::decks::render {template values} {
+    set path [template_path $template]
+    if {![file isfile $path]} {
+        return -code error "deck template $template: no file $path"
+    }
+    if {[catch {dict size $values}]} {
+        return -code error "deck template $template: values is not a dict"
+    }
+    set text [::chargesheet::common::read_file $path]
+    set used [placeholders $text]
+    set missing {}
+    foreach n $used {
+        if {![dict exists $values $n]} { lappend missing @$n@ }
+    }
+    if {[llength $missing]} {
+        return -code error "deck template $template: no value for [join $missing {, }]"
+    }
+    set unused {}
+    foreach k [lsort [dict keys $values]] {
+        if {$k ni $used} { lappend unused $k }
+    }
+    if {[llength $unused]} {
+        return -code error "deck template $template: value [join $unused {, }]\
+            not used by the template (placeholders: [join $used {, }])"
+    }
+    set map {}
+    dict for {k v} $values { lappend map @$k@ $v }
+    return [string map $map $text]
+}

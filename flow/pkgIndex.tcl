@@ -1,0 +1,4 @@
+package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
+    source [file join $dir flow.tcl]
+    source [file join $dir report.tcl]
+}} $dir]

@@ -1,0 +1,141 @@
+# chargesheet::flow report -- reports/spine.md and the replay SVG from a
+# flow result, and `publish`, which copies the samples into the repository.
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::write
+
+namespace eval ::chargesheet::flow {}
+
+# fmt class value -- a figure in the unit its class reads best in.
+proc ::chargesheet::flow::fmt {class v} {
+    switch -- $class {
+        delay - path { return [format "%.3f ps" [expr {$v * 1e12}]] }
+        cap          { return [format "%.4f fF" [expr {$v * 1e15}]] }
+        median_extracted - median_plain { return [format "%.2f %%" [expr {$v * 100}]] }
+        default      { return $v }
+    }
+}
+
+# gate_row g -- one Markdown table row of a gate.
+proc ::chargesheet::flow::gate_row {g} {
+    set c [dict get $g class]
+    if {$c eq "count"} {
+        set err [dict get $g err]
+        set bound "= [dict get $g want]"
+    } else {
+        set err [format "%+.2f %%" [expr {100 * [dict get $g rel_err]}]]
+        set bound "±[fmt $c [dict get $g bound]]"
+    }
+    set mark [expr {[dict get $g pass] ? "pass" : "**FAIL**"}]
+    return "| [dict get $g name] | [fmt $c [dict get $g got]] | [fmt $c [dict get $g want]] | $err | $bound | $mark |"
+}
+
+# report result -- the Markdown text of reports/spine.md.
+proc ::chargesheet::flow::report {result} {
+    set k [dict get $result kit]
+    set L {}
+    lappend L "# chargesheet spine: [join [dict keys [dict get $result cells]] {, }] at [dict get $result corner]" ""
+    lappend L "Written by \`tclsh bin/chargesheet run\` from the project's own runs (ngspice, Magic, Netgen," \
+        "KLayout, OpenSTA, Yosys, Icarus). Kit corner [dict get $k library_name]: VDD [dict get $k vdd] V," \
+        "[dict get $k temperature] C, RC [dict get $k rc]. Every gate: figure beside reference and limit." ""
+    set gates [dict get $result gates]
+    set nfail [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
+    lappend L "**[llength $gates] gates, $nfail failed.**" ""
+
+    dict for {name c} [dict get $result cells] {
+        lappend L "## $name" ""
+        set lay [dict get $c layout]
+        lappend L [format "Layout %.2f x %.2f um (%.4f um2); Magic DRC %d, KLayout %d; LVS %s." \
+            [dict get $lay width] [dict get $lay height] [dict get $lay area] \
+            [dict get $c drc magic] [dict get $c drc klayout] \
+            [expr {[dict get $c lvs pass] ? "unique match, no property errors" : "FAILED"}]] ""
+        lappend L "### Pin capacitance and its Miller part" ""
+        lappend L "Charge drawn over the input swing from its start to the input delay threshold, divided by that" \
+            "swing; switching: the output drives a fan-out-of-4 load of the pin's held value; held: the output" \
+            "is held (by side inputs, or by an ideal source where none holds it). Miller part = switching - held." \
+            "Whole-swing figures (start to end of the input ramp) for comparison." ""
+        lappend L "| pin | edge | input transition | load | switching (written) | held | Miller part | whole swing, switching | whole swing, held |"
+        lappend L "|---|---|---|---|---|---|---|---|---|"
+        dict for {pin p} [dict get $c pincap] {
+            foreach e {rise fall} {
+                set d [dict get $p $e]
+                lappend L [format "| %s | %s | %.1f ps | %.3f fF | %.4f fF | %.4f fF | %+.4f fF | %.4f fF | %.4f fF |" \
+                    $pin $e [expr {[dict get $p conditions slew] * 1e12}] [expr {[dict get $p conditions load] * 1e15}] \
+                    [expr {[dict get $d switching] * 1e15}] [expr {[dict get $d held] * 1e15}] \
+                    [expr {[dict get $d miller] * 1e15}] [expr {[dict get $d swing_switching] * 1e15}] \
+                    [expr {[dict get $d swing_held] * 1e15}]]
+            }
+        }
+        lappend L "" "### Replay (grounded cap of the written value vs the cell)" ""
+        lappend L "| pin | edge | driver | written | delay-equivalent cap | node delay, cell | node delay, cap | node slew, cell | node slew, cap |"
+        lappend L "|---|---|---|---|---|---|---|---|---|"
+        foreach r [dict get $c replay] {
+            lappend L [format "| %s | %s | %s | %.4f fF | %.4f fF | %.3f ps | %.3f ps | %.3f ps | %.3f ps |" \
+                [dict get $r pin] [dict get $r edge] [dict get $r driver] \
+                [expr {[dict get $r written] * 1e15}] [expr {[dict get $r ceq] * 1e15}] \
+                [expr {[dict get $r cell_delay] * 1e12}] [expr {[dict get $r cap_delay] * 1e12}] \
+                [expr {[dict get $r cell_slew] * 1e12}] [expr {[dict get $r cap_slew] * 1e12}]]
+        }
+        lappend L "" {![replay waveforms](replay.svg)} ""
+        dict for {o m} [dict get $c maxcap] {
+            lappend L [format "max_capacitance of %s: %.2f fF, where the worse output transition reaches the kit's %.3f ns at a %.3f ns input." \
+                $o [expr {[dict get $m max_capacitance] * 1e15}] [expr {[dict get $m max_transition] * 1e9}] \
+                [expr {[dict get $m slew] * 1e9}]] ""
+        }
+    }
+    lappend L "## Whole paths: OpenSTA vs ngspice on the extracted cells" ""
+    lappend L "| path | STA | ngspice | error |" "|---|---|---|---|"
+    foreach p [dict get $result paths] {
+        lappend L [format "| %s %s -> %s %s | %.3f ps | %.3f ps | %+.2f %% |" \
+            [dict get $p from] [dict get $p from_edge] [dict get $p to] [dict get $p to_edge] \
+            [expr {[dict get $p sta] * 1e12}] [expr {[dict get $p sim] * 1e12}] \
+            [expr {100.0 * ([dict get $p sta] - [dict get $p sim]) / [dict get $p sim]}]]
+    }
+    lappend L "" "## Gates" ""
+    lappend L "| gate | figure | reference | error | limit | result |" "|---|---|---|---|---|---|"
+    foreach g $gates { lappend L [gate_row $g] }
+    lappend L ""
+    return [join $L \n]
+}
+
+# replay_svg result cell -- the driven node's waveforms of the weak driver's
+# rising replay: the cell's pin and the grounded cap of the written value.
+proc ::chargesheet::flow::replay_svg {result cell} {
+    set series {}
+    foreach r [dict get $result cells $cell replay] {
+        if {[dict get $r driver] ne "weak" || [dict get $r edge] ne "rise"} continue
+        foreach {which colour dash} {cell "#1f5fbf" "" written "#d04020" "6,3"} {
+            # The edge and its settling: the cap run lasts longer (its
+            # deck allows for any cap), so both are cut at the same time.
+            set tmax [expr {5 * [dict get $r cell_delay] + 100e-12}]
+            set pts {}
+            foreach line [split [dict get $r waves $which] \n] {
+                if {[llength $line] < 2 || [lindex $line 0] > $tmax} continue
+                lappend pts [expr {[lindex $line 0] * 1e12}] [lindex $line 1]
+            }
+            set s [dict create colour $colour points $pts label [expr {$which eq "cell"
+                ? "pin [dict get $r pin] of $cell (transistor load)"
+                : [format "grounded cap %.4f fF (written)" [expr {[dict get $r written] * 1e15}]]}]]
+            if {$dash ne ""} { dict set s dash $dash }
+            lappend series $s
+        }
+    }
+    return [::chargesheet::write::svg_plot $series -title "$cell replay: weak driver, rising pin" \
+        -xlabel "time (ps)" -ylabel "driven node (V)"]
+}
+
+# publish result -- copy what the repository keeps: per-cell Liberty and
+# extracted netlist to samples/, the report and SVG to reports/.
+proc ::chargesheet::flow::publish {result} {
+    set lc [dict get $result kit library_name]
+    set lc [string range $lc [string length sky130_fd_sc_hd__] end]
+    foreach {name f} [dict get $result files liberty] {
+        file copy -force $f [::chargesheet::common::root samples [file tail $f]]
+        file copy -force [dict get $result cells $name netlist] \
+            [::chargesheet::common::root samples $name.pex.spice]
+    }
+    ::chargesheet::common::write_file [::chargesheet::common::root reports spine.md] [report $result]
+    set first [lindex [dict keys [dict get $result cells]] 0]
+    ::chargesheet::common::write_file [::chargesheet::common::root reports replay.svg] [replay_svg $result $first]
+}

@@ -1,0 +1,1 @@
+package ifneeded chargesheet::kit 0.1 [list source [file join $dir kit.tcl]]

@@ -1,0 +1,2 @@
+* leaf
+.param leaf=1

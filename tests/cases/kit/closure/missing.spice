@@ -1,0 +1,2 @@
+* includes a file that does not exist
+.include "sub/nothere.spice"

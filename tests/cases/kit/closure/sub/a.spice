@@ -1,0 +1,2 @@
+* included from top.spice; includes a file one level up
+.include "../b.spice"

@@ -1,0 +1,2 @@
+* leaf of the .lib section
+.param c=1

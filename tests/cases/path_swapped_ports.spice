@@ -1,0 +1,6 @@
+* path_swapped_ports.spice -- input of check/path.test: an inverter subckt
+* whose port order (Y A ...) differs from the description's (A Y VPWR VGND).
+.subckt cs_inv_1 Y A VPWR VGND
+XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends cs_inv_1

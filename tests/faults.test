@@ -1,0 +1,148 @@
+# Planted faults, each on a copy, each caught by a value outside its
+# tolerance on that arc, never by a simulator error: every check below runs
+# to completion (no error) and a named gate fails with |err| > bound.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require chargesheet::flow
+
+set result [::chargesheet::flow::run]
+set kit [::chargesheet::kit::load -corner [dict get $result corner]]
+set cell [::chargesheet::cells::describe cs_inv_1]
+set net [dict get $result cells cs_inv_1 netlist]
+set libtext [::chargesheet::common::read_file [dict get $result files library]]
+set fdir [::chargesheet::common::build faults]
+file mkdir $fdir
+
+# written text -- the cs_inv_1 dict of a Liberty text.
+proc written {text} {
+    ::chargesheet::flow::written_cell [::chargesheet::write::read_liberty $text] cs_inv_1
+}
+
+# caught gates pattern -- "value" if some gate whose name matches fails by
+# value (|err| > bound), else a description of what happened.
+proc caught {gates pattern} {
+    set hits [lsearch -all -inline -glob [lmap g $gates { dict get $g name }] $pattern]
+    if {![llength $hits]} { return "no gate matches $pattern" }
+    foreach g $gates {
+        if {![string match $pattern [dict get $g name]]} continue
+        if {![dict get $g pass] && abs([dict get $g err]) > [dict get $g bound]} { return value }
+    }
+    return "all [llength $hits] gates matching $pattern pass"
+}
+
+# run_check script -- the gates a check returns; an error (a simulator
+# failure) is reported as such, so a fault caught that way fails the test.
+proc run_check {script} {
+    if {[catch {uplevel 1 $script} r]} { return [list error $r] }
+    if {[dict exists $r gates]} { return [dict get $r gates] }
+    return $r
+}
+
+# map_table arc key script -- the written cell with one table replaced.
+proc swap_tables {w a b} {
+    set arcs {}
+    foreach arc [dict get $w arcs] {
+        set ta [dict get $arc $a]
+        dict set arc $a [dict get $arc $b]
+        dict set arc $b $ta
+        lappend arcs $arc
+    }
+    dict set w arcs $arcs
+    return $w
+}
+
+set good [written $libtext]
+
+test fault-precondition {cell_rise and cell_fall differ beyond the delay tolerance on this arc} -body {
+    set arc [lindex [dict get $good arcs] 0]
+    set n 0
+    foreach rr [dict get $arc cell_rise] rf [dict get $arc cell_fall] {
+        foreach r $rr f $rf {
+            set c [::chargesheet::check::compare $r $f [::chargesheet::check::limit delay]]
+            if {![dict get $c pass]} { incr n }
+        }
+    }
+    expr {$n > 0}
+} -result 1
+
+test fault-unfaulted {the unfaulted tables pass the same checks} -body {
+    set gates [run_check {::chargesheet::check::arc_points $kit $cell $net $good}]
+    list [caught $gates "*cell_rise*"] [caught $gates "*cell_fall*"] [caught $gates "*timing_sense*"]
+} -result {{all 1 gates matching *cell_rise* pass} {all 1 gates matching *cell_fall* pass} {all 1 gates matching *timing_sense* pass}}
+
+test fault-swap-rise-fall {cell_rise and cell_fall swapped: caught on value} -body {
+    set gates [run_check {::chargesheet::check::arc_points $kit $cell $net [swap_tables $good cell_rise cell_fall]}]
+    list [caught $gates "*cell_rise:*"] [caught $gates "*cell_fall:*"]
+} -result {value value}
+
+test fault-swap-transitions {rise_transition and fall_transition swapped: caught on value} -body {
+    set gates [run_check {::chargesheet::check::arc_points $kit $cell $net [swap_tables $good rise_transition fall_transition]}]
+    list [caught $gates "*rise_transition:*"] [caught $gates "*fall_transition:*"]
+} -result {value value}
+
+test fault-table-factor-2 {a table doubled: caught on value} -body {
+    set w $good
+    set arc [lindex [dict get $w arcs] 0]
+    dict set arc cell_rise [lmap row [dict get $arc cell_rise] { lmap v $row { expr {2 * $v} } }]
+    dict set w arcs [list $arc]
+    caught [run_check {::chargesheet::check::arc_points $kit $cell $net $w}] "*cell_rise:*"
+} -result value
+
+test fault-wrong-sense {timing_sense positive_unate on the inverter: caught on value} -body {
+    set text [string map {negative_unate positive_unate} $libtext]
+    set w [written $text]
+    list [dict get [lindex [dict get $w arcs] 0] timing_sense] \
+        [caught [run_check {::chargesheet::check::arc_points $kit $cell $net $w}] "*timing_sense*"]
+} -result {positive_unate value}
+
+test fault-pf-as-ff {pin capacitance written in fF numbers under a pF unit (x1000): caught on value} -body {
+    # Rewrite the numbers of pin A's capacitance attributes as fF.
+    set text [join [lmap line [split $libtext \n] {
+        if {[regexp {^(\s*(?:rise_|fall_)?capacitance\s*:\s*)([0-9.eE+-]+)(\s*;.*)$} $line -> a v b]} {
+            set line "$a[expr {1000 * $v}]$b"
+        }
+        set line
+    }] \n]
+    set w [written $text]
+    set loads [dict map {p d} [dict get $result cells cs_inv_1 pincap] { dict get $d conditions load }]
+    set gates [run_check {::chargesheet::check::replay $kit $cell $net $w $loads}]
+    list [expr {[dict get $w pins A capacitance] / [dict get $good pins A capacitance]}] \
+        [caught $gates "*rise_capacitance vs*"] [caught $gates "*fall_capacitance vs*"] \
+        [caught $gates "*: capacitance vs*"]
+} -result {1000.0 value value value}
+
+test fault-cap-factor-2 {rise_capacitance doubled: caught on value} -body {
+    set w $good
+    dict set w pins A rise_capacitance [expr {2 * [dict get $w pins A rise_capacitance]}]
+    set loads [dict map {p d} [dict get $result cells cs_inv_1 pincap] { dict get $d conditions load }]
+    caught [run_check {::chargesheet::check::replay $kit $cell $net $w $loads}] "*rise_capacitance vs*"
+} -result value
+
+test fault-maxcap-min-for-max {max_capacitance written as the load axis minimum: caught on value} -body {
+    set w $good
+    dict set w pins Y max_capacitance [lindex [dict get [lindex [dict get $w arcs] 0] loads] 0]
+    caught [run_check {::chargesheet::check::max_cap $kit $cell $net $w}] "*max_capacitance*"
+} -result value
+
+test fault-held-factor-2 {a held capacitance doubled: the AC check catches it} -body {
+    set pc [dict get $result cells cs_inv_1 pincap]
+    dict set pc A rise held [expr {2 * [dict get $pc A rise held]}]
+    caught [run_check {::chargesheet::check::ac_held $kit $cell $net $pc}] "*rise held*"
+} -result value
+
+test fault-doubled-length {one input-stage transistor's L doubled in the extracted netlist: the value checks catch it} -body {
+    set text [::chargesheet::common::read_file $net]
+    # The nfet: its one device line carries l=0.15.
+    set n 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {!$n && [regexp -nocase {nfet_01v8} $line] && [regsub -nocase {\ml=0\.15\M} $line {l=0.3} line]} { incr n }
+        lappend lines $line
+    }
+    set bad [::chargesheet::common::write_file [file join $fdir cs_inv_1.l2.pex.spice] [join $lines \n]]
+    set gates [run_check {::chargesheet::check::arc_points $kit $cell $bad $good}]
+    list $n [caught $gates "*cell_fall:*"]
+} -result {1 value}
+
+cleanupTests

@@ -1,0 +1,104 @@
+# The settings in use against the brief (spec/brief.tcl): SDC, derates,
+# thresholds, gate limits, corner-RC pairs and the pool. Each value in use
+# is read from where it is used, never from the spec.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require chargesheet::kit
+package require chargesheet::check
+package require chargesheet::pool
+package require chargesheet::write
+
+set spec [source [::chargesheet::common::root spec brief.tcl]]
+
+# sdc_values path -- the numbers the SDC file sets, in SI.
+proc sdc_values {path} {
+    set t [::chargesheet::common::read_file $path]
+    regexp {create_clock\s.*-period\s+([0-9.eE+-]+)} $t -> period
+    regexp {set_input_transition\s+([0-9.eE+-]+)} $t -> tr
+    regexp {set_load\s+([0-9.eE+-]+)} $t -> load
+    # The SDC is in the kit's units (ns, pF).
+    set kit [::chargesheet::kit::load -corner tt]
+    set ts [dict get $kit units time]; set cs [dict get $kit units cap]
+    return [dict create clock_period [expr {$period * $ts}] \
+        input_transition [expr {$tr * $ts}] output_load [expr {$load * $cs}]]
+}
+
+test spec-sdc {the SDC in use sets the spec's transition, load and clock} -body {
+    set got [sdc_values [::chargesheet::common::root tests cases chain.sdc]]
+    set out {}
+    dict for {k v} [dict get $spec sdc] {
+        if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "$k: [dict get $got $k] vs $v" }
+    }
+    set out
+} -result {}
+
+test spec-kit-header {thresholds and derate read from the kit equal the spec's} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    set out {}
+    dict for {k v} [dict get $spec kit_header] {
+        if {[dict get $kit header $k] != $v} { lappend out "$k: kit [dict get $kit header $k], spec $v" }
+    }
+    set out
+} -result {}
+
+test spec-derate-written {the written Liberty carries the kit's derate and thresholds} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    set cell [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+    set text [::chargesheet::write::liberty [dict create name t kit $kit cells [list $cell]]]
+    set w [::chargesheet::write::read_liberty $text]
+    set out {}
+    dict for {k v} [dict get $spec kit_header] {
+        if {[dict get $w header $k] != $v} { lappend out "$k: written [dict get $w header $k], spec $v" }
+    }
+    set out
+} -result {}
+
+test spec-limits {every gate class in use has the brief's limit (none widened beyond widen_max)} -body {
+    set out {}
+    dict for {class l} [dict get $spec limits] {
+        set u [::chargesheet::check::limit $class]
+        set f [dict get $u factor]
+        if {$f > [dict get $spec widen_max]} { lappend out "$class widened $f" }
+        foreach k {rel abs} {
+            if {abs([dict get $u $k] - $f * [dict get $l $k]) > 1e-15 * max(1.0, [dict get $l $k])} {
+                lappend out "$class $k: in use [dict get $u $k], spec [dict get $l $k] x $f"
+            }
+        }
+    }
+    set out
+} -result {}
+
+test spec-limits-values {the brief's figures themselves} -body {
+    set l [dict get $spec limits]
+    list [dict get $l delay] [dict get $l cap] [dict get $l path rel] \
+        [dict get $l median_extracted rel] [dict get $l median_plain rel] [dict get $spec widen_max]
+} -result {{rel 0.05 abs 2e-12} {rel 0.05 abs 0.05e-15} 0.10 0.10 0.25 2}
+
+test spec-corners {the corner-RC pairs in use equal the spec's} -body {
+    set out {}
+    dict for {c want} [dict get $spec corners] {
+        set got [dict get [::chargesheet::kit::corners] $c]
+        dict for {k v} $want {
+            if {[dict get $got $k] ne $v} { lappend out "$c $k: in use [dict get $got $k], spec $v" }
+        }
+        set kit [::chargesheet::kit::load -corner $c]
+        if {[dict get $kit rc] ne [dict get $want rc]} { lappend out "$c rc loaded [dict get $kit rc]" }
+        if {[dict get $kit library_name] ne "sky130_fd_sc_hd__[dict get $want liberty]"} {
+            lappend out "$c liberty [dict get $kit library_name]"
+        }
+    }
+    set out
+} -result {}
+
+test spec-rc-files {the tt models include the nominal (typical) R and C files} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    llength [lsearch -all [dict get $kit models includes] *res_typical__cap_typical*]
+} -result 2
+
+test spec-pool {the pool in use: the spec's workers, one thread per run} -body {
+    list [dict get [::chargesheet::pool::settings] workers] \
+        [lsearch -inline [split [::chargesheet::pool::spiceinit] \n] *num_threads*]
+} -result [list [dict get $spec pool workers] "set num_threads=[dict get $spec pool threads_per_run]"]
+
+cleanupTests

@@ -1,0 +1,88 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+package require chargesheet::write
+package require chargesheet::kit
+
+set kit [::chargesheet::kit::load -corner tt]
+set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+
+proc lib_of {cells} {
+    return [dict create name chargesheet_sky130a kit $::kit cells $cells]
+}
+set one [::chargesheet::write::liberty [lib_of [list $sample]]]
+
+test liberty_read-units-4 {pF written as fF in the file is caught on value by the read-back comparison} -body {
+    set bad [string map {"capacitance : 0.0021;" "capacitance : 2.1;"} $one]
+    set got [lindex [dict get [::chargesheet::write::read_liberty $bad] cells] 0]
+    ::chargesheet::write::diff_cells $sample $got
+} -result {{cell cs_inv_1 pin A capacitance: value 0 want 2.10e-15, got 2.1e-12}}
+
+test liberty_read-roundtrip-1 {write then read gives the sample's values back} -body {
+    set got [lindex [dict get [::chargesheet::write::read_liberty $one] cells] 0]
+    ::chargesheet::write::diff_cells $sample $got -rel 1e-12
+} -result {}
+
+test liberty_read-roundtrip-2 {the read-back comparison sees a swapped rise/fall table} -body {
+    set c $sample
+    set arc [lindex [dict get $c arcs] 0]
+    set r [dict get $arc cell_rise]
+    dict set arc cell_rise [dict get $arc cell_fall]
+    dict set arc cell_fall $r
+    dict set c arcs [list $arc]
+    set got [lindex [dict get [::chargesheet::write::read_liberty \
+        [::chargesheet::write::liberty [lib_of [list $c]]]] cells] 0]
+    ::chargesheet::write::diff_cells $sample $got
+} -result {{cell cs_inv_1 arc A->Y (combinational) cell_rise: value 0 want 20e-12, got 1.5e-11} {cell cs_inv_1 arc A->Y (combinational) cell_fall: value 0 want 15e-12, got 2.0000000000000002e-11}}
+
+test liberty_read-roundtrip-3 {the reader follows the template's variable order (swapped -> transposed)} -body {
+    set t [string map {
+        "variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;"
+        "variable_1 : total_output_net_capacitance;\n        variable_2 : input_net_transition;"
+    } $one]
+    set arc [lindex [dict get [lindex [dict get [::chargesheet::write::read_liberty $t] cells] 0] arcs] 0]
+    # Each table's index_1 is now read as loads (pF), index_2 as slews (ns),
+    # and the rows (by index_1) transposed to rows by slew.
+    lmap x [list [dict get $arc slews] [dict get $arc loads] [lindex [dict get $arc cell_rise] 0]] {
+        lmap v $x { format %.6g $v }
+    }
+} -result {{1e-12 1e-11 6e-11} {1e-14 1e-13 1.5e-12} {2e-11 4e-11 3e-10}}
+
+# diff_cells gate: |got - want| <= max(rel*|want|, abs); just past on each side and kind.
+# diff_cells gate: |got - want| <= max(rel*|want|, abs); just past on each side and kind.
+test liberty_read-gate-1 {diff_cells relative limit: just inside passes, just past fails (+ and -)} -body {
+    set out {}
+    foreach f {1.0000099 0.9999901 1.0000101 0.9999899} {
+        set g $sample
+        dict set g pins A capacitance [expr {2.1e-15 * $f}]
+        lappend out [llength [::chargesheet::write::diff_cells $sample $g -rel 1e-5]]
+    }
+    set out
+} -result {0 0 1 1}
+
+test liberty_read-gate-2 {diff_cells absolute limit: just inside passes, just past fails (+ and -)} -body {
+    set out {}
+    foreach d {0.99e-18 -0.99e-18 1.01e-18 -1.01e-18} {
+        set g $sample
+        dict set g pins A capacitance [expr {2.1e-15 + $d}]
+        lappend out [llength [::chargesheet::write::diff_cells $sample $g -rel 0 -abs 1e-18]]
+    }
+    set out
+} -result {0 0 1 1}
+
+
+test liberty_read-err-1 {a text cut short (library not closed) is refused} -body {
+    ::chargesheet::write::read_liberty [string range $one 0 [string first "cell (" $one]]
+} -returnCodes error -result {read_liberty: expected one complete library group}
+
+test liberty_read-err-2 {a table kind the reader does not know is refused, naming the arc} -body {
+    ::chargesheet::write::read_liberty [string map {"cell_rise (" "rise_power ("} $one]
+} -returnCodes error -result {read_liberty cell cs_inv_1 pin Y timing from A: unknown table rise_power}
+
+test liberty_read-units-1 {units come from the file's own header} -body {
+    set r [::chargesheet::write::read_liberty $one]
+    list [dict get $r name] [dict get $r units time] [dict get $r units cap]
+} -result {chargesheet_sky130a 1e-9 1e-12}
+
+cleanupTests

@@ -1,0 +1,302 @@
+# chargesheet::write -- SDF of a mapped netlist at a corner.
+#
+# OpenSTA does the delay calculation (read_liberty, read_verilog,
+# link_design, read_sdc, optional read_spef, write_sdf). Its SDF carries
+# (min::max) with no typ, which Icarus does not apply, so the file is parsed
+# and written again: every value a full (min:typ:max) triple, INTERCONNECT
+# entries kept, the header naming the kit's corner.
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::kit
+package provide chargesheet::write 0.1
+
+namespace eval ::chargesheet::write {}
+
+# run_sta what script ?-build DIR? -- run `sta -exit` on a script text.
+# Result: dict {log TEXT warnings N errors N rc N script PATH}. OpenSTA
+# prints its warnings and errors on stdout ("Warning 198: ..."), exits 0 on
+# warnings and 1 on an uncaught error; stderr is kept in the log too.
+proc ::chargesheet::write::run_sta {what script args} {
+    set a [::chargesheet::common::parse_key_args run_sta $args {-build} {}]
+    set dir [dict get [dict get $a opts] -build]
+    file mkdir $dir
+    set path [file join $dir sta_script.tcl]
+    ::chargesheet::common::write_file $path $script
+    set rc 0
+    if {[catch {exec sta -no_init -no_splash -exit $path 2>@1} log opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} {
+            return -code error "$what: cannot run sta: $log"
+        }
+        set rc [lindex $ec 2]
+    }
+    ::chargesheet::common::write_file [file join $dir sta.log] $log
+    set w 0
+    set e 0
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Warning\M} $line]} { incr w }
+        if {[regexp {^\s*Error\M} $line]} { incr e }
+    }
+    return [dict create log $log warnings $w errors $e rc $rc script $path]
+}
+
+# sdf kit netlist top liberty sdc ?-spef P? ?-build DIR? ?-digits N? --
+# SDF 3.0 text of a mapped netlist (structural Verilog, module top, cells of
+# the Liberty file liberty) under the constraints sdc, at the kit's corner.
+#   kit: dict of ::chargesheet::kit::load (corner, vdd, temperature, units).
+#   -build: work folder (default <build>/sdf/<top>_<corner>).
+#   -digits: decimals of the values in the kit's time unit (default 6, 1 fs).
+# Every value is written (min:typ:max); typ is max (the corner's max-delay
+# analysis; OpenSTA gives min = max unless it merges slews at a multi-input
+# gate). Result: dict {text SDF sta_sdf PATH sta_log TEXT}. Any OpenSTA
+# warning or error is an error naming the design.
+proc ::chargesheet::write::sdf {kit netlist top liberty sdc args} {
+    set a [::chargesheet::common::parse_key_args sdf $args {-spef -build -digits} {}]
+    set opts [dict merge {-digits 6} [dict get $a opts]]
+    set what "sdf $top"
+    ::chargesheet::common::require_keys "$what: kit" $kit {corner units vdd temperature}
+    set corner [dict get $kit corner]
+    if {![dict exists $opts -build]} {
+        dict set opts -build [::chargesheet::common::build sdf ${top}_$corner]
+    }
+    set dir [dict get $opts -build]
+    set staout [file join $dir sta.sdf]
+    set script "read_liberty [list [file normalize $liberty]]\n"
+    append script "read_verilog [list [file normalize $netlist]]\n"
+    append script "link_design [list $top]\n"
+    append script "read_sdc [list [file normalize $sdc]]\n"
+    if {[dict exists $opts -spef]} {
+        append script "read_spef [list [file normalize [dict get $opts -spef]]]\n"
+    }
+    append script "write_sdf -digits [dict get $opts -digits] -no_timestamp [list $staout]\n"
+    set r [run_sta $what $script -build $dir]
+    if {[dict get $r rc] || [dict get $r warnings] || [dict get $r errors]} {
+        return -code error "$what: OpenSTA reported [dict get $r warnings] warnings,\
+            [dict get $r errors] errors (exit [dict get $r rc]):\n[dict get $r log]"
+    }
+    set tree [parse_sdf [::chargesheet::common::read_file $staout]]
+    set text [sdf_text $tree $kit $top [dict get $opts -digits]]
+    return [dict create text $text sta_sdf $staout sta_log [dict get $r log]]
+}
+
+# parse_sdf text -- SDF as a tree. A node is {L {node ...}} for a
+# parenthesised list, {A word} for an atom, {Q text} for a quoted string.
+# Result: the DELAYFILE node.
+proc ::chargesheet::write::parse_sdf {text} {
+    regsub -all {//[^\n]*} $text " " text
+    regsub -all {/\*.*?\*/} $text " " text
+    set toks [regexp -all -inline {"(?:[^"\\]|\\.)*"|[()]|[^\s()"]+} $text]
+    set stack [list {}]
+    foreach t $toks {
+        switch -- $t {
+            "(" { lappend stack {} }
+            ")" {
+                if {[llength $stack] < 2} {
+                    return -code error "parse_sdf: unbalanced \")\""
+                }
+                set node [list L [lindex $stack end]]
+                set stack [lrange $stack 0 end-1]
+                set top [lindex $stack end]
+                lset stack end [lappend top $node]
+            }
+            default {
+                set node [expr {[string index $t 0] eq "\""
+                    ? [list Q [string range $t 1 end-1]] : [list A $t]}]
+                set top [lindex $stack end]
+                lset stack end [lappend top $node]
+            }
+        }
+    }
+    if {[llength $stack] != 1 || [llength [lindex $stack 0]] != 1} {
+        return -code error "parse_sdf: unbalanced parentheses or several top-level lists"
+    }
+    set root [lindex $stack 0 0]
+    if {[head $root] ne "DELAYFILE"} {
+        return -code error "parse_sdf: no DELAYFILE"
+    }
+    return $root
+}
+
+# head node -- keyword of a list node ("" if none).
+proc ::chargesheet::write::head {node} {
+    lassign $node k kids
+    if {$k ne "L" || ![llength $kids]} { return "" }
+    lassign [lindex $kids 0] kk w
+    return [expr {$kk eq "A" ? $w : ""}]
+}
+
+# children node -- a list node's children.
+proc ::chargesheet::write::children {node} {
+    return [lindex $node 1]
+}
+
+# sdf_timescale root -- seconds per SDF time unit (TIMESCALE, default 1ns).
+proc ::chargesheet::write::sdf_timescale {root} {
+    foreach n [children $root] {
+        if {[head $n] eq "TIMESCALE"} {
+            set w [join [lmap k [lrange [children $n] 1 end] { lindex $k 1 }] ""]
+            return [::chargesheet::kit::unit_value $w s]
+        }
+    }
+    return 1e-9
+}
+
+# triple_parts atom -- {min typ max} of "a", "a:b:c" or "a::c" (empty for
+# missing); "" if the atom is not a value.
+proc ::chargesheet::write::triple_parts {w} {
+    set num {-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    if {[regexp "^($num)\$" $w -> v]} { return [list $v $v $v] }
+    if {[regexp "^($num)?:($num)?:($num)?\$" $w -> a b c] && "$a$b$c" ne ""} {
+        return [list $a $b $c]
+    }
+    return ""
+}
+
+# sdf_text root kit top digits -- our SDF: kit header, cells of root with
+# every value rewritten as a full triple in the kit's time unit.
+proc ::chargesheet::write::sdf_text {root kit top digits} {
+    set scale [expr {[sdf_timescale $root] / [dict get $kit units time]}]
+    set tu [dict get $kit units time]
+    set tsu ""
+    foreach {f name} {1e-15 1fs 1e-12 1ps 1e-9 1ns 1e-6 1us 1e-3 1ms 1.0 1s} {
+        if {abs($tu - $f) <= 1e-9 * $f} { set tsu $name }
+    }
+    if {$tsu eq ""} { return -code error "sdf $top: kit time unit $tu has no SDF TIMESCALE" }
+    set v [dict get $kit vdd]
+    set t [dict get $kit temperature]
+    set out "(DELAYFILE\n"
+    append out " (SDFVERSION \"3.0\")\n"
+    append out " (DESIGN \"$top\")\n"
+    append out " (VENDOR \"chargesheet\")\n"
+    append out " (PROGRAM \"chargesheet write/sdf.tcl, delays by OpenSTA\")\n"
+    append out " (VERSION \"0.1\")\n"
+    append out " (DIVIDER /)\n"
+    append out " (VOLTAGE $v:$v:$v)\n"
+    append out " (PROCESS \"[dict get $kit corner]\")\n"
+    append out " (TEMPERATURE $t:$t:$t)\n"
+    append out " (TIMESCALE $tsu)\n"
+    foreach n [children $root] {
+        if {[head $n] ne "CELL"} continue
+        append out [node_text $n " " $scale $digits] "\n"
+    }
+    append out ")\n"
+    return $out
+}
+
+# node_text node indent scale digits -- one node as SDF text; value lists
+# become full triples scaled by `scale`. Lists up to two deep go on one line.
+proc ::chargesheet::write::node_text {node indent scale digits} {
+    lassign $node k x
+    switch -- $k {
+        A { return $x }
+        Q { return "\"$x\"" }
+    }
+    set p [value_parts $node]
+    if {$p ne ""} {
+        if {$p eq "empty"} { return "()" }
+        lassign $p mn ty mx
+        if {$mx eq ""} { set mx [expr {$ty ne "" ? $ty : $mn}] }
+        if {$mn eq ""} { set mn [expr {$ty ne "" ? $ty : $mx}] }
+        if {$ty eq ""} { set ty $mx }
+        set f [lmap q [list $mn $ty $mx] { format %.*f $digits [expr {$q * $scale}] }]
+        return "([join $f :])"
+    }
+    if {[depth $node] <= 2} {
+        return "${indent}([join [lmap c $x { node_text $c {} $scale $digits }] { }])"
+    }
+    set s "${indent}("
+    set sep ""
+    foreach c $x {
+        if {[lindex $c 0] eq "L"} {
+            append s "\n[node_text $c "$indent " $scale $digits]"
+        } else {
+            append s $sep [node_text $c {} $scale $digits]
+            set sep " "
+        }
+    }
+    return "$s\n$indent)"
+}
+
+# value_parts node -- {min typ max} of an SDF value list such as (1.0),
+# (1:2:3) or (1::3) (missing parts empty), "empty" for (), "" if the node is
+# not a value list.
+proc ::chargesheet::write::value_parts {node} {
+    lassign $node k x
+    if {$k ne "L"} { return "" }
+    if {![llength $x]} { return empty }
+    if {[llength $x] == 1 && [lindex $x 0 0] eq "A"} {
+        return [triple_parts [lindex $x 0 1]]
+    }
+    return ""
+}
+
+# depth node -- nesting depth of lists (a value list or a flat list is 1).
+proc ::chargesheet::write::depth {node} {
+    if {[lindex $node 0] ne "L"} { return 0 }
+    set d 0
+    foreach c [lindex $node 1] { set d [expr {max($d, [depth $c])}] }
+    return [expr {$d + 1}]
+}
+
+# read_sdf text -- the entries of an SDF text, for checks:
+#   {timescale S header {KEY value ...}
+#    cells {{celltype C instance I entries {ENTRY ...}} ...}}
+# ENTRY: {kind IOPATH|INTERCONNECT from P to P values {{min typ max} ...}}
+# with values in seconds ("" where missing), one triple per SDF value list.
+proc ::chargesheet::write::read_sdf {text} {
+    set root [parse_sdf $text]
+    set ts [sdf_timescale $root]
+    set header [dict create]
+    set cells {}
+    foreach n [children $root] {
+        set h [head $n]
+        if {$h ne "CELL"} {
+            if {$h ne ""} {
+                dict set header $h [lmap c [lrange [children $n] 1 end] { lindex $c 1 }]
+            }
+            continue
+        }
+        set cell [dict create celltype "" instance "" entries {}]
+        foreach c [children $n] {
+            switch -- [head $c] {
+                CELLTYPE { dict set cell celltype [lindex [children $c] 1 1] }
+                INSTANCE { dict set cell instance [lindex [children $c] 1 1] }
+                DELAY {
+                    foreach d [lrange [children $c] 1 end] {
+                        foreach e [lrange [children $d] 1 end] {
+                            dict lappend cell entries [sdf_entry $e $ts]
+                        }
+                    }
+                }
+            }
+        }
+        lappend cells $cell
+    }
+    return [dict create timescale $ts header $header cells $cells]
+}
+
+# sdf_entry node ts -- one delay entry as a dict (see read_sdf).
+proc ::chargesheet::write::sdf_entry {node ts} {
+    set kids [children $node]
+    set kind [head $node]
+    set e [dict create kind $kind]
+    set rest [lrange $kids 1 end]
+    set ports {}
+    set values {}
+    foreach c $rest {
+        if {[lindex $c 0] eq "A"} {
+            lappend ports [lindex $c 1]
+        } elseif {[set p [value_parts $c]] ne ""} {
+            if {$p eq "empty"} { set p {{} {} {}} }
+            lappend values [lmap q $p { expr {$q eq "" ? "" : $q * $ts} }]
+        } else {
+            # Edge-qualified port, e.g. (posedge A): kept as text.
+            lappend ports [join [lmap q [children $c] { lindex $q 1 }] " "]
+        }
+    }
+    dict set e from [lindex $ports 0]
+    dict set e to [lindex $ports 1]
+    dict set e values $values
+    return $e
+}

@@ -1,0 +1,100 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+package require chargesheet::write
+package require chargesheet::check
+package require chargesheet::kit
+
+set kit [::chargesheet::kit::load -corner tt]
+set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+set build [::chargesheet::common::build tests write sdf]
+file delete -force $build
+file mkdir $build
+set lib [::chargesheet::common::write_file [file join $build cs.lib] \
+    [::chargesheet::write::liberty [dict create name chargesheet_sky130a kit $kit cells [list $sample]]]]
+set sdc [::chargesheet::common::root tests cases chain.sdc]
+set netlist [dict get [::chargesheet::check::yosys_map \
+    [::chargesheet::common::root tests cases chain.v] chain $lib -build [file join $build yosys]] netlist]
+set r [::chargesheet::write::sdf $kit $netlist chain $lib $sdc -build [file join $build sta]]
+set ours [::chargesheet::write::read_sdf [dict get $r text]]
+set sta [::chargesheet::write::read_sdf [::chargesheet::common::read_file [dict get $r sta_sdf]]]
+
+# entries sd kind: the entries of one kind, as {INSTANCE FROM TO VALUES}.
+proc entries {sd kind} {
+    set out {}
+    foreach c [dict get $sd cells] {
+        foreach e [dict get $c entries] {
+            if {[dict get $e kind] eq $kind} {
+                lappend out [list [dict get $c instance] [dict get $e from] [dict get $e to] [dict get $e values]]
+            }
+        }
+    }
+    return $out
+}
+
+test sdf-header-1 {header: SDF 3.0, the design, the kit's corner, voltage and temperature, 1ns} -body {
+    set h [dict get $ours header]
+    lmap k {SDFVERSION DESIGN PROCESS VOLTAGE TEMPERATURE TIMESCALE DIVIDER} { dict get $h $k }
+} -result {3.0 chain tt 1.8:1.8:1.8 25.0:25.0:25.0 1ns /}
+
+test sdf-values-1 {every value is a full (v:v:v) triple: no "::", no empty value} -body {
+    list [regexp -all {::} [dict get $r text]] [regexp -all {\(\)} [dict get $r text]] \
+        [regexp -all {\([0-9.]+:[0-9.]+:[0-9.]+\)} [dict get $r text]]
+} -result {0 0 28}
+
+test sdf-values-2 {as many IOPATH and INTERCONNECT entries as OpenSTA wrote, in the same order} -body {
+    lmap kind {IOPATH INTERCONNECT} {
+        list [llength [entries $ours $kind]] \
+            [expr {[lmap e [entries $ours $kind] {lrange $e 0 2}] eq [lmap e [entries $sta $kind] {lrange $e 0 2}]}]
+    }
+} -result {{8 1} {12 1}}
+
+test sdf-values-3 {min and max are OpenSTA's to the fs, typ is max} -body {
+    set bad {}
+    foreach kind {IOPATH INTERCONNECT} {
+        foreach o [entries $ours $kind] s [entries $sta $kind] {
+            foreach ov [lindex $o 3] sv [lindex $s 3] {
+                lassign $ov omin otyp omax
+                lassign $sv smin - smax
+                foreach {a b} [list $omin $smin $omax $smax $otyp $smax] {
+                    if {round($a / 1e-15) != round($b / 1e-15)} { lappend bad [lrange $o 0 2] }
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test sdf-values-4 {OpenSTA computed the delays from our tables (not zero, rise differs from fall)} -body {
+    set out {}
+    foreach e [entries $ours IOPATH] {
+        lassign [lindex $e 3] rise fall
+        if {[lindex $rise 1] <= 0 || [lindex $rise 1] == [lindex $fall 1]} { lappend out $e }
+    }
+    list [llength [entries $ours IOPATH]] $out
+} -result {8 {}}
+
+test sdf-triple-1 {value rewriting: (a::b) -> (a:b:b), (a) -> (a:a:a), () kept, 1ps -> ns} -body {
+    set t {(DELAYFILE (SDFVERSION "3.0") (TIMESCALE 1ps)
+        (CELL (CELLTYPE "x") (INSTANCE u1)
+          (DELAY (ABSOLUTE (IOPATH A Y (10::20) (5)) (IOPATH B Y () (1:2:3))))))}
+    regexp -all -inline {\(IOPATH[^\n]*\)} [::chargesheet::write::sdf_text \
+        [::chargesheet::write::parse_sdf $t] $kit x 6]
+} -result {{(IOPATH A Y (0.010000:0.020000:0.020000) (0.005000:0.005000:0.005000))} {(IOPATH B Y () (0.001000:0.002000:0.003000))}}
+
+test sdf-triple-2 {triple_parts of the SDF value forms} -body {
+    lmap w {1.5 1:2:3 1::3 :2: -0.5 A 1:2 .} { ::chargesheet::write::triple_parts $w }
+} -result {{1.5 1.5 1.5} {1 2 3} {1 {} 3} {{} 2 {}} {-0.5 -0.5 -0.5} {} {} {}}
+
+test sdf-parse-1 {unbalanced parentheses are an error} -body {
+    ::chargesheet::write::parse_sdf {(DELAYFILE (CELL (CELLTYPE "x")}
+} -returnCodes error -result {parse_sdf: unbalanced parentheses or several top-level lists}
+
+test sdf-sta-1 {an OpenSTA warning while computing the SDF is an error naming the design} -body {
+    set bad [::chargesheet::common::write_file [file join $build bad.v] \
+        "module chain (a, y1);\n  input a;\n  output y1;\n  cs_nosuch u (.A(a), .Y(y1));\nendmodule\n"]
+    ::chargesheet::write::sdf $kit $bad chain $lib $sdc -build [file join $build bad]
+} -returnCodes error -match glob -result {sdf chain: OpenSTA reported 1 warnings, 0 errors*Warning*cs_nosuch*}
+
+cleanupTests

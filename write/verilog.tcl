@@ -1,0 +1,135 @@
+# chargesheet::write -- Verilog cell models with specify blocks.
+#
+# One module per cell: the Liberty function as a continuous assignment and a
+# specify block with one module path per arc, so that an SDF IOPATH
+# annotates it. The specify values are the tables read at a nominal point
+# (see ::chargesheet::write::verilog); SDF replaces them.
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::cells
+package provide chargesheet::write 0.1
+
+namespace eval ::chargesheet::write {}
+
+# verilog cells ?-slew S? ?-load L? -- Verilog text of the models of a list
+# of characterisation dicts (SI units).
+#   Nominal point of the specify delays: input slew S (s) and load L (F),
+#   bilinear in the cell_rise/cell_fall tables (linear beyond the axes, as
+#   OpenSTA does). Default: each arc's smallest slew and smallest load, i.e.
+#   entry [0][0] of its tables.
+# Result: the text, `timescale 1ns/1fs, delays in ns with 6 decimals (1 fs).
+# Power pins are left out: the netlists Yosys writes carry none.
+proc ::chargesheet::write::verilog {cells args} {
+    set a [::chargesheet::common::parse_key_args verilog $args {-slew -load} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "verilog: unexpected arguments [dict get $a rest]"
+    }
+    set opts [dict get $a opts]
+    set out "// chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at\n"
+    if {[dict exists $opts -slew] || [dict exists $opts -load]} {
+        append out "// input slew [expr {[dict exists $opts -slew] ? "[dict get $opts -slew] s" : "axis start"}],\
+            load [expr {[dict exists $opts -load] ? "[dict get $opts -load] F" : "axis start"}];"
+    } else {
+        append out "// each arc's smallest slew and load (table entry \[0\]\[0\]);"
+    }
+    append out " SDF replaces them.\n`timescale 1ns/1fs\n"
+    foreach c $cells {
+        append out "\n" [model_text $c $opts]
+    }
+    return $out
+}
+
+# model_text cell opts -- one module.
+proc ::chargesheet::write::model_text {cell opts} {
+    set name [dict get $cell name]
+    set pins [dict get $cell pins]
+    set ports {}
+    set decl ""
+    set body ""
+    foreach p [dict get $cell port_order] {
+        set pa [dict get $pins $p]
+        if {[dict exists $pa pg_type]} continue
+        set dir [dict get $pa direction]
+        if {$dir ni {input output}} {
+            return -code error "verilog: cell $name pin $p: direction $dir not supported"
+        }
+        lappend ports $p
+        append decl "    $dir $p;\n"
+        if {$dir eq "output"} {
+            if {[dict exists $pa three_state]} {
+                return -code error "verilog: cell $name pin $p: three_state not supported yet"
+            }
+            if {![dict exists $pa function]} {
+                return -code error "verilog: cell $name pin $p: output without function"
+            }
+            append body "    assign $p = [verilog_expr [dict get $pa function]];\n"
+        }
+    }
+    set spec ""
+    foreach arc [dict get $cell arcs] {
+        set from [dict get $arc from]
+        set to [dict get $arc to]
+        if {[dict get $arc timing_type] ne "combinational"} {
+            return -code error "verilog: cell $name arc $from->$to:\
+                timing_type [dict get $arc timing_type] not supported yet"
+        }
+        set v {}
+        foreach kind {cell_rise cell_fall} {
+            set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
+            set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
+            set d [table_at $arc $kind $slew $load]
+            lappend v [format %.6f [expr {$d / 1e-9}]]
+        }
+        append spec "        ($from => $to) = ([join $v {, }]);\n"
+    }
+    set out "`celldefine\nmodule $name ([join $ports {, }]);\n$decl$body"
+    if {$spec ne ""} { append out "    specify\n$spec    endspecify\n" }
+    append out "endmodule\n`endcelldefine\n"
+    return $out
+}
+
+# verilog_expr func -- a Liberty function as a Verilog expression, through
+# the one Liberty function parser (::chargesheet::cells::function_expr).
+proc ::chargesheet::write::verilog_expr {func} {
+    set out {}
+    foreach t [split [::chargesheet::cells::function_expr $func] " "] {
+        switch -- $t {
+            0 { lappend out "1'b0" }
+            1 { lappend out "1'b1" }
+            "&&" { lappend out "&" }
+            "||" { lappend out "|" }
+            default {
+                regsub -all {\$v\(([^)]+)\)} [string map {! ~} $t] {\1} t
+                lappend out $t
+            }
+        }
+    }
+    return [join $out " "]
+}
+
+# table_at arc kind slew load -- bilinear value of a table (SI), linear
+# beyond the axes. A scalar table is returned as is.
+proc ::chargesheet::write::table_at {arc kind slew load} {
+    set t [dict get $arc $kind]
+    if {[string is double -strict $t]} { return $t }
+    lassign [axis_span [dict get $arc slews] $slew] i fx
+    lassign [axis_span [dict get $arc loads] $load] j fy
+    set r0 [lindex $t $i]
+    set r1 [lindex $t [expr {min($i + 1, [llength $t] - 1)}]]
+    set j1 [expr {min($j + 1, [llength $r0] - 1)}]
+    set a [expr {[lindex $r0 $j] + $fy * ([lindex $r0 $j1] - [lindex $r0 $j])}]
+    set b [expr {[lindex $r1 $j] + $fy * ([lindex $r1 $j1] - [lindex $r1 $j])}]
+    return [expr {$a + $fx * ($b - $a)}]
+}
+
+# axis_span axis x -- {i f}: x lies at fraction f from axis(i) to axis(i+1).
+proc ::chargesheet::write::axis_span {axis x} {
+    set n [llength $axis]
+    if {$n == 1} { return {0 0.0} }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $axis [expr {$i + 1}]]} { incr i }
+    set x0 [lindex $axis $i]
+    set x1 [lindex $axis [expr {$i + 1}]]
+    return [list $i [expr {($x - $x0) / double($x1 - $x0)}]]
+}

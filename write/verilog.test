@@ -1,0 +1,107 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+package require chargesheet::write
+
+set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+set build [::chargesheet::common::build tests write verilog]
+file delete -force $build
+file mkdir [file join $build tmp]
+
+# sim tag files: compile with iverilog -gspecify and run; the output.
+proc sim {tag args} {
+    set env [list env TMPDIR=[file join $::build tmp]]
+    set out [file join $::build $tag.vvp]
+    ::chargesheet::common::run_tool "iverilog $tag" {*}$env iverilog -gspecify -o $out {*}$args
+    return [::chargesheet::common::run_tool "vvp $tag" {*}$env vvp -n $out]
+}
+
+set models [::chargesheet::write::verilog [list $sample]]
+set mfile [::chargesheet::common::write_file [file join $build models.v] $models]
+
+test verilog-1 {timescale 1ns/1fs, one module, the function, one specify path} -body {
+    list [regexp -line {^`timescale 1ns/1fs$} $models] \
+        [regexp {module cs_inv_1 \(A, Y\);} $models] \
+        [regexp {assign Y = ~ A;} $models] \
+        [regexp -all -inline {\(A => Y\) = \([^)]*\);} $models]
+} -result {1 1 1 {{(A => Y) = (0.020000, 0.015000);}}}
+
+test verilog-2 {the models parse in iverilog and the specify delays act (no SDF), to the fs} -body {
+    set tb [::chargesheet::common::write_file [file join $build tb.v] {`timescale 1ns/1fs
+module tb;
+    reg a; wire y;
+    cs_inv_1 u (.A(a), .Y(y));
+    initial begin
+        $timeformat(-15, 0, "", 0);
+        a = 0; #1 a = 1; #1 a = 0; #1 $finish;
+    end
+    always @(y) $strobe("Y %t %b", $realtime, y);
+endmodule
+}]
+    regexp -all -inline -line {^Y .*$} [sim tb $tb $mfile]
+} -result {{Y 20000 1} {Y 1015000 0} {Y 2020000 1}}
+
+test verilog-3 {nominal point: bilinear at slew 55 ps, load 5.5 fF} -body {
+    set t [::chargesheet::write::verilog [list $sample] -slew 55e-12 -load 5.5e-15]
+    regexp -inline {\(A => Y\) = \([^)]*\);} $t
+} -result {{(A => Y) = (0.060000, 0.046250);}}
+
+test verilog-4 {nominal point below the axis: linear extrapolation, as OpenSTA} -body {
+    set arc [lindex [dict get $sample arcs] 0]
+    format %.4e [::chargesheet::write::table_at $arc cell_rise 5e-12 1e-15]
+} -result {1.8889e-11}
+
+test verilog-5 {table_at hits table entries exactly at the axis points} -body {
+    set arc [lindex [dict get $sample arcs] 0]
+    lmap {s l} {10e-12 1e-15 100e-12 10e-15 1500e-12 60e-15 1500e-12 1e-15} {
+        format %.6g [::chargesheet::write::table_at $arc cell_fall $s $l]
+    }
+} -result {1.5e-11 8e-11 6e-10 2.5e-10}
+
+test verilog-6 {Liberty functions become Verilog with the same truth table (Icarus vs cells::evaluate)} -body {
+    set funcs {{!A} {!(A&B)} {(A+B)'} {A^B} {!((A&B)|(C&D))} {A B + C} {A&!B|C'}}
+    set v "`timescale 1ns/1fs\nmodule tt;\n    reg A, B, C, D;\n    integer i;\n"
+    set k 0
+    foreach f $funcs {
+        append v "    wire f$k = [::chargesheet::write::verilog_expr $f];\n"
+        incr k
+    }
+    append v "    initial begin\n        for (i = 0; i < 16; i = i + 1) begin\n"
+    append v "            {A, B, C, D} = i; #1;\n"
+    set wires {}
+    for {set j 0} {$j < $k} {incr j} { lappend wires f$j }
+    append v "            \$display(\"T %0d[string repeat { %b} $k]\", i, [join $wires {, }]);\n"
+    append v "        end\n    end\nendmodule\n"
+    set out [sim tt [::chargesheet::common::write_file [file join $build tt.v] $v]]
+    set bad {}
+    foreach line [regexp -all -inline -line {^T .*$} $out] {
+        set vals [lassign $line - i]
+        set st [dict create A [expr {($i >> 3) & 1}] B [expr {($i >> 2) & 1}] C [expr {($i >> 1) & 1}] D [expr {$i & 1}]]
+        foreach f $funcs got $vals {
+            if {[::chargesheet::cells::evaluate $f $st] != $got} { lappend bad "$f at $i" }
+        }
+    }
+    list [llength [regexp -all -inline -line {^T .*$} $out]] $bad
+} -result {16 {}}
+
+test verilog-7 {several cells, one module each} -body {
+    set c $sample
+    dict set c name cs_inv_2
+    set t [::chargesheet::write::verilog [list $sample $c]]
+    regexp -all -inline {module \S+} $t
+} -result {{module cs_inv_1} {module cs_inv_2}}
+
+test verilog-8 {three_state is refused until it is modelled} -body {
+    set c $sample
+    dict set c pins Y three_state "!TE"
+    ::chargesheet::write::verilog [list $c]
+} -returnCodes error -result {verilog: cell cs_inv_1 pin Y: three_state not supported yet}
+
+test verilog-9 {a non-combinational arc is refused until it is modelled} -body {
+    set c $sample
+    dict set c arcs [list [dict replace [lindex [dict get $c arcs] 0] timing_type rising_edge]]
+    ::chargesheet::write::verilog [list $c]
+} -returnCodes error -match glob -result {verilog: cell cs_inv_1 arc A->Y: timing_type rising_edge not supported yet}
+
+cleanupTests

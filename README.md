@@ -1,0 +1,157 @@
+# chargesheet
+
+Pin-capacitance datasheets and timing models for a small home-made sky130A cell
+set, in Tcl 8.6. Each cell is drawn in Magic by a Tcl script, signed off (DRC,
+LVS), extracted with parasitics and simulated by ngspice; chargesheet writes
+Liberty, Verilog specify models and SDF that OpenSTA, Yosys and Icarus read,
+and checks every written entry against an independent simulation. Every number
+comes from the project's own runs; thresholds, derate, units and operating
+conditions are read from the kit's Liberty header.
+
+This landing is the spine: our drive-1 inverter `cs_inv_1` at tt
+(`tt_025C_1v80`), every stage a gate. The figures are in
+[reports/spine.md](reports/spine.md); what is not yet met is in
+[UNMET.md](UNMET.md).
+
+## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
+
+Main job on the default sample (cs_inv_1 at tt: layout, sign-off,
+characterisation, Liberty, Verilog, SDF, checks, report; `-publish` copies the
+samples and `reports/spine.md` into the repository):
+
+    tools/setup.sh && tclsh bin/chargesheet run -publish
+
+Tests (ends with `N passed, N failed`, exit status 1 on any failure):
+
+    tools/setup.sh && tclsh tests/all.tcl
+
+`tools/setup.sh` installs the Debian packages used (`tcl`, `tcl-dev`,
+`tcllib`, `coreutils`, `make`) and checks, naming any that is missing, for
+ngspice 45, magic 8.3, netgen, klayout, sta (OpenSTA), yosys, iverilog/vvp and
+`$PDK_ROOT/sky130A`. Package substitutions: none. Debian's own ngspice (44),
+yosys (0.52) and iverilog (12) are older than the mission's and Debian has no
+magic; the machine image's tools in /usr/local/bin are used. `tcl-thread` is
+not needed (the job pool runs ngspice as child processes on Tcl's event loop).
+
+Outputs go to `build/` (git-ignored; set `CHARGESHEET_BUILD` to move it):
+`build/flow/tt/` holds the Liberty files, Verilog models, mapped netlist, SDF
+and `result.tcl`; `build/cache/` the ngspice results; `build/run/decks/` every
+rendered deck, and `build/run/failed/` any deck that failed, with its log and a
+rerun command.
+
+## Pipeline (one folder, one package each)
+
+| folder | package | what |
+|---|---|---|
+| `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
+| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), arcs and side-input states derived from the function; Magic layout scripts, DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction |
+| `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`) and the renderer (`@NAME@` placeholders) |
+| `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker, sha256 cache |
+| `measure/` | `chargesheet::measure` | pin capacitance (switching/held per edge), max_capacitance, NLDM tables |
+| `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
+| `write/` | `chargesheet::write` | Liberty writer and reader, Verilog specify models, SDF, SVG plots |
+| `check/` | `chargesheet::check` | gates (`gate.tcl`), tool gates (OpenSTA, Yosys, Icarus), independent simulations (`char.tcl`, `path.tcl`, decks in `check/decks/`) |
+| `flow/` | `chargesheet::flow` | the main job and the report |
+| `spec/brief.tcl` | | the brief's limits and settings, written once |
+
+## How the figures are made
+
+**Pin capacitance.** For each input pin and each input edge, a linear ramp
+drives the pin and the charge drawn is integrated from the start of the ramp to
+the kit's input delay threshold (50 %), divided by that swing: the charge a
+driver must deliver to time the pin. Integrating over the whole transition
+makes rise equal fall by construction and overstates the delay-equivalent
+cap; the whole-swing figures are reported beside it for comparison.
+- *switching*: side inputs at a sensitising state (each one; the largest is
+  written); the output drives a fan-out-of-4 load (4 x the pin's held value);
+- *held*: side inputs at a state that holds the output, or, where the function
+  has none (an inverter), an ideal source holds the output at its initial level.
+- Input transition: the kit slew-axis point 1 (23 ps at tt), the edge a
+  drive-matched gate gives.
+- Written: `rise_capacitance` and `fall_capacitance` = switching value of that
+  edge; `capacitance` = the larger of the two (a tool reading only it does not
+  time the driver optimistically). Miller part = switching - held, per edge,
+  reported.
+
+**NLDM.** cell_rise, cell_fall, rise_transition, fall_transition on the kit's
+slew axis (read from inside its delay tables) and a 7-point geometric load axis
+from max_capacitance/128 to max_capacitance. Linear input ramps; delay at the
+kit's 50 % thresholds, transition between its 20/80 % thresholds divided by
+slew_derate_from_library. max_capacitance: the load at which the worse output
+transition, at the kit's slowest input transition, reaches the kit's
+`default_max_transition` (a geometric sweep brackets it, a finer sweep is
+interpolated).
+
+**Independent checks** (decks in `check/decks/`, stimulus code in
+`check/stimulus.tcl`, sharing nothing with `decks/templates/` or `measure/`):
+- AC: held capacitance at 19 bias points over the same range, output held,
+  1 MHz, trapezoid average; class cap (5 % or 0.05 fF).
+- Replay: an inverting driver and series resistor drive the pin, loaded by
+  the cell (output on the measurement load) and then by a grounded cap of the
+  written value; the driven node's delay (driver input 50 % to pin 50 %) must
+  match (5 % or 2 ps) and the cap that reproduces the cell's delay (12
+  bisection steps over 0.5x..2x) must be within 5 % or 0.05 fF of the written
+  value, per edge and per driver. Drivers: *weak* nfet/pfet 0.65/1.0 um
+  (drive 1) through 1 kOhm; *strong* 5.2/8.0 um (drive 8) through 100 Ohm; the
+  driver's input ramp is the kit slew-axis point 2 (53 ps).
+- NLDM: every midpoint between grid points (36 per table), both input edges,
+  PULSE input, TRIG/TARG measures, output edge observed; the bilinear value of
+  the written table must be within 5 % or 2 ps (worst point gated); the
+  observed edges must agree with timing_sense.
+- max_capacitance: the worse transition at the written value and the slowest
+  input against the kit's max transition (5 % or 2 ps).
+- Whole paths: the Yosys-mapped `tests/cases/chain.v` built from the extracted
+  cells and simulated in ngspice (SDC input transition and loads) against
+  OpenSTA's arrival, within 10 %.
+- Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
+  and every arc annotated; Yosys maps the design with no unmapped cell
+  (`abc -liberty` needs three cell classes and a buffer: until then the
+  library's functions give a techmap); Icarus `-gspecify` with
+  `$sdf_annotate` gives the SDF's path delays to the femtosecond.
+
+The written values are read back from the Liberty file for every check, so a
+writing fault (a unit, a swapped table or sense) is caught as well.
+`tests/faults.test` plants faults on copies (rise/fall tables swapped, a table
+doubled, a wrong timing_sense, pF written as fF, max_capacitance replaced by
+the axis minimum, a held value doubled, one transistor's L doubled in the
+extracted netlist) and requires each to fail its gate on value; DRC and LVS
+faults are planted in `cells/signoff.test`, a model-file edit in
+`pool/pool.test`.
+
+Gates compare `|got - want| <= max(rel * |want|, abs)` with the classes of
+`spec/brief.tcl`; `check/widen.tcl` may widen a class with a measured reason,
+at most 2x (none is widened). `tests/spec.test` compares the SDC, thresholds,
+derate, limits and corner-RC pairs in use with the spec.
+
+## Settings
+
+| where | setting | value |
+|---|---|---|
+| `spec/brief.tcl` | pool workers / threads per ngspice run | 2 / 1 |
+| `measure/measure.tcl` | pin-cap input transition, output fan-out, settle, step | kit slew index 1, 4, 20 ps, 1 ps |
+| `measure/measure.tcl` | load axis points, span | 7, 128x |
+| `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
+| `check/path.tcl` | settle, step, window, settled, max side inputs | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
+
+Seeds: none used yet (no Monte Carlo). Every limit is a count, never a time.
+
+## Known limits (measured)
+
+- NLDM tables are characterised with linear ramps. On gate-driven inputs the
+  table, read at the true input transition, is 4 to 10 % fast for a drive-1
+  inverter (input waveform shape); OpenSTA's whole paths come out 0 to 8 %
+  below ngspice, inside the 10 % bound.
+- Bilinear interpolation on the kit's slew axis is worst between 651 ps and
+  1.5 ns (up to 4.8 % on cell_fall at midpoints), inside the 5 % bound.
+- `cs_inv_1` A's rise and fall capacitance differ by 2.7 %, less than the 5 %
+  tolerance: on this pin a rise/fall swap is not detectable (nor harmful); the
+  swap fault is planted on the delay tables, where they differ by far more.
+
+## Tests
+
+`tclsh tests/all.tcl ?pattern ...?` runs every `.test` file (beside each
+package, and `tests/`) in pipeline order, each in its own tclsh, counts a
+skipped test as failed, and ends with `N passed, N failed`. Test inputs the
+project writes itself are in `tests/cases/`; files taken from elsewhere in
+`tests/fixtures/`. `.ci/run` runs the same command with an empty HOME, prints
+UNMET.md and the summary line.
