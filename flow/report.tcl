@@ -54,19 +54,21 @@ proc ::chargesheet::flow::report {result} {
         lappend L "Charge drawn over the input swing from its start to the input delay threshold, divided by that" \
             "swing; switching: the output drives a fan-out-of-4 load of the pin's held value; held: the output" \
             "is held (by side inputs, or by an ideal source where none holds it). Miller part = switching - held." \
-            "Whole-swing figures (start to end of the input ramp) for comparison." ""
-        lappend L "| pin | edge | input transition | load | switching (written) | held | Miller part | whole swing, switching | whole swing, held |"
-        lappend L "|---|---|---|---|---|---|---|---|---|"
+            "The held value is confirmed by AC, the switching (written) value by the replay below." ""
+        lappend L "| pin | edge | input transition | load | switching (written) | held | Miller part |"
+        lappend L "|---|---|---|---|---|---|---|"
         dict for {pin p} [dict get $c pincap] {
             foreach e {rise fall} {
                 set d [dict get $p $e]
-                lappend L [format "| %s | %s | %.1f ps | %.3f fF | %.4f fF | %.4f fF | %+.4f fF | %.4f fF | %.4f fF |" \
+                lappend L [format "| %s | %s | %.1f ps | %.3f fF | %.4f fF | %.4f fF | %+.4f fF |" \
                     $pin $e [expr {[dict get $p conditions slew] * 1e12}] [expr {[dict get $p conditions load] * 1e15}] \
                     [expr {[dict get $d switching] * 1e15}] [expr {[dict get $d held] * 1e15}] \
-                    [expr {[dict get $d miller] * 1e15}] [expr {[dict get $d swing_switching] * 1e15}] \
-                    [expr {[dict get $d swing_held] * 1e15}]]
+                    [expr {[dict get $d miller] * 1e15}]]
             }
         }
+        lappend L "" "A negative Miller part means the output had barely moved when the input reached its threshold:" \
+            "the drain's first move, coupled through the gate-drain capacitance, goes with the input, so the" \
+            "switching pin draws less charge up to the threshold than the held one." 
         lappend L "" "### Replay (grounded cap of the written value vs the cell)" ""
         lappend L "| pin | edge | driver | written | delay-equivalent cap | node delay, cell | node delay, cap | node slew, cell | node slew, cap |"
         lappend L "|---|---|---|---|---|---|---|---|---|"

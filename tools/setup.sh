@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # tools/setup.sh -- install what chargesheet uses on a fresh Debian machine and
 # check the EDA tools. Debian packages: tcl (tclsh 8.6), tcl-dev, tcllib,
-# coreutils (sha256sum), make. The EDA tools (ngspice 45, magic 8.3, netgen,
+# coreutils (sha256sum). The EDA tools (ngspice 45, magic 8.3, netgen,
 # klayout, sta, yosys, iverilog) are not Debian's (too old or absent): they
 # must be on PATH, with the sky130A kit in $PDK_ROOT.
 set -u
-pkgs="tcl tcl-dev tcllib coreutils make"
+pkgs="tcl tcl-dev tcllib coreutils"
 missing=""
 for p in $pkgs; do
     dpkg -s "$p" >/dev/null 2>&1 || missing="$missing $p"

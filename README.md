@@ -26,7 +26,7 @@ Tests (ends with `N passed, N failed`, exit status 1 on any failure):
     tools/setup.sh && tclsh tests/all.tcl
 
 `tools/setup.sh` installs the Debian packages used (`tcl`, `tcl-dev`,
-`tcllib`, `coreutils`, `make`) and checks, naming any that is missing, for
+`tcllib`, `coreutils`) and checks, naming any that is missing, for
 ngspice 45, magic 8.3, netgen, klayout, sta (OpenSTA), yosys, iverilog/vvp and
 `$PDK_ROOT/sky130A`. Package substitutions: none. Debian's own ngspice (44),
 yosys (0.52) and iverilog (12) are older than the mission's and Debian has no
@@ -61,7 +61,8 @@ drives the pin and the charge drawn is integrated from the start of the ramp to
 the kit's input delay threshold (50 %), divided by that swing: the charge a
 driver must deliver to time the pin. Integrating over the whole transition
 makes rise equal fall by construction and overstates the delay-equivalent
-cap; the whole-swing figures are reported beside it for comparison.
+cap (the measurement keeps the whole-swing charge in its result for study; it
+is not reported).
 - *switching*: side inputs at a sensitising state (each one; the largest is
   written); the output drives a fan-out-of-4 load (4 x the pin's held value);
 - *held*: side inputs at a state that holds the output, or, where the function

@@ -15,12 +15,16 @@ Layout 1.84 x 2.72 um (5.0048 um2); Magic DRC 0, KLayout 0; LVS unique match, no
 Charge drawn over the input swing from its start to the input delay threshold, divided by that
 swing; switching: the output drives a fan-out-of-4 load of the pin's held value; held: the output
 is held (by side inputs, or by an ideal source where none holds it). Miller part = switching - held.
-Whole-swing figures (start to end of the input ramp) for comparison.
+The held value is confirmed by AC, the switching (written) value by the replay below.
 
-| pin | edge | input transition | load | switching (written) | held | Miller part | whole swing, switching | whole swing, held |
-|---|---|---|---|---|---|---|---|---|
-| A | rise | 23.1 ps | 9.203 fF | 2.2554 fF | 2.3006 fF | -0.0452 fF | 2.2450 fF | 2.2236 fF |
-| A | fall | 23.1 ps | 9.203 fF | 2.1948 fF | 2.2157 fF | -0.0209 fF | 2.2039 fF | 2.1973 fF |
+| pin | edge | input transition | load | switching (written) | held | Miller part |
+|---|---|---|---|---|---|---|
+| A | rise | 23.1 ps | 9.203 fF | 2.2554 fF | 2.3006 fF | -0.0452 fF |
+| A | fall | 23.1 ps | 9.203 fF | 2.1948 fF | 2.2157 fF | -0.0209 fF |
+
+A negative Miller part means the output had barely moved when the input reached its threshold:
+the drain's first move, coupled through the gate-drain capacitance, goes with the input, so the
+switching pin draws less charge up to the threshold than the held one.
 
 ### Replay (grounded cap of the written value vs the cell)
 
