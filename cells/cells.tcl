@@ -149,7 +149,3 @@ proc ::chargesheet::cells::arcs {cell} {
     return $arcs
 }
 
-# subckt_line cell -- ".subckt NAME ports..." header in the cell's port order.
-proc ::chargesheet::cells::subckt_ports {cell} {
-    return [dict get $cell port_order]
-}

@@ -267,10 +267,28 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
     return [dict create gates $gates runs $runs]
 }
 
+# derived_arc cell from to -- the arc the cell's function gives, or an
+# error naming the cell (a written arc the function does not have).
+proc ::chargesheet::check::derived_arc {cell from to} {
+    foreach a [::chargesheet::cells::arcs $cell] {
+        if {[dict get $a from] eq $from && [dict get $a to] eq $to} { return $a }
+    }
+    return -code error "cell [dict get $cell name]: written arc $from -> $to is not in the function"
+}
+
+# observed kit measures -- {edge transition} of an arc_point run: the output
+# edge seen (not assumed) and its transition between the kit's thresholds.
+proc ::chargesheet::check::observed {kit r} {
+    set derate [dict get $kit thresholds slew_derate]
+    if {[dict get $r out_after] > [dict get $r out_before]} {
+        return [list rise [expr {([dict get $r t_rise_hi] - [dict get $r t_rise_lo]) / $derate}]]
+    }
+    return [list fall [expr {([dict get $r t_fall_lo] - [dict get $r t_fall_hi]) / $derate}]]
+}
+
 # arc_point_job kit cell netlist arc slew load in_edge name -- one
 # independent NLDM point.
 proc ::chargesheet::check::arc_point_job {kit cell netlist arc slew load in_edge name} {
-    set vdd [dict get $kit vdd]
     set td [setting char settle]
     lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
     set tramp [expr {$t1 - $td}]
@@ -294,19 +312,11 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc slew load in_edge
 # and a count gate for timing_sense.
 proc ::chargesheet::check::arc_points {kit cell netlist written} {
     set cname [dict get $cell name]
-    set derive [::chargesheet::cells::arcs $cell]
     set gates {}
     set points {}
     foreach warc [dict get $written arcs] {
         set from [dict get $warc from]; set to [dict get $warc to]
-        set arc [lsearch -inline -index 1 -exact $derive $from]
-        set arc {}
-        foreach a $derive {
-            if {[dict get $a from] eq $from && [dict get $a to] eq $to} { set arc $a }
-        }
-        if {$arc eq ""} {
-            return -code error "cell $cname: written arc $from -> $to is not in the function"
-        }
+        set arc [derived_arc $cell $from $to]
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set jobs {}
@@ -327,14 +337,10 @@ proc ::chargesheet::check::arc_points {kit cell netlist written} {
         set res [::chargesheet::pool::run $jobs]
         set worst [dict create]
         set sense_bad 0
-        set derate [dict get $kit thresholds slew_derate]
         dict for {name m} $meta {
             lassign $m s l e
             set r [dict get $res $name measures]
-            set rising [expr {[dict get $r out_after] > [dict get $r out_before]}]
-            set oe [expr {$rising ? "rise" : "fall"}]
-            set tr [expr {$rising ? ([dict get $r t_rise_hi] - [dict get $r t_rise_lo]) / $derate
-                                  : ([dict get $r t_fall_lo] - [dict get $r t_fall_hi]) / $derate}]
+            lassign [observed $kit $r] oe tr
             # Sense: a positive_unate arc follows its input, negative inverts.
             set follows [expr {$oe eq $e}]
             set ws [dict get $warc timing_sense]
@@ -378,22 +384,15 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
     foreach warc [dict get $written arcs] {
         set to [dict get $warc to]
         set cmax [dict get $written pins $to max_capacitance]
-        set arc {}
-        foreach a [::chargesheet::cells::arcs $cell] {
-            if {[dict get $a from] eq [dict get $warc from] && [dict get $a to] eq $to} { set arc $a }
-        }
+        set arc [derived_arc $cell [dict get $warc from] $to]
         set jobs {}
         foreach e {rise fall} {
             lappend jobs [arc_point_job $kit $cell $netlist $arc $slew $cmax $e "maxcap.$cname.[dict get $warc from].$to.$e"]
         }
         set res [::chargesheet::pool::run $jobs]
         set worst 0.0
-        set derate [dict get $kit thresholds slew_derate]
         foreach j $jobs {
-            set r [dict get $res [dict get $j name] measures]
-            set rising [expr {[dict get $r out_after] > [dict get $r out_before]}]
-            set tr [expr {$rising ? ([dict get $r t_rise_hi] - [dict get $r t_rise_lo]) / $derate
-                                  : ([dict get $r t_fall_lo] - [dict get $r t_fall_hi]) / $derate}]
+            lassign [observed $kit [dict get $res [dict get $j name] measures]] oe tr
             set worst [expr {max($worst, $tr)}]
         }
         lappend gates [gate "$cname $to max_capacitance: worse transition there vs kit max transition" delay \

@@ -100,7 +100,3 @@ proc ::chargesheet::check::gates {args} {
     return $out
 }
 
-# failed gates -- the failing ones of a list of gate dicts.
-proc ::chargesheet::check::failed {gates} {
-    return [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
-}

@@ -43,24 +43,6 @@ set netlist [dict get $map netlist]
 set sdf_r [::chargesheet::write::sdf $kit $netlist chain $lib $sdc -build [file join $build sdf]]
 set sdf [file_in_build chain.sdf [dict get $sdf_r text]]
 
-# ---- SDC against the spec
-
-test tools-sdc-1 {chain.sdc carries spec/brief.tcl's sdc values (converted from the kit's units)} -body {
-    set spec [dict get [source [::chargesheet::common::root spec brief.tcl]] sdc]
-    set t [::chargesheet::common::read_file $sdc]
-    set tu [dict get $kit units time]
-    set cu [dict get $kit units cap]
-    regexp -line {^create_clock .*-period (\S+)} $t -> period
-    regexp -line {^set_input_transition (\S+)} $t -> tran
-    regexp -line {^set_load (\S+)} $t -> load
-    regexp -line {^set_input_delay (\S+)} $t -> idel
-    regexp -line {^set_output_delay (\S+)} $t -> odel
-    list [::chargesheet::write::within [expr {$period * $tu}] [dict get $spec clock_period] 1e-9 0] \
-        [::chargesheet::write::within [expr {$tran * $tu}] [dict get $spec input_transition] 1e-9 0] \
-        [::chargesheet::write::within [expr {$load * $cu}] [dict get $spec output_load] 1e-9 0] \
-        $idel $odel
-} -result {1 1 1 0 0}
-
 # ---- OpenSTA
 
 test tools-sta-1 {OpenSTA reads the Liberty: no warning, no error} -body {

@@ -102,15 +102,3 @@ proc ::chargesheet::common::sha256_files {paths} {
     return $out
 }
 
-# sha256_text text -- sha256 of a string's UTF-8 bytes.
-proc ::chargesheet::common::sha256_text {text} {
-    set f [file tempfile tmp]
-    fconfigure $f -translation binary
-    puts -nonewline $f [encoding convertto utf-8 $text]
-    close $f
-    try {
-        return [lindex [exec sha256sum -- $tmp] 0]
-    } finally {
-        file delete $tmp
-    }
-}

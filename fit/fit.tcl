@@ -33,14 +33,6 @@ proc ::chargesheet::fit::bracket {axis x} {
     return $i
 }
 
-# interp1 xs ys x -- piecewise-linear value at x (linear extrapolation).
-proc ::chargesheet::fit::interp1 {xs ys x} {
-    set i [bracket $xs $x]
-    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
-    set y0 [lindex $ys $i]; set y1 [lindex $ys $i+1]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-}
-
 # bilinear index1 index2 table x1 x2 -- the table's bilinear value at
 # (x1, x2), as a delay calculator reads an NLDM table.
 proc ::chargesheet::fit::bilinear {index1 index2 table x1 x2} {
@@ -87,21 +79,3 @@ proc ::chargesheet::fit::median {values} {
     return [expr {([lindex $s [expr {$n/2 - 1}]] + [lindex $s [expr {$n/2}]]) / 2.0}]
 }
 
-# bisect cmd lo hi count -- root of a monotone function by bisection,
-# limited by count (never by time). cmd is called with x appended and
-# returns a number whose sign changes across the root. Result: dict
-# {x lo hi steps}.
-proc ::chargesheet::fit::bisect {cmd lo hi count} {
-    set flo [{*}$cmd $lo]
-    set fhi [{*}$cmd $hi]
-    if {$flo * $fhi > 0} {
-        return -code error "bisect: no sign change between $lo ($flo) and $hi ($fhi)"
-    }
-    for {set k 0} {$k < $count} {incr k} {
-        set mid [expr {($lo + $hi) / 2.0}]
-        set fm [{*}$cmd $mid]
-        if {$fm == 0} { set lo $mid; set hi $mid; break }
-        if {$fm * $flo < 0} { set hi $mid } else { set lo $mid; set flo $fm }
-    }
-    return [dict create x [expr {($lo + $hi) / 2.0}] lo $lo hi $hi steps $k]
-}

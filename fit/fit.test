@@ -14,11 +14,6 @@ test geometric-2 {bad axis is an error naming it} -body {
     chargesheet::fit::geometric 0 1 7
 } -returnCodes error -match glob -result {geometric axis*}
 
-test interp1-1 {inside and beyond the axis} -body {
-    list [chargesheet::fit::interp1 {0 1 2} {0 10 30} 1.5] \
-         [chargesheet::fit::interp1 {0 1 2} {0 10 30} 3.0]
-} -result {20.0 50.0}
-
 test bilinear-1 {exact on a bilinear surface, grid and between} -body {
     set i1 {1.0 2.0 4.0}; set i2 {10.0 20.0 40.0}
     set t {}
@@ -46,11 +41,6 @@ test crossing-2 {never reached is an error} -body {
 test median-1 {odd and even} -body {
     list [chargesheet::fit::median {3 1 2}] [chargesheet::fit::median {4 1 3 2}]
 } -result {2 2.5}
-
-test bisect-1 {root of x^2-2 within the count} -body {
-    set r [chargesheet::fit::bisect {apply {{x} {expr {$x*$x - 2}}}} 0.0 2.0 30]
-    list [near [dict get $r x] [expr {sqrt(2)}] 1e-8] [dict get $r steps]
-} -result {1 30}
 
 test midpoints-1 {geometric midpoints} -body {
     chargesheet::fit::midpoints {1.0 4.0 16.0}

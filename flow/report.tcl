@@ -130,8 +130,6 @@ proc ::chargesheet::flow::replay_svg {result cell} {
 # publish result -- copy what the repository keeps: per-cell Liberty and
 # extracted netlist to samples/, the report and SVG to reports/.
 proc ::chargesheet::flow::publish {result} {
-    set lc [dict get $result kit library_name]
-    set lc [string range $lc [string length sky130_fd_sc_hd__] end]
     foreach {name f} [dict get $result files liberty] {
         file copy -force $f [::chargesheet::common::root samples [file tail $f]]
         file copy -force [dict get $result cells $name netlist] \

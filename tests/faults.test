@@ -39,7 +39,7 @@ proc run_check {script} {
     return $r
 }
 
-# map_table arc key script -- the written cell with one table replaced.
+# swap_tables w a b -- the written cell with tables a and b swapped.
 proc swap_tables {w a b} {
     set arcs {}
     foreach arc [dict get $w arcs] {
@@ -122,6 +122,12 @@ test fault-cap-factor-2 {rise_capacitance doubled: caught on value} -body {
 test fault-maxcap-min-for-max {max_capacitance written as the load axis minimum: caught on value} -body {
     set w $good
     dict set w pins Y max_capacitance [lindex [dict get [lindex [dict get $w arcs] 0] loads] 0]
+    caught [run_check {::chargesheet::check::max_cap $kit $cell $net $w}] "*max_capacitance*"
+} -result value
+
+test fault-maxcap-factor-2 {max_capacitance doubled: caught on value} -body {
+    set w $good
+    dict set w pins Y max_capacitance [expr {2 * [dict get $w pins Y max_capacitance]}]
     caught [run_check {::chargesheet::check::max_cap $kit $cell $net $w}] "*max_capacitance*"
 } -result value
 

@@ -17,11 +17,14 @@ proc sdc_values {path} {
     regexp {create_clock\s.*-period\s+([0-9.eE+-]+)} $t -> period
     regexp {set_input_transition\s+([0-9.eE+-]+)} $t -> tr
     regexp {set_load\s+([0-9.eE+-]+)} $t -> load
+    regexp {set_input_delay\s+([0-9.eE+-]+)} $t -> idel
+    regexp {set_output_delay\s+([0-9.eE+-]+)} $t -> odel
     # The SDC is in the kit's units (ns, pF).
     set kit [::chargesheet::kit::load -corner tt]
     set ts [dict get $kit units time]; set cs [dict get $kit units cap]
     return [dict create clock_period [expr {$period * $ts}] \
-        input_transition [expr {$tr * $ts}] output_load [expr {$load * $cs}]]
+        input_transition [expr {$tr * $ts}] output_load [expr {$load * $cs}] \
+        input_delay [expr {$idel * $ts}] output_delay [expr {$odel * $ts}]]
 }
 
 test spec-sdc {the SDC in use sets the spec's transition, load and clock} -body {
@@ -29,6 +32,10 @@ test spec-sdc {the SDC in use sets the spec's transition, load and clock} -body 
     set out {}
     dict for {k v} [dict get $spec sdc] {
         if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "$k: [dict get $got $k] vs $v" }
+    }
+    # Arrivals are measured from the input: zero input and output delays.
+    foreach k {input_delay output_delay} {
+        if {[dict get $got $k] != 0} { lappend out "$k: [dict get $got $k] vs 0" }
     }
     set out
 } -result {}
