@@ -243,6 +243,58 @@ test signoff-4.8 {sort_caps: hash order and node order do not matter} -body {
 
 # --- all steps ------------------------------------------------------------
 
+test signoff-6.1 {sign-off reads the cell's sources, the package code, the kit's magicrc, tech, DRC deck and netgen setup} -body {
+    set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]
+    lmap f {layout.tcl cell.tcl cs_inv_1.spice signoff.tcl magic_lib.tcl sky130A.magicrc sky130A.tech
+            sky130A_mr.drc sky130A_setup.tcl} {
+        expr {[lsearch -glob $files */$f] >= 0}
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test signoff-6.2 {the key follows the files' contents: a changed layout script or tech file misses} -body {
+    set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]
+    set d [file join $::signoff_test::scratch keycopy]
+    file delete -force $d
+    set copies {}
+    set i 0
+    foreach f $files {
+        set c [file join $d [incr i] [file tail $f]]
+        file mkdir [file dirname $c]
+        file copy $f $c
+        lappend copies $c
+    }
+    set k0 [::chargesheet::cells::signoff_key $files]
+    set k1 [::chargesheet::cells::signoff_key $copies]
+    set out [list [string length $k0] [expr {$k0 eq $k1}]]
+    foreach tail {layout.tcl sky130A.tech} {
+        set c [lindex $copies [lsearch -glob $copies */$tail]]
+        set text [::chargesheet::common::read_file $c]
+        ::chargesheet::common::write_file $c "$text\n# edited\n"
+        lappend out [expr {[::chargesheet::cells::signoff_key $copies] ne $k0}]
+        ::chargesheet::common::write_file $c $text
+    }
+    lappend out [expr {[::chargesheet::cells::signoff_key $copies] eq $k0}]
+} -result {64 1 1 1 1}
+
+test signoff-6.3 {cached sign-off: a miss runs it, a hit restores the same files; a corrupt entry is redone} -body {
+    set b [file join $::signoff_test::scratch cached]
+    set cache [file join $::signoff_test::scratch signoff-cache]
+    file delete -force $b $cache
+    set a [::chargesheet::cells::signoff_cached $::signoff_test::name -build $b -cache $cache]
+    set pex [::chargesheet::common::read_file [dict get $a pex]]
+    file delete -force $b
+    set h [::chargesheet::cells::signoff_cached $::signoff_test::name -build $b -cache $cache]
+    set same [expr {[::chargesheet::common::read_file [dict get $h pex]] eq $pex}]
+    # Flip the cached copy of the extracted netlist: never trusted.
+    set entry [file join $cache [dict get $a key]]
+    set cached [lindex [glob -directory $entry/files -tails */*.pex.spice] 0]
+    ::chargesheet::common::write_file $entry/files/$cached [string map {f f } $pex]x
+    set c [::chargesheet::cells::signoff_cached $::signoff_test::name -build $b -cache $cache]
+    list [dict get $a hit] [dict get $h hit] $same [dict get $h drc magic] [dict get $h lvs match] \
+        [dict get $c hit] [expr {[::chargesheet::common::read_file [dict get $c pex]] eq $pex}] \
+        [expr {[dict get $c key] eq [dict get $a key]}]
+} -result {0 1 1 0 1 0 1 1}
+
 test signoff-5.1 {signoff runs the four steps and times them} -body {
     set r [::chargesheet::cells::signoff $name -build $scratch/all]
     list [dict get $r drc magic] [dict get $r drc klayout] [dict get $r lvs pass] \

@@ -60,40 +60,78 @@ proc ::chargesheet::check::config_windows {kit config edge} {
     return $out
 }
 
-# arc_point_job kit cell netlist arc state slew load in_edge name ?config?
-# -- one independent NLDM point in a side state; with the written
-# char_config, the deck also integrates the input's charge over its windows.
-proc ::chargesheet::check::arc_point_job {kit cell netlist arc state slew load in_edge name {config {}}} {
+# arc_point_job kit cell netlist arc state in_edge points name ?config? --
+# one batched independent deck (check/decks/arc_point.sp): every point
+# {slew load} in a side state, a PULSE input taking `in_edge`; with the
+# written char_config, each point also integrates the input's charge over
+# its windows.
+proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge points name {config {}}} {
     set td [setting char settle]
-    lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
-    set tramp [expr {$t1 - $td}]
-    set tstop [expr {$td + $tramp + 0.5e-9 + 1e5 * $load}]
-    # Without a config the charges run over the whole ramp (unused).
-    set q [dict create Q1_A $td Q1_B $t1 Q2_A $td Q2_B $t1]
+    set cols [dict create TRAMPS {} WIDTHS {} PERIODS {} LOADS {} STOPS {} ENDS {} \
+        Q1_A {} Q1_B {} Q2_A {} Q2_B {}]
+    set labels {}
     set note "none"
-    if {[dict size $config]} {
-        set note {}
-        dict for {n w} [config_windows $kit $config $in_edge] {
-            foreach {k end} {A from B to} {
-                dict set q Q${n}_$k [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]
+    foreach pt $points {
+        lassign $pt slew load
+        lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
+        set tramp [expr {$t1 - $td}]
+        set tstop [expr {$td + $tramp + 0.5e-9 + 1e5 * $load}]
+        # Without a config the charges run over the whole ramp (unused).
+        set q [dict create Q1_A $td Q1_B $t1 Q2_A $td Q2_B $t1]
+        if {[dict size $config]} {
+            set note {}
+            dict for {n w} [config_windows $kit $config $in_edge] {
+                foreach {k end} {A from B to} {
+                    dict set q Q${n}_$k [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]
+                }
+                lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
             }
-            lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
+            set note [join $note ", "]
         }
-        set note [join $note ", "]
+        foreach {col v} [concat [list TRAMPS $tramp WIDTHS [expr {2 * $tstop}] PERIODS [expr {4 * $tstop}] \
+                LOADS $load STOPS $tstop ENDS [expr {0.99 * $tstop}]] $q] {
+            dict lappend cols $col [format %.10g $v]
+        }
+        lappend labels [format "transition %.4g s, load %.4g F" $slew $load]
     }
-    return [job $kit $cell $netlist $name arc_point.sp [dict merge $q [dict create \
+    lassign [ramp_points $kit [lindex $points 0 0] $in_edge $td] v0 v1
+    set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { padded $v }] [dict create \
         FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $in_edge \
         STATE [::chargesheet::cells::state_label [dict get $state side]] WINDOWS $note \
-        V0 $v0 V1 $v1 TD $td TRAMP $tramp PW [expr {2 * $tstop}] PER [expr {4 * $tstop}] \
-        SIDE_SOURCES [sources $kit [dict get $state side]] LOAD $load \
+        V0 $v0 V1 $v1 TD $td \
+        SIDE_SOURCES [sources $kit [dict get $state side]] \
         VIN_TH [vth $kit input $in_edge] \
         VOUT_TH [expr {0.5 * ([vth $kit output rise] + [vth $kit output fall])}] \
         VR_LO [vth $kit slew_lower rise] VR_HI [vth $kit slew_upper rise] \
         VF_HI [vth $kit slew_upper fall] VF_LO [vth $kit slew_lower fall] \
-        TSTEP [setting char step] TSTOP $tstop TEND [expr {0.99 * $tstop}]]]]
+        TSTEP [setting char step]]]]
+    dict set j points $labels
+    return $j
 }
 
-# window_charge kit config edge r -- {c1 c2}: the run's charges over the
+# padded list -- a deck's per-point list for `compose`, with an unused
+# copy of its last entry (ngspice cannot index a vector of one entry) and
+# each negative number in parentheses (compose reads "-1 -2" as one sum).
+proc ::chargesheet::check::padded {list} {
+    set list [lmap v $list { expr {[string match -* $v] ? "($v)" : $v} }]
+    return [linsert $list end [lindex $list end]]
+}
+
+# point_measures res name k -- the measures of point k of a batched check
+# deck, each of the arc_point measures present, or an error naming the deck
+# and the point.
+proc ::chargesheet::check::point_measures {res name k} {
+    set r [dict get $res $name]
+    set m [lindex [dict get $r points] $k]
+    foreach q {out_before out_after arc_delay t_rise_lo t_rise_hi t_fall_hi t_fall_lo charge_1 charge_2} {
+        if {![dict exists $m $q]} {
+            return -code error "check: deck [dict get $r deck_path]: point $k has no measure $q"
+        }
+    }
+    return $m
+}
+
+# window_caps kit config edge r -- {c1 c2}: the run's charges over the
 # written windows, each divided by its voltage step.
 proc ::chargesheet::check::window_caps {kit config edge r} {
     set out {}
@@ -121,48 +159,47 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set receiver [dict exists $warc receiver_capacitance1_rise]
+        set points {}
+        foreach s $slews {
+            foreach l $loads { lappend points [list $s $l] }
+        }
         set jobs {}
         set meta {}
         set k 0
         foreach state [dict get $arc switching] {
             incr k
-            set i 0
-            foreach s $slews {
-                set j 0
-                foreach l $loads {
-                    foreach e {rise fall} {
-                        set name "point.$cname.$from.$to.s$k.$e.i$i.j$j"
-                        lappend jobs [arc_point_job $kit $cell $netlist $arc $state $s $l $e $name \
-                            [expr {$receiver ? $config : {}}]]
-                        lappend meta $name [list $state $i $j $e]
-                    }
-                    incr j
-                }
-                incr i
+            foreach e {rise fall} {
+                set name "point.$cname.$from.$to.s$k.$e"
+                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $points $name \
+                    [expr {$receiver ? $config : {}}]]
+                lappend meta $name $e
             }
         }
         set res [::chargesheet::pool::run $jobs]
         # The worst state at each point, per table: dict table -> i,j -> value.
         set sim [dict create]
         set sense_bad 0
-        dict for {name m} $meta {
-            lassign $m state i j e
-            set r [dict get $res $name measures]
-            lassign [observed $kit $r] oe tr
-            # Sense: a positive_unate arc follows its input, negative inverts.
-            set follows [expr {$oe eq $e}]
-            set ws [dict get $warc timing_sense]
-            if {($ws eq "positive_unate" && !$follows) || ($ws eq "negative_unate" && $follows)} {
-                incr sense_bad
-            }
-            set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
-            if {$receiver} {
-                lassign [window_caps $kit $config $e $r] c1 c2
-                lappend vals receiver_capacitance1_$e $c1 receiver_capacitance2_$e $c2
-            }
-            foreach {table v} $vals {
-                if {![dict exists $sim $table "$i,$j"] || $v > [dict get $sim $table "$i,$j"]} {
-                    dict set sim $table "$i,$j" $v
+        set nl [llength $loads]
+        dict for {name e} $meta {
+            for {set p 0} {$p < [llength $points]} {incr p} {
+                set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
+                set r [point_measures $res $name $p]
+                lassign [observed $kit $r] oe tr
+                # Sense: a positive_unate arc follows its input, negative inverts.
+                set follows [expr {$oe eq $e}]
+                set ws [dict get $warc timing_sense]
+                if {($ws eq "positive_unate" && !$follows) || ($ws eq "negative_unate" && $follows)} {
+                    incr sense_bad
+                }
+                set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
+                if {$receiver} {
+                    lassign [window_caps $kit $config $e $r] c1 c2
+                    lappend vals receiver_capacitance1_$e $c1 receiver_capacitance2_$e $c2
+                }
+                foreach {table v} $vals {
+                    if {![dict exists $sim $table "$i,$j"] || $v > [dict get $sim $table "$i,$j"]} {
+                        dict set sim $table "$i,$j" $v
+                    }
                 }
             }
         }
@@ -216,13 +253,14 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
         foreach state [dict get $arc switching] {
             incr k
             foreach e {rise fall} {
-                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $slew $cmax $e "maxcap.$cname.$from.$to.s$k.$e"]
+                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e [list [list $slew $cmax]] \
+                    "maxcap.$cname.$from.$to.s$k.$e"]
             }
         }
         set res [::chargesheet::pool::run $jobs]
         set worst 0.0
         foreach j $jobs {
-            lassign [observed $kit [dict get $res [dict get $j name] measures]] oe tr
+            lassign [observed $kit [point_measures $res [dict get $j name] 0]] oe tr
             set worst [expr {max($worst, $tr)}]
         }
         lappend gates [gate "$cname $to max_capacitance: worst transition there vs kit max transition ($k states)" delay \

@@ -8,9 +8,9 @@
 #               (class cap)
 #   replay      rise/fall_capacitance and capacitance: a driver and series
 #               resistor drive the pin, then a grounded cap of the written
-#               value; driven-node delay (class delay) and the bisected cap
-#               that reproduces it (class cap), per edge and driver, the
-#               worst of every sensitising side state
+#               value; driven-node delay (class delay) and the cap that
+#               reproduces it, bisected inside ngspice (class cap), per edge
+#               and driver, the worst of every sensitising side state
 # arcs.tcl checks the timing groups (NLDM and receiver tables at midpoints,
 # timing_sense, max_capacitance); receiver.tcl the receiver model under
 # gate drivers and the capacitance range.
@@ -203,17 +203,54 @@ proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv load outloa
         TSTEP $tstep TSTOP $tstop WAVES $wl] $outs]
 }
 
+# replay_bisect_job kit cell netlist arc edge drv cw outload targets name
+# ?waves? -- one check/decks/replay_bisect.sp deck: the driver drives a
+# grounded cap of the written value cw (point 0), then bisects the cap for
+# each target delay (points 1 ...), bisect_steps steps by count over
+# cw/bisect_span .. cw*bisect_span.
+proc ::chargesheet::check::replay_bisect_job {kit cell netlist arc edge drv cw targets name {waves ""}} {
+    set d [dict get [setting char drivers] $drv]
+    set pin [dict get $arc from]
+    set de [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set slew [lindex [dict get $kit slews] [setting char driver_slew_index]]
+    set t0 [setting char settle]
+    lassign [ramp_points $kit $slew $de $t0] dv0 dv1 dt1
+    set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
+    lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
+    set span [setting char bisect_span]
+    set wl ""
+    set outs {}
+    if {$waves ne ""} {
+        set wl "wrdata $waves v($pin) v(drv_in)"
+        set outs [list $waves]
+    }
+    set j [job $kit $cell $netlist $name replay_bisect.sp [dict create \
+        DRIVER $drv WN [dict get $d wn] WP [dict get $d wp] L [dict get $d l] R [dict get $d r] \
+        PIN $pin EDGE $edge CW [format %.6e $cw] \
+        LO [format %.6e [expr {$cw / $span}]] HI [format %.6e [expr {$cw * $span}]] \
+        STEPS [setting char bisect_steps] TARGETS [padded [lmap t $targets { format %.7e $t }]] \
+        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 $dt1 \
+        TBASE [format %.6e [expr {$dt1 + 1e-9}]] TAU [format %.6e [expr {20 * ([dict get $d r] + 2e4)}]] \
+        TSTEP_MIN [setting char step] STEPS_PER_RUN 5000 \
+        VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 \
+        WAVES $wl] $outs]
+    dict set j points [concat [list "written [format %.6e $cw] F"] \
+        [lmap t $targets { format "target %.6g s" $t }]]
+    return $j
+}
+
 # replay kit cell netlist written loads -- for each input pin, edge and
-# driver: the driven node's delay with the cell, with a grounded cap of the
-# written value (rise_capacitance for a rising pin), and the cap found by
-# bisection (bisect_steps, by count) that reproduces the cell's delay.
-# loads: dict pin -> the output load used when the pin cap was measured.
-# Result: dict {gates {...} runs {...} waves {...}}.
+# driver: the driven node's delay with the cell (a deck per state), with a
+# grounded cap of the written value (rise_capacitance for a rising pin),
+# and the cap found by bisection (bisect_steps, by count, inside ngspice:
+# one deck per pin, edge and driver, a point per state) that reproduces the
+# cell's delay. loads: dict pin -> the output load used when the pin cap was
+# measured. Result: dict {gates {...} runs {...}}.
 proc ::chargesheet::check::replay {kit cell netlist written loads} {
     set cname [dict get $cell name]
     set combos {}
     set jobs {}
-    set writtens {}
+    set groups [dict create]
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]
         set to [dict get $arc to]
@@ -222,19 +259,14 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             foreach drv [dict keys [setting char drivers]] {
                 set wtag "$cname.$pin.$edge.$drv"
                 set waves [expr {$drv eq "weak" ? "replay.dat" : ""}]
-                if {$wtag ni $writtens} {
-                    lappend writtens $wtag
-                    lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [list cap $cw] \
-                        [dict get $loads $pin] "replay.$wtag.written" $waves]
-                }
+                dict set groups $wtag [dict create arc $arc edge $edge drv $drv cw $cw waves $waves keys {}]
                 set k 0
                 foreach s [dict get $arc switching] {
                     set tag "$cname.$pin.$to.$edge.$drv.s[incr k]"
                     set label [::chargesheet::cells::state_label [dict get $s side]]
-                    dict set combos [list $pin $to $edge $drv $label] [dict create arc $arc cw $cw \
-                        tag $tag wtag $wtag \
-                        lo [expr {$cw / [setting char bisect_span]}] \
-                        hi [expr {$cw * [setting char bisect_span]}]]
+                    set key [list $pin $to $edge $drv $label]
+                    dict set combos $key [dict create arc $arc cw $cw tag $tag wtag $wtag]
+                    dict set groups $wtag keys [linsert [dict get $groups $wtag keys] end $key]
                     lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [list cell [dict get $s side]] \
                         [dict get $loads $pin] "replay.$tag.cell" [expr {$k == 1 ? $waves : ""}]]
                 }
@@ -244,34 +276,31 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
     set res [::chargesheet::pool::run $jobs]
     dict for {key c} $combos {
         set tag [dict get $c tag]
-        set wtag [dict get $c wtag]
         dict set combos $key target [dict get $res replay.$tag.cell measures node_delay]
-        dict set combos $key written_delay [dict get $res replay.$wtag.written measures node_delay]
         dict set combos $key cell_slew [dict get $res replay.$tag.cell measures node_slew]
-        dict set combos $key written_slew [dict get $res replay.$wtag.written measures node_slew]
-        if {[dict exists $res replay.$tag.cell files replay.dat]} {
-            dict set combos $key waves [list cell [dict get $res replay.$tag.cell files replay.dat] \
-                written [dict get $res replay.$wtag.written files replay.dat]]
-        }
     }
-    # Bisection, all combinations stepping together, limited by count.
-    for {set k 0} {$k < [setting char bisect_steps]} {incr k} {
-        set jobs {}
-        dict for {key c} $combos {
-            lassign $key pin to edge drv label
-            set mid [expr {sqrt([dict get $c lo] * [dict get $c hi])}]
-            dict set combos $key mid $mid
-            lappend jobs [replay_job $kit $cell $netlist [dict get $c arc] $edge $drv \
-                [list cap [format %.6e $mid]] [dict get $loads $pin] "replay.[dict get $c tag].b$k"]
-        }
-        set res [::chargesheet::pool::run $jobs]
-        dict for {key c} $combos {
-            set d [dict get $res replay.[dict get $c tag].b$k measures node_delay]
-            if {$d < [dict get $c target]} {
-                dict set combos $key lo [dict get $c mid]
-            } else {
-                dict set combos $key hi [dict get $c mid]
+    set jobs {}
+    dict for {wtag g} $groups {
+        set targets [lmap key [dict get $g keys] { dict get $combos $key target }]
+        lappend jobs [replay_bisect_job $kit $cell $netlist [dict get $g arc] [dict get $g edge] \
+            [dict get $g drv] [dict get $g cw] $targets "replay.$wtag.bisect" [dict get $g waves]]
+    }
+    set bres [::chargesheet::pool::run $jobs]
+    dict for {wtag g} $groups {
+        set r [dict get $bres replay.$wtag.bisect]
+        set k 0
+        foreach key [dict get $g keys] {
+            incr k
+            set c [dict get $combos $key]
+            dict set c written_delay [::chargesheet::pool::point_value $r 0 node_delay]
+            dict set c written_slew [::chargesheet::pool::point_value $r 0 node_slew]
+            dict set c lo [::chargesheet::pool::point_value $r $k lo]
+            dict set c hi [::chargesheet::pool::point_value $r $k hi]
+            if {[dict exists $res replay.[dict get $c tag].cell files replay.dat]} {
+                dict set c waves [list cell [dict get $res replay.[dict get $c tag].cell files replay.dat] \
+                    written [dict get $r files replay.dat]]
             }
+            dict set combos $key $c
         }
     }
     # Per pin, edge and driver, the worst state: the largest cell delay and

@@ -63,7 +63,7 @@ proc ::chargesheet::check::gate {name class got want {note ""}} {
     dict set r name $name
     dict set r class $class
     dict set r note $note
-    lappend log $r
+    record $r
     return $r
 }
 
@@ -76,8 +76,7 @@ proc ::chargesheet::check::median_gate {name class errors {note ""}} {
     set r [dict create got $m want 0.0 err $m rel_err $m bound [dict get $l rel] \
         pass [expr {abs($m) <= [dict get $l rel]}] name $name class $class \
         note "median of [llength $errors] errors. $note"]
-    variable log
-    lappend log $r
+    record $r
     return $r
 }
 
@@ -87,17 +86,45 @@ proc ::chargesheet::check::count_gate {name got want {note ""}} {
     variable log
     set r [dict create got $got want $want err [expr {$got - $want}] rel_err 0 \
         bound 0 pass [expr {$got == $want}] name $name class count note $note]
-    lappend log $r
+    record $r
     return $r
+}
+
+# record r -- append a gate to the log, tagged with the coroutine that
+# recorded it (see order_gates).
+proc ::chargesheet::check::record {r} {
+    variable log
+    variable tags
+    lappend log $r
+    lappend tags [info coroutine]
 }
 
 # gates ?-clear? -- the gates recorded so far, in order.
 proc ::chargesheet::check::gates {args} {
     variable log
-    if {![info exists log]} { set log {} }
+    variable tags
+    if {![info exists log]} { set log {} ; set tags {} }
     set out $log
-    if {"-clear" in $args} { set log {} }
+    if {"-clear" in $args} { set log {} ; set tags {} }
     return $out
+}
+
+# order_gates from -- put the gates recorded since index `from` by scripts
+# run side by side (pool::together, whose coroutines end in .N, N the
+# script's place) in the order of the scripts: the order they were recorded
+# in follows the jobs' timing, this one does not.
+proc ::chargesheet::check::order_gates {from} {
+    variable log
+    variable tags
+    set items {}
+    foreach r [lrange $log $from end] t [lrange $tags $from end] {
+        set k [expr {[regexp {\.(\d+)$} $t -> n] ? $n : -1}]
+        lappend items [list $k $r $t]
+    }
+    set items [lsort -integer -index 0 $items]
+    set log [concat [lrange $log 0 $from-1] [lmap i $items { lindex $i 1 }]]
+    set tags [concat [lrange $tags 0 $from-1] [lmap i $items { lindex $i 2 }]]
+    return
 }
 
 
@@ -144,7 +171,7 @@ proc ::chargesheet::check::bound_gate {name class got want side {note ""}} {
     dict set r class $class
     dict set r note $note
     dict set r side $side
-    lappend log $r
+    record $r
     return $r
 }
 

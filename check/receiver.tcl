@@ -12,7 +12,10 @@
 #                      rise/fall_capacitance_range (class cap)
 #   rc_limited         ideal ramps through R, cell vs model: reported only
 #
-# One deck, check/decks/receiver.sp; stimulus and thresholds from
+# Two decks: check/decks/receiver.sp, a .control loop over points that share
+# a driver and differ in what is swept (the cell's load, the model's C1 and
+# C2, a grounded cap, the ramp and series R), and receiver_bisect.sp, the
+# range's bisection inside ngspice; stimulus and thresholds from
 # check/stimulus.tcl. Nothing from measure/ or decks/templates/. Every
 # procedure takes ?-receiver DICT? (default: the spec's receiver block).
 
@@ -72,6 +75,11 @@ proc ::chargesheet::check::rx_run {jobs} {
 # condition always renders the same text).
 proc ::chargesheet::check::rx_num {x} {
     return [format %.6e $x]
+}
+
+# rx_same a b -- 1 if a and b agree to the 7 digits ngspice prints.
+proc ::chargesheet::check::rx_same {a b} {
+    return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}]
 }
 
 # rx_other edge -- the opposite edge.
@@ -212,88 +220,202 @@ proc ::chargesheet::check::rx_drive {kit cell receiver pin cond} {
         note "$note, $r ohm, ramp [format %.4g $slew] s (kit slew index [dict get $d slew_index])"]
 }
 
-# rx_job kit cell netlist name pin edge drive load -- one receiver.sp deck.
-# load: {cell SIDE TO CLOAD} (the cell, side inputs at SIDE, TO loaded),
-# {model C1 C2} (the two-segment receiver model) or {cap C} (grounded).
-# tstop and step grow with the largest capacitance in the deck.
-proc ::chargesheet::check::rx_job {kit cell netlist name pin edge drive load} {
+# rx_tstop kit drive cmax -- {tstop tstep} of a run whose largest
+# capacitance is cmax (at least cap_floor): long enough for a capacitance
+# written 1000x too large to cross every threshold and fail on value.
+proc ::chargesheet::check::rx_tstop {kit drive cmax} {
     set t0 [setting receiver settle]
-    lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] dv0 dv1 dt1
-    set cmax [setting receiver cap_floor]
-    switch -- [lindex $load 0] {
+    lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] - - dt1
+    set cmax [expr {max([setting receiver cap_floor], $cmax)}]
+    set tstop [expr {$dt1 + [setting receiver window] + [setting receiver tau_factor] \
+        * ([dict get $drive r] + [setting receiver r_drive]) * $cmax}]
+    return [list $tstop [expr {max([setting receiver step], $tstop / [setting receiver steps])}]]
+}
+
+# rx_driver_lines drive -- the driver's lines with RDRV's value as R: two
+# drives whose lines agree here differ at most in the series resistor.
+proc ::chargesheet::check::rx_driver_lines {drive} {
+    return [regsub -line {^(RDRV \S+ \S+) \S+$} [dict get $drive text] {\1 R}]
+}
+
+# rx_job kit cell netlist name pin edge points -- one batched receiver.sp
+# deck: a transient per point {drive load}, in a .control loop. The points
+# share the driver (up to its series resistor) and the kind of load; what
+# differs is swept: the driver's ramp, RDRV, and the load's value:
+#   {cell SIDE TO CLOAD}  the cell, side inputs at SIDE, TO on CLOAD (swept)
+#   {model C1 C2}         the two-segment receiver model (CRX1 and FRX2's
+#                         gain swept)
+#   {cap C}               a grounded cap (CPIN swept)
+# tstop and step grow with the largest capacitance of each point.
+proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
+    set t0 [setting receiver settle]
+    lassign [lindex $points 0] drive load
+    set kind [lindex $load 0]
+    set cols [dict create ramp_end {} stop {} step {}]
+    set labels {}
+    foreach pt $points {
+        lassign $pt d l
+        if {[lindex $l 0] ne $kind || [rx_driver_lines $d] ne [rx_driver_lines $drive]
+                || [dict get $d in_edge] ne [dict get $drive in_edge]
+                || ($kind eq "cell" && [lrange $l 0 2] ne [lrange $load 0 2])} {
+            return -code error "receiver check $name: the points of one deck must share the driver and the load but for the swept values"
+        }
+        lassign [ramp_points $kit [dict get $d slew] [dict get $d in_edge] $t0] - - dt1
+        set cmax 0.0
+        switch -- $kind {
+            cell {
+                dict lappend cols cload [rx_num [lindex $l 3]]
+                set what "[lindex $l 2] on [rx_num [lindex $l 3]] F"
+            }
+            model {
+                lassign $l - c1 c2
+                set cmax [expr {max(abs($c1), abs($c2))}]
+                dict lappend cols c1 [rx_num $c1]
+                dict lappend cols gain [rx_num [expr {($c2 - $c1) * 1e15}]]
+                set what "C1 [rx_num $c1] F, C2 [rx_num $c2] F"
+            }
+            cap {
+                set cmax [expr {abs([lindex $l 1])}]
+                dict lappend cols cpin [rx_num [lindex $l 1]]
+                set what "cap [rx_num [lindex $l 1]] F"
+            }
+            default { return -code error "receiver check $name: unknown load $kind" }
+        }
+        if {[dict get $d r] != 0} { dict lappend cols rdrv [dict get $d r] }
+        lassign [rx_tstop $kit $d $cmax] tstop tstep
+        dict lappend cols ramp_end [rx_num $dt1]
+        dict lappend cols stop [format %.6g $tstop]
+        dict lappend cols step [format %.4g $tstep]
+        lappend labels "ramp [format %.4g [dict get $d slew]] s, [dict get $d r] ohm, $what"
+    }
+    switch -- $kind {
         cell {
-            lassign $load - side to cload
-            set text "[sources $kit $side]\nCLOAD $to 0 [rx_num $cload]\nXDUT [dict get $cell port_order] [dict get $cell name]"
-            set note "the cell ([::chargesheet::cells::state_label $side]) with $to on [rx_num $cload] F"
+            lassign $load - side to
+            set text "[sources $kit $side]\nCLOAD $to 0 1e-15\nXDUT [dict get $cell port_order] [dict get $cell name]"
+            set note "the cell ([::chargesheet::cells::state_label $side]) with $to on CLOAD"
+            set alters [list "alter CLOAD = cload\[k\]"]
         }
         model {
-            lassign $load - c1 c2
-            set cmax [expr {max($cmax, abs($c1), abs($c2))}]
             # (C2-C1) w(v) dv/dt, w = 0.5 (1 +- tanh(x/a)), x = v - vth,
             # drawn as d/dt of its charge (C2-C1) * 0.5 (x +- a ln cosh(x/a))
-            # (ln cosh written so that it cannot overflow): the charge, in
-            # fC, on a behavioural source, a 1 fF capacitor carries its
-            # derivative, a CCCS draws it from the pin. The current
-            # `(C2-C1)*w*ddt(v)` stalled on "timestep too small" when C2 was
-            # 1000x C1 (a planted unit fault), and at 1 ps steps missed the
-            # fine-step slew by 0.7 % where this form missed by 0.02 %.
+            # (ln cosh written so that it cannot overflow): the normalised
+            # charge on a behavioural source, a 1 fF capacitor carries its
+            # derivative and a CCCS of gain (C2-C1)/1 fF draws it from the
+            # pin. The current `(C2-C1)*w*ddt(v)` stalled on "timestep too
+            # small" when C2 was 1000x C1 (a planted unit fault), and at 1 ps
+            # steps missed the fine-step slew by 0.7 % where this form
+            # missed by 0.02 %.
             set sign [expr {$edge eq "rise" ? "+" : "-"}]
             set a [setting receiver w_width]
             set x "(v($pin)-[vth $kit input $edge])"
             set q "0.5*($x${sign}$a*(abs($x/$a)+ln(1+exp(-2*abs($x/$a)))))"
-            set text [join [list "CRX1 $pin 0 [rx_num $c1]" \
-                "BRXQ rxq 0 V=([rx_num $c2]-([rx_num $c1]))*1e15*$q" \
+            set text [join [list "CRX1 $pin 0 1e-15" "BRXQ rxq 0 V=$q" \
                 "CRXQ rxq rxqm 1e-15" "VRXQ rxqm 0 0" "FRX2 $pin 0 VRXQ 1"] \n]
-            set note "the receiver model C1 [rx_num $c1] F, C2 [rx_num $c2] F"
+            set note "the receiver model: C1 on CRX1, (C2-C1) / 1 fF as FRX2's gain"
+            set alters [list "alter CRX1 = c1\[k\]" "alter FRX2 gain = gain\[k\]"]
         }
         cap {
-            set c [lindex $load 1]
-            set cmax [expr {max($cmax, abs($c))}]
-            set text "CPIN $pin 0 [rx_num $c]"
-            set note "a grounded cap [rx_num $c] F"
+            set text "CPIN $pin 0 1e-15"
+            set note "a grounded cap CPIN"
+            set alters [list "alter CPIN = cpin\[k\]"]
         }
     }
-    set tstop [expr {$dt1 + [setting receiver window] + [setting receiver tau_factor] \
-        * ([dict get $drive r] + [setting receiver r_drive]) * $cmax}]
-    set tstep [expr {max([setting receiver step], $tstop / [setting receiver steps])}]
+    if {[dict get $drive r] != 0} { lappend alters "alter RDRV = rdrv\[k\]" }
+    set lines [list "* The points, an entry each: [join [dict keys $cols] {, }]."]
+    dict for {c v} $cols { lappend lines "compose $c values [padded $v]" }
+    lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] dv0 dv1
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
-    return [job $kit $cell $netlist $name receiver.sp [dict create \
+    set j [job $kit $cell $netlist $name receiver.sp [dict create \
         PIN $pin EDGE $edge DRIVE_NOTE [dict get $drive note] LOAD_NOTE $note \
+        SWEEP_NOTE "[join [dict keys $cols] {, }]" \
         DRIVE_EDGE [dict get $drive in_edge] DRIVER [dict get $drive text] LOAD $text \
-        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 [rx_num $dt1] \
+        DV0 $dv0 DV1 $dv1 DT0 $t0 POINTS [join $lines \n] \
+        ALTERS [join [lmap l $alters { string cat "  " $l }] \n] \
         VTH_DRV [vth $kit input [dict get $drive in_edge]] VTH [vth $kit input $edge] \
-        VS1 $vs1 VS2 $vs2 TSTEP [format %.4g $tstep] TSTOP [format %.6g $tstop]]]
+        VS1 $vs1 VS2 $vs2]]
+    dict set j points $labels
+    return $j
+}
+
+# rx_bisect_job kit cell netlist name pin edge drive targets -- one
+# receiver_bisect.sp deck: for each target {delay lo hi}, bisect_steps
+# steps on a grounded cap driven by `drive` (geometric midpoints by count).
+proc ::chargesheet::check::rx_bisect_job {kit cell netlist name pin edge drive targets} {
+    set t0 [setting receiver settle]
+    lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] dv0 dv1 dt1
+    # tstop = tbase + tau * max(C, cap_floor), as rx_tstop.
+    set tau [expr {[setting receiver tau_factor] * ([dict get $drive r] + [setting receiver r_drive])}]
+    set tbase [expr {$dt1 + [setting receiver window]}]
+    set j [job $kit $cell $netlist $name receiver_bisect.sp [dict create \
+        PIN $pin EDGE $edge DRIVE_NOTE [dict get $drive note] \
+        DRIVE_EDGE [dict get $drive in_edge] DRIVER [dict get $drive text] \
+        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 [rx_num $dt1] \
+        TARGETS [padded [lmap t $targets { rx_num [lindex $t 0] }]] \
+        LOS [padded [lmap t $targets { rx_num [lindex $t 1] }]] \
+        HIS [padded [lmap t $targets { rx_num [lindex $t 2] }]] \
+        STEPS [setting receiver bisect_steps] \
+        TBASE [rx_num $tbase] TAU [rx_num $tau] CAP_FLOOR [setting receiver cap_floor] \
+        TSTEP_MIN [setting receiver step] STEPS_PER_RUN [setting receiver steps] \
+        VTH_DRV [vth $kit input [dict get $drive in_edge]] VTH [vth $kit input $edge]]]
+    dict set j points [lmap t $targets { format "target %.6g s" [lindex $t 0] }]
+    return $j
 }
 
 
-# rx_measured kit res name -- {delay slew} of a receiver.sp run: driven-node
-# delay, and the pin's transition between the slew thresholds / derate.
-proc ::chargesheet::check::rx_measured {kit res name} {
-    set m [dict get $res $name measures]
-    return [list [dict get $m node_delay] \
-        [expr {[dict get $m node_slew] / [dict get $kit thresholds slew_derate]}]]
+# rx_sweep kit cell netlist items -- run receiver.sp points, batched: items
+# are {deck pin edge drive load}; the items naming one deck become its
+# points (rx_job), in order. One pool call. Result: {delay slew} per item,
+# in order: the driven-node delay, and the pin's transition between the
+# slew thresholds / derate.
+proc ::chargesheet::check::rx_sweep {kit cell netlist items} {
+    set decks [dict create]
+    set where {}
+    foreach it $items {
+        lassign $it deck pin edge drive load
+        if {![dict exists $decks $deck]} { dict set decks $deck [list $pin $edge {}] }
+        set pts [lindex [dict get $decks $deck] 2]
+        lappend where [list $deck [llength $pts]]
+        lappend pts [list $drive $load]
+        dict set decks $deck [list $pin $edge $pts]
+    }
+    set jobs {}
+    dict for {deck d} $decks {
+        lassign $d pin edge pts
+        lappend jobs [rx_job $kit $cell $netlist $deck $pin $edge $pts]
+    }
+    set res [rx_run $jobs]
+    set derate [dict get $kit thresholds slew_derate]
+    return [lmap w $where {
+        lassign $w deck k
+        set r [dict get $res $deck]
+        list [::chargesheet::pool::point_value $r $k node_delay] \
+            [expr {[::chargesheet::pool::point_value $r $k node_slew] / $derate}]
+    }]
+}
+
+# rx_deck cell pin cond what -- the name of the batched deck a condition's
+# run belongs to: conditions that differ only in their load share one.
+proc ::chargesheet::check::rx_deck {cell pin cond what} {
+    set side [string map {" " _ = ""} [dict get $cond label]]
+    return "rx.[dict get $cell name].$pin.[dict get $cond edge].[dict get $cond driver].[dict get $cond to].[dict get $cond mode].$side.$what"
 }
 
 # rx_cell_round kit cell netlist receiver conds -- run (a) of every
-# condition (driver + R + the cell), one pool call; the same deck text in
-# every procedure, so the cache serves it once. Result: list of
-# {pin cond drive delay slew}, in the order of conds.
+# condition (driver + R + the cell), one pool call, a deck per driver, edge
+# and side state; the same deck texts in every procedure, so the cache
+# serves them once. Result: list of {pin cond drive delay slew}, in the
+# order of conds.
 proc ::chargesheet::check::rx_cell_round {kit cell netlist receiver conds} {
-    set jobs {}
+    set items {}
     set meta {}
     foreach {pin c} $conds {
         set drive [rx_drive $kit $cell $receiver $pin $c]
-        set name "rx.[dict get $cell name].$pin.[dict get $c id].cell"
-        lappend jobs [rx_job $kit $cell $netlist $name $pin [dict get $c edge] $drive \
+        lappend items [list [rx_deck $cell $pin $c cell] $pin [dict get $c edge] $drive \
             [list cell [dict get $c side] [dict get $c to] [dict get $c load]]]
-        lappend meta [list $pin $c $drive $name]
+        lappend meta [list $pin $c $drive]
     }
-    set res [rx_run $jobs]
-    return [lmap m $meta {
-        lassign $m pin c drive name
-        list $pin $c $drive {*}[rx_measured $kit $res $name]
-    }]
+    return [lmap m $meta r [rx_sweep $kit $cell $netlist $items] { concat $m $r }]
 }
 
 # rx_worst_gate name class items -- gate the worst of items ({got want
@@ -324,26 +446,26 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
     set conds [rx_conditions $cell $written $receiver]
     foreach {pin c} $conds { rx_lookup $cell $written $pin $c "" }
     set cellruns [rx_cell_round $kit $cell $netlist $receiver $conds]
-    set jobs {}
+    set items {}
     set runs {}
     foreach cr $cellruns {
         lassign $cr pin c drive delay slew
         lassign [rx_lookup $cell $written $pin $c $slew] c1 c2
-        set name "rx.$cname.$pin.[dict get $c id].model"
-        lappend jobs [rx_job $kit $cell $netlist $name $pin [dict get $c edge] $drive [list model $c1 $c2]]
+        # One deck per driver and edge: the model's values are swept.
+        set deck "rx.$cname.$pin.[dict get $c edge].[dict get $c driver].model"
+        lappend items [list $deck $pin [dict get $c edge] $drive [list model $c1 $c2]]
         lappend runs [dict create id [dict get $c id] pin $pin edge [dict get $c edge] \
             driver [dict get $c driver] mode [dict get $c mode] label [dict get $c label] \
             load [dict get $c load] cell_delay $delay model_delay {} cell_slew $slew \
-            model_slew {} lookup_slew $slew c1 $c1 c2 $c2 job $name]
+            model_slew {} lookup_slew $slew c1 $c1 c2 $c2]
     }
-    set res [rx_run $jobs]
     set groups [dict create]
-    set runs [lmap r $runs {
-        lassign [rx_measured $kit $res [dict get $r job]] d s
+    set runs [lmap r $runs m [rx_sweep $kit $cell $netlist $items] {
+        lassign $m d s
         dict set r model_delay $d
         dict set r model_slew $s
         dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r
-        dict remove $r job
+        set r
     }]
     set gates {}
     dict for {key rs} $groups {
@@ -391,22 +513,33 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
         lappend state [dict create pin $pin cond $c drive $drive target $delay \
             lo $lo hi $hi lo0 $lo hi0 $hi]
     }
-    for {set k 0} {$k < [setting receiver bisect_steps]} {incr k} {
-        set jobs {}
-        set state [lmap s $state {
-            set mid [expr {sqrt([dict get $s lo] * [dict get $s hi])}]
-            set c [dict get $s cond]
-            set name "rx.$cname.[dict get $s pin].[dict get $c id].b$k"
-            lappend jobs [rx_job $kit $cell $netlist $name [dict get $s pin] [dict get $c edge] \
-                [dict get $s drive] [list cap $mid]]
-            dict merge $s [dict create mid $mid name $name]
-        }]
-        set res [rx_run $jobs]
-        set state [lmap s $state {
-            set d [lindex [rx_measured $kit $res [dict get $s name]] 0]
-            dict set s [expr {$d < [dict get $s target] ? "lo" : "hi"}] [dict get $s mid]
-        }]
+    # The bisection runs inside ngspice: a deck per pin, edge and driver,
+    # a point per condition (its target delay and span).
+    set decks [dict create]
+    set where {}
+    foreach s $state {
+        set c [dict get $s cond]
+        set deck "rx.$cname.[dict get $s pin].[dict get $c edge].[dict get $c driver].bisect"
+        if {![dict exists $decks $deck]} {
+            dict set decks $deck [list [dict get $s pin] [dict get $c edge] [dict get $s drive] {}]
+        }
+        lassign [dict get $decks $deck] p e d targets
+        lappend where [list $deck [llength $targets]]
+        lappend targets [list [dict get $s target] [dict get $s lo] [dict get $s hi]]
+        dict set decks $deck [list $p $e $d $targets]
     }
+    set jobs {}
+    dict for {deck v} $decks {
+        lassign $v p e d targets
+        lappend jobs [rx_bisect_job $kit $cell $netlist $deck $p $e $d $targets]
+    }
+    set res [rx_run $jobs]
+    set state [lmap s $state w $where {
+        lassign $w deck k
+        dict set s lo [::chargesheet::pool::point_value [dict get $res $deck] $k lo]
+        dict set s hi [::chargesheet::pool::point_value [dict get $res $deck] $k hi]
+        dict set s deck [dict get $res $deck deck_path]
+    }]
     set runs {}
     set groups [dict create]
     foreach s $state {
@@ -415,8 +548,8 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
             driver [dict get $c driver] mode [dict get $c mode] label [dict get $c label] \
             load [dict get $c load] ceq [expr {sqrt([dict get $s lo] * [dict get $s hi])}] \
             cell_delay [dict get $s target] at_span_end [expr {
-                [dict get $s lo] == [dict get $s lo0] ? "lo" :
-                [dict get $s hi] == [dict get $s hi0] ? "hi" : ""}]]
+                [rx_same [dict get $s lo] [dict get $s lo0]] ? "lo" :
+                [rx_same [dict get $s hi] [dict get $s hi0]] ? "hi" : ""}]]
         lappend runs $r
         dict lappend groups [list [dict get $s pin] [dict get $c edge]] $r
     }
@@ -455,7 +588,7 @@ proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
     set cname [dict get $cell name]
     set derate [dict get $kit thresholds slew_derate]
     set items {}
-    set jobs {}
+    set meta {}
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]; set to [dict get $arc to]
         set axis [dict get [rx_written_arc $cell $written $pin $to] loads]
@@ -468,35 +601,33 @@ proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
                 foreach r [dict get $rc r] {
                     foreach st [dict get $arc switching] {
                         set label [::chargesheet::cells::state_label [dict get $st side]]
-                        set id "$edge.s[format %.4g $s].r$r.$to.[string map {" " _ = ""} $label]"
+                        set side [string map {" " _ = ""} $label]
+                        set id "$edge.s[format %.4g $s].r$r.$to.$side"
                         set c [dict create id $id edge $edge to $to mode switching load $load]
                         rx_lookup $cell $written $pin $c ""
                         set drive [dict create in_edge $edge slew [expr {$s / $derate}] r $r \
                             text [expr {$r == 0 ? "VDRV0 drvin $pin 0" : "RDRV drvin $pin $r"}] \
-                            note "an ideal ramp of $s s through $r ohm"]
-                        set name "rxrc.$cname.$pin.$id"
-                        lappend jobs [rx_job $kit $cell $netlist $name.cell $pin $edge $drive \
-                            [list cell [dict get $st side] $to $load]]
-                        lappend items [list $pin $c $drive $name \
+                            note "an ideal ramp through a resistor"]
+                        # A deck per pin, edge, side state and kind of drive (R or none).
+                        set deck "rxrc.$cname.$pin.$edge.$to.$side.[expr {$r == 0 ? "direct" : "r"}]"
+                        lappend items [list $deck.cell $pin $edge $drive [list cell [dict get $st side] $to $load]]
+                        lappend meta [list $pin $c $drive $deck \
                             [dict create pin $pin edge $edge slew $s r $r label $label to $to load $load]]
                     }
                 }
             }
         }
     }
-    set res [rx_run $jobs]
-    set jobs {}
-    set items [lmap it $items {
-        lassign $it pin c drive name row
-        lassign [rx_measured $kit $res $name.cell] d sl
+    set models {}
+    set meta [lmap m $meta cr [rx_sweep $kit $cell $netlist $items] {
+        lassign $m pin c drive deck row
+        lassign $cr d sl
         lassign [rx_lookup $cell $written $pin $c $sl] c1 c2
-        lappend jobs [rx_job $kit $cell $netlist $name.model $pin [dict get $c edge] $drive [list model $c1 $c2]]
-        list $name [dict merge $row [dict create cell_delay $d cell_slew $sl]]
+        lappend models [list $deck.model $pin [dict get $c edge] $drive [list model $c1 $c2]]
+        dict merge $row [dict create cell_delay $d cell_slew $sl]
     }]
-    set res [rx_run $jobs]
-    set rows [lmap it $items {
-        lassign $it name row
-        lassign [rx_measured $kit $res $name.model] d sl
+    set rows [lmap row $meta mr [rx_sweep $kit $cell $netlist $models] {
+        lassign $mr d sl
         dict merge $row [dict create model_delay $d model_slew $sl \
             delay_err [expr {$d - [dict get $row cell_delay]}] \
             slew_err [expr {$sl - [dict get $row cell_slew]}]]

@@ -76,14 +76,15 @@ test rx-replay-pass {3 fF tables: delay and slew gates pass on both edges, every
         expr {abs([dict get $x model_delay] - [dict get $x cell_delay]) < 0.2e-12}}]]
 } -result {{1 1 1 1} 6 1}
 
-test rx-range-pass {a range around 3 fF: every range gate passes; run (a) comes from the cache} -body {
+test rx-range-pass {a range around 3 fF: every range gate passes; run (a) comes from the cache; the bisection runs inside ngspice, a process per pin, edge and driver} -body {
     set r [::chargesheet::check::capacitance_range $kit $tmiller $tnet \
         [written $tmiller 3e-15 {2.9e-15 3.1e-15}] -receiver $rx]
+    set groups [lsort -unique [lmap x [dict get $r runs] { list [dict get $x pin] [dict get $x edge] [dict get $x driver] }]]
     list [passes $r] [lsort -unique [lmap x [dict get $r runs] {
         expr {abs([dict get $x ceq] - 3e-15) < 0.03e-15}}]] \
-        [expr {[dict get $r pool hits] >= [llength [dict get $r runs]]}] \
+        [expr {[dict get [::chargesheet::pool::last_run] ran] + [dict get [::chargesheet::pool::last_run] hits] == [llength $groups]}] \
         [dict get $r pool calls]
-} -result {{1 1 1 1 1 1} 1 1 13}
+} -result {{1 1 1 1 1 1} 1 1 2}
 
 test rx-replay-2f {2 fF tables: the delay gates fail on value} -body {
     set r [::chargesheet::check::receiver_replay $kit $tmiller $tnet \
@@ -150,8 +151,9 @@ test rx-deck-window {a model deck's stop time and step grow with its capacitance
     set d [::chargesheet::check::rx_drive $kit $tmiller $rx A $c]
     set out {}
     foreach cap {3e-15 3e-12} {
-        set j [::chargesheet::check::rx_job $kit $tmiller $tnet t A rise $d [list model $cap $cap]]
-        regexp -line {^\.tran (\S+) (\S+)} [dict get $j deck] -> step stop
+        set j [::chargesheet::check::rx_job $kit $tmiller $tnet t A rise [list [list $d [list model $cap $cap]]]]
+        regexp -line {^compose step values (\S+)} [dict get $j deck] -> step
+        regexp -line {^compose stop values (\S+)} [dict get $j deck] -> stop
         lappend out $step $stop
     }
     lassign $out s1 t1 s2 t2

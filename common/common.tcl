@@ -102,3 +102,50 @@ proc ::chargesheet::common::sha256_files {paths} {
     return $out
 }
 
+# resolve_include path dir -- absolute, normalised path; relative paths are taken
+# from the including file's folder, as ngspice does.
+proc ::chargesheet::common::resolve_include {path dir} {
+    return [file normalize [file join $dir $path]]
+}
+
+# include_closure files -- every file ngspice reads for these includes, following
+# nested .include/.inc and .lib FILE SECTION references (whole files are
+# scanned), absolute and deduplicated in first-seen order.
+proc ::chargesheet::common::include_closure {files} {
+    set seen [dict create]
+    set todo {}
+    foreach f $files { lappend todo [list $f {}] }
+    while {[llength $todo]} {
+        set todo [lassign $todo item]
+        lassign $item f from
+        if {[dict exists $seen $f]} continue
+        if {![file isfile $f]} {
+            set by [expr {$from eq "" ? "" : " (included by $from)"}]
+            return -code error "model file $f not found$by"
+        }
+        dict set seen $f 1
+        set nested [lmap p [includes_of $f] { list $p $f }]
+        # Depth first, so the order follows the order ngspice reads them.
+        set todo [concat $nested $todo]
+    }
+    return [dict keys $seen]
+}
+
+# includes_of path -- the files a file includes (absolute, in order),
+# memoised by path, size and modification time: the kit's model files are
+# megabytes and every pool call asks.
+proc ::chargesheet::common::includes_of {path} {
+    variable includes_memo
+    file stat $path st
+    set key [list $path $st(size) $st(mtime)]
+    if {[info exists includes_memo($key)]} { return $includes_memo($key) }
+    set out {}
+    foreach {- kw p sect} [regexp -all -inline -line -nocase \
+            {^[ \t]*\.(include|inc|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?} [read_file $path]] {
+        # `.lib NAME` alone opens a section; `.lib FILE NAME` reads FILE.
+        if {[string equal -nocase $kw lib] && $sect eq ""} continue
+        lappend out [resolve_include [string trim $p {"'}] [file dirname $path]]
+    }
+    set includes_memo($key) $out
+    return $out
+}

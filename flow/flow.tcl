@@ -3,7 +3,7 @@
 #
 #   signoff   layout, DRC (Magic full + KLayout), LVS (Netgen), R+C extraction
 #   measure   max_capacitance, NLDM and receiver tables on the kit's slew
-#             axis (one transient per point), held sweep, Miller part,
+#             axis (a table per ngspice process), held sweep, Miller part,
 #             single pin capacitances, capacitance ranges
 #   write     Liberty (per cell and merged), Verilog specify models, SDF of a
 #             small design mapped by Yosys
@@ -34,62 +34,107 @@ namespace eval ::chargesheet::flow {
 }
 
 # signoff name dir -- layout, DRC, LVS and R+C extraction of one cell, each
-# a gate. Result: dict {layout {...} drc {...} lvs {...} netlist PATH}.
+# a gate, served from the sign-off cache when nothing it reads has changed
+# (cells::signoff_cached). Result: dict {layout {...} drc {...} lvs {...}
+# netlist PATH hit 0|1}.
 proc ::chargesheet::flow::signoff {name dir} {
-    set lay [::chargesheet::cells::layout $name -build $dir]
-    set drc [::chargesheet::cells::drc $name -build $dir]
+    set so [::chargesheet::cells::signoff_cached $name -build $dir]
+    set drc [dict get $so drc]
     ::chargesheet::check::count_gate "$name Magic DRC drc(full) errors" [dict get $drc magic] 0
     ::chargesheet::check::count_gate "$name KLayout sky130A_mr.drc items" [dict get $drc klayout] 0
-    set lvs [::chargesheet::cells::lvs $name -build $dir]
+    set lvs [dict get $so lvs]
     ::chargesheet::check::count_gate "$name Netgen LVS: not a unique match" [expr {![dict get $lvs match]}] 0
     ::chargesheet::check::count_gate "$name Netgen LVS: property errors" [dict get $lvs property_errors] 0
-    set net [::chargesheet::cells::extract $name -build $dir -mode rc]
-    return [dict create layout $lay drc $drc lvs $lvs netlist $net]
+    return [dict create layout [dict get $so layout] drc $drc lvs $lvs netlist [dict get $so pex] \
+        signoff_hit [dict get $so hit]]
+}
+
+# output_tables kit cell netlist to -- max_capacitance of output `to`, then
+# the NLDM and switching receiver tables of every arc into it on its load
+# axis. Result: dict {maxcap {...} axis L tables {"FROM TO" {...} ...}}.
+proc ::chargesheet::flow::output_tables {kit cell netlist to} {
+    set arcs [lmap a [::chargesheet::cells::arcs $cell] {
+        expr {[dict get $a to] eq $to ? $a : [continue]}
+    }]
+    set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist [lindex $arcs 0]]
+    set axis [::chargesheet::measure::load_axis [dict get $mc max_capacitance]]
+    set tables [dict create]
+    foreach arc $arcs {
+        dict set tables [list [dict get $arc from] $to] \
+            [::chargesheet::measure::nldm $kit $cell $netlist $arc [dict get $kit slews] $axis]
+    }
+    return [dict create maxcap $mc axis $axis tables $tables]
 }
 
 # characterise kit cell netlist area -- the characterisation dict of a cell
 # (SI) plus the figures behind it: {char {...} receiver {...} range {...}
-# maxcap {...} tables {...}}. Per arc: max_capacitance, then the NLDM and
-# switching receiver tables from one set of transients, and the held sweep;
-# per input pin: the receiver model (single values, Miller part) and the
-# capacitance range over the documented conditions.
+# maxcap {...} tables {...}}. Side by side on the pool's workers: per
+# output, max_capacitance then the NLDM and switching receiver tables of
+# its arcs (one set of transients); per arc, the held sweep. Then per input
+# pin: the receiver model (single values, Miller part) and the capacitance
+# range over the documented conditions.
 proc ::chargesheet::flow::characterise {kit cell netlist area} {
     set name [dict get $cell name]
     set pins [dict get $cell pins]
-    set arcs {}
+    set cellarcs [::chargesheet::cells::arcs $cell]
+    set outs [lsort -unique [lmap a $cellarcs { dict get $a to }]]
+    set scripts [lmap to $outs { list ::chargesheet::flow::output_tables $kit $cell $netlist $to }]
+    foreach arc $cellarcs {
+        lappend scripts [list ::chargesheet::measure::held $kit $cell $netlist $arc [dict get $kit slews]]
+    }
+    set got [::chargesheet::pool::together $scripts]
     set maxcap [dict create]
     set tables [dict create]
-    set held [dict create]
     set loads [dict create]
-    foreach arc [::chargesheet::cells::arcs $cell] {
+    foreach to $outs r [lrange $got 0 [llength $outs]-1] {
+        dict set maxcap $to [dict get $r maxcap]
+        dict set pins $to max_capacitance [dict get $r maxcap max_capacitance]
+        dict set loads $to [dict get $r axis]
+        set tables [dict merge $tables [dict get $r tables]]
+    }
+    set held [dict create]
+    foreach arc $cellarcs h [lrange $got [llength $outs] end] {
+        dict set held [list [dict get $arc from] [dict get $arc to]] $h
+    }
+    set arcs {}
+    foreach arc $cellarcs {
         set from [dict get $arc from]
         set to [dict get $arc to]
-        if {![dict exists $maxcap $to]} {
-            dict set maxcap $to [::chargesheet::measure::max_capacitance $kit $cell $netlist $arc]
-            dict set pins $to max_capacitance [dict get $maxcap $to max_capacitance]
-        }
-        set axis [::chargesheet::measure::load_axis [dict get $maxcap $to max_capacitance]]
-        dict set loads $to $axis
-        set t [::chargesheet::measure::nldm $kit $cell $netlist $arc [dict get $kit slews] $axis]
-        dict set tables [list $from $to] $t
-        dict set held [list $from $to] [::chargesheet::measure::held $kit $cell $netlist $arc [dict get $kit slews]]
         lappend arcs [dict merge [dict create from $from to $to \
             timing_sense [dict get $arc timing_sense] timing_type [dict get $arc timing_type]] \
-            [dict remove $t states]]
+            [dict remove [dict get $tables [list $from $to]] states]]
     }
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
+    set rpins [dict keys $receiver]
+    set got [::chargesheet::pool::together [lmap p $rpins {
+        list ::chargesheet::measure::capacitance_range $kit $cell $netlist $p $loads \
+            [dict get $receiver $p capacitance]
+    }]]
     set ranges [dict create]
-    dict for {p r} $receiver {
+    foreach p $rpins rg $got {
+        set r [dict get $receiver $p]
         foreach k {capacitance rise_capacitance fall_capacitance receiver_capacitance} {
             if {[dict exists $r $k]} { dict set pins $p $k [dict get $r $k] }
         }
-        set rg [::chargesheet::measure::capacitance_range $kit $cell $netlist $p $loads [dict get $r capacitance]]
         foreach e {rise fall} { dict set pins $p ${e}_capacitance_range [dict get $rg $e] }
         dict set ranges $p $rg
     }
     set char [dict create name $name area $area pins $pins \
         port_order [dict get $cell port_order] arcs $arcs]
     return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables]
+}
+
+# cell_run kit name -- sign-off and characterisation of one cell: {signoff
+# characterisation {signoff MS characterise MS}}.
+proc ::chargesheet::flow::cell_run {kit name} {
+    set cell [::chargesheet::cells::describe $name]
+    set t [clock milliseconds]
+    set so [signoff $name [::chargesheet::common::build cells $name]]
+    set ms [dict create signoff [expr {[clock milliseconds] - $t}]]
+    set t [clock milliseconds]
+    set ch [characterise $kit $cell [dict get $so netlist] [dict get $so layout area]]
+    dict set ms characterise [expr {[clock milliseconds] - $t}]
+    return [list $so $ch $ms]
 }
 
 # run ?-cells LIST? ?-corner C? -- the main job. Result: dict {corner kit
@@ -103,22 +148,32 @@ proc ::chargesheet::flow::run {args} {
     set o [dict merge [dict create -cells [dict get $spec default_sample cells] -corner tt] [dict get $a opts]]
     set corner [dict get $o -corner]
     ::chargesheet::check::gates -clear
+    ::chargesheet::pool::stats -reset
+    set t0 [clock milliseconds]
+    set seconds [dict create]
     set kit [::chargesheet::kit::load -corner $corner]
     set lc [dict get $kit header default_operating_conditions]
     set out [::chargesheet::common::build flow $corner]
     file mkdir $out
 
+    # Cells side by side: one cell's sign-off overlaps the characterisation
+    # of those before it (their decks keep the workers busy meanwhile).
     set cells [dict create]
     set chars {}
-    foreach name [dict get $o -cells] {
-        set cell [::chargesheet::cells::describe $name]
-        set so [signoff $name [::chargesheet::common::build cells $name]]
-        set ch [characterise $kit $cell [dict get $so netlist] [dict get $so layout area]]
+    set from [llength [::chargesheet::check::gates]]
+    set got [::chargesheet::pool::together [lmap name [dict get $o -cells] {
+        list ::chargesheet::flow::cell_run $kit $name
+    }]]
+    ::chargesheet::check::order_gates $from
+    foreach name [dict get $o -cells] r $got {
+        lassign $r so ch ms
+        dict for {k v} $ms { dict incr seconds $k $v }
         lappend chars [dict get $ch char]
         dict set cells $name [dict merge $so $ch]
     }
 
     # Liberty: one file per cell and the merged library; read back for checks.
+    set t [clock milliseconds]
     set files [dict create]
     set texts {}
     foreach ch $chars {
@@ -162,8 +217,13 @@ proc ::chargesheet::flow::run {args} {
     ::chargesheet::check::count_gate "Icarus -gspecify path delays that differ from the SDF ([dict get $ic compared] paths)" \
         [dict get $ic mismatches] 0
 
-    # Independent simulations of every written entry type, per cell.
+    dict set seconds write [expr {[clock milliseconds] - $t}]
+    set t [clock milliseconds]
+    # Independent simulations of every written entry type, per cell, side by
+    # side on the pool's workers (gates put back in script order after).
     set netlists [dict create]
+    set scripts {}
+    set plan {}
     foreach name [dict keys $cells] {
         set cell [::chargesheet::cells::describe $name]
         set net [dict get $cells $name netlist]
@@ -171,26 +231,55 @@ proc ::chargesheet::flow::run {args} {
         set w [written_cell $written $name]
         set config [dict get $written char_config]
         set rc [dict get $cells $name receiver]
-        ::chargesheet::check::ac_held $kit $cell $net $rc $config
         set loads [dict map {p d} $rc { dict get $d rep load }]
-        set rp [::chargesheet::check::replay $kit $cell $net $w $loads]
-        dict set cells $name replay [dict get $rp runs]
-        set ap [::chargesheet::check::arc_points $kit $cell $net $w $config]
-        dict set cells $name points [dict get $ap points]
-        ::chargesheet::check::max_cap $kit $cell $net $w
-        set rr [::chargesheet::check::receiver_replay $kit $cell $net $w]
-        dict set cells $name receiver_replay [dict get $rr runs]
-        set cr [::chargesheet::check::capacitance_range $kit $cell $net $w]
-        dict set cells $name range_check [dict get $cr runs]
-        dict set cells $name rc_limited [dict get [::chargesheet::check::rc_limited $kit $cell $net $w] rows]
+        foreach {key script} [list \
+                - [list ::chargesheet::check::ac_held $kit $cell $net $rc $config] \
+                replay [list ::chargesheet::check::replay $kit $cell $net $w $loads] \
+                points [list ::chargesheet::check::arc_points $kit $cell $net $w $config] \
+                - [list ::chargesheet::check::max_cap $kit $cell $net $w] \
+                receiver [list ::chargesheet::flow::receiver_checks $kit $cell $net $w] \
+                rc_limited [list ::chargesheet::check::rc_limited $kit $cell $net $w]] {
+            lappend scripts $script
+            lappend plan [list $name $key]
+        }
     }
-    set path [::chargesheet::check::path_check $kit $lib [dict get $map netlist] [dict get $design top] \
-        [dict get $design sdc] $netlists -build [file join $out path]]
+    set from [llength [::chargesheet::check::gates]]
+    lappend scripts [list ::chargesheet::check::path_check $kit $lib [dict get $map netlist] \
+        [dict get $design top] [dict get $design sdc] $netlists -build [file join $out path]]
+    set got [::chargesheet::pool::together $scripts]
+    ::chargesheet::check::order_gates $from
+    foreach p $plan r [lrange $got 0 end-1] {
+        lassign $p name key
+        switch -- $key {
+            replay { dict set cells $name replay [dict get $r runs] }
+            points { dict set cells $name points [dict get $r points] }
+            receiver {
+                dict set cells $name receiver_replay [dict get $r receiver_replay]
+                dict set cells $name range_check [dict get $r range_check]
+            }
+            rc_limited { dict set cells $name rc_limited [dict get $r rows] }
+        }
+    }
+    set path [lindex $got end]
+    dict set seconds checks [expr {[clock milliseconds] - $t}]
+    dict set seconds total [expr {[clock milliseconds] - $t0}]
+    # Milliseconds above; seconds in the result.
+    set seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
     set result [dict create corner $corner kit [dict remove $kit header models] \
         library $library cells $cells files $files paths [dict get $path paths] \
+        seconds $seconds pool [::chargesheet::pool::stats] \
         gates [::chargesheet::check::gates]]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
     return $result
+}
+
+# receiver_checks kit cell netlist written -- the receiver replay, then the
+# capacitance range (in turn: the range reuses the replay's cell runs from
+# the cache). Result: dict {receiver_replay RUNS range_check RUNS}.
+proc ::chargesheet::flow::receiver_checks {kit cell netlist written} {
+    set rr [::chargesheet::check::receiver_replay $kit $cell $netlist $written]
+    set cr [::chargesheet::check::capacitance_range $kit $cell $netlist $written]
+    return [dict create receiver_replay [dict get $rr runs] range_check [dict get $cr runs]]
 }
 
 # written_cell written name -- the cell dict read back from the Liberty.

@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::write
+package require chargesheet::pool
 
 namespace eval ::chargesheet::flow {}
 
@@ -35,6 +36,24 @@ proc ::chargesheet::flow::gate_row {g} {
     return "| [dict get $g name] | [fmt $c [dict get $g got]] | [fmt $c [dict get $g want]] | $err | $bound | $mark |"
 }
 
+# cost_lines result -- what the run cost: ngspice decks (each a process when
+# the cache is cold), runs started now, sign-off from its cache or not,
+# stage wall times and the pool's busy fraction.
+proc ::chargesheet::flow::cost_lines {result} {
+    if {![dict exists $result pool]} { return {} }
+    set p [dict get $result pool]
+    set s [dict get $result seconds]
+    set hits [lmap {n c} [dict get $result cells] { expr {[dict get $c signoff_hit] ? $n : [continue]} }]
+    set busy [::chargesheet::pool::busy $p]
+    return [list [format "This run: %d ngspice decks (the processes a cold run starts: a table, a sweep or a\
+        bisection per process), %d run now, the rest from the cache; sign-off %s. Wall time %.1f s:\
+        sign-off %.1f, characterisation %.1f, writing and tool reads %.1f, checks %.1f%s." \
+        [dict get $p decks] [llength [dict get $p jobs]] \
+        [expr {[llength $hits] ? "from its cache ([join $hits {, }])" : "run"}] \
+        [dict get $s total] [dict get $s signoff] [dict get $s characterise] [dict get $s write] \
+        [dict get $s checks] [expr {$busy eq "" ? "" : [format "; the pool's %d workers were busy %.0f %% of the span of its runs" [dict get $p slots] [expr {100 * $busy}]]}]] ""]
+}
+
 # report result -- the Markdown text of reports/spine.md.
 proc ::chargesheet::flow::report {result} {
     set k [dict get $result kit]
@@ -46,6 +65,7 @@ proc ::chargesheet::flow::report {result} {
     set gates [dict get $result gates]
     set nfail [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
     lappend L "**[llength $gates] gates, $nfail failed.**" ""
+    lappend L {*}[cost_lines $result]
 
     dict for {name c} [dict get $result cells] {
         lappend L "## $name" ""

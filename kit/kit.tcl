@@ -486,7 +486,7 @@ proc ::chargesheet::kit::model_section {libfile section} {
             }
             foreach {- p v} $pairs { dict set params $p $v }
         } elseif {[regexp -nocase {^\.inc(?:lude)?\s+(\S+)$} $l -> p]} {
-            lappend includes [resolve [string trim $p {"'}] $base]
+            lappend includes [::chargesheet::common::resolve_include [string trim $p {"'}] $base]
         } else {
             return -code error "$libfile section $section: unsupported statement \"$l\""
         }
@@ -522,38 +522,8 @@ proc ::chargesheet::kit::check_rc {models rc what} {
     }
 }
 
-# resolve path dir -- absolute, normalised path; relative paths are taken
-# from the including file's folder, as ngspice does.
-proc ::chargesheet::kit::resolve {path dir} {
-    return [file normalize [file join $dir $path]]
-}
-
-# closure files -- every file ngspice reads for these includes, following
-# nested .include/.inc and .lib FILE SECTION references (whole files are
-# scanned), absolute and deduplicated in first-seen order.
+# closure files -- every file ngspice reads for these includes (common's
+# include_closure: one scanner for the kit and the pool's cache keys).
 proc ::chargesheet::kit::closure {files} {
-    set seen [dict create]
-    set todo {}
-    foreach f $files { lappend todo [list $f {}] }
-    while {[llength $todo]} {
-        set todo [lassign $todo item]
-        lassign $item f from
-        if {[dict exists $seen $f]} continue
-        if {![file isfile $f]} {
-            set by [expr {$from eq "" ? "" : " (included by $from)"}]
-            return -code error "model file $f not found$by"
-        }
-        dict set seen $f 1
-        set text [::chargesheet::common::read_file $f]
-        set nested {}
-        foreach {- kw p sect} [regexp -all -inline -line -nocase \
-                {^[ \t]*\.(include|inc|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?} $text] {
-            # `.lib NAME` alone opens a section; `.lib FILE NAME` reads FILE.
-            if {[string equal -nocase $kw lib] && $sect eq ""} continue
-            lappend nested [list [resolve [string trim $p {"'}] [file dirname $f]] $f]
-        }
-        # Depth first, so the order follows the order ngspice reads them.
-        set todo [concat $nested $todo]
-    }
-    return [dict keys $seen]
+    return [::chargesheet::common::include_closure $files]
 }

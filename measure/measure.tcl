@@ -159,34 +159,68 @@ proc ::chargesheet::measure::out_edge {sense in_edge} {
     return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
 }
 
-# nldm_job kit cell netlist arc state slew load in_edge tag -- one NLDM deck:
-# the arc's input ramps with `slew`, its output drives `load`, side inputs
-# sit at the sensitising `state`. Other outputs are left unloaded. The deck
-# also integrates the input's charge over both receiver windows.
-proc ::chargesheet::measure::nldm_job {kit cell netlist arc state slew load in_edge tag} {
+# points_job kit cell netlist arc state in_edge points tag -- one batched
+# NLDM deck (decks/templates/nldm.sp): the arc's input takes `in_edge` at
+# every point {slew load} in turn, one transient each in a .control loop,
+# side inputs at the sensitising `state`. Other outputs are left unloaded.
+# Each point also integrates the input's charge over both receiver windows.
+# Result: a pool job (points labelled "slew S load L") plus out_edge.
+proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge points tag} {
     set from [dict get $arc from]; set to [dict get $arc to]
     set oe [out_edge [dict get $state sense] $in_edge]
-    set r [ramp $kit $slew $in_edge]
-    # Long enough for the slowest output the load allows: the ramp, then
-    # generous RC settling (100 kOhm covers a drive-1 cell's pull-up).
-    set tstop [expr {[dict get $r t1] + 0.5e-9 + 1e5 * $load}]
-    set values [dict merge [dut_values $kit $cell $netlist] [window_values $kit $r $in_edge] [dict create \
-        FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $oe SLEW $slew LOAD $load \
-        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
+    set cols [dict create SLEWS {} RAMP_ENDS {} LOADS {} STOPS {} \
+        W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set labels {}
+    foreach pt $points {
+        lassign $pt slew load
+        set r [ramp $kit $slew $in_edge]
+        set w [window_values $kit $r $in_edge]
+        # Long enough for the slowest output the load allows: the ramp, then
+        # generous RC settling (100 kOhm covers a drive-1 cell's pull-up).
+        set tstop [expr {[dict get $r t1] + 0.5e-9 + 1e5 * $load}]
+        foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] LOADS $load STOPS $tstop \
+                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
+                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
+            dict lappend cols $col [num $v]
+        }
+        lappend labels "slew [num $slew] load [num $load]"
+    }
+    set r [ramp $kit [lindex $points 0 0] $in_edge]
+    set w [window_values $kit $r $in_edge]
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { padded $v }] [dict create \
+        FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $oe \
+        STATE [::chargesheet::cells::state_label [dict get $state side]] \
+        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
+        W1_DV [dict get $w W1_DV] W2_DV [dict get $w W2_DV] \
         SIDE_SOURCES [side_sources $kit [dict get $state side]] \
         OTHER_LOADS "" \
         VTH_IN [level $kit $in_edge input] VTH_OUT [level $kit $oe output] \
         VSLEW_LO [level $kit $oe slew_lower] VSLEW_HI [level $kit $oe slew_upper] \
         SLEW_DERATE [dict get $kit thresholds slew_derate] \
-        TSTEP [setting step] TSTOP $tstop]]
+        TSTEP [setting step]]]
     set name "nldm.[dict get $cell name].$from.$to.$in_edge.$tag"
-    return [dict create name $name out_edge $oe \
+    return [dict create name $name out_edge $oe points $labels \
         deck [::chargesheet::decks::render nldm.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
 
+# padded list -- a deck's per-point list for `compose`, with an unused
+# copy of its last entry (ngspice cannot index a vector of one entry) and
+# each negative number in parentheses (compose reads "-1 -2" as one sum).
+proc ::chargesheet::measure::padded {list} {
+    set list [lmap v $list { expr {[string match -* $v] ? "($v)" : $v} }]
+    return [linsert $list end [lindex $list end]]
+}
+
+# num x -- a number as written into a deck: 12 significant digits, so the
+# same point always renders the same text.
+proc ::chargesheet::measure::num {x} {
+    return [format %.12g $x]
+}
+
 # nldm kit cell netlist arc slews loads -- the arc's tables on the given
-# axes, from one transient per side state, point and input edge:
+# axes, from one batched deck per side state and input edge (every point of
+# the table in one ngspice process):
 #   {slews loads cell_rise cell_fall rise_transition fall_transition
 #    receiver_capacitance1_rise receiver_capacitance2_rise
 #    receiver_capacitance1_fall receiver_capacitance2_fall
@@ -196,34 +230,34 @@ proc ::chargesheet::measure::nldm_job {kit cell netlist arc state slew load in_e
 # (max delay, max transition, max capacitance); `states` keeps each state's
 # own tables.
 proc ::chargesheet::measure::nldm {kit cell netlist arc slews loads} {
+    set points {}
+    foreach s $slews {
+        foreach l $loads { lappend points [list $s $l] }
+    }
     set jobs {}
     set meta {}
     set k 0
     foreach state [dict get $arc switching] {
         set label [::chargesheet::cells::state_label [dict get $state side]]
         incr k
-        set i 0
-        foreach s $slews {
-            set j 0
-            foreach l $loads {
-                foreach e [edges] {
-                    set job [nldm_job $kit $cell $netlist $arc $state $s $l $e s$k.i$i.j$j]
-                    lappend jobs [dict remove $job out_edge]
-                    lappend meta [dict get $job name] [list $label $i $j $e [dict get $job out_edge]]
-                }
-                incr j
-            }
-            incr i
+        foreach e [edges] {
+            set job [points_job $kit $cell $netlist $arc $state $e $points s$k]
+            lappend jobs [dict remove $job out_edge]
+            lappend meta [dict get $job name] [list $label $e [dict get $job out_edge]]
         }
     }
     set res [::chargesheet::pool::run $jobs]
     set per [dict create]
+    set nl [llength $loads]
     dict for {name m} $meta {
-        lassign $m label i j e oe
-        set r [dict get $res $name measures]
-        foreach {key q} [list cell_$oe delay ${oe}_transition transition \
-                receiver_capacitance1_$e c1 receiver_capacitance2_$e c2] {
-            dict set per $label $key $i $j [dict get $r $q]
+        lassign $m label e oe
+        set r [dict get $res $name]
+        for {set p 0} {$p < [llength $points]} {incr p} {
+            set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
+            foreach {key q} [list cell_$oe delay ${oe}_transition transition \
+                    receiver_capacitance1_$e c1 receiver_capacitance2_$e c2] {
+                dict set per $label $key $i $j [::chargesheet::pool::point_value $r $p $q]
+            }
         }
     }
     set out [dict create slews $slews loads $loads]
@@ -271,28 +305,25 @@ proc ::chargesheet::measure::table_max {tables} {
 
 # transitions kit cell netlist arc slew loads tag -- at each load, the
 # largest output transition over both edges and every sensitising side
-# state (for max_capacitance).
+# state (for max_capacitance): one batched deck per state and edge.
 proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
+    set points [lmap l $loads { list $slew $l }]
     set jobs {}
-    set meta {}
     set k 0
     foreach state [dict get $arc switching] {
         incr k
-        set j 0
-        foreach l $loads {
-            foreach e [edges] {
-                set job [nldm_job $kit $cell $netlist $arc $state $slew $l $e $tag.s$k.j$j]
-                lappend jobs [dict remove $job out_edge]
-                lappend meta [dict get $job name] $j
-            }
-            incr j
+        foreach e [edges] {
+            lappend jobs [dict remove [points_job $kit $cell $netlist $arc $state $e $points $tag.s$k] out_edge]
         }
     }
     set res [::chargesheet::pool::run $jobs]
     set worst [lrepeat [llength $loads] 0.0]
-    dict for {name j} $meta {
-        set t [dict get $res $name measures transition]
-        lset worst $j [expr {max([lindex $worst $j], $t)}]
+    foreach job $jobs {
+        set r [dict get $res [dict get $job name]]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set t [::chargesheet::pool::point_value $r $j transition]
+            lset worst $j [expr {max([lindex $worst $j], $t)}]
+        }
     }
     return $worst
 }

@@ -57,16 +57,22 @@ test char-config-1 {char_config states the same windows in percent of the supply
          [dict get $c receiver_capacitance1_voltage_upper_threshold_pct_fall]
 } -result {0 50.0 80.0 20.0 100}
 
-test nldm-deck-windows {the NLDM deck integrates the input charge over both windows of its own ramp} -body {
-    set j [::chargesheet::measure::nldm_job $kit $tmiller $tnet $arc \
-        [lindex [dict get $arc switching] 0] 60e-12 1e-15 rise t]
-    set r [::chargesheet::measure::ramp $kit 60e-12 rise]
-    regexp {q1 integ i\(VIN\) from=(\S+) to=(\S+)} [dict get $j deck] -> a b
-    regexp {q2 integ i\(VIN\) from=(\S+) to=(\S+)} [dict get $j deck] -> c d
-    set full [expr {[dict get $r t1] - [dict get $r t0]}]
-    list [near $a [dict get $r t0] 1e-9] [near $b [expr {[dict get $r t0] + 0.5 * $full}] 1e-9] \
-         [expr {$c == $b}] [near $d [expr {[dict get $r t0] + 0.8 * $full}] 1e-9]
-} -result {1 1 1 1}
+test nldm-deck-windows {the batched NLDM deck integrates the input charge over both windows of each point's own ramp} -body {
+    set j [::chargesheet::measure::points_job $kit $tmiller $tnet $arc \
+        [lindex [dict get $arc switching] 0] rise {{60e-12 1e-15} {200e-12 2e-15}} t]
+    set out {}
+    foreach s {60e-12 200e-12} k {0 1} {
+        set r [::chargesheet::measure::ramp $kit $s rise]
+        foreach w {w1_from w1_to w2_from w2_to} {
+            regexp -line "^compose $w values (.*)\$" [dict get $j deck] -> v
+            set $w [lindex $v $k]
+        }
+        set full [expr {[dict get $r t1] - [dict get $r t0]}]
+        lappend out [near $w1_from [dict get $r t0] 1e-9] [near $w1_to [expr {[dict get $r t0] + 0.5 * $full}] 1e-9] \
+            [expr {$w2_from == $w1_to}] [near $w2_to [expr {[dict get $r t0] + 0.8 * $full}] 1e-9]
+    }
+    list $out [regexp {q1 integ i\(VIN\) from=\$&q1a to=\$&q1b} [dict get $j deck]] [dict get $j points]
+} -result {{1 1 1 1 1 1 1 1} 1 {{slew 6e-11 load 1e-15} {slew 2e-10 load 2e-15}}}
 
 test receiver-known {a linear cell: C1 = C2 = 3 fF switching at every point, 2.5 fF held, Miller 0.5 fF, per edge} -body {
     set t [::chargesheet::measure::nldm $kit $tmiller $tnet $arc [dict get $axes slews] [dict get $axes loads]]

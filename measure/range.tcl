@@ -71,34 +71,39 @@ proc ::chargesheet::measure::driver_text {kit cell name d edge pin} {
         note "$name: $note, input transition index [dict get $d slew_index], $r ohm"]
 }
 
-# drive_job kit cell netlist pin cond driver load tag -- one deck: the
-# condition's driver into the pin, loaded by the cell ({cell}) or a
-# grounded cap ({cap C}).
-proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load tag} {
+# drive_job kit cell netlist pin cond d load sweep tag -- one batched deck
+# (decks/templates/drive.sp): the condition's driver d into the pin, loaded
+# by the cell (load "cell": side inputs at the condition's state, CSWEEP on
+# its output swept over `sweep`, the condition group's loads) or by a
+# grounded cap (load "cap": CSWEEP on the pin swept over `sweep`).
+proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load sweep tag} {
     set edge [dict get $cond edge]
     set dt [driver_text $kit $cell [dict get $cond driver] $d $edge $pin]
     set se [dict get $dt src_edge]
     set r [ramp $kit [lindex [dict get $kit slews] [dict get $d slew_index]] $se]
-    if {[lindex $load 0] eq "cell"} {
-        set ports [dict get $cell port_order]
+    if {$load eq "cell"} {
         set lines [list [side_sources $kit [dict get $cond side]] \
-            "CLOAD [dict get $cond to] 0 [dict get $cond load]" "XDUT $ports [dict get $cell name]"]
-        set note "the cell ([dict get $cond mode] [dict get $cond label], [dict get $cond to] on [dict get $cond load] F)"
-        set cmax 1e-14
+            "CSWEEP [dict get $cond to] 0 [num [lindex $sweep 0]]" \
+            "XDUT [dict get $cell port_order] [dict get $cell name]"]
+        set note "the cell ([dict get $cond mode] [dict get $cond label])"
+        set snote "the load on [dict get $cond to]"
+        set stops [lmap c $sweep { expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * 1e-14} }]
     } else {
-        set lines [list "CPIN $pin 0 [lindex $load 1]"]
-        set note "a grounded cap [lindex $load 1] F"
-        set cmax [lindex $load 1]
+        set lines [list "CSWEEP $pin 0 [num [lindex $sweep 0]]"]
+        set note "a grounded cap"
+        set snote "the grounded cap on $pin"
+        set stops [lmap c $sweep { expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * $c} }]
     }
-    set tstop [expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * $cmax}]
     set values [dict merge [dut_values $kit $cell $netlist] [dict create \
         PIN $pin EDGE $edge DRIVER_NOTE [dict get $dt note] DRIVER [dict get $dt lines] \
-        LOAD_NOTE $note LOAD [join $lines \n] \
+        LOAD_NOTE $note LOAD [join $lines \n] SWEEP_NOTE $snote \
+        SWEEP [padded [lmap c $sweep { num $c }]] STOPS [padded [lmap t $stops { num $t }]] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
         VTH_SRC [level $kit $se input] VTH_PIN [level $kit $edge input] \
-        TSTEP [setting step] TSTOP $tstop]]
+        TSTEP [setting step]]]
     dict unset values PORTS
-    return [dict create name "drive.[dict get $cell name].$pin.[dict get $cond id].$tag" \
+    return [dict create name "drive.[dict get $cell name].$pin.$tag" \
+        points [lmap c $sweep { string cat "CSWEEP " [num $c] }] \
         deck [::chargesheet::decks::render drive.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
@@ -109,6 +114,9 @@ proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load tag} {
 # estimate: the pin's single value (the sweep's centre). Result: dict
 #   {rise {lo hi} fall {lo hi} conditions {{id edge driver mode label load
 #    node_delay ceq} ...}}
+# Batched: per driver and edge, one deck sweeps the grounded caps (the
+# driver and the caps do not depend on the cell's state or load), and one
+# deck per side state runs the cell at each of its loads.
 # A condition whose delay the sweep does not bracket is an error naming it.
 proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estimate args} {
     set a [::chargesheet::common::parse_key_args measure::capacitance_range $args {-receiver} {}]
@@ -116,28 +124,47 @@ proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estim
     set conds [::chargesheet::cells::receiver_conditions $cell $pin $rcv $loads]
     set span [setting range_span]
     set caps [::chargesheet::fit::geometric [expr {$estimate / $span}] [expr {$estimate * $span}] [setting range_caps]]
-    set jobs {}
+    # Groups: the conditions that differ only in their load.
+    set groups [dict create]
     foreach c $conds {
-        set d [dict get $rcv drivers [dict get $c driver]]
-        lappend jobs [drive_job $kit $cell $netlist $pin $c $d cell cell]
-        set k 0
-        foreach cap $caps {
-            lappend jobs [drive_job $kit $cell $netlist $pin $c $d [list cap [format %.6e $cap]] c[incr k]]
+        dict lappend groups [list [dict get $c edge] [dict get $c driver] [dict get $c to] \
+            [dict get $c mode] [dict get $c label]] $c
+    }
+    set jobs {}
+    set capjob [dict create]
+    set celljob [dict create]
+    set g 0
+    dict for {key cs} $groups {
+        lassign $key edge drv
+        set c0 [lindex $cs 0]
+        set d [dict get $rcv drivers $drv]
+        if {![dict exists $capjob $edge.$drv]} {
+            set j [drive_job $kit $cell $netlist $pin $c0 $d cap $caps $edge.$drv.caps]
+            lappend jobs $j
+            dict set capjob $edge.$drv [dict get $j name]
         }
+        set j [drive_job $kit $cell $netlist $pin $c0 $d cell [lmap c $cs { dict get $c load }] \
+            $edge.$drv.cell[incr g]]
+        lappend jobs $j
+        set k 0
+        foreach c $cs { dict set celljob [dict get $c id] [list [dict get $j name] $k]; incr k }
     }
     set res [::chargesheet::pool::run $jobs]
     set out [dict create]
     set rows {}
     foreach c $conds {
-        set base "drive.[dict get $cell name].$pin.[dict get $c id]"
-        set target [dict get $res $base.cell measures node_delay]
-        set k 0
-        set delays [lmap cap $caps { dict get $res $base.c[incr k] measures node_delay }]
+        lassign [dict get $celljob [dict get $c id]] cname k
+        set target [::chargesheet::pool::point_value [dict get $res $cname] $k node_delay]
+        set cr [dict get $res [dict get $capjob [dict get $c edge].[dict get $c driver]]]
+        set delays {}
+        for {set i 0} {$i < [llength $caps]} {incr i} {
+            lappend delays [::chargesheet::pool::point_value $cr $i node_delay]
+        }
         if {$target < [lindex $delays 0] || $target > [lindex $delays end]} {
             return -code error "cell [dict get $cell name] pin $pin condition [dict get $c id]:\
                 node delay [format %.4g $target] s outside the sweep's\
                 [format %.4g [lindex $delays 0]]..[format %.4g [lindex $delays end]] s\
-                (caps [format %.4g [lindex $caps 0]]..[format %.4g [lindex $caps end]] F; deck [dict get $res $base.cell deck_path])"
+                (caps [format %.4g [lindex $caps 0]]..[format %.4g [lindex $caps end]] F; deck [dict get $res $cname deck_path] point $k)"
         }
         set ceq [::chargesheet::fit::crossing $caps $delays $target]
         lappend rows [dict merge [dict remove $c side] [dict create node_delay $target ceq $ceq]]

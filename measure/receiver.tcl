@@ -29,27 +29,44 @@ proc ::chargesheet::measure::held_conditions {cell arc edge} {
         source [list $to $lvl] liberty 0]]
 }
 
-# held_job kit cell netlist arc edge cond slew tag -- one held deck.
-proc ::chargesheet::measure::held_job {kit cell netlist arc edge cond slew tag} {
+# held_job kit cell netlist arc edge cond slews tag -- one batched held
+# deck (decks/templates/pincap.sp): every input transition of `slews` in a
+# .control loop, the output held as `cond` says.
+proc ::chargesheet::measure::held_job {kit cell netlist arc edge cond slews tag} {
     set pin [dict get $arc from]
-    set r [ramp $kit $slew $edge]
     set hold ""
     if {[llength [dict get $cond source]]} {
         lassign [dict get $cond source] out lvl
         set hold "VHOLD_$out $out 0 [expr {$lvl ? [dict get $kit vdd] : 0}]"
     }
-    set values [dict merge [dut_values $kit $cell $netlist] [window_values $kit $r $edge] [dict create \
+    set cols [dict create SLEWS {} RAMP_ENDS {} STOPS {} W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    foreach slew $slews {
+        set r [ramp $kit $slew $edge]
+        set w [window_values $kit $r $edge]
+        foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] \
+                STOPS [expr {[dict get $r t1] + [setting settle]}] \
+                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
+                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
+            dict lappend cols $col [num $v]
+        }
+    }
+    set r [ramp $kit [lindex $slews 0] $edge]
+    set w [window_values $kit $r $edge]
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { padded $v }] [dict create \
         PIN $pin EDGE $edge HOLD_NOTE [dict get $cond label] \
-        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
+        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
+        W1_DV [dict get $w W1_DV] W2_DV [dict get $w W2_DV] \
         SIDE_SOURCES [side_sources $kit [dict get $cond side]] OUTPUT_HOLD $hold \
-        TSTEP [setting step] TSTOP [expr {[dict get $r t1] + [setting settle]}]]]
+        TSTEP [setting step]]]
     return [dict create name "held.[dict get $cell name].$pin.[dict get $arc to].$edge.$tag" \
+        points [lmap s $slews { string cat "slew " [num $s] }] \
         deck [::chargesheet::decks::render pincap.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
 
 # held kit cell netlist arc slews -- window 1 and 2 capacitances of the
-# arc's input with the output held, at every input transition. Result: dict
+# arc's input with the output held, at every input transition: one batched
+# deck per edge and holding condition. Result: dict
 # edge -> {c1 {per slew} c2 {per slew} liberty 0|1
 #   conditions {LABEL {c1 {...} c2 {...}} ...}}
 # c1/c2 are the largest over the holding conditions.
@@ -59,32 +76,25 @@ proc ::chargesheet::measure::held {kit cell netlist arc slews} {
     foreach e [edges] {
         set k 0
         foreach cond [held_conditions $cell $arc $e] {
-            incr k
-            set i 0
-            foreach s $slews {
-                set j [held_job $kit $cell $netlist $arc $e $cond $s h$k.i$i]
-                lappend jobs $j
-                lappend meta [dict get $j name] [list $e [dict get $cond label] [dict get $cond liberty] $i]
-                incr i
-            }
+            set j [held_job $kit $cell $netlist $arc $e $cond $slews h[incr k]]
+            lappend jobs $j
+            lappend meta [dict get $j name] [list $e [dict get $cond label] [dict get $cond liberty]]
         }
     }
     set res [::chargesheet::pool::run $jobs]
-    set vals [dict create]
     set out [dict create]
     dict for {name m} $meta {
-        lassign $m e label liberty i
+        lassign $m e label liberty
         dict set out $e liberty $liberty
-        foreach w {c1 c2} { dict set vals $e $label $w $i [dict get $res $name measures $w] }
+        foreach w {c1 c2} {
+            set v {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                lappend v [::chargesheet::pool::point_value [dict get $res $name] $i $w]
+            }
+            dict set out $e conditions $label $w $v
+        }
     }
     foreach e [edges] {
-        dict for {label byw} [dict get $vals $e] {
-            foreach w {c1 c2} {
-                set v {}
-                for {set i 0} {$i < [llength $slews]} {incr i} { lappend v [dict get $byw $w $i] }
-                dict set out $e conditions $label $w $v
-            }
-        }
         foreach w {c1 c2} {
             set rows [lmap {label c} [dict get $out $e conditions] { dict get $c $w }]
             dict set out $e $w [lindex [table_max [lmap r $rows { list $r }]] 0]

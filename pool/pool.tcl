@@ -4,10 +4,17 @@
 # one run folder per worker (rundir/w0, w1, ...) reused job after job, each
 # holding the .spiceinit the pool writes (sky130 compatibility, one thread
 # per run). Results are cached by a sha256 over the .spiceinit, the rendered
-# deck, the sha256 of every model file and the `ngspice -v` version line; a
-# cache entry carries a checksum of its own payload and is never trusted
-# when it does not match. A failed run is an error, never a default and
-# never cached.
+# deck, the sha256 of every file it reads (its model files and whatever
+# they include, nested), the `ngspice -v` version line and the log parser's
+# version; a cache entry carries a checksum of its own payload and is never
+# trusted when it does not match. A failed run is an error, never a default
+# and never cached.
+#
+# A batched deck runs many points in one process (a .control loop): it
+# echoes `point = K` (K from 0) before each point, the job lists the points'
+# labels, and each point's measures come back apart; a failure is an error
+# naming the deck and the point. A deck that draws random numbers must carry
+# its seed in its text, so that the seed is part of the key.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -29,6 +36,20 @@ namespace eval ::chargesheet::pool {
         {(?i)no simulations run}    {no simulation run}
     }
     variable cache_magic chargesheet-pool-cache-1
+    # The shared workers: calls with jobs queued or running (oldest first),
+    # busy slots (slot -> call), and every job run (see stats).
+    variable active {}
+    variable slots [dict create]
+    variable stats {}
+    variable asked [dict create]
+    # Part of every cache key: raise it whenever parse_log reads a log
+    # differently, so that no entry parsed the old way is served.
+    variable parser_version 2
+    # Random draws in a deck's own lines (not comments), and the kit's
+    # Monte Carlo switches set on: such a deck needs `.option seed=N` or a
+    # `setseed N` in its text.
+    variable random_re {(?i)\m(agauss|gauss|aunif|unif)\s*\(|\mmc_(mm|pr)_switch\s*=\s*1\M}
+    variable seed_re {(?i)^[ \t]*(\.options?[ \t].*\mseed[ \t]*=[ \t]*\d+|setseed[ \t]+\d+)}
 }
 
 # settings -- the pool settings from spec/brief.tcl: {workers N threads_per_run N}.
@@ -73,23 +94,30 @@ proc ::chargesheet::pool::last_run {} {
 }
 
 # run jobs ?-workers N? ?-cache DIR? ?-rundir DIR? -- run ngspice decks.
-#   jobs: list of dicts {name NAME deck TEXT models {abs paths} outputs {files}}
-#     models: every model file the deck reads (kit::load's models files), plus
-#       any other file the deck includes; every .include/.lib in the deck must
-#       be listed (absolute), so that editing it changes the cache key.
+#   jobs: list of dicts {name NAME deck TEXT models {abs paths} outputs {files}
+#         ?points {labels}?}
+#     models: every file the deck includes (kit::load's models files, the
+#       cell's netlist); every .include/.lib in the deck must be listed
+#       (absolute). Files these include, nested, are added here, so that
+#       editing any of them changes the cache key.
 #     outputs: files the deck writes in its run folder (e.g. wave.dat).
+#     points: a batched deck's point labels, in the order it runs them.
 #   Defaults: workers from spec/brief.tcl, cache [common::build cache],
 #   rundir [common::build run].
 # Result: dict NAME -> {measures {name value ...} sequence {name value ...}
-#   hit 0|1 corrupt 0|1 key SHA deck_path PATH worker wI|"" files {out text ...}}
+#   hit 0|1 corrupt 0|1 key SHA deck_path PATH worker wI|"" files {out text ...}
+#   ?points {{name value ...} ...}?}
 #   measures: every `name = number` line ngspice printed (.meas, meas, print,
 #   echo); a name printed twice keeps its last value in measures, while
-#   sequence keeps every line in order (e.g. meas inside a .control loop).
+#   sequence keeps every line in order (e.g. meas inside a .control loop);
+#   points: a batched job's measures, one dict per point (point_value reads
+#   one, naming the deck and point when it is missing).
 # A deck's .control must end with `quit`, or `ngspice -b` runs the analysis
 # again after it. Decks are not edited here.
 # A non-zero exit, a failed .meas, an Error line, "timestep too small", a
-# missing output or no measure at all is an error naming the job and the
-# deck, with the log lines that matter; the deck and log are kept in
+# missing output, no measure at all or, in a batched deck, a point that did
+# not run or failed is an error naming the job, the deck and the point, with
+# the log lines that matter; the deck and log are kept in
 # rundir/failed/NAME.sp and NAME.log.
 proc ::chargesheet::pool::run {jobs args} {
     variable last
@@ -111,6 +139,7 @@ proc ::chargesheet::pool::run {jobs args} {
     set jobs [check_jobs $jobs]
     set spiceinit [spiceinit]
     set version [version]
+    variable parser_version
 
     # Hash each model file once for the whole call.
     set models {}
@@ -132,10 +161,13 @@ proc ::chargesheet::pool::run {jobs args} {
         }
         lappend texts [list spiceinit $spiceinit deck [dict get $job deck] \
                            models [join $mlines \n] \
-                           outputs [lsort [dict get $job outputs]] version $version]
+                           outputs [lsort [dict get $job outputs]] version $version \
+                           parser $parser_version]
     }
     file mkdir $rundir
     set keys [hash_texts $texts $rundir]
+    variable asked
+    foreach k $keys { dict set asked $k 1 }
 
     # Every job's deck is kept under rundir/decks, hit or not.
     set results [dict create]
@@ -152,6 +184,10 @@ proc ::chargesheet::pool::run {jobs args} {
                 eq [lsort [dict get $job outputs]]} {
             dict set r hit 1
             foreach k {measures sequence files} { dict set r $k [dict get $payload $k] }
+            if {[dict exists $job points]} {
+                dict set r points [lindex [split_points [dict get $payload sequence] \
+                    [llength [dict get $job points]]] 0]
+            }
         } else {
             if {$status eq "corrupt"} {
                 dict set r corrupt 1
@@ -162,28 +198,27 @@ proc ::chargesheet::pool::run {jobs args} {
         dict set results $name $r
     }
 
-    # Run the misses.
+    # Run the misses on the shared workers (see together).
     set token [incr counter]
     upvar #0 ::chargesheet::pool::run$token R
     # Worker folders belong to this process: two runs sharing a build folder
     # (two shells, a test beside the main job) must never share a folder.
     set workdir [file join $rundir p[pid]]
     array set R [list rundir $rundir workdir $workdir cache $cache spiceinit $spiceinit \
-                     queue $queue running 0 max_running 0 events {} done 0 \
-                     stop 0 errors {} results {}]
+                     queue $queue workers $workers running 0 max_running 0 events {} \
+                     done [expr {![llength $queue]}] stop 0 errors {} results {} \
+                     waiter [info coroutine]]
     try {
-        set nw [expr {min($workers, [llength $queue])}]
-        for {set w 0} {$w < $nw} {incr w} {
-            ::chargesheet::common::write_file [file join $workdir w$w .spiceinit] $spiceinit
-        }
-        for {set w 0} {$w < $nw} {incr w} {
-            if {[catch {start $token $w} err]} {
-                lappend R(errors) "pool: starting a job on w$w: $err"
-                set R(stop) 1
-                break
+        if {!$R(done)} {
+            variable active
+            lappend active $token
+            dispatch
+            if {$R(waiter) ne ""} {
+                while {!$R(done)} { yield }
+            } else {
+                vwait ::chargesheet::pool::run${token}(done)
             }
         }
-        if {$R(running)} { vwait ::chargesheet::pool::run${token}(done) }
         dict for {name r} $R(results) {
             dict set results $name [dict merge [dict get $results $name] $r]
         }
@@ -199,10 +234,148 @@ proc ::chargesheet::pool::run {jobs args} {
             return -code error -errorcode {CHARGESHEET POOL FAILED} $msg
         }
     } finally {
-        if {![llength $R(errors)]} { file delete -force $R(workdir) }
+        variable active
+        if {![llength $R(errors)] && ![llength $active]} { file delete -force $R(workdir) }
         unset R
     }
     return $results
+}
+
+# together scripts -- run Tcl scripts (each a list: a command and its
+# arguments) side by side, each as a coroutine, so that their pool::run
+# calls share the workers: while one stage waits for its last jobs, the
+# next stage's jobs keep the workers busy. Result: the scripts' results, in
+# order. An error in one is raised after all have ended, naming it.
+proc ::chargesheet::pool::together {scripts} {
+    variable counter
+    set id [incr counter]
+    upvar #0 ::chargesheet::pool::together$id T
+    # Called inside a coroutine (together nested in together), wait by
+    # yielding, so that the outer scripts go on meanwhile.
+    array set T [list left [llength $scripts] waiter [info coroutine]]
+    set i 0
+    foreach script $scripts {
+        coroutine ::chargesheet::pool::co$id.$i apply {{id i script} {
+            upvar #0 ::chargesheet::pool::together$id T
+            set T(code,$i) [catch {uplevel #0 $script} T(result,$i) T(opts,$i)]
+            if {[incr T(left) -1] == 0} {
+                set T(done) 1
+                if {[info exists T(waiting)]} { after 0 [list $T(waiter)] }
+            }
+        }} $id $i $script
+        incr i
+    }
+    try {
+        if {$T(left) > 0} {
+            if {$T(waiter) ne ""} {
+                set T(waiting) 1
+                while {$T(left) > 0} { yield }
+            } else {
+                vwait ::chargesheet::pool::together${id}(done)
+            }
+        }
+        set out {}
+        for {set i 0} {$i < [llength $scripts]} {incr i} {
+            if {$T(code,$i) == 1} {
+                return -code error -errorcode [dict get $T(opts,$i) -errorcode] \
+                    -errorinfo [dict get $T(opts,$i) -errorinfo] \
+                    "[lindex $scripts $i 0]: $T(result,$i)"
+            }
+            lappend out $T(result,$i)
+        }
+        return $out
+    } finally {
+        unset T
+    }
+}
+
+# stats ?-reset? -- what this process asked of the pool since the last
+# reset, for reports and the benchmark: dict {jobs {{NAME SLOT START_MS
+# END_MS} ...} decks N slots N}: jobs are the runs started (cache misses),
+# decks the distinct decks asked for (hits too): the processes a cold run
+# starts.
+proc ::chargesheet::pool::stats {args} {
+    variable stats
+    variable asked
+    if {$args eq "-reset"} {
+        set stats {}
+        set asked [dict create]
+        return
+    }
+    if {![info exists asked]} { set asked [dict create] }
+    return [dict create jobs $stats decks [dict size $asked] slots [dict get [settings] workers]]
+}
+
+# busy stats -- the busy fraction of a stats dict: the jobs' time over
+# slots x the span from the first job's start to the last one's end; ""
+# when no job ran.
+proc ::chargesheet::pool::busy {stats} {
+    set jobs [dict get $stats jobs]
+    if {![llength $jobs]} { return "" }
+    set sum 0
+    set t0 [lindex $jobs 0 2]
+    set t1 [lindex $jobs 0 3]
+    foreach j $jobs {
+        lassign $j - - s e
+        incr sum [expr {$e - $s}]
+        set t0 [expr {min($t0, $s)}]
+        set t1 [expr {max($t1, $e)}]
+    }
+    return [expr {$t1 > $t0 ? double($sum) / ([dict get $stats slots] * ($t1 - $t0)) : 1.0}]
+}
+
+# dispatch -- start queued jobs on free workers: the oldest call in
+# progress first, each call within its own -workers.
+proc ::chargesheet::pool::dispatch {} {
+    variable active
+    variable slots
+    while 1 {
+        set started 0
+        foreach token $active {
+            upvar #0 ::chargesheet::pool::run$token R
+            if {$R(stop) || ![llength $R(queue)] || $R(running) >= $R(workers)} continue
+            set slot [free_slot]
+            if {$slot < 0} return
+            if {[catch {start $token $slot} err]} {
+                lappend R(errors) "pool: starting a job on w$slot: $err"
+                set R(stop) 1
+                ended $token
+                continue
+            }
+            set started 1
+            break
+        }
+        if {!$started} return
+    }
+}
+
+# free_slot -- a worker slot that runs nothing, or -1 when the pool runs
+# as many jobs as the largest -workers of the calls in progress (the
+# spec's workers at least).
+proc ::chargesheet::pool::free_slot {} {
+    variable slots
+    variable active
+    set cap [dict get [settings] workers]
+    foreach t $active {
+        upvar #0 ::chargesheet::pool::run$t T
+        set cap [expr {max($cap, $T(workers))}]
+    }
+    if {[dict size $slots] >= $cap} { return -1 }
+    for {set w 0} {$w < $cap} {incr w} {
+        if {![dict exists $slots $w]} { return $w }
+    }
+    return -1
+}
+
+# ended token -- the call has no job running and none to start: wake it.
+proc ::chargesheet::pool::ended {token} {
+    upvar #0 ::chargesheet::pool::run$token R
+    if {$R(running) > 0 || ($R(stop) == 0 && [llength $R(queue)])} return
+    variable active
+    set i [lsearch -exact $active $token]
+    if {$i >= 0} { set active [lreplace $active $i $i] }
+    set R(done) 1
+    if {$R(waiter) ne ""} { after 0 [list $R(waiter)] }
 }
 
 # check_jobs jobs -- jobs with defaults filled in (models, outputs) and a
@@ -221,6 +394,13 @@ proc ::chargesheet::pool::check_jobs {jobs} {
             return -code error "pool: job $name given twice"
         }
         dict set names $name 1
+        variable random_re
+        variable seed_re
+        set own [join [lsearch -all -inline -not -regexp [split [dict get $job deck] \n] {^\s*\*}] \n]
+        if {[regexp $random_re $own what] && ![regexp -line $seed_re $own]} {
+            return -code error "pool: job $name: the deck draws random numbers ([string trim $what { (}])\
+                but carries no seed (.option seed=N or setseed N): the seed must be in the key"
+        }
         regsub -all {[^A-Za-z0-9_.+=-]} $name _ file
         if {[dict exists $files $file]} {
             return -code error "pool: jobs [dict get $files $file] and $name map to the same file name $file"
@@ -234,7 +414,10 @@ proc ::chargesheet::pool::check_jobs {jobs} {
             }
             lappend models [file normalize $m]
         }
-        dict set job models $models
+        if {[catch {::chargesheet::common::include_closure $models} closure]} {
+            return -code error "pool: job $name: $closure"
+        }
+        dict set job models $closure
         foreach f [dict get $job outputs] {
             if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.+-]*$} $f] || $f in {deck.sp deck.log}} {
                 return -code error "pool: job $name: output \"$f\" must be a plain file name\
@@ -360,11 +543,15 @@ proc ::chargesheet::pool::cache_store {cache key result} {
     file rename -force $tmp $path
 }
 
-# start token w -- start the next queued job on worker w.
+# start token w -- start the call's next queued job on worker slot w.
 proc ::chargesheet::pool::start {token w} {
     upvar #0 ::chargesheet::pool::run$token R
+    variable slots
     set R(queue) [lassign $R(queue) job]
     set dir [file join $R(workdir) w$w]
+    if {![file exists [file join $dir .spiceinit]]} {
+        ::chargesheet::common::write_file [file join $dir .spiceinit] $R(spiceinit)
+    }
     foreach f [list deck.log {*}[dict get $job outputs]] {
         file delete [file join $dir $f]
     }
@@ -376,6 +563,8 @@ proc ::chargesheet::pool::start {token w} {
     }
     fconfigure $chan -blocking 0 -translation auto -encoding iso8859-1
     set R(w$w,chan) $chan
+    set R(w$w,t0) [clock milliseconds]
+    dict set slots $w $token
     incr R(running)
     set R(max_running) [expr {max($R(max_running), $R(running))}]
     lappend R(events) [list start [dict get $job name] w$w [pid $chan]]
@@ -402,24 +591,25 @@ proc ::chargesheet::pool::readable {token w} {
     finish $token $w $status
 }
 
-# finish token w status -- worker w's job has ended: judge it, then start
-# the next job or end the run. An error in here is recorded, never lost in
-# the event loop (which would leave run waiting forever).
+# finish token w status -- worker w's job has ended: judge it, free the
+# slot, start what waits and wake the call when it has ended. An error in
+# here is recorded, never lost in the event loop (which would leave run
+# waiting forever).
 proc ::chargesheet::pool::finish {token w status} {
     upvar #0 ::chargesheet::pool::run$token R
+    variable slots
+    variable stats
     set job $R(w$w,job)
     incr R(running) -1
+    dict unset slots $w
+    lappend stats [list [dict get $job name] $w $R(w$w,t0) [clock milliseconds]]
     lappend R(events) [list end [dict get $job name] w$w $status]
     if {[catch {judge $token $w $status} err]} {
         lappend R(errors) "pool: job [dict get $job name]: $err"
         set R(stop) 1
     }
-    if {!$R(stop) && [llength $R(queue)]} {
-        if {![catch {start $token $w} err]} return
-        lappend R(errors) "pool: starting a job on w$w: $err"
-        set R(stop) 1
-    }
-    if {$R(running) == 0} { set R(done) 1 }
+    ended $token
+    dispatch
 }
 
 # judge token w status -- read worker w's log and outputs; cache a good
@@ -442,6 +632,23 @@ proc ::chargesheet::pool::judge {token w status} {
     }
     lappend reasons {*}[dict get $p reasons]
     if {![dict size [dict get $p measures]]} { lappend reasons "no measures printed" }
+    set points {}
+    if {[dict exists $job points]} {
+        set labels [dict get $job points]
+        lassign [split_points [dict get $p sequence] [llength $labels]] points bad
+        if {$bad ne ""} { lappend reasons $bad }
+        # The point each problem line belongs to: the last marker above it.
+        set lines [split $log \n]
+        foreach i [dict get $p problems] {
+            for {set k $i} {$k >= 0} {incr k -1} {
+                if {[regexp {^\s*point\s*=\s*(\d+)\s*$} [lindex $lines $k] -> pt]} {
+                    lappend reasons "at point $pt ([lindex $labels $pt])"
+                    break
+                }
+            }
+            break
+        }
+    }
     set files [dict create]
     foreach f [dict get $job outputs] {
         set path [file join $dir $f]
@@ -469,8 +676,47 @@ proc ::chargesheet::pool::judge {token w status} {
     }
     set r [dict create measures [dict get $p measures] sequence [dict get $p sequence] \
                files $files worker w$w]
-    cache_store $R(cache) [dict get $job key] $r
+    if {[dict exists $job points]} { dict set r points $points }
+    cache_store $R(cache) [dict get $job key] [dict remove $r points]
     dict set R(results) $name $r
+}
+
+# split_points sequence n -- a batched run's measures, one dict per point:
+# {points problem}; problem is "" when the markers `point = 0` .. n-1 came
+# in order, each followed by at least one measure, else why not.
+proc ::chargesheet::pool::split_points {sequence n} {
+    set points {}
+    set cur -1
+    set problem ""
+    foreach {k v} $sequence {
+        if {$k eq "point"} {
+            if {$v != [llength $points] && $problem eq ""} {
+                set problem "point markers out of order (point $v after [llength $points] points)"
+            }
+            lappend points [dict create]
+            continue
+        }
+        if {![llength $points]} continue
+        lset points end [dict replace [lindex $points end] $k $v]
+    }
+    if {$problem eq "" && [llength $points] != $n} {
+        set problem "[llength $points] of $n points ran"
+    }
+    if {$problem eq ""} {
+        set k [lsearch -exact $points {}]
+        if {$k >= 0} { set problem "point $k printed no measure" }
+    }
+    return [list $points $problem]
+}
+
+# point_value result k name -- measure `name` of point k of a batched
+# job's result, or an error naming the deck and the point.
+proc ::chargesheet::pool::point_value {result k name} {
+    set pts [dict get $result points]
+    if {$k >= [llength $pts] || ![dict exists [lindex $pts $k] $name]} {
+        return -code error "pool: deck [dict get $result deck_path]: point $k has no measure $name"
+    }
+    return [dict get [lindex $pts $k] $name]
 }
 
 # parse_log log -- dict measures {name value} sequence {name value ...}

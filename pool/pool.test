@@ -329,6 +329,148 @@ test pool-err-jobs {duplicate names, bad outputs, missing models, bad workers} -
     lappend out $msg
 } -result {{pool: job a given twice} {pool: job a: output "../x" must be a plain file name (not deck.sp or deck.log)} {pool: job a: model file /no/such/file.spice not found (absolute paths only)} {pool: a job is not a dict with name and deck: name a} {pool::run: -workers must be a positive integer, not "0"}}
 
+# batch_job name rs ?level? -- a batched RC deck: one point per R.
+proc batch_job {name rs {level 0.632120558}} {
+    global cases
+    dict create name $name points [lmap r $rs { string cat "R " $r }] \
+        deck [::chargesheet::decks::render $cases/batch_rc.sp [dict create \
+            FAIL_NOTE "" RS [concat $rs [lindex $rs end]] LEVEL $level]]
+}
+
+test pool-batch-1 {a batched deck: each point's measures come back apart, in order} -body {
+    set r [dict get [::chargesheet::pool::run [list [batch_job b {1k 2k 4.7k}]] {*}[area batch]] b]
+    list [llength [dict get $r points]] \
+        [lmap k {0 1 2} want {1e-9 2e-9 4.7e-9} {
+            rel_close [::chargesheet::pool::point_value $r $k tau] $want 1e-3 }]
+} -result {3 {1 1 1}}
+
+test pool-batch-2 {a batched result from the cache has its points too} -body {
+    set area [area batch2]
+    ::chargesheet::pool::run [list [batch_job b {1k 2k}]] {*}$area
+    set r [dict get [::chargesheet::pool::run [list [batch_job b {1k 2k}]] {*}$area] b]
+    list [dict get $r hit] [rel_close [::chargesheet::pool::point_value $r 1 tau] 2e-9 1e-3]
+} -result {1 1}
+
+test pool-batch-fail {a point whose measure fails is an error naming the deck and the point; nothing cached} -body {
+    # The third point's output never reaches 0.99 within 20 ns (tau 10 ns).
+    set area [area batchfail]
+    set code [catch {::chargesheet::pool::run [list [batch_job bf {1k 2k 10k} 0.99]] {*}$area} msg]
+    list $code [string match "pool: job bf failed (a .meas failed; Error in the log; point 2 printed no measure; at point 2 (R 10k)): deck *bf.sp*" $msg] \
+        [cache_files [dict get $area -cache]]
+} -result {1 1 {}}
+
+test pool-batch-count {a deck that runs fewer points than its job lists is an error} -body {
+    set j [batch_job short {1k 2k}]
+    dict set j points {a b c}
+    catch {::chargesheet::pool::run [list $j] {*}[area batchcount]} msg
+    set msg
+} -match glob -result {pool: job short failed (2 of 3 points ran): deck *}
+
+test pool-point-value {a measure a point did not print is an error naming the deck and the point} -body {
+    set r [dict get [::chargesheet::pool::run [list [batch_job b {1k 2k}]] {*}[area batch]] b]
+    catch {::chargesheet::pool::point_value $r 1 nosuch} msg
+    set msg
+} -match glob -result {pool: deck */b.sp: point 1 has no measure nosuch}
+
+test pool-nested-include {a file included by a netlist is hashed with it: editing it misses the cache} -setup {
+    set d [file join $tmp nested]
+    file delete -force $d
+    file mkdir $d
+    foreach f {nested_net.spice nested_cap.spice} { file copy $cases/$f $d/$f }
+    proc nested_job {d} {
+        global cases
+        dict create name n models [list $d/nested_net.spice] \
+            deck [::chargesheet::decks::render $cases/nested_top.sp [dict create NET $d/nested_net.spice]]
+    }
+} -body {
+    set area [area nestedarea]
+    set a [dict get [::chargesheet::pool::run [list [nested_job $d]] {*}$area] n]
+    set b [dict get [::chargesheet::pool::run [list [nested_job $d]] {*}$area] n]
+    ::chargesheet::common::write_file $d/nested_cap.spice "* nested_cap, edited\nc1 out 0 2p\n"
+    set c [dict get [::chargesheet::pool::run [list [nested_job $d]] {*}$area] n]
+    list [dict get $b hit] [dict get $c hit] [expr {[dict get $c key] ne [dict get $a key]}] \
+        [rel_close [dict get $a measures tau] 1e-9 1e-3] [rel_close [dict get $c measures tau] 2e-9 1e-3]
+} -result {1 0 1 1 1}
+
+test pool-parser-version {the log parser's version is part of the key} -body {
+    set area [area parser]
+    set a [dict get [::chargesheet::pool::run [list [rc_job a 1k]] {*}$area] a]
+    set saved $::chargesheet::pool::parser_version
+    incr ::chargesheet::pool::parser_version
+    set b [dict get [::chargesheet::pool::run [list [rc_job a 1k]] {*}$area] a]
+    set ::chargesheet::pool::parser_version $saved
+    set c [dict get [::chargesheet::pool::run [list [rc_job a 1k]] {*}$area] a]
+    list [dict get $b hit] [expr {[dict get $b key] ne [dict get $a key]}] [dict get $c hit] \
+        [expr {[dict get $c key] eq [dict get $a key]}]
+} -result {0 1 1 1}
+
+# seed_job name seed -- the agauss deck with `.option seed=SEED`.
+proc seed_job {name seed} {
+    global cases
+    dict create name $name deck [::chargesheet::decks::render $cases/agauss.sp \
+        [dict create SEED $seed SEED_LINE ".option seed=$seed"]]
+}
+
+test pool-seed-keys {a seeded deck: two seeds, two keys, two values; each rerun from scratch identical} -body {
+    set r1 [dict get [::chargesheet::pool::run [list [seed_job s 11]] {*}[area seed1]] s]
+    set r2 [dict get [::chargesheet::pool::run [list [seed_job s 12]] {*}[area seed2]] s]
+    # Fresh caches: the same seed draws the same value again.
+    set r1b [dict get [::chargesheet::pool::run [list [seed_job s 11]] {*}[area seed1b]] s]
+    set r2b [dict get [::chargesheet::pool::run [list [seed_job s 12]] {*}[area seed2b]] s]
+    set v1 [dict get $r1 measures r]; set v2 [dict get $r2 measures r]
+    list [expr {[dict get $r1 key] ne [dict get $r2 key]}] [expr {$v1 != $v2}] \
+        [expr {$v1 != 1000.0}] [dict get $r1b hit] [dict get $r2b hit] \
+        [expr {[dict get $r1b measures r] == $v1}] [expr {[dict get $r2b measures r] == $v2}]
+} -result {1 1 1 0 0 1 1}
+
+test pool-seed-required {a deck that draws random numbers without a seed in its text is refused} -body {
+    global cases
+    set j [dict create name noseed deck [::chargesheet::decks::render $cases/agauss.sp \
+        [dict create SEED none SEED_LINE ""]]]
+    catch {::chargesheet::pool::run [list $j] {*}[area noseed]} msg
+    set msg
+} -result {pool: job noseed: the deck draws random numbers (agauss) but carries no seed (.option seed=N or setseed N): the seed must be in the key}
+
+test pool-seed-mc-switch {the kit's Monte Carlo switch on counts as a random draw} -body {
+    set j [dict create name mc deck "* mc\n.param MC_PR_SWITCH=1\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"]
+    catch {::chargesheet::pool::run [list $j] {*}[area mcswitch]} msg
+    string match {*draws random numbers (MC_PR_SWITCH=1)*} $msg
+} -result 1
+
+test pool-together {calls side by side share the workers: the second call starts before the first ends, results apart} -body {
+    set area [area together]
+    ::chargesheet::pool::stats -reset
+    set got [::chargesheet::pool::together [list \
+        [list ::chargesheet::pool::run [list [rc_job a 1k] [rc_job b 2k] [rc_job c 3k]] {*}$area -workers 1] \
+        [list ::chargesheet::pool::run [list [rc_job d 4k]] {*}$area -workers 1]]]
+    set jobs [dict get [::chargesheet::pool::stats] jobs]
+    set end_c [lindex [lsearch -inline -index 0 $jobs c] 3]
+    set start_d [lindex [lsearch -inline -index 0 $jobs d] 2]
+    list [dict keys [lindex $got 0]] [dict keys [lindex $got 1]] [expr {$start_d < $end_c}] \
+        [rel_close [dict get [lindex $got 1] d measures tau] 4e-9 1e-3]
+} -result {{a b c} d 1 1}
+
+test pool-together-nested {together inside a script run by together waits by yielding: every result comes back} -body {
+    set area [area togethernest]
+    set got [::chargesheet::pool::together [list \
+        [list ::chargesheet::pool::together [list \
+            [list ::chargesheet::pool::run [list [rc_job a 1k]] {*}$area] \
+            [list ::chargesheet::pool::run [list [rc_job b 2k]] {*}$area]]] \
+        [list ::chargesheet::pool::run [list [rc_job c 3k]] {*}$area]]]
+    lassign $got inner c
+    list [dict keys [lindex $inner 0]] [dict keys [lindex $inner 1]] [dict keys $c] \
+        [rel_close [dict get [lindex $inner 1] b measures tau] 2e-9 1e-3]
+} -result {a b c 1}
+
+test pool-together-error {an error in one script is raised after all have ended, naming it} -body {
+    set area [area togethererr]
+    set code [catch {::chargesheet::pool::together [list \
+        [list ::chargesheet::pool::run [list [file_job bad meas_fails.sp]] {*}$area] \
+        [list ::chargesheet::pool::run [list [rc_job ok 1k]] {*}$area]]} msg]
+    set r [dict get [::chargesheet::pool::run [list [rc_job ok 1k]] {*}$area] ok]
+    list $code [string match "::chargesheet::pool::run: pool: job bad failed*" $msg] [dict get $r hit]
+} -result {1 1 1}
+
 test pool-parse-1 {parse_log: .meas, meas, print and echo lines; ngspice chatter ignored} -body {
     set log {Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 No. of Data Rows : 1020

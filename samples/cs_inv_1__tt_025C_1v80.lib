@@ -72,8 +72,8 @@ library ("chargesheet_sky130a") {
             direction : input;
             capacitance : 0.00225107;
             rise_capacitance : 0.00225107;
-            fall_capacitance : 0.00219338;
-            rise_capacitance_range (0.00188412, 0.00258227);
+            fall_capacitance : 0.00219337;
+            rise_capacitance_range (0.00188413, 0.00258226);
             fall_capacitance_range (0.00176685, 0.00243036);
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -135,45 +135,45 @@ library ("chargesheet_sky130a") {
                 receiver_capacitance1_rise ("cs_del_7x7_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.00120861, 0.00271324, 0.00609101, 0.0136739, 0.0306968, 0.0689119, 0.154702");
-                    values ("0.00202158, 0.00206815, 0.00211155, 0.00214109, 0.00215737, 0.00216538, 0.00216911", \
-                            "0.00217114, 0.00220304, 0.0022394, 0.00226784, 0.0022847, 0.00229325, 0.00229729", \
+                    values ("0.00202157, 0.00206814, 0.00211154, 0.00214109, 0.00215736, 0.00216537, 0.0021691", \
+                            "0.00217114, 0.00220304, 0.00223939, 0.00226784, 0.0022847, 0.00229325, 0.00229728", \
                             "0.00228326, 0.00229223, 0.00230907, 0.00232753, 0.00234077, 0.00234814, 0.00235176", \
-                            "0.00237692, 0.00236782, 0.00236248, 0.00236407, 0.00236907, 0.00237322, 0.00237563", \
-                            "0.00246048, 0.00244004, 0.00241656, 0.00239843, 0.00238967, 0.00238729, 0.00238704", \
+                            "0.00237693, 0.00236782, 0.00236248, 0.00236408, 0.00236907, 0.00237323, 0.00237563", \
+                            "0.00246048, 0.00244004, 0.00241656, 0.00239842, 0.00238967, 0.00238729, 0.00238704", \
                             "0.00252309, 0.0025012, 0.0024739, 0.00244254, 0.00241699, 0.00240259, 0.00239613", \
                             "0.00258837, 0.00255585, 0.00252161, 0.0024893, 0.00245489, 0.00242598, 0.00240876");
                 }
                 receiver_capacitance2_rise ("cs_del_7x7_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.00120861, 0.00271324, 0.00609101, 0.0136739, 0.0306968, 0.0689119, 0.154702");
-                    values ("0.00238142, 0.00237879, 0.00238404, 0.00238584, 0.00238302, 0.00237939, 0.00237689", \
-                            "0.00253904, 0.0024559, 0.00238171, 0.00233155, 0.0023039, 0.00229013, 0.00228364", \
-                            "0.00267625, 0.00254506, 0.00242565, 0.00233978, 0.00228997, 0.00226363, 0.00225021", \
-                            "0.00305157, 0.00278723, 0.00256832, 0.00241095, 0.00231856, 0.00227042, 0.0022464", \
-                            "0.00313891, 0.00315799, 0.00290288, 0.00259186, 0.0024088, 0.00231109, 0.00226308", \
-                            "0.00304473, 0.00308103, 0.00312531, 0.00300528, 0.00260875, 0.00240902, 0.00230885", \
+                    values ("0.00238142, 0.0023788, 0.00238404, 0.00238584, 0.00238302, 0.00237939, 0.00237689", \
+                            "0.00253904, 0.0024559, 0.00238171, 0.00233155, 0.00230391, 0.00229013, 0.00228364", \
+                            "0.00267626, 0.00254506, 0.00242565, 0.00233978, 0.00228997, 0.00226364, 0.00225022", \
+                            "0.00305158, 0.00278723, 0.00256832, 0.00241095, 0.00231855, 0.00227041, 0.0022464", \
+                            "0.00313892, 0.003158, 0.00290289, 0.00259187, 0.00240881, 0.00231109, 0.00226309", \
+                            "0.00304472, 0.00308102, 0.0031253, 0.00300527, 0.00260875, 0.00240902, 0.00230885", \
                             "0.00293991, 0.00299409, 0.0030511, 0.00310493, 0.00305192, 0.00262168, 0.00241263");
                 }
                 receiver_capacitance1_fall ("cs_del_7x7_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.00120861, 0.00271324, 0.00609101, 0.0136739, 0.0306968, 0.0689119, 0.154702");
-                    values ("0.00203408, 0.00205328, 0.00207382, 0.00208922, 0.00209819, 0.00210274, 0.00210488", \
-                            "0.00217044, 0.00217773, 0.00218883, 0.00219992, 0.0022076, 0.00221184, 0.00221392", \
+                    values ("0.00203407, 0.00205327, 0.00207381, 0.00208921, 0.00209819, 0.00210273, 0.00210487", \
+                            "0.00217044, 0.00217773, 0.00218882, 0.00219991, 0.00220759, 0.00221183, 0.00221392", \
                             "0.00224754, 0.00224705, 0.00224843, 0.00225227, 0.00225661, 0.00225966, 0.00226135", \
-                            "0.00229379, 0.00228909, 0.00228393, 0.00228105, 0.00228065, 0.00228144, 0.00228221", \
-                            "0.00232617, 0.0023196, 0.00231108, 0.00230244, 0.00229602, 0.00229272, 0.00229153", \
+                            "0.0022938, 0.0022891, 0.00228393, 0.00228106, 0.00228065, 0.00228144, 0.00228222", \
+                            "0.00232617, 0.00231959, 0.00231108, 0.00230244, 0.00229602, 0.00229272, 0.00229152", \
                             "0.00235012, 0.00234321, 0.00233363, 0.00232244, 0.00231173, 0.00230372, 0.00229912", \
                             "0.002369, 0.00236193, 0.00235239, 0.00234077, 0.00232807, 0.00231625, 0.00230743");
                 }
                 receiver_capacitance2_fall ("cs_del_7x7_1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.00120861, 0.00271324, 0.00609101, 0.0136739, 0.0306968, 0.0689119, 0.154702");
-                    values ("0.00229931, 0.00230747, 0.00231562, 0.00231958, 0.00231998, 0.00231912, 0.00231831", \
-                            "0.00234786, 0.00232469, 0.00230359, 0.00228879, 0.00228009, 0.00227544, 0.00227312", \
-                            "0.00242153, 0.00236792, 0.00232243, 0.00229081, 0.0022714, 0.002261, 0.00225587", \
-                            "0.00261133, 0.00249338, 0.00239146, 0.00232318, 0.00228433, 0.00226407, 0.00225373", \
-                            "0.00304515, 0.00276684, 0.00255381, 0.00240841, 0.00232475, 0.00228239, 0.00226164", \
-                            "0.00319578, 0.00318853, 0.00295165, 0.0025955, 0.0024205, 0.00232683, 0.00228191", \
+                    values ("0.00229931, 0.00230747, 0.00231562, 0.00231959, 0.00231998, 0.00231912, 0.00231831", \
+                            "0.00234786, 0.00232469, 0.00230359, 0.0022888, 0.00228009, 0.00227545, 0.00227312", \
+                            "0.00242153, 0.00236792, 0.00232244, 0.00229082, 0.0022714, 0.00226101, 0.00225587", \
+                            "0.00261133, 0.00249338, 0.00239146, 0.00232318, 0.00228433, 0.00226407, 0.00225372", \
+                            "0.00304516, 0.00276685, 0.00255382, 0.00240842, 0.00232476, 0.00228239, 0.00226165", \
+                            "0.00319578, 0.00318852, 0.00295164, 0.0025955, 0.0024205, 0.00232683, 0.00228191", \
                             "0.00317614, 0.00318789, 0.0032014, 0.00306417, 0.00262127, 0.0024286, 0.00232906");
                 }
             }

@@ -93,6 +93,20 @@ if {!$rc} {
         } -result 1
     }
 
+    test cold-processes {a cold run starts fewer ngspice processes than the 265 of one deck per point: one per distinct deck, batched} -body {
+        set n [dict get $result pool decks]
+        puts "ngspice decks (processes of a cold run): $n"
+        expr {$n > 0 && $n < 265}
+    } -result 1
+
+    test batch-liberty {batching left the written Liberty unchanged in value: every entry within 1e-4 of the one written by one deck per point (tests/cases/flow, the last per-point run; a regression test, to retire when the characterisation itself changes)} -body {
+        set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
+            [dict get $result files liberty cs_inv_1]]]
+        set old [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
+            [::chargesheet::common::root tests cases flow cs_inv_1__tt_025C_1v80.per_point.lib]]]
+        ::chargesheet::write::diff_cells [lindex [dict get $old cells] 0] [lindex [dict get $fresh cells] 0] -rel 1e-4
+    } -result {}
+
     test sample-liberty {the committed sample equals the Liberty written afresh} -body {
         set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
             [dict get $result files liberty cs_inv_1]]]

@@ -1,27 +1,60 @@
-* arc_point: @FROM@ -> @TO@ of @CELL@ at one (transition, load) point, a
-* PULSE input (@IN_EDGE@), side inputs @STATE@. The output edge is observed,
-* not assumed. The input source's charge over the two receiver windows that
-* the written char_config states (@WINDOWS@).
+* arc_point: @FROM@ -> @TO@ of @CELL@, side inputs @STATE@, @IN_EDGE@ input.
+* A PULSE input, one transient per (transition, load) point in a .control
+* loop over the points listed below. The output edge is observed, not
+* assumed. The input source's charge over the two receiver windows that the
+* written char_config states (@WINDOWS@).
 @MODELS@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
 VGND VGND 0 0
-VIN @FROM@ 0 PULSE(@V0@ @V1@ @TD@ @TRAMP@ @TRAMP@ @PW@ @PER@)
+VIN @FROM@ 0 PULSE(@V0@ @V1@ @TD@ 1e-9 1e-9 1e-6 2e-6)
 @SIDE_SOURCES@
-CL @TO@ 0 @LOAD@
+CL @TO@ 0 1e-15
 XDUT @PORTS@ @CELL@
-.tran @TSTEP@ @TSTOP@
 .control
-run
-meas tran out_before find v(@TO@) at=@TD@
-meas tran out_after find v(@TO@) at=@TEND@
-meas tran arc_delay trig v(@FROM@) val=@VIN_TH@ cross=1 targ v(@TO@) val=@VOUT_TH@ cross=1
-meas tran t_rise_lo when v(@TO@)=@VR_LO@ cross=1
-meas tran t_rise_hi when v(@TO@)=@VR_HI@ cross=1
-meas tran t_fall_hi when v(@TO@)=@VF_HI@ cross=1
-meas tran t_fall_lo when v(@TO@)=@VF_LO@ cross=1
-meas tran charge_1 integ i(VIN) from=@Q1_A@ to=@Q1_B@
-meas tran charge_2 integ i(VIN) from=@Q2_A@ to=@Q2_B@
+* The points: ramp time (s), pulse width and period (s), load (F), stop
+* time (s), the end of the output observation (s) and the window edges (s).
+* Each list ends with an unused copy of its last entry: ngspice cannot
+* index a vector of one entry, and a deck may have one point.
+compose tramp values @TRAMPS@
+compose width values @WIDTHS@
+compose period values @PERIODS@
+compose cl values @LOADS@
+compose tstop values @STOPS@
+compose tend values @ENDS@
+compose q1_a values @Q1_A@
+compose q1_b values @Q1_B@
+compose q2_a values @Q2_A@
+compose q2_b values @Q2_B@
+compose pulse values @V0@ @V1@ @TD@ 1e-9 1e-9 1e-6 2e-6
+let n = 0
+while n < length(cl) - 1
+  echo "point = $&n"
+  let pulse[3] = tramp[n]
+  let pulse[4] = tramp[n]
+  let pulse[5] = width[n]
+  let pulse[6] = period[n]
+  alter @VIN[pulse] = pulse
+  alter CL = cl[n]
+  let stop_at = tstop[n]
+  let end_at = tend[n]
+  let a1 = q1_a[n]
+  let b1 = q1_b[n]
+  let a2 = q2_a[n]
+  let b2 = q2_b[n]
+  tran @TSTEP@ $&stop_at
+  meas tran out_before find v(@TO@) at=@TD@
+  meas tran out_after find v(@TO@) at=$&end_at
+  meas tran arc_delay trig v(@FROM@) val=@VIN_TH@ cross=1 targ v(@TO@) val=@VOUT_TH@ cross=1
+  meas tran t_rise_lo when v(@TO@)=@VR_LO@ cross=1
+  meas tran t_rise_hi when v(@TO@)=@VR_HI@ cross=1
+  meas tran t_fall_hi when v(@TO@)=@VF_HI@ cross=1
+  meas tran t_fall_lo when v(@TO@)=@VF_LO@ cross=1
+  meas tran charge_1 integ i(VIN) from=$&a1 to=$&b1
+  meas tran charge_2 integ i(VIN) from=$&a2 to=$&b2
+  destroy all
+  let n = n + 1
+end
 quit
 .endc
 .end

@@ -38,7 +38,8 @@ not needed (the job pool runs ngspice as child processes on Tcl's event loop).
 
 Outputs go to `build/` (git-ignored; set `CHARGESHEET_BUILD` to move it):
 `build/flow/tt/` holds the Liberty files, Verilog models, mapped netlist, SDF
-and `result.tcl`; `build/cache/` the ngspice results; `build/run/decks/` every
+and `result.tcl`; `build/cache/` the ngspice results (and `build/cache/signoff/` the
+signed-off cells); `build/run/decks/` every
 rendered deck, and `build/run/failed/` any deck that failed, with its log and a
 rerun command.
 
@@ -47,9 +48,9 @@ rerun command.
 | folder | package | what |
 |---|---|---|
 | `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
-| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), arcs, side-input states and the documented receiver conditions derived from the function; Magic layout scripts, DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction |
+| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), arcs, side-input states and the documented receiver conditions derived from the function; Magic layout scripts, DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
 | `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`) and the renderer (`@NAME@` placeholders) |
-| `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker, sha256 cache |
+| `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker, sha256 cache; batched decks (a `.control` loop over a table's points, each point's measures apart); `together` runs stages side by side on the shared workers |
 | `measure/` | `chargesheet::measure` | NLDM and receiver tables from one set of transients (`measure.tcl`), held sweep, Miller part and single pin capacitances (`receiver.tcl`), capacitance ranges (`range.tcl`), max_capacitance |
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
@@ -196,7 +197,49 @@ derate, limits and corner-RC pairs in use with the spec.
 | `check/receiver.tcl` | range bisection steps, span | 12, smallest end / 2 .. largest end x 2 |
 | `check/path.tcl` | settle, step, window, settled, max side inputs | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
 
-Seeds: none used yet (no Monte Carlo). Every limit is a count, never a time.
+Seeds: none used yet (no Monte Carlo). The pool refuses a deck that draws
+random numbers (`agauss`, `gauss`, `aunif`, `unif`, or the kit's
+`MC_*_SWITCH=1`) unless its text carries the seed (`.option seed=N` or
+`setseed N`), so that the seed is part of the cache key. Every limit is a
+count, never a time.
+
+## Speed
+
+Every table is one ngspice process per side state and edge: a `.control`
+loop (`alter` on the input's PWL or PULSE vector and the load, `tran`,
+`meas`, `destroy all`) runs all 49 points of a 7x7 table after loading the
+models once; each point echoes `point = K`, and its measures come back apart
+(a failed point is an error naming the deck and the point). The same for
+the held sweep, max_capacitance's sweeps, the range's drive runs (per driver
+and edge, one deck sweeps the grounded caps, one per side state runs the
+cell at its loads) and the independent checks, whose decks (`check/decks/`)
+share no template with `decks/templates/`; the replay's and the range's
+bisections run inside ngspice (`while`, `if`). A cold run of `cs_inv_1`
+renders 102 decks, one process each, where one deck per point took 1,304.
+`pool::together` runs independent stages side by side (Tcl coroutines on
+the shared workers), so that no stage waits idle for another's last job.
+
+Sign-off (layout, DRC, LVS, extraction) is cached by the sha256 of the
+cell's own files, the sign-off code, the kit files the tools read (magicrc,
+tech file, device generators, KLayout's DRC deck, Netgen's setup) and the
+tool versions; a cached copy whose file sums do not match is redone, never
+trusted. The ngspice cache key covers the deck, every file it includes
+(nested includes of a netlist too), the `.spiceinit`, the ngspice version
+and the log parser's version.
+
+`bench/speed.tcl` (a benchmark, not a test) measures the ratios side by side
+and repeated, min / median / max; the latest figures are in
+[reports/speed.md](reports/speed.md):
+
+| figure | min | median | max | target |
+|---|---|---|---|---|
+| per table point: one .lib deck per point / batched table deck | 45.8x | 47.2x | 50.6x | >= 30: met |
+| per table point: former per-point decks / batched table deck | 3.6x | 3.8x | 4.1x |  |
+| characterisation wall / transient floor | 1.37x | 1.42x | 1.57x | <= 1.5: met |
+| pool busy fraction, cold run | 0.967 | 0.968 | 0.970 | >= 0.9: met |
+| warm rerun / cold run | 0.022 | 0.023 | 0.027 | <= 0.05: met |
+
+    taskset -c 0,1 tclsh bench/speed.tcl -repeats 3 -report reports/speed.md
 
 ## Known limits (measured)
 

@@ -6,6 +6,8 @@ KLayout, OpenSTA, Yosys, Icarus). Kit corner sky130_fd_sc_hd__tt_025C_1v80: VDD 
 
 **58 gates, 2 failed.**
 
+This run: 102 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 102 run now, the rest from the cache; sign-off run. Wall time 63.6 s: sign-off 5.3, characterisation 19.8, writing and tool reads 0.4, checks 38.0; the pool's 2 workers were busy 97 % of the span of its runs.
+
 ## cs_inv_1
 
 Layout 1.84 x 2.72 um (5.0048 um2); Magic DRC 0, KLayout 0; LVS unique match, no property errors.
@@ -24,8 +26,8 @@ source where none holds it). Miller part = switching - held, per window, edge an
 
 | pin | edge | representative condition | written (C1 there) | held C1 there | range (min, max) |
 |---|---|---|---|---|---|
-| A | rise | 23.1 ps, 9.203 fF (fan-out of 4) | 2.251 fF | 2.301 fF | 1.884, 2.582 fF |
-| A | fall | 23.1 ps, 9.203 fF (fan-out of 4) | 2.193 fF | 2.216 fF | 1.767, 2.430 fF |
+| A | rise | 23.1 ps, 9.202 fF (fan-out of 4) | 2.251 fF | 2.301 fF | 1.884, 2.582 fF |
+| A | fall | 23.1 ps, 9.202 fF (fan-out of 4) | 2.193 fF | 2.216 fF | 1.767, 2.430 fF |
 
 ![Miller map](miller.svg)
 
@@ -126,7 +128,7 @@ C2, switching:
 | 53.13 ps | 2.422 | 2.368 | 2.322 | 2.291 | 2.271 | 2.261 | 2.256 |
 | 122.5 ps | 2.611 | 2.493 | 2.391 | 2.323 | 2.284 | 2.264 | 2.254 |
 | 282.3 ps | 3.045 | 2.767 | 2.554 | 2.408 | 2.325 | 2.282 | 2.262 |
-| 650.7 ps | 3.196 | 3.189 | 2.952 | 2.596 | 2.421 | 2.327 | 2.282 |
+| 650.7 ps | 3.196 | 3.189 | 2.952 | 2.595 | 2.421 | 2.327 | 2.282 |
 | 1500 ps | 3.176 | 3.188 | 3.201 | 3.064 | 2.621 | 2.429 | 2.329 |
 
 Miller part of C1:
@@ -182,7 +184,7 @@ threshold, C2 after), both looked up at the node's own transition and the cell's
 | rise.inv1_1k.Y.switching.-.l0 | 2.320 | 2.825 | 83.60 ps | 83.05 ps | -0.65 % | 80.58 ps | 79.21 ps | -1.70 % |
 | rise.inv1_1k.Y.switching.-.l3 | 2.339 | 2.362 | 83.67 ps | 83.31 ps | -0.43 % | 75.11 ps | 74.49 ps | -0.82 % |
 | rise.inv1_1k.Y.switching.-.l6 | 2.359 | 2.249 | 83.92 ps | 83.61 ps | -0.37 % | 73.94 ps | 73.34 ps | -0.81 % |
-| rise.inv1_10k.Y.switching.-.l0 | 2.294 | 2.720 | 49.91 ps | 49.97 ps | +0.12 % | 61.13 ps | 55.47 ps | -9.25 % |
+| rise.inv1_10k.Y.switching.-.l0 | 2.294 | 2.720 | 49.91 ps | 49.97 ps | +0.12 % | 61.13 ps | 55.48 ps | -9.25 % |
 | rise.inv1_10k.Y.switching.-.l3 | 2.325 | 2.339 | 50.41 ps | 50.24 ps | -0.35 % | 51.94 ps | 50.77 ps | -2.25 % |
 | rise.inv1_10k.Y.switching.-.l6 | 2.347 | 2.253 | 50.66 ps | 50.45 ps | -0.42 % | 50.44 ps | 49.78 ps | -1.32 % |
 | rise.inv8_fast.Y.switching.-.l0 | 1.982 | 2.340 | 11.09 ps | 11.18 ps | +0.81 % | 6.53 ps | 6.23 ps | -4.65 % |
@@ -208,7 +210,7 @@ threshold, C2 after), both looked up at the node's own transition and the cell's
 | fall.inv1_10k.Y.switching.-.l6 | 2.240 | 2.264 | 37.72 ps | 37.42 ps | -0.78 % | 39.40 ps | 38.30 ps | -2.80 % |
 | fall.inv8_fast.Y.switching.-.l0 | 1.967 | 2.275 | 8.18 ps | 8.28 ps | +1.33 % | 3.57 ps | 3.50 ps | -1.92 % |
 | fall.inv8_fast.Y.switching.-.l3 | 2.035 | 2.335 | 8.22 ps | 8.32 ps | +1.29 % | 3.61 ps | 3.53 ps | -2.18 % |
-| fall.inv8_fast.Y.switching.-.l6 | 2.052 | 2.340 | 8.22 ps | 8.33 ps | +1.29 % | 3.61 ps | 3.53 ps | -2.22 % |
+| fall.inv8_fast.Y.switching.-.l6 | 2.051 | 2.340 | 8.22 ps | 8.33 ps | +1.29 % | 3.61 ps | 3.53 ps | -2.22 % |
 | fall.inv8_1k.Y.switching.-.l0 | 2.295 | 2.625 | -69.37 ps | -70.15 ps | -1.12 % | 127.56 ps | 126.68 ps | -0.70 % |
 | fall.inv8_1k.Y.switching.-.l3 | 2.281 | 2.325 | -69.61 ps | -70.28 ps | -0.96 % | 125.37 ps | 125.07 ps | -0.24 % |
 | fall.inv8_1k.Y.switching.-.l6 | 2.282 | 2.254 | -69.66 ps | -70.28 ps | -0.89 % | 124.88 ps | 124.67 ps | -0.17 % |
@@ -216,7 +218,7 @@ threshold, C2 after), both looked up at the node's own transition and the cell's
 | fall.inv8_10k.Y.switching.-.l3 | 2.223 | 2.290 | 26.58 ps | 26.23 ps | -1.34 % | 36.37 ps | 35.12 ps | -3.43 % |
 | fall.inv8_10k.Y.switching.-.l6 | 2.234 | 2.266 | 26.67 ps | 26.30 ps | -1.37 % | 35.99 ps | 34.93 ps | -2.96 % |
 | fall.self.Y.switching.-.l0 | 2.211 | 2.386 | 51.00 ps | 50.84 ps | -0.31 % | 38.70 ps | 37.99 ps | -1.84 % |
-| fall.self.Y.switching.-.l3 | 2.226 | 2.290 | 51.07 ps | 50.95 ps | -0.24 % | 38.32 ps | 37.62 ps | -1.84 % |
+| fall.self.Y.switching.-.l3 | 2.226 | 2.290 | 51.07 ps | 50.95 ps | -0.25 % | 38.32 ps | 37.62 ps | -1.84 % |
 | fall.self.Y.switching.-.l6 | 2.238 | 2.264 | 51.15 ps | 51.03 ps | -0.23 % | 38.22 ps | 37.52 ps | -1.83 % |
 
 ### Capacitance range: delay-equivalent capacitance of every condition
@@ -235,8 +237,8 @@ deck, bisection by count).
 | A rise.inv1_10k.Y.switching.-.l0 | 2.294 fF | 2.294 fF |
 | A rise.inv1_10k.Y.switching.-.l3 | 2.343 fF | 2.343 fF |
 | A rise.inv1_10k.Y.switching.-.l6 | 2.368 fF | 2.367 fF |
-| A rise.inv8_fast.Y.switching.-.l0 | 1.884 fF | 1.884 fF |
-| A rise.inv8_fast.Y.switching.-.l3 | 2.015 fF | 2.014 fF |
+| A rise.inv8_fast.Y.switching.-.l0 | 1.884 fF | 1.880 fF |
+| A rise.inv8_fast.Y.switching.-.l3 | 2.015 fF | 2.013 fF |
 | A rise.inv8_fast.Y.switching.-.l6 | 2.042 fF | 2.040 fF |
 | A rise.inv8_1k.Y.switching.-.l0 | 2.582 fF | 2.580 fF |
 | A rise.inv8_1k.Y.switching.-.l3 | 2.463 fF | 2.462 fF |
@@ -294,15 +296,15 @@ minimum (the fastest documented driver), is gated as a lower bound (not later th
 | a rise -> y1 rise | max | 112.256 ps | 114.539 ps | -1.99 % |
 | a rise -> y1 rise | min | 101.657 ps | 114.539 ps | -11.25 % |
 | a rise -> y2 fall | max | 142.656 ps | 146.419 ps | -2.57 % |
-| a rise -> y2 fall | min | 125.047 ps | 146.419 ps | -14.60 % |
+| a rise -> y2 fall | min | 125.048 ps | 146.419 ps | -14.60 % |
 | a rise -> y3 rise | max | 185.364 ps | 190.480 ps | -2.69 % |
 | a rise -> y3 rise | min | 163.785 ps | 190.480 ps | -14.01 % |
 | a fall -> y1 fall | max | 135.489 ps | 136.373 ps | -0.65 % |
-| a fall -> y1 fall | min | 117.425 ps | 136.373 ps | -13.89 % |
+| a fall -> y1 fall | min | 117.426 ps | 136.373 ps | -13.89 % |
 | a fall -> y2 rise | max | 179.623 ps | 179.981 ps | -0.20 % |
 | a fall -> y2 rise | min | 156.441 ps | 179.981 ps | -13.08 % |
-| a fall -> y3 fall | max | 209.593 ps | 212.221 ps | -1.24 % |
-| a fall -> y3 fall | min | 179.292 ps | 212.221 ps | -15.52 % |
+| a fall -> y3 fall | max | 209.592 ps | 212.221 ps | -1.24 % |
+| a fall -> y3 fall | min | 179.293 ps | 212.221 ps | -15.52 % |
 | b rise -> y4 fall | max | 43.038 ps | 43.357 ps | -0.74 % |
 | b fall -> y4 rise | max | 59.265 ps | 59.239 ps | +0.04 % |
 
@@ -337,7 +339,7 @@ minimum (the fastest documented driver), is gated as a lower bound (not later th
 | cs_inv_1 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 295.570 ps | 310.423 ps | -4.78 % | ±15.521 ps | pass |
 | cs_inv_1 A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 56.798 ps | 54.931 ps | +3.40 % | ±2.747 ps | pass |
 | cs_inv_1 A->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.1740 fF | 2.2037 fF | -1.35 % | ±0.1102 fF | pass |
-| cs_inv_1 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0255 fF | 3.1500 fF | -3.95 % | ±0.1575 fF | pass |
+| cs_inv_1 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0255 fF | 3.1499 fF | -3.95 % | ±0.1575 fF | pass |
 | cs_inv_1 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 431.809 ps | 450.957 ps | -4.25 % | ±22.548 ps | pass |
 | cs_inv_1 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 267.378 ps | 277.153 ps | -3.53 % | ±13.858 ps | pass |
 | cs_inv_1 A->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.0940 fF | 2.1181 fF | -1.14 % | ±0.1059 fF | pass |
@@ -348,8 +350,8 @@ minimum (the fastest documented driver), is gated as a lower bound (not later th
 | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs cell (worst of 21 conditions) | 55.475 ps | 61.132 ps | -9.25 % | ±3.057 ps | **FAIL** |
 | cs_inv_1 A fall receiver replay: driven-node delay, C1/C2 model vs cell (worst of 21 conditions) | -70.149 ps | -69.375 ps | -1.12 % | ±3.469 ps | pass |
 | cs_inv_1 A fall receiver replay: driven-node slew, C1/C2 model vs cell (worst of 21 conditions) | 39.579 ps | 42.050 ps | -5.88 % | ±2.102 ps | **FAIL** |
-| cs_inv_1 A rise_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions) | 1.8841 fF | 1.8840 fF | +0.00 % | ±0.0942 fF | pass |
-| cs_inv_1 A rise_capacitance_range min vs smallest delay-equivalent cap | 1.8841 fF | 1.8840 fF | +0.00 % | ±0.0942 fF | pass |
+| cs_inv_1 A rise_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions) | 1.8841 fF | 1.8801 fF | +0.21 % | ±0.0940 fF | pass |
+| cs_inv_1 A rise_capacitance_range min vs smallest delay-equivalent cap | 1.8841 fF | 1.8801 fF | +0.21 % | ±0.0940 fF | pass |
 | cs_inv_1 A rise_capacitance_range max vs largest delay-equivalent cap | 2.5823 fF | 2.5802 fF | +0.08 % | ±0.1290 fF | pass |
 | cs_inv_1 A fall_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions) | 2.0770 fF | 2.0770 fF | +0.00 % | ±0.1038 fF | pass |
 | cs_inv_1 A fall_capacitance_range min vs smallest delay-equivalent cap | 1.7668 fF | 1.7672 fF | -0.02 % | ±0.0884 fF | pass |
@@ -357,14 +359,14 @@ minimum (the fastest documented driver), is gated as a lower bound (not later th
 | path chain a rise -> y1 rise (max) | 112.256 ps | 114.539 ps | -1.99 % | ±11.454 ps | pass |
 | path chain a rise -> y1 rise (min): early arrival not later than ngspice | 101.657 ps | 114.539 ps | -11.25 % | at most +11.454 ps | pass |
 | path chain a rise -> y2 fall (max) | 142.656 ps | 146.419 ps | -2.57 % | ±14.642 ps | pass |
-| path chain a rise -> y2 fall (min): early arrival not later than ngspice | 125.047 ps | 146.419 ps | -14.60 % | at most +14.642 ps | pass |
+| path chain a rise -> y2 fall (min): early arrival not later than ngspice | 125.048 ps | 146.419 ps | -14.60 % | at most +14.642 ps | pass |
 | path chain a rise -> y3 rise (max) | 185.364 ps | 190.480 ps | -2.69 % | ±19.048 ps | pass |
 | path chain a rise -> y3 rise (min): early arrival not later than ngspice | 163.785 ps | 190.480 ps | -14.01 % | at most +19.048 ps | pass |
 | path chain a fall -> y1 fall (max) | 135.489 ps | 136.373 ps | -0.65 % | ±13.637 ps | pass |
-| path chain a fall -> y1 fall (min): early arrival not later than ngspice | 117.425 ps | 136.373 ps | -13.89 % | at most +13.637 ps | pass |
+| path chain a fall -> y1 fall (min): early arrival not later than ngspice | 117.426 ps | 136.373 ps | -13.89 % | at most +13.637 ps | pass |
 | path chain a fall -> y2 rise (max) | 179.623 ps | 179.981 ps | -0.20 % | ±17.998 ps | pass |
 | path chain a fall -> y2 rise (min): early arrival not later than ngspice | 156.441 ps | 179.981 ps | -13.08 % | at most +17.998 ps | pass |
-| path chain a fall -> y3 fall (max) | 209.593 ps | 212.221 ps | -1.24 % | ±21.222 ps | pass |
-| path chain a fall -> y3 fall (min): early arrival not later than ngspice | 179.292 ps | 212.221 ps | -15.52 % | at most +21.222 ps | pass |
+| path chain a fall -> y3 fall (max) | 209.592 ps | 212.221 ps | -1.24 % | ±21.222 ps | pass |
+| path chain a fall -> y3 fall (min): early arrival not later than ngspice | 179.293 ps | 212.221 ps | -15.52 % | at most +21.222 ps | pass |
 | path chain b rise -> y4 fall (max) | 43.038 ps | 43.357 ps | -0.74 % | ±4.336 ps | pass |
 | path chain b fall -> y4 rise (max) | 59.265 ps | 59.239 ps | +0.04 % | ±5.924 ps | pass |
