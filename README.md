@@ -50,11 +50,11 @@ rerun command.
 | `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
 | `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), arcs, side-input states and the documented receiver conditions derived from the function; Magic layout scripts, DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
 | `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`) and the renderer (`@NAME@` placeholders) |
-| `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker, sha256 cache; batched decks (a `.control` loop over a table's points, each point's measures apart); `together` runs stages side by side on the shared workers |
+| `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker (`pool.tcl`), sha256 cache (`cache.tcl`), log reading with batched decks' points apart (`log.tcl`), shared workers and `together`, which runs stages side by side (`workers.tcl`) |
 | `measure/` | `chargesheet::measure` | NLDM and receiver tables from one set of transients (`measure.tcl`), held sweep, Miller part and single pin capacitances (`receiver.tcl`), capacitance ranges (`range.tcl`), max_capacitance |
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
-| `check/` | `chargesheet::check` | gates (`gate.tcl`), tool gates (OpenSTA, Yosys, Icarus), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`), whole paths (`path.tcl`); decks in `check/decks/` |
+| `check/` | `chargesheet::check` | gates (`gate.tcl`), tool gates (OpenSTA, Yosys, Icarus), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`); decks in `check/decks/` |
 | `flow/` | `chargesheet::flow` | the main job and the report (`report.tcl`, `report_receiver.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
