@@ -12,8 +12,9 @@
 #              the project's former per-point decks with direct includes
 #   floor      characterisation wall time of a cold run over its transient
 #              floor: the bare transients' time (ngspice's own "Transient
-#              analysis time" of every characterisation deck, rerun alone)
-#              divided by the workers (<= 1.5x)
+#              analysis time" of every characterisation deck, rerun as many
+#              at a time as the pool has workers) divided by the workers
+#              (<= 1.5x)
 #   busy       pool busy fraction over a cold run: the jobs' time over
 #              workers x the span from the first job's start to the last
 #              job's end (>= 0.9)
@@ -109,29 +110,41 @@ proc ::bench::main_job {build} {
     return [dict create wall $wall result $r]
 }
 
-# floor build workers -- the bare transients' time of the characterisation
-# decks the run rendered (nldm, held, drive), each rerun alone with
-# `rusage trantime` before its `quit`, over the workers.
+# floor build workers work -- the bare transients' time of the
+# characterisation decks the run rendered (nldm, held, drive: NLDM,
+# max_capacitance, held sweep, range), over the workers. Each deck is rerun
+# with `rusage trantime` before its `quit` (ngspice's own transient analysis
+# time, the loading of models excluded), `workers` at a time, as the pool
+# runs them, so that the floor sees the same sharing of the machine.
 proc ::bench::floor {build workers work} {
-    file mkdir $work
-    ::chargesheet::common::write_file [file join $work .spiceinit] [::chargesheet::pool::spiceinit]
+    file delete -force $work
+    set decks [lsort [glob -directory [file join $build run decks] {nldm.*.sp} {held.*.sp} {drive.*.sp}]]
+    set lanes [lrepeat $workers {}]
+    set i 0
+    foreach f $decks {
+        set d [file join $work [incr i]]
+        file mkdir $d
+        ::chargesheet::common::write_file [file join $d .spiceinit] [::chargesheet::pool::spiceinit]
+        set text [regsub -line {^quit$} [::chargesheet::common::read_file $f] "rusage trantime\nquit"]
+        ::chargesheet::common::write_file [file join $d floor.sp] $text
+        set k [expr {$i % $workers}]
+        lset lanes $k [concat [lindex $lanes $k] [list $d]]
+    }
+    set chans [lmap lane $lanes {
+        set cmd [join [lmap d $lane { string cat "cd '$d' && ngspice -b floor.sp > floor.log 2>&1" }] "; "]
+        open |[list sh -c $cmd] r
+    }]
+    foreach c $chans { read $c; close $c }
     set total 0.0
-    set n 0
-    foreach f [glob -directory [file join $build run decks] {nldm.*.sp} {held.*.sp} {drive.*.sp}] {
-        set text [::chargesheet::common::read_file $f]
-        set text [regsub -line {^quit$} $text "rusage trantime\nquit"]
-        ::chargesheet::common::write_file [file join $work floor.sp] $text
-        exec env -C $work ngspice -b floor.sp > [file join $work floor.log] 2>@1
-        set log [::chargesheet::common::read_file [file join $work floor.log]]
+    for {set k 1} {$k <= $i} {incr k} {
+        set log [::chargesheet::common::read_file [file join $work $k floor.log]]
         if {![regexp {Transient analysis time = (\S+)} $log -> s]} {
-            return -code error "bench: no transient time in the log of $f"
+            return -code error "bench: no transient time in [file join $work $k floor.log]"
         }
         set total [expr {$total + $s}]
-        incr n
     }
-    return [dict create seconds [expr {$total / $workers}] decks $n]
+    return [dict create seconds [expr {$total / $workers}] decks $i]
 }
-
 
 proc ::bench::main {argv} {
     variable root
@@ -216,8 +229,9 @@ proc ::bench::report {rows info repeats} {
         direct includes %.3f s, one deck per point with the kit's `.lib` section %.3f s." \
         [dict get $p batch] [dict get $p direct] [dict get $p lib]] ""
     lappend l "Definitions: the transient floor is ngspice's own `Transient analysis time` of every\
-        characterisation deck of the cold run (NLDM, max_capacitance, held, range), rerun alone,\
-        divided by the workers; busy is the jobs' time over workers x the span from the first\
+        characterisation deck of the cold run (NLDM, max_capacitance, held, range), rerun as many\
+        at a time as the pool has workers (the same sharing of the machine), summed and divided by\
+        the workers; busy is the jobs' time over workers x the span from the first\
         job's start to the last one's end; warm and cold are the whole main job's wall time." ""
     return [join $l \n]
 }

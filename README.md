@@ -233,11 +233,11 @@ and repeated, min / median / max; the latest figures are in
 
 | figure | min | median | max | target |
 |---|---|---|---|---|
-| per table point: one .lib deck per point / batched table deck | 45.8x | 47.2x | 50.6x | >= 30: met |
-| per table point: former per-point decks / batched table deck | 3.6x | 3.8x | 4.1x |  |
-| characterisation wall / transient floor | 1.37x | 1.42x | 1.57x | <= 1.5: met |
-| pool busy fraction, cold run | 0.967 | 0.968 | 0.970 | >= 0.9: met |
-| warm rerun / cold run | 0.022 | 0.023 | 0.027 | <= 0.05: met |
+| per table point: one .lib deck per point / batched table deck | 43.2x | 48.9x | 50.5x | >= 30: met |
+| per table point: former per-point decks / batched table deck | 3.2x | 3.6x | 3.6x |  |
+| characterisation wall / transient floor | 1.35x | 1.35x | 1.46x | <= 1.5: met |
+| pool busy fraction, cold run | 0.956 | 0.966 | 0.967 | >= 0.9: met |
+| warm rerun / cold run | 0.029 | 0.030 | 0.030 | <= 0.05: met |
 
     taskset -c 0,1 tclsh bench/speed.tcl -repeats 3 -report reports/speed.md
 
