@@ -169,4 +169,37 @@ test widen-needs-reason {a widening without a reason is refused} -body {
     set rc
 } -result 1
 
+test order-gates {gates recorded by scripts run side by side come back in the order of the scripts, each script's own order kept} -body {
+    package require chargesheet::pool
+    ::chargesheet::check::gates -clear
+    ::chargesheet::check::count_gate before 0 0
+    set from [llength [::chargesheet::check::gates]]
+    # Script 0 records after a wait, script 1 at once: recorded 1a 1b 0a 0b.
+    proc ::gt::late {tag} {
+        after 50 [list [info coroutine]]
+        yield
+        ::chargesheet::check::count_gate ${tag}a 0 0
+        ::chargesheet::check::count_gate ${tag}b 0 0
+    }
+    proc ::gt::now {tag} {
+        ::chargesheet::check::count_gate ${tag}a 0 0
+        ::chargesheet::check::count_gate ${tag}b 0 0
+    }
+    ::chargesheet::pool::together [list {::gt::late s0} {::gt::now s1}]
+    set recorded [lmap g [::chargesheet::check::gates] { dict get $g name }]
+    ::chargesheet::check::order_gates $from
+    list $recorded [lmap g [::chargesheet::check::gates -clear] { dict get $g name }]
+} -result {{before s1a s1b s0a s0b} {before s0a s0b s1a s1b}}
+
+test independent-decks {the checks' decks share no template with the characterisation's: no file name in common, no reference to decks/templates} -body {
+    set mine [lmap f [glob -directory [::chargesheet::common::root check decks] *.sp] { file tail $f }]
+    set theirs [lmap f [glob -directory [::chargesheet::common::root decks templates] *.sp] { file tail $f }]
+    set refs 0
+    foreach f [glob -directory [::chargesheet::common::root check] *.tcl] {
+        set code [lsearch -all -inline -not -regexp [split [::chargesheet::common::read_file $f] \n] {^\s*#}]
+        if {[regexp {decks::render [a-z_]+\.sp|decks templates|measure::} [join $code \n]]} { incr refs }
+    }
+    list [lmap f $mine { expr {$f in $theirs ? $f : [continue]} }] $refs
+} -result {{} 0}
+
 cleanupTests
