@@ -58,8 +58,7 @@ proc ::bench::point_figure {work} {
     set loads [::chargesheet::measure::load_axis 150e-15]
     file mkdir $work
     ::chargesheet::common::write_file [file join $work .spiceinit] [::chargesheet::pool::spiceinit]
-    set points {}
-    foreach s $slews { foreach l $loads { lappend points [list $s $l] } }
+    set points [::chargesheet::fit::points $slews $loads]
     set job [::chargesheet::measure::points_job $kit $cell $net $arc $state rise $points bench]
     ::chargesheet::common::write_file [file join $work batch.sp] [dict get $job deck]
     set batch [expr {[ngspice_time $work batch.sp] / [llength $points]}]

@@ -15,6 +15,7 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::cells
+package require chargesheet::decks
 package require chargesheet::fit
 
 namespace eval ::chargesheet::check {}
@@ -95,7 +96,7 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         lappend labels [format "transition %.4g s, load %.4g F" $slew $load]
     }
     lassign [ramp_points $kit [lindex $points 0 0] $in_edge $td] v0 v1
-    set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { padded $v }] [dict create \
+    set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
         FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $in_edge \
         STATE [::chargesheet::cells::state_label [dict get $state side]] WINDOWS $note \
         V0 $v0 V1 $v1 TD $td \
@@ -107,14 +108,6 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         TSTEP [setting char step]]]]
     dict set j points $labels
     return $j
-}
-
-# padded list -- a deck's per-point list for `compose`, with an unused
-# copy of its last entry (ngspice cannot index a vector of one entry) and
-# each negative number in parentheses (compose reads "-1 -2" as one sum).
-proc ::chargesheet::check::padded {list} {
-    set list [lmap v $list { expr {[string match -* $v] ? "($v)" : $v} }]
-    return [linsert $list end [lindex $list end]]
 }
 
 # point_measures res name k -- the measures of point k of a batched check
@@ -159,10 +152,7 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set receiver [dict exists $warc receiver_capacitance1_rise]
-        set points {}
-        foreach s $slews {
-            foreach l $loads { lappend points [list $s $l] }
-        }
+        set points [::chargesheet::fit::points $slews $loads]
         set jobs {}
         set meta {}
         set k 0

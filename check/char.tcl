@@ -163,10 +163,12 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
     return $gates
 }
 
-# replay_job ... -- one replay deck: load is {cell SIDE_STATE} or {cap C}.
-proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv load outload name {waves ""}} {
+# replay_job kit cell netlist arc edge drv side outload name ?waves? -- one
+# replay deck (check/decks/replay.sp): the driver drives the cell, side
+# inputs at `side`, the arc's output on outload. (The grounded cap of the
+# written value runs in replay_bisect_job's deck.)
+proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv side outload name {waves ""}} {
     set d [dict get [setting char drivers] $drv]
-    set vdd [dict get $kit vdd]
     set pin [dict get $arc from]
     # An inverting driver: its input moves the other way.
     set de [expr {$edge eq "rise" ? "fall" : "rise"}]
@@ -174,19 +176,11 @@ proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv load outloa
     set t0 [setting char settle]
     lassign [ramp_points $kit $slew $de $t0] dv0 dv1 dt1
     set full [expr {$dt1 - $t0}]
-    if {[lindex $load 0] eq "cell"} {
-        set l "[sources $kit [lindex $load 1]]\nCOUT [dict get $arc to] 0 $outload\nXDUT [dict get $cell port_order] [dict get $cell name]"
-        set note "the cell, output [dict get $arc to] on $outload F"
-    } else {
-        set l "CPIN $pin 0 [lindex $load 1]"
-        set note "a grounded cap [lindex $load 1] F"
-    }
-    # Long enough for any cap a faulty file might name (a unit off by 1000
-    # must fail on value, not on a deck that ended too early); the step
-    # grows with it.
-    set cpin [expr {[lindex $load 0] eq "cell" ? 0.0 : [lindex $load 1]}]
-    set tstop [expr {$t0 + $full + 1e-9 + 20 * ([dict get $d r] + 2e4) * $cpin}]
-    set tstep [expr {max([setting char step], $tstop / 5000.0)}]
+    set l "[sources $kit $side]\nCOUT [dict get $arc to] 0 $outload\nXDUT [dict get $cell port_order] [dict get $cell name]"
+    set note "the cell, output [dict get $arc to] on $outload F"
+    lassign [replay_window $d] after
+    set tstop [expr {$t0 + $full + $after}]
+    set tstep [setting char step]
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
     set wl ""
@@ -203,8 +197,16 @@ proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv load outloa
         TSTEP $tstep TSTOP $tstop WAVES $wl] $outs]
 }
 
-# replay_bisect_job kit cell netlist arc edge drv cw outload targets name
-# ?waves? -- one check/decks/replay_bisect.sp deck: the driver drives a
+# replay_window d -- {after tau steps} of a replay run with driver d: it
+# lasts the ramp, then `after` s plus `tau` s per farad on the pin (long
+# enough for any cap a faulty file might name: a unit off by 1000 must fail
+# on value, not on a deck that ended too early), with a step of at least
+# tstop / steps.
+proc ::chargesheet::check::replay_window {d} {
+    return [list 1e-9 [expr {20 * ([dict get $d r] + 2e4)}] 5000]
+}
+
+# replay_bisect_job kit cell netlist arc edge drv cw targets name ?waves? -- one check/decks/replay_bisect.sp deck: the driver drives a
 # grounded cap of the written value cw (point 0), then bisects the cap for
 # each target delay (points 1 ...), bisect_steps steps by count over
 # cw/bisect_span .. cw*bisect_span.
@@ -218,6 +220,7 @@ proc ::chargesheet::check::replay_bisect_job {kit cell netlist arc edge drv cw t
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
     set span [setting char bisect_span]
+    lassign [replay_window $d] after tau steps
     set wl ""
     set outs {}
     if {$waves ne ""} {
@@ -228,10 +231,10 @@ proc ::chargesheet::check::replay_bisect_job {kit cell netlist arc edge drv cw t
         DRIVER $drv WN [dict get $d wn] WP [dict get $d wp] L [dict get $d l] R [dict get $d r] \
         PIN $pin EDGE $edge CW [format %.6e $cw] \
         LO [format %.6e [expr {$cw / $span}]] HI [format %.6e [expr {$cw * $span}]] \
-        STEPS [setting char bisect_steps] TARGETS [padded [lmap t $targets { format %.7e $t }]] \
+        STEPS [setting char bisect_steps] TARGETS [::chargesheet::decks::vector [lmap t $targets { format %.7e $t }]] \
         DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 $dt1 \
-        TBASE [format %.6e [expr {$dt1 + 1e-9}]] TAU [format %.6e [expr {20 * ([dict get $d r] + 2e4)}]] \
-        TSTEP_MIN [setting char step] STEPS_PER_RUN 5000 \
+        TBASE [format %.6e [expr {$dt1 + $after}]] TAU [format %.6e $tau] \
+        TSTEP_MIN [setting char step] STEPS_PER_RUN $steps \
         VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 \
         WAVES $wl] $outs]
     dict set j points [concat [list "written [format %.6e $cw] F"] \
@@ -267,7 +270,7 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
                     set key [list $pin $to $edge $drv $label]
                     dict set combos $key [dict create arc $arc cw $cw tag $tag wtag $wtag]
                     dict set groups $wtag keys [linsert [dict get $groups $wtag keys] end $key]
-                    lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [list cell [dict get $s side]] \
+                    lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [dict get $s side] \
                         [dict get $loads $pin] "replay.$tag.cell" [expr {$k == 1 ? $waves : ""}]]
                 }
             }

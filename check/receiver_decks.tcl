@@ -167,7 +167,7 @@ proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
     }
     if {[dict get $drive r] != 0} { lappend alters "alter RDRV = rdrv\[k\]" }
     set lines [list "* The points, an entry each: [join [dict keys $cols] {, }]."]
-    dict for {c v} $cols { lappend lines "compose $c values [padded $v]" }
+    dict for {c v} $cols { lappend lines "compose $c values [::chargesheet::decks::vector $v]" }
     lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] dv0 dv1
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
@@ -196,9 +196,9 @@ proc ::chargesheet::check::rx_bisect_job {kit cell netlist name pin edge drive t
         PIN $pin EDGE $edge DRIVE_NOTE [dict get $drive note] \
         DRIVE_EDGE [dict get $drive in_edge] DRIVER [dict get $drive text] \
         DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 [rx_num $dt1] \
-        TARGETS [padded [lmap t $targets { rx_num [lindex $t 0] }]] \
-        LOS [padded [lmap t $targets { rx_num [lindex $t 1] }]] \
-        HIS [padded [lmap t $targets { rx_num [lindex $t 2] }]] \
+        TARGETS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 0] }]] \
+        LOS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 1] }]] \
+        HIS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 2] }]] \
         STEPS [setting receiver bisect_steps] \
         TBASE [rx_num $tbase] TAU [rx_num $tau] CAP_FLOOR [setting receiver cap_floor] \
         TSTEP_MIN [setting receiver step] STEPS_PER_RUN [setting receiver steps] \

@@ -28,6 +28,16 @@ proc ::chargesheet::decks::placeholders {text} {
     return [lsort -unique $names]
 }
 
+# vector list -- the entries of a batched deck's per-point list as
+# `compose NAME values` reads them: each negative number in parentheses
+# (compose reads "-1 -2" as one sum) and an unused copy of the last entry at
+# the end (ngspice cannot index a vector of one entry, and a deck may hold
+# one point).
+proc ::chargesheet::decks::vector {list} {
+    set list [lmap v $list { expr {[string match -* $v] ? "($v)" : $v} }]
+    return [linsert $list end [lindex $list end]]
+}
+
 # render template values -- the template's text with each @NAME@ replaced by
 # the value of NAME in the dict `values`. Errors name the template and key.
 proc ::chargesheet::decks::render {template values} {

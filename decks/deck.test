@@ -58,4 +58,8 @@ test decks-err-dict {values must be a dict} -body {
     ::chargesheet::decks::render test_rc.sp {R 1k C}
 } -returnCodes error -result {deck template test_rc.sp: values is not a dict}
 
+test deck-vector {a per-point list for compose: negatives in parentheses, the last entry repeated} -body {
+    list [::chargesheet::decks::vector {1e-15 -2e-11 3}] [::chargesheet::decks::vector {-5}]
+} -result {{1e-15 (-2e-11) 3 3} {(-5) (-5)}}
+
 cleanupTests

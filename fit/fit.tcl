@@ -60,6 +60,16 @@ proc ::chargesheet::fit::crossing {xs ys level} {
     return -code error "crossing: curve never reaches $level (range [lindex $ys 0] .. [lindex $ys end])"
 }
 
+# points xs ys -- every pair {x y} of two axes, x slowest (the order of a
+# table's rows): the points of a batched table deck.
+proc ::chargesheet::fit::points {xs ys} {
+    set out {}
+    foreach x $xs {
+        foreach y $ys { lappend out [list $x $y] }
+    }
+    return $out
+}
+
 # midpoints axis -- geometric midpoints between neighbouring axis values:
 # the points an interpolation check visits (never grid points).
 proc ::chargesheet::fit::midpoints {axis} {

@@ -46,4 +46,8 @@ test midpoints-1 {geometric midpoints} -body {
     chargesheet::fit::midpoints {1.0 4.0 16.0}
 } -result {2.0 8.0}
 
+test fit-points {every pair of two axes, rows first} -body {
+    ::chargesheet::fit::points {1 2} {a b c}
+} -result {{1 a} {1 b} {1 c} {2 a} {2 b} {2 c}}
+
 cleanupTests

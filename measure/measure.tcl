@@ -187,7 +187,7 @@ proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge poin
     }
     set r [ramp $kit [lindex $points 0 0] $in_edge]
     set w [window_values $kit $r $in_edge]
-    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { padded $v }] [dict create \
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
         FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $oe \
         STATE [::chargesheet::cells::state_label [dict get $state side]] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
@@ -202,14 +202,6 @@ proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge poin
     return [dict create name $name out_edge $oe points $labels \
         deck [::chargesheet::decks::render nldm.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
-}
-
-# padded list -- a deck's per-point list for `compose`, with an unused
-# copy of its last entry (ngspice cannot index a vector of one entry) and
-# each negative number in parentheses (compose reads "-1 -2" as one sum).
-proc ::chargesheet::measure::padded {list} {
-    set list [lmap v $list { expr {[string match -* $v] ? "($v)" : $v} }]
-    return [linsert $list end [lindex $list end]]
 }
 
 # num x -- a number as written into a deck: 12 significant digits, so the
@@ -230,10 +222,7 @@ proc ::chargesheet::measure::num {x} {
 # (max delay, max transition, max capacitance); `states` keeps each state's
 # own tables.
 proc ::chargesheet::measure::nldm {kit cell netlist arc slews loads} {
-    set points {}
-    foreach s $slews {
-        foreach l $loads { lappend points [list $s $l] }
-    }
+    set points [::chargesheet::fit::points $slews $loads]
     set jobs {}
     set meta {}
     set k 0

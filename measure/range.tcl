@@ -97,7 +97,7 @@ proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load sweep t
     set values [dict merge [dut_values $kit $cell $netlist] [dict create \
         PIN $pin EDGE $edge DRIVER_NOTE [dict get $dt note] DRIVER [dict get $dt lines] \
         LOAD_NOTE $note LOAD [join $lines \n] SWEEP_NOTE $snote \
-        SWEEP [padded [lmap c $sweep { num $c }]] STOPS [padded [lmap t $stops { num $t }]] \
+        SWEEP [::chargesheet::decks::vector [lmap c $sweep { num $c }]] STOPS [::chargesheet::decks::vector [lmap t $stops { num $t }]] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
         VTH_SRC [level $kit $se input] VTH_PIN [level $kit $edge input] \
         TSTEP [setting step]]]

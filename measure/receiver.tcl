@@ -52,7 +52,7 @@ proc ::chargesheet::measure::held_job {kit cell netlist arc edge cond slews tag}
     }
     set r [ramp $kit [lindex $slews 0] $edge]
     set w [window_values $kit $r $edge]
-    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { padded $v }] [dict create \
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
         PIN $pin EDGE $edge HOLD_NOTE [dict get $cond label] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
         W1_DV [dict get $w W1_DV] W2_DV [dict get $w W2_DV] \

@@ -6,7 +6,7 @@ KLayout, OpenSTA, Yosys, Icarus). Kit corner sky130_fd_sc_hd__tt_025C_1v80: VDD 
 
 **58 gates, 2 failed.**
 
-This run: 102 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 102 run now, the rest from the cache; sign-off run. Wall time 63.6 s: sign-off 5.3, characterisation 19.8, writing and tool reads 0.4, checks 38.0; the pool's 2 workers were busy 97 % of the span of its runs.
+This run: 102 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 102 run now, the rest from the cache; sign-off run. Wall time 51.1 s: sign-off 5.0, characterisation 18.4, writing and tool reads 0.3, checks 27.3; the pool's 2 workers were busy 97 % of the span of its runs.
 
 ## cs_inv_1
 
