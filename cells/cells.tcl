@@ -1,7 +1,8 @@
 # chargesheet::cells -- cell descriptions and what follows from them.
 #
 # A cell lives in cells/<name>/: cell.tcl (a dict: pins, function, devices),
-# layout.tcl (the Magic script) and <name>.spice (hand-written LVS reference).
+# layout.tcl (the Magic script); the LVS reference is derived from cell.tcl
+# (reference_netlist), the one source of device data.
 # Arcs, senses and the side-input states that switch or hold an output are
 # derived from the Liberty function, never listed by hand.
 
@@ -9,25 +10,141 @@ package require Tcl 8.6
 package require chargesheet::common
 package provide chargesheet::cells 0.1
 
-namespace eval ::chargesheet::cells {}
-
-# dir name -- the cell's source folder; error naming the cell if absent.
-proc ::chargesheet::cells::dir {name} {
-    set d [::chargesheet::common::root cells $name]
-    if {![file exists [file join $d cell.tcl]]} {
-        return -code error "cell $name: no description at [file join $d cell.tcl]"
+namespace eval ::chargesheet::cells {
+    # Device models the layout scripts can draw (sky130_fd_pr generators).
+    variable models {
+        sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt
     }
-    return $d
 }
 
-# describe name -- the cell's description dict (see cells/cs_inv_1/cell.tcl).
+# dir name -- the cell's source folder: cells/<name>, or <dir>/<name> for
+# the first dir of CHARGESHEET_CELL_PATH (colon-separated) that holds it
+# (a user's own cells outside the repository). Error naming the cell if
+# absent.
+proc ::chargesheet::cells::dir {name} {
+    set dirs [list [::chargesheet::common::root cells]]
+    if {[info exists ::env(CHARGESHEET_CELL_PATH)]} {
+        lappend dirs {*}[lsearch -all -inline -not [split $::env(CHARGESHEET_CELL_PATH) :] ""]
+    }
+    foreach d $dirs {
+        set c [file join $d $name]
+        if {[file exists [file join $c cell.tcl]]} { return [file normalize $c] }
+    }
+    return -code error "cell $name: no description at [file join [lindex $dirs 0] $name cell.tcl]"
+}
+
+# describe name -- the cell's description dict (see cells/cs_inv_1/cell.tcl),
+# validated (validate).
 proc ::chargesheet::cells::describe {name} {
     set d [source [file join [dir $name] cell.tcl]]
     ::chargesheet::common::require_keys "cell $name" $d {name pins devices port_order}
     if {[dict get $d name] ne $name} {
         return -code error "cell $name: description names [dict get $d name]"
     }
-    return $d
+    return [validate $d]
+}
+
+# validate cell -- the description itself, or an error naming the cell and
+# the pin or device at fault: every pin has a direction (input, output,
+# inout); pg pins a primary_power/primary_ground pg_type; port_order lists
+# every pin once; every output has a function naming input pins only;
+# every device a drawable model, terminals d g s b (b on a pg pin), W and L
+# > 0 and nf (if given) a positive integer; every input drives a gate.
+proc ::chargesheet::cells::validate {cell} {
+    variable models
+    set name [dict get $cell name]
+    set pins [dict get $cell pins]
+    dict for {p a} $pins {
+        if {![dict exists $a direction]} {
+            return -code error "cell $name pin $p: no direction"
+        }
+        if {[dict get $a direction] ni {input output inout}} {
+            return -code error "cell $name pin $p: direction [dict get $a direction] is not input, output or inout"
+        }
+        if {[dict exists $a pg_type] && [dict get $a pg_type] ni {primary_power primary_ground}} {
+            return -code error "cell $name pin $p: pg_type [dict get $a pg_type] is not primary_power or primary_ground"
+        }
+    }
+    set order [dict get $cell port_order]
+    foreach p [dict keys $pins] {
+        if {[llength [lsearch -all -exact $order $p]] != 1} {
+            return -code error "cell $name pin $p: listed [llength [lsearch -all -exact $order $p]] times in port_order"
+        }
+    }
+    foreach p $order {
+        if {![dict exists $pins $p]} {
+            return -code error "cell $name pin $p: in port_order but not described"
+        }
+    }
+    set ins [inputs $cell]
+    foreach o [outputs $cell] {
+        if {![dict exists $pins $o function] || [string trim [dict get $pins $o function]] eq ""} {
+            return -code error "cell $name pin $o: output with no function"
+        }
+        set func [dict get $pins $o function]
+        foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $func] {
+            if {$t ni $ins} {
+                return -code error "cell $name pin $o: function \"$func\" names $t, not an input pin"
+            }
+        }
+        if {[catch {evaluate $func [dict create {*}[concat {*}[lmap i $ins { list $i 0 }]]]} err]} {
+            return -code error "cell $name pin $o: function \"$func\" does not parse ($err)"
+        }
+    }
+    set pg [lmap {p a} $pins { expr {[dict exists $a pg_type] ? $p : [continue]} }]
+    set gates {}
+    dict for {m d} [dict get $cell devices] {
+        foreach k {model d g s b w l} {
+            if {![dict exists $d $k]} {
+                return -code error "cell $name device $m: missing $k"
+            }
+        }
+        if {[dict get $d model] ni $models} {
+            return -code error "cell $name device $m: unknown model [dict get $d model] (drawable: [join $models {, }])"
+        }
+        foreach k {w l} {
+            set v [dict get $d $k]
+            if {![string is double -strict $v] || $v <= 0} {
+                return -code error "cell $name device $m: $k must be a number > 0 (um), not $v"
+            }
+        }
+        if {[dict exists $d nf]} {
+            set nf [dict get $d nf]
+            if {![string is integer -strict $nf] || $nf < 1} {
+                return -code error "cell $name device $m: nf must be an integer >= 1, not $nf"
+            }
+        }
+        if {[dict get $d b] ni $pg} {
+            return -code error "cell $name device $m: body [dict get $d b] is not a pg pin"
+        }
+        lappend gates [dict get $d g]
+    }
+    foreach p $ins {
+        if {$p ni $gates} {
+            return -code error "cell $name pin $p: drives no device gate"
+        }
+    }
+    return $cell
+}
+
+# reference_netlist cell -- the LVS reference (schematic view) derived from
+# the description: one subcircuit in port_order, one X line per device (a
+# device with nf fingers as nf parallel devices of w/nf each, as drawn).
+proc ::chargesheet::cells::reference_netlist {cell} {
+    set name [dict get $cell name]
+    set out "* $name -- LVS reference derived from its description by cells::reference_netlist. Sizes in um.\n"
+    append out ".subckt $name [join [dict get $cell port_order]]\n"
+    dict for {m d} [dict get $cell devices] {
+        set nf [expr {[dict exists $d nf] ? [dict get $d nf] : 1}]
+        set w [format %.6g [expr {double([dict get $d w]) / $nf}]]
+        for {set i 1} {$i <= $nf} {incr i} {
+            set id [expr {$nf == 1 ? "X$m" : "X${m}_$i"}]
+            append out "$id [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b]\
+                [dict get $d model] w=$w l=[dict get $d l]\n"
+        }
+    }
+    append out ".ends $name\n"
+    return $out
 }
 
 # inputs cell / outputs cell -- signal pin names by direction (pg pins left out).

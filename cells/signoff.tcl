@@ -220,17 +220,22 @@ proc ::chargesheet::cells::extract_lvs {name dir} {
 }
 
 # lvs name ?-build DIR? ?-reference PATH? -- extract DIR/<name>.mag and
-# compare it with the reference netlist (default cells/<name>/<name>.spice)
-# in Netgen with the kit's sky130A_setup.tcl. A pass is "Circuits match
+# compare it with the reference netlist (default: derived from the
+# description by reference_netlist, written to DIR/<name>.ref.spice) in
+# Netgen with the kit's sky130A_setup.tcl. A pass is "Circuits match
 # uniquely." with no "Property errors were found." (a wrong W or L still
 # matches uniquely, then lists property errors). Result: dict {match 0|1
-# property_errors 0|1 pass 0|1 report PATH netlist PATH}.
+# property_errors 0|1 pass 0|1 report PATH netlist PATH reference PATH}.
 proc ::chargesheet::cells::lvs {name args} {
     variable tech
     set o [step_opts $name lvs $args {-build -reference}]
     set dir [build_dir $name $o]
-    set ref [expr {[dict exists $o -reference] ? [file normalize [dict get $o -reference]]
-        : [file join [dir $name] $name.spice]}]
+    if {[dict exists $o -reference]} {
+        set ref [file normalize [dict get $o -reference]]
+    } else {
+        set ref [::chargesheet::common::write_file [file join $dir $name.ref.spice] \
+            [reference_netlist [describe $name]]]
+    }
     set log [file join $dir lvs netgen.log]
     if {![file exists $ref]} {
         fail $name lvs $log "no reference netlist at $ref"
@@ -249,7 +254,7 @@ proc ::chargesheet::cells::lvs {name args} {
     set match [regexp {Final result:\s*Circuits match uniquely\.} $text]
     set perr [regexp {Property errors were found\.} $text]
     return [dict create match $match property_errors $perr \
-        pass [expr {$match && !$perr}] report $rep netlist $lay]
+        pass [expr {$match && !$perr}] report $rep netlist $lay reference $ref]
 }
 
 # extract name ?-build DIR? ?-mode rc|c? -- parasitic netlist of

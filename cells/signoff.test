@@ -75,7 +75,7 @@ proc ::signoff_test::fault_layout {dir body} {
 proc ::signoff_test::ref_with {tag subst} {
     variable name
     variable scratch
-    set text [::chargesheet::common::read_file [file join [::chargesheet::cells::dir $name] $name.spice]]
+    set text [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe $name]]
     set new [string map $subst $text]
     if {$new eq $text} { error "ref_with $tag: $subst changed nothing" }
     return [::chargesheet::common::write_file [file join $scratch ref_$tag.spice] $new]
@@ -245,11 +245,11 @@ test signoff-4.8 {sort_caps: hash order and node order do not matter} -body {
 
 test signoff-6.1 {sign-off reads the cell's sources, the package code, the kit's magicrc, tech, DRC deck and netgen setup} -body {
     set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]
-    lmap f {layout.tcl cell.tcl cs_inv_1.spice signoff.tcl magic_lib.tcl sky130A.magicrc sky130A.tech
+    lmap f {layout.tcl cell.tcl signoff.tcl magic_lib.tcl sky130A.magicrc sky130A.tech
             sky130A_mr.drc sky130A_setup.tcl} {
         expr {[lsearch -glob $files */$f] >= 0}
     }
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test signoff-6.2 {the key follows the files' contents: a changed layout script or tech file misses} -body {
     set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]
