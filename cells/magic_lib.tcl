@@ -304,3 +304,82 @@ proc ::chargesheet::layout::finish {} {
     close $f
     return [file join $dir $name.mag]
 }
+
+# --- fingers ----------------------------------------------------------------
+# Multi-finger devices (description key nf) and the contacts a finger cell
+# needs to route them. Nothing above this line depends on these procs.
+
+# fingers id dev xg y align ?param value ...? -- device `id` of the
+# description (dict `dev`, w its total width, nf its fingers, default 1)
+# from the generator as nf fingers of w/nf on one diffusion, sources and
+# drains alternating, each S/D contact shared by the fingers either side.
+# min_allc 0: at L 0.15 the generator would otherwise put its own poly
+# contacts on alternate gates, which a cell joining its gates itself does
+# not want. Other params (e.g. min_effl, diffcov) override. Result: as
+# fet; an error names the cell and the device if the drawn geometry is not
+# nf gates of w/nf with nf+1 S/D contact columns.
+proc ::chargesheet::layout::fingers {id dev xg y align args} {
+    variable state
+    set nf [expr {[dict exists $dev nf] ? [dict get $dev nf] : 1}]
+    set wf [expr {double([dict get $dev w]) / $nf}]
+    set g [fet $dev $xg $y $align nf $nf min_allc 0 {*}$args w $wf]
+    set gates [dict get $g gates]
+    set sd [dict get $g sd]
+    set what "cell [dict get $state name] device $id"
+    if {[llength $gates] != $nf || [llength $sd] != $nf + 1} {
+        error "$what: generator drew [llength $gates] gates and [llength $sd]\
+            S/D columns, want $nf and [expr {$nf + 1}]"
+    }
+    # Half an internal unit: the drawn width is W/nf on Magic's grid.
+    set tol [expr {0.5 / [dict get $state perum]}]
+    foreach q $gates {
+        lassign $q x0 y0 x1 y1
+        if {abs(($y1 - $y0) - $wf) > $tol || abs(($x1 - $x0) - [dict get $dev l]) > $tol} {
+            error "$what: a finger is [format %.3f [expr {$y1 - $y0}]] x\
+                [format %.3f [expr {$x1 - $x0}]] um, want W $wf L [dict get $dev l]"
+        }
+    }
+    return $g
+}
+
+# mcon xc yc -- one li1-to-met1 contact (0.17 um square) centred at xc,yc;
+# the caller draws the li1 under it and the met1 over it.
+proc ::chargesheet::layout::mcon {xc yc} {
+    rect viali [expr {$xc - 0.085}] [expr {$yc - 0.085}] \
+        [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+}
+
+# mcons xc y0 y1 -- as many mcons as fit in a column at xc between y0 and
+# y1 (0.19 um apart, the column centred, on Magic's grid). Result: {y0 y1}
+# of the cut column, for the met1 that must enclose it; an error if none
+# fits.
+proc ::chargesheet::layout::mcons {xc y0 y1} {
+    variable state
+    set n [expr {int(floor(($y1 - $y0 + 0.19) / 0.36 + 1e-9))}]
+    if {$n < 1} {
+        error "cell [dict get $state name]: no mcon fits in $y0..$y1 at x $xc"
+    }
+    # Rounded down to the grid: inside y0..y1 when y0 is on it.
+    set g [dict get $state perum]
+    set c0 [expr {floor((($y0 + $y1) / 2.0 - ($n * 0.36 - 0.19) / 2.0 + 0.085) * $g + 1e-6) / $g}]
+    for {set i 0} {$i < $n} {incr i} {
+        mcon $xc [expr {$c0 + $i * 0.36}]
+    }
+    return [list [expr {$c0 - 0.085}] [expr {$c0 + ($n - 1) * 0.36 + 0.085}]]
+}
+
+# li_side col -- the li1 over a diffusion contact column {x0 y0 x1 y1}
+# (as fet returns it) enclosing it 0.08 at the sides instead of at the ends
+# (li.5 asks either): the generator's end caps are erased, so that a
+# full-length contact keeps li1 spacing to the rails. Result: the li1
+# rectangle.
+proc ::chargesheet::layout::li_side {col} {
+    lassign $col x0 y0 x1 y1
+    foreach {a b} [list [expr {$y0 - 0.08}] $y0 $y1 [expr {$y1 + 0.08}]] {
+        setbox [list $x0 $a $x1 $b]
+        erase locali
+    }
+    set r [list [expr {$x0 - 0.08}] $y0 [expr {$x1 + 0.08}] $y1]
+    rect locali {*}$r
+    return $r
+}
