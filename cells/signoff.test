@@ -243,13 +243,13 @@ test signoff-4.8 {sort_caps: hash order and node order do not matter} -body {
 
 # --- all steps ------------------------------------------------------------
 
-test signoff-6.1 {sign-off reads the cell's sources, the package code, the kit's magicrc, tech, DRC deck and netgen setup} -body {
+test signoff-6.1 {sign-off reads the cell's sources, the package code (with the strip helper), the kit's magicrc, tech, DRC deck and netgen setup} -body {
     set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]
-    lmap f {layout.tcl cell.tcl signoff.tcl magic_lib.tcl sky130A.magicrc sky130A.tech
+    lmap f {layout.tcl cell.tcl signoff.tcl magic_lib.tcl stack.tcl sky130A.magicrc sky130A.tech
             sky130A_mr.drc sky130A_setup.tcl} {
         expr {[lsearch -glob $files */$f] >= 0}
     }
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test signoff-6.2 {the key follows the files' contents: a changed layout script or tech file misses} -body {
     set files [::chargesheet::cells::signoff_inputs $::signoff_test::name]

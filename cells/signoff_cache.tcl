@@ -2,12 +2,12 @@
 # by what it reads (part of chargesheet::cells, sourced by pkgIndex.tcl).
 #
 # The key is a sha256 over: the cell's own sources (cells/<name>/*), the
-# package's sign-off code (cells.tcl, signoff.tcl, magic_lib.tcl, this
-# file), the kit files the tools read (Magic's magicrc, tech file and
-# device generators, KLayout's DRC deck, Netgen's setup) and the tool
-# versions. An entry holds the sign-off result and a copy of every file it
-# names, each with its sha256: an entry whose manifest or a file does not
-# match is deleted and sign-off runs again, never trusted. Figures are
+# package's sign-off code (cells.tcl, signoff.tcl, magic_lib.tcl,
+# stack.tcl, this file), the kit files the tools read (Magic's magicrc,
+# tech file and device generators, KLayout's DRC deck, Netgen's setup) and
+# the tool versions. An entry holds the sign-off result and a copy of every
+# file it names, each with its sha256: an entry whose manifest or a file
+# does not match is deleted and sign-off runs again, never trusted. Figures are
 # facts of the sources, so a result whose gates fail is cached too; a step
 # that raises an error is not.
 
@@ -48,7 +48,7 @@ proc ::chargesheet::cells::tool_versions {} {
 proc ::chargesheet::cells::signoff_inputs {name} {
     variable signoff_kit_files
     set own [lsort [glob -nocomplain -type f -directory [dir $name] *]]
-    set code [lmap f {cells.tcl signoff.tcl magic_lib.tcl signoff_cache.tcl} {
+    set code [lmap f {cells.tcl signoff.tcl magic_lib.tcl stack.tcl signoff_cache.tcl} {
         ::chargesheet::common::root cells $f
     }]
     set kit [lmap f $signoff_kit_files { pdk {*}[file split $f] }]
