@@ -61,12 +61,13 @@ proc ::chargesheet::check::config_windows {kit config edge} {
     return $out
 }
 
-# arc_point_job kit cell netlist arc state in_edge points name ?config? --
-# one batched independent deck (check/decks/arc_point.sp): every point
-# {slew load} in a side state, a PULSE input taking `in_edge`; with the
-# written char_config, each point also integrates the input's charge over
-# its windows.
-proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge points name {config {}}} {
+# arc_point_job kit cell netlist arc state in_edge points name rsettle
+# ?config? -- one batched independent deck (check/decks/arc_point.sp): every
+# point {slew load} in a side state, a PULSE input taking `in_edge`; with
+# the written char_config, each point also integrates the input's charge
+# over its windows. Each run lasts the ramp, 0.5 ns and rsettle x load
+# (settle_resistance).
+proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge points name rsettle {config {}}} {
     set td [setting char settle]
     set cols [dict create TRAMPS {} WIDTHS {} PERIODS {} LOADS {} STOPS {} ENDS {} \
         Q1_A {} Q1_B {} Q2_A {} Q2_B {}]
@@ -76,7 +77,7 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         lassign $pt slew load
         lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
         set tramp [expr {$t1 - $td}]
-        set tstop [expr {$td + $tramp + 0.5e-9 + 1e5 * $load}]
+        set tstop [::chargesheet::decks::stop_time [expr {$td + $tramp + 0.5e-9 + $rsettle * $load}]]
         # Without a config the charges run over the whole ramp (unused).
         set q [dict create Q1_A $td Q1_B $t1 Q2_A $td Q2_B $t1]
         if {[dict size $config]} {
@@ -134,6 +135,21 @@ proc ::chargesheet::check::window_caps {kit config edge r} {
     return $out
 }
 
+# settle_resistance kit written to -- the resistance (ohm) that sizes a
+# check run's settling time: 10 x the kit's max transition over the output's
+# written max_capacitance (at that load the output's transition is the max
+# transition by definition, so runs last ten of them; a drive-8 output
+# settles 8x faster than a drive-1). A max_capacitance written wrong scales
+# both the load it is tried at and this, not the window it gets.
+proc ::chargesheet::check::settle_resistance {kit written to} {
+    set maxtr [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
+    set cmax [dict get $written pins $to max_capacitance]
+    if {$cmax <= 0} {
+        return -code error "cell [dict get $written name] pin $to: max_capacitance $cmax is not positive"
+    }
+    return [expr {10.0 * $maxtr / $cmax}]
+}
+
 # arc_points kit cell netlist written config -- every arc of the written
 # cell at every midpoint between its grid points, both input edges, every
 # sensitising side state. The output edge is observed; each written table
@@ -152,7 +168,7 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set receiver [dict exists $warc receiver_capacitance1_rise]
-        set points [::chargesheet::fit::points $slews $loads]
+        set grid [::chargesheet::fit::points $slews $loads]
         set jobs {}
         set meta {}
         set k 0
@@ -160,7 +176,8 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
             incr k
             foreach e {rise fall} {
                 set name "point.$cname.$from.$to.s$k.$e"
-                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $points $name \
+                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $grid $name \
+                    [settle_resistance $kit $written $to] \
                     [expr {$receiver ? $config : {}}]]
                 lappend meta $name $e
             }
@@ -171,7 +188,7 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         set sense_bad 0
         set nl [llength $loads]
         dict for {name e} $meta {
-            for {set p 0} {$p < [llength $points]} {incr p} {
+            for {set p 0} {$p < [llength $grid]} {incr p} {
                 set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
                 set r [point_measures $res $name $p]
                 lassign [observed $kit $r] oe tr
@@ -244,7 +261,7 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
             incr k
             foreach e {rise fall} {
                 lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e [list [list $slew $cmax]] \
-                    "maxcap.$cname.$from.$to.s$k.$e"]
+                    "maxcap.$cname.$from.$to.s$k.$e" [settle_resistance $kit $written $to]]
             }
         }
         set res [::chargesheet::pool::run $jobs]

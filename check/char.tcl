@@ -93,11 +93,23 @@ proc ::chargesheet::check::hold_conditions {arc edge} {
         source [list $to $out_before]]]
 }
 
+# stacked_input cell pin -- 1 if a device the pin drives has a drain or
+# source on an internal node (a series stack), from the description.
+proc ::chargesheet::check::stacked_input {cell pin} {
+    set ports [dict get $cell port_order]
+    dict for {m d} [dict get $cell devices] {
+        if {[dict get $d g] ne $pin} continue
+        if {[dict get $d d] ni $ports || [dict get $d s] ni $ports} { return 1 }
+    }
+    return 0
+}
+
 # ac_held kit cell netlist receiver config -- per input pin, edge, receiver
 # window and hold condition: the AC capacitance averaged (trapezoid) over the
 # window's bias range (as the written char_config states it), against the
 # held value measured at the slowest input transition, where the pin moves
-# slowly enough to be quasi-static. receiver: the measurement's dict (pin
+# slowly enough to be quasi-static (class cap; cap_stack_ac on an input of a
+# series stack, stacked_input). receiver: the measurement's dict (pin
 # -> arcs -> OUT -> edge -> held_conditions -> LABEL -> {c1 {..} c2 {..}}).
 # Result: list of gate dicts.
 proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
@@ -155,7 +167,8 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
             return -code error "cell [dict get $cell name] pin $pin $edge: no held value measured for hold condition $label (measured: [dict keys $conds])"
         }
         set held [lindex [dict get $conds $label c$w] end]
-        lappend gates [gate "[dict get $cell name] $pin $edge held C$w ($label): pincap at the slowest transition vs AC" cap \
+        lappend gates [gate "[dict get $cell name] $pin $edge held C$w ($label): pincap at the slowest transition vs AC" \
+            [expr {[stacked_input $cell $pin] ? "cap_stack_ac" : "cap"}] \
             $held $cac \
             [format "input transition %.4g ns; AC at %g Hz, %d bias points %s..%s V" \
                 [expr {$slew * 1e9}] [setting char ac_freq] [llength $biases] [lindex $biases 0] [lindex $biases end]]]
@@ -179,7 +192,7 @@ proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv side outloa
     set l "[sources $kit $side]\nCOUT [dict get $arc to] 0 $outload\nXDUT [dict get $cell port_order] [dict get $cell name]"
     set note "the cell, output [dict get $arc to] on $outload F"
     lassign [replay_window $d] after
-    set tstop [expr {$t0 + $full + $after}]
+    set tstop [::chargesheet::decks::stop_time [expr {$t0 + $full + $after}]]
     set tstep [setting char step]
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2

@@ -3,15 +3,19 @@
 # the cells' (extracted) SPICE netlists (gate class `path`).
 #
 #   verilog_to_spice  the mapped structural Verilog as a .subckt of the cells'
-#                     subcircuits (port order from each cell's description)
+#                     subcircuits (port order from each cell's description;
+#                     check/path_netlist.tcl)
 #   path_check        one deck per input, edge and side state (check/decks/
 #                     path.sp): a linear ramp with the SDC's input transition,
 #                     the SDC's load on every output, the other inputs held
-#                     at a level that lets the outputs switch; input 50 % to
+#                     in each state that lets an output follow; input 50 % to
 #                     each switching output's 50 % against OpenSTA's arrival
-#                     on the same edges: max within the path class; min,
-#                     where it differs (pin capacitance ranges), as a lower
-#                     bound: not later than ngspice beyond the path class
+#                     on the same edges: max within the path class of the
+#                     slowest state; min, where it differs (pin capacitance
+#                     ranges), as a lower bound of the same state: not later
+#                     than the slowest state beyond the path class (the
+#                     tables are the worst state; min analysis reads them
+#                     too, so it bounds no faster state)
 #
 # Which outputs switch, and on which edge, comes from the cells' Liberty
 # functions evaluated over the netlist (not from STA); the simulation must
@@ -34,7 +38,7 @@ namespace eval ::chargesheet::check {
     #   window: simulated time after the ramp; every output must have settled
     #     (within `settled` x VDD of its rail) by then, or the run is an error.
     #   max_side_inputs: side states are searched exhaustively up to this many
-    #     other inputs; beyond, only all-zero is tried.
+    #     inputs reaching the input's fan-out cone; beyond, only all-zero.
     variable settings
     dict set settings path [dict create \
         settle 50e-12 \
@@ -44,285 +48,6 @@ namespace eval ::chargesheet::check {
         max_side_inputs 8]
 }
 
-
-# ------------------------------------------------------------- the netlist
-
-# constant_value net -- 0 or 1 for a Verilog constant (1'h0, 1'b1), "" for
-# a net; an x or z constant is an error.
-proc ::chargesheet::check::constant_value {net} {
-    if {![regexp {^[0-9]*'[sS]?([bBhHdDoO])([0-9a-zA-Z_]+)$} $net -> base digits]} { return "" }
-    if {![regexp {^[01]$} $digits]} {
-        return -code error "constant $net: only 1'b0/1'b1 (or 1'h0/1'h1) can be tied to a rail"
-    }
-    return $digits
-}
-
-# spice_node name -- a Verilog net name as a SPICE node name: characters
-# other than letters, digits and _ become _, a leading digit gets n_.
-proc ::chargesheet::check::spice_node {name} {
-    regsub -all {[^A-Za-z0-9_]} $name _ n
-    if {[regexp {^[0-9]} $n]} { set n n_$n }
-    return $n
-}
-
-# subckt_ports path cell -- the port list of `.subckt cell ...` in a SPICE
-# file (continuation lines joined); error naming the cell and file if absent.
-proc ::chargesheet::check::subckt_ports {path cell} {
-    if {![file isfile $path]} {
-        return -code error "cell $cell: netlist $path not found"
-    }
-    regsub -all {\n\+} [::chargesheet::common::read_file $path] " " text
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $w 0] .subckt]
-                && [string equal -nocase [lindex $w 1] $cell]} {
-            # Parameters (name=value) are not ports.
-            return [lmap p [lrange $w 2 end] { if {[string match *=* $p]} break; set p }]
-        }
-    }
-    return -code error "cell $cell: no .subckt $cell in $path"
-}
-
-# design_of netlist top cells_netlists -- the flat module `top` of a mapped
-# structural Verilog file with everything the SPICE side needs:
-#   dict {top T module {read_netlist dict} ins {P ...} outs {P ...}
-#         cells {TYPE description} netlists {TYPE PATH} nodes {NET NODE}}
-# Each instance type must be in cells_netlists (dict cell -> SPICE netlist)
-# with a .subckt whose ports are the description's port_order. Refused with
-# a message naming the object: hierarchy (instances of modules), vectors,
-# inout ports, x/z constants, unknown pins, unconnected inputs, a node name
-# shared by two nets once made SPICE-safe (ngspice ignores case).
-proc ::chargesheet::check::design_of {netlist top cells_netlists} {
-    set what "netlist $top ([file tail $netlist])"
-    set all [read_netlist [::chargesheet::common::read_file $netlist]]
-    if {![dict exists $all $top]} {
-        return -code error "$what: no module $top (modules: [dict keys $all])"
-    }
-    set n [dict get $all $top]
-    set ins {}
-    set outs {}
-    foreach p [dict get $n ports] {
-        if {![dict exists $n dirs $p]} { return -code error "$what: port $p has no direction" }
-        switch -- [dict get $n dirs $p] {
-            input { lappend ins $p }
-            output { lappend outs $p }
-            default { return -code error "$what: port $p is [dict get $n dirs $p] (inputs and outputs only)" }
-        }
-    }
-    set cells [dict create]
-    set netlists [dict create]
-    set nets [dict get $n ports]
-    dict for {inst id} [dict get $n instances] {
-        set t [dict get $id type]
-        if {[dict exists $all $t]} {
-            return -code error "$what: instance $inst is of module $t: flatten the netlist first"
-        }
-        if {![dict exists $cells_netlists $t]} {
-            return -code error "$what: instance $inst: no SPICE netlist given for cell $t\
-                (given: [dict keys $cells_netlists])"
-        }
-        if {![dict exists $cells $t]} {
-            set c [::chargesheet::cells::describe $t]
-            set path [file normalize [dict get $cells_netlists $t]]
-            set sp [subckt_ports $path $t]
-            if {[string tolower $sp] ne [string tolower [dict get $c port_order]]} {
-                return -code error "cell $t: .subckt ports in $path are {$sp},\
-                    the description's port_order is {[dict get $c port_order]}"
-            }
-            foreach o [::chargesheet::cells::outputs $c] {
-                set pa [dict get $c pins $o]
-                if {![dict exists $pa function] || [dict exists $pa three_state]} {
-                    return -code error "cell $t: output $o is not a plain combinational function\
-                        (path_check times combinational cells only)"
-                }
-            }
-            dict set cells $t $c
-            dict set netlists $t $path
-        }
-        set c [dict get $cells $t]
-        dict for {pin net} [dict get $id pins] {
-            if {![dict exists $c pins $pin] || [dict exists $c pins $pin pg_type]} {
-                return -code error "$what: instance $inst connects $pin, not a signal pin of $t"
-            }
-            if {[constant_value $net] eq ""} { lappend nets $net }
-        }
-        foreach pin [::chargesheet::cells::inputs $c] {
-            if {![dict exists $id pins $pin]} {
-                return -code error "$what: instance $inst ($t): input $pin is not connected"
-            }
-        }
-    }
-    dict for {l r} [dict get $n assigns] {
-        lappend nets $l
-        if {[constant_value $r] eq ""} { lappend nets $r }
-    }
-    # Nodes: unique once case is ignored, and apart from the rails.
-    set nodes [dict create]
-    set taken [dict create vpwr VPWR vgnd VGND 0 ground]
-    foreach net [lsort -unique $nets] {
-        set node [spice_node $net]
-        set k [string tolower $node]
-        if {[dict exists $taken $k]} {
-            return -code error "$what: net $net and [dict get $taken $k] both become SPICE node $node"
-        }
-        dict set taken $k $net
-        dict set nodes $net $node
-    }
-    if {[dict exists $cells $top] || [dict exists $taken [string tolower $top]]} {
-        return -code error "$what: the module's name is also a cell's or a net's"
-    }
-    return [dict create top $top module $n ins $ins outs $outs cells $cells \
-        netlists $netlists nodes $nodes]
-}
-
-# spice_conn d net -- the SPICE node a Verilog connection stands for.
-proc ::chargesheet::check::spice_conn {d net} {
-    set v [constant_value $net]
-    if {$v ne ""} { return [expr {$v ? "VPWR" : "VGND"}] }
-    return [dict get $d nodes $net]
-}
-
-# pg_rail pa -- VPWR or VGND for a pg pin, by its pg_type.
-proc ::chargesheet::check::pg_rail {pa} {
-    switch -- [dict get $pa pg_type] {
-        primary_power - nwell - backup_power { return VPWR }
-        primary_ground - pwell { return VGND }
-        default { return -code error "pg_type [dict get $pa pg_type] not known" }
-    }
-}
-
-# verilog_to_spice netlist top cells_netlists -- SPICE text of the flat
-# module `top` of a mapped structural Verilog file (Yosys write_verilog):
-# `.include` of each used cell's netlist, then `.subckt top <ports in the
-# module's order> VPWR VGND` with one X line per instance (the cell's
-# port_order; pg pins on VPWR/VGND by pg_type; an unconnected output on a
-# node of its own) and a 0 V source per assign (a constant on a rail).
-#   cells_netlists: dict cell -> SPICE netlist path holding `.subckt cell`.
-# Net names become SPICE-safe nodes (spice_node); see design_of for what is
-# refused.
-proc ::chargesheet::check::verilog_to_spice {netlist top cells_netlists} {
-    set d [design_of $netlist $top $cells_netlists]
-    return [spice_text $d $netlist]
-}
-
-proc ::chargesheet::check::spice_text {d source} {
-    set n [dict get $d module]
-    set top [dict get $d top]
-    set lines [list "* $top: [dict size [dict get $n instances]] instances from $source\
-        (chargesheet::check::verilog_to_spice)"]
-    foreach p [lsort -unique [dict values [dict get $d netlists]]] {
-        lappend lines ".include \"$p\""
-    }
-    set ports [lmap p [dict get $n ports] { dict get $d nodes $p }]
-    lappend lines ".subckt $top [join $ports { }] VPWR VGND"
-    set names [dict create]
-    dict for {inst id} [dict get $n instances] {
-        set t [dict get $id type]
-        set c [dict get $d cells $t]
-        set name X[spice_node $inst]
-        if {[dict exists $names [string tolower $name]]} {
-            return -code error "netlist $top: instances $inst and [dict get $names [string tolower $name]]\
-                both become SPICE instance $name"
-        }
-        dict set names [string tolower $name] $inst
-        set line $name
-        foreach pin [dict get $c port_order] {
-            set pa [dict get $c pins $pin]
-            if {[dict exists $pa pg_type]} {
-                lappend line [pg_rail $pa]
-            } elseif {[dict exists $id pins $pin]} {
-                lappend line [spice_conn $d [dict get $id pins $pin]]
-            } else {
-                lappend line nc_[spice_node $inst]_[spice_node $pin]
-            }
-        }
-        lappend lines [join [concat $line [list $t]] " "]
-    }
-    dict for {l r} [dict get $n assigns] {
-        lappend lines "Vassign_[dict get $d nodes $l] [dict get $d nodes $l] [spice_conn $d $r] 0"
-    }
-    lappend lines ".ends $top"
-    return "[join $lines \n]\n"
-}
-
-# logic_values d state -- every net's value (0/1) for input values `state`
-# (dict port -> 0/1), from the cells' Liberty functions. An output left
-# without a value (a loop or an undriven net) is an error.
-proc ::chargesheet::check::logic_values {d state} {
-    set n [dict get $d module]
-    set v $state
-    set val {apply {{v net} {
-        set c [::chargesheet::check::constant_value $net]
-        if {$c ne ""} { return $c }
-        if {[dict exists $v $net]} { return [dict get $v $net] }
-        return ""
-    }}}
-    set pending [dict get $n instances]
-    set assigns [dict get $n assigns]
-    while {1} {
-        set progress 0
-        dict for {l r} $assigns {
-            set x [{*}$val $v $r]
-            if {$x ne ""} { dict set v $l $x; dict unset assigns $l; set progress 1 }
-        }
-        dict for {inst id} $pending {
-            set c [dict get $d cells [dict get $id type]]
-            set pv [dict create]
-            set ready 1
-            foreach pin [::chargesheet::cells::inputs $c] {
-                set x [{*}$val $v [dict get $id pins $pin]]
-                if {$x eq ""} { set ready 0; break }
-                dict set pv $pin $x
-            }
-            if {!$ready} continue
-            foreach o [::chargesheet::cells::outputs $c] {
-                if {[dict exists $id pins $o]} {
-                    dict set v [dict get $id pins $o] \
-                        [::chargesheet::cells::evaluate [dict get $c pins $o function] $pv]
-                }
-            }
-            dict unset pending $inst
-            set progress 1
-        }
-        if {!$progress} break
-    }
-    foreach o [dict get $d outs] {
-        if {![dict exists $v $o]} {
-            return -code error "netlist [dict get $d top]: output $o has no logic value\
-                (a loop or an undriven net)"
-        }
-    }
-    return $v
-}
-
-# sensitising d in -- side states of the other inputs that let outputs
-# follow input `in`: a list of {side STATE outputs {OUT LEVEL_AFTER_RISE ...}},
-# the all-zero state first, then each state that reaches outputs not reached
-# yet (exhaustive up to max_side_inputs other inputs, else all-zero only).
-proc ::chargesheet::check::sensitising {d in} {
-    set side [lsearch -all -inline -not -exact [dict get $d ins] $in]
-    if {[llength $side] > [setting path max_side_inputs]} {
-        set states [list [dict create {*}[concat {*}[lmap p $side { list $p 0 }]]]]
-    } else {
-        set states [::chargesheet::cells::states $side]
-    }
-    set covered {}
-    set out {}
-    foreach s $states {
-        set v0 [logic_values $d [dict merge $s [dict create $in 0]]]
-        set v1 [logic_values $d [dict merge $s [dict create $in 1]]]
-        set sw {}
-        foreach o [dict get $d outs] {
-            if {$o in $covered || [dict get $v0 $o] == [dict get $v1 $o]} continue
-            lappend sw $o [dict get $v1 $o]
-            lappend covered $o
-        }
-        if {[llength $sw]} {
-            lappend out [dict create side $s outputs $sw before $v0 after $v1]
-        }
-    }
-    return $out
-}
 
 # ------------------------------------------------------------------ the SDC
 
@@ -407,7 +132,8 @@ proc ::chargesheet::check::sdc_values {sdc kit d} {
 # on `edge` with side state k of sensitising (sens). Measures: d<j> (input
 # 50 % to output j's last 50 % crossing), lo<j>/hi<j> (its slew thresholds),
 # for switching outputs; b<j>/e<j> (levels at the ramp's start and at the
-# end) for every output.
+# end) for every output; tin (the input's 50 % crossing) and n<i> (the last
+# 50 % crossing of the i-th net of path_nets) for the per-stage figures.
 proc ::chargesheet::check::path_job {kit d sdc in edge k sens circuit} {
     set top [dict get $d top]
     set vdd [dict get $kit vdd]
@@ -417,7 +143,7 @@ proc ::chargesheet::check::path_job {kit d sdc in edge k sens circuit} {
     set slew [dict get $sdc transition $in]
     lassign [ramp_points $kit $slew $edge $t0] v0 v1 t1
     set t1 [g6 $t1]
-    set tstop [g6 [expr {$t1 + [setting path window]}]]
+    set tstop [g6 [::chargesheet::decks::stop_time [expr {$t1 + [setting path window]}]]]
     set stim [list "VIN_[dict get $nodes $in] [dict get $nodes $in] 0 PWL(0 $v0 $t0 $v0 $t1 $v1)"]
     dict for {p lvl} [dict get $sens side] {
         lappend stim "VHOLD_[dict get $nodes $p] [dict get $nodes $p] 0 [expr {$lvl ? $vdd : 0}]"
@@ -444,6 +170,13 @@ proc ::chargesheet::check::path_job {kit d sdc in edge k sens circuit} {
         }
         incr j
     }
+    lappend meas "meas tran tin when v([dict get $nodes $in])=[g6 [expr {[dict get $th input_$edge] * $vdd}]] $edge=1"
+    set i 0
+    foreach {net ne} [path_nets $d $sens $edge] {
+        set node [expr {$net in [dict get $d module ports] ? "" : "xtop."}][dict get $nodes $net]
+        lappend meas "meas tran n$i when v($node)=[g6 [expr {[dict get $th output_$ne] * $vdd}]] $ne=LAST"
+        incr i
+    }
     set ports [lmap p [dict get $d module ports] { dict get $nodes $p }]
     set values [dict create \
         TOP $top FROM $in EDGE $edge SLEW $slew \
@@ -457,6 +190,21 @@ proc ::chargesheet::check::path_job {kit d sdc in edge k sens circuit} {
     return [dict create name $name \
         deck [::chargesheet::decks::render [deck_path path.sp] $values] \
         models [concat [dict get $kit models files] [lsort -unique [dict values [dict get $d netlists]]]]]
+}
+
+# path_nets d sens edge -- the nets other than the inputs that the logic
+# moves when the input moves on `edge` in state sens, with their edge, in
+# name order: {NET rise|fall ...}.
+proc ::chargesheet::check::path_nets {d sens edge} {
+    set out {}
+    foreach net [lsort [dict keys [dict get $sens after]]] {
+        if {$net in [dict get $d ins] || [constant_value $net] ne ""} continue
+        set b [dict get $sens before $net]
+        set a [dict get $sens after $net]
+        if {$a == $b} continue
+        lappend out $net [path_out_edge $a $edge]
+    }
+    return $out
 }
 
 # g6 x -- a number as written in a deck (6 significant digits).
@@ -476,9 +224,12 @@ proc ::chargesheet::check::path_out_edge {after_rise in_edge} {
 # sta_arrivals liberty netlist top sdc queries dir -- OpenSTA's path delay
 # per query {IN IN_EDGE OUT OUT_EDGE max|min}: find_timing_paths
 # -unconstrained with the edges given, the worst path's arrival at its end
-# minus at its start (the input delay), and the output port's slew for that
-# analysis and edge (the port's, i.e. the worst over its paths).
-# Result: dict {results {QUERY {delay s slew s} | QUERY {} (no path) ...}
+# minus at its start (the input delay), the output port's slew for that
+# analysis and edge (the port's, i.e. the worst over its paths), the
+# instances the worst path goes through, in order, and its points (pins)
+# with their arrival from the start.
+# Result: dict {results {QUERY {delay s slew s through {INST ...} points
+# {{PIN s} ...}} | QUERY {} (no path) ...}
 # log TEXT}. Any OpenSTA warning or error is an error naming the design.
 proc ::chargesheet::check::sta_arrivals {liberty netlist top sdc queries dir} {
     set s "read_liberty [list [file normalize $liberty]]\n"
@@ -495,7 +246,8 @@ proc ::chargesheet::check::sta_arrivals {liberty netlist top sdc queries dir} {
     set p1 [lindex $pts end]
     puts "CSPATH [list [list $in $ie $out $oe $an]] [list [get_full_name [get_property $p0 pin]] \
         [get_property $p0 arrival] [get_full_name [get_property $p1 pin]] [get_property $p1 arrival] \
-        [get_property [get_ports $out] slew_${an}_$oe]]"
+        [get_property [get_ports $out] slew_${an}_$oe] \
+        [lmap pt $pts { list [get_full_name [get_property $pt pin]] [get_property $pt arrival] }]]"
 }
 }
     foreach q $queries { append s "cs_path [join [lmap x $q { list $x }] { }]\n" }
@@ -507,13 +259,22 @@ proc ::chargesheet::check::sta_arrivals {liberty netlist top sdc queries dir} {
     set res [dict create]
     foreach line [split [dict get $r log] \n] {
         if {![string match "CSPATH *" $line]} continue
-        lassign $line - q pin0 a0 pin1 a1 slew
+        lassign $line - q pin0 a0 pin1 a1 slew pins
         if {$pin0 eq "none"} { dict set res $q {}; continue }
         lassign $q in - out
         if {$pin0 ne $in || $pin1 ne $out} {
             return -code error "path_check $top: OpenSTA's path for $q runs $pin0 -> $pin1"
         }
-        dict set res $q [dict create delay [expr {($a1 - $a0) * 1e-12}] slew [expr {$slew * 1e-12}]]
+        # The cells the path goes through: the instances of its pins.
+        set through {}
+        foreach pa $pins {
+            set pin [lindex $pa 0]
+            set i [string range $pin 0 [string last / $pin]-1]
+            if {$i ne "" && $i ni $through} { lappend through $i }
+        }
+        dict set res $q [dict create delay [expr {($a1 - $a0) * 1e-12}] slew [expr {$slew * 1e-12}] \
+            through $through points [lmap pa $pins {
+                list [lindex $pa 0] [expr {([lindex $pa 1] - $a0) * 1e-12}] }]]
     }
     foreach q $queries {
         if {![dict exists $res $q]} {
@@ -535,15 +296,37 @@ proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
 # every input -> output path of the flat mapped netlist (module top, cells
 # of `liberty`), both input edges: OpenSTA's delay (max, and min where it
 # differs) against ngspice on the netlist built from cells_netlists (dict
-# cell -> SPICE netlist), under the SDC's input transition and loads.
+# cell -> SPICE netlist), under the SDC's input transition and loads, in
+# every side state that lets the output follow (sensitising).
 #   kit: ::chargesheet::kit::load dict (thresholds, derate, vdd, models).
 #   -build: work folder (default <build>/check/path/<top>): the subckt
 #     (<top>.spice) and OpenSTA's script and log.
-# Result: dict {gates {GATE ...} paths {PATH ...} circuit PATH sta_log TEXT}
+# With multi-input cells and reconvergent fan-out the simulated arrival
+# depends on the side state; OpenSTA's does not (max: the latest over every
+# arc the path may take, min: the earliest). So, per input, edge, output
+# and output edge:
+#   max: OpenSTA's max arrival against the slowest side state, within the
+#     path class (gate `path`). This also bounds every other state: none is
+#     later than OpenSTA by more than the class (the slowest is not).
+#   min: OpenSTA's min arrival (pin capacitance ranges at their minimum)
+#     as a lower bound of the slowest side state, the state the tables
+#     describe: not later than it beyond the class (bound_gate at_most).
+# Result: dict {gates {GATE ...} paths {PATH ...} summary {max SUM min SUM}
+#   circuit PATH sta_log TEXT}
 #   PATH = {from IN from_edge E to OUT to_edge E analysis max|min sta s
-#           sim s err REL pass 0|1 sta_slew s sim_slew s side STATE deck P}
-#   err is (sta - sim) / sim. A path the logic says switches but OpenSTA does
-#   not report gets sta "" and a failing count gate.
+#           sim s err REL pass 0|1 sta_slew s sim_slew s side STATE deck P
+#           states {{side STATE sim s sim_slew s err REL deck P} ...}
+#           through {INST ...} stages N err_s s err_per_stage REL
+#           err_s_per_stage s stage_delays {STAGE ...}}
+#   sim, side and deck are the slowest state's; err is (sta - sim) / sim and err_s = sta - sim, signed (negative:
+#   OpenSTA early); through and stages are OpenSTA's path (its cells);
+#   per-stage figures are err / stages and err_s / stages; stage_delays
+#   (stage_delays) puts OpenSTA's delay of each of its cells beside the
+#   simulated one in the same state.
+#   SUM (path_summary) = {paths N mean_err REL worst_err REL worst NAME
+#     mean_err_per_stage REL mean_err_s_per_stage s stages {...}}.
+#   A path the logic says switches but OpenSTA does not report gets sta ""
+#   and a failing count gate.
 proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlists args} {
     set a [::chargesheet::common::parse_key_args path_check $args {-build} {}]
     if {[llength [dict get $a rest]]} {
@@ -561,7 +344,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
     # Plan: per input, side state and edge, a deck and the outputs it times.
     set jobs {}
     set plan {}
-    set queries {}
+    set keys {}
     foreach in [dict get $d ins] {
         set k 0
         foreach sens [sensitising $d $in] {
@@ -571,21 +354,23 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
                 lappend jobs $job
                 lappend plan [list [dict get $job name] $in $edge $sens]
                 foreach {out after} [dict get $sens outputs] {
-                    set oe [path_out_edge $after $edge]
-                    lappend queries [list $in $edge $out $oe max] [list $in $edge $out $oe min]
+                    set key [list $in $edge $out [path_out_edge $after $edge]]
+                    if {$key ni $keys} { lappend keys $key }
                 }
             }
         }
     }
     if {![llength $jobs]} { return -code error "path_check $top: no output follows any input" }
+    set queries {}
+    foreach key $keys { lappend queries [concat $key max] [concat $key min] }
     set sta [sta_arrivals $liberty $netlist $top $sdc $queries $dir]
     set res [::chargesheet::pool::run $jobs]
 
+    # Simulated arrivals: per path key, one entry per side state.
     set vdd [dict get $kit vdd]
     set tol [expr {[setting path settled] * $vdd}]
     set derate [dict get $kit thresholds slew_derate]
-    set paths {}
-    set gates {}
+    set sims [dict create]
     foreach p $plan {
         lassign $p name in edge sens
         set m [dict get $res $name measures]
@@ -605,45 +390,159 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
             }
             incr j
         }
+        set arr [dict create]
+        set i 0
+        foreach {net ne} [path_nets $d $sens $edge] {
+            dict set arr $net [list [expr {[dict get $m n$i] - [dict get $m tin]}] $ne]
+            incr i
+        }
         foreach {out after} [dict get $sens outputs] {
             set j [lsearch -exact [dict get $d outs] $out]
-            set oe [path_out_edge $after $edge]
-            set sim [dict get $m d$j]
-            set sim_slew [expr {abs([dict get $m hi$j] - [dict get $m lo$j]) / $derate}]
-            set base [dict create from $in from_edge $edge to $out to_edge $oe \
-                sim $sim sim_slew $sim_slew side [dict get $sens side] deck $deckp]
-            set smax [dict get $sta results [list $in $edge $out $oe max]]
-            set smin [dict get $sta results [list $in $edge $out $oe min]]
-            set analyses [list max $smax]
-            if {$smin eq "" || $smax eq "" || [dict get $smin delay] != [dict get $smax delay]} {
-                lappend analyses min $smin
-            }
-            foreach {an s} $analyses {
-                set gname "path $top $in $edge -> $out $oe ($an)"
-                if {$s eq ""} {
-                    lappend gates [count_gate "$gname: OpenSTA reports the path" 0 1 \
-                        "the logic and ngspice see $out $oe after $in $edge"]
-                    lappend paths [dict merge $base [dict create analysis $an sta "" err "" \
-                        pass 0 sta_slew ""]]
-                    continue
-                }
-                set note "ngspice: side [dict get $sens side], input transition\
-                     [dict get $sdcv transition $in] s, loads from the SDC; STA slew\
-                     [dict get $s slew] s, ngspice slew $sim_slew s"
-                if {$an eq "min"} {
-                    # Min analysis reads the pins' capacitance ranges at their
-                    # minimum (the fastest documented driver): a lower bound
-                    # of the arrival, not an estimate of this path's.
-                    set g [bound_gate "$gname: early arrival not later than ngspice" path \
-                        [dict get $s delay] $sim at_most $note]
-                } else {
-                    set g [path_gate $gname [dict get $s delay] $sim $note]
-                }
-                lappend gates $g
-                lappend paths [dict merge $base [dict create analysis $an sta [dict get $s delay] \
-                    err [dict get $g rel_err] pass [dict get $g pass] sta_slew [dict get $s slew]]]
-            }
+            dict lappend sims [list $in $edge $out [path_out_edge $after $edge]] [dict create \
+                side [dict get $sens side] sim [dict get $m d$j] \
+                sim_slew [expr {abs([dict get $m hi$j] - [dict get $m lo$j]) / $derate}] deck $deckp \
+                arrivals $arr]
         }
     }
-    return [dict create gates $gates paths $paths circuit $cfile sta_log [dict get $sta log]]
+
+    set paths {}
+    set gates {}
+    foreach key $keys {
+        lassign $key in edge out oe
+        set states [dict get $sims $key]
+        set slow ""
+        foreach st $states {
+            if {$slow eq "" || [dict get $st sim] > [dict get $slow sim]} { set slow $st }
+        }
+        set smax [dict get $sta results [concat $key max]]
+        set smin [dict get $sta results [concat $key min]]
+        set analyses [list max $smax $slow]
+        if {$smin eq "" || $smax eq "" || [dict get $smin delay] != [dict get $smax delay]} {
+            # The tables are the worst side state at every point, and so
+            # is min analysis (it changes only the pins' capacitances): it
+            # bounds the slowest state from below, not a faster state.
+            lappend analyses min $smin $slow
+        }
+        foreach {an s ref} $analyses {
+            set gname "path $top $in $edge -> $out $oe ($an)"
+            set base [dict merge [dict create from $in from_edge $edge to $out to_edge $oe analysis $an] \
+                [dict filter $ref key sim sim_slew side deck]]
+            set states [lmap st $states { dict remove $st arrivals }]
+            if {$s eq ""} {
+                lappend gates [count_gate "$gname: OpenSTA reports the path" 0 1 \
+                    "the logic and ngspice see $out $oe after $in $edge"]
+                lappend paths [dict merge $base [dict create sta "" err "" pass 0 sta_slew "" \
+                    states $states through {} stages 0 err_s "" err_per_stage "" err_s_per_stage "" \
+                    stage_delays {}]]
+                continue
+            }
+            set sd [dict get $s delay]
+            set note "ngspice: [llength $states] side states, slowest\
+                [dict get $ref side]; input transition [dict get $sdcv transition $in] s, loads from\
+                the SDC; STA slew [dict get $s slew] s, ngspice slew [dict get $ref sim_slew] s"
+            if {$an eq "min"} {
+                # Min analysis reads the pins' capacitance ranges at their
+                # minimum (the fastest documented driver): a lower bound
+                # of the arrival, not an estimate of this path's.
+                set g [bound_gate "$gname: early arrival not later than ngspice" path \
+                    $sd [dict get $ref sim] at_most $note]
+            } else {
+                set g [path_gate $gname $sd [dict get $ref sim] $note]
+            }
+            lappend gates $g
+            set n [llength [dict get $s through]]
+            set err [dict get $g rel_err]
+            set err_s [expr {$sd - [dict get $ref sim]}]
+            lappend paths [dict merge $base [dict create sta $sd err $err pass [dict get $g pass] \
+                sta_slew [dict get $s slew] \
+                states [lmap st $states { dict set st err [expr {($sd - [dict get $st sim]) / [dict get $st sim]}] }] \
+                through [dict get $s through] stages $n err_s $err_s \
+                err_per_stage [expr {$n ? $err / $n : ""}] err_s_per_stage [expr {$n ? $err_s / $n : ""}] \
+                stage_delays [stage_delays $d $in [dict get $s points] [dict get $ref arrivals]]]]
+        }
+    }
+    set summary [dict create max [path_summary $paths max] min [path_summary $paths min]]
+    return [dict create gates $gates paths $paths summary $summary circuit $cfile sta_log [dict get $sta log]]
+}
+
+# stage_delays d in points arrivals -- OpenSTA's path, stage by stage, next
+# to the simulation: per cell on the path (points: {{PIN s} ...} as
+# sta_arrivals gives them) OpenSTA's delay from its input pin to its output
+# pin and the simulated delay between the same nets' 50 % crossings
+# (arrivals: NET -> {s EDGE}, s from the input's 50 %; the input itself at
+# 0), with the simulated output edge; sim and edge "" where the simulated
+# state does not move a net of OpenSTA's path.
+# Result: list of {inst I cell T from PIN to PIN edge E sta s sim s}.
+proc ::chargesheet::check::stage_delays {d in points arrivals} {
+    set at [dict map {net te} $arrivals { lindex $te 0 }]
+    dict set at $in 0.0
+    set out {}
+    foreach p0 [lrange $points 0 end-1] p1 [lrange $points 1 end] {
+        lassign $p0 pin0 t0
+        lassign $p1 pin1 t1
+        set i0 [string range $pin0 0 [string last / $pin0]-1]
+        set i1 [string range $pin1 0 [string last / $pin1]-1]
+        if {$i0 eq "" || $i0 ne $i1} continue
+        set pins [dict get $d module instances $i0 pins]
+        set f [string range $pin0 [string length $i0]+1 end]
+        set t [string range $pin1 [string length $i1]+1 end]
+        set n0 [dict get $pins $f]
+        set n1 [dict get $pins $t]
+        set sim [expr {[dict exists $at $n0] && [dict exists $at $n1]
+            ? [dict get $at $n1] - [dict get $at $n0] : ""}]
+        lappend out [dict create inst $i0 cell [dict get $d module instances $i0 type] \
+            from $f to $t edge [expr {$sim eq "" ? "" : [lindex [dict get $arrivals $n1] 1]}] \
+            sta [expr {$t1 - $t0}] sim $sim]
+    }
+    return $out
+}
+
+# path_summary paths analysis -- over the paths of one analysis that
+# OpenSTA reports: their count, the mean signed error and the worst (the
+# largest |err|, with its sign and path), the mean per-stage errors, and
+# per cell and output edge the stages of those paths (each stage once per
+# path it is on) with OpenSTA's delay against the simulated one.
+# Result: dict {paths N mean_err REL worst_err REL worst NAME
+# mean_err_per_stage REL mean_err_s_per_stage s stages {"CELL EDGE" {n N
+# mean_err REL min_err REL max_err REL mean_err_s s}}}; empty figures ("")
+# when there is no path.
+proc ::chargesheet::check::path_summary {paths analysis} {
+    set errs {}
+    set eps {}
+    set epss {}
+    set worst ""
+    set wname ""
+    foreach p $paths {
+        if {[dict get $p analysis] ne $analysis || [dict get $p sta] eq ""} continue
+        set e [dict get $p err]
+        lappend errs $e
+        if {[dict get $p stages]} {
+            lappend eps [dict get $p err_per_stage]
+            lappend epss [dict get $p err_s_per_stage]
+        }
+        if {$worst eq "" || abs($e) > abs($worst)} {
+            set worst $e
+            set wname "[dict get $p from] [dict get $p from_edge] -> [dict get $p to] [dict get $p to_edge]"
+        }
+    }
+    set mean {apply {{l} { expr {[llength $l] ? [tcl::mathop::+ 0.0 {*}$l] / [llength $l] : ""} }}}
+    set by [dict create]
+    foreach p $paths {
+        if {[dict get $p analysis] ne $analysis || [dict get $p sta] eq ""} continue
+        foreach st [dict get $p stage_delays] {
+            if {[dict get $st sim] eq "" || [dict get $st sim] <= 0} continue
+            dict lappend by "[dict get $st cell] [dict get $st edge]" \
+                [list [expr {([dict get $st sta] - [dict get $st sim]) / [dict get $st sim]}] \
+                    [expr {[dict get $st sta] - [dict get $st sim]}]]
+        }
+    }
+    set stages [dict create]
+    foreach k [lsort [dict keys $by]] {
+        set rel [lmap x [dict get $by $k] { lindex $x 0 }]
+        dict set stages $k [dict create n [llength $rel] mean_err [{*}$mean $rel] \
+            min_err [tcl::mathfunc::min {*}$rel] max_err [tcl::mathfunc::max {*}$rel] \
+            mean_err_s [{*}$mean [lmap x [dict get $by $k] { lindex $x 1 }]]]
+    }
+    return [dict create paths [llength $errs] mean_err [{*}$mean $errs] worst_err $worst worst $wname \
+        mean_err_per_stage [{*}$mean $eps] mean_err_s_per_stage [{*}$mean $epss] stages $stages]
 }

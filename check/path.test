@@ -116,14 +116,141 @@ test path-refuse-4 {an SDC command the simulation does not follow is refused} -b
         $netlists -build [file join $build drv]
 } -returnCodes error -match glob -result {SDC path_driving_cell.sdc: command set_driving_cell is not supported*}
 
-test path-sensitise-1 {side states: each output is reached by the first state that lets it follow the input} -body {
+test path-sensitise-1 {side states: every state of the inputs reaching the cone in which some output follows the input} -body {
     # A made-up two-cell design (NAND into y, NOR into z), no simulation.
     set d [dict create top t ins {a b} outs {y z} \
-        module {ports {a b y z} instances {u1 {type nd pins {A a B b Y y}} u2 {type nr pins {A a B b Y z}}} assigns {}} \
+        module {ports {a b y z} dirs {a input b input y output z output}
+            instances {u1 {type nd pins {A a B b Y y}} u2 {type nr pins {A a B b Y z}}} assigns {}} \
         cells {nd {pins {A {direction input} B {direction input} Y {direction output function "!(A&B)"}}}
                nr {pins {A {direction input} B {direction input} Y {direction output function "!(A|B)"}}}}]
     lmap s [::chargesheet::check::sensitising $d a] { list [dict get $s side] [dict get $s outputs] }
 } -result {{{b 0} {z 0}} {{b 1} {y 0}}}
+
+test path-sensitise-2 {an input outside the cone is held at 0, not searched; both states of one that reaches it are kept, even when they move the same output} -body {
+    # y = !(a & b) and z = !c: c never meets a's cone; for input a, b's two
+    # states: b = 1 moves y, b = 0 moves nothing.
+    set d [dict create top t ins {a b c} outs {y z} \
+        module {ports {a b c y z} dirs {a input b input c input y output z output}
+            instances {u1 {type nd pins {A a B b Y y}} u2 {type iv pins {A c Y z}}} assigns {}} \
+        cells {nd {pins {A {direction input} B {direction input} Y {direction output function "!(A&B)"}}}
+               iv {pins {A {direction input} Y {direction output function "!A"}}}}]
+    list [lmap s [::chargesheet::check::sensitising $d a] { list [dict get $s side] [dict get $s outputs] }] \
+        [lmap s [::chargesheet::check::sensitising $d b] { dict get $s side }] \
+        [::chargesheet::check::cone_side_inputs [dict get $d module] \
+            {nd {A input B input Y output} iv {A input Y output}} c]
+} -result {{{{b 1 c 0} {y 0}}} {{a 1 c 0}} {}}
+
+# ---- side states on a reconvergent mux (tests/cases/path_mux.v) with the
+# cells' schematic netlists (cells::reference_netlist) and a Liberty of the
+# writer sample's tables (made up: the figures are not gated here, the
+# handling of the states is).
+
+# mux_gate name func ins: a made-up cell of the sample's values.
+proc mux_gate {name func ins} {
+    set s $::sample
+    set pins [dict create]
+    set arcs {}
+    foreach i $ins {
+        dict set pins $i [dict get $s pins A]
+        lappend arcs [dict replace [lindex [dict get $s arcs] 0] from $i]
+    }
+    dict set pins Y [dict replace [dict get $s pins Y] function $func]
+    dict set pins VPWR [dict get $s pins VPWR]
+    dict set pins VGND [dict get $s pins VGND]
+    return [dict replace $s name $name pins $pins arcs $arcs port_order [concat $ins Y VPWR VGND]]
+}
+set sample [source [file join $cases char_writer_sample.tcl]]
+set muxlib [::chargesheet::common::write_file [file join $build mux.lib] [::chargesheet::write::liberty \
+    [dict create name mux kit $kit cells [list $sample [mux_gate cs_aoi22_1 "!(A1&A2 | B1&B2)" {A1 A2 B1 B2}]]]]]
+set muxnets [dict create]
+foreach c {cs_inv_1 cs_aoi22_1} {
+    dict set muxnets $c [::chargesheet::common::write_file [file join $build $c.ref.spice] \
+        [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe $c]]]
+}
+set muxv [file join $cases path_mux.v]
+set mux [::chargesheet::check::path_check $kit $muxlib $muxv path_mux $sdc $muxnets -build [file join $build mux]]
+# mux_brief r: the paths, as {FROM EDGE TO EDGE ANALYSIS N_STATES}.
+proc mux_brief {r} {
+    lmap p [dict get $r paths] {
+        list [dict get $p from] [dict get $p from_edge] [dict get $p to] [dict get $p to_edge] \
+            [dict get $p analysis] [llength [dict get $p states]]
+    }
+}
+
+test path-mux-1 {the mux's side states per input: a in the two that let it through (one per output edge), b and c in both states of the input that does not select them} -body {
+    set d [::chargesheet::check::design_of $muxv path_mux $muxnets]
+    lmap in {a b c} { lmap s [::chargesheet::check::sensitising $d $in] { dict get $s side } }
+} -result {{{b 0 c 1} {b 1 c 0}} {{a 1 c 0} {a 1 c 1}} {{a 0 b 0} {a 0 b 1}}}
+
+test path-mux-2 {one path per input, edge and output edge, with every state simulated; no min analysis without ranges} -body {
+    lsort [mux_brief $mux]
+} -result [lsort {{a rise y fall max 1} {a rise y rise max 1} {a fall y rise max 1} {a fall y fall max 1}
+    {b rise y fall max 2} {b fall y rise max 2} {c rise y fall max 2} {c fall y rise max 2}}]
+
+test path-mux-3 {max analysis is gated on the slowest state: its arrival, side and deck are the path's, the gate's want is it, every state is listed with its error} -body {
+    set bad {}
+    foreach p [dict get $mux paths] g [dict get $mux gates] {
+        set slow [tcl::mathfunc::max {*}[lmap st [dict get $p states] { dict get $st sim }]]
+        if {[dict get $p sim] != $slow || [dict get $g want] != $slow
+                || [dict get $p side] ne [dict get [lindex [lmap x [dict get $p states] {
+                    expr {[dict get $x sim] == $slow ? $x : [continue]} }] 0] side]} {
+            lappend bad [lrange [lindex [mux_brief [dict create paths [list $p]]] 0] 0 3]
+        }
+        foreach x [dict get $p states] {
+            if {abs([dict get $x err] - ([dict get $p sta] - [dict get $x sim]) / [dict get $x sim]) > 1e-12} {
+                lappend bad "[dict get $p from] state err"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test path-mux-4 {the states differ: b's arrival at y depends on c, c's on b (the other branch's devices)} -body {
+    lmap in {b c} {
+        set p [path $mux $in rise y max]
+        # (path: the first max path of the input's rising edge to y)
+        set sims [lmap st [dict get $p states] { dict get $st sim }]
+        expr {[tcl::mathfunc::max {*}$sims] > [tcl::mathfunc::min {*}$sims]}
+    }
+} -result {1 1}
+
+test path-mux-5 {stages and per-stage errors: OpenSTA's cells, err / stages; each stage's OpenSTA delay beside the simulated one, summing to the path} -body {
+    set bad {}
+    foreach p [dict get $mux paths] {
+        set n [dict get $p stages]
+        if {$n != [llength [dict get $p through]] || $n != [llength [dict get $p stage_delays]]} { lappend bad "$p stages" }
+        if {abs([dict get $p err_per_stage] - [dict get $p err] / $n) > 1e-12} { lappend bad "[dict get $p from] per stage" }
+        if {abs([dict get $p err_s] - ([dict get $p sta] - [dict get $p sim])) > 1e-18} { lappend bad "[dict get $p from] err_s" }
+        set sta [tcl::mathop::+ 0.0 {*}[lmap s [dict get $p stage_delays] { dict get $s sta }]]
+        set sim [tcl::mathop::+ 0.0 {*}[lmap s [dict get $p stage_delays] { dict get $s sim }]]
+        if {abs($sta - [dict get $p sta]) > 1e-15} { lappend bad "[dict get $p from] sta sum" }
+        if {abs($sim - [dict get $p sim]) > 0.5e-12} { lappend bad "[dict get $p from] sim sum $sim [dict get $p sim]" }
+    }
+    list [lsort -unique [lmap p [dict get $mux paths] { list [dict get $p from] [dict get $p to_edge] [dict get $p stages] }]] $bad
+} -result {{{a fall 1} {a fall 2} {a rise 1} {a rise 2} {b fall 1} {b rise 1} {c fall 1} {c rise 1}} {}}
+
+test path-mux-6 {the summary: mean signed error and the worst (largest |err|, with its sign and path) over the max paths, mean per-stage errors} -body {
+    set errs [lmap p [dict get $mux paths] { dict get $p err }]
+    set worst [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? 1 : (abs($a) > abs($b) ? -1 : 0)} }}} $errs] 0]
+    set s [dict get $mux summary max]
+    list [dict get $s paths] [expr {abs([dict get $s mean_err] - [tcl::mathop::+ 0.0 {*}$errs] / [llength $errs]) < 1e-12}] \
+        [expr {[dict get $s worst_err] == $worst}] [expr {[dict get $s worst] ne ""}] \
+        [expr {abs([dict get $s mean_err_per_stage] - [tcl::mathop::+ 0.0 {*}[lmap p [dict get $mux paths] { dict get $p err_per_stage }]] / 8) < 1e-12}] \
+        [dict get $mux summary min paths]
+} -result {8 1 1 1 1 0}
+
+test path-mux-7 {the summary's stages per cell and output edge: every simulated stage of the max paths counted once per path, with its mean error} -body {
+    set st [dict get $mux summary max stages]
+    set n 0
+    set bad {}
+    foreach p [dict get $mux paths] {
+        foreach x [dict get $p stage_delays] { if {[dict get $x sim] ne ""} { incr n } }
+    }
+    dict for {k v} $st {
+        if {!([dict get $v min_err] <= [dict get $v mean_err] && [dict get $v mean_err] <= [dict get $v max_err])} { lappend bad $k }
+    }
+    list [lsort [dict keys $st]] [expr {$n == [tcl::mathop::+ {*}[lmap {k v} $st { dict get $v n }]]}] $bad
+} -result {{{cs_aoi22_1 fall} {cs_aoi22_1 rise} {cs_inv_1 fall} {cs_inv_1 rise}} 1 {}}
 
 # ---- the chain, real tables
 
@@ -189,9 +316,11 @@ test path-fault-x2 {delays doubled: every path fails on value, with no new simul
 } -result {0 1 0}
 
 test path-fault-netlist {the simulation reads the netlist given: the plain (unextracted) inverter under the extracted cell's Liberty fails every path on value} -body {
+    # The schematic netlist: the LVS reference derived from the description.
+    set plain [::chargesheet::common::write_file [file join $build cs_inv_1.plain.spice] \
+        [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe cs_inv_1]]]
     set r [::chargesheet::check::path_check $kit $lib $mapped chain $sdc \
-        [dict create cs_inv_1 [::chargesheet::common::root cells cs_inv_1 cs_inv_1.spice]] \
-        -build [file join $build plain]]
+        [dict create cs_inv_1 $plain] -build [file join $build plain]]
     list [lsort -unique [lmap p [dict get $r paths] { dict get $p pass }]] \
         [lsort -unique [lmap p [dict get $r paths] { expr {[dict get $p err] > 0.10} }]] \
         [expr {[lmap p [dict get $r paths] { dict get $p sta }] eq [lmap p [dict get $good paths] { dict get $p sta }]}]

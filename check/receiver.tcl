@@ -8,15 +8,14 @@
 #                      delay (class delay) and slew (class slew), the worst
 #                      condition per pin and edge gated
 #   capacitance_range  the grounded cap giving each condition's driven-node
-#                      delay (bisection by count) against the written
+#                      delay (a swept cap, by count) against the written
 #                      rise/fall_capacitance_range (class cap)
 #   rc_limited         ideal ramps through R, cell vs model: reported only
 #
 # Two decks (built in receiver_decks.tcl): check/decks/receiver.sp, a
 # .control loop over points that share a driver and differ in what is swept
 # (the cell's load, the model's C1 and C2, a grounded cap, the ramp and
-# series R), and receiver_bisect.sp, the range's bisection inside ngspice;
-# stimulus and thresholds from
+# series R); stimulus and thresholds from
 # check/stimulus.tcl. Nothing from measure/ or decks/templates/. Every
 # procedure takes ?-receiver DICT? (default: the spec's receiver block).
 
@@ -38,12 +37,13 @@ namespace eval ::chargesheet::check {
     #     the deck (at least cap_floor), so that a capacitance written 1000x
     #     too large still crosses every threshold and fails on value.
     #   w_width: width (V) of the tanh step that switches C1 to C2.
-    #   bisect_steps, bisect_span: capacitance_range bisection count, and
-    #     the span below the written min and above the written max.
+    #   sweep_points, sweep_span: capacitance_range's grounded caps per
+    #     pin, edge and driver (by count), and the span below the written
+    #     min and above the written max.
     variable settings
     dict set settings receiver [dict create settle 20e-12 step 1e-12 steps 5000 \
         window 1e-9 r_drive 2e4 tau_factor 20 cap_floor 10e-15 w_width 0.01 \
-        bisect_steps 12 bisect_span 2.0]
+        sweep_points 25 sweep_span 2.0]
     # Pool use of the last receiver procedure: {calls N jobs N ran N hits N}.
     variable rx_pool {}
 }
@@ -76,11 +76,6 @@ proc ::chargesheet::check::rx_run {jobs} {
 # condition always renders the same text).
 proc ::chargesheet::check::rx_num {x} {
     return [format %.6e $x]
-}
-
-# rx_same a b -- 1 if a and b agree to the 7 digits ngspice prints.
-proc ::chargesheet::check::rx_same {a b} {
-    return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}]
 }
 
 # rx_other edge -- the opposite edge.
@@ -178,6 +173,25 @@ proc ::chargesheet::check::rx_worst_gate {name class items} {
     return [gate $name $class $got $want "worst: $note"]
 }
 
+# rx_worst_states runs key -- of the runs that read the same written table
+# entry (same pin, edge, driver, output, mode and load index: they differ
+# only in the side state), the one with the largest `key` (cell_delay or
+# cell_slew). The written tables are the worst state (max), so the model is
+# held to the worst state of each condition, as the NLDM tables are: a
+# best-state table written for the worst fails, a worst-state table need
+# not match a faster state. Result: those runs, in first-seen order.
+proc ::chargesheet::check::rx_worst_states {runs key} {
+    set best [dict create]
+    foreach r $runs {
+        set g [list [dict get $r pin] [dict get $r edge] [dict get $r driver] \
+            [dict get $r to] [dict get $r mode] [dict get $r load_index]]
+        if {![dict exists $best $g] || [dict get $r $key] > [dict get $best $g $key]} {
+            dict set best $g $r
+        }
+    }
+    return [dict values $best]
+}
+
 # receiver_replay kit cell netlist written ?-receiver DICT? -- per input
 # pin, edge and documented condition: the driven node's delay and slew with
 # the cell (a) and with the written two-segment receiver model (b), C1/C2
@@ -201,8 +215,8 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
         set deck "rx.$cname.$pin.[dict get $c edge].[dict get $c driver].model"
         lappend items [list $deck $pin [dict get $c edge] $drive [list model $c1 $c2]]
         lappend runs [dict create id [dict get $c id] pin $pin edge [dict get $c edge] \
-            driver [dict get $c driver] mode [dict get $c mode] label [dict get $c label] \
-            load [dict get $c load] cell_delay $delay model_delay {} cell_slew $slew \
+            driver [dict get $c driver] to [dict get $c to] mode [dict get $c mode] label [dict get $c label] \
+            load [dict get $c load] load_index [dict get $c load_index] cell_delay $delay model_delay {} cell_slew $slew \
             model_slew {} lookup_slew $slew c1 $c1 c2 $c2]
     }
     set groups [dict create]
@@ -218,9 +232,10 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
         lassign $key pin edge
         set n [llength $rs]
         foreach {what class md cd} {delay delay model_delay cell_delay slew slew model_slew cell_slew} {
+            set worst [rx_worst_states $rs $cd]
             lappend gates [rx_worst_gate \
-                "$cname $pin $edge receiver replay: driven-node $what, C1/C2 model vs cell (worst of $n conditions)" \
-                $class [lmap r $rs { list [dict get $r $md] [dict get $r $cd] [dict get $r id] }]]
+                "$cname $pin $edge receiver replay: driven-node $what, C1/C2 model vs the worst side state (worst of [llength $worst] conditions, $n runs)" \
+                $class [lmap r $worst { list [dict get $r $md] [dict get $r $cd] [dict get $r id] }]]
         }
     }
     variable rx_pool
@@ -229,16 +244,20 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
 
 # capacitance_range kit cell netlist written ?-receiver DICT? -- per input
 # pin, edge and condition, the delay-equivalent cap: the grounded cap at the
-# pin that gives run (a)'s driven-node delay, by bisection (bisect_steps, by
-# count, geometric midpoints, all conditions in one pool call per step) over
-# min/span .. max*span of the written range. Gates per pin and edge (class
-# cap): the cap clamped into the written range vs the cap (worst
-# condition); written min vs the smallest cap; written max vs the largest.
-# Result: dict {gates runs {{id pin edge driver mode label load ceq
-# cell_delay at_span_end} ...} pool}; at_span_end lo|hi when the bisection
-# never left that end of the span (the cap lies beyond it), else "".
-# The span is taken from min and max of the pair, so a range written
-# swapped is searched over the same span and fails on value.
+# pin that gives run (a)'s driven-node delay. Per pin, edge and driver one
+# deck sweeps a grounded cap over sweep_points caps (geometric, by count)
+# from min/span to max*span of the written range; each condition's cap is
+# read off that sweep where its delay crosses the condition's (linear
+# between the neighbouring caps: 7 % apart on a 5x span, where the delay is
+# all but linear in the cap). The grounded-cap run depends on the driver
+# only, so one sweep serves every side state and load. Gates per pin and
+# edge (class cap): the cap clamped into the written range vs the cap
+# (worst condition); written min vs the smallest cap; written max vs the
+# largest. Result: dict {gates runs {{id pin edge driver mode label load
+# ceq cell_delay at_span_end} ...} pool}; at_span_end lo|hi when the
+# condition's delay lies beyond that end of the sweep (the cap is clamped
+# there), else "". The span is taken from min and max of the pair, so a
+# range written swapped is searched over the same span and fails on value.
 proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
     set receiver [rx_receiver capacitance_range $args]
     set cname [dict get $cell name]
@@ -249,42 +268,33 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
             return -code error "cell $cname pin $pin: no $k {min max} written"
         }
     }
-    set span [setting receiver bisect_span]
+    set span [setting receiver sweep_span]
+    set n [setting receiver sweep_points]
     set state {}
+    set items {}
+    set sweeps [dict create]
     foreach cr [rx_cell_round $kit $cell $netlist $receiver $conds] {
         lassign $cr pin c drive delay
-        set range [dict get $written pins $pin [dict get $c edge]_capacitance_range]
-        set lo [expr {min(abs([lindex $range 0]), abs([lindex $range 1])) / $span}]
-        set hi [expr {max(abs([lindex $range 0]), abs([lindex $range 1])) * $span}]
-        lappend state [dict create pin $pin cond $c drive $drive target $delay \
-            lo $lo hi $hi lo0 $lo hi0 $hi]
-    }
-    # The bisection runs inside ngspice: a deck per pin, edge and driver,
-    # a point per condition (its target delay and span).
-    set decks [dict create]
-    set where {}
-    foreach s $state {
-        set c [dict get $s cond]
-        set deck "rx.$cname.[dict get $s pin].[dict get $c edge].[dict get $c driver].bisect"
-        if {![dict exists $decks $deck]} {
-            dict set decks $deck [list [dict get $s pin] [dict get $c edge] [dict get $s drive] {}]
+        set edge [dict get $c edge]
+        set deck "rx.$cname.$pin.$edge.[dict get $c driver].caps"
+        if {![dict exists $sweeps $deck]} {
+            set range [dict get $written pins $pin ${edge}_capacitance_range]
+            set lo [expr {min(abs([lindex $range 0]), abs([lindex $range 1])) / $span}]
+            set hi [expr {max(abs([lindex $range 0]), abs([lindex $range 1])) * $span}]
+            set caps [::chargesheet::fit::geometric $lo $hi $n]
+            dict set sweeps $deck [dict create caps $caps first [llength $items]]
+            foreach cap $caps { lappend items [list $deck $pin $edge $drive [list cap $cap]] }
         }
-        lassign [dict get $decks $deck] p e d targets
-        lappend where [list $deck [llength $targets]]
-        lappend targets [list [dict get $s target] [dict get $s lo] [dict get $s hi]]
-        dict set decks $deck [list $p $e $d $targets]
+        lappend state [dict create pin $pin cond $c target $delay deck $deck]
     }
-    set jobs {}
-    dict for {deck v} $decks {
-        lassign $v p e d targets
-        lappend jobs [rx_bisect_job $kit $cell $netlist $deck $p $e $d $targets]
-    }
-    set res [rx_run $jobs]
-    set state [lmap s $state w $where {
-        lassign $w deck k
-        dict set s lo [::chargesheet::pool::point_value [dict get $res $deck] $k lo]
-        dict set s hi [::chargesheet::pool::point_value [dict get $res $deck] $k hi]
-        dict set s deck [dict get $res $deck deck_path]
+    set got [rx_sweep $kit $cell $netlist $items]
+    set state [lmap s $state {
+        set sw [dict get $sweeps [dict get $s deck]]
+        set first [dict get $sw first]
+        set delays [lmap r [lrange $got $first [expr {$first + $n - 1}]] { lindex $r 0 }]
+        lassign [rx_cap_for_delay [dict get $sw caps] $delays [dict get $s target]] ceq end
+        dict set s ceq $ceq
+        dict set s at_span_end $end
     }]
     set runs {}
     set groups [dict create]
@@ -292,10 +302,8 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
         set c [dict get $s cond]
         set r [dict create id [dict get $c id] pin [dict get $s pin] edge [dict get $c edge] \
             driver [dict get $c driver] mode [dict get $c mode] label [dict get $c label] \
-            load [dict get $c load] ceq [expr {sqrt([dict get $s lo] * [dict get $s hi])}] \
-            cell_delay [dict get $s target] at_span_end [expr {
-                [rx_same [dict get $s lo] [dict get $s lo0]] ? "lo" :
-                [rx_same [dict get $s hi] [dict get $s hi0]] ? "hi" : ""}]]
+            load [dict get $c load] ceq [dict get $s ceq] \
+            cell_delay [dict get $s target] at_span_end [dict get $s at_span_end]]
         lappend runs $r
         dict lappend groups [list [dict get $s pin] [dict get $c edge]] $r
     }
@@ -319,6 +327,25 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
     }
     variable rx_pool
     return [dict create gates $gates runs $runs pool $rx_pool]
+}
+
+# rx_cap_for_delay caps delays target -- {cap end}: the cap of a sweep
+# (caps increasing, delays their driven-node delays) at which the delay
+# reaches target, linear between the neighbouring caps; end is lo or hi
+# when target lies beyond that end of the sweep (the cap is clamped there),
+# else "". An error if the delays do not increase with the cap.
+proc ::chargesheet::check::rx_cap_for_delay {caps delays target} {
+    for {set i 1} {$i < [llength $delays]} {incr i} {
+        if {[lindex $delays $i] <= [lindex $delays $i-1]} {
+            return -code error "receiver range check: the driven-node delay does not grow with the grounded cap ([lindex $caps $i-1] F: [lindex $delays $i-1] s, [lindex $caps $i] F: [lindex $delays $i] s)"
+        }
+    }
+    if {$target <= [lindex $delays 0]} { return [list [lindex $caps 0] lo] }
+    if {$target >= [lindex $delays end]} { return [list [lindex $caps end] hi] }
+    set i [lsearch -exact -real -sorted -increasing -bisect $delays $target]
+    lassign [lrange $caps $i $i+1] c0 c1
+    lassign [lrange $delays $i $i+1] d0 d1
+    return [list [expr {$c0 + ($c1 - $c0) * ($target - $d0) / ($d1 - $d0)}] ""]
 }
 
 # rc_limited kit cell netlist written ?-receiver DICT? -- report only (no

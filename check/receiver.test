@@ -3,7 +3,7 @@
 # the receiver capacitance is 3 fF for C1 and C2, both edges, whatever the
 # driver) and tnand2 (transistors; a held side state gives a smaller
 # delay-equivalent cap than the switching one). A reduced receiver block
-# keeps the run count down; the decks and bisection are the real ones.
+# keeps the run count down; the decks and sweeps are the real ones.
 package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
@@ -76,7 +76,7 @@ test rx-replay-pass {3 fF tables: delay and slew gates pass on both edges, every
         expr {abs([dict get $x model_delay] - [dict get $x cell_delay]) < 0.2e-12}}]]
 } -result {{1 1 1 1} 6 1}
 
-test rx-range-pass {a range around 3 fF: every range gate passes; run (a) comes from the cache; the bisection runs inside ngspice, a process per pin, edge and driver} -body {
+test rx-range-pass {a range around 3 fF: every range gate passes; run (a) comes from the cache; the grounded-cap sweep is a process per pin, edge and driver} -body {
     set r [::chargesheet::check::capacitance_range $kit $tmiller $tnet \
         [written $tmiller 3e-15 {2.9e-15 3.1e-15}] -receiver $rx]
     set groups [lsort -unique [lmap x [dict get $r runs] { list [dict get $x pin] [dict get $x edge] [dict get $x driver] }]]

@@ -1,8 +1,8 @@
 # chargesheet::check receiver decks -- how receiver.tcl's runs are built
 # and batched (part of chargesheet::check): a condition's driver, the
 # batched receiver.sp deck (points sharing a driver, the swept values in
-# `compose` lists), the bisection deck receiver_bisect.sp, and the cell runs
-# every receiver procedure shares through the cache.
+# `compose` lists) and the cell runs every receiver procedure shares
+# through the cache.
 
 package require Tcl 8.6
 
@@ -72,8 +72,8 @@ proc ::chargesheet::check::rx_tstop {kit drive cmax} {
     set t0 [setting receiver settle]
     lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] - - dt1
     set cmax [expr {max([setting receiver cap_floor], $cmax)}]
-    set tstop [expr {$dt1 + [setting receiver window] + [setting receiver tau_factor] \
-        * ([dict get $drive r] + [setting receiver r_drive]) * $cmax}]
+    set tstop [::chargesheet::decks::stop_time [expr {$dt1 + [setting receiver window] \
+        + [setting receiver tau_factor] * ([dict get $drive r] + [setting receiver r_drive]) * $cmax}]]
     return [list $tstop [expr {max([setting receiver step], $tstop / [setting receiver steps])}]]
 }
 
@@ -87,7 +87,8 @@ proc ::chargesheet::check::rx_driver_lines {drive} {
 # deck: a transient per point {drive load}, in a .control loop. The points
 # share the driver (up to its series resistor) and the kind of load; what
 # differs is swept: the driver's ramp, RDRV, and the load's value:
-#   {cell SIDE TO CLOAD}  the cell, side inputs at SIDE, TO on CLOAD (swept)
+#   {cell SIDE TO CLOAD}  the cell, side inputs at SIDE (each VSTATE
+#                         source swept), TO on CLOAD (swept)
 #   {model C1 C2}         the two-segment receiver model (CRX1 and FRX2's
 #                         gain swept)
 #   {cap C}               a grounded cap (CPIN swept)
@@ -102,7 +103,8 @@ proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
         lassign $pt d l
         if {[lindex $l 0] ne $kind || [rx_driver_lines $d] ne [rx_driver_lines $drive]
                 || [dict get $d in_edge] ne [dict get $drive in_edge]
-                || ($kind eq "cell" && [lrange $l 0 2] ne [lrange $load 0 2])} {
+                || ($kind eq "cell" && ([lindex $l 2] ne [lindex $load 2]
+                    || [lsort [dict keys [lindex $l 1]]] ne [lsort [dict keys [lindex $load 1]]]))} {
             return -code error "receiver check $name: the points of one deck must share the driver and the load but for the swept values"
         }
         lassign [ramp_points $kit [dict get $d slew] [dict get $d in_edge] $t0] - - dt1
@@ -110,7 +112,10 @@ proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
         switch -- $kind {
             cell {
                 dict lappend cols cload [rx_num [lindex $l 3]]
-                set what "[lindex $l 2] on [rx_num [lindex $l 3]] F"
+                dict for {p v} [lindex $l 1] {
+                    dict lappend cols side_$p [expr {$v ? [dict get $kit vdd] : 0}]
+                }
+                set what "[::chargesheet::cells::state_label [lindex $l 1]], [lindex $l 2] on [rx_num [lindex $l 3]] F"
             }
             model {
                 lassign $l - c1 c2
@@ -137,8 +142,9 @@ proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
         cell {
             lassign $load - side to
             set text "[sources $kit $side]\nCLOAD $to 0 1e-15\nXDUT [dict get $cell port_order] [dict get $cell name]"
-            set note "the cell ([::chargesheet::cells::state_label $side]) with $to on CLOAD"
+            set note "the cell, side inputs on VSTATE_*, with $to on CLOAD"
             set alters [list "alter CLOAD = cload\[k\]"]
+            foreach p [dict keys $side] { lappend alters "alter VSTATE_$p = side_$p\[k\]" }
         }
         model {
             # (C2-C1) w(v) dv/dt, w = 0.5 (1 +- tanh(x/a)), x = v - vth,
@@ -183,30 +189,6 @@ proc ::chargesheet::check::rx_job {kit cell netlist name pin edge points} {
     return $j
 }
 
-# rx_bisect_job kit cell netlist name pin edge drive targets -- one
-# receiver_bisect.sp deck: for each target {delay lo hi}, bisect_steps
-# steps on a grounded cap driven by `drive` (geometric midpoints by count).
-proc ::chargesheet::check::rx_bisect_job {kit cell netlist name pin edge drive targets} {
-    set t0 [setting receiver settle]
-    lassign [ramp_points $kit [dict get $drive slew] [dict get $drive in_edge] $t0] dv0 dv1 dt1
-    # tstop = tbase + tau * max(C, cap_floor), as rx_tstop.
-    set tau [expr {[setting receiver tau_factor] * ([dict get $drive r] + [setting receiver r_drive])}]
-    set tbase [expr {$dt1 + [setting receiver window]}]
-    set j [job $kit $cell $netlist $name receiver_bisect.sp [dict create \
-        PIN $pin EDGE $edge DRIVE_NOTE [dict get $drive note] \
-        DRIVE_EDGE [dict get $drive in_edge] DRIVER [dict get $drive text] \
-        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 [rx_num $dt1] \
-        TARGETS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 0] }]] \
-        LOS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 1] }]] \
-        HIS [::chargesheet::decks::vector [lmap t $targets { rx_num [lindex $t 2] }]] \
-        STEPS [setting receiver bisect_steps] \
-        TBASE [rx_num $tbase] TAU [rx_num $tau] CAP_FLOOR [setting receiver cap_floor] \
-        TSTEP_MIN [setting receiver step] STEPS_PER_RUN [setting receiver steps] \
-        VTH_DRV [vth $kit input [dict get $drive in_edge]] VTH [vth $kit input $edge]]]
-    dict set j points [lmap t $targets { format "target %.6g s" [lindex $t 0] }]
-    return $j
-}
-
 # rx_sweep kit cell netlist items -- run receiver.sp points, batched: items
 # are {deck pin edge drive load}; the items naming one deck become its
 # points (rx_job), in order. One pool call. Result: {delay slew} per item,
@@ -239,15 +221,15 @@ proc ::chargesheet::check::rx_sweep {kit cell netlist items} {
 }
 
 # rx_deck cell pin cond what -- the name of the batched deck a condition's
-# run belongs to: conditions that differ only in their load share one.
+# run belongs to: conditions that differ only in their side state and load
+# share one (a DC operating point is solved afresh for every transient).
 proc ::chargesheet::check::rx_deck {cell pin cond what} {
-    set side [string map {" " _ = ""} [dict get $cond label]]
-    return "rx.[dict get $cell name].$pin.[dict get $cond edge].[dict get $cond driver].[dict get $cond to].[dict get $cond mode].$side.$what"
+    return "rx.[dict get $cell name].$pin.[dict get $cond edge].[dict get $cond driver].[dict get $cond to].$what"
 }
 
 # rx_cell_round kit cell netlist receiver conds -- run (a) of every
 # condition (driver + R + the cell), one pool call, a deck per driver, edge
-# and side state; the same deck texts in every procedure, so the cache
+# and output; the same deck texts in every procedure, so the cache
 # serves them once. Result: list of {pin cond drive delay slew}, in the
 # order of conds.
 proc ::chargesheet::check::rx_cell_round {kit cell netlist receiver conds} {

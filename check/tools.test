@@ -91,7 +91,7 @@ test tools-sta-7 {-sdf needs a netlist} -body {
 
 # ---- Yosys
 
-test tools-yosys-1 {chain.v maps onto the one-cell library: 8 inverters kept, none unmapped} -body {
+test tools-yosys-1 {chain.v maps onto the one-cell library: 8 inverters kept, none unmapped (ABC refuses one class; no two-input gate for its mapper: the techmap)} -body {
     lmap k {cells unmapped method} { dict get $map $k }
 } -result {{cs_inv_1 8} 0 techmap}
 
@@ -107,18 +107,18 @@ test tools-yosys-3 {a gate the library lacks is an error naming it} -body {
     ::chargesheet::check::yosys_map $v nd $lib -build [file join $build yosys3]
 } -returnCodes error -match glob -result {yosys_map nd onto one.lib: unmapped cells $_NAND_ x1 (method techmap;*}
 
-test tools-yosys-4 {>= 3 cell classes with a buffer: abc -liberty maps the chain} -body {
+test tools-yosys-4 {>= 3 cell classes with a buffer: abc -liberty maps the chain (ABC's answer: ok)} -body {
     set l [write_lib four [list $sample [gate cs_buf_1 A A] [gate cs_nand2 "!(A&B)" {A B}] [gate cs_nor2 "!(A|B)" {A B}]]]
     set r [::chargesheet::check::yosys_map $chain chain $l -build [file join $build yosys4]]
-    lmap k {cells unmapped method} { dict get $r $k }
-} -result {{cs_inv_1 8} 0 abc_liberty}
+    concat [lmap k {cells unmapped method} { dict get $r $k }] [dict get $r abc_liberty status]
+} -result {{cs_inv_1 8} 0 abc_liberty ok}
 
-test tools-yosys-5 {3 classes and no buffer (yosys-abc crashes): abc -g then the generated techmap} -body {
+test tools-yosys-5 {3 classes and no buffer (ABC dies on -liberty, recorded): the genlib written from the Liberty maps} -body {
     set l [write_lib nobuf [list $sample [gate cs_nand2 "!(A&B)" {A B}] [gate cs_nor2 "!(A|B)" {A B}]]]
     set v [file_in_build nd2.v "module nd2 (input a, input b, input c, output y, output z);\n  assign y = ~(a & b);\n  assign z = ~(b | c);\nendmodule\n"]
     set r [::chargesheet::check::yosys_map $v nd2 $l -build [file join $build yosys5]]
-    list [lsort -stride 2 [dict get $r cells]] [dict get $r method]
-} -result {{cs_nand2 1 cs_nor2 1} techmap}
+    list [lsort -stride 2 [dict get $r cells]] [dict get $r method] [dict get $r abc_liberty status]
+} -result {{cs_nand2 1 cs_nor2 1} abc_genlib crashed}
 
 test tools-gates-1 {gate matching from Liberty functions, pins permuted where needed} -body {
     set l [write_lib perm [list $sample [gate cs_inv_2 !A A] [gate cs_andn "B&!A" {A B}] [gate cs_aoi "!((A&B)|C)" {C A B}]]]

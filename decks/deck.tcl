@@ -38,6 +38,14 @@ proc ::chargesheet::decks::vector {list} {
     return [linsert $list end [lindex $list end]]
 }
 
+# stop_time t -- a transient's stop time rounded up to a whole 10 ps, a
+# whole number of any step the decks use: a stop time of n + 1/2 steps
+# ended runs with "timestep too small" after their measures (ngspice 45,
+# 1 ps steps: 3.0325 ns and 12.5565 ns on cs_inv_8).
+proc ::chargesheet::decks::stop_time {t} {
+    return [expr {ceil($t / 1e-11 - 1e-6) * 1e-11}]
+}
+
 # render template values -- the template's text with each @NAME@ replaced by
 # the value of NAME in the dict `values`. Errors name the template and key.
 proc ::chargesheet::decks::render {template values} {

@@ -26,11 +26,11 @@ package provide chargesheet::flow 0.1
 
 namespace eval ::chargesheet::flow {
     variable library chargesheet_sky130a
-    # The small design every model is checked on (tests/cases: the project
-    # wrote it).
+    # The small design every model is checked on (flow/designs: the
+    # project's own, every combinational cell, reconvergent fan-out).
     variable design [dict create \
-        verilog [::chargesheet::common::root tests cases chain.v] \
-        sdc [::chargesheet::common::root tests cases chain.sdc] top chain]
+        verilog [::chargesheet::common::root flow designs shift.v] \
+        sdc [::chargesheet::common::root flow designs shift.sdc] top shift]
 }
 
 # signoff name dir -- layout, DRC, LVS and R+C extraction of one cell, each
@@ -147,6 +147,8 @@ proc ::chargesheet::flow::run {args} {
     set spec [source [::chargesheet::common::root spec brief.tcl]]
     set o [dict merge [dict create -cells [dict get $spec default_sample cells] -corner tt] [dict get $a opts]]
     set corner [dict get $o -corner]
+    # Every description is read and validated before any tool runs.
+    foreach name [dict get $o -cells] { ::chargesheet::cells::describe $name }
     ::chargesheet::check::gates -clear
     ::chargesheet::pool::stats -reset
     set t0 [clock milliseconds]
@@ -267,9 +269,12 @@ proc ::chargesheet::flow::run {args} {
     set seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
     set result [dict create corner $corner kit [dict remove $kit header models] \
         library $library cells $cells files $files paths [dict get $path paths] \
+        path_summary [dict get $path summary] design [dict get $design top] \
+        mapping [dict remove $map log netlist] \
         seconds $seconds pool [::chargesheet::pool::stats] \
         gates [::chargesheet::check::gates]]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
+    ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
     return $result
 }
 

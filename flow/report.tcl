@@ -54,8 +54,12 @@ proc ::chargesheet::flow::cost_lines {result} {
         [dict get $s checks] [expr {$busy eq "" ? "" : [format "; the pool's %d workers were busy %.0f %% of the span of its runs" [dict get $p slots] [expr {100 * $busy}]]}]] ""]
 }
 
-# report result -- the Markdown text of reports/spine.md.
-proc ::chargesheet::flow::report {result} {
+# report result ?-detail? -- the Markdown text of reports/spine.md; with
+# -detail also every receiver table and every replay and range condition
+# (the build folder's report.md).
+proc ::chargesheet::flow::report {result args} {
+    set a [::chargesheet::common::parse_key_args flow::report $args {} {-detail}]
+    set detail [dict get $a opts -detail]
     set k [dict get $result kit]
     set L {}
     lappend L "# chargesheet spine: [join [dict keys [dict get $result cells]] {, }] at [dict get $result corner]" ""
@@ -75,6 +79,8 @@ proc ::chargesheet::flow::report {result} {
             [dict get $c drc magic] [dict get $c drc klayout] \
             [expr {[dict get $c lvs pass] ? "unique match, no property errors" : "FAILED"}]] ""
         lappend L {*}[receiver_section $result $name]
+        lappend L "!\[Miller map of $name\](miller_$name.svg)" ""
+        if {$detail} { lappend L {*}[receiver_tables $result $name] }
         lappend L "### Replay of rise/fall_capacitance (grounded cap of the written value vs the cell)" ""
         lappend L "The brief's acceptance: a driver through a resistor (weak: drive-1 sizes, 1 kOhm; strong: drive-8, 100 Ohm)," \
             "the cell's output on the representative load; every sensitising state." ""
@@ -87,29 +93,72 @@ proc ::chargesheet::flow::report {result} {
                 [expr {[dict get $r cell_delay] * 1e12}] [expr {[dict get $r cap_delay] * 1e12}] \
                 [expr {[dict get $r cell_slew] * 1e12}] [expr {[dict get $r cap_slew] * 1e12}]]
         }
-        lappend L "" {![replay waveforms](replay.svg)} ""
-        lappend L {*}[replay_sections $result $name]
+        if {$name eq [lindex [dict keys [dict get $result cells]] 0]} {
+            lappend L "" {![replay waveforms](replay.svg)}
+        }
+        lappend L ""
+        lappend L {*}[replay_summary $result $name]
+        if {$detail} { lappend L {*}[replay_sections $result $name] }
         dict for {o m} [dict get $c maxcap] {
             lappend L [format "max_capacitance of %s: %.2f fF, where the worse output transition reaches the kit's %.3f ns at a %.3f ns input." \
                 $o [expr {[dict get $m max_capacitance] * 1e15}] [expr {[dict get $m max_transition] * 1e9}] \
                 [expr {[dict get $m slew] * 1e9}]] ""
         }
     }
-    lappend L "## Whole paths: OpenSTA vs ngspice on the extracted cells" ""
-    lappend L "Max analysis is gated within 10 %; min analysis, which reads each pin's capacitance range at its" \
-        "minimum (the fastest documented driver), is gated as a lower bound (not later than ngspice)." ""
-    lappend L "| path | analysis | STA | ngspice | error |" "|---|---|---|---|---|"
-    foreach p [dict get $result paths] {
-        lappend L [format "| %s %s -> %s %s | %s | %.3f ps | %.3f ps | %+.2f %% |" \
-            [dict get $p from] [dict get $p from_edge] [dict get $p to] [dict get $p to_edge] [dict get $p analysis] \
-            [expr {[dict get $p sta] * 1e12}] [expr {[dict get $p sim] * 1e12}] \
-            [expr {100.0 * ([dict get $p sta] - [dict get $p sim]) / [dict get $p sim]}]]
-    }
+    lappend L {*}[design_lines $result]
     lappend L "" "## Gates" ""
     lappend L "| gate | figure | reference | error | limit | result |" "|---|---|---|---|---|---|"
     foreach g $gates { lappend L [gate_row $g] }
     lappend L ""
     return [join $L \n]
+}
+
+# design_lines result -- the report's design section: how Yosys mapped the
+# design (ABC's answer to -liberty), and the whole paths, OpenSTA against
+# ngspice, with the mean signed error beside the worst and per stage.
+proc ::chargesheet::flow::design_lines {result} {
+    set top [dict get $result design]
+    set m [dict get $result mapping]
+    set L [list "## The design: $top (flow/designs/$top.v)" ""]
+    set ans [dict get $m abc_liberty]
+    set said [join [lrange [dict get $ans messages] 0 3] "; "]
+    lappend L "Mapped by Yosys onto [join [lmap {c n} [dict get $m cells] { string cat "$n $c" }] {, }]\
+        (method [dict get $m method]). ABC's answer to \`abc -liberty\`: [dict get $ans status]\
+        [expr {[dict exists $ans signal] && [dict get $ans signal] ne "" ? "([dict get $ans signal], in [dict get $ans last_command])" : ""}];\
+        it said: $said." ""
+    lappend L "### Whole paths: OpenSTA vs ngspice on the extracted cells" ""
+    lappend L "Every state of the inputs that reach the moving input's cone is simulated. Max analysis is gated" \
+        "within 10 % of the slowest state (so no state is later than OpenSTA by more); min analysis, which reads" \
+        "the same worst-state tables with each pin's capacitance range at its minimum, as a lower bound of that" \
+        "same slowest state. Error = (STA - ngspice) / ngspice: negative is OpenSTA early (fast)." ""
+    foreach an {max min} {
+        if {![dict exists $result path_summary $an]} continue
+        set sm [dict get $result path_summary $an]
+        if {[dict get $sm paths] == 0} continue
+        lappend L [format "**%s analysis: mean signed error %+.2f %%, worst %+.2f %% (%s), over %d paths; per stage %+.2f %% (%+.2f ps).**" \
+            $an [expr {100 * [dict get $sm mean_err]}] [expr {100 * [dict get $sm worst_err]}] [dict get $sm worst] \
+            [dict get $sm paths] [expr {100 * [dict get $sm mean_err_per_stage]}] [expr {1e12 * [dict get $sm mean_err_s_per_stage]}]] ""
+    }
+    if {[dict exists $result path_summary max stages]} {
+        lappend L "Per cell and output edge (max analysis; each stage once per path it is on): OpenSTA's stage delay vs the simulated one." ""
+        lappend L "| cell, output edge | stages | mean error | min | max | mean error (ps) |" "|---|---|---|---|---|---|"
+        dict for {k st} [dict get $result path_summary max stages] {
+            lappend L [format "| %s | %d | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f |" $k [dict get $st n] \
+                [expr {100 * [dict get $st mean_err]}] [expr {100 * [dict get $st min_err]}] \
+                [expr {100 * [dict get $st max_err]}] [expr {1e12 * [dict get $st mean_err_s]}]]
+        }
+        lappend L ""
+    }
+    lappend L "| path | analysis | states | STA | ngspice | error | stages | error / stage |" "|---|---|---|---|---|---|---|---|"
+    foreach p [dict get $result paths] {
+        if {[dict get $p sta] eq ""} continue
+        lappend L [format "| %s %s -> %s %s | %s | %d | %.3f ps | %.3f ps | %+.2f %% | %d | %+.2f %% |" \
+            [dict get $p from] [dict get $p from_edge] [dict get $p to] [dict get $p to_edge] [dict get $p analysis] \
+            [llength [dict get $p states]] [expr {[dict get $p sta] * 1e12}] [expr {[dict get $p sim] * 1e12}] \
+            [expr {100.0 * [dict get $p err]}] [dict get $p stages] [expr {100.0 * [dict get $p err_per_stage]}]]
+    }
+    lappend L ""
+    return $L
 }
 
 # replay_svg result cell -- the driven node's waveforms of the weak driver's
@@ -141,6 +190,8 @@ proc ::chargesheet::flow::replay_svg {result cell} {
 # publish result -- copy what the repository keeps: per-cell Liberty and
 # extracted netlist to samples/, the report and SVG to reports/.
 proc ::chargesheet::flow::publish {result} {
+    file copy -force [dict get $result files library] \
+        [::chargesheet::common::root samples [file tail [dict get $result files library]]]
     foreach {name f} [dict get $result files liberty] {
         file copy -force $f [::chargesheet::common::root samples [file tail $f]]
         file copy -force [dict get $result cells $name netlist] \
@@ -149,5 +200,8 @@ proc ::chargesheet::flow::publish {result} {
     ::chargesheet::common::write_file [::chargesheet::common::root reports spine.md] [report $result]
     set first [lindex [dict keys [dict get $result cells]] 0]
     ::chargesheet::common::write_file [::chargesheet::common::root reports replay.svg] [replay_svg $result $first]
-    ::chargesheet::common::write_file [::chargesheet::common::root reports miller.svg] [miller_svg $result $first]
+    foreach name [dict keys [dict get $result cells]] {
+        ::chargesheet::common::write_file [::chargesheet::common::root reports miller_$name.svg] \
+            [miller_svg $result $name]
+    }
 }

@@ -86,6 +86,49 @@ proc ::chargesheet::flow::miller_sentence {receiver} {
     return "The Miller part exceeds the capacitance tolerance (5 % or 0.05 fF of the held value) on [join $parts {; }]. Where it is positive, a delay calculator that loads the driver with the held (output-parked) capacitance is optimistic: use the receiver tables (C1 up to the delay threshold, C2 after it), or at least the range's maximum."
 }
 
+# miller_states result name -- the Miller part per pin, side state and
+# edge: each sensitising state's own C1 and C2 (its NLDM transients) at the
+# representative condition, less the largest held value there, and the
+# range of its window-2 Miller part over the whole table; each holding
+# state's own held C1 and C2. Markdown lines.
+proc ::chargesheet::flow::miller_states {result name} {
+    set c [dict get $result cells $name]
+    set L [list "| pin | edge | side state | output | C1 | C2 | Miller C1 | Miller C2 | Miller C2 over the table |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    dict for {pin p} [dict get $c receiver] {
+        set rep [dict get $p rep]
+        set si [lsearch -exact -real [dict get $p slews] [dict get $rep slew]]
+        dict for {to a} [dict get $p arcs] {
+            set t [dict get $c tables [list $pin $to]]
+            foreach e {rise fall} {
+                set d [dict get $a $e]
+                set h1 [lindex [dict get $d held_c1] $si]
+                set h2 [lindex [dict get $d held_c2] $si]
+                dict for {label st} [dict get $t states] {
+                    set v {}
+                    foreach w {1 2} {
+                        lappend v [::chargesheet::fit::bilinear [dict get $t slews] [dict get $t loads] \
+                            [dict get $st receiver_capacitance${w}_$e] [dict get $rep slew] [dict get $rep load]]
+                    }
+                    lassign $v c1 c2
+                    set m [concat {*}[lmap row [dict get $st receiver_capacitance2_$e] hv [dict get $d held_c2] {
+                        lmap x $row { expr {$x - $hv} }
+                    }]]
+                    set m [lsort -real $m]
+                    lappend L [format "| %s | %s | %s | switches | %s | %s | %+.3f | %+.3f | %+.3f .. %+.3f |" \
+                        $pin $e $label [ff $c1] [ff $c2] [expr {($c1 - $h1) * 1e15}] [expr {($c2 - $h2) * 1e15}] \
+                        [expr {[lindex $m 0] * 1e15}] [expr {[lindex $m end] * 1e15}]]
+                }
+                dict for {label hc} [dict get $d held_conditions] {
+                    lappend L [format "| %s | %s | %s | held | %s | %s | | | |" $pin $e $label \
+                        [ff [lindex [dict get $hc c1] $si]] [ff [lindex [dict get $hc c2] $si]]]
+                }
+            }
+        }
+    }
+    return $L
+}
+
 # receiver_section result name -- the Markdown lines of one cell's
 # receiver-model section.
 proc ::chargesheet::flow::receiver_section {result name} {
@@ -115,7 +158,19 @@ proc ::chargesheet::flow::receiver_section {result name} {
                 [ff [dict get $p ${e}_capacitance]] [ff $hmax] [ff $lo] [ff $hi]]
         }
     }
-    lappend L "" {![Miller map](miller.svg)} ""
+    lappend L "" "Miller part per pin, side state and edge at the representative condition (fF; Miller = the" \
+        "state's own switching value - the largest held value; the last column: its window-2 Miller part over" \
+        "the whole transition x load table; held rows: each holding state's own value):" ""
+    lappend L {*}[miller_states $result $name] ""
+    return $L
+}
+
+# receiver_tables result name -- the full receiver tables of one cell (held,
+# switching, Miller part; transition x load) as Markdown lines: the
+# detailed report, kept in the build folder.
+proc ::chargesheet::flow::receiver_tables {result name} {
+    set rc [dict get $result cells $name receiver]
+    set L {}
     dict for {pin p} $rc {
         dict for {to a} [dict get $p arcs] {
             set slews [dict get $p slews]; set loads [dict get $p loads $to]
@@ -137,8 +192,54 @@ proc ::chargesheet::flow::receiver_section {result name} {
     return $L
 }
 
+# replay_summary result name -- per pin and edge: the receiver replay's
+# worst driven-node delay and slew error (with its condition) and the
+# written range beside the smallest and largest delay-equivalent cap the
+# independent check found. Markdown lines.
+proc ::chargesheet::flow::replay_summary {result name} {
+    set c [dict get $result cells $name]
+    set L {}
+    lappend L "### Receiver replay and capacitance range (worst condition per pin and edge)" ""
+    lappend L "The drivers of spec/brief.tcl (inverters of drive-1 and drive-8 sizes, inputs across the slew axis, 0 to" \
+        "10 kOhm, and the cell's own output) drive the pin, loaded by the cell (each sensitising state at the" \
+        "smallest, a middle and the largest load of its axis; each holding state) and then by the two-segment" \
+        "model (C1 until the node crosses the delay threshold, C2 after). Range: the written (min, max) beside" \
+        "the smallest and largest delay-equivalent cap the independent bisection found over the same conditions." ""
+    lappend L "Errors are against each condition's worst side state (the written tables are the worst state); the" \
+        "last delay column is the largest error against any state (a faster side state sees the worst state's" \
+        "capacitance: pessimistic by that much)." ""
+    lappend L "| pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | written range | checked min, max |"
+    lappend L "|---|---|---|---|---|---|---|---|---|---|"
+    set groups [dict create]
+    foreach r [dict get $c receiver_replay] { dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r }
+    set ranges [dict create]
+    foreach r [dict get $c range_check] { dict lappend ranges [list [dict get $r pin] [dict get $r edge]] [dict get $r ceq] }
+    dict for {key rs} $groups {
+        lassign $key pin edge
+        set row [list $pin $edge [llength [::chargesheet::check::rx_worst_states $rs cell_delay]]]
+        foreach {md cd} {model_delay cell_delay model_slew cell_slew} {
+            set worst ""
+            foreach r [::chargesheet::check::rx_worst_states $rs $cd] {
+                set e [pct [dict get $r $md] [dict get $r $cd]]
+                if {$worst eq "" || abs($e) > abs([lindex $worst 0])} { set worst [list $e [dict get $r id]] }
+            }
+            lappend row [format %+.2f [lindex $worst 0]] [lindex $worst 1]
+        }
+        set any [lmap r $rs { pct [dict get $r model_delay] [dict get $r cell_delay] }]
+        lappend row [format "%+.2f .. %+.2f" [::tcl::mathfunc::min {*}$any] [::tcl::mathfunc::max {*}$any]]
+        lassign [dict get $c char pins $pin ${edge}_capacitance_range] lo hi
+        set ceqs [expr {[dict exists $ranges $key] ? [dict get $ranges $key] : {}}]
+        lappend row "[ff $lo], [ff $hi] fF" [expr {[llength $ceqs]
+            ? "[ff [::tcl::mathfunc::min {*}$ceqs]], [ff [::tcl::mathfunc::max {*}$ceqs]] fF" : "-"}]
+        lassign $row p e n de da se sa any wr ck
+        lappend L "| $p | $e | $n | $de % | $da | $se % | $sa | $any % | $wr | $ck |"
+    }
+    lappend L ""
+    return $L
+}
+
 # replay_sections result name -- the receiver replay, range and RC-limited
-# tables of one cell.
+# tables of one cell, every condition (the detailed report).
 proc ::chargesheet::flow::replay_sections {result name} {
     set c [dict get $result cells $name]
     set L {}

@@ -114,9 +114,16 @@ test batch-drive {range drive runs: the batch equals per-point decks, the cell a
     set d [dict get $rcv drivers inv1_10k]
     set cl [list [lindex $loads 0] [lindex $loads 6]]
     set caps {1.5e-15 3e-15}
-    set jc [::chargesheet::measure::drive_job $kit $cell $net A $c $d cell $cl tc]
-    set jp [::chargesheet::measure::drive_job $kit $cell $net A $c $d cap $caps tp]
-    set res [::chargesheet::pool::run [list $jc $jp]]
+    # The cell deck's transients stop as the range stops them (cell_stop:
+    # twice the largest cap's node delay), the per-point decks' after the
+    # former 10 fF's settling: the runs agree up to the pin's crossing.
+    set jp [::chargesheet::measure::caps_job $kit $cell $net A rise inv1_10k $d $caps tp]
+    set rp [dict get [::chargesheet::pool::run [list $jp]] [dict get $jp name]]
+    set tstop [::chargesheet::measure::cell_stop 1e-12 [::chargesheet::pool::point_value $rp 1 t_src] \
+        [::chargesheet::pool::point_value $rp 1 t_pin]]
+    set jc [::chargesheet::measure::cell_job $kit $cell $net A inv1_10k $d \
+        [lmap l $cl { dict replace $c load $l }] $tstop tc]
+    set res [dict merge [::chargesheet::pool::run [list $jc]] [dict create [dict get $jp name] $rp]]
     set dt [::chargesheet::measure::driver_text $kit $cell inv1_10k $d rise A]
     set se [dict get $dt src_edge]
     set r [::chargesheet::measure::ramp $kit [lindex $slews [dict get $d slew_index]] $se]
@@ -144,7 +151,8 @@ test batch-drive {range drive runs: the batch equals per-point decks, the cell a
         lappend out [near [::chargesheet::pool::point_value [dict get $res $job] $k node_delay] \
             [dict get $pres dp.$kind.$k measures node_delay] $rel]
     }
-    set out
-} -result {1 1 1 1}
+    list $out [expr {$tstop < 1e-9}] [dict get $jc points]
+} -result [list {1 1 1 1} 1 [list "load [::chargesheet::measure::num [lindex $loads 0]]" \
+    "load [::chargesheet::measure::num [lindex $loads 6]]"]]
 
 cleanupTests

@@ -171,13 +171,14 @@ proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge poin
     set cols [dict create SLEWS {} RAMP_ENDS {} LOADS {} STOPS {} \
         W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
     set labels {}
+    set rsettle [settle_resistance $cell $to]
     foreach pt $points {
         lassign $pt slew load
         set r [ramp $kit $slew $in_edge]
         set w [window_values $kit $r $in_edge]
         # Long enough for the slowest output the load allows: the ramp, then
-        # generous RC settling (100 kOhm covers a drive-1 cell's pull-up).
-        set tstop [expr {[dict get $r t1] + 0.5e-9 + 1e5 * $load}]
+        # generous RC settling (settle_resistance).
+        set tstop [::chargesheet::decks::stop_time [expr {[dict get $r t1] + 0.5e-9 + $rsettle * $load}]]
         foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] LOADS $load STOPS $tstop \
                 W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
                 W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
@@ -202,6 +203,28 @@ proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge poin
     return [dict create name $name out_edge $oe points $labels \
         deck [::chargesheet::decks::render nldm.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
+}
+
+# settle_resistance cell out -- the resistance (ohm) that sizes a deck's
+# settling time: 100 kOhm (over 10x a drive-1 inverter's pull-up) divided
+# by the drive of the output's weaker network, the width of its nfets over
+# 0.65 um or of its pfets over 1.0 um (a drive-8 output settles 8x faster);
+# 100 kOhm for a test cell without described devices.
+proc ::chargesheet::measure::settle_resistance {cell out} {
+    set w [dict create n 0.0 p 0.0]
+    dict for {m d} [dict get $cell devices] {
+        if {$out ni [list [dict get $d d] [dict get $d s]]} continue
+        set kind [expr {[string match *nfet* [dict get $d model]] ? "n" : "p"}]
+        dict set w $kind [expr {[dict get $w $kind] + [dict get $d w]}]
+    }
+    # A test cell given as a netlist with no devices described settles as
+    # a drive-1 cell does.
+    if {![dict size [dict get $cell devices]]} { return 1e5 }
+    set drive [expr {min([dict get $w n] / 0.65, [dict get $w p] / 1.0)}]
+    if {$drive <= 0} {
+        return -code error "cell [dict get $cell name]: no device drives output $out"
+    }
+    return [expr {1e5 / max(1.0, $drive)}]
 }
 
 # num x -- a number as written into a deck: 12 significant digits, so the
@@ -319,17 +342,26 @@ proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
 
 # max_capacitance kit cell netlist arc -- the load at which the worse output
 # transition, at the kit's slowest input transition, reaches the kit's
-# default_max_transition. Two rounds: a geometric sweep brackets it, a finer
-# sweep inside the bracket is interpolated (counts, never time).
-# Result: dict {max_capacitance F max_transition s slew s}.
+# default_max_transition. A geometric sweep of 10 loads over three decades
+# from 1 fF brackets it; if the transition stays below the limit, 4 more
+# loads at the same ratio up to 10 pF (a drive-8 output reaches past 1 pF). A finer sweep inside the bracket is interpolated (counts,
+# never time). Result: dict {max_capacitance F max_transition s slew s}.
 proc ::chargesheet::measure::max_capacitance {kit cell netlist arc} {
     set limit [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
     set slew [lindex [dict get $kit slews] end]
-    set loads [::chargesheet::fit::geometric 1e-15 1e-12 10]
-    set tr [transitions $kit $cell $netlist $arc $slew $loads mc1]
-    set i [lsearch -exact -real -sorted -increasing -bisect $tr $limit]
-    if {$i < 0 || $i >= [llength $loads] - 1} {
-        return -code error "cell [dict get $cell name]: output transition [lindex $tr 0]..[lindex $tr end] s never crosses the kit's max transition $limit s over 1 fF..1 pF"
+    set round 0
+    foreach {lo hi n} {1e-15 1e-12 10 1e-12 1e-11 4} {
+        incr round
+        set loads [::chargesheet::fit::geometric $lo $hi $n]
+        set tr [transitions $kit $cell $netlist $arc $slew $loads [expr {$round == 1 ? "mc1" : "mc1.$round"}]]
+        set i [lsearch -exact -real -sorted -increasing -bisect $tr $limit]
+        if {$i < 0} {
+            return -code error "cell [dict get $cell name]: output transition [lindex $tr 0] s at $lo F is above the kit's max transition $limit s already"
+        }
+        if {$i < [llength $loads] - 1} break
+    }
+    if {$i >= [llength $loads] - 1} {
+        return -code error "cell [dict get $cell name]: output transition [lindex $tr end] s stays below the kit's max transition $limit s up to 10 pF"
     }
     set fine [::chargesheet::fit::geometric [lindex $loads $i] [lindex $loads $i+1] 5]
     set tr2 [transitions $kit $cell $netlist $arc $slew $fine mc2]

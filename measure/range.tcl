@@ -71,40 +71,111 @@ proc ::chargesheet::measure::driver_text {kit cell name d edge pin} {
         note "$name: $note, input transition index [dict get $d slew_index], $r ohm"]
 }
 
-# drive_job kit cell netlist pin cond d load sweep tag -- one batched deck
-# (decks/templates/drive.sp): the condition's driver d into the pin, loaded
-# by the cell (load "cell": side inputs at the condition's state, CSWEEP on
-# its output swept over `sweep`, the condition group's loads) or by a
-# grounded cap (load "cap": CSWEEP on the pin swept over `sweep`).
-proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load sweep tag} {
-    set edge [dict get $cond edge]
-    set dt [driver_text $kit $cell [dict get $cond driver] $d $edge $pin]
+# drive_values kit cell netlist pin edge name d -- the template values a
+# range deck shares whatever loads the pin: the driver d (a spec driver
+# named name) ahead of pin `pin` for a pin edge, its source ramp and the
+# thresholds. Result: {values DICT r RAMP} (r: the source ramp, measure::ramp).
+proc ::chargesheet::measure::drive_values {kit cell netlist pin edge name d} {
+    set dt [driver_text $kit $cell $name $d $edge $pin]
     set se [dict get $dt src_edge]
     set r [ramp $kit [lindex [dict get $kit slews] [dict get $d slew_index]] $se]
-    if {$load eq "cell"} {
-        set lines [list [side_sources $kit [dict get $cond side]] \
-            "CSWEEP [dict get $cond to] 0 [num [lindex $sweep 0]]" \
-            "XDUT [dict get $cell port_order] [dict get $cell name]"]
-        set note "the cell ([dict get $cond mode] [dict get $cond label])"
-        set snote "the load on [dict get $cond to]"
-        set stops [lmap c $sweep { expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * 1e-14} }]
-    } else {
-        set lines [list "CSWEEP $pin 0 [num [lindex $sweep 0]]"]
-        set note "a grounded cap"
-        set snote "the grounded cap on $pin"
-        set stops [lmap c $sweep { expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * $c} }]
-    }
     set values [dict merge [dut_values $kit $cell $netlist] [dict create \
         PIN $pin EDGE $edge DRIVER_NOTE [dict get $dt note] DRIVER [dict get $dt lines] \
-        LOAD_NOTE $note LOAD [join $lines \n] SWEEP_NOTE $snote \
-        SWEEP [::chargesheet::decks::vector [lmap c $sweep { num $c }]] STOPS [::chargesheet::decks::vector [lmap t $stops { num $t }]] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
         VTH_SRC [level $kit $se input] VTH_PIN [level $kit $edge input] \
         TSTEP [setting step]]]
+    return [dict create values $values r $r]
+}
+
+# drive_stop r d c -- the stop time of a drive run whose source ramp is r
+# (measure::ramp) and driver d, the pin loaded by c farads: the ramp, then
+# 1 ns and 20 time constants of the series resistor plus 20 kOhm into c.
+proc ::chargesheet::measure::drive_stop {r d c} {
+    return [::chargesheet::decks::stop_time [expr {[dict get $r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * $c}]]
+}
+
+# caps_job kit cell netlist pin edge name d caps tag -- one batched deck
+# (decks/templates/drive.sp): the driver d (spec driver `name`) into the
+# pin loaded by a grounded cap CSWEEP, one point per value of `caps`.
+proc ::chargesheet::measure::caps_job {kit cell netlist pin edge name d caps tag} {
+    set dv [drive_values $kit $cell $netlist $pin $edge $name $d]
+    set stops [lmap c $caps { drive_stop [dict get $dv r] $d $c }]
+    set values [dict merge [dict get $dv values] [dict create \
+        LOAD_NOTE "a grounded cap" LOAD "CSWEEP $pin 0 [num [lindex $caps 0]]" \
+        SWEEP_NOTE "the grounded cap on $pin" \
+        SWEEP [::chargesheet::decks::vector [lmap c $caps { num $c }]] \
+        STOPS [::chargesheet::decks::vector [lmap t $stops { num $t }]]]]
     dict unset values PORTS
     return [dict create name "drive.[dict get $cell name].$pin.$tag" \
-        points [lmap c $sweep { string cat "CSWEEP " [num $c] }] \
+        points [lmap c $caps { string cat "CSWEEP " [num $c] }] \
         deck [::chargesheet::decks::render drive.sp $values] \
+        models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
+}
+
+# condition_label cond -- a range condition as a batched deck's point
+# label: its side state and load, e.g. "A2=1 B1=0 B2=0 load 3.3e-15".
+proc ::chargesheet::measure::condition_label {cond} {
+    set load "load [num [dict get $cond load]]"
+    if {![dict size [dict get $cond side]]} { return $load }
+    return "[::chargesheet::cells::state_label [dict get $cond side]] $load"
+}
+
+# cell_stop step t_src t_pin -- the stop time (s) of a cell deck whose
+# driver, loaded by the sweep's largest grounded cap, brings the pin to its
+# threshold at t_pin, its source crossing at t_src (earlier or later: a
+# strong driver on a slow ramp switches before the ramp's midpoint): the
+# later crossing plus the node delay's magnitude (a pin slower than the
+# largest cap is outside the sweep, an error), and at least 100 steps of
+# `step`. From 100 steps on, ngspice's first step (the smaller of step and
+# tstop / 100, over 10) and its largest step (the smaller of step and
+# tstop / 50) do not depend on the stop time, nor does the run up to the
+# pin's crossing.
+proc ::chargesheet::measure::cell_stop {step t_src t_pin} {
+    set t [expr {max($t_src, $t_pin) + abs($t_pin - $t_src)}]
+    return [::chargesheet::decks::stop_time [expr {max($t, 100 * $step)}]]
+}
+
+# cell_job kit cell netlist pin name d conds tstop tag -- one batched deck
+# (decks/templates/drive_cell.sp): the driver d (spec driver `name`) into
+# the pin loaded by the cell, one point per condition of `conds` (dicts of
+# cells::receiver_conditions, all of one edge, driver and output): the side
+# inputs' DC sources altered to the condition's state, CLOAD on the output
+# to its load, a transient to tstop (cell_stop). Points are labelled by
+# condition_label.
+proc ::chargesheet::measure::cell_job {kit cell netlist pin name d conds tstop tag} {
+    set c0 [lindex $conds 0]
+    set edge [dict get $c0 edge]
+    set to [dict get $c0 to]
+    set sides [dict keys [dict get $c0 side]]
+    set vdd [dict get $kit vdd]
+    foreach c $conds {
+        if {[dict get $c edge] ne $edge || [dict get $c driver] ne $name || [dict get $c to] ne $to} {
+            return -code error "cell [dict get $cell name] pin $pin: condition [dict get $c id]\
+                is not of deck $tag (edge $edge, driver $name, output $to)"
+        }
+        if {[lsort [dict keys [dict get $c side]]] ne [lsort $sides]} {
+            return -code error "cell [dict get $cell name] pin $pin: condition [dict get $c id]\
+                sets side inputs {[dict keys [dict get $c side]]}, deck $tag sets {$sides}"
+        }
+    }
+    set levels {}
+    set alters {}
+    foreach p $sides {
+        set v [string tolower side_$p]
+        set vs [lmap c $conds { expr {[dict get $c side $p] ? $vdd : 0} }]
+        lappend levels "compose $v values [::chargesheet::decks::vector $vs]"
+        lappend alters "  alter VSIDE_$p dc = $v\[k\]"
+    }
+    set dv [drive_values $kit $cell $netlist $pin $edge $name $d]
+    set values [dict merge [dict get $dv values] [dict create \
+        OUT $to SIDE_SOURCES [side_sources $kit [dict get $c0 side]] \
+        LOAD0 [num [dict get $c0 load]] SIDE_LEVELS [join $levels \n] \
+        SIDE_ALTERS [join $alters \n] \
+        LOADS [::chargesheet::decks::vector [lmap c $conds { num [dict get $c load] }]] \
+        TSTOP [num $tstop]]]
+    return [dict create name "drive.[dict get $cell name].$pin.$tag" \
+        points [lmap c $conds { condition_label $c }] \
+        deck [::chargesheet::decks::render drive_cell.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
 
@@ -114,9 +185,12 @@ proc ::chargesheet::measure::drive_job {kit cell netlist pin cond d load sweep t
 # estimate: the pin's single value (the sweep's centre). Result: dict
 #   {rise {lo hi} fall {lo hi} conditions {{id edge driver mode label load
 #    node_delay ceq} ...}}
-# Batched: per driver and edge, one deck sweeps the grounded caps (the
-# driver and the caps do not depend on the cell's state or load), and one
-# deck per side state runs the cell at each of its loads.
+# Batched, in two rounds: per driver and edge, one deck sweeps the grounded
+# caps (the driver and the caps do not depend on the cell's state or load);
+# then per driver, edge and output, one deck runs the cell under each
+# condition (side state x load) in turn, a point labelled by
+# condition_label, its transients stopped by the largest cap's crossing
+# (cell_stop).
 # A condition whose delay the sweep does not bracket is an error naming it.
 proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estimate args} {
     set a [::chargesheet::common::parse_key_args measure::capacitance_range $args {-receiver} {}]
@@ -124,32 +198,35 @@ proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estim
     set conds [::chargesheet::cells::receiver_conditions $cell $pin $rcv $loads]
     set span [setting range_span]
     set caps [::chargesheet::fit::geometric [expr {$estimate / $span}] [expr {$estimate * $span}] [setting range_caps]]
-    # Groups: the conditions that differ only in their load.
+    set last [expr {[llength $caps] - 1}]
+    # Groups: the conditions that share a driver, an edge and an output.
     set groups [dict create]
-    foreach c $conds {
-        dict lappend groups [list [dict get $c edge] [dict get $c driver] [dict get $c to] \
-            [dict get $c mode] [dict get $c label]] $c
-    }
     set jobs {}
     set capjob [dict create]
-    set celljob [dict create]
-    set g 0
-    dict for {key cs} $groups {
-        lassign $key edge drv
-        set c0 [lindex $cs 0]
-        set d [dict get $rcv drivers $drv]
+    foreach c $conds {
+        set edge [dict get $c edge]
+        set drv [dict get $c driver]
+        dict lappend groups [list $edge $drv [dict get $c to]] $c
         if {![dict exists $capjob $edge.$drv]} {
-            set j [drive_job $kit $cell $netlist $pin $c0 $d cap $caps $edge.$drv.caps]
+            set j [caps_job $kit $cell $netlist $pin $edge $drv [dict get $rcv drivers $drv] $caps $edge.$drv.caps]
             lappend jobs $j
             dict set capjob $edge.$drv [dict get $j name]
         }
-        set j [drive_job $kit $cell $netlist $pin $c0 $d cell [lmap c $cs { dict get $c load }] \
-            $edge.$drv.cell[incr g]]
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set jobs {}
+    set celljob [dict create]
+    dict for {key cs} $groups {
+        lassign $key edge drv to
+        set cr [dict get $res [dict get $capjob $edge.$drv]]
+        set tstop [cell_stop [setting step] [::chargesheet::pool::point_value $cr $last t_src] \
+            [::chargesheet::pool::point_value $cr $last t_pin]]
+        set j [cell_job $kit $cell $netlist $pin $drv [dict get $rcv drivers $drv] $cs $tstop $edge.$drv.cell.$to]
         lappend jobs $j
         set k 0
         foreach c $cs { dict set celljob [dict get $c id] [list [dict get $j name] $k]; incr k }
     }
-    set res [::chargesheet::pool::run $jobs]
+    set res [dict merge $res [::chargesheet::pool::run $jobs]]
     set out [dict create]
     set rows {}
     foreach c $conds {
@@ -164,7 +241,8 @@ proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estim
             return -code error "cell [dict get $cell name] pin $pin condition [dict get $c id]:\
                 node delay [format %.4g $target] s outside the sweep's\
                 [format %.4g [lindex $delays 0]]..[format %.4g [lindex $delays end]] s\
-                (caps [format %.4g [lindex $caps 0]]..[format %.4g [lindex $caps end]] F; deck [dict get $res $cname deck_path] point $k)"
+                (caps [format %.4g [lindex $caps 0]]..[format %.4g [lindex $caps end]] F;\
+                deck [dict get $res $cname deck_path] point $k, [condition_label $c])"
         }
         set ceq [::chargesheet::fit::crossing $caps $delays $target]
         lappend rows [dict merge [dict remove $c side] [dict create node_delay $target ceq $ceq]]

@@ -44,7 +44,7 @@ proc ::chargesheet::measure::held_job {kit cell netlist arc edge cond slews tag}
         set r [ramp $kit $slew $edge]
         set w [window_values $kit $r $edge]
         foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] \
-                STOPS [expr {[dict get $r t1] + [setting settle]}] \
+                STOPS [::chargesheet::decks::stop_time [expr {[dict get $r t1] + [setting settle]}]] \
                 W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
                 W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
             dict lappend cols $col [num $v]

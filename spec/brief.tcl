@@ -4,7 +4,10 @@
 #
 # A gate passes when |got - want| <= max(rel * |want|, abs). The `slew` class
 # is our bar beyond the brief (a delay calculator hands the driven node's slew
-# to the next stage), set at the brief's delay figure.
+# to the next stage), set at the brief's delay figure. The `cap_stack_ac`
+# class is the brief's cap figure for the AC confirmation of a held value
+# on an input of a series stack, a class of its own so that it can be
+# widened alone (check/widen.tcl says why).
 # widen_max: a wider bound needs a measured reason, is one figure for a class
 # of arcs, and is at most this many times the brief's.
 #
@@ -21,6 +24,7 @@ dict create \
         delay      {rel 0.05 abs 2e-12}
         slew       {rel 0.05 abs 2e-12}
         cap        {rel 0.05 abs 0.05e-15}
+        cap_stack_ac {rel 0.05 abs 0.05e-15}
         path       {rel 0.10 abs 0}
         median_extracted {rel 0.10 abs 0}
         median_plain     {rel 0.25 abs 0}
@@ -38,7 +42,7 @@ dict create \
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
-    default_sample {cells {cs_inv_1} corners {tt}} \
+    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
     receiver {
         drivers {
             inv1_fast {kind inverter wn 0.65 wp 1.0 l 0.15 slew_index 1 r 0}

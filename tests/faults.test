@@ -230,4 +230,85 @@ test fault-range-swapped {rise_capacitance_range written (max, min): caught on v
         [caught [run_check {::chargesheet::check::capacitance_range $kit $cell $net $w}] "*rise_capacitance_range min vs*"]
 } -result {1 value}
 
+# ---- the combinational cells: a stack, several side states per arc
+
+set aoi [::chargesheet::cells::describe cs_aoi22_1]
+set aoinet [dict get $result cells cs_aoi22_1 netlist]
+set aoiw [::chargesheet::flow::written_cell [::chargesheet::write::read_liberty $libtext] cs_aoi22_1]
+
+# only_arc w from -- the written cell with its one arc from `from` (the
+# check then simulates that arc only).
+proc only_arc {w from} {
+    dict set w arcs [lmap a [dict get $w arcs] { expr {[dict get $a from] eq $from ? $a : [continue]} }]
+    return $w
+}
+
+test fault-aoi22-doubled-length {one input-stage nfet's L doubled in the AOI22 extracted netlist (gate A1): the value checks catch it on A1 -> Y} -body {
+    set n 0
+    set lines [lmap line [split [::chargesheet::common::read_file $aoinet] \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {!$n && [string match X* [lindex $f 0]] && [lindex $f 2] eq "A1" && [string match *nfet* [lindex $f 5]]
+                && [regsub {\ml=0\.15\M} $line {l=0.3} line]} { incr n }
+        set line
+    }]
+    set bad [::chargesheet::common::write_file [file join $fdir cs_aoi22_1.l2.pex.spice] [join $lines \n]]
+    set gates [run_check {::chargesheet::check::arc_points $kit $aoi $bad [only_arc $aoiw A1] $config}]
+    list $n [caught $gates "*A1->Y cell_fall:*"]
+} -result {1 value}
+
+test fault-aoi22-best-state {the best side state's cell_rise written for the worst (min for max) on A1 -> Y: caught on value} -body {
+    set states [dict get $result cells cs_aoi22_1 tables {A1 Y} states]
+    # The best state: the smallest mean cell_rise.
+    set best ""
+    dict for {label st} $states {
+        set m [::tcl::mathop::+ {*}[concat {*}[dict get $st cell_rise]]]
+        if {$best eq "" || $m < [lindex $best 1]} { set best [list $label $m] }
+    }
+    set w [only_arc $aoiw A1]
+    set arc [lindex [dict get $w arcs] 0]
+    set worst [dict get $arc cell_rise]
+    dict set arc cell_rise [dict get $states [lindex $best 0] cell_rise]
+    dict set w arcs [list $arc]
+    # Precondition: the best state is beyond the delay tolerance somewhere.
+    set beyond 0
+    foreach rw $worst rb [dict get $arc cell_rise] {
+        foreach x $rw y $rb { if {![dict get [::chargesheet::check::compare $y $x [::chargesheet::check::limit delay]] pass]} { incr beyond } }
+    }
+    list [dict size $states] [expr {$beyond > 0}] \
+        [caught [run_check {::chargesheet::check::arc_points $kit $aoi $aoinet $w $config}] "*A1->Y cell_rise:*"]
+} -result {3 1 value}
+
+test fault-aoi22-wrong-sense {timing_sense positive_unate on the AOI22 A2 -> Y arc only: caught on value on that arc} -body {
+    # The timing group of pin Y related to A2.
+    set text [regsub {(related_pin : "A2";\s*timing_sense : )negative_unate} $libtext {\1positive_unate}]
+    set w [::chargesheet::flow::written_cell [::chargesheet::write::read_liberty $text] cs_aoi22_1]
+    set senses [lmap a [dict get $w arcs] { list [dict get $a from] [dict get $a timing_sense] }]
+    set gates [run_check {::chargesheet::check::arc_points $kit $aoi $aoinet [only_arc $w A2] $config}]
+    list $senses [caught $gates "*A2->Y timing_sense*"]
+} -result {{{A1 negative_unate} {A2 positive_unate} {B1 negative_unate} {B2 negative_unate}} value}
+
+test fault-miller-dropped-largest {the Miller part dropped on the pin where the report shows it largest beyond tolerance (switching C2 written as the held C2): caught on value} -body {
+    # The pin the report names: the largest relative Miller part among the
+    # points beyond the capacitance tolerance, over every cell.
+    set top ""
+    foreach name [dict keys [dict get $result cells]] {
+        foreach x [::chargesheet::flow::miller_exceeds [dict get $result cells $name receiver]] {
+            if {[dict get $x n] && ($top eq "" || [dict get $x max_rel] > [lindex $top 2])} {
+                set top [list $name [dict get $x pin] [dict get $x max_rel] [dict get $x window]]
+            }
+        }
+    }
+    lassign $top name pin rel window
+    set c [::chargesheet::cells::describe $name]
+    set w [only_arc [::chargesheet::flow::written_cell [::chargesheet::write::read_liberty $libtext] $name] $pin]
+    set arc [lindex [dict get $w arcs] 0]
+    set rc [dict get $result cells $name receiver $pin arcs Y]
+    foreach e {rise fall} {
+        dict set arc receiver_capacitance2_$e [lmap h [dict get $rc $e held_c2] { lrepeat [llength [dict get $arc loads]] $h }]
+    }
+    dict set w arcs [list $arc]
+    set gates [run_check {::chargesheet::check::arc_points $kit $c [dict get $result cells $name netlist] $w $config}]
+    list $window [expr {$rel > 0.05}] [caught $gates "*$pin->Y receiver_capacitance2_*"]
+} -result {2 1 value}
+
 cleanupTests

@@ -27,15 +27,18 @@ proc sdc_values {path} {
         input_delay [expr {$idel * $ts}] output_delay [expr {$odel * $ts}]]
 }
 
-test spec-sdc {the SDC in use sets the spec's transition, load and clock} -body {
-    set got [sdc_values [::chargesheet::common::root tests cases chain.sdc]]
+test spec-sdc {the SDCs in use (the tests' chain, the main job's design) set the spec's transition, load and clock} -body {
     set out {}
-    dict for {k v} [dict get $spec sdc] {
-        if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "$k: [dict get $got $k] vs $v" }
-    }
-    # Arrivals are measured from the input: zero input and output delays.
-    foreach k {input_delay output_delay} {
-        if {[dict get $got $k] != 0} { lappend out "$k: [dict get $got $k] vs 0" }
+    foreach f [list [::chargesheet::common::root tests cases chain.sdc] \
+            [::chargesheet::common::root flow designs shift.sdc]] {
+        set got [sdc_values $f]
+        dict for {k v} [dict get $spec sdc] {
+            if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "[file tail $f] $k: [dict get $got $k] vs $v" }
+        }
+        # Arrivals are measured from the input: zero input and output delays.
+        foreach k {input_delay output_delay} {
+            if {[dict get $got $k] != 0} { lappend out "[file tail $f] $k: [dict get $got $k] vs 0" }
+        }
     }
     set out
 } -result {}
@@ -84,6 +87,10 @@ test spec-limits-values {the brief's figures themselves} -body {
 
 test spec-slew-class {the slew class (our bar beyond the brief) is the brief's delay figure} -body {
     expr {[dict get $spec limits slew] eq [dict get $spec limits delay]}
+} -result 1
+
+test spec-stack-ac-class {the class of the AC check on stacked inputs is the brief's cap figure before widening} -body {
+    expr {[dict get $spec limits cap_stack_ac] eq [dict get $spec limits cap]}
 } -result 1
 
 test spec-receiver-drivers {the receiver drivers are inverters of cs_inv_1's device sizes (drive 1) and 8x (drive 8), as are the replay's weak and strong drivers} -body {

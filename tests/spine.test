@@ -40,62 +40,59 @@ if {!$rc} {
         } -result unmet
     }
 
-    # Every stage of the issue and every Liberty entry type is gated.
-    foreach pattern {
-        "cs_inv_1 Magic DRC drc(full) errors"
-        "cs_inv_1 KLayout sky130A_mr.drc items"
-        "cs_inv_1 Netgen LVS: not a unique match"
-        "cs_inv_1 Netgen LVS: property errors"
-        "cs_inv_1 A rise held C1 *vs AC"
-        "cs_inv_1 A rise held C2 *vs AC"
-        "cs_inv_1 A fall held C1 *vs AC"
-        "cs_inv_1 A fall held C2 *vs AC"
-        "cs_inv_1 A rise replay weak: driven-node delay*"
-        "cs_inv_1 A fall replay weak: driven-node delay*"
-        "cs_inv_1 A rise replay strong: driven-node delay*"
-        "cs_inv_1 A fall replay strong: driven-node delay*"
-        "cs_inv_1 A rise replay weak: written rise_capacitance*"
-        "cs_inv_1 A fall replay weak: written fall_capacitance*"
-        "cs_inv_1 A rise replay strong: written rise_capacitance*"
-        "cs_inv_1 A fall replay strong: written fall_capacitance*"
-        "cs_inv_1 A replay weak: capacitance*"
-        "cs_inv_1 A replay strong: capacitance*"
-        "cs_inv_1 A->Y cell_rise: bilinear*"
-        "cs_inv_1 A->Y cell_fall: bilinear*"
-        "cs_inv_1 A->Y rise_transition: bilinear*"
-        "cs_inv_1 A->Y fall_transition: bilinear*"
-        "cs_inv_1 A->Y receiver_capacitance1_rise: bilinear*"
-        "cs_inv_1 A->Y receiver_capacitance2_rise: bilinear*"
-        "cs_inv_1 A->Y receiver_capacitance1_fall: bilinear*"
-        "cs_inv_1 A->Y receiver_capacitance2_fall: bilinear*"
-        "cs_inv_1 A->Y timing_sense negative_unate*"
-        "cs_inv_1 A rise receiver replay: driven-node delay*"
-        "cs_inv_1 A rise receiver replay: driven-node slew*"
-        "cs_inv_1 A fall receiver replay: driven-node delay*"
-        "cs_inv_1 A fall receiver replay: driven-node slew*"
-        "cs_inv_1 A rise_capacitance_range: written range vs*"
-        "cs_inv_1 A rise_capacitance_range min vs*"
-        "cs_inv_1 A rise_capacitance_range max vs*"
-        "cs_inv_1 A fall_capacitance_range: written range vs*"
-        "cs_inv_1 A fall_capacitance_range min vs*"
-        "cs_inv_1 A fall_capacitance_range max vs*"
-        "cs_inv_1 Y max_capacitance*"
-        "OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib*"
-        "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib*"
-        "Yosys maps chain*"
-        "OpenSTA read_sdf chain__tt_025C_1v80.sdf: warnings*"
-        "OpenSTA read_sdf chain__tt_025C_1v80.sdf: unannotated arcs"
-        "Icarus -gspecify*"
-        "path *"
-    } {
+    # Every stage of the issue and every Liberty entry type is gated, for
+    # every cell of the sample, every pin and arc, both edges.
+    set patterns {}
+    foreach name [dict keys [dict get $result cells]] {
+        set cell [::chargesheet::cells::describe $name]
+        foreach p {"Magic DRC drc(full) errors" "KLayout sky130A_mr.drc items"
+                   "Netgen LVS: not a unique match" "Netgen LVS: property errors"} {
+            lappend patterns "$name $p"
+        }
+        foreach arc [::chargesheet::cells::arcs $cell] {
+            set pin [dict get $arc from]; set to [dict get $arc to]
+            foreach e {rise fall} {
+                foreach c {C1 C2} { lappend patterns "$name $pin $e held $c *vs AC" }
+                foreach d {weak strong} {
+                    lappend patterns "$name $pin $e replay $d: driven-node delay*" \
+                        "$name $pin $e replay $d: written ${e}_capacitance*"
+                }
+                lappend patterns "$name $pin $e receiver replay: driven-node delay*" \
+                    "$name $pin $e receiver replay: driven-node slew*" \
+                    "$name $pin ${e}_capacitance_range: written range vs*" \
+                    "$name $pin ${e}_capacitance_range min vs*" "$name $pin ${e}_capacitance_range max vs*"
+            }
+            foreach d {weak strong} { lappend patterns "$name $pin replay $d: capacitance*" }
+            foreach t {cell_rise cell_fall rise_transition fall_transition
+                       receiver_capacitance1_rise receiver_capacitance2_rise
+                       receiver_capacitance1_fall receiver_capacitance2_fall} {
+                lappend patterns "$name $pin->$to $t: bilinear*"
+            }
+            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*"
+        }
+        foreach o [::chargesheet::cells::outputs $cell] { lappend patterns "$name $o max_capacitance*" }
+        lappend patterns "OpenSTA read_liberty ${name}__tt_025C_1v80.lib*"
+    }
+    set top [file rootname [file tail [dict get $result files sdf]]]
+    regsub {__.*$} $top {} top
+    lappend patterns "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib*" \
+        "Yosys maps $top*" "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: warnings*" \
+        "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: unannotated arcs" "Icarus -gspecify*" "path *"
+    foreach pattern $patterns {
         test present-[incr i] "gate present: $pattern" -body {
             expr {[llength [lsearch -all -glob [lmap g [dict get $result gates] { dict get $g name }] $pattern]] > 0}
         } -result 1
     }
 
-    test cold-processes {a cold run starts fewer ngspice processes than the 265 of one deck per point: one per distinct deck, batched} -body {
-        set n [dict get $result pool decks]
-        puts "ngspice decks (processes of a cold run): $n"
+    test mapped-every-cell {the design is mapped onto every cell of the sample} -body {
+        set mapped [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $result files mapped]]]
+        set types [lsort -unique [lmap {i d} [dict get $mapped $top instances] { dict get $d type }]]
+        expr {$types eq [lsort [dict keys [dict get $result cells]]] ? 1 : $types}
+    } -result 1
+
+    test cold-processes {a cold run of cs_inv_1 starts fewer ngspice processes than the 265 of one deck per point: one per distinct deck, batched} -body {
+        set n [llength [lsearch -all -glob [lmap j [dict get $result pool jobs] { lindex $j 0 }] *.cs_inv_1.*]]
+        puts "ngspice decks of cs_inv_1 (processes of a cold run): $n; all cells and the design: [dict get $result pool decks]"
         expr {$n > 0 && $n < 265}
     } -result 1
 
@@ -107,12 +104,20 @@ if {!$rc} {
         ::chargesheet::write::diff_cells [lindex [dict get $old cells] 0] [lindex [dict get $fresh cells] 0] -rel 1e-4
     } -result {}
 
-    test sample-liberty {the committed sample equals the Liberty written afresh} -body {
-        set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
-            [dict get $result files liberty cs_inv_1]]]
-        set kept [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
-            [::chargesheet::common::root samples cs_inv_1__tt_025C_1v80.lib]]]
-        ::chargesheet::write::diff_cells [lindex [dict get $kept cells] 0] [lindex [dict get $fresh cells] 0]
+    test sample-liberty {the committed samples (each cell, and the merged library) equal the Liberty written afresh} -body {
+        set out {}
+        set files [dict get $result files liberty]
+        dict set files merged [dict get $result files library]
+        dict for {name f} $files {
+            set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]]
+            set kept [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
+                [::chargesheet::common::root samples [file tail $f]]]]
+            foreach k [dict get $kept cells] f [dict get $fresh cells] {
+                set d [::chargesheet::write::diff_cells $k $f]
+                if {$d ne ""} { lappend out "$name: $d" }
+            }
+        }
+        set out
     } -result {}
 
     test miller-reported {the Miller part is reported per window, edge and point as switching - held} -body {

@@ -38,10 +38,10 @@ while n < length(cl) - 1
   alter CL = cl[n]
   let stop_at = tstop[n]
   let end_at = tend[n]
-  let a1 = q1_a[n]
-  let b1 = q1_b[n]
-  let a2 = q2_a[n]
-  let b2 = q2_b[n]
+  let win1_from = q1_a[n]
+  let win1_to = q1_b[n]
+  let win2_from = q2_a[n]
+  let win2_to = q2_b[n]
   tran @TSTEP@ $&stop_at
   meas tran out_before find v(@TO@) at=@TD@
   meas tran out_after find v(@TO@) at=$&end_at
@@ -50,8 +50,8 @@ while n < length(cl) - 1
   meas tran t_rise_hi when v(@TO@)=@VR_HI@ cross=1
   meas tran t_fall_hi when v(@TO@)=@VF_HI@ cross=1
   meas tran t_fall_lo when v(@TO@)=@VF_LO@ cross=1
-  meas tran charge_1 integ i(VIN) from=$&a1 to=$&b1
-  meas tran charge_2 integ i(VIN) from=$&a2 to=$&b2
+  meas tran charge_1 integ i(VIN) from=$&win1_from to=$&win1_to
+  meas tran charge_2 integ i(VIN) from=$&win2_from to=$&win2_to
   destroy all
   let n = n + 1
 end

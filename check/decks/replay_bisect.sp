@@ -17,9 +17,11 @@ CPIN @PIN@ 0 @CW@
 .control
 echo "point = 0"
 let cap = @CW@
-* every run lasts @TBASE@ s plus @TAU@ s per farad on the pin; its step is
+* every run lasts @TBASE@ s plus @TAU@ s per farad on the pin, rounded up to
+* 10 ps (half a step past the grid can end a run with "timestep too
+* small"); its step is
 * at least @TSTEP_MIN@ s and tstop / @STEPS_PER_RUN@
-let tstop = @TBASE@ + @TAU@ * cap
+let tstop = ceil((@TBASE@ + @TAU@ * cap) / 1e-11) * 1e-11
 let tstep = tstop / @STEPS_PER_RUN@
 if tstep < @TSTEP_MIN@
   let tstep = @TSTEP_MIN@
@@ -42,7 +44,7 @@ while k < length(target) - 1
   while n < @STEPS@
     let cap = sqrt(lo * hi)
     alter CPIN = cap
-    let tstop = @TBASE@ + @TAU@ * cap
+    let tstop = ceil((@TBASE@ + @TAU@ * cap) / 1e-11) * 1e-11
     let tstep = tstop / @STEPS_PER_RUN@
     if tstep < @TSTEP_MIN@
       let tstep = @TSTEP_MIN@

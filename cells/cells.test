@@ -1,0 +1,93 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+# Cell descriptions: arcs and states derived from the functions, the LVS
+# reference derived from the devices, and malformed descriptions (the cases
+# in tests/cases/cells/, written by the project) failing before any tool
+# runs, with a message naming the cell and the pin or device.
+
+package require chargesheet::cells
+namespace eval ::cells_test {
+    variable cases [file normalize [file join [file dirname [info script]] .. tests cases cells]]
+    set ::env(CHARGESHEET_CELL_PATH) $cases
+}
+
+# with cell key value ... -- a copy of a description with keys (dict paths
+# as lists) set.
+proc ::cells_test::with {cell args} {
+    foreach {path v} $args { dict set cell {*}$path $v }
+    return $cell
+}
+
+test cells-1.1 {every cell of the set is described and valid} -body {
+    lmap n {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} {
+        dict get [::chargesheet::cells::describe $n] name
+    }
+} -result {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}
+
+test cells-1.2 {arcs: every input to Y, negative unate; sensitising and holding states per pin} -body {
+    lmap n {cs_nand3_1 cs_aoi22_1} {
+        lmap a [::chargesheet::cells::arcs [::chargesheet::cells::describe $n]] {
+            list [dict get $a from] [dict get $a timing_sense] \
+                [lmap s [dict get $a switching] { ::chargesheet::cells::state_label [dict get $s side] }] \
+                [llength [dict get $a held]]
+        }
+    }
+} -result {{{A negative_unate {{B=1 C=1}} 3} {B negative_unate {{A=1 C=1}} 3} {C negative_unate {{A=1 B=1}} 3}} {{A1 negative_unate {{A2=1 B1=0 B2=0} {A2=1 B1=0 B2=1} {A2=1 B1=1 B2=0}} 5} {A2 negative_unate {{A1=1 B1=0 B2=0} {A1=1 B1=0 B2=1} {A1=1 B1=1 B2=0}} 5} {B1 negative_unate {{A1=0 A2=0 B2=1} {A1=0 A2=1 B2=1} {A1=1 A2=0 B2=1}} 5} {B2 negative_unate {{A1=0 A2=0 B1=1} {A1=0 A2=1 B1=1} {A1=1 A2=0 B1=1}} 5}}}
+
+test cells-2.1 {the LVS reference is derived from the devices: ports in port_order, one line per finger} -body {
+    set text [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe cs_inv_8]]
+    list [regexp -line -inline {^\.subckt.*$} $text] \
+        [llength [regexp -all -inline -line {^XMN_\d Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15$} $text]] \
+        [llength [regexp -all -inline -line {^XMP_\d Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15$} $text]]
+} -result {{{.subckt cs_inv_8 A Y VPWR VGND}} 8 8}
+
+test cells-2.2 {the derived reference of cs_inv_1 holds its two devices} -body {
+    set text [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe cs_inv_1]]
+    regexp -all -inline -line {^X.*$} $text
+} -result {{XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15}}
+
+# --- malformed descriptions (tests/cases/cells/<name>/cell.tcl) ------------
+
+foreach {n name msg} {
+    1 cs_bad_nodir   {cell cs_bad_nodir pin B: no direction}
+    2 cs_bad_func    {cell cs_bad_func pin Y: function "!(A&Q)" names Q, not an input pin}
+    3 cs_bad_nofunc  {cell cs_bad_nofunc pin Y: output with no function}
+    4 cs_bad_model   {cell cs_bad_model device MN: unknown model sky130_fd_pr__nfet_g5v0d10v5 (drawable: sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_hvt)}
+    5 cs_bad_w       {cell cs_bad_w device MP: w must be a number > 0 (um), not 0}
+} {
+    test cells-3.$n "malformed description $name: an error naming the cell and the pin or device" -body {
+        ::chargesheet::cells::describe $name
+    } -returnCodes error -result $msg
+}
+
+test cells-3.6 {a negative W, an unknown direction, a body off the rails, an undriven input} -body {
+    set c [::chargesheet::cells::describe cs_inv_1]
+    lmap bad [list \
+        [::cells_test::with $c {devices MN w} -0.65] \
+        [::cells_test::with $c {pins A direction} sideways] \
+        [::cells_test::with $c {devices MP b} Y] \
+        [::cells_test::with $c {devices MN g} VGND {devices MP g} VGND]] {
+        catch {::chargesheet::cells::validate $bad} msg
+        set msg
+    }
+} -result {{cell cs_inv_1 device MN: w must be a number > 0 (um), not -0.65} {cell cs_inv_1 pin A: direction sideways is not input, output or inout} {cell cs_inv_1 device MP: body Y is not a pg pin} {cell cs_inv_1 pin A: drives no device gate}}
+
+test cells-3.7 {the main job refuses a malformed description before any tool runs} -setup {
+    package require chargesheet::flow
+    set build [::chargesheet::common::build tmp cells_test-[pid]]
+    set ::env(CHARGESHEET_BUILD) $build
+} -body {
+    set rc [catch {::chargesheet::flow::run -cells {cs_inv_1 cs_bad_nofunc}} msg]
+    list $rc $msg [file exists $build] [dict get [::chargesheet::pool::stats] decks]
+} -cleanup {
+    unset ::env(CHARGESHEET_BUILD)
+    file delete -force $build
+} -result {1 {cell cs_bad_nofunc pin Y: output with no function} 0 0}
+
+test cells-3.8 {an unknown cell names where its description was looked for} -body {
+    ::chargesheet::cells::describe cs_nocell
+} -returnCodes error -match glob -result {cell cs_nocell: no description at */cells/cs_nocell/cell.tcl}
+
+cleanupTests

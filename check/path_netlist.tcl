@@ -1,0 +1,289 @@
+# chargesheet::check whole paths, the netlist side -- the mapped structural
+# Verilog as a SPICE subcircuit of the cells' netlists, its logic values
+# from the cells' functions, and the side states a path is simulated in
+# (used by check/path.tcl).
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::cells
+
+namespace eval ::chargesheet::check {}
+
+# ------------------------------------------------------------- the netlist
+
+# constant_value net -- 0 or 1 for a Verilog constant (1'h0, 1'b1), "" for
+# a net; an x or z constant is an error.
+proc ::chargesheet::check::constant_value {net} {
+    if {![regexp {^[0-9]*'[sS]?([bBhHdDoO])([0-9a-zA-Z_]+)$} $net -> base digits]} { return "" }
+    if {![regexp {^[01]$} $digits]} {
+        return -code error "constant $net: only 1'b0/1'b1 (or 1'h0/1'h1) can be tied to a rail"
+    }
+    return $digits
+}
+
+# spice_node name -- a Verilog net name as a SPICE node name: characters
+# other than letters, digits and _ become _, a leading digit gets n_.
+proc ::chargesheet::check::spice_node {name} {
+    regsub -all {[^A-Za-z0-9_]} $name _ n
+    if {[regexp {^[0-9]} $n]} { set n n_$n }
+    return $n
+}
+
+# subckt_ports path cell -- the port list of `.subckt cell ...` in a SPICE
+# file (continuation lines joined); error naming the cell and file if absent.
+proc ::chargesheet::check::subckt_ports {path cell} {
+    if {![file isfile $path]} {
+        return -code error "cell $cell: netlist $path not found"
+    }
+    regsub -all {\n\+} [::chargesheet::common::read_file $path] " " text
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] .subckt]
+                && [string equal -nocase [lindex $w 1] $cell]} {
+            # Parameters (name=value) are not ports.
+            return [lmap p [lrange $w 2 end] { if {[string match *=* $p]} break; set p }]
+        }
+    }
+    return -code error "cell $cell: no .subckt $cell in $path"
+}
+
+# design_of netlist top cells_netlists -- the flat module `top` of a mapped
+# structural Verilog file with everything the SPICE side needs:
+#   dict {top T module {read_netlist dict} ins {P ...} outs {P ...}
+#         cells {TYPE description} netlists {TYPE PATH} nodes {NET NODE}}
+# Each instance type must be in cells_netlists (dict cell -> SPICE netlist)
+# with a .subckt whose ports are the description's port_order. Refused with
+# a message naming the object: hierarchy (instances of modules), vectors,
+# inout ports, x/z constants, unknown pins, unconnected inputs, a node name
+# shared by two nets once made SPICE-safe (ngspice ignores case).
+proc ::chargesheet::check::design_of {netlist top cells_netlists} {
+    set what "netlist $top ([file tail $netlist])"
+    set all [read_netlist [::chargesheet::common::read_file $netlist]]
+    if {![dict exists $all $top]} {
+        return -code error "$what: no module $top (modules: [dict keys $all])"
+    }
+    set n [dict get $all $top]
+    set ins {}
+    set outs {}
+    foreach p [dict get $n ports] {
+        if {![dict exists $n dirs $p]} { return -code error "$what: port $p has no direction" }
+        switch -- [dict get $n dirs $p] {
+            input { lappend ins $p }
+            output { lappend outs $p }
+            default { return -code error "$what: port $p is [dict get $n dirs $p] (inputs and outputs only)" }
+        }
+    }
+    set cells [dict create]
+    set netlists [dict create]
+    set nets [dict get $n ports]
+    dict for {inst id} [dict get $n instances] {
+        set t [dict get $id type]
+        if {[dict exists $all $t]} {
+            return -code error "$what: instance $inst is of module $t: flatten the netlist first"
+        }
+        if {![dict exists $cells_netlists $t]} {
+            return -code error "$what: instance $inst: no SPICE netlist given for cell $t\
+                (given: [dict keys $cells_netlists])"
+        }
+        if {![dict exists $cells $t]} {
+            set c [::chargesheet::cells::describe $t]
+            set path [file normalize [dict get $cells_netlists $t]]
+            set sp [subckt_ports $path $t]
+            if {[string tolower $sp] ne [string tolower [dict get $c port_order]]} {
+                return -code error "cell $t: .subckt ports in $path are {$sp},\
+                    the description's port_order is {[dict get $c port_order]}"
+            }
+            foreach o [::chargesheet::cells::outputs $c] {
+                set pa [dict get $c pins $o]
+                if {![dict exists $pa function] || [dict exists $pa three_state]} {
+                    return -code error "cell $t: output $o is not a plain combinational function\
+                        (path_check times combinational cells only)"
+                }
+            }
+            dict set cells $t $c
+            dict set netlists $t $path
+        }
+        set c [dict get $cells $t]
+        dict for {pin net} [dict get $id pins] {
+            if {![dict exists $c pins $pin] || [dict exists $c pins $pin pg_type]} {
+                return -code error "$what: instance $inst connects $pin, not a signal pin of $t"
+            }
+            if {[constant_value $net] eq ""} { lappend nets $net }
+        }
+        foreach pin [::chargesheet::cells::inputs $c] {
+            if {![dict exists $id pins $pin]} {
+                return -code error "$what: instance $inst ($t): input $pin is not connected"
+            }
+        }
+    }
+    dict for {l r} [dict get $n assigns] {
+        lappend nets $l
+        if {[constant_value $r] eq ""} { lappend nets $r }
+    }
+    # Nodes: unique once case is ignored, and apart from the rails.
+    set nodes [dict create]
+    set taken [dict create vpwr VPWR vgnd VGND 0 ground]
+    foreach net [lsort -unique $nets] {
+        set node [spice_node $net]
+        set k [string tolower $node]
+        if {[dict exists $taken $k]} {
+            return -code error "$what: net $net and [dict get $taken $k] both become SPICE node $node"
+        }
+        dict set taken $k $net
+        dict set nodes $net $node
+    }
+    if {[dict exists $cells $top] || [dict exists $taken [string tolower $top]]} {
+        return -code error "$what: the module's name is also a cell's or a net's"
+    }
+    return [dict create top $top module $n ins $ins outs $outs cells $cells \
+        netlists $netlists nodes $nodes]
+}
+
+# spice_conn d net -- the SPICE node a Verilog connection stands for.
+proc ::chargesheet::check::spice_conn {d net} {
+    set v [constant_value $net]
+    if {$v ne ""} { return [expr {$v ? "VPWR" : "VGND"}] }
+    return [dict get $d nodes $net]
+}
+
+# pg_rail pa -- VPWR or VGND for a pg pin, by its pg_type.
+proc ::chargesheet::check::pg_rail {pa} {
+    switch -- [dict get $pa pg_type] {
+        primary_power - nwell - backup_power { return VPWR }
+        primary_ground - pwell { return VGND }
+        default { return -code error "pg_type [dict get $pa pg_type] not known" }
+    }
+}
+
+# verilog_to_spice netlist top cells_netlists -- SPICE text of the flat
+# module `top` of a mapped structural Verilog file (Yosys write_verilog):
+# `.include` of each used cell's netlist, then `.subckt top <ports in the
+# module's order> VPWR VGND` with one X line per instance (the cell's
+# port_order; pg pins on VPWR/VGND by pg_type; an unconnected output on a
+# node of its own) and a 0 V source per assign (a constant on a rail).
+#   cells_netlists: dict cell -> SPICE netlist path holding `.subckt cell`.
+# Net names become SPICE-safe nodes (spice_node); see design_of for what is
+# refused.
+proc ::chargesheet::check::verilog_to_spice {netlist top cells_netlists} {
+    set d [design_of $netlist $top $cells_netlists]
+    return [spice_text $d $netlist]
+}
+
+proc ::chargesheet::check::spice_text {d source} {
+    set n [dict get $d module]
+    set top [dict get $d top]
+    set lines [list "* $top: [dict size [dict get $n instances]] instances from $source\
+        (chargesheet::check::verilog_to_spice)"]
+    foreach p [lsort -unique [dict values [dict get $d netlists]]] {
+        lappend lines ".include \"$p\""
+    }
+    set ports [lmap p [dict get $n ports] { dict get $d nodes $p }]
+    lappend lines ".subckt $top [join $ports { }] VPWR VGND"
+    set names [dict create]
+    dict for {inst id} [dict get $n instances] {
+        set t [dict get $id type]
+        set c [dict get $d cells $t]
+        set name X[spice_node $inst]
+        if {[dict exists $names [string tolower $name]]} {
+            return -code error "netlist $top: instances $inst and [dict get $names [string tolower $name]]\
+                both become SPICE instance $name"
+        }
+        dict set names [string tolower $name] $inst
+        set line $name
+        foreach pin [dict get $c port_order] {
+            set pa [dict get $c pins $pin]
+            if {[dict exists $pa pg_type]} {
+                lappend line [pg_rail $pa]
+            } elseif {[dict exists $id pins $pin]} {
+                lappend line [spice_conn $d [dict get $id pins $pin]]
+            } else {
+                lappend line nc_[spice_node $inst]_[spice_node $pin]
+            }
+        }
+        lappend lines [join [concat $line [list $t]] " "]
+    }
+    dict for {l r} [dict get $n assigns] {
+        lappend lines "Vassign_[dict get $d nodes $l] [dict get $d nodes $l] [spice_conn $d $r] 0"
+    }
+    lappend lines ".ends $top"
+    return "[join $lines \n]\n"
+}
+
+# logic_values d state -- every net's value (0/1) for input values `state`
+# (dict port -> 0/1), from the cells' Liberty functions. An output left
+# without a value (a loop or an undriven net) is an error.
+proc ::chargesheet::check::logic_values {d state} {
+    set n [dict get $d module]
+    set v $state
+    set val {apply {{v net} {
+        set c [::chargesheet::check::constant_value $net]
+        if {$c ne ""} { return $c }
+        if {[dict exists $v $net]} { return [dict get $v $net] }
+        return ""
+    }}}
+    set pending [dict get $n instances]
+    set assigns [dict get $n assigns]
+    while {1} {
+        set progress 0
+        dict for {l r} $assigns {
+            set x [{*}$val $v $r]
+            if {$x ne ""} { dict set v $l $x; dict unset assigns $l; set progress 1 }
+        }
+        dict for {inst id} $pending {
+            set c [dict get $d cells [dict get $id type]]
+            set pv [dict create]
+            set ready 1
+            foreach pin [::chargesheet::cells::inputs $c] {
+                set x [{*}$val $v [dict get $id pins $pin]]
+                if {$x eq ""} { set ready 0; break }
+                dict set pv $pin $x
+            }
+            if {!$ready} continue
+            foreach o [::chargesheet::cells::outputs $c] {
+                if {[dict exists $id pins $o]} {
+                    dict set v [dict get $id pins $o] \
+                        [::chargesheet::cells::evaluate [dict get $c pins $o function] $pv]
+                }
+            }
+            dict unset pending $inst
+            set progress 1
+        }
+        if {!$progress} break
+    }
+    foreach o [dict get $d outs] {
+        if {![dict exists $v $o]} {
+            return -code error "netlist [dict get $d top]: output $o has no logic value\
+                (a loop or an undriven net)"
+        }
+    }
+    return $v
+}
+
+# sensitising d in -- the side states in which outputs follow input `in`:
+# every state of the inputs that reach `in`'s fan-out cone (side_states;
+# exhaustive up to max_side_inputs of them, else all-zero only; the other
+# inputs at 0) in which at least one output follows it. Multi-input cells
+# and reconvergent fan-out make the arrival depend on the state, so every
+# such state is simulated. Result: list of {side STATE outputs {OUT
+# LEVEL_AFTER_RISE ...} before VALUES after VALUES}, the all-zero state
+# first.
+proc ::chargesheet::check::sensitising {d in} {
+    set dirs [dict map {t c} [dict get $d cells] {
+        dict map {p pa} [dict get $c pins] { dict get $pa direction }
+    }]
+    set out {}
+    foreach s [side_states [dict get $d module] $dirs $in [setting path max_side_inputs]] {
+        set v0 [logic_values $d [dict merge $s [dict create $in 0]]]
+        set v1 [logic_values $d [dict merge $s [dict create $in 1]]]
+        set sw {}
+        foreach o [dict get $d outs] {
+            if {[dict get $v0 $o] == [dict get $v1 $o]} continue
+            lappend sw $o [dict get $v1 $o]
+        }
+        if {[llength $sw]} {
+            lappend out [dict create side $s outputs $sw before $v0 after $v1]
+        }
+    }
+    return $out
+}
+

@@ -1,0 +1,567 @@
+# chargesheet::check Yosys -- map a design onto a library we wrote, by the
+# first method that works for the library, each generated from the Liberty:
+#
+#   abc_liberty  ABC maps onto the Liberty itself (abc -liberty). Always
+#                tried first; what ABC answers is kept in the result.
+#   abc_genlib   ABC's classic mapper onto a genlib written from the
+#                Liberty's functions and areas: one gate per function class
+#                (the smallest area), and the classes a cell gives with
+#                inputs tied to a rail (cs_nand3_1 with C at 1 is a NAND2),
+#                which `map` needs (a two-input AND/NAND/OR/NOR, both
+#                phases). A derived gate is techmapped back onto its cell
+#                with the tied pin on the constant.
+#   techmap      no two-input class at all (an inverter-only library, on
+#                which ABC's mapper aborts): `abc -g` onto the gate types
+#                the library covers, then a techmap of Yosys's internal
+#                gates onto our cells.
+# Measured with yosys 0.69 on the four-cell set (no buffer): abc -liberty
+# warns "cannot detect the buffer gate" and "cannot detect the AND2, NAND2,
+# OR2, and NOR2 gate", then yosys-abc dies in &nf (SIGSEGV; Yosys: "ABC
+# failed with status B"); the genlib in the default &nf script dies the
+# same way; `map` without a NAND2 equivalent stops with "Could not match
+# both phases of AIG node".
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::cells
+package require chargesheet::write
+
+namespace eval ::chargesheet::check {
+    # Yosys's internal gates as Liberty functions of their pins, for the
+    # techmap generated from our library's functions.
+    variable yosys_gates {
+        $_BUF_   {A}       {A}
+        $_NOT_   {A}       {!A}
+        $_AND_   {A B}     {A&B}
+        $_NAND_  {A B}     {!(A&B)}
+        $_OR_    {A B}     {A|B}
+        $_NOR_   {A B}     {!(A|B)}
+        $_XOR_   {A B}     {A^B}
+        $_XNOR_  {A B}     {!(A^B)}
+        $_ANDNOT_ {A B}    {A&!B}
+        $_ORNOT_ {A B}     {A|!B}
+        $_MUX_   {A B S}   {(A&!S)|(B&S)}
+        $_NMUX_  {A B S}   {!((A&!S)|(B&S))}
+        $_AOI3_  {A B C}   {!((A&B)|C)}
+        $_OAI3_  {A B C}   {!((A|B)&C)}
+        $_AOI4_  {A B C D} {!((A&B)|(C&D))}
+        $_OAI4_  {A B C D} {!((A|B)&(C|D))}
+    }
+    # ABC's script for the genlib: structural choices, then the classic
+    # mapper by area (the genlib carries no delays: timing is OpenSTA's).
+    variable abc_genlib_script {strash dch\ -f map\ -a topo}
+}
+
+# yosys_map design top liberty ?-build DIR? -- map a Verilog design onto a
+# library we wrote, flattened, into a structural netlist (methods above).
+# Library cells instantiated in the design (a hand-placed drive-8) are
+# black boxes under read_liberty -lib and stay as they are.
+# keep_hierarchy modules are mapped first and flattened after, so double
+# inversions survive. Instances get plain names (inst<N>) for Icarus.
+# Result: dict {netlist PATH cells {CELL N ...} unmapped 0 method
+#   abc_liberty|abc_genlib|techmap abc_liberty ANSWER map PATH genlib PATH
+#   derived {GATE {cell C ties {PIN 0|1 ...}} ...} left_out {CELL WHY ...}
+#   log TEXT warnings N}
+# ANSWER (abc_answer): what ABC said to -liberty. map/genlib are "" where
+# the method has none. Any instance that is not a library cell is an error
+# naming its types; Yosys's `check -assert` is part of every script.
+proc ::chargesheet::check::yosys_map {design top liberty args} {
+    variable abc_genlib_script
+    set a [::chargesheet::common::parse_key_args yosys_map $args {-build} {}]
+    set o [dict get $a opts]
+    set what "yosys_map $top onto [file tail $liberty]"
+    if {![dict exists $o -build]} {
+        dict set o -build [::chargesheet::common::build check yosys $top]
+    }
+    set dir [file normalize [dict get $o -build]]
+    file mkdir $dir
+    set liberty [file normalize $liberty]
+    set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file $liberty]]
+    set libcells [lmap c [dict get $lib cells] { dict get $c name }]
+    set netlist [file join $dir ${top}_mapped.v]
+    set head "read_liberty -lib [list $liberty]\n"
+    append head "read_verilog [list [file normalize $design]]\n"
+    append head "synth -top [list $top]\n"
+    set tail "opt_clean\n"
+    append tail "setattr -mod -unset keep_hierarchy\n"
+    append tail "flatten\n"
+    append tail "opt_clean -purge\n"
+    append tail "rename -enumerate -pattern inst% c:*\n"
+    append tail "check -assert\n"
+    append tail "write_verilog -noattr -noexpr [list $netlist]\n"
+
+    # abc -liberty, kept temp files: ABC's own answer is read from them.
+    set pdir [file join $dir abc_liberty]
+    file delete -force $pdir
+    set r [yosys_run $what $pdir "${head}abc -nocleanup -showtmp -liberty [list $liberty]\n$tail"]
+    set answer [abc_answer $pdir $r]
+    set mapfile ""
+    set genfile ""
+    set g [genlib_gates $lib]
+    if {[dict get $answer status] eq "ok"} {
+        set method abc_liberty
+        set log [dict get $r log]
+    } else {
+        if {[dict get $g two_input]} {
+            set method abc_genlib
+            set genfile [::chargesheet::common::write_file [file join $dir cells.genlib] \
+                [genlib_text $g $liberty]]
+            set scr [::chargesheet::common::write_file [file join $dir map.abc] \
+                "[join $abc_genlib_script \n]\n"]
+            set mid "abc -genlib [list $genfile] -script [list $scr]\n"
+            set mapfile [::chargesheet::common::write_file [file join $dir genlib_techmap.v] \
+                [genlib_techmap $g $liberty]]
+            append mid "techmap -map [list $mapfile]\n"
+        } else {
+            set method techmap
+            set m [gate_matches $lib]
+            set types [lmap x [dict keys [dict get $m gates]] {
+                if {$x in {$_NOT_ $_BUF_}} continue
+                string range $x 2 end-1
+            }]
+            set mid [expr {[llength $types] ? "abc -g [join $types ,]\n" : ""}]
+            set mapfile [::chargesheet::common::write_file [file join $dir techmap.v] \
+                [techmap_text $m $liberty]]
+            append mid "techmap -map [list $mapfile]\n"
+        }
+        file delete -force $netlist
+        set r [yosys_run $what [file join $dir $method] "$head$mid$tail"]
+        if {[dict get $r rc]} {
+            return -code error "$what: yosys failed (method $method, exit [dict get $r rc]):\
+                [join [lrange [split [dict get $r log] \n] end-12 end] \n]"
+        }
+        set log [dict get $r log]
+    }
+    set warnings [llength [regexp -all -inline -line {^.*Warning.*$} $log]]
+
+    set n [dict get [read_netlist [::chargesheet::common::read_file $netlist]] $top]
+    set cells [dict create]
+    set bad [dict create]
+    dict for {inst d} [dict get $n instances] {
+        set t [dict get $d type]
+        if {$t in $libcells} { dict incr cells $t } else { dict incr bad $t }
+    }
+    if {[dict size $bad]} {
+        set list [join [lmap {t c} $bad { string cat "$t x$c" }] ", "]
+        return -code error "$what: unmapped cells $list (method $method; netlist $netlist)"
+    }
+    if {![dict size $cells]} {
+        return -code error "$what: the netlist has no cell (netlist $netlist)"
+    }
+    set derived [dict create]
+    foreach gate [dict get $g gates] {
+        if {[dict size [dict get $gate ties]]} {
+            dict set derived [dict get $gate name] [dict filter $gate key cell ties]
+        }
+    }
+    return [dict create netlist $netlist cells $cells unmapped 0 method $method \
+        abc_liberty $answer map $mapfile genlib $genfile derived $derived \
+        left_out [dict get $g left_out] log $log warnings $warnings]
+}
+
+# yosys_run what dir script -- run yosys on a script text in folder dir
+# (its working folder: ABC's kept temp files land there; TMPDIR inside).
+# Result: dict {rc N log TEXT out TEXT}; a non-zero exit is not an error.
+proc ::chargesheet::check::yosys_run {what dir script} {
+    file mkdir [file join $dir tmp]
+    set ys [::chargesheet::common::write_file [file join $dir map.ys] $script]
+    set logf [file join $dir yosys.log]
+    set rc 0
+    # -q keeps stdout to warnings and errors; the full log goes to yosys.log.
+    if {[catch {exec env -C $dir TMPDIR=[file join $dir tmp] yosys -q -l $logf -s $ys 2>@1} out opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { return -code error "$what: cannot run yosys: $out" }
+        set rc [lindex $ec 2]
+    }
+    set log [expr {[file exists $logf] ? [::chargesheet::common::read_file $logf] : ""}]
+    return [dict create rc $rc log $log out $out]
+}
+
+# abc_answer dir r -- what ABC answered to `abc -liberty` in the yosys run r
+# (yosys_run's dict) made in dir with -nocleanup -showtmp: status ok when
+# yosys succeeded; otherwise yosys-abc is run again on the script Yosys
+# left (the last module it extracted) to read ABC's own messages and exit.
+# Result: dict {status ok|error|crashed yosys LINE exit N signal NAME
+#   last_command CMD messages {LINE ...}}.
+proc ::chargesheet::check::abc_answer {dir r} {
+    set out [dict create status ok yosys "" exit 0 signal "" last_command "" messages {}]
+    if {![dict get $r rc]} { return $out }
+    set log "[dict get $r log]\n[dict get $r out]"
+    set err [lindex [regexp -all -inline -line {^ERROR: .*$} $log] end]
+    dict set out yosys $err
+    dict set out status error
+    set tmps [regexp -all -inline {to `(_tmp_yosys-abc-[A-Za-z0-9]+)/input\.blif'} $log]
+    if {![llength $tmps]} {
+        dict set out messages [list "no ABC run (Yosys stopped before ABC)"]
+        return $out
+    }
+    set tmp [lindex $tmps end]
+    set rc 0
+    if {[catch {exec env -C $dir TMPDIR=[file join $dir tmp] yosys-abc -f $tmp/abc.script 2>@1} text opts]} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set rc [lindex $ec 2] }
+            CHILDKILLED {
+                dict set out signal [lindex $ec 2]
+                set rc [expr {128 + [signal_number [lindex $ec 2]]}]
+            }
+            default { dict set out messages [list "cannot rerun yosys-abc: $text"]; return $out }
+        }
+    }
+    dict set out exit $rc
+    if {[dict get $out signal] ne ""} { dict set out status crashed }
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^\+ (.*)$} $line -> cmd]} { dict set out last_command [string trim $cmd]; continue }
+        if {$line eq "" || [string match "========*" $line] || [string match "abc *>*" $line]} continue
+        # Tcl's own note on a killed child is not ABC's.
+        if {[string match "*YOSYS_ABC_DONE*" $line] || [string match "child *" $line]} continue
+        dict lappend out messages $line
+    }
+    return $out
+}
+
+# signal_number name -- POSIX number of a fatal signal name (for the exit
+# status a shell would show), 0 if unknown.
+proc ::chargesheet::check::signal_number {name} {
+    set n [dict create SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGILL 4 SIGTRAP 5 SIGABRT 6 SIGBUS 7 \
+        SIGFPE 8 SIGKILL 9 SIGSEGV 11 SIGPIPE 13 SIGALRM 14 SIGTERM 15]
+    return [expr {[dict exists $n $name] ? [dict get $n $name] : 0}]
+}
+
+# ----------------------------------------------------------------- genlib
+
+# lib_gates lib -- the single-output combinational cells of a read_liberty
+# dict: list of {cell C area A ins {P ...} out Y func F caps {P F ...}
+# delays {P S ...}}; delays: the mean of the pin's cell_rise and cell_fall
+# tables into Y (0 without an arc).
+proc ::chargesheet::check::lib_gates {lib} {
+    set out {}
+    foreach c [dict get $lib cells] {
+        set ins {}
+        set outs {}
+        set caps [dict create]
+        set delays [dict create]
+        dict for {p pa} [dict get $c pins] {
+            if {[dict exists $pa pg_type]} continue
+            if {[dict get $pa direction] eq "input"} {
+                lappend ins $p
+                dict set caps $p [expr {[dict exists $pa capacitance] ? [dict get $pa capacitance] : 0.0}]
+            }
+            if {[dict get $pa direction] eq "output"} { lappend outs $p }
+        }
+        if {[llength $outs] != 1} continue
+        set y [lindex $outs 0]
+        set pa [dict get $c pins $y]
+        if {![dict exists $pa function] || [dict exists $pa three_state]} continue
+        if {[truth [dict get $pa function] $ins] eq ""} continue
+        foreach p $ins { dict set delays $p 0.0 }
+        foreach arc [dict get $c arcs] {
+            if {[dict get $arc to] ne $y || ![dict exists $delays [dict get $arc from]]} continue
+            set v [concat {*}[dict get $arc cell_rise] {*}[dict get $arc cell_fall]]
+            dict set delays [dict get $arc from] [expr {[tcl::mathop::+ 0.0 {*}$v] / [llength $v]}]
+        }
+        lappend out [dict create cell [dict get $c name] area [dict get $c area] ins $ins out $y \
+            func [dict get $pa function] caps $caps delays $delays]
+    }
+    return $out
+}
+
+# genlib_gates lib -- the gates the genlib offers ABC: per function class
+# (truth table up to input order) one gate, from the cells as they are and
+# with inputs tied to 0 or 1 (every tie of every cell whose function still
+# depends on each remaining input). Of one cell's ties giving one class,
+# the fewest tied pins, then the fastest free pins (their mean table delay:
+# of cs_nand3_1's ties, C, at the foot of the stack, leaves the fastest
+# NAND2), then the smaller input capacitance, then the name; of the cells
+# giving one class, the smallest area, then the fewest tied pins, then the
+# smaller input capacitance, then the name.
+# Result: dict {gates {{name G cell C area A out Y pins {P ...} ties {P V ...}
+#   tt {...} func F} ...} left_out {CELL WHY ...} two_input 0|1}
+# two_input: some class is a two-input AND, NAND, OR or NOR (ABC's `map`
+# needs one).
+proc ::chargesheet::check::genlib_gates {lib} {
+    set cands {}
+    foreach c [lib_gates $lib] {
+        set ins [dict get $c ins]
+        foreach ties [tie_sets $ins] {
+            set rest [lmap p $ins { if {[dict exists $ties $p]} continue; set p }]
+            if {![llength $rest]} continue
+            set tt {}
+            foreach st [::chargesheet::cells::states $rest] {
+                lappend tt [::chargesheet::cells::evaluate [dict get $c func] [dict merge $st $ties]]
+            }
+            if {![depends_on_all $tt [llength $rest]]} continue
+            set cap 0.0
+            set delay 0.0
+            foreach p $rest {
+                set cap [expr {$cap + [dict get $c caps $p]}]
+                set delay [expr {$delay + [dict get $c delays $p] / [llength $rest]}]
+            }
+            set name [dict get $c cell]
+            dict for {p v} $ties { append name __${p}_$v }
+            lappend cands [dict create name $name cell [dict get $c cell] area [dict get $c area] \
+                out [dict get $c out] pins $rest ties $ties tt $tt cap $cap delay $delay \
+                func [dict get $c func] class [class_key $tt [llength $rest]]]
+        }
+    }
+    # Per cell and class its best tie, then per class the best cell.
+    set best [dict create]
+    foreach g [lsort -command [list ::chargesheet::check::gate_order {nties delay cap}] $cands] {
+        set k [list [dict get $g cell] [dict get $g class]]
+        if {![dict exists $best $k]} { dict set best $k $g }
+    }
+    set cands [lsort -command [list ::chargesheet::check::gate_order {area nties cap}] [dict values $best]]
+    set won [dict create]
+    set gates {}
+    foreach g $cands {
+        set k [dict get $g class]
+        if {[dict exists $won $k]} continue
+        dict set won $k [dict get $g name]
+        lappend gates $g
+    }
+    set left [dict create]
+    foreach g $cands {
+        if {[dict size [dict get $g ties]] || [dict get $won [dict get $g class]] eq [dict get $g name]} continue
+        dict set left [dict get $g cell] "same function as [dict get $won [dict get $g class]],\
+            which has the smaller area (or, at equal area, the smaller input capacitance)"
+    }
+    set two 0
+    foreach f {{!(A&B)} {A&B} {A|B} {!(A|B)}} {
+        if {[dict exists $won [class_key [truth $f {A B}] 2]]} { set two 1 }
+    }
+    return [dict create gates $gates left_out $left two_input $two]
+}
+
+# gate_order keys a b -- lsort order of genlib candidates by the keys
+# (area, nties: the number of tied pins, delay, cap), then by name.
+proc ::chargesheet::check::gate_order {keys a b} {
+    foreach k $keys {
+        set x [expr {$k eq "nties" ? [dict size [dict get $a ties]] : [dict get $a $k]}]
+        set y [expr {$k eq "nties" ? [dict size [dict get $b ties]] : [dict get $b $k]}]
+        if {$x < $y} { return -1 }
+        if {$x > $y} { return 1 }
+    }
+    return [string compare [dict get $a name] [dict get $b name]]
+}
+
+# tie_sets pins -- every assignment of 0, 1 or "free" to the pins, as the
+# dicts of the tied ones (the empty dict first).
+proc ::chargesheet::check::tie_sets {pins} {
+    set out [list [dict create]]
+    foreach p $pins {
+        set next {}
+        foreach s $out { lappend next $s [dict merge $s [dict create $p 0]] [dict merge $s [dict create $p 1]] }
+        set out $next
+    }
+    return $out
+}
+
+# depends_on_all tt n -- the truth table (first input slowest) changes with
+# each of its n inputs somewhere.
+proc ::chargesheet::check::depends_on_all {tt n} {
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [expr {1 << ($n - 1 - $i)}]
+        set dep 0
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            if {!($s & $bit) && [lindex $tt $s] != [lindex $tt [expr {$s | $bit}]]} { set dep 1; break }
+        }
+        if {!$dep} { return 0 }
+    }
+    return 1
+}
+
+# class_key tt n -- the function class of a truth table: the smallest of its
+# tables over every input order.
+proc ::chargesheet::check::class_key {tt n} {
+    set best ""
+    foreach perm [permutations [lrange {0 1 2 3 4 5 6 7} 0 $n-1]] {
+        set t {}
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            # Row s of the permuted table reads the original at the input
+            # values moved back to their places.
+            set o 0
+            foreach src $perm j [lrange {0 1 2 3 4 5 6 7} 0 $n-1] {
+                if {$s & (1 << ($n - 1 - $j))} { set o [expr {$o | (1 << ($n - 1 - $src))}] }
+            }
+            lappend t [lindex $tt $o]
+        }
+        set t [join $t ""]
+        if {$best eq "" || $t < $best} { set best $t }
+    }
+    return "$n:$best"
+}
+
+# genlib_text g liberty -- the genlib of genlib_gates' result: ZERO and ONE,
+# then each gate with its area, its function (the Liberty text for a cell as
+# it is, a sum of products over the free pins for a derived gate) and its
+# pins' phases; unit loads and delays (ABC maps by area).
+proc ::chargesheet::check::genlib_text {g liberty} {
+    set out "# Generated by check/yosys.tcl from the functions and areas in\n# $liberty.\n"
+    append out "# One gate per function class; a name with __PIN_V is the cell with PIN tied to V.\n"
+    append out "GATE ZERO 0 Y=CONST0;\nGATE ONE 0 Y=CONST1;\n"
+    foreach gate [dict get $g gates] {
+        set pins [dict get $gate pins]
+        if {![dict size [dict get $gate ties]] && ![string match {*^*} [dict get $gate func]]} {
+            set f [genlib_expr [dict get $gate func]]
+        } else {
+            set f [sop [dict get $gate tt] $pins]
+        }
+        append out "GATE [dict get $gate name] [dict get $gate area] [dict get $gate out]=$f;\n"
+        foreach p $pins ph [phases [dict get $gate tt] [llength $pins]] {
+            append out "    PIN $p $ph 1 999 1 0 1 0\n"
+        }
+    }
+    return $out
+}
+
+# genlib_expr func -- a Liberty function (no XOR) in genlib syntax.
+proc ::chargesheet::check::genlib_expr {func} {
+    set e [::chargesheet::cells::function_expr $func]
+    regsub -all {\$v\(([^)]+)\)} $e {\1} e
+    return [string map {" && " * " || " + " " ""} $e]
+}
+
+# sop tt pins -- a sum of products of the truth table (first pin slowest):
+# of its ones, or the complement of its zeros when there are fewer.
+proc ::chargesheet::check::sop {tt pins} {
+    set n [llength $pins]
+    set ones [lsearch -all -exact $tt 1]
+    set zeros [lsearch -all -exact $tt 0]
+    set rows [expr {[llength $ones] <= [llength $zeros] ? $ones : $zeros}]
+    set terms [lmap s $rows {
+        set lits {}
+        foreach p $pins j [lrange {0 1 2 3 4 5 6 7} 0 $n-1] {
+            lappend lits [expr {$s & (1 << ($n - 1 - $j)) ? $p : "!$p"}]
+        }
+        join $lits *
+    }]
+    set e [join $terms +]
+    return [expr {$rows eq $ones ? "($e)" : "!($e)"}]
+}
+
+# phases tt n -- genlib phase per input: NONINV (positive unate), INV
+# (negative unate) or UNKNOWN.
+proc ::chargesheet::check::phases {tt n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [expr {1 << ($n - 1 - $i)}]
+        set up 0
+        set down 0
+        for {set s 0} {$s < (1 << $n)} {incr s} {
+            if {$s & $bit} continue
+            set d [expr {[lindex $tt [expr {$s | $bit}]] - [lindex $tt $s]}]
+            if {$d > 0} { set up 1 }
+            if {$d < 0} { set down 1 }
+        }
+        lappend out [expr {$up && $down ? "UNKNOWN" : ($down ? "INV" : "NONINV")}]
+    }
+    return $out
+}
+
+# genlib_techmap g liberty -- Yosys techmap of the genlib's derived gates
+# (onto their cell, tied pins on 1'b0/1'b1) and of ZERO/ONE (constants).
+proc ::chargesheet::check::genlib_techmap {g liberty} {
+    set out "// Generated by check/yosys.tcl from the functions in $liberty:\n"
+    append out "// the genlib's derived gates back onto their cells.\n"
+    append out "module ZERO (Y);\n    output Y;\n    assign Y = 1'b0;\nendmodule\n"
+    append out "module ONE (Y);\n    output Y;\n    assign Y = 1'b1;\nendmodule\n"
+    foreach gate [dict get $g gates] {
+        if {![dict size [dict get $gate ties]]} continue
+        set pins [dict get $gate pins]
+        set y [dict get $gate out]
+        set conns [lmap p $pins { string cat ".$p\($p\)" }]
+        dict for {p v} [dict get $gate ties] { lappend conns ".$p\(1'b$v\)" }
+        lappend conns ".$y\($y\)"
+        append out "module [dict get $gate name] ([join [concat $pins $y] {, }]);\n"
+        append out "    input [join $pins {, }];\n    output $y;\n"
+        append out "    [dict get $gate cell] _TECHMAP_REPLACE_ ([join $conns {, }]);\n"
+        append out "endmodule\n"
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- techmap
+
+# truth func pins -- output column of a Liberty function over pins (first
+# pin slowest), or "" if the function names anything else.
+proc ::chargesheet::check::truth {func pins} {
+    set out {}
+    foreach st [::chargesheet::cells::states $pins] {
+        if {[catch {::chargesheet::cells::evaluate $func $st} v]} { return "" }
+        lappend out $v
+    }
+    return $out
+}
+
+# permutations list -- every ordering of a list.
+proc ::chargesheet::check::permutations {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    for {set i 0} {$i < [llength $l]} {incr i} {
+        foreach p [permutations [lreplace $l $i $i]] {
+            lappend out [linsert $p 0 [lindex $l $i]]
+        }
+    }
+    return $out
+}
+
+# gate_matches lib -- which library cell implements which Yosys gate, from
+# the Liberty functions (lib from ::chargesheet::write::read_liberty).
+# Result: {classes N gates {GATE {cell C pins {GATEPIN CELLPIN ...} out Y}}}
+# classes counts distinct single-output combinational functions (what
+# yosys-abc calls cell classes); the smallest-area cell wins a gate.
+proc ::chargesheet::check::gate_matches {lib} {
+    variable yosys_gates
+    set classes [dict create]
+    set gates [dict create]
+    foreach c [lsort -command [list apply {{a b} {
+            expr {[dict get $a area] < [dict get $b area] ? -1 :
+                  [dict get $a area] > [dict get $b area] ? 1 : 0}}}] [dict get $lib cells]] {
+        set ins {}
+        set outs {}
+        dict for {p pa} [dict get $c pins] {
+            if {[dict exists $pa pg_type]} continue
+            if {[dict get $pa direction] eq "input"} { lappend ins $p }
+            if {[dict get $pa direction] eq "output"} { lappend outs $p }
+        }
+        if {[llength $outs] != 1} continue
+        set y [lindex $outs 0]
+        set pa [dict get $c pins $y]
+        if {![dict exists $pa function] || [dict exists $pa three_state]} continue
+        set func [dict get $pa function]
+        set perms [permutations $ins]
+        set tts [lmap p $perms { truth $func $p }]
+        if {[lindex $tts 0] eq ""} continue
+        dict set classes [lindex [lsort $tts] 0] 1
+        foreach {g gpins gfunc} $yosys_gates {
+            if {[dict exists $gates $g] || [llength $gpins] != [llength $ins]} continue
+            set want [truth $gfunc $gpins]
+            foreach p $perms tt $tts {
+                if {$tt eq $want} {
+                    set map {}
+                    foreach gp $gpins cp $p { lappend map $gp $cp }
+                    dict set gates $g [dict create cell [dict get $c name] pins $map out $y]
+                    break
+                }
+            }
+        }
+    }
+    return [dict create classes [dict size $classes] gates $gates]
+}
+
+# techmap_text matches liberty -- Yosys techmap modules, one per matched gate.
+proc ::chargesheet::check::techmap_text {m liberty} {
+    set out "// Generated by check/tools.tcl from the functions in $liberty.\n"
+    dict for {g d} [dict get $m gates] {
+        set gp [dict keys [dict get $d pins]]
+        set conns [lmap {gpin cpin} [dict get $d pins] { string cat ".$cpin\($gpin\)" }]
+        lappend conns ".[dict get $d out](Y)"
+        append out "module \\$g ([join [concat $gp Y] {, }]);\n"
+        append out "    input [join $gp {, }];\n    output Y;\n"
+        append out "    [dict get $d cell] _TECHMAP_REPLACE_ ([join $conns {, }]);\n"
+        append out "endmodule\n"
+    }
+    return $out
+}
+

@@ -1,0 +1,157 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+# Yosys onto the four-cell set (check/yosys.tcl): what ABC answers to
+# `abc -liberty` (recorded, and the reason the genlib is used), the genlib
+# and its derived gates generated from the Liberty, the product's design
+# mapped with every cell kind and none unmapped, and a design that needs a
+# derived gate mapped back onto its cell with the pin on a rail, which
+# OpenSTA, the SDF and Icarus then take as they are. The library: the
+# four cells' names and functions on the writer sample's tables (writer
+# test input, not a characterisation), areas in the cells' order.
+
+package require chargesheet::check
+package require chargesheet::kit
+
+set kit [::chargesheet::kit::load -corner tt]
+set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+set build [::chargesheet::common::build tests check yosys]
+file delete -force $build
+file mkdir $build
+set cases [::chargesheet::common::root tests cases]
+
+# gate name func ins area ?scales?: a made-up cell of the sample's values
+# with another function, inputs and area; each input's delay tables times
+# its scale (default 1), so that the pins of a stack differ.
+proc gate {name func ins area {scales {}}} {
+    set s $::sample
+    set pins [dict create]
+    set arcs {}
+    foreach i $ins k [expr {[llength $scales] ? $scales : [lrepeat [llength $ins] 1]}] {
+        dict set pins $i [dict get $s pins A]
+        set arc [dict replace [lindex [dict get $s arcs] 0] from $i]
+        foreach t {cell_rise cell_fall} {
+            dict set arc $t [lmap r [dict get $arc $t] { lmap v $r { expr {$v * $k} } }]
+        }
+        lappend arcs $arc
+    }
+    dict set pins Y [dict replace [dict get $s pins Y] function $func]
+    dict set pins VPWR [dict get $s pins VPWR]
+    dict set pins VGND [dict get $s pins VGND]
+    return [dict replace $s name $name pins $pins arcs $arcs port_order [concat $ins Y VPWR VGND] area $area]
+}
+proc file_in_build {name text} {
+    ::chargesheet::common::write_file [file join $::build $name] $text
+}
+
+# Stacks: the pin nearest the output is the fastest (A; A1 and B1).
+set four [list $sample [gate cs_inv_8 !A A 12.5] [gate cs_nand3_1 "!(A&B&C)" {A B C} 6.3 {1.0 1.1 1.2}] \
+    [gate cs_aoi22_1 "!(A1&A2 | B1&B2)" {A1 A2 B1 B2} 8.8 {1.0 1.1 1.0 1.1}]]
+set lib [file_in_build four.lib [::chargesheet::write::liberty [dict create name four kit $kit cells $four]]]
+set models [file_in_build four_models.v [::chargesheet::write::verilog $four]]
+set shift [::chargesheet::common::root flow designs shift.v]
+set map [::chargesheet::check::yosys_map $shift shift $lib -build [file join $build shift]]
+
+test yosys-abc-1 {ABC's answer to abc -liberty on the four cells (no buffer) is recorded: the genlib reader's warnings, then a crash in &nf} -body {
+    set a [dict get $map abc_liberty]
+    list [dict get $a status] [dict get $a signal] [dict get $a exit] [dict get $a last_command] \
+        [dict get $a yosys] \
+        [expr {"Warnings: genlib library reader cannot detect the buffer gate." in [dict get $a messages]}] \
+        [expr {"Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate." in [dict get $a messages]}]
+} -result {crashed SIGSEGV 139 &nf {ERROR: ABC failed with status B} 1 1}
+
+test yosys-four-1 {shift maps onto the four cells by the genlib: every cell kind present, none unmapped, Yosys's check -assert passed} -body {
+    list [dict get $map method] [dict get $map unmapped] [lsort -stride 2 [dict get $map cells]] \
+        [regexp {Executing CHECK pass.*Found and reported 0 problems} [dict get $map log]]
+} -result {abc_genlib 0 {cs_aoi22_1 3 cs_inv_1 3 cs_inv_8 1 cs_nand3_1 1} 1}
+
+test yosys-four-2 {the mapped shift: three and-or stages, their inverters, the flag's NAND3 on the stages, the hand-placed drive-8 on the enable e} -body {
+    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
+    set out {}
+    dict for {i d} [dict get $n instances] {
+        set t [dict get $d type]
+        set ins [lsort [lmap {p net} [dict get $d pins] { expr {$p eq "Y" ? [continue] : $net} }]]
+        # Internal nets by what drives them: m<k> for a mux output.
+        lappend out [list $t [llength $ins] [regexp -all -line {^e$} [join $ins \n]]]
+    }
+    lsort $out
+} -result {{cs_aoi22_1 4 0} {cs_aoi22_1 4 0} {cs_aoi22_1 4 0} {cs_inv_1 1 0} {cs_inv_1 1 0} {cs_inv_1 1 0} {cs_inv_8 1 1} {cs_nand3_1 3 0}}
+
+test yosys-four-3 {each and-or stage gets the enable f and g (e's complement from the drive-8)} -body {
+    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
+    lsort -unique [lmap {i d} [dict get $n instances] {
+        expr {[dict get $d type] eq "cs_aoi22_1" ? [lsort [lsearch -all -inline -regexp [dict values [dict get $d pins]] {^[fg]$}]] : [continue]}
+    }]
+} -result {{f g}}
+
+test yosys-genlib-1 {the genlib: one gate per function class, derived gates where a tie gives a class the cells lack (the pins at the foot of a stack tied), cs_inv_8 left to cs_inv_1} -body {
+    set t [::chargesheet::common::read_file [dict get $map genlib]]
+    list [regexp -all -inline -line {^GATE \S+} $t] [dict keys [dict get $map left_out]] [dict get $map derived]
+} -result {{{GATE ZERO} {GATE ONE} {GATE cs_inv_1} {GATE cs_nand3_1} {GATE cs_nand3_1__C_1} {GATE cs_aoi22_1} {GATE cs_aoi22_1__A2_1} {GATE cs_aoi22_1__A2_1__B2_1}} cs_inv_8 {cs_nand3_1__C_1 {cell cs_nand3_1 ties {C 1}} cs_aoi22_1__A2_1 {cell cs_aoi22_1 ties {A2 1}} cs_aoi22_1__A2_1__B2_1 {cell cs_aoi22_1 ties {A2 1 B2 1}}}}
+
+test yosys-genlib-2 {gate functions: the Liberty's for a cell as it is, a sum of products for a derived gate; phases from the function} -body {
+    set t [::chargesheet::common::read_file [dict get $map genlib]]
+    list [regexp -inline -line {^GATE cs_aoi22_1 .*$} $t] [regexp -inline -line {^GATE cs_nand3_1__C_1 .*$} $t] \
+        [regexp -inline -line {^GATE cs_aoi22_1__A2_1__B2_1 .*$} $t] \
+        [lsort -unique [regexp -all -inline {INV|NONINV|UNKNOWN} $t]]
+} -result {{{GATE cs_aoi22_1 8.8 Y=!(A1*A2+B1*B2);}} {{GATE cs_nand3_1__C_1 6.3 Y=!(A*B);}} {{GATE cs_aoi22_1__A2_1__B2_1 8.8 Y=(!A1*!B1);}} INV}
+
+test yosys-genlib-3 {without a derived gate ABC's map cannot run: a genlib of the four cells as they are fails with ABC's own words} -body {
+    # The generated genlib with the derived gates removed, through the
+    # same ABC script.
+    set g [file_in_build plain.genlib [regsub -all {GATE (\S+__\S+)[^\n]*\n(    PIN[^\n]*\n)*} \
+        [::chargesheet::common::read_file [dict get $map genlib]] ""]]
+    set dir [file join $build plain]
+    set r [::chargesheet::check::yosys_run "test" $dir "read_liberty -lib [list $lib]\nread_verilog [list $shift]\nsynth -top shift\nabc -genlib [list $g] -script [list [file join $build shift map.abc]]\n"]
+    list [expr {[dict get $r rc] != 0}] [regexp {Could not match both phases of AIG node} [dict get $r log]]
+} -result {1 1}
+
+set mux [::chargesheet::check::yosys_map [file join $cases mux2.v] mux2 $lib -build [file join $build mux2]]
+
+test yosys-derived-1 {a design that needs NAND2, AOI21 and NOR2: derived gates mapped back onto cs_nand3_1 and cs_aoi22_1 with the tied pins on 1'h1} -body {
+    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $mux netlist]]] mux2]
+    set ties {}
+    dict for {i d} [dict get $n instances] {
+        dict for {p net} [dict get $d pins] {
+            if {[string match {1'*} $net]} { lappend ties [list [dict get $d type] $p $net] }
+        }
+    }
+    list [dict get $mux method] [dict get $mux unmapped] [lsort -unique [dict keys [dict get $mux cells]]] [lsort $ties]
+} -result {abc_genlib 0 {cs_aoi22_1 cs_inv_1 cs_nand3_1} {{cs_aoi22_1 A2 1'h1} {cs_aoi22_1 A2 1'h1} {cs_aoi22_1 B2 1'h1} {cs_nand3_1 C 1'h1}}}
+
+test yosys-derived-2 {tied pins: OpenSTA reads the netlist and its SDF with no warning and every arc annotated; Icarus equals the SDF} -body {
+    set sdc [::chargesheet::common::root tests cases chain.sdc]
+    set nl [dict get $mux netlist]
+    set sdf [file_in_build mux2.sdf [dict get [::chargesheet::write::sdf $kit $nl mux2 $lib $sdc \
+        -build [file join $build mux2_sdf]] text]]
+    set r [::chargesheet::check::sta_read $lib -verilog $nl -top mux2 -sdc $sdc -sdf $sdf -build [file join $build mux2_sta]]
+    set ic [::chargesheet::check::icarus_vs_sdf $nl $models $sdf mux2 -build [file join $build mux2_icarus]]
+    list [lmap k {warnings errors unannotated} { dict get $r $k }] \
+        [expr {[dict get $ic compared] > 0}] [dict get $ic mismatches] [dict get $ic sdf_messages]
+} -result {{0 0 0} 1 0 0}
+
+test yosys-one-1 {an inverter-only library: ABC refuses it (one class), the genlib has no two-input gate, the techmap maps} -body {
+    set l1 [file_in_build one.lib [::chargesheet::write::liberty [dict create name one kit $kit cells [list $sample]]]]
+    set r [::chargesheet::check::yosys_map [::chargesheet::common::root tests cases chain.v] chain $l1 \
+        -build [file join $build one]]
+    list [dict get $r method] [dict get $r cells] [dict get $r abc_liberty status] \
+        [expr {"Library with only 1 cell classes cannot be used." in [dict get $r abc_liberty messages]}]
+} -result {techmap {cs_inv_1 8} error 1}
+
+test yosys-class-1 {function classes: input order does not matter, the phase does} -body {
+    set k {apply {{f pins} { ::chargesheet::check::class_key [::chargesheet::check::truth $f $pins] [llength $pins] }}}
+    list [expr {[{*}$k "!(A&B&C)" {A B C}] eq [{*}$k "!(C&A&B)" {A B C}]}] \
+        [expr {[{*}$k "!(A1&A2 | B1&B2)" {A1 A2 B1 B2}] eq [{*}$k "!(A1&B1 | A2&B2)" {A1 A2 B1 B2}]}] \
+        [expr {[{*}$k "A&!B" {A B}] eq [{*}$k "!A&B" {A B}]}] \
+        [expr {[{*}$k "A&B" {A B}] eq [{*}$k "!(A&B)" {A B}]}]
+} -result {1 1 1 0}
+
+test yosys-sop-1 {sum of products of a truth table, phases and dependence} -body {
+    set tt [::chargesheet::check::truth "!(A&B)" {A B}]
+    list [::chargesheet::check::sop $tt {A B}] [::chargesheet::check::phases $tt 2] \
+        [::chargesheet::check::phases [::chargesheet::check::truth "A^B" {A B}] 2] \
+        [::chargesheet::check::depends_on_all [::chargesheet::check::truth "A|(A&B)" {A B}] 2]
+} -result {!(A*B) {INV INV} {UNKNOWN UNKNOWN} 0}
+
+cleanupTests

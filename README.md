@@ -8,19 +8,22 @@ and checks every written entry against an independent simulation. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: our drive-1 inverter `cs_inv_1` at tt (`tt_025C_1v80`), every stage a
-gate, with its input pin written as a receiver model: the capacitance before
-and after the delay threshold, per edge, over input transition x load, its
-Miller part, and the min/max range STA uses. The figures are in
-[reports/spine.md](reports/spine.md) (the Miller map:
-[reports/miller.svg](reports/miller.svg)); what is not yet met is in
-[UNMET.md](UNMET.md).
+So far: four of the seven cells at tt (`tt_025C_1v80`), every stage a gate:
+the inverters `cs_inv_1` and `cs_inv_8` (drive 1 and 8), `cs_nand3_1` and
+`cs_aoi22_1` (9 arcs), each input pin written as a receiver model: the
+capacitance before and after the delay threshold, per edge, over input
+transition x load, its Miller part per side state, and the min/max range STA
+uses. The figures are in [reports/spine.md](reports/spine.md) (Miller maps:
+`reports/miller_<cell>.svg`); what is not yet met is in [UNMET.md](UNMET.md).
+The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
+file per cell beside it.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 
-Main job on the default sample (cs_inv_1 at tt: layout, sign-off,
-characterisation, Liberty, Verilog, SDF, checks, report; `-publish` copies the
-samples and `reports/spine.md` into the repository):
+Main job on the default sample (the four cells at tt: layout, sign-off,
+characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`,
+checks, report; `-publish` copies the samples and `reports/spine.md` into the
+repository):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
@@ -48,17 +51,75 @@ rerun command.
 | folder | package | what |
 |---|---|---|
 | `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
-| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), arcs, side-input states and the documented receiver conditions derived from the function; Magic layout scripts, DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
+| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), validated before any tool runs; arcs, side-input states and the documented receiver conditions derived from the function; the LVS reference derived from the devices; Magic layout scripts and their helpers (`magic_lib.tcl`, the series-stack helper `stack.tcl`), DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
 | `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`) and the renderer (`@NAME@` placeholders) |
 | `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker (`pool.tcl`), sha256 cache (`cache.tcl`), log reading with batched decks' points apart (`log.tcl`), shared workers and `together`, which runs stages side by side (`workers.tcl`) |
 | `measure/` | `chargesheet::measure` | NLDM and receiver tables from one set of transients (`measure.tcl`), held sweep, Miller part and single pin capacitances (`receiver.tcl`), capacitance ranges (`range.tcl`), max_capacitance |
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
-| `check/` | `chargesheet::check` | gates (`gate.tcl`), tool gates (OpenSTA, Yosys, Icarus), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`); decks in `check/decks/` |
-| `flow/` | `chargesheet::flow` | the main job and the report (`report.tcl`, `report_receiver.tcl`) |
+| `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
+| `flow/` | `chargesheet::flow` | the main job, the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
+## The cells
+
+| cell | function | devices (W/L in um, L 0.15) | layout |
+|---|---|---|---|
+| `cs_inv_1` | Y = !A | nfet 0.65, pfet 1.0 | 4 sites, 1.84 x 2.72 um |
+| `cs_inv_8` | Y = !A | nfet 5.2 and pfet 8.0, 8 fingers each (0.65 / 1.0) | 10 sites, 4.60 x 2.72 um |
+| `cs_nand3_1` | Y = !(A&B&C) | nfets in series Y-A-B-C-VGND, 0.65 each; pfets in parallel, 1.0 each | 5 sites, 2.30 x 2.72 um |
+| `cs_aoi22_1` | Y = !(A1&A2 \| B1&B2) | nfet pairs A1-A2 and B1-B2 in series, 0.65; pfets (A1 \|\| A2) then (B1 \|\| B2) in series, 1.0 | 6 sites, 2.76 x 2.72 um |
+
+Sizing, as the hd library does for drive 1 (said in each `cell.tcl`): every
+input drives one nfet/pfet pair of the inverter's size, so each pin presents
+the inverter's input load, and the series stacks pay in drive (the NLDM tables
+say how much); drive 8 is eight times the inverter's pair, drawn as fingers so
+the cell stays one row high. Every cell is 2.72 um high with its own tap
+column (substrate and well taps inside: `drc(full)` passes on a lone cell),
+met1 rails, pins named as the kit's cells name them.
+
+- **One source of device data.** `cells/<name>/cell.tcl` is the only place
+  devices are written; the LVS reference is derived from it
+  (`cells::reference_netlist`: a device with `nf` fingers becomes nf devices
+  of w/nf, as drawn), and the layout scripts read W, L, nf and terminals from
+  it.
+- **Series stacks** (`cells/stack.tcl`): the layout script names the devices
+  of a diffusion strip in order (`stack {MNC MNB MNA}`); the helper reads them
+  from the description, turns each so that neighbours meet on one net, puts a
+  contact on every node that is a pin, a rail or shared beyond the two
+  neighbours, and none on a node that only joins two series devices (n1, n2,
+  na, nb: 0.21 um poly spacing, the minimum). Magic's generator gives every
+  device its own contacts, so the strip is painted directly.
+- **Fingers** (`cs_inv_8`): the PDK generator with `nf 8` (w per finger),
+  `min_effl 0` (0.44 um gate pitch, which both DRC decks accept; the
+  generator's own 0.48 would need 11 sites), full-height drain contacts with
+  li1 beside them, Y on a met1 bar over the four drain columns.
+- **Malformed descriptions fail before any tool runs** (`cells::validate`,
+  called by `describe`; the main job validates every cell first): a pin
+  without a direction, a function naming a pin that is not an input, an
+  output without a function, a device model the layout cannot draw, W or L
+  not > 0, a body off the rails, an input that drives no gate: each an error
+  naming the cell and the pin or device (`cells/cells.test`, cases in
+  `tests/cases/cells/`). `CHARGESHEET_CELL_PATH` (colon-separated folders of
+  `<name>/cell.tcl`) adds a user's own cells.
+
+Sign-off, every cell: Magic `drc(full)` 0, KLayout `sky130A_mr.drc` 0 items,
+Netgen unique match with no property errors, R+C extraction
+(`samples/<cell>.pex.spice`).
+
 ## How the figures are made
+
+**Several side states.** Arcs, their sensitising side states (the output
+follows the pin) and holding states (the side inputs hold the output) come
+from the Liberty function. Every arc is characterised in every sensitising
+state (`cs_aoi22_1`: 3 per arc; `cs_nand3_1`: 1), and **the tables written
+are the worst state at each point**: max delay, max transition, max receiver
+capacitance (`default_value_selection_method (all, max)`). Each state's own
+tables are kept in the result; the report gives the Miller part per pin, side
+state and edge. The pin-level (held) receiver table is the largest holding
+state. Every check runs every state and holds the written table to the worst
+state at each point, so a best-state table written for the worst fails (min
+for max), and a faster state is allowed below it.
 
 **Pin capacitance: the receiver model.** For each input pin and edge, the
 charge the pin draws is integrated over two windows of its own swing and
@@ -102,8 +163,12 @@ written in the library's `char_config` group, Liberty's names for them):
   sizes 5.2/8.0 um, inputs at kit slew points 0 to 6, through 0, 1 k or
   10 kOhm; and the cell's own output) x the cell's sensitising states at the
   smallest, a middle and the largest load of its axis, and x its holding
-  states. 21 conditions per edge on `cs_inv_1`. OpenSTA reads the ranges and
-  uses the minimum for min analysis and the maximum for max analysis.
+  states. 21 conditions per edge on `cs_inv_1`, 98 per pin and edge on
+  `cs_aoi22_1`. Per driver, edge and output one deck runs the cell under
+  every condition (side state x load: `alter` on the side sources' DC levels
+  and the load, an operating point solved afresh for each transient), each
+  transient stopped past the largest cap's crossing. OpenSTA reads the ranges
+  and uses the minimum for min analysis and the maximum for max analysis.
 
 **NLDM.** cell_rise, cell_fall, rise_transition, fall_transition on the kit's
 slew axis (read from inside its delay tables) and a 7-point geometric load axis
@@ -111,8 +176,12 @@ from max_capacitance/128 to max_capacitance. Linear input ramps; delay at the
 kit's 50 % thresholds, transition between its 20/80 % thresholds divided by
 slew_derate_from_library. max_capacitance: the load at which the worse output
 transition, at the kit's slowest input transition, reaches the kit's
-`default_max_transition` (a geometric sweep brackets it, a finer sweep is
-interpolated).
+`default_max_transition` (a geometric sweep of 10 loads from 1 fF to 1 pF
+brackets it, 4 more loads at the same ratio up to 10 pF for a drive-8 output;
+a finer sweep is interpolated). Each transient runs the ramp, 0.5 ns and 100
+kOhm x the load divided by the output's drive (8 for `cs_inv_8`), its stop on
+a 10 ps grid (a stop time half a step past the grid ended ngspice runs with
+"timestep too small").
 
 **Independent checks** (decks in `check/decks/`, stimulus code in
 `check/stimulus.tcl`, sharing nothing with `decks/templates/` or `measure/`).
@@ -134,9 +203,17 @@ NAND, `tests/cases/measure/tnand2.spice`).
   held condition); driven-node delay within 5 % or 2 ps, and driven-node slew
   within 5 % or 2 ps (class `slew`, our bar beyond the brief: a delay
   calculator hands it to the next stage), worst condition gated per edge.
-- Range: every condition's delay-equivalent cap (12 bisection steps) must lie
-  in the written range (outside by at most 5 % or 0.05 fF), and the range's
-  ends must be within that of the smallest and largest.
+  Conditions that read the same table entry (same driver, load and mode,
+  another side state) are held to their worst (slowest) side state, as the
+  tables are; the report gives the spread over the faster states.
+- Range: every condition's delay-equivalent cap must lie in the written range
+  (outside by at most 5 % or 0.05 fF), and the range's ends must be within
+  that of the smallest and largest. The cap is read off a sweep of 25
+  grounded caps (geometric, by count, from the written minimum / 2 to the
+  maximum x 2; 7 % apart on a 5x span, where the driven node's delay is all
+  but linear in the cap), one deck per pin, edge and driver: the grounded-cap
+  run depends on the driver only, so one sweep serves every side state and
+  load (a bisection per condition cost 7x as many transients).
 - Replay of `rise/fall_capacitance` (the brief's acceptance): an inverting
   driver and series resistor drive the pin, loaded by the cell (output on the
   representative load, every sensitising state) and then by a grounded cap of
@@ -148,22 +225,56 @@ NAND, `tests/cases/measure/tnand2.spice`).
   100 Ohm; the driver's input ramp is the kit slew-axis point 2 (53 ps).
 - AC: the held C1 and C2 at the slowest input transition (quasi-static)
   against the AC capacitance at 19 bias points over the same window, every
-  hold condition, 1 MHz, trapezoid average; class cap.
+  hold condition, 1 MHz, trapezoid average; class cap, and class
+  `cap_stack_ac` (the cap figure widened 2x, `check/widen.tcl`, with its
+  measured reason) on an input whose devices touch a series stack's internal
+  node: the AC solves each bias point's DC state, where leakage sets that
+  node, while during an edge the node keeps its charge.
 - RC-limited pins: ideal ramps of 100 ps and 1 ns through 1 and 10 kOhm,
   receiver model against the cell; reported, not gated (where the model is
   known to break).
 - max_capacitance: the worst transition (every state) at the written value and
   the slowest input against the kit's max transition (5 % or 2 ps).
-- Whole paths: the Yosys-mapped `tests/cases/chain.v` built from the extracted
-  cells and simulated in ngspice (SDC input transition and loads) against
-  OpenSTA's arrival: max analysis within 10 %; min analysis (which reads the
-  ranges' minimum, the fastest documented driver) as a lower bound, gated one
-  side: not later than ngspice by more than 10 % (`check::bound_gate`).
+- Whole paths: the main job's design, `flow/designs/shift.v` (four bits
+  passed or shifted by one place, each with its own enable, and an "any set"
+  flag: three and-or stages on `cs_aoi22_1` and `cs_inv_1`, the flag on
+  `cs_nand3_1`, one enable's complement from a hand-placed `cs_inv_8`; b and c
+  reach y4 through two different stages, the enable through all three),
+  mapped by Yosys, built from the extracted cells and simulated in ngspice
+  under `flow/designs/shift.sdc`, in every state of the inputs that reach the
+  moving input's cone in which an output follows. OpenSTA's arrival does not
+  depend on the side state; the simulation does. Max analysis is gated within
+  10 % of the slowest state of each input, edge and output (so no state is
+  later than OpenSTA by more). Min analysis reads the same worst-state tables
+  with the ranges' minimum caps, so it is gated as a lower bound of that same
+  slowest state: not later than it by more than 10 % (`check::bound_gate`);
+  it bounds no faster state (best-state tables for early analysis are not
+  written). The report gives the mean signed error beside the worst, per
+  path the error per stage, and per cell and output edge OpenSTA's stage
+  delay beside the simulated one. The enables are independent inputs, so
+  every side state a table was taken over can occur in the design (a mux
+  select and its complement would rule some out, and move two pins of one
+  cell at once: OpenSTA was then up to 26 % late on the schematic cells).
+  `tests/cases/chain.v` stays the tests' design.
 - Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
-  and every arc annotated; Yosys maps the design with no unmapped cell
-  (`abc -liberty` needs three cell classes and a buffer: until then the
-  library's functions give a techmap); Icarus `-gspecify` with
-  `$sdf_annotate` gives the SDF's path delays to the femtosecond.
+  and every arc annotated. Yosys maps with no unmapped cell and `check
+  -assert`. `abc -liberty` is tried first and ABC's answer is kept in the
+  result and the report: on the four cells (three classes, no buffer)
+  yosys-abc warns that it cannot detect the buffer gate nor the AND2, NAND2,
+  OR2 and NOR2 gate, then dies in `&nf` (SIGSEGV; Yosys: "ABC failed with
+  status B"). The mapping then uses a genlib written from the Liberty's
+  functions and areas (`check/yosys.tcl`): one gate per function class, plus
+  the classes a cell gives with inputs tied to a rail (`cs_nand3_1` with C at
+  1 is the NAND2 that ABC's `map` needs; without it `map` stops with "Could
+  not match both phases of AIG node"), mapped by area (`strash; dch -f; map
+  -a; topo`), the derived gates mapped back onto their cells with the pin on
+  1'b1. ABC maps for area, so the drive-8 is a library cell instance in the
+  RTL. An inverter-only library maps by a techmap of Yosys's gates. Icarus
+  `-gspecify` with `$sdf_annotate` gives the SDF's delays to the femtosecond
+  on every output edge, glitches included, in every side state: at each cell
+  the sum follows the input edge after which the function last took the
+  output's new value; in the same femtosecond the shorter IOPATH wins (the
+  rule Icarus applies, `check/icarus.test`).
 
 The written values are read back from the Liberty file for every check, so a
 writing fault (a unit, a swapped table or sense) is caught as well.
@@ -172,8 +283,13 @@ doubled, a wrong timing_sense, pF written as fF, max_capacitance replaced by
 the axis minimum, a held value doubled, one transistor's L doubled in the
 extracted netlist; the Miller part dropped (switching C2 written as the held
 C2), receiver rise and fall tables swapped, C1 and C2 swapped, a receiver
-table written x1000, the range's min and max swapped) and requires each to
-fail its gate on value; DRC and LVS
+table written x1000, the range's min and max swapped; on the combinational
+cells: one input-stage nfet's L doubled in the `cs_aoi22_1` extracted netlist
+(gate A1, caught on A1->Y cell_fall), the best side state's cell_rise written
+for the worst on `cs_aoi22_1` A1->Y, timing_sense positive_unate on
+`cs_aoi22_1` A2->Y alone, and the Miller part dropped on the pin where the
+report shows it largest beyond tolerance) and requires each to
+fail its gate on value on its own arc; DRC and LVS
 faults are planted in `cells/signoff.test`, a model-file edit in
 `pool/pool.test`.
 

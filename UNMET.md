@@ -9,3 +9,14 @@ gate passes does), its limit, what was measured, and why.
 |---|---|---|---|
 | `cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -9.25 % (cell 61.13 ps, model 55.47 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 1.21 fF); drive-8 through 10 kOhm there -7.27 %; the other 19 conditions within 5 % or 2 ps (worst -4.93 %, 1.25 ps) | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp. Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried (at 9.2 fF: -4.6 % against -2.7 %). Next: characterise with a driver-shaped input (Liberty's normalized_driver_waveform), or more thresholds. Delay is met (worst -1.37 %). |
 | `cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -5.88 % (cell 42.05 ps, model 39.58 ps: drive-1 inverter through 10 kOhm, smallest load); drive-8 through 10 kOhm there -5.82 %; the other 19 within 5 % or 2 ps (worst -4.90 %) | As above. |
+| `cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.14 fF, delay-equivalent 18.70 fF (-13.7 %), node delay 122.0 ps with the cap vs 136.8 ps with the cell (-10.8 %); fall: 15.65 vs 17.58 fF (-11.0 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.7 %. Behind the *strong* (drive-8) driver all pass: 16.74 / 15.49 fF delay-equivalent (+3.6 % / -1.0 %) | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
+| `cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -14.75 % (cell 356.0 ps, model 303.5 ps: drive-8 inverter through 10 kOhm, output on 107 fF); delay there -0.5 % | As the `cs_inv_1` rows: through 10 kOhm the pin's edge is RC-shaped and the Miller charge comes late, at high pin voltage; on the drive-8 pin (16 fF) the RC edge is 10x slower than on `cs_inv_1`. |
+| `cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.31 % (cell 329.6 ps, model 305.5 ps: drive-1 inverter through 10 kOhm, 107 fF load); delay there -1.3 % | As above. |
+| `cs_inv_8 A fall receiver replay: driven-node delay*` | 5 % or 2 ps | -2.19 ps (cell 4.77 ps, model 2.57 ps: drive-8 inverter through 1 kOhm at the slowest input, 9.45 fF load); every other condition within 5 % or 2 ps | The driver's input ramp is the kit's slowest (1.5 ns) and the drive-8 driver switches the pin within a few ps of its own input's threshold, so the node delay is 5 ps: 0.19 ps past the 2 ps floor, where the model's Miller step (C1 to C2 at the threshold) shifts the crossing. |
+| `cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear*` (written C2 table vs the independent deck at midpoints) | 5 % or 0.05 fF | -5.52 % at 429 ps, 1.50 fF (table 2.960 fF, deck 3.133 fF); every other midpoint within 4.9 % | Interpolation across a knee: between the kit's slew points 283 and 651 ps at the lightest loads, C2 jumps from 2.85 to 3.25 fF (the output now switches inside window 2 and its Miller charge lands there), and is concave between them; a bilinear read at the midpoint misses by 5.5 %. Next: receiver tables on a denser slew axis of their own (Liberty lets a receiver table take its own template). |
+| `cs_aoi22_1 A1->Y receiver_capacitance2_rise: bilinear*` | 5 % or 0.05 fF | -5.93 % at 429 ps, 0.87 fF (table 2.925 fF, deck 3.110 fF, worst of 3 side states); next -5.45 % (1.95 fF) | As above (same stage: the input nearest the output). |
+| `cs_nand3_1 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -6.07 % (cell 43.10 ps, model 40.49 ps: drive-1 inverter through 10 kOhm, B=C=1, smallest load 1.0 fF); delay there -0.6 % | As the `cs_inv_1` rows (10 kOhm into a lightly loaded cell). |
+| `cs_nand3_1 B fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.45 % (cell 40.55 ps, model 38.35 ps: drive-8 inverter through 10 kOhm, A=C=1, 1.0 fF); delay -1.4 % | As above. |
+| `cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | As above. |
+| `cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | As above. |
+| `cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 % (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load); delay -1.8 % | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
