@@ -101,7 +101,7 @@ proc ::bench::point_values {kit cell net state slew load} {
 proc ::bench::main_job {build} {
     variable root
     set t [clock microseconds]
-    exec env CHARGESHEET_BUILD=$build tclsh [file join $root bin chargesheet] run > [file join [file dirname $build] [file tail $build].log] 2>@1
+    exec env CHARGESHEET_BUILD=$build tclsh [file join $root bin chargesheet] run -cells cs_inv_1 > [file join [file dirname $build] [file tail $build].log] 2>@1
     set wall [expr {([clock microseconds] - $t) / 1e6}]
     set f [open [file join $build flow tt result.tcl]]
     set r [lindex [read $f] 0]

@@ -20,8 +20,8 @@ set build [::chargesheet::common::build tests check path]
 file delete -force $build
 file mkdir $build
 set cases [::chargesheet::common::root tests cases]
-set chain [file join $cases chain.v]
-set sdc [file join $cases chain.sdc]
+set chain [::chargesheet::common::root flow designs chain.v]
+set sdc [::chargesheet::common::root flow designs chain.sdc]
 set pex [::chargesheet::common::root samples cs_inv_1.pex.spice]
 set netlists [dict create cs_inv_1 $pex]
 

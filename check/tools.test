@@ -10,8 +10,8 @@ set sample [source [::chargesheet::common::root tests cases char_writer_sample.t
 set build [::chargesheet::common::build tests check tools]
 file delete -force $build
 file mkdir $build
-set chain [::chargesheet::common::root tests cases chain.v]
-set sdc [::chargesheet::common::root tests cases chain.sdc]
+set chain [::chargesheet::common::root flow designs chain.v]
+set sdc [::chargesheet::common::root flow designs chain.sdc]
 
 # gate name func ins: a made-up cell of the sample's values with another
 # function and inputs (writer test input, not a characterisation).

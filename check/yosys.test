@@ -121,7 +121,7 @@ test yosys-derived-1 {a design that needs NAND2, AOI21 and NOR2: derived gates m
 } -result {abc_genlib 0 {cs_aoi22_1 cs_inv_1 cs_nand3_1} {{cs_aoi22_1 A2 1'h1} {cs_aoi22_1 A2 1'h1} {cs_aoi22_1 B2 1'h1} {cs_nand3_1 C 1'h1}}}
 
 test yosys-derived-2 {tied pins: OpenSTA reads the netlist and its SDF with no warning and every arc annotated; Icarus equals the SDF} -body {
-    set sdc [::chargesheet::common::root tests cases chain.sdc]
+    set sdc [::chargesheet::common::root flow designs chain.sdc]
     set nl [dict get $mux netlist]
     set sdf [file_in_build mux2.sdf [dict get [::chargesheet::write::sdf $kit $nl mux2 $lib $sdc \
         -build [file join $build mux2_sdf]] text]]
@@ -133,7 +133,7 @@ test yosys-derived-2 {tied pins: OpenSTA reads the netlist and its SDF with no w
 
 test yosys-one-1 {an inverter-only library: ABC refuses it (one class), the genlib has no two-input gate, the techmap maps} -body {
     set l1 [file_in_build one.lib [::chargesheet::write::liberty [dict create name one kit $kit cells [list $sample]]]]
-    set r [::chargesheet::check::yosys_map [::chargesheet::common::root tests cases chain.v] chain $l1 \
+    set r [::chargesheet::check::yosys_map [::chargesheet::common::root flow designs chain.v] chain $l1 \
         -build [file join $build one]]
     list [dict get $r method] [dict get $r cells] [dict get $r abc_liberty status] \
         [expr {"Library with only 1 cell classes cannot be used." in [dict get $r abc_liberty messages]}]

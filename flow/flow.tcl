@@ -26,11 +26,28 @@ package provide chargesheet::flow 0.1
 
 namespace eval ::chargesheet::flow {
     variable library chargesheet_sky130a
-    # The small design every model is checked on (flow/designs: the
-    # project's own, every combinational cell, reconvergent fan-out).
-    variable design [dict create \
-        verilog [::chargesheet::common::root flow designs shift.v] \
-        sdc [::chargesheet::common::root flow designs shift.sdc] top shift]
+    # The small designs every model is checked on (flow/designs, the
+    # project's own), each with the cells it needs; the main job takes the
+    # first whose cells the sample holds (design_for).
+    variable designs {
+        shift {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}}
+        chain {cells {cs_inv_1}}
+    }
+}
+
+# design_for cells -- the first design of `designs` whose cells are all in
+# the sample: dict {top T verilog PATH sdc PATH}; an error naming the sample
+# if none fits.
+proc ::chargesheet::flow::design_for {cells} {
+    variable designs
+    dict for {top d} $designs {
+        set missing [lmap c [dict get $d cells] { expr {$c in $cells ? [continue] : $c} }]
+        if {![llength $missing]} {
+            return [dict create top $top verilog [::chargesheet::common::root flow designs $top.v] \
+                sdc [::chargesheet::common::root flow designs $top.sdc]]
+        }
+    }
+    return -code error "flow: no design in flow/designs fits the cells [join $cells {, }] (designs: [join [lmap {t d} $designs { string cat $t " needs " [join [dict get $d cells] {, }] }] {; }])"
 }
 
 # signoff name dir -- layout, DRC, LVS and R+C extraction of one cell, each
@@ -142,13 +159,13 @@ proc ::chargesheet::flow::cell_run {kit name} {
 # <build>/flow/<corner>/result.tcl.
 proc ::chargesheet::flow::run {args} {
     variable library
-    variable design
     set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner} {}]
     set spec [source [::chargesheet::common::root spec brief.tcl]]
     set o [dict merge [dict create -cells [dict get $spec default_sample cells] -corner tt] [dict get $a opts]]
     set corner [dict get $o -corner]
     # Every description is read and validated before any tool runs.
     foreach name [dict get $o -cells] { ::chargesheet::cells::describe $name }
+    set design [design_for [dict get $o -cells]]
     ::chargesheet::check::gates -clear
     ::chargesheet::pool::stats -reset
     set t0 [clock milliseconds]

@@ -29,7 +29,7 @@ proc sdc_values {path} {
 
 test spec-sdc {the SDCs in use (the tests' chain, the main job's design) set the spec's transition, load and clock} -body {
     set out {}
-    foreach f [list [::chargesheet::common::root tests cases chain.sdc] \
+    foreach f [list [::chargesheet::common::root flow designs chain.sdc] \
             [::chargesheet::common::root flow designs shift.sdc]] {
         set got [sdc_values $f]
         dict for {k v} [dict get $spec sdc] {

@@ -13,9 +13,9 @@ file delete -force $build
 file mkdir $build
 set lib [::chargesheet::common::write_file [file join $build cs.lib] \
     [::chargesheet::write::liberty [dict create name chargesheet_sky130a kit $kit cells [list $sample]]]]
-set sdc [::chargesheet::common::root tests cases chain.sdc]
+set sdc [::chargesheet::common::root flow designs chain.sdc]
 set netlist [dict get [::chargesheet::check::yosys_map \
-    [::chargesheet::common::root tests cases chain.v] chain $lib -build [file join $build yosys]] netlist]
+    [::chargesheet::common::root flow designs chain.v] chain $lib -build [file join $build yosys]] netlist]
 set r [::chargesheet::write::sdf $kit $netlist chain $lib $sdc -build [file join $build sta]]
 set ours [::chargesheet::write::read_sdf [dict get $r text]]
 set sta [::chargesheet::write::read_sdf [::chargesheet::common::read_file [dict get $r sta_sdf]]]

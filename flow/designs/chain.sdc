@@ -1,5 +1,5 @@
-# chain.sdc -- constraints of tests/cases/chain.v, in the kit's units (ns, pF).
-# Values are spec/brief.tcl's `sdc` dict (check/tools.test compares them):
+# chain.sdc -- constraints of flow/designs/chain.v, in the kit's units (ns, pF).
+# Values are spec/brief.tcl's `sdc` dict (tests/spec.test compares them):
 # 10 ns virtual clock, zero input and output delays, 50 ps input transition,
 # 4 fF on every output.
 create_clock -name vclk -period 10

@@ -1,4 +1,5 @@
-// chain.v -- the small design of the model chain (Liberty -> Yosys -> OpenSTA
+// chain.v -- the design of a sample holding only cs_inv_1 (flow/flow.tcl
+// design_for), and the tests' design: the model chain (Liberty -> Yosys -> OpenSTA
 // -> SDF -> Icarus). Every inversion is a chain_inv instance: Yosys removes
 // double inversions even on (* keep *) wires, so the stage is a
 // keep_hierarchy module, mapped first and flattened after. Fan-out differs

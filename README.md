@@ -255,7 +255,9 @@ NAND, `tests/cases/measure/tnand2.spice`).
   every side state a table was taken over can occur in the design (a mux
   select and its complement would rule some out, and move two pins of one
   cell at once: OpenSTA was then up to 26 % late on the schematic cells).
-  `tests/cases/chain.v` stays the tests' design.
+  The main job takes the first design of `flow/designs/` whose cells the
+  sample holds (`flow::design_for`): `shift` for the four cells,
+  `chain.v` (eight inverters) for `-cells cs_inv_1` and in the tests.
 - Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
   and every arc annotated. Yosys maps with no unmapped cell and `check
   -assert`. `abc -liberty` is tried first and ABC's answer is kept in the
@@ -307,11 +309,15 @@ derate, limits and corner-RC pairs in use with the spec.
 | `spec/brief.tcl` | pool workers / threads per ngspice run | 2 / 1 |
 | `measure/measure.tcl` | representative pin-cap condition: input transition, output fan-out; settle, step | kit slew index 1, 4; 20 ps, 1 ps |
 | `measure/range.tcl` | caps swept per range condition, span | 9, 0.5x..2x of the pin's capacitance |
+| `measure/measure.tcl` | max_capacitance sweep; settling resistance | 10 loads 1 fF..1 pF, then 4 to 10 pF; 100 kOhm / drive |
 | `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 3 end}; 100 ps and 1 ns, 1 and 10 kOhm |
 | `measure/measure.tcl` | load axis points, span | 7, 128x |
 | `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
-| `check/receiver.tcl` | range bisection steps, span | 12, smallest end / 2 .. largest end x 2 |
-| `check/path.tcl` | settle, step, window, settled, max side inputs | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
+| `check/receiver.tcl` | range check: grounded caps per pin, edge and driver, span | 25, smallest end / 2 .. largest end x 2 |
+| `check/arcs.tcl` | settling resistance of a check run | 10 x the kit's max transition / the written max_capacitance |
+| `check/widen.tcl` | widened classes | `cap_stack_ac` 2x (AC check on inputs of a series stack) |
+| `check/yosys.tcl` | ABC script of the genlib mapping | `strash; dch -f; map -a; topo` |
+| `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone) | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
 
 Seeds: none used yet (no Monte Carlo). The pool refuses a deck that draws
 random numbers (`agauss`, `gauss`, `aunif`, `unif`, or the kit's
@@ -327,11 +333,16 @@ loop (`alter` on the input's PWL or PULSE vector and the load, `tran`,
 models once; each point echoes `point = K`, and its measures come back apart
 (a failed point is an error naming the deck and the point). The same for
 the held sweep, max_capacitance's sweeps, the range's drive runs (per driver
-and edge, one deck sweeps the grounded caps, one per side state runs the
-cell at its loads) and the independent checks, whose decks (`check/decks/`)
-share no template with `decks/templates/`; the replay's and the range's
-bisections run inside ngspice (`while`, `if`). A cold run of `cs_inv_1`
-renders 102 decks, one process each, where one deck per point took 1,304.
+and edge, one deck sweeps the grounded caps; per driver, edge and output
+one deck runs the cell under every condition, side state x load, `alter` on
+the side sources' DC levels and the load, each transient stopped past the
+largest cap's crossing) and the independent checks, whose decks
+(`check/decks/`) share no template with `decks/templates/`: the receiver
+replay's cell runs batch every side state the same way, the range check
+reads its caps off one grounded-cap sweep per pin, edge and driver, and the
+replay's bisection runs inside ngspice (`while`, `if`). A cold run of
+`cs_inv_1` renders about 100 decks, one process each, where one deck per
+point took 1,304; the four cells and the design about 1,350.
 `pool::together` runs independent stages side by side (Tcl coroutines on
 the shared workers), so that no stage waits idle for another's last job.
 
@@ -365,10 +376,27 @@ and repeated, min / median / max; the latest figures are in
   there the pin's RC-shaped edge draws the Miller charge late, and the model's
   slew is up to 9.3 % fast (UNMET.md). Ideal ramps through 1 to 10 kOhm
   (reported, not gated) show node delays 4 to 15 % fast.
-- With the ranges written, OpenSTA's min analysis times every pin at the
-  fastest documented driver's capacitance: on the chain, min arrivals are 11
-  to 16 % below ngspice (a lower bound, gated as one); max arrivals are 0 to
-  3 % below.
+- Whole paths on `shift` (36 per analysis): OpenSTA's max arrival is within
+  -8.9 to +6.5 % of the slowest side state, mean signed error +0.05 % (per
+  stage +0.04 %). By cell and output edge (the report's table): the
+  inverters are fast by 2.7-2.8 % a stage (linear-ramp tables read at a
+  gate-driven edge), `cs_nand3_1` falling is fast by 12.6 % (4 to 23 %): on
+  the flag, two or three of its inputs rise together where OpenSTA times one
+  input with the others already high; `cs_aoi22_1` rising is late by 5.1 %
+  (up to 15 %): the table is its worst side state and the pins' capacitance
+  is read at the range's maximum. Min analysis reads the same worst-state
+  tables with the ranges' minimum caps: 3.6 to 32 % (13.5 % on average)
+  below the slowest state, a lower bound of that state only (best-state tables for early
+  analysis are not written).
+- The single `rise/fall_capacitance` of `cs_inv_8` holds behind a
+  drive-matched driver (+3.6 / -1.0 %) but not behind a drive-1 inverter
+  through 1 kOhm (-13.7 / -11.0 %, UNMET.md): that driver's 205 ps edge lets
+  the 8x output move during the swing. The receiver tables and the range
+  cover it.
+- The receiver C2 tables of the inputs nearest the output (`cs_nand3_1` A,
+  `cs_aoi22_1` A1) have a knee between the kit's slew points 283 and 651 ps
+  at light loads (the output starts to switch inside window 2): bilinear
+  interpolation misses the midpoint by 5.5-5.9 % (UNMET.md).
 - NLDM tables are characterised with linear ramps. On gate-driven inputs the
   table, read at the true input transition, is 4 to 10 % fast for a drive-1
   inverter (input waveform shape).
@@ -379,7 +407,10 @@ and repeated, min / median / max; the latest figures are in
   (`tnand2` A, B=0) the stack node is charged through the A device during a
   rising edge but frozen at its leakage-biased DC point in AC at 1 MHz
   (window 2: 1.34 fF transient, 1.41 fF AC, 5.0 %); at 1 kHz the node
-  follows, and the falling windows then miss by 6.5 % instead.
+  follows, and the falling windows then miss by 6.5 % instead. On the
+  extracted `cs_nand3_1`: -5.2 to -6.4 % (A rising) and +6.9 % (B falling,
+  A=C=0, both stack nodes cut off): the class `cap_stack_ac` is widened 2x
+  for such inputs, with this reason (`check/widen.tcl`).
 - `cs_inv_1` A's single rise and fall capacitance differ by 2.6 %, less than
   the 5 % tolerance; the receiver tables differ by far more (window 2: up to
   0.44 fF), and the rise/fall swap fault is planted on them and on the delay
