@@ -243,11 +243,9 @@ proc ::chargesheet::flow::replay_summary {result name} {
 proc ::chargesheet::flow::replay_sections {result name} {
     set c [dict get $result cells $name]
     set L {}
-    lappend L "### Receiver replay under gate drivers" ""
-    lappend L "The drivers of spec/brief.tcl (inverters of drive-1 and drive-8 sizes, inputs across the slew axis, 0 to" \
-        "10 kOhm, and the cell's own output) drive the pin, loaded by the cell (output at the smallest, a middle and" \
-        "the largest load of its axis) and then by the two-segment model (C1 until the node crosses the delay" \
-        "threshold, C2 after), both looked up at the node's own transition and the cell's load." ""
+    lappend L "### Receiver replay under gate drivers: every condition" ""
+    lappend L "The conditions of the summary above, each side state apart; C1 and C2 looked up at the node's own" \
+        "transition and the cell's load." ""
     lappend L "| condition | C1 | C2 | node delay, cell | model | error | node slew, cell | model | error |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
     foreach r [dict get $c receiver_replay] {

@@ -152,7 +152,7 @@ proc ::chargesheet::pool::run {jobs args} {
     file mkdir $rundir
     set keys [hash_texts $texts $rundir]
     variable asked
-    foreach k $keys { dict set asked $k 1 }
+    foreach k $keys job $jobs { dict set asked $k [dict get $job name] }
 
     # Every job's deck is kept under rundir/decks, hit or not.
     set results [dict create]

@@ -63,9 +63,9 @@ proc ::chargesheet::pool::together {scripts} {
 
 # stats ?-reset? -- what this process asked of the pool since the last
 # reset, for reports and the benchmark: dict {jobs {{NAME SLOT START_MS
-# END_MS} ...} decks N slots N}: jobs are the runs started (cache misses),
-# decks the distinct decks asked for (hits too): the processes a cold run
-# starts.
+# END_MS} ...} decks N names {NAME ...} slots N}: jobs are the runs started
+# (cache misses), decks the distinct decks asked for (hits too): the
+# processes a cold run starts; names their names.
 proc ::chargesheet::pool::stats {args} {
     variable stats
     variable asked
@@ -75,7 +75,8 @@ proc ::chargesheet::pool::stats {args} {
         return
     }
     if {![info exists asked]} { set asked [dict create] }
-    return [dict create jobs $stats decks [dict size $asked] slots [dict get [settings] workers]]
+    return [dict create jobs $stats decks [dict size $asked] names [lsort [dict values $asked]] \
+        slots [dict get [settings] workers]]
 }
 
 # busy stats -- the busy fraction of a stats dict: the jobs' time over

@@ -247,7 +247,9 @@ test fault-aoi22-doubled-length {one input-stage nfet's L doubled in the AOI22 e
     set n 0
     set lines [lmap line [split [::chargesheet::common::read_file $aoinet] \n] {
         set f [regexp -all -inline {\S+} $line]
-        if {!$n && [string match X* [lindex $f 0]] && [lindex $f 2] eq "A1" && [string match *nfet* [lindex $f 5]]
+        # R+C extraction splits nets: the gate is A1 or A1.t<k>.
+        if {!$n && [string match X* [lindex $f 0]] && [regexp {^A1(\.t\d+)?$} [lindex $f 2]]
+                && [string match *nfet* [lindex $f 5]]
                 && [regsub {\ml=0\.15\M} $line {l=0.3} line]} { incr n }
         set line
     }]

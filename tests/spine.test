@@ -91,7 +91,7 @@ if {!$rc} {
     } -result 1
 
     test cold-processes {a cold run of cs_inv_1 starts fewer ngspice processes than the 265 of one deck per point: one per distinct deck, batched} -body {
-        set n [llength [lsearch -all -glob [lmap j [dict get $result pool jobs] { lindex $j 0 }] *.cs_inv_1.*]]
+        set n [llength [lsearch -all -glob [dict get $result pool names] *.cs_inv_1.*]]
         puts "ngspice decks of cs_inv_1 (processes of a cold run): $n; all cells and the design: [dict get $result pool decks]"
         expr {$n > 0 && $n < 265}
     } -result 1
