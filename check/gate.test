@@ -38,6 +38,7 @@ foreach {class rel_want abs_want} {
     delay 200e-12 10e-12
     slew  200e-12 10e-12
     cap   10e-15  0.2e-15
+    cap_stack_ac 10e-15 0.2e-15
 } {
     test gate-$class-relative "$class gate: relative bound, both sides" -body {
         ::gt::run $class $rel_want
@@ -51,6 +52,13 @@ foreach {class rel_want abs_want} {
              [expr {[dict get $l rel] * $abs_want < [dict get $l abs]}]
     } -result {1 1}
 }
+
+test gate-cap-stack-ac-widened {cap_stack_ac is the cap figure widened 2x with a reason (check/widen.tcl), no further} -body {
+    set w [::chargesheet::check::limit cap_stack_ac]
+    set c [::chargesheet::check::limit cap]
+    list [dict get $w factor] [expr {[dict get $w rel] == 2 * [dict get $c rel]}] \
+        [expr {[dict get $w abs] == 2 * [dict get $c abs]}]
+} -result {2 1 1}
 
 test gate-path-relative {path gate (relative only), both sides} -body {
     ::gt::run path 500e-12

@@ -86,6 +86,23 @@ test rx-range-pass {a range around 3 fF: every range gate passes; run (a) comes 
         [dict get $r pool calls]
 } -result {{1 1 1 1 1 1} 1 1 2}
 
+test rx-cap-for-delay {the range check's cap off a sweep: linear between neighbours, clamped and flagged past either end, an error if the delay does not grow with the cap} -body {
+    set caps {1e-15 2e-15 3e-15}
+    set delays {10e-12 20e-12 30e-12}
+    list [::chargesheet::check::rx_cap_for_delay $caps $delays 25e-12] \
+        [::chargesheet::check::rx_cap_for_delay $caps $delays 5e-12] \
+        [::chargesheet::check::rx_cap_for_delay $caps $delays 35e-12] \
+        [catch {::chargesheet::check::rx_cap_for_delay $caps {10e-12 9e-12 30e-12} 20e-12}]
+} -result {{2.5e-15 {}} {1e-15 lo} {3e-15 hi} 1}
+
+test rx-worst-states {the replay holds each condition to its slowest side state: runs that read the same table entry (pin, edge, driver, output, mode, load index) are one condition} -body {
+    set runs {}
+    foreach {id mode li side d} {a switching 0 s1 10 b switching 0 s2 12 c switching 3 s1 11 d held 3 h1 9 e held 3 h2 8} {
+        lappend runs [dict create id $id pin A edge rise driver x to Y mode $mode load_index $li label $side cell_delay $d]
+    }
+    lmap r [::chargesheet::check::rx_worst_states $runs cell_delay] { dict get $r id }
+} -result {b c d}
+
 test rx-replay-2f {2 fF tables: the delay gates fail on value} -body {
     set r [::chargesheet::check::receiver_replay $kit $tmiller $tnet \
         [written $tmiller 2e-15 {2.9e-15 3.1e-15}] -receiver $rx]
