@@ -176,24 +176,17 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
     return $gates
 }
 
-# replay_job kit cell netlist arc edge drv side outload name ?waves? -- one
-# replay deck (check/decks/replay.sp): the driver drives the cell, side
-# inputs at `side`, the arc's output on outload. (The grounded cap of the
-# written value runs in replay_bisect_job's deck.)
-proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv side outload name {waves ""}} {
+# replay_drive kit arc edge drv waves -- what both replay decks share: the
+# driver, the pin's edge and thresholds and the waveform dump. Result: dict
+# {values PLACEHOLDERS outs FILES d DRIVER t0 S dt1 S} (an inverting
+# driver: its input ramps the other way, t0 to dt1).
+proc ::chargesheet::check::replay_drive {kit arc edge drv waves} {
     set d [dict get [setting char drivers] $drv]
     set pin [dict get $arc from]
-    # An inverting driver: its input moves the other way.
     set de [expr {$edge eq "rise" ? "fall" : "rise"}]
     set slew [lindex [dict get $kit slews] [setting char driver_slew_index]]
     set t0 [setting char settle]
     lassign [ramp_points $kit $slew $de $t0] dv0 dv1 dt1
-    set full [expr {$dt1 - $t0}]
-    set l "[sources $kit $side]\nCOUT [dict get $arc to] 0 $outload\nXDUT [dict get $cell port_order] [dict get $cell name]"
-    set note "the cell, output [dict get $arc to] on $outload F"
-    lassign [replay_window $d] after
-    set tstop [::chargesheet::decks::stop_time [expr {$t0 + $full + $after}]]
-    set tstep [setting char step]
     set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
     lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
     set wl ""
@@ -202,12 +195,27 @@ proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv side outloa
         set wl "wrdata $waves v($pin) v(drv_in)"
         set outs [list $waves]
     }
-    return [job $kit $cell $netlist $name replay.sp [dict create \
+    return [dict create d $d t0 $t0 dt1 $dt1 outs $outs values [dict create \
         DRIVER $drv WN [dict get $d wn] WP [dict get $d wp] L [dict get $d l] R [dict get $d r] \
-        PIN $pin EDGE $edge LOAD_NOTE $note LOAD $l \
-        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 [expr {$t0 + $full}] \
-        VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 \
-        TSTEP $tstep TSTOP $tstop WAVES $wl] $outs]
+        PIN $pin EDGE $edge DV0 $dv0 DV1 $dv1 DT0 $t0 \
+        VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 WAVES $wl]]
+}
+
+# replay_job kit cell netlist arc edge drv side outload name ?waves? -- one
+# replay deck (check/decks/replay.sp): the driver drives the cell, side
+# inputs at `side`, the arc's output on outload. (The grounded cap of the
+# written value runs in replay_bisect_job's deck.)
+proc ::chargesheet::check::replay_job {kit cell netlist arc edge drv side outload name {waves ""}} {
+    set r [replay_drive $kit $arc $edge $drv $waves]
+    set t0 [dict get $r t0]
+    set full [expr {[dict get $r dt1] - $t0}]
+    set l "[sources $kit $side]\nCOUT [dict get $arc to] 0 $outload\nXDUT [dict get $cell port_order] [dict get $cell name]"
+    set note "the cell, output [dict get $arc to] on $outload F"
+    lassign [replay_window [dict get $r d]] after
+    set tstop [::chargesheet::decks::stop_time [expr {$t0 + $full + $after}]]
+    return [job $kit $cell $netlist $name replay.sp [dict merge [dict get $r values] [dict create \
+        LOAD_NOTE $note LOAD $l DT1 [expr {$t0 + $full}] \
+        TSTEP [setting char step] TSTOP $tstop]] [dict get $r outs]]
 }
 
 # replay_window d -- {after tau steps} of a replay run with driver d: it
@@ -219,37 +227,22 @@ proc ::chargesheet::check::replay_window {d} {
     return [list 1e-9 [expr {20 * ([dict get $d r] + 2e4)}] 5000]
 }
 
-# replay_bisect_job kit cell netlist arc edge drv cw targets name ?waves? -- one check/decks/replay_bisect.sp deck: the driver drives a
-# grounded cap of the written value cw (point 0), then bisects the cap for
-# each target delay (points 1 ...), bisect_steps steps by count over
-# cw/bisect_span .. cw*bisect_span.
+# replay_bisect_job kit cell netlist arc edge drv cw targets name ?waves? --
+# one check/decks/replay_bisect.sp deck: the driver drives a grounded cap
+# of the written value cw (point 0), then bisects the cap for each target
+# delay (points 1 ...), bisect_steps steps by count over cw/bisect_span ..
+# cw*bisect_span.
 proc ::chargesheet::check::replay_bisect_job {kit cell netlist arc edge drv cw targets name {waves ""}} {
-    set d [dict get [setting char drivers] $drv]
-    set pin [dict get $arc from]
-    set de [expr {$edge eq "rise" ? "fall" : "rise"}]
-    set slew [lindex [dict get $kit slews] [setting char driver_slew_index]]
-    set t0 [setting char settle]
-    lassign [ramp_points $kit $slew $de $t0] dv0 dv1 dt1
-    set lo [vth $kit slew_lower $edge]; set hi [vth $kit slew_upper $edge]
-    lassign [expr {$edge eq "rise" ? [list $lo $hi] : [list $hi $lo]}] vs1 vs2
+    set r [replay_drive $kit $arc $edge $drv $waves]
+    set dt1 [dict get $r dt1]
     set span [setting char bisect_span]
-    lassign [replay_window $d] after tau steps
-    set wl ""
-    set outs {}
-    if {$waves ne ""} {
-        set wl "wrdata $waves v($pin) v(drv_in)"
-        set outs [list $waves]
-    }
-    set j [job $kit $cell $netlist $name replay_bisect.sp [dict create \
-        DRIVER $drv WN [dict get $d wn] WP [dict get $d wp] L [dict get $d l] R [dict get $d r] \
-        PIN $pin EDGE $edge CW [format %.6e $cw] \
+    lassign [replay_window [dict get $r d]] after tau steps
+    set j [job $kit $cell $netlist $name replay_bisect.sp [dict merge [dict get $r values] [dict create \
+        CW [format %.6e $cw] \
         LO [format %.6e [expr {$cw / $span}]] HI [format %.6e [expr {$cw * $span}]] \
         STEPS [setting char bisect_steps] TARGETS [::chargesheet::decks::vector [lmap t $targets { format %.7e $t }]] \
-        DV0 $dv0 DV1 $dv1 DT0 $t0 DT1 $dt1 \
-        TBASE [format %.6e [expr {$dt1 + $after}]] TAU [format %.6e $tau] \
-        TSTEP_MIN [setting char step] STEPS_PER_RUN $steps \
-        VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 \
-        WAVES $wl] $outs]
+        DT1 $dt1 TBASE [format %.6e [expr {$dt1 + $after}]] TAU [format %.6e $tau] \
+        TSTEP_MIN [setting char step] STEPS_PER_RUN $steps]] [dict get $r outs]]
     dict set j points [concat [list "written [format %.6e $cw] F"] \
         [lmap t $targets { format "target %.6g s" $t }]]
     return $j

@@ -6,7 +6,7 @@ KLayout, OpenSTA, Yosys, Icarus). Kit corner sky130_fd_sc_hd__tt_025C_1v80: VDD 
 
 **491 gates, 17 failed.**
 
-This run: 1352 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 126 run now, the rest from the cache; sign-off from its cache (cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1). Wall time 25.3 s: sign-off 0.7, characterisation 31.4, writing and tool reads 1.2, checks 6.2; the pool's 6 workers were busy 94 % of the span of its runs.
+This run: 1352 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 1352 run now, the rest from the cache; sign-off run. Wall time 1209.5 s: sign-off 21.2, characterisation 1147.0, writing and tool reads 0.9, checks 852.8; the pool's 2 workers were busy 99 % of the span of its runs.
 
 ## cs_inv_1
 
