@@ -14,7 +14,6 @@ namespace eval ::chargesheet::cells {
     # Read once, on first use (see pdk).
     variable pdk ""
     variable tech sky130A
-    variable magic_timeout 300
 }
 
 # pdk ?part ...? -- path inside $PDK_ROOT/<tech>; PDK_ROOT is read once.
@@ -70,11 +69,10 @@ proc ::chargesheet::cells::need_mag {name dir step} {
 
 # magic_run name step body ?-build DIR? -- run Tcl `body` in batch Magic
 # (sky130A magicrc) with the working folder DIR. The script and its log are
-# DIR/<step>.tcl and DIR/<step>.log. A Tcl error inside Magic, a non-zero
-# exit or a timeout is an error naming the cell and the step. Result: the
-# log path.
+# DIR/<step>.tcl and DIR/<step>.log. A Tcl error inside Magic or a non-zero
+# exit is an error naming the cell and the step (no time limit: the script
+# ends with quit and Magic reads no terminal). Result: the log path.
 proc ::chargesheet::cells::magic_run {name step body args} {
-    variable magic_timeout
     variable tech
     set o [step_opts $name magic_run $args {-build}]
     set dir [build_dir $name $o]
@@ -90,10 +88,8 @@ if {[catch {
 }
 quit -noprompt
 }]
-    set cmd [list magic -dnull -noconsole -rcfile [pdk libs.tech magic $tech.magicrc] $script]
-    if {[auto_execok timeout] ne ""} {
-        set cmd [list timeout $magic_timeout {*}$cmd]
-    }
+    set cmd [list {*}[::chargesheet::common::child] magic -dnull -noconsole \
+        -rcfile [pdk libs.tech magic $tech.magicrc] $script]
     if {[catch {exec {*}$cmd < /dev/null >& $log} err]} {
         fail $name $step $log "magic: $err"
     }
@@ -185,7 +181,7 @@ proc ::chargesheet::cells::drc {name args} {
     if {![file exists $gds]} {
         fail $name drc $klog "no GDS at $gds"
     }
-    set cmd [list klayout -b -rd input=$gds -rd top_cell=$name -rd report=$krep \
+    set cmd [list {*}[::chargesheet::common::child] klayout -b -rd input=$gds -rd top_cell=$name -rd report=$krep \
         -rd feol=1 -rd beol=1 -rd thr=1 -r [pdk libs.tech klayout drc ${tech}_mr.drc]]
     if {[catch {exec {*}$cmd < /dev/null >& $klog} err]} {
         fail $name drc $klog "klayout: $err"
@@ -242,7 +238,7 @@ proc ::chargesheet::cells::lvs {name args} {
     }
     set lay [extract_lvs $name $dir]
     set rep [file join $dir lvs comp.out]
-    set cmd [list netgen -batch lvs [list $lay $name] [list $ref $name] \
+    set cmd [list {*}[::chargesheet::common::child] netgen -batch lvs [list $lay $name] [list $ref $name] \
         [pdk libs.tech netgen ${tech}_setup.tcl] $rep -json]
     if {[catch {exec {*}$cmd < /dev/null >& $log} err]} {
         fail $name lvs $log "netgen: $err"
@@ -340,17 +336,38 @@ proc ::chargesheet::cells::sort_caps {text} {
     return [join [linsert $keep $first {*}$clines] \n]
 }
 
-# signoff name ?-build DIR? -- layout, drc, lvs and extract (rc) in turn.
-# Result: dict {layout DICT drc DICT lvs DICT pex PATH seconds {layout s
-# drc s lvs s extract s}}; wall-clock seconds are for reporting only.
+# signoff name ?-build DIR? -- layout, drc and lvs, then extract (rc) only
+# when both pass: a layout that fails DRC or LVS is stopped before
+# extraction (whose tools would fail on it in ways that hide the cause).
+# Result: dict {layout DICT drc DICT lvs DICT pex PATH|"" stopped ""|WHY
+# seconds {layout s drc s lvs s ?extract s?}}; WHY names the failed steps;
+# wall-clock seconds are for reporting only.
 proc ::chargesheet::cells::signoff {name args} {
     set o [step_opts $name signoff $args {-build}]
     set b [list -build [build_dir $name $o]]
-    set out [dict create]
+    set out [dict create pex "" stopped ""]
     foreach {key step} {layout layout drc drc lvs lvs pex extract} {
+        if {$step eq "extract"} {
+            dict set out stopped [signoff_failures $out]
+            if {[dict get $out stopped] ne ""} break
+        }
         set t0 [clock milliseconds]
         dict set out $key [$step $name {*}$b]
         dict set out seconds $step [expr {([clock milliseconds] - $t0) / 1000.0}]
     }
     return $out
+}
+
+# signoff_failures so -- the failed sign-off checks of a result holding drc
+# and lvs, as one phrase ("Magic DRC 2 errors, LVS no unique match"), or ""
+# when all pass.
+proc ::chargesheet::cells::signoff_failures {so} {
+    set out {}
+    set drc [dict get $so drc]
+    set lvs [dict get $so lvs]
+    if {[dict get $drc magic]} { lappend out "Magic DRC [dict get $drc magic] errors" }
+    if {[dict get $drc klayout]} { lappend out "KLayout DRC [dict get $drc klayout] items" }
+    if {![dict get $lvs match]} { lappend out "LVS no unique match" }
+    if {[dict get $lvs property_errors]} { lappend out "LVS property errors" }
+    return [join $out {, }]
 }

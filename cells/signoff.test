@@ -301,6 +301,20 @@ test signoff-5.1 {signoff runs the four steps and times them} -body {
         [file exists [dict get $r pex]] [dict keys [dict get $r seconds]]
 } -result {0 0 1 1 {layout drc lvs extract}}
 
+# The planted faults of tests/cases/cells (cs_inv_1's script with a met1
+# spacing fault; its description with the nfet 0.75 um wide).
+test signoff-5.2 {a layout failing DRC or LVS is stopped before extraction, naming what failed} -setup {
+    set ::env(CHARGESHEET_CELL_PATH) [::chargesheet::common::root tests cases cells]
+} -body {
+    lmap c {cs_drcfault_1 cs_lvsfault_1} {
+        set r [::chargesheet::cells::signoff $c -build $scratch/stop_$c]
+        list [dict get $r stopped] [dict get $r pex] [dict keys [dict get $r seconds]] \
+            [file exists $scratch/stop_$c/extract_rc.log]
+    }
+} -cleanup {
+    unset ::env(CHARGESHEET_CELL_PATH)
+} -match glob -result {{{Magic DRC * errors, KLayout DRC * items} {} {layout drc lvs} 0} {{LVS property errors} {} {layout drc lvs} 0}}
+
 }
 
 file delete -force $::signoff_test::scratch

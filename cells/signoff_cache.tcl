@@ -23,7 +23,7 @@ namespace eval ::chargesheet::cells {
         libs.tech/klayout/drc/sky130A_mr.drc
         libs.tech/netgen/sky130A_setup.tcl
     }
-    variable signoff_magic chargesheet-signoff-cache-1
+    variable signoff_magic chargesheet-signoff-cache-2
     variable tool_versions ""
 }
 
@@ -134,7 +134,14 @@ proc ::chargesheet::cells::signoff_cached {name args} {
         result [string map [list [file normalize $dir]/ @DIR@/] $r] \
         files [concat {*}[lmap f $rel { list $f [dict get $sums [file join $tmp files $f]] }]]]
     ::chargesheet::common::write_file [file join $tmp manifest.tcl] [list $manifest]
-    file rename -force $tmp $entry
+    # Another run may have stored the same key meanwhile: keep its entry.
+    # (`file rename` onto an existing folder moves into it, as mv does.)
+    if {[file exists $entry]} {
+        file delete -force $tmp
+    } else {
+        file rename $tmp $entry
+        file delete -force [file join $entry [file tail $tmp]]
+    }
     return [dict merge $r [dict create hit 0 key $key]]
 }
 

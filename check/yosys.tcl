@@ -168,7 +168,7 @@ proc ::chargesheet::check::yosys_run {what dir script} {
     set logf [file join $dir yosys.log]
     set rc 0
     # -q keeps stdout to warnings and errors; the full log goes to yosys.log.
-    if {[catch {exec env -C $dir TMPDIR=[file join $dir tmp] yosys -q -l $logf -s $ys 2>@1} out opts]} {
+    if {[catch {exec {*}[::chargesheet::common::child] env -C $dir TMPDIR=[file join $dir tmp] yosys -q -l $logf -s $ys 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] ne "CHILDSTATUS"} { return -code error "$what: cannot run yosys: $out" }
         set rc [lindex $ec 2]
@@ -197,7 +197,7 @@ proc ::chargesheet::check::abc_answer {dir r} {
     }
     set tmp [lindex $tmps end]
     set rc 0
-    if {[catch {exec env -C $dir TMPDIR=[file join $dir tmp] yosys-abc -f $tmp/abc.script 2>@1} text opts]} {
+    if {[catch {exec {*}[::chargesheet::common::child] env -C $dir TMPDIR=[file join $dir tmp] yosys-abc -f $tmp/abc.script 2>@1} text opts]} {
         set ec [dict get $opts -errorcode]
         switch -- [lindex $ec 0] {
             CHILDSTATUS { set rc [lindex $ec 2] }

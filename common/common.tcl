@@ -8,6 +8,11 @@ package provide chargesheet::common 0.1
 
 namespace eval ::chargesheet::common {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Progress lines (see progress_to): the channel ("" off), whether it is
+    # a terminal, the last decks line and the deck count it was printed at.
+    variable progress {chan "" tty 0 line "" at -1}
+    # Decks finished between two progress lines when not on a terminal.
+    variable progress_every 25
 }
 
 # root ?part ...? -- absolute path inside the repository.
@@ -79,10 +84,27 @@ proc ::chargesheet::common::write_file {path text} {
     return $path
 }
 
-# run_tool what cmd... -- exec a tool with stdout+stderr captured; a non-zero
-# exit is an error that names `what` and shows the tail of the output.
+# child -- the command prefix every tool is started with: util-linux
+# `setpriv --pdeathsig KILL`, so that the tool is killed when this process
+# ends, however it ends (Tcl cannot trap SIGINT or SIGTERM). The signal
+# survives the exec of the tools' wrapper scripts (magic, netgen, klayout,
+# yosys are shell scripts that exec the binary).
+proc ::chargesheet::common::child {} {
+    variable child
+    if {![info exists child]} {
+        if {[auto_execok setpriv] eq ""} {
+            throw {CHARGESHEET INPUT} "setpriv (util-linux) not found: tools/setup.sh installs it"
+        }
+        set child {setpriv --pdeathsig KILL}
+    }
+    return $child
+}
+
+# run_tool what cmd... -- exec a tool (as a child, see child) with
+# stdout+stderr captured; a non-zero exit is an error that names `what`
+# and shows the tail of the output.
 proc ::chargesheet::common::run_tool {what args} {
-    if {[catch {exec {*}$args 2>@1} out opts]} {
+    if {[catch {exec {*}[child] {*}$args 2>@1} out opts]} {
         set code [lindex [dict get $opts -errorcode] end]
         set tail [join [lrange [split $out \n] end-15 end] \n]
         return -code error "$what failed (exit $code): $tail"
@@ -148,4 +170,55 @@ proc ::chargesheet::common::includes_of {path} {
     }
     set includes_memo($key) $out
     return $out
+}
+
+# progress_to chan -- send the main job's progress lines to chan (stderr),
+# or nowhere (""). On a terminal the decks count is one line rewritten in
+# place (carriage return, no control codes); elsewhere every line is plain
+# text a log keeps. Result: the previous channel.
+proc ::chargesheet::common::progress_to {chan} {
+    variable progress
+    set old [dict get $progress chan]
+    set tty [expr {$chan ne "" && [dict exists [fconfigure $chan] -mode]}]
+    set progress [dict create chan $chan tty $tty line "" at -1]
+    return $old
+}
+
+# say text -- one progress line (a stage starting or ending).
+proc ::chargesheet::common::say {text} {
+    variable progress
+    set chan [dict get $progress chan]
+    if {$chan eq ""} return
+    if {[dict get $progress tty] && [dict get $progress line] ne ""} {
+        puts $chan ""
+        dict set progress line ""
+    }
+    puts $chan "chargesheet: $text"
+    flush $chan
+}
+
+# decks_progress asked hits ran running -- the decks count: asked so far,
+# served from the cache, run, running now. On a terminal the line is
+# rewritten at every call; elsewhere a line every progress_every decks
+# finished, and when all asked have finished.
+proc ::chargesheet::common::decks_progress {asked hits ran running} {
+    variable progress
+    variable progress_every
+    set chan [dict get $progress chan]
+    if {$chan eq ""} return
+    set done [expr {$hits + $ran}]
+    set line "decks $done/$asked done ($hits from the cache), $running running"
+    if {[dict get $progress tty]} {
+        set pad [expr {max(0, [string length [dict get $progress line]] - [string length $line])}]
+        puts -nonewline $chan "\rchargesheet: $line[string repeat { } $pad]"
+        dict set progress line $line
+    } elseif {$done != [dict get $progress at]
+              && ($done - max(0, [dict get $progress at]) >= $progress_every
+                  || ($done == $asked && $running == 0))} {
+        puts $chan "chargesheet: $line"
+        dict set progress at $done
+    } else {
+        return
+    }
+    flush $chan
 }

@@ -2,6 +2,7 @@
 # off models at a corner, every stage a gate.
 #
 #   signoff   layout, DRC (Magic full + KLayout), LVS (Netgen), R+C extraction
+#             (a cell failing DRC or LVS is stopped before extraction)
 #   measure   max_capacitance, NLDM and receiver tables on the kit's slew
 #             axis (a table per ngspice process), held sweep, Miller part,
 #             single pin capacitances, capacitance ranges
@@ -11,9 +12,11 @@
 #             receiver tables, timing_sense, max_capacitance, receiver
 #             replay under gate drivers, capacitance range, whole paths
 #
-# Results (figures and every gate) are returned as a dict and saved under
-# the build folder; `publish` copies the samples and the report into the
-# repository.
+# Each run works in a folder of its own, <build>/runs/<id> (runs.tcl), and
+# installs its results at the end into the corner's folder,
+# <build>/flow/<corner>, over the other cells' last results (install.tcl).
+# Results (figures and every gate) are returned as a dict; `publish`
+# copies the corner's samples and report into the repository.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -52,8 +55,11 @@ proc ::chargesheet::flow::design_for {cells} {
 
 # signoff name dir -- layout, DRC, LVS and R+C extraction of one cell, each
 # a gate, served from the sign-off cache when nothing it reads has changed
-# (cells::signoff_cached). Result: dict {layout {...} drc {...} lvs {...}
-# netlist PATH hit 0|1}.
+# (cells::signoff_cached); a cell that fails DRC or LVS is stopped before
+# extraction. The extracted netlist is kept by its own sha256 (netlist_store),
+# so that decks name the same path in every run folder and hit the cache.
+# Result: dict {layout {...} drc {...} lvs {...} netlist PATH|"" stopped
+# ""|WHY signoff_hit 0|1}.
 proc ::chargesheet::flow::signoff {name dir} {
     set so [::chargesheet::cells::signoff_cached $name -build $dir]
     set drc [dict get $so drc]
@@ -62,8 +68,24 @@ proc ::chargesheet::flow::signoff {name dir} {
     set lvs [dict get $so lvs]
     ::chargesheet::check::count_gate "$name Netgen LVS: not a unique match" [expr {![dict get $lvs match]}] 0
     ::chargesheet::check::count_gate "$name Netgen LVS: property errors" [dict get $lvs property_errors] 0
-    return [dict create layout [dict get $so layout] drc $drc lvs $lvs netlist [dict get $so pex] \
-        signoff_hit [dict get $so hit]]
+    set net [expr {[dict get $so pex] eq "" ? "" : [netlist_store [dict get $so pex]]}]
+    return [dict create layout [dict get $so layout] drc $drc lvs $lvs netlist $net \
+        stopped [dict get $so stopped] signoff_hit [dict get $so hit]]
+}
+
+# netlist_store path -- a copy of an extracted netlist at
+# <build>/cache/netlists/<sha256>/<tail>, written once (atomically);
+# result: its path.
+proc ::chargesheet::flow::netlist_store {path} {
+    set sum [dict get [::chargesheet::common::sha256_files [list $path]] $path]
+    set dir [::chargesheet::common::build cache netlists $sum]
+    set out [file join $dir [file tail $path]]
+    if {![file exists $out]} {
+        file mkdir $dir
+        file copy -force $path $out.[pid]
+        file rename -force $out.[pid] $out
+    }
+    return $out
 }
 
 # output_tables kit cell netlist to -- max_capacitance of output `to`, then
@@ -141,38 +163,98 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables]
 }
 
-# cell_run kit name -- sign-off and characterisation of one cell: {signoff
-# characterisation {signoff MS characterise MS}}.
-proc ::chargesheet::flow::cell_run {kit name} {
+# cell_run kit name dir -- sign-off of one cell in dir, then, unless it was
+# stopped there, its characterisation: {signoff characterisation|""
+# {signoff MS characterise MS}}.
+proc ::chargesheet::flow::cell_run {kit name dir} {
     set cell [::chargesheet::cells::describe $name]
     set t [clock milliseconds]
-    set so [signoff $name [::chargesheet::common::build cells $name]]
-    set ms [dict create signoff [expr {[clock milliseconds] - $t}]]
+    set so [signoff $name $dir]
+    set ms [dict create signoff [expr {[clock milliseconds] - $t}] characterise 0]
+    if {[dict get $so stopped] ne ""} {
+        ::chargesheet::common::say "sign-off $name FAILED ([dict get $so stopped]): stopped before extraction"
+        foreach g [::chargesheet::check::gates] {
+            if {[string match "$name *" [dict get $g name]] && ![dict get $g pass]} {
+                ::chargesheet::common::say "  [gate_row $g]"
+            }
+        }
+        return [list $so "" $ms]
+    }
+    ::chargesheet::common::say "sign-off $name passed[expr {[dict get $so signoff_hit] ? " (cached)" : ""}]; characterising"
     set t [clock milliseconds]
     set ch [characterise $kit $cell [dict get $so netlist] [dict get $so layout area]]
     dict set ms characterise [expr {[clock milliseconds] - $t}]
+    ::chargesheet::common::say "characterised $name"
     return [list $so $ch $ms]
 }
 
-# run ?-cells LIST? ?-corner C? -- the main job. Result: dict {corner kit
-# cells {NAME {...}} files {...} gates {...}}, also saved to
-# <build>/flow/<corner>/result.tcl.
+# defaults -- the main job's default options: dict {-cells LIST -corner C}
+# (the brief's default sample, spec/brief.tcl).
+proc ::chargesheet::flow::defaults {} {
+    set sample [dict get [::chargesheet::check::spec] default_sample]
+    return [dict create -cells [dict get $sample cells] -corner [lindex [dict get $sample corners] 0]]
+}
+
+# prepare args -- the main job's options, checked before any tool runs:
+# dict {cells LIST corner C kit KIT design DESIGN}. Every description is
+# read and validated, the kit's corner loaded and a design chosen; any error
+# here is the user's input (errorcode CHARGESHEET INPUT).
+proc ::chargesheet::flow::prepare {args} {
+    try {
+        set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner} {}]
+        if {[llength [dict get $a rest]]} {
+            return -code error "flow::run: unexpected argument [lindex [dict get $a rest] 0] (name cells with -cells)"
+        }
+        set o [dict merge [defaults] [dict get $a opts]]
+        set cells [dict get $o -cells]
+        if {![llength $cells]} { return -code error "flow::run: -cells names no cell" }
+        foreach name $cells { ::chargesheet::cells::describe $name }
+        set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
+        set design [design_for $cells]
+    } trap {CHARGESHEET INPUT} {msg opts} {
+        return -options $opts $msg
+    } on error {msg opts} {
+        return -code error -errorcode {CHARGESHEET INPUT} -errorinfo [dict get $opts -errorinfo] $msg
+    }
+    return [dict create cells $cells corner [dict get $o -corner] kit $kit design $design]
+}
+
+# run ?-cells LIST? ?-corner C? -- the main job, in a run folder of its own
+# (runs.tcl), installed into the corner's folder at the end (install.tcl).
+# Result: dict {corner kit cells {NAME {...}} files {...} gates {...}
+# run {id dir} installed {dir result}}, also saved to the run folder's
+# result.tcl; the corner's merged result is in installed's.
 proc ::chargesheet::flow::run {args} {
+    set p [prepare {*}$args]
+    set run [run_open [dict get $p corner]]
+    if {[llength [dict get $run cleaned]]} {
+        ::chargesheet::common::say "removed [llength [dict get $run cleaned]] old run folder(s): [join [dict get $run cleaned] {, }]"
+    }
+    ::chargesheet::common::say "run [dict get $run id]: [join [dict get $p cells] {, }] at [dict get $p corner]"
+    set before [::chargesheet::pool::configure -rundir [dict get $run dir]]
+    try {
+        set result [run_in $run $p]
+    } on error {msg opts} {
+        run_close $run error
+        return -options $opts $msg
+    } finally {
+        ::chargesheet::pool::configure {*}$before
+    }
+    run_close $run ok
+    return $result
+}
+
+# run_in run prepared -- the main job's stages in the run's folder.
+proc ::chargesheet::flow::run_in {run p} {
     variable library
-    set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner} {}]
-    set spec [source [::chargesheet::common::root spec brief.tcl]]
-    set o [dict merge [dict create -cells [dict get $spec default_sample cells] -corner tt] [dict get $a opts]]
-    set corner [dict get $o -corner]
-    # Every description is read and validated before any tool runs.
-    foreach name [dict get $o -cells] { ::chargesheet::cells::describe $name }
-    set design [design_for [dict get $o -cells]]
+    set corner [dict get $p corner]
+    set kit [dict get $p kit]
     ::chargesheet::check::gates -clear
     ::chargesheet::pool::stats -reset
     set t0 [clock milliseconds]
-    set seconds [dict create]
-    set kit [::chargesheet::kit::load -corner $corner]
+    set seconds [dict create signoff 0 characterise 0 write 0 checks 0]
     set lc [dict get $kit header default_operating_conditions]
-    set out [::chargesheet::common::build flow $corner]
+    set out [file join [dict get $run dir] flow]
     file mkdir $out
 
     # Cells side by side: one cell's sign-off overlaps the characterisation
@@ -180,19 +262,61 @@ proc ::chargesheet::flow::run {args} {
     set cells [dict create]
     set chars {}
     set from [llength [::chargesheet::check::gates]]
-    set got [::chargesheet::pool::together [lmap name [dict get $o -cells] {
-        list ::chargesheet::flow::cell_run $kit $name
+    set got [::chargesheet::pool::together [lmap name [dict get $p cells] {
+        list ::chargesheet::flow::cell_run $kit $name [file join [dict get $run dir] cells $name]
     }]]
     ::chargesheet::check::order_gates $from
-    foreach name [dict get $o -cells] r $got {
+    foreach name [dict get $p cells] r $got {
         lassign $r so ch ms
         dict for {k v} $ms { dict incr seconds $k $v }
-        lappend chars [dict get $ch char]
-        dict set cells $name [dict merge $so $ch]
+        dict set cells $name [dict merge $so [dict create run [dict get $run id]]]
+        if {$ch ne ""} {
+            lappend chars [dict get $ch char]
+            dict set cells $name [dict merge [dict get $cells $name] $ch]
+        }
     }
+    set result [dict create corner $corner kit [dict remove $kit header models] library $library \
+        run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {}]
+    set made [lmap c $chars { dict get $c name }]
+    set design ""
+    if {[llength $made]} {
+        if {[catch {design_for $made} design]} {
+            ::chargesheet::check::count_gate "design: cells left after sign-off that a design of flow/designs fits" 0 1 $design
+            set design ""
+        }
+    }
+    if {$design ne ""} {
+        ::chargesheet::common::say "writing Liberty, Verilog and SDF; Yosys, OpenSTA and Icarus read them"
+        set t [clock milliseconds]
+        set result [dict merge $result [write_models $kit $chars $design $out]]
+        dict set seconds write [expr {[clock milliseconds] - $t}]
+        ::chargesheet::common::say "independent checks of [join $made {, }] and whole paths of [dict get $design top]"
+        set t [clock milliseconds]
+        set result [checks $result $kit $design $out]
+        dict set seconds checks [expr {[clock milliseconds] - $t}]
+    }
+    dict set seconds total [expr {[clock milliseconds] - $t0}]
+    # Milliseconds above; seconds in the result.
+    dict set result seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
+    dict set result pool [::chargesheet::pool::stats]
+    dict set result gates [::chargesheet::check::gates]
+    ::chargesheet::common::say "installing into [corner_dir $corner]"
+    set result [install $result $kit]
+    ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
+    ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
+    set bad [llength [failed_gates [dict get $result gates]]]
+    ::chargesheet::common::say "done: [llength [dict get $result gates]] gates, $bad failed\
+        ([expr {[dict get $seconds total] / 1000}] s)"
+    return $result
+}
 
-    # Liberty: one file per cell and the merged library; read back for checks.
-    set t [clock milliseconds]
+# write_models kit chars design out -- per-cell and merged Liberty (read
+# back for the checks), Verilog models, the design mapped by Yosys and its
+# SDF, each read by its tools (gates). Result: dict {files {...} written
+# LIB design TOP mapping {...} lib PATH netlist PATH}.
+proc ::chargesheet::flow::write_models {kit chars design out} {
+    variable library
+    set lc [dict get $kit header default_operating_conditions]
     set files [dict create]
     set texts {}
     foreach ch $chars {
@@ -213,43 +337,49 @@ proc ::chargesheet::flow::run {args} {
     }
 
     # Verilog models, Yosys mapping, SDF; OpenSTA and Icarus read them.
+    set top [dict get $design top]
     set models [::chargesheet::common::write_file [file join $out "${library}.v"] \
         [::chargesheet::write::verilog $chars]]
     dict set files verilog $models
-    set map [::chargesheet::check::yosys_map [dict get $design verilog] [dict get $design top] $lib \
+    set map [::chargesheet::check::yosys_map [dict get $design verilog] $top $lib \
         -build [file join $out yosys]]
-    ::chargesheet::check::count_gate "Yosys maps [dict get $design top] onto $library: unmapped cells" \
+    ::chargesheet::check::count_gate "Yosys maps $top onto $library: unmapped cells" \
         [dict get $map unmapped] 0
     dict set files mapped [dict get $map netlist]
-    set sdf [::chargesheet::write::sdf $kit [dict get $map netlist] [dict get $design top] $lib \
+    set sdf [::chargesheet::write::sdf $kit [dict get $map netlist] $top $lib \
         [dict get $design sdc] -build [file join $out sdf_sta]]
-    set sdffile [::chargesheet::common::write_file [file join $out "[dict get $design top]__$lc.sdf"] [dict get $sdf text]]
+    set sdffile [::chargesheet::common::write_file [file join $out "${top}__$lc.sdf"] [dict get $sdf text]]
     dict set files sdf $sdffile
-    set r [::chargesheet::check::sta_read $lib -verilog [dict get $map netlist] -top [dict get $design top] \
+    set r [::chargesheet::check::sta_read $lib -verilog [dict get $map netlist] -top $top \
         -sdc [dict get $design sdc] -sdf $sdffile -build [file join $out sta_sdf]]
     ::chargesheet::check::count_gate "OpenSTA read_sdf [file tail $sdffile]: warnings + errors" \
         [expr {[dict get $r warnings] + [dict get $r errors]}] 0
     ::chargesheet::check::count_gate "OpenSTA read_sdf [file tail $sdffile]: unannotated arcs" \
         [dict get $r unannotated] 0
-    set ic [::chargesheet::check::icarus_vs_sdf [dict get $map netlist] $models $sdffile \
-        [dict get $design top] -build [file join $out icarus]]
+    set ic [::chargesheet::check::icarus_vs_sdf [dict get $map netlist] $models $sdffile $top \
+        -build [file join $out icarus]]
     ::chargesheet::check::count_gate "Icarus -gspecify path delays that differ from the SDF ([dict get $ic compared] paths)" \
         [dict get $ic mismatches] 0
+    return [dict create files $files written $written design $top mapping [dict remove $map log netlist]]
+}
 
-    dict set seconds write [expr {[clock milliseconds] - $t}]
-    set t [clock milliseconds]
-    # Independent simulations of every written entry type, per cell, side by
-    # side on the pool's workers (gates put back in script order after).
+# checks result kit design out -- independent simulations of every written
+# entry type, per cell, and the design's whole paths, side by side on the
+# pool's workers (gates put back in script order after). Result: result
+# with each cell's check runs and the paths.
+proc ::chargesheet::flow::checks {result kit design out} {
+    set written [dict get $result written]
     set netlists [dict create]
     set scripts {}
     set plan {}
-    foreach name [dict keys $cells] {
+    dict for {name c} [dict get $result cells] {
+        if {![dict exists $c char]} continue
         set cell [::chargesheet::cells::describe $name]
-        set net [dict get $cells $name netlist]
+        set net [dict get $c netlist]
         dict set netlists $name $net
         set w [written_cell $written $name]
         set config [dict get $written char_config]
-        set rc [dict get $cells $name receiver]
+        set rc [dict get $c receiver]
         set loads [dict map {p d} $rc { dict get $d rep load }]
         foreach {key script} [list \
                 - [list ::chargesheet::check::ac_held $kit $cell $net $rc $config] \
@@ -263,36 +393,27 @@ proc ::chargesheet::flow::run {args} {
         }
     }
     set from [llength [::chargesheet::check::gates]]
-    lappend scripts [list ::chargesheet::check::path_check $kit $lib [dict get $map netlist] \
-        [dict get $design top] [dict get $design sdc] $netlists -build [file join $out path]]
+    lappend scripts [list ::chargesheet::check::path_check $kit [dict get $result files library] \
+        [dict get $result files mapped] [dict get $design top] [dict get $design sdc] $netlists \
+        -build [file join $out path]]
     set got [::chargesheet::pool::together $scripts]
     ::chargesheet::check::order_gates $from
     foreach p $plan r [lrange $got 0 end-1] {
         lassign $p name key
         switch -- $key {
-            replay { dict set cells $name replay [dict get $r runs] }
-            points { dict set cells $name points [dict get $r points] }
+            replay { dict set result cells $name replay [dict get $r runs] }
+            points { dict set result cells $name points [dict get $r points] }
             receiver {
-                dict set cells $name receiver_replay [dict get $r receiver_replay]
-                dict set cells $name range_check [dict get $r range_check]
+                dict set result cells $name receiver_replay [dict get $r receiver_replay]
+                dict set result cells $name range_check [dict get $r range_check]
             }
-            rc_limited { dict set cells $name rc_limited [dict get $r rows] }
+            rc_limited { dict set result cells $name rc_limited [dict get $r rows] }
         }
     }
     set path [lindex $got end]
-    dict set seconds checks [expr {[clock milliseconds] - $t}]
-    dict set seconds total [expr {[clock milliseconds] - $t0}]
-    # Milliseconds above; seconds in the result.
-    set seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
-    set result [dict create corner $corner kit [dict remove $kit header models] \
-        library $library cells $cells files $files paths [dict get $path paths] \
-        path_summary [dict get $path summary] design [dict get $design top] \
-        mapping [dict remove $map log netlist] \
-        seconds $seconds pool [::chargesheet::pool::stats] \
-        gates [::chargesheet::check::gates]]
-    ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
-    ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
-    return $result
+    dict set result paths [dict get $path paths]
+    dict set result path_summary [dict get $path summary]
+    return [dict remove $result written]
 }
 
 # receiver_checks kit cell netlist written -- the receiver replay, then the
@@ -312,13 +433,15 @@ proc ::chargesheet::flow::written_cell {written name} {
     return -code error "cell $name: not in the written Liberty"
 }
 
-# load ?-corner C? -- the saved result of the last run at a corner.
+# load ?-corner C? -- the corner's merged result: the last result of every
+# cell run at that corner (install.tcl).
 proc ::chargesheet::flow::load {args} {
     set a [::chargesheet::common::parse_key_args flow::load $args {-corner} {}]
     set corner [dict get [dict merge {-corner tt} [dict get $a opts]] -corner]
-    set f [::chargesheet::common::build flow $corner result.tcl]
-    if {![file exists $f]} {
-        return -code error "flow: no result at $f (run `tclsh bin/chargesheet run` first)"
+    set r [installed_result $corner]
+    if {$r eq ""} {
+        throw {CHARGESHEET INPUT} "flow: no result at corner $corner in [corner_dir $corner]\
+            (run `tclsh bin/chargesheet run -corner $corner` first)"
     }
-    return [lindex [::chargesheet::common::read_file $f] 0]
+    return $r
 }

@@ -78,6 +78,10 @@ proc ::chargesheet::flow::report {result args} {
             [dict get $lay width] [dict get $lay height] [dict get $lay area] \
             [dict get $c drc magic] [dict get $c drc klayout] \
             [expr {[dict get $c lvs pass] ? "unique match, no property errors" : "FAILED"}]] ""
+        if {![dict exists $c char]} {
+            lappend L "**Stopped before extraction: [dict get $c stopped].** No models." ""
+            continue
+        }
         lappend L {*}[receiver_section $result $name]
         lappend L "!\[Miller map of $name\](miller_$name.svg)" ""
         if {$detail} { lappend L {*}[receiver_tables $result $name] }
@@ -105,7 +109,7 @@ proc ::chargesheet::flow::report {result args} {
                 [expr {[dict get $m slew] * 1e9}]] ""
         }
     }
-    lappend L {*}[design_lines $result]
+    if {[dict get $result design] ne ""} { lappend L {*}[design_lines $result] }
     lappend L "" "## Gates" ""
     lappend L "| gate | figure | reference | error | limit | result |" "|---|---|---|---|---|---|"
     foreach g $gates { lappend L [gate_row $g] }
@@ -187,21 +191,41 @@ proc ::chargesheet::flow::replay_svg {result cell} {
         -xlabel "time (ps)" -ylabel "driven node (V)"]
 }
 
-# publish result -- copy what the repository keeps: per-cell Liberty and
-# extracted netlist to samples/, the report and SVG to reports/.
-proc ::chargesheet::flow::publish {result} {
-    file copy -force [dict get $result files library] \
-        [::chargesheet::common::root samples [file tail [dict get $result files library]]]
-    foreach {name f} [dict get $result files liberty] {
-        file copy -force $f [::chargesheet::common::root samples [file tail $f]]
-        file copy -force [dict get $result cells $name netlist] \
-            [::chargesheet::common::root samples $name.pex.spice]
+# publish result ?-dir DIR? -- copy what the repository keeps from a
+# corner's merged result (load): every cell's Liberty and extracted
+# netlist and the merged library to samples/, the report and SVGs to
+# reports/, under DIR (default: the repository). Refused, with an error
+# naming the gates and nothing copied, when a gate failed that UNMET.md
+# does not list, or when no cell has models.
+proc ::chargesheet::flow::publish {result args} {
+    set a [::chargesheet::common::parse_key_args flow::publish $args {-dir} {}]
+    set root [dict get [dict merge [dict create -dir [::chargesheet::common::root]] [dict get $a opts]] -dir]
+    set failed [failed_gates [dict get $result gates]]
+    if {[llength $failed]} {
+        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: [llength $failed] gate(s) failed\
+            ([join [lmap g [lrange $failed 0 2] { dict get $g name }] {; }][expr {[llength $failed] > 3 ? "; ..." : ""}])"
     }
-    ::chargesheet::common::write_file [::chargesheet::common::root reports spine.md] [report $result]
-    set first [lindex [dict keys [dict get $result cells]] 0]
-    ::chargesheet::common::write_file [::chargesheet::common::root reports replay.svg] [replay_svg $result $first]
-    foreach name [dict keys [dict get $result cells]] {
-        ::chargesheet::common::write_file [::chargesheet::common::root reports miller_$name.svg] \
-            [miller_svg $result $name]
+    set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
+    if {![llength $made] || ![dict exists $result files library]} {
+        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: no cell has models"
     }
+    set copied {}
+    file mkdir [file join $root samples] [file join $root reports]
+    lappend copied [file join $root samples [file tail [dict get $result files library]]]
+    file copy -force [dict get $result files library] [lindex $copied end]
+    foreach name $made {
+        set f [dict get $result files liberty $name]
+        lappend copied [file join $root samples [file tail $f]]
+        file copy -force $f [lindex $copied end]
+        lappend copied [file join $root samples $name.pex.spice]
+        file copy -force [dict get $result cells $name netlist] [lindex $copied end]
+    }
+    lappend copied [::chargesheet::common::write_file [file join $root reports spine.md] [report $result]]
+    lappend copied [::chargesheet::common::write_file [file join $root reports replay.svg] \
+        [replay_svg $result [lindex $made 0]]]
+    foreach name $made {
+        lappend copied [::chargesheet::common::write_file [file join $root reports miller_$name.svg] \
+            [miller_svg $result $name]]
+    }
+    return $copied
 }

@@ -91,8 +91,10 @@ proc ::chargesheet::kit::load {args} {
     check_rc $models [dict get $c rc] "kit $kit corner $corner"
     dict set models files [closure [dict get $models includes]]
 
+    # liberty_in_kit: where the Liberty lies under PDK_ROOT, for files
+    # that must name no path of this machine.
     set result [dict create kit $kit corner $corner rc [dict get $c rc] \
-                    liberty $liberty]
+                    liberty $liberty liberty_in_kit [string range $liberty [string length $pdk_root/] end]]
     set result [dict merge $result $lib [dict create models $models]]
     set memo(load,$mkey) $result
     return $result

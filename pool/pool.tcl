@@ -31,6 +31,26 @@ namespace eval ::chargesheet::pool {
     # `setseed N` in its text.
     variable random_re {(?i)\m(agauss|gauss|aunif|unif)\s*\(|\mmc_(mm|pr)_switch\s*=\s*1\M}
     variable seed_re {(?i)^[ \t]*(\.options?[ \t].*\mseed[ \t]*=[ \t]*\d+|setseed[ \t]+\d+)}
+    # This process's settings (see configure).
+    variable config {rundir ""}
+}
+
+# configure ?-rundir DIR? -- this process's pool settings: -rundir is the
+# run folder of calls that give none (the main job gives its own run
+# folder, so that two runs on one build folder share only the cache; ""
+# restores the default, <build>/run). Result: the previous settings, as
+# options.
+proc ::chargesheet::pool::configure {args} {
+    variable config
+    set a [::chargesheet::common::parse_key_args pool::configure $args {-rundir} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "pool::configure: unexpected arguments [dict get $a rest]"
+    }
+    set old [dict create -rundir [dict get $config rundir]]
+    dict for {k v} [dict get $a opts] {
+        dict set config [string range $k 1 end] [expr {$v eq "" ? "" : [file normalize $v]}]
+    }
+    return $old
 }
 
 # The rest of the package (pkgIndex.tcl sources it): workers.tcl (the
@@ -59,7 +79,7 @@ proc ::chargesheet::pool::spiceinit {} {
 proc ::chargesheet::pool::version {} {
     variable memo
     if {![info exists memo(version)]} {
-        if {[catch {exec ngspice -v 2>@1} out]} {
+        if {[catch {exec {*}[::chargesheet::common::child] ngspice -v 2>@1} out]} {
             return -code error "pool: `ngspice -v` failed: $out"
         }
         if {![regexp -line {^.*ngspice-\S+.*$} $out line]} {
@@ -88,7 +108,7 @@ proc ::chargesheet::pool::last_run {} {
 #     outputs: files the deck writes in its run folder (e.g. wave.dat).
 #     points: a batched deck's point labels, in the order it runs them.
 #   Defaults: workers from spec/brief.tcl, cache [common::build cache],
-#   rundir [common::build run].
+#   rundir the configured one (configure) or [common::build run].
 # Result: dict NAME -> {measures {name value ...} sequence {name value ...}
 #   hit 0|1 corrupt 0|1 key SHA deck_path PATH worker wI|"" files {out text ...}
 #   ?points {{name value ...} ...}?}
@@ -111,9 +131,12 @@ proc ::chargesheet::pool::run {jobs args} {
     if {[llength [dict get $a rest]]} {
         return -code error "pool::run: unexpected arguments [dict get $a rest]"
     }
+    variable config
+    set rundir [dict get $config rundir]
+    if {$rundir eq ""} { set rundir [::chargesheet::common::build run] }
     set o [dict merge [dict create -workers [dict get [settings] workers] \
                            -cache [::chargesheet::common::build cache] \
-                           -rundir [::chargesheet::common::build run]] [dict get $a opts]]
+                           -rundir $rundir] [dict get $a opts]]
     set workers [dict get $o -workers]
     if {![string is integer -strict $workers] || $workers < 1} {
         return -code error "pool::run: -workers must be a positive integer, not \"$workers\""
@@ -168,6 +191,7 @@ proc ::chargesheet::pool::run {jobs args} {
         if {$status eq "ok" && [lsort [dict keys [dict get $payload files]]]
                 eq [lsort [dict get $job outputs]]} {
             dict set r hit 1
+            resolved $key hit
             foreach k {measures sequence files} { dict set r $k [dict get $payload $k] }
             if {[dict exists $job points]} {
                 dict set r points [lindex [split_points [dict get $payload sequence] \
@@ -183,6 +207,7 @@ proc ::chargesheet::pool::run {jobs args} {
         dict set results $name $r
     }
 
+    progress
     # Run the misses on the shared workers (see together).
     set token [incr counter]
     upvar #0 ::chargesheet::pool::run$token R

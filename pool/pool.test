@@ -305,6 +305,21 @@ test pool-defaults {default cache and run folders are under the build folder} -s
     set ::env(CHARGESHEET_BUILD) $saved
 } -result [list [file join $tmp defaults run decks a.sp] 1 2]
 
+test pool-configure {configure -rundir is the run folder of calls that give none (a main job's own); "" restores the default} -setup {
+    set saved [expr {[info exists ::env(CHARGESHEET_BUILD)] ? $::env(CHARGESHEET_BUILD) : ""}]
+    set ::env(CHARGESHEET_BUILD) [file join $tmp configured]
+    file delete -force $::env(CHARGESHEET_BUILD)
+} -body {
+    set before [::chargesheet::pool::configure -rundir [file join $tmp configured myrun]]
+    set a [dict get [::chargesheet::pool::run [list [rc_job a 1k]]] a deck_path]
+    set mine [::chargesheet::pool::configure {*}$before]
+    set b [dict get [::chargesheet::pool::run [list [rc_job b 2k]]] b deck_path]
+    list $before $mine $a $b
+} -cleanup {
+    set ::env(CHARGESHEET_BUILD) $saved
+} -result [list {-rundir {}} [list -rundir [file join $tmp configured myrun]] \
+    [file join $tmp configured myrun decks a.sp] [file join $tmp configured run decks b.sp]]
+
 test pool-err-include {a deck including a file not in models is refused} -body {
     set kit [::chargesheet::kit::load]
     set job [inv_job inv $kit 2f]

@@ -11,6 +11,10 @@ namespace eval ::chargesheet::pool {
     variable slots [dict create]
     variable stats {}
     variable asked [dict create]
+    # Keys asked for since the last reset that are resolved: key -> hit
+    # (from the cache) or ran (a run ended); and how many were hits.
+    variable resolved [dict create]
+    variable nhits 0
 }
 
 # together scripts -- run Tcl scripts (each a list: a command and its
@@ -69,14 +73,40 @@ proc ::chargesheet::pool::together {scripts} {
 proc ::chargesheet::pool::stats {args} {
     variable stats
     variable asked
+    variable resolved
+    variable nhits
     if {$args eq "-reset"} {
         set stats {}
         set asked [dict create]
+        set resolved [dict create]
+        set nhits 0
         return
     }
     if {![info exists asked]} { set asked [dict create] }
     return [dict create jobs $stats decks [dict size $asked] names [lsort [dict values $asked]] \
         slots [dict get [settings] workers]]
+}
+
+# resolved key how -- a deck asked for is resolved (hit or ran), for the
+# progress count.
+proc ::chargesheet::pool::resolved {key how} {
+    variable resolved
+    variable nhits
+    if {[dict exists $resolved $key]} return
+    dict set resolved $key $how
+    if {$how eq "hit"} { incr nhits }
+}
+
+# progress -- the decks count on the main job's progress line
+# (common::decks_progress): asked, from the cache, run, running now.
+proc ::chargesheet::pool::progress {} {
+    variable asked
+    variable resolved
+    variable nhits
+    variable slots
+    if {![info exists asked]} { set asked [dict create] }
+    ::chargesheet::common::decks_progress [dict size $asked] $nhits \
+        [expr {[dict size $resolved] - $nhits}] [dict size $slots]
 }
 
 # busy stats -- the busy fraction of a stats dict: the jobs' time over
@@ -166,7 +196,8 @@ proc ::chargesheet::pool::start {token w} {
     ::chargesheet::common::write_file [file join $dir deck.sp] [dict get $job deck]
     set R(w$w,job) $job
     set R(w$w,log) ""
-    if {[catch {open |[list env -C $dir ngspice -b deck.sp < /dev/null 2>@1] r} chan]} {
+    if {[catch {open |[list {*}[::chargesheet::common::child] env -C $dir ngspice -b deck.sp \
+            < /dev/null 2>@1] r} chan]} {
         return -code error "job [dict get $job name]: could not start ngspice: $chan"
     }
     fconfigure $chan -blocking 0 -translation auto -encoding iso8859-1
@@ -216,6 +247,8 @@ proc ::chargesheet::pool::finish {token w status} {
         lappend R(errors) "pool: job [dict get $job name]: $err"
         set R(stop) 1
     }
+    resolved [dict get $job key] ran
+    progress
     ended $token
     dispatch
 }

@@ -176,6 +176,24 @@ if {!$rc} {
             expr {double([dict get $c $k])}
         }
     } -result {0.0 50.0 50.0 80.0 50.0 100.0 20.0 50.0}
+
+    # Last: a run of cs_inv_1 alone installs into the same corner.
+    test keep-other-cells {-cells cs_inv_1 updates cs_inv_1 in the corner's merged library and keeps the other cells' last results, value for value} -body {
+        set one [::chargesheet::flow::run -cells cs_inv_1]
+        set m [::chargesheet::flow::load]
+        set merged [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $m files library]]]
+        set full [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
+        set diffs {}
+        foreach name [dict keys [dict get $result cells]] {
+            set d [::chargesheet::write::diff_cells [::chargesheet::flow::written_cell $full $name] \
+                [::chargesheet::flow::written_cell $merged $name]]
+            if {$d ne ""} { lappend diffs "$name: $d" }
+        }
+        list [lsort [dict keys [dict get $m cells]]] [lsort [lmap c [dict get $merged cells] { dict get $c name }]] \
+            [expr {[dict get $m cells cs_inv_1 run] eq [dict get $one run id]}] \
+            [lsort -unique [lmap n {cs_inv_8 cs_nand3_1 cs_aoi22_1} { expr {[dict get $m cells $n run] eq [dict get $result run id]} }]] \
+            [dict get $m design] $diffs
+    } -result {{cs_aoi22_1 cs_inv_1 cs_inv_8 cs_nand3_1} {cs_aoi22_1 cs_inv_1 cs_inv_8 cs_nand3_1} 1 1 chain {}}
 }
 
 cleanupTests

@@ -113,7 +113,9 @@ proc ::chargesheet::write::liberty {lib} {
 
     set out "/* $libname: written by chargesheet (write/liberty.tcl).\n"
     if {[dict exists $kit liberty]} {
-        append out "   Header copied from [dict get $kit liberty]"
+        set from [expr {[dict exists $kit liberty_in_kit]
+            ? "\$PDK_ROOT/[dict get $kit liberty_in_kit]" : [file tail [dict get $kit liberty]]}]
+        append out "   Header copied from $from"
         if {[dict exists $kit corner]} { append out ", corner [dict get $kit corner]" }
         append out ".\n"
     }

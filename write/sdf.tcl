@@ -24,7 +24,7 @@ proc ::chargesheet::write::run_sta {what script args} {
     set path [file join $dir sta_script.tcl]
     ::chargesheet::common::write_file $path $script
     set rc 0
-    if {[catch {exec sta -no_init -no_splash -exit $path 2>@1} log opts]} {
+    if {[catch {exec {*}[::chargesheet::common::child] sta -no_init -no_splash -exit $path 2>@1} log opts]} {
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] ne "CHILDSTATUS"} {
             return -code error "$what: cannot run sta: $log"

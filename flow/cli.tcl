@@ -1,0 +1,185 @@
+# cli.tcl -- the command line of bin/chargesheet (part of chargesheet::flow,
+# sourced by pkgIndex.tcl): subcommands, their options with defaults, the
+# exit status, and errors as one line (the stack with -debug).
+
+package require Tcl 8.6
+package require chargesheet::common
+
+namespace eval ::chargesheet::flow {
+    # Exit statuses (also in the help text).
+    variable exit_codes {ok 0 failed 1 input 2 error 3}
+    # Subcommand -> {options {NAME {value|flag HELP}} help TEXT}.
+    variable commands {
+        run {
+            help "layout, sign-off, characterisation, Liberty, Verilog, SDF, checks and report of\
+                  a sample of cells at a corner, in a run folder of its own; installed into\
+                  the corner's folder, where the corner's other cells keep their last results"
+            options {
+                -cells       {value "cells to run, a Tcl list"}
+                -corner      {value "corner of the kit"}
+                -publish     {flag "copy the corner's samples and report into the repository\
+                                    (refused when a gate failed)"}
+                -publish_dir {value "where -publish copies to" "the repository"}
+                -quiet       {flag "no progress lines on stderr"}
+                -debug       {flag "show the Tcl stack of an error"}
+            }
+        }
+        report {
+            help "the corner's last results: every gate, the run that wrote each cell and\
+                  where the files are"
+            options {
+                -corner {value "corner of the kit"}
+                -debug  {flag "show the Tcl stack of an error"}
+            }
+        }
+        help {
+            help "this text (also -h, --help)"
+            options {}
+        }
+    }
+}
+
+# help_text -- the help: subcommands, options with their defaults, exit
+# statuses, environment.
+proc ::chargesheet::flow::help_text {} {
+    variable commands
+    set defaults [defaults]
+    set L [list "chargesheet: pin-capacitance datasheets and timing models of the chargesheet cells on sky130A" "" \
+        "usage: tclsh bin/chargesheet SUBCOMMAND ?OPTION ...?" "" "subcommands:"]
+    dict for {cmd d} $commands {
+        lappend L [format "  %-8s %s" $cmd [regsub -all {\s+} [dict get $d help] " "]]
+        dict for {opt o} [dict get $d options] {
+            lassign $o kind text default
+            if {$default eq "" && [dict exists $defaults $opt]} { set default [dict get $defaults $opt] }
+            set arg [expr {$kind eq "value" ? " [string toupper [string range $opt 1 end]]" : ""}]
+            set text [regsub -all {\s+} $text " "]
+            if {$default ne ""} { append text " (default: $default)" }
+            if {$opt eq "-corner"} { append text " (known: [join [known_corners] {, }])" }
+            lappend L [format "      %-25s %s" $opt$arg $text]
+        }
+    }
+    lappend L "" "exit status: 0 every gate passes (or fails on a figure UNMET.md lists), 1 a gate failed," \
+        "2 a usage or input error (one line on stderr), 3 the run stopped on a tool or simulator error." \
+        "" "environment: PDK_ROOT (the kit), CHARGESHEET_BUILD (build folder, default <repository>/build)," \
+        "CHARGESHEET_CELL_PATH (colon-separated folders of more cells, <name>/cell.tcl)."
+    return [join $L \n]
+}
+
+# known_corners -- the corners -corner accepts (kit/corners.tcl).
+proc ::chargesheet::flow::known_corners {} {
+    return [dict keys [::chargesheet::kit::corners]]
+}
+
+# cli_options cmd argv -- a subcommand's options as a dict (flags 0/1), or
+# a usage error (CHARGESHEET USAGE) naming what is wrong.
+proc ::chargesheet::flow::cli_options {cmd argv} {
+    variable commands
+    set opts [dict get $commands $cmd options]
+    set keys [lmap {k o} $opts { expr {[lindex $o 0] eq "value" ? $k : [continue]} }]
+    set flags [lmap {k o} $opts { expr {[lindex $o 0] eq "flag" ? $k : [continue]} }]
+    if {[catch {::chargesheet::common::parse_key_args "chargesheet $cmd" $argv $keys $flags} a]} {
+        throw {CHARGESHEET USAGE} $a
+    }
+    if {[llength [dict get $a rest]]} {
+        set hint [expr {$cmd eq "run" ? " (name cells with -cells)" : ""}]
+        throw {CHARGESHEET USAGE} "chargesheet $cmd: unexpected argument [lindex [dict get $a rest] 0]$hint"
+    }
+    return [dict get $a opts]
+}
+
+# main argv -- run the command line; result: the exit status. Output:
+# the gate table on stdout, progress and errors on stderr.
+proc ::chargesheet::flow::main {argv} {
+    variable commands
+    variable exit_codes
+    set debug [expr {"-debug" in $argv}]
+    set cmd [lindex $argv 0]
+    if {$cmd in {"" -h --help help}} {
+        puts [help_text]
+        return [expr {$cmd eq "" ? [dict get $exit_codes input] : 0}]
+    }
+    try {
+        if {![dict exists $commands $cmd]} {
+            throw {CHARGESHEET USAGE} "chargesheet: unknown subcommand \"$cmd\" (known: [join [dict keys $commands] {, }]; see --help)"
+        }
+        set o [cli_options $cmd [lrange $argv 1 end]]
+        return [cli_$cmd $o]
+    } trap {CHARGESHEET USAGE} {msg} {
+        puts stderr $msg
+        return [dict get $exit_codes input]
+    } trap {CHARGESHEET INPUT} {msg opts} {
+        puts stderr "chargesheet $cmd: $msg"
+        if {$debug} { puts stderr [dict get $opts -errorinfo] }
+        return [dict get $exit_codes input]
+    } trap {CHARGESHEET FAILED} {msg} {
+        puts stderr "chargesheet $cmd: $msg"
+        return [dict get $exit_codes failed]
+    } on error {msg opts} {
+        puts stderr "chargesheet $cmd: stopped on an error: $msg"
+        if {$debug} { puts stderr [dict get $opts -errorinfo] } else { puts stderr "(-debug shows where)" }
+        return [dict get $exit_codes error]
+    }
+}
+
+# cli_run opts -- `run`: the main job, its gate table, -publish.
+proc ::chargesheet::flow::cli_run {o} {
+    variable exit_codes
+    if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
+    set args {}
+    foreach k {-cells -corner} { if {[dict exists $o $k]} { lappend args $k [dict get $o $k] } }
+    set r [run {*}$args]
+    set status [print_gates [dict get $r gates]]
+    if {[dict get $o -publish]} {
+        if {$status != 0} {
+            throw {CHARGESHEET FAILED} "publish refused: this run's gates failed"
+        }
+        set pargs [expr {[dict exists $o -publish_dir] ? [list -dir [dict get $o -publish_dir]] : {}}]
+        set copied [publish [installed_result [dict get $r corner]] {*}$pargs]
+        puts "published [llength $copied] files"
+    }
+    return $status
+}
+
+# cli_report opts -- `report`: the corner's merged result.
+proc ::chargesheet::flow::cli_report {o} {
+    set r [load {*}[expr {[dict exists $o -corner] ? [list -corner [dict get $o -corner]] : {}}]]
+    set status [print_gates [dict get $r gates]]
+    puts ""
+    puts "Corner [dict get $r corner], installed in [dict get $r installed dir]:"
+    dict for {name c} [dict get $r cells] {
+        set what [expr {[dict exists $c char] ? "models" : "stopped at sign-off: [dict get $c stopped]"}]
+        puts "  $name: $what (run [dict get $c run])"
+    }
+    dict for {k v} [dict get $r files] {
+        if {$k eq "liberty"} {
+            dict for {n f} $v { puts "  Liberty of $n: $f" }
+        } else {
+            puts "  $k: $v"
+        }
+    }
+    puts "  result: [dict get $r installed result]"
+    puts "  report: [file join [dict get $r installed dir] report.md]"
+    puts "  last run folder (decks, logs, failed decks): [dict get $r run dir]"
+    return $status
+}
+
+# print_gates gates -- the gate table and its summary line on stdout;
+# result: the exit status (failed when a gate fails that UNMET.md does not
+# list).
+proc ::chargesheet::flow::print_gates {gates} {
+    variable exit_codes
+    set unmet [::chargesheet::check::unmet]
+    puts "| gate | figure | reference | error | limit | result |"
+    puts "|---|---|---|---|---|---|"
+    set bad 0
+    set listed 0
+    foreach g $gates {
+        if {![dict get $g pass]} {
+            incr bad
+            if {[::chargesheet::check::unmet_row $g $unmet] ne ""} { incr listed }
+        }
+        puts [gate_row $g]
+    }
+    puts "[llength $gates] gates, $bad failed ($listed of them listed in UNMET.md)"
+    return [expr {$bad > $listed ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
+}

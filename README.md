@@ -23,7 +23,7 @@ file per cell beside it.
 Main job on the default sample (the four cells at tt: layout, sign-off,
 characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`,
 checks, report; `-publish` copies the samples and `reports/spine.md` into the
-repository):
+repository, and refuses when a gate failed):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
@@ -32,19 +32,91 @@ Tests (ends with `N passed, N failed`, exit status 1 on any failure):
     tools/setup.sh && tclsh tests/all.tcl
 
 `tools/setup.sh` installs the Debian packages used (`tcl`, `tcl-dev`,
-`tcllib`, `coreutils`) and checks, naming any that is missing, for
-ngspice 45, magic 8.3, netgen, klayout, sta (OpenSTA), yosys, iverilog/vvp and
-`$PDK_ROOT/sky130A`. Package substitutions: none. Debian's own ngspice (44),
-yosys (0.52) and iverilog (12) are older than the mission's and Debian has no
-magic; the machine image's tools in /usr/local/bin are used. `tcl-thread` is
-not needed (the job pool runs ngspice as child processes on Tcl's event loop).
+`tcllib`, `coreutils`, `util-linux` for `setpriv`) and checks each tool's
+version against its minimum, naming any that is missing or older
+(`tests/setup.test` plants each one step below its minimum):
+
+| tool | minimum | tool | minimum |
+|---|---|---|---|
+| ngspice | 45 | sta (OpenSTA) | 3.1.0 |
+| magic | 8.3.629 | yosys | 0.69 |
+| netgen | 1.5.321 | iverilog, vvp | 13.0 |
+| klayout | 0.30 | tclsh | 8.6 |
+| setpriv (util-linux) | 2.33 | `$PDK_ROOT/sky130A` | present |
+
+Package substitutions: none. Debian's own ngspice (44), yosys (0.52) and
+iverilog (12) are older than these and Debian has no magic; the machine
+image's tools in /usr/local/bin are used. `tcl-thread` is not needed (the
+job pool runs ngspice as child processes on Tcl's event loop).
+
+## The command line
+
+    tclsh bin/chargesheet --help
+    tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
+    tclsh bin/chargesheet report ?-corner C? ?-debug?
+
+`--help` lists the subcommands and their options with their defaults
+(`-cells` the brief's default sample, `-corner tt`). Cells are named with
+`-cells`; a positional argument is refused. Exit status: **0** every gate
+passes (or fails on a figure UNMET.md lists), **1** a gate failed, **2** a
+usage or input error (an unknown cell, option, corner or kit, a malformed
+description: one line on stderr, no stack trace; `-debug` shows it), **3**
+the run stopped on a tool or simulator error (the message names the deck or
+log).
+
+- **Progress** on stderr (`-quiet` for none): one line per stage (each
+  cell's sign-off and characterisation, writing, checks, install) and, while
+  decks run, the count done/asked with the cache hits. On a terminal the
+  count is one line rewritten in place (a carriage return); anywhere else
+  every line is plain text a log keeps, a count line every 25 decks.
+- **Sign-off failures stop and show.** A cell whose layout fails DRC or LVS
+  is stopped before extraction (whose tools would only crash on it and hide
+  the cause); its failed gates are printed at once and in the gate table, and
+  the run goes on with the other cells (the design is the first of
+  `flow/designs` the remaining cells fit).
+- **Marked models.** A run in which a gate fails (one UNMET.md does not list)
+  writes every model file with a header comment naming its failed gates
+  (`/* FAILED GATES: ... */` in Liberty, `// FAILED GATES: ...` in Verilog
+  and SDF, which OpenSTA and Icarus read as comments); `-publish` refuses
+  such a library and copies nothing.
+- **`-cells X` keeps the other cells.** Each run installs its results into
+  the corner's folder `build/flow/<corner>/`, which holds the last result of
+  every cell run at that corner: X's Liberty is replaced, the merged library
+  and Verilog models are rebuilt from every cell's latest (OpenSTA must read
+  the merged library with no warning: a gate), `result.tcl` keeps each
+  cell's gates and the run that wrote them. A kept cell's failed gates keep
+  marking the merged library until that cell is run again.
+- **`report`** prints the corner's gates, the run that wrote each cell and
+  where the files are (Liberty, merged library, Verilog, SDF, mapped
+  netlist, result, report, the last run's folder).
+
+**Runs are isolated.** Each run works in a folder of its own,
+`build/runs/<corner>-<stamp>-<pid>/` (the cells' sign-off, every deck, failed
+decks with their logs and a rerun command, the written files), so two runs on
+one build folder, or the tests beside the main job, do not meet: they share
+only the caches, whose entries are written whole and renamed into place, and
+the corner's folder, which a run updates under a lock
+(`build/flow/<corner>/.lock`). An extracted netlist is kept by its own sha256
+(`build/cache/netlists/<sha256>/`), so that every run's decks name the same
+path and hit the ngspice cache. `tests/runs.test` starts two runs 0.3 s apart
+on one build folder; both pass.
+
+**A killed run leaves nothing running.** Tcl cannot trap SIGINT or SIGTERM,
+so every tool (ngspice, Magic, KLayout, Netgen, OpenSTA, Yosys, Icarus) is
+started under util-linux `setpriv --pdeathsig KILL`: the kernel kills it
+when the main job ends, however it ends (the signal survives the exec of the
+tools' wrapper scripts). A killed run's folder has no `ended` mark and its
+owner (pid and start time, from /proc) no longer runs: the next run deletes
+it. Of the ended runs, the newest 3 per corner are kept. `tests/runs.test`
+kills a run with SIGTERM while its ngspice runs and checks that no child
+survives and that the next run removes the folder.
 
 Outputs go to `build/` (git-ignored; set `CHARGESHEET_BUILD` to move it):
-`build/flow/tt/` holds the Liberty files, Verilog models, mapped netlist, SDF
-and `result.tcl`; `build/cache/` the ngspice results (and `build/cache/signoff/` the
-signed-off cells); `build/run/decks/` every
-rendered deck, and `build/run/failed/` any deck that failed, with its log and a
-rerun command.
+`build/flow/<corner>/` the installed results (each cell's Liberty, the merged
+library, Verilog models, the design's mapped netlist and SDF, `result.tcl`,
+`report.md`); `build/runs/<id>/` each run's own folder (above);
+`build/cache/` the ngspice results, `build/cache/signoff/` the signed-off
+cells, `build/cache/netlists/` the extracted netlists.
 
 ## Pipeline (one folder, one package each)
 
@@ -58,7 +130,7 @@ rerun command.
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
-| `flow/` | `chargesheet::flow` | the main job, the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
 ## The cells
@@ -318,6 +390,8 @@ derate, limits and corner-RC pairs in use with the spec.
 | `check/widen.tcl` | widened classes | `cap_stack_ac` 2x (AC check on inputs of a series stack) |
 | `check/yosys.tcl` | ABC script of the genlib mapping | `strash; dch -f; map -a; topo` |
 | `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone) | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
+| `flow/runs.tcl` | ended run folders kept per corner; tries at the install lock | 3; 3000, 100 ms apart |
+| `common/common.tcl` | decks between two progress lines (not a terminal) | 25 |
 
 Seeds: none used yet (no Monte Carlo). The pool refuses a deck that draws
 random numbers (`agauss`, `gauss`, `aunif`, `unif`, or the kit's
