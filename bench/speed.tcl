@@ -97,7 +97,7 @@ proc ::bench::point_values {kit cell net state slew load} {
 }
 
 # main_job build -- run the main job with build folder `build` in a child
-# tclsh; its saved result.
+# tclsh; the corner's saved result (the run's, the only cell being cs_inv_1).
 proc ::bench::main_job {build} {
     variable root
     set t [clock microseconds]
@@ -109,15 +109,15 @@ proc ::bench::main_job {build} {
     return [dict create wall $wall result $r]
 }
 
-# floor build workers work -- the bare transients' time of the
+# floor decks workers work -- the bare transients' time of the
 # characterisation decks the run rendered (nldm, held, drive: NLDM,
 # max_capacitance, held sweep, range), over the workers. Each deck is rerun
 # with `rusage trantime` before its `quit` (ngspice's own transient analysis
 # time, the loading of models excluded), `workers` at a time, as the pool
 # runs them, so that the floor sees the same sharing of the machine.
-proc ::bench::floor {build workers work} {
+proc ::bench::floor {deckdir workers work} {
     file delete -force $work
-    set decks [lsort [glob -directory [file join $build run decks] {nldm.*.sp} {held.*.sp} {drive.*.sp}]]
+    set decks [lsort [glob -directory $deckdir {nldm.*.sp} {held.*.sp} {drive.*.sp}]]
     set lanes [lrepeat $workers {}]
     set i 0
     foreach f $decks {
@@ -165,7 +165,7 @@ proc ::bench::main {argv} {
         set cold [main_job $build]
         set r [dict get $cold result]
         file copy -force [file join $build flow tt result.tcl] [file join $base cold$k.result.tcl]
-        set fl [floor $build [dict get $r pool slots] [file join $base floor$k]]
+        set fl [floor [file join [dict get $r run dir] decks] [dict get $r pool slots] [file join $base floor$k]]
         set ch [dict get $r seconds characterise]
         dict lappend fig floor [expr {$ch / [dict get $fl seconds]}]
         dict lappend fig busy [::chargesheet::pool::busy [dict get $r pool]]

@@ -248,7 +248,7 @@ proc ::chargesheet::pool::finish {token w status} {
         set R(stop) 1
     }
     resolved [dict get $job key] ran
-    progress
     ended $token
     dispatch
+    progress
 }

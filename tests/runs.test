@@ -108,24 +108,9 @@ test runs-usage-3 {--help lists the subcommands and their options with defaults,
         [regexp {1 a gate failed,\s+2 a usage or input error} $t]
 } -result {0 1 1 1 1 1 1}
 
-# --- a killed run ---------------------------------------------------------
-
-test runs-kill-1 {SIGTERM to the main job ends the ngspice (and Magic, KLayout) processes it started; its folder is left unended} -body {
-    set log [file join $build killed.log]
-    set pid [exec env CHARGESHEET_BUILD=$build [info nameofexecutable] $bin run -cells cs_inv_1 > $log 2>@1 &]
-    set seen [wait_for {"ngspice" in [dict values [children $pid]]} 2400]
-    set kids [dict keys [children $pid]]
-    exec kill -TERM $pid
-    set ended [wait_for {![running $pid]} 200]
-    set gone [wait_for {![llength [lmap k $kids { expr {[running $k] ? $k : [continue]} }]]} 200]
-    variable killed [glob -nocomplain -tails -directory [file join $build runs] *-$pid]
-    list $seen [expr {[llength $kids] > 0}] $ended $gone [llength $killed] \
-        [file exists [file join $build runs $killed owner]] [file exists [file join $build runs $killed ended]]
-} -result {1 1 1 1 1 1 0}
-
 # --- two runs on one build folder ----------------------------------------
 
-test runs-two-1 {two runs started 0.3 s apart on one build folder both pass; the killed run's folder is gone} -body {
+test runs-two-1 {two cold runs started 0.3 s apart on one build folder (sign-off, decks and install overlapping) both pass} -body {
     set chans {}
     foreach i {1 2} {
         set errfile($i) [file join $build two$i.err]
@@ -141,8 +126,8 @@ test runs-two-1 {two runs started 0.3 s apart on one build folder both pass; the
         lappend out [list $rc [regexp -line {^\d+ gates, \d+ failed} $text]]
         variable progress$i $e
     }
-    lappend out [file exists [file join $build runs $killed]]
-} -result {{0 1} {0 1} 0}
+    set out
+} -result {{0 1} {0 1}}
 
 test runs-two-2 {progress: one line per stage and the decks count with cache hits, on stderr, plain text (no carriage return or escape when not a terminal)} -body {
     lmap i {1 2} {
@@ -164,9 +149,26 @@ test runs-two-3 {both runs ended ok in folders of their own; the corner holds cs
         [expr {[dict get $r cells cs_inv_1 run] in [lmap d [glob -directory [file join $build runs] *] { file tail $d }]}]
 } -result {{ok ok} cs_inv_1 1}
 
+# --- a killed run ---------------------------------------------------------
+
+# cs_nand3_1 is not in the cache yet: its decks run while cs_inv_1's are hits.
+test runs-kill-1 {SIGTERM to the main job ends the ngspice (and Magic, KLayout) processes it started; its folder is left unended} -body {
+    set log [file join $build killed.log]
+    set pid [exec env CHARGESHEET_BUILD=$build [info nameofexecutable] $bin run -cells {cs_inv_1 cs_nand3_1} \
+        > $log 2>@1 &]
+    set seen [wait_for {"ngspice" in [dict values [children $pid]]} 2400]
+    set kids [dict keys [children $pid]]
+    exec kill -TERM $pid
+    set ended [wait_for {![running $pid]} 200]
+    set gone [wait_for {![llength [lmap k $kids { expr {[running $k] ? $k : [continue]} }]]} 200]
+    variable killed [glob -nocomplain -tails -directory [file join $build runs] *-$pid]
+    list $seen [expr {[llength $kids] > 0}] $ended $gone [llength $killed] \
+        [file exists [file join $build runs $killed owner]] [file exists [file join $build runs $killed ended]]
+} -result {1 1 1 1 1 1 0}
+
 # --- sign-off failures stop the cell, mark the models --------------------
 
-test runs-signoff-1 {planted DRC and LVS faults stop their cells before extraction: exit 1, the gates printed FAIL, cs_inv_1 goes on} -body {
+test runs-signoff-1 {planted DRC and LVS faults stop their cells before extraction: exit 1, the gates printed FAIL, cs_inv_1 goes on; this run removed the killed run's folder} -body {
     variable F [cs -env [list CHARGESHEET_CELL_PATH=$cases] run -cells {cs_inv_1 cs_drcfault_1 cs_lvsfault_1} \
         -publish -publish_dir [file join $build published]]
     set out [dict get $F out]
@@ -178,8 +180,10 @@ test runs-signoff-1 {planted DRC and LVS faults stop their cells before extracti
         [regexp -line {^\| cs_lvsfault_1 Magic DRC drc\(full\) errors \| 0 .* pass \|$} $out] \
         [regexp -line {sign-off cs_drcfault_1 FAILED \(Magic DRC \d+ errors, KLayout DRC \d+ items\): stopped before extraction} $err] \
         [regexp -line {sign-off cs_lvsfault_1 FAILED \(LVS property errors\): stopped before extraction} $err] \
-        [regexp -line {^chargesheet: characterised cs_inv_1$} $err]
-} -result {1 1 1 1 1 1 1 1}
+        [regexp -line {^chargesheet: characterised cs_inv_1$} $err] \
+        [regexp -line "^chargesheet: removed \\d+ old run folder\\(s\\): .*$killed" $err] \
+        [file exists [file join $build runs $killed]]
+} -result {1 1 1 1 1 1 1 1 1 0}
 
 test runs-signoff-2 {the stopped cells ran no extraction and have no models; cs_inv_1 has} -body {
     set r [lindex [::chargesheet::common::read_file [file join $build flow tt result.tcl]] 0]

@@ -1,0 +1,146 @@
+# cell.tcl -- one cell through the main job (part of chargesheet::flow,
+# sourced by pkgIndex.tcl): sign-off, stopped before extraction when DRC or
+# LVS fails, the extracted netlist kept by its sha256, then the
+# characterisation: max_capacitance, NLDM and receiver tables, held sweep,
+# receiver model and capacitance ranges, side by side on the pool's workers.
+
+package require Tcl 8.6
+package require chargesheet::common
+
+namespace eval ::chargesheet::flow {}
+
+# signoff name dir -- layout, DRC, LVS and R+C extraction of one cell, each
+# a gate, served from the sign-off cache when nothing it reads has changed
+# (cells::signoff_cached); a cell that fails DRC or LVS is stopped before
+# extraction. The extracted netlist is kept by its own sha256 (netlist_store),
+# so that decks name the same path in every run folder and hit the cache.
+# Result: dict {layout {...} drc {...} lvs {...} netlist PATH|"" stopped
+# ""|WHY signoff_hit 0|1}.
+proc ::chargesheet::flow::signoff {name dir} {
+    set so [::chargesheet::cells::signoff_cached $name -build $dir]
+    set drc [dict get $so drc]
+    ::chargesheet::check::count_gate "$name Magic DRC drc(full) errors" [dict get $drc magic] 0
+    ::chargesheet::check::count_gate "$name KLayout sky130A_mr.drc items" [dict get $drc klayout] 0
+    set lvs [dict get $so lvs]
+    ::chargesheet::check::count_gate "$name Netgen LVS: not a unique match" [expr {![dict get $lvs match]}] 0
+    ::chargesheet::check::count_gate "$name Netgen LVS: property errors" [dict get $lvs property_errors] 0
+    set net [expr {[dict get $so pex] eq "" ? "" : [netlist_store [dict get $so pex]]}]
+    return [dict create layout [dict get $so layout] drc $drc lvs $lvs netlist $net \
+        stopped [dict get $so stopped] signoff_hit [dict get $so hit]]
+}
+
+# netlist_store path -- a copy of an extracted netlist at
+# <build>/cache/netlists/<sha256>/<tail>, written once (atomically);
+# result: its path.
+proc ::chargesheet::flow::netlist_store {path} {
+    set sum [dict get [::chargesheet::common::sha256_files [list $path]] $path]
+    set dir [::chargesheet::common::build cache netlists $sum]
+    set out [file join $dir [file tail $path]]
+    if {![file exists $out]} {
+        file mkdir $dir
+        file copy -force $path $out.[pid]
+        file rename -force $out.[pid] $out
+    }
+    return $out
+}
+
+# output_tables kit cell netlist to -- max_capacitance of output `to`, then
+# the NLDM and switching receiver tables of every arc into it on its load
+# axis. Result: dict {maxcap {...} axis L tables {"FROM TO" {...} ...}}.
+proc ::chargesheet::flow::output_tables {kit cell netlist to} {
+    set arcs [lmap a [::chargesheet::cells::arcs $cell] {
+        expr {[dict get $a to] eq $to ? $a : [continue]}
+    }]
+    set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist [lindex $arcs 0]]
+    set axis [::chargesheet::measure::load_axis [dict get $mc max_capacitance]]
+    set tables [dict create]
+    foreach arc $arcs {
+        dict set tables [list [dict get $arc from] $to] \
+            [::chargesheet::measure::nldm $kit $cell $netlist $arc [dict get $kit slews] $axis]
+    }
+    return [dict create maxcap $mc axis $axis tables $tables]
+}
+
+# characterise kit cell netlist area -- the characterisation dict of a cell
+# (SI) plus the figures behind it: {char {...} receiver {...} range {...}
+# maxcap {...} tables {...}}. Side by side on the pool's workers: per
+# output, max_capacitance then the NLDM and switching receiver tables of
+# its arcs (one set of transients); per arc, the held sweep. Then per input
+# pin: the receiver model (single values, Miller part) and the capacitance
+# range over the documented conditions.
+proc ::chargesheet::flow::characterise {kit cell netlist area} {
+    set name [dict get $cell name]
+    set pins [dict get $cell pins]
+    set cellarcs [::chargesheet::cells::arcs $cell]
+    set outs [lsort -unique [lmap a $cellarcs { dict get $a to }]]
+    set scripts [lmap to $outs { list ::chargesheet::flow::output_tables $kit $cell $netlist $to }]
+    foreach arc $cellarcs {
+        lappend scripts [list ::chargesheet::measure::held $kit $cell $netlist $arc [dict get $kit slews]]
+    }
+    set got [::chargesheet::pool::together $scripts]
+    set maxcap [dict create]
+    set tables [dict create]
+    set loads [dict create]
+    foreach to $outs r [lrange $got 0 [llength $outs]-1] {
+        dict set maxcap $to [dict get $r maxcap]
+        dict set pins $to max_capacitance [dict get $r maxcap max_capacitance]
+        dict set loads $to [dict get $r axis]
+        set tables [dict merge $tables [dict get $r tables]]
+    }
+    set held [dict create]
+    foreach arc $cellarcs h [lrange $got [llength $outs] end] {
+        dict set held [list [dict get $arc from] [dict get $arc to]] $h
+    }
+    set arcs {}
+    foreach arc $cellarcs {
+        set from [dict get $arc from]
+        set to [dict get $arc to]
+        lappend arcs [dict merge [dict create from $from to $to \
+            timing_sense [dict get $arc timing_sense] timing_type [dict get $arc timing_type]] \
+            [dict remove [dict get $tables [list $from $to]] states]]
+    }
+    set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
+    set rpins [dict keys $receiver]
+    set got [::chargesheet::pool::together [lmap p $rpins {
+        list ::chargesheet::measure::capacitance_range $kit $cell $netlist $p $loads \
+            [dict get $receiver $p capacitance]
+    }]]
+    set ranges [dict create]
+    foreach p $rpins rg $got {
+        set r [dict get $receiver $p]
+        foreach k {capacitance rise_capacitance fall_capacitance receiver_capacitance} {
+            if {[dict exists $r $k]} { dict set pins $p $k [dict get $r $k] }
+        }
+        foreach e {rise fall} { dict set pins $p ${e}_capacitance_range [dict get $rg $e] }
+        dict set ranges $p $rg
+    }
+    set char [dict create name $name area $area pins $pins \
+        port_order [dict get $cell port_order] arcs $arcs]
+    return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables]
+}
+
+# cell_run kit name dir -- sign-off of one cell in dir, then, unless it was
+# stopped there, its characterisation: {signoff characterisation|""
+# {signoff MS characterise MS}}.
+proc ::chargesheet::flow::cell_run {kit name dir} {
+    set cell [::chargesheet::cells::describe $name]
+    set t [clock milliseconds]
+    set so [signoff $name $dir]
+    set ms [dict create signoff [expr {[clock milliseconds] - $t}] characterise 0]
+    if {[dict get $so stopped] ne ""} {
+        ::chargesheet::common::say "sign-off $name FAILED ([dict get $so stopped]): stopped before extraction"
+        foreach g [::chargesheet::check::gates] {
+            if {[string match "$name *" [dict get $g name]] && ![dict get $g pass]} {
+                ::chargesheet::common::say "  [gate_row $g]"
+            }
+        }
+        return [list $so "" $ms]
+    }
+    ::chargesheet::common::say "sign-off $name passed[expr {[dict get $so signoff_hit] ? " (cached)" : ""}]; characterising"
+    set t [clock milliseconds]
+    set ch [characterise $kit $cell [dict get $so netlist] [dict get $so layout area]]
+    dict set ms characterise [expr {[clock milliseconds] - $t}]
+    ::chargesheet::common::say "characterised $name"
+    return [list $so $ch $ms]
+}
+

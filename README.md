@@ -130,7 +130,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
-| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
 ## The cells

@@ -4,9 +4,9 @@ Written by `tclsh bin/chargesheet run` from the project's own runs (ngspice, Mag
 KLayout, OpenSTA, Yosys, Icarus). Kit corner sky130_fd_sc_hd__tt_025C_1v80: VDD 1.8 V,
 25.0 C, RC nominal. Every gate: figure beside reference and limit.
 
-**491 gates, 17 failed.**
+**492 gates, 17 failed.**
 
-This run: 1352 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 1352 run now, the rest from the cache; sign-off run. Wall time 1209.5 s: sign-off 21.2, characterisation 1147.0, writing and tool reads 0.9, checks 852.8; the pool's 2 workers were busy 99 % of the span of its runs.
+This run: 1352 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 1352 run now, the rest from the cache; sign-off from its cache (cs_inv_8, cs_nand3_1, cs_aoi22_1). Wall time 1119.9 s: sign-off 5.1, characterisation 1099.7, writing and tool reads 1.0, checks 782.6; the pool's 2 workers were busy 99 % of the span of its runs.
 
 ## cs_inv_1
 
@@ -534,27 +534,7 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_inv_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
 | cs_inv_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
 | cs_inv_1 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_8 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_8 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_8 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_8 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
 | OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| Yosys maps shift onto chargesheet_sky130a: unmapped cells | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_sdf shift__tt_025C_1v80.sdf: warnings + errors | 0 | 0 | 0 | = 0 | pass |
-| OpenSTA read_sdf shift__tt_025C_1v80.sdf: unannotated arcs | 0 | 0 | 0 | = 0 | pass |
-| Icarus -gspecify path delays that differ from the SDF (380 paths) | 0 | 0 | 0 | = 0 | pass |
 | cs_inv_1 A rise held C1 (Y=1 (ideal source)): pincap at the slowest transition vs AC | 2.3935 fF | 2.3949 fF | -0.06 % | ±0.1197 fF | pass |
 | cs_inv_1 A rise held C2 (Y=1 (ideal source)): pincap at the slowest transition vs AC | 2.2120 fF | 2.2105 fF | +0.07 % | ±0.1105 fF | pass |
 | cs_inv_1 A fall held C1 (Y=0 (ideal source)): pincap at the slowest transition vs AC | 2.2973 fF | 2.2987 fF | -0.06 % | ±0.1149 fF | pass |
@@ -589,6 +569,11 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_inv_1 A fall_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions) | 2.0774 fF | 2.0774 fF | +0.00 % | ±0.1039 fF | pass |
 | cs_inv_1 A fall_capacitance_range min vs smallest delay-equivalent cap | 1.7668 fF | 1.7673 fF | -0.03 % | ±0.0884 fF | pass |
 | cs_inv_1 A fall_capacitance_range max vs largest delay-equivalent cap | 2.4304 fF | 2.4282 fF | +0.09 % | ±0.1214 fF | pass |
+| cs_inv_8 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
+| cs_inv_8 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
+| cs_inv_8 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
+| cs_inv_8 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
+| OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
 | cs_inv_8 A rise held C1 (Y=1 (ideal source)): pincap at the slowest transition vs AC | 18.9523 fF | 18.9914 fF | -0.21 % | ±0.9496 fF | pass |
 | cs_inv_8 A rise held C2 (Y=1 (ideal source)): pincap at the slowest transition vs AC | 17.5142 fF | 17.5044 fF | +0.06 % | ±0.8752 fF | pass |
 | cs_inv_8 A fall held C1 (Y=0 (ideal source)): pincap at the slowest transition vs AC | 18.1757 fF | 18.2134 fF | -0.21 % | ±0.9107 fF | pass |
@@ -623,6 +608,11 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_inv_8 A fall_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions) | 18.7627 fF | 18.7642 fF | -0.01 % | ±0.9382 fF | pass |
 | cs_inv_8 A fall_capacitance_range min vs smallest delay-equivalent cap | 12.5949 fF | 12.6032 fF | -0.07 % | ±0.6302 fF | pass |
 | cs_inv_8 A fall_capacitance_range max vs largest delay-equivalent cap | 18.7627 fF | 18.7642 fF | -0.01 % | ±0.9382 fF | pass |
+| cs_nand3_1 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
+| cs_nand3_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
+| cs_nand3_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
+| cs_nand3_1 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
+| OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
 | cs_nand3_1 A rise held C1 (B=0 C=0): pincap at the slowest transition vs AC | 2.322129e-15 | 2.314072027777778e-15 | +0.35 % | ±2.314072027777778e-16 | pass |
 | cs_nand3_1 A rise held C2 (B=0 C=0): pincap at the slowest transition vs AC | 1.811193e-15 | 1.9103684999999998e-15 | -5.19 % | ±1.9103685e-16 | pass |
 | cs_nand3_1 A rise held C1 (B=0 C=1): pincap at the slowest transition vs AC | 2.321860e-15 | 2.3140768888888887e-15 | +0.34 % | ±2.314076888888889e-16 | pass |
@@ -749,6 +739,11 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_nand3_1 C fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2479 fF | 2.2479 fF | +0.00 % | ±0.1124 fF | pass |
 | cs_nand3_1 C fall_capacitance_range min vs smallest delay-equivalent cap | 1.8315 fF | 1.8321 fF | -0.03 % | ±0.0916 fF | pass |
 | cs_nand3_1 C fall_capacitance_range max vs largest delay-equivalent cap | 2.5707 fF | 2.5692 fF | +0.06 % | ±0.1285 fF | pass |
+| cs_aoi22_1 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
+| cs_aoi22_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
+| cs_aoi22_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
+| cs_aoi22_1 Netgen LVS: property errors | 0 | 0 | 0 | = 0 | pass |
+| OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
 | cs_aoi22_1 A1 rise held C1 (A2=0 B1=0 B2=0): pincap at the slowest transition vs AC | 2.310740e-15 | 2.3026091388888885e-15 | +0.35 % | ±2.3026091388888887e-16 | pass |
 | cs_aoi22_1 A1 rise held C2 (A2=0 B1=0 B2=0): pincap at the slowest transition vs AC | 1.807339e-15 | 1.8983557777777784e-15 | -4.79 % | ±1.8983557777777785e-16 | pass |
 | cs_aoi22_1 A1 rise held C1 (A2=0 B1=0 B2=1): pincap at the slowest transition vs AC | 2.310736e-15 | 2.3026091944444442e-15 | +0.35 % | ±2.302609194444444e-16 | pass |
@@ -949,6 +944,11 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_aoi22_1 B2 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 1.7316 fF | 1.7294 fF | +0.13 % | ±0.0865 fF | pass |
 | cs_aoi22_1 B2 fall_capacitance_range min vs smallest delay-equivalent cap | 1.7316 fF | 1.7294 fF | +0.13 % | ±0.0865 fF | pass |
 | cs_aoi22_1 B2 fall_capacitance_range max vs largest delay-equivalent cap | 2.4825 fF | 2.4812 fF | +0.05 % | ±0.1241 fF | pass |
+| OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
+| Yosys maps shift onto chargesheet_sky130a: unmapped cells | 0 | 0 | 0 | = 0 | pass |
+| OpenSTA read_sdf shift__tt_025C_1v80.sdf: warnings + errors | 0 | 0 | 0 | = 0 | pass |
+| OpenSTA read_sdf shift__tt_025C_1v80.sdf: unannotated arcs | 0 | 0 | 0 | = 0 | pass |
+| Icarus -gspecify path delays that differ from the SDF (380 paths) | 0 | 0 | 0 | = 0 | pass |
 | path shift e rise -> y3 fall (max) | 237.994 ps | 236.684 ps | +0.55 % | ±23.668 ps | pass |
 | path shift e rise -> y3 fall (min): early arrival not later than ngspice | 216.500 ps | 236.684 ps | -8.53 % | at most +23.668 ps | pass |
 | path shift e rise -> y4 fall (max) | 326.453 ps | 340.971 ps | -4.26 % | ±34.097 ps | pass |
@@ -1021,3 +1021,4 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | path shift d fall -> y3 fall (min): early arrival not later than ngspice | 222.793 ps | 240.658 ps | -7.42 % | at most +24.066 ps | pass |
 | path shift d fall -> y4 fall (max) | 291.429 ps | 277.386 ps | +5.06 % | ±27.739 ps | pass |
 | path shift d fall -> y4 fall (min): early arrival not later than ngspice | 267.402 ps | 277.386 ps | -3.60 % | at most +27.739 ps | pass |
+| OpenSTA read_liberty installed chargesheet_sky130a__tt_025C_1v80.lib (4 cells): warnings + errors | 0 | 0 | 0 | = 0 | pass |
