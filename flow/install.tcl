@@ -48,8 +48,9 @@ proc ::chargesheet::flow::mark {kind text failed} {
     set lines [list "FAILED GATES: written by a run in which [llength $failed] gate(s) failed;\
         not for use (chargesheet publish refuses it)."]
     foreach g $failed {
-        lappend lines "  [dict get $g name]: got [dict get $g got], reference [dict get $g want],\
-            bound [dict get $g bound]"
+        set c [dict get $g class]
+        lappend lines "  [dict get $g name]: got [fmt $c [dict get $g got]], reference\
+            [fmt $c [dict get $g want]], bound [fmt $c [dict get $g bound]]"
     }
     switch -- $kind {
         liberty { return "/* [string map {*/ {* /}} [join $lines "\n   "]]\n*/\n$text" }

@@ -1,5 +1,5 @@
 /* chargesheet_sky130a: written by chargesheet (write/liberty.tcl).
-   Header copied from /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, corner tt.
+   Header copied from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, corner tt.
    Cells: cs_inv_1. */
 library ("chargesheet_sky130a") {
     technology ("cmos");
