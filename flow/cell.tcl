@@ -130,7 +130,7 @@ proc ::chargesheet::flow::cell_run {kit name dir} {
     if {[dict get $so stopped] ne ""} {
         ::chargesheet::common::say "sign-off $name FAILED ([dict get $so stopped]): stopped before extraction"
         foreach g [::chargesheet::check::gates] {
-            if {[string match "$name *" [dict get $g name]] && ![dict get $g pass]} {
+            if {[gate_cell [dict get $g name] [list $name]] ne "" && ![dict get $g pass]} {
                 ::chargesheet::common::say "  [gate_row $g]"
             }
         }

@@ -168,18 +168,11 @@ proc ::chargesheet::flow::cli_report {o} {
 # list).
 proc ::chargesheet::flow::print_gates {gates} {
     variable exit_codes
-    set unmet [::chargesheet::check::unmet]
     puts "| gate | figure | reference | error | limit | result |"
     puts "|---|---|---|---|---|---|"
-    set bad 0
-    set listed 0
-    foreach g $gates {
-        if {![dict get $g pass]} {
-            incr bad
-            if {[::chargesheet::check::unmet_row $g $unmet] ne ""} { incr listed }
-        }
-        puts [gate_row $g]
-    }
-    puts "[llength $gates] gates, $bad failed ($listed of them listed in UNMET.md)"
-    return [expr {$bad > $listed ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
+    foreach g $gates { puts [gate_row $g] }
+    set n [gate_counts $gates]
+    set failing [expr {[dict get $n failed] + [dict get $n listed]}]
+    puts "[dict get $n gates] gates, $failing failed ([dict get $n listed] of them listed in UNMET.md)"
+    return [expr {[dict get $n failed] ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
 }

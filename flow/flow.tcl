@@ -53,6 +53,18 @@ proc ::chargesheet::flow::design_for {cells} {
     return -code error "flow: no design in flow/designs fits the cells [join $cells {, }] (designs: [join [lmap {t d} $designs { string cat $t " needs " [join [dict get $d cells] {, }] }] {; }])"
 }
 
+# design_left made -- the design for the cells that came through sign-off
+# (design_for), or "" when none did; when some did but no design fits
+# them, "" and a failing gate naming them (the design stages do not run).
+proc ::chargesheet::flow::design_left {made} {
+    if {![llength $made]} { return "" }
+    if {[catch {design_for $made} design]} {
+        ::chargesheet::check::count_gate "design: cells left after sign-off that a design of flow/designs fits" 0 1 $design
+        return ""
+    }
+    return $design
+}
+
 # defaults -- the main job's default options: dict {-cells LIST -corner C}
 # (the brief's default sample, spec/brief.tcl).
 proc ::chargesheet::flow::defaults {} {
@@ -143,13 +155,7 @@ proc ::chargesheet::flow::run_in {run p} {
     set result [dict create corner $corner kit [dict remove $kit header models] library $library \
         run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {}]
     set made [lmap c $chars { dict get $c name }]
-    set design ""
-    if {[llength $made]} {
-        if {[catch {design_for $made} design]} {
-            ::chargesheet::check::count_gate "design: cells left after sign-off that a design of flow/designs fits" 0 1 $design
-            set design ""
-        }
-    }
+    set design [design_left $made]
     if {$design ne ""} {
         ::chargesheet::common::say "writing Liberty, Verilog and SDF; Yosys, OpenSTA and Icarus read them"
         set t [clock milliseconds]
@@ -169,11 +175,9 @@ proc ::chargesheet::flow::run_in {run p} {
     set result [install $result $kit]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
     ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
-    set gates [dict get $result gates]
-    set bad [llength [failed_gates $gates]]
-    set unmet [expr {[llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]] - $bad}]
-    ::chargesheet::common::say "done: [llength $gates] gates, $bad failed, $unmet on figures UNMET.md\
-        lists ([expr {[dict get $seconds total] / 1000}] s)"
+    set n [gate_counts [dict get $result gates]]
+    ::chargesheet::common::say "done: [dict get $n gates] gates, [dict get $n failed] failed,\
+        [dict get $n listed] on figures UNMET.md lists ([expr {[dict get $seconds total] / 1000}] s)"
     return $result
 }
 
@@ -304,7 +308,7 @@ proc ::chargesheet::flow::written_cell {written name} {
 # cell run at that corner (install.tcl).
 proc ::chargesheet::flow::load {args} {
     set a [::chargesheet::common::parse_key_args flow::load $args {-corner} {}]
-    set corner [dict get [dict merge {-corner tt} [dict get $a opts]] -corner]
+    set corner [dict get [dict merge [defaults] [dict get $a opts]] -corner]
     set r [installed_result $corner]
     if {$r eq ""} {
         throw {CHARGESHEET INPUT} "flow: no result at corner $corner in [corner_dir $corner]\

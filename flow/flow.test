@@ -21,4 +21,14 @@ test flow-design-3 {a sample no design fits is an error naming the cells} -body 
     ::chargesheet::flow::design_for {cs_nand3_1}
 } -returnCodes error -match glob -result {flow: no design in flow/designs fits the cells cs_nand3_1 (designs: shift needs *; chain needs cs_inv_1)}
 
+test flow-design-4 {after sign-off: the design of the cells left; none left, none and no gate; cells no design fits, none and a failing gate naming them} -body {
+    ::chargesheet::check::gates -clear
+    set a [dict get [::chargesheet::flow::design_left {cs_inv_1}] top]
+    set b [::chargesheet::flow::design_left {}]
+    set n [llength [::chargesheet::check::gates]]
+    set c [::chargesheet::flow::design_left {cs_nand3_1}]
+    set g [lindex [::chargesheet::check::gates] end]
+    list $a $b $n $c [dict get $g pass] [string match "*fits the cells cs_nand3_1*" [dict get $g note]]
+} -result {chain {} 0 {} 0 1}
+
 cleanupTests

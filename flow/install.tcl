@@ -40,6 +40,14 @@ proc ::chargesheet::flow::failed_gates {gates {unmet ""}} {
     }]
 }
 
+# gate_counts gates -- dict {gates N failed N listed N}: all, failed
+# (failed_gates) and failing on a figure UNMET.md lists.
+proc ::chargesheet::flow::gate_counts {gates} {
+    set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
+    set failed [llength [failed_gates $gates]]
+    return [dict create gates [llength $gates] failed $failed listed [expr {$failing - $failed}]]
+}
+
 # mark kind text failed -- text with a header comment (kind liberty,
 # verilog or sdf: its comment syntax) naming each failed gate with its
 # figure, reference and bound; text itself when none failed.

@@ -100,12 +100,37 @@ test install-keep-3 {tcell_b run again with its gate passing: the merged library
         [llength [::chargesheet::flow::failed_gates [dict get $m gates]]]
 } -result {r1 r3 {} 0}
 
+test install-counts-1 {gate_counts: all, failed, and failing on a listed figure} -body {
+    ::chargesheet::flow::gate_counts [list [gate "cs_inv_1 A rise receiver replay: driven-node slew, x" 0] \
+        [gate "b fails" 0] [gate "c passes" 1]]
+} -result {gates 3 failed 1 listed 1}
+
 test install-publish-1 {publish refuses a merged result with a failed gate, naming it, and copies nothing} -body {
     set m [::chargesheet::flow::installed_result tt]
     dict set m gates [concat [dict get $m gates] [list [gate "tcell_a planted failure" 0]]]
     set to [file join $build published]
     list [catch {::chargesheet::flow::publish $m -dir $to} msg opts] $msg [dict get $opts -errorcode] [file exists $to]
 } -result {1 {publish refused: 1 gate(s) failed (tcell_a planted failure)} {CHARGESHEET FAILED} 0}
+
+
+# Our reader refuses a bad per-cell file before OpenSTA sees it, so the
+# fault is planted in the merged text the writer returns (a writer fault).
+test install-keep-4 {the installed-library gate fails on value when the merged library makes OpenSTA warn (related_pin planted as Q: 2 warnings), and the merged library names it} -setup {
+    rename ::chargesheet::write::merge_liberty ::chargesheet::write::merge_liberty_unplanted
+    proc ::chargesheet::write::merge_liberty {args} {
+        string map {{related_pin : "A"} {related_pin : "Q"}} [::chargesheet::write::merge_liberty_unplanted {*}$args]
+    }
+} -body {
+    ::chargesheet::check::gates -clear
+    ::chargesheet::flow::install [fake_run r4 tcell_b [list [gate "tcell_b A->Y cell_rise: z" 1]]] $kit -report 0
+    set g [lindex [::chargesheet::check::gates] end]
+    set lib [::chargesheet::common::read_file [file join [::chargesheet::flow::corner_dir tt] chargesheet_sky130a__tt_025C_1v80.lib]]
+    list [dict get $g pass] [dict get $g got] [llength [::chargesheet::flow::marked $lib]] \
+        [string match "OpenSTA read_liberty installed *" [lindex [::chargesheet::flow::marked $lib] 0]]
+} -cleanup {
+    rename ::chargesheet::write::merge_liberty {}
+    rename ::chargesheet::write::merge_liberty_unplanted ::chargesheet::write::merge_liberty
+} -result {0 4 1 1}
 
 }
 

@@ -20,3 +20,23 @@ gate passes does), its limit, what was measured, and why.
 | `cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | As above. |
 | `cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | As above. |
 | `cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 % (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load); delay -1.8 % | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
+
+## Not built yet
+
+What the brief asks for that does not exist yet (no gate measures it, so none
+can pass). The first column holds no backquoted pattern: these rows match no
+gate. Each leaves this list when it is built and its gates pass.
+
+| what | kind | the brief's words | state |
+|---|---|---|---|
+| transmission-gate MUX2 | cell | "a transmission-gate MUX2" | not drawn, not characterised (issue 18) |
+| tri-state inverter | cell | "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
+| transparent-high D latch | cell | "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
+| sky130_fd_sc_hd__mux2i_1, __o21ai_2, __ebufn_4 | calibration cells | "run through the same pipeline ... meet the median bound against shipped tables" | not run; no median gate against the kit's tables |
+| ss and ff | corners | "specify blocks and SDF for the tt, ss and ff corners" | run, but gates fail at both (ss cs_inv_1: cell_rise -6.3 %, cell_fall -5.4 %, rise_transition -5.1 %, receiver_capacitance2_fall -5.1 % at midpoints; issue 15); not in CI |
+| SPEF | format | "Liberty, Verilog specify, SDF, SPEF" | not written |
+| error histograms | use case 1 | "Report error histograms" | not reported |
+| coupled-wire crosstalk replay | use case 3 | three cases, grounded-cap factor, 5 % or 2 ps | not built |
+| variation sheets | use case 4 | 100-sample Monte Carlo, fs and sf, statistics recomputed by pandas | not built |
+| rise and fall capacitance swapped on the MUX2 select | fault | "must fail on value" | not planted (no MUX2) |
+| min analysis on whole paths, two-sided | rule | "10 % over whole timed paths" for both analyses | gated one-sided (a lower bound of the slowest state) until best-state tables exist (issues 14, 16) |
