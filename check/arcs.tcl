@@ -69,7 +69,7 @@ proc ::chargesheet::check::config_windows {kit config edge} {
 # (settle_resistance).
 proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge points name rsettle {config {}}} {
     set td [setting char settle]
-    set cols [dict create TRAMPS {} WIDTHS {} PERIODS {} LOADS {} STOPS {} ENDS {} \
+    set cols [dict create TRAMPS {} WIDTHS {} PERIODS {} LOADS {} STOPS {} STEPS {} \
         Q1_A {} Q1_B {} Q2_A {} Q2_B {}]
     set labels {}
     set note "none"
@@ -91,12 +91,17 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
             set note [join $note ", "]
         }
         foreach {col v} [concat [list TRAMPS $tramp WIDTHS [expr {2 * $tstop}] PERIODS [expr {4 * $tstop}] \
-                LOADS $load STOPS $tstop ENDS [expr {0.99 * $tstop}]] $q] {
+                LOADS $load STOPS $tstop \
+                STEPS [expr {max([setting char step], $slew / [setting char step_per_slew])}]] $q] {
             dict lappend cols $col [format %.10g $v]
         }
         lappend labels [format "transition %.4g s, load %.4g F" $slew $load]
     }
     lassign [ramp_points $kit [lindex $points 0 0] $in_edge $td] v0 v1
+    # The edge the function gives the output: where its stop is set (the
+    # observed edge decides the check; another edge runs to the stop time).
+    set out_edge [expr {[dict get $state sense] eq "positive" ? $in_edge
+                        : ($in_edge eq "rise" ? "fall" : "rise")}]
     set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
         FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $in_edge \
         STATE [::chargesheet::cells::state_label [dict get $state side]] WINDOWS $note \
@@ -105,8 +110,8 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         VIN_TH [vth $kit input $in_edge] \
         VOUT_TH [expr {0.5 * ([vth $kit output rise] + [vth $kit output fall])}] \
         VR_LO [vth $kit slew_lower rise] VR_HI [vth $kit slew_upper rise] \
-        VF_HI [vth $kit slew_upper fall] VF_LO [vth $kit slew_lower fall] \
-        TSTEP [setting char step]]]]
+        VF_HI [vth $kit slew_upper fall] VF_LO [vth $kit slew_lower fall]]] {} \
+        [dict create [dict get $arc from] $in_edge [dict get $arc to] $out_edge]]
     dict set j points $labels
     return $j
 }
@@ -270,7 +275,7 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
             lassign [observed $kit [point_measures $res [dict get $j name] 0]] oe tr
             set worst [expr {max($worst, $tr)}]
         }
-        lappend gates [gate "$cname $to max_capacitance: worst transition there vs kit max transition ($k states)" delay \
+        lappend gates [gate "$cname $from->$to max_capacitance: worst transition there vs kit max transition ($k states)" delay \
             $worst $limit [format "at %.4g fF, input transition %.4g ns" [expr {$cmax * 1e15}] [expr {$slew * 1e9}]]]
     }
     return $gates

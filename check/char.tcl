@@ -42,6 +42,9 @@ namespace eval ::chargesheet::check {
     #     frozen, then miss by 6.5 %. No single frequency follows both.
     #   bisect_steps: replay bisection count; bisect_span: search range as a
     #     factor below/above the written value.
+    #   step: the transient's maximum step; step_per_slew: a midpoint's
+    #     maximum step is the larger of step and its input transition over
+    #     this.
     variable settings
     dict set settings char [dict create \
         drivers {
@@ -54,6 +57,7 @@ namespace eval ::chargesheet::check {
         bisect_steps 12 \
         bisect_span 2.0 \
         step 1e-12 \
+        step_per_slew 200 \
         settle 20e-12]
 }
 
@@ -63,14 +67,16 @@ proc ::chargesheet::check::deck_path {name} {
     return [file join [::chargesheet::common::root check decks] $name]
 }
 
-# job kit netlist name template values -- a pool job with the shared values.
-proc ::chargesheet::check::job {kit cell netlist name template values {outputs {}}} {
+# job kit cell netlist name template values ?outputs? ?directions? -- a pool
+# job with the shared values; directions: the edge of each node the deck
+# measures with cross=1 (decks::render).
+proc ::chargesheet::check::job {kit cell netlist name template values {outputs {}} {directions {}}} {
     set v [dict merge [dict create \
         MODELS [::chargesheet::kit::model_lines $kit] \
         NETLIST [file normalize $netlist] VDD [dict get $kit vdd] \
         CELL [dict get $cell name] PORTS [dict get $cell port_order]] $values]
     return [dict create name $name outputs $outputs \
-        deck [::chargesheet::decks::render [deck_path $template] $v] \
+        deck [::chargesheet::decks::render [deck_path $template] $v -directions $directions] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
 
@@ -130,31 +136,35 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
                     lassign [dict get $h source] out lvl
                     append hold "\nVHOLD_$out $out 0 [expr {$lvl ? $vdd : 0}]"
                 }
+                # Both windows' bias points in one deck, window 1's first.
+                set name "ac.[dict get $cell name].$pin.$to.$edge.h$k"
+                set all {}
                 dict for {w win} $windows {
                     set v0 [dict get $win from]; set v1 [dict get $win to]
                     set biases {}
                     for {set i 0} {$i <= $n} {incr i} {
                         lappend biases [format %.6g [expr {$v0 + ($v1 - $v0) * $i / double($n)}]]
                     }
-                    set name "ac.[dict get $cell name].$pin.$to.$edge.h$k.w$w"
-                    lappend jobs [job $kit $cell $netlist $name ac_cap.sp [dict create \
-                        PIN $pin HOLD_NOTE [dict get $h label] \
-                        HOLD_SOURCES $hold BIASES $biases FREQ [setting char ac_freq]]]
-                    lappend meta $name [list $pin $to $edge [dict get $h label] $w $biases]
+                    lappend meta [list $name [llength $all] $pin $to $edge [dict get $h label] $w $biases]
+                    lappend all {*}$biases
                 }
+                lappend jobs [job $kit $cell $netlist $name ac_cap.sp [dict create \
+                    PIN $pin HOLD_NOTE [dict get $h label] \
+                    HOLD_SOURCES $hold BIASES $all FREQ [setting char ac_freq]]]
             }
         }
     }
     set res [::chargesheet::pool::run $jobs]
     set gates {}
     set slew [lindex [dict get $kit slews] end]
-    dict for {name m} $meta {
-        lassign $m pin to edge label w biases
-        set cs [lmap {k v} [dict get $res $name sequence] {
+    foreach m $meta {
+        lassign $m name first pin to edge label w biases
+        set all [lmap {k v} [dict get $res $name sequence] {
             expr {$k eq "cac" ? $v : [continue]}
         }]
+        set cs [lrange $all $first [expr {$first + [llength $biases] - 1}]]
         if {[llength $cs] != [llength $biases]} {
-            return -code error "ac check $name: [llength $cs] values for [llength $biases] bias points (deck [dict get $res $name deck_path])"
+            return -code error "ac check $name window $w: [llength $cs] values for [llength $biases] bias points (deck [dict get $res $name deck_path])"
         }
         set area 0.0
         for {set i 0} {$i < [llength $cs] - 1} {incr i} {
@@ -197,7 +207,7 @@ proc ::chargesheet::check::replay_drive {kit arc edge drv waves} {
     }
     return [dict create d $d t0 $t0 dt1 $dt1 outs $outs values [dict create \
         DRIVER $drv WN [dict get $d wn] WP [dict get $d wp] L [dict get $d l] R [dict get $d r] \
-        PIN $pin EDGE $edge DV0 $dv0 DV1 $dv1 DT0 $t0 \
+        PIN $pin EDGE $edge DRIVE_EDGE $de DV0 $dv0 DV1 $dv1 DT0 $t0 \
         VTH_DRV [vth $kit input $de] VTH [vth $kit input $edge] VS1 $vs1 VS2 $vs2 WAVES $wl]]
 }
 

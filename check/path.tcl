@@ -125,100 +125,6 @@ proc ::chargesheet::check::sdc_values {sdc kit d} {
     return $out
 }
 
-# --------------------------------------------------------------- simulation
-
-
-# path_job kit d sdc in edge k sens circuit -- the deck of input `in` moving
-# on `edge` with side state k of sensitising (sens). Measures: d<j> (input
-# 50 % to output j's last 50 % crossing), lo<j>/hi<j> (its slew thresholds),
-# for switching outputs; b<j>/e<j> (levels at the ramp's start and at the
-# end) for every output; tin (the input's 50 % crossing) and n<i> (the last
-# 50 % crossing of the i-th net of path_nets) for the per-stage figures.
-proc ::chargesheet::check::path_job {kit d sdc in edge k sens circuit} {
-    set top [dict get $d top]
-    set vdd [dict get $kit vdd]
-    set th [dict get $kit thresholds]
-    set nodes [dict get $d nodes]
-    set t0 [setting path settle]
-    set slew [dict get $sdc transition $in]
-    lassign [ramp_points $kit $slew $edge $t0] v0 v1 t1
-    set t1 [g6 $t1]
-    set tstop [g6 [::chargesheet::decks::stop_time [expr {$t1 + [setting path window]}]]]
-    set stim [list "VIN_[dict get $nodes $in] [dict get $nodes $in] 0 PWL(0 $v0 $t0 $v0 $t1 $v1)"]
-    dict for {p lvl} [dict get $sens side] {
-        lappend stim "VHOLD_[dict get $nodes $p] [dict get $nodes $p] 0 [expr {$lvl ? $vdd : 0}]"
-    }
-    set loads {}
-    foreach o [dict get $d outs] {
-        set c [dict get $sdc load $o]
-        if {$c > 0} { lappend loads "CLOAD_[dict get $nodes $o] [dict get $nodes $o] 0 $c" }
-    }
-    set meas {}
-    set j 0
-    foreach o [dict get $d outs] {
-        set on [dict get $nodes $o]
-        lappend meas "meas tran b$j find v($on) at=$t0" "meas tran e$j find v($on) at=$tstop"
-        if {[dict exists $sens outputs $o]} {
-            set oe [path_out_edge [dict get $sens outputs $o] $edge]
-            set lo [g6 [expr {[dict get $th slew_lower_$oe] * $vdd}]]
-            set hi [g6 [expr {[dict get $th slew_upper_$oe] * $vdd}]]
-            lappend meas \
-                "meas tran d$j trig v([dict get $nodes $in]) val=[g6 [expr {[dict get $th input_$edge] * $vdd}]] $edge=1\
-                    targ v($on) val=[g6 [expr {[dict get $th output_$oe] * $vdd}]] $oe=LAST" \
-                "meas tran lo$j when v($on)=$lo $oe=LAST" \
-                "meas tran hi$j when v($on)=$hi $oe=LAST"
-        }
-        incr j
-    }
-    lappend meas "meas tran tin when v([dict get $nodes $in])=[g6 [expr {[dict get $th input_$edge] * $vdd}]] $edge=1"
-    set i 0
-    foreach {net ne} [path_nets $d $sens $edge] {
-        set node [expr {$net in [dict get $d module ports] ? "" : "xtop."}][dict get $nodes $net]
-        lappend meas "meas tran n$i when v($node)=[g6 [expr {[dict get $th output_$ne] * $vdd}]] $ne=LAST"
-        incr i
-    }
-    set ports [lmap p [dict get $d module ports] { dict get $nodes $p }]
-    set values [dict create \
-        TOP $top FROM $in EDGE $edge SLEW $slew \
-        HOLD_NOTE [expr {[dict size [dict get $sens side]] ? [dict get $sens side] : "none"}] \
-        LOAD_NOTE [join [lmap o [dict get $d outs] { string cat "$o [dict get $sdc load $o] F" }] ", "] \
-        MODELS [::chargesheet::kit::model_lines $kit] CIRCUIT $circuit VDD $vdd \
-        STIMULUS [join $stim \n] LOADS [join $loads \n] \
-        PORTS [join [concat $ports VPWR VGND] " "] \
-        TSTEP [setting path step] TSTOP $tstop MEASURES [join $meas \n]]
-    set name "path.$top.$in.$edge.s$k"
-    return [dict create name $name \
-        deck [::chargesheet::decks::render [deck_path path.sp] $values] \
-        models [concat [dict get $kit models files] [lsort -unique [dict values [dict get $d netlists]]]]]
-}
-
-# path_nets d sens edge -- the nets other than the inputs that the logic
-# moves when the input moves on `edge` in state sens, with their edge, in
-# name order: {NET rise|fall ...}.
-proc ::chargesheet::check::path_nets {d sens edge} {
-    set out {}
-    foreach net [lsort [dict keys [dict get $sens after]]] {
-        if {$net in [dict get $d ins] || [constant_value $net] ne ""} continue
-        set b [dict get $sens before $net]
-        set a [dict get $sens after $net]
-        if {$a == $b} continue
-        lappend out $net [path_out_edge $a $edge]
-    }
-    return $out
-}
-
-# g6 x -- a number as written in a deck (6 significant digits).
-proc ::chargesheet::check::g6 {x} {
-    return [format %.6g $x]
-}
-
-# path_out_edge level_after_rise in_edge -- the output's edge for an input
-# edge, from the output's level after the input rose.
-proc ::chargesheet::check::path_out_edge {after_rise in_edge} {
-    set rises [expr {$in_edge eq "rise" ? $after_rise : !$after_rise}]
-    return [expr {$rises ? "rise" : "fall"}]
-}
-
 # ---------------------------------------------------------------------- STA
 
 # sta_arrivals liberty netlist top sdc queries dir -- OpenSTA's path delay
@@ -345,17 +251,27 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
     set jobs {}
     set plan {}
     set keys {}
+    # One deck per input, edge and set of held inputs, a point per side state.
     foreach in [dict get $d ins] {
+        set groups [dict create]
         set k 0
         foreach sens [sensitising $d $in] {
-            incr k
+            dict lappend groups [lsort [dict keys [dict get $sens side]]] [incr k] $sens
             foreach edge {rise fall} {
-                set job [path_job $kit $d $sdcv $in $edge $k $sens $circuit]
-                lappend jobs $job
-                lappend plan [list [dict get $job name] $in $edge $sens]
                 foreach {out after} [dict get $sens outputs] {
                     set key [list $in $edge $out [path_out_edge $after $edge]]
                     if {$key ni $keys} { lappend keys $key }
+                }
+            }
+        }
+        foreach edge {rise fall} {
+            foreach states [dict values $groups] {
+                set job [path_job $kit $d $sdcv $in $edge $states $circuit]
+                lappend jobs $job
+                set pt 0
+                foreach {k sens} $states {
+                    lappend plan [list [dict get $job name] $pt $in $edge $sens]
+                    incr pt
                 }
             }
         }
@@ -372,9 +288,9 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
     set derate [dict get $kit thresholds slew_derate]
     set sims [dict create]
     foreach p $plan {
-        lassign $p name in edge sens
-        set m [dict get $res $name measures]
-        set deckp [dict get $res $name deck_path]
+        lassign $p name pt in edge sens
+        set m [lindex [dict get $res $name points] $pt]
+        set deckp "[dict get $res $name deck_path] point $pt"
         # The simulation must do what the logic says, on every output.
         set j 0
         foreach out [dict get $d outs] {

@@ -84,6 +84,15 @@ test path-spice-1 {the mapped chain as a subckt of the extracted cell, in the de
     {Xinst3 n2 y2 VPWR VGND cs_inv_1} {Xinst4 n1 n3 VPWR VGND cs_inv_1} {Xinst5 n1 y1 VPWR VGND cs_inv_1}
     {Xinst6 n1 n2 VPWR VGND cs_inv_1} {Xinst7 a n1 VPWR VGND cs_inv_1}}] ".ends chain"]
 
+test path-warm {the same netlist checked from another folder (each run has its own) starts no ngspice process: no deck names the folder} -body {
+    set copy [file join $build elsewhere [file tail $mapped]]
+    file mkdir [file dirname $copy]
+    file copy -force $mapped $copy
+    ::chargesheet::check::path_check $kit $lib $copy chain $sdc $netlists -build [file join $build warm]
+    set p [::chargesheet::pool::last_run]
+    list [dict get $p ran] [expr {[dict get $p hits] == [dict get $good_pool ran] + [dict get $good_pool hits]}]
+} -result {0 1}
+
 test path-spice-2 {an assign becomes a 0 V source, a constant input a rail} -body {
     set t [::chargesheet::check::verilog_to_spice [file join $cases path_assign.v] path_assign $netlists]
     list [regexp -line {^Vassign_y2 y2 n1 0$} $t] [regexp -line {^Xinst2 VGND y3 VPWR VGND cs_inv_1$} $t]

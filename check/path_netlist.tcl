@@ -172,7 +172,9 @@ proc ::chargesheet::check::verilog_to_spice {netlist top cells_netlists} {
 proc ::chargesheet::check::spice_text {d source} {
     set n [dict get $d module]
     set top [dict get $d top]
-    set lines [list "* $top: [dict size [dict get $n instances]] instances from $source\
+    # The source's name only: its folder is the run's, and a deck that named
+    # it would miss the ngspice cache on every run.
+    set lines [list "* $top: [dict size [dict get $n instances]] instances from [file tail $source]\
         (chargesheet::check::verilog_to_spice)"]
     foreach p [lsort -unique [dict values [dict get $d netlists]]] {
         lappend lines ".include \"$p\""

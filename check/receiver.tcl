@@ -206,14 +206,17 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
     set conds [rx_conditions $cell $written $receiver]
     foreach {pin c} $conds { rx_lookup $cell $written $pin $c "" }
     set cellruns [rx_cell_round $kit $cell $netlist $receiver $conds]
+    set p0 [rx_shared_pin $cell]
     set items {}
     set runs {}
     foreach cr $cellruns {
         lassign $cr pin c drive delay slew
         lassign [rx_lookup $cell $written $pin $c $slew] c1 c2
-        # One deck per driver and edge: the model's values are swept.
-        set deck "rx.$cname.$pin.[dict get $c edge].[dict get $c driver].model"
-        lappend items [list $deck $pin [dict get $c edge] $drive [list model $c1 $c2]]
+        # One deck per driver and edge for every pin: the model's values
+        # are swept (the driver and the model do not depend on the pin).
+        set deck "rx.$cname.[dict get $c edge].[dict get $c driver].model"
+        lappend items [list $deck $p0 [dict get $c edge] [rx_drive $kit $cell $receiver $p0 $c] \
+            [list model $c1 $c2]]
         lappend runs [dict create id [dict get $c id] pin $pin edge [dict get $c edge] \
             driver [dict get $c driver] to [dict get $c to] mode [dict get $c mode] label [dict get $c label] \
             load [dict get $c load] load_index [dict get $c load_index] cell_delay $delay model_delay {} cell_slew $slew \
@@ -244,9 +247,10 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
 
 # capacitance_range kit cell netlist written ?-receiver DICT? -- per input
 # pin, edge and condition, the delay-equivalent cap: the grounded cap at the
-# pin that gives run (a)'s driven-node delay. Per pin, edge and driver one
-# deck sweeps a grounded cap over sweep_points caps (geometric, by count)
-# from min/span to max*span of the written range; each condition's cap is
+# pin that gives run (a)'s driven-node delay. Per edge and driver one deck
+# sweeps a grounded cap for every pin of the cell (geometric, by count:
+# sweep_points caps over each pin's min/span to max*span of the written
+# range, or more over the span of all pins); each condition's cap is
 # read off that sweep where its delay crosses the condition's (linear
 # between the neighbouring caps: 7 % apart on a 5x span, where the delay is
 # all but linear in the cap). The grounded-cap run depends on the driver
@@ -270,28 +274,50 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
     }
     set span [setting receiver sweep_span]
     set n [setting receiver sweep_points]
-    set state {}
-    set items {}
+    set p0 [rx_shared_pin $cell]
+    set cellruns [rx_cell_round $kit $cell $netlist $receiver $conds]
+    # One sweep per edge and driver for every pin (a driver into a grounded
+    # cap does not depend on the pin): from the smallest pin's min / span to
+    # the largest pin's max x span, caps no further apart than on any one
+    # pin's own sweep of n caps over its span.
     set sweeps [dict create]
-    foreach cr [rx_cell_round $kit $cell $netlist $receiver $conds] {
-        lassign $cr pin c drive delay
+    foreach cr $cellruns {
+        lassign $cr pin c
         set edge [dict get $c edge]
-        set deck "rx.$cname.$pin.$edge.[dict get $c driver].caps"
-        if {![dict exists $sweeps $deck]} {
-            set range [dict get $written pins $pin ${edge}_capacitance_range]
-            set lo [expr {min(abs([lindex $range 0]), abs([lindex $range 1])) / $span}]
-            set hi [expr {max(abs([lindex $range 0]), abs([lindex $range 1])) * $span}]
-            set caps [::chargesheet::fit::geometric $lo $hi $n]
-            dict set sweeps $deck [dict create caps $caps first [llength $items]]
-            foreach cap $caps { lappend items [list $deck $pin $edge $drive [list cap $cap]] }
+        set deck "rx.$cname.$edge.[dict get $c driver].caps"
+        set range [dict get $written pins $pin ${edge}_capacitance_range]
+        set lo [expr {min(abs([lindex $range 0]), abs([lindex $range 1])) / $span}]
+        set hi [expr {max(abs([lindex $range 0]), abs([lindex $range 1])) * $span}]
+        set ratio [expr {pow($hi / $lo, 1.0 / ($n - 1))}]
+        if {[dict exists $sweeps $deck]} {
+            set lo [expr {min($lo, [dict get $sweeps $deck lo])}]
+            set hi [expr {max($hi, [dict get $sweeps $deck hi])}]
+            set ratio [expr {min($ratio, [dict get $sweeps $deck ratio])}]
         }
+        dict set sweeps $deck [dict create lo $lo hi $hi ratio $ratio cond $c]
+    }
+    set items {}
+    dict for {deck sw} $sweeps {
+        dict with sw {
+            set caps [::chargesheet::fit::geometric $lo $hi \
+                [expr {max($n, int(ceil(log($hi / $lo) / log($ratio) - 1e-9)) + 1)}]]
+        }
+        dict set sweeps $deck caps $caps
+        dict set sweeps $deck first [llength $items]
+        set drive [rx_drive $kit $cell $receiver $p0 [dict get $sw cond]]
+        foreach cap $caps { lappend items [list $deck $p0 [dict get $sw cond edge] $drive [list cap $cap]] }
+    }
+    set state {}
+    foreach cr $cellruns {
+        lassign $cr pin c drive delay
+        set deck "rx.$cname.[dict get $c edge].[dict get $c driver].caps"
         lappend state [dict create pin $pin cond $c target $delay deck $deck]
     }
     set got [rx_sweep $kit $cell $netlist $items]
     set state [lmap s $state {
         set sw [dict get $sweeps [dict get $s deck]]
         set first [dict get $sw first]
-        set delays [lmap r [lrange $got $first [expr {$first + $n - 1}]] { lindex $r 0 }]
+        set delays [lmap r [lrange $got $first [expr {$first + [llength [dict get $sw caps]] - 1}]] { lindex $r 0 }]
         lassign [rx_cap_for_delay [dict get $sw caps] $delays [dict get $s target]] ceq end
         dict set s ceq $ceq
         dict set s at_span_end $end

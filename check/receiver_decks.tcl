@@ -220,6 +220,18 @@ proc ::chargesheet::check::rx_sweep {kit cell netlist items} {
     }]
 }
 
+# rx_shared_pin cell -- the node name of the decks that every input pin of
+# the cell shares (a driver into a grounded cap or into the receiver model
+# does not depend on the pin): the first input of the cell's port order.
+proc ::chargesheet::check::rx_shared_pin {cell} {
+    foreach p [dict get $cell port_order] {
+        if {[dict get $cell pins $p direction] eq "input" && ![dict exists $cell pins $p pg_type]} {
+            return $p
+        }
+    }
+    return -code error "cell [dict get $cell name]: no input pin"
+}
+
 # rx_deck cell pin cond what -- the name of the batched deck a condition's
 # run belongs to: conditions that differ only in their side state and load
 # share one (a DC operating point is solved afresh for every transient).

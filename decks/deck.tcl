@@ -12,6 +12,7 @@ package provide chargesheet::decks 0.1
 namespace eval ::chargesheet::decks {
     variable dir [file dirname [file normalize [info script]]]
 }
+source [file join $::chargesheet::decks::dir stop.tcl]
 
 # template_path template -- absolute path of a template: an absolute path as
 # given, else a file name under decks/templates/.
@@ -46,9 +47,17 @@ proc ::chargesheet::decks::stop_time {t} {
     return [expr {ceil($t / 1e-11 - 1e-6) * 1e-11}]
 }
 
-# render template values -- the template's text with each @NAME@ replaced by
-# the value of NAME in the dict `values`. Errors name the template and key.
-proc ::chargesheet::decks::render {template values} {
+# render template values ?-directions D? ?-stop 0|1? -- the template's text
+# with each @NAME@ replaced by the value of NAME in the dict `values`, each
+# transient stopped at its last measured crossing (stop.tcl; -stop 0: not
+# stopped); -directions: dict node -> rise|fall of the nodes the template
+# measures with cross=1. Errors name the template and key.
+proc ::chargesheet::decks::render {template values args} {
+    set a [::chargesheet::common::parse_key_args decks::render $args {-directions -stop} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "decks::render: unexpected arguments [dict get $a rest]"
+    }
+    set o [dict merge {-directions {} -stop 1} [dict get $a opts]]
     set path [template_path $template]
     if {![file isfile $path]} {
         return -code error "deck template $template: no file $path"
@@ -75,5 +84,10 @@ proc ::chargesheet::decks::render {template values} {
     }
     set map {}
     dict for {k v} $values { lappend map @$k@ $v }
-    return [string map $map $text]
+    set text [string map $map $text]
+    if {![dict get $o -stop]} { return $text }
+    if {[catch {with_stops $text [dict get $o -directions]} text]} {
+        return -code error "deck template $template: $text"
+    }
+    return $text
 }

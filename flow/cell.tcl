@@ -101,12 +101,11 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     }
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
     set rpins [dict keys $receiver]
-    set got [::chargesheet::pool::together [lmap p $rpins {
-        list ::chargesheet::measure::capacitance_range $kit $cell $netlist $p $loads \
-            [dict get $receiver $p capacitance]
-    }]]
+    set got [::chargesheet::measure::capacitance_ranges $kit $cell $netlist \
+        [dict map {p r} $receiver { dict get $r capacitance }] $loads]
     set ranges [dict create]
-    foreach p $rpins rg $got {
+    foreach p $rpins {
+        set rg [dict get $got $p]
         set r [dict get $receiver $p]
         foreach k {capacitance rise_capacitance fall_capacitance receiver_capacitance} {
             if {[dict exists $r $k]} { dict set pins $p $k [dict get $r $k] }

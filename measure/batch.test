@@ -27,10 +27,12 @@ proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # point_job template name values ?drop? -- a per-point deck with the kit's
 # models and the cell's netlist; drop: shared values the template lacks.
+# Rendered as it ran before: without a stop at the last crossing, so that
+# the batched decks, which stop there, are held to the whole run.
 proc point_job {template name values {drop {}}} {
     global kit cell net cases
     set v [dict remove [dict merge [::chargesheet::measure::dut_values $kit $cell $net] $values] {*}$drop]
-    dict create name $name deck [::chargesheet::decks::render $cases/$template $v] \
+    dict create name $name deck [::chargesheet::decks::render $cases/$template $v -stop 0] \
         models [concat [dict get $kit models files] [list [file normalize $net]]]
 }
 

@@ -80,7 +80,7 @@ proc ::chargesheet::measure::drive_values {kit cell netlist pin edge name d} {
     set se [dict get $dt src_edge]
     set r [ramp $kit [lindex [dict get $kit slews] [dict get $d slew_index]] $se]
     set values [dict merge [dut_values $kit $cell $netlist] [dict create \
-        PIN $pin EDGE $edge DRIVER_NOTE [dict get $dt note] DRIVER [dict get $dt lines] \
+        PIN $pin EDGE $edge SRC_EDGE $se DRIVER_NOTE [dict get $dt note] DRIVER [dict get $dt lines] \
         V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] T1 [dict get $r t1] \
         VTH_SRC [level $kit $se input] VTH_PIN [level $kit $edge input] \
         TSTEP [setting step]]]
@@ -96,7 +96,8 @@ proc ::chargesheet::measure::drive_stop {r d c} {
 
 # caps_job kit cell netlist pin edge name d caps tag -- one batched deck
 # (decks/templates/drive.sp): the driver d (spec driver `name`) into the
-# pin loaded by a grounded cap CSWEEP, one point per value of `caps`.
+# node `pin` loaded by a grounded cap CSWEEP, one point per value of `caps`.
+# Named by the cell and the tag (a sweep may serve every pin).
 proc ::chargesheet::measure::caps_job {kit cell netlist pin edge name d caps tag} {
     set dv [drive_values $kit $cell $netlist $pin $edge $name $d]
     set stops [lmap c $caps { drive_stop [dict get $dv r] $d $c }]
@@ -106,7 +107,7 @@ proc ::chargesheet::measure::caps_job {kit cell netlist pin edge name d caps tag
         SWEEP [::chargesheet::decks::vector [lmap c $caps { num $c }]] \
         STOPS [::chargesheet::decks::vector [lmap t $stops { num $t }]]]]
     dict unset values PORTS
-    return [dict create name "drive.[dict get $cell name].$pin.$tag" \
+    return [dict create name "drive.[dict get $cell name].$tag" \
         points [lmap c $caps { string cat "CSWEEP " [num $c] }] \
         deck [::chargesheet::decks::render drive.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
@@ -181,79 +182,115 @@ proc ::chargesheet::measure::cell_job {kit cell netlist pin name d conds tstop t
 
 # capacitance_range kit cell netlist pin loads estimate ?-receiver R? -- the
 # pin's delay-equivalent capacitance under every documented condition and,
-# per edge, the smallest and largest. loads: dict output -> load axis;
-# estimate: the pin's single value (the sweep's centre). Result: dict
-#   {rise {lo hi} fall {lo hi} conditions {{id edge driver mode label load
-#    node_delay ceq} ...}}
-# Batched, in two rounds: per driver and edge, one deck sweeps the grounded
-# caps (the driver and the caps do not depend on the cell's state or load);
-# then per driver, edge and output, one deck runs the cell under each
-# condition (side state x load) in turn, a point labelled by
-# condition_label, its transients stopped by the largest cap's crossing
-# (cell_stop).
-# A condition whose delay the sweep does not bracket is an error naming it.
+# per edge, the smallest and largest: capacitance_ranges for one pin.
 proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estimate args} {
-    set a [::chargesheet::common::parse_key_args measure::capacitance_range $args {-receiver} {}]
+    return [dict get [capacitance_ranges $kit $cell $netlist [dict create $pin $estimate] $loads {*}$args] $pin]
+}
+
+# capacitance_ranges kit cell netlist estimates loads ?-receiver R? -- per
+# pin of `estimates` (dict pin -> its single value, the centre of its
+# sweep), its delay-equivalent capacitance under every documented condition
+# and, per edge, the smallest and largest. loads: dict output -> load axis.
+# Result: dict pin -> {rise {lo hi} fall {lo hi} conditions {{id edge
+# driver mode label load node_delay ceq} ...}}.
+# Batched, in two rounds: per driver and edge, one deck sweeps the grounded
+# caps of every pin, each pin's own caps in turn (a driver into a grounded
+# cap does not depend on the pin or on the cell's state or load; the node
+# takes the first pin's name); then per pin, driver, edge and output, one
+# deck runs the cell under each condition (side state x load) in turn, a
+# point labelled by condition_label, its transients stopped by the pin's
+# largest cap's crossing (cell_stop).
+# A condition whose delay the pin's sweep does not bracket is an error
+# naming it.
+proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates loads args} {
+    set a [::chargesheet::common::parse_key_args measure::capacitance_ranges $args {-receiver} {}]
     set rcv [dict get [dict merge [dict create -receiver [receiver_spec]] [dict get $a opts]] -receiver]
-    set conds [::chargesheet::cells::receiver_conditions $cell $pin $rcv $loads]
     set span [setting range_span]
-    set caps [::chargesheet::fit::geometric [expr {$estimate / $span}] [expr {$estimate * $span}] [setting range_caps]]
-    set last [expr {[llength $caps] - 1}]
-    # Groups: the conditions that share a driver, an edge and an output.
-    set groups [dict create]
-    set jobs {}
-    set capjob [dict create]
-    foreach c $conds {
-        set edge [dict get $c edge]
-        set drv [dict get $c driver]
-        dict lappend groups [list $edge $drv [dict get $c to]] $c
-        if {![dict exists $capjob $edge.$drv]} {
-            set j [caps_job $kit $cell $netlist $pin $edge $drv [dict get $rcv drivers $drv] $caps $edge.$drv.caps]
-            lappend jobs $j
-            dict set capjob $edge.$drv [dict get $j name]
+    set node [lindex [dict keys $estimates] 0]
+    set cname [dict get $cell name]
+    # Round 1: the shared sweeps. sweeps: edge.driver -> {caps {...} first
+    # {pin index ...}}, a pin's caps from its index on.
+    set conds [dict create]
+    set caps [dict create]
+    set sweeps [dict create]
+    dict for {pin estimate} $estimates {
+        dict set conds $pin [::chargesheet::cells::receiver_conditions $cell $pin $rcv $loads]
+        dict set caps $pin [::chargesheet::fit::geometric [expr {$estimate / $span}] \
+            [expr {$estimate * $span}] [setting range_caps]]
+        foreach c [dict get $conds $pin] {
+            set key [dict get $c edge].[dict get $c driver]
+            if {![dict exists $sweeps $key]} { dict set sweeps $key [dict create caps {} first {} cond $c] }
+            if {[dict exists $sweeps $key first $pin]} continue
+            dict set sweeps $key first $pin [llength [dict get $sweeps $key caps]]
+            dict set sweeps $key caps [concat [dict get $sweeps $key caps] [dict get $caps $pin]]
         }
+    }
+    set jobs {}
+    dict for {key sw} $sweeps {
+        set c [dict get $sw cond]
+        set drv [dict get $c driver]
+        set j [caps_job $kit $cell $netlist $node [dict get $c edge] $drv [dict get $rcv drivers $drv] \
+            [dict get $sw caps] $key.caps]
+        dict set sweeps $key job [dict get $j name]
+        lappend jobs $j
     }
     set res [::chargesheet::pool::run $jobs]
+    # Round 2: the cell runs. Groups: the conditions of a pin that share a
+    # driver, an edge and an output.
+    set n [setting range_caps]
     set jobs {}
     set celljob [dict create]
-    dict for {key cs} $groups {
-        lassign $key edge drv to
-        set cr [dict get $res [dict get $capjob $edge.$drv]]
-        set tstop [cell_stop [setting step] [::chargesheet::pool::point_value $cr $last t_src] \
-            [::chargesheet::pool::point_value $cr $last t_pin]]
-        set j [cell_job $kit $cell $netlist $pin $drv [dict get $rcv drivers $drv] $cs $tstop $edge.$drv.cell.$to]
-        lappend jobs $j
-        set k 0
-        foreach c $cs { dict set celljob [dict get $c id] [list [dict get $j name] $k]; incr k }
+    dict for {pin cs} $conds {
+        set groups [dict create]
+        foreach c $cs { dict lappend groups [list [dict get $c edge] [dict get $c driver] [dict get $c to]] $c }
+        dict for {key gcs} $groups {
+            lassign $key edge drv to
+            set sw [dict get $sweeps $edge.$drv]
+            set cr [dict get $res [dict get $sw job]]
+            set last [expr {[dict get $sw first $pin] + $n - 1}]
+            set tstop [cell_stop [setting step] [::chargesheet::pool::point_value $cr $last t_src] \
+                [::chargesheet::pool::point_value $cr $last t_pin]]
+            set j [cell_job $kit $cell $netlist $pin $drv [dict get $rcv drivers $drv] $gcs $tstop $edge.$drv.cell.$to]
+            lappend jobs $j
+            set k 0
+            foreach c $gcs { dict set celljob $pin [dict get $c id] [list [dict get $j name] $k]; incr k }
+        }
     }
     set res [dict merge $res [::chargesheet::pool::run $jobs]]
-    set out [dict create]
-    set rows {}
-    foreach c $conds {
-        lassign [dict get $celljob [dict get $c id]] cname k
-        set target [::chargesheet::pool::point_value [dict get $res $cname] $k node_delay]
-        set cr [dict get $res [dict get $capjob [dict get $c edge].[dict get $c driver]]]
-        set delays {}
-        for {set i 0} {$i < [llength $caps]} {incr i} {
-            lappend delays [::chargesheet::pool::point_value $cr $i node_delay]
+    set result [dict create]
+    dict for {pin cs} $conds {
+        set out [dict create]
+        set rows {}
+        set pcaps [dict get $caps $pin]
+        foreach c $cs {
+            lassign [dict get $celljob $pin [dict get $c id]] job k
+            set target [::chargesheet::pool::point_value [dict get $res $job] $k node_delay]
+            set sw [dict get $sweeps [dict get $c edge].[dict get $c driver]]
+            set cr [dict get $res [dict get $sw job]]
+            set first [dict get $sw first $pin]
+            set delays {}
+            for {set i 0} {$i < $n} {incr i} {
+                lappend delays [::chargesheet::pool::point_value $cr [expr {$first + $i}] node_delay]
+            }
+            if {$target < [lindex $delays 0] || $target > [lindex $delays end]} {
+                return -code error "cell $cname pin $pin condition [dict get $c id]:\
+                    node delay [format %.4g $target] s outside the sweep's\
+                    [format %.4g [lindex $delays 0]]..[format %.4g [lindex $delays end]] s\
+                    (caps [format %.4g [lindex $pcaps 0]]..[format %.4g [lindex $pcaps end]] F;\
+                    deck [dict get $res $job deck_path] point $k, [condition_label $c])"
+            }
+            set ceq [::chargesheet::fit::crossing $pcaps $delays $target]
+            lappend rows [dict merge [dict remove $c side] [dict create node_delay $target ceq $ceq]]
+            set e [dict get $c edge]
+            if {![dict exists $out $e]} {
+                dict set out $e [list $ceq $ceq]
+            } else {
+                lassign [dict get $out $e] lo hi
+                dict set out $e [list [expr {min($lo, $ceq)}] [expr {max($hi, $ceq)}]]
+            }
         }
-        if {$target < [lindex $delays 0] || $target > [lindex $delays end]} {
-            return -code error "cell [dict get $cell name] pin $pin condition [dict get $c id]:\
-                node delay [format %.4g $target] s outside the sweep's\
-                [format %.4g [lindex $delays 0]]..[format %.4g [lindex $delays end]] s\
-                (caps [format %.4g [lindex $caps 0]]..[format %.4g [lindex $caps end]] F;\
-                deck [dict get $res $cname deck_path] point $k, [condition_label $c])"
-        }
-        set ceq [::chargesheet::fit::crossing $caps $delays $target]
-        lappend rows [dict merge [dict remove $c side] [dict create node_delay $target ceq $ceq]]
-        set e [dict get $c edge]
-        if {![dict exists $out $e]} {
-            dict set out $e [list $ceq $ceq]
-        } else {
-            lassign [dict get $out $e] lo hi
-            dict set out $e [list [expr {min($lo, $ceq)}] [expr {max($hi, $ceq)}]]
-        }
+        dict set out conditions $rows
+        dict set result $pin $out
     }
-    dict set out conditions $rows
-    return $out
+    return $result
 }

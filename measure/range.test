@@ -41,13 +41,13 @@ proc state_job {cs tag} {
     set dv [::chargesheet::measure::drive_values $kit $cell $net B [dict get $c edge] [dict get $c driver] $d]
     set stop [::chargesheet::decks::stop_time [expr {[dict get $dv r t1] + 1e-9 + 20 * ([dict get $d r] + 2e4) * 1e-14}]]
     set sweep [lmap x $cs { ::chargesheet::measure::num [dict get $x load] }]
-    set values [dict merge [dict remove [dict get $dv values] PORTS] [dict create \
+    set values [dict merge [dict remove [dict get $dv values] PORTS SRC_EDGE] [dict create \
         LOAD_NOTE "the cell ([dict get $c mode] [dict get $c label])" \
         LOAD [join [list [::chargesheet::measure::side_sources $kit [dict get $c side]] \
             "CSWEEP Y 0 [lindex $sweep 0]" "XDUT [dict get $cell port_order] cs_nand3_1"] \n] \
         SWEEP_NOTE "the load on Y" SWEEP [::chargesheet::decks::vector $sweep] \
         STOPS [::chargesheet::decks::vector [lrepeat [llength $sweep] [::chargesheet::measure::num $stop]]]]]
-    dict create name state.$tag points $sweep deck [::chargesheet::decks::render $cases/drive_state.sp $values] \
+    dict create name state.$tag points $sweep deck [::chargesheet::decks::render $cases/drive_state.sp $values -stop 0] \
         models [concat [dict get $kit models files] [list [file normalize $net]]]
 }
 
@@ -92,7 +92,7 @@ test range-batch-same {every condition's node delay and delay-equivalent cap, an
     foreach c $conds r [dict get $range conditions] {
         lassign [dict get $old_at [dict get $c id]] name k
         set delay [::chargesheet::pool::point_value [dict get $old $name] $k node_delay]
-        set cr [dict get $cres drive.cs_nand3_1.B.[dict get $c edge].[dict get $c driver].caps]
+        set cr [dict get $cres drive.cs_nand3_1.[dict get $c edge].[dict get $c driver].caps]
         set delays [lmap i [lsearch -all $caps *] { ::chargesheet::pool::point_value $cr $i node_delay }]
         set ceq [::chargesheet::fit::crossing $caps $delays $delay]
         lappend out [expr {[dict get $r id] eq [dict get $c id]}] \

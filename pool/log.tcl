@@ -14,7 +14,8 @@ namespace eval ::chargesheet::pool {
     }
     # Part of every cache key: raise it whenever parse_log reads a log
     # differently, so that no entry parsed the old way is served.
-    variable parser_version 2
+    # 3: a run stopped on its own condition is not interrupted.
+    variable parser_version 3
 }
 
 # split_points sequence n -- a batched run's measures, one dict per point:
@@ -57,6 +58,9 @@ proc ::chargesheet::pool::point_value {result k name} {
 
 # parse_log log -- dict measures {name value} sequence {name value ...}
 # problems {line numbers (0-based) that make the run fail} reasons {why}.
+# "simulation interrupted" right after ngspice's "condition met: stop" is a
+# run that stopped at its last measured crossing (decks/stop.tcl), not a
+# problem; any other interruption is.
 # A measure is a whole line `name = number`, optionally followed by
 # `key= number` pairs (targ= trig= from= to=), as .meas, meas, print and
 # echo print it; a non-finite value is a problem.
@@ -68,8 +72,20 @@ proc ::chargesheet::pool::parse_log {log} {
     set problems {}
     set reasons {}
     set i -1
+    set stopped 0
     foreach line [split $log \n] {
         incr i
+        # (A progress line ending in a carriage return may precede it.)
+        if {[regexp {(?:^|\r)\s*\d+\s*:\s*condition met: stop\M} $line]} {
+            set stopped 1
+            continue
+        }
+        if {$stopped} {
+            # Between the two, ngspice prints only "pause requested".
+            if {[string trim $line] eq "" || [regexp {pause requested} $line]} continue
+            set stopped 0
+            if {[regexp {(?i)simulation interrupted} $line]} continue
+        }
         foreach {re why} $problem_patterns {
             if {[regexp $re $line]} {
                 lappend problems $i

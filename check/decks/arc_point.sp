@@ -13,7 +13,7 @@ CL @TO@ 0 1e-15
 XDUT @PORTS@ @CELL@
 .control
 * The points: ramp time (s), pulse width and period (s), load (F), stop
-* time (s), the end of the output observation (s) and the window edges (s).
+* time (s), maximum step (s) and the window edges (s).
 * Each list ends with an unused copy of its last entry: ngspice cannot
 * index a vector of one entry, and a deck may have one point.
 compose tramp values @TRAMPS@
@@ -21,7 +21,7 @@ compose width values @WIDTHS@
 compose period values @PERIODS@
 compose cl values @LOADS@
 compose tstop values @STOPS@
-compose tend values @ENDS@
+compose tstep values @STEPS@
 compose q1_a values @Q1_A@
 compose q1_b values @Q1_B@
 compose q2_a values @Q2_A@
@@ -37,14 +37,15 @@ while n < length(cl) - 1
   alter @VIN[pulse] = pulse
   alter CL = cl[n]
   let stop_at = tstop[n]
-  let end_at = tend[n]
+  let step_at = tstep[n]
   let win1_from = q1_a[n]
   let win1_to = q1_b[n]
   let win2_from = q2_a[n]
   let win2_to = q2_b[n]
-  tran @TSTEP@ $&stop_at
+  tran $&step_at $&stop_at
   meas tran out_before find v(@TO@) at=@TD@
-  meas tran out_after find v(@TO@) at=$&end_at
+  let out_after = v(@TO@)[length(v(@TO@)) - 1]
+  print out_after
   meas tran arc_delay trig v(@FROM@) val=@VIN_TH@ cross=1 targ v(@TO@) val=@VOUT_TH@ cross=1
   meas tran t_rise_lo when v(@TO@)=@VR_LO@ cross=1
   meas tran t_rise_hi when v(@TO@)=@VR_HI@ cross=1

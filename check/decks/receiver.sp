@@ -23,8 +23,8 @@ while k < length(stop) - 1
   let tstop = stop[k]
   let tstep = step[k]
   tran $&tstep $&tstop
-  meas tran node_delay trig v(drvin) val=@VTH_DRV@ cross=1 targ v(@PIN@) val=@VTH@ cross=1
-  meas tran node_slew trig v(@PIN@) val=@VS1@ cross=1 targ v(@PIN@) val=@VS2@ cross=1
+  meas tran node_delay trig v(drvin) val=@VTH_DRV@ @DRIVE_EDGE@=1 targ v(@PIN@) val=@VTH@ @EDGE@=1
+  meas tran node_slew trig v(@PIN@) val=@VS1@ @EDGE@=1 targ v(@PIN@) val=@VS2@ @EDGE@=1
   destroy all
   let k = k + 1
 end

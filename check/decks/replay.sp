@@ -12,8 +12,8 @@ RDRV drv @PIN@ @R@
 .tran @TSTEP@ @TSTOP@
 .control
 run
-meas tran node_delay trig v(drv_in) val=@VTH_DRV@ cross=1 targ v(@PIN@) val=@VTH@ cross=1
-meas tran node_slew trig v(@PIN@) val=@VS1@ cross=1 targ v(@PIN@) val=@VS2@ cross=1
+meas tran node_delay trig v(drv_in) val=@VTH_DRV@ @DRIVE_EDGE@=1 targ v(@PIN@) val=@VTH@ @EDGE@=1
+meas tran node_slew trig v(@PIN@) val=@VS1@ @EDGE@=1 targ v(@PIN@) val=@VS2@ @EDGE@=1
 @WAVES@
 quit
 .endc

@@ -27,8 +27,8 @@ if tstep < @TSTEP_MIN@
   let tstep = @TSTEP_MIN@
 end
 tran $&tstep $&tstop
-meas tran node_delay trig v(drv_in) val=@VTH_DRV@ cross=1 targ v(@PIN@) val=@VTH@ cross=1
-meas tran node_slew trig v(@PIN@) val=@VS1@ cross=1 targ v(@PIN@) val=@VS2@ cross=1
+meas tran node_delay trig v(drv_in) val=@VTH_DRV@ @DRIVE_EDGE@=1 targ v(@PIN@) val=@VTH@ @EDGE@=1
+meas tran node_slew trig v(@PIN@) val=@VS1@ @EDGE@=1 targ v(@PIN@) val=@VS2@ @EDGE@=1
 @WAVES@
 destroy all
 * Each list ends with an unused copy of its last entry: ngspice cannot
@@ -50,7 +50,7 @@ while k < length(target) - 1
       let tstep = @TSTEP_MIN@
     end
     tran $&tstep $&tstop
-    meas tran node_delay trig v(drv_in) val=@VTH_DRV@ cross=1 targ v(@PIN@) val=@VTH@ cross=1
+    meas tran node_delay trig v(drv_in) val=@VTH_DRV@ @DRIVE_EDGE@=1 targ v(@PIN@) val=@VTH@ @EDGE@=1
     if node_delay < target[k]
       set below = 1
     else

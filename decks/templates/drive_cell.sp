@@ -29,8 +29,8 @@ while k < length(load) - 1
 @SIDE_ALTERS@
   alter CLOAD = load[k]
   tran @TSTEP@ @TSTOP@
-  meas tran t_src when v(src)=@VTH_SRC@ cross=1
-  meas tran t_pin when v(@PIN@)=@VTH_PIN@ cross=1
+  meas tran t_src when v(src)=@VTH_SRC@ @SRC_EDGE@=1
+  meas tran t_pin when v(@PIN@)=@VTH_PIN@ @EDGE@=1
   let node_delay = t_pin - t_src
   print node_delay
   destroy all

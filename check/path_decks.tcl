@@ -1,0 +1,125 @@
+# chargesheet::check path decks -- the whole-path check's simulation (part
+# of chargesheet::check, beside path.tcl): one deck per input and edge, a
+# point per side state, its measures, and the nets the logic moves.
+
+package require Tcl 8.6
+
+namespace eval ::chargesheet::check {}
+
+# path_job kit d sdc in edge states circuit -- the deck of input `in`
+# moving on `edge` in each side state of `states` ({k sens} pairs of
+# sensitising, all holding the same side inputs), one point each: the hold
+# sources altered, a transient, the state's measures. Measures: d<j> (input
+# 50 % to output j's last 50 % crossing), lo<j>/hi<j> (its slew thresholds),
+# for switching outputs; b<j>/e<j> (levels at the ramp's start and at the
+# end) for every output; tin (the input's 50 % crossing) and n<i> (the last
+# 50 % crossing of the i-th net of path_nets) for the per-stage figures.
+# Result: a pool job, a point per state labelled s<k>.
+proc ::chargesheet::check::path_job {kit d sdc in edge states circuit} {
+    set top [dict get $d top]
+    set vdd [dict get $kit vdd]
+    set nodes [dict get $d nodes]
+    set t0 [setting path settle]
+    set slew [dict get $sdc transition $in]
+    lassign [ramp_points $kit $slew $edge $t0] v0 v1 t1
+    set t1 [g6 $t1]
+    set tstop [g6 [::chargesheet::decks::stop_time [expr {$t1 + [setting path window]}]]]
+    set sides [lsort [dict keys [dict get [lindex $states 1] side]]]
+    set stim [list "VIN_[dict get $nodes $in] [dict get $nodes $in] 0 PWL(0 $v0 $t0 $v0 $t1 $v1)"]
+    foreach p $sides { lappend stim "VHOLD_[dict get $nodes $p] [dict get $nodes $p] 0 0" }
+    set loads {}
+    foreach o [dict get $d outs] {
+        set c [dict get $sdc load $o]
+        if {$c > 0} { lappend loads "CLOAD_[dict get $nodes $o] [dict get $nodes $o] 0 $c" }
+    }
+    set points {}
+    set labels {}
+    set saves {}
+    set n 0
+    foreach {k sens} $states {
+        if {[lsort [dict keys [dict get $sens side]]] ne $sides} {
+            return -code error "path_check $top: the side states of one deck must hold the same inputs                ({$sides}, state $k holds {[lsort [dict keys [dict get $sens side]]]})"
+        }
+        set meas [path_measures $kit $d $in $edge $sens $tstop]
+        lappend saves {*}[regexp -all -inline {v\([^)\s]+\)} [join $meas \n]]
+        lappend points "echo \"point = $n\""
+        dict for {p lvl} [dict get $sens side] {
+            lappend points "alter VHOLD_[dict get $nodes $p] dc = [expr {$lvl ? $vdd : 0}]"
+        }
+        lappend points "tran [setting path step] $tstop" {*}$meas "destroy all"
+        lappend labels "s$k: [expr {[dict size [dict get $sens side]] ? [dict get $sens side] : "no side input"}]"
+        incr n
+    }
+    set ports [lmap p [dict get $d module ports] { dict get $nodes $p }]
+    set values [dict create \
+        TOP $top FROM $in EDGE $edge SLEW $slew STATES [join $labels "; "] \
+        LOAD_NOTE [join [lmap o [dict get $d outs] { string cat "$o [dict get $sdc load $o] F" }] ", "] \
+        MODELS [::chargesheet::kit::model_lines $kit] CIRCUIT $circuit VDD $vdd \
+        STIMULUS [join $stim \n] LOADS [join $loads \n] \
+        PORTS [join [concat $ports VPWR VGND] " "] \
+        POINTS [join $points \n] SAVES [join [lsort -unique $saves] " "]]
+    return [dict create name "path.$top.$in.$edge.[lindex $states 0]" points $labels \
+        deck [::chargesheet::decks::render [deck_path path.sp] $values] \
+        models [concat [dict get $kit models files] [lsort -unique [dict values [dict get $d netlists]]]]]
+}
+
+# path_measures kit d in edge sens tstop -- the measure lines of one side
+# state of a path deck (path_job).
+proc ::chargesheet::check::path_measures {kit d in edge sens tstop} {
+    set vdd [dict get $kit vdd]
+    set th [dict get $kit thresholds]
+    set nodes [dict get $d nodes]
+    set t0 [setting path settle]
+    set meas {}
+    set j 0
+    foreach o [dict get $d outs] {
+        set on [dict get $nodes $o]
+        lappend meas "meas tran b$j find v($on) at=$t0" "meas tran e$j find v($on) at=$tstop"
+        if {[dict exists $sens outputs $o]} {
+            set oe [path_out_edge [dict get $sens outputs $o] $edge]
+            set lo [g6 [expr {[dict get $th slew_lower_$oe] * $vdd}]]
+            set hi [g6 [expr {[dict get $th slew_upper_$oe] * $vdd}]]
+            lappend meas \
+                "meas tran d$j trig v([dict get $nodes $in]) val=[g6 [expr {[dict get $th input_$edge] * $vdd}]] $edge=1\
+                    targ v($on) val=[g6 [expr {[dict get $th output_$oe] * $vdd}]] $oe=LAST" \
+                "meas tran lo$j when v($on)=$lo $oe=LAST" \
+                "meas tran hi$j when v($on)=$hi $oe=LAST"
+        }
+        incr j
+    }
+    lappend meas "meas tran tin when v([dict get $nodes $in])=[g6 [expr {[dict get $th input_$edge] * $vdd}]] $edge=1"
+    set i 0
+    foreach {net ne} [path_nets $d $sens $edge] {
+        set node [expr {$net in [dict get $d module ports] ? "" : "xtop."}][dict get $nodes $net]
+        lappend meas "meas tran n$i when v($node)=[g6 [expr {[dict get $th output_$ne] * $vdd}]] $ne=LAST"
+        incr i
+    }
+    return $meas
+}
+
+# path_nets d sens edge -- the nets other than the inputs that the logic
+# moves when the input moves on `edge` in state sens, with their edge, in
+# name order: {NET rise|fall ...}.
+proc ::chargesheet::check::path_nets {d sens edge} {
+    set out {}
+    foreach net [lsort [dict keys [dict get $sens after]]] {
+        if {$net in [dict get $d ins] || [constant_value $net] ne ""} continue
+        set b [dict get $sens before $net]
+        set a [dict get $sens after $net]
+        if {$a == $b} continue
+        lappend out $net [path_out_edge $a $edge]
+    }
+    return $out
+}
+
+# g6 x -- a number as written in a deck (6 significant digits).
+proc ::chargesheet::check::g6 {x} {
+    return [format %.6g $x]
+}
+
+# path_out_edge level_after_rise in_edge -- the output's edge for an input
+# edge, from the output's level after the input rose.
+proc ::chargesheet::check::path_out_edge {after_rise in_edge} {
+    set rises [expr {$in_edge eq "rise" ? $after_rise : !$after_rise}]
+    return [expr {$rises ? "rise" : "fall"}]
+}

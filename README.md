@@ -124,12 +124,12 @@ cells, `build/cache/netlists/` the extracted netlists.
 |---|---|---|
 | `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
 | `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), validated before any tool runs; arcs, side-input states and the documented receiver conditions derived from the function; the LVS reference derived from the devices; Magic layout scripts and their helpers (`magic_lib.tcl`, the series-stack helper `stack.tcl`), DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
-| `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`) and the renderer (`@NAME@` placeholders) |
+| `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`), the renderer (`@NAME@` placeholders) and the stop at each transient's last measured crossing (`stop.tcl`), for every deck the project renders |
 | `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker (`pool.tcl`), sha256 cache (`cache.tcl`), log reading with batched decks' points apart (`log.tcl`), shared workers and `together`, which runs stages side by side (`workers.tcl`) |
 | `measure/` | `chargesheet::measure` | NLDM and receiver tables from one set of transients (`measure.tcl`), held sweep, Miller part and single pin capacitances (`receiver.tcl`), capacitance ranges (`range.tcl`), max_capacitance |
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
-| `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
+| `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
 | `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
@@ -230,7 +230,9 @@ written in the library's `char_config` group, Liberty's names for them):
 - `rise_capacitance_range`, `fall_capacitance_range` (`measure/range.tcl`):
   the smallest and largest *delay-equivalent* capacitance (the grounded cap
   giving the driven node the delay the pin gives it; 9 caps swept, by count,
-  interpolated) over the documented conditions of `spec/brief.tcl`
+  interpolated; one deck per driver and edge sweeps every pin's own caps,
+  each pin reading only its own) over the documented conditions of
+  `spec/brief.tcl`
   `receiver`: 7 drivers (inverters of drive-1 sizes 0.65/1.0 um and drive-8
   sizes 5.2/8.0 um, inputs at kit slew points 0 to 6, through 0, 1 k or
   10 kOhm; and the cell's own output) x the cell's sensitising states at the
@@ -283,9 +285,12 @@ NAND, `tests/cases/measure/tnand2.spice`).
   that of the smallest and largest. The cap is read off a sweep of 25
   grounded caps (geometric, by count, from the written minimum / 2 to the
   maximum x 2; 7 % apart on a 5x span, where the driven node's delay is all
-  but linear in the cap), one deck per pin, edge and driver: the grounded-cap
-  run depends on the driver only, so one sweep serves every side state and
-  load (a bisection per condition cost 7x as many transients).
+  but linear in the cap), one deck per edge and driver for every pin of the
+  cell (from the smallest pin's end to the largest's, no coarser than any
+  pin's own 25): a driver into a grounded cap depends on neither the pin,
+  the side state nor the load, so one sweep serves them all (a bisection
+  per condition cost 7x as many transients; per pin, the sweep moved no
+  condition's cap by more than 0.046 %).
 - Replay of `rise/fall_capacitance` (the brief's acceptance): an inverting
   driver and series resistor drive the pin, loaded by the cell (output on the
   representative load, every sensitising state) and then by a grounded cap of
@@ -385,11 +390,12 @@ derate, limits and corner-RC pairs in use with the spec.
 | `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 3 end}; 100 ps and 1 ns, 1 and 10 kOhm |
 | `measure/measure.tcl` | load axis points, span | 7, 128x |
 | `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
-| `check/receiver.tcl` | range check: grounded caps per pin, edge and driver, span | 25, smallest end / 2 .. largest end x 2 |
+| `check/receiver.tcl` | range check: grounded caps per pin (one sweep per edge and driver for every pin), span | 25 (more over several pins, no coarser), smallest end / 2 .. largest end x 2 |
+| `check/char.tcl` | a midpoint or max_capacitance check run's maximum step | max(1 ps, input transition / 200) |
 | `check/arcs.tcl` | settling resistance of a check run | 10 x the kit's max transition / the written max_capacitance |
 | `check/widen.tcl` | widened classes | `cap_stack_ac` 2x (AC check on inputs of a series stack) |
 | `check/yosys.tcl` | ABC script of the genlib mapping | `strash; dch -f; map -a; topo` |
-| `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone) | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
+| `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone); one deck per input and edge (a point per side state), KLU, only measured nodes saved | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
 | `flow/runs.tcl` | ended run folders kept per corner; tries at the install lock | 3; 3000, 100 ms apart |
 | `common/common.tcl` | decks between two progress lines (not a terminal) | 25 |
 
@@ -401,24 +407,64 @@ count, never a time.
 
 ## Speed
 
-Every table is one ngspice process per side state and edge: a `.control`
-loop (`alter` on the input's PWL or PULSE vector and the load, `tran`,
-`meas`, `destroy all`) runs all 49 points of a 7x7 table after loading the
-models once; each point echoes `point = K`, and its measures come back apart
-(a failed point is an error naming the deck and the point). The same for
-the held sweep, max_capacitance's sweeps, the range's drive runs (per driver
-and edge, one deck sweeps the grounded caps; per driver, edge and output
-one deck runs the cell under every condition, side state x load, `alter` on
-the side sources' DC levels and the load, each transient stopped past the
-largest cap's crossing) and the independent checks, whose decks
-(`check/decks/`) share no template with `decks/templates/`: the receiver
-replay's cell runs batch every side state the same way, the range check
-reads its caps off one grounded-cap sweep per pin, edge and driver, and the
-replay's bisection runs inside ngspice (`while`, `if`). A cold run of
-`cs_inv_1` renders about 100 decks, one process each, where one deck per
-point took 1,304; the four cells and the design about 1,350.
-`pool::together` runs independent stages side by side (Tcl coroutines on
-the shared workers), so that no stage waits idle for another's last job.
+**Each transient stops at its last measured crossing** (`decks/stop.tcl`,
+applied by `decks::render` to every deck the project renders,
+characterisation and checks alike). Stop times are sized so that a
+capacitance written 1000x too large still crosses every threshold; on a sound
+run three quarters of that time came after the last value a deck measures. The
+stop is derived, in one place, from the `meas tran` lines that follow each
+analysis command (`tran` or `run`) up to the next one: a crossing
+`when v(N)=V rise=1` or `trig/targ v(N) val=V rise=1` gives `v(N) gt V`
+(`fall`: `lt`; `cross=1` takes the node's edge from the caller, the edge the
+cell's function gives), an integral's `to=T` or a `find`'s `at=T` gives
+`v(stopclk) gt T` on a clock node whose voltage is the time (a condition on
+`time` itself makes ngspice place a breakpoint at T, which moved a held
+window charge by 4e-5). `stop when C1 when C2 ...` goes just before the
+analysis command (ngspice stops at the first time point where every one
+holds), `delete all` just after. The time steps up to that point are the
+unstopped run's (tstop, hence the largest step, is unchanged), so a measure
+gives the value it gave (`bench/cuts.tcl` on a cold run: 702 decks, 74.8 %
+of their time saved, 44,538 values the same but one, by 3.5e-7, a round-off
+of the clock node's extra matrix row); a run that never meets its condition
+runs to tstop as before, so a capacitance 1000x too large still fails on
+value (`check/receiver.test` rx-1000x, `tests/faults.test` fault-pf-as-ff).
+No stop where a measure needs the whole run: a LAST or later crossing, a
+measure over the run (max, min), a waveform dump (`wrdata`): the whole-path
+decks (LAST crossings, end levels) run their 2 ns window. Nor where a deck
+measures over fixed windows only: the held sweep's stop time follows its
+windows already (20 ps after the ramp), and a stop there cost 15 % more
+than it saved. The log reader takes
+"simulation interrupted" right after "condition met: stop" as a run that
+stopped on its condition (any other interruption fails; parser version 3, in
+every cache key). `tests/stop.test` runs every template's deck, built by the
+project's own builders for `cs_nand3_1`, stopped and unstopped: every
+printed measure the same.
+
+**More runs per process.** Every table is one ngspice process per side
+state and edge: a `.control` loop (`alter` on the input's PWL or PULSE vector
+and the load, `tran`, `meas`, `destroy all`) runs all 49 points after
+loading the models once; each point echoes `point = K`, and its measures
+come back apart (a failed point is an error naming the deck and the point).
+The same for the held sweep, max_capacitance's sweeps, the range's runs (per
+driver and edge one deck sweeps every pin's grounded caps; per pin, driver,
+edge and output one deck runs the cell under every condition, side state x
+load) and the independent checks (`check/decks/`, sharing no template with
+`decks/templates/`): the receiver replay's cell runs batch every side state,
+its model runs and the range check's grounded-cap sweep are one deck per
+driver and edge for every pin of the cell, the AC check runs both windows'
+bias points in one deck, the whole-path check one deck per input and edge
+with a point per side state (the hold sources altered), and the replay's
+bisection runs inside ngspice (`while`, `if`). The path decks also use KLU
+and save only the nodes they measure. A cold run of the four cells and the
+design starts 856 processes, where it started 1,352.
+
+**A per-point step where it moves nothing written.** The checks' midpoint
+and max_capacitance decks step at max(1 ps, input transition / 200). The
+table decks keep 1 ps: there the same rule saved 55 % of the NLDM decks'
+time but moved the written Liberty by up to 0.145 % (`cs_aoi22_1` A1->Y
+cell_fall at the 1.5 ns input and the lightest load, 0.10710 to 0.10725 ns;
+the held C1 and C2 by up to 0.066 %), more than the 1e-4 the samples hold
+to.
 
 Sign-off (layout, DRC, LVS, extraction) is cached by the sha256 of the
 cell's own files, the sign-off code, the kit files the tools read (magicrc,
@@ -426,21 +472,22 @@ tech file, device generators, KLayout's DRC deck, Netgen's setup) and the
 tool versions; a cached copy whose file sums do not match is redone, never
 trusted. The ngspice cache key covers the deck, every file it includes
 (nested includes of a netlist too), the `.spiceinit`, the ngspice version
-and the log parser's version.
+and the log parser's version; no deck names the run's folder (the path
+check's netlist names its source by file name), so a warm run starts no
+process (`check/path.test` path-warm). `pool::together` runs independent
+stages side by side (Tcl coroutines on the shared workers), so that no
+stage waits idle for another's last job.
 
-`bench/speed.tcl` (a benchmark, not a test) measures the ratios side by side
-and repeated, min / median / max; the latest figures are in
-[reports/speed.md](reports/speed.md):
+**The cost, whole default sample, cold, 2 cores** (`bench/speed.tcl`, a
+benchmark, not a test; [reports/speed.md](reports/speed.md) has the cost by
+deck kind and by cell, and each cut's saving and the largest value it
+moves):
 
-| figure | min | median | max | target |
-|---|---|---|---|---|
-| per table point: one .lib deck per point / batched table deck | 43.2x | 48.9x | 50.5x | >= 30: met |
-| per table point: former per-point decks / batched table deck | 3.2x | 3.6x | 3.6x |  |
-| characterisation wall / transient floor | 1.35x | 1.35x | 1.46x | <= 1.5: met |
-| pool busy fraction, cold run | 0.956 | 0.966 | 0.967 | >= 0.9: met |
-| warm rerun / cold run | 0.029 | 0.030 | 0.030 | <= 0.05: met |
+(the figures: [reports/speed.md](reports/speed.md))
 
-    taskset -c 0,1 tclsh bench/speed.tcl -repeats 3 -report reports/speed.md
+    taskset -c 0,1 tclsh bench/cuts.tcl build/runs/<a cold run> -report build/cuts.md
+    tclsh bench/compare.tcl <corner folder before> <corner folder after> -report build/compare.md
+    taskset -c 0,1 tclsh bench/speed.tcl -report reports/speed.md -cuts build/cuts.md -compare build/compare.md
 
 ## Known limits (measured)
 

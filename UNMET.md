@@ -21,6 +21,17 @@ gate passes does), its limit, what was measured, and why.
 | `cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | As above. |
 | `cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 % (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load); delay -1.8 % | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
 
+## Speed targets not met
+
+Issue 13's targets for a cold run of the default sample on 2 cores, measured by
+`bench/speed.tcl` (a benchmark: no gate runs it; the first column holds no
+backquoted pattern). [reports/speed.md](reports/speed.md) has the figures.
+
+| figure | limit | measured | note |
+|---|---|---|---|
+| characterisation wall / its transient floor | at most 1.2x | 1.67x (characterisation 147.0 s, its transient floor 87.8 s over 304 decks; bench/speed.tcl, one cold run) | The floor is ngspice's own transient time; the rest is, per process, loading the kit's models and the first operating point (0.13 to 0.17 s, measured on one inverter deck: 0.17 s with the kit's whole `models_fet.spice`, 0.13 s with only the two devices the cells use) times 304 characterisation processes, one per driver, edge, output and pin (a circuit's topology cannot change inside one process). Next: model files trimmed to the devices a deck uses (built at run time from the kit's, never committed), and fewer range decks. |
+| independent checks' share of a run (checks stage wall / cold wall) | at most 0.5 | 0.552 (checks 189.4 s of a 343.4 s cold run) | The whole-path decks are a quarter of the CPU (170 s of 660 s): they measure LAST crossings and end levels, so they run their 2 ns window at 1 ps, with no stop. Next: a window sized from the design, or a settled condition that also proves no later crossing. |
+
 ## Not built yet
 
 What the brief asks for that does not exist yet (no gate measures it, so none

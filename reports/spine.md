@@ -6,7 +6,7 @@ KLayout, OpenSTA, Yosys, Icarus). Kit corner sky130_fd_sc_hd__tt_025C_1v80: VDD 
 
 **492 gates, 17 failed.**
 
-This run: 1352 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 1352 run now, the rest from the cache; sign-off from its cache (cs_inv_8, cs_nand3_1, cs_aoi22_1). Wall time 1119.9 s: sign-off 5.1, characterisation 1099.7, writing and tool reads 1.0, checks 782.6; the pool's 2 workers were busy 99 % of the span of its runs.
+This run: 856 ngspice decks (the processes a cold run starts: a table, a sweep or a bisection per process), 856 run now, the rest from the cache; sign-off run. Wall time 424.5 s: sign-off 25.7, characterisation 485.1, writing and tool reads 1.1, checks 254.9; the pool's 2 workers were busy 98 % of the span of its runs.
 
 ## cs_inv_1
 
@@ -232,7 +232,7 @@ capacitance: pessimistic by that much).
 
 | pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | written range | checked min, max |
 |---|---|---|---|---|---|---|---|---|---|
-| A | rise | 28 | -1.11 % | rise.inv1_fast.Y.held.B1_C0.l3 | -4.53 % | rise.inv8_fast.Y.held.B1_C0.l3 | -1.11 .. +0.78 % | 1.906, 2.475 fF | 1.906, 2.475 fF |
+| A | rise | 28 | -1.11 % | rise.inv1_fast.Y.held.B1_C0.l3 | -4.53 % | rise.inv8_fast.Y.held.B1_C0.l3 | -1.11 .. +0.78 % | 1.906, 2.475 fF | 1.907, 2.475 fF |
 | A | fall | 28 | -1.72 % | fall.inv8_10k.Y.held.B0_C0.l3 | -6.50 % | fall.inv8_10k.Y.held.B0_C0.l3 | -1.72 .. +1.41 % | 1.412, 2.482 fF | 1.415, 2.481 fF |
 | B | rise | 28 | +0.74 % | rise.inv8_fast.Y.switching.A1_C1.l0 | -5.12 % | rise.inv8_fast.Y.held.A0_C1.l3 | -0.69 .. +2.04 % | 2.030, 2.732 fF | 2.030, 2.731 fF |
 | B | fall | 28 | -1.89 % | fall.inv8_10k.Y.held.A0_C1.l3 | -6.65 % | fall.inv1_fast.Y.held.A0_C1.l3 | -1.89 .. +13.34 % | 1.508, 2.603 fF | 1.511, 2.601 fF |
@@ -411,7 +411,7 @@ capacitance: pessimistic by that much).
 
 | pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | written range | checked min, max |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 | rise | 28 | -0.82 % | rise.inv8_10k.Y.held.A21_B11_B21.l3 | -4.68 % | rise.inv8_fast.Y.held.A21_B11_B21.l3 | -0.82 .. +1.99 % | 1.915, 2.524 fF | 1.915, 2.524 fF |
+| A1 | rise | 28 | -0.82 % | rise.inv8_10k.Y.held.A21_B11_B21.l3 | -4.68 % | rise.inv8_fast.Y.held.A21_B11_B21.l3 | -0.82 .. +1.99 % | 1.915, 2.524 fF | 1.916, 2.524 fF |
 | A1 | fall | 28 | -1.55 % | fall.inv8_10k.Y.switching.A21_B11_B20.l0 | -4.97 % | fall.inv1_fast.Y.switching.A21_B11_B20.l0 | -1.55 .. +13.08 % | 1.427, 2.411 fF | 1.429, 2.410 fF |
 | A2 | rise | 28 | -0.93 % | rise.inv8_1k.Y.switching.A11_B10_B20.l6 | -5.02 % | rise.inv8_fast.Y.held.A10_B10_B20.l3 | -0.93 .. +0.87 % | 2.015, 2.752 fF | 2.014, 2.752 fF |
 | A2 | fall | 28 | -1.42 % | fall.inv8_10k.Y.held.A10_B10_B20.l3 | -4.90 % | fall.inv1_fast.Y.held.A10_B10_B20.l3 | -1.42 .. +1.35 % | 1.806, 2.489 fF | 1.806, 2.487 fF |
@@ -549,16 +549,16 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_inv_1 A fall replay strong: written fall_capacitance vs delay-equivalent cap | 2.1934 fF | 2.1114 fF | +3.88 % | ±0.1056 fF | pass |
 | cs_inv_1 A replay weak: capacitance vs larger delay-equivalent cap | 2.2511 fF | 2.2883 fF | -1.63 % | ±0.1144 fF | pass |
 | cs_inv_1 A replay strong: capacitance vs larger delay-equivalent cap | 2.2511 fF | 2.2332 fF | +0.80 % | ±0.1117 fF | pass |
-| cs_inv_1 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 295.570 ps | 310.423 ps | -4.78 % | ±15.521 ps | pass |
+| cs_inv_1 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 295.570 ps | 310.411 ps | -4.78 % | ±15.521 ps | pass |
 | cs_inv_1 A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 56.798 ps | 54.931 ps | +3.40 % | ±2.747 ps | pass |
 | cs_inv_1 A->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.1740 fF | 2.2037 fF | -1.35 % | ±0.1102 fF | pass |
 | cs_inv_1 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0255 fF | 3.1499 fF | -3.95 % | ±0.1575 fF | pass |
-| cs_inv_1 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 431.809 ps | 450.957 ps | -4.25 % | ±22.548 ps | pass |
-| cs_inv_1 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 267.378 ps | 277.153 ps | -3.53 % | ±13.858 ps | pass |
+| cs_inv_1 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 431.809 ps | 450.947 ps | -4.24 % | ±22.547 ps | pass |
+| cs_inv_1 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 267.378 ps | 277.211 ps | -3.55 % | ±13.861 ps | pass |
 | cs_inv_1 A->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.0940 fF | 2.1181 fF | -1.14 % | ±0.1059 fF | pass |
-| cs_inv_1 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0367 fF | 3.1493 fF | -3.58 % | ±0.1575 fF | pass |
+| cs_inv_1 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0367 fF | 3.1492 fF | -3.57 % | ±0.1575 fF | pass |
 | cs_inv_1 A->Y timing_sense negative_unate: observed edges that disagree (1 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_1 Y max_capacitance: worst transition there vs kit max transition (1 states) | 1498.975 ps | 1500.000 ps | -0.07 % | ±75.000 ps | pass |
+| cs_inv_1 A->Y max_capacitance: worst transition there vs kit max transition (1 states) | 1498.990 ps | 1500.000 ps | -0.07 % | ±75.000 ps | pass |
 | cs_inv_1 A rise receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 148.587 ps | 149.644 ps | -0.71 % | ±7.482 ps | pass |
 | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 55.475 ps | 61.132 ps | -9.25 % | ±3.057 ps | **FAIL** |
 | cs_inv_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | -70.149 ps | -69.375 ps | -1.12 % | ±3.469 ps | pass |
@@ -588,16 +588,16 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_inv_8 A fall replay strong: written fall_capacitance vs delay-equivalent cap | 15.6470 fF | 15.4863 fF | +1.04 % | ±0.7743 fF | pass |
 | cs_inv_8 A replay weak: capacitance vs larger delay-equivalent cap | 16.1391 fF | 18.7022 fF | -13.70 % | ±0.9351 fF | **FAIL** |
 | cs_inv_8 A replay strong: capacitance vs larger delay-equivalent cap | 16.1391 fF | 16.7371 fF | -3.57 % | ±0.8369 fF | pass |
-| cs_inv_8 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 114.018 ps | 119.811 ps | -4.84 % | ±5.991 ps | pass |
+| cs_inv_8 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 114.018 ps | 119.767 ps | -4.80 % | ±5.988 ps | pass |
 | cs_inv_8 A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 55.456 ps | 53.647 ps | +3.37 % | ±2.682 ps | pass |
 | cs_inv_8 A->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 14.6433 fF | 15.1262 fF | -3.19 % | ±0.7563 fF | pass |
 | cs_inv_8 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 25.3816 fF | 26.4869 fF | -4.17 % | ±1.3243 fF | pass |
-| cs_inv_8 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 430.318 ps | 449.318 ps | -4.23 % | ±22.466 ps | pass |
-| cs_inv_8 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 264.365 ps | 273.967 ps | -3.50 % | ±13.698 ps | pass |
+| cs_inv_8 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 430.318 ps | 449.305 ps | -4.23 % | ±22.465 ps | pass |
+| cs_inv_8 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 264.365 ps | 274.000 ps | -3.52 % | ±13.700 ps | pass |
 | cs_inv_8 A->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 14.2022 fF | 14.6162 fF | -2.83 % | ±0.7308 fF | pass |
-| cs_inv_8 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 25.3226 fF | 26.1954 fF | -3.33 % | ±1.3098 fF | pass |
+| cs_inv_8 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 25.3226 fF | 26.1861 fF | -3.30 % | ±1.3093 fF | pass |
 | cs_inv_8 A->Y timing_sense negative_unate: observed edges that disagree (1 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_inv_8 Y max_capacitance: worst transition there vs kit max transition (1 states) | 1499.962 ps | 1500.000 ps | -0.00 % | ±75.000 ps | pass |
+| cs_inv_8 A->Y max_capacitance: worst transition there vs kit max transition (1 states) | 1499.980 ps | 1500.000 ps | -0.00 % | ±75.000 ps | pass |
 | cs_inv_8 A rise receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 227.191 ps | 233.287 ps | -2.61 % | ±11.664 ps | pass |
 | cs_inv_8 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 303.475 ps | 355.984 ps | -14.75 % | ±17.799 ps | **FAIL** |
 | cs_inv_8 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 2.574 ps | 4.766 ps | -45.98 % | ±2.000 ps | **FAIL** |
@@ -679,36 +679,36 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_nand3_1 B replay strong: capacitance vs larger delay-equivalent cap | 2.3872 fF | 2.3555 fF | +1.35 % | ±0.1178 fF | pass |
 | cs_nand3_1 C replay weak: capacitance vs larger delay-equivalent cap | 2.3815 fF | 2.4299 fF | -1.99 % | ±0.1215 fF | pass |
 | cs_nand3_1 C replay strong: capacitance vs larger delay-equivalent cap | 2.3815 fF | 2.3523 fF | +1.24 % | ±0.1176 fF | pass |
-| cs_nand3_1 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 415.871 ps | 433.052 ps | -3.97 % | ±21.653 ps | pass |
-| cs_nand3_1 A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 1035.907 ps | 1009.934 ps | +2.57 % | ±50.497 ps | pass |
+| cs_nand3_1 A->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 415.871 ps | 433.044 ps | -3.97 % | ±21.652 ps | pass |
+| cs_nand3_1 A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 1035.907 ps | 1009.943 ps | +2.57 % | ±50.497 ps | pass |
 | cs_nand3_1 A->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.1792 fF | 2.2109 fF | -1.44 % | ±0.1105 fF | pass |
-| cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.9596 fF | 3.1326 fF | -5.52 % | ±0.1566 fF | **FAIL** |
-| cs_nand3_1 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 406.439 ps | 423.676 ps | -4.07 % | ±21.184 ps | pass |
-| cs_nand3_1 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 363.166 ps | 374.943 ps | -3.14 % | ±18.747 ps | pass |
+| cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.9596 fF | 3.1327 fF | -5.52 % | ±0.1566 fF | **FAIL** |
+| cs_nand3_1 A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 406.439 ps | 423.674 ps | -4.07 % | ±21.184 ps | pass |
+| cs_nand3_1 A->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 363.166 ps | 374.989 ps | -3.15 % | ±18.749 ps | pass |
 | cs_nand3_1 A->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.1140 fF | 2.1424 fF | -1.33 % | ±0.1071 fF | pass |
-| cs_nand3_1 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0008 fF | 3.0976 fF | -3.13 % | ±0.1549 fF | pass |
+| cs_nand3_1 A->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0008 fF | 3.0971 fF | -3.11 % | ±0.1549 fF | pass |
 | cs_nand3_1 A->Y timing_sense negative_unate: observed edges that disagree (1 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 B->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 406.047 ps | 421.298 ps | -3.62 % | ±21.065 ps | pass |
+| cs_nand3_1 B->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 406.047 ps | 421.288 ps | -3.62 % | ±21.064 ps | pass |
 | cs_nand3_1 B->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 130.114 ps | 127.717 ps | +1.88 % | ±6.386 ps | pass |
 | cs_nand3_1 B->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.2892 fF | 2.3205 fF | -1.35 % | ±0.1160 fF | pass |
-| cs_nand3_1 B->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0943 fF | 3.2333 fF | -4.30 % | ±0.1617 fF | pass |
-| cs_nand3_1 B->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 614.569 ps | 639.220 ps | -3.86 % | ±31.961 ps | pass |
-| cs_nand3_1 B->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 366.107 ps | 377.770 ps | -3.09 % | ±18.889 ps | pass |
+| cs_nand3_1 B->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0943 fF | 3.2334 fF | -4.30 % | ±0.1617 fF | pass |
+| cs_nand3_1 B->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 614.569 ps | 639.215 ps | -3.86 % | ±31.961 ps | pass |
+| cs_nand3_1 B->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 366.107 ps | 377.799 ps | -3.09 % | ±18.890 ps | pass |
 | cs_nand3_1 B->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.2565 fF | 2.2891 fF | -1.42 % | ±0.1145 fF | pass |
-| cs_nand3_1 B->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.2445 fF | 3.3367 fF | -2.76 % | ±0.1668 fF | pass |
+| cs_nand3_1 B->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.2445 fF | 3.3363 fF | -2.75 % | ±0.1668 fF | pass |
 | cs_nand3_1 B->Y timing_sense negative_unate: observed edges that disagree (1 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 C->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 252.041 ps | 260.742 ps | -3.34 % | ±13.037 ps | pass |
-| cs_nand3_1 C->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 246.377 ps | 243.298 ps | +1.27 % | ±12.165 ps | pass |
+| cs_nand3_1 C->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 252.041 ps | 260.719 ps | -3.33 % | ±13.036 ps | pass |
+| cs_nand3_1 C->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 246.377 ps | 243.305 ps | +1.26 % | ±12.165 ps | pass |
 | cs_nand3_1 C->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.2824 fF | 2.3136 fF | -1.35 % | ±0.1157 fF | pass |
-| cs_nand3_1 C->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0855 fF | 3.1557 fF | -2.23 % | ±0.1578 fF | pass |
-| cs_nand3_1 C->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 624.517 ps | 648.508 ps | -3.70 % | ±32.425 ps | pass |
-| cs_nand3_1 C->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 904.960 ps | 878.211 ps | +3.05 % | ±43.911 ps | pass |
+| cs_nand3_1 C->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.1011 fF | 3.1721 fF | -2.24 % | ±0.1586 fF | pass |
+| cs_nand3_1 C->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 624.517 ps | 648.509 ps | -3.70 % | ±32.425 ps | pass |
+| cs_nand3_1 C->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 368.327 ps | 379.913 ps | -3.05 % | ±18.996 ps | pass |
 | cs_nand3_1 C->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 2.2602 fF | 2.2902 fF | -1.31 % | ±0.1145 fF | pass |
-| cs_nand3_1 C->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0997 fF | 3.2036 fF | -3.24 % | ±0.1602 fF | pass |
+| cs_nand3_1 C->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each) | 3.0997 fF | 3.2037 fF | -3.25 % | ±0.1602 fF | pass |
 | cs_nand3_1 C->Y timing_sense negative_unate: observed edges that disagree (1 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_nand3_1 Y max_capacitance: worst transition there vs kit max transition (1 states) | 1499.035 ps | 1500.000 ps | -0.06 % | ±75.000 ps | pass |
-| cs_nand3_1 Y max_capacitance: worst transition there vs kit max transition (1 states) | 1484.943 ps | 1500.000 ps | -1.00 % | ±75.000 ps | pass |
-| cs_nand3_1 Y max_capacitance: worst transition there vs kit max transition (1 states) | 1483.490 ps | 1500.000 ps | -1.10 % | ±75.000 ps | pass |
+| cs_nand3_1 A->Y max_capacitance: worst transition there vs kit max transition (1 states) | 1499.052 ps | 1500.000 ps | -0.06 % | ±75.000 ps | pass |
+| cs_nand3_1 B->Y max_capacitance: worst transition there vs kit max transition (1 states) | 1484.959 ps | 1500.000 ps | -1.00 % | ±75.000 ps | pass |
+| cs_nand3_1 C->Y max_capacitance: worst transition there vs kit max transition (1 states) | 1483.505 ps | 1500.000 ps | -1.10 % | ±75.000 ps | pass |
 | cs_nand3_1 A rise receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | 47.020 ps | 47.534 ps | -1.08 % | ±2.377 ps | pass |
 | cs_nand3_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | 50.163 ps | 51.831 ps | -3.22 % | ±2.592 ps | pass |
 | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -73.464 ps | -72.434 ps | -1.42 % | ±3.622 ps | pass |
@@ -721,24 +721,24 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_nand3_1 C rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | 57.353 ps | 60.166 ps | -4.67 % | ±3.008 ps | pass |
 | cs_nand3_1 C fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -69.555 ps | -68.723 ps | -1.21 % | ±3.436 ps | pass |
 | cs_nand3_1 C fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | 37.691 ps | 39.552 ps | -4.71 % | ±2.000 ps | pass |
-| cs_nand3_1 A rise_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2141 fF | 2.2141 fF | +0.00 % | ±0.1107 fF | pass |
+| cs_nand3_1 A rise_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2143 fF | 2.2143 fF | +0.00 % | ±0.1107 fF | pass |
 | cs_nand3_1 A rise_capacitance_range min vs smallest delay-equivalent cap | 1.9059 fF | 1.9065 fF | -0.03 % | ±0.0953 fF | pass |
-| cs_nand3_1 A rise_capacitance_range max vs largest delay-equivalent cap | 2.4752 fF | 2.4746 fF | +0.02 % | ±0.1237 fF | pass |
-| cs_nand3_1 A fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.0414 fF | 2.0414 fF | +0.00 % | ±0.1021 fF | pass |
-| cs_nand3_1 A fall_capacitance_range min vs smallest delay-equivalent cap | 1.4124 fF | 1.4152 fF | -0.20 % | ±0.0708 fF | pass |
-| cs_nand3_1 A fall_capacitance_range max vs largest delay-equivalent cap | 2.4823 fF | 2.4810 fF | +0.05 % | ±0.1240 fF | pass |
+| cs_nand3_1 A rise_capacitance_range max vs largest delay-equivalent cap | 2.4752 fF | 2.4746 fF | +0.03 % | ±0.1237 fF | pass |
+| cs_nand3_1 A fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.0415 fF | 2.0415 fF | +0.00 % | ±0.1021 fF | pass |
+| cs_nand3_1 A fall_capacitance_range min vs smallest delay-equivalent cap | 1.4124 fF | 1.4151 fF | -0.19 % | ±0.0708 fF | pass |
+| cs_nand3_1 A fall_capacitance_range max vs largest delay-equivalent cap | 2.4823 fF | 2.4810 fF | +0.06 % | ±0.1240 fF | pass |
 | cs_nand3_1 B rise_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.0303 fF | 2.0298 fF | +0.02 % | ±0.1015 fF | pass |
 | cs_nand3_1 B rise_capacitance_range min vs smallest delay-equivalent cap | 2.0303 fF | 2.0298 fF | +0.02 % | ±0.1015 fF | pass |
-| cs_nand3_1 B rise_capacitance_range max vs largest delay-equivalent cap | 2.7318 fF | 2.7313 fF | +0.02 % | ±0.1366 fF | pass |
-| cs_nand3_1 B fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2166 fF | 2.2166 fF | +0.00 % | ±0.1108 fF | pass |
+| cs_nand3_1 B rise_capacitance_range max vs largest delay-equivalent cap | 2.7318 fF | 2.7314 fF | +0.01 % | ±0.1366 fF | pass |
+| cs_nand3_1 B fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2163 fF | 2.2163 fF | +0.00 % | ±0.1108 fF | pass |
 | cs_nand3_1 B fall_capacitance_range min vs smallest delay-equivalent cap | 1.5077 fF | 1.5110 fF | -0.22 % | ±0.0755 fF | pass |
-| cs_nand3_1 B fall_capacitance_range max vs largest delay-equivalent cap | 2.6025 fF | 2.6011 fF | +0.06 % | ±0.1301 fF | pass |
-| cs_nand3_1 C rise_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.0346 fF | 2.0338 fF | +0.04 % | ±0.1017 fF | pass |
-| cs_nand3_1 C rise_capacitance_range min vs smallest delay-equivalent cap | 2.0346 fF | 2.0338 fF | +0.04 % | ±0.1017 fF | pass |
-| cs_nand3_1 C rise_capacitance_range max vs largest delay-equivalent cap | 2.7924 fF | 2.7923 fF | +0.00 % | ±0.1396 fF | pass |
-| cs_nand3_1 C fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2479 fF | 2.2479 fF | +0.00 % | ±0.1124 fF | pass |
+| cs_nand3_1 B fall_capacitance_range max vs largest delay-equivalent cap | 2.6025 fF | 2.6010 fF | +0.06 % | ±0.1300 fF | pass |
+| cs_nand3_1 C rise_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.0346 fF | 2.0337 fF | +0.04 % | ±0.1017 fF | pass |
+| cs_nand3_1 C rise_capacitance_range min vs smallest delay-equivalent cap | 2.0346 fF | 2.0337 fF | +0.04 % | ±0.1017 fF | pass |
+| cs_nand3_1 C rise_capacitance_range max vs largest delay-equivalent cap | 2.7924 fF | 2.7922 fF | +0.01 % | ±0.1396 fF | pass |
+| cs_nand3_1 C fall_capacitance_range: written range vs delay-equivalent cap (worst of 42 conditions) | 2.2478 fF | 2.2478 fF | +0.00 % | ±0.1124 fF | pass |
 | cs_nand3_1 C fall_capacitance_range min vs smallest delay-equivalent cap | 1.8315 fF | 1.8321 fF | -0.03 % | ±0.0916 fF | pass |
-| cs_nand3_1 C fall_capacitance_range max vs largest delay-equivalent cap | 2.5707 fF | 2.5692 fF | +0.06 % | ±0.1285 fF | pass |
+| cs_nand3_1 C fall_capacitance_range max vs largest delay-equivalent cap | 2.5707 fF | 2.5691 fF | +0.06 % | ±0.1285 fF | pass |
 | cs_aoi22_1 Magic DRC drc(full) errors | 0 | 0 | 0 | = 0 | pass |
 | cs_aoi22_1 KLayout sky130A_mr.drc items | 0 | 0 | 0 | = 0 | pass |
 | cs_aoi22_1 Netgen LVS: not a unique match | 0 | 0 | 0 | = 0 | pass |
@@ -864,46 +864,46 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_aoi22_1 B1 replay strong: capacitance vs larger delay-equivalent cap | 2.2763 fF | 2.2468 fF | +1.31 % | ±0.1123 fF | pass |
 | cs_aoi22_1 B2 replay weak: capacitance vs larger delay-equivalent cap | 2.3017 fF | 2.3565 fF | -2.32 % | ±0.1178 fF | pass |
 | cs_aoi22_1 B2 replay strong: capacitance vs larger delay-equivalent cap | 2.3017 fF | 2.2750 fF | +1.17 % | ±0.1137 fF | pass |
-| cs_aoi22_1 A1->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 443.947 ps | 461.656 ps | -3.84 % | ±23.083 ps | pass |
+| cs_aoi22_1 A1->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 443.947 ps | 461.635 ps | -3.83 % | ±23.082 ps | pass |
 | cs_aoi22_1 A1->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 136.462 ps | 133.138 ps | +2.50 % | ±6.657 ps | pass |
 | cs_aoi22_1 A1->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.1888 fF | 2.2194 fF | -1.38 % | ±0.1110 fF | pass |
 | cs_aoi22_1 A1->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.9252 fF | 3.1096 fF | -5.93 % | ±0.1555 fF | **FAIL** |
-| cs_aoi22_1 A1->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 459.443 ps | 469.984 ps | -2.24 % | ±23.499 ps | pass |
-| cs_aoi22_1 A1->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 200.235 ps | 204.456 ps | -2.06 % | ±10.223 ps | pass |
+| cs_aoi22_1 A1->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 459.443 ps | 469.971 ps | -2.24 % | ±23.499 ps | pass |
+| cs_aoi22_1 A1->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 200.235 ps | 204.568 ps | -2.12 % | ±10.228 ps | pass |
 | cs_aoi22_1 A1->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.1302 fF | 2.1567 fF | -1.23 % | ±0.1078 fF | pass |
-| cs_aoi22_1 A1->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1038 fF | 3.2172 fF | -3.53 % | ±0.1609 fF | pass |
+| cs_aoi22_1 A1->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1038 fF | 3.2174 fF | -3.53 % | ±0.1609 fF | pass |
 | cs_aoi22_1 A1->Y timing_sense negative_unate: observed edges that disagree (3 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 A2->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 302.678 ps | 313.144 ps | -3.34 % | ±15.657 ps | pass |
-| cs_aoi22_1 A2->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 246.714 ps | 242.362 ps | +1.80 % | ±12.118 ps | pass |
+| cs_aoi22_1 A2->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 302.678 ps | 313.071 ps | -3.32 % | ±15.654 ps | pass |
+| cs_aoi22_1 A2->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 246.714 ps | 242.374 ps | +1.79 % | ±12.119 ps | pass |
 | cs_aoi22_1 A2->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.2437 fF | 2.2723 fF | -1.26 % | ±0.1136 fF | pass |
-| cs_aoi22_1 A2->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.8517 fF | 2.9428 fF | -3.09 % | ±0.1471 fF | pass |
-| cs_aoi22_1 A2->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 477.808 ps | 488.557 ps | -2.20 % | ±24.428 ps | pass |
-| cs_aoi22_1 A2->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 203.941 ps | 208.122 ps | -2.01 % | ±10.406 ps | pass |
+| cs_aoi22_1 A2->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.8517 fF | 2.9420 fF | -3.07 % | ±0.1471 fF | pass |
+| cs_aoi22_1 A2->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 477.808 ps | 488.538 ps | -2.20 % | ±24.427 ps | pass |
+| cs_aoi22_1 A2->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 203.941 ps | 208.194 ps | -2.04 % | ±10.410 ps | pass |
 | cs_aoi22_1 A2->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.2055 fF | 2.2323 fF | -1.20 % | ±0.1116 fF | pass |
-| cs_aoi22_1 A2->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.0173 fF | 3.1057 fF | -2.85 % | ±0.1553 fF | pass |
+| cs_aoi22_1 A2->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.0173 fF | 3.1059 fF | -2.86 % | ±0.1553 fF | pass |
 | cs_aoi22_1 A2->Y timing_sense negative_unate: observed edges that disagree (3 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 B1->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.891 ps | 418.303 ps | -4.40 % | ±20.915 ps | pass |
-| cs_aoi22_1 B1->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 438.752 ps | 427.267 ps | +2.69 % | ±21.363 ps | pass |
+| cs_aoi22_1 B1->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.891 ps | 418.306 ps | -4.40 % | ±20.915 ps | pass |
+| cs_aoi22_1 B1->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 438.752 ps | 427.276 ps | +2.69 % | ±21.364 ps | pass |
 | cs_aoi22_1 B1->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.1884 fF | 2.2226 fF | -1.54 % | ±0.1111 fF | pass |
-| cs_aoi22_1 B1->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1699 fF | 3.3223 fF | -4.59 % | ±0.1661 fF | pass |
-| cs_aoi22_1 B1->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 462.103 ps | 477.319 ps | -3.19 % | ±23.866 ps | pass |
-| cs_aoi22_1 B1->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.654 ps | 410.394 ps | -2.62 % | ±20.520 ps | pass |
+| cs_aoi22_1 B1->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1699 fF | 3.3222 fF | -4.58 % | ±0.1661 fF | pass |
+| cs_aoi22_1 B1->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 462.103 ps | 477.293 ps | -3.18 % | ±23.865 ps | pass |
+| cs_aoi22_1 B1->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.654 ps | 410.439 ps | -2.63 % | ±20.522 ps | pass |
 | cs_aoi22_1 B1->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.1103 fF | 2.1393 fF | -1.36 % | ±0.1070 fF | pass |
-| cs_aoi22_1 B1->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1365 fF | 3.2759 fF | -4.26 % | ±0.1638 fF | pass |
+| cs_aoi22_1 B1->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.1365 fF | 3.2765 fF | -4.27 % | ±0.1638 fF | pass |
 | cs_aoi22_1 B1->Y timing_sense negative_unate: observed edges that disagree (3 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 B2->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 251.352 ps | 262.098 ps | -4.10 % | ±13.105 ps | pass |
+| cs_aoi22_1 B2->Y cell_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 251.352 ps | 262.104 ps | -4.10 % | ±13.105 ps | pass |
 | cs_aoi22_1 B2->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 42.064 ps | 41.252 ps | +1.97 % | ±2.063 ps | pass |
 | cs_aoi22_1 B2->Y receiver_capacitance1_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.2088 fF | 2.2390 fF | -1.35 % | ±0.1120 fF | pass |
-| cs_aoi22_1 B2->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.0223 fF | 3.1049 fF | -2.66 % | ±0.1552 fF | pass |
-| cs_aoi22_1 B2->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 471.896 ps | 486.524 ps | -3.01 % | ±24.326 ps | pass |
-| cs_aoi22_1 B2->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.255 ps | 410.126 ps | -2.65 % | ±20.506 ps | pass |
+| cs_aoi22_1 B2->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 3.0223 fF | 3.1050 fF | -2.66 % | ±0.1552 fF | pass |
+| cs_aoi22_1 B2->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 471.896 ps | 486.476 ps | -3.00 % | ±24.324 ps | pass |
+| cs_aoi22_1 B2->Y rise_transition: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 399.255 ps | 410.165 ps | -2.66 % | ±20.508 ps | pass |
 | cs_aoi22_1 B2->Y receiver_capacitance1_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.1949 fF | 2.2228 fF | -1.26 % | ±0.1111 fF | pass |
-| cs_aoi22_1 B2->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.9720 fF | 3.0743 fF | -3.33 % | ±0.1537 fF | pass |
+| cs_aoi22_1 B2->Y receiver_capacitance2_fall: bilinear table vs independent deck (worst of 36 midpoints, worst of 3 states each) | 2.9720 fF | 3.0745 fF | -3.33 % | ±0.1537 fF | pass |
 | cs_aoi22_1 B2->Y timing_sense negative_unate: observed edges that disagree (3 states) | 0 | 0 | 0 | = 0 | pass |
-| cs_aoi22_1 Y max_capacitance: worst transition there vs kit max transition (3 states) | 1499.292 ps | 1500.000 ps | -0.05 % | ±75.000 ps | pass |
-| cs_aoi22_1 Y max_capacitance: worst transition there vs kit max transition (3 states) | 1497.754 ps | 1500.000 ps | -0.15 % | ±75.000 ps | pass |
-| cs_aoi22_1 Y max_capacitance: worst transition there vs kit max transition (3 states) | 1519.359 ps | 1500.000 ps | +1.29 % | ±75.000 ps | pass |
-| cs_aoi22_1 Y max_capacitance: worst transition there vs kit max transition (3 states) | 1519.875 ps | 1500.000 ps | +1.32 % | ±75.000 ps | pass |
+| cs_aoi22_1 A1->Y max_capacitance: worst transition there vs kit max transition (3 states) | 1499.303 ps | 1500.000 ps | -0.05 % | ±75.000 ps | pass |
+| cs_aoi22_1 A2->Y max_capacitance: worst transition there vs kit max transition (3 states) | 1497.768 ps | 1500.000 ps | -0.15 % | ±75.000 ps | pass |
+| cs_aoi22_1 B1->Y max_capacitance: worst transition there vs kit max transition (3 states) | 1519.382 ps | 1500.000 ps | +1.29 % | ±75.000 ps | pass |
+| cs_aoi22_1 B2->Y max_capacitance: worst transition there vs kit max transition (3 states) | 1519.887 ps | 1500.000 ps | +1.33 % | ±75.000 ps | pass |
 | cs_aoi22_1 A1 rise receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 47.635 ps | 48.030 ps | -0.82 % | ±2.402 ps | pass |
 | cs_aoi22_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 50.660 ps | 52.225 ps | -3.00 % | ±2.611 ps | pass |
 | cs_aoi22_1 A1 fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | -70.493 ps | -69.618 ps | -1.26 % | ±3.481 ps | pass |
@@ -920,30 +920,30 @@ Per cell and output edge (max analysis; each stage once per path it is on): Open
 | cs_aoi22_1 B2 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 58.557 ps | 61.434 ps | -4.68 % | ±3.072 ps | pass |
 | cs_aoi22_1 B2 fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 26.371 ps | 26.857 ps | -1.81 % | ±2.000 ps | pass |
 | cs_aoi22_1 B2 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 36.819 ps | 38.935 ps | -5.44 % | ±2.000 ps | **FAIL** |
-| cs_aoi22_1 A1 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.2689 fF | 2.2689 fF | +0.00 % | ±0.1134 fF | pass |
-| cs_aoi22_1 A1 rise_capacitance_range min vs smallest delay-equivalent cap | 1.9154 fF | 1.9154 fF | -0.00 % | ±0.0958 fF | pass |
-| cs_aoi22_1 A1 rise_capacitance_range max vs largest delay-equivalent cap | 2.5244 fF | 2.5238 fF | +0.03 % | ±0.1262 fF | pass |
+| cs_aoi22_1 A1 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.2692 fF | 2.2692 fF | +0.00 % | ±0.1135 fF | pass |
+| cs_aoi22_1 A1 rise_capacitance_range min vs smallest delay-equivalent cap | 1.9154 fF | 1.9156 fF | -0.01 % | ±0.0958 fF | pass |
+| cs_aoi22_1 A1 rise_capacitance_range max vs largest delay-equivalent cap | 2.5244 fF | 2.5239 fF | +0.02 % | ±0.1262 fF | pass |
 | cs_aoi22_1 A1 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.0617 fF | 2.0617 fF | +0.00 % | ±0.1031 fF | pass |
-| cs_aoi22_1 A1 fall_capacitance_range min vs smallest delay-equivalent cap | 1.4269 fF | 1.4294 fF | -0.18 % | ±0.0715 fF | pass |
+| cs_aoi22_1 A1 fall_capacitance_range min vs smallest delay-equivalent cap | 1.4269 fF | 1.4293 fF | -0.17 % | ±0.0715 fF | pass |
 | cs_aoi22_1 A1 fall_capacitance_range max vs largest delay-equivalent cap | 2.4111 fF | 2.4100 fF | +0.04 % | ±0.1205 fF | pass |
 | cs_aoi22_1 A2 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.0147 fF | 2.0136 fF | +0.05 % | ±0.1007 fF | pass |
 | cs_aoi22_1 A2 rise_capacitance_range min vs smallest delay-equivalent cap | 2.0147 fF | 2.0136 fF | +0.05 % | ±0.1007 fF | pass |
 | cs_aoi22_1 A2 rise_capacitance_range max vs largest delay-equivalent cap | 2.7520 fF | 2.7520 fF | -0.00 % | ±0.1376 fF | pass |
-| cs_aoi22_1 A2 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.1924 fF | 2.1924 fF | +0.00 % | ±0.1096 fF | pass |
-| cs_aoi22_1 A2 fall_capacitance_range min vs smallest delay-equivalent cap | 1.8057 fF | 1.8063 fF | -0.03 % | ±0.0903 fF | pass |
-| cs_aoi22_1 A2 fall_capacitance_range max vs largest delay-equivalent cap | 2.4885 fF | 2.4870 fF | +0.06 % | ±0.1243 fF | pass |
-| cs_aoi22_1 B1 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.1736 fF | 2.1736 fF | +0.00 % | ±0.1087 fF | pass |
+| cs_aoi22_1 A2 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.1925 fF | 2.1925 fF | +0.00 % | ±0.1096 fF | pass |
+| cs_aoi22_1 A2 fall_capacitance_range min vs smallest delay-equivalent cap | 1.8057 fF | 1.8062 fF | -0.03 % | ±0.0903 fF | pass |
+| cs_aoi22_1 A2 fall_capacitance_range max vs largest delay-equivalent cap | 2.4885 fF | 2.4868 fF | +0.07 % | ±0.1243 fF | pass |
+| cs_aoi22_1 B1 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.1738 fF | 2.1738 fF | +0.00 % | ±0.1087 fF | pass |
 | cs_aoi22_1 B1 rise_capacitance_range min vs smallest delay-equivalent cap | 1.4343 fF | 1.4378 fF | -0.24 % | ±0.0719 fF | pass |
-| cs_aoi22_1 B1 rise_capacitance_range max vs largest delay-equivalent cap | 2.5900 fF | 2.5898 fF | +0.01 % | ±0.1295 fF | pass |
-| cs_aoi22_1 B1 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.0486 fF | 2.0486 fF | +0.00 % | ±0.1024 fF | pass |
-| cs_aoi22_1 B1 fall_capacitance_range min vs smallest delay-equivalent cap | 1.4234 fF | 1.4254 fF | -0.14 % | ±0.0713 fF | pass |
-| cs_aoi22_1 B1 fall_capacitance_range max vs largest delay-equivalent cap | 2.4668 fF | 2.4649 fF | +0.08 % | ±0.1232 fF | pass |
-| cs_aoi22_1 B2 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.7623 fF | 2.7624 fF | -0.00 % | ±0.1381 fF | pass |
+| cs_aoi22_1 B1 rise_capacitance_range max vs largest delay-equivalent cap | 2.5900 fF | 2.5896 fF | +0.01 % | ±0.1295 fF | pass |
+| cs_aoi22_1 B1 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.0487 fF | 2.0487 fF | +0.00 % | ±0.1024 fF | pass |
+| cs_aoi22_1 B1 fall_capacitance_range min vs smallest delay-equivalent cap | 1.4234 fF | 1.4252 fF | -0.13 % | ±0.0713 fF | pass |
+| cs_aoi22_1 B1 fall_capacitance_range max vs largest delay-equivalent cap | 2.4668 fF | 2.4648 fF | +0.08 % | ±0.1232 fF | pass |
+| cs_aoi22_1 B2 rise_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 2.2452 fF | 2.2452 fF | +0.00 % | ±0.1123 fF | pass |
 | cs_aoi22_1 B2 rise_capacitance_range min vs smallest delay-equivalent cap | 1.4867 fF | 1.4928 fF | -0.41 % | ±0.0746 fF | pass |
-| cs_aoi22_1 B2 rise_capacitance_range max vs largest delay-equivalent cap | 2.7623 fF | 2.7624 fF | -0.00 % | ±0.1381 fF | pass |
-| cs_aoi22_1 B2 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 1.7316 fF | 1.7294 fF | +0.13 % | ±0.0865 fF | pass |
-| cs_aoi22_1 B2 fall_capacitance_range min vs smallest delay-equivalent cap | 1.7316 fF | 1.7294 fF | +0.13 % | ±0.0865 fF | pass |
-| cs_aoi22_1 B2 fall_capacitance_range max vs largest delay-equivalent cap | 2.4825 fF | 2.4812 fF | +0.05 % | ±0.1241 fF | pass |
+| cs_aoi22_1 B2 rise_capacitance_range max vs largest delay-equivalent cap | 2.7623 fF | 2.7623 fF | +0.00 % | ±0.1381 fF | pass |
+| cs_aoi22_1 B2 fall_capacitance_range: written range vs delay-equivalent cap (worst of 98 conditions) | 1.7316 fF | 1.7293 fF | +0.13 % | ±0.0865 fF | pass |
+| cs_aoi22_1 B2 fall_capacitance_range min vs smallest delay-equivalent cap | 1.7316 fF | 1.7293 fF | +0.13 % | ±0.0865 fF | pass |
+| cs_aoi22_1 B2 fall_capacitance_range max vs largest delay-equivalent cap | 2.4825 fF | 2.4810 fF | +0.06 % | ±0.1241 fF | pass |
 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors | 0 | 0 | 0 | = 0 | pass |
 | Yosys maps shift onto chargesheet_sky130a: unmapped cells | 0 | 0 | 0 | = 0 | pass |
 | OpenSTA read_sdf shift__tt_025C_1v80.sdf: warnings + errors | 0 | 0 | 0 | = 0 | pass |
