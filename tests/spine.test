@@ -68,9 +68,9 @@ if {!$rc} {
                        receiver_capacitance1_fall receiver_capacitance2_fall} {
                 lappend patterns "$name $pin->$to $t: bilinear*"
             }
-            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*"
+            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*" \
+                "$name $pin->$to max_capacitance*"
         }
-        foreach o [::chargesheet::cells::outputs $cell] { lappend patterns "$name $o max_capacitance*" }
         lappend patterns "OpenSTA read_liberty ${name}__tt_025C_1v80.lib*"
     }
     set top [file rootname [file tail [dict get $result files sdf]]]
