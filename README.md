@@ -483,7 +483,24 @@ benchmark, not a test; [reports/speed.md](reports/speed.md) has the cost by
 deck kind and by cell, and each cut's saving and the largest value it
 moves):
 
-(the figures: [reports/speed.md](reports/speed.md))
+| figure | min | median | max | target |
+|---|---|---|---|---|
+| host reference: one process loading the kit's models, an operating point (s) | 0.288 | 0.293 | 0.295 |  |
+| cold main job, default sample, wall (s) | 417.7 | 467.9 | 528.1 | <= 360: NOT MET |
+| characterisation wall / transient floor | 1.33x | 1.78x | 1.81x | <= 1.2: NOT MET |
+| checks stage wall / cold wall | 0.532 | 0.540 | 0.591 | <= 0.5: NOT MET |
+| checks and paths ngspice CPU / all ngspice CPU | 0.543 | 0.552 | 0.605 |  |
+| per table point: one .lib deck per point / batched table deck | 219.7x | 224.9x | 256.5x | >= 30: met |
+| per table point: former per-point decks / batched table deck | 10.3x | 11.2x | 13.2x |  |
+| pool busy fraction, cold run | 0.977 | 0.978 | 0.978 | >= 0.9: met |
+| warm rerun / cold run | 0.026 | 0.030 | 0.032 | <= 0.05: met |
+
+The same code ran its cold job in 338 s and in 468 s (median) within two
+hours: this host's speed moved by 40 % (the host reference went from 0.17 to
+0.29 s). Run side by side in one hour, before this work and after it: 1,340
+s and 444 s wall, 2,644 and 853 s of ngspice CPU (3.0x); CI's test command
+went from 1,564 s to 809 s. Targets not met are in UNMET.md with their
+figures.
 
     taskset -c 0,1 tclsh bench/cuts.tcl build/runs/<a cold run> -report build/cuts.md
     tclsh bench/compare.tcl <corner folder before> <corner folder after> -report build/compare.md
