@@ -32,6 +32,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::measure
 package require chargesheet::pool
 package require chargesheet::check
+source [file join [file dirname [info script]] lanes.tcl]
 
 namespace eval ::bench {
     variable root [::chargesheet::common::root]
@@ -209,34 +210,20 @@ proc ::bench::tally {d path s init} {
 # `workers` at a time as the pool runs them, so the floor sees the same
 # sharing of the machine. Result: dict {seconds S decks N}.
 proc ::bench::floor {deckdir names workers work} {
-    file delete -force $work
-    set lanes [lrepeat $workers {}]
-    set i 0
+    set pairs {}
     foreach name $names {
         # The pool's file name for a job (pool::check_jobs).
         set f [file join $deckdir [regsub -all {[^A-Za-z0-9_.+=-]} $name _].sp]
-        set d [file join $work [incr i]]
-        ::chargesheet::common::write_file [file join $d .spiceinit] [::chargesheet::pool::spiceinit]
-        set text [regsub -line {^\s*quit\s*$} [::chargesheet::common::read_file $f] "rusage trantime\nquit"]
-        ::chargesheet::common::write_file [file join $d floor.sp] $text
-        set k [expr {$i % $workers}]
-        lset lanes $k [concat [lindex $lanes $k] [list $d]]
+        lappend pairs $name [regsub -line {^\s*quit\s*$} [::chargesheet::common::read_file $f] "rusage trantime\nquit"]
     }
-    set chans [lmap lane $lanes {
-        if {![llength $lane]} continue
-        set cmd [join [lmap d $lane { string cat "cd '$d' && ngspice -b floor.sp > floor.log 2>&1" }] "; "]
-        open |[list sh -c $cmd] r
-    }]
-    foreach c $chans { read $c; close $c }
     set total 0.0
-    for {set k 1} {$k <= $i} {incr k} {
-        set log [::chargesheet::common::read_file [file join $work $k floor.log]]
-        if {![regexp {Transient analysis time = (\S+)} $log -> s]} {
-            return -code error "bench: no transient time in [file join $work $k floor.log]"
+    dict for {name r} [run_all $pairs $workers $work] {
+        if {![regexp {Transient analysis time = (\S+)} [dict get $r log] -> s]} {
+            return -code error "bench: no transient time in the log of $name (under $work)"
         }
         set total [expr {$total + $s}]
     }
-    return [dict create seconds [expr {$total / $workers}] decks $i]
+    return [dict create seconds [expr {$total / $workers}] decks [llength $names]]
 }
 
 # repeat base k cells -- one repeat in base: the per-point figure, the cold

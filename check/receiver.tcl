@@ -281,10 +281,12 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
     # the largest pin's max x span, caps no further apart than on any one
     # pin's own sweep of n caps over its span.
     set sweeps [dict create]
+    set state {}
     foreach cr $cellruns {
-        lassign $cr pin c
+        lassign $cr pin c drive delay
         set edge [dict get $c edge]
         set deck "rx.$cname.$edge.[dict get $c driver].caps"
+        lappend state [dict create pin $pin cond $c target $delay deck $deck]
         set range [dict get $written pins $pin ${edge}_capacitance_range]
         set lo [expr {min(abs([lindex $range 0]), abs([lindex $range 1])) / $span}]
         set hi [expr {max(abs([lindex $range 0]), abs([lindex $range 1])) * $span}]
@@ -306,12 +308,6 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
         dict set sweeps $deck first [llength $items]
         set drive [rx_drive $kit $cell $receiver $p0 [dict get $sw cond]]
         foreach cap $caps { lappend items [list $deck $p0 [dict get $sw cond edge] $drive [list cap $cap]] }
-    }
-    set state {}
-    foreach cr $cellruns {
-        lassign $cr pin c drive delay
-        set deck "rx.$cname.[dict get $c edge].[dict get $c driver].caps"
-        lappend state [dict create pin $pin cond $c target $delay deck $deck]
     }
     set got [rx_sweep $kit $cell $netlist $items]
     set state [lmap s $state {
