@@ -1,8 +1,11 @@
 * arc_point: @FROM@ -> @TO@ of @CELL@, side inputs @STATE@, @IN_EDGE@ input.
 * A PULSE input, one transient per (transition, load) point in a .control
 * loop over the points listed below. The output edge is observed, not
-* assumed. The input source's charge over the two receiver windows that the
-* written char_config states (@WINDOWS@).
+* assumed: out_after, the output's level at the run's last point, against
+* out_before (a run stops once the output has passed every threshold the
+* way the cell's function moves it, or at its stop time). The input
+* source's charge over the two receiver windows that the written
+* char_config states (@WINDOWS@).
 @MODELS@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
