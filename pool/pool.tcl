@@ -160,14 +160,14 @@ proc ::chargesheet::pool::run {jobs args} {
         }
     }
 
-    # Cache keys, one sha256sum call for all jobs.
+    # Cache keys, one sha256sum call for all jobs. Content-addressed: each
+    # include path in the deck stands as its file's sha256 and the models
+    # as their sums, so a deck that names the same files elsewhere (another
+    # build folder, the committed sample) has the same key.
     set texts {}
     foreach job $jobs {
-        set mlines {}
-        foreach m [lsort -unique [dict get $job models]] {
-            lappend mlines "[dict get $mhash $m]  $m"
-        }
-        lappend texts [list spiceinit $spiceinit deck [dict get $job deck] \
+        set mlines [lsort -unique [lmap m [dict get $job models] { dict get $mhash $m }]]
+        lappend texts [list spiceinit $spiceinit deck [key_deck [dict get $job deck] $mhash] \
                            models [join $mlines \n] \
                            outputs [lsort [dict get $job outputs]] version $version \
                            parser $parser_version]
@@ -249,6 +249,21 @@ proc ::chargesheet::pool::run {jobs args} {
         unset R
     }
     return $results
+}
+
+# key_deck deck mhash -- the deck as its cache key reads it: the path of
+# every .include/.inc/.lib line replaced by the sha256 of the file
+# (mhash: normalized path -> sum), so that no key holds a path.
+proc ::chargesheet::pool::key_deck {deck mhash} {
+    set out {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^([ \t]*\.(?:include|inc|lib)[ \t]+)(\S+)(.*)$} $line -> head p tail]} {
+            set n [file normalize [string trim $p {"'}]]
+            if {[dict exists $mhash $n]} { set line "${head}sha256:[dict get $mhash $n]$tail" }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 # check_jobs jobs -- jobs with defaults filled in (models, outputs) and a

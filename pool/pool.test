@@ -105,6 +105,24 @@ test pool-outputs-key {asking for an output changes the key} -body {
         [dict keys [dict get $b w files]]
 } -result {0 1 wave.dat}
 
+test pool-key-content {a deck naming the same netlist in two folders has one key, and the second is a hit: keys hold sums, not paths} -body {
+    set area [area content]
+    set d1 [file join $tmp content a]; set d2 [file join $tmp content b]
+    file mkdir $d1 $d2
+    set net "* an RC\n.subckt rc in out\nR1 in out 1k\nC1 out 0 1p\n.ends\n"
+    foreach d [list $d1 $d2] { ::chargesheet::common::write_file [file join $d rc.spice] $net }
+    set jobs {}
+    foreach d [list $d1 $d2] {
+        lappend jobs [dict create name [file tail $d] models [list [file join $d rc.spice]] deck [join [list \
+            "* rc via include" ".include [file join $d rc.spice]" "V1 in 0 PULSE(0 1 0 1p 1p 1 2)" \
+            "X1 in out rc" ".control" "tran 10p 10n" "meas tran t50 when v(out)=0.5 rise=1" "quit" ".endc" ".end"] \n]]
+    }
+    set a [::chargesheet::pool::run [lrange $jobs 0 0] {*}$area]
+    set b [::chargesheet::pool::run [lrange $jobs 1 1] {*}$area]
+    list [dict get $a a hit] [dict get $b b hit] [expr {[dict get $a a key] eq [dict get $b b key]}] \
+        [expr {[dict get $a a measures t50] == [dict get $b b measures t50]}]
+} -result {0 1 1 1}
+
 test pool-inverter {a sky130 inverter via kit::model_lines: delays, one thread} -body {
     set kit [::chargesheet::kit::load]
     set res [::chargesheet::pool::run [list [inv_job inv $kit 2f]] {*}[area inv]]
