@@ -11,6 +11,9 @@
 # widen_max: a wider bound needs a measured reason, is one figure for a class
 # of arcs, and is at most this many times the brief's.
 #
+# ci_sample: the fixed sample CI characterises from cold with every check: at
+# least one cell of each arc kind and each corner the library holds.
+#
 # receiver: the documented conditions of the pin-capacitance range and of the
 # receiver replay. drivers: gate drivers ahead of the pin (inverters with the
 # drive-1 and drive-8 device sizes, W/L in um; `cell`: the cell under test's
@@ -43,6 +46,7 @@ dict create \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
     default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
+    ci_sample {cells {cs_inv_1 cs_aoi22_1} corners {tt}} \
     receiver {
         drivers {
             inv1_fast {kind inverter wn 0.65 wp 1.0 l 0.15 slew_index 1 r 0}
