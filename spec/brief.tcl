@@ -14,6 +14,22 @@
 # ci_sample: the fixed sample CI characterises from cold with every check: at
 # least one cell of each arc kind and each corner the library holds.
 #
+# ledger: every deliverable of the user's brief, once, as data:
+# id -> {kind K what TEXT words QUOTE ?corner C? evidence {{E ...} ...}}.
+# kind: cell, calibration, corner, format, acceptance or fault. An item is
+# built when all its evidence holds (check/ledger.tcl; no simulation):
+#   file GLOB          a file of the repository matches (root-relative)
+#   test FILE PATTERN  a tcltest test whose name matches is in FILE's text
+#   gate PATTERN       a gate of the main job's result (CI's sample) matches:
+#                      at the item's corner, or at any corner if it has none
+#   proc NAME          a proc of that name is defined in a .tcl file
+#   grep GLOB REGEXP   a file matching GLOB holds REGEXP
+# {LC} stands for the corner's Liberty label (kit/corners.tcl); in an item
+# with no corner, for each built corner in turn. A corner is built when its
+# merged library is in samples/. tests/ledger.test holds UNMET.md's "Not
+# built yet" table to the unbuilt items. The evidence of an unbuilt item
+# names what its issue is to make; that issue may rename it here.
+#
 # receiver: the documented conditions of the pin-capacitance range and of the
 # receiver replay. drivers: gate drivers ahead of the pin (inverters with the
 # drive-1 and drive-8 device sizes, W/L in um; `cell`: the cell under test's
@@ -47,6 +63,174 @@ dict create \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
     default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
     ci_sample {cells {cs_inv_1 cs_aoi22_1} corners {tt}} \
+    ledger {
+        cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
+            words "an inverter at drive 1"
+            evidence {{file cells/cs_inv_1/cell.tcl} {file samples/cs_inv_1__{LC}.lib}}}
+        cell.cs_inv_8 {kind cell what "cs_inv_8: the inverter at drive 8"
+            words "an inverter at drive 1 and drive 8"
+            evidence {{file cells/cs_inv_8/cell.tcl} {file samples/cs_inv_8__{LC}.lib}}}
+        cell.cs_nand3_1 {kind cell what "cs_nand3_1: NAND3 at drive 1"
+            words "NAND3"
+            evidence {{file cells/cs_nand3_1/cell.tcl} {file samples/cs_nand3_1__{LC}.lib}}}
+        cell.cs_aoi22_1 {kind cell what "cs_aoi22_1: AOI22 at drive 1"
+            words "AOI22"
+            evidence {{file cells/cs_aoi22_1/cell.tcl} {file samples/cs_aoi22_1__{LC}.lib}}}
+        cell.cs_mux2_1 {kind cell what "cs_mux2_1: the transmission-gate MUX2 (drive 1)"
+            words "a transmission-gate MUX2"
+            evidence {{file cells/cs_mux2_1/cell.tcl} {file samples/cs_mux2_1__{LC}.lib}}}
+        cell.cs_einv_1 {kind cell what "cs_einv_1: the tri-state inverter (drive 1), with three_state, enable and disable arcs"
+            words "a tri-state inverter"
+            evidence {{file cells/cs_einv_1/cell.tcl} {file samples/cs_einv_1__{LC}.lib}}}
+        cell.cs_dlxtp_1 {kind cell what "cs_dlxtp_1: the transparent-high D latch (drive 1), with the latch group, setup/hold and min_pulse_width"
+            words "a transparent-high D latch"
+            evidence {{file cells/cs_dlxtp_1/cell.tcl} {file samples/cs_dlxtp_1__{LC}.lib}}}
+        calib.mux2i_1.extracted {kind calibration what "sky130_fd_sc_hd__mux2i_1, extracted from the kit's layout, median error vs the kit's tables"
+            words "Three shipped cells run through the same pipeline for calibration"
+            evidence {{file samples/sky130_fd_sc_hd__mux2i_1.pex.spice} {gate {sky130_fd_sc_hd__mux2i_1 extracted: median*}}}}
+        calib.mux2i_1.plain {kind calibration what "sky130_fd_sc_hd__mux2i_1, the kit's plain netlist, median error vs the kit's tables"
+            words "median error at most ... 25% (plain)"
+            evidence {{gate {sky130_fd_sc_hd__mux2i_1 plain: median*}}}}
+        calib.o21ai_2.extracted {kind calibration what "sky130_fd_sc_hd__o21ai_2, extracted, median error vs the kit's tables"
+            words "Three shipped cells run through the same pipeline for calibration"
+            evidence {{file samples/sky130_fd_sc_hd__o21ai_2.pex.spice} {gate {sky130_fd_sc_hd__o21ai_2 extracted: median*}}}}
+        calib.o21ai_2.plain {kind calibration what "sky130_fd_sc_hd__o21ai_2, plain netlist, median error vs the kit's tables"
+            words "median error at most ... 25% (plain)"
+            evidence {{gate {sky130_fd_sc_hd__o21ai_2 plain: median*}}}}
+        calib.ebufn_4.extracted {kind calibration what "sky130_fd_sc_hd__ebufn_4, extracted, median error vs the kit's tables"
+            words "Three shipped cells run through the same pipeline for calibration"
+            evidence {{file samples/sky130_fd_sc_hd__ebufn_4.pex.spice} {gate {sky130_fd_sc_hd__ebufn_4 extracted: median*}}}}
+        calib.ebufn_4.plain {kind calibration what "sky130_fd_sc_hd__ebufn_4, plain netlist, median error vs the kit's tables"
+            words "median error at most ... 25% (plain)"
+            evidence {{gate {sky130_fd_sc_hd__ebufn_4 plain: median*}}}}
+        corner.tt {kind corner corner tt what "tt: the merged library at tt"
+            words "SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
+        corner.ss {kind corner corner ss what "ss: the merged library at ss"
+            words "SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
+        corner.ff {kind corner corner ff what "ff: the merged library at ff"
+            words "SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
+        corner.fs {kind corner corner fs what "fs: the skewed corner of the variation sheets (in kit/corners.tcl, its merged library)"
+            words "plus the fs and sf corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
+        corner.sf {kind corner corner sf what "sf: the skewed corner of the variation sheets (in kit/corners.tcl, its merged library)"
+            words "plus the fs and sf corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
+        format.liberty {kind format what "the merged Liberty with related_pin, timing_sense and timing_type, read by OpenSTA"
+            words "Merge the per-cell Liberty files, with related_pin, timing_sense, timing_type"
+            evidence {{file samples/chargesheet_sky130a__{LC}.lib} {gate {OpenSTA read_liberty chargesheet_sky130a__*}}
+                {grep samples/chargesheet_sky130a__*.lib {related_pin\s*:}} {grep samples/chargesheet_sky130a__*.lib {timing_type\s*:}}}}
+        format.three_state {kind format what "three_state in the merged Liberty (the tri-state inverter's output)"
+            words "three_state"
+            evidence {{grep samples/chargesheet_sky130a__*.lib {three_state\s*:}}}}
+        format.latch {kind format what "the latch group in the merged Liberty (the D latch)"
+            words "the latch group"
+            evidence {{grep samples/chargesheet_sky130a__*.lib {\mlatch\s*\(}}}}
+        format.specify.tt {kind format corner tt what "Verilog models with specify blocks at tt (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.v}}}
+        format.specify.ss {kind format corner ss what "Verilog models with specify blocks at ss (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.v}}}
+        format.specify.ff {kind format corner ff what "Verilog models with specify blocks at ff (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/chargesheet_sky130a__{LC}.v}}}
+        format.sdf.tt {kind format corner tt what "SDF of the main job's design at tt (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/*__{LC}.sdf}}}
+        format.sdf.ss {kind format corner ss what "SDF of the main job's design at ss (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/*__{LC}.sdf}}}
+        format.sdf.ff {kind format corner ff what "SDF of the main job's design at ff (committed sample)"
+            words "Write specify blocks and SDF for the tt, ss and ff corners"
+            evidence {{file samples/*__{LC}.sdf}}}
+        format.spef {kind format what "SPEF of the main job's design at each built corner, read by OpenSTA"
+            words "OpenSTA reads every Liberty, SPEF and SDF file written"
+            evidence {{file samples/*__{LC}.spef} {gate {OpenSTA read_spef *}}}}
+        uc1.ac_held {kind acceptance what "use case 1: an AC small-signal run confirms each held capacitance"
+            words "an AC small-signal run confirms the held value"
+            evidence {{proc ::chargesheet::check::ac_held} {gate {* held C1 *vs AC}}}}
+        uc1.replay_delay {kind acceptance what "use case 1: grounded cap of the written value, driven node's delay vs the cell (5 % or 2 ps)"
+            words "The driven node's delay must match the transistor-load run within 5% or 2 ps"
+            evidence {{proc ::chargesheet::check::replay} {gate {* replay *: driven-node delay, cap vs cell}}}}
+        uc1.replay_cap {kind acceptance what "use case 1: the written capacitance vs the delay-equivalent cap (5 % or 0.05 fF)"
+            words "and capacitance within 5% or 0.05 fF"
+            evidence {{gate {* replay *: written *capacitance vs delay-equivalent cap}}}}
+        uc1.median {kind acceptance what "use case 1: the median bound against the kit's shipped tables (10 % extracted, 25 % plain), with its just-past-limit cases"
+            words "The calibration cells meet the median bound against shipped tables"
+            evidence {{proc ::chargesheet::check::kit_median} {test tests/calibration.test calibration-median-past-limit*}}}
+        uc1.histograms {kind acceptance what "use case 1: error histograms per corner (reports/)"
+            words "Report error histograms"
+            evidence {{file reports/histograms_{LC}.svg}}}
+        uc2.read_sdf.tt {kind acceptance corner tt what "use case 2: OpenSTA reads the SDF at tt with no warning"
+            words "OpenSTA reads each file with read_sdf"
+            evidence {{gate {OpenSTA read_sdf *__{LC}.sdf: warnings + errors}}}}
+        uc2.read_sdf.ss {kind acceptance corner ss what "use case 2: OpenSTA reads the SDF at ss with no warning"
+            words "OpenSTA reads each file with read_sdf"
+            evidence {{gate {OpenSTA read_sdf *__{LC}.sdf: warnings + errors}}}}
+        uc2.read_sdf.ff {kind acceptance corner ff what "use case 2: OpenSTA reads the SDF at ff with no warning"
+            words "OpenSTA reads each file with read_sdf"
+            evidence {{gate {OpenSTA read_sdf *__{LC}.sdf: warnings + errors}}}}
+        uc2.icarus.tt {kind acceptance corner tt what "use case 2: Icarus -gspecify path delays equal the SDF at tt"
+            words "Icarus run with -gspecify gives path delays equal to the SDF"
+            evidence {{gate {Icarus -gspecify path delays that differ from the SDF*}}}}
+        uc2.icarus.ss {kind acceptance corner ss what "use case 2: Icarus -gspecify path delays equal the SDF at ss"
+            words "Icarus run with -gspecify gives path delays equal to the SDF"
+            evidence {{gate {Icarus -gspecify path delays that differ from the SDF*}}}}
+        uc2.icarus.ff {kind acceptance corner ff what "use case 2: Icarus -gspecify path delays equal the SDF at ff"
+            words "Icarus run with -gspecify gives path delays equal to the SDF"
+            evidence {{gate {Icarus -gspecify path delays that differ from the SDF*}}}}
+        uc3.quiet {kind acceptance what "use case 3: victim rising delay, aggressor quiet; its grounded-cap factor replayed within 5 % or 2 ps"
+            words "the aggressor quiet"
+            evidence {{test tests/crosstalk.test crosstalk-quiet*}}}
+        uc3.opposite {kind acceptance what "use case 3: aggressor switching the opposite way; its grounded-cap factor replayed"
+            words "switching the opposite way"
+            evidence {{test tests/crosstalk.test crosstalk-opposite*}}}
+        uc3.same {kind acceptance what "use case 3: aggressor switching the same way; its grounded-cap factor replayed"
+            words "switching the same way"
+            evidence {{test tests/crosstalk.test crosstalk-same*}}}
+        uc4.monte_carlo {kind acceptance what "use case 4: 100-sample Monte Carlo, fixed seed, one deck per sample"
+            words "Run 100-sample Monte Carlo with a fixed seed, one deck per sample"
+            evidence {{test tests/variation.test variation-monte-carlo*}}}
+        uc4.statistics {kind acceptance what "use case 4: per figure mean, % std deviation, % worst-case deviation, % deviation covering 98, 96, 95 %"
+            words "report the mean, % standard deviation, % worst-case deviation"
+            evidence {{test tests/variation.test variation-statistics*}}}
+        uc4.pandas {kind acceptance what "use case 4: an independent pandas script recomputes every statistic"
+            words "an independent pandas script recomputes every statistic"
+            evidence {{test tests/variation.test variation-pandas*}}}
+        uc4.correlation {kind acceptance what "use case 4: the N-to-P drive correlation; skewed corners realistic or fictitious"
+            words "Report the N-to-P drive correlation"
+            evidence {{test tests/variation.test variation-np-correlation*}}}
+        fault.miller_dropped {kind fault what "the Miller part dropped on the pin where the report shows it largest"
+            words "a Miller part dropped on the pin where the report shows it beyond tolerance"
+            evidence {{test tests/faults.test fault-miller-dropped-largest}}}
+        fault.mux2_select_swapped {kind fault what "rise and fall capacitance swapped on cs_mux2_1's select"
+            words "rise and fall capacitance swapped on the MUX2 select"
+            evidence {{test tests/faults.test fault-mux2-select-rise-fall-swapped*}}}
+        fault.pf_as_ff {kind fault what "pin capacitance in fF numbers under a pF unit"
+            words "pF written as fF"
+            evidence {{test tests/faults.test fault-pf-as-ff}}}
+        fault.aoi22_l_doubled {kind fault what "one input-stage nfet's L doubled in cs_aoi22_1's extracted netlist"
+            words "one input-stage transistor length doubled in the AOI22"
+            evidence {{test tests/faults.test fault-aoi22-doubled-length}}}
+        fault.model_edit_cache {kind fault what "a model file edited: the cache misses and the value changes"
+            words "edit a model file and prove that the cache misses"
+            evidence {{test pool/pool.test pool-model-edit}}}
+        fault.ci.rise_fall_swapped {kind fault what "CI: cell_rise and cell_fall swapped where they differ beyond tolerance"
+            words "rise and fall swapped on an arc where they differ by more than the tolerance"
+            evidence {{test tests/faults.test fault-precondition} {test tests/faults.test fault-swap-rise-fall}}}
+        fault.ci.unit_1000 {kind fault what "CI: a unit off by 1000 (capacitance and receiver tables)"
+            words "a unit off by 1000"
+            evidence {{test tests/faults.test fault-pf-as-ff} {test tests/faults.test fault-receiver-pf-as-ff}}}
+        fault.ci.wrong_sense {kind fault what "CI: a wrong timing sense"
+            words "a wrong timing sense"
+            evidence {{test tests/faults.test fault-wrong-sense}}}
+        fault.ci.l_doubled {kind fault what "CI: one transistor's length doubled (cs_inv_1's extracted netlist)"
+            words "one transistor's length doubled"
+            evidence {{test tests/faults.test fault-doubled-length}}}
+    } \
     receiver {
         drivers {
             inv1_fast {kind inverter wn 0.65 wp 1.0 l 0.15 slew_index 1 r 0}

@@ -16,7 +16,17 @@ transition x load, its Miller part per side state, and the min/max range STA
 uses. The figures are in [reports/spine.md](reports/spine.md) (Miller maps:
 `reports/miller_<cell>.svg`); what is not yet met is in [UNMET.md](UNMET.md).
 The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
-file per cell beside it.
+file per cell beside it. Of the brief's 55 deliverables (the ledger:
+`ledger` in spec/brief.tcl), 19 are built: these four cells, the tt corner,
+the merged Liberty, use case 1's AC and grounded-cap replay checks, read_sdf
+and Icarus = SDF at tt, and eight of the nine faults. Not built yet (36
+items, one row each in UNMET.md's second table): the MUX2 `cs_mux2_1`, the
+tri-state inverter `cs_einv_1` and the D latch `cs_dlxtp_1` (so no
+three_state and no latch group); the three calibration cells, extracted and
+plain, and the median bound against the kit's tables; the ss, ff, fs and sf
+corners; the specify and SDF samples (written and checked at tt by the main
+job, not committed) and SPEF; the error histograms; the three crosstalk
+cases; the variation sheets; the MUX2-select fault.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 
@@ -562,3 +572,8 @@ skipped test as failed, and ends with `N passed, N failed`. Test inputs the
 project writes itself are in `tests/cases/`; files taken from elsewhere in
 `tests/fixtures/`. `.ci/run` runs the same command with an empty HOME, prints
 UNMET.md and the summary line.
+
+`tests/ledger.test` holds UNMET.md's "Not built yet" table and the "So far"
+paragraph above to the ledger (`ledger` in spec/brief.tcl): one test per
+deliverable, named by its id, built or not as the project's files, tests and
+the main job's gates show.

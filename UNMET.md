@@ -35,20 +35,52 @@ backquoted pattern). [reports/speed.md](reports/speed.md) has the figures.
 
 ## Not built yet
 
-What the brief asks for that does not exist yet (no gate measures it, so none
-can pass). The first column holds no backquoted pattern: these rows match no
-gate. Each leaves this list when it is built and its gates pass.
+Every deliverable of the brief that is not built yet: one row per item of
+the ledger (`ledger` in spec/brief.tcl: cells, calibration cells, corners,
+formats, each use case's acceptance items, faults) whose evidence the
+project does not hold. The first column is the item's ledger id in plain
+text, never in backquotes: these rows match no gate. `tests/ledger.test`
+derives from the project which items are built (a cell with its description
+and samples, a corner with its merged library, a gate in the main job's
+result, a test in a test file; no simulation) and fails when a built item
+is still listed here or an unbuilt one is missing. This table is empty only
+when the whole brief is built.
 
-| what | kind | the brief's words | state |
+| id | kind | what (the brief's words) | state |
 |---|---|---|---|
-| transmission-gate MUX2 | cell | "a transmission-gate MUX2" | not drawn, not characterised (issue 18) |
-| tri-state inverter | cell | "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
-| transparent-high D latch | cell | "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
-| sky130_fd_sc_hd__mux2i_1, __o21ai_2, __ebufn_4 | calibration cells | "run through the same pipeline ... meet the median bound against shipped tables" | not run; no median gate against the kit's tables |
-| ss and ff | corners | "specify blocks and SDF for the tt, ss and ff corners" | run, but gates fail at both (ss cs_inv_1: cell_rise -6.3 %, cell_fall -5.4 %, rise_transition -5.1 %, receiver_capacitance2_fall -5.1 % at midpoints; issue 15); not in CI |
-| SPEF | format | "Liberty, Verilog specify, SDF, SPEF" | not written |
-| error histograms | use case 1 | "Report error histograms" | not reported |
-| coupled-wire crosstalk replay | use case 3 | three cases, grounded-cap factor, 5 % or 2 ps | not built |
-| variation sheets | use case 4 | 100-sample Monte Carlo, fs and sf, statistics recomputed by pandas | not built |
-| rise and fall capacitance swapped on the MUX2 select | fault | "must fail on value" | not planted (no MUX2) |
-| min analysis on whole paths, two-sided | rule | "10 % over whole timed paths" for both analyses | gated one-sided (a lower bound of the slowest state) until best-state tables exist (issues 14, 16) |
+| cell.cs_mux2_1 | cell | `cs_mux2_1`, "a transmission-gate MUX2" | not drawn, not characterised (issue 18) |
+| cell.cs_einv_1 | cell | `cs_einv_1`, "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
+| cell.cs_dlxtp_1 | cell | `cs_dlxtp_1`, "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
+| calib.mux2i_1.extracted | calibration | sky130_fd_sc_hd__mux2i_1, extracted: "median error at most 10% (extracted netlists)" | not run; no median gate against the kit's tables |
+| calib.mux2i_1.plain | calibration | sky130_fd_sc_hd__mux2i_1, plain netlist: "or 25% (plain)" | not run |
+| calib.o21ai_2.extracted | calibration | sky130_fd_sc_hd__o21ai_2, extracted | not run |
+| calib.o21ai_2.plain | calibration | sky130_fd_sc_hd__o21ai_2, plain netlist | not run |
+| calib.ebufn_4.extracted | calibration | sky130_fd_sc_hd__ebufn_4, extracted | not run |
+| calib.ebufn_4.plain | calibration | sky130_fd_sc_hd__ebufn_4, plain netlist | not run |
+| corner.ss | corner | "the tt, ss and ff corners" | no merged library in samples/: run, but gates fail (ss cs_inv_1: cell_rise -6.3 %, cell_fall -5.4 %, rise_transition -5.1 %, receiver_capacitance2_fall -5.1 % at midpoints; issue 15); not in CI |
+| corner.ff | corner | "the tt, ss and ff corners" | no merged library in samples/; not in CI |
+| corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in kit/corners.tcl |
+| corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in kit/corners.tcl |
+| format.three_state | format | "three_state" in the merged Liberty | no tri-state cell |
+| format.latch | format | "the latch group" in the merged Liberty | no latch |
+| format.specify.tt | format | "Write specify blocks ... for the tt, ss and ff corners": the Verilog models at tt | written and run by Icarus in the main job, not committed in samples/ |
+| format.specify.ss | format | specify blocks at ss | not written (no ss library) |
+| format.specify.ff | format | specify blocks at ff | not written (no ff library) |
+| format.sdf.tt | format | "and SDF for the tt, ss and ff corners": SDF at tt | written and read by OpenSTA in the main job, not committed in samples/ |
+| format.sdf.ss | format | SDF at ss | not written |
+| format.sdf.ff | format | SDF at ff | not written |
+| format.spef | format | "OpenSTA reads every Liberty, SPEF and SDF file written" | no SPEF written |
+| uc1.median | acceptance | "The calibration cells meet the median bound against shipped tables" | no check against the kit's tables, no just-past-limit cases |
+| uc1.histograms | acceptance | "Report error histograms" | not reported |
+| uc2.read_sdf.ss | acceptance | "OpenSTA reads each file with read_sdf", at ss | no ss result in CI |
+| uc2.read_sdf.ff | acceptance | read_sdf at ff | no ff result in CI |
+| uc2.icarus.ss | acceptance | "Icarus run with -gspecify gives path delays equal to the SDF", at ss | no ss result in CI |
+| uc2.icarus.ff | acceptance | Icarus = SDF at ff | no ff result in CI |
+| uc3.quiet | acceptance | "the aggressor quiet", its grounded-cap factor, "5% or 2 ps" | crosstalk replay not built |
+| uc3.opposite | acceptance | "switching the opposite way", its factor | not built |
+| uc3.same | acceptance | "switching the same way", its factor | not built |
+| uc4.monte_carlo | acceptance | "100-sample Monte Carlo with a fixed seed, one deck per sample" | not built (seeded decks are keyed: pool.test pool-seed-*) |
+| uc4.statistics | acceptance | "the mean, % standard deviation, % worst-case deviation, and the % deviation covering 98, 96 and 95% of points" | not built |
+| uc4.pandas | acceptance | "an independent pandas script recomputes every statistic" | not built |
+| uc4.correlation | acceptance | "the N-to-P drive correlation", skewed corners "realistic or fictitious" | not built |
+| fault.mux2_select_swapped | fault | "rise and fall capacitance swapped on the MUX2 select" | not planted (no MUX2) |
