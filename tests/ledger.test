@@ -12,8 +12,9 @@ package require chargesheet::flow
 
 set ledger [dict get [::chargesheet::check::spec] ledger]
 
-# main_gates -- dict corner -> gate names of the main job's result (the
-# installed one; "" when none is installed: gate evidence then fails).
+# main_gates -- dict corner -> gate names of the main job's result: the
+# installed one (flow::load) until flow::sample_result, the CI sample's
+# result, exists; {} when none is installed (gate evidence then fails).
 proc main_gates {} {
     if {[catch {::chargesheet::flow::load} r]} { return {} }
     return [dict create [dict get $r corner] [lmap g [dict get $r gates] { dict get $g name }]]
@@ -192,42 +193,59 @@ test ledger-facts-real {the gathered facts see this file's tests and the check p
         [dict get $facts corners tt]
 } -result {1 1 0 tt_025C_1v80}
 
-# README's "So far": the paragraph, split at "Not built yet".
+# README's "So far": its counts and names against the ledger's status.
 
-# so_far -- the README paragraph that starts "So far:", as one line.
-proc so_far {} {
-    set text [::chargesheet::common::read_file [::chargesheet::common::root README.md]]
-    if {![regexp {(?:^|\n)(So far:.*?)\n\n} $text -> p]} { return -code error "README.md: no \"So far:\" paragraph" }
+# so_far text -- the paragraph of a README text that starts "So far:", as
+# one line.
+proc so_far {text} {
+    if {![regexp {(?:^|\n)(So far:.*?)\n\n} $text -> p]} { return -code error "README: no \"So far:\" paragraph" }
     return [string map {\n " "} $p]
 }
 
-test ledger-readme-counts {"So far" states the ledger's counts: items, built, not built} -body {
-    set p [so_far]
+# readme_disagree text ledger status -- where a README's "So far" and the
+# ledger disagree: its counts (items, built, "Not built yet (N items"), each
+# built cell (in backquotes) and corner named before "Not built yet", each
+# unbuilt one after it, each kind of unbuilt calibration or fault named
+# after it. Result: list of complaints.
+proc readme_disagree {text ledger status} {
+    set p [so_far $text]
     set b [llength [built $status]]
     set want [list [dict size $status] $b [expr {[dict size $status] - $b}]]
     set got [list [expr {[regexp {brief's (\d+) deliverables} $p -> n] ? $n : "none"}] \
         [expr {[regexp {(\d+) are built} $p -> n] ? $n : "none"}] \
         [expr {[regexp {Not built yet \((\d+) items} $p -> n] ? $n : "none"}]]
-    expr {$got eq $want ? "" : "README says $got (items, built, not built), the ledger $want"}
-} -result {}
-
-test ledger-readme-names {"So far" names each built cell before "Not built yet", each unbuilt cell and corner after it, and each unbuilt kind} -body {
-    set p [so_far]
+    set out {}
+    if {$got ne $want} { lappend out "counts (items, built, not built): README $got, ledger $want" }
     set i [string first "Not built yet" $p]
     set before [string range $p 0 $i]
     set after [string range $p $i end]
-    set out {}
     dict for {id s} $status {
         set item [dict get $ledger $id]
+        set part [expr {[dict get $s built] ? $before : $after}]
         switch -- [dict get $item kind] {
-            cell { set name "`[lindex [split $id .] 1]`" ; set ok [string match "*$name*" [expr {[dict get $s built] ? $before : $after}]] }
-            corner { set ok [regexp "\\m[dict get $item corner]\\M" [expr {[dict get $s built] ? $before : $after}]] }
+            cell { set ok [string match "*`[lindex [split $id .] 1]`*" $part] }
+            corner { set ok [regexp "\\m[dict get $item corner]\\M" $part] }
             calibration - fault { set ok [expr {[dict get $s built] || [string match "*[dict get $item kind]*" $after]}] }
             default { set ok 1 }
         }
-        if {!$ok} { lappend out $id }
+        if {!$ok} { lappend out "$id ([expr {[dict get $s built] ? "built" : "not built"}]) not named" }
     }
-    set out
+    return $out
+}
+
+set readme [::chargesheet::common::read_file [::chargesheet::common::root README.md]]
+
+test ledger-readme {"So far" agrees with the ledger: counts, cells, corners, unbuilt kinds} -body {
+    readme_disagree $readme $ledger $status
 } -result {}
+
+test ledger-readme-planted {a "So far" with a count off by one, or an unbuilt cell not named, fails} -body {
+    set l {cell.a {kind cell what w words w evidence {{file a}}} cell.b {kind cell what w words w evidence {{file b}}}}
+    set st [::chargesheet::check::ledger_status $l [facts files {a}]]
+    set good "So far: `a`. Of the brief's 2 deliverables, 1 are built. Not built yet (1 items): `b`.\n\n"
+    list [readme_disagree $good $l $st] \
+        [readme_disagree [string map {"(1 items" "(2 items"} $good] $l $st] \
+        [readme_disagree [string map {"`b`" "b"} $good] $l $st]
+} -result {{} {{counts (items, built, not built): README 2 1 2, ledger 2 1 1}} {{cell.b (not built) not named}}}
 
 cleanupTests
