@@ -161,9 +161,16 @@ proc ::chargesheet::check::settle_resistance {kit written to} {
 # (NLDM, and the receiver tables where written) is interpolated bilinearly
 # and compared with the worst state at that point. config: the written
 # library's char_config (the receiver windows).
+# -midpoints N: a spot check of N midpoints per arc and edge instead of
+# all, spread along the grid's diagonal (spot_midpoints).
 # Result: dict {gates {...} points {...}}: a gate per table (its worst
 # point) and a count gate for timing_sense.
-proc ::chargesheet::check::arc_points {kit cell netlist written config} {
+proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
+    set a [::chargesheet::common::parse_key_args check::arc_points $args {-midpoints} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "check::arc_points: unexpected arguments [dict get $a rest]"
+    }
+    set spot [expr {[dict exists $a opts -midpoints] ? [dict get $a opts -midpoints] : ""}]
     set cname [dict get $cell name]
     set gates {}
     set points {}
@@ -173,7 +180,11 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set receiver [dict exists $warc receiver_capacitance1_rise]
-        set grid [::chargesheet::fit::points $slews $loads]
+        if {$spot eq ""} {
+            set grid [::chargesheet::fit::points $slews $loads]
+        } else {
+            set grid [spot_midpoints $slews $loads $spot]
+        }
         set jobs {}
         set meta {}
         set k 0
@@ -191,10 +202,10 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         # The worst state at each point, per table: dict table -> i,j -> value.
         set sim [dict create]
         set sense_bad 0
-        set nl [llength $loads]
         dict for {name e} $meta {
             for {set p 0} {$p < [llength $grid]} {incr p} {
-                set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
+                lassign [lindex $grid $p] s l
+                set i [lsearch -exact -real $slews $s]; set j [lsearch -exact -real $loads $l]
                 set r [point_measures $res $name $p]
                 lassign [observed $kit $r] oe tr
                 # Sense: a positive_unate arc follows its input, negative inverts.
@@ -244,6 +255,24 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
         lappend gates [count_gate "$cname $from->$to timing_sense [dict get $warc timing_sense]: observed edges that disagree ($nstates states)" $sense_bad 0]
     }
     return [dict create gates $gates points $points]
+}
+
+# spot_midpoints slews loads n -- n midpoints {slew load} of the grid
+# slews x loads (midpoint axes), spread along its diagonal: the k-th
+# (from 0) at index floor((k + 0.5) * size / n) of each axis (2 of 6 x 6:
+# indices 1 and 4), so a spot check visits the fast and light corner of the
+# table and the slow and heavy one, never a grid point.
+proc ::chargesheet::check::spot_midpoints {slews loads n} {
+    if {![string is integer -strict $n] || $n < 1} {
+        return -code error "check::arc_points: -midpoints must be a positive integer, not \"$n\""
+    }
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set i [expr {min([llength $slews] - 1, int(($k + 0.5) * [llength $slews] / $n))}]
+        set j [expr {min([llength $loads] - 1, int(($k + 0.5) * [llength $loads] / $n))}]
+        lappend out [list [lindex $slews $i] [lindex $loads $j]]
+    }
+    return [lsort -unique $out]
 }
 
 # max_cap kit cell netlist written -- at each output's written

@@ -133,6 +133,9 @@ proc ::chargesheet::flow::run_in {run p} {
     set lc [dict get $kit header default_operating_conditions]
     set out [file join [dict get $run dir] flow]
     file mkdir $out
+    # What this run's samples are made from (provenance.tcl), taken as it
+    # starts: publish stamps a sample only if the repository holds it still.
+    set prov [run_inputs $corner [dict get $p cells] [dict get $p design]]
 
     # Cells side by side: one cell's sign-off overlaps the characterisation
     # of those before it (their decks keep the workers busy meanwhile).
@@ -146,14 +149,16 @@ proc ::chargesheet::flow::run_in {run p} {
     foreach name [dict get $p cells] r $got {
         lassign $r so ch ms
         dict for {k v} $ms { dict incr seconds $k $v }
-        dict set cells $name [dict merge $so [dict create run [dict get $run id]]]
+        dict set cells $name [dict merge $so [dict create run [dict get $run id] \
+            provenance [dict get $prov cells $name]]]
         if {$ch ne ""} {
             lappend chars [dict get $ch char]
             dict set cells $name [dict merge [dict get $cells $name] $ch]
         }
     }
     set result [dict create corner $corner kit [dict remove $kit header models] library $library \
-        run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {}]
+        run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {} \
+        provenance_sdf [dict get $prov sdf]]
     set made [lmap c $chars { dict get $c name }]
     set design [design_left $made]
     if {$design ne ""} {

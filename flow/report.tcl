@@ -193,10 +193,13 @@ proc ::chargesheet::flow::replay_svg {result cell} {
 
 # publish result ?-dir DIR? -- copy what the repository keeps from a
 # corner's merged result (load): every cell's Liberty and extracted
-# netlist and the merged library to samples/, the report and SVGs to
-# reports/, under DIR (default: the repository). Refused, with an error
-# naming the gates and nothing copied, when a gate failed that UNMET.md
-# does not list, or when no cell has models.
+# netlist, the merged library, the Verilog models and the design's SDF to
+# samples/ (each stamped with its provenance line, provenance.tcl), the
+# report and SVGs to reports/, under DIR (default: the repository).
+# Refused, with an error naming the gates or samples and nothing copied,
+# when a gate failed that UNMET.md does not list, when no cell has models,
+# or when a sample was made from other inputs than the repository holds
+# now (a cell run before a code change: run them all again).
 proc ::chargesheet::flow::publish {result args} {
     set a [::chargesheet::common::parse_key_args flow::publish $args {-dir} {}]
     set root [dict get [dict merge [dict create -dir [::chargesheet::common::root]] [dict get $a opts]] -dir]
@@ -209,16 +212,33 @@ proc ::chargesheet::flow::publish {result args} {
     if {![llength $made] || ![dict exists $result files library]} {
         return -code error -errorcode {CHARGESHEET FAILED} "publish refused: no cell has models"
     }
+    set lines [publish_lines $result]
+    if {[llength [dict get $lines stale]]} {
+        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: made from other inputs than the\
+            repository holds now: [join [dict get $lines stale] {; }]. Run `[republish_command]`"
+    }
+    set lc [dict get [::chargesheet::kit::corners] [dict get $result corner] liberty]
+    set samples [file join $root samples]
     set copied {}
-    file mkdir [file join $root samples] [file join $root reports]
-    lappend copied [file join $root samples [file tail [dict get $result files library]]]
-    file copy -force [dict get $result files library] [lindex $copied end]
+    file mkdir $samples [file join $root reports]
+    set put [list [list library [dict get $result files library] [file tail [dict get $result files library]] \
+        [dict get $lines library]]]
     foreach name $made {
         set f [dict get $result files liberty $name]
-        lappend copied [file join $root samples [file tail $f]]
-        file copy -force $f [lindex $copied end]
-        lappend copied [file join $root samples $name.pex.spice]
-        file copy -force [dict get $result cells $name netlist] [lindex $copied end]
+        lappend put [list liberty $f [file tail $f] [dict get $lines cells $name liberty]] \
+            [list netlist [dict get $result cells $name netlist] $name.pex.spice [dict get $lines cells $name netlist]]
+    }
+    lappend put [list verilog [dict get $result files verilog] [dict get $result library]__$lc.v [dict get $lines verilog]]
+    set sdf [file tail [dict get $result files sdf]]
+    lappend put [list sdf [dict get $result files sdf] $sdf [dict get $lines sdf]]
+    # One design's SDF per corner: another design's is no sample of this library.
+    foreach f [glob -nocomplain -directory $samples *__$lc.sdf] {
+        if {[file tail $f] ne $sdf} { file delete $f }
+    }
+    foreach p $put {
+        lassign $p kind from tail hex
+        lappend copied [::chargesheet::common::write_file [file join $samples $tail] \
+            [stamp $kind [::chargesheet::common::read_file $from] $hex]]
     }
     lappend copied [::chargesheet::common::write_file [file join $root reports spine.md] [report $result]]
     lappend copied [::chargesheet::common::write_file [file join $root reports replay.svg] \

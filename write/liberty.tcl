@@ -113,9 +113,9 @@ proc ::chargesheet::write::liberty {lib} {
 
     set out "/* $libname: written by chargesheet (write/liberty.tcl).\n"
     if {[dict exists $kit liberty]} {
-        set from [expr {[dict exists $kit liberty_in_kit]
-            ? "\$PDK_ROOT/[dict get $kit liberty_in_kit]" : [file tail [dict get $kit liberty]]}]
-        append out "   Header copied from $from"
+        # In the kit's terms only: no path of this machine in a written file.
+        append out "   Header read from the kit's [file tail [dict get $kit liberty]]"
+        if {[dict exists $kit kit]} { append out " ([dict get $kit kit])" }
         if {[dict exists $kit corner]} { append out ", corner [dict get $kit corner]" }
         append out ".\n"
     }
@@ -144,9 +144,6 @@ proc ::chargesheet::write::merge_liberty {lib texts} {
     ::chargesheet::common::require_keys "merge_liberty" $lib {name kit}
     set kit [dict get $lib kit]
     set what "merge_liberty [dict get $lib name]"
-    set items [::chargesheet::kit::parse_liberty \
-        "library (x) \{ [header_text $what [dict get $kit header]] \}" $what]
-    set want [::chargesheet::kit::header_dict [lindex [groups $items library] 0 1]]
     set cells {}
     set cfg {}
     set from ""
@@ -158,12 +155,8 @@ proc ::chargesheet::write::merge_liberty {lib texts} {
     foreach text $texts {
         incr i
         set r [read_liberty $text]
-        set got [dict get $r header]
-        dict for {k v} $want {
-            if {![dict exists $got $k] || [dict get $got $k] ne $v} {
-                return -code error "$what: file $i ([dict get $r name]) has $k\
-                    \"[expr {[dict exists $got $k] ? [dict get $got $k] : {}}]\", the kit \"$v\""
-            }
+        foreach {k got v} [header_mismatch $kit [dict get $r header]] {
+            return -code error "$what: file $i ([dict get $r name]) has $k \"$got\", the kit \"$v\""
         }
         set rc [dict get $r char_config]
         if {$from eq ""} {
@@ -175,6 +168,24 @@ proc ::chargesheet::write::merge_liberty {lib texts} {
         lappend cells {*}[dict get $r cells]
     }
     return [liberty [dict create name [dict get $lib name] kit $kit char_config $cfg cells $cells]]
+}
+
+# header_mismatch kit header -- the library attributes of a header read
+# back (read_liberty's header) that differ from what the writer takes from
+# the kit (thresholds, derate, units, operating conditions, voltage map):
+# a flat list {ATTR GOT KIT ...}, GOT "" where absent; empty when all agree.
+proc ::chargesheet::write::header_mismatch {kit header} {
+    set what "header of [expr {[dict exists $kit library_name] ? [dict get $kit library_name] : "the kit"}]"
+    set items [::chargesheet::kit::parse_liberty \
+        "library (x) \{ [header_text $what [dict get $kit header]] \}" $what]
+    set want [::chargesheet::kit::header_dict [lindex [groups $items library] 0 1]]
+    set out {}
+    dict for {k v} $want {
+        if {![dict exists $header $k] || [dict get $header $k] ne $v} {
+            lappend out $k [expr {[dict exists $header $k] ? [dict get $header $k] : {}}] $v
+        }
+    }
+    return $out
 }
 
 # same_config a b -- 1 if two char_config dicts hold the same attributes in

@@ -97,6 +97,11 @@ test liberty-header-2 {the header values match spec/brief.tcl kit_header} -body 
     }
 } -result {}
 
+test liberty-header-4 {the header comment names the kit's Liberty in kit terms only: its file, the kit, the corner; no path} -body {
+    set c [lindex [split $one \n] 1]
+    list $c [string match "*/*" [string map {{/* } {} { */} {}} $c]]
+} -result {{   Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.} 0}
+
 test liberty-header-3 {a kit header missing a required attribute is an error naming it} -body {
     set k $kit
     dict unset k header slew_derate_from_library

@@ -1,0 +1,179 @@
+# The committed samples outside the CI sample (spec/brief.tcl ci_sample:
+# every committed per-cell Liberty whose cell and corner CI does not
+# characterise afresh) get, in CI, what needs no characterisation:
+#   - OpenSTA reads the sample with no warning and no error;
+#   - its library header matches the kit's (thresholds, derate, units,
+#     operating conditions: write::header_mismatch, the comparison
+#     merge_liberty makes) and the spec's kit_header;
+#   - Yosys maps a small design with it;
+#   - a spot check against an independent deck (check/arcs.tcl arc_points
+#     -midpoints 2: two off-grid points per arc and edge, every sensitising
+#     state, the written tables' bilinear values against the worst state,
+#     5 % or 2 ps / 5 % or 0.05 fF) on the committed extracted netlist.
+# These are validations of committed files against the project's own
+# independent simulation (the spot check) and the tools. Also: every
+# reader ignores the provenance line (our Liberty reader, OpenSTA, Yosys,
+# Icarus, ngspice), on stamped copies of the samples.
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require chargesheet::flow
+
+namespace eval ::samples_test {
+    variable build [::chargesheet::common::build tmp samples_test-[pid]]
+    file delete -force $build
+    file mkdir $build
+    variable dir [::chargesheet::common::root samples]
+    variable ci [dict get [::chargesheet::check::spec] ci_sample]
+    # Every committed per-cell Liberty outside the CI sample: {cell corner file}.
+    variable outside {}
+    foreach f [lsort [glob -nocomplain -directory $dir *__*.lib]] {
+        set s [::chargesheet::flow::sample_of $f]
+        if {[dict get $s kind] ne "liberty"} continue
+        if {[dict get $s cell] in [dict get $ci cells] && [dict get $s corner] in [dict get $ci corners]} continue
+        lappend outside [list [dict get $s cell] [dict get $s corner] $f]
+    }
+    puts "samples outside the CI sample: [join [lmap o $outside { string cat [lindex $o 0] " at " [lindex $o 1] }] {, }]"
+}
+
+# design_of cell corner -- {design liberty what}: the small design Yosys maps
+# with the cell's sample. flow::design_for [list CELL] (a design for any
+# single cell: helper "ci"); until it has one for this cell, flow/designs'
+# design for the corner's merged library, mapped onto the merged sample.
+proc ::samples_test::design_of {cell corner file} {
+    variable dir
+    if {![catch {::chargesheet::flow::design_for [list $cell]} d]} {
+        return [list $d $file "[dict get $d top] onto [file tail $file]"]
+    }
+    # TEMPORARY (until design_for fits every single cell): the merged sample.
+    if {![string match "flow: no design in flow/designs fits*" $d]} { return -code error $d }
+    set lc [dict get [::chargesheet::kit::corners] $corner liberty]
+    set lib [file join $dir chargesheet_sky130a__$lc.lib]
+    set d [::chargesheet::flow::design_for [dict get [::chargesheet::flow::sample_of $lib] cells]]
+    return [list $d $lib "[dict get $d top] onto [file tail $lib] (no design for $cell alone yet)"]
+}
+
+# spot cell corner file -- the spot check of a sample: arc_points with
+# two midpoints per arc and edge on the committed extracted netlist.
+# Result: dict {gates {...} seconds S decks N}.
+proc ::samples_test::spot {cell corner file} {
+    variable dir
+    set kit [::chargesheet::kit::load -corner $corner]
+    set written [::chargesheet::write::read_liberty [::chargesheet::common::read_file $file]]
+    set w [::chargesheet::flow::written_cell $written $cell]
+    set t [clock milliseconds]
+    set r [::chargesheet::check::arc_points $kit [::chargesheet::cells::describe $cell] \
+        [file join $dir $cell.pex.spice] $w [dict get $written char_config] -midpoints 2]
+    return [dict create gates [dict get $r gates] points [dict get $r points] \
+        seconds [expr {([clock milliseconds] - $t) / 1000.0}]]
+}
+
+namespace eval ::samples_test {
+
+foreach o $outside {
+    lassign $o cell corner file
+    set kit [::chargesheet::kit::load -corner $corner]
+
+    test samples-sta-$cell-$corner "OpenSTA reads [file tail $file] with no warning and no error" -body {
+        set r [::chargesheet::check::sta_read $file -build [file join $build sta_$cell]]
+        list [dict get $r warnings] [dict get $r errors]
+    } -result {0 0}
+
+    test samples-header-$cell-$corner "the header of [file tail $file] is the kit's (thresholds, derate, units, operating conditions) and the spec's kit_header" -body {
+        set h [dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $file]] header]
+        set bad [::chargesheet::write::header_mismatch $kit $h]
+        dict for {k v} [dict get [::chargesheet::check::spec] kit_header] {
+            if {![dict exists $h $k] || [dict get $h $k] != $v} { lappend bad $k spec $v }
+        }
+        set bad
+    } -result {}
+
+    test samples-yosys-$cell-$corner "Yosys maps a small design with [file tail $file]: no unmapped cell, check -assert" -body {
+        lassign [design_of $cell $corner $file] d lib what
+        set m [::chargesheet::check::yosys_map [dict get $d verilog] [dict get $d top] $lib \
+            -build [file join $build yosys_$cell]]
+        puts "yosys: $what, method [dict get $m method], cells [dict get $m cells]"
+        list [dict get $m unmapped] [expr {[dict exists $m cells $cell] && [dict get $m cells $cell] > 0}]
+    } -result {0 1}
+
+    test samples-spot-$cell-$corner "spot check of [file tail $file] on samples/$cell.pex.spice: two midpoints per arc and edge, every sensitising state, the worst against the bilinear tables (5 % or 2 ps, 5 % or 0.05 fF); timing_sense observed" -body {
+        set r [spot $cell $corner $file]
+        set n [llength [dict get $r points]]
+        puts [format "spot check %s at %s: %.1f s, %d table points" $cell $corner [dict get $r seconds] $n]
+        foreach g [dict get $r gates] {
+            if {[dict get $g class] eq "count"} {
+                puts "  [dict get $g name]: [dict get $g got]"
+            } else {
+                puts [format "  %s: %+.2f %% (bound %.3g, %s)" [lindex [split [dict get $g name] :] 0] \
+                    [expr {100 * [dict get $g rel_err]}] [dict get $g bound] [expr {[dict get $g pass] ? "pass" : "FAIL"}]]
+            }
+        }
+        list [expr {$n > 0}] [lmap g [::chargesheet::flow::failed_gates [dict get $r gates]] { dict get $g name }]
+    } -result {1 {}}
+}
+
+# --- the provenance line is a comment to every reader -------------------
+
+# stamped_copy tail kind -- a copy under build of a sample (or of a text)
+# stamped with its provenance line.
+proc stamped_copy {tail kind text} {
+    variable build
+    return [::chargesheet::common::write_file [file join $build stamped $tail] \
+        [::chargesheet::flow::stamp $kind $text [string repeat 5a 32]]]
+}
+
+set lc [dict get [::chargesheet::kit::corners] tt liberty]
+set merged [file join $dir chargesheet_sky130a__$lc.lib]
+
+test samples-readers-liberty {a stamped Liberty: our reader gives what it gives unstamped; OpenSTA reads it with no warning} -body {
+    set text [::chargesheet::common::read_file $merged]
+    set f [stamped_copy [file tail $merged] library $text]
+    set r [::chargesheet::check::sta_read $f -build [file join $build sta_stamped]]
+    list [expr {[::chargesheet::write::read_liberty $text] eq [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]]}] \
+        [llength [::chargesheet::flow::stamped [::chargesheet::common::read_file $f]]] \
+        [dict get $r warnings] [dict get $r errors]
+} -result {1 1 0 0}
+
+test samples-readers-design {stamped Liberty, SDF and Verilog models: Yosys maps with the Liberty, OpenSTA reads the SDF (every arc annotated), Icarus -gspecify gives the SDF's delays} -body {
+    set lib [file join $build stamped [file tail $merged]]
+    set cells [dict get [::chargesheet::flow::sample_of $lib] cells]
+    set d [::chargesheet::flow::design_for $cells]
+    set top [dict get $d top]
+    set kit [::chargesheet::kit::load -corner tt]
+    set m [::chargesheet::check::yosys_map [dict get $d verilog] $top $lib -build [file join $build yosys_stamped]]
+    set sdf [::chargesheet::write::sdf $kit [dict get $m netlist] $top $lib [dict get $d sdc] -build [file join $build sdf_stamped]]
+    set sdffile [stamped_copy ${top}__$lc.sdf sdf [dict get $sdf text]]
+    set chars [dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $lib]] cells]
+    set models [stamped_copy chargesheet_sky130a__$lc.v verilog [::chargesheet::write::verilog $chars]]
+    set r [::chargesheet::check::sta_read $lib -verilog [dict get $m netlist] -top $top -sdc [dict get $d sdc] \
+        -sdf $sdffile -build [file join $build sta_sdf_stamped]]
+    set ic [::chargesheet::check::icarus_vs_sdf [dict get $m netlist] $models $sdffile $top -build [file join $build icarus_stamped]]
+    list [dict get $m unmapped] [dict get $r warnings] [dict get $r errors] [dict get $r unannotated] \
+        [expr {[dict get $ic compared] > 0}] [dict get $ic mismatches] [dict get $ic sdf_messages]
+} -result {0 0 0 0 1 0 0}
+
+test samples-readers-spice {a stamped extracted netlist: ngspice gives the same delay, transition and charges as unstamped (one point of the independent deck)} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    set cell [::chargesheet::cells::describe cs_inv_1]
+    set arc [lindex [::chargesheet::cells::arcs $cell] 0]
+    set state [lindex [dict get $arc switching] 0]
+    set plain [file join $dir cs_inv_1.pex.spice]
+    set text [::chargesheet::common::read_file $plain]
+    regsub -all -line {^\* chargesheet inputs sha256 [0-9a-f]{64}\n} $text "" text
+    set plain [::chargesheet::common::write_file [file join $build plain cs_inv_1.pex.spice] $text]
+    set stamped [stamped_copy cs_inv_1.pex.spice netlist $text]
+    set jobs {}
+    foreach {k net} [list plain $plain stamped $stamped] {
+        lappend jobs [::chargesheet::check::arc_point_job $kit $cell $net $arc $state rise \
+            [list [list [lindex [dict get $kit slews] 2] 5e-15]] readers.$k 1e5]
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set a [::chargesheet::check::point_measures $res readers.plain 0]
+    set b [::chargesheet::check::point_measures $res readers.stamped 0]
+    list [expr {$a eq $b}] [expr {[dict get $a arc_delay] > 0}]
+} -result {1 1}
+
+}
+
+file delete -force $::samples_test::build
+cleanupTests
