@@ -205,9 +205,10 @@ test signoff-4.2 {parasitics: C on A and on Y, some R} -body {
         [expr {[dict get $N res] > 0}]
 } -result {1 1 1}
 
-test signoff-4.3 {a fresh extraction equals samples/cs_inv_1.pex.spice} -body {
+test signoff-4.3 {a fresh extraction equals samples/cs_inv_1.pex.spice (but for its provenance line)} -body {
     set sample [::chargesheet::common::root samples $name.pex.spice]
-    expr {[::chargesheet::common::read_file $pex] eq [::chargesheet::common::read_file $sample]}
+    regsub -all -line {^\* chargesheet inputs sha256 [0-9a-f]{64}\n} [::chargesheet::common::read_file $sample] "" kept
+    expr {[::chargesheet::common::read_file $pex] eq $kept}
 } -result 1
 
 test signoff-4.4 {C-only extraction has the caps and no R} -body {

@@ -236,11 +236,17 @@ proc ::chargesheet::flow::stamped {text} {
     return [lmap {- h} [regexp -all -inline -line {^(?:/\* |\* |// )chargesheet inputs sha256 ([0-9a-f]{64})(?: \*/)?\s*$} $text] { set h }]
 }
 
+# unstamped text -- text without its provenance line(s): the file as the
+# run wrote it.
+proc ::chargesheet::flow::unstamped {text} {
+    regsub -all -line {^(?:/\* |\* |// )chargesheet inputs sha256 [0-9a-f]{64}(?: \*/)?[ \t]*\n} $text "" text
+    return $text
+}
+
 # stamp kind text hex -- text with its provenance line on top (any old one
 # taken out first).
 proc ::chargesheet::flow::stamp {kind text hex} {
-    regsub -all -line {^(?:/\* |\* |// )chargesheet inputs sha256 [0-9a-f]{64}(?: \*/)?\s*\n} $text "" text
-    return "[provenance_line $kind $hex]\n$text"
+    return "[provenance_line $kind $hex]\n[unstamped $text]"
 }
 
 # --- runs and publish ----------------------------------------------------

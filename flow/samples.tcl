@@ -149,3 +149,21 @@ proc ::chargesheet::flow::samples_report {check} {
     foreach x $p { lappend lines "  samples/[lindex $x 0]: [lindex $x 1]" }
     return [join $lines \n]
 }
+
+# sample_netlist cell -- the committed extracted netlist of a cell without
+# its provenance line, kept where the main job keeps a fresh extraction
+# (netlist_store: <build>/cache/netlists/<sha256>/<cell>.pex.spice). Decks
+# that name it share the main job's cache keys, which are content-addressed:
+# the line, which changes the file's sha256, would change every key.
+proc ::chargesheet::flow::sample_netlist {cell} {
+    set f [::chargesheet::common::root samples $cell.pex.spice]
+    if {![file isfile $f]} { return -code error "cell $cell: no committed netlist samples/$cell.pex.spice" }
+    set tmp [::chargesheet::common::write_file \
+        [::chargesheet::common::build tmp sample_netlist.[pid] $cell.pex.spice] \
+        [unstamped [::chargesheet::common::read_file $f]]]
+    try {
+        return [netlist_store $tmp]
+    } finally {
+        file delete -force [file dirname $tmp]
+    }
+}

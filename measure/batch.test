@@ -13,7 +13,9 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::measure
 set kit [::chargesheet::kit::load]
 set cell [::chargesheet::cells::describe cs_inv_1]
-set net [::chargesheet::common::root samples cs_inv_1.pex.spice]
+# The committed netlist without its provenance line: the main job's file.
+package require chargesheet::flow
+set net [::chargesheet::flow::sample_netlist cs_inv_1]
 set arc [lindex [::chargesheet::cells::arcs $cell] 0]
 set state [lindex [dict get $arc switching] 0]
 set cases [::chargesheet::common::root tests cases measure]

@@ -143,6 +143,28 @@ test provenance-closure {what each kind counts: a cell's Liberty its netlist, me
         [llength [lsearch -all -glob $net "tool magic *"]] [llength [lsearch -all -glob $net "file * measure/*"]]
 } -result {1 1 1 1 1 1 1 2 1 1 1 1 1 1 1 0}
 
+test provenance-sample-netlist {sample_netlist: the committed netlist without its line, kept by the sha256 of that text (where the main job keeps a fresh extraction: the same decks, the same cache keys)} -body {
+    set f [::chargesheet::flow::sample_netlist cs_inv_1]
+    set text [::chargesheet::common::read_file $f]
+    set sum [dict get [::chargesheet::common::sha256_files [list $f]] $f]
+    list [file tail $f] [expr {[file tail [file dirname $f]] eq $sum}] [::chargesheet::flow::stamped $text] \
+        [expr {$text eq [::chargesheet::flow::unstamped [::chargesheet::common::read_file [::chargesheet::common::root samples cs_inv_1.pex.spice]]]}]
+} -result {cs_inv_1.pex.spice 1 {} 1}
+
+test provenance-publish-stale {publish refuses a corner's cell whose run recorded other inputs than the repository gives now (and an SDF mapped onto other cells), naming them and the command, and copies nothing} -body {
+    set now [::chargesheet::flow::run_inputs tt {cs_inv_1 cs_nand3_1} [::chargesheet::flow::design_for {cs_inv_1 cs_nand3_1}]]
+    set result [dict create corner tt library chargesheet_sky130a gates {} run {id r2} \
+        files [dict create library x.lib sdf [file join $build chain__tt_025C_1v80.sdf]] \
+        provenance_sdf [dict get [::chargesheet::flow::run_inputs tt cs_inv_1 [::chargesheet::flow::design_for cs_inv_1]] sdf] cells [dict create \
+            cs_inv_1 [dict create char {} run r1 provenance [dict get $now cells cs_inv_1]] \
+            cs_nand3_1 [dict create char {} run r0 provenance [dict create netlist [dict get $now cells cs_nand3_1 netlist] \
+                liberty [string repeat 0 64]]]]]
+    set to [file join $build published]
+    list [catch {::chargesheet::flow::publish $result -dir $to} msg opts] [dict get $opts -errorcode] $msg [file exists $to]
+} -result [list 1 {CHARGESHEET FAILED} "publish refused: made from other inputs than the repository holds now:\
+    cs_nand3_1's Liberty at tt (run r0); chain__tt_025C_1v80.sdf (run r2: mapped onto other cells or inputs than the\
+    library's cs_inv_1, cs_nand3_1 now). Run `tclsh bin/chargesheet run -all -publish`" 0]
+
 # --- on a copy of the repository ----------------------------------------
 
 variable copy [file join $build copy]

@@ -18,7 +18,9 @@ package require chargesheet::pool
 
 set kit [::chargesheet::kit::load]
 set cell [::chargesheet::cells::describe cs_nand3_1]
-set net [::chargesheet::common::root samples cs_nand3_1.pex.spice]
+# The committed netlist without its provenance line: the main job's file.
+package require chargesheet::flow
+set net [::chargesheet::flow::sample_netlist cs_nand3_1]
 set arc [lindex [::chargesheet::cells::arcs $cell] 0]
 set state [lindex [dict get $arc switching] 0]
 set slews [dict get $kit slews]

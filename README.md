@@ -22,8 +22,9 @@ file per cell beside it.
 
 Main job on the default sample (the four cells at tt: layout, sign-off,
 characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`,
-checks, report; `-publish` copies the samples and `reports/spine.md` into the
-repository, and refuses when a gate failed):
+checks, report; `-publish` copies the samples, each with its provenance line
+(see Provenance), and `reports/spine.md` into the repository, and refuses when
+a gate failed or a sample was made from older inputs):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
@@ -554,6 +555,58 @@ figures.
   0.44 fF), and the rise/fall swap fault is planted on them and on the delay
   tables.
 
+## Provenance
+
+Every committed sample carries one comment line, `chargesheet inputs sha256
+<64 hex>` (Liberty `/* ... */`, SPICE `* ...`, Verilog and SDF `// ...`): the
+sha256 of what it was made from (`flow/provenance.tcl`), the closure the
+caches are keyed on. Each file counts by its content under a name relative to
+the repository or to `$PDK_ROOT`, never a path of this machine, so a clone
+anywhere computes the same line. Per sample (`LC` the kit's corner label,
+`tt_025C_1v80`):
+
+| sample | inputs |
+|---|---|
+| `<cell>.pex.spice` | the sign-off cache's: `cells/<cell>/*`, `cells/{cells,signoff,magic_lib,stack,signoff_cache}.tcl`, the kit's magicrc, tech file, device generators, KLayout DRC deck and Netgen setup; the version lines of magic, netgen and klayout |
+| `<cell>__LC.lib` | its netlist's line; `common/`, `kit/`, `decks/` and `decks/templates/`, `pool/`, `measure/`, `fit/`, `flow/cell.tcl`, `flow/flow.tcl`, `write/liberty.tcl`, `write/liberty_tables.tcl`; `spec/brief.tcl` (whole: an edit to any key makes every Liberty, Verilog and SDF sample stale); the kit's Liberty of the corner and the model include closure `kit::load` names; `ngspice -v` |
+| `chargesheet_sky130a__LC.lib` | its cells' Liberty lines; `write/liberty.tcl`, `write/liberty_tables.tcl`, `write/liberty_read.tcl`, `flow/install.tcl`, `flow/flow.tcl` |
+| `chargesheet_sky130a__LC.v` | its cells' Liberty lines; `write/verilog.tcl`, `flow/install.tcl`, `flow/flow.tcl` |
+| `<design>__LC.sdf` | the merged library's line; the design (`flow/designs/<design>.v` and `.sdc`); `check/yosys.tcl`, `check/tools.tcl`, `write/sdf.tcl`, `write/liberty_read.tcl`, `flow/install.tcl`, `flow/flow.tcl`; `yosys -V`, `sta -version` |
+
+A run records the sums of its cells' samples and its design's SDF as it
+starts; `-publish` writes each sample with its line, and refuses, copying
+nothing, when a sample of the corner's folder was made from other sums than
+the repository gives now (a cell kept from a run before a code change). The
+one command that republishes every sample:
+
+    tclsh bin/chargesheet run -all -publish
+
+`tests/provenance.test` recomputes every line, for every committed sample,
+cell and corner, and checks each corner's set is whole (about 1 s, no
+simulation: file sums and the tools' version commands); it fails naming each
+stale, unstamped or missing sample and that command. On a copy of the
+repository's files it stamps the samples afresh (passes), takes one line out
+(fails, naming that file), and appends a comment to `measure/measure.tcl`:
+every Liberty, the Verilog models and the SDF are then stale, the netlists
+not. The line is a comment to every reader (`tests/samples.test`: our
+Liberty reader, OpenSTA on Liberty and SDF, Yosys, Icarus, ngspice). Decks on
+a committed netlist take `flow::sample_netlist` (the file without its line,
+where the main job keeps a fresh extraction), so they share the main job's
+cache keys.
+
+**Samples outside the CI sample** (every committed cell and corner not in
+`spec/brief.tcl`'s `ci_sample`; today `cs_inv_8` and `cs_nand3_1` at tt) get
+in CI what needs no characterisation (`tests/samples.test`): OpenSTA reads the
+sample with no warning, its header is the kit's (thresholds, derate, units,
+operating conditions: the comparison `merge_liberty` makes) and the spec's,
+Yosys maps a small design with it, and a spot check against the independent
+deck (`check::arc_points -midpoints 2`: two midpoints per arc and edge, on the
+grid's diagonal, every sensitising state, on `samples/<cell>.pex.spice`) holds
+the written tables' bilinear values to the worst state there (5 % or 2 ps,
+5 % or 0.05 fF). Cold, 2 cores: `cs_inv_8` 0.6 s (2 decks, 16 table points,
+worst cell_fall -2.86 %), `cs_nand3_1` 1.3 s (6 decks, 48 points, worst
+rise_transition +3.00 %).
+
 ## Tests
 
 `tclsh tests/all.tcl ?pattern ...?` runs every `.test` file (beside each
@@ -562,3 +615,10 @@ skipped test as failed, and ends with `N passed, N failed`. Test inputs the
 project writes itself are in `tests/cases/`; files taken from elsewhere in
 `tests/fixtures/`. `.ci/run` runs the same command with an empty HOME, prints
 UNMET.md and the summary line.
+
+- `tests/provenance.test`: every committed sample's provenance line against
+  its inputs now, each corner's set whole; on a copy, a stale and an
+  unstamped sample fail naming the republish command (no simulation).
+- `tests/samples.test`: the samples outside the CI sample: OpenSTA reads,
+  header, Yosys maps, spot check of two midpoints per arc and edge; every
+  reader ignores the provenance line.
