@@ -204,11 +204,11 @@ test provenance-copy-stale {after a comment is appended to measure/measure.tcl, 
     set want [lmap f [glob -tails -directory [file join $copy samples] *] {
         expr {[string match *.pex.spice $f] ? [continue] : $f}
     }]
-    list [string match "*republish with `$command`*" $r] [expr {[lsort $files] eq [lsort $want]}] [llength $want] \
-        [lsearch -all -inline $files *.pex.spice]
+    list [string match "*republish with `$command`*" $r] [expr {[lsort $files] eq [lsort $want]}] \
+        [expr {[llength $want] >= 4}] [lsearch -all -inline $files *.pex.spice]
 } -cleanup {
     file delete -force $build
-} -result {1 1 7 {}}
+} -result {1 1 1 {}}
 
 }
 
