@@ -298,7 +298,7 @@ proc ::chargesheet::flow::miller_svg {result name} {
     dict for {pin p} [dict get $result cells $name receiver] {
         dict for {to a} [dict get $p arcs] {
             set xs [lmap l [dict get $p loads $to] { format "%.3g fF" [expr {$l * 1e15}] }]
-            set ys [lmap s [dict get $p slews] { format "%.3g ps" [expr {$s * 1e12}] }]
+            set ys [lmap s [dict get $p slews] { format "%.4g ps" [expr {$s * 1e12}] }]
             foreach w {1 2} {
                 foreach e {rise fall} {
                     lappend panels [dict create title "$pin $e, C$w: switching - held" \
@@ -308,6 +308,6 @@ proc ::chargesheet::flow::miller_svg {result name} {
             }
         }
     }
-    return [::chargesheet::write::svg_heatmaps $panels -columns 2 \
+    return [::chargesheet::write::svg_heatmaps $panels -columns 2 -format %.3f \
         -title "$name: Miller part of the pin capacitance (fF)"]
 }

@@ -46,7 +46,7 @@ proc ::chargesheet::write::svg_plot {series args} {
     foreach s $series {
         set pts {}
         foreach {x y} [dict get $s points] {
-            lappend pts "[format %.2f [{*}$sx $x]],[format %.2f [{*}$sy $y]]"
+            lappend pts "[format %.1f [{*}$sx $x]],[format %.1f [{*}$sy $y]]"
         }
         set dash [expr {[dict exists $s dash] ? " stroke-dasharray=\"[dict get $s dash]\"" : ""}]
         lappend out "<polyline fill=\"none\" stroke=\"[dict get $s colour]\" stroke-width=\"1.5\"$dash points=\"[join $pts { }]\"/>"
@@ -83,6 +83,31 @@ proc ::chargesheet::write::svg_ink {fill} {
     return [expr {0.299 * $r + 0.587 * $g + 0.114 * $b < 140 ? "#ffffff" : "#000000"}]
 }
 
+# svg_levels -- the number of colour levels on each side of 0 in a heat
+# map: a cell takes the colour of its value rounded to the nearest level.
+proc ::chargesheet::write::svg_levels {} { return 24 }
+
+# svg_level v limit -- the colour level of v: an integer in
+# -svg_levels..+svg_levels, 0 for 0, the ends at and beyond +-limit.
+proc ::chargesheet::write::svg_level {v limit} {
+    set n [svg_levels]
+    return [expr {int(round($n * max(-1.0, min(1.0, double($v) / $limit))))}]
+}
+
+# svg_level_colour level -- the fill of a colour level (svg_diverging at
+# level / svg_levels of the limit).
+proc ::chargesheet::write::svg_level_colour {level} {
+    return [svg_diverging [expr {double($level) / [svg_levels]}] 1.0]
+}
+
+# svg_number fmt v -- v printed with fmt, a negative that prints as zero
+# ("-0.000") without its sign.
+proc ::chargesheet::write::svg_number {fmt v} {
+    set t [format $fmt $v]
+    if {[regexp {^-[0.]+$} $t]} { set t [string range $t 1 end] }
+    return $t
+}
+
 # svg_heatmaps panels ?-title T? ?-columns N? ?-limit V? ?-format F? -- small
 # heat maps side by side in one SVG, on one diverging colour scale shared by
 # all panels. panels: list of dicts {title TEXT xlabel TEXT ylabel TEXT
@@ -90,7 +115,8 @@ proc ::chargesheet::write::svg_ink {fill} {
 # belongs to ys i and xs j; xlabel, ylabel and unit may be left out, and all
 # panels given a unit must give the same one (one scale, one unit). The scale
 # limit is max |value| over all panels unless -limit forces it; each cell
-# prints its value with -format (default %.2f). Panels fill a grid of
+# takes the colour of its value's level (svg_level, one of 49) and prints
+# the value with -format (default %.2f). Panels fill a grid of
 # -columns (default 2); a colour bar on the right shows -limit, 0, +limit and
 # the unit. Result: the SVG text (SVG 1.1, no scripts, generic font).
 proc ::chargesheet::write::svg_heatmaps {panels args} {
@@ -193,9 +219,13 @@ proc ::chargesheet::write::svg_heatmaps {panels args} {
     set W [expr {$mx + $ncol * $slot_w + $legend_w + $mx}]
     set H [expr {$top + $nrow * $slot_h + 8}]
 
+    # Compact output (a map of 16 panels of 7 x 7 stays a few tens of kB):
+    # shared attributes sit on groups, integer coordinates, each panel's
+    # cells drawn in a unit grid (scale) with one path per colour level,
+    # the values in a group translated to the first cell's centre.
     set out {}
     lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" version=\"1.1\" width=\"$W\" height=\"$H\" viewBox=\"0 0 $W $H\" font-family=\"sans-serif\" font-size=\"11\">"
-    lappend out "<rect x=\"0\" y=\"0\" width=\"$W\" height=\"$H\" fill=\"white\"/>"
+    lappend out "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"
     if {[dict get $o -title] ne ""} {
         lappend out "<text x=\"[expr {$W / 2}]\" y=\"24\" text-anchor=\"middle\" font-size=\"15\" font-weight=\"bold\">[xml [dict get $o -title]]</text>"
     }
@@ -205,55 +235,85 @@ proc ::chargesheet::write::svg_heatmaps {panels args} {
         set oy [expr {$top + ($k / $cols) * $slot_h}]
         incr k
         set xs [dict get $p xs]; set ys [dict get $p ys]
-        set gx [expr {$ox + 22 + int(ceil($yc * 6.6)) + 8}]; set gy [expr {$oy + 26}]
+        # Panel coordinates: relative to the slot's corner.
+        set gx [expr {22 + int(ceil($yc * 6.6)) + 8}]; set gy 26
         set gw [expr {[llength $xs] * $cw}]; set gh [expr {[llength $ys] * $ch}]
-        lappend out "<g class=\"panel\">"
-        lappend out "<text x=\"[expr {$gx + $gw / 2}]\" y=\"[expr {$oy + 16}]\" text-anchor=\"middle\" font-size=\"13\" font-weight=\"bold\">[xml [dict get $p title]]</text>"
+        lappend out "<g class=\"panel\" transform=\"translate($ox $oy)\">"
+        lappend out "<text x=\"[expr {$gx + $gw / 2}]\" y=\"16\" text-anchor=\"middle\" font-size=\"13\" font-weight=\"bold\">[xml [dict get $p title]]</text>"
+        # Cells: one path per colour level, a unit-high run per row of
+        # neighbours on that level. Values: one text per row, a tspan each.
+        set paths [dict create]
+        set texts {}
         set i 0
-        foreach row [dict get $p values] y $ys {
-            set cy [expr {$gy + $i * $ch}]
-            lappend out "<text x=\"[expr {$gx - 6}]\" y=\"[expr {$cy + $ch / 2 + 4}]\" text-anchor=\"end\">[xml $y]</text>"
+        foreach row [dict get $p values] {
+            set levels [lmap v $row { svg_level $v $limit }]
             set j 0
-            foreach v $row {
-                set cx [expr {$gx + $j * $cw}]
-                set fill [svg_diverging $v $limit]
-                lappend out "<rect class=\"cell\" x=\"$cx\" y=\"$cy\" width=\"$cw\" height=\"$ch\" fill=\"$fill\" stroke=\"#d0d0d0\" stroke-width=\"0.5\"/>"
-                lappend out "<text x=\"[expr {$cx + $cw / 2}]\" y=\"[expr {$cy + $ch / 2 + 4}]\" text-anchor=\"middle\" fill=\"[svg_ink $fill]\">[xml [format $fmt $v]]</text>"
+            while {$j < [llength $levels]} {
+                set lv [lindex $levels $j]
+                set n 1
+                while {[lindex $levels $j+$n] eq $lv} { incr n }
+                dict append paths $lv "M$j ${i}h${n}v1h-${n}z"
+                incr j $n
+            }
+            set t "<text[expr {$i ? " y=\"[expr {$i * $ch}]\"" : ""}]>"
+            set j 0
+            foreach v $row lv $levels {
+                set ink [expr {[svg_ink [svg_level_colour $lv]] eq "#ffffff" ? " fill=\"#ffffff\"" : ""}]
+                append t "<tspan[expr {$j ? " x=\"[expr {$j * $cw}]\"" : ""}]$ink>[xml [svg_number $fmt $v]]</tspan>"
                 incr j
             }
+            lappend texts "$t</text>"
             incr i
         }
+        lappend out "<g class=\"cells\" transform=\"translate($gx $gy) scale($cw $ch)\">"
+        foreach lv [lsort -integer [dict keys $paths]] {
+            lappend out "<path fill=\"[svg_level_colour $lv]\" d=\"[dict get $paths $lv]\"/>"
+        }
+        lappend out "</g>"
+        set grid {}
+        for {set j 1} {$j < [llength $xs]} {incr j} { append grid "M[expr {$gx + $j * $cw}] ${gy}v$gh" }
+        for {set i 1} {$i < [llength $ys]} {incr i} { append grid "M$gx [expr {$gy + $i * $ch}]h$gw" }
+        if {$grid ne ""} { lappend out "<path d=\"$grid\" stroke=\"#d0d0d0\" stroke-width=\"0.5\"/>" }
         lappend out "<rect x=\"$gx\" y=\"$gy\" width=\"$gw\" height=\"$gh\" fill=\"none\" stroke=\"#606060\"/>"
+        lappend out "<g class=\"values\" text-anchor=\"middle\" transform=\"translate([expr {$gx + $cw / 2}] [expr {$gy + $ch / 2 + 4}])\">"
+        lappend out {*}$texts "</g>"
+        lappend out "<g text-anchor=\"end\">"
+        set i 0
+        foreach y $ys {
+            lappend out "<text x=\"[expr {$gx - 6}]\" y=\"[expr {$gy + $i * $ch + $ch / 2 + 4}]\">[xml $y]</text>"
+            incr i
+        }
+        lappend out "</g>" "<g text-anchor=\"middle\">"
         set j 0
         foreach x $xs {
-            lappend out "<text x=\"[expr {$gx + $j * $cw + $cw / 2}]\" y=\"[expr {$gy + $gh + 14}]\" text-anchor=\"middle\">[xml $x]</text>"
+            lappend out "<text x=\"[expr {$gx + $j * $cw + $cw / 2}]\" y=\"[expr {$gy + $gh + 14}]\">[xml $x]</text>"
             incr j
         }
-        lappend out "<text x=\"[expr {$gx + $gw / 2}]\" y=\"[expr {$gy + $gh + 32}]\" text-anchor=\"middle\" font-style=\"italic\">[xml [dict get $p xlabel]]</text>"
-        set ly [expr {$gy + $gh / 2}]; set lx [expr {$ox + 12}]
-        lappend out "<text x=\"0\" y=\"0\" text-anchor=\"middle\" font-style=\"italic\" transform=\"translate($lx $ly) rotate(-90)\">[xml [dict get $p ylabel]]</text>"
-        lappend out "</g>"
+        lappend out "<text x=\"[expr {$gx + $gw / 2}]\" y=\"[expr {$gy + $gh + 32}]\" font-style=\"italic\">[xml [dict get $p xlabel]]</text>"
+        lappend out "<text font-style=\"italic\" transform=\"translate(12 [expr {$gy + $gh / 2}]) rotate(-90)\">[xml [dict get $p ylabel]]</text>"
+        lappend out "</g>" "</g>"
     }
-    # Colour bar: +limit on top, 0 in the middle, -limit at the bottom.
+    # Colour bar: +limit on top, 0 in the middle, -limit at the bottom; one
+    # band per colour level (the cells' colours are the bar's). Bands
+    # rather than a gradient: every renderer shows the same.
     set bx [expr {$mx + $ncol * $slot_w + 8}]; set by [expr {$top + 42}]
     set bh [expr {max(100, min(220, $nrow * $slot_h - 70))}]
+    set nl [expr {2 * [svg_levels] + 1}]
     lappend out "<g class=\"legend\">"
     if {$unit ne ""} {
         lappend out "<text x=\"$bx\" y=\"[expr {$by - 12}]\">[xml $unit]</text>"
     }
-    # Drawn as bands rather than a gradient: every renderer shows the same colours.
-    set nb 48
-    for {set b 0} {$b < $nb} {incr b} {
-        set v [expr {$limit * (1 - 2 * ($b + 0.5) / $nb)}]
-        set y0 [format %.2f [expr {$by + $bh * $b / double($nb)}]]
-        set y1 [format %.2f [expr {$by + $bh * ($b + 1) / double($nb)}]]
-        lappend out "<rect x=\"$bx\" y=\"$y0\" width=\"16\" height=\"[format %.2f [expr {$y1 - $y0 + 0.3}]]\" fill=\"[svg_diverging $v $limit]\"/>"
+    lappend out "<g transform=\"translate($bx $by) scale(16 [format %.4g [expr {$bh / double($nl)}]])\">"
+    for {set b 0} {$b < $nl} {incr b} {
+        # Each band overlaps the next a little: no seam between them.
+        lappend out "<path fill=\"[svg_level_colour [expr {[svg_levels] - $b}]]\" d=\"M0 ${b}h1v[expr {$b < $nl - 1 ? 1.1 : 1}]h-1z\"/>"
     }
+    lappend out "</g>"
     lappend out "<rect x=\"$bx\" y=\"$by\" width=\"16\" height=\"$bh\" fill=\"none\" stroke=\"#606060\"/>"
     foreach f {0 0.5 1} v $labels {
         set ty [expr {$by + $f * $bh}]
         if {$f == 0} { set v +$v }
-        lappend out "<line x1=\"[expr {$bx + 16}]\" y1=\"$ty\" x2=\"[expr {$bx + 20}]\" y2=\"$ty\" stroke=\"#606060\"/>"
+        lappend out "<path d=\"M[expr {$bx + 16}] ${ty}h4\" stroke=\"#606060\"/>"
         lappend out "<text x=\"[expr {$bx + 23}]\" y=\"[expr {$ty + 4}]\">[xml $v]</text>"
     }
     lappend out "</g>"

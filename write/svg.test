@@ -4,60 +4,114 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 package require chargesheet::write
 
-# The SVG is read back with an XML parser: tdom if this tclsh has it, else
-# Python's xml.etree (PYTHON_EXE or python3). Either rejects ill-formed XML.
+# The SVG is read back by a small XML reader in Tcl (xml_tree: balanced
+# tags, quoted attributes, only the five entities and character references,
+# one root), which needs nothing installed; where tdom or Python's
+# xml.etree (PYTHON_EXE or python3) is at hand, it parses the text too, and
+# either rejects ill-formed XML.
 set py ""
 foreach c [list [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}] python3] {
     if {$c ne "" && [auto_execok $c] ne ""} { set py $c; break }
 }
-set reader {
-import sys, xml.etree.ElementTree as E
-r = E.fromstring(sys.stdin.buffer.read())
-ns = '{http://www.w3.org/2000/svg}'
-sys.stdout.buffer.write(((r.tag[len(ns):] if r.tag.startswith(ns) else r.tag) + '\n').encode('utf-8'))
-for g in r.iter(ns + 'g'):
-    if g.get('class') != 'panel':
-        continue
-    kids = list(g)
-    row = [kids[0].text or '']
-    for i, k in enumerate(kids):
-        if k.tag == ns + 'rect' and k.get('class') == 'cell':
-            t = kids[i + 1]
-            row += [k.get('fill'), t.get('fill'), t.text or '']
-    sys.stdout.buffer.write(('\t'.join(row) + '\n').encode('utf-8'))
-}
-# parse_svg svg -- {root-tag {title fill ink text fill ink text ...} ...}: one
-# element per panel, a triple per cell in document order. Error if not XML.
-proc parse_svg {svg} {
-    if {![catch {package require tdom}]} {
-        set doc [dom parse $svg]
-        set root [$doc documentElement]
-        set out [list [$root localName]]
-        foreach g [$root selectNodes -namespaces {s http://www.w3.org/2000/svg} {//s:g[@class='panel']}] {
-            set kids [$g childNodes]
-            set row [list [[lindex $kids 0] text]]
-            foreach k $kids {
-                if {[$k localName] eq "rect" && [$k getAttribute class ""] eq "cell"} {
-                    set t [$k nextSibling]
-                    lappend row [$k getAttribute fill] [$t getAttribute fill] [$t text]
-                }
-            }
-            lappend out $row
-        }
-        $doc delete
-        return $out
+
+# xml_text s -- character data with its entities replaced; error on a bare
+# & or <.
+proc xml_text {s} {
+    if {[regexp {<|&(?!(?:amp|lt|gt|quot|apos|#[0-9]+|#x[0-9a-fA-F]+);)} $s]} {
+        error "xml: bare & or < in \"$s\""
     }
-    if {$::py eq ""} { error "parse_svg: neither tdom nor python3 to read the SVG" }
-    # A pipe both ways in UTF-8; closing our write side ends the reader's input.
-    set ch [open |[list $::py -c $::reader 2>@1] r+]
+    return [string map {&lt; < &gt; > &quot; \" &apos; ' &amp; &} $s]
+}
+
+# xml_tree text -- the element tree: {tag attrs kids text}, attrs a dict,
+# kids the child elements in order, text the element's own character data.
+proc xml_tree {text} {
+    set stack [list [list "" {} {} ""]]
+    foreach tok [regexp -all -inline {<[^>]*>|[^<]+} $text] {
+        if {[string index $tok 0] ne "<"} {
+            set top [lindex $stack end]
+            lset stack end 3 "[lindex $top 3][xml_text $tok]"
+            continue
+        }
+        if {[regexp {^</([\w:.-]+)\s*>$} $tok -> name]} {
+            set node [lindex $stack end]
+            if {[llength $stack] < 2 || [lindex $node 0] ne $name} { error "xml: </$name> closes [lindex $node 0]" }
+            set stack [lrange $stack 0 end-1]
+            lset stack end 2 [concat [lindex $stack end 2] [list $node]]
+            continue
+        }
+        if {![regexp {^<([\w:.-]+)((?:\s+[\w:.-]+="[^"]*")*)\s*(/?)>$} $tok -> name attrs empty]} {
+            error "xml: malformed tag $tok"
+        }
+        set a [dict create]
+        foreach {- k v} [regexp -all -inline {([\w:.-]+)="([^"]*)"} $attrs] {
+            if {[dict exists $a $k]} { error "xml: attribute $k twice in $tok" }
+            dict set a $k [xml_text $v]
+        }
+        set node [list $name $a {} ""]
+        if {$empty eq "/"} {
+            lset stack end 2 [concat [lindex $stack end 2] [list $node]]
+        } else {
+            lappend stack $node
+        }
+    }
+    if {[llength $stack] != 1} { error "xml: <[lindex $stack end 0]> not closed" }
+    set roots [lindex $stack 0 2]
+    if {[llength $roots] != 1 || [string trim [lindex $stack 0 3]] ne ""} { error "xml: not one root element" }
+    return [lindex $roots 0]
+}
+
+# xml_check svg -- error unless tdom or Python (whichever is at hand) parses svg.
+proc xml_check {svg} {
+    if {![catch {package require tdom}]} {
+        [dom parse $svg] delete
+        return
+    }
+    if {$::py eq ""} return
+    set ch [open |[list $::py -c {import sys, xml.etree.ElementTree as E; E.fromstring(sys.stdin.buffer.read())} 2>@1] r+]
     fconfigure $ch -encoding utf-8 -translation lf
     puts -nonewline $ch $svg
     chan close $ch write
     set text [read $ch]
     if {[catch {close $ch}]} { error "parse_svg: not well-formed XML: $text" }
-    set lines [split [string trimright $text \n] \n]
-    set out [list [lindex $lines 0]]
-    foreach l [lrange $lines 1 end] { lappend out [split $l \t] }
+}
+
+# kids node tag ?class? -- the children of node with that tag (and class).
+proc kids {node tag {class *}} {
+    lmap k [lindex $node 2] {
+        expr {[lindex $k 0] eq $tag && [string match $class [expr {[dict exists [lindex $k 1] class] ? [dict get [lindex $k 1] class] : ""}]] ? $k : [continue]}
+    }
+}
+
+# parse_svg svg -- {root-tag {title fill ink text fill ink text ...} ...}: one
+# element per panel, a triple per cell in row order: the fill of its run in
+# the panel's cells paths, the ink and text of its value. Error if not XML.
+proc parse_svg {svg} {
+    set root [xml_tree $svg]
+    xml_check $svg
+    set out [list [lindex $root 0]]
+    foreach g [kids $root g panel] {
+        set row [list [lindex [lindex $g 2] 0 3]]
+        set fill [dict create]
+        foreach p [kids [lindex [kids $g g cells] 0] path] {
+            foreach {- x y n} [regexp -all -inline {M(\d+) (\d+)h(\d+)v1h-\d+z} [dict get [lindex $p 1] d]] {
+                for {set k 0} {$k < $n} {incr k} { dict set fill [list $y [expr {$x + $k}]] [dict get [lindex $p 1] fill] }
+            }
+        }
+        set i 0
+        foreach t [kids [lindex [kids $g g values] 0] text] {
+            set j 0
+            foreach s [kids $t tspan] {
+                set ink [expr {[dict exists [lindex $s 1] fill] ? [dict get [lindex $s 1] fill] : "#000000"}]
+                set f [expr {[dict exists $fill [list $i $j]] ? [dict get $fill [list $i $j]] : "none"}]
+                lappend row $f $ink [lindex $s 3]
+                incr j
+            }
+            incr i
+        }
+        if {[dict size $fill] != ([llength $row] - 1) / 3} { error "parse_svg: [dict size $fill] cells for [expr {([llength $row] - 1) / 3}] values" }
+        lappend out $row
+    }
     return $out
 }
 # cells panel -- the {fill ink text} triples of one parsed panel.
@@ -113,6 +167,10 @@ test svg-heatmaps-6 {every number is printed in its cell with -format (default %
     set p3 [parse_svg [::chargesheet::write::svg_heatmaps [list $A] -format %.3g]]
     lappend got [lmap c [cells [lindex $p3 1]] { lindex $c 2 }]
 } -result {{0.41 0.00 -0.05 0.09 -0.11 0.20} {0.52 0.40 0.02 -2.00 1.00 -0.25} 0.50 {0.41 0 -0.05 0.09 -0.11 0.2}}
+
+test svg-heatmaps-6a {a small negative value that prints as zero prints without its sign} -body {
+    lmap c [cells [lindex [parse_svg [::chargesheet::write::svg_heatmaps [list [panel Z {a b c} {r} {{-0.0004 -0.004 0.0}}]] -format %.3f]] 1]] { lindex $c 2 }
+} -result {0.000 -0.004 0.000}
 
 test svg-heatmaps-6b {-format %d with integer values: cells and legend both print} -body {
     set s [::chargesheet::write::svg_heatmaps [list [panel I {a b} {r} {{-3 2}}]] -format %d]
@@ -193,5 +251,63 @@ test svg-plot-1 {svg_plot still writes a well-formed line plot} -body {
     list [lindex [parse_svg $s] 0] [regexp -all {<polyline } $s] [regexp {cell &lt;A&gt;} $s] \
         [catch {::chargesheet::write::svg_plot {}} e] $e
 } -result {svg 2 1 1 {svg_plot: no points}}
+
+# --- The largest Miller map --------------------------------------------
+# cs_aoi22_1's Miller part as the main job measured it at tt (16 panels of
+# 7 x 7, the largest map the library has; tests/cases/report/ says how it
+# was taken), drawn by the report's own writer. Not a golden of the SVG:
+# the test reads the SVG back and checks it against its input.
+package require chargesheet::flow
+set case [source [file join [file dirname [info script]] .. tests cases report miller_cs_aoi22_1.tcl]]
+set mresult [dict create cells [dict create cs_aoi22_1 [dict create receiver [dict get $case receiver]]]]
+set msvg [::chargesheet::flow::miller_svg $mresult cs_aoi22_1]
+set mparsed [parse_svg $msvg]
+
+test svg-miller-1 {the map of the largest cell is under 60 kB and well-formed, one panel per pin, edge and window} -body {
+    list [expr {[string length [encoding convertto utf-8 $msvg]] < 60 * 1024}] [lindex $mparsed 0] [llength $mparsed]
+} -result {1 svg 17}
+
+test svg-miller-2 {every panel keeps its title and every value, in fF to 1 aF, on its colour level} -body {
+    set want {}
+    set limit 0.0
+    dict for {pin p} [dict get $case receiver] {
+        dict for {to a} [dict get $p arcs] {
+            foreach w {1 2} {
+                foreach e {rise fall} {
+                    set vals [concat {*}[dict get $a $e miller_c$w]]
+                    foreach v $vals { set limit [expr {max($limit, abs($v * 1e15))}] }
+                    lappend want [list "$pin $e, C$w: switching - held" $vals]
+                }
+            }
+        }
+    }
+    set bad {}
+    foreach w $want p [lrange $mparsed 1 end] {
+        lassign $w title vals
+        if {[lindex $p 0] ne $title} { lappend bad "title [lindex $p 0] for $title" }
+        foreach v $vals c [cells $p] {
+            set fF [expr {$v * 1e15}]
+            set fill [::chargesheet::write::svg_level_colour [::chargesheet::write::svg_level $fF $limit]]
+            set txt [regsub {^-([0.]+)$} [format %.3f $fF] {\1}]
+            if {[lindex $c 2] ne $txt || [lindex $c 0] ne $fill} { lappend bad "$title: $c for $fF" }
+        }
+    }
+    list [llength $want] $bad
+} -result {16 {}}
+
+test svg-miller-3 {the labels a reader needs: the colour bar's +limit, 0, -limit and unit, every axis tick} -body {
+    set leg [string range $msvg [string first {<g class="legend">} $msvg] end]
+    set p [dict get $case receiver A1]
+    list [regexp {>\+[0-9.]+</text>} $leg] [regexp {>0.000</text>} $leg] [regexp {>-[0-9.]+</text>} $leg] \
+        [regexp {>fF</text>} $leg] \
+        [regexp -all {>10 ps</text>} $msvg] [regexp -all {>1500 ps</text>} $msvg] \
+        [regexp -all ">[format %.3g [expr {[lindex [dict get $p loads Y] end] * 1e15}]] fF</text>" $msvg] \
+        [regexp -all {>output load \(Y\)</text>} $msvg] [regexp -all {>input transition</text>} $msvg]
+} -result {1 1 1 1 16 16 16 16 16}
+
+test svg-miller-4 {no repeated styles: shared attributes sit on groups, one cells path per colour level} -body {
+    list [regexp -all {<text[^>]*text-anchor} $msvg] [regexp -all {stroke-width} $msvg] \
+        [expr {[regexp -all {<path fill} $msvg] <= 16 * 49 / 2}] [regexp {\sstyle=} $msvg] [regexp {\d\.\d{2,}} [regexp -all -inline {(?:x|y|width|height)="[^"]*"} $msvg]]
+} -result {17 16 1 0 0}
 
 cleanupTests
