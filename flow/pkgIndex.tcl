@@ -6,4 +6,5 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir cli.tcl]
     source [file join $dir report.tcl]
     source [file join $dir report_receiver.tcl]
+    source [file join $dir summary.tcl]
 }} $dir]

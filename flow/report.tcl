@@ -1,6 +1,7 @@
-# chargesheet::flow report -- reports/spine.md, the replay and Miller SVGs
-# from a flow result (report_receiver.tcl writes the receiver sections), and
-# `publish`, which copies the samples into the repository.
+# chargesheet::flow report -- the full report (build/flow/<corner>/report.md),
+# the replay and Miller SVGs from a flow result (report_receiver.tcl writes
+# the receiver sections), and `publish`, which copies the samples, the
+# summary page (summary.tcl) and the SVGs into the repository.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -54,15 +55,15 @@ proc ::chargesheet::flow::cost_lines {result} {
         [dict get $s checks] [expr {$busy eq "" ? "" : [format "; the pool's %d workers were busy %.0f %% of the span of its runs" [dict get $p slots] [expr {100 * $busy}]]}]] ""]
 }
 
-# report result ?-detail? -- the Markdown text of reports/spine.md; with
+# report result ?-detail? -- the Markdown text of the full report; with
 # -detail also every receiver table and every replay and range condition
-# (the build folder's report.md).
+# (the build folder's report.md, which install writes).
 proc ::chargesheet::flow::report {result args} {
     set a [::chargesheet::common::parse_key_args flow::report $args {} {-detail}]
     set detail [dict get $a opts -detail]
     set k [dict get $result kit]
     set L {}
-    lappend L "# chargesheet spine: [join [dict keys [dict get $result cells]] {, }] at [dict get $result corner]" ""
+    lappend L "# chargesheet full report: [join [dict keys [dict get $result cells]] {, }] at [dict get $result corner]" ""
     lappend L "Written by \`tclsh bin/chargesheet run\` from the project's own runs (ngspice, Magic, Netgen," \
         "KLayout, OpenSTA, Yosys, Icarus). Kit corner [dict get $k library_name]: VDD [dict get $k vdd] V," \
         "[dict get $k temperature] C, RC [dict get $k rc]. Every gate: figure beside reference and limit." ""
@@ -220,7 +221,8 @@ proc ::chargesheet::flow::publish {result args} {
         lappend copied [file join $root samples $name.pex.spice]
         file copy -force [dict get $result cells $name netlist] [lindex $copied end]
     }
-    lappend copied [::chargesheet::common::write_file [file join $root reports spine.md] [report $result]]
+    lappend copied [::chargesheet::common::write_file [file join $root reports summary_[corner_lc $result].md] \
+        [summary $result]]
     lappend copied [::chargesheet::common::write_file [file join $root reports replay.svg] \
         [replay_svg $result [lindex $made 0]]]
     foreach name $made {

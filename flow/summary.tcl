@@ -1,0 +1,243 @@
+# chargesheet::flow summary -- reports/summary_<LC>.md, the one page per
+# corner a reader needs at a glance: per cell and arc kind, every check's
+# worst gate beside its limit, and the Miller part's headline per pin and
+# edge. The full tables stay in the build folder (report.tcl, report.md).
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::check
+
+namespace eval ::chargesheet::flow {
+    # The check kinds of the summary, in the order it lists them: a gate
+    # belongs to the first whose pattern (a regexp on the gate's name)
+    # matches; a gate none matches is listed as "other", never dropped.
+    variable check_kinds {
+        sign-off          {Magic DRC|KLayout |Netgen LVS}
+        "NLDM midpoints"  {(cell_rise|cell_fall|rise_transition|fall_transition|constraint\S*): bilinear}
+        "receiver tables" {receiver_capacitance\d_(rise|fall): bilinear}
+        AC                {vs AC$}
+        replay            {replay (weak|strong):}
+        "receiver replay" {receiver replay:}
+        range             {capacitance_range}
+        max_capacitance   {max_capacitance:}
+        timing_sense      {timing_sense}
+        tools             {^(OpenSTA|Yosys|Icarus) }
+        "whole paths max" {^path .*\(max\)}
+        "whole paths min" {^path .*\(min\)}
+    }
+}
+
+# check_kind name -- the check kind of a gate (check_kinds), or "other".
+proc ::chargesheet::flow::check_kind {name} {
+    variable check_kinds
+    dict for {kind re} $check_kinds {
+        if {[regexp -- $re $name]} { return $kind }
+    }
+    return other
+}
+
+# arc_kind name cell char -- the arc kind (Liberty timing_type) a gate of
+# `cell` checks: the arc its name gives ("cs_x A1->Y cell_rise: ..."), or
+# the kinds of the arcs from the pin it names ("cs_x A1 rise replay ...",
+# joined by "/"), or "cell" for a gate of the whole cell (sign-off, tools).
+proc ::chargesheet::flow::arc_kind {name cell char} {
+    if {![string match "$cell *" $name]} { return cell }
+    set word [lindex [split [string range $name [string length "$cell "] end] " :"] 0]
+    if {![regexp {^(\S+)->(\S+)$} $word -> from to]} { set from $word; set to "" }
+    set kinds {}
+    foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] {
+        if {[dict get $a from] eq $from && ($to eq "" || [dict get $a to] eq $to)} {
+            lappend kinds [dict get $a timing_type]
+        }
+    }
+    return [expr {[llength $kinds] ? [join [lsort -unique $kinds] /] : "cell"}]
+}
+
+# gate_use g -- a gate's error relative to its bound: |err| / bound, or for
+# a one-sided gate the error in its failing direction / bound (negative:
+# on the safe side); a count 0 when met, Inf when not.
+proc ::chargesheet::flow::gate_use {g} {
+    if {[dict get $g class] eq "count" || [dict get $g bound] == 0} {
+        return [expr {[dict get $g err] == 0 ? 0.0 : Inf}]
+    }
+    set e [dict get $g err]
+    if {[dict exists $g side]} {
+        return [expr {([dict get $g side] eq "at_most" ? $e : -$e) / double([dict get $g bound])}]
+    }
+    return [expr {abs($e) / double([dict get $g bound])}]
+}
+
+# summary_row kind check gates unmet cell -- the Markdown row of one check: its
+# gate count, the worst gate (largest gate_use) with its figure, error and
+# bound, and pass, listed (failing, every one listed in UNMET.md) or FAIL.
+# cell: the gates' cell, whose name the worst gate's is shown without.
+proc ::chargesheet::flow::summary_row {kind check gates unmet cell} {
+    set worst ""
+    foreach g $gates {
+        if {$worst eq "" || [gate_use $g] > [gate_use $worst]} { set worst $g }
+    }
+    set failing [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
+    set listed [llength [lmap g $failing { expr {[::chargesheet::check::unmet_row $g $unmet] ne "" ? 1 : [continue]} }]]
+    set nfail [expr {[llength $failing] - $listed}]
+    set result [expr {$nfail ? "**FAIL** $nfail[expr {$listed ? ", listed $listed" : ""}]"
+        : ($listed ? "listed $listed" : "pass")}]
+    set c [dict get $worst class]
+    set u [expr {[string match cap* $c] ? "cap" : $c}]
+    # The worst gate's name without its cell and its explanation.
+    set short [dict get $worst name]
+    if {$cell ne "" && [string match "$cell *" $short]} { set short [string range $short [string length "$cell "] end] }
+    regsub { vs .*$} [lindex [split $short :] 0] "" short
+    set use [gate_use $worst]
+    if {$c eq "count"} {
+        set fig "[dict get $worst got] (want [dict get $worst want])"
+        set err [dict get $worst err]
+        set bound "= [dict get $worst want]"
+    } else {
+        set fig "[fmt $u [dict get $worst got]] (ref [fmt $u [dict get $worst want]])"
+        set err [format "%+.2f %%" [expr {100 * [dict get $worst rel_err]}]]
+        set b [fmt $u [dict get $worst bound]]
+        set bound [expr {![dict exists $worst side] ? "±$b" : ([dict get $worst side] eq "at_most" ? "at most +$b" : "at least -$b")}]
+    }
+    set ratio -
+    if {$use != Inf} { set ratio [format %.2f $use] }
+    set row "| $check | [llength $gates] | [string trim $short] | $fig | $err | $bound | $ratio | $result |"
+    return [expr {$kind eq "" ? $row : "| $kind $row"}]
+}
+
+# summary_table gates cell char unmet -- the rows of one cell's gates (cell
+# "": the run's own, which have no arc kind), keyed by arc kind ("cell"
+# first) and check kind.
+proc ::chargesheet::flow::summary_table {gates cell char unmet} {
+    variable check_kinds
+    set groups [dict create]
+    foreach g $gates {
+        set kind [expr {$cell eq "" ? "" : [arc_kind [dict get $g name] $cell $char]}]
+        dict lappend groups [list $kind [check_kind [dict get $g name]]] $g
+    }
+    set order [concat [dict keys $check_kinds] other]
+    set keys [lsort -command [list apply {{order a b} {
+        lassign $a ka ca; lassign $b kb cb
+        if {$ka ne $kb} {
+            if {$ka eq "cell"} { return -1 }
+            if {$kb eq "cell"} { return 1 }
+            return [string compare $ka $kb]
+        }
+        return [expr {[lsearch -exact $order $ca] - [lsearch -exact $order $cb]}]
+    }} $order] [dict keys $groups]]
+    # The run's own gates (cell "") check no arc: no arc kind column.
+    set L [list "| check | gates | worst gate | figure | error | bound | err/bound | result |" \
+        "|---|---|---|---|---|---|---|---|"]
+    if {$cell ne ""} { set L [lmap l $L p {"| arc kind " "|---"} { string cat $p $l }] }
+    foreach k $keys {
+        lappend L [summary_row [lindex $k 0] [lindex $k 1] [dict get $groups $k] $unmet $cell]
+    }
+    return $L
+}
+
+# miller_headline receiver -- per pin and edge, the largest Miller share
+# (Miller part / switching value) of C1 and of C2 over the transition x
+# load table, where it is, and its lowest (negative: fast inputs, the
+# output has barely moved). Markdown rows "| pin | edge | C1 | C2 |".
+proc ::chargesheet::flow::miller_headline {receiver} {
+    set L {}
+    dict for {pin p} $receiver {
+        foreach e {rise fall} {
+            set cols {}
+            foreach w {1 2} {
+                set hi ""; set lo ""
+                dict for {to a} [dict get $p arcs] {
+                    foreach s [dict get $p slews] crow [dict get $a $e c$w] mrow [dict get $a $e miller_c$w] {
+                        foreach l [dict get $p loads $to] cv $crow mv $mrow {
+                            set sh [expr {$cv != 0 ? $mv / $cv : 0.0}]
+                            set at [list $sh $mv $s $l $to]
+                            if {$hi eq "" || $sh > [lindex $hi 0]} { set hi $at }
+                            if {$lo eq "" || $sh < [lindex $lo 0]} { set lo $at }
+                        }
+                    }
+                }
+                lassign $hi sh mv s l to
+                set out [expr {[dict size [dict get $p arcs]] > 1 ? " ($to)" : ""}]
+                lappend cols [format "%+.1f %% (%+.3f fF) at %.0f ps, %.3g fF%s; lowest %+.1f %%" \
+                    [expr {100 * $sh}] [expr {1e15 * $mv}] [expr {1e12 * $s}] [expr {1e15 * $l}] $out \
+                    [expr {100 * [lindex $lo 0]}]]
+            }
+            lappend L "| $pin | $e | [join $cols { | }] |"
+        }
+    }
+    return $L
+}
+
+# corner_lc result -- the corner label of a result (the kit Liberty's name,
+# e.g. tt_025C_1v80), as spec/brief.tcl's corners give it.
+proc ::chargesheet::flow::corner_lc {result} {
+    set corner [dict get $result corner]
+    set corners [dict get [::chargesheet::check::spec] corners]
+    if {![dict exists $corners $corner liberty]} {
+        return -code error "corner $corner: not in spec/brief.tcl's corners ([dict keys $corners])"
+    }
+    return [dict get $corners $corner liberty]
+}
+
+# summary result ?-unmet LIST? -- the Markdown text of reports/summary_<LC>.md
+# from a corner's merged result (load). -unmet: the patterns of
+# check::unmet (default: UNMET.md's).
+proc ::chargesheet::flow::summary {result args} {
+    set a [::chargesheet::common::parse_key_args flow::summary $args {-unmet} {}]
+    set unmet [expr {[dict exists $a opts -unmet] ? [dict get $a opts -unmet] : [::chargesheet::check::unmet]}]
+    set k [dict get $result kit]
+    set corner [dict get $result corner]
+    set cells [dict get $result cells]
+    set gates [dict get $result gates]
+    set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
+    set failed [llength [failed_gates $gates $unmet]]
+    set L {}
+    lappend L "# chargesheet at $corner ([dict get $k library_name]): summary" ""
+    lappend L "VDD [dict get $k vdd] V, [dict get $k temperature] C, RC [dict get $k rc]; cells\
+        [join [dict keys $cells] {, }]. Written by \`tclsh bin/chargesheet run -publish\` from the\
+        project's own runs. **[llength $gates] gates: $failed failed,\
+        [expr {$failing - $failed}] failing on a figure \[UNMET.md\](../UNMET.md) lists.**" ""
+    lappend L "Per cell, arc kind (Liberty timing_type; \"cell\": the whole cell) and check: the worst gate\
+        (largest error relative to its bound; a one-sided gate counts its failing direction only), its figure\
+        beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL).\
+        The full tables (every receiver table, replay and range condition, every path) are in the build\
+        folder: \`build/flow/$corner/report.md\`, written by every run." ""
+    set own [split_gates [dict get $result gates] [dict keys $cells]]
+    dict for {name c} $cells {
+        set char [expr {[dict exists $c char] ? [dict get $c char] : {}}]
+        set kinds [dict create]
+        foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] { dict incr kinds [dict get $a timing_type] }
+        set arcs [join [lmap {t m} [lsort -stride 2 $kinds] { string cat "$m $t" }] {, }]
+        lappend L "## $name" ""
+        if {[dict exists $c layout]} {
+            set lay [dict get $c layout]
+            lappend L [format "%.2f x %.2f um; arcs: %s." [dict get $lay width] [dict get $lay height] \
+                [expr {$arcs eq "" ? "none (no models)" : $arcs}]] ""
+        }
+        if {![dict exists $c char]} {
+            lappend L "**Stopped before extraction: [dict get $c stopped].**" ""
+        }
+        if {[llength [dict get $own $name]]} {
+            lappend L {*}[summary_table [dict get $own $name] $name $char $unmet] ""
+        }
+        if {[dict exists $c receiver]} {
+            lappend L "Miller part (switching - held) as a share of the switching C1 and C2: largest over the" \
+                "transition x load table, and lowest. Map: \[miller_$name.svg\](miller_$name.svg)." ""
+            lappend L "| pin | edge | C1 | C2 |" "|---|---|---|---|"
+            lappend L {*}[miller_headline [dict get $c receiver]] ""
+        }
+    }
+    if {[llength [dict get $own ""]]} {
+        set top [dict get $result design]
+        lappend L "## Library and design[expr {$top ne "" ? " ($top)" : ""}]" ""
+        foreach an {max min} {
+            if {![dict exists $result path_summary $an paths] || [dict get $result path_summary $an paths] == 0} continue
+            set sm [dict get $result path_summary $an]
+            lappend L [format "- Whole paths, %s analysis: %d paths, mean signed error %+.2f %%, worst %+.2f %% (%s)." \
+                $an [dict get $sm paths] [expr {100 * [dict get $sm mean_err]}] \
+                [expr {100 * [dict get $sm worst_err]}] [dict get $sm worst]]
+        }
+        lappend L "" {*}[summary_table [dict get $own ""] "" {} $unmet] ""
+    }
+    lappend L "Speed: \[speed.md\](speed.md). Not yet met or not yet built: \[UNMET.md\](../UNMET.md)." ""
+    return [join $L \n]
+}

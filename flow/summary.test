@@ -1,0 +1,162 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+# The summary page (flow/summary.tcl) and what publish writes, on results
+# made by hand (NOT a characterisation result): gates grouped by cell, arc
+# kind and check, each group's worst gate beside its limit, the Miller
+# headline. No tool runs.
+
+package require chargesheet::flow
+
+namespace eval ::summary_test {
+    variable build [::chargesheet::common::build tmp summary_test-[pid]]
+    file delete -force $build
+}
+
+# gate name class got want ?side? -- a gate made by hand through the
+# project's comparator (count: an exact count).
+proc ::summary_test::gate {name class got want {side ""}} {
+    if {$class eq "count"} {
+        return [dict create name $name class count got $got want $want err [expr {$got - $want}] \
+            rel_err 0 bound 0 pass [expr {$got == $want}] note ""]
+    }
+    set r [::chargesheet::check::compare $got $want [::chargesheet::check::limit $class]]
+    if {$side ne ""} {
+        dict set r side $side
+        dict set r pass [expr {($side eq "at_most" ? [dict get $r err] : -[dict get $r err]) <= [dict get $r bound]}]
+    }
+    return [dict merge $r [dict create name $name class $class note ""]]
+}
+
+# table v -- a 2 x 2 table of one value.
+proc ::summary_test::table {v} { return [list [list $v $v] [list $v $v]] }
+
+# rx -- a receiver of pin A (one arc to Y, 2 slews x 2 loads): switching C
+# 2 fF everywhere; the Miller part of rising C2 largest (+0.5 fF, 25 %) at
+# the second slew and first load, lowest -0.1 fF (-5 %).
+proc ::summary_test::rx {} {
+    set e [dict create c1 [table 2e-15] c2 [table 2e-15] miller_c1 [table 0.1e-15] \
+        miller_c2 {{0.0 -0.1e-15} {0.5e-15 0.2e-15}}]
+    set f [dict create c1 [table 2e-15] c2 [table 2e-15] miller_c1 [table 0.0] miller_c2 [table 0.0]]
+    return [dict create A [dict create slews {10e-12 100e-12} loads {Y {1e-15 4e-15}} \
+        arcs [dict create Y [dict create rise $e fall $f]]]]
+}
+
+# result -- a corner's result made by hand: tcell_1 (pins A and EN; arcs
+# A->Y combinational, EN->Y three_state_enable) and the run's own gates.
+proc ::summary_test::result {} {
+    set char [dict create name tcell_1 arcs [list \
+        [dict create from A to Y timing_type combinational] \
+        [dict create from EN to Y timing_type three_state_enable]]]
+    set gates [list \
+        [gate "tcell_1 Magic DRC drc(full) errors" count 0 0] \
+        [gate "tcell_1 A->Y cell_rise: bilinear table vs independent deck (worst of 4 midpoints)" delay 102e-12 100e-12] \
+        [gate "tcell_1 A->Y cell_fall: bilinear table vs independent deck (worst of 4 midpoints)" delay 96e-12 100e-12] \
+        [gate "tcell_1 EN->Y cell_rise: bilinear table vs independent deck (worst of 4 midpoints)" delay 110e-12 100e-12] \
+        [gate "tcell_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state" slew 90e-12 100e-12] \
+        [gate "tcell_1 A rise replay weak: written rise_capacitance vs delay-equivalent cap" cap 2.05e-15 2e-15] \
+        [gate "tcell_1 oddity: a check the summary does not know" count 1 1] \
+        [gate "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors" count 2 0] \
+        [gate "path chain a rise -> y1 rise (max)" path 105e-12 100e-12] \
+        [gate "path chain a rise -> y1 rise (min): early arrival not later than ngspice" path 80e-12 100e-12 at_most]]
+    return [dict create corner tt kit [dict create library_name kit__tt_025C_1v80 vdd 1.8 temperature 25.0 rc nominal] \
+        design chain gates $gates \
+        path_summary [dict create max [dict create paths 1 mean_err 0.05 worst_err 0.05 worst {a rise -> y1 rise}]] \
+        cells [dict create tcell_1 [dict create layout {width 1.84 height 2.72} char $char receiver [rx]]]]
+}
+
+namespace eval ::summary_test {
+
+test summary-kind-1 {every gate name the flow writes falls in its check; an unknown one in "other"} -body {
+    lmap n {"cs_x Magic DRC drc(full) errors" "cs_x KLayout sky130A_mr.drc items" "cs_x Netgen LVS: property errors"
+            "cs_x A->Y cell_rise: bilinear table vs independent deck (worst of 36 midpoints, worst of 1 states each)"
+            "cs_x A->Y fall_transition: bilinear table vs independent deck (worst of 36 midpoints)"
+            "cs_x A->Y receiver_capacitance2_rise: bilinear table vs independent deck (worst of 36 midpoints)"
+            "cs_x A1 rise held C2 (A2=0 B1=0 B2=0): pincap at the slowest transition vs AC"
+            "cs_x A rise replay weak: driven-node delay, cap vs cell" "cs_x A replay strong: capacitance vs larger delay-equivalent cap"
+            "cs_x A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs)"
+            "cs_x A rise_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions)"
+            "cs_x A->Y max_capacitance: worst transition there vs kit max transition (1 states)"
+            "cs_x A->Y timing_sense negative_unate: observed edges that disagree (1 states)"
+            "OpenSTA read_sdf chain__tt_025C_1v80.sdf: unannotated arcs" "Yosys maps chain onto chargesheet_sky130a: unmapped cells"
+            "Icarus -gspecify path delays that differ from the SDF (8 paths)"
+            "path chain a rise -> y1 rise (max)" "path chain a rise -> y1 rise (min): early arrival not later than ngspice"
+            "cs_x something new"} {
+        ::chargesheet::flow::check_kind $n
+    }
+} -result {sign-off sign-off sign-off {NLDM midpoints} {NLDM midpoints} {receiver tables} AC replay replay {receiver replay} range max_capacitance timing_sense tools tools tools {whole paths max} {whole paths min} other}
+
+test summary-arc-1 {a gate's arc kind: its arc's timing_type, the kinds of its pin's arcs, or "cell"} -body {
+    set char [dict create arcs [list [dict create from D to Q timing_type setup_rising] \
+        [dict create from D to Q timing_type hold_rising] [dict create from G to Q timing_type combinational]]]
+    lmap n {"cs_l G->Q cell_rise: x" "cs_l D rise replay weak: y" "cs_l D->Q cell_rise: z" "cs_l Magic DRC drc(full) errors"
+            "OpenSTA read_liberty cs_l__tt_025C_1v80.lib: w"} {
+        ::chargesheet::flow::arc_kind $n cs_l $char
+    }
+} -result {combinational hold_rising/setup_rising hold_rising/setup_rising cell cell}
+
+test summary-use-1 {a gate's error relative to its bound: two-sided |err|/bound, one-sided in its failing direction, a count 0 or Inf} -body {
+    lmap g [list [gate a delay 110e-12 100e-12] [gate b delay 90e-12 100e-12] \
+            [gate c path 80e-12 100e-12 at_most] [gate d path 120e-12 100e-12 at_most] \
+            [gate e count 0 0] [gate f count 3 0]] {
+        set u [::chargesheet::flow::gate_use $g]
+        if {$u == Inf} { set u } else { format %.2f $u }
+    }
+} -result {2.00 2.00 -2.00 2.00 0.00 Inf}
+
+test summary-1 {per cell, arc kind and check: the worst gate beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
+    set unmet [list [list {tcell_1 A rise receiver replay*} "| row |"]]
+    set t [::chargesheet::flow::summary [result] -unmet $unmet]
+    set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
+    join $rows \n
+} -result {| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+| cell | sign-off | 1 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| combinational | NLDM midpoints | 2 | A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
+| combinational | replay | 1 | A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
+| combinational | receiver replay | 1 | A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | listed 1 |
+| three_state_enable | NLDM midpoints | 1 | EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
+| pin | edge | C1 | C2 |
+| A | rise | +5.0 % (+0.100 fF) at 10 ps, 1 fF; lowest +5.0 % | +25.0 % (+0.500 fF) at 100 ps, 1 fF; lowest -5.0 % |
+| A | fall | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % |
+| check | gates | worst gate | figure | error | bound | err/bound | result |
+| tools | 1 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
+| whole paths max | 1 | path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
+| whole paths min | 1 | path chain a rise -> y1 rise (min) | 80.000 ps (ref 100.000 ps) | -20.00 % | at most +10.000 ps | -2.00 | pass |}
+
+test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
+    set t [::chargesheet::flow::summary [result] -unmet [list [list {tcell_1 A rise receiver replay*} "| row |"]]]
+    list [string match "# chargesheet at tt (kit__tt_025C_1v80): summary*" $t] \
+        [regexp {\*\*10 gates: 2 failed, 1 failing on a figure \[UNMET.md\]\(../UNMET.md\) lists.\*\*} $t] \
+        [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1.svg\]\(miller_tcell_1.svg\)} $t] \
+        [regexp {\n- Whole paths, max analysis: 1 paths, mean signed error \+5.00 %, worst \+5.00 % \(a rise -> y1 rise\)} $t] \
+        [string first [::chargesheet::common::root] $t]
+} -result {1 1 1 1 1 -1}
+
+test summary-lc-1 {the corner label of a result is spec/brief.tcl's; an unknown corner is an error naming it} -body {
+    list [::chargesheet::flow::corner_lc [dict create corner tt]] \
+        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in spec/brief.tcl's corners*" $e]
+} -result {tt_025C_1v80 1 1}
+
+test summary-publish-1 {publish writes the corner's summary page and the SVGs to reports/, no spine.md} -body {
+    set r [result]
+    dict set r gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }]
+    set src [file join $build src]
+    foreach f {tcell_1__tt_025C_1v80.lib chargesheet_sky130a__tt_025C_1v80.lib tcell_1.pex.spice} {
+        ::chargesheet::common::write_file [file join $src $f] "* $f\n"
+    }
+    dict set r files [dict create library [file join $src chargesheet_sky130a__tt_025C_1v80.lib] \
+        liberty [dict create tcell_1 [file join $src tcell_1__tt_025C_1v80.lib]]]
+    dict set r cells tcell_1 netlist [file join $src tcell_1.pex.spice]
+    dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
+        waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
+    set to [file join $build published]
+    set copied [::chargesheet::flow::publish $r -dir $to]
+    list [lsort [glob -tails -directory [file join $to reports] *]] \
+        [expr {[::chargesheet::common::read_file [file join $to reports summary_tt_025C_1v80.md]] eq [::chargesheet::flow::summary $r]}]
+} -result {{miller_tcell_1.svg replay.svg summary_tt_025C_1v80.md} 1}
+
+file delete -force $build
+}
+cleanupTests
