@@ -13,8 +13,12 @@ the inverters `cs_inv_1` and `cs_inv_8` (drive 1 and 8), `cs_nand3_1` and
 `cs_aoi22_1` (9 arcs), each input pin written as a receiver model: the
 capacitance before and after the delay threshold, per edge, over input
 transition x load, its Miller part per side state, and the min/max range STA
-uses. The figures are in [reports/spine.md](reports/spine.md) (Miller maps:
-`reports/miller_<cell>.svg`); what is not yet met is in [UNMET.md](UNMET.md).
+uses. The figures at a glance are in
+[reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md) (every
+check's worst gate beside its limit, the Miller part per pin; Miller maps:
+`reports/miller_<cell>.svg`), the full tables in the build folder
+(`build/flow/tt/report.md`, written by every run); what is not yet met is in
+[UNMET.md](UNMET.md).
 The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
 file per cell beside it.
 
@@ -22,7 +26,8 @@ file per cell beside it.
 
 Main job on the default sample (the four cells at tt: layout, sign-off,
 characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`,
-checks, report; `-publish` copies the samples and `reports/spine.md` into the
+checks, report; `-publish` copies the samples, the summary page
+`reports/summary_<LC>.md` and the SVGs into the
 repository, and refuses when a gate failed):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
@@ -46,7 +51,7 @@ version against its minimum, naming any that is missing or older
 
 Package substitutions: none. Debian's own ngspice (44), yosys (0.52) and
 iverilog (12) are older than these and Debian has no magic; the machine
-image's tools in /usr/local/bin are used. `tcl-thread` is not needed (the
+image's own builds, first on PATH, are used. `tcl-thread` is not needed (the
 job pool runs ngspice as child processes on Tcl's event loop).
 
 ## The command line
@@ -130,7 +135,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
-| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the report (`report.tcl`, `report_receiver.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the reports (the full one `report.tcl`, `report_receiver.tcl`; the summary page `summary.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
 ## The cells
@@ -561,4 +566,6 @@ package, and `tests/`) in pipeline order, each in its own tclsh, counts a
 skipped test as failed, and ends with `N passed, N failed`. Test inputs the
 project writes itself are in `tests/cases/`; files taken from elsewhere in
 `tests/fixtures/`. `.ci/run` runs the same command with an empty HOME, prints
-UNMET.md and the summary line.
+UNMET.md and the summary line. `tests/committed.test` holds every committed
+file to no path of this machine and the committed reports to their size
+(summary pages under 20 kB, SVGs under 60 kB).
