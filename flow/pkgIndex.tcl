@@ -8,4 +8,5 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir report_receiver.tcl]
     source [file join $dir provenance.tcl]
     source [file join $dir samples.tcl]
+    source [file join $dir summary.tcl]
 }} $dir]
