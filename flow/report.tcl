@@ -241,8 +241,17 @@ proc ::chargesheet::flow::publish {result args} {
         lappend copied [::chargesheet::common::write_file [file join $samples $tail] \
             [stamp $kind [::chargesheet::common::read_file $from] $hex]]
     }
-    lappend copied [::chargesheet::common::write_file [file join $root reports summary_[corner_lc $result].md] \
-        [summary $result]]
+    return [concat $copied [publish_reports $result $root]]
+}
+
+# publish_reports result root -- the corner's summary page, the replay plot
+# and each characterised cell's Miller map, written to root/reports.
+# Result: the files written.
+proc ::chargesheet::flow::publish_reports {result root} {
+    set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
+    file mkdir [file join $root reports]
+    set copied [list [::chargesheet::common::write_file [file join $root reports summary_[corner_lc $result].md] \
+        [summary $result]]]
     lappend copied [::chargesheet::common::write_file [file join $root reports replay.svg] \
         [replay_svg $result [lindex $made 0]]]
     foreach name $made {

@@ -139,20 +139,13 @@ test summary-lc-1 {the corner label of a result is spec/brief.tcl's; an unknown 
         [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in spec/brief.tcl's corners*" $e]
 } -result {tt_025C_1v80 1 1}
 
-test summary-publish-1 {publish writes the corner's summary page and the SVGs to reports/, no spine.md} -body {
+test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, no spine.md} -body {
     set r [result]
     dict set r gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }]
-    set src [file join $build src]
-    foreach f {tcell_1__tt_025C_1v80.lib chargesheet_sky130a__tt_025C_1v80.lib tcell_1.pex.spice} {
-        ::chargesheet::common::write_file [file join $src $f] "* $f\n"
-    }
-    dict set r files [dict create library [file join $src chargesheet_sky130a__tt_025C_1v80.lib] \
-        liberty [dict create tcell_1 [file join $src tcell_1__tt_025C_1v80.lib]]]
-    dict set r cells tcell_1 netlist [file join $src tcell_1.pex.spice]
     dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
     set to [file join $build published]
-    set copied [::chargesheet::flow::publish $r -dir $to]
+    set copied [::chargesheet::flow::publish_reports $r $to]
     list [lsort [glob -tails -directory [file join $to reports] *]] \
         [expr {[::chargesheet::common::read_file [file join $to reports summary_tt_025C_1v80.md]] eq [::chargesheet::flow::summary $r]}]
 } -result {{miller_tcell_1.svg replay.svg summary_tt_025C_1v80.md} 1}
