@@ -8,7 +8,8 @@
 #               bilinearly interpolated, against the worst state at each
 #               midpoint (classes delay and cap; a best-state table written
 #               for the worst fails); timing_sense from the observed edges
-#               in every state (count)
+#               in every state (count, sense_disagreements: a unate arc
+#               seen both ways, a non_unate arc whose states show one sense)
 #   max_cap     the worse output transition at max_capacitance and the
 #               slowest input, every state, vs the kit's max transition
 
@@ -184,25 +185,21 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
                 lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $grid $name \
                     [settle_resistance $kit $written $to] \
                     [expr {$receiver ? $config : {}}]]
-                lappend meta $name $e
+                lappend meta $name [list $k $e]
             }
         }
         set res [::chargesheet::pool::run $jobs]
         # The worst state at each point, per table: dict table -> i,j -> value.
         set sim [dict create]
-        set sense_bad 0
+        set seen {}
         set nl [llength $loads]
-        dict for {name e} $meta {
+        dict for {name se} $meta {
+            lassign $se state e
             for {set p 0} {$p < [llength $grid]} {incr p} {
                 set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
                 set r [point_measures $res $name $p]
                 lassign [observed $kit $r] oe tr
-                # Sense: a positive_unate arc follows its input, negative inverts.
-                set follows [expr {$oe eq $e}]
-                set ws [dict get $warc timing_sense]
-                if {($ws eq "positive_unate" && !$follows) || ($ws eq "negative_unate" && $follows)} {
-                    incr sense_bad
-                }
+                lappend seen [list $state $e $oe]
                 set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
                 if {$receiver} {
                     lassign [window_caps $kit $config $e $r] c1 c2
@@ -241,9 +238,46 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config} {
                 [dict get $worst lib] [dict get $worst sim] \
                 [format "worst at slew %.4g ns, load %.4g fF" [expr {[dict get $worst s] * 1e9}] [expr {[dict get $worst l] * 1e15}]]]
         }
-        lappend gates [count_gate "$cname $from->$to timing_sense [dict get $warc timing_sense]: observed edges that disagree ($nstates states)" $sense_bad 0]
+        set ws [dict get $warc timing_sense]
+        lappend gates [count_gate "$cname $from->$to timing_sense $ws: observed edges that disagree ($nstates states)" \
+            [sense_disagreements $ws $seen] 0]
     }
     return [dict create gates $gates points $points]
+}
+
+# sense_disagreements sense seen -- how far the observed edges disagree
+# with a written timing_sense. seen: list of {STATE IN_EDGE OUT_EDGE}, one
+# per simulated point. positive_unate: the observations where the output
+# does not follow the input; negative_unate: those where it does;
+# non_unate: the senses (positive, negative) that no state shows (a state
+# shows a sense when every one of its observations has it), so an arc that
+# one side state makes follow and another invert scores 0 and one whose
+# states all show one sense scores 1. Another sense is an error naming it.
+proc ::chargesheet::check::sense_disagreements {sense seen} {
+    switch -- $sense {
+        positive_unate - negative_unate {
+            set want [expr {$sense eq "positive_unate"}]
+            set n 0
+            foreach o $seen {
+                lassign $o state ie oe
+                if {($ie eq $oe) != $want} { incr n }
+            }
+            return $n
+        }
+        non_unate {
+            set by [dict create]
+            foreach o $seen {
+                lassign $o state ie oe
+                dict set by $state [expr {$ie eq $oe ? "positive" : "negative"}] 1
+            }
+            set shown {}
+            dict for {state s} $by {
+                if {[dict size $s] == 1} { lappend shown [dict keys $s] }
+            }
+            return [llength [lmap s {positive negative} { expr {$s in $shown ? [continue] : $s} }]]
+        }
+        default { return -code error "timing_sense $sense: not positive_unate, negative_unate or non_unate" }
+    }
 }
 
 # max_cap kit cell netlist written -- at each output's written
