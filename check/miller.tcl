@@ -1,0 +1,117 @@
+# chargesheet::check Miller part -- the receiver model's Miller part
+# (switching - held window capacitance, measure/receiver.tcl) against the
+# same difference taken from independent decks: the switching charge from
+# check/decks/arc_point.sp in every sensitising side state (the largest, as
+# the written table is), the held charge from check/decks/held_point.sp in
+# every way the output is held (the largest, as the measurement takes),
+# each over the windows the written char_config states. One table point per
+# pin, output and edge: the one where the measured window-2 Miller part is
+# largest. No gate is recorded: tests compare (tests/spine.test).
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::cells
+package require chargesheet::pool
+
+namespace eval ::chargesheet::check {}
+
+# held_point_job kit cell netlist arc hold edge slew config name -- one
+# held deck: a PULSE ramp of library transition `slew`, the output held as
+# `hold` (hold_conditions) says, the input's charge over the written
+# windows.
+proc ::chargesheet::check::held_point_job {kit cell netlist arc hold edge slew config name} {
+    set td [setting char settle]
+    lassign [ramp_points $kit $slew $edge $td] v0 v1 t1
+    set tramp [expr {$t1 - $td}]
+    set stop [expr {$t1 + $td}]
+    set hs [sources $kit [dict get $hold side]]
+    if {[llength [dict get $hold source]]} {
+        lassign [dict get $hold source] out lvl
+        append hs "\nVHOLD_$out $out 0 [expr {$lvl ? [dict get $kit vdd] : 0}]"
+    }
+    set v [dict create FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $edge \
+        HOLD_NOTE [dict get $hold label] HOLD_SOURCES $hs \
+        V0 $v0 V1 $v1 TD $td TRAMP [format %.10g $tramp] \
+        WIDTH [format %.10g [expr {2 * $stop}]] PERIOD [format %.10g [expr {4 * $stop}]] \
+        STEP [format %.10g [expr {max([setting char step], $slew / [setting char step_per_slew])}]] \
+        STOP [format %.10g $stop]]
+    set note {}
+    dict for {n w} [config_windows $kit $config $edge] {
+        foreach {k end} {A from B to} {
+            dict set v Q${n}_$k [format %.10g [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]]
+        }
+        lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
+    }
+    dict set v WINDOWS [join $note ", "]
+    return [job $kit $cell $netlist $name held_point.sp $v]
+}
+
+# miller_points kit cell netlist receiver written config -- per input pin,
+# output and edge, at the table point where the measured window-2 Miller
+# part is largest: the measured Miller part of both windows beside the
+# independent one. receiver: the measurement's dict (pin -> slews, loads,
+# arcs -> OUT -> edge -> miller_c1/miller_c2 tables); written: the cell
+# read back from the Liberty (max_capacitance sizes the runs).
+# Result: list of dicts {pin to edge window slew load measured independent
+# switching held}, capacitances in F.
+proc ::chargesheet::check::miller_points {kit cell netlist receiver written config} {
+    set cname [dict get $cell name]
+    set jobs {}
+    set plan {}
+    foreach arc [::chargesheet::cells::arcs $cell] {
+        set pin [dict get $arc from]; set to [dict get $arc to]
+        set slews [dict get $receiver $pin slews]
+        set loads [dict get $receiver $pin loads $to]
+        foreach e {rise fall} {
+            # The point of the largest measured window-2 Miller part.
+            set best ""
+            set i 0
+            foreach row [dict get $receiver $pin arcs $to $e miller_c2] {
+                set j 0
+                foreach m $row {
+                    if {$best eq "" || $m > [lindex $best 0]} { set best [list $m $i $j] }
+                    incr j
+                }
+                incr i
+            }
+            lassign $best - i j
+            set slew [lindex $slews $i]; set load [lindex $loads $j]
+            set sw {}
+            set k 0
+            foreach state [dict get $arc switching] {
+                set name "miller.$cname.$pin.$to.s[incr k].$e"
+                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e [list [list $slew $load]] \
+                    $name [settle_resistance $kit $written $to] $config]
+                lappend sw $name
+            }
+            set held {}
+            set k 0
+            foreach h [hold_conditions $arc $e] {
+                set name "miller.$cname.$pin.$to.h[incr k].$e"
+                lappend jobs [held_point_job $kit $cell $netlist $arc $h $e $slew $config $name]
+                lappend held $name
+            }
+            lappend plan [list $pin $to $e $i $j $slew $load $sw $held]
+        }
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set out {}
+    foreach p $plan {
+        lassign $p pin to e i j slew load sw held
+        set windows [config_windows $kit $config $e]
+        foreach w {1 2} {
+            set dv [expr {[dict get $windows $w to] - [dict get $windows $w from]}]
+            set s [tcl::mathfunc::max {*}[lmap n $sw {
+                expr {-[dict get [point_measures $res $n 0] charge_$w] / $dv} }]]
+            set h [tcl::mathfunc::max {*}[lmap n $held {
+                if {![dict exists $res $n measures charge_$w]} {
+                    return -code error "miller check: deck [dict get $res $n deck_path] has no measure charge_$w"
+                }
+                expr {-[dict get $res $n measures charge_$w] / $dv} }]]
+            lappend out [dict create pin $pin to $to edge $e window $w slew $slew load $load \
+                measured [lindex [dict get $receiver $pin arcs $to $e miller_c$w] $i $j] \
+                independent [expr {$s - $h}] switching $s held $h]
+        }
+    }
+    return $out
+}
