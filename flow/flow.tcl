@@ -182,8 +182,9 @@ proc ::chargesheet::flow::run_in {run p} {
 }
 
 # write_models kit chars design out -- per-cell and merged Liberty (read
-# back for the checks), Verilog models, the design mapped by Yosys and its
-# SDF, each read by its tools (gates). Result: dict {files {...} written
+# back for the checks; each per-cell file equal to its cell in the merged
+# one, a gate), Verilog models, the design mapped by Yosys and its SDF, each
+# read by its tools (gates). Result: dict {files {...} written
 # LIB design TOP mapping {...} lib PATH netlist PATH}.
 proc ::chargesheet::flow::write_models {kit chars design out} {
     variable library
@@ -201,6 +202,11 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     set lib [::chargesheet::common::write_file [file join $out "${library}__$lc.lib"] $libtext]
     dict set files library $lib
     set written [::chargesheet::write::read_liberty $libtext]
+    # Each per-cell file holds its cell as the merged library does (the
+    # value checks read the merged library only).
+    dict for {name f} [dict get $files liberty] {
+        ::chargesheet::check::same_cells_gate $f $lib
+    }
     foreach f [concat [dict values [dict get $files liberty]] [list $lib]] {
         set r [::chargesheet::check::sta_read $f -build [file join $out sta_lib]]
         ::chargesheet::check::count_gate "OpenSTA read_liberty [file tail $f]: warnings + errors" \
