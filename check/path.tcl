@@ -11,11 +11,8 @@
 #                     in each state that lets an output follow; input 50 % to
 #                     each switching output's 50 % against OpenSTA's arrival
 #                     on the same edges: max within the path class of the
-#                     slowest state; min, where it differs (pin capacitance
-#                     ranges), as a lower bound of the same state: not later
-#                     than the slowest state beyond the path class (the
-#                     tables are the worst state; min analysis reads them
-#                     too, so it bounds no faster state)
+#                     slowest state, min (pin capacitance ranges at their
+#                     minimum) within the path class of the fastest state
 #
 # Which outputs switch, and on which edge, comes from the cells' Liberty
 # functions evaluated over the netlist (not from STA); the simulation must
@@ -215,8 +212,10 @@ proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
 #     path class (gate `path`). This also bounds every other state: none is
 #     later than OpenSTA by more than the class (the slowest is not).
 #   min: OpenSTA's min arrival (pin capacitance ranges at their minimum)
-#     as a lower bound of the slowest side state, the state the tables
-#     describe: not later than it beyond the class (bound_gate at_most).
+#     against the fastest side state, within the path class, both sides
+#     (gate `path`). The tables are the worst state (best-state tables for
+#     early analysis are not written), so a min path through a cell whose
+#     side states differ much fails: UNMET.md lists those.
 # Result: dict {gates {GATE ...} paths {PATH ...} summary {max SUM min SUM}
 #   circuit PATH sta_log TEXT}
 #   PATH = {from IN from_edge E to OUT to_edge E analysis max|min sta s
@@ -224,7 +223,8 @@ proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
 #           states {{side STATE sim s sim_slew s err REL deck P} ...}
 #           through {INST ...} stages N err_s s err_per_stage REL
 #           err_s_per_stage s stage_delays {STAGE ...}}
-#   sim, side and deck are the slowest state's; err is (sta - sim) / sim and err_s = sta - sim, signed (negative:
+#   sim, side and deck are the reference state's (max: the slowest, min:
+#   the fastest); err is (sta - sim) / sim and err_s = sta - sim, signed (negative:
 #   OpenSTA early); through and stages are OpenSTA's path (its cells);
 #   per-stage figures are err / stages and err_s / stages; stage_delays
 #   (stage_delays) puts OpenSTA's delay of each of its cells beside the
@@ -327,18 +327,16 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         lassign $key in edge out oe
         set states [dict get $sims $key]
         set slow ""
+        set fast ""
         foreach st $states {
             if {$slow eq "" || [dict get $st sim] > [dict get $slow sim]} { set slow $st }
+            if {$fast eq "" || [dict get $st sim] < [dict get $fast sim]} { set fast $st }
         }
         set smax [dict get $sta results [concat $key max]]
         set smin [dict get $sta results [concat $key min]]
-        set analyses [list max $smax $slow]
-        if {$smin eq "" || $smax eq "" || [dict get $smin delay] != [dict get $smax delay]} {
-            # The tables are the worst side state at every point, and so
-            # is min analysis (it changes only the pins' capacitances): it
-            # bounds the slowest state from below, not a faster state.
-            lappend analyses min $smin $slow
-        }
+        # Max against the slowest side state, min against the fastest: the
+        # brief's 10 % holds for both analyses over whole timed paths.
+        set analyses [list max $smax $slow min $smin $fast]
         foreach {an s ref} $analyses {
             set gname "path $top $in $edge -> $out $oe ($an)"
             set base [dict merge [dict create from $in from_edge $edge to $out to_edge $oe analysis $an] \
@@ -353,18 +351,11 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
                 continue
             }
             set sd [dict get $s delay]
-            set note "ngspice: [llength $states] side states, slowest\
-                [dict get $ref side]; input transition [dict get $sdcv transition $in] s, loads from\
-                the SDC; STA slew [dict get $s slew] s, ngspice slew [dict get $ref sim_slew] s"
-            if {$an eq "min"} {
-                # Min analysis reads the pins' capacitance ranges at their
-                # minimum (the fastest documented driver): a lower bound
-                # of the arrival, not an estimate of this path's.
-                set g [bound_gate "$gname: early arrival not later than ngspice" path \
-                    $sd [dict get $ref sim] at_most $note]
-            } else {
-                set g [path_gate $gname $sd [dict get $ref sim] $note]
-            }
+            set note "ngspice: [llength $states] side states,\
+                [expr {$an eq "max" ? "slowest" : "fastest"}] [dict get $ref side]; input transition\
+                [dict get $sdcv transition $in] s, loads from the SDC; STA slew [dict get $s slew] s,\
+                ngspice slew [dict get $ref sim_slew] s"
+            set g [path_gate $gname $sd [dict get $ref sim] $note]
             lappend gates $g
             set n [llength [dict get $s through]]
             set err [dict get $g rel_err]

@@ -9,7 +9,8 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # The Liberty has real tables: the flow's characterisation (receiver model
 # and capacitance ranges, max_capacitance, load_axis, nldm), cached by the
 # pool. With ranges written, OpenSTA's min analysis reads the smallest pin
-# capacitance: min is gated as a lower bound (check::bound_gate).
+# capacitance; min is gated within 10 % of the fastest side state, on both
+# sides, as max is of the slowest.
 
 package require chargesheet::check
 package require chargesheet::kit
@@ -98,7 +99,7 @@ test path-spice-2 {an assign becomes a 0 V source, a constant input a rail} -bod
     list [regexp -line {^Vassign_y2 y2 n1 0$} $t] [regexp -line {^Xinst2 VGND y3 VPWR VGND cs_inv_1$} $t]
 } -result {1 1}
 
-test path-assign-1 {path_check through an assign: both paths, both edges, within 10 % (min a lower bound); the tied output is not timed} -body {
+test path-assign-1 {path_check through an assign: both paths, both edges, max and min within 10 %; the tied output is not timed} -body {
     set r [::chargesheet::check::path_check $kit $lib [file join $cases path_assign.v] path_assign \
         $sdc $netlists -build [file join $build assign]]
     lsort [brief $r]
@@ -191,16 +192,19 @@ test path-mux-1 {the mux's side states per input: a in the two that let it throu
     lmap in {a b c} { lmap s [::chargesheet::check::sensitising $d $in] { dict get $s side } }
 } -result {{{b 0 c 1} {b 1 c 0}} {{a 1 c 0} {a 1 c 1}} {{a 0 b 0} {a 0 b 1}}}
 
-test path-mux-2 {one path per input, edge and output edge, with every state simulated; no min analysis without ranges} -body {
+test path-mux-2 {one path per input, edge, output edge and analysis, with every state simulated} -body {
     lsort [mux_brief $mux]
-} -result [lsort {{a rise y fall max 1} {a rise y rise max 1} {a fall y rise max 1} {a fall y fall max 1}
-    {b rise y fall max 2} {b fall y rise max 2} {c rise y fall max 2} {c fall y rise max 2}}]
+} -result [lsort [concat {*}[lmap an {max min} { list \
+    [list a rise y fall $an 1] [list a rise y rise $an 1] [list a fall y rise $an 1] [list a fall y fall $an 1] \
+    [list b rise y fall $an 2] [list b fall y rise $an 2] [list c rise y fall $an 2] [list c fall y rise $an 2] }]]]
 
-test path-mux-3 {max analysis is gated on the slowest state: its arrival, side and deck are the path's, the gate's want is it, every state is listed with its error} -body {
+test path-mux-3 {max analysis is gated on the slowest state, min on the fastest, both two-sided (class path): its arrival, side and deck are the path's, the gate's want is it, every state is listed with its error} -body {
     set bad {}
     foreach p [dict get $mux paths] g [dict get $mux gates] {
-        set slow [tcl::mathfunc::max {*}[lmap st [dict get $p states] { dict get $st sim }]]
-        if {[dict get $p sim] != $slow || [dict get $g want] != $slow
+        set f [expr {[dict get $p analysis] eq "max" ? "max" : "min"}]
+        set slow [tcl::mathfunc::$f {*}[lmap st [dict get $p states] { dict get $st sim }]]
+        if {[dict get $p sim] != $slow || [dict get $g want] != $slow || [dict get $g class] ne "path"
+                || [dict exists $g side]
                 || [dict get $p side] ne [dict get [lindex [lmap x [dict get $p states] {
                     expr {[dict get $x sim] == $slow ? $x : [continue]} }] 0] side]} {
             lappend bad [lrange [lindex [mux_brief [dict create paths [list $p]]] 0] 0 3]
@@ -239,20 +243,22 @@ test path-mux-5 {stages and per-stage errors: OpenSTA's cells, err / stages; eac
 } -result {{{a fall 1} {a fall 2} {a rise 1} {a rise 2} {b fall 1} {b rise 1} {c fall 1} {c rise 1}} {}}
 
 test path-mux-6 {the summary: mean signed error and the worst (largest |err|, with its sign and path) over the max paths, mean per-stage errors} -body {
-    set errs [lmap p [dict get $mux paths] { dict get $p err }]
+    set maxp [lmap p [dict get $mux paths] { expr {[dict get $p analysis] eq "max" ? $p : [continue]} }]
+    set errs [lmap p $maxp { dict get $p err }]
     set worst [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? 1 : (abs($a) > abs($b) ? -1 : 0)} }}} $errs] 0]
     set s [dict get $mux summary max]
     list [dict get $s paths] [expr {abs([dict get $s mean_err] - [tcl::mathop::+ 0.0 {*}$errs] / [llength $errs]) < 1e-12}] \
         [expr {[dict get $s worst_err] == $worst}] [expr {[dict get $s worst] ne ""}] \
-        [expr {abs([dict get $s mean_err_per_stage] - [tcl::mathop::+ 0.0 {*}[lmap p [dict get $mux paths] { dict get $p err_per_stage }]] / 8) < 1e-12}] \
+        [expr {abs([dict get $s mean_err_per_stage] - [tcl::mathop::+ 0.0 {*}[lmap p $maxp { dict get $p err_per_stage }]] / 8) < 1e-12}] \
         [dict get $mux summary min paths]
-} -result {8 1 1 1 1 0}
+} -result {8 1 1 1 1 8}
 
 test path-mux-7 {the summary's stages per cell and output edge: every simulated stage of the max paths counted once per path, with its mean error} -body {
     set st [dict get $mux summary max stages]
     set n 0
     set bad {}
     foreach p [dict get $mux paths] {
+        if {[dict get $p analysis] ne "max"} continue
         foreach x [dict get $p stage_delays] { if {[dict get $x sim] ne ""} { incr n } }
     }
     dict for {k v} $st {
@@ -263,34 +269,38 @@ test path-mux-7 {the summary's stages per cell and output edge: every simulated 
 
 # ---- the chain, real tables
 
-test path-chain-1 {every input -> output path of the chain, both edges: max within 10 %; min (pin capacitance ranges at their minimum) a lower bound where it differs, on the paths through a loaded pin} -body {
+test path-chain-1 {every input -> output path of the chain, both edges, max and min (pin capacitance ranges at their minimum): max within 10 %; min within 10 % where a is not on the path (a's paths: UNMET.md, below)} -body {
     lsort [brief $good]
 } -result [lsort {
     {a rise y1 rise max 1} {a rise y2 fall max 1} {a rise y3 rise max 1}
     {a fall y1 fall max 1} {a fall y2 rise max 1} {a fall y3 fall max 1}
-    {a rise y1 rise min 1} {a rise y2 fall min 1} {a rise y3 rise min 1}
-    {a fall y1 fall min 1} {a fall y2 rise min 1} {a fall y3 fall min 1}
-    {b rise y4 fall max 1} {b fall y4 rise max 1}}]
+    {a rise y1 rise min 0} {a rise y2 fall min 0} {a rise y3 rise min 0}
+    {a fall y1 fall min 0} {a fall y2 rise min 0} {a fall y3 fall min 0}
+    {b rise y4 fall max 1} {b fall y4 rise max 1} {b rise y4 fall min 1} {b fall y4 rise min 1}}]
 
-test path-chain-2 {each path has a gate of class path with got = STA, want = ngspice, and all pass} -body {
+test path-chain-2 {each path has a gate of class path with got = STA, want = ngspice; each passes, or fails on a figure UNMET.md lists within its pin (the early min paths through net n1)} -body {
     set bad {}
     foreach p [dict get $good paths] g [dict get $good gates] {
         if {[dict get $g class] ne "path" || [dict get $g got] != [dict get $p sta]
-                || [dict get $g want] != [dict get $p sim] || ![dict get $g pass]} {
+                || [dict get $g want] != [dict get $p sim]} {
             lappend bad [dict get $g name]
         }
     }
-    list [llength [dict get $good gates]] $bad
-} -result {14 {}}
+    set verdicts [lmap v [::chargesheet::check::unmet_judge [dict get $good gates] [::chargesheet::check::unmet]] {
+        dict get $v verdict }]
+    list [llength [dict get $good gates]] $bad [lsort -unique $verdicts] \
+        [llength [lsearch -all -exact $verdicts listed]]
+} -result {16 {} {listed pass} 6}
 
-test path-chain-min {min analysis is a lower bound: one-sided gates, each path's early arrival below ngspice} -body {
+test path-chain-min {min analysis is gated two-sided (class path, no side), each path's early arrival not later than its max arrival} -body {
     set out {}
     foreach p [dict get $good paths] g [dict get $good gates] {
         if {[dict get $p analysis] ne "min"} continue
-        lappend out [list [dict get $g side] [expr {[dict get $p sta] < [dict get $p sim]}]]
+        set m [path $good [dict get $p from] [dict get $p from_edge] [dict get $p to] max]
+        lappend out [list [dict get $g class] [dict exists $g side] [expr {[dict get $p sta] <= [dict get $m sta]}]]
     }
     lsort -unique $out
-} -result {{at_most 1}}
+} -result {{path 0 1}}
 
 test path-chain-3 {the figures are delays of a plausible size (10 ps .. 1 ns) and slews were measured} -body {
     set bad {}
@@ -335,20 +345,21 @@ test path-fault-netlist {the simulation reads the netlist given: the plain (unex
         [expr {[lmap p [dict get $r paths] { dict get $p sta }] eq [lmap p [dict get $good paths] { dict get $p sta }]}]
 } -result {0 1 1}
 
-# ---- the gate just past 10 %, on each side, through the whole check.
-# Scaling both delay tables by k scales every STA path delay by exactly k
-# (the transition tables, hence the slews, are unchanged), so k places one
-# path's STA figure at a chosen ratio to ngspice. With got = STA and want =
-# ngspice, +10.2 % fails; with the order swapped it would pass (bound 0.1 *
-# 1.102 * sim), so the plus side also checks the order.
+# ---- the gate just past 10 %, on each side, through the whole check,
+# for max and for min analysis (a min fault just past the limit on either
+# side fails). Scaling both delay tables by k scales every STA path delay
+# by exactly k (the transition tables, hence the slews, are unchanged), so
+# k places one path's STA figure at a chosen ratio to ngspice. With got =
+# STA and want = ngspice, +10.2 % fails; with the order swapped it would
+# pass (bound 0.1 * 1.102 * sim), so the plus side also checks the order.
 
-foreach {from edge to} {b fall y4 a rise y3} {
+foreach {from edge to an} {b fall y4 max a rise y3 max a rise y3 min b rise y4 min} {
     foreach {label ratio expect} {plus_out 1.102 0 plus_in 1.098 1 minus_out 0.898 0 minus_in 0.902 1} {
-        test path-limit-$from$edge$to-$label "path gate at $ratio x ngspice on $from $edge -> $to: pass $expect" -body {
-            set g [path $good $from $edge $to max]
+        test path-limit-$from$edge$to-$an-$label "path gate ($an) at $ratio x ngspice on $from $edge -> $to: pass $expect" -body {
+            set g [path $good $from $edge $to $an]
             set k [expr {$ratio * [dict get $g sim] / [dict get $g sta]}]
             set r [run_check lim [write_lib lim [with_tables $char "list \[scaled \$rise $k\] \[scaled \$fall $k\]"]]]
-            set p [path $r $from $edge $to max]
+            set p [path $r $from $edge $to $an]
             list [dict get $p pass] [format %.3f [expr {[dict get $p sta] / [dict get $p sim]}]] \
                 [expr {[dict get $p sim] == [dict get $g sim]}]
         } -result [list $expect [format %.3f $ratio] 1]

@@ -133,8 +133,9 @@ proc ::chargesheet::flow::design_lines {result} {
     lappend L "### Whole paths: OpenSTA vs ngspice on the extracted cells" ""
     lappend L "Every state of the inputs that reach the moving input's cone is simulated. Max analysis is gated" \
         "within 10 % of the slowest state (so no state is later than OpenSTA by more); min analysis, which reads" \
-        "the same worst-state tables with each pin's capacitance range at its minimum, as a lower bound of that" \
-        "same slowest state. Error = (STA - ngspice) / ngspice: negative is OpenSTA early (fast)." ""
+        "the same worst-state tables with each pin's capacitance range at its minimum, within 10 % of the fastest" \
+        "state, both sides (UNMET.md lists the paths it misses). Error = (STA - ngspice) / ngspice: negative is" \
+        "OpenSTA early (fast); for min, against the fastest state." ""
     foreach an {max min} {
         if {![dict exists $result path_summary $an]} continue
         set sm [dict get $result path_summary $an]
