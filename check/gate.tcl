@@ -127,30 +127,6 @@ proc ::chargesheet::check::order_gates {from} {
     return
 }
 
-
-# unmet ?path? -- the gate-name patterns of UNMET.md, the one list of
-# figures not yet met: the first column of each table row holds its pattern
-# in backquotes (`cs_inv_1 A rise receiver replay: driven-node slew*`).
-# Result: list of {pattern row}.
-proc ::chargesheet::check::unmet {{path ""}} {
-    if {$path eq ""} { set path [::chargesheet::common::root UNMET.md] }
-    set out {}
-    foreach line [split [::chargesheet::common::read_file $path] \n] {
-        if {![string match "|*" $line]} continue
-        set first [lindex [split $line |] 1]
-        if {[regexp {`([^`]+)`} $first -> pattern]} { lappend out [list $pattern [string trim $line]] }
-    }
-    return $out
-}
-
-# unmet_row g unmet -- the UNMET.md row that lists gate g (failed), or "".
-proc ::chargesheet::check::unmet_row {g unmet} {
-    foreach u $unmet {
-        if {[string match [lindex $u 0] [dict get $g name]]} { return [lindex $u 1] }
-    }
-    return ""
-}
-
 # bound_gate name class got want side ?note? -- a one-sided gate for a
 # figure that is a bound, not an estimate: side at_most passes when got <=
 # want + bound (an early arrival must not be later than the reference),

@@ -210,4 +210,89 @@ test independent-decks {the checks' decks share no template with the characteris
     list [lmap f $mine { expr {$f in $theirs ? $f : [continue]} }] $refs
 } -result {{} 0}
 
+# ---- UNMET.md's pins (check/unmet.tcl): a listed gate passes the judge only
+# within its row's pinned figure; just past the margin on either side fails,
+# just inside passes, for each unit.
+
+# ::gt::fake class got want -- a failing gate of a class, made by hand.
+proc ::gt::fake {name class got want} {
+    set r [::chargesheet::check::compare $got $want [::chargesheet::check::limit $class]]
+    return [dict replace $r name $name class $class note "" pass 0]
+}
+
+foreach {unit class want value margin} {
+    %  slew  61.13e-12 -9.25 0.5
+    ps delay 4.77e-12  -2.19 0.2
+    fF cap   0.5e-15   0.031 0.005
+} {
+    test pin-check-$unit "a $class gate pinned in $unit: just past the margin on each side fails, just inside passes" -body {
+        set pin [dict create value $value unit $unit margin $margin text "$value $unit ± $margin"]
+        set out {}
+        foreach {label delta expect} [list plus_out [expr {$margin * 1.01}] 0 minus_out [expr {-$margin * 1.01}] 0 \
+                plus_in [expr {$margin * 0.99}] 1 minus_in [expr {-$margin * 0.99}] 1 at 0 1] {
+            # The got that puts the gate's figure at value + delta.
+            set f [expr {$value + $delta}]
+            set got [expr {$unit eq "%" ? $want * (1 + $f / 100.0)
+                : $want + $f * ($unit eq "ps" ? 1e-12 : 1e-15)}]
+            set c [::chargesheet::check::pin_check [::gt::fake g $class $got $want] $pin]
+            if {[dict get $c ok] != $expect || abs([dict get $c figure] - $f) > 1e-6 * abs($margin)} {
+                lappend out "$label: ok [dict get $c ok] figure [dict get $c figure] want $f"
+            }
+        }
+        set out
+    } -result {}
+}
+
+test pin-margin-rule {a margin wider than a tenth of the limit is refused, even with the figure on the pin; a count is pinned with margin 0} -body {
+    set g [::gt::fake g slew 55.47e-12 61.13e-12]
+    set f [::chargesheet::check::pin_figure $g %]
+    list [dict get [::chargesheet::check::pin_check $g [dict create value $f unit % margin 0.5 text t]] ok] \
+        [dict get [::chargesheet::check::pin_check $g [dict create value $f unit % margin 0.51 text t]] ok] \
+        [dict get [::chargesheet::check::pin_check $g [dict create value [::chargesheet::check::pin_figure $g ps] unit ps margin 0.2 text t]] ok] \
+        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit "" margin 0 text t]] ok] \
+        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit "" margin 1 text t]] ok] \
+        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit % margin 0 text t]] ok]
+} -result {1 0 1 1 0 0}
+
+test unmet-judge {a row's worst failing gate (largest |figure|) is judged on the pin, the others are listed; an unlisted failure, a row without a pin and a passing gate} -body {
+    set unmet [list \
+        [list {x *} "| x |" [dict create value -13.7 unit % margin 0.5 text "-13.7 % ± 0.5"]] \
+        [list {y *} "| y |" ""]]
+    set gates [list [::gt::fake "x a" cap 16.14e-15 18.70e-15] [::gt::fake "x b" delay 78.4e-12 84.8e-12] \
+        [::gt::fake "y a" cap 1e-15 2e-15] [::gt::fake "z a" cap 1e-15 2e-15] \
+        [dict replace [::gt::fake "x c" cap 1e-15 1e-15] pass 1]]
+    set a [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
+    # x a moves to -20 %: the row's worst is off its pin and fails alone.
+    lset gates 0 [::gt::fake "x a" cap 16e-15 20e-15]
+    set b [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
+    # x a is fixed: x b is the worst now, off the pin.
+    lset gates 0 [dict replace [::gt::fake "x a" cap 1e-15 1e-15] pass 1]
+    set c [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
+    list $a $b $c [lmap g [::chargesheet::check::unmet_failed $gates $unmet] { dict get $g name }]
+} -result {{listed listed failed failed pass} {failed listed failed failed pass} {pass failed failed failed pass} {{x b} {y a} {z a}}}
+
+test unmet-parse {UNMET.md rows: the pattern in backquotes and the pin from the column named pinned; rows without a pattern are skipped; a pin that does not read is an error naming the row} -body {
+    # Written as UTF-8, as UNMET.md is, whatever the locale.
+    proc ::gt::write_utf8 {path lines} {
+        file mkdir [file dirname $path]
+        set c [open $path w]
+        chan configure $c -encoding utf-8
+        puts -nonewline $c [join $lines \n]
+        close $c
+        return $path
+    }
+    set f [file join [::chargesheet::common::build tmp gate_test] UNMET.md]
+    set lines [list "# t" "" \
+        "| figure | limit | measured | pinned | note |" "|---|---|---|---|---|" \
+        "| `a *` (x) | 5 % | -9.25 % | -9.25 % \u00b1 0.5 | n |" \
+        "| `b *` | 5 % or 2 ps | -2.19 ps | -2.19 ps +/- 0.2 | n |" \
+        "" "| what | kind |" "|---|---|" "| c | cell |" "" \
+        "| figure | pinned |" "|---|---|"]
+    set rc [catch {::chargesheet::check::unmet [::gt::write_utf8 $f.bad [concat $lines [list "| `d *` | 1 x \u00b1 0 |"]]]} msg]
+    # The same file without its bad row reads.
+    set g [::gt::write_utf8 $f $lines]
+    list $rc [string match "UNMET.md row `d \*`: pinned figure*" $msg] \
+        [lmap u [::chargesheet::check::unmet $g] { list [lindex $u 0] [dict get [lindex $u 2] value] [dict get [lindex $u 2] unit] [dict get [lindex $u 2] margin] }]
+} -result {1 1 {{{a *} -9.25 % 0.5} {{b *} -2.19 ps 0.2}}}
+
 cleanupTests

@@ -11,7 +11,8 @@
 #
 # Every model file written by a run whose gates failed carries those gates
 # in a header comment (mark): a gate fails when it does not pass and
-# UNMET.md does not list it. publish refuses a marked library.
+# UNMET.md does not list it within its pinned figure. publish refuses a
+# marked library.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -31,17 +32,15 @@ proc ::chargesheet::flow::gate_cell {name cells} {
     return ""
 }
 
-# failed_gates gates ?unmet? -- the gates that fail and that UNMET.md (the
-# patterns of check::unmet) does not list.
+# failed_gates gates ?unmet? -- the gates that fail the UNMET.md judge
+# (check::unmet_judge): failing and not listed, or listed with the figure
+# outside its row's pin. Each carries its reason as `why`.
 proc ::chargesheet::flow::failed_gates {gates {unmet ""}} {
-    if {$unmet eq ""} { set unmet [::chargesheet::check::unmet] }
-    return [lmap g $gates {
-        expr {![dict get $g pass] && [::chargesheet::check::unmet_row $g $unmet] eq "" ? $g : [continue]}
-    }]
+    return [::chargesheet::check::unmet_failed $gates $unmet]
 }
 
 # gate_counts gates -- dict {gates N failed N listed N}: all, failed
-# (failed_gates) and failing on a figure UNMET.md lists.
+# (failed_gates) and failing on a figure UNMET.md lists and pins.
 proc ::chargesheet::flow::gate_counts {gates} {
     set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
     set failed [llength [failed_gates $gates]]

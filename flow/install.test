@@ -53,12 +53,14 @@ test install-gate-cell-1 {a gate belongs to the cell that starts its name or who
     }
 } -result {cs_inv_1 cs_inv_10 cs_inv_1 {} {}}
 
-test install-failed-1 {a failed gate is one that fails and that UNMET.md does not list} -body {
-    set unmet [list [list {a listed*} "| row |"]]
-    lmap g [::chargesheet::flow::failed_gates [list [gate "a listed gate" 0] [gate "b passes" 1] [gate "c fails" 0]] $unmet] {
-        dict get $g name
+test install-failed-1 {a failed gate is one that fails and that UNMET.md does not list within its pin} -body {
+    set unmet [list [list {a listed*} "| row |" [dict create value 1.0 unit "" margin 0.0 text "1 ± 0"]] \
+        [list {d listed*} "| row |" [dict create value 2.0 unit "" margin 0.0 text "2 ± 0"]]]
+    lmap g [::chargesheet::flow::failed_gates [list [gate "a listed gate" 0] [gate "b passes" 1] [gate "c fails" 0] \
+        [gate "d listed off its pin" 0]] $unmet] {
+        list [dict get $g name] [dict get $g why]
     }
-} -result {{c fails}}
+} -match glob -result {{{c fails} {not listed in UNMET.md}} {{d listed off its pin} {measured 1, pinned 2 ± 0: *}}}
 
 test install-mark-1 {mark puts the failed gates in a header comment of each format, marked reads them back; none failed leaves the text as written} -body {
     set failed [list [gate "x A->Y cell_rise */ odd" 0] [gate "y drc" 0]]
@@ -100,10 +102,13 @@ test install-keep-3 {tcell_b run again with its gate passing: the merged library
         [llength [::chargesheet::flow::failed_gates [dict get $m gates]]]
 } -result {r1 r3 {} 0}
 
-test install-counts-1 {gate_counts: all, failed, and failing on a listed figure} -body {
-    ::chargesheet::flow::gate_counts [list [gate "cs_inv_1 A rise receiver replay: driven-node slew, x" 0] \
-        [gate "b fails" 0] [gate "c passes" 1]]
-} -result {gates 3 failed 1 listed 1}
+test install-counts-1 {gate_counts: all, failed, and failing on a figure UNMET.md lists and pins} -body {
+    # A gate of the first row of UNMET.md at its pinned figure.
+    lassign [lindex [::chargesheet::check::unmet] 0] pattern row pin
+    set listed [dict create name [string map {* ""} $pattern] class slew got 0 want 1 err -1 \
+        rel_err [expr {[dict get $pin value] / 100.0}] bound 0.05 pass 0 note ""]
+    list [dict get $pin unit] [::chargesheet::flow::gate_counts [list $listed [gate "b fails" 0] [gate "c passes" 1]]]
+} -result {% {gates 3 failed 1 listed 1}}
 
 test install-publish-1 {publish refuses a merged result with a failed gate, naming it, and copies nothing} -body {
     set m [::chargesheet::flow::installed_result tt]

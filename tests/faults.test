@@ -313,4 +313,61 @@ test fault-miller-dropped-largest {the Miller part dropped on the pin where the 
     list $window [expr {$rel > 0.05}] [caught $gates "*$pin->Y receiver_capacitance2_*"]
 } -result {2 1 value}
 
+# ---- gates that can fail: a listed figure that moves, a per-cell file that
+# differs from the merged library
+
+test fault-c2-full-swing {C2 divided by the full swing instead of its window's step (measure/receiver.tcl; planted as the written C2 tables scaled by step / swing): the listed receiver-slew gate fails on its pin} -body {
+    set vdd [dict get $kit vdd]
+    set arc $arc0
+    foreach e {rise fall} {
+        set w2 [dict get [::chargesheet::check::config_windows $kit $config $e] 2]
+        set k [expr {abs([dict get $w2 to] - [dict get $w2 from]) / $vdd}]
+        dict set arc receiver_capacitance2_$e [lmap row [dict get $arc receiver_capacitance2_$e] {
+            lmap v $row { expr {$k * $v} } }]
+    }
+    set w $good
+    dict set w arcs [list $arc]
+    set gates [run_check {::chargesheet::check::receiver_replay $kit $cell $net $w}]
+    set unmet [::chargesheet::check::unmet]
+    set pattern "cs_inv_1 A rise receiver replay: driven-node slew*"
+    set row [lsearch -inline -exact -index 0 $unmet $pattern]
+    # The same gate in the unfaulted run is listed, within its pin.
+    set before [lsearch -inline -glob -index 1 [lmap g [dict get $result gates] v \
+        [::chargesheet::check::unmet_judge [dict get $result gates] $unmet] { list $v [dict get $g name] }] $pattern]
+    set after [lsearch -inline -glob -index 1 [lmap g $gates v [::chargesheet::check::unmet_judge $gates $unmet] {
+        list $v [dict get $g name] [dict get $g rel_err] }] $pattern]
+    puts "C2 / full swing: [lindex $after 1]: [format %+.2f [expr {100 * [lindex $after 2]}]] %, pinned [dict get [lindex $row 2] text]"
+    list [expr {$row ne ""}] [dict get [lindex $before 0] verdict] [dict get [lindex $after 0] verdict] \
+        [string match "*moved beyond its margin*" [dict get [lindex $after 0] why]] \
+        [expr {abs([lindex $after 2] * 100 - [dict get [lindex $row 2] value]) > 10 * [dict get [lindex $row 2] margin]}]
+} -result {1 listed failed 1 1}
+
+test per-cell-gates {the main job gates every per-cell Liberty file against its cell in the merged library, and each passes} -body {
+    set out {}
+    foreach name [dict keys [dict get $result cells]] {
+        set gs [lmap g [dict get $result gates] {
+            expr {[string match "Liberty ${name}__*.lib equals its cell in *: values that differ" [dict get $g name]] ? $g : [continue]}
+        }]
+        lappend out [list $name [llength $gs] [lmap g $gs { dict get $g pass }]]
+    }
+    lsort -unique [lmap x $out { lrange $x 1 end }]
+} -result {{1 1}}
+
+test fault-per-cell-loads {the per-cell file's load axes written 10 % off (a writer fault, planted on a copy): its gate fails on value; the file as written passes} -body {
+    set f [dict get $result files liberty cs_inv_1]
+    set n 0
+    set text [join [lmap line [split [::chargesheet::common::read_file $f] \n] {
+        if {[regexp {^(\s*index_2 \(")([^"]*)("\);.*)$} $line -> a v b]} {
+            set line "$a[join [lmap x [split $v ,] { format %.6g [expr {1.1 * [string trim $x]}] }] {, }]$b"
+            incr n
+        }
+        set line
+    }] \n]
+    set bad [::chargesheet::common::write_file [file join $fdir [file tail $f]] $text]
+    set g [::chargesheet::check::same_cells_gate $bad [dict get $result files library]]
+    set ok [::chargesheet::check::same_cells_gate $f [dict get $result files library]]
+    list [expr {$n > 0}] [dict get $g pass] [expr {[dict get $g got] > 0}] [string match "*loads*" [dict get $g note]] \
+        [dict get $ok pass]
+} -result {1 0 1 1 1}
+
 cleanupTests

@@ -13,31 +13,51 @@ test spine-runs {the main job runs to the end} -body {
 } -result ok
 
 if {!$rc} {
-    # A gate passes, or fails on a figure that UNMET.md lists (the one list
-    # of figures not yet met, printed by CI; no release while it holds a row).
+    # A gate passes, or fails on a figure that UNMET.md lists and pins (the
+    # one list of figures not yet met, printed by CI; no release while it
+    # holds a row): the row's worst failing gate within its pinned figure.
     set unmet [::chargesheet::check::unmet]
+    set verdicts [::chargesheet::check::unmet_judge [dict get $result gates] $unmet]
     set i 0
     foreach g [dict get $result gates] {
         test gate-[incr i] [dict get $g name] -body {
             set g [lindex [dict get $result gates] [expr {$i - 1}]]
-            if {[dict get $g pass]} {
-                set r pass
-            } elseif {[::chargesheet::check::unmet_row $g $unmet] ne ""} {
-                puts "UNMET (listed): [::chargesheet::flow::gate_row $g]"
-                set r pass
-            } else {
-                set r "got [dict get $g got] want [dict get $g want] bound [dict get $g bound]"
+            set v [lindex $verdicts [expr {$i - 1}]]
+            switch -- [dict get $v verdict] {
+                pass { set r pass }
+                listed {
+                    puts "UNMET (listed): [::chargesheet::flow::gate_row $g][expr {[dict get $v why] ne "" ? " [dict get $v why]" : ""}]"
+                    set r pass
+                }
+                default {
+                    set r "got [dict get $g got] want [dict get $g want] bound [dict get $g bound]: [dict get $v why]"
+                }
             }
             set r
         } -result pass
     }
+    # Each row: its gates fail, the worst within the pin (the gate tests
+    # above). A row of a cell or design this run does not hold matches no
+    # gate here and says so; one whose cell or design is in the run must
+    # match a failing gate.
+    set design [file rootname [file tail [dict get $result files sdf]]]
+    regsub {__.*$} $design {} design
     foreach u $unmet {
-        test unmet-[incr i] "UNMET.md row still unmet: [lindex $u 0]" -body {
-            set failing [lmap g [dict get $result gates] {
-                expr {![dict get $g pass] && [string match [lindex $u 0] [dict get $g name]] ? 1 : [continue]}
+        set subject [::chargesheet::check::unmet_subject [lindex $u 0]]
+        set here [expr {![llength $subject]
+            || ([lindex $subject 0] eq "cell" && [dict exists $result cells [lindex $subject 1]])
+            || ([lindex $subject 0] eq "design" && [lindex $subject 1] eq $design)}]
+        set label [expr {$here ? "" : " (not in this run: [join $subject { }])"}]
+        test unmet-[incr i] "UNMET.md row still unmet: [lindex $u 0]$label" -body {
+            if {!$here} {
+                puts "UNMET.md row `[lindex $u 0]`: not in this run ([join $subject { }] is not in it)"
+                return "not in this run"
+            }
+            set failing [lmap g [dict get $result gates] v $verdicts {
+                expr {![dict get $g pass] && [dict get $v row] eq [lindex $u 1] ? 1 : [continue]}
             }]
             expr {[llength $failing] ? "unmet" : "no failing gate matches: the figure is met, remove the row"}
-        } -result unmet
+        } -result [expr {$here ? "unmet" : "not in this run"}]
     }
 
     # Every stage of the issue and every Liberty entry type is gated, for
@@ -120,22 +140,30 @@ if {!$rc} {
         set out
     } -result {}
 
-    test miller-reported {the Miller part is reported per window, edge and point as switching - held} -body {
-        set a [dict get $result cells cs_inv_1 receiver A arcs Y]
-        set out {}
-        foreach e {rise fall} {
-            foreach w {1 2} {
-                set ok 1
-                foreach srow [dict get $a $e c$w] mrow [dict get $a $e miller_c$w] h [dict get $a $e held_c$w] {
-                    foreach sv $srow mv $mrow {
-                        if {abs($mv - ($sv - $h)) > 1e-21} { set ok 0 }
-                    }
-                }
-                lappend out $ok
+    test miller-independent {the Miller part (switching - held window capacitance, per window and edge) of every pin, at its table point of the largest window-2 Miller part, against independent decks (check/miller.tcl) within the cap class; the part checked is beyond that class's bound somewhere, so a dropped Miller part fails here} -body {
+        set kit [::chargesheet::kit::load -corner [dict get $result corner]]
+        set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
+        set bad {}
+        set beyond 0
+        dict for {name c} [dict get $result cells] {
+            if {![dict exists $c receiver]} continue
+            set pts [::chargesheet::check::miller_points $kit [::chargesheet::cells::describe $name] \
+                [dict get $c netlist] [dict get $c receiver] [::chargesheet::flow::written_cell $lib $name] \
+                [dict get $lib char_config]]
+            foreach p $pts {
+                set r [::chargesheet::check::compare [dict get $p measured] [dict get $p independent] \
+                    [::chargesheet::check::limit cap]]
+                puts [format "Miller %s %s->%s %s C%d at %.4g ns, %.4g fF: measured %.4f fF, independent %.4f fF (switching %.4f - held %.4f)" \
+                    $name [dict get $p pin] [dict get $p to] [dict get $p edge] [dict get $p window] \
+                    [expr {[dict get $p slew] * 1e9}] [expr {[dict get $p load] * 1e15}] \
+                    [expr {[dict get $p measured] * 1e15}] [expr {[dict get $p independent] * 1e15}] \
+                    [expr {[dict get $p switching] * 1e15}] [expr {[dict get $p held] * 1e15}]]
+                if {![dict get $r pass]} { lappend bad "$name [dict get $p pin] [dict get $p edge] C[dict get $p window]: [format %+.2f%% [expr {100 * [dict get $r rel_err]}]]" }
+                if {![dict get [::chargesheet::check::compare 0.0 [dict get $p independent] [::chargesheet::check::limit cap]] pass]} { incr beyond }
             }
         }
-        set out
-    } -result {1 1 1 1}
+        list [expr {$beyond > 0}] $bad
+    } -result {1 {}}
 
     test written-cap {rise_ and fall_capacitance are the written receiver tables' C1 at the representative condition, capacitance the larger} -body {
         set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]

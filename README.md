@@ -58,7 +58,7 @@ job pool runs ngspice as child processes on Tcl's event loop).
 `--help` lists the subcommands and their options with their defaults
 (`-cells` the brief's default sample, `-corner tt`). Cells are named with
 `-cells`; a positional argument is refused. Exit status: **0** every gate
-passes (or fails on a figure UNMET.md lists), **1** a gate failed, **2** a
+passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
 the run stopped on a tool or simulator error (the message names the deck or
@@ -74,7 +74,8 @@ log).
   the cause); its failed gates are printed at once and in the gate table, and
   the run goes on with the other cells (the design is the first of
   `flow/designs` the remaining cells fit).
-- **Marked models.** A run in which a gate fails (one UNMET.md does not list)
+- **Marked models.** A run in which a gate fails (one UNMET.md does not list
+  within its pinned figure)
   writes every model file with a header comment naming its failed gates
   (`/* FAILED GATES: ... */` in Liberty, `// FAILED GATES: ...` in Verilog
   and SDF, which OpenSTA and Icarus read as comments); `-publish` refuses
@@ -219,7 +220,11 @@ written in the library's `char_config` group, Liberty's names for them):
   device: in the report only.
 - Miller part = switching - held, per window, edge and point: tables and a
   heat map in the report, and one sentence on where it exceeds the
-  capacitance tolerance.
+  capacitance tolerance. `tests/spine.test` checks it against independent
+  decks (`check/miller.tcl`: the switching charge from `arc_point.sp` in every
+  sensitising state, the held charge from `held_point.sp` in every holding
+  condition, over the written windows) at each pin's and edge's point of
+  largest window-2 Miller part, within 5 % or 0.05 fF.
 - `rise_capacitance`, `fall_capacitance`: the written C1 table read bilinearly
   at the representative condition: the kit slew-axis point 1 (23 ps at tt,
   the edge a drive-matched gate gives) and a fan-out-of-4 load (4 x the pin's
@@ -269,7 +274,9 @@ NAND, `tests/cases/measure/tnand2.spice`).
   written table must be within 5 % or 2 ps (delay, transition) or 5 % or
   0.05 fF (C1, C2) of the worst state at that point (worst point gated: a
   best-state table written for the worst fails); the observed edges must
-  agree with timing_sense in every state.
+  agree with timing_sense in every state: a unate arc seen the other way
+  once fails, and so does a non_unate arc whose side states show one sense
+  only (`check/arcs.test` plants both, each just past its limit).
 - Receiver replay (`check/receiver.tcl`): each documented condition's driver
   drives the pin, loaded by the cell, then by the two-segment model (C1 until
   the node crosses the delay threshold, C2 after; both looked up at the
@@ -322,11 +329,12 @@ NAND, `tests/cases/measure/tnand2.spice`).
   moving input's cone in which an output follows. OpenSTA's arrival does not
   depend on the side state; the simulation does. Max analysis is gated within
   10 % of the slowest state of each input, edge and output (so no state is
-  later than OpenSTA by more). Min analysis reads the same worst-state tables
-  with the ranges' minimum caps, so it is gated as a lower bound of that same
-  slowest state: not later than it by more than 10 % (`check::bound_gate`);
-  it bounds no faster state (best-state tables for early analysis are not
-  written). The report gives the mean signed error beside the worst, per
+  later than OpenSTA by more); min analysis within 10 % of the fastest
+  state, on both sides (the brief's bound holds for both analyses). Min
+  analysis reads the same worst-state tables (best-state tables for early
+  analysis are not written) with the ranges' minimum caps, so it misses on
+  17 of `shift`'s 36 paths and 6 of `chain`'s 8: UNMET.md lists them,
+  pinned (Known limits). The report gives the mean signed error beside the worst, per
   path the error per stage, and per cell and output edge OpenSTA's stage
   delay beside the simulated one. The enables are independent inputs, so
   every side state a table was taken over can occur in the design (a mux
@@ -367,7 +375,10 @@ cells: one input-stage nfet's L doubled in the `cs_aoi22_1` extracted netlist
 (gate A1, caught on A1->Y cell_fall), the best side state's cell_rise written
 for the worst on `cs_aoi22_1` A1->Y, timing_sense positive_unate on
 `cs_aoi22_1` A2->Y alone, and the Miller part dropped on the pin where the
-report shows it largest beyond tolerance) and requires each to
+report shows it largest beyond tolerance; C2 divided by the full swing
+instead of its window's step, which moves a listed figure off its UNMET.md
+pin; a per-cell file's load axes written 10 % off, caught by the gate that
+holds each per-cell file equal to the merged library) and requires each to
 fail its gate on value on its own arc; DRC and LVS
 faults are planted in `cells/signoff.test`, a model-file edit in
 `pool/pool.test`.
@@ -375,8 +386,16 @@ faults are planted in `cells/signoff.test`, a model-file edit in
 Gates compare `|got - want| <= max(rel * |want|, abs)` with the classes of
 `spec/brief.tcl`; `check/widen.tcl` may widen a class with a measured reason,
 at most 2x (none is widened). A gate that fails on a figure UNMET.md lists
-(its first column names the gate) is reported and does not fail the tests;
-a listed row whose gate passes does. `tests/spec.test` compares the SDC, thresholds,
+(its first column names the gate) is reported and does not fail the tests
+while the figure stays where the row pins it: the column `pinned` holds the
+measured figure of the row's worst failing gate with a margin of at most a
+tenth of the gate's limit (`-9.25 % ± 0.5`, `-2.19 ps ± 0.2`;
+`check/unmet.tcl`), so a listed gate that gets worse, or moves at all
+beyond the margin, fails (`tests/faults.test` plants C2 divided by the full
+swing: the listed receiver slew moves and fails). A listed row whose gates
+pass fails too; a row of a cell or design that a run does not hold says
+"not in this run". Each per-cell Liberty file must equal its cell in the
+merged library, value for value (a gate of `write_models`). `tests/spec.test` compares the SDC, thresholds,
 derate, limits and corner-RC pairs in use with the spec.
 
 ## Settings
@@ -522,10 +541,19 @@ figures.
   the flag, two or three of its inputs rise together where OpenSTA times one
   input with the others already high; `cs_aoi22_1` rising is late by 5.1 %
   (up to 15 %): the table is its worst side state and the pins' capacitance
-  is read at the range's maximum. Min analysis reads the same worst-state
-  tables with the ranges' minimum caps: 3.6 to 32 % (13.5 % on average)
-  below the slowest state, a lower bound of that state only (best-state tables for early
-  analysis are not written).
+  is read at the range's maximum. Min analysis, gated within 10 % of the
+  fastest side state on both sides, is -12.0 to +20.9 % of it on `shift`
+  (mean +4.7 %; 17 of 36 paths fail, UNMET.md). Late (16 paths, +10.8 to
+  +20.9 %): every one is a `cs_aoi22_1` stage with a rising output, timed on
+  its slowest side state's table, the only one written, while its fastest
+  state is 19 to 32 % faster (best-state tables for early analysis are not
+  written; issue 16's state-dependent arcs are meant to close it). Early
+  (`a rise -> y4 rise`, -12.0 %; on `chain`, with one side state, the six
+  paths through net n1: -11.3 to -15.5 %, where max analysis is within
+  -2.7 %): min analysis reads each pin's capacitance range at its minimum,
+  the delay-equivalent cap under a drive-8 driver on the fastest input
+  (`cs_inv_1` A 1.88 fF rising against 2.25 fF written), which a pin driven
+  by a drive-1 gate does not see; issue 16 does not close this one.
 - The single `rise/fall_capacitance` of `cs_inv_8` holds behind a
   drive-matched driver (+3.6 / -1.0 %) but not behind a drive-1 inverter
   through 1 kOhm (-13.7 / -11.0 %, UNMET.md): that driver's 205 ps edge lets
