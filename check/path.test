@@ -6,9 +6,8 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # ngspice on the same netlist built from the extracted cell, within 10 %
 # (gate class path); planted Liberty faults fail on value; the gate gets
 # got = STA, want = ngspice, and fails just past 10 % on each side.
-# The Liberty has real tables: the flow's characterisation (receiver model
-# and capacitance ranges, max_capacitance, load_axis, nldm), cached by the
-# pool. With ranges written, OpenSTA's min analysis reads the smallest pin
+# The Liberty has real tables: the CI sample's characterisation of cs_inv_1
+# (receiver model and capacitance ranges, max_capacitance, load_axis, nldm). With ranges written, OpenSTA's min analysis reads the smallest pin
 # capacitance: min is gated as a lower bound (check::bound_gate).
 
 package require chargesheet::check
@@ -22,12 +21,12 @@ file mkdir $build
 set cases [::chargesheet::common::root tests cases]
 set chain [::chargesheet::common::root flow designs chain.v]
 set sdc [::chargesheet::common::root flow designs chain.sdc]
-set pex [::chargesheet::common::root samples cs_inv_1.pex.spice]
+# cs_inv_1's extracted netlist and characterisation: the test session's
+# main job on the CI sample (flow::sample_result).
+set ci [::chargesheet::flow::sample_result -corner tt]
+set pex [dict get $ci cells cs_inv_1 netlist]
 set netlists [dict create cs_inv_1 $pex]
-
-# The area is the writer sample's (timing does not read it).
-set char [dict get [::chargesheet::flow::characterise $kit \
-    [::chargesheet::cells::describe cs_inv_1] $pex 4.3792] char]
+set char [dict get $ci cells cs_inv_1 char]
 
 # write_lib tag char -- a Liberty of one cell in the build folder.
 proc write_lib {tag char} {

@@ -15,9 +15,10 @@ namespace eval ::chargesheet::check {}
 
 # ---------------------------------------------------------------- OpenSTA
 
-# sta_read liberty ?-verilog V -top T? ?-sdc S? ?-spef P? ?-sdf F? ?-build DIR?
-# -- OpenSTA reads the files (sta -exit; a netlist needs -top for
-# link_design; -sdf and -spef need the netlist).
+# sta_read liberty ?-more {LIB ...}? ?-verilog V -top T? ?-sdc S? ?-spef P?
+# ?-sdf F? ?-build DIR? -- OpenSTA reads the files (sta -exit; -more: more
+# Liberty files read after the first, in one session; a netlist needs -top
+# for link_design; -sdf and -spef need the netlist).
 # Result: dict {warnings N errors N rc N log TEXT} and, with -sdf, also
 #   {annotated N unannotated N unannotated_arcs {LINE ...}
 #    unannotated_checks N}
@@ -26,7 +27,7 @@ namespace eval ::chargesheet::check {}
 # counts, not the exit code, are the gate.
 proc ::chargesheet::check::sta_read {liberty args} {
     set a [::chargesheet::common::parse_key_args sta_read $args \
-        {-verilog -top -sdc -spef -sdf -build} {}]
+        {-more -verilog -top -sdc -spef -sdf -build} {}]
     set o [dict get $a opts]
     if {[llength [dict get $a rest]]} {
         return -code error "sta_read: unexpected arguments [dict get $a rest]"
@@ -43,6 +44,9 @@ proc ::chargesheet::check::sta_read {liberty args} {
         dict set o -build [::chargesheet::common::build check sta [file rootname [file tail $liberty]]]
     }
     set s "read_liberty [list [file normalize $liberty]]\n"
+    if {[dict exists $o -more]} {
+        foreach f [dict get $o -more] { append s "read_liberty [list [file normalize $f]]\n" }
+    }
     if {[dict exists $o -verilog]} {
         append s "read_verilog [list [file normalize [dict get $o -verilog]]]\n"
         append s "link_design [list [dict get $o -top]]\n"

@@ -17,8 +17,12 @@ namespace eval ::chargesheet::flow {
             options {
                 -cells       {value "cells to run, a Tcl list"}
                 -corner      {value "corner of the kit"}
+                -all         {flag "the whole library: every cell spec/brief.tcl names that has a\
+                                    description, at every corner of its `corners` (or at -corner),\
+                                    one main job per corner; not with -cells"}
                 -publish     {flag "copy the corner's samples and report into the repository\
-                                    (refused when a gate failed)"}
+                                    (refused when a gate failed; with -all, when one failed at any\
+                                    corner)"}
                 -publish_dir {value "where -publish copies to" "the repository"}
                 -quiet       {flag "no progress lines on stderr"}
                 -debug       {flag "show the Tcl stack of an error"}
@@ -121,23 +125,52 @@ proc ::chargesheet::flow::main {argv} {
     }
 }
 
-# cli_run opts -- `run`: the main job, its gate table, -publish.
+# cli_run opts -- `run`: the main job (one per corner with -all), its gate
+# table, -publish.
 proc ::chargesheet::flow::cli_run {o} {
     variable exit_codes
+    set jobs [run_jobs $o]
     if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
-    set args {}
-    foreach k {-cells -corner} { if {[dict exists $o $k]} { lappend args $k [dict get $o $k] } }
-    set r [run {*}$args]
-    set status [print_gates [dict get $r gates]]
+    set status [dict get $exit_codes ok]
+    set corners {}
+    foreach job $jobs {
+        set r [run {*}$job]
+        lappend corners [dict get $r corner]
+        set status [expr {max($status, [print_gates [dict get $r gates]])}]
+    }
     if {[dict get $o -publish]} {
         if {$status != 0} {
             throw {CHARGESHEET FAILED} "publish refused: this run's gates failed"
         }
         set pargs [expr {[dict exists $o -publish_dir] ? [list -dir [dict get $o -publish_dir]] : {}}]
-        set copied [publish [installed_result [dict get $r corner]] {*}$pargs]
-        puts "published [llength $copied] files"
+        set n 0
+        foreach corner $corners {
+            incr n [llength [publish [installed_result $corner] {*}$pargs]]
+        }
+        puts "published $n files"
     }
     return $status
+}
+
+# run_jobs opts -- the main jobs `run` makes of its options: a list of
+# flow::run argument lists. -all: every cell of all_cells at every corner of
+# spec_corners (or at -corner); a usage error with -cells, or when no cell
+# of the spec has a description.
+proc ::chargesheet::flow::run_jobs {o} {
+    if {![dict get $o -all]} {
+        set args {}
+        foreach k {-cells -corner} { if {[dict exists $o $k]} { lappend args $k [dict get $o $k] } }
+        return [list $args]
+    }
+    if {[dict exists $o -cells]} {
+        throw {CHARGESHEET USAGE} "chargesheet run: -all and -cells exclude each other (-all runs every cell of the spec)"
+    }
+    set cells [all_cells]
+    if {![llength $cells]} {
+        throw {CHARGESHEET USAGE} "chargesheet run -all: no cell of spec/brief.tcl has a description"
+    }
+    set corners [expr {[dict exists $o -corner] ? [list [dict get $o -corner]] : [spec_corners]}]
+    return [lmap c $corners { list -cells $cells -corner $c }]
 }
 
 # cli_report opts -- `report`: the corner's merged result.

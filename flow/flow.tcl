@@ -30,36 +30,62 @@ package provide chargesheet::flow 0.1
 namespace eval ::chargesheet::flow {
     variable library chargesheet_sky130a
     # The small designs every model is checked on (flow/designs, the
-    # project's own), each with the cells it needs; the main job takes the
-    # first whose cells the sample holds (design_for).
+    # project's own), each with the cells it uses; the main job takes the
+    # one whose cells are exactly the sample's, else generates a chain
+    # (design_for, chain.tcl).
     variable designs {
         shift {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}}
         chain {cells {cs_inv_1}}
     }
 }
 
-# design_for cells -- the first design of `designs` whose cells are all in
-# the sample: dict {top T verilog PATH sdc PATH}; an error naming the sample
-# if none fits.
-proc ::chargesheet::flow::design_for {cells} {
+# hand_design cells -- the hand-written design of `designs` whose cells are
+# exactly the sample's (in any order): dict {top T verilog PATH sdc PATH
+# generated 0}, or "" when none is.
+proc ::chargesheet::flow::hand_design {cells} {
     variable designs
     dict for {top d} $designs {
-        set missing [lmap c [dict get $d cells] { expr {$c in $cells ? [continue] : $c} }]
-        if {![llength $missing]} {
+        if {[lsort [dict get $d cells]] eq [lsort $cells]} {
             return [dict create top $top verilog [::chargesheet::common::root flow designs $top.v] \
-                sdc [::chargesheet::common::root flow designs $top.sdc]]
+                sdc [::chargesheet::common::root flow designs $top.sdc] generated 0]
         }
     }
-    return -code error "flow: no design in flow/designs fits the cells [join $cells {, }] (designs: [join [lmap {t d} $designs { string cat $t " needs " [join [dict get $d cells] {, }] }] {; }])"
+    return ""
 }
 
-# design_left made -- the design for the cells that came through sign-off
-# (design_for), or "" when none did; when some did but no design fits
-# them, "" and a failing gate naming them (the design stages do not run).
-proc ::chargesheet::flow::design_left {made} {
+# design_for cells ?-dir DIR? ?-kit KIT? -- the design the models of a
+# sample are checked on: the hand-written one of flow/designs that uses
+# exactly the sample's cells (hand_design), else a chain through every
+# cell generated into DIR (chain.tcl; default <build>/designs/<top>), with
+# its SDC in KIT's units (default: the default corner's kit). Result: dict
+# {top T verilog PATH sdc PATH generated 0|1}. An error naming the cell
+# that cannot be chained.
+proc ::chargesheet::flow::design_for {cells args} {
+    variable chain_top
+    set a [::chargesheet::common::parse_key_args flow::design_for $args {-dir -kit} {}]
+    set o [dict get $a opts]
+    if {![llength $cells]} { return -code error "flow::design_for: no cell given" }
+    set d [hand_design $cells]
+    if {$d ne ""} { return $d }
+    set dir [expr {[dict exists $o -dir] ? [dict get $o -dir] : [::chargesheet::common::build designs $chain_top]}]
+    set kit [expr {[dict exists $o -kit] ? [dict get $o -kit]
+        : [::chargesheet::kit::load -corner [dict get [defaults] -corner]]}]
+    set text [chain_verilog $cells]
+    file mkdir $dir
+    return [dict create top $chain_top \
+        verilog [::chargesheet::common::write_file [file join $dir $chain_top.v] $text] \
+        sdc [::chargesheet::common::write_file [file join $dir $chain_top.sdc] [chain_sdc $kit]] \
+        generated 1]
+}
+
+# design_left made kit dir -- the design for the cells that came through
+# sign-off (design_for, a generated one written into dir), or "" when none
+# did; when the design cannot be made for them, "" and a failing gate naming
+# them (the design stages do not run).
+proc ::chargesheet::flow::design_left {made kit dir} {
     if {![llength $made]} { return "" }
-    if {[catch {design_for $made} design]} {
-        ::chargesheet::check::count_gate "design: cells left after sign-off that a design of flow/designs fits" 0 1 $design
+    if {[catch {design_for $made -kit $kit -dir $dir} design]} {
+        ::chargesheet::check::count_gate "design: a design for the cells left after sign-off" 0 1 $design
         return ""
     }
     return $design
@@ -73,8 +99,8 @@ proc ::chargesheet::flow::defaults {} {
 }
 
 # prepare args -- the main job's options, checked before any tool runs:
-# dict {cells LIST corner C kit KIT design DESIGN}. Every description is
-# read and validated, the kit's corner loaded and a design chosen; any error
+# dict {cells LIST corner C kit KIT}. Every description is read and
+# validated, the kit's corner loaded and the design's cells checked; any error
 # here is the user's input (errorcode CHARGESHEET INPUT).
 proc ::chargesheet::flow::prepare {args} {
     try {
@@ -87,13 +113,15 @@ proc ::chargesheet::flow::prepare {args} {
         if {![llength $cells]} { return -code error "flow::run: -cells names no cell" }
         foreach name $cells { ::chargesheet::cells::describe $name }
         set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
-        set design [design_for $cells]
+        # The design is made after sign-off (design_left); a sample that
+        # cannot be chained is refused here.
+        if {[hand_design $cells] eq ""} { chain_verilog $cells }
     } trap {CHARGESHEET INPUT} {msg opts} {
         return -options $opts $msg
     } on error {msg opts} {
         return -code error -errorcode {CHARGESHEET INPUT} -errorinfo [dict get $opts -errorinfo] $msg
     }
-    return [dict create cells $cells corner [dict get $o -corner] kit $kit design $design]
+    return [dict create cells $cells corner [dict get $o -corner] kit $kit]
 }
 
 # run ?-cells LIST? ?-corner C? -- the main job, in a run folder of its own
@@ -155,7 +183,7 @@ proc ::chargesheet::flow::run_in {run p} {
     set result [dict create corner $corner kit [dict remove $kit header models] library $library \
         run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {}]
     set made [lmap c $chars { dict get $c name }]
-    set design [design_left $made]
+    set design [design_left $made $kit [file join $out design]]
     if {$design ne ""} {
         ::chargesheet::common::say "writing Liberty, Verilog and SDF; Yosys, OpenSTA and Icarus read them"
         set t [clock milliseconds]
@@ -184,15 +212,18 @@ proc ::chargesheet::flow::run_in {run p} {
 # write_models kit chars design out -- per-cell and merged Liberty (read
 # back for the checks), Verilog models, the design mapped by Yosys and its
 # SDF, each read by its tools (gates). Result: dict {files {...} written
-# LIB design TOP mapping {...} lib PATH netlist PATH}.
+# LIB design TOP design_from TEXT mapping {...}} (design_from: where the
+# design came from, flow/designs or the generator).
 proc ::chargesheet::flow::write_models {kit chars design out} {
     variable library
     set lc [dict get $kit header default_operating_conditions]
     set files [dict create]
     set texts {}
+    # Each per-cell file is a library of its own name, so that a tool reads
+    # several side by side (OpenSTA warns 1140 on a library name read twice).
     foreach ch $chars {
-        set text [::chargesheet::write::liberty [dict create name $library kit $kit cells [list $ch] \
-            char_config [::chargesheet::measure::char_config $kit]]]
+        set text [::chargesheet::write::liberty [dict create name [cell_library [dict get $ch name]] \
+            kit $kit cells [list $ch] char_config [::chargesheet::measure::char_config $kit]]]
         set f [::chargesheet::common::write_file [file join $out "[dict get $ch name]__$lc.lib"] $text]
         dict set files liberty [dict get $ch name] $f
         lappend texts $text
@@ -206,6 +237,13 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         ::chargesheet::check::count_gate "OpenSTA read_liberty [file tail $f]: warnings + errors" \
             [expr {[dict get $r warnings] + [dict get $r errors]}] 0
     }
+    set percell [dict values [dict get $files liberty]]
+    if {[llength $percell] > 1} {
+        set r [::chargesheet::check::sta_read [lindex $percell 0] -more [lrange $percell 1 end] \
+            -build [file join $out sta_cells]]
+        ::chargesheet::check::count_gate "OpenSTA read_liberty of the [llength $percell] per-cell files together: warnings + errors" \
+            [expr {[dict get $r warnings] + [dict get $r errors]}] 0
+    }
 
     # Verilog models, Yosys mapping, SDF; OpenSTA and Icarus read them.
     set top [dict get $design top]
@@ -216,6 +254,12 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         -build [file join $out yosys]]
     ::chargesheet::check::count_gate "Yosys maps $top onto $library: unmapped cells" \
         [dict get $map unmapped] 0
+    if {[dict get $design generated]} {
+        set stages [chain_mapping [dict get $map netlist] [lmap c $chars { dict get $c name }]]
+        set wrong [lmap s $stages { expr {[dict get $s got] eq [dict get $s want] ? [continue] : $s} }]
+        ::chargesheet::check::count_gate "Yosys maps $top: stages not on their own cell" [llength $wrong] 0 \
+            [join [lmap s $wrong { string cat "stage " [dict get $s stage] " ([dict get $s want]) became " [dict get $s got] }] "; "]
+    }
     dict set files mapped [dict get $map netlist]
     set sdf [::chargesheet::write::sdf $kit [dict get $map netlist] $top $lib \
         [dict get $design sdc] -build [file join $out sdf_sta]]
@@ -231,7 +275,16 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         -build [file join $out icarus]]
     ::chargesheet::check::count_gate "Icarus -gspecify path delays that differ from the SDF ([dict get $ic compared] paths)" \
         [dict get $ic mismatches] 0
-    return [dict create files $files written $written design $top mapping [dict remove $map log netlist]]
+    set from [expr {[dict get $design generated] ? "generated by flow/chain.tcl" : "flow/designs/$top.v"}]
+    return [dict create files $files written $written design $top design_from $from \
+        mapping [dict remove $map log netlist]]
+}
+
+# cell_library cell -- the library name of a cell's own Liberty file
+# (the merged library is `library`).
+proc ::chargesheet::flow::cell_library {cell} {
+    variable library
+    return ${library}_$cell
 }
 
 # checks result kit design out -- independent simulations of every written

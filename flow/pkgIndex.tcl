@@ -1,5 +1,7 @@
 package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir flow.tcl]
+    source [file join $dir chain.tcl]
+    source [file join $dir sample.tcl]
     source [file join $dir cell.tcl]
     source [file join $dir runs.tcl]
     source [file join $dir install.tcl]

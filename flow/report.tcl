@@ -123,7 +123,8 @@ proc ::chargesheet::flow::report {result args} {
 proc ::chargesheet::flow::design_lines {result} {
     set top [dict get $result design]
     set m [dict get $result mapping]
-    set L [list "## The design: $top (flow/designs/$top.v)" ""]
+    set from [expr {[dict exists $result design_from] ? [dict get $result design_from] : "flow/designs/$top.v"}]
+    set L [list "## The design: $top ($from)" ""]
     set ans [dict get $m abc_liberty]
     set said [join [lrange [dict get $ans messages] 0 3] "; "]
     lappend L "Mapped by Yosys onto [join [lmap {c n} [dict get $m cells] { string cat "$n $c" }] {, }]\

@@ -6,7 +6,8 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
-set result [::chargesheet::flow::run]
+# The test session's main job on the CI sample (cs_inv_1, cs_aoi22_1).
+set result [::chargesheet::flow::sample_result]
 set kit [::chargesheet::kit::load -corner [dict get $result corner]]
 set cell [::chargesheet::cells::describe cs_inv_1]
 set net [dict get $result cells cs_inv_1 netlist]

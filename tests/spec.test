@@ -8,6 +8,7 @@ package require chargesheet::kit
 package require chargesheet::check
 package require chargesheet::pool
 package require chargesheet::write
+package require chargesheet::flow
 
 set spec [source [::chargesheet::common::root spec brief.tcl]]
 
@@ -27,10 +28,11 @@ proc sdc_values {path} {
         input_delay [expr {$idel * $ts}] output_delay [expr {$odel * $ts}]]
 }
 
-test spec-sdc {the SDCs in use (the tests' chain, the main job's design) set the spec's transition, load and clock} -body {
+test spec-sdc {the SDCs in use (the hand-written designs, a generated chain's) set the spec's transition, load and clock} -body {
     set out {}
+    set gen [::chargesheet::flow::design_for {cs_inv_8} -dir [::chargesheet::common::build tests spec chain]]
     foreach f [list [::chargesheet::common::root flow designs chain.sdc] \
-            [::chargesheet::common::root flow designs shift.sdc]] {
+            [::chargesheet::common::root flow designs shift.sdc] [dict get $gen sdc]] {
         set got [sdc_values $f]
         dict for {k v} [dict get $spec sdc] {
             if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "[file tail $f] $k: [dict get $got $k] vs $v" }

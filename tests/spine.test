@@ -1,12 +1,14 @@
-# The spine: cs_inv_1 at tt from its Magic script to signed-off models. The
-# main job runs (cached by the pool) and every gate it records is a test;
-# the expected gates must all be there, so a stage cannot drop out quietly.
+# The spine: the CI sample (spec/brief.tcl ci_sample) at its corner from
+# each cell's Magic script to signed-off models. The main job's result is
+# the test session's (flow::sample_result: run once, from cold in CI) and
+# every gate it records is a test; the expected gates must all be there, so
+# a stage cannot drop out quietly.
 package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
-set rc [catch {::chargesheet::flow::run} result]
+set rc [catch {::chargesheet::flow::sample_result} result]
 
 test spine-runs {the main job runs to the end} -body {
     expr {$rc ? $result : "ok"}
@@ -32,6 +34,9 @@ if {!$rc} {
         } -result pass
     }
     foreach u $unmet {
+        # A row of a cell outside this sample is not this run's to check.
+        set rowcell [lindex [split [lindex $u 0]] 0]
+        if {![dict exists $result cells $rowcell] && ![catch {::chargesheet::cells::dir $rowcell}]} continue
         test unmet-[incr i] "UNMET.md row still unmet: [lindex $u 0]" -body {
             set failing [lmap g [dict get $result gates] {
                 expr {![dict get $g pass] && [string match [lindex $u 0] [dict get $g name]] ? 1 : [continue]}
@@ -78,6 +83,10 @@ if {!$rc} {
     lappend patterns "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib*" \
         "Yosys maps $top*" "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: warnings*" \
         "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: unannotated arcs" "Icarus -gspecify*" "path *"
+    if {[dict size [dict get $result cells]] > 1} {
+        lappend patterns "OpenSTA read_liberty of the [dict size [dict get $result cells]] per-cell files together*"
+    }
+    if {$top eq $::chargesheet::flow::chain_top} { lappend patterns "Yosys maps $top: stages not on their own cell" }
     foreach pattern $patterns {
         test present-[incr i] "gate present: $pattern" -body {
             expr {[llength [lsearch -all -glob [lmap g [dict get $result gates] { dict get $g name }] $pattern]] > 0}
@@ -104,7 +113,7 @@ if {!$rc} {
         ::chargesheet::write::diff_cells [lindex [dict get $old cells] 0] [lindex [dict get $fresh cells] 0] -rel 1e-4
     } -result {}
 
-    test sample-liberty {the committed samples (each cell, and the merged library) equal the Liberty written afresh} -body {
+    test sample-liberty {the committed samples of the sample's cells (each cell's file, and the cell in the merged library) equal the Liberty written afresh} -body {
         set out {}
         set files [dict get $result files liberty]
         dict set files merged [dict get $result files library]
@@ -112,8 +121,8 @@ if {!$rc} {
             set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]]
             set kept [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
                 [::chargesheet::common::root samples [file tail $f]]]]
-            foreach k [dict get $kept cells] f [dict get $fresh cells] {
-                set d [::chargesheet::write::diff_cells $k $f]
+            foreach c [dict get $fresh cells] {
+                set d [::chargesheet::write::diff_cells [::chargesheet::flow::written_cell $kept [dict get $c name]] $c]
                 if {$d ne ""} { lappend out "$name: $d" }
             }
         }
@@ -177,10 +186,19 @@ if {!$rc} {
         }
     } -result {0.0 50.0 50.0 80.0 50.0 100.0 20.0 50.0}
 
+    test percell-together {OpenSTA reads every per-cell Liberty of the run together with no warning (each its own library name)} -body {
+        set fs [dict values [dict get $result files liberty]]
+        set r [::chargesheet::check::sta_read [lindex $fs 0] -more [lrange $fs 1 end] \
+            -build [::chargesheet::common::build tests spine percell]]
+        list [expr {[llength $fs] == [dict size [dict get $result cells]]}] \
+            [lsort -unique [lmap f $fs { dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]] name }]] \
+            [dict get $r warnings] [dict get $r errors]
+    } -match glob -result {1 {chargesheet_sky130a_*} 0 0}
+
     # Last: a run of cs_inv_1 alone installs into the same corner.
-    test keep-other-cells {-cells cs_inv_1 updates cs_inv_1 in the corner's merged library and keeps the other cells' last results, value for value} -body {
-        set one [::chargesheet::flow::run -cells cs_inv_1]
-        set m [::chargesheet::flow::load]
+    test keep-other-cells {-cells cs_inv_1 updates cs_inv_1 in the corner's merged library and keeps the sample's other cells' last results, value for value} -body {
+        set one [::chargesheet::flow::run -cells cs_inv_1 -corner [dict get $result corner]]
+        set m [::chargesheet::flow::load -corner [dict get $result corner]]
         set merged [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $m files library]]]
         set full [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
         set diffs {}
@@ -189,11 +207,14 @@ if {!$rc} {
                 [::chargesheet::flow::written_cell $merged $name]]
             if {$d ne ""} { lappend diffs "$name: $d" }
         }
-        list [lsort [dict keys [dict get $m cells]]] [lsort [lmap c [dict get $merged cells] { dict get $c name }]] \
+        set others [lsearch -all -inline -not -exact [dict keys [dict get $result cells]] cs_inv_1]
+        list [expr {[lsort [dict keys [dict get $m cells]]] eq [lsort [lmap c [dict get $merged cells] { dict get $c name }]]}] \
+            [expr {[llength [lmap n [dict keys [dict get $result cells]] { expr {[dict exists $m cells $n] ? $n : [continue]} }]] == [dict size [dict get $result cells]]}] \
             [expr {[dict get $m cells cs_inv_1 run] eq [dict get $one run id]}] \
-            [lsort -unique [lmap n {cs_inv_8 cs_nand3_1 cs_aoi22_1} { expr {[dict get $m cells $n run] eq [dict get $result run id]} }]] \
+            [expr {[llength $others] > 0}] \
+            [lsort -unique [lmap n $others { expr {[dict get $m cells $n run] eq [dict get $result run id]} }]] \
             [dict get $m design] $diffs
-    } -result {{cs_aoi22_1 cs_inv_1 cs_inv_8 cs_nand3_1} {cs_aoi22_1 cs_inv_1 cs_inv_8 cs_nand3_1} 1 1 chain {}}
+    } -result {1 1 1 1 1 chain {}}
 }
 
 cleanupTests

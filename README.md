@@ -53,11 +53,17 @@ job pool runs ngspice as child processes on Tcl's event loop).
 
     tclsh bin/chargesheet --help
     tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
+    tclsh bin/chargesheet run -all ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet report ?-corner C? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
 (`-cells` the brief's default sample, `-corner tt`). Cells are named with
-`-cells`; a positional argument is refused. Exit status: **0** every gate
+`-cells`; a positional argument is refused. **`run -all`** is the whole
+library: every cell `spec/brief.tcl` names that has a description, at every
+corner of its `corners` (tt today; `-corner C` for one), one main job per
+corner; `run -all -publish` republishes `samples/` and `reports/` from every
+corner (refused when a gate failed at any of them). `-all` with `-cells` is
+a usage error (exit 2). Exit status: **0** every gate
 passes (or fails on a figure UNMET.md lists), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
@@ -72,8 +78,28 @@ log).
 - **Sign-off failures stop and show.** A cell whose layout fails DRC or LVS
   is stopped before extraction (whose tools would only crash on it and hide
   the cause); its failed gates are printed at once and in the gate table, and
-  the run goes on with the other cells (the design is the first of
-  `flow/designs` the remaining cells fit).
+  the run goes on with the other cells (the design is made for the
+  remaining cells: `flow::design_for`, below).
+- **Every cell can run alone** (`run -cells cs_inv_8`, any list). The design
+  the models are checked on is the hand-written one of `flow/designs/` that
+  uses exactly the sample's cells (`shift` for the four, `chain` for
+  `cs_inv_1`); for any other sample the main job generates one into the run
+  folder (`flow/chain.tcl`, top `sample_chain`, with its SDC of the spec's
+  `sdc` values): a chain through every cell in the sample's order, each
+  cell's first input driven by the stage before, its side inputs primary
+  inputs, so the whole-path check finds every sensitising state. Each stage
+  is RTL from the cell's Liberty function in a `keep_hierarchy` module that
+  Yosys maps alone (ABC on the genlib, as for `shift`), except where another
+  cell of the sample gives the same function, as it is or with inputs tied:
+  ABC maps by area and took the other cell (yosys 0.69: `cs_inv_8` beside
+  `cs_nand3_1` became `cs_nand3_1` with B and C at 1; beside `cs_inv_1`,
+  `cs_inv_1`), so that stage is an instance of its library cell, as `shift.v`
+  places `cs_inv_8`. A gate of the main job reads back the cell of every stage
+  (`flow/chain.test` maps each single cell and the CI sample with Yosys).
+- **Per-cell Liberty files** are libraries of their own name,
+  `chargesheet_sky130a_<cell>`, so that OpenSTA reads them together with no
+  warning (a gate of the main job); the merged library is
+  `chargesheet_sky130a`.
 - **Marked models.** A run in which a gate fails (one UNMET.md does not list)
   writes every model file with a header comment naming its failed gates
   (`/* FAILED GATES: ... */` in Liberty, `// FAILED GATES: ...` in Verilog
@@ -332,9 +358,10 @@ NAND, `tests/cases/measure/tnand2.spice`).
   every side state a table was taken over can occur in the design (a mux
   select and its complement would rule some out, and move two pins of one
   cell at once: OpenSTA was then up to 26 % late on the schematic cells).
-  The main job takes the first design of `flow/designs/` whose cells the
-  sample holds (`flow::design_for`): `shift` for the four cells,
-  `chain.v` (eight inverters) for `-cells cs_inv_1` and in the tests.
+  The main job takes the design of `flow/designs/` whose cells are exactly
+  the sample's (`flow::design_for`): `shift` for the four cells, `chain.v`
+  (eight inverters) for `-cells cs_inv_1` and in the tests; any other sample
+  gets a generated chain (the command line, above).
 - Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
   and every arc annotated. Yosys maps with no unmapped cell and `check
   -assert`. `abc -liberty` is tried first and ABC's answer is kept in the
@@ -562,3 +589,16 @@ skipped test as failed, and ends with `N passed, N failed`. Test inputs the
 project writes itself are in `tests/cases/`; files taken from elsewhere in
 `tests/fixtures/`. `.ci/run` runs the same command with an empty HOME, prints
 UNMET.md and the summary line.
+
+**The CI sample's main job runs once per test session.** `spec/brief.tcl`
+names the sample CI characterises from cold with every check (`ci_sample`:
+`cs_inv_1` and `cs_aoi22_1` at tt, one cell of each arc kind and each corner
+the library holds). `tests/all.tcl` runs its main job before the first test
+file that reads it, and hands the result to the test files
+(`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
+test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,
+`check/path.test`) takes it from `flow::sample_result`, which runs the job
+itself when a file runs alone. Cache keys are content-addressed, so a test
+that renders one of its decks again reuses the entry. The runner prints each
+file's wall time as it ends and a table of them, with the main job's, before
+the summary line.
