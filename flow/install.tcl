@@ -193,8 +193,10 @@ proc ::chargesheet::flow::install {result kit args} {
 
 # merged_cells prev cells -- the corner's cells after a run: the previous
 # result's in their order, each replaced by the run's where it has one, then
-# the run's new ones. A previous cell without its own gates (an older
-# result) takes them from the previous gates (gate_cell).
+# the run's new ones; the cells spec/brief.tcl names come first, in its
+# order (spec_cells), so the merged library's order does not depend on the
+# order the cells were run in. A previous cell without its own gates (an
+# older result) takes them from the previous gates (gate_cell).
 proc ::chargesheet::flow::merged_cells {prev cells} {
     set out [dict create]
     if {$prev ne ""} {
@@ -206,7 +208,11 @@ proc ::chargesheet::flow::merged_cells {prev cells} {
         }
     }
     dict for {name c} $cells { dict set out $name $c }
-    return $out
+    set ordered [dict create]
+    foreach name [spec_cells] {
+        if {[dict exists $out $name]} { dict set ordered $name [dict get $out $name] }
+    }
+    return [dict merge $ordered $out]
 }
 
 # remark kind path failed -- rewrite a model file with its failed gates
