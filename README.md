@@ -615,11 +615,12 @@ the summary line.
 from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
-- CI today, at most 30 min: the test command took 551 s (9.2 min; 957
-  tests), of which the CI sample's main job (`cs_inv_1`, `cs_aoi22_1` at tt,
-  cold) 249 s and 534 ngspice processes, the rest 302 s and 500 processes
-  (`tests/runs.test` 85 s, two cold runs in a build folder of their own;
-  `cells/signoff.test` 66 s; every other file under 20 s). Before the sample
+- CI today, at most 30 min: the test command took 551 and 562 s (two runs,
+  9.2 and 9.4 min; 957 tests), of which the CI sample's main job (`cs_inv_1`,
+  `cs_aoi22_1` at tt, cold) 249 and 243 s and 534 ngspice processes, the rest
+  about 310 s and 500 processes (`tests/runs.test` 85 to 95 s, two cold runs
+  in a build folder of their own; `cells/signoff.test` 67 s; every other
+  file at most 20 s). Before the sample
   it was 24.5 min, with the main job run twice on four cells.
 - One more sample cell at one corner: about 110 to 125 s and 224 ngspice
   processes (`cs_nand3_1` added to the CI sample, cold: 358 s against 250 s,
