@@ -43,6 +43,11 @@ inputs):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
+The whole library, every cell of the spec at every corner it holds, one main
+job per corner, republishing `samples/` and `reports/`:
+
+    tclsh bin/chargesheet run -all -publish
+
 Tests (ends with `N passed, N failed`, exit status 1 on any failure):
 
     tools/setup.sh && tclsh tests/all.tcl
@@ -69,11 +74,20 @@ job pool runs ngspice as child processes on Tcl's event loop).
 
     tclsh bin/chargesheet --help
     tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
+    tclsh bin/chargesheet run -all ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet report ?-corner C? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
 (`-cells` the brief's default sample, `-corner tt`). Cells are named with
-`-cells`; a positional argument is refused. Exit status: **0** every gate
+`-cells`; a positional argument is refused. **`run -all`** is the whole
+library: every cell `spec/brief.tcl` names that has a description, at every
+corner of its `corners` (tt today; `-corner C` for one), one main job per
+corner; `run -all -publish` republishes `samples/` and `reports/` from every
+corner (refused when a gate failed at any of them). `-all` with `-cells` is
+a usage error (exit 2). Today `run -all` is the four cells' main job at tt:
+418 to 528 s cold on 2 cores (Speed, below), 16 s warm; the pool runs
+`spec/brief.tcl`'s 2 workers, so 8 cores run it no faster until that is
+raised (not measured). Exit status: **0** every gate
 passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
@@ -88,8 +102,28 @@ log).
 - **Sign-off failures stop and show.** A cell whose layout fails DRC or LVS
   is stopped before extraction (whose tools would only crash on it and hide
   the cause); its failed gates are printed at once and in the gate table, and
-  the run goes on with the other cells (the design is the first of
-  `flow/designs` the remaining cells fit).
+  the run goes on with the other cells (the design is made for the
+  remaining cells: `flow::design_for`, below).
+- **Every cell can run alone** (`run -cells cs_inv_8`, any list). The design
+  the models are checked on is the hand-written one of `flow/designs/` that
+  uses exactly the sample's cells (`shift` for the four, `chain` for
+  `cs_inv_1`); for any other sample the main job generates one into the run
+  folder (`flow/chain.tcl`, top `sample_chain`, with its SDC of the spec's
+  `sdc` values): a chain through every cell in the sample's order, each
+  cell's first input driven by the stage before, its side inputs primary
+  inputs, so the whole-path check finds every sensitising state. Each stage
+  is RTL from the cell's Liberty function in a `keep_hierarchy` module that
+  Yosys maps alone (ABC on the genlib, as for `shift`), except where another
+  cell of the sample gives the same function, as it is or with inputs tied:
+  ABC maps by area and took the other cell (yosys 0.69: `cs_inv_8` beside
+  `cs_nand3_1` became `cs_nand3_1` with B and C at 1; beside `cs_inv_1`,
+  `cs_inv_1`), so that stage is an instance of its library cell, as `shift.v`
+  places `cs_inv_8`. A gate of the main job reads back the cell of every stage
+  (`flow/chain.test` maps each single cell and the CI sample with Yosys).
+- **Per-cell Liberty files** are libraries of their own name,
+  `chargesheet_sky130a_<cell>`, so that OpenSTA reads them together with no
+  warning (a gate of the main job); the merged library is
+  `chargesheet_sky130a`.
 - **Marked models.** A run in which a gate fails (one UNMET.md does not list
   within its pinned figure)
   writes every model file with a header comment naming its failed gates
@@ -147,7 +181,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
-| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`) and the reports (the full one `report.tcl`, `report_receiver.tcl`; the summary page `summary.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`; the summary page `summary.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once |
 
 ## The cells
@@ -356,9 +390,10 @@ NAND, `tests/cases/measure/tnand2.spice`).
   every side state a table was taken over can occur in the design (a mux
   select and its complement would rule some out, and move two pins of one
   cell at once: OpenSTA was then up to 26 % late on the schematic cells).
-  The main job takes the first design of `flow/designs/` whose cells the
-  sample holds (`flow::design_for`): `shift` for the four cells,
-  `chain.v` (eight inverters) for `-cells cs_inv_1` and in the tests.
+  The main job takes the design of `flow/designs/` whose cells are exactly
+  the sample's (`flow::design_for`): `shift` for the four cells, `chain.v`
+  (eight inverters) for `-cells cs_inv_1` and in the tests; any other sample
+  gets a generated chain (the command line, above).
 - Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
   and every arc annotated. Yosys maps with no unmapped cell and `check
   -assert`. `abc -liberty` is tried first and ABC's answer is kept in the
@@ -673,3 +708,47 @@ UNMET.md and the summary line.
 paragraph above to the ledger (`ledger` in spec/brief.tcl): one test per
 deliverable, named by its id, built or not as the project's files, tests and
 the main job's gates show.
+
+**The CI sample's main job runs once per test session.** `spec/brief.tcl`
+names the sample CI characterises from cold with every check (`ci_sample`:
+`cs_inv_1` and `cs_aoi22_1` at tt, one cell of each arc kind and each corner
+the library holds). `tests/all.tcl` runs its main job before the first test
+file that reads it, and hands the result to the test files
+(`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
+test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,
+`check/path.test`) takes it from `flow::sample_result`, which runs the job
+itself when a file runs alone. Cache keys are content-addressed, so a test
+that renders one of its decks again reuses the entry. The runner prints each
+file's wall time as it ends and a table of them, with the main job's, before
+the summary line.
+
+**CI budget** (2 cores, measured on this host with `taskset` on 2 cores,
+from a fresh clone with an empty build folder and HOME; the host's speed
+moves by 20 to 40 % within hours, so each figure is a range):
+
+- CI today, at most 30 min: the test command took 551 and 562 s (two runs,
+  9.2 and 9.4 min; 957 tests), of which the CI sample's main job (`cs_inv_1`,
+  `cs_aoi22_1` at tt, cold) 249 and 243 s and 534 ngspice processes, the rest
+  about 310 s and 500 processes (`tests/runs.test` 85 to 95 s, two cold runs
+  in a build folder of their own; `cells/signoff.test` 67 s; every other
+  file at most 20 s). Before the sample
+  it was 24.5 min, with the main job run twice on four cells.
+- One more sample cell at one corner: about 110 to 125 s and 224 ngspice
+  processes (`cs_nand3_1` added to the CI sample, cold: 358 s against 250 s,
+  and 328 s against 207 s, two pairs run back to back). The CI sample at one
+  more corner costs its main job again without sign-off (which no corner
+  changes): about 125 s per cell, the same figure per cell and corner.
+- A committed cell outside the sample is checked without characterisation
+  (OpenSTA reads it, header and provenance, Yosys maps it, a spot check of
+  two off-grid points per arc and edge against an independent deck): about
+  10 s per cell and corner (an estimate, to be replaced by the measured
+  figure of those tests: one deck of two points per arc and edge, at 0.4 to
+  0.5 s per ngspice process on 2 workers, plus an OpenSTA and a Yosys run).
+- The planned library, 10 cells x 3 corners committed, with a sample of one
+  cell per arc kind at each of the 3 corners (`cs_inv_1`, `cs_aoi22_1`, the
+  MUX2, the tri-state inverter and the latch: 15 cells x corners): 380 s for
+  the other tests (today's 302 s and a quarter more) + 15 x 125 s + 15 x 10 s
+  = 2,400 s, 40 min, under 45. The bound is (2,700 - 380 - 30 x 10) / (125 -
+  10) = 17 sampled cells x corners; a sample of 4 cells (12) leaves 6 min
+  more. A sequential or tri-state cell has more arcs than `cs_nand3_1`, so
+  its own cost is to be measured when it is built and this sum redone.
