@@ -95,13 +95,13 @@ proc ::chargesheet::flow::sample_session {} {
     return [dict create env $env seconds $seconds]
 }
 
-# spec_cells -- the cells spec/brief.tcl names (its samples), in order,
-# each once.
+# spec_cells -- the brief's own cells, in the ledger's order (spec/brief.tcl
+# `ledger`, the items of kind cell, ids cell.<name>): the order of the merged
+# library too.
 proc ::chargesheet::flow::spec_cells {} {
-    set spec [::chargesheet::check::spec]
     set out {}
-    foreach key {default_sample ci_sample} {
-        foreach c [dict get $spec $key cells] { if {$c ni $out} { lappend out $c } }
+    dict for {id item} [dict get [::chargesheet::check::spec] ledger] {
+        if {[dict get $item kind] eq "cell" && [regexp {^cell\.(.+)$} $id -> name]} { lappend out $name }
     }
     return $out
 }
