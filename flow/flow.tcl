@@ -163,7 +163,10 @@ proc ::chargesheet::flow::run_in {run p} {
     file mkdir $out
     # What this run's samples are made from (provenance.tcl), taken as it
     # starts: publish stamps a sample only if the repository holds it still.
-    set prov [run_inputs $corner [dict get $p cells] [dict get $p design]]
+    # (The design as the whole sample gives it; a design for fewer cells,
+    # after a sign-off failure, is no sample to publish.)
+    if {[catch {design_for [dict get $p cells] -kit $kit -dir [file join $out design]} d]} { set d "" }
+    set prov [run_inputs $corner [dict get $p cells] $d]
 
     # Cells side by side: one cell's sign-off overlaps the characterisation
     # of those before it (their decks keep the workers busy meanwhile).

@@ -263,7 +263,8 @@ proc ::chargesheet::flow::run_inputs {corner cells design} {
             netlist [dict get [inputs [dict create kind netlist cell $c]] sha256] \
             liberty [dict get [inputs [dict create kind liberty cell $c corner $corner]] sha256]]
     }
-    dict set out sdf [dict get [inputs [dict create kind sdf corner $corner cells $cells design $design]] sha256]
+    dict set out sdf [expr {$design eq "" ? ""
+        : [dict get [inputs [dict create kind sdf corner $corner cells $cells design $design]] sha256]}]
     return $out
 }
 
