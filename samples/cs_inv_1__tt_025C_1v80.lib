@@ -1,7 +1,8 @@
-/* chargesheet_sky130a: written by chargesheet (write/liberty.tcl).
-   Header copied from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, corner tt.
+/* chargesheet inputs sha256 e5062abcd8924c927d3c7bc99ddf106d0378acdd09d4ad041dbf40a547c79f7c */
+/* chargesheet_sky130a_cs_inv_1: written by chargesheet (write/liberty.tcl).
+   Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */
-library ("chargesheet_sky130a") {
+library ("chargesheet_sky130a_cs_inv_1") {
     technology ("cmos");
     delay_model : "table_lookup";
     bus_naming_style : "%s[%d]";

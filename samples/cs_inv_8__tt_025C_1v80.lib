@@ -1,7 +1,8 @@
-/* chargesheet_sky130a: written by chargesheet (write/liberty.tcl).
-   Header copied from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, corner tt.
+/* chargesheet inputs sha256 abe30dc600269ecbec821dafd84fa6b20409057ff57a0852c572bb52172030a2 */
+/* chargesheet_sky130a_cs_inv_8: written by chargesheet (write/liberty.tcl).
+   Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_8. */
-library ("chargesheet_sky130a") {
+library ("chargesheet_sky130a_cs_inv_8") {
     technology ("cmos");
     delay_model : "table_lookup";
     bus_naming_style : "%s[%d]";

@@ -1,7 +1,8 @@
-/* chargesheet_sky130a: written by chargesheet (write/liberty.tcl).
-   Header copied from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, corner tt.
+/* chargesheet inputs sha256 afd2fe3b2eb0f82f6884ede76b9b3c57de42467f86b1b797d9b274c13ee1ed7d */
+/* chargesheet_sky130a_cs_nand3_1: written by chargesheet (write/liberty.tcl).
+   Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_nand3_1. */
-library ("chargesheet_sky130a") {
+library ("chargesheet_sky130a_cs_nand3_1") {
     technology ("cmos");
     delay_model : "table_lookup";
     bus_naming_style : "%s[%d]";

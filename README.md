@@ -21,16 +21,16 @@ check's worst gate beside its limit, the Miller part per pin; Miller maps:
 [UNMET.md](UNMET.md).
 The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
 file per cell beside it. Of the brief's 55 deliverables (the ledger:
-`ledger` in spec/brief.tcl), 19 are built: these four cells, the tt corner,
-the merged Liberty, use case 1's AC and grounded-cap replay checks, read_sdf
-and Icarus = SDF at tt, and eight of the nine faults. Not built yet (36
-items, one row each in UNMET.md's second table): the MUX2 `cs_mux2_1`, the
-tri-state inverter `cs_einv_1` and the D latch `cs_dlxtp_1` (so no
-three_state and no latch group); the three calibration cells, extracted and
-plain, and the median bound against the kit's tables; the ss, ff, fs and sf
-corners; the specify and SDF samples (written and checked at tt by the main
-job, not committed) and SPEF; the error histograms; the three crosstalk
-cases; the variation sheets; the MUX2-select fault.
+`ledger` in spec/brief.tcl), 21 are built: these four cells, the tt corner,
+the merged Liberty, the Verilog specify models and the SDF at tt, use case
+1's AC and grounded-cap replay checks, read_sdf and Icarus = SDF at tt, and
+eight of the nine faults. Not built yet (34 items, one row each in UNMET.md's
+second table): the MUX2 `cs_mux2_1`, the tri-state inverter `cs_einv_1` and
+the D latch `cs_dlxtp_1` (so no three_state and no latch group); the three
+calibration cells, extracted and plain, and the median bound against the
+kit's tables; the ss, ff, fs and sf corners; specify and SDF at ss and ff,
+and SPEF; the error histograms; the three crosstalk cases; the variation
+sheets; the MUX2-select fault.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 

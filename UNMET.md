@@ -85,10 +85,8 @@ when the whole brief is built.
 | corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in kit/corners.tcl |
 | format.three_state | format | "three_state" in the merged Liberty | no tri-state cell |
 | format.latch | format | "the latch group" in the merged Liberty | no latch |
-| format.specify.tt | format | "Write specify blocks ... for the tt, ss and ff corners": the Verilog models at tt | written and run by Icarus in the main job, not committed in samples/ |
 | format.specify.ss | format | specify blocks at ss | not written (no ss library) |
 | format.specify.ff | format | specify blocks at ff | not written (no ff library) |
-| format.sdf.tt | format | "and SDF for the tt, ss and ff corners": SDF at tt | written and read by OpenSTA in the main job, not committed in samples/ |
 | format.sdf.ss | format | SDF at ss | not written |
 | format.sdf.ff | format | SDF at ff | not written |
 | format.spef | format | "OpenSTA reads every Liberty, SPEF and SDF file written" | no SPEF written |

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **492 gates: 0 failed, 17 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **497 gates: 0 failed, 34 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound; a one-sided gate counts its failing direction only), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -12,6 +12,7 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | A->Y cell_fall | 295.570 ps (ref 310.411 ps) | -4.78 % | ±15.521 ps | 0.96 | pass |
 | combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 3.0255 fF (ref 3.1499 fF) | -3.95 % | ±0.1575 fF | 0.79 | pass |
 | combinational | AC | 4 | A rise held C2 (Y=1 (ideal source)) | 2.2120 fF (ref 2.2105 fF) | +0.07 % | ±0.1105 fF | 0.01 | pass |
@@ -37,6 +38,7 @@ transition x load table, and lowest. Map: [miller_cs_inv_1.svg](miller_cs_inv_1.
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | A->Y cell_fall | 114.018 ps (ref 119.767 ps) | -4.80 % | ±5.988 ps | 0.96 | pass |
 | combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 25.3816 fF (ref 26.4869 fF) | -4.17 % | ±1.3243 fF | 0.83 | pass |
 | combinational | AC | 4 | A fall held C1 (Y=0 (ideal source)) | 18.1757 fF (ref 18.2134 fF) | -0.21 % | ±0.9107 fF | 0.04 | pass |
@@ -62,6 +64,7 @@ transition x load table, and lowest. Map: [miller_cs_inv_8.svg](miller_cs_inv_8.
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 12 | A->Y cell_rise | 406.439 ps (ref 423.674 ps) | -4.07 % | ±21.184 ps | 0.81 | pass |
 | combinational | receiver tables | 12 | A->Y receiver_capacitance2_rise | 2.9596 fF (ref 3.1327 fF) | -5.52 % | ±0.1566 fF | 1.10 | listed 1 |
 | combinational | AC | 36 | B fall held C2 (A=0 C=0) | 2.6641 fF (ref 2.4923 fF) | +6.89 % | ±0.2492 fF | 0.69 | pass |
@@ -91,6 +94,7 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1.svg](miller_cs_nand
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 16 | B1->Y cell_fall | 399.891 ps (ref 418.306 ps) | -4.40 % | ±20.915 ps | 0.88 | pass |
 | combinational | receiver tables | 16 | A1->Y receiver_capacitance2_rise | 2.9252 fF (ref 3.1096 fF) | -5.93 % | ±0.1555 fF | 1.19 | listed 1 |
 | combinational | AC | 80 | A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
@@ -117,12 +121,12 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1.svg](miller_cs_aoi2
 ## Library and design (shift)
 
 - Whole paths, max analysis: 36 paths, mean signed error +0.05 %, worst -8.87 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error -13.45 %, worst -32.12 % (c rise -> y4 rise).
+- Whole paths, min analysis: 36 paths, mean signed error +4.75 %, worst +20.95 % (f fall -> y1 fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
-| tools | 6 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 7 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | path shift f fall -> y4 fall (max) | 307.690 ps (ref 337.638 ps) | -8.87 % | ±33.764 ps | 0.89 | pass |
-| whole paths min | 36 | path shift d fall -> y4 fall (min) | 267.402 ps (ref 277.386 ps) | -3.60 % | at most +27.739 ps | -0.36 | pass |
+| whole paths min | 36 | path shift f fall -> y1 fall (min) | 192.636 ps (ref 159.275 ps) | +20.95 % | ±15.927 ps | 2.09 | listed 17 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
