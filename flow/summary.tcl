@@ -67,17 +67,19 @@ proc ::chargesheet::flow::gate_use {g} {
     return [expr {abs($e) / double([dict get $g bound])}]
 }
 
-# summary_row kind check gates unmet cell -- the Markdown row of one check: its
-# gate count, the worst gate (largest gate_use) with its figure, error and
-# bound, and pass, listed (failing, every one listed in UNMET.md) or FAIL.
+# summary_row kind check gates failed cell -- the Markdown row of one check:
+# its gate count, the worst gate (largest gate_use) with its figure, error
+# and bound, and pass, listed (failing, every one listed in UNMET.md within
+# its pin) or FAIL. failed: the names of the run's failed gates (the judge's,
+# failed_gates), as dict keys.
 # cell: the gates' cell, whose name the worst gate's is shown without.
-proc ::chargesheet::flow::summary_row {kind check gates unmet cell} {
+proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     set worst ""
     foreach g $gates {
         if {$worst eq "" || [gate_use $g] > [gate_use $worst]} { set worst $g }
     }
     set failing [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
-    set listed [llength [lmap g $failing { expr {[::chargesheet::check::unmet_row $g $unmet] ne "" ? 1 : [continue]} }]]
+    set listed [llength [lmap g $failing { expr {[dict exists $failed [dict get $g name]] ? [continue] : 1} }]]
     set nfail [expr {[llength $failing] - $listed}]
     set result [expr {$nfail ? "**FAIL** $nfail[expr {$listed ? ", listed $listed" : ""}]"
         : ($listed ? "listed $listed" : "pass")}]
@@ -104,10 +106,10 @@ proc ::chargesheet::flow::summary_row {kind check gates unmet cell} {
     return [expr {$kind eq "" ? $row : "| $kind $row"}]
 }
 
-# summary_table gates cell char unmet -- the rows of one cell's gates (cell
+# summary_table gates cell char failed -- the rows of one cell's gates (cell
 # "": the run's own, which have no arc kind), keyed by arc kind ("cell"
 # first) and check kind.
-proc ::chargesheet::flow::summary_table {gates cell char unmet} {
+proc ::chargesheet::flow::summary_table {gates cell char failed} {
     variable check_kinds
     set groups [dict create]
     foreach g $gates {
@@ -129,7 +131,7 @@ proc ::chargesheet::flow::summary_table {gates cell char unmet} {
         "|---|---|---|---|---|---|---|---|"]
     if {$cell ne ""} { set L [lmap l $L p {"| arc kind " "|---"} { string cat $p $l }] }
     foreach k $keys {
-        lappend L [summary_row [lindex $k 0] [lindex $k 1] [dict get $groups $k] $unmet $cell]
+        lappend L [summary_row [lindex $k 0] [lindex $k 1] [dict get $groups $k] $failed $cell]
     }
     return $L
 }
@@ -189,7 +191,9 @@ proc ::chargesheet::flow::summary {result args} {
     set cells [dict get $result cells]
     set gates [dict get $result gates]
     set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
-    set failed [llength [failed_gates $gates $unmet]]
+    set failedset [dict create]
+    foreach g [failed_gates $gates $unmet] { dict set failedset [dict get $g name] 1 }
+    set failed [dict size $failedset]
     set L {}
     lappend L "# chargesheet at $corner ([dict get $k library_name]): summary" ""
     lappend L "VDD [dict get $k vdd] V, [dict get $k temperature] C, RC [dict get $k rc]; cells\
@@ -217,7 +221,7 @@ proc ::chargesheet::flow::summary {result args} {
             lappend L "**Stopped before extraction: [dict get $c stopped].**" ""
         }
         if {[llength [dict get $own $name]]} {
-            lappend L {*}[summary_table [dict get $own $name] $name $char $unmet] ""
+            lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""
         }
         if {[dict exists $c receiver]} {
             lappend L "Miller part (switching - held) as a share of the switching C1 and C2: largest over the" \
@@ -236,7 +240,7 @@ proc ::chargesheet::flow::summary {result args} {
                 $an [dict get $sm paths] [expr {100 * [dict get $sm mean_err]}] \
                 [expr {100 * [dict get $sm worst_err]}] [dict get $sm worst]]
         }
-        lappend L "" {*}[summary_table [dict get $own ""] "" {} $unmet] ""
+        lappend L "" {*}[summary_table [dict get $own ""] "" {} $failedset] ""
     }
     lappend L "Speed: \[speed.md\](speed.md). Not yet met or not yet built: \[UNMET.md\](../UNMET.md)." ""
     return [join $L \n]

@@ -106,7 +106,7 @@ test summary-use-1 {a gate's error relative to its bound: two-sided |err|/bound,
 } -result {2.00 2.00 -2.00 2.00 0.00 Inf}
 
 test summary-1 {per cell, arc kind and check: the worst gate beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
-    set unmet [list [list {tcell_1 A rise receiver replay*} "| row |"]]
+    set unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]
     set t [::chargesheet::flow::summary [result] -unmet $unmet]
     set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
     join $rows \n
@@ -126,7 +126,7 @@ test summary-1 {per cell, arc kind and check: the worst gate beside its bound, p
 | whole paths min | 1 | path chain a rise -> y1 rise (min) | 80.000 ps (ref 100.000 ps) | -20.00 % | at most +10.000 ps | -2.00 | pass |}
 
 test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
-    set t [::chargesheet::flow::summary [result] -unmet [list [list {tcell_1 A rise receiver replay*} "| row |"]]]
+    set t [::chargesheet::flow::summary [result] -unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
     list [string match "# chargesheet at tt (kit__tt_025C_1v80): summary*" $t] \
         [regexp {\*\*10 gates: 2 failed, 1 failing on a figure \[UNMET.md\]\(../UNMET.md\) lists.\*\*} $t] \
         [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1.svg\]\(miller_tcell_1.svg\)} $t] \
