@@ -72,10 +72,11 @@ test flow-all-3 {-all with -cells is a usage error: exit 2, one line naming both
     list $rc [string map {"\nchild process exited abnormally" ""} $out]
 } -result {2 {chargesheet run: -all and -cells exclude each other (-all runs every cell of the spec)}}
 
-test flow-all-4 {all_cells: the cells the spec names that have a description, a named cell without one left out} -body {
+test flow-all-4 {all_cells: the ledger's own cells that have a description, in its order, a cell without one left out} -body {
     set spec [::chargesheet::check::spec]
     set saved $::chargesheet::check::spec
-    dict set spec default_sample cells {cs_inv_1 cs_mux2_1 cs_aoi22_1}
+    dict set spec ledger [dict create cell.cs_inv_1 {kind cell} format.spef {kind format} \
+        cell.cs_mux2_1 {kind cell} calib.o21ai_2.plain {kind calibration} cell.cs_aoi22_1 {kind cell}]
     set ::chargesheet::check::spec $spec
     set r [list [::chargesheet::flow::spec_cells] [::chargesheet::flow::all_cells]]
     set ::chargesheet::check::spec $saved
