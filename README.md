@@ -598,7 +598,10 @@ figures.
   +20.9 %): every one is a `cs_aoi22_1` stage with a rising output, timed on
   its slowest side state's table, the only one written, while its fastest
   state is 19 to 32 % faster (best-state tables for early analysis are not
-  written; issue 16's state-dependent arcs are meant to close it). Early
+  written; issue 16's state-dependent arcs are meant to close it). The
+  CI sample's generated chain (`cs_inv_1` into `cs_aoi22_1`) shows the
+  same: max analysis within -0.8 %, min late by +11.2 to +41.8 % on 6 of 8
+  paths, each through the AOI22 (UNMET.md). Early
   (`a rise -> y4 rise`, -12.0 %; on `chain`, with one side state, the six
   paths through net n1: -11.3 to -15.5 %, where max analysis is within
   -2.7 %): min analysis reads each pin's capacitance range at its minimum,

@@ -42,6 +42,12 @@ A row of a cell or design that a run does not hold (CI runs the
 | `path shift a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.99 % (161.2 ps, fastest state 183.2 ps; max analysis -0.60 % of the slowest); y1 rise -5.23 % passes | -11.99 % ± 1 | Early: min analysis reads each pin's capacitance range at its minimum, as the `chain` rows below show with one side state. |
 | `path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
 | `path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
+| `path sample_chain a rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y rise +26.63 % (OpenSTA 161.1 ps, fastest state 127.3 ps); max analysis on the same runs -0.33 % | +26.63 % ± 1 | The CI sample's generated chain (`a` -> `cs_inv_1` -> `cs_aoi22_1` A1, the AOI22's other inputs primary inputs `s2_*`). As on `shift`: every late path ends in the `cs_aoi22_1` stage with a rising output, timed on its slowest side state's table, the only one written; its fastest state is up to 30 % faster (best-state tables for early analysis are not written; issue 16's state-dependent arcs are meant to close it). Max analysis on these paths is within -0.8 %. |
+| `path sample_chain s2_a2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_a2 fall -> y rise +41.80 % (128.6 ps, fastest 90.7 ps) | +41.80 % ± 1 | As above. |
+| `path sample_chain s2_b1 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 rise -> y fall +11.19 % (89.9 ps, fastest 80.8 ps) | +11.19 % ± 1 | As above; a falling output, 11 % late. |
+| `path sample_chain s2_b1 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 fall -> y rise +27.72 % (168.6 ps, fastest 132.0 ps) | +27.72 % ± 1 | As above. |
+| `path sample_chain s2_b2 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 rise -> y fall +11.67 % (85.7 ps, fastest 76.7 ps) | +11.67 % ± 1 | As the `s2_b1 rise` row. |
+| `path sample_chain s2_b2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 fall -> y rise +30.56 % (160.7 ps, fastest 123.1 ps) | +30.56 % ± 1 | As above. |
 
 ## Speed targets not met
 
