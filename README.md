@@ -729,13 +729,14 @@ the summary line.
 from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
-- CI today, at most 30 min: the test command took 551 and 562 s (two runs,
-  9.2 and 9.4 min; 957 tests), of which the CI sample's main job (`cs_inv_1`,
-  `cs_aoi22_1` at tt, cold) 249 and 243 s and 534 ngspice processes, the rest
-  about 310 s and 500 processes (`tests/runs.test` 85 to 95 s, two cold runs
-  in a build folder of their own; `cells/signoff.test` 67 s; every other
-  file at most 20 s). Before the sample
-  it was 24.5 min, with the main job run twice on four cells.
+- CI today, at most 30 min: the test command took 584 s (9.7 min, 1,116
+  tests, issue 14's merged code; 551 and 562 s on the branch before the
+  ledger, provenance and report tests), of which the CI sample's main job
+  (`cs_inv_1`, `cs_aoi22_1` at tt, cold) 252 s and 534 ngspice processes,
+  the rest 331 s (`tests/runs.test` 93 s, two cold runs in a build folder of
+  their own; `cells/signoff.test` 56 s; every other file at most 17 s).
+  Before the sample it was 24.5 min when issue 14 was filed (12.1 min after
+  issue 13), with the main job run twice on four cells.
 - One more sample cell at one corner: about 110 to 125 s and 224 ngspice
   processes (`cs_nand3_1` added to the CI sample, cold: 358 s against 250 s,
   and 328 s against 207 s, two pairs run back to back). The CI sample at one
@@ -743,10 +744,11 @@ moves by 20 to 40 % within hours, so each figure is a range):
   changes): about 125 s per cell, the same figure per cell and corner.
 - A committed cell outside the sample is checked without characterisation
   (OpenSTA reads it, header and provenance, Yosys maps it, a spot check of
-  two off-grid points per arc and edge against an independent deck): about
-  10 s per cell and corner (an estimate, to be replaced by the measured
-  figure of those tests: one deck of two points per arc and edge, at 0.4 to
-  0.5 s per ngspice process on 2 workers, plus an OpenSTA and a Yosys run).
+  two off-grid points per arc and edge against an independent deck):
+  `tests/samples.test` took 5 s for `cs_inv_8` and `cs_nand3_1` at tt, cold
+  (2 and 6 decks): 2.5 s per cell and corner. The budget below counts 10 s,
+  4x that, for the cells with more arcs (MUX2, tri-state, latch) until they
+  are measured.
 - The planned library, 10 cells x 3 corners committed, with a sample of one
   cell per arc kind at each of the 3 corners (`cs_inv_1`, `cs_aoi22_1`, the
   MUX2, the tri-state inverter and the latch: 15 cells x corners): 380 s for
