@@ -36,21 +36,14 @@ namespace eval ::samples_test {
     puts "samples outside the CI sample: [join [lmap o $outside { string cat [lindex $o 0] " at " [lindex $o 1] }] {, }]"
 }
 
-# design_of cell corner -- {design liberty what}: the small design Yosys maps
-# with the cell's sample. flow::design_for [list CELL] (a design for any
-# single cell: helper "ci"); until it has one for this cell, flow/designs'
-# design for the corner's merged library, mapped onto the merged sample.
+# design_of cell corner file -- {design liberty what}: the small design Yosys
+# maps with the cell's own sample (flow::design_for: a chain of the cell
+# alone, generated into this test's build folder).
 proc ::samples_test::design_of {cell corner file} {
-    variable dir
-    if {![catch {::chargesheet::flow::design_for [list $cell]} d]} {
-        return [list $d $file "[dict get $d top] onto [file tail $file]"]
-    }
-    # TEMPORARY (until design_for fits every single cell): the merged sample.
-    if {![string match "flow: no design in flow/designs fits*" $d]} { return -code error $d }
-    set lc [dict get [::chargesheet::kit::corners] $corner liberty]
-    set lib [file join $dir chargesheet_sky130a__$lc.lib]
-    set d [::chargesheet::flow::design_for [dict get [::chargesheet::flow::sample_of $lib] cells]]
-    return [list $d $lib "[dict get $d top] onto [file tail $lib] (no design for $cell alone yet)"]
+    set kit [::chargesheet::kit::load -corner $corner]
+    set d [::chargesheet::flow::design_for [list $cell] -kit $kit \
+        -dir [::chargesheet::common::build tests samples design $cell]]
+    return [list $d $file "[dict get $d top] onto [file tail $file]"]
 }
 
 # spot cell corner file -- the spot check of a sample: arc_points with
