@@ -44,7 +44,8 @@ inputs):
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
 The whole library, every cell of the spec at every corner it holds, one main
-job per corner, republishing `samples/` and `reports/`:
+job per corner, republishing `samples/` and `reports/` (cold: 570 s on 2
+cores, 563 s on 8; the pool's two workers set the pace):
 
     tclsh bin/chargesheet run -all -publish
 
@@ -84,10 +85,11 @@ library: every cell `spec/brief.tcl` names that has a description, at every
 corner of its `corners` (tt today; `-corner C` for one), one main job per
 corner; `run -all -publish` republishes `samples/` and `reports/` from every
 corner (refused when a gate failed at any of them). `-all` with `-cells` is
-a usage error (exit 2). Today `run -all` is the four cells' main job at tt:
-418 to 528 s cold on 2 cores (Speed, below), 16 s warm; the pool runs
-`spec/brief.tcl`'s 2 workers, so 8 cores run it no faster until that is
-raised (not measured). Exit status: **0** every gate
+a usage error (exit 2). Today `run -all` is the four cells' main job at tt,
+cold: 570 s on 2 cores and 563 s on 8 (`taskset`, run one after the other
+in the same hour, empty build folders; 418 to 528 s on 2 cores in other
+hours, Speed below), 16 s warm. The pool runs the brief's two workers
+(`spec/brief.tcl` `pool`), so 8 cores run it no faster. Exit status: **0** every gate
 passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
