@@ -731,12 +731,12 @@ the summary line.
 from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
-- CI today, at most 30 min: the test command took 584 s (9.7 min, 1,116
-  tests, issue 14's merged code; 551 and 562 s on the branch before the
-  ledger, provenance and report tests), of which the CI sample's main job
-  (`cs_inv_1`, `cs_aoi22_1` at tt, cold) 252 s and 534 ngspice processes,
-  the rest 331 s (`tests/runs.test` 93 s, two cold runs in a build folder of
-  their own; `cells/signoff.test` 56 s; every other file at most 17 s).
+- CI today, at most 30 min: `.ci/run` on a clean clone took 664 s (11.1
+  min, 1,122 tests; 584 s in a faster half hour), of which the CI sample's
+  main job (`cs_inv_1`, `cs_aoi22_1` at tt, cold) 291 s (252 s) and 534
+  ngspice processes, the rest 373 s (`tests/runs.test` 98 s, two cold runs
+  in a build folder of their own; `cells/signoff.test` 72 s, sign-off of
+  planted faults; every other file at most 21 s).
   Before the sample it was 24.5 min when issue 14 was filed (12.1 min after
   issue 13), with the main job run twice on four cells.
 - One more sample cell at one corner: about 110 to 125 s and 224 ngspice
