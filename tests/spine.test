@@ -220,6 +220,19 @@ if {!$rc} {
             [dict get $r warnings] [dict get $r errors]
     } -match glob -result {1 {chargesheet_sky130a_*} 0 0}
 
+    test percell-together-planted {planted: two per-cell files under one library name give OpenSTA's warning, so the gate above can fail} -body {
+        set dir [::chargesheet::common::build tests spine percell_planted]
+        file mkdir $dir
+        set fs {}
+        foreach f [dict values [dict get $result files liberty]] {
+            set text [::chargesheet::common::read_file $f]
+            regsub {library \("[^"]+"\)} $text {library ("chargesheet_sky130a")} text
+            lappend fs [::chargesheet::common::write_file [file join $dir [file tail $f]] $text]
+        }
+        set r [::chargesheet::check::sta_read [lindex $fs 0] -more [lrange $fs 1 end] -build [file join $dir sta]]
+        expr {[dict get $r warnings] + [dict get $r errors] > 0}
+    } -result 1
+
     # Last: a run of cs_inv_1 alone installs into the same corner.
     test keep-other-cells {-cells cs_inv_1 updates cs_inv_1 in the corner's merged library and keeps the sample's other cells' last results, value for value} -body {
         set one [::chargesheet::flow::run -cells cs_inv_1 -corner [dict get $result corner]]
