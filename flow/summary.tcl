@@ -21,6 +21,7 @@ namespace eval ::chargesheet::flow {
         range             {capacitance_range}
         max_capacitance   {max_capacitance:}
         timing_sense      {timing_sense}
+        "per-cell = merged" {^Liberty \S+ equals its cell in }
         tools             {^(OpenSTA|Yosys|Icarus) }
         "whole paths max" {^path .*\(max\)}
         "whole paths min" {^path .*\(min\)}

@@ -11,8 +11,8 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | A->Y cell_fall | 295.570 ps (ref 310.411 ps) | -4.78 % | ±15.521 ps | 0.96 | pass |
 | combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 3.0255 fF (ref 3.1499 fF) | -3.95 % | ±0.1575 fF | 0.79 | pass |
 | combinational | AC | 4 | A rise held C2 (Y=1 (ideal source)) | 2.2120 fF (ref 2.2105 fF) | +0.07 % | ±0.1105 fF | 0.01 | pass |
@@ -37,8 +37,8 @@ transition x load table, and lowest. Map: [miller_cs_inv_1.svg](miller_cs_inv_1.
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | A->Y cell_fall | 114.018 ps (ref 119.767 ps) | -4.80 % | ±5.988 ps | 0.96 | pass |
 | combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 25.3816 fF (ref 26.4869 fF) | -4.17 % | ±1.3243 fF | 0.83 | pass |
 | combinational | AC | 4 | A fall held C1 (Y=0 (ideal source)) | 18.1757 fF (ref 18.2134 fF) | -0.21 % | ±0.9107 fF | 0.04 | pass |
@@ -63,8 +63,8 @@ transition x load table, and lowest. Map: [miller_cs_inv_8.svg](miller_cs_inv_8.
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 12 | A->Y cell_rise | 406.439 ps (ref 423.674 ps) | -4.07 % | ±21.184 ps | 0.81 | pass |
 | combinational | receiver tables | 12 | A->Y receiver_capacitance2_rise | 2.9596 fF (ref 3.1327 fF) | -5.52 % | ±0.1566 fF | 1.10 | listed 1 |
 | combinational | AC | 36 | B fall held C2 (A=0 C=0) | 2.6641 fF (ref 2.4923 fF) | +6.89 % | ±0.2492 fF | 0.69 | pass |
@@ -93,8 +93,8 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1.svg](miller_cs_nand
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 16 | B1->Y cell_fall | 399.891 ps (ref 418.306 ps) | -4.40 % | ±20.915 ps | 0.88 | pass |
 | combinational | receiver tables | 16 | A1->Y receiver_capacitance2_rise | 2.9252 fF (ref 3.1096 fF) | -5.93 % | ±0.1555 fF | 1.19 | listed 1 |
 | combinational | AC | 80 | A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
