@@ -220,7 +220,7 @@ proc ::chargesheet::flow::publish {result args} {
         return -code error -errorcode {CHARGESHEET FAILED} "publish refused: made from other inputs than the\
             repository holds now: [join [dict get $lines stale] {; }]. Run `[republish_command]`"
     }
-    set lc [dict get [::chargesheet::kit::corners] [dict get $result corner] liberty]
+    set lc [corner_lc $result]
     set samples [file join $root samples]
     set copied {}
     file mkdir $samples [file join $root reports]

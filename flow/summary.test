@@ -134,9 +134,9 @@ test summary-2 {the page's head: corner, kit corner, the gate counts and where t
         [string first [::chargesheet::common::root] $t]
 } -result {1 1 1 1 1 -1}
 
-test summary-lc-1 {the corner label of a result is spec/brief.tcl's; an unknown corner is an error naming it} -body {
+test summary-lc-1 {the corner label of a result is the corner table's; an unknown corner is an error naming it} -body {
     list [::chargesheet::flow::corner_lc [dict create corner tt]] \
-        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in spec/brief.tcl's corners*" $e]
+        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table kit/corners.tcl*" $e]
 } -result {tt_025C_1v80 1 1}
 
 test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, no spine.md} -body {

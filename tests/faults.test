@@ -371,4 +371,18 @@ test fault-per-cell-loads {the per-cell file's load axes written 10 % off (a wri
         [dict get $ok pass]
 } -result {1 0 1 1 1}
 
+test per-cell-limit {the per-cell gate's limit (write::diff_cells, relative 1e-6): one table value of the per-cell file moved by 0.9e-6 either way passes, by 1.1e-6 either way fails} -body {
+    set f [dict get $result files liberty cs_inv_1]
+    set text [::chargesheet::common::read_file $f]
+    regexp -indices {values \("([0-9.eE+-]+)} $text -> span
+    set v [string range $text {*}$span]
+    set out {}
+    foreach k {0.9e-6 -0.9e-6 1.1e-6 -1.1e-6} {
+        set moved [string replace $text {*}$span [format %.12g [expr {$v * (1 + $k)}]]]
+        set copy [::chargesheet::common::write_file [file join $fdir limit [file tail $f]] $moved]
+        lappend out [dict get [::chargesheet::check::same_cells_gate $copy [dict get $result files library]] pass]
+    }
+    set out
+} -result {1 1 0 0}
+
 cleanupTests
