@@ -127,30 +127,6 @@ proc ::chargesheet::check::order_gates {from} {
     return
 }
 
-# bound_gate name class got want side ?note? -- a one-sided gate for a
-# figure that is a bound, not an estimate: side at_most passes when got <=
-# want + bound (an early arrival must not be later than the reference),
-# at_least when got >= want - bound. The bound is the class's, as in
-# compare; the result and log entry are compare's plus name, class, note
-# and side.
-proc ::chargesheet::check::bound_gate {name class got want side {note ""}} {
-    variable log
-    set r [compare $got $want [limit $class]]
-    set err [dict get $r err]
-    switch -- $side {
-        at_most  { set pass [expr {$err <= [dict get $r bound]}] }
-        at_least { set pass [expr {-$err <= [dict get $r bound]}] }
-        default  { return -code error "bound_gate $name: side must be at_most or at_least, not $side" }
-    }
-    dict set r pass $pass
-    dict set r name $name
-    dict set r class $class
-    dict set r note $note
-    dict set r side $side
-    record $r
-    return $r
-}
-
 # range_nearest lo hi x -- the point of the written range [lo, hi] nearest
 # to x (x itself when inside). A range gate compares it, as got, with x, as
 # want: a value inside the range scores 0, one outside by its distance.

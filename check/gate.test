@@ -64,35 +64,6 @@ test gate-path-relative {path gate (relative only), both sides} -body {
     ::gt::run path 500e-12
 } -result {}
 
-# A bound gate (one-sided): just past the bound on its constrained side
-# fails, just inside passes, and any distance on the free side passes.
-test bound-gate-at-most {at_most: got may be early by any amount, late by at most the bound (both kinds)} -body {
-    set out {}
-    foreach want {500e-12 5e-12} {
-        foreach {label got expect} [::gt::cases path $want] {
-            if {$label eq "minus_out"} { set expect 1 }
-            set r [::chargesheet::check::bound_gate t path $got $want at_most]
-            if {[dict get $r pass] != $expect} { lappend out "$want $label" }
-        }
-        if {![dict get [::chargesheet::check::bound_gate t path [expr {$want / 10}] $want at_most] pass]} {
-            lappend out "$want far early"
-        }
-    }
-    set out
-} -result {}
-
-test bound-gate-at-least {at_least: got may be late by any amount, early by at most the bound} -body {
-    set out {}
-    foreach {class want} {delay 200e-12 delay 10e-12} {
-        foreach {label got expect} [::gt::cases $class $want] {
-            if {$label eq "plus_out"} { set expect 1 }
-            set r [::chargesheet::check::bound_gate t $class $got $want at_least]
-            if {[dict get $r pass] != $expect} { lappend out "$class $want $label" }
-        }
-    }
-    set out
-} -result {}
-
 # The range gate: got = the written range's nearest point, want = the
 # delay-equivalent cap. Just past the bound outside either end fails, just
 # inside passes, for a large cap (relative kind) and a small one (absolute).
@@ -126,10 +97,6 @@ test range-gate-kinds {the two ranges exercise the relative and the absolute kin
     set l [::chargesheet::check::limit cap]
     list [expr {[dict get $l rel] * 12e-15 > [dict get $l abs]}] [expr {[dict get $l rel] * 0.3e-15 < [dict get $l abs]}]
 } -result {1 1}
-
-test bound-gate-side {an unknown side is an error naming the gate} -body {
-    ::chargesheet::check::bound_gate g1 path 1 1 sideways
-} -returnCodes error -match glob -result {bound_gate g1: side must be*}
 
 test gate-delay-values {the delay class is the brief's 5 % or 2 ps} -body {
     set r1 [::chargesheet::check::compare 105.1e-12 100e-12 [::chargesheet::check::limit delay]]

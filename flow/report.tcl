@@ -26,9 +26,6 @@ proc ::chargesheet::flow::gate_row {g} {
     if {$c eq "count"} {
         set err [dict get $g err]
         set bound "= [dict get $g want]"
-    } elseif {[dict exists $g side]} {
-        set err [format "%+.2f %%" [expr {100 * [dict get $g rel_err]}]]
-        set bound "[expr {[dict get $g side] eq "at_most" ? "at most +" : "at least -"}][fmt $c [dict get $g bound]]"
     } else {
         set err [format "%+.2f %%" [expr {100 * [dict get $g rel_err]}]]
         set bound "±[fmt $c [dict get $g bound]]"

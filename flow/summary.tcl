@@ -54,18 +54,13 @@ proc ::chargesheet::flow::arc_kind {name cell char} {
     return [expr {[llength $kinds] ? [join [lsort -unique $kinds] /] : "cell"}]
 }
 
-# gate_use g -- a gate's error relative to its bound: |err| / bound, or for
-# a one-sided gate the error in its failing direction / bound (negative:
-# on the safe side); a count 0 when met, Inf when not.
+# gate_use g -- a gate's error relative to its bound: |err| / bound; a count
+# 0 when met, Inf when not.
 proc ::chargesheet::flow::gate_use {g} {
     if {[dict get $g class] eq "count" || [dict get $g bound] == 0} {
         return [expr {[dict get $g err] == 0 ? 0.0 : Inf}]
     }
-    set e [dict get $g err]
-    if {[dict exists $g side]} {
-        return [expr {([dict get $g side] eq "at_most" ? $e : -$e) / double([dict get $g bound])}]
-    }
-    return [expr {abs($e) / double([dict get $g bound])}]
+    return [expr {abs([dict get $g err]) / double([dict get $g bound])}]
 }
 
 # summary_row kind check gates failed cell -- the Markdown row of one check:
@@ -99,7 +94,7 @@ proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
         set fig "[fmt $u [dict get $worst got]] (ref [fmt $u [dict get $worst want]])"
         set err [format "%+.2f %%" [expr {100 * [dict get $worst rel_err]}]]
         set b [fmt $u [dict get $worst bound]]
-        set bound [expr {![dict exists $worst side] ? "±$b" : ([dict get $worst side] eq "at_most" ? "at most +$b" : "at least -$b")}]
+        set bound "±$b"
     }
     set ratio -
     if {$use != Inf} { set ratio [format %.2f $use] }
@@ -202,7 +197,7 @@ proc ::chargesheet::flow::summary {result args} {
         project's own runs. **[llength $gates] gates: $failed failed,\
         [expr {$failing - $failed}] failing on a figure \[UNMET.md\](../UNMET.md) lists.**" ""
     lappend L "Per cell, arc kind (Liberty timing_type; \"cell\": the whole cell) and check: the worst gate\
-        (largest error relative to its bound; a one-sided gate counts its failing direction only), its figure\
+        (largest error relative to its bound), its figure\
         beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL).\
         The full tables (every receiver table, replay and range condition, every path) are in the build\
         folder: \`build/flow/$corner/report.md\`, written by every run." ""

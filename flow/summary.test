@@ -14,18 +14,14 @@ namespace eval ::summary_test {
     file delete -force $build
 }
 
-# gate name class got want ?side? -- a gate made by hand through the
-# project's comparator (count: an exact count).
-proc ::summary_test::gate {name class got want {side ""}} {
+# gate name class got want -- a gate made by hand through the project's
+# comparator (count: an exact count).
+proc ::summary_test::gate {name class got want} {
     if {$class eq "count"} {
         return [dict create name $name class count got $got want $want err [expr {$got - $want}] \
             rel_err 0 bound 0 pass [expr {$got == $want}] note ""]
     }
     set r [::chargesheet::check::compare $got $want [::chargesheet::check::limit $class]]
-    if {$side ne ""} {
-        dict set r side $side
-        dict set r pass [expr {($side eq "at_most" ? [dict get $r err] : -[dict get $r err]) <= [dict get $r bound]}]
-    }
     return [dict merge $r [dict create name $name class $class note ""]]
 }
 
@@ -59,7 +55,7 @@ proc ::summary_test::result {} {
         [gate "tcell_1 oddity: a check the summary does not know" count 1 1] \
         [gate "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors" count 2 0] \
         [gate "path chain a rise -> y1 rise (max)" path 105e-12 100e-12] \
-        [gate "path chain a rise -> y1 rise (min): early arrival not later than ngspice" path 80e-12 100e-12 at_most]]
+        [gate "path chain a rise -> y1 rise (min)" path 92e-12 100e-12]]
     return [dict create corner tt kit [dict create library_name kit__tt_025C_1v80 vdd 1.8 temperature 25.0 rc nominal] \
         design chain gates $gates \
         path_summary [dict create max [dict create paths 1 mean_err 0.05 worst_err 0.05 worst {a rise -> y1 rise}]] \
@@ -96,14 +92,14 @@ test summary-arc-1 {a gate's arc kind: its arc's timing_type, the kinds of its p
     }
 } -result {combinational hold_rising/setup_rising hold_rising/setup_rising cell cell}
 
-test summary-use-1 {a gate's error relative to its bound: two-sided |err|/bound, one-sided in its failing direction, a count 0 or Inf} -body {
+test summary-use-1 {a gate's error relative to its bound: |err|/bound on either side, a count 0 or Inf} -body {
     lmap g [list [gate a delay 110e-12 100e-12] [gate b delay 90e-12 100e-12] \
-            [gate c path 80e-12 100e-12 at_most] [gate d path 120e-12 100e-12 at_most] \
+            [gate c path 80e-12 100e-12] [gate d path 120e-12 100e-12] \
             [gate e count 0 0] [gate f count 3 0]] {
         set u [::chargesheet::flow::gate_use $g]
         if {$u == Inf} { set u } else { format %.2f $u }
     }
-} -result {2.00 2.00 -2.00 2.00 0.00 Inf}
+} -result {2.00 2.00 2.00 2.00 0.00 Inf}
 
 test summary-1 {per cell, arc kind and check: the worst gate beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
     set unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]
@@ -123,7 +119,7 @@ test summary-1 {per cell, arc kind and check: the worst gate beside its bound, p
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 | tools | 1 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
 | whole paths max | 1 | path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
-| whole paths min | 1 | path chain a rise -> y1 rise (min) | 80.000 ps (ref 100.000 ps) | -20.00 % | at most +10.000 ps | -2.00 | pass |}
+| whole paths min | 1 | path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
 
 test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
     set t [::chargesheet::flow::summary [result] -unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
