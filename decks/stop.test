@@ -112,6 +112,26 @@ test stop-log-ok {"simulation interrupted" right after "condition met: stop" is 
     list [dict get $p problems] [dict get $p measures]
 } -result {{} {tau 9.999899e-10}}
 
+# At ff a strong driver's run paused while a rejected step was retried.
+set retried_log {
+3 : condition met: stop  when v(src) < 0.975 when v(A) > 0.975
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+t_src               =  2.833333e-11
+}
+
+test stop-log-retried {the pause met a retried step: no problem, the measures kept} -body {
+    set p [::chargesheet::pool::parse_log $retried_log]
+    list [dict get $p problems] [dict get $p measures]
+} -result {{} {t_src 2.833333e-11}}
+
+test stop-log-nonconverged {no convergence without a met condition is a problem} -body {
+    dict get [::chargesheet::pool::parse_log "doAnalyses: Too many iterations without convergence
+t_src = 1e-9
+"] reasons
+} -result {{no convergence}}
+
 test stop-log-bare {an interruption without a met condition is a problem} -body {
     dict get [::chargesheet::pool::parse_log "tran simulation interrupted\ntau = 1e-9\n"] reasons
 } -result {{simulation interrupted}}

@@ -11,11 +11,13 @@ namespace eval ::chargesheet::pool {
         {(?i)^\s*error\M}           {Error in the log}
         {(?i)simulation interrupted} {simulation interrupted}
         {(?i)no simulations run}    {no simulation run}
+        {(?i)too many iterations without convergence} {no convergence}
     }
     # Part of every cache key: raise it whenever parse_log reads a log
     # differently, so that no entry parsed the old way is served.
     # 3: a run stopped on its own condition is not interrupted.
-    variable parser_version 3
+    # 4: nor when the pause met a time step being retried (below).
+    variable parser_version 4
 }
 
 # split_points sequence n -- a batched run's measures, one dict per point:
@@ -60,7 +62,12 @@ proc ::chargesheet::pool::point_value {result k name} {
 # problems {line numbers (0-based) that make the run fail} reasons {why}.
 # "simulation interrupted" right after ngspice's "condition met: stop" is a
 # run that stopped at its last measured crossing (decks/stop.tcl), not a
-# problem; any other interruption is.
+# problem; any other interruption is. Between the two ngspice says why the
+# analysis returned: "pause requested", or, when the pause met a time step
+# being retried after a rejected Newton iteration, that step's "Too many
+# iterations without convergence" (a strong driver at ff, -40 C: the same
+# deck unstopped converges and measures the same values to every digit).
+# Anywhere else that message is a problem.
 # A measure is a whole line `name = number`, optionally followed by
 # `key= number` pairs (targ= trig= from= to=), as .meas, meas, print and
 # echo print it; a non-finite value is a problem.
@@ -81,8 +88,9 @@ proc ::chargesheet::pool::parse_log {log} {
             continue
         }
         if {$stopped} {
-            # Between the two, ngspice prints only "pause requested".
-            if {[string trim $line] eq "" || [regexp {pause requested} $line]} continue
+            # Between the two, ngspice prints only why it returned.
+            if {[string trim $line] eq ""
+                    || [regexp {^doAnalyses: (pause requested|Too many iterations without convergence)\s*$} $line]} continue
             set stopped 0
             if {[regexp {(?i)simulation interrupted} $line]} continue
         }
