@@ -63,7 +63,7 @@ proc ::bench::point_figure {work} {
     set arc [lindex [::chargesheet::cells::arcs $cell] 0]
     set state [lindex [dict get $arc switching] 0]
     set slews [dict get $kit slews]
-    set loads [::chargesheet::measure::load_axis 150e-15]
+    set loads [::chargesheet::fit::geometric [expr {150e-15 / 128}] 150e-15 7]
     file mkdir $work
     ::chargesheet::common::write_file [file join $work .spiceinit] [::chargesheet::pool::spiceinit]
     set points [::chargesheet::fit::points $slews $loads]

@@ -290,12 +290,25 @@ proc ::chargesheet::cells::self_driver {cell edge} {
         in_edge [expr {[dict get $s sense] eq "positive" ? $edge : $other}]]
 }
 
+# axis_index axis i -- the integer index a spec's load index names on an
+# axis: an integer, `end` (the last point: max_capacitance) or `mid` (the
+# middle point, rounded down); "" when off the axis.
+proc ::chargesheet::cells::axis_index {axis i} {
+    set n [llength $axis]
+    switch -- $i {
+        end { return [expr {$n - 1}] }
+        mid { return [expr {($n - 1) / 2}] }
+    }
+    if {![string is integer -strict $i] || $i < 0 || $i >= $n} { return "" }
+    return $i
+}
+
 # receiver_conditions cell pin receiver loads -- the documented conditions
 # under which pin `pin` receives an edge: every driver of the spec's
 # receiver block (spec/brief.tcl) times every arc from the pin, in each
 # sensitising side state at each of the spec's load indices of that arc's
-# load axis (loads: dict output -> axis), and in each holding side state (at
-# the middle load index). An output held by an ideal source is a measuring
+# load axis (loads: dict output -> axis; axis_index), and in each holding
+# side state (at the middle of the load indices). An output held by an ideal source is a measuring
 # device, not a condition, and is not one. Result: a list of dicts
 #   {id TEXT edge rise|fall driver NAME to OUT mode switching|held
 #    side STATE label TEXT load F load_index I}
@@ -320,11 +333,11 @@ proc ::chargesheet::cells::receiver_conditions {cell pin receiver loads} {
             foreach drv [dict keys [dict get $receiver drivers]] {
                 foreach {mode side i} $states {
                     set label [state_label $side]
-                    set k [expr {[string is integer -strict $i] ? $i : [llength $axis] - 1}]
+                    set k [axis_index $axis $i]
                     lappend out [dict create \
                         id "$edge.$drv.$to.$mode.[string map {" " _ = ""} $label].l$k" \
                         edge $edge driver $drv to $to mode $mode side $side label $label \
-                        load [lindex $axis $i] load_index $k]
+                        load [expr {$k eq "" ? "" : [lindex $axis $k]}] load_index [expr {$k eq "" ? $i : $k}]]
                 }
             }
         }

@@ -310,13 +310,14 @@ proc ::chargesheet::check::sense_disagreements {sense seen} {
 }
 
 # max_cap kit cell netlist written -- at each output's written
-# max_capacitance and the kit's slowest input transition, the worst output
-# transition over both edges and every sensitising state against the kit's
-# max transition (class delay).
+# max_capacitance with the input at the kit's max transition (the slowest
+# input a legal net delivers, the condition max_capacitance is stated at),
+# the worst output transition over both edges and every sensitising state
+# against the kit's max transition (class delay).
 proc ::chargesheet::check::max_cap {kit cell netlist written} {
     set cname [dict get $cell name]
     set limit [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
-    set slew [lindex [dict get $kit slews] end]
+    set slew $limit
     set gates {}
     foreach warc [dict get $written arcs] {
         set to [dict get $warc to]

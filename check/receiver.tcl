@@ -387,7 +387,8 @@ proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]; set to [dict get $arc to]
         set axis [dict get [rx_written_arc $cell $written $pin $to] loads]
-        set load [lindex $axis [dict get $rc load_index]]
+        set k [::chargesheet::cells::axis_index $axis [dict get $rc load_index]]
+        set load [expr {$k eq "" ? "" : [lindex $axis $k]}]
         if {$load eq ""} {
             return -code error "cell $cname pin $pin: rc_limited load_index [dict get $rc load_index] is not on the written load axis of $pin -> $to"
         }

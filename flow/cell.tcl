@@ -52,11 +52,11 @@ proc ::chargesheet::flow::output_tables {kit cell netlist to} {
         expr {[dict get $a to] eq $to ? $a : [continue]}
     }]
     set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist [lindex $arcs 0]]
-    set axis [::chargesheet::measure::load_axis [dict get $mc max_capacitance]]
+    set axis [::chargesheet::measure::load_axis $kit [dict get $mc max_capacitance]]
     set tables [dict create]
     foreach arc $arcs {
         dict set tables [list [dict get $arc from] $to] \
-            [::chargesheet::measure::nldm $kit $cell $netlist $arc [dict get $kit slews] $axis]
+            [::chargesheet::measure::nldm $kit $cell $netlist $arc [::chargesheet::measure::slew_axis $kit] $axis]
     }
     return [dict create maxcap $mc axis $axis tables $tables]
 }
@@ -75,7 +75,7 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     set outs [lsort -unique [lmap a $cellarcs { dict get $a to }]]
     set scripts [lmap to $outs { list ::chargesheet::flow::output_tables $kit $cell $netlist $to }]
     foreach arc $cellarcs {
-        lappend scripts [list ::chargesheet::measure::held $kit $cell $netlist $arc [dict get $kit slews]]
+        lappend scripts [list ::chargesheet::measure::held $kit $cell $netlist $arc [::chargesheet::measure::slew_axis $kit]]
     }
     set got [::chargesheet::pool::together $scripts]
     set maxcap [dict create]

@@ -42,8 +42,8 @@ proc ::chargesheet::kit::corners {} {
 # load ?-kit sky130A? ?-corner tt? ?-pdk_root DIR? -- everything known about
 # the kit at one corner, as a dict:
 #   kit corner rc liberty library_name header units thresholds vdd
-#   temperature slews models {section params includes files}
-# units and slews are SI; thresholds are fractions. pdk_root defaults to
+#   temperature slews loads models {section params includes files}
+# units, slews and loads (the kit's table axes) are SI; thresholds are fractions. pdk_root defaults to
 # $PDK_ROOT. Memoised per process.
 proc ::chargesheet::kit::load {args} {
     variable layout
@@ -113,9 +113,9 @@ proc ::chargesheet::kit::model_lines {kit} {
     return "[join $lines \n]\n"
 }
 
-# read_liberty path cell -- header facts of a Liberty file plus the slew axis
-# of `cell`'s delay tables, as a dict:
-#   library_name header units thresholds vdd temperature slews
+# read_liberty path cell -- header facts of a Liberty file plus the axes
+# of `cell`'s delay tables (slews index_1, loads index_2), as a dict:
+#   library_name header units thresholds vdd temperature slews loads
 proc ::chargesheet::kit::read_liberty {path cell} {
     set lib [parse_liberty [liberty_header_text $path] $path]
     if {[llength $lib] != 1 || [lindex $lib 0 0] ne "group"
@@ -148,13 +148,12 @@ proc ::chargesheet::kit::read_liberty {path cell} {
             }
         }
     }
-    set slews {}
-    foreach s [slew_axis $path $cell] {
-        lappend slews [expr {$s * [dict get $units time]}]
-    }
+    set axes [table_axes $path $cell]
+    set slews [lmap s [dict get $axes index_1] { expr {$s * [dict get $units time]} }]
+    set loads [lmap c [dict get $axes index_2] { expr {$c * [dict get $units cap]} }]
     return [dict create library_name [lindex $libargs 0] header $header \
                 units $units thresholds $thresholds vdd $vdd \
-                temperature $temperature slews $slews]
+                temperature $temperature slews $slews loads $loads]
 }
 
 # header_dict items -- library-level attributes as raw text: simple
@@ -266,12 +265,13 @@ proc ::chargesheet::kit::thresholds {header path} {
     return $t
 }
 
-# slew_axis path cell -- index_1 of the cell's delay and transition tables,
-# in Liberty time units; error if the cell has none or they disagree.
-proc ::chargesheet::kit::slew_axis {path cell} {
+# table_axes path cell -- index_1 (input transition) and index_2 (output
+# load) of the cell's delay and transition tables, in Liberty units: dict
+# {index_1 L index_2 L}; error if the cell has none or they disagree.
+proc ::chargesheet::kit::table_axes {path cell} {
     set off [liberty_find $path "cell (\"$cell\")"]
     if {$off < 0} {
-        return -code error "Liberty $path: no cell $cell (needed for the slew axis)"
+        return -code error "Liberty $path: no cell $cell (needed for the table axes)"
     }
     set axes {}
     set todo [list [liberty_group $path $off]]
@@ -282,31 +282,62 @@ proc ::chargesheet::kit::slew_axis {path cell} {
         lassign $value - items
         if {$type in {cell_rise cell_fall rise_transition fall_transition}} {
             foreach gi $items {
-                if {[lindex $gi 0] eq "complex" && [lindex $gi 1] eq "index_1"} {
+                if {[lindex $gi 0] eq "complex" && [lindex $gi 1] in {index_1 index_2}} {
                     set axis {}
                     foreach s [split [lindex $gi 2 0] ,] { lappend axis [string trim $s] }
-                    lappend axes $type $axis
+                    dict lappend axes [lindex $gi 1] [list $type $axis]
                 }
             }
         } else {
             lappend todo {*}$items
         }
     }
-    if {![llength $axes]} {
-        return -code error "Liberty $path: cell $cell has no delay table with index_1"
-    }
-    set ref [lindex $axes 1]
-    foreach {type axis} $axes {
-        if {[llength $axis] != [llength $ref]} {
-            return -code error "Liberty $path: cell $cell $type slew axis differs"
+    set out [dict create]
+    foreach index {index_1 index_2} {
+        if {![dict exists $axes $index]} {
+            return -code error "Liberty $path: cell $cell has no delay table with $index"
         }
-        foreach x $axis r $ref {
-            if {![string is double -strict $x] || abs($x - $r) > 1e-6 * abs($r)} {
-                return -code error "Liberty $path: cell $cell $type slew axis differs ($axis vs $ref)"
+        set ref [lindex [dict get $axes $index] 0 1]
+        foreach ta [dict get $axes $index] {
+            lassign $ta type axis
+            if {[llength $axis] != [llength $ref]} {
+                return -code error "Liberty $path: cell $cell $type $index differs"
+            }
+            foreach x $axis r $ref {
+                if {![string is double -strict $x] || abs($x - $r) > 1e-6 * abs($r)} {
+                    return -code error "Liberty $path: cell $cell $type $index differs ($axis vs $ref)"
+                }
+            }
+        }
+        dict set out $index $ref
+    }
+    return $out
+}
+
+# cell_max_capacitance kit cell -- the largest max_capacitance (F) on an
+# output pin of one of the kit's cells at the kit dict's corner; an error
+# naming the cell when the Liberty has no such cell or value. For a sanity
+# ratio beside our own value (the summary page), never for a value we use.
+proc ::chargesheet::kit::cell_max_capacitance {kit cell} {
+    set path [dict get $kit liberty]
+    set off [liberty_find $path "cell (\"$cell\")"]
+    if {$off < 0} { return -code error "Liberty $path: no cell $cell" }
+    set best ""
+    set todo [list [liberty_group $path $off]]
+    while {[llength $todo]} {
+        set todo [lassign $todo it]
+        switch -- [lindex $it 0] {
+            group { lappend todo {*}[lindex $it 2 1] }
+            simple {
+                if {[lindex $it 1] eq "max_capacitance"} {
+                    set v [expr {[lindex $it 2] * [dict get $kit units cap]}]
+                    if {$best eq "" || $v > $best} { set best $v }
+                }
             }
         }
     }
-    return $ref
+    if {$best eq ""} { return -code error "Liberty $path: cell $cell has no max_capacitance" }
+    return $best
 }
 
 # liberty_find path needle -- byte offset of the first occurrence of needle

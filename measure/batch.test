@@ -20,7 +20,7 @@ set arc [lindex [::chargesheet::cells::arcs $cell] 0]
 set state [lindex [dict get $arc switching] 0]
 set cases [::chargesheet::common::root tests cases measure]
 set slews [dict get $kit slews]
-set loads [::chargesheet::measure::load_axis 150e-15]
+set loads [::chargesheet::fit::geometric [expr {150e-15 / 128}] 150e-15 7]
 # The batch differs from the point decks in the digits ngspice substitutes
 # into `meas ... from=$&x` (6): a few parts per million of a window.
 set rel 2e-5

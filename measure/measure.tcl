@@ -26,13 +26,22 @@ namespace eval ::chargesheet::measure {
     #     the pin's own held capacitance (fan-out of 4, the field's load).
     #   settle: time before a ramp starts, so the DC state is established.
     #   step: the transient's maximum step (1 ps: FIELD-NOTES, 0.6 % at worst).
+    #   slew_split: each interval of the kit's slew axis is split into this
+    #     many by geometric points (2: its geometric midpoint added).
+    #   load_ratio: the largest ratio between neighbouring points of a load
+    #     axis (the axis runs from the kit's first load to max_capacitance).
+    # Both measured on cs_inv_1 against a 25 x 25 grid at tt, ss and ff: on
+    # the kit's 7 slews and 7 loads from 0.5 fF the worst midpoint misses a
+    # 5 % / 2 ps bound by up to 2.3x (cell_fall at ff, slow input, small
+    # load); with the slews split in two and loads 1.61x apart it is at
+    # most 0.72 of the bound (README, "Table axes").
     variable settings [dict create \
         pincap_slew_index 1 \
         pincap_fanout 4 \
         settle 20e-12 \
         step 1e-12 \
-        load_points 7 \
-        load_span 128.0]
+        slew_split 2 \
+        load_ratio 1.65]
 }
 
 # setting name -- one measurement setting.
@@ -341,14 +350,18 @@ proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
 }
 
 # max_capacitance kit cell netlist arc -- the load at which the worse output
-# transition, at the kit's slowest input transition, reaches the kit's
-# default_max_transition. A geometric sweep of 10 loads over three decades
-# from 1 fF brackets it; if the transition stays below the limit, 4 more
-# loads at the same ratio up to 10 pF (a drive-8 output reaches past 1 pF). A finer sweep inside the bracket is interpolated (counts,
-# never time). Result: dict {max_capacitance F max_transition s slew s}.
+# transition reaches the kit's default_max_transition when the input's own
+# transition is that limit: the largest load a legal net may hang on the
+# output, driven by the slowest input a legal net delivers. The same
+# meaning at every corner (the last point of the slew axis is not: 1.5 ns
+# at tt and ff, 5 ns at ss). A geometric sweep of 10 loads over three
+# decades from 1 fF brackets it; if the transition stays below the limit,
+# 4 more loads at the same ratio up to 10 pF (a drive-8 output reaches past
+# 1 pF). A finer sweep inside the bracket is interpolated (counts, never
+# time). Result: dict {max_capacitance F max_transition s slew s}.
 proc ::chargesheet::measure::max_capacitance {kit cell netlist arc} {
     set limit [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
-    set slew [lindex [dict get $kit slews] end]
+    set slew $limit
     set round 0
     foreach {lo hi n} {1e-15 1e-12 10 1e-12 1e-11 4} {
         incr round
@@ -369,8 +382,32 @@ proc ::chargesheet::measure::max_capacitance {kit cell netlist arc} {
     return [dict create max_capacitance $cmax max_transition $limit slew $slew]
 }
 
-# load_axis cmax -- index_2: load_points values, geometric, ending at the
-# max_capacitance and starting load_span times below it.
-proc ::chargesheet::measure::load_axis {cmax} {
-    return [::chargesheet::fit::geometric [expr {$cmax / [setting load_span]}] $cmax [setting load_points]]
+# slew_axis kit -- index_1 of every table: the kit's slew axis at the
+# corner with each interval split into slew_split geometric steps (a
+# superset of the kit's points, so that calibration compares at them, and
+# the same rule at every corner).
+proc ::chargesheet::measure::slew_axis {kit} {
+    set ks [dict get $kit slews]
+    set n [setting slew_split]
+    set out {}
+    foreach a [lrange $ks 0 end-1] b [lrange $ks 1 end] {
+        for {set k 0} {$k < $n} {incr k} {
+            lappend out [expr {$k == 0 ? $a : $a * pow($b / $a, double($k) / $n)}]
+        }
+    }
+    return [lappend out [lindex $ks end]]
+}
+
+# load_axis kit cmax -- index_2 of an output's tables: geometric from the
+# kit's first load (0.5 fF in sky130A at every corner and drive: less than
+# any one gate input, so a lightly loaded output is read on the table, not
+# extrapolated) to the output's max_capacitance, neighbours at most
+# load_ratio apart.
+proc ::chargesheet::measure::load_axis {kit cmax} {
+    set lo [lindex [dict get $kit loads] 0]
+    if {$cmax <= $lo} {
+        return -code error "max_capacitance [num $cmax] F is not above the kit's first load [num $lo] F"
+    }
+    set n [expr {int(ceil(log($cmax / $lo) / log([setting load_ratio]) - 1e-9)) + 1}]
+    return [::chargesheet::fit::geometric $lo $cmax $n]
 }

@@ -77,7 +77,7 @@ test nldm-deck-windows {the batched NLDM deck integrates the input charge over b
 test receiver-known {a linear cell: C1 = C2 = 3 fF switching at every point, 2.5 fF held, Miller 0.5 fF, per edge} -body {
     set t [::chargesheet::measure::nldm $kit $tmiller $tnet $arc [dict get $axes slews] [dict get $axes loads]]
     set h [::chargesheet::measure::held $kit $tmiller $tnet $arc [dict get $axes slews]]
-    set r [::chargesheet::measure::receiver $kit $tmiller [dict create {A Y} $t] [dict create {A Y} $h]]
+    set r [::chargesheet::measure::receiver $kit $tmiller [dict create {A Y} $t] [dict create {A Y} $h] -rep_slew [lindex [dict get $axes slews] 1]]
     set out {}
     foreach e {rise fall} {
         foreach w {1 2} {
@@ -92,7 +92,7 @@ test receiver-known {a linear cell: C1 = C2 = 3 fF switching at every point, 2.5
 } -result {1 1 1 1 1 0}
 
 test receiver-rep {the single values sit at the representative condition: fan-out of 4 of the held value, kit slew point 1} -body {
-    set r [::chargesheet::measure::receiver $kit $tmiller [dict create {A Y} $t] [dict create {A Y} $h]]
+    set r [::chargesheet::measure::receiver $kit $tmiller [dict create {A Y} $t] [dict create {A Y} $h] -rep_slew [lindex [dict get $axes slews] 1]]
     list [near [dict get $r A rep load] [expr {4 * 2.5e-15}] 0.005] \
          [expr {[dict get $r A rep slew] == [lindex [dict get $axes slews] 1]}]
 } -result {1 1}
@@ -112,9 +112,27 @@ test range-known {a linear cell: every condition's delay-equivalent capacitance 
          [near [lindex [dict get $g fall] 0] 3e-15 0.01] [near [lindex [dict get $g fall] 1] 3e-15 0.01]
 } -result {8 1 1 1 1}
 
-test load-axis {seven loads ending at max_capacitance, 128x span} -body {
-    set a [::chargesheet::measure::load_axis 128e-15]
-    list [llength $a] [near [lindex $a end] 128e-15 1e-12] [near [lindex $a 0] 1e-15 1e-9]
-} -result {7 1 1}
+test load-axis {from the kit's first load to max_capacitance, neighbours at most load_ratio apart} -body {
+    set out {}
+    foreach cmax {154.7e-15 1.2e-12 0.8e-15} {
+        set a [::chargesheet::measure::load_axis $kit $cmax]
+        set worst [tcl::mathfunc::max {*}[lmap x [lrange $a 0 end-1] y [lrange $a 1 end] { expr {$y / $x} }]]
+        lappend out [llength $a] [expr {[lindex $a 0] == [lindex [dict get $kit loads] 0]}] \
+            [near [lindex $a end] $cmax 1e-12] [expr {$worst <= [::chargesheet::measure::setting load_ratio]}] \
+            [expr {$worst > [::chargesheet::measure::setting load_ratio] / 1.2}]
+    }
+    set out
+} -result {13 1 1 1 1 17 1 1 1 1 2 1 1 1 1}
+
+test load-axis-below {a max_capacitance at or below the kit's first load is an error naming both} -body {
+    ::chargesheet::measure::load_axis $kit 0.5e-15
+} -returnCodes error -result {max_capacitance 5e-16 F is not above the kit's first load 5e-16 F}
+
+test slew-axis {the kit's slews with each interval split: a superset, geometric steps} -body {
+    set ks [dict get $kit slews]
+    set a [::chargesheet::measure::slew_axis $kit]
+    list [llength $ks] [llength $a] [expr {[lmap i {0 2 4 6 8 10 12} { lindex $a $i }] eq $ks}] \
+        [near [lindex $a 1] [expr {sqrt([lindex $ks 0] * [lindex $ks 1])}] 1e-12]
+} -result {7 13 1 1}
 
 cleanupTests

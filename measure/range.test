@@ -22,7 +22,7 @@ set cases [::chargesheet::common::root tests cases measure]
 set spec [::chargesheet::measure::receiver_spec]
 set rcv [dict create load_indices {0 end} drivers [dict create \
     inv1_1k [dict get $spec drivers inv1_1k] self [dict get $spec drivers self]]]
-set loads [dict create Y [::chargesheet::measure::load_axis 60e-15]]
+set loads [dict create Y [::chargesheet::fit::geometric [expr {60e-15 / 128}] 60e-15 7]]
 # The sweep's centre: the conditions' delay-equivalent caps lie within
 # 1.2..2.0 fF on this netlist.
 set estimate 1.7e-15

@@ -103,9 +103,12 @@ proc ::chargesheet::measure::held {kit cell netlist arc slews} {
     return $out
 }
 
-# receiver kit cell tables held -- the receiver model of every input pin.
+# receiver kit cell tables held ?-rep_slew S? -- the receiver model of every
+# input pin.
 #   tables: dict "FROM TO" -> the arc's nldm result; held: dict "FROM TO"
-#   -> the arc's held result (same axes' slews).
+#   -> the arc's held result (same axes' slews). -rep_slew: the input
+#   transition of the single values, a point of the tables' slews (default
+#   the kit's slew point pincap_slew_index).
 # Result: dict pin -> {
 #   rep {slew S load F}  rise_capacitance F  fall_capacitance F  capacitance F
 #   slews L  loads {TO L ...}
@@ -115,11 +118,13 @@ proc ::chargesheet::measure::held {kit cell netlist arc slews} {
 #   ?receiver_capacitance {slews L receiver_capacitance1_rise L ...}?}
 # Miller part = switching - held, per window, edge and point. The single
 # values are window 1 of the largest state at the representative condition
-# (pincap_slew_index; a fan-out-of-pincap_fanout load of the pin's largest
+# (the kit's slew point pincap_slew_index; a fan-out-of-pincap_fanout load of the pin's largest
 # held window-1 value there), read bilinearly off the written tables; the
 # pin-level tables only where a side input holds the output.
-proc ::chargesheet::measure::receiver {kit cell tables held} {
-    set si [setting pincap_slew_index]
+proc ::chargesheet::measure::receiver {kit cell tables held args} {
+    set a [::chargesheet::common::parse_key_args measure::receiver $args {-rep_slew} {}]
+    set rep_slew [expr {[dict exists $a opts -rep_slew] ? [dict get $a opts -rep_slew]
+        : [lindex [dict get $kit slews] [setting pincap_slew_index]]}]
     set out [dict create]
     dict for {key t} $tables {
         lassign $key from to
@@ -143,6 +148,11 @@ proc ::chargesheet::measure::receiver {kit cell tables held} {
         dict set out $from loads $to [dict get $t loads]
     }
     dict for {pin p} $out {
+        # The kit's point is on every table's axis (slew_axis keeps them).
+        set si [lsearch -exact -real [dict get $p slews] $rep_slew]
+        if {$si < 0} {
+            return -code error "pin $pin: the representative slew $rep_slew is not on its tables' axis"
+        }
         set slew [lindex [dict get $p slews] $si]
         set hmax 0.0
         dict for {to a} [dict get $p arcs] {

@@ -43,7 +43,7 @@ foreach arc [::chargesheet::cells::arcs $cell] {
     lappend warcs [dict merge [dict create from $from to $to timing_sense [dict get $arc timing_sense] \
         timing_type combinational] [dict remove $t states]]
 }
-set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
+set receiver [::chargesheet::measure::receiver $kit $cell $tables $held -rep_slew [lindex $slews 1]]
 set ranges [dict create]
 dict for {p r} $receiver {
     foreach k {capacitance rise_capacitance fall_capacitance receiver_capacitance} {

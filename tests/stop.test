@@ -24,7 +24,7 @@ set net [::chargesheet::flow::sample_netlist cs_nand3_1]
 set arc [lindex [::chargesheet::cells::arcs $cell] 0]
 set state [lindex [dict get $arc switching] 0]
 set slews [dict get $kit slews]
-set loads [::chargesheet::measure::load_axis 150e-15]
+set loads [::chargesheet::fit::geometric [expr {150e-15 / 128}] 150e-15 7]
 set area [::chargesheet::common::build test stop]
 file delete -force $area
 
