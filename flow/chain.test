@@ -69,7 +69,7 @@ foreach cell [dict get [::chargesheet::check::spec] default_sample cells] {
 }
 
 test chain-map-ci-sample {Yosys maps the CI sample's chain stage by stage: cs_inv_1 (instance), cs_aoi22_1 (RTL, ABC on the genlib)} -body {
-    mapped [dict get [::chargesheet::check::spec] ci_sample cells]
+    mapped [dict get [::chargesheet::check::spec] ci_sample tt]
 } -result {abc_genlib {1 cs_inv_1 cs_inv_1 2 cs_aoi22_1 cs_aoi22_1} {cs_aoi22_1 1 cs_inv_1 1}}
 
 test chain-map-shared {where cells share a function, every stage still lands on its own cell: the drive-8 inverter beside cs_nand3_1 (which ABC took for it as RTL) and beside cs_inv_1} -body {

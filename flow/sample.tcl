@@ -20,9 +20,15 @@ namespace eval ::chargesheet::flow {
     variable sample_env CHARGESHEET_SAMPLE_RESULT
 }
 
-# ci_sample -- spec/brief.tcl's CI sample: dict {cells LIST corners LIST}.
+# ci_sample -- spec/brief.tcl's CI sample: dict corner -> cells.
 proc ::chargesheet::flow::ci_sample {} {
     return [dict get [::chargesheet::check::spec] ci_sample]
+}
+
+# ci_cells corner -- the CI sample's cells at a corner ({} where it has none).
+proc ::chargesheet::flow::ci_cells {corner} {
+    set s [ci_sample]
+    return [expr {[dict exists $s $corner] ? [dict get $s $corner] : {}}]
 }
 
 # sample_result ?-corner C? -- the main job's result on the CI sample at
@@ -35,14 +41,16 @@ proc ::chargesheet::flow::sample_result {args} {
     variable sample_results
     variable sample_env
     set a [::chargesheet::common::parse_key_args flow::sample_result $args {-corner} {}]
-    set s [ci_sample]
-    set corner [expr {[dict exists $a opts -corner] ? [dict get $a opts -corner] : [lindex [dict get $s corners] 0]}]
+    set corner [expr {[dict exists $a opts -corner] ? [dict get $a opts -corner] : [lindex [dict keys [ci_sample]] 0]}]
+    if {![llength [ci_cells $corner]]} {
+        return -code error "flow: the CI sample holds no cell at corner $corner (spec/brief.tcl ci_sample)"
+    }
     if {![dict exists $sample_results $corner]} {
         if {[catch {sample_from_env $corner} r]} {
             dict set sample_results $corner [list error $r]
         } elseif {$r ne ""} {
             dict set sample_results $corner [list ok $r]
-        } elseif {[catch {run -cells [dict get $s cells] -corner $corner} r]} {
+        } elseif {[catch {run -cells [ci_cells $corner] -corner $corner} r]} {
             dict set sample_results $corner [list error "flow: the CI sample's main job at $corner stopped: $r"]
         } else {
             dict set sample_results $corner [list ok $r]
@@ -65,7 +73,7 @@ proc ::chargesheet::flow::sample_from_env {corner} {
     }
     if {![file exists $f] || [catch {lindex [::chargesheet::common::read_file $f] 0} r]
             || [catch {dict get $r corner} c] || $c ne $corner
-            || [lsort [dict keys [dict get $r cells]]] ne [lsort [dict get [ci_sample] cells]]} {
+            || [lsort [dict keys [dict get $r cells]]] ne [lsort [ci_cells $corner]]} {
         return ""
     }
     dict for {k v} [dict get $r files] {
@@ -83,7 +91,7 @@ proc ::chargesheet::flow::sample_from_env {corner} {
 proc ::chargesheet::flow::sample_session {} {
     set env [dict create]
     set seconds [dict create]
-    foreach corner [dict get [ci_sample] corners] {
+    foreach corner [dict keys [ci_sample]] {
         set t [clock milliseconds]
         if {[catch {sample_result -corner $corner} r]} {
             dict set env $corner [list error $r]

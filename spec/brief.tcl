@@ -11,8 +11,9 @@
 # widen_max: a wider bound needs a measured reason, is one figure for a class
 # of arcs, and is at most this many times the brief's.
 #
-# ci_sample: the fixed sample CI characterises from cold with every check: at
-# least one cell of each arc kind and each corner the library holds.
+# ci_sample: the fixed sample CI characterises from cold with every check,
+# corner -> cells: at least one cell of each arc kind, and each corner the
+# library holds.
 #
 # ledger: every deliverable of the user's brief, once, as data:
 # id -> {kind K what TEXT words QUOTE ?corner C? evidence {{E ...} ...}}.
@@ -35,7 +36,8 @@
 # drive-1 and drive-8 device sizes, W/L in um; `cell`: the cell under test's
 # own output), the kit slew-axis point at the driver's input, and the series
 # resistor (ohm) between driver and pin. load_indices: the receiving cell's
-# output loads, as indices into its arc's load axis. rc_limited: ideal ramps
+# output loads, as indices into its arc's load axis (`mid` its middle point,
+# `end` max_capacitance: cells::axis_index). rc_limited: ideal ramps
 # (slew between the kit's thresholds) through R into the pin, reported only.
 
 dict create \
@@ -62,7 +64,7 @@ dict create \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
     default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
-    ci_sample {cells {cs_inv_1 cs_aoi22_1} corners {tt}} \
+    ci_sample {tt {cs_inv_1 cs_aoi22_1} ss {cs_inv_1} ff {cs_inv_1}} \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
             words "an inverter at drive 1"
@@ -241,6 +243,6 @@ dict create \
             inv8_10k  {kind inverter wn 5.2  wp 8.0 l 0.15 slew_index 3 r 10000}
             self      {kind cell slew_index 3 r 0}
         }
-        load_indices {0 3 end}
-        rc_limited {slews {100e-12 1e-9} r {1000 10000} load_index 3}
+        load_indices {0 mid end}
+        rc_limited {slews {100e-12 1e-9} r {1000 10000} load_index mid}
     }

@@ -39,8 +39,8 @@ proc sample_session {} {
     global root
     lappend ::auto_path $root
     package require chargesheet::flow
-    puts "==== CI sample main job: [join [dict get [::chargesheet::flow::ci_sample] cells] {, }]\
-        at [join [dict get [::chargesheet::flow::ci_sample] corners] {, }]"
+    puts "==== CI sample main job: [join [lmap {c cells} [::chargesheet::flow::ci_sample] {
+        string cat [join $cells {, }] " at " $c }] {; }]"
     flush stdout
     ::chargesheet::common::progress_to stderr
     set s [::chargesheet::flow::sample_session]

@@ -24,13 +24,12 @@ namespace eval ::samples_test {
     file delete -force $build
     file mkdir $build
     variable dir [::chargesheet::common::root samples]
-    variable ci [dict get [::chargesheet::check::spec] ci_sample]
     # Every committed per-cell Liberty outside the CI sample: {cell corner file}.
     variable outside {}
     foreach f [lsort [glob -nocomplain -directory $dir *__*.lib]] {
         set s [::chargesheet::flow::sample_of $f]
         if {[dict get $s kind] ne "liberty"} continue
-        if {[dict get $s cell] in [dict get $ci cells] && [dict get $s corner] in [dict get $ci corners]} continue
+        if {[dict get $s cell] in [::chargesheet::flow::ci_cells [dict get $s corner]]} continue
         lappend outside [list [dict get $s cell] [dict get $s corner] $f]
     }
     puts "samples outside the CI sample: [join [lmap o $outside { string cat [lindex $o 0] " at " [lindex $o 1] }] {, }]"
