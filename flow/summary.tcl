@@ -176,6 +176,29 @@ proc ::chargesheet::flow::corner_lc {result} {
     return [dict get $corners $corner liberty]
 }
 
+# maxcap_line kit name char -- each output's max_capacitance (taken with the
+# input at the kit's max transition) beside the kit's equivalent cell's
+# (the description's kit_equivalent), as a ratio: a sanity figure, no gate.
+proc ::chargesheet::flow::maxcap_line {kit name char} {
+    set eq ""
+    if {![catch {::chargesheet::cells::describe $name} d] && [dict exists $d kit_equivalent]} {
+        set eq [dict get $d kit_equivalent]
+    }
+    set theirs ""
+    if {$eq ne "" && [catch {::chargesheet::kit::cell_max_capacitance $kit $eq} theirs]} { set theirs "" }
+    set parts {}
+    dict for {pin p} [dict get $char pins] {
+        if {![dict exists $p max_capacitance]} continue
+        set ours [dict get $p max_capacitance]
+        set t [format "%s %.1f fF" $pin [expr {$ours * 1e15}]]
+        if {$theirs ne ""} {
+            append t [format " (the kit's %s: %.1f fF, ratio %.2f)" $eq [expr {$theirs * 1e15}] [expr {$ours / $theirs}]]
+        }
+        lappend parts $t
+    }
+    return "max_capacitance, with the input at the kit's max transition: [join $parts {; }]."
+}
+
 # summary result ?-unmet LIST? -- the Markdown text of reports/summary_<LC>.md
 # from a corner's merged result (load). -unmet: the patterns of
 # check::unmet (default: UNMET.md's).
@@ -215,6 +238,8 @@ proc ::chargesheet::flow::summary {result args} {
         }
         if {![dict exists $c char]} {
             lappend L "**Stopped before extraction: [dict get $c stopped].**" ""
+        } else {
+            lappend L [maxcap_line [dict get $result kit] $name $char] ""
         }
         if {[llength [dict get $own $name]]} {
             lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""

@@ -18,6 +18,7 @@ dict create \
         VPWR {direction inout pg_type primary_power}
         VGND {direction inout pg_type primary_ground}
     } \
+    kit_equivalent sky130_fd_sc_hd__a22oi_1 \
     port_order {A1 A2 B1 B2 Y VPWR VGND} \
     devices {
         MNA1 {model sky130_fd_pr__nfet_01v8 d Y  g A1 s na   b VGND w 0.65 l 0.15}

@@ -11,6 +11,7 @@ dict create \
         VPWR {direction inout pg_type primary_power}
         VGND {direction inout pg_type primary_ground}
     } \
+    kit_equivalent sky130_fd_sc_hd__inv_8 \
     port_order {A Y VPWR VGND} \
     devices {
         MN {model sky130_fd_pr__nfet_01v8 d Y g A s VGND b VGND w 5.2 l 0.15 nf 8}

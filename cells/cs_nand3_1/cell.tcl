@@ -17,6 +17,7 @@ dict create \
         VPWR {direction inout pg_type primary_power}
         VGND {direction inout pg_type primary_ground}
     } \
+    kit_equivalent sky130_fd_sc_hd__nand3_1 \
     port_order {A B C Y VPWR VGND} \
     devices {
         MNA {model sky130_fd_pr__nfet_01v8 d Y  g A s n1   b VGND w 0.65 l 0.15}
