@@ -231,13 +231,13 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     # Each per-cell file is a library of its own name, so that a tool reads
     # several side by side (OpenSTA warns 1140 on a library name read twice).
     foreach ch $chars {
-        set text [::chargesheet::write::liberty [dict create name [cell_library [dict get $ch name]] \
+        set text [::chargesheet::write::liberty [dict create name [library_name $lc [dict get $ch name]] \
             kit $kit cells [list $ch] char_config [::chargesheet::measure::char_config $kit]]]
         set f [::chargesheet::common::write_file [file join $out "[dict get $ch name]__$lc.lib"] $text]
         dict set files liberty [dict get $ch name] $f
         lappend texts $text
     }
-    set libtext [::chargesheet::write::merge_liberty [dict create name $library kit $kit] $texts]
+    set libtext [::chargesheet::write::merge_liberty [dict create name [library_name $lc] kit $kit] $texts]
     set lib [::chargesheet::common::write_file [file join $out "${library}__$lc.lib"] $libtext]
     dict set files library $lib
     set written [::chargesheet::write::read_liberty $libtext]
@@ -294,11 +294,16 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         mapping [dict remove $map log netlist]]
 }
 
-# cell_library cell -- the library name of a cell's own Liberty file
-# (the merged library is `library`).
-proc ::chargesheet::flow::cell_library {cell} {
+# library_name lc ?cell? -- the name inside a Liberty file at the corner
+# labelled lc: chargesheet_sky130a__<LC> for the merged library,
+# chargesheet_sky130a_<cell>__<LC> for a cell's own file. Each corner's
+# name is its own, as the kit's are (sky130_fd_sc_hd__tt_025C_1v80), so
+# that OpenSTA reads several corners in one session (define_corners)
+# without warning 1140 (a library name read twice); each cell's too, so
+# that the per-cell files are read side by side.
+proc ::chargesheet::flow::library_name {lc {cell ""}} {
     variable library
-    return ${library}_$cell
+    return [expr {$cell eq "" ? "${library}__$lc" : "${library}_${cell}__$lc"}]
 }
 
 # checks result kit design out -- independent simulations of every written

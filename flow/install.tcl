@@ -130,7 +130,7 @@ proc ::chargesheet::flow::install {result kit args} {
         }
         set libtext ""
         if {[llength $texts]} {
-            set libtext [::chargesheet::write::merge_liberty [dict create name $library kit $kit] $texts]
+            set libtext [::chargesheet::write::merge_liberty [dict create name [library_name $lc] kit $kit] $texts]
             set lib [::chargesheet::common::write_file [file join $work "${library}__$lc.lib"] $libtext]
             set r [::chargesheet::check::sta_read $lib -build [file join $work sta]]
             dict lappend result gates [::chargesheet::check::count_gate \
