@@ -138,6 +138,9 @@ proc ::chargesheet::flow::cli_run {o} {
         lappend corners [dict get $r corner]
         set status [expr {max($status, [print_gates [dict get $r gates]])}]
     }
+    if {[llength $corners] > 1} {
+        set status [expr {max($status, [corners_session $corners])}]
+    }
     if {[dict get $o -publish]} {
         if {$status != 0} {
             throw {CHARGESHEET FAILED} "publish refused: this run's gates failed"
@@ -150,6 +153,32 @@ proc ::chargesheet::flow::cli_run {o} {
         puts "published $n files"
     }
     return $status
+}
+
+# corners_session corners -- one OpenSTA session over the corners' installed
+# results (check::sta_corners: each corner's merged library and SDF of the
+# design, mapped at the first corner): a line per corner on stdout. Result:
+# the exit code, failed when OpenSTA warned or left an arc unannotated.
+proc ::chargesheet::flow::corners_session {corners} {
+    variable exit_codes
+    set files [dict create]
+    foreach c $corners {
+        set r [installed_result $c]
+        dict set files $c [dict create liberty [dict get $r files library] sdf [dict get $r files sdf]]
+    }
+    set first [installed_result [lindex $corners 0]]
+    set d [design_for [dict keys [dict get $first cells]] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
+    set s [::chargesheet::check::sta_corners $files -verilog [dict get $first files mapped] \
+        -top [dict get $d top] -sdc [dict get $d sdc] \
+        -build [::chargesheet::common::build flow sta_corners]]
+    set bad [expr {[dict get $s warnings] + [dict get $s errors]}]
+    puts "OpenSTA, one session over [join $corners {, }]: [dict get $s warnings] warnings, [dict get $s errors] errors"
+    dict for {c p} [dict get $s corners] {
+        incr bad [dict get $p unannotated]
+        puts [format "  %s: worst max path %.1f ps, worst min path %.1f ps, %d arcs annotated, %d not" \
+            $c [dict get $p max] [dict get $p min] [dict get $p annotated] [dict get $p unannotated]]
+    }
+    return [expr {$bad ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
 }
 
 # run_jobs opts -- the main jobs `run` makes of its options: a list of

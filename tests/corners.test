@@ -1,0 +1,92 @@
+# The library at every corner of spec/brief.tcl `corners`, from the
+# committed samples (no characterisation): one OpenSTA session reads each
+# corner's merged library and SDF into a corner of its own (define_corners)
+# with no warning and reports each; every corner's SDF annotates every arc;
+# the design maps onto every corner's library alike; and each corner's
+# worst paths in the session equal a session of that corner alone (the
+# corners do not leak into each other). A validation of the files'
+# consistency, not of their values (those are the main job's gates).
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+package require chargesheet::flow
+
+namespace eval ::corners_test {
+    variable build [::chargesheet::common::build tmp corners_test-[pid]]
+    file delete -force $build
+    file mkdir $build
+    variable dir [::chargesheet::common::root samples]
+    variable corners [::chargesheet::flow::spec_corners]
+    # corner -> {liberty F sdf F top T}: each corner's merged library and
+    # the one SDF beside it.
+    variable files [dict create]
+    foreach c $corners {
+        set lc [dict get [::chargesheet::kit::corners] $c liberty]
+        set sdfs [glob -nocomplain -directory $dir *__$lc.sdf]
+        dict set files $c [dict create liberty [file join $dir chargesheet_sky130a__$lc.lib] \
+            sdf [lindex $sdfs 0] top [expr {[llength $sdfs] ? [dict get [::chargesheet::flow::sample_of [lindex $sdfs 0]] top] : ""}]]
+    }
+}
+
+namespace eval ::corners_test {
+
+test corners-samples {every corner of the spec has its merged library and one SDF of one design in samples/} -body {
+    set out {}
+    dict for {c f} $files {
+        if {![file exists [dict get $f liberty]] || [dict get $f sdf] eq ""} { lappend out $c }
+    }
+    list $out [lsort -unique [lmap {c f} $files { dict get $f top }]]
+} -result {{} shift}
+
+# The design mapped onto each corner's merged library.
+variable mapped [dict create]
+proc mapped {c} {
+    variable mapped
+    variable files
+    variable build
+    if {![dict exists $mapped $c]} {
+        set d [::chargesheet::flow::hand_design [dict get $::chargesheet::flow::designs [dict get $files $c top] cells]]
+        set m [::chargesheet::check::yosys_map [dict get $d verilog] [dict get $d top] \
+            [dict get $files $c liberty] -build [file join $build yosys_$c]]
+        dict set mapped $c [dict create design $d netlist [dict get $m netlist] unmapped [dict get $m unmapped]]
+    }
+    return [dict get $mapped $c]
+}
+
+test corners-same-netlist {the design maps onto every corner's library alike (the same cells, area and function): one netlist for the session} -body {
+    set ref [::chargesheet::common::read_file [dict get [mapped [lindex $corners 0]] netlist]]
+    lmap c $corners {
+        list $c [dict get [mapped $c] unmapped] \
+            [expr {[::chargesheet::common::read_file [dict get [mapped $c] netlist]] eq $ref}]
+    }
+} -result [lmap c $corners { list $c 0 1 }]
+
+test corners-session {one OpenSTA session over every corner (define_corners, read_liberty -corner, read_sdf -scene): no warning, no error, every arc annotated at every corner, and the slow corner the slowest} -body {
+    set m [mapped [lindex $corners 0]]
+    variable session [::chargesheet::check::sta_corners $files -verilog [dict get $m netlist] \
+        -top [dict get $m design top] -sdc [dict get $m design sdc] -build [file join $build session]]
+    foreach c $corners {
+        puts [format "corner %s: worst max path %.1f ps, worst min path %.1f ps" $c \
+            [dict get $session corners $c max] [dict get $session corners $c min]]
+    }
+    set per [dict get $session corners]
+    list [dict get $session warnings] [dict get $session errors] \
+        [lmap c $corners { dict get $per $c unannotated }] \
+        [expr {[dict get $per ss max] > [dict get $per tt max] && [dict get $per tt max] > [dict get $per ff max]}]
+} -result [list 0 0 [lmap c $corners { string cat 0 }] 1]
+
+test corners-apart {each corner's worst paths in the session equal a session of that corner alone} -body {
+    set m [mapped [lindex $corners 0]]
+    lmap c $corners {
+        set alone [::chargesheet::check::sta_corners [dict create $c [dict get $files $c]] \
+            -verilog [dict get $m netlist] -top [dict get $m design top] -sdc [dict get $m design sdc] \
+            -build [file join $build alone_$c]]
+        list $c [expr {[dict get $alone corners $c max] == [dict get $session corners $c max]}] \
+            [expr {[dict get $alone corners $c min] == [dict get $session corners $c min]}]
+    }
+} -result [lmap c $corners { list $c 1 1 }]
+
+}
+
+file delete -force $::corners_test::build
+cleanupTests
