@@ -301,18 +301,51 @@ written in the library's `char_config` group, Liberty's names for them):
   transient stopped past the largest cap's crossing. OpenSTA reads the ranges
   and uses the minimum for min analysis and the maximum for max analysis.
 
-**NLDM.** cell_rise, cell_fall, rise_transition, fall_transition on the kit's
-slew axis (read from inside its delay tables) and a 7-point geometric load axis
-from max_capacitance/128 to max_capacitance. Linear input ramps; delay at the
+**NLDM.** cell_rise, cell_fall, rise_transition, fall_transition, with the
+receiver tables from the same transients. Linear input ramps; delay at the
 kit's 50 % thresholds, transition between its 20/80 % thresholds divided by
-slew_derate_from_library. max_capacitance: the load at which the worse output
-transition, at the kit's slowest input transition, reaches the kit's
-`default_max_transition` (a geometric sweep of 10 loads from 1 fF to 1 pF
-brackets it, 4 more loads at the same ratio up to 10 pF for a drive-8 output;
-a finer sweep is interpolated). Each transient runs the ramp, 0.5 ns and 100
+slew_derate_from_library. Each transient runs the ramp, 0.5 ns and 100
 kOhm x the load divided by the output's drive (8 for `cs_inv_8`), its stop on
 a 10 ps grid (a stop time half a step past the grid ended ngspice runs with
 "timestep too small").
+
+**Table axes** (`measure::slew_axis`, `measure::load_axis`; the same rule at
+every corner):
+- index_1 (input transition): the kit's slew axis at the corner (read from
+  inside its `inv_1` delay tables: 10 ps to 1.5 ns at tt and ff, to 5 ns at
+  ss), each interval split at its geometric midpoint: 13 points, a superset
+  of the kit's 7, so calibration compares at the kit's own points.
+- index_2 (output load): geometric from the kit's first load (0.5 fF at every
+  corner and drive, less than one gate input, so a lightly loaded output is
+  read on the table, not extrapolated) to the output's max_capacitance, with
+  neighbours at most 1.65x apart: 13 points for `cs_inv_1` (155 fF at tt),
+  more for a larger drive.
+- Why: on the kit's 7 slews and 7 loads from 0.5 fF, bilinear interpolation
+  misses the independent deck at a midpoint by up to 2.3x the 5 % / 2 ps
+  bound (`cs_inv_1` cell_fall at ff, slow input and small load, where the
+  delay bends through zero), 1.4x at ss (cell_rise at 3 ns input) and 1.1x at
+  tt. Measured on a 25 x 25 grid of `cs_inv_1` at each corner: split slews and
+  loads 1.61x apart leave at most 0.72 of the bound at ff, 0.45 at ss and
+  0.32 at tt; either alone does not (slews alone 1.8x at ff, loads alone 1.75x).
+  The cost: 169 points per table deck instead of 49.
+- Near-zero and negative delays: at ff with a slow input and a light load the
+  output crosses its 50 % point before the input does (cell_fall of
+  `cs_inv_1` at 1.5 ns input and 0.5 fF: -65 ps). Such entries are written as
+  measured. At a midpoint whose delay is within 40 ps of zero, 5 % of it is
+  under the 2 ps floor, so the floor is the bound: the check is then
+  absolute, and a sign that differs passes only within 2 ps (at ff the worst
+  such midpoint is -1.42 ps, 25.54 against 26.96 ps).
+
+**max_capacitance** is the load at which the worse output transition (both
+edges, every sensitising state) reaches the kit's `default_max_transition`
+when the input's own transition is that same limit: the largest load a
+legal net may hang on the output, driven by the slowest input a legal net
+delivers. It means the same at every corner; the last point of the slew
+axis does not (1.5 ns at tt and ff, 5 ns at ss, where the old rule gave
+`cs_inv_1` 43 fF). A geometric sweep of 10 loads from 1 fF to 1 pF brackets
+it, 4 more loads at the same ratio up to 10 pF for a drive-8 output; a finer
+sweep is interpolated. The summary page shows it per corner beside the
+kit's equivalent cell's value, as a sanity ratio (not a gate).
 
 **Independent checks** (decks in `check/decks/`, stimulus code in
 `check/stimulus.tcl`, sharing nothing with `decks/templates/` or `measure/`).
@@ -369,8 +402,9 @@ NAND, `tests/cases/measure/tnand2.spice`).
 - RC-limited pins: ideal ramps of 100 ps and 1 ns through 1 and 10 kOhm,
   receiver model against the cell; reported, not gated (where the model is
   known to break).
-- max_capacitance: the worst transition (every state) at the written value and
-  the slowest input against the kit's max transition (5 % or 2 ps).
+- max_capacitance: the worst transition (every state) at the written value,
+  the input at the kit's max transition, against that max transition (5 % or
+  2 ps).
 - Whole paths: the main job's design, `flow/designs/shift.v` (four bits
   passed or shifted by one place, each with its own enable, and an "any set"
   flag: three and-or stages on `cs_aoi22_1` and `cs_inv_1`, the flag on
@@ -459,8 +493,8 @@ derate, limits and corner-RC pairs in use with the spec.
 | `measure/measure.tcl` | representative pin-cap condition: input transition, output fan-out; settle, step | kit slew index 1, 4; 20 ps, 1 ps |
 | `measure/range.tcl` | caps swept per range condition, span | 9, 0.5x..2x of the pin's capacitance |
 | `measure/measure.tcl` | max_capacitance sweep; settling resistance | 10 loads 1 fF..1 pF, then 4 to 10 pF; 100 kOhm / drive |
-| `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 3 end}; 100 ps and 1 ns, 1 and 10 kOhm |
-| `measure/measure.tcl` | load axis points, span | 7, 128x |
+| `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 mid end}; 100 ps and 1 ns, 1 and 10 kOhm |
+| `measure/measure.tcl` | table axes: slew split, load neighbour ratio | kit's slews split in 2 (13 points); 0.5 fF to max_capacitance, at most 1.65x |
 | `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
 | `check/receiver.tcl` | range check: grounded caps per pin (one sweep per edge and driver for every pin), span | 25 (more over several pins, no coarser), smallest end / 2 .. largest end x 2 |
 | `check/char.tcl` | a midpoint or max_capacitance check run's maximum step | max(1 ps, input transition / 200) |
@@ -622,8 +656,6 @@ figures.
 - NLDM tables are characterised with linear ramps. On gate-driven inputs the
   table, read at the true input transition, is 4 to 10 % fast for a drive-1
   inverter (input waveform shape).
-- Bilinear interpolation on the kit's slew axis is worst between 651 ps and
-  1.5 ns (up to 4.8 % on cell_fall at midpoints), inside the 5 % bound.
 - AC confirms a held value only where the cell's internal nodes do in AC
   what they do in a transient: on a stacked input held by its side input
   (`tnand2` A, B=0) the stack node is charged through the A device during a
