@@ -100,6 +100,49 @@ proc ::chargesheet::kit::load {args} {
     return $result
 }
 
+# where ?-kit sky130A? ?-pdk_root DIR? -- where the kit's files lie, for
+# readers that start from a written Liberty rather than the corner table
+# (check::kit_of_written): dict {kit K pdk_root DIR model_lib PATH
+# liberty_dir DIR std_lib NAME slew_cell CELL}. pdk_root defaults to
+# $PDK_ROOT; a missing kit is an error naming it.
+proc ::chargesheet::kit::where {args} {
+    variable layout
+    set a [::chargesheet::common::parse_key_args kit::where $args {-kit -pdk_root} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "kit::where: unexpected arguments [dict get $a rest]"
+    }
+    set o [dict merge {-kit sky130A} [dict get $a opts]]
+    if {![dict exists $o -pdk_root]} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            return -code error "kit::where: PDK_ROOT is not set and no -pdk_root given"
+        }
+        dict set o -pdk_root $::env(PDK_ROOT)
+    }
+    set kit [dict get $o -kit]
+    set pdk_root [file normalize [dict get $o -pdk_root]]
+    set kitdir [file join $pdk_root $kit]
+    set model_lib [file join $kitdir [dict get $layout model_lib]]
+    if {![file isfile $model_lib]} {
+        return -code error "kit $kit: not found under $pdk_root (looked for\
+            $kitdir with [dict get $layout model_lib])"
+    }
+    return [dict create kit $kit pdk_root $pdk_root model_lib $model_lib \
+        liberty_dir [file join $kitdir [dict get $layout liberty]] \
+        std_lib [dict get $layout std_lib] slew_cell [dict get $layout slew_cell]]
+}
+
+# section_rc models -- the RC corner whose parameters_res_/parameters_cap_
+# files a model section (model_section's dict) includes, or an error naming
+# the section when it includes none or several (check_rc the other way).
+proc ::chargesheet::kit::section_rc {models} {
+    variable rc_files
+    foreach {rc suffix} $rc_files {
+        if {![catch {check_rc $models $rc "section [dict get $models section]"}]} { return $rc }
+    }
+    return -code error "section [dict get $models section]: includes the parameters\
+        files of no one RC corner (known: [dict keys $rc_files])"
+}
+
 # model_lines kit -- SPICE text for a deck: the section's .param lines, its
 # .include "abs path" lines, and .temp at the corner's temperature.
 #   kit: a dict from kit::load.

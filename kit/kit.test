@@ -196,6 +196,20 @@ test kit-rc {an RC corner the section does not include is an error} -body {
     ::chargesheet::kit::check_rc $m low "kit sky130A corner tt"
 } -returnCodes error -result {kit sky130A corner tt: corner table says rc low but section tt includes parameters_res_{nom}}
 
+test kit-section-rc {section_rc: the RC corner a section's parameter files name; none is an error naming the section} -body {
+    set m [dict get [::chargesheet::kit::load] models]
+    set bare [dict replace $m includes [lsearch -all -inline -not [dict get $m includes] *parameters_res_*]]
+    list [::chargesheet::kit::section_rc $m] [catch {::chargesheet::kit::section_rc $bare} e] $e
+} -result {nominal 1 {section tt: includes the parameters files of no one RC corner (known: nominal low high)}}
+
+test kit-where {where: the kit's files from PDK_ROOT, as kit::load finds them; a kit not there is an error naming it} -body {
+    set w [::chargesheet::kit::where]
+    set k [::chargesheet::kit::load]
+    list [dict get $w kit] [expr {[file join [dict get $w liberty_dir] [dict get $k library_name].lib] eq [dict get $k liberty]}] \
+        [expr {[file dirname [lindex [dict get $k models includes] 0]] eq [file join [file dirname [dict get $w model_lib]] continuous]}] \
+        [dict get $w std_lib] [dict get $w slew_cell] [catch {::chargesheet::kit::where -kit nokit} e] [string match "kit nokit: not found under *" $e]
+} -result {sky130A 1 1 sky130_fd_sc_hd sky130_fd_sc_hd__inv_1 1 1}
+
 test kit-closure-1 {closure: relative to the including file, .lib FILE SECTION followed, deduplicated} -body {
     lmap f [::chargesheet::kit::closure [list $cases/closure/top.spice]] {
         string range $f [string length $cases/closure/] end
