@@ -303,10 +303,13 @@ proc ::chargesheet::flow::cell_library {cell} {
 
 # checks result kit design out -- independent simulations of every written
 # entry type, per cell, and the design's whole paths, side by side on the
-# pool's workers (gates put back in script order after). Result: result
+# pool's workers (gates put back in script order after). They simulate the
+# corner the written Liberty's header names (check::kit_of_written), not
+# the measurement's kit dict: kit gives only the kit's name. Result: result
 # with each cell's check runs and the paths.
 proc ::chargesheet::flow::checks {result kit design out} {
     set written [dict get $result written]
+    set ckit [::chargesheet::check::kit_of_written [dict get $written header] -kit [dict get $kit kit]]
     set netlists [dict create]
     set scripts {}
     set plan {}
@@ -320,18 +323,18 @@ proc ::chargesheet::flow::checks {result kit design out} {
         set rc [dict get $c receiver]
         set loads [dict map {p d} $rc { dict get $d rep load }]
         foreach {key script} [list \
-                - [list ::chargesheet::check::ac_held $kit $cell $net $rc $config] \
-                replay [list ::chargesheet::check::replay $kit $cell $net $w $loads] \
-                points [list ::chargesheet::check::arc_points $kit $cell $net $w $config] \
-                - [list ::chargesheet::check::max_cap $kit $cell $net $w] \
-                receiver [list ::chargesheet::flow::receiver_checks $kit $cell $net $w] \
-                rc_limited [list ::chargesheet::check::rc_limited $kit $cell $net $w]] {
+                - [list ::chargesheet::check::ac_held $ckit $cell $net $rc $config] \
+                replay [list ::chargesheet::check::replay $ckit $cell $net $w $loads] \
+                points [list ::chargesheet::check::arc_points $ckit $cell $net $w $config] \
+                - [list ::chargesheet::check::max_cap $ckit $cell $net $w] \
+                receiver [list ::chargesheet::flow::receiver_checks $ckit $cell $net $w] \
+                rc_limited [list ::chargesheet::check::rc_limited $ckit $cell $net $w]] {
             lappend scripts $script
             lappend plan [list $name $key]
         }
     }
     set from [llength [::chargesheet::check::gates]]
-    lappend scripts [list ::chargesheet::check::path_check $kit [dict get $result files library] \
+    lappend scripts [list ::chargesheet::check::path_check $ckit [dict get $result files library] \
         [dict get $result files mapped] [dict get $design top] [dict get $design sdc] $netlists \
         -build [file join $out path]]
     set got [::chargesheet::pool::together $scripts]
