@@ -77,10 +77,12 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
     foreach pt $points {
         lassign $pt slew load
         lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
-        set tramp [expr {$t1 - $td}]
+        # The ramp time as the deck writes it (10 digits), so that the windows
+        # fall on the written thresholds of the ramp ngspice runs.
+        set tramp [format %.10g [expr {$t1 - $td}]]
         set tstop [::chargesheet::decks::stop_time [expr {$td + $tramp + 0.5e-9 + $rsettle * $load}]]
         # Without a config the charges run over the whole ramp (unused).
-        set q [dict create Q1_A $td Q1_B $t1 Q2_A $td Q2_B $t1]
+        set q [dict create Q1_A $td Q1_B [expr {$td + $tramp}] Q2_A $td Q2_B [expr {$td + $tramp}]]
         if {[dict size $config]} {
             set note {}
             dict for {n w} [config_windows $kit $config $in_edge] {
@@ -94,7 +96,9 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         foreach {col v} [concat [list TRAMPS $tramp WIDTHS [expr {2 * $tstop}] PERIODS [expr {4 * $tstop}] \
                 LOADS $load STOPS $tstop \
                 STEPS [expr {max([setting char step], $slew / [setting char step_per_slew])}]] $q] {
-            dict lappend cols $col [format %.10g $v]
+            # Window edges to 12 digits: at 10 they missed the written
+            # thresholds by up to 2e-9 of the level (deck_setup.tcl: 1e-9).
+            dict lappend cols $col [format [expr {[string match Q* $col] ? "%.12g" : "%.10g"}] $v]
         }
         lappend labels [format "transition %.4g s, load %.4g F" $slew $load]
     }

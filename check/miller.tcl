@@ -22,7 +22,9 @@ namespace eval ::chargesheet::check {}
 proc ::chargesheet::check::held_point_job {kit cell netlist arc hold edge slew config name} {
     set td [setting char settle]
     lassign [ramp_points $kit $slew $edge $td] v0 v1 t1
-    set tramp [expr {$t1 - $td}]
+    # The ramp time as the deck writes it (10 digits), so that the windows
+    # fall on the written thresholds of the ramp ngspice runs.
+    set tramp [format %.10g [expr {$t1 - $td}]]
     set stop [expr {$t1 + $td}]
     set hs [sources $kit [dict get $hold side]]
     if {[llength [dict get $hold source]]} {
@@ -38,7 +40,7 @@ proc ::chargesheet::check::held_point_job {kit cell netlist arc hold edge slew c
     set note {}
     dict for {n w} [config_windows $kit $config $edge] {
         foreach {k end} {A from B to} {
-            dict set v Q${n}_$k [format %.10g [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]]
+            dict set v Q${n}_$k [format %.12g [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]]
         }
         lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
     }
