@@ -201,6 +201,12 @@ proc ::chargesheet::flow::run_in {run p} {
         set t [clock milliseconds]
         set result [checks $result $kit $design $out]
         dict set seconds checks [expr {[clock milliseconds] - $t}]
+        # Every deck the run rendered, characterisation and checks, against
+        # the Liberty it wrote (check/deck_setup.tcl).
+        set t [clock milliseconds]
+        ::chargesheet::check::deck_setup_gate [file join [dict get $run dir] decks] \
+            [dict get $result files library] -kit [dict get $kit kit]
+        dict set seconds deck_setup [expr {[clock milliseconds] - $t}]
     }
     dict set seconds total [expr {[clock milliseconds] - $t0}]
     # Milliseconds above; seconds in the result.

@@ -1,0 +1,516 @@
+# chargesheet::check deck setup -- every deck a run rendered (the pool
+# keeps each under <run>/decks, characterisation and checks alike) against
+# the run's WRITTEN Liberty, at zero tolerance: what reaches ngspice must be
+# the corner the file says it was made at. A deck made at 27 C for a file
+# that says 25 C, or on the ff FET section for one that says tt, moves
+# values by a few percent that no tolerance gate is sure to see.
+#
+#   temperature  every .temp (and `.options temp=`) = nom_temperature
+#   models       the .include lines of the kit's model files (a .lib line
+#                read as its section's) = the section of the header's
+#                process corner (check::process_corner), in order, with its
+#                .param values; a `* models: ... section S` line names it
+#   supply       the one VPWR source = nom_voltage
+#   thresholds   every level a meas line compares against (`when v(N)=V`,
+#                `val=V`) is an input, output or slew threshold of the
+#                header times the supply, for the crossing's edge (cross=:
+#                either edge)
+#   windows      where a deck integrates its input source's current: each
+#                window's bounds, mapped to volts through the source's own
+#                ramp (its PWL or PULSE, as the deck alters it per point),
+#                = char_config's receiver_capacitance{1,2} thresholds times
+#                the supply; each divisor = its window's voltage step
+#
+# Numbers compare as written up to float formatting: relative 1e-9
+# (deck_setup_rel). A deck kind not in deck_kinds, or a setup line the
+# reader cannot read, is an error naming the deck: nothing is skipped.
+
+package require Tcl 8.6
+package require chargesheet::common
+package require chargesheet::kit
+package require chargesheet::write
+
+namespace eval ::chargesheet::check {
+    # The deck kinds (a deck's title line is "* KIND: ..."): integrates 1
+    # if it integrates its input's current over the receiver windows
+    # (exactly two `meas ... integ` lines, window 1 first), divides 1 if it
+    # divides each integral by its window's step itself (`let c = -q / DV`).
+    # An arc_point deck rendered without the written char_config (the
+    # max_capacitance runs, whose charges no check reads) says "(none)" and
+    # integrates over the whole swing, which is what it is held to.
+    variable deck_kinds {
+        nldm          {integrates 1 divides 1}
+        pincap        {integrates 1 divides 1}
+        drive         {integrates 0 divides 0}
+        drive_cell    {integrates 0 divides 0}
+        arc_point     {integrates 1 divides 0}
+        held_point    {integrates 1 divides 0}
+        ac_cap        {integrates 0 divides 0}
+        replay        {integrates 0 divides 0}
+        replay_bisect {integrates 0 divides 0}
+        receiver      {integrates 0 divides 0}
+        path          {integrates 0 divides 0}
+    }
+    # Zero tolerance, up to float formatting.
+    variable deck_setup_rel 1e-9
+}
+
+# deck_same got want ?scale? -- 1 if two numbers are equal within
+# deck_setup_rel of want (of scale where want is 0).
+proc ::chargesheet::check::deck_same {got want {scale ""}} {
+    variable deck_setup_rel
+    set s [expr {$want != 0 || $scale eq "" ? abs($want) : abs($scale)}]
+    return [expr {abs($got - $want) <= $deck_setup_rel * $s}]
+}
+
+# spice_number text -- the value of a SPICE number (suffixes f p n u m k
+# meg g t; unit letters after them ignored; a negative entry of a compose
+# list may stand in parentheses), or "" when text is none.
+proc ::chargesheet::check::spice_number {text} {
+    set t [string trim $text "() "]
+    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]*)$} $t -> n s]} {
+        return ""
+    }
+    set s [string tolower $s]
+    foreach {p f} {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {[string match $p* $s]} { return [expr {double($n) * $f}] }
+    }
+    return [expr {double($n)}]
+}
+
+# deck_setup_want library ?-kit K? ?-pdk_root D? -- what every deck must
+# say, from a written library read back (write::read_liberty: header,
+# units, char_config): dict {label process temperature vdd levels {rise
+# {V ...} fall {V ...}} windows {rise {1 {from V to V} 2 {...}} fall {...}}
+# model_dir DIR includes {PATH ...} params {P V ...}}.
+proc ::chargesheet::check::deck_setup_want {library args} {
+    set what "written Liberty [dict get $library name]"
+    set h [dict get $library header]
+    foreach k {default_operating_conditions nom_voltage nom_temperature} {
+        if {![dict exists $h $k]} { return -code error "$what: header has no $k" }
+    }
+    set label [dict get $h default_operating_conditions]
+    set process [process_corner $label]
+    set where [::chargesheet::kit::where {*}$args]
+    set section [::chargesheet::kit::model_section [dict get $where model_lib] $process]
+    set vdd [expr {double([dict get $h nom_voltage]) * [dict get $library units voltage]}]
+    set th [::chargesheet::kit::thresholds $h $what]
+    set levels [dict create]
+    foreach e {rise fall} {
+        dict set levels $e [lmap k {input output slew_lower slew_upper} {
+            expr {[dict get $th ${k}_$e] * $vdd}
+        }]
+    }
+    set cfg [dict get $library char_config]
+    set windows [dict create]
+    foreach e {rise fall} {
+        foreach n {1 2} {
+            set v {}
+            foreach side {lower upper} {
+                set k receiver_capacitance${n}_voltage_${side}_threshold_pct_$e
+                if {![dict exists $cfg $k] || ![string is double -strict [dict get $cfg $k]]} {
+                    return -code error "$what: char_config has no numeric $k"
+                }
+                lappend v [expr {[dict get $cfg $k] / 100.0 * $vdd}]
+            }
+            # A window runs the way its edge moves.
+            if {$e eq "fall"} { set v [lreverse $v] }
+            dict set windows $e $n [dict create from [lindex $v 0] to [lindex $v 1]]
+        }
+    }
+    return [dict create label $label process $process vdd $vdd \
+        temperature [expr {double([dict get $h nom_temperature])}] \
+        levels $levels windows $windows \
+        model_dir [file dirname [dict get $where model_lib]] \
+        includes [dict get $section includes] params [dict get $section params]]
+}
+
+# deck_lines text -- the deck's lines, SPICE continuations (+) joined.
+proc ::chargesheet::check::deck_lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^\+(.*)$} $l -> more] && [llength $out]} {
+            lset out end "[lindex $out end] $more"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# deck_setup_read text what -- the setup of one rendered deck, as written:
+# dict {kind K temps {T ...} section S|"" includes {PATH ...} params {P V
+# ...} supplies {V ...} levels {{V EDGE MEAS} ...} none 0|1 windows {POINT
+# ...} divisors {D1 D2}|{}}, each POINT a dict {edge rise|fall 1 {from V to
+# V} 2 {from V to V}} (the window bounds mapped to volts through the input
+# source's ramp). An error naming the deck (what) for a kind not in
+# deck_kinds or a line it cannot read.
+proc ::chargesheet::check::deck_setup_read {text what} {
+    variable deck_kinds
+    set lines [deck_lines $text]
+    if {![regexp {^\*\s*([A-Za-z_][A-Za-z0-9_]*):} [lindex $lines 0] -> kind]} {
+        return -code error "deck $what: no \"* KIND:\" title line, so the deck setup gate cannot read it"
+    }
+    if {![dict exists $deck_kinds $kind]} {
+        return -code error "deck $what: kind $kind, whose setup the deck setup gate cannot read\
+            (known: [dict keys $deck_kinds])"
+    }
+    set s [dict create kind $kind temps {} section "" includes {} params {} supplies {} \
+        levels {} none [regexp {char_config states \(none\)} $text] windows {} divisors {}]
+    set meas {}
+    set integ {}
+    foreach l $lines {
+        set t [string trim $l]
+        if {[regexp -nocase {^\*\s*models:\s*\S+\s+section\s+(\S+)} $t -> sec]} {
+            dict set s section $sec
+        } elseif {[regexp -nocase {^\.temp\s+(.*)$} $t -> rest]} {
+            foreach v $rest {
+                set x [spice_number $v]
+                if {$x eq ""} { return -code error "deck $what: cannot read the temperature in \"$t\"" }
+                dict lappend s temps $x
+            }
+        } elseif {[regexp -nocase {^\.options?\s+(.*)$} $t -> rest]} {
+            regsub -all {\s*=\s*} $rest = rest
+            foreach tok $rest {
+                if {[regexp -nocase {^temp=(.*)$} $tok -> v]} {
+                    set x [spice_number $v]
+                    if {$x eq ""} { return -code error "deck $what: cannot read the temperature in \"$t\"" }
+                    dict lappend s temps $x
+                }
+            }
+        } elseif {[regexp -nocase {^\.inc(?:lude)?\s+(\S+)} $t -> p]} {
+            dict lappend s includes [file normalize [string trim $p {"'}]]
+        } elseif {[regexp -nocase {^\.lib\s+(\S+)\s+(\S+)} $t -> p sec]} {
+            # What a .lib line loads: its section's own lines.
+            set m [::chargesheet::kit::model_section [file normalize [string trim $p {"'}]] $sec]
+            dict set s includes [concat [dict get $s includes] [dict get $m includes]]
+            dict for {k v} [dict get $m params] { dict lappend s params $k $v }
+        } elseif {[regexp -nocase {^\.param\s+(.*)$} $t -> rest]} {
+            foreach {- p v} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|'[^']*'|[^\s=]+)} $rest] {
+                dict lappend s params $p $v
+            }
+        } elseif {[regexp -nocase {^vpwr\s+\S+\s+\S+\s+(.*)$} $t -> rest]} {
+            regsub -nocase {^dc\s+} [string trim $rest] {} rest
+            set x [spice_number [lindex $rest 0]]
+            if {$x eq ""} { return -code error "deck $what: cannot read the supply in \"$t\"" }
+            dict lappend s supplies $x
+        } elseif {[regexp -nocase {^\.?meas(?:ure)?\s+\S+\s+(\S+)\s+(.*)$} $t -> name rest]} {
+            lappend meas [list $name $rest $t]
+        }
+    }
+    foreach m $meas {
+        lassign $m name rest line
+        regsub -all {\s*=\s*} $rest = rest
+        set toks [split [regsub -all {\s+} [string trim $rest] " "] " "]
+        set level ""
+        for {set i 0} {$i < [llength $toks]} {incr i} {
+            set tok [lindex $toks $i]
+            if {[regexp -nocase {^(rise|fall|cross)=} $tok -> edge]} {
+                if {$level ne ""} {
+                    dict lappend s levels [list $level [string tolower $edge] $name]
+                    set level ""
+                }
+                continue
+            }
+            set v ""
+            if {[regexp -nocase {^val=(.*)$} $tok -> v]
+                    || ($i > 0 && [string equal -nocase [lindex $toks $i-1] when]
+                        && [regexp {^[A-Za-z]\([^)]*\)=(.*)$} $tok -> v])} {
+                if {$level ne ""} { return -code error "deck $what: level $level of meas $name has no edge: \"$line\"" }
+                set level [spice_number $v]
+                if {$level eq ""} { return -code error "deck $what: cannot read the level \"$v\" of meas $name: \"$line\"" }
+            } elseif {[string equal -nocase $tok integ]} {
+                lappend integ [list $name [lrange $toks $i+1 end] $line]
+            }
+        }
+        if {$level ne ""} { return -code error "deck $what: level $level of meas $name has no edge: \"$line\"" }
+    }
+    set want [dict get $deck_kinds $kind]
+    if {[dict get $want integrates] != ([llength $integ] > 0)
+            || ([llength $integ] && [llength $integ] != 2)} {
+        return -code error "deck $what: kind $kind integrates [llength $integ] time(s), where the\
+            deck setup gate reads [expr {[dict get $want integrates] ? "two windows" : "none"}]"
+    }
+    if {[llength $integ]} {
+        dict set s windows [deck_windows $lines $integ $what]
+        if {[dict get $want divides]} {
+            dict set s divisors [lmap q $integ { deck_divisor $lines [lindex $q 0] $what }]
+        }
+    }
+    return $s
+}
+
+# deck_vector lines name what -- the entries of `compose NAME values ...`
+# (numbers), or an error naming the deck.
+proc ::chargesheet::check::deck_vector {lines name what} {
+    foreach l $lines {
+        if {[regexp "^\\s*compose\\s+[list $name]\\s+values\\s+(.*)\$" $l -> rest]} {
+            return [lmap v $rest {
+                set x [spice_number $v]
+                if {$x eq ""} { return -code error "deck $what: cannot read entry \"$v\" of vector $name" }
+                set x
+            }]
+        }
+    }
+    return -code error "deck $what: no `compose $name values` line"
+}
+
+# deck_operand lines op what -- a meas operand per point: {const V} for a
+# number, {list {V ...}} for `$&var` set by `let var = LIST[k]` in the loop.
+proc ::chargesheet::check::deck_operand {lines op what} {
+    set x [spice_number $op]
+    if {$x ne ""} { return [list const $x] }
+    if {![regexp {^\$&(\w+)$} $op -> var]} {
+        return -code error "deck $what: cannot read the window bound \"$op\""
+    }
+    foreach l $lines {
+        if {[regexp "^\\s*let\\s+[list $var]\\s*=\\s*(\\w+)\\\[\\w+\\\]\\s*\$" $l -> vec]} {
+            return [list list [deck_vector $lines $vec $what]]
+        }
+    }
+    return -code error "deck $what: window bound $op is set by no `let $var = LIST\[k\]` line"
+}
+
+# deck_source lines src what -- the waveform of independent source `src`
+# per point: {kind pwl|pulse base {V ...} sets {INDEX {V ...} ...}}: the
+# source line's values, and where the loop alters the source to a vector
+# (`alter @SRC[pwl] = VEC`), that vector's entries with the entries the
+# loop sets from a per-point list (`let VEC[i] = LIST[k]`).
+proc ::chargesheet::check::deck_source {lines src what} {
+    set kind ""
+    foreach l $lines {
+        if {[regexp -nocase "^\\s*[list $src]\\s+\\S+\\s+\\S+\\s+(pwl|pulse)\\s*\\((\[^)\]*)\\)" $l -> kind args]} {
+            set kind [string tolower $kind]
+            break
+        }
+    }
+    if {$kind eq ""} { return -code error "deck $what: input source $src has no PWL or PULSE line" }
+    set base [lmap v $args {
+        set x [spice_number $v]
+        if {$x eq ""} { return -code error "deck $what: cannot read \"$v\" of source $src" }
+        set x
+    }]
+    set sets [dict create]
+    foreach l $lines {
+        if {[regexp -nocase "^\\s*alter\\s+@[list $src]\\\[$kind\\\]\\s*=\\s*(\\w+)\\s*\$" $l -> vec]} {
+            set base [deck_vector $lines $vec $what]
+            foreach l2 $lines {
+                if {[regexp "^\\s*let\\s+[list $vec]\\\[(\\d+)\\\]\\s*=\\s*(\\w+)\\\[\\w+\\\]\\s*\$" $l2 -> i list]} {
+                    dict set sets $i [deck_vector $lines $list $what]
+                }
+            }
+        }
+    }
+    return [dict create kind $kind base $base sets $sets]
+}
+
+# wave_at w t -- the value of a waveform's vector (PWL pairs, or PULSE v1
+# v2 td tr tf pw ?per?) at time t, over its first period.
+proc ::chargesheet::check::wave_at {kind w t} {
+    if {$kind eq "pwl"} {
+        set prev {}
+        foreach {tt v} $w {
+            if {$t <= $tt} {
+                if {$prev eq ""} { return $v }
+                lassign $prev t0 v0
+                return [expr {$tt == $t0 ? $v : $v0 + ($v - $v0) * ($t - $t0) / ($tt - $t0)}]
+            }
+            set prev [list $tt $v]
+        }
+        return [lindex $w end]
+    }
+    lassign $w v1 v2 td tr tf pw
+    if {$t <= $td} { return $v1 }
+    if {$t < $td + $tr} { return [expr {$v1 + ($v2 - $v1) * ($t - $td) / $tr}] }
+    if {$t <= $td + $tr + $pw} { return $v2 }
+    if {$t < $td + $tr + $pw + $tf} { return [expr {$v2 + ($v1 - $v2) * ($t - $td - $tr - $pw) / $tf}] }
+    return $v1
+}
+
+# deck_windows lines integ what -- per point, the input edge and both
+# windows in volts (deck_setup_read's POINT dicts). integ: the two integral
+# meas lines, {name tokens line}, window 1 first.
+proc ::chargesheet::check::deck_windows {lines integ what} {
+    set ops {}
+    set src ""
+    set n ""
+    foreach q $integ {
+        lassign $q name toks line
+        set s ""; set from ""; set to ""
+        foreach tok $toks {
+            regexp -nocase {^i\((\w+)\)$} $tok -> s
+            regexp -nocase {^from=(.*)$} $tok -> from
+            regexp -nocase {^to=(.*)$} $tok -> to
+        }
+        if {$s eq "" || $from eq "" || $to eq ""} {
+            return -code error "deck $what: cannot read the source and window of \"$line\""
+        }
+        if {$src ne "" && $s ne $src} {
+            return -code error "deck $what: its integrals run over two sources, $src and $s"
+        }
+        set src $s
+        set pair {}
+        foreach op [list $from $to] {
+            set o [deck_operand $lines $op $what]
+            if {[lindex $o 0] eq "list"} {
+                set len [expr {[llength [lindex $o 1]] - 1}]
+                if {$n ne "" && $len != $n} { return -code error "deck $what: window lists of unequal length" }
+                set n $len
+            }
+            lappend pair $o
+        }
+        lappend ops $pair
+    }
+    set wave [deck_source $lines $src $what]
+    dict for {i vals} [dict get $wave sets] {
+        set len [expr {[llength $vals] - 1}]
+        if {$n ne "" && $len != $n} { return -code error "deck $what: the ramp's lists and the window lists differ in length" }
+        set n $len
+    }
+    if {$n eq ""} { set n 1 }
+    set points {}
+    for {set p 0} {$p < $n} {incr p} {
+        set w [dict get $wave base]
+        dict for {i vals} [dict get $wave sets] { lset w $i [lindex $vals $p] }
+        set kind [dict get $wave kind]
+        set first [wave_at $kind $w 0.0]
+        set last [expr {$kind eq "pwl" ? [lindex $w end] : [lindex $w 1]}]
+        set pt [dict create edge [expr {$last > $first ? "rise" : "fall"}]]
+        set k 0
+        foreach pair $ops {
+            incr k
+            set vs [lmap o $pair {
+                lassign $o how v
+                wave_at $kind $w [expr {$how eq "const" ? $v : [lindex $v $p]}]
+            }]
+            dict set pt $k [dict create from [lindex $vs 0] to [lindex $vs 1]]
+        }
+        lappend points $pt
+    }
+    return $points
+}
+
+# deck_divisor lines q what -- the constant the deck divides integral q
+# by (`let c = -q / DV`), or an error naming the deck.
+proc ::chargesheet::check::deck_divisor {lines q what} {
+    foreach l $lines {
+        if {[regexp "^\\s*let\\s+\\w+\\s*=\\s*-?\\s*[list $q]\\s*/\\s*(\\S+)\\s*\$" $l -> d]} {
+            set x [spice_number $d]
+            if {$x eq ""} { return -code error "deck $what: cannot read the divisor \"$d\" of $q" }
+            return $x
+        }
+    }
+    return -code error "deck $what: no `let C = -$q / DV` line divides its integral $q"
+}
+
+# deck_setup_problems setup want -- how one deck's setup (deck_setup_read)
+# disagrees with the written library (deck_setup_want): a list of short
+# texts, empty when it agrees.
+proc ::chargesheet::check::deck_setup_problems {s want} {
+    set out {}
+    set vdd [dict get $want vdd]
+    set temps [dict get $s temps]
+    if {![llength $temps]} { lappend out "no .temp (ngspice takes 27 C)" }
+    foreach t $temps {
+        if {![deck_same $t [dict get $want temperature] 1.0]} {
+            lappend out ".temp $t, written nom_temperature [dict get $want temperature]"
+        }
+    }
+    if {[dict get $s section] ne "" && [dict get $s section] ne [dict get $want process]} {
+        lappend out "says section [dict get $s section], written corner [dict get $want label]"
+    }
+    set dir [dict get $want model_dir]/
+    set got [lmap p [dict get $s includes] { expr {[string first $dir $p] == 0 ? $p : [continue]} }]
+    if {$got ne [dict get $want includes]} {
+        set extra [lmap p $got { expr {$p in [dict get $want includes] ? [continue] : [string range $p [string length $dir] end]} }]
+        set lack [lmap p [dict get $want includes] { expr {$p in $got ? [continue] : [string range $p [string length $dir] end]} }]
+        lappend out "model files not section [dict get $want process]'s\
+            (loads [expr {[llength $extra] ? [join $extra {, }] : "them in another order"}][expr {[llength $lack] ? ", not [join $lack {, }]" : ""}])"
+    }
+    dict for {p v} [dict get $want params] {
+        if {![dict exists $s params $p] || [lindex [dict get $s params $p] end] ne $v} {
+            lappend out ".param $p [expr {[dict exists $s params $p] ? [lindex [dict get $s params $p] end] : "unset"}],\
+                section [dict get $want process] sets $v"
+        }
+    }
+    set sup [dict get $s supplies]
+    if {[llength $sup] != 1} {
+        lappend out "[llength $sup] VPWR sources"
+    } elseif {![deck_same [lindex $sup 0] $vdd]} {
+        lappend out "VPWR [lindex $sup 0] V, written nom_voltage $vdd V"
+    }
+    foreach lv [dict get $s levels] {
+        lassign $lv v edge name
+        set allowed [expr {$edge eq "cross" ? [concat [dict get $want levels rise] [dict get $want levels fall]]
+                           : [dict get $want levels $edge]}]
+        set ok 0
+        foreach a $allowed { if {[deck_same $v $a]} { set ok 1; break } }
+        if {!$ok} { lappend out "meas $name at $v V ($edge): no written threshold x $vdd V" }
+    }
+    set p 0
+    foreach pt [dict get $s windows] {
+        set e [dict get $pt edge]
+        foreach n {1 2} {
+            if {[dict get $s none]} {
+                # The whole swing: 0-100 % of the supply, the way the edge moves.
+                set w [expr {$e eq "rise" ? [dict create from 0.0 to $vdd] : [dict create from $vdd to 0.0]}]
+            } else {
+                set w [dict get $want windows $e $n]
+            }
+            foreach k {from to} {
+                set got [dict get $pt $n $k]
+                if {![deck_same $got [dict get $w $k] $vdd]} {
+                    lappend out [format "point %d window %d %s %.10g V, written %.10g V (%s)" \
+                        $p $n $k $got [dict get $w $k] $e]
+                }
+            }
+            if {[llength [dict get $s divisors]]} {
+                set d [lindex [dict get $s divisors] $n-1]
+                set span [expr {[dict get $w to] - [dict get $w from]}]
+                if {![deck_same $d $span]} {
+                    lappend out [format "window %d divisor %.10g V, its step %.10g V (%s)" $n $d $span $e]
+                }
+            }
+        }
+        incr p
+    }
+    return [lsort -unique $out]
+}
+
+# deck_setup dir library ?-kit K? ?-pdk_root D? -- every rendered deck
+# (dir/*.sp) against a written Liberty file (library: its path, read back:
+# header and char_config). Result: dict {decks N kinds {KIND N ...}
+# disagree {{FILE {PROBLEM ...}} ...}}. A deck the reader cannot read is
+# an error naming it (deck_setup_read).
+proc ::chargesheet::check::deck_setup {dir library args} {
+    set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file $library]]
+    set want [deck_setup_want $lib {*}$args]
+    set files [lsort [glob -nocomplain -types f -directory $dir *.sp]]
+    if {![llength $files]} { return -code error "deck setup: no rendered deck in $dir" }
+    set kinds [dict create]
+    set disagree {}
+    foreach f $files {
+        set s [deck_setup_read [::chargesheet::common::read_file $f] [file tail $f]]
+        dict incr kinds [dict get $s kind]
+        set p [deck_setup_problems $s $want]
+        if {[llength $p]} { lappend disagree [list [file tail $f] $p] }
+    }
+    return [dict create decks [llength $files] kinds $kinds disagree $disagree]
+}
+
+# deck_setup_gate dir library ?-kit K? ?-pdk_root D? -- the count gate of
+# a run's rendered decks (deck_setup) that disagree with its written
+# Liberty; the note names the first three and what disagrees. Result: the
+# deck_setup dict with the gate.
+proc ::chargesheet::check::deck_setup_gate {dir library args} {
+    set r [deck_setup $dir $library {*}$args]
+    set bad [dict get $r disagree]
+    set note [join [lmap d [lrange $bad 0 2] {
+        lassign $d f p
+        string cat $f ": " [join [lrange $p 0 2] "; "] [expr {[llength $p] > 3 ? "; ..." : ""}]
+    }] " | "]
+    set kinds [join [lmap {k n} [dict get $r kinds] { string cat "$k $n" }] ", "]
+    dict set r gate [count_gate "deck setup: rendered decks that disagree with the written Liberty ([dict get $r decks] decks read)" \
+        [llength $bad] 0 [expr {$note eq "" ? "read: $kinds" : $note}]]
+    return $r
+}
