@@ -182,7 +182,9 @@ proc ::chargesheet::check::deck_setup_read {text what} {
             dict lappend s includes [file normalize [string trim $p {"'}]]
         } elseif {[regexp -nocase {^\.lib\s+(\S+)\s+(\S+)} $t -> p sec]} {
             # What a .lib line loads: its section's own lines.
-            set m [::chargesheet::kit::model_section [file normalize [string trim $p {"'}]] $sec]
+            if {[catch {::chargesheet::kit::model_section [file normalize [string trim $p {"'}]] $sec} m]} {
+                return -code error "deck $what: $m"
+            }
             dict set s includes [concat [dict get $s includes] [dict get $m includes]]
             dict for {k v} [dict get $m params] { dict lappend s params $k $v }
         } elseif {[regexp -nocase {^\.param\s+(.*)$} $t -> rest]} {

@@ -226,7 +226,7 @@ test deck-setup-just-past {each number just past 1e-9 relative fails, just withi
         [past $n "v(A)=0.9 rise=1" 0.9 "v(A)=%s rise=1"] $win [past $n "-q1 / 0.9" 0.9 "-q1 / %s"]
 } -result {{1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0}}
 
-test deck-setup-other-forms {what ngspice reads the same way: the models as a .lib line of the section (tt passes, ff fails), the temperature as .options temp=; no .temp at all is ngspice's 27 C and fails} -body {
+test deck-setup-other-forms {what ngspice reads the same way: the models as a .lib line of the section (tt passes, ff fails, a section the file lacks is an error naming the deck), the temperature as .options temp=; no .temp at all is ngspice's 27 C and fails} -body {
     set decks [char_decks $kit]
     set n nldm.cs_inv_1.A.Y.rise.t
     set d [dict get $decks $n]
@@ -239,10 +239,12 @@ test deck-setup-other-forms {what ngspice reads the same way: the models as a .l
     set lib [join $keep \n]
     set tt [string map [list ".temp 25.0" ".lib \"$model_lib\" tt\n.options temp=25"] $lib]
     set ff [string map [list ".temp 25.0" ".lib \"$model_lib\" ff\n.temp 25.0"] $lib]
+    set nosec [string map [list ".temp 25.0" ".lib \"$model_lib\" xx\n.temp 25.0"] $lib]
     set none [string map [list ".temp 25.0" ""] $d]
+    catch {bad [dict create $n $nosec]} msg
     list [bad [dict create $n $tt]] [llength [lindex [bad [dict create $n $ff]] 0 1]] \
-        [lindex [bad [dict create $n $none]] 0 1]
-} -result {{} 1 {{no .temp (ngspice takes 27 C)}}}
+        [lindex [bad [dict create $n $none]] 0 1] [string match "deck $n.sp: */sky130.lib.spice: no section xx" $msg]
+} -result {{} 1 {{no .temp (ngspice takes 27 C)}} 1}
 
 test deck-setup-unreadable {a deck of a kind the gate does not read, a level it cannot read, or an NLDM deck without its integrals is an error naming the deck, never skipped} -body {
     set decks [char_decks $kit]
