@@ -22,6 +22,7 @@ namespace eval ::chargesheet::flow {
         max_capacitance   {max_capacitance:}
         timing_sense      {timing_sense}
         "per-cell = merged" {^Liberty \S+ equals its cell in }
+        "deck setup"      {^deck setup:}
         tools             {^(OpenSTA|Yosys|Icarus) }
         "whole paths max" {^path .*\(max\)}
         "whole paths min" {^path .*\(min\)}
