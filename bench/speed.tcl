@@ -72,7 +72,7 @@ proc ::bench::point_figure {work} {
     set batch [expr {[ngspice_time $work batch.sp] / [llength $points]}]
     # Three points of the same table as single decks: direct includes (the
     # project's former decks) and the kit's .lib section.
-    set lib ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt\n.temp [dict get $kit temperature]\n"
+    set lib ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" [dict get $kit models section]\n.temp [dict get $kit temperature]\n"
     set tmpl [file join $root tests cases measure nldm_point.sp]
     set td 0.0
     set tl 0.0
@@ -141,7 +141,7 @@ proc ::bench::main_job {build tag} {
         set status 1
     }
     set wall [expr {([clock microseconds] - $t) / 1e6}]
-    set r [lindex [::chargesheet::common::read_file [file join $build flow tt result.tcl]] 0]
+    set r [lindex [::chargesheet::common::read_file [file join $build flow [::chargesheet::kit::default_corner] result.tcl]] 0]
     return [dict create wall $wall status $status result $r]
 }
 
@@ -239,7 +239,7 @@ proc ::bench::repeat {base k cells} {
     puts "   cold main job ([join $cells {, }]) in $build ..."
     set cold [main_job $build cold]
     set r [dict get $cold result]
-    file copy -force [file join $build flow tt result.tcl] [file join $base cold$k.result.tcl]
+    file copy -force [file join $build flow [::chargesheet::kit::default_corner] result.tcl] [file join $base cold$k.result.tcl]
     set c [cost $r $cells]
     set chnames [lmap j [dict get $r pool jobs] {
         set n [lindex $j 0]
@@ -349,7 +349,7 @@ proc ::bench::report {rows info cells repeats} {
     lappend l "# Speed (bench/speed.tcl)" ""
     lappend l "Measured [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [exec nproc] cores, pool of\
         [dict get $i1 workers] workers; $repeats repeat(s), each the whole default sample\
-        ([join $cells {, }] at tt, `chargesheet run` with no -cells) from an empty build folder\
+        ([join $cells {, }] at [::chargesheet::kit::default_corner], `chargesheet run` with no -cells) from an empty build folder\
         (cold), then rerun in the same folder (warm). A benchmark, not a test: figures depend on\
         the machine." ""
     lappend l "| figure | min | median | max | target |" "|---|---|---|---|---|"

@@ -10,18 +10,14 @@ package require Tcl 8.6
 package require chargesheet::common
 
 namespace eval ::chargesheet::check {
-    variable spec ""
     # Widened classes: class -> {factor F reason "..."}; empty: none widened.
     variable widened [source [file join [file dirname [info script]] widen.tcl]]
 }
 
-# spec -- the brief's limits and settings (spec/brief.tcl), read once.
+# spec -- the brief's limits and settings (spec/brief.tcl): common::spec,
+# which reads the file once.
 proc ::chargesheet::check::spec {} {
-    variable spec
-    if {$spec eq ""} {
-        set spec [source [::chargesheet::common::root spec brief.tcl]]
-    }
-    return $spec
+    return [::chargesheet::common::spec]
 }
 
 # limit class -- the limit in use for a class: dict {rel R abs A factor F}.

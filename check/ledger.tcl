@@ -10,6 +10,7 @@
 
 package require Tcl 8.6
 package require chargesheet::common
+package require chargesheet::kit
 
 namespace eval ::chargesheet::check {
     # Evidence kinds and their number of arguments; item kinds.
@@ -56,7 +57,7 @@ proc ::chargesheet::check::ledger_validate {ledger} {
 #   tests    dict test file (root-relative) -> tcltest test names in it
 #   gates    dict corner -> gate names of the main job's result there
 #   procs    fully qualified proc names defined in .tcl files
-#   corners  dict corner -> Liberty label (kit/corners.tcl)
+#   corners  dict corner -> Liberty label (the corner table, kit::corners)
 #   grep     dict {GLOB REGEXP} -> 0|1 (for the ledger's grep evidence)
 # Corner items are judged first: {LC} in an item without a corner stands
 # for each built corner's label in turn.
@@ -83,7 +84,7 @@ proc ::chargesheet::check::ledger_item {item project built_corners} {
     if {[dict exists $item corner]} {
         set c [dict get $item corner]
         if {![dict exists $corners $c]} {
-            return [dict create built 0 why "corner $c is not in kit/corners.tcl"]
+            return [dict create built 0 why "corner $c is not in the corner table (spec/brief.tcl `corners`)"]
         }
         set at [list $c]
     } else {
@@ -163,7 +164,7 @@ proc ::chargesheet::check::ledger_missing {e scope} {
 # ledger_status reads, gathered from the repository's files (no tool runs):
 # every file under DIR (default the repository) but build/ and dot folders;
 # the test names of every .test file; the procs of every .tcl file; the
-# corner table; the grep evidence of the ledger (default the spec's).
+# corner table (kit::corners); the grep evidence of the ledger (default the spec's).
 # -gates: dict corner -> gate names of the main job's result (from
 # ::chargesheet::flow::sample_result or flow::load); default none.
 proc ::chargesheet::check::ledger_facts {args} {
@@ -187,7 +188,7 @@ proc ::chargesheet::check::ledger_facts {args} {
             foreach {m n} [regexp -all -inline -line -- {^\s*proc\s+(\S+)} $text] { lappend procs $n }
         }
     }
-    set corners [dict map {c d} [source [file join $root kit corners.tcl]] { dict get $d liberty }]
+    set corners [dict map {c d} [::chargesheet::kit::corners] { dict get $d liberty }]
     set grep {}
     dict for {id item} $ledger {
         foreach e [dict get $item evidence] {

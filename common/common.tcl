@@ -13,12 +13,26 @@ namespace eval ::chargesheet::common {
     variable progress {chan "" tty 0 line "" at -1}
     # Decks finished between two progress lines when not on a terminal.
     variable progress_every 25
+    # The brief's limits and settings (spec/brief.tcl), once read ("" until
+    # then): see spec.
+    variable spec ""
 }
 
 # root ?part ...? -- absolute path inside the repository.
 proc ::chargesheet::common::root {args} {
     variable root
     return [file join $root {*}$args]
+}
+
+# spec -- the brief's limits and settings, the dict spec/brief.tcl returns
+# (limits, the corner table `corners`, samples, ledger, ...): the file is
+# read once per process; every package asks here.
+proc ::chargesheet::common::spec {} {
+    variable spec
+    if {$spec eq ""} {
+        set spec [source [root spec brief.tcl]]
+    }
+    return $spec
 }
 
 # build ?part ...? -- absolute path inside the build folder (CHARGESHEET_BUILD

@@ -34,6 +34,17 @@ test common-progress-2 {into a file (not a terminal): a stage line, then a decks
     list [split [string trimright $t \n] \n] [regexp {[\r\x1b]} $t]
 } -result {{{chargesheet: sign-off x passed} {chargesheet: decks 25/60 done (10 from the cache), 2 running} {chargesheet: decks 50/60 done (10 from the cache), 2 running} {chargesheet: decks 60/60 done (10 from the cache), 0 running}} 0}
 
+test common-spec-1 {the spec (spec/brief.tcl) is read once per process: every later call returns the dict held, the file is not read again} -body {
+    set first [::chargesheet::common::spec]
+    # Tamper with the copy held: a second read of the file would undo it.
+    set saved $::chargesheet::common::spec
+    set ::chargesheet::common::spec [dict replace $saved widen_max held]
+    set again [dict get [::chargesheet::common::spec] widen_max]
+    set ::chargesheet::common::spec $saved
+    list [expr {$first eq [source [::chargesheet::common::root spec brief.tcl]]}] $again \
+        [dict keys [dict get [::chargesheet::common::spec] corners]]
+} -result {1 held {tt ss ff}}
+
 test common-child-1 {tools start under setpriv with a parent-death signal: the child's status shows it} -body {
     # /proc/self/status of the child itself has no PdeathSig line; ask
     # setpriv's own report of the setting instead.

@@ -58,7 +58,7 @@ proc ::chargesheet::flow::help_text {} {
             set arg [expr {$kind eq "value" ? " [string toupper [string range $opt 1 end]]" : ""}]
             set text [regsub -all {\s+} $text " "]
             if {$default ne ""} { append text " (default: $default)" }
-            if {$opt eq "-corner"} { append text " (known: [join [known_corners] {, }])" }
+            if {$opt eq "-corner"} { append text " (either name; known: [::chargesheet::kit::corners_known])" }
             lappend L [format "      %-25s %s" $opt$arg $text]
         }
     }
@@ -67,11 +67,6 @@ proc ::chargesheet::flow::help_text {} {
         "" "environment: PDK_ROOT (the kit), CHARGESHEET_BUILD (build folder, default <repository>/build)," \
         "CHARGESHEET_CELL_PATH (colon-separated folders of more cells, <name>/cell.tcl)."
     return [join $L \n]
-}
-
-# known_corners -- the corners -corner accepts (kit/corners.tcl).
-proc ::chargesheet::flow::known_corners {} {
-    return [dict keys [::chargesheet::kit::corners]]
 }
 
 # cli_options cmd argv -- a subcommand's options as a dict (flags 0/1), or
@@ -154,8 +149,10 @@ proc ::chargesheet::flow::cli_run {o} {
 
 # run_jobs opts -- the main jobs `run` makes of its options: a list of
 # flow::run argument lists. -all: every cell of all_cells at every corner of
-# spec_corners (or at -corner); a usage error with -cells, or when no cell
-# of the spec has a description.
+# the corner table (kit::corners), or at -corner (either name, given as its
+# short name: an unknown one is an input error); a usage error with -cells,
+# or when no cell of the spec has a description. Without -all, the options
+# as given (flow::prepare resolves the corner).
 proc ::chargesheet::flow::run_jobs {o} {
     if {![dict get $o -all]} {
         set args {}
@@ -169,11 +166,13 @@ proc ::chargesheet::flow::run_jobs {o} {
     if {![llength $cells]} {
         throw {CHARGESHEET USAGE} "chargesheet run -all: no cell of spec/brief.tcl has a description"
     }
-    set corners [expr {[dict exists $o -corner] ? [list [dict get $o -corner]] : [spec_corners]}]
+    set corners [expr {[dict exists $o -corner] ? [list [::chargesheet::kit::corner_name [dict get $o -corner]]]
+        : [dict keys [::chargesheet::kit::corners]]}]
     return [lmap c $corners { list -cells $cells -corner $c }]
 }
 
-# cli_report opts -- `report`: the corner's merged result.
+# cli_report opts -- `report`: the corner's merged result (-corner either
+# name: flow::load).
 proc ::chargesheet::flow::cli_report {o} {
     set r [load {*}[expr {[dict exists $o -corner] ? [list -corner [dict get $o -corner]] : {}}]]
     set status [print_gates [dict get $r gates]]

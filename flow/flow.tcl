@@ -92,16 +92,17 @@ proc ::chargesheet::flow::design_left {made kit dir} {
 }
 
 # defaults -- the main job's default options: dict {-cells LIST -corner C}
-# (the brief's default sample, spec/brief.tcl).
+# (the brief's default sample, spec/brief.tcl; its corner kit::default_corner).
 proc ::chargesheet::flow::defaults {} {
     set sample [dict get [::chargesheet::check::spec] default_sample]
-    return [dict create -cells [dict get $sample cells] -corner [lindex [dict get $sample corners] 0]]
+    return [dict create -cells [dict get $sample cells] -corner [::chargesheet::kit::default_corner]]
 }
 
 # prepare args -- the main job's options, checked before any tool runs:
 # dict {cells LIST corner C kit KIT}. Every description is read and
-# validated, the kit's corner loaded and the design's cells checked; any error
-# here is the user's input (errorcode CHARGESHEET INPUT).
+# validated, the kit's corner loaded (-corner either name: C is the short
+# one, kit::corner_name) and the design's cells checked; any error here is
+# the user's input (errorcode CHARGESHEET INPUT).
 proc ::chargesheet::flow::prepare {args} {
     try {
         set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner} {}]
@@ -121,10 +122,11 @@ proc ::chargesheet::flow::prepare {args} {
     } on error {msg opts} {
         return -code error -errorcode {CHARGESHEET INPUT} -errorinfo [dict get $opts -errorinfo] $msg
     }
-    return [dict create cells $cells corner [dict get $o -corner] kit $kit]
+    return [dict create cells $cells corner [dict get $kit corner] kit $kit]
 }
 
-# run ?-cells LIST? ?-corner C? -- the main job, in a run folder of its own
+# run ?-cells LIST? ?-corner C? -- the main job (C either name of the
+# corner: prepare), in a run folder of its own
 # (runs.tcl), installed into the corner's folder at the end (install.tcl).
 # Result: dict {corner kit cells {NAME {...}} files {...} gates {...}
 # run {id dir} installed {dir result}}, also saved to the run folder's
@@ -372,10 +374,12 @@ proc ::chargesheet::flow::written_cell {written name} {
 }
 
 # load ?-corner C? -- the corner's merged result: the last result of every
-# cell run at that corner (install.tcl).
+# cell run at that corner (install.tcl). C either name of the corner
+# (kit::corner_name; an unknown one is an input error), default the
+# default corner.
 proc ::chargesheet::flow::load {args} {
     set a [::chargesheet::common::parse_key_args flow::load $args {-corner} {}]
-    set corner [dict get [dict merge [defaults] [dict get $a opts]] -corner]
+    set corner [::chargesheet::kit::corner_name [dict get [dict merge [defaults] [dict get $a opts]] -corner]]
     set r [installed_result $corner]
     if {$r eq ""} {
         throw {CHARGESHEET INPUT} "flow: no result at corner $corner in [corner_dir $corner]\

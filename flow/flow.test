@@ -54,14 +54,14 @@ proc jobs {args} {
     ::chargesheet::flow::run_jobs [::chargesheet::flow::cli_options run $args]
 }
 
-test flow-all-1 {run -all: one main job per corner of spec/brief.tcl, every cell of the spec that has a description} -body {
-    list [jobs -all] [llength [jobs -all]] [::chargesheet::flow::spec_corners] \
-        [expr {[llength [jobs -all]] == [llength [::chargesheet::flow::spec_corners]]}]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner tt}} 1 tt 1}
+test flow-all-1 {run -all: one main job per corner of the corner table (spec/brief.tcl corners), every cell of the spec that has a description} -body {
+    list [jobs -all] [dict keys [::chargesheet::kit::corners]]
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner tt} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ss} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ff}} {tt ss ff}}
 
-test flow-all-2 {-all -corner C: every cell at C only; without -all, the options as given} -body {
-    list [jobs -all -corner ss] [jobs -cells cs_inv_8] [jobs -cells {cs_inv_1 cs_aoi22_1} -corner tt] [jobs]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ss}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
+test flow-all-2 {-all -corner C: every cell at C only (C either name, the job gets the short one); without -all, the options as given} -body {
+    list [jobs -all -corner ss] [jobs -all -corner ff_n40C_1v95] [jobs -cells cs_inv_8] \
+        [jobs -cells {cs_inv_1 cs_aoi22_1} -corner tt] [jobs]
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ss}} {{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ff}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
 
 test flow-all-3 {-all with -cells is a usage error: exit 2, one line naming both} -body {
     set bin [::chargesheet::common::root bin chargesheet]
@@ -74,17 +74,55 @@ test flow-all-3 {-all with -cells is a usage error: exit 2, one line naming both
 
 test flow-all-4 {all_cells: the ledger's own cells that have a description, in its order, a cell without one left out} -body {
     set spec [::chargesheet::check::spec]
-    set saved $::chargesheet::check::spec
+    set saved $::chargesheet::common::spec
     dict set spec ledger [dict create cell.cs_inv_1 {kind cell} format.spef {kind format} \
         cell.cs_mux2_1 {kind cell} calib.o21ai_2.plain {kind calibration} cell.cs_aoi22_1 {kind cell}]
-    set ::chargesheet::check::spec $spec
+    set ::chargesheet::common::spec $spec
     set r [list [::chargesheet::flow::spec_cells] [::chargesheet::flow::all_cells]]
-    set ::chargesheet::check::spec $saved
+    set ::chargesheet::common::spec $saved
     set r
 } -result {{cs_inv_1 cs_mux2_1 cs_aoi22_1} {cs_inv_1 cs_aoi22_1}}
 
 test flow-all-5 {--help names -all} -body {
     regexp -line {^\s+-all\s+the whole library: every cell spec/brief.tcl names} [::chargesheet::flow::help_text]
+} -result 1
+
+# ---- -corner: either name of the corner (kit::corner_name); the short one
+# in results, folders and jobs. No job runs.
+
+test flow-corner-1 {the main job's options take the kit's Liberty corner for its short name: prepare (what run does before any tool) gives ss and the ss kit} -body {
+    set p [::chargesheet::flow::prepare -cells cs_inv_1 -corner ss_100C_1v60]
+    list [dict get $p corner] [dict get $p kit corner] [dict get $p kit library_name] \
+        [dict get [::chargesheet::flow::prepare -cells cs_inv_1 -corner ss] corner]
+} -result {ss ss sky130_fd_sc_hd__ss_100C_1v60 ss}
+
+test flow-corner-2 {an unknown corner is an input error (the command line's exit 2) naming it and every corner by both names} -body {
+    list [catch {::chargesheet::flow::prepare -cells cs_inv_1 -corner xx} msg opts] $msg [dict get $opts -errorcode] \
+        [catch {jobs -all -corner xx} msg2 opts2] [dict get $opts2 -errorcode] [expr {$msg2 eq $msg}] \
+        [catch {::chargesheet::flow::load -corner xx} msg3 opts3] [dict get $opts3 -errorcode] [expr {$msg3 eq $msg}]
+} -result {1 {unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))} {CHARGESHEET INPUT} 1 {CHARGESHEET INPUT} 1 1 {CHARGESHEET INPUT} 1}
+
+test flow-corner-3 {the command line: run -corner ss_100C_1v60 resolves to ss before any tool runs (prepare stubbed: no job); an unknown corner exits 2 with the message on one line} -setup {
+    set saved $::env(CHARGESHEET_BUILD)
+    set ::env(CHARGESHEET_BUILD) [::chargesheet::common::build tests flow cli]
+    rename ::chargesheet::flow::run_in ::chargesheet::flow::run_in_unstubbed
+    proc ::chargesheet::flow::run_in {run p} { throw {CHARGESHEET INPUT} "stub: [dict get $p corner] in [file tail [file dirname [dict get $run dir]]]/[lindex [split [file tail [dict get $run dir]] -] 0]" }
+} -body {
+    set r [::chargesheet::flow::main [list run -cells cs_inv_1 -corner ss_100C_1v60 -quiet]]
+    set bin [::chargesheet::common::root bin chargesheet]
+    set rc 0
+    if {[catch {exec [info nameofexecutable] $bin run -corner xx 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+    }
+    list $r $rc [string map {"\nchild process exited abnormally" ""} $out]
+} -cleanup {
+    rename ::chargesheet::flow::run_in {}
+    rename ::chargesheet::flow::run_in_unstubbed ::chargesheet::flow::run_in
+    set ::env(CHARGESHEET_BUILD) $saved
+} -output "" -errorOutput "chargesheet run: stub: ss in runs/ss\n" -result {2 2 {chargesheet run: unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))}}
+
+test flow-corner-4 {-corner in --help: either name, the known corners by both} -body {
+    regexp -line {^\s+-corner CORNER\s+corner of the kit \(default: tt\) \(either name; known: tt \(tt_025C_1v80\), ss \(ss_100C_1v60\), ff \(ff_n40C_1v95\)\)$} [::chargesheet::flow::help_text]
 } -result 1
 
 cleanupTests

@@ -26,7 +26,8 @@ proc ::chargesheet::flow::ci_sample {} {
 }
 
 # sample_result ?-corner C? -- the main job's result on the CI sample at
-# corner C (default: the sample's first corner): from this process's memory,
+# corner C (either name, kit::corner_name; default: the sample's first
+# corner): from this process's memory,
 # else from the result file CHARGESHEET_SAMPLE_RESULT names for C (when it
 # is the sample's and its files are still there), else run now (flow::run)
 # and kept for the next caller. A run that stopped is an error, also for
@@ -36,7 +37,8 @@ proc ::chargesheet::flow::sample_result {args} {
     variable sample_env
     set a [::chargesheet::common::parse_key_args flow::sample_result $args {-corner} {}]
     set s [ci_sample]
-    set corner [expr {[dict exists $a opts -corner] ? [dict get $a opts -corner] : [lindex [dict get $s corners] 0]}]
+    set corner [::chargesheet::kit::corner_name [expr {[dict exists $a opts -corner]
+        ? [dict get $a opts -corner] : [lindex [dict get $s corners] 0]}]]
     if {![dict exists $sample_results $corner]} {
         if {[catch {sample_from_env $corner} r]} {
             dict set sample_results $corner [list error $r]
@@ -110,9 +112,4 @@ proc ::chargesheet::flow::spec_cells {} {
 # are not built yet).
 proc ::chargesheet::flow::all_cells {} {
     return [lmap c [spec_cells] { expr {[catch {::chargesheet::cells::dir $c}] ? [continue] : $c} }]
-}
-
-# spec_corners -- the corners the library holds (spec/brief.tcl `corners`).
-proc ::chargesheet::flow::spec_corners {} {
-    return [dict keys [dict get [::chargesheet::check::spec] corners]]
 }

@@ -11,13 +11,14 @@ package require chargesheet::common
 
 namespace eval ::chargesheet::flow {}
 
-# corner_of_label lc -- the corner (kit/corners.tcl) whose Liberty label is
-# lc, or an error naming it.
+# corner_of_label lc -- the corner of the corner table (kit::corners) whose
+# Liberty label is lc, or an error naming it (a sample's file name carries
+# the label, never the short name).
 proc ::chargesheet::flow::corner_of_label {lc} {
     dict for {c d} [::chargesheet::kit::corners] {
         if {[dict get $d liberty] eq $lc} { return $c }
     }
-    return -code error "no corner of kit/corners.tcl has the label $lc"
+    return -code error "no corner of the corner table (spec/brief.tcl `corners`) has the label $lc"
 }
 
 # sample_of path -- what a committed sample is, from its name and text:

@@ -166,12 +166,13 @@ proc ::chargesheet::flow::miller_headline {receiver} {
 }
 
 # corner_lc result -- the corner label of a result (the kit Liberty's name,
-# e.g. tt_025C_1v80), from the one corner table (kit::corners).
+# e.g. tt_025C_1v80), from the one corner table (kit::corners, the spec's
+# `corners`).
 proc ::chargesheet::flow::corner_lc {result} {
     set corner [dict get $result corner]
     set corners [::chargesheet::kit::corners]
     if {![dict exists $corners $corner liberty]} {
-        return -code error "corner $corner: not in the corner table kit/corners.tcl ([dict keys $corners])"
+        return -code error "corner $corner: not in the corner table, spec/brief.tcl `corners` ([dict keys $corners])"
     }
     return [dict get $corners $corner liberty]
 }

@@ -132,8 +132,9 @@ test summary-2 {the page's head: corner, kit corner, the gate counts and where t
 
 test summary-lc-1 {the corner label of a result is the corner table's; an unknown corner is an error naming it} -body {
     list [::chargesheet::flow::corner_lc [dict create corner tt]] \
-        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table kit/corners.tcl*" $e]
-} -result {tt_025C_1v80 1 1}
+        [::chargesheet::flow::corner_lc [dict create corner ss]] \
+        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table, spec/brief.tcl `corners`*" $e]
+} -result {tt_025C_1v80 ss_100C_1v60 1 1}
 
 test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, no spine.md} -body {
     set r [result]

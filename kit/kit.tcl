@@ -29,22 +29,44 @@ namespace eval ::chargesheet::kit {
     array set memo {}
 }
 
-# corners -- the corner table (kit/corners.tcl): name -> {liberty L fet F rc R}.
+# corners -- the corner table, spec/brief.tcl `corners` (common::spec):
+# name -> {liberty L fet F rc R}.
 proc ::chargesheet::kit::corners {} {
-    variable dir
-    variable memo
-    if {![info exists memo(corners)]} {
-        set memo(corners) [source [file join $dir corners.tcl]]
-    }
-    return $memo(corners)
+    return [dict get [::chargesheet::common::spec] corners]
 }
 
-# load ?-kit sky130A? ?-corner tt? ?-pdk_root DIR? -- everything known about
+# corners_known -- the corners of the table in words, each short name with
+# its Liberty corner: "tt (tt_025C_1v80), ss (ss_100C_1v60), ...".
+proc ::chargesheet::kit::corners_known {} {
+    return [join [lmap {c d} [corners] { string cat $c " (" [dict get $d liberty] ")" }] ", "]
+}
+
+# corner_name name -- the short name of a corner given by its short name
+# (ss) or by the kit's Liberty corner (ss_100C_1v60). An unknown name is an
+# input error (errorcode CHARGESHEET INPUT: the command line exits 2)
+# naming it and the known corners.
+proc ::chargesheet::kit::corner_name {name} {
+    set table [corners]
+    if {[dict exists $table $name]} { return $name }
+    dict for {c d} $table {
+        if {[dict get $d liberty] eq $name} { return $c }
+    }
+    throw {CHARGESHEET INPUT} "unknown corner $name (known: [corners_known])"
+}
+
+# default_corner -- the corner used when none is named: the first corner
+# of the brief's default sample (spec/brief.tcl `default_sample`).
+proc ::chargesheet::kit::default_corner {} {
+    return [corner_name [lindex [dict get [::chargesheet::common::spec] default_sample corners] 0]]
+}
+
+# load ?-kit sky130A? ?-corner C? ?-pdk_root DIR? -- everything known about
 # the kit at one corner, as a dict:
 #   kit corner rc liberty library_name header units thresholds vdd
 #   temperature slews models {section params includes files}
-# units and slews are SI; thresholds are fractions. pdk_root defaults to
-# $PDK_ROOT. Memoised per process.
+# corner: either name (corner_name), default default_corner; the result's
+# corner is the short name. units and slews are SI; thresholds are
+# fractions. pdk_root defaults to $PDK_ROOT. Memoised per process.
 proc ::chargesheet::kit::load {args} {
     variable layout
     variable memo
@@ -53,7 +75,8 @@ proc ::chargesheet::kit::load {args} {
     if {[llength [dict get $a rest]]} {
         return -code error "kit::load: unexpected arguments [dict get $a rest]"
     }
-    set o [dict merge {-kit sky130A -corner tt} [dict get $a opts]]
+    set o [dict merge {-kit sky130A} [dict get $a opts]]
+    set corner [expr {[dict exists $o -corner] ? [corner_name [dict get $o -corner]] : [default_corner]}]
     if {![dict exists $o -pdk_root]} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             return -code error "kit::load: PDK_ROOT is not set and no -pdk_root given"
@@ -61,7 +84,6 @@ proc ::chargesheet::kit::load {args} {
         dict set o -pdk_root $::env(PDK_ROOT)
     }
     set kit [dict get $o -kit]
-    set corner [dict get $o -corner]
     set pdk_root [file normalize [dict get $o -pdk_root]]
     set mkey [list $pdk_root $kit $corner]
     if {[info exists memo(load,$mkey)]} { return $memo(load,$mkey) }
@@ -72,11 +94,7 @@ proc ::chargesheet::kit::load {args} {
         return -code error "kit $kit: not found under $pdk_root (looked for\
             $kitdir with [dict get $layout model_lib])"
     }
-    set table [corners]
-    if {![dict exists $table $corner]} {
-        return -code error "kit $kit: unknown corner $corner (known: [dict keys $table])"
-    }
-    set c [dict get $table $corner]
+    set c [dict get [corners] $corner]
     set libname [dict get $layout std_lib]__[dict get $c liberty]
     set liberty [file join $kitdir [dict get $layout liberty] $libname.lib]
     if {![file isfile $liberty]} {

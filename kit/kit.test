@@ -21,7 +21,7 @@ proc all_close {as bs {rel 1e-9}} {
     return 1
 }
 
-test kit-load-tt-1 {tt: corner table, Liberty file and library name} -body {
+test kit-load-tt-1 {with no -corner, the default corner (the default sample's, tt): corner table, Liberty file and library name} -body {
     set k [::chargesheet::kit::load]
     list [dict get $k kit] [dict get $k corner] [dict get $k rc] \
         [dict get $k liberty] [dict get $k library_name]
@@ -102,19 +102,28 @@ test kit-model-lines {model_lines: .param lines, absolute .include lines, .temp}
     list [lindex $p 0] [llength $p] [expr {$i eq $want}] [lindex $lines end]
 } -result {{.param MC_MM_SWITCH=0} 5 1 {.temp 25.0}}
 
-test kit-corners {corner table: three corners, tt as in the spec} -body {
+test kit-corners {corner table: the spec's (spec/brief.tcl corners, read once by common::spec), three corners} -body {
     set spec [source [::chargesheet::common::root spec brief.tcl]]
     set t [::chargesheet::kit::corners]
-    list [dict keys $t] [expr {[dict get $t tt] eq [dict get $spec corners tt]}]
-} -result {{tt ss ff} 1}
+    list [dict keys $t] [expr {$t eq [dict get $spec corners]}] \
+        [expr {[::chargesheet::common::spec] eq [::chargesheet::common::spec]}] [::chargesheet::kit::default_corner]
+} -result {{tt ss ff} 1 1 tt}
+
+test kit-corner-name {either name of a corner gives its short name; kit::load takes either and its result has the short one, memoised as one} -body {
+    list [lmap n {tt ss ff tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} { ::chargesheet::kit::corner_name $n }] \
+        [dict get [::chargesheet::kit::load -corner ss_100C_1v60] corner] \
+        [dict get [::chargesheet::kit::load -corner ss_100C_1v60] library_name] \
+        [expr {[::chargesheet::kit::load -corner ss_100C_1v60] eq [::chargesheet::kit::load -corner ss]}]
+} -result {{tt ss ff tt ss ff} ss sky130_fd_sc_hd__ss_100C_1v60 1}
 
 test kit-err-nokit {an unknown kit names the kit and where it looked} -body {
     ::chargesheet::kit::load -kit nokit
 } -returnCodes error -result "kit nokit: not found under $pdk (looked for $pdk/nokit with libs.tech/combined/sky130.lib.spice)"
 
-test kit-err-corner {an unknown corner lists the known ones} -body {
-    ::chargesheet::kit::load -corner xx
-} -returnCodes error -result {kit sky130A: unknown corner xx (known: tt ss ff)}
+test kit-err-corner {an unknown corner is an input error listing the known ones by both names} -body {
+    list [catch {::chargesheet::kit::load -corner xx} e o] $e [dict get $o -errorcode] \
+        [catch {::chargesheet::kit::corner_name tt_025C} e2] [expr {$e2 eq [string map {xx tt_025C} $e]}]
+} -result {1 {unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))} {CHARGESHEET INPUT} 1 1}
 
 test kit-err-liberty {a missing Liberty file is named} -setup {
     # A kit with the model library but no Liberty files.

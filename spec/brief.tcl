@@ -11,6 +11,14 @@
 # widen_max: a wider bound needs a measured reason, is one figure for a class
 # of arcs, and is at most this many times the brief's.
 #
+# corners: THE corner table, read through kit::corners and nowhere else:
+# chargesheet corner name -> the kit's Liberty corner (its label, `LC` in
+# file names), the FET section of libs.tech/combined/sky130.lib.spice, and
+# the RC corner that section includes (checked against the section by
+# kit::load). -corner takes either name (kit::corner_name); results, build
+# folders and gate labels use the short one. The corners a library is to
+# hold: `run -all` runs each.
+#
 # ci_sample: the fixed sample CI characterises from cold with every check: at
 # least one cell of each arc kind and each corner the library holds.
 #
@@ -24,7 +32,7 @@
 #                      at the item's corner, or at any corner if it has none
 #   proc NAME          a proc of that name is defined in a .tcl file
 #   grep GLOB REGEXP   a file matching GLOB holds REGEXP
-# {LC} stands for the corner's Liberty label (kit/corners.tcl); in an item
+# {LC} stands for the corner's Liberty label (`corners` below); in an item
 # with no corner, for each built corner in turn. A corner is built when its
 # merged library is in samples/. tests/ledger.test holds UNMET.md's "Not
 # built yet" table to the unbuilt items. The evidence of an unbuilt item
@@ -51,6 +59,8 @@ dict create \
     widen_max 2 \
     corners {
         tt {liberty tt_025C_1v80 fet tt rc nominal}
+        ss {liberty ss_100C_1v60 fet ss rc nominal}
+        ff {liberty ff_n40C_1v95 fet ff rc nominal}
     } \
     kit_header {
         slew_derate_from_library 1.0
@@ -112,10 +122,10 @@ dict create \
         corner.ff {kind corner corner ff what "ff: the merged library at ff"
             words "SDF for the tt, ss and ff corners"
             evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
-        corner.fs {kind corner corner fs what "fs: the skewed corner of the variation sheets (in kit/corners.tcl, its merged library)"
+        corner.fs {kind corner corner fs what "fs: the skewed corner of the variation sheets (in the corner table `corners`, its merged library)"
             words "plus the fs and sf corners"
             evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
-        corner.sf {kind corner corner sf what "sf: the skewed corner of the variation sheets (in kit/corners.tcl, its merged library)"
+        corner.sf {kind corner corner sf what "sf: the skewed corner of the variation sheets (in the corner table `corners`, its merged library)"
             words "plus the fs and sf corners"
             evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
         format.liberty {kind format what "the merged Liberty with related_pin, timing_sense and timing_type, read by OpenSTA"

@@ -147,7 +147,7 @@ test ledger-planted-corners {a corner is built by its merged library; a cell nee
         cells/b/cell.tcl samples/b__tt_L.lib}
     set st [::chargesheet::check::ledger_status $l [facts files $files]]
     list [built $st] [dict get $st cell.b why] [dict get $st corner.fs why]
-} -result {{corner.tt corner.ss cell.a} {no file samples/b__ss_L.lib} {corner fs is not in kit/corners.tcl}}
+} -result {{corner.tt corner.ss cell.a} {no file samples/b__ss_L.lib} {corner fs is not in the corner table (spec/brief.tcl `corners`)}}
 
 test ledger-planted-no-corner {{LC} evidence with no corner built: not built} -body {
     set l {cell.a {kind cell what w words w evidence {{file samples/a__{LC}.lib}}}}

@@ -80,19 +80,22 @@ test runs-usage-1 {each user error exits 2 with one line on stderr naming what i
             positional {} {run cs_x_1} "*unexpected argument cs_x_1*-cells*" \
             unknown-cell {} {run -cells cs_x_1} "*cell cs_x_1: no description*" \
             malformed-cell [list CHARGESHEET_CELL_PATH=$cases] {run -cells cs_bad_nofunc} "*cell cs_bad_nofunc pin Y: output with no function*" \
-            unknown-corner {} {run -corner nokit} "*unknown corner nokit*" \
+            unknown-corner {} {run -corner xx} "chargesheet run: unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))" \
+            unknown-corner-all {} {run -all -corner xx} "chargesheet run: unknown corner xx (known: *)" \
+            unknown-corner-report {} {report -corner xx} "chargesheet report: unknown corner xx (known: *)" \
             no-kit [list PDK_ROOT=$empty] {run -cells cs_inv_1} "*kit sky130A: not found under*" \
             unknown-option {} {run -frob 1} "*unknown option -frob*" \
             missing-value {} {run -cells} "*-cells needs a value*" \
             unknown-subcommand {} {frob} "*unknown subcommand \"frob\"*" \
-            no-result {} {report} "*no result at corner tt*"] {
+            no-result {} {report} "*no result at corner tt*" \
+            no-result-label {} {report -corner ss_100C_1v60} "*no result at corner ss in */flow/ss *-corner ss*"] {
         set r [cs -env $envs {*}$argv]
         set err [dict get $r err]
         lappend out [list $what [dict get $r rc] [llength [split $err \n]] [string match $pattern $err] \
             [string match "*while executing*" $err]]
     }
     set out
-} -result {{positional 2 1 1 0} {unknown-cell 2 1 1 0} {malformed-cell 2 1 1 0} {unknown-corner 2 1 1 0} {no-kit 2 1 1 0} {unknown-option 2 1 1 0} {missing-value 2 1 1 0} {unknown-subcommand 2 1 1 0} {no-result 2 1 1 0}}
+} -result {{positional 2 1 1 0} {unknown-cell 2 1 1 0} {malformed-cell 2 1 1 0} {unknown-corner 2 1 1 0} {unknown-corner-all 2 1 1 0} {unknown-corner-report 2 1 1 0} {no-kit 2 1 1 0} {unknown-option 2 1 1 0} {missing-value 2 1 1 0} {unknown-subcommand 2 1 1 0} {no-result 2 1 1 0} {no-result-label 2 1 1 0}}
 
 test runs-usage-2 {-debug shows the stack of the same error} -body {
     set r [cs run -cells cs_x_1 -debug]

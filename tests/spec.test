@@ -125,21 +125,38 @@ test spec-receiver-conditions {the conditions in use are the spec's: every drive
 } -result [list [expr {2 * [dict size [dict get $spec receiver drivers]] * 3}] \
     [lsort [dict keys [dict get $spec receiver drivers]]] {0 3 6}]
 
-test spec-corners {the corner-RC pairs in use equal the spec's} -body {
+test spec-corners {the corner table in use (kit::corners) is the spec's, all three corners, each with its Liberty, FET section and RC corner} -body {
+    set t [::chargesheet::kit::corners]
+    list [dict keys $t] [dict keys [dict get $spec corners]] [expr {$t eq [dict get $spec corners]}]
+} -result {{tt ss ff} {tt ss ff} 1}
+
+test spec-corner-rc {the corner-RC pairs in use equal the spec's at every corner: what kit::load gives (its rc, Liberty, model section) and the parameters files its FET section includes (parameters_fet_<fet>, and the res and cap files of its rc)} -body {
     set out {}
+    set n 0
     dict for {c want} [dict get $spec corners] {
-        set got [dict get [::chargesheet::kit::corners] $c]
-        dict for {k v} $want {
-            if {[dict get $got $k] ne $v} { lappend out "$c $k: in use [dict get $got $k], spec $v" }
-        }
         set kit [::chargesheet::kit::load -corner $c]
-        if {[dict get $kit rc] ne [dict get $want rc]} { lappend out "$c rc loaded [dict get $kit rc]" }
+        if {[dict get $kit rc] ne [dict get $want rc]} { lappend out "$c rc loaded [dict get $kit rc], spec [dict get $want rc]" }
         if {[dict get $kit library_name] ne "sky130_fd_sc_hd__[dict get $want liberty]"} {
-            lappend out "$c liberty [dict get $kit library_name]"
+            lappend out "$c liberty [dict get $kit library_name], spec [dict get $want liberty]"
+        }
+        if {[dict get $kit models section] ne [dict get $want fet]} {
+            lappend out "$c section [dict get $kit models section], spec fet [dict get $want fet]"
+        }
+        # The parameters files the section includes, by kind.
+        set got [dict create]
+        foreach f [dict get $kit models includes] {
+            if {[regexp {^parameters_(fet|res|cap)_(\w+)\.spice$} [file tail $f] -> kind v]} { dict lappend got $kind $v }
+        }
+        set rcfile [dict get $::chargesheet::kit::rc_files [dict get $want rc]]
+        foreach {kind v} [list fet [dict get $want fet] res $rcfile cap $rcfile] {
+            if {![dict exists $got $kind] || [dict get $got $kind] ne [list $v]} {
+                lappend out "$c parameters_${kind}_: section includes [expr {[dict exists $got $kind] ? [dict get $got $kind] : {none}}], spec $v"
+            }
+            incr n
         }
     }
-    set out
-} -result {}
+    list $n $out
+} -result {9 {}}
 
 test spec-rc-files {the tt models include the nominal (typical) R and C files} -body {
     set kit [::chargesheet::kit::load -corner tt]

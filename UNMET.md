@@ -87,8 +87,8 @@ when the whole brief is built.
 | calib.ebufn_4.plain | calibration | sky130_fd_sc_hd__ebufn_4, plain netlist | not run |
 | corner.ss | corner | "the tt, ss and ff corners" | no merged library in samples/: run, but gates fail (ss cs_inv_1: cell_rise -6.3 %, cell_fall -5.4 %, rise_transition -5.1 %, receiver_capacitance2_fall -5.1 % at midpoints; issue 15); not in CI |
 | corner.ff | corner | "the tt, ss and ff corners" | no merged library in samples/; not in CI |
-| corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in kit/corners.tcl |
-| corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in kit/corners.tcl |
+| corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
+| corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | format.three_state | format | "three_state" in the merged Liberty | no tri-state cell |
 | format.latch | format | "the latch group" in the merged Liberty | no latch |
 | format.specify.ss | format | specify blocks at ss | not written (no ss library) |
