@@ -52,7 +52,8 @@ proc ::chargesheet::check::compare {got want limit} {
 }
 
 # gate name class got want ?note? -- compare under a class and record the
-# result (see gates). Result: the compare dict plus name, class, note.
+# result (see gates). Result: the compare dict plus name, class, note (a
+# main job adds corner: tag_gates).
 proc ::chargesheet::check::gate {name class got want {note ""}} {
     variable log
     set r [compare $got $want [limit $class]]
@@ -121,6 +122,23 @@ proc ::chargesheet::check::order_gates {from} {
     set log [concat [lrange $log 0 $from-1] [lmap i $items { lindex $i 1 }]]
     set tags [concat [lrange $tags 0 $from-1] [lmap i $items { lindex $i 2 }]]
     return
+}
+
+# gate_label g -- a gate's name as shown and as UNMET.md's patterns match
+# it: "CORNER: NAME" ("tt: cs_inv_1 A->Y cell_rise: ...") when the gate
+# carries its corner (tag_gates), its name alone when it does not (a gate
+# made outside a main job, as in unit tests).
+proc ::chargesheet::check::gate_label {g} {
+    if {[dict exists $g corner] && [dict get $g corner] ne ""} {
+        return "[dict get $g corner]: [dict get $g name]"
+    }
+    return [dict get $g name]
+}
+
+# tag_gates gates corner -- the gates, each with `corner` set to corner
+# (the short name of the corner they were measured at).
+proc ::chargesheet::check::tag_gates {gates corner} {
+    return [lmap g $gates { dict set g corner $corner }]
 }
 
 # range_nearest lo hi x -- the point of the written range [lo, hi] nearest

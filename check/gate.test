@@ -251,15 +251,56 @@ test unmet-parse {UNMET.md rows: the pattern in backquotes and the pin from the 
     set f [file join [::chargesheet::common::build tmp gate_test] UNMET.md]
     set lines [list "# t" "" \
         "| figure | limit | measured | pinned | note |" "|---|---|---|---|---|" \
-        "| `a *` (x) | 5 % | -9.25 % | -9.25 % \u00b1 0.5 | n |" \
-        "| `b *` | 5 % or 2 ps | -2.19 ps | -2.19 ps +/- 0.2 | n |" \
+        "| `tt: a *` (x) | 5 % | -9.25 % | -9.25 % \u00b1 0.5 | n |" \
+        "| `ss: b *` | 5 % or 2 ps | -2.19 ps | -2.19 ps +/- 0.2 | n |" \
         "" "| what | kind |" "|---|---|" "| c | cell |" "" \
         "| figure | pinned |" "|---|---|"]
-    set rc [catch {::chargesheet::check::unmet [::gt::write_utf8 $f.bad [concat $lines [list "| `d *` | 1 x \u00b1 0 |"]]]} msg]
+    set rc [catch {::chargesheet::check::unmet [::gt::write_utf8 $f.bad [concat $lines [list "| `tt: d *` | 1 x \u00b1 0 |"]]]} msg]
     # The same file without its bad row reads.
     set g [::gt::write_utf8 $f $lines]
-    list $rc [string match "UNMET.md row `d \*`: pinned figure*" $msg] \
+    list $rc [string match "UNMET.md row `tt: d \*`: pinned figure*" $msg] \
         [lmap u [::chargesheet::check::unmet $g] { list [lindex $u 0] [dict get [lindex $u 2] value] [dict get [lindex $u 2] unit] [dict get [lindex $u 2] margin] }]
-} -result {1 1 {{{a *} -9.25 % 0.5} {{b *} -2.19 ps 0.2}}}
+} -result {1 1 {{{tt: a *} -9.25 % 0.5} {{ss: b *} -2.19 ps 0.2}}}
+
+# ---- gates carry their corner: UNMET.md's rows match "CORNER: NAME"
+
+test gate-label {a gate's label: its corner and name when it carries a corner (tag_gates), its name alone when not} -body {
+    set g [::gt::fake "cs_inv_1 A->Y cell_rise: x" delay 1e-12 2e-12]
+    set t [::chargesheet::check::tag_gates [list $g $g] ss]
+    list [::chargesheet::check::gate_label $g] [lmap x $t { ::chargesheet::check::gate_label $x }]
+} -result {{cs_inv_1 A->Y cell_rise: x} {{ss: cs_inv_1 A->Y cell_rise: x} {ss: cs_inv_1 A->Y cell_rise: x}}}
+
+test unmet-corner-1 {a row of tt lists the gate at tt only: the same gate at ss fails as not listed; so does one that carries no corner} -body {
+    set unmet [list [list {tt: x a*} "| tt row |" [dict create value -13.7 unit % margin 0.5 text "-13.7 % ± 0.5"]]]
+    set g [::gt::fake "x a" cap 16.14e-15 18.70e-15]
+    set gates [concat [::chargesheet::check::tag_gates [list $g] tt] [::chargesheet::check::tag_gates [list $g] ss] [list $g]]
+    lmap v [::chargesheet::check::unmet_judge $gates $unmet] { list [dict get $v verdict] [dict get $v row] [dict get $v why] }
+} -result {{listed {| tt row |} {measured -13.69 %, pinned -13.7 % ± 0.5}} {failed {} {not listed in UNMET.md}} {failed {} {not listed in UNMET.md}}}
+
+test unmet-corner-2 {a row whose pattern does not start with a corner of the table and ": " is refused, naming the row} -body {
+    set f [file join [::chargesheet::common::build tmp gate_test] UNMET.md]
+    set out {}
+    foreach p {{cs_inv_1 A*} {* A*} {xx: cs_inv_1 A*} {tt_025C_1v80: cs_inv_1 A*} {tt:cs_inv_1 A*} {tt: cs_inv_1 A*}} {
+        set lines [list "| figure | pinned |" "|---|---|" "| `$p` | -9.25 % \u00b1 0.5 |"]
+        lappend out [catch {::chargesheet::check::unmet [::gt::write_utf8 $f $lines]} msg]
+        if {[lindex $out end]} { lappend out [string match "UNMET.md row `$p`: the pattern does not start with a corner*known: tt, ss, ff)" $msg] }
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 0}
+
+test unmet-corner-3 {a row's subject: its corner, and its cell or design; what a run lacks of it (not in this run): another corner, a cell or design outside the run} -body {
+    list [::chargesheet::check::unmet_subject {tt: cs_inv_8 A*replay weak*}] \
+        [::chargesheet::check::unmet_subject {ss: path shift e rise -> * (min)}] \
+        [::chargesheet::check::unmet_subject {ff: OpenSTA read_sdf *}] \
+        [::chargesheet::check::unmet_absent {tt: cs_inv_1 A rise*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
+        [::chargesheet::check::unmet_absent {ss: cs_inv_1 A rise*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
+        [::chargesheet::check::unmet_absent {tt: cs_inv_8 A*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
+        [::chargesheet::check::unmet_absent {ss: path shift e rise -> * (min)} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
+        [::chargesheet::check::unmet_absent {tt: path sample_chain a rise -> * (min)} tt {cs_inv_1 cs_aoi22_1} sample_chain]
+} -result {{corner tt cell cs_inv_8} {corner ss design shift} {corner ff} {} {corner ss} {cell cs_inv_8} {corner ss design shift} {}}
+
+test unmet-real {every row of the real UNMET.md starts with a corner of the table} -body {
+    lsort -unique [lmap u [::chargesheet::check::unmet] { lindex [::chargesheet::check::unmet_corner [lindex $u 0]] 0 }]
+} -result tt
 
 cleanupTests

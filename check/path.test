@@ -286,8 +286,9 @@ test path-chain-2 {each path has a gate of class path with got = STA, want = ngs
             lappend bad [dict get $g name]
         }
     }
-    set verdicts [lmap v [::chargesheet::check::unmet_judge [dict get $good gates] [::chargesheet::check::unmet]] {
-        dict get $v verdict }]
+    # Judged at the kit's corner, as the main job tags its gates.
+    set verdicts [lmap v [::chargesheet::check::unmet_judge [::chargesheet::check::tag_gates [dict get $good gates] \
+        [dict get $kit corner]] [::chargesheet::check::unmet]] { dict get $v verdict }]
     list [llength [dict get $good gates]] $bad [lsort -unique $verdicts] \
         [llength [lsearch -all -exact $verdicts listed]]
 } -result {16 {} {listed pass} 6}

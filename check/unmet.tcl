@@ -3,9 +3,13 @@
 # the figure is still where the row pins it (a listed gate that gets worse,
 # or moves at all beyond the margin, fails; one that passes fails its row).
 #
-# A row of a table whose first column holds a gate-name pattern in
+# A row of a table whose first column holds a gate-label pattern in
 # backquotes lists the failing gates it matches (the first row that matches
-# a gate lists it). Its column `pinned` holds the measured figure of the
+# a gate lists it). A gate's label is its corner, ": " and its name
+# (check::gate_label: "tt: cs_inv_1 A rise receiver replay: ..."), so a row
+# lists gates of one corner: every pattern starts with a corner of the
+# corner table and ": " (`tt: path shift e rise -> * (min)`), or the file is
+# refused naming the row. Its column `pinned` holds the measured figure of the
 # worst of them (the largest |figure|) with a margin:
 #   -9.25 % ± 0.5     the gate's rel_err, in percent of the reference
 #   -2.19 ps ± 0.2    its err (got - want) in ps
@@ -17,6 +21,7 @@
 
 package require Tcl 8.6
 package require chargesheet::common
+package require chargesheet::kit
 
 namespace eval ::chargesheet::check {}
 
@@ -24,7 +29,8 @@ namespace eval ::chargesheet::check {}
 # list of {pattern row pin}: pin a dict {value V unit %|ps|fF|"" margin M
 # text T} from the row's `pinned` column, or "" when the row has none (its
 # gates then fail: a listed figure must be pinned). A pinned cell that does
-# not parse is an error naming the row.
+# not parse, or a pattern that does not start with a corner (unmet_corner),
+# is an error naming the row.
 proc ::chargesheet::check::unmet {{path ""}} {
     if {$path eq ""} { set path [::chargesheet::common::root UNMET.md] }
     # UTF-8 whatever the locale: the margin's sign is U+00B1.
@@ -44,6 +50,7 @@ proc ::chargesheet::check::unmet {{path ""}} {
             continue
         }
         if {![regexp {`([^`]+)`} [lindex $cols 0] -> pattern]} continue
+        unmet_corner $pattern
         set pin ""
         set k [lsearch -exact $header pinned]
         if {$k >= 0 && [string trim [lindex $cols $k]] ne ""} {
@@ -73,12 +80,25 @@ proc ::chargesheet::check::unmet_row {g unmet} {
 }
 
 # unmet_entry g unmet -- the first {pattern row pin} of unmet whose pattern
-# matches gate g's name, or "".
+# matches gate g's label (gate_label: its corner and name), or "".
 proc ::chargesheet::check::unmet_entry {g unmet} {
+    set label [gate_label $g]
     foreach u $unmet {
-        if {[string match [lindex $u 0] [dict get $g name]]} { return $u }
+        if {[string match [lindex $u 0] $label]} { return $u }
     }
     return ""
+}
+
+# unmet_corner pattern -- {CORNER REST}: the corner a row's pattern starts
+# with (a short name of kit::corners, then ": ") and the gate-name pattern
+# after it. A pattern that does not start so is an error naming the row.
+proc ::chargesheet::check::unmet_corner {pattern} {
+    set corners [dict keys [::chargesheet::kit::corners]]
+    if {![regexp {^([^:*?\[\]\s]+): (.+)$} $pattern -> corner rest] || $corner ni $corners} {
+        return -code error "UNMET.md row `$pattern`: the pattern does not start with a corner\
+            and \": \" (a row lists the gates of one corner: `[lindex $corners 0]: ...`; known: [join $corners {, }])"
+    }
+    return [list $corner $rest]
 }
 
 # pin_figure g unit -- gate g's figure in a pin's unit: % the rel_err in
@@ -97,7 +117,7 @@ proc ::chargesheet::check::pin_figure {g unit} {
 # pin's unit: a tenth of its class's limit (0 for a count). A unit the
 # gate's limit has no term for is an error naming the gate.
 proc ::chargesheet::check::pin_margin_max {g unit} {
-    set what "gate [dict get $g name]"
+    set what "gate [gate_label $g]"
     set class [dict get $g class]
     if {$class eq "count"} {
         if {$unit ne ""} { return -code error "$what: a count is pinned without a unit, not $unit" }
@@ -189,14 +209,33 @@ proc ::chargesheet::check::unmet_failed {gates {unmet ""}} {
     }]
 }
 
-# unmet_subject pattern -- what a row's gates belong to: {cell NAME} when
-# the pattern starts with a cell of cells/, {design TOP} for a whole path
-# ("path TOP ..."), {} otherwise (a gate of every run).
+# unmet_subject pattern -- what a row's gates belong to, as a dict: always
+# {corner C} (the corner the pattern starts with, unmet_corner), and, after
+# it, {cell NAME} when the gate-name pattern starts with a cell of cells/,
+# {design TOP} for a whole path ("path TOP ..."), nothing more for a gate
+# of every run at that corner. A run that does not hold the corner, cell or
+# design has none of the row's gates: "not in this run".
 proc ::chargesheet::check::unmet_subject {pattern} {
-    set first [lindex [split $pattern " "] 0]
-    if {[file exists [::chargesheet::common::root cells $first cell.tcl]]} { return [list cell $first] }
-    if {$first eq "path" && [regexp {^path (\S+) } $pattern -> top] && ![string match {*[*?[]*} $top]} {
-        return [list design $top]
+    lassign [unmet_corner $pattern] corner rest
+    set out [dict create corner $corner]
+    set first [lindex [split $rest " "] 0]
+    if {[file exists [::chargesheet::common::root cells $first cell.tcl]]} { return [dict set out cell $first] }
+    if {$first eq "path" && [regexp {^path (\S+) } $rest -> top] && ![string match {*[*?[]*} $top]} {
+        return [dict set out design $top]
     }
-    return {}
+    return $out
+}
+
+# unmet_absent pattern corner cells design -- what of a row's subject
+# (unmet_subject) a run at corner, of these cells and this design (its top),
+# does not hold: a dict {corner C ?cell N? ?design D?} of the parts it
+# lacks, empty when the run holds the row's gates. A row with a non-empty
+# result is "not in this run" (its gates cannot be there).
+proc ::chargesheet::check::unmet_absent {pattern corner cells design} {
+    set s [unmet_subject $pattern]
+    set out [dict create]
+    if {[dict get $s corner] ne $corner} { dict set out corner [dict get $s corner] }
+    if {[dict exists $s cell] && [dict get $s cell] ni $cells} { dict set out cell [dict get $s cell] }
+    if {[dict exists $s design] && [dict get $s design] ne $design} { dict set out design [dict get $s design] }
+    return $out
 }

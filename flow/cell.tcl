@@ -130,7 +130,7 @@ proc ::chargesheet::flow::cell_run {kit name dir} {
         ::chargesheet::common::say "sign-off $name FAILED ([dict get $so stopped]): stopped before extraction"
         foreach g [::chargesheet::check::gates] {
             if {[gate_cell [dict get $g name] [list $name]] ne "" && ![dict get $g pass]} {
-                ::chargesheet::common::say "  [gate_row $g]"
+                ::chargesheet::common::say "  [gate_row [dict replace $g corner [dict get $kit corner]]]"
             }
         }
         return [list $so "" $ms]

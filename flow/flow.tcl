@@ -208,7 +208,8 @@ proc ::chargesheet::flow::run_in {run p} {
     # Milliseconds above; seconds in the result.
     dict set result seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
     dict set result pool [::chargesheet::pool::stats]
-    dict set result gates [::chargesheet::check::gates]
+    # Every gate carries its corner (check::gate_label: "tt: NAME").
+    dict set result gates [::chargesheet::check::tag_gates [::chargesheet::check::gates] $corner]
     ::chargesheet::common::say "installing into [corner_dir $corner]"
     set result [install $result $kit]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]

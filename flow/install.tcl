@@ -12,7 +12,10 @@
 # Every model file written by a run whose gates failed carries those gates
 # in a header comment (mark): a gate fails when it does not pass and
 # UNMET.md does not list it within its pinned figure. publish refuses a
-# marked library.
+# marked library. Every gate of the corner's result carries the corner
+# (check::tag_gates; its label "tt: NAME" is what UNMET.md rows match and
+# what the mark and the reports show), the gates kept from earlier runs
+# too.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -56,7 +59,7 @@ proc ::chargesheet::flow::mark {kind text failed} {
         not for use (chargesheet publish refuses it)."]
     foreach g $failed {
         set c [dict get $g class]
-        lappend lines "  [dict get $g name]: got [fmt $c [dict get $g got]], reference\
+        lappend lines "  [::chargesheet::check::gate_label $g]: got [fmt $c [dict get $g got]], reference\
             [fmt $c [dict get $g want]], bound [fmt $c [dict get $g bound]]"
     }
     switch -- $kind {
@@ -105,8 +108,9 @@ proc ::chargesheet::flow::installed_result {corner} {
 #   result: the run's result (flow::run), with cells {NAME {... ?char?}}
 #     (a cell stopped at sign-off has none), files and gates.
 # -report 0 writes no report.md (a result made by hand holds too little).
-# Result: the run's result with its gates (the new one too) also split by
-# cell (cells NAME gates, run_gates) and {installed {dir D result F}}.
+# Result: the run's result with its gates (the new one too), each tagged
+# with the corner, also split by cell (cells NAME gates, run_gates) and
+# {installed {dir D result F}}.
 proc ::chargesheet::flow::install {result kit args} {
     set a [::chargesheet::common::parse_key_args flow::install $args {-report} {}]
     set write_report [dict get [dict merge {-report 1} [dict get $a opts]] -report]
@@ -116,9 +120,10 @@ proc ::chargesheet::flow::install {result kit args} {
     set library [dict get $result library]
     set work [file join [dict get $result run dir] installed]
     file mkdir $work
+    dict set result gates [::chargesheet::check::tag_gates [dict get $result gates] $corner]
     return [with_lock [file join $dir .lock] {
         set prev [installed_result $corner]
-        set cells [merged_cells $prev [dict get $result cells]]
+        set cells [merged_cells $prev [dict get $result cells] $corner]
         set files [dict create]
         set texts {}
         dict for {name c} $cells {
@@ -133,9 +138,9 @@ proc ::chargesheet::flow::install {result kit args} {
             set libtext [::chargesheet::write::merge_liberty [dict create name $library kit $kit] $texts]
             set lib [::chargesheet::common::write_file [file join $work "${library}__$lc.lib"] $libtext]
             set r [::chargesheet::check::sta_read $lib -build [file join $work sta]]
-            dict lappend result gates [::chargesheet::check::count_gate \
+            dict lappend result gates [dict replace [::chargesheet::check::count_gate \
                 "OpenSTA read_liberty installed ${library}__$lc.lib ([llength $texts] cells): warnings + errors" \
-                [expr {[dict get $r warnings] + [dict get $r errors]}] 0]
+                [expr {[dict get $r warnings] + [dict get $r errors]}] 0] corner $corner]
         }
 
         # The run's gates by cell; each cell keeps the gates of its last run.
@@ -190,19 +195,21 @@ proc ::chargesheet::flow::install {result kit args} {
     }]
 }
 
-# merged_cells prev cells -- the corner's cells after a run: the previous
-# result's in their order, each replaced by the run's where it has one, then
-# the run's new ones; the cells spec/brief.tcl names come first, in its
-# order (spec_cells), so the merged library's order does not depend on the
-# order the cells were run in. A previous cell without its own gates (an
-# older result) takes them from the previous gates (gate_cell).
-proc ::chargesheet::flow::merged_cells {prev cells} {
+# merged_cells prev cells corner -- the corner's cells after a run: the
+# previous result's in their order, each replaced by the run's where it has
+# one, then the run's new ones; the cells spec/brief.tcl names come first,
+# in its order (spec_cells), so the merged library's order does not depend
+# on the order the cells were run in. A previous cell without its own gates
+# (an older result) takes them from the previous gates (gate_cell); a kept
+# cell's gates are tagged with the corner (an older result's carry none).
+proc ::chargesheet::flow::merged_cells {prev cells corner} {
     set out [dict create]
     if {$prev ne ""} {
         set names [dict keys [dict get $prev cells]]
         set own [split_gates [dict get $prev gates] $names]
         dict for {name c} [dict get $prev cells] {
             if {![dict exists $c gates]} { dict set c gates [dict get $own $name] }
+            dict set c gates [::chargesheet::check::tag_gates [dict get $c gates] $corner]
             dict set out $name $c
         }
     }

@@ -88,7 +88,7 @@ test install-keep-1 {a run of tcell_a, then one of tcell_b with a failing gate: 
         [llength [::chargesheet::flow::marked [::chargesheet::common::read_file [file join $dir tcell_a__tt_025C_1v80.lib]]]] \
         [regexp -all {module tcell_} [::chargesheet::common::read_file [file join $dir chargesheet_sky130a.v]]] \
         [lmap g [dict get $r2 run_gates] { dict get $g name }]
-} -result {{tcell_a tcell_b} r1 r2 {tcell_a tcell_b} {{tcell_b A->Y cell_rise: z: got 1, reference 0, bound 0}} 1 0 2 {{path p} {OpenSTA read_liberty installed chargesheet_sky130a__tt_025C_1v80.lib (2 cells): warnings + errors}}}
+} -result {{tcell_a tcell_b} r1 r2 {tcell_a tcell_b} {{tt: tcell_b A->Y cell_rise: z: got 1, reference 0, bound 0}} 1 0 2 {{path p} {OpenSTA read_liberty installed chargesheet_sky130a__tt_025C_1v80.lib (2 cells): warnings + errors}}}
 
 test install-keep-2 {OpenSTA read the installed merged library with no warning: a gate of each run} -body {
     lmap g [::chargesheet::check::gates] { list [dict get $g name] [dict get $g pass] }
@@ -102,10 +102,26 @@ test install-keep-3 {tcell_b run again with its gate passing: the merged library
         [llength [::chargesheet::flow::failed_gates [dict get $m gates]]]
 } -result {r1 r3 {} 0}
 
+test install-corner-1 {every gate of the corner's result carries the corner: the runs' gates, the install's own, and a kept cell's gates from an older result that carried none} -body {
+    # The corner's result as an older install left it: no gate tagged.
+    set f [file join [::chargesheet::flow::corner_dir tt] result.tcl]
+    set m [::chargesheet::flow::installed_result tt]
+    dict set m gates [lmap g [dict get $m gates] { dict remove $g corner }]
+    dict for {n c} [dict get $m cells] { dict set m cells $n gates [lmap g [dict get $c gates] { dict remove $g corner }] }
+    ::chargesheet::common::write_file $f [list $m]
+    set r [::chargesheet::flow::install [fake_run r5 tcell_b [list [gate "tcell_b A->Y cell_rise: z" 1]]] $kit -report 0]
+    set m [::chargesheet::flow::installed_result tt]
+    list [lsort -unique [lmap g [dict get $m gates] { dict get $g corner }]] \
+        [lsort -unique [lmap g [dict get $m cells tcell_a gates] { dict get $g corner }]] \
+        [lsort -unique [lmap g [dict get $r gates] { dict get $g corner }]] \
+        [::chargesheet::check::gate_label [lindex [dict get $m cells tcell_a gates] 0]]
+} -result {tt tt tt {tt: tcell_a A->Y cell_rise: z}}
+
 test install-counts-1 {gate_counts: all, failed, and failing on a figure UNMET.md lists and pins} -body {
-    # A gate of the first row of UNMET.md at its pinned figure.
+    # A gate of the first row of UNMET.md, at its corner, at its pinned figure.
     lassign [lindex [::chargesheet::check::unmet] 0] pattern row pin
-    set listed [dict create name [string map {* ""} $pattern] class slew got 0 want 1 err -1 \
+    lassign [::chargesheet::check::unmet_corner $pattern] corner rest
+    set listed [dict create name [string map {* ""} $rest] corner $corner class slew got 0 want 1 err -1 \
         rel_err [expr {[dict get $pin value] / 100.0}] bound 0.05 pass 0 note ""]
     list [dict get $pin unit] [::chargesheet::flow::gate_counts [list $listed [gate "b fails" 0] [gate "c passes" 1]]]
 } -result {% {gates 3 failed 1 listed 1}}
@@ -131,7 +147,7 @@ test install-keep-4 {the installed-library gate fails on value when the merged l
     set g [lindex [::chargesheet::check::gates] end]
     set lib [::chargesheet::common::read_file [file join [::chargesheet::flow::corner_dir tt] chargesheet_sky130a__tt_025C_1v80.lib]]
     list [dict get $g pass] [dict get $g got] [llength [::chargesheet::flow::marked $lib]] \
-        [string match "OpenSTA read_liberty installed *" [lindex [::chargesheet::flow::marked $lib] 0]]
+        [string match "tt: OpenSTA read_liberty installed *" [lindex [::chargesheet::flow::marked $lib] 0]]
 } -cleanup {
     rename ::chargesheet::write::merge_liberty {}
     rename ::chargesheet::write::merge_liberty_unplanted ::chargesheet::write::merge_liberty

@@ -7,6 +7,7 @@ package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::write
 package require chargesheet::pool
+package require chargesheet::check
 
 namespace eval ::chargesheet::flow {}
 
@@ -20,7 +21,8 @@ proc ::chargesheet::flow::fmt {class v} {
     }
 }
 
-# gate_row g -- one Markdown table row of a gate.
+# gate_row g -- one Markdown table row of a gate, named by its label
+# (check::gate_label: "tt: NAME" for a gate of a corner's run).
 proc ::chargesheet::flow::gate_row {g} {
     set c [dict get $g class]
     if {$c eq "count"} {
@@ -31,7 +33,7 @@ proc ::chargesheet::flow::gate_row {g} {
         set bound "±[fmt $c [dict get $g bound]]"
     }
     set mark [expr {[dict get $g pass] ? "pass" : "**FAIL**"}]
-    return "| [dict get $g name] | [fmt $c [dict get $g got]] | [fmt $c [dict get $g want]] | $err | $bound | $mark |"
+    return "| [::chargesheet::check::gate_label $g] | [fmt $c [dict get $g got]] | [fmt $c [dict get $g want]] | $err | $bound | $mark |"
 }
 
 # cost_lines result -- what the run cost: ngspice decks (each a process when
@@ -206,7 +208,7 @@ proc ::chargesheet::flow::publish {result args} {
     set failed [failed_gates [dict get $result gates]]
     if {[llength $failed]} {
         return -code error -errorcode {CHARGESHEET FAILED} "publish refused: [llength $failed] gate(s) failed\
-            ([join [lmap g [lrange $failed 0 2] { dict get $g name }] {; }][expr {[llength $failed] > 3 ? "; ..." : ""}])"
+            ([join [lmap g [lrange $failed 0 2] { ::chargesheet::check::gate_label $g }] {; }][expr {[llength $failed] > 3 ? "; ..." : ""}])"
     }
     set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
     if {![llength $made] || ![dict exists $result files library]} {

@@ -66,16 +66,17 @@ proc ::chargesheet::flow::gate_use {g} {
 # summary_row kind check gates failed cell -- the Markdown row of one check:
 # its gate count, the worst gate (largest gate_use) with its figure, error
 # and bound, and pass, listed (failing, every one listed in UNMET.md within
-# its pin) or FAIL. failed: the names of the run's failed gates (the judge's,
-# failed_gates), as dict keys.
-# cell: the gates' cell, whose name the worst gate's is shown without.
+# its pin) or FAIL. failed: the labels of the run's failed gates (the
+# judge's, failed_gates; check::gate_label), as dict keys.
+# cell: the gates' cell, whose name the worst gate's label is shown without
+# ("tt: A->Y cell_rise").
 proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     set worst ""
     foreach g $gates {
         if {$worst eq "" || [gate_use $g] > [gate_use $worst]} { set worst $g }
     }
     set failing [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
-    set listed [llength [lmap g $failing { expr {[dict exists $failed [dict get $g name]] ? [continue] : 1} }]]
+    set listed [llength [lmap g $failing { expr {[dict exists $failed [::chargesheet::check::gate_label $g]] ? [continue] : 1} }]]
     set nfail [expr {[llength $failing] - $listed}]
     set result [expr {$nfail ? "**FAIL** $nfail[expr {$listed ? ", listed $listed" : ""}]"
         : ($listed ? "listed $listed" : "pass")}]
@@ -85,6 +86,7 @@ proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     set short [dict get $worst name]
     if {$cell ne "" && [string match "$cell *" $short]} { set short [string range $short [string length "$cell "] end] }
     regsub { vs .*$} [lindex [split $short :] 0] "" short
+    set short [::chargesheet::check::gate_label [dict replace $worst name [string trim $short]]]
     set use [gate_use $worst]
     if {$c eq "count"} {
         set fig "[dict get $worst got] (want [dict get $worst want])"
@@ -189,7 +191,7 @@ proc ::chargesheet::flow::summary {result args} {
     set gates [dict get $result gates]
     set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
     set failedset [dict create]
-    foreach g [failed_gates $gates $unmet] { dict set failedset [dict get $g name] 1 }
+    foreach g [failed_gates $gates $unmet] { dict set failedset [::chargesheet::check::gate_label $g] 1 }
     set failed [dict size $failedset]
     set L {}
     lappend L "# chargesheet at $corner ([dict get $k library_name]): summary" ""

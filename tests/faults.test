@@ -328,15 +328,17 @@ test fault-c2-full-swing {C2 divided by the full swing instead of its window's s
     }
     set w $good
     dict set w arcs [list $arc]
-    set gates [run_check {::chargesheet::check::receiver_replay $kit $cell $net $w}]
+    # The check's gates at the run's corner, as the main job tags them.
+    set gates [::chargesheet::check::tag_gates \
+        [run_check {::chargesheet::check::receiver_replay $kit $cell $net $w}] [dict get $result corner]]
     set unmet [::chargesheet::check::unmet]
-    set pattern "cs_inv_1 A rise receiver replay: driven-node slew*"
+    set pattern "[dict get $result corner]: cs_inv_1 A rise receiver replay: driven-node slew*"
     set row [lsearch -inline -exact -index 0 $unmet $pattern]
     # The same gate in the unfaulted run is listed, within its pin.
     set before [lsearch -inline -glob -index 1 [lmap g [dict get $result gates] v \
-        [::chargesheet::check::unmet_judge [dict get $result gates] $unmet] { list $v [dict get $g name] }] $pattern]
+        [::chargesheet::check::unmet_judge [dict get $result gates] $unmet] { list $v [::chargesheet::check::gate_label $g] }] $pattern]
     set after [lsearch -inline -glob -index 1 [lmap g $gates v [::chargesheet::check::unmet_judge $gates $unmet] {
-        list $v [dict get $g name] [dict get $g rel_err] }] $pattern]
+        list $v [::chargesheet::check::gate_label $g] [dict get $g rel_err] }] $pattern]
     puts "C2 / full swing: [lindex $after 1]: [format %+.2f [expr {100 * [lindex $after 2]}]] %, pinned [dict get [lindex $row 2] text]"
     list [expr {$row ne ""}] [dict get [lindex $before 0] verdict] [dict get [lindex $after 0] verdict] \
         [string match "*moved beyond its margin*" [dict get [lindex $after 0] why]] \

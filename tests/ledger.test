@@ -86,7 +86,7 @@ test ledger-unmet-no-gate {check::unmet takes no row of "Not built yet" as a gat
 
 # Planted inputs.
 
-set unmet_head "# Unmet figures\n\n| figure | limit | measured | note |\n|---|---|---|---|\n| `x gate*` | 5 % | 6 % | n |\n\n## Not built yet\n\nText.\n\n| id | kind | what | state |\n|---|---|---|---|\n"
+set unmet_head "# Unmet figures\n\n| figure | limit | measured | note |\n|---|---|---|---|\n| `tt: x gate*` | 5 % | 6 % | n |\n\n## Not built yet\n\nText.\n\n| id | kind | what | state |\n|---|---|---|---|\n"
 
 test ledger-planted-built-listed {a built item still listed in "Not built yet": fails, naming it} -body {
     set l {a.cell {kind cell what w words w evidence {{file cells/a/cell.tcl}}}}
@@ -121,7 +121,7 @@ test ledger-planted-backquoted {an id in backquotes in "Not built yet" is refuse
 test ledger-planted-figures-apart {unmet_not_built reads only its section; check::unmet only the backquoted figure rows} -body {
     set f [planted_unmet apart "$unmet_head| a.cell | cell | w | s |\n\n## Later\n\n| b.x | y |\n|---|---|\n| c.y | z |\n"]
     list [dict keys [::chargesheet::check::unmet_not_built $f]] [lmap u [::chargesheet::check::unmet $f] { lindex $u 0 }]
-} -result {a.cell {{x gate*}}}
+} -result {a.cell {{tt: x gate*}}}
 
 test ledger-planted-no-section {an UNMET.md without "Not built yet" is an error naming it} -body {
     set f [planted_unmet nosection "# Unmet figures\n"]

@@ -171,22 +171,23 @@ test runs-kill-1 {SIGTERM to the main job ends the ngspice (and Magic, KLayout) 
 
 # --- sign-off failures stop the cell, mark the models --------------------
 
-test runs-signoff-1 {planted DRC and LVS faults stop their cells before extraction: exit 1, the gates printed FAIL, cs_inv_1 goes on; this run removed the killed run's folder} -body {
+test runs-signoff-1 {planted DRC and LVS faults stop their cells before extraction: exit 1, the gates printed FAIL (by their label, the corner first; at once on stderr too), cs_inv_1 goes on; this run removed the killed run's folder} -body {
     variable F [cs -env [list CHARGESHEET_CELL_PATH=$cases] run -cells {cs_inv_1 cs_drcfault_1 cs_lvsfault_1} \
         -publish -publish_dir [file join $build published]]
     set out [dict get $F out]
     set err [dict get $F err]
     list [dict get $F rc] \
-        [regexp -line {^\| cs_drcfault_1 Magic DRC drc\(full\) errors \| [1-9]\d* .*\*\*FAIL\*\* \|$} $out] \
-        [regexp -line {^\| cs_drcfault_1 KLayout sky130A_mr.drc items \| [1-9]\d* .*\*\*FAIL\*\* \|$} $out] \
-        [regexp -line {^\| cs_lvsfault_1 Netgen LVS: property errors \| 1 .*\*\*FAIL\*\* \|$} $out] \
-        [regexp -line {^\| cs_lvsfault_1 Magic DRC drc\(full\) errors \| 0 .* pass \|$} $out] \
+        [regexp -line {^\| tt: cs_drcfault_1 Magic DRC drc\(full\) errors \| [1-9]\d* .*\*\*FAIL\*\* \|$} $out] \
+        [regexp -line {^\| tt: cs_drcfault_1 KLayout sky130A_mr.drc items \| [1-9]\d* .*\*\*FAIL\*\* \|$} $out] \
+        [regexp -line {^\| tt: cs_lvsfault_1 Netgen LVS: property errors \| 1 .*\*\*FAIL\*\* \|$} $out] \
+        [regexp -line {^\| tt: cs_lvsfault_1 Magic DRC drc\(full\) errors \| 0 .* pass \|$} $out] \
+        [regexp -line {^chargesheet:   \| tt: cs_drcfault_1 Magic DRC drc\(full\) errors \| [1-9]\d* .*\*\*FAIL\*\* \|$} $err] \
         [regexp -line {sign-off cs_drcfault_1 FAILED \(Magic DRC \d+ errors, KLayout DRC \d+ items\): stopped before extraction} $err] \
         [regexp -line {sign-off cs_lvsfault_1 FAILED \(LVS property errors\): stopped before extraction} $err] \
         [regexp -line {^chargesheet: characterised cs_inv_1$} $err] \
         [regexp -line "^chargesheet: removed \\d+ old run folder\\(s\\): .*$killed" $err] \
         [file exists [file join $build runs $killed]]
-} -result {1 1 1 1 1 1 1 1 1 0}
+} -result {1 1 1 1 1 1 1 1 1 1 0}
 
 test runs-signoff-2 {the stopped cells ran no extraction and have no models; cs_inv_1 has} -body {
     set r [lindex [::chargesheet::common::read_file [file join $build flow tt result.tcl]] 0]
@@ -200,8 +201,8 @@ test runs-signoff-2 {the stopped cells ran no extraction and have no models; cs_
 
 test runs-signoff-3 {the failed run's merged Liberty, Verilog and SDF carry its failed gates in a header comment; -publish refused and copied nothing} -body {
     set dir [file join $build flow tt]
-    set want [list "cs_drcfault_1 Magic DRC drc(full) errors*" "cs_drcfault_1 KLayout sky130A_mr.drc items*" \
-        "cs_lvsfault_1 Netgen LVS: property errors*"]
+    set want [list "tt: cs_drcfault_1 Magic DRC drc(full) errors*" "tt: cs_drcfault_1 KLayout sky130A_mr.drc items*" \
+        "tt: cs_lvsfault_1 Netgen LVS: property errors*"]
     set out {}
     foreach f [list chargesheet_sky130a__tt_025C_1v80.lib chargesheet_sky130a.v chain__tt_025C_1v80.sdf] {
         set names [::chargesheet::flow::marked [::chargesheet::common::read_file [file join $dir $f]]]
@@ -232,7 +233,7 @@ test runs-keep-1 {-cells cs_inv_1 updates cs_inv_1 and keeps the stopped cells' 
 test runs-report-1 {report prints the corner's gates, each cell's run and where the files are; exit 1 while a kept cell fails} -body {
     set r [cs report]
     set t [dict get $r out]
-    list [dict get $r rc] [regexp -line {^\| cs_drcfault_1 Magic DRC drc\(full\) errors .*\*\*FAIL\*\*} $t] \
+    list [dict get $r rc] [regexp -line {^\| tt: cs_drcfault_1 Magic DRC drc\(full\) errors .*\*\*FAIL\*\*} $t] \
         [regexp -line {^  cs_inv_1: models \(run tt-\d{8}T\d{6}-\d+\)$} $t] \
         [regexp -line {^  cs_lvsfault_1: stopped at sign-off: LVS property errors} $t] \
         [regexp -line "^  library: [file join $build flow tt chargesheet_sky130a__tt_025C_1v80.lib]$" $t] \

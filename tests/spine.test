@@ -22,7 +22,7 @@ if {!$rc} {
     set verdicts [::chargesheet::check::unmet_judge [dict get $result gates] $unmet]
     set i 0
     foreach g [dict get $result gates] {
-        test gate-[incr i] [dict get $g name] -body {
+        test gate-[incr i] [::chargesheet::check::gate_label $g] -body {
             set g [lindex [dict get $result gates] [expr {$i - 1}]]
             set v [lindex $verdicts [expr {$i - 1}]]
             switch -- [dict get $v verdict] {
@@ -39,20 +39,19 @@ if {!$rc} {
         } -result pass
     }
     # Each row: its gates fail, the worst within the pin (the gate tests
-    # above). A row of a cell or design this run does not hold matches no
-    # gate here and says so; one whose cell or design is in the run must
-    # match a failing gate.
+    # above). A row of a corner, cell or design this run does not hold
+    # matches no gate here and says so; one whose corner and cell or design
+    # are in the run must match a failing gate.
     set design [file rootname [file tail [dict get $result files sdf]]]
     regsub {__.*$} $design {} design
     foreach u $unmet {
-        set subject [::chargesheet::check::unmet_subject [lindex $u 0]]
-        set here [expr {![llength $subject]
-            || ([lindex $subject 0] eq "cell" && [dict exists $result cells [lindex $subject 1]])
-            || ([lindex $subject 0] eq "design" && [lindex $subject 1] eq $design)}]
-        set label [expr {$here ? "" : " (not in this run: [join $subject { }])"}]
+        set absent [::chargesheet::check::unmet_absent [lindex $u 0] [dict get $result corner] \
+            [dict keys [dict get $result cells]] $design]
+        set here [expr {![llength $absent]}]
+        set label [expr {$here ? "" : " (not in this run: [join $absent { }])"}]
         test unmet-[incr i] "UNMET.md row still unmet: [lindex $u 0]$label" -body {
             if {!$here} {
-                puts "UNMET.md row `[lindex $u 0]`: not in this run ([join $subject { }] is not in it)"
+                puts "UNMET.md row `[lindex $u 0]`: not in this run ([join $absent { }] is not in it)"
                 return "not in this run"
             }
             set failing [lmap g [dict get $result gates] v $verdicts {

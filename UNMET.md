@@ -3,6 +3,11 @@
 The one list of figures not yet met. CI prints it; no release is cut while it
 holds a row. Each row: the figure (its first column names the gate, in
 backquotes), its limit, what was measured, the figure pinned, and why.
+A row names gates by their label, the corner and the gate's name
+(`tt: cs_inv_1 A rise receiver replay: ...`, as the reports show them), so
+it lists the gates of one corner only: every pattern starts with a corner
+of the corner table (`corners` in spec/brief.tcl) and ": " (check/unmet.tcl
+refuses a row that does not), and a figure unmet at two corners is two rows.
 
 A failing gate a row names does not fail the tests while the figure stays
 where the row pins it; a row whose gates pass fails. **Pinned**: the
@@ -15,39 +20,39 @@ unit**: 0.5 points for the 5 % classes, 1 point for `path` (10 %), 0.2 ps
 for the 2 ps floor, 0.005 fF for the 0.05 fF floor (check/unmet.tcl refuses
 a wider one). A listed figure that gets worse, or moves beyond the margin
 either way, fails; a change that moves one updates its row, with the reason.
-A row of a cell or design that a run does not hold (CI runs the
+A row of a corner, cell or design that a run does not hold (CI runs the
 `ci_sample` of spec/brief.tcl) is reported "not in this run".
 
 | figure | limit | measured | pinned | note |
 |---|---|---|---|---|
-| `cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -9.25 % (cell 61.13 ps, model 55.47 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 1.21 fF); drive-8 through 10 kOhm there -7.27 %; the other 19 conditions within 5 % or 2 ps (worst -4.93 %, 1.25 ps) | -9.25 % ± 0.5 | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp. Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried (at 9.2 fF: -4.6 % against -2.7 %). Next: characterise with a driver-shaped input (Liberty's normalized_driver_waveform), or more thresholds. Delay is met (worst -1.37 %). |
-| `cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -5.88 % (cell 42.05 ps, model 39.58 ps: drive-1 inverter through 10 kOhm, smallest load); drive-8 through 10 kOhm there -5.82 %; the other 19 within 5 % or 2 ps (worst -4.90 %) | -5.88 % ± 0.5 | As above. |
-| `cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.14 fF, delay-equivalent 18.70 fF (-13.7 %), node delay 122.0 ps with the cap vs 136.8 ps with the cell (-10.8 %); fall: 15.65 vs 17.58 fF (-11.0 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.7 %. Behind the *strong* (drive-8) driver all pass: 16.74 / 15.49 fF delay-equivalent (+3.6 % / -1.0 %) | -13.70 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
-| `cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -14.75 % (cell 356.0 ps, model 303.5 ps: drive-8 inverter through 10 kOhm, output on 107 fF); delay there -0.5 % | -14.75 % ± 0.5 | As the `cs_inv_1` rows: through 10 kOhm the pin's edge is RC-shaped and the Miller charge comes late, at high pin voltage; on the drive-8 pin (16 fF) the RC edge is 10x slower than on `cs_inv_1`. |
-| `cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.31 % (cell 329.6 ps, model 305.5 ps: drive-1 inverter through 10 kOhm, 107 fF load); delay there -1.3 % | -7.31 % ± 0.5 | As above. |
-| `cs_inv_8 A fall receiver replay: driven-node delay*` | 5 % or 2 ps | -2.19 ps (cell 4.77 ps, model 2.57 ps: drive-8 inverter through 1 kOhm at the slowest input, 9.45 fF load); every other condition within 5 % or 2 ps | -2.19 ps ± 0.2 | The driver's input ramp is the kit's slowest (1.5 ns) and the drive-8 driver switches the pin within a few ps of its own input's threshold, so the node delay is 5 ps: 0.19 ps past the 2 ps floor, where the model's Miller step (C1 to C2 at the threshold) shifts the crossing. |
-| `cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear*` (written C2 table vs the independent deck at midpoints) | 5 % or 0.05 fF | -5.52 % at 429 ps, 1.50 fF (table 2.960 fF, deck 3.133 fF); every other midpoint within 4.9 % | -5.52 % ± 0.5 | Interpolation across a knee: between the kit's slew points 283 and 651 ps at the lightest loads, C2 jumps from 2.85 to 3.25 fF (the output now switches inside window 2 and its Miller charge lands there), and is concave between them; a bilinear read at the midpoint misses by 5.5 %. Next: receiver tables on a denser slew axis of their own (Liberty lets a receiver table take its own template). |
-| `cs_aoi22_1 A1->Y receiver_capacitance2_rise: bilinear*` | 5 % or 0.05 fF | -5.93 % at 429 ps, 0.87 fF (table 2.925 fF, deck 3.110 fF, worst of 3 side states); next -5.45 % (1.95 fF) | -5.93 % ± 0.5 | As above (same stage: the input nearest the output). |
-| `cs_nand3_1 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -6.07 % (cell 43.10 ps, model 40.49 ps: drive-1 inverter through 10 kOhm, B=C=1, smallest load 1.0 fF); delay there -0.6 % | -6.07 % ± 0.5 | As the `cs_inv_1` rows (10 kOhm into a lightly loaded cell). |
-| `cs_nand3_1 B fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.45 % (cell 40.55 ps, model 38.35 ps: drive-8 inverter through 10 kOhm, A=C=1, 1.0 fF); delay -1.4 % | -5.45 % ± 0.5 | As above. |
-| `cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | -7.11 % ± 0.5 | As above. |
-| `cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | -5.36 % ± 0.5 | As above. |
-| `cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 %, -2.12 ps (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load; 5 % of 38.94 ps is under the 2 ps floor, so the floor is the bound and the pin is in ps); delay -1.8 % | -2.12 ps ± 0.2 | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
-| `path shift e rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +17.62 % (OpenSTA 216.5 ps, fastest state 184.1 ps), y2 fall +15.78 %, y1 fall +11.61 %, y4 fall +10.76 % | +17.62 % ± 1 | Min analysis reads the same tables as max: each arc's slowest side state, the only one written (best-state tables for early analysis are not written). Every late path is a `cs_aoi22_1` stage with a rising output then an inverter; in its fastest side state that stage is 19 to 32 % faster than its table (mean +25.4 %, the report's min stages). Issue 16's state-dependent arcs are meant to close it. |
-| `path shift f fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +20.95 % (192.6 ps, fastest 159.3 ps), y3 fall +13.62 %, y2 fall +12.35 %, y4 fall +12.07 % | +20.95 % ± 1 | As above. |
-| `path shift a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +12.91 % (224.8 ps, fastest 199.1 ps); y4 fall +8.20 % passes | +12.91 % ± 1 | As above. |
-| `path shift b fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +19.79 % (200.6 ps, fastest 167.4 ps), y2 fall +17.81 %, y4 fall +11.73 % | +19.79 % ± 1 | As above. |
-| `path shift c fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +19.86 % (190.6 ps, fastest 159.0 ps), y2 fall +12.98 %, y4 fall +11.98 % | +19.86 % ± 1 | As above. |
-| `path shift d fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +14.49 % (222.8 ps, fastest 194.6 ps); y4 fall +7.74 % passes | +14.49 % ± 1 | As above. |
-| `path shift a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.99 % (161.2 ps, fastest state 183.2 ps; max analysis -0.60 % of the slowest); y1 rise -5.23 % passes | -11.99 % ± 1 | Early: min analysis reads each pin's capacitance range at its minimum, as the `chain` rows below show with one side state. |
-| `path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
-| `path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
-| `path sample_chain a rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y rise +26.63 % (OpenSTA 161.1 ps, fastest state 127.3 ps); max analysis on the same runs -0.33 % | +26.63 % ± 1 | The CI sample's generated chain (`a` -> `cs_inv_1` -> `cs_aoi22_1` A1, the AOI22's other inputs primary inputs `s2_*`). As on `shift`: every late path ends in the `cs_aoi22_1` stage with a rising output, timed on its slowest side state's table, the only one written; its fastest state is up to 30 % faster (best-state tables for early analysis are not written; issue 16's state-dependent arcs are meant to close it). Max analysis on these paths is within -0.8 %. |
-| `path sample_chain s2_a2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_a2 fall -> y rise +41.80 % (128.6 ps, fastest 90.7 ps) | +41.80 % ± 1 | As above. |
-| `path sample_chain s2_b1 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 rise -> y fall +11.19 % (89.9 ps, fastest 80.8 ps) | +11.19 % ± 1 | As above; a falling output, 11 % late. |
-| `path sample_chain s2_b1 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 fall -> y rise +27.72 % (168.6 ps, fastest 132.0 ps) | +27.72 % ± 1 | As above. |
-| `path sample_chain s2_b2 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 rise -> y fall +11.67 % (85.7 ps, fastest 76.7 ps) | +11.67 % ± 1 | As the `s2_b1 rise` row. |
-| `path sample_chain s2_b2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 fall -> y rise +30.56 % (160.7 ps, fastest 123.1 ps) | +30.56 % ± 1 | As above. |
+| `tt: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -9.25 % (cell 61.13 ps, model 55.47 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 1.21 fF); drive-8 through 10 kOhm there -7.27 %; the other 19 conditions within 5 % or 2 ps (worst -4.93 %, 1.25 ps) | -9.25 % ± 0.5 | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp. Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried (at 9.2 fF: -4.6 % against -2.7 %). Next: characterise with a driver-shaped input (Liberty's normalized_driver_waveform), or more thresholds. Delay is met (worst -1.37 %). |
+| `tt: cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -5.88 % (cell 42.05 ps, model 39.58 ps: drive-1 inverter through 10 kOhm, smallest load); drive-8 through 10 kOhm there -5.82 %; the other 19 within 5 % or 2 ps (worst -4.90 %) | -5.88 % ± 0.5 | As above. |
+| `tt: cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.14 fF, delay-equivalent 18.70 fF (-13.7 %), node delay 122.0 ps with the cap vs 136.8 ps with the cell (-10.8 %); fall: 15.65 vs 17.58 fF (-11.0 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.7 %. Behind the *strong* (drive-8) driver all pass: 16.74 / 15.49 fF delay-equivalent (+3.6 % / -1.0 %) | -13.70 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
+| `tt: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -14.75 % (cell 356.0 ps, model 303.5 ps: drive-8 inverter through 10 kOhm, output on 107 fF); delay there -0.5 % | -14.75 % ± 0.5 | As the `cs_inv_1` rows: through 10 kOhm the pin's edge is RC-shaped and the Miller charge comes late, at high pin voltage; on the drive-8 pin (16 fF) the RC edge is 10x slower than on `cs_inv_1`. |
+| `tt: cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.31 % (cell 329.6 ps, model 305.5 ps: drive-1 inverter through 10 kOhm, 107 fF load); delay there -1.3 % | -7.31 % ± 0.5 | As above. |
+| `tt: cs_inv_8 A fall receiver replay: driven-node delay*` | 5 % or 2 ps | -2.19 ps (cell 4.77 ps, model 2.57 ps: drive-8 inverter through 1 kOhm at the slowest input, 9.45 fF load); every other condition within 5 % or 2 ps | -2.19 ps ± 0.2 | The driver's input ramp is the kit's slowest (1.5 ns) and the drive-8 driver switches the pin within a few ps of its own input's threshold, so the node delay is 5 ps: 0.19 ps past the 2 ps floor, where the model's Miller step (C1 to C2 at the threshold) shifts the crossing. |
+| `tt: cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear*` (written C2 table vs the independent deck at midpoints) | 5 % or 0.05 fF | -5.52 % at 429 ps, 1.50 fF (table 2.960 fF, deck 3.133 fF); every other midpoint within 4.9 % | -5.52 % ± 0.5 | Interpolation across a knee: between the kit's slew points 283 and 651 ps at the lightest loads, C2 jumps from 2.85 to 3.25 fF (the output now switches inside window 2 and its Miller charge lands there), and is concave between them; a bilinear read at the midpoint misses by 5.5 %. Next: receiver tables on a denser slew axis of their own (Liberty lets a receiver table take its own template). |
+| `tt: cs_aoi22_1 A1->Y receiver_capacitance2_rise: bilinear*` | 5 % or 0.05 fF | -5.93 % at 429 ps, 0.87 fF (table 2.925 fF, deck 3.110 fF, worst of 3 side states); next -5.45 % (1.95 fF) | -5.93 % ± 0.5 | As above (same stage: the input nearest the output). |
+| `tt: cs_nand3_1 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -6.07 % (cell 43.10 ps, model 40.49 ps: drive-1 inverter through 10 kOhm, B=C=1, smallest load 1.0 fF); delay there -0.6 % | -6.07 % ± 0.5 | As the `cs_inv_1` rows (10 kOhm into a lightly loaded cell). |
+| `tt: cs_nand3_1 B fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.45 % (cell 40.55 ps, model 38.35 ps: drive-8 inverter through 10 kOhm, A=C=1, 1.0 fF); delay -1.4 % | -5.45 % ± 0.5 | As above. |
+| `tt: cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | -7.11 % ± 0.5 | As above. |
+| `tt: cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | -5.36 % ± 0.5 | As above. |
+| `tt: cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 %, -2.12 ps (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load; 5 % of 38.94 ps is under the 2 ps floor, so the floor is the bound and the pin is in ps); delay -1.8 % | -2.12 ps ± 0.2 | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
+| `tt: path shift e rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +17.62 % (OpenSTA 216.5 ps, fastest state 184.1 ps), y2 fall +15.78 %, y1 fall +11.61 %, y4 fall +10.76 % | +17.62 % ± 1 | Min analysis reads the same tables as max: each arc's slowest side state, the only one written (best-state tables for early analysis are not written). Every late path is a `cs_aoi22_1` stage with a rising output then an inverter; in its fastest side state that stage is 19 to 32 % faster than its table (mean +25.4 %, the report's min stages). Issue 16's state-dependent arcs are meant to close it. |
+| `tt: path shift f fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +20.95 % (192.6 ps, fastest 159.3 ps), y3 fall +13.62 %, y2 fall +12.35 %, y4 fall +12.07 % | +20.95 % ± 1 | As above. |
+| `tt: path shift a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +12.91 % (224.8 ps, fastest 199.1 ps); y4 fall +8.20 % passes | +12.91 % ± 1 | As above. |
+| `tt: path shift b fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +19.79 % (200.6 ps, fastest 167.4 ps), y2 fall +17.81 %, y4 fall +11.73 % | +19.79 % ± 1 | As above. |
+| `tt: path shift c fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +19.86 % (190.6 ps, fastest 159.0 ps), y2 fall +12.98 %, y4 fall +11.98 % | +19.86 % ± 1 | As above. |
+| `tt: path shift d fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +14.49 % (222.8 ps, fastest 194.6 ps); y4 fall +7.74 % passes | +14.49 % ± 1 | As above. |
+| `tt: path shift a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.99 % (161.2 ps, fastest state 183.2 ps; max analysis -0.60 % of the slowest); y1 rise -5.23 % passes | -11.99 % ± 1 | Early: min analysis reads each pin's capacitance range at its minimum, as the `chain` rows below show with one side state. |
+| `tt: path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
+| `tt: path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
+| `tt: path sample_chain a rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y rise +26.63 % (OpenSTA 161.1 ps, fastest state 127.3 ps); max analysis on the same runs -0.33 % | +26.63 % ± 1 | The CI sample's generated chain (`a` -> `cs_inv_1` -> `cs_aoi22_1` A1, the AOI22's other inputs primary inputs `s2_*`). As on `shift`: every late path ends in the `cs_aoi22_1` stage with a rising output, timed on its slowest side state's table, the only one written; its fastest state is up to 30 % faster (best-state tables for early analysis are not written; issue 16's state-dependent arcs are meant to close it). Max analysis on these paths is within -0.8 %. |
+| `tt: path sample_chain s2_a2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_a2 fall -> y rise +41.80 % (128.6 ps, fastest 90.7 ps) | +41.80 % ± 1 | As above. |
+| `tt: path sample_chain s2_b1 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 rise -> y fall +11.19 % (89.9 ps, fastest 80.8 ps) | +11.19 % ± 1 | As above; a falling output, 11 % late. |
+| `tt: path sample_chain s2_b1 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 fall -> y rise +27.72 % (168.6 ps, fastest 132.0 ps) | +27.72 % ± 1 | As above. |
+| `tt: path sample_chain s2_b2 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 rise -> y fall +11.67 % (85.7 ps, fastest 76.7 ps) | +11.67 % ± 1 | As the `s2_b1 rise` row. |
+| `tt: path sample_chain s2_b2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 fall -> y rise +30.56 % (160.7 ps, fastest 123.1 ps) | +30.56 % ± 1 | As above. |
 
 ## Speed targets not met
 
