@@ -83,7 +83,7 @@ proc ::chargesheet::flow::report {result args} {
             continue
         }
         lappend L {*}[receiver_section $result $name]
-        lappend L "!\[Miller map of $name\](miller_$name.svg)" ""
+        lappend L "!\[Miller map of $name\]([report_file miller $result $name])" ""
         if {$detail} { lappend L {*}[receiver_tables $result $name] }
         lappend L "### Replay of rise/fall_capacitance (grounded cap of the written value vs the cell)" ""
         lappend L "The brief's acceptance: a driver through a resistor (weak: drive-1 sizes, 1 kOhm; strong: drive-8, 100 Ohm)," \
@@ -98,7 +98,7 @@ proc ::chargesheet::flow::report {result args} {
                 [expr {[dict get $r cell_slew] * 1e12}] [expr {[dict get $r cap_slew] * 1e12}]]
         }
         if {$name eq [lindex [dict keys [dict get $result cells]] 0]} {
-            lappend L "" {![replay waveforms](replay.svg)}
+            lappend L "" "!\[replay waveforms\]([report_file replay $result])"
         }
         lappend L ""
         lappend L {*}[replay_summary $result $name]
@@ -245,18 +245,33 @@ proc ::chargesheet::flow::publish {result args} {
     return [concat $copied [publish_reports $result $root]]
 }
 
+# report_file kind result ?cell? -- the name of a corner's report file in
+# reports/ (kind summary, replay or miller, the Miller map of a cell): each
+# carries the corner's label LC (corner_lc), so that every corner's reports
+# stand side by side: summary_LC.md, replay__LC.svg, miller_CELL__LC.svg.
+proc ::chargesheet::flow::report_file {kind result {cell ""}} {
+    set lc [corner_lc $result]
+    switch -- $kind {
+        summary { return summary_$lc.md }
+        replay  { return replay__$lc.svg }
+        miller  { return miller_${cell}__$lc.svg }
+        default { return -code error "report_file: unknown kind $kind (summary, replay or miller)" }
+    }
+}
+
 # publish_reports result root -- the corner's summary page, the replay plot
-# and each characterised cell's Miller map, written to root/reports.
-# Result: the files written.
+# and each characterised cell's Miller map, written to root/reports under
+# the corner's names (report_file). Result: the files written.
 proc ::chargesheet::flow::publish_reports {result root} {
     set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
-    file mkdir [file join $root reports]
-    set copied [list [::chargesheet::common::write_file [file join $root reports summary_[corner_lc $result].md] \
+    set dir [file join $root reports]
+    file mkdir $dir
+    set copied [list [::chargesheet::common::write_file [file join $dir [report_file summary $result]] \
         [summary $result]]]
-    lappend copied [::chargesheet::common::write_file [file join $root reports replay.svg] \
+    lappend copied [::chargesheet::common::write_file [file join $dir [report_file replay $result]] \
         [replay_svg $result [lindex $made 0]]]
     foreach name $made {
-        lappend copied [::chargesheet::common::write_file [file join $root reports miller_$name.svg] \
+        lappend copied [::chargesheet::common::write_file [file join $dir [report_file miller $result $name]] \
             [miller_svg $result $name]]
     }
     return $copied

@@ -224,7 +224,7 @@ proc ::chargesheet::flow::summary {result args} {
         }
         if {[dict exists $c receiver]} {
             lappend L "Miller part (switching - held) as a share of the switching C1 and C2: largest over the" \
-                "transition x load table, and lowest. Map: \[miller_$name.svg\](miller_$name.svg)." ""
+                "transition x load table, and lowest. Map: \[[report_file miller $result $name]\]([report_file miller $result $name])." ""
             lappend L "| pin | edge | C1 | C2 |" "|---|---|---|---|"
             lappend L {*}[miller_headline [dict get $c receiver]] ""
         }

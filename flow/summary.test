@@ -127,7 +127,7 @@ test summary-2 {the page's head: corner, kit corner, the gate counts and where t
     set t [::chargesheet::flow::summary [result] -unmet [list [list {tt: tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
     list [string match "# chargesheet at tt (kit__tt_025C_1v80): summary*" $t] \
         [regexp {\*\*10 gates: 2 failed, 1 failing on a figure \[UNMET.md\]\(../UNMET.md\) lists.\*\*} $t] \
-        [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1.svg\]\(miller_tcell_1.svg\)} $t] \
+        [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1__tt_025C_1v80.svg\]\(miller_tcell_1__tt_025C_1v80.svg\)} $t] \
         [regexp {\n- Whole paths, max analysis: 1 paths, mean signed error \+5.00 %, worst \+5.00 % \(a rise -> y1 rise\)} $t] \
         [string first [::chargesheet::common::root] $t]
 } -result {1 1 1 1 1 -1}
@@ -138,16 +138,32 @@ test summary-lc-1 {the corner label of a result is the corner table's; an unknow
         [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table, spec/brief.tcl `corners`*" $e]
 } -result {tt_025C_1v80 ss_100C_1v60 1 1}
 
-test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, no spine.md} -body {
+# publishable corner -- a result made by hand at a corner, every gate passing.
+proc ::summary_test::publishable {corner} {
     set r [result]
-    dict set r gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }]
+    dict set r corner $corner
+    dict set r gates [::chargesheet::check::tag_gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }] $corner]
     dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
+    return $r
+}
+
+test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, each named by the corner's label, no spine.md} -body {
+    set r [publishable tt]
     set to [file join $build published]
     set copied [::chargesheet::flow::publish_reports $r $to]
     list [lsort [glob -tails -directory [file join $to reports] *]] \
         [expr {[::chargesheet::common::read_file [file join $to reports summary_tt_025C_1v80.md]] eq [::chargesheet::flow::summary $r]}]
-} -result {{miller_tcell_1.svg replay.svg summary_tt_025C_1v80.md} 1}
+} -result {{miller_tcell_1__tt_025C_1v80.svg replay__tt_025C_1v80.svg summary_tt_025C_1v80.md} 1}
+
+test summary-publish-2 {publish's reports at two corners stand side by side: a summary page and SVGs per corner, each page at its own corner, linking its own corner's Miller map} -body {
+    set to [file join $build published2]
+    set copied [concat [::chargesheet::flow::publish_reports [publishable tt] $to] [::chargesheet::flow::publish_reports [publishable ss] $to]]
+    set ss [::chargesheet::common::read_file [file join $to reports summary_ss_100C_1v60.md]]
+    list [llength $copied] [lsort [glob -tails -directory [file join $to reports] *]] \
+        [string match "# chargesheet at ss *" $ss] [regexp {\(miller_tcell_1__ss_100C_1v60.svg\)} $ss] \
+        [regexp {\(miller_tcell_1__tt} $ss] [regexp {`build/flow/ss/report.md`} $ss]
+} -result {6 {miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
 
 file delete -force $build
 }
