@@ -16,7 +16,7 @@ transition x load, its Miller part per side state, and the min/max range STA
 uses. The figures at a glance are in
 [reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md) (every
 check's worst gate beside its limit, the Miller part per pin; Miller maps:
-`reports/miller_<cell>.svg`), the full tables in the build folder
+`reports/miller_<cell>__<LC>.svg`), the full tables in the build folder
 (`build/flow/tt/report.md`, written by every run); what is not yet met is in
 [UNMET.md](UNMET.md).
 The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
@@ -37,15 +37,19 @@ sheets; the MUX2-select fault.
 Main job on the default sample (the four cells at tt: layout, sign-off,
 characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`,
 checks, report; `-publish` copies the samples, each with its provenance line
-(see Provenance), the summary page `reports/summary_<LC>.md` and the SVGs into
+(see Provenance), the summary page `reports/summary_<LC>.md` and the SVGs
+(`reports/replay__<LC>.svg`, `reports/miller_<cell>__<LC>.svg`: every report
+file is named by its corner, so the corners' reports stand side by side) into
 the repository, and refuses when a gate failed or a sample was made from older
 inputs):
 
     tools/setup.sh && tclsh bin/chargesheet run -publish
 
-The whole library, every cell of the spec at every corner it holds, one main
-job per corner, republishing `samples/` and `reports/` (cold: 570 s on 2
-cores, 563 s on 8; the pool's two workers set the pace):
+The whole library, every cell of the spec at every corner of its corner table
+(tt, ss and ff), one main job per corner, republishing `samples/` and
+`reports/` (cold, at tt alone: 570 s on 2 cores, 563 s on 8; the pool's two
+workers set the pace; refused while a gate fails at any corner, as ss's do
+today, UNMET.md):
 
     tclsh bin/chargesheet run -all -publish
 
@@ -79,16 +83,24 @@ job pool runs ngspice as child processes on Tcl's event loop).
     tclsh bin/chargesheet report ?-corner C? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
-(`-cells` the brief's default sample, `-corner tt`). Cells are named with
-`-cells`; a positional argument is refused. **`run -all`** is the whole
-library: every cell `spec/brief.tcl` names that has a description, at every
-corner of its `corners` (tt today; `-corner C` for one), one main job per
-corner; `run -all -publish` republishes `samples/` and `reports/` from every
-corner (refused when a gate failed at any of them). `-all` with `-cells` is
-a usage error (exit 2). Today `run -all` is the four cells' main job at tt,
-cold: 570 s on 2 cores and 563 s on 8 (`taskset`, run one after the other
-in the same hour, empty build folders; 418 to 528 s on 2 cores in other
-hours, Speed below), 16 s warm. The pool runs the brief's two workers
+(`-cells` the brief's default sample, `-corner` its corner, tt:
+`kit::default_corner`, which `kit::load` also takes when no corner is
+named). **`-corner` takes either name of a corner**: the short one (`ss`) or
+the kit's Liberty corner (`ss_100C_1v60`); `kit::corner_name` resolves it
+for `run`, `run -all`, `report` and every proc that takes a corner
+(`kit::load`, `flow::run`, `flow::load`), and results, folders
+(`build/flow/ss/`) and gate labels use the short one. An unknown corner is an
+input error naming every corner by both names (exit 2). The corner table is
+`corners` in `spec/brief.tcl`, read through `kit::corners` only. Cells are
+named with `-cells`; a positional argument is refused. **`run -all`** is the
+whole library: every cell `spec/brief.tcl` names that has a description, at
+every corner of its `corners` (tt, ss and ff; `-corner C` for one), one main
+job per corner; `run -all -publish` republishes `samples/` and `reports/`
+from every corner (refused when a gate failed at any of them). `-all` with
+`-cells` is a usage error (exit 2). `run -all -corner tt` is the four cells'
+main job at tt, cold: 570 s on 2 cores and 563 s on 8 (`taskset`, run one
+after the other in the same hour, empty build folders; 418 to 528 s on 2
+cores in other hours, Speed below), 16 s warm. The pool runs the brief's two workers
 (`spec/brief.tcl` `pool`), so 8 cores run it no faster. Exit status: **0** every gate
 passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
@@ -132,6 +144,11 @@ log).
   (`/* FAILED GATES: ... */` in Liberty, `// FAILED GATES: ...` in Verilog
   and SDF, which OpenSTA and Icarus read as comments); `-publish` refuses
   such a library and copies nothing.
+- **Gates carry their corner.** Every gate of a main job's result, and of a
+  corner's folder (the kept cells' too), carries the corner it was measured
+  at; it is shown and matched by its label, the corner, ": " and its name
+  (`tt: cs_inv_1 A->Y cell_rise: ...`, `check::gate_label`): in the printed
+  gate table, `report.md`, the summary page and the `FAILED GATES` mark.
 - **`-cells X` keeps the other cells.** Each run installs its results into
   the corner's folder `build/flow/<corner>/`, which holds the last result of
   every cell run at that corner: X's Liberty is replaced, the merged library
@@ -175,7 +192,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 
 | folder | package | what |
 |---|---|---|
-| `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table in use (`kit/corners.tcl`) |
+| `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table (`kit::corners`, the spec's `corners`), a corner by either name (`kit::corner_name`) and the default corner |
 | `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), validated before any tool runs; arcs, side-input states and the documented receiver conditions derived from the function; the LVS reference derived from the devices; Magic layout scripts and their helpers (`magic_lib.tcl`, the series-stack helper `stack.tcl`), DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
 | `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`), the renderer (`@NAME@` placeholders) and the stop at each transient's last measured crossing (`stop.tcl`), for every deck the project renders |
 | `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker (`pool.tcl`), sha256 cache (`cache.tcl`), log reading with batched decks' points apart (`log.tcl`), shared workers and `together`, which runs stages side by side (`workers.tcl`) |
@@ -184,7 +201,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges), Verilog specify models, SDF, SVG plots and heat maps |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), tool gates (OpenSTA `tools.tcl`, Yosys `yosys.tcl`, Icarus `icarus.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); decks in `check/decks/` |
 | `flow/` | `chargesheet::flow` | the main job (`flow.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`; the summary page `summary.tcl`) |
-| `spec/brief.tcl` | | the brief's limits and settings, written once |
+| `spec/brief.tcl` | | the brief's limits and settings, written once (the corner table among them), read once per process (`common::spec`) |
 
 ## The cells
 
@@ -439,17 +456,22 @@ faults are planted in `cells/signoff.test`, a model-file edit in
 Gates compare `|got - want| <= max(rel * |want|, abs)` with the classes of
 `spec/brief.tcl`; `check/widen.tcl` may widen a class with a measured reason,
 at most 2x (none is widened). A gate that fails on a figure UNMET.md lists
-(its first column names the gate) is reported and does not fail the tests
+(its first column names the gate by its label: every pattern starts with a
+corner of the table and ": ", `tt: path shift e rise -> * (min)`, so a row
+lists one corner's gates and the same gate at ss is not listed; a pattern
+without a corner is refused, naming the row) is reported and does not fail the tests
 while the figure stays where the row pins it: the column `pinned` holds the
 measured figure of the row's worst failing gate with a margin of at most a
 tenth of the gate's limit (`-9.25 % ± 0.5`, `-2.19 ps ± 0.2`;
 `check/unmet.tcl`), so a listed gate that gets worse, or moves at all
 beyond the margin, fails (`tests/faults.test` plants C2 divided by the full
 swing: the listed receiver slew moves and fails). A listed row whose gates
-pass fails too; a row of a cell or design that a run does not hold says
-"not in this run". Each per-cell Liberty file must equal its cell in the
+pass fails too; a row of a corner, cell or design that a run does not hold
+says "not in this run" (`check::unmet_absent`). Each per-cell Liberty file must equal its cell in the
 merged library, value for value (a gate of `write_models`). `tests/spec.test` compares the SDC, thresholds,
-derate, limits and corner-RC pairs in use with the spec.
+derate, limits, the corner table and, at every corner, the corner-RC pairs in
+use (`kit::load`'s rc and the parameters files its FET section includes)
+with the spec.
 
 ## Settings
 
