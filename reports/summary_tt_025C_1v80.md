@@ -23,7 +23,7 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 | combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_1.svg](miller_cs_inv_1.svg).
+transition x load table, and lowest. Map: [miller_cs_inv_1__tt_025C_1v80.svg](miller_cs_inv_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -49,7 +49,7 @@ transition x load table, and lowest. Map: [miller_cs_inv_1.svg](miller_cs_inv_1.
 | combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_8.svg](miller_cs_inv_8.svg).
+transition x load table, and lowest. Map: [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -75,7 +75,7 @@ transition x load table, and lowest. Map: [miller_cs_inv_8.svg](miller_cs_inv_8.
 | combinational | timing_sense | 3 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_nand3_1.svg](miller_cs_nand3_1.svg).
+transition x load table, and lowest. Map: [miller_cs_nand3_1__tt_025C_1v80.svg](miller_cs_nand3_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -105,7 +105,7 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1.svg](miller_cs_nand
 | combinational | timing_sense | 4 | A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_aoi22_1.svg](miller_cs_aoi22_1.svg).
+transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](miller_cs_aoi22_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
