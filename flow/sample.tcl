@@ -32,7 +32,8 @@ proc ::chargesheet::flow::ci_cells {corner} {
 }
 
 # sample_result ?-corner C? -- the main job's result on the CI sample at
-# corner C (default: the sample's first corner): from this process's memory,
+# corner C (either name, kit::corner_name; default: the sample's first
+# corner): from this process's memory,
 # else from the result file CHARGESHEET_SAMPLE_RESULT names for C (when it
 # is the sample's and its files are still there), else run now (flow::run)
 # and kept for the next caller. A run that stopped is an error, also for
@@ -41,7 +42,8 @@ proc ::chargesheet::flow::sample_result {args} {
     variable sample_results
     variable sample_env
     set a [::chargesheet::common::parse_key_args flow::sample_result $args {-corner} {}]
-    set corner [expr {[dict exists $a opts -corner] ? [dict get $a opts -corner] : [lindex [dict keys [ci_sample]] 0]}]
+    set corner [::chargesheet::kit::corner_name [expr {[dict exists $a opts -corner]
+        ? [dict get $a opts -corner] : [lindex [dict keys [ci_sample]] 0]}]]
     if {![llength [ci_cells $corner]]} {
         return -code error "flow: the CI sample holds no cell at corner $corner (spec/brief.tcl ci_sample)"
     }
@@ -118,9 +120,4 @@ proc ::chargesheet::flow::spec_cells {} {
 # are not built yet).
 proc ::chargesheet::flow::all_cells {} {
     return [lmap c [spec_cells] { expr {[catch {::chargesheet::cells::dir $c}] ? [continue] : $c} }]
-}
-
-# spec_corners -- the corners the library holds (spec/brief.tcl `corners`).
-proc ::chargesheet::flow::spec_corners {} {
-    return [dict keys [dict get [::chargesheet::check::spec] corners]]
 }

@@ -56,6 +56,8 @@ proc ::summary_test::result {} {
         [gate "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib: warnings + errors" count 2 0] \
         [gate "path chain a rise -> y1 rise (max)" path 105e-12 100e-12] \
         [gate "path chain a rise -> y1 rise (min)" path 92e-12 100e-12]]
+    # At its corner, as the main job tags them.
+    set gates [::chargesheet::check::tag_gates $gates tt]
     return [dict create corner tt kit [dict create library_name kit__tt_025C_1v80 vdd 1.8 temperature 25.0 rc nominal] \
         design chain gates $gates \
         path_summary [dict create max [dict create paths 1 mean_err 0.05 worst_err 0.05 worst {a rise -> y1 rise}]] \
@@ -101,50 +103,67 @@ test summary-use-1 {a gate's error relative to its bound: |err|/bound on either 
     }
 } -result {2.00 2.00 2.00 2.00 0.00 Inf}
 
-test summary-1 {per cell, arc kind and check: the worst gate beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
-    set unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]
+test summary-1 {per cell, arc kind and check: the worst gate (by its label, the corner first) beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
+    set unmet [list [list {tt: tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]
     set t [::chargesheet::flow::summary [result] -unmet $unmet]
     set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
     join $rows \n
 } -result {| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
-| cell | sign-off | 1 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
-| combinational | NLDM midpoints | 2 | A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
-| combinational | replay | 1 | A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
-| combinational | receiver replay | 1 | A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | listed 1 |
-| three_state_enable | NLDM midpoints | 1 | EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
+| cell | sign-off | 1 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| combinational | NLDM midpoints | 2 | tt: A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
+| combinational | replay | 1 | tt: A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
+| combinational | receiver replay | 1 | tt: A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | listed 1 |
+| three_state_enable | NLDM midpoints | 1 | tt: EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
 | pin | edge | C1 | C2 |
 | A | rise | +5.0 % (+0.100 fF) at 10 ps, 1 fF; lowest +5.0 % | +25.0 % (+0.500 fF) at 100 ps, 1 fF; lowest -5.0 % |
 | A | fall | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % |
 | check | gates | worst gate | figure | error | bound | err/bound | result |
-| tools | 1 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
-| whole paths max | 1 | path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
-| whole paths min | 1 | path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
+| tools | 1 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
+| whole paths max | 1 | tt: path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
+| whole paths min | 1 | tt: path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
 
 test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
-    set t [::chargesheet::flow::summary [result] -unmet [list [list {tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
+    set t [::chargesheet::flow::summary [result] -unmet [list [list {tt: tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
     list [string match "# chargesheet at tt (kit__tt_025C_1v80): summary*" $t] \
         [regexp {\*\*10 gates: 2 failed, 1 failing on a figure \[UNMET.md\]\(../UNMET.md\) lists.\*\*} $t] \
-        [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1.svg\]\(miller_tcell_1.svg\)} $t] \
+        [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1__tt_025C_1v80.svg\]\(miller_tcell_1__tt_025C_1v80.svg\)} $t] \
         [regexp {\n- Whole paths, max analysis: 1 paths, mean signed error \+5.00 %, worst \+5.00 % \(a rise -> y1 rise\)} $t] \
         [string first [::chargesheet::common::root] $t]
 } -result {1 1 1 1 1 -1}
 
 test summary-lc-1 {the corner label of a result is the corner table's; an unknown corner is an error naming it} -body {
     list [::chargesheet::flow::corner_lc [dict create corner tt]] \
-        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table kit/corners.tcl*" $e]
-} -result {tt_025C_1v80 1 1}
+        [::chargesheet::flow::corner_lc [dict create corner ss]] \
+        [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table, spec/brief.tcl `corners`*" $e]
+} -result {tt_025C_1v80 ss_100C_1v60 1 1}
 
-test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, no spine.md} -body {
+# publishable corner -- a result made by hand at a corner, every gate passing.
+proc ::summary_test::publishable {corner} {
     set r [result]
-    dict set r gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }]
+    dict set r corner $corner
+    dict set r gates [::chargesheet::check::tag_gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }] $corner]
     dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
+    return $r
+}
+
+test summary-publish-1 {publish's reports: the corner's summary page and the SVGs in reports/, each named by the corner's label, no spine.md} -body {
+    set r [publishable tt]
     set to [file join $build published]
     set copied [::chargesheet::flow::publish_reports $r $to]
     list [lsort [glob -tails -directory [file join $to reports] *]] \
         [expr {[::chargesheet::common::read_file [file join $to reports summary_tt_025C_1v80.md]] eq [::chargesheet::flow::summary $r]}]
-} -result {{miller_tcell_1.svg replay.svg summary_tt_025C_1v80.md} 1}
+} -result {{miller_tcell_1__tt_025C_1v80.svg replay__tt_025C_1v80.svg summary_tt_025C_1v80.md} 1}
+
+test summary-publish-2 {publish's reports at two corners stand side by side: a summary page and SVGs per corner, each page at its own corner, linking its own corner's Miller map} -body {
+    set to [file join $build published2]
+    set copied [concat [::chargesheet::flow::publish_reports [publishable tt] $to] [::chargesheet::flow::publish_reports [publishable ss] $to]]
+    set ss [::chargesheet::common::read_file [file join $to reports summary_ss_100C_1v60.md]]
+    list [llength $copied] [lsort [glob -tails -directory [file join $to reports] *]] \
+        [string match "# chargesheet at ss *" $ss] [regexp {\(miller_tcell_1__ss_100C_1v60.svg\)} $ss] \
+        [regexp {\(miller_tcell_1__tt} $ss] [regexp {`build/flow/ss/report.md`} $ss]
+} -result {6 {miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
 
 file delete -force $build
 }

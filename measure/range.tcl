@@ -22,7 +22,7 @@ namespace eval ::chargesheet::measure {
 proc ::chargesheet::measure::receiver_spec {} {
     variable receiver_spec
     if {![info exists receiver_spec]} {
-        set receiver_spec [dict get [source [::chargesheet::common::root spec brief.tcl]] receiver]
+        set receiver_spec [dict get [::chargesheet::common::spec] receiver]
     }
     return $receiver_spec
 }

@@ -61,8 +61,7 @@ proc ::chargesheet::pool::configure {args} {
 proc ::chargesheet::pool::settings {} {
     variable memo
     if {![info exists memo(settings)]} {
-        set spec [source [::chargesheet::common::root spec brief.tcl]]
-        set memo(settings) [dict get $spec pool]
+        set memo(settings) [dict get [::chargesheet::common::spec] pool]
     }
     return $memo(settings)
 }

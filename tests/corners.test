@@ -16,7 +16,7 @@ namespace eval ::corners_test {
     file delete -force $build
     file mkdir $build
     variable dir [::chargesheet::common::root samples]
-    variable corners [::chargesheet::flow::spec_corners]
+    variable corners [dict keys [::chargesheet::kit::corners]]
     # corner -> {liberty F sdf F top T}: each corner's merged library and
     # the one SDF beside it.
     variable files [dict create]
