@@ -132,17 +132,18 @@ test deck-setup-temp-27 {fault: characterisation decks at 27 C (the measurement'
         [lsort -unique [lmap d [dict get $r disagree] { lindex $d 1 }]]
 } -result {0 {held.cs_inv_1.A.Y.fall.t.sp held.cs_inv_1.A.Y.rise.t.sp nldm.cs_inv_1.A.Y.fall.t.sp nldm.cs_inv_1.A.Y.rise.t.sp} {{{.temp 27.0, written nom_temperature 25.0}}}}
 
-# The corner table pointing tt at the ff FET section, planted in the kit
-# package's memo (kit::corners), and taken back after.
+# The corner table pointing tt at the ff FET section, planted in the spec
+# as read (common::spec, the one table kit::corners serves), and taken back
+# after.
 proc ::ds::with_tt_on_ff {script} {
     array set saved [array get ::chargesheet::kit::memo]
+    set spec [::chargesheet::common::spec]
     try {
-        set c [::chargesheet::kit::corners]
-        dict set c tt fet ff
-        set ::chargesheet::kit::memo(corners) $c
+        dict set ::chargesheet::common::spec corners tt fet ff
         array unset ::chargesheet::kit::memo load,*
         uplevel 1 $script
     } finally {
+        set ::chargesheet::common::spec $spec
         array unset ::chargesheet::kit::memo
         array set ::chargesheet::kit::memo [array get saved]
     }

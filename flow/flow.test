@@ -103,7 +103,7 @@ test flow-corner-2 {an unknown corner is an input error (the command line's exit
 } -result {1 {unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))} {CHARGESHEET INPUT} 1 {CHARGESHEET INPUT} 1 1 {CHARGESHEET INPUT} 1}
 
 test flow-corner-3 {the command line: run -corner ss_100C_1v60 resolves to ss before any tool runs (prepare stubbed: no job); an unknown corner exits 2 with the message on one line} -setup {
-    set saved $::env(CHARGESHEET_BUILD)
+    set saved [expr {[info exists ::env(CHARGESHEET_BUILD)] ? [list $::env(CHARGESHEET_BUILD)] : {}}]
     set ::env(CHARGESHEET_BUILD) [::chargesheet::common::build tests flow cli]
     rename ::chargesheet::flow::run_in ::chargesheet::flow::run_in_unstubbed
     proc ::chargesheet::flow::run_in {run p} { throw {CHARGESHEET INPUT} "stub: [dict get $p corner] in [file tail [file dirname [dict get $run dir]]]/[lindex [split [file tail [dict get $run dir]] -] 0]" }
@@ -118,7 +118,7 @@ test flow-corner-3 {the command line: run -corner ss_100C_1v60 resolves to ss be
 } -cleanup {
     rename ::chargesheet::flow::run_in {}
     rename ::chargesheet::flow::run_in_unstubbed ::chargesheet::flow::run_in
-    set ::env(CHARGESHEET_BUILD) $saved
+    if {[llength $saved]} { set ::env(CHARGESHEET_BUILD) [lindex $saved 0] } else { unset ::env(CHARGESHEET_BUILD) }
 } -output "" -errorOutput "chargesheet run: stub: ss in runs/ss\n" -result {2 2 {chargesheet run: unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))}}
 
 test flow-corner-4 {-corner in --help: either name, the known corners by both} -body {

@@ -191,7 +191,7 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
     set theirs ""
     if {$eq ne "" && [catch {::chargesheet::kit::cell_max_capacitance $kit $eq} theirs]} { set theirs "" }
     set parts {}
-    dict for {pin p} [dict get $char pins] {
+    dict for {pin p} [expr {[dict exists $char pins] ? [dict get $char pins] : {}}] {
         if {![dict exists $p max_capacitance]} continue
         set ours [dict get $p max_capacitance]
         set t [format "%s %.1f fF" $pin [expr {$ours * 1e15}]]
@@ -200,6 +200,7 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
         }
         lappend parts $t
     }
+    if {![llength $parts]} { return "" }
     return "max_capacitance, with the input at the kit's max transition: [join $parts {; }]."
 }
 
@@ -243,7 +244,8 @@ proc ::chargesheet::flow::summary {result args} {
         if {![dict exists $c char]} {
             lappend L "**Stopped before extraction: [dict get $c stopped].**" ""
         } else {
-            lappend L [maxcap_line [dict get $result kit] $name $char] ""
+            set m [maxcap_line [dict get $result kit] $name $char]
+            if {$m ne ""} { lappend L $m "" }
         }
         if {[llength [dict get $own $name]]} {
             lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""

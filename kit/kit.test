@@ -174,11 +174,11 @@ test kit-liberty-2 {a missing threshold is an error naming it and the file} -bod
 
 test kit-liberty-3 {delay tables with different slew axes are an error} -body {
     ::chargesheet::kit::read_liberty $cases/units_ps_ff.lib skewed_inv
-} -returnCodes error -match glob -result "Liberty $cases/units_ps_ff.lib: cell skewed_inv rise_transition slew axis differs*"
+} -returnCodes error -match glob -result "Liberty $cases/units_ps_ff.lib: cell skewed_inv rise_transition index_1 differs*"
 
 test kit-liberty-4 {a missing slew cell is an error} -body {
     ::chargesheet::kit::read_liberty $cases/units_ps_ff.lib nocell
-} -returnCodes error -result "Liberty $cases/units_ps_ff.lib: no cell nocell (needed for the slew axis)"
+} -returnCodes error -result "Liberty $cases/units_ps_ff.lib: no cell nocell (needed for the table axes)"
 
 test kit-liberty-5 {operating conditions that disagree with nom_* are an error} -body {
     ::chargesheet::kit::read_liberty $cases/oc_mismatch.lib tiny_inv
