@@ -767,7 +767,8 @@ where the main job keeps a fresh extraction), so they share the main job's
 cache keys.
 
 **Samples outside the CI sample** (every committed cell and corner not in
-`spec/brief.tcl`'s `ci_sample`; today `cs_inv_8` and `cs_nand3_1` at tt) get
+`spec/brief.tcl`'s `ci_sample`; today `cs_inv_8` and `cs_nand3_1` at tt,
+and `cs_inv_8`, `cs_nand3_1` and `cs_aoi22_1` at ss and ff) get
 in CI what needs no characterisation (`tests/samples.test`): OpenSTA reads the
 sample with no warning, its header is the kit's (thresholds, derate, units,
 operating conditions: the comparison `merge_liberty` makes) and the spec's,
@@ -804,9 +805,9 @@ deliverable, named by its id, built or not as the project's files, tests and
 the main job's gates show.
 
 **The CI sample's main job runs once per test session.** `spec/brief.tcl`
-names the sample CI characterises from cold with every check (`ci_sample`:
-`cs_inv_1` and `cs_aoi22_1` at tt, one cell of each arc kind and each corner
-the library holds). `tests/all.tcl` runs its main job before the first test
+names the sample CI characterises from cold with every check (`ci_sample`,
+corner -> cells: `cs_inv_1` and `cs_aoi22_1` at tt, `cs_inv_1` at ss and
+ff: one cell of each arc kind, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
 file that reads it, and hands the result to the test files
 (`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
 test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,

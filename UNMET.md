@@ -25,14 +25,11 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 
 | figure | limit | measured | pinned | note |
 |---|---|---|---|---|
-| `tt: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -9.25 % (cell 61.13 ps, model 55.47 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 1.21 fF); drive-8 through 10 kOhm there -7.27 %; the other 19 conditions within 5 % or 2 ps (worst -4.93 %, 1.25 ps) | -9.25 % ± 0.5 | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp. Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried (at 9.2 fF: -4.6 % against -2.7 %). Next: characterise with a driver-shaped input (Liberty's normalized_driver_waveform), or more thresholds. Delay is met (worst -1.37 %). |
-| `tt: cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -5.88 % (cell 42.05 ps, model 39.58 ps: drive-1 inverter through 10 kOhm, smallest load); drive-8 through 10 kOhm there -5.82 %; the other 19 within 5 % or 2 ps (worst -4.90 %) | -5.88 % ± 0.5 | As above. |
-| `tt: cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.14 fF, delay-equivalent 18.70 fF (-13.7 %), node delay 122.0 ps with the cap vs 136.8 ps with the cell (-10.8 %); fall: 15.65 vs 17.58 fF (-11.0 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.7 %. Behind the *strong* (drive-8) driver all pass: 16.74 / 15.49 fF delay-equivalent (+3.6 % / -1.0 %) | -13.70 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
-| `tt: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -14.75 % (cell 356.0 ps, model 303.5 ps: drive-8 inverter through 10 kOhm, output on 107 fF); delay there -0.5 % | -14.75 % ± 0.5 | As the `cs_inv_1` rows: through 10 kOhm the pin's edge is RC-shaped and the Miller charge comes late, at high pin voltage; on the drive-8 pin (16 fF) the RC edge is 10x slower than on `cs_inv_1`. |
-| `tt: cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.31 % (cell 329.6 ps, model 305.5 ps: drive-1 inverter through 10 kOhm, 107 fF load); delay there -1.3 % | -7.31 % ± 0.5 | As above. |
-| `tt: cs_inv_8 A fall receiver replay: driven-node delay*` | 5 % or 2 ps | -2.19 ps (cell 4.77 ps, model 2.57 ps: drive-8 inverter through 1 kOhm at the slowest input, 9.45 fF load); every other condition within 5 % or 2 ps | -2.19 ps ± 0.2 | The driver's input ramp is the kit's slowest (1.5 ns) and the drive-8 driver switches the pin within a few ps of its own input's threshold, so the node delay is 5 ps: 0.19 ps past the 2 ps floor, where the model's Miller step (C1 to C2 at the threshold) shifts the crossing. |
-| `tt: cs_nand3_1 A->Y receiver_capacitance2_rise: bilinear*` (written C2 table vs the independent deck at midpoints) | 5 % or 0.05 fF | -5.52 % at 429 ps, 1.50 fF (table 2.960 fF, deck 3.133 fF); every other midpoint within 4.9 % | -5.52 % ± 0.5 | Interpolation across a knee: between the kit's slew points 283 and 651 ps at the lightest loads, C2 jumps from 2.85 to 3.25 fF (the output now switches inside window 2 and its Miller charge lands there), and is concave between them; a bilinear read at the midpoint misses by 5.5 %. Next: receiver tables on a denser slew axis of their own (Liberty lets a receiver table take its own template). |
-| `tt: cs_aoi22_1 A1->Y receiver_capacitance2_rise: bilinear*` | 5 % or 0.05 fF | -5.93 % at 429 ps, 0.87 fF (table 2.925 fF, deck 3.110 fF, worst of 3 side states); next -5.45 % (1.95 fF) | -5.93 % ± 0.5 | As above (same stage: the input nearest the output). |
+| `tt: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -13.03 % (cell 66.26 ps, model 57.63 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 0.5 fF); -9.25 % when that load was 1.21 fF; delay is met (worst -0.79 %) | -13.03 % ± 0.5 | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp; the lighter the output's load, the earlier it switches (The smallest condition load is the load axis's first point, the kit's 0.5 fF since issue 15's axes (was max_capacitance/128): -9.25 % became -13.03 %). Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried. Next: characterise with a driver-shaped input (issue 17: Liberty's normalized_driver_waveform). |
+| `tt: cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -7.03 % (cell 43.10 ps, model 40.07 ps: drive-1 inverter through 10 kOhm, smallest load 0.5 fF); -5.88 % at 1.21 fF | -7.03 % ± 0.5 | As above. |
+| `tt: cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.18 fF, delay-equivalent 18.70 fF (-13.5 %), node delay 122.2 ps with the cap vs 136.8 ps with the cell (-10.7 %); fall: 15.66 vs 17.58 fF (-10.9 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.5 %. Behind the *strong* (drive-8) driver all pass | -13.50 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
+| `tt: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -4.34 ps, -16.08 % (cell 27.00 ps, model 22.66 ps: drive-8 inverter on the fastest input, no resistor, output on 0.5 fF; 5 % of 27 ps is under the 2 ps floor, so the pin is in ps); -14.75 % before issue 15, at 107 fF through 10 kOhm | -4.34 ps ± 0.2 | As the `cs_inv_1` rows: the Miller charge of a lightly loaded output comes late in the pin's edge. The smallest condition load is the load axis's first point, the kit's 0.5 fF since issue 15's axes (was max_capacitance/128): 9.45 fF then, 0.5 fF now, where the drive-8 output switches fastest. |
+| `tt: cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -12.28 % (cell 352.3 ps, model 309.1 ps: drive-8 inverter through 10 kOhm, output on the axis's middle load, 24.6 fF); -7.31 % before issue 15, at 107 fF | -12.28 % ± 0.5 | As above; the middle load of the 17-point axis (0.5 fF to 1.2 pF) is 24.6 fF where the 7-point axis's was 107 fF. |
 | `tt: cs_nand3_1 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -6.07 % (cell 43.10 ps, model 40.49 ps: drive-1 inverter through 10 kOhm, B=C=1, smallest load 1.0 fF); delay there -0.6 % | -6.07 % ± 0.5 | As the `cs_inv_1` rows (10 kOhm into a lightly loaded cell). |
 | `tt: cs_nand3_1 B fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.45 % (cell 40.55 ps, model 38.35 ps: drive-8 inverter through 10 kOhm, A=C=1, 1.0 fF); delay -1.4 % | -5.45 % ± 0.5 | As above. |
 | `tt: cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | -7.11 % ± 0.5 | As above. |
@@ -53,6 +50,46 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `tt: path sample_chain s2_b1 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 fall -> y rise +27.72 % (168.6 ps, fastest 132.0 ps) | +27.72 % ± 1 | As above. |
 | `tt: path sample_chain s2_b2 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 rise -> y fall +11.67 % (85.7 ps, fastest 76.7 ps) | +11.67 % ± 1 | As the `s2_b1 rise` row. |
 | `tt: path sample_chain s2_b2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 fall -> y rise +30.56 % (160.7 ps, fastest 123.1 ps) | +30.56 % ± 1 | As above. |
+| `ss: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -7.07 % (cell 67.97 ps, model 63.16 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.07 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -5.47 % (cell 48.02 ps, model 45.39 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.47 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.35 fF, delay-equivalent 18.24 fF (-10.3 %), node delay -7.8 %; fall -9.1 % and -6.1 % | -10.34 % ± 0.5 | As the tt row: a drive-1 gate through 1 kOhm gives this pin a slow edge during which the 8x output draws Miller charge. |
+| `ss: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -4.74 ps, -14.39 % (cell 32.92 ps, model 28.18 ps: drive-8 inverter on the fastest input, 0.5 fF) | -4.74 ps ± 0.2 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -15.51 % (cell 352.8 ps, model 298.1 ps: drive-8 inverter through 10 kOhm, the middle load) | -15.51 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: cs_nand3_1 A fall receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -2.02 ps (cell -38.20 ps, model -40.22 ps: the node crosses before the driver's source, a slow input) | -2.02 ps ± 0.2 | 0.02 ps past the 2 ps floor on a negative node delay; the slew there is the row below. |
+| `ss: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -5.42 % (cell 44.45 ps, model 42.04 ps: drive-1 inverter through 10 kOhm, B=C=1, 0.5 fF) | -5.42 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B2 rise -5.48 % (cell 69.88 ps, model 66.05 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.48 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ss: path shift e rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +18.60 % (OpenSTA 305.7 ps, fastest state 257.8 ps), y2 fall +17.05 %, y1 fall +11.84 % | +18.60 % ± 1 | As at tt: min analysis reads the same worst-state tables as max; each late path has a `cs_aoi22_1` stage with a rising output, 19 to 32 % faster in its fastest side state than its table (issue 16's state-dependent arcs). |
+| `ss: path shift f fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +22.92 % (269.9 ps, fastest 219.5 ps), y3 +14.48 %, y2 +13.47 %, y4 +11.83 % | +22.92 % ± 1 | As above. |
+| `ss: path shift a fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +13.60 % (311.8 ps, fastest 274.5 ps) | +13.60 % ± 1 | As above. |
+| `ss: path shift b fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +22.03 % (281.1 ps, fastest 230.4 ps), y2 +20.04 %, y4 +11.38 % | +22.03 % ± 1 | As above. |
+| `ss: path shift c fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +21.77 % (266.7 ps, fastest 219.0 ps), y2 +13.81 %, y4 +11.42 % | +21.77 % ± 1 | As above. |
+| `ss: path shift d fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +15.00 % (308.7 ps, fastest 268.4 ps) | +15.00 % ± 1 | As above. |
+| `ss: path shift a rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.97 % (238.9 ps, fastest 271.4 ps) | -11.97 % ± 1 | As at tt: early, min analysis reads each pin's capacitance range at its minimum (the delay-equivalent cap under a drive-8 driver on the fastest input). |
+| `ss: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -16.26 % (OpenSTA 173.3 ps, ngspice 206.9 ps), y3 rise -15.96 %, y1 rise -13.11 % | -16.26 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
+| `ss: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -16.18 % (244.4 ps, ngspice 291.5 ps), y1 fall -14.33 %, y2 rise -13.83 % | -16.18 % ± 1 | As above. |
+| `ff: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -9.46 % (cell 53.13 ps, model 48.11 ps: drive-8 inverter through 10 kOhm, 0.5 fF) | -9.46 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -7.43 % (cell 42.37 ps, model 39.22 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.43 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.36 fF, delay-equivalent 19.45 fF (-15.9 %), node delay -12.7 %; fall -10.2 % and -6.8 % | -15.90 % ± 0.5 | As the tt row; at ff the output moves sooner within the slow edge, so more Miller charge. |
+| `ff: cs_inv_8 A rise receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -5.42 % (cell 190.5 ps, model 180.2 ps) | -5.42 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -4.08 ps, -17.58 % (cell 23.18 ps, model 19.11 ps: drive-8 inverter on the fastest input, 0.5 fF) | -4.08 ps ± 0.2 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -9.64 % (cell 350.5 ps, model 316.7 ps) | -9.64 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_nand3_1 B fall held C2 (A=0 C=0)*` (AC confirmation of a held value on an input of the series stack) | 10 % (class `cap_stack_ac`, widened 2x: check/widen.tcl) | +10.39 % (transient 2.783 fF, AC 2.521 fF) | +10.39 % ± 1 | The widening's reason, colder: with A and C at 0 both stack nodes are cut off; at 1 MHz AC holds them at their leakage-biased DC points, which at -40 C (ff) leak less than at 25 C, while the transient charges them through B. No wider bound is allowed (widen_max 2). |
+| `ff: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -6.57 % (cell 42.48 ps, model 39.68 ps: drive-1 inverter through 10 kOhm, 0.5 fF); A rise -6.06 %, B fall -5.71 %, C rise -5.52 % | -6.57 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B1 rise -12.08 % (cell 63.35 ps, model 55.69 ps: drive-1 inverter through 10 kOhm, 0.5 fF); B2 rise -7.01 %, B1 fall -5.70 % | -12.08 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
+| `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.64 % (OpenSTA 245.0 ps, slowest state 217.5 ps) | +12.64 % ± 1 | Late (pessimistic): at ff the `cs_aoi22_1` stages with a rising output are +11.75 % on average against their slowest state (tt +5.46 %, ss +4.78 %), where at tt the `cs_nand3_1` falling stages (-9.5 % at ff) offset them. Each pin's max is its range's upper end, reached on the axis's 0.5 fF load. Next: ranges per driver class, and issue 16's per-state arcs. |
+| `ff: path shift d fall -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | d fall -> y4 fall +13.04 % (240.9 ps, slowest 213.2 ps) | +13.04 % ± 1 | As above. |
+| `ff: path shift e rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +15.97 % (164.4 ps, fastest 141.7 ps), y2 +14.13 %, y1 +11.02 %, y4 +10.97 % | +15.97 % ± 1 | As at tt: min analysis reads the same worst-state tables as max; each late path has a `cs_aoi22_1` stage with a rising output, 19 to 32 % faster in its fastest side state than its table (issue 16's state-dependent arcs). |
+| `ff: path shift f fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +18.90 % (149.6 ps, fastest 125.8 ps), y3 +12.81 %, y2 +11.52 %, y4 +11.36 % | +18.90 % ± 1 | As above. |
+| `ff: path shift f rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f rise -> y4 rise +16.43 % (109.6 ps, fastest 94.1 ps) | +16.43 % ± 1 | As above. |
+| `ff: path shift a fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +12.24 % (176.7 ps, fastest 157.4 ps) | +12.24 % ± 1 | As above. |
+| `ff: path shift b rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b rise -> y4 rise +13.13 % (111.8 ps, fastest 98.8 ps) | +13.13 % ± 1 | As above. |
+| `ff: path shift b fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +17.60 % (156.3 ps, fastest 132.9 ps), y2 +15.66 %, y4 +11.04 % | +17.60 % ± 1 | As above. |
+| `ff: path shift c fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +17.66 % (148.0 ps, fastest 125.8 ps), y2 +12.26 %, y4 +12.18 % | +17.66 % ± 1 | As above. |
+| `ff: path shift d fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +13.79 % (175.1 ps, fastest 153.9 ps) | +13.79 % ± 1 | As above. |
+| `ff: path shift a rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -10.69 % (122.8 ps, fastest 137.5 ps) | -10.69 % ± 1 | As at tt: early, min analysis reads each pin's capacitance range at its minimum (the delay-equivalent cap under a drive-8 driver on the fastest input). |
+| `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y1 fall +11.04 % (OpenSTA 124.1 ps, ngspice 111.8 ps), y3 fall +10.67 % | +11.04 % ± 1 | Late (pessimistic): net n1 carries three `cs_inv_1` pins read at their range's upper end (3.16 fF rising at ff, reached on the 0.5 fF load where the output switches inside window 2), against about 2.3 fF each in the design; at tt and ss max is within 3 %. |
+| `ff: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -13.64 % (97.1 ps, ngspice 112.4 ps), y3 rise -12.41 % | -13.64 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
+| `ff: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.83 % (143.6 ps, ngspice 170.6 ps), y1 fall -14.24 %, y2 rise -13.05 % | -15.83 % ± 1 | As above. |
 
 ## Speed targets not met
 
