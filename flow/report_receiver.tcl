@@ -292,22 +292,35 @@ proc ::chargesheet::flow::pct {got want} {
 }
 
 # miller_svg result name -- the Miller map: one heat map per pin, edge and
-# window (transition x load, fF), on one shared scale.
+# window (transition x load, fF, at map_points), on one shared scale.
 proc ::chargesheet::flow::miller_svg {result name} {
     set panels {}
     dict for {pin p} [dict get $result cells $name receiver] {
         dict for {to a} [dict get $p arcs] {
-            set xs [lmap l [dict get $p loads $to] { format "%.3g fF" [expr {$l * 1e15}] }]
-            set ys [lmap s [dict get $p slews] { format "%.4g ps" [expr {$s * 1e12}] }]
+            set li [map_points [llength [dict get $p loads $to]]]
+            set si [map_points [llength [dict get $p slews]]]
+            set xs [lmap j $li { format "%.3g fF" [expr {[lindex [dict get $p loads $to] $j] * 1e15}] }]
+            set ys [lmap i $si { format "%.4g ps" [expr {[lindex [dict get $p slews] $i] * 1e12}] }]
             foreach w {1 2} {
                 foreach e {rise fall} {
+                    set t [dict get $a $e miller_c$w]
                     lappend panels [dict create title "$pin $e, C$w: switching - held" \
                         xlabel "output load ($to)" ylabel "input transition" xs $xs ys $ys unit fF \
-                        values [lmap row [dict get $a $e miller_c$w] { lmap v $row { expr {$v * 1e15} } }]]
+                        values [lmap i $si { lmap j $li { expr {[lindex $t $i $j] * 1e15} } }]]
                 }
             }
         }
     }
     return [::chargesheet::write::svg_heatmaps $panels -columns 2 -format %.3f \
-        -title "$name: Miller part of the pin capacitance (fF)"]
+        -title "$name: Miller part of the pin capacitance (fF), every other table point"]
+}
+
+# map_points n -- the table indices a Miller map shows: every other one
+# from the first, and the last (on the slew axis, the kit's own points), so
+# that a map stays the size of a 7 x 7 table's.
+proc ::chargesheet::flow::map_points {n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i 2} { lappend out $i }
+    if {[lindex $out end] != $n - 1} { lappend out [expr {$n - 1}] }
+    return $out
 }

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 db44fb5bfabc7e10d421315f6a46e10b39a0425907e533596bcb84ba8b00ccc2
+// chargesheet inputs sha256 2ab1bb8f8dadf71dedd6b03c6c7642b53b8343e2ec2ab8d96ecabd82664b18c7
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -9,7 +9,7 @@ module cs_inv_1 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.026706, 0.018266);
+        (A => Y) = (0.021769, 0.015427);
     endspecify
 endmodule
 `endcelldefine
@@ -20,7 +20,7 @@ module cs_inv_8 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.026367, 0.018488);
+        (A => Y) = (0.018233, 0.013954);
     endspecify
 endmodule
 `endcelldefine
@@ -33,9 +33,9 @@ module cs_nand3_1 (A, B, C, Y);
     output Y;
     assign Y = ~ ( A & B & C );
     specify
-        (A => Y) = (0.035571, 0.043907);
-        (B => Y) = (0.043911, 0.055100);
-        (C => Y) = (0.048675, 0.059747);
+        (A => Y) = (0.032196, 0.039597);
+        (B => Y) = (0.040557, 0.050773);
+        (C => Y) = (0.045206, 0.055425);
     endspecify
 endmodule
 `endcelldefine
@@ -49,10 +49,10 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        (A1 => Y) = (0.100640, 0.050225);
-        (A2 => Y) = (0.110553, 0.055416);
-        (B1 => Y) = (0.071167, 0.029290);
-        (B2 => Y) = (0.081069, 0.034633);
+        (A1 => Y) = (0.099510, 0.049684);
+        (A2 => Y) = (0.109511, 0.054876);
+        (B1 => Y) = (0.070024, 0.028786);
+        (B2 => Y) = (0.080016, 0.034126);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 108f41a77bdc1aed5f79b614280ac55653e36b5a02b56fb5f24fb88acfc3c6ea
+// chargesheet inputs sha256 4eea16c4512f74c049f09f190c45a9c08d39b64f16335e5e4f09b3e786db755e
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
@@ -46,10 +46,10 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.159631:0.179281:0.179281) (0.083169:0.091924:0.091924))
-    (IOPATH A2 Y (0.167562:0.185902:0.185902) (0.087370:0.096121:0.096121))
-    (IOPATH B1 Y (0.127469:0.147183:0.147183) (0.061241:0.069620:0.069620))
-    (IOPATH B2 Y (0.125525:0.144128:0.144128) (0.057710:0.067033:0.067033))
+    (IOPATH A1 Y (0.158970:0.179872:0.179872) (0.083088:0.092059:0.092059))
+    (IOPATH A2 Y (0.166926:0.186442:0.186442) (0.087302:0.096268:0.096268))
+    (IOPATH B1 Y (0.126773:0.147748:0.147748) (0.061125:0.069717:0.069717))
+    (IOPATH B2 Y (0.124754:0.144580:0.144580) (0.057798:0.067185:0.067185))
    )
   )
  )
@@ -58,7 +58,7 @@
   (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.062363:0.072230:0.072230) (0.065237:0.069564:0.069564))
+    (IOPATH A Y (0.062448:0.073282:0.073282) (0.066293:0.071856:0.071856))
    )
   )
  )
@@ -67,10 +67,10 @@
   (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.159573:0.178462:0.178462) (0.081148:0.092123:0.092123))
-    (IOPATH A2 Y (0.155276:0.173187:0.173187) (0.077520:0.089425:0.089425))
-    (IOPATH B1 Y (0.127410:0.146362:0.146362) (0.059306:0.069811:0.069811))
-    (IOPATH B2 Y (0.135359:0.153067:0.153067) (0.063602:0.074167:0.074167))
+    (IOPATH A1 Y (0.158939:0.179055:0.179055) (0.081006:0.092268:0.092268))
+    (IOPATH A2 Y (0.154511:0.173629:0.173629) (0.077564:0.089602:0.089602))
+    (IOPATH B1 Y (0.126741:0.146928:0.146928) (0.059161:0.069918:0.069918))
+    (IOPATH B2 Y (0.134725:0.153591:0.153591) (0.063479:0.074311:0.074311))
    )
   )
  )
@@ -79,7 +79,7 @@
   (INSTANCE inst3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.061475:0.072404:0.072404) (0.065226:0.069415:0.069415))
+    (IOPATH A Y (0.061487:0.073455:0.073455) (0.066286:0.071674:0.071674))
    )
   )
  )
@@ -88,10 +88,10 @@
   (INSTANCE inst4)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.157895:0.174999:0.174999) (0.080553:0.091372:0.091372))
-    (IOPATH A2 Y (0.165941:0.181906:0.181906) (0.084755:0.095570:0.095570))
-    (IOPATH B1 Y (0.125726:0.142888:0.142888) (0.058737:0.069093:0.069093))
-    (IOPATH B2 Y (0.123904:0.140132:0.140132) (0.055216:0.066506:0.066506))
+    (IOPATH A1 Y (0.157152:0.175704:0.175704) (0.080384:0.091538:0.091538))
+    (IOPATH A2 Y (0.165229:0.182551:0.182551) (0.084601:0.095748:0.095748))
+    (IOPATH B1 Y (0.124948:0.143565:0.143565) (0.058575:0.069217:0.069217))
+    (IOPATH B2 Y (0.123057:0.140689:0.140689) (0.055239:0.066688:0.066688))
    )
   )
  )
@@ -100,7 +100,7 @@
   (INSTANCE inst5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.061214:0.071985:0.071985) (0.064898:0.068785:0.068785))
+    (IOPATH A Y (0.061200:0.073057:0.073057) (0.065860:0.070928:0.070928))
    )
   )
  )
@@ -109,9 +109,9 @@
   (INSTANCE inst6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.071311:0.082728:0.082728) (0.109507:0.116429:0.116429))
-    (IOPATH B Y (0.080044:0.091927:0.091927) (0.117419:0.124188:0.124188))
-    (IOPATH C Y (0.086473:0.097385:0.097385) (0.116291:0.121788:0.121788))
+    (IOPATH A Y (0.071244:0.083015:0.083015) (0.110366:0.119080:0.119080))
+    (IOPATH B Y (0.079956:0.091959:0.091959) (0.117979:0.125952:0.125952))
+    (IOPATH C Y (0.086347:0.097316:0.097316) (0.116670:0.123093:0.123093))
    )
   )
  )
@@ -120,7 +120,7 @@
   (INSTANCE u_en)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.037264:0.040048:0.040048) (0.027698:0.029077:0.029077))
+    (IOPATH A Y (0.036471:0.039877:0.039877) (0.027216:0.028924:0.028924))
    )
   )
  )

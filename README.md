@@ -8,29 +8,33 @@ and checks every written entry against an independent simulation. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: four of the seven cells at tt (`tt_025C_1v80`), every stage a gate:
+So far: four of the seven cells at the tt, ss and ff corners (the kit's
+`tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a gate:
 the inverters `cs_inv_1` and `cs_inv_8` (drive 1 and 8), `cs_nand3_1` and
 `cs_aoi22_1` (9 arcs), each input pin written as a receiver model: the
 capacitance before and after the delay threshold, per edge, over input
 transition x load, its Miller part per side state, and the min/max range STA
-uses. The figures at a glance are in
-[reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md) (every
-check's worst gate beside its limit, the Miller part per pin; Miller maps:
-`reports/miller_<cell>__<LC>.svg`), the full tables in the build folder
-(`build/flow/tt/report.md`, written by every run); what is not yet met is in
-[UNMET.md](UNMET.md).
-The merged library is `samples/chargesheet_sky130a__tt_025C_1v80.lib`, one
-file per cell beside it. Of the brief's 55 deliverables (the ledger:
-`ledger` in spec/brief.tcl), 21 are built: these four cells, the tt corner,
-the merged Liberty, the Verilog specify models and the SDF at tt, use case
-1's AC and grounded-cap replay checks, read_sdf and Icarus = SDF at tt, and
-eight of the nine faults. Not built yet (34 items, one row each in UNMET.md's
-second table): the MUX2 `cs_mux2_1`, the tri-state inverter `cs_einv_1` and
-the D latch `cs_dlxtp_1` (so no three_state and no latch group); the three
+uses. The figures at a glance are in one summary page per corner,
+[reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md),
+[ss](reports/summary_ss_100C_1v60.md) and
+[ff](reports/summary_ff_n40C_1v95.md) (every check's worst gate beside its
+limit, max_capacitance beside the kit's, the Miller part per pin; Miller
+maps: `reports/miller_<cell>__<LC>.svg`), the full tables in the build
+folder (`build/flow/<corner>/report.md`, written by every run); what is not
+yet met is in [UNMET.md](UNMET.md), each row at its corner.
+The merged library at each corner is `samples/chargesheet_sky130a__<LC>.lib`,
+one file per cell beside it; OpenSTA reads the three corners in one session
+(`run -all`, `tests/corners.test`). Of the brief's 55 deliverables (the
+ledger: `ledger` in spec/brief.tcl), 31 are built: these four cells, the tt,
+ss and ff corners, the merged Liberty, the Verilog specify models and the
+SDF at tt, ss and ff, use case 1's AC and grounded-cap replay checks,
+read_sdf and Icarus = SDF at each of the three corners, and eight of the
+nine faults. Not built yet (24 items, one row each in UNMET.md's second
+table): the MUX2 `cs_mux2_1`, the tri-state inverter `cs_einv_1` and the D
+latch `cs_dlxtp_1` (so no three_state and no latch group); the three
 calibration cells, extracted and plain, and the median bound against the
-kit's tables; the ss, ff, fs and sf corners; specify and SDF at ss and ff,
-and SPEF; the error histograms; the three crosstalk cases; the variation
-sheets; the MUX2-select fault.
+kit's tables; the fs and sf corners; SPEF; the error histograms; the three
+crosstalk cases; the variation sheets; the MUX2-select fault.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 

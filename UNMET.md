@@ -127,23 +127,13 @@ when the whole brief is built.
 | calib.o21ai_2.plain | calibration | sky130_fd_sc_hd__o21ai_2, plain netlist | not run |
 | calib.ebufn_4.extracted | calibration | sky130_fd_sc_hd__ebufn_4, extracted | not run |
 | calib.ebufn_4.plain | calibration | sky130_fd_sc_hd__ebufn_4, plain netlist | not run |
-| corner.ss | corner | "the tt, ss and ff corners" | no merged library in samples/: run, but gates fail (ss cs_inv_1: cell_rise -6.3 %, cell_fall -5.4 %, rise_transition -5.1 %, receiver_capacitance2_fall -5.1 % at midpoints; issue 15); not in CI |
-| corner.ff | corner | "the tt, ss and ff corners" | no merged library in samples/; not in CI |
 | corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | format.three_state | format | "three_state" in the merged Liberty | no tri-state cell |
 | format.latch | format | "the latch group" in the merged Liberty | no latch |
-| format.specify.ss | format | specify blocks at ss | not written (no ss library) |
-| format.specify.ff | format | specify blocks at ff | not written (no ff library) |
-| format.sdf.ss | format | SDF at ss | not written |
-| format.sdf.ff | format | SDF at ff | not written |
 | format.spef | format | "OpenSTA reads every Liberty, SPEF and SDF file written" | no SPEF written |
 | uc1.median | acceptance | "The calibration cells meet the median bound against shipped tables" | no check against the kit's tables, no just-past-limit cases |
 | uc1.histograms | acceptance | "Report error histograms" | not reported |
-| uc2.read_sdf.ss | acceptance | "OpenSTA reads each file with read_sdf", at ss | no ss result in CI |
-| uc2.read_sdf.ff | acceptance | read_sdf at ff | no ff result in CI |
-| uc2.icarus.ss | acceptance | "Icarus run with -gspecify gives path delays equal to the SDF", at ss | no ss result in CI |
-| uc2.icarus.ff | acceptance | Icarus = SDF at ff | no ff result in CI |
 | uc3.quiet | acceptance | "the aggressor quiet", its grounded-cap factor, "5% or 2 ps" | crosstalk replay not built |
 | uc3.opposite | acceptance | "switching the opposite way", its factor | not built |
 | uc3.same | acceptance | "switching the same way", its factor | not built |

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **497 gates: 0 failed, 34 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **498 gates: 0 failed, 31 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -8,125 +8,134 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 
 1.84 x 2.72 um; arcs: 1 combinational.
 
+max_capacitance, with the input at the kit's max transition: Y 154.7 fF (the kit's sky130_fd_sc_hd__inv_1: 181.3 fF, ratio 0.85).
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | per-cell = merged | 1 | Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | A->Y cell_fall | 295.570 ps (ref 310.411 ps) | -4.78 % | ±15.521 ps | 0.96 | pass |
-| combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 3.0255 fF (ref 3.1499 fF) | -3.95 % | ±0.1575 fF | 0.79 | pass |
-| combinational | AC | 4 | A rise held C2 (Y=1 (ideal source)) | 2.2120 fF (ref 2.2105 fF) | +0.07 % | ±0.1105 fF | 0.01 | pass |
-| combinational | replay | 10 | A fall replay strong | 2.1934 fF (ref 2.1114 fF) | +3.88 % | ±0.1056 fF | 0.78 | pass |
-| combinational | receiver replay | 4 | A rise receiver replay | 55.475 ps (ref 61.132 ps) | -9.25 % | ±3.057 ps | 1.85 | listed 2 |
-| combinational | range | 6 | A fall_capacitance_range max | 2.4304 fF (ref 2.4282 fF) | +0.09 % | ±0.1214 fF | 0.02 | pass |
-| combinational | max_capacitance | 1 | A->Y max_capacitance | 1498.990 ps (ref 1500.000 ps) | -0.07 % | ±75.000 ps | 0.01 | pass |
-| combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 404.313 ps (ref 410.305 ps) | -1.46 % | ±20.515 ps | 0.29 | pass |
+| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 3.0859 fF (ref 3.1366 fF) | -1.62 % | ±0.1568 fF | 0.32 | pass |
+| combinational | AC | 4 | tt: A rise held C2 (Y=1 (ideal source)) | 2.2120 fF (ref 2.2105 fF) | +0.07 % | ±0.1105 fF | 0.01 | pass |
+| combinational | replay | 10 | tt: A fall replay strong | 2.1946 fF (ref 2.1112 fF) | +3.95 % | ±0.1056 fF | 0.79 | pass |
+| combinational | receiver replay | 4 | tt: A rise receiver replay | 57.628 ps (ref 66.264 ps) | -13.03 % | ±3.313 ps | 2.61 | listed 2 |
+| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4394 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
+| combinational | max_capacitance | 1 | tt: A->Y max_capacitance | 1498.990 ps (ref 1500.000 ps) | -0.07 % | ±75.000 ps | 0.01 | pass |
+| combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_inv_1__tt_025C_1v80.svg](miller_cs_inv_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +7.5 % (+0.195 fF) at 1500 ps, 1.21 fF; lowest -7.4 % | +29.8 % (+0.942 fF) at 282 ps, 2.71 fF; lowest +0.1 % |
-| A | fall | +3.0 % (+0.072 fF) at 1500 ps, 1.21 fF; lowest -3.6 % | +30.0 % (+0.962 fF) at 1500 ps, 6.09 fF; lowest -0.8 % |
+| A | rise | +8.4 % (+0.221 fF) at 1500 ps, 0.5 fF; lowest -9.5 % | +30.4 % (+0.970 fF) at 122 ps, 0.5 fF; lowest +0.1 % |
+| A | fall | +3.2 % (+0.077 fF) at 1500 ps, 0.5 fF; lowest -4.3 % | +30.0 % (+0.961 fF) at 1500 ps, 5.45 fF; lowest -1.0 % |
 
 ## cs_inv_8
 
 4.60 x 2.72 um; arcs: 1 combinational.
 
+max_capacitance, with the input at the kit's max transition: Y 1209.9 fF (the kit's sky130_fd_sc_hd__inv_8: 1035.5 fF, ratio 1.17).
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | per-cell = merged | 1 | Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | A->Y cell_fall | 114.018 ps (ref 119.767 ps) | -4.80 % | ±5.988 ps | 0.96 | pass |
-| combinational | receiver tables | 4 | A->Y receiver_capacitance2_rise | 25.3816 fF (ref 26.4869 fF) | -4.17 % | ±1.3243 fF | 0.83 | pass |
-| combinational | AC | 4 | A fall held C1 (Y=0 (ideal source)) | 18.1757 fF (ref 18.2134 fF) | -0.21 % | ±0.9107 fF | 0.04 | pass |
-| combinational | replay | 10 | A rise replay weak | 16.1391 fF (ref 18.7022 fF) | -13.70 % | ±0.9351 fF | 2.74 | listed 5 |
-| combinational | receiver replay | 4 | A rise receiver replay | 303.475 ps (ref 355.984 ps) | -14.75 % | ±17.799 ps | 2.95 | listed 3 |
-| combinational | range | 6 | A fall_capacitance_range min | 12.5949 fF (ref 12.6032 fF) | -0.07 % | ±0.6302 fF | 0.01 | pass |
-| combinational | max_capacitance | 1 | A->Y max_capacitance | 1499.980 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
-| combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | tt: A->Y rise_transition | 28.050 ps (ref 28.665 ps) | -2.15 % | ±2.000 ps | 0.31 | pass |
+| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 25.8633 fF (ref 26.3180 fF) | -1.73 % | ±1.3159 fF | 0.35 | pass |
+| combinational | AC | 4 | tt: A fall held C1 (Y=0 (ideal source)) | 18.1757 fF (ref 18.2134 fF) | -0.21 % | ±0.9107 fF | 0.04 | pass |
+| combinational | replay | 10 | tt: A rise replay weak | 16.1759 fF (ref 18.7005 fF) | -13.50 % | ±0.9350 fF | 2.70 | listed 5 |
+| combinational | receiver replay | 4 | tt: A fall receiver replay | 309.060 ps (ref 352.337 ps) | -12.28 % | ±17.617 ps | 2.46 | listed 2 |
+| combinational | range | 6 | tt: A rise_capacitance_range max | 20.9330 fF (ref 20.9242 fF) | +0.04 % | ±1.0462 fF | 0.01 | pass |
+| combinational | max_capacitance | 1 | tt: A->Y max_capacitance | 1499.980 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +8.8 % (+1.834 fF) at 1500 ps, 9.45 fF; lowest -9.0 % | +33.2 % (+8.723 fF) at 282 ps, 21.2 fF; lowest -7.2 % |
-| A | fall | +3.4 % (+0.644 fF) at 1500 ps, 9.45 fF; lowest -4.6 % | +33.0 % (+8.715 fF) at 1500 ps, 47.6 fF; lowest -3.7 % |
+| A | rise | +10.9 % (+2.324 fF) at 1500 ps, 0.5 fF; lowest -14.8 % | +35.2 % (+9.567 fF) at 122 ps, 2.15 fF; lowest -8.4 % |
+| A | fall | +3.9 % (+0.731 fF) at 1500 ps, 0.5 fF; lowest -6.4 % | +33.1 % (+8.740 fF) at 282 ps, 0.5 fF; lowest -4.7 % |
 
 ## cs_nand3_1
 
 2.30 x 2.72 um; arcs: 3 combinational.
 
+max_capacitance, with the input at the kit's max transition: Y 128.3 fF (the kit's sky130_fd_sc_hd__nand3_1: 146.5 fF, ratio 0.88).
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | per-cell = merged | 1 | Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 12 | A->Y cell_rise | 406.439 ps (ref 423.674 ps) | -4.07 % | ±21.184 ps | 0.81 | pass |
-| combinational | receiver tables | 12 | A->Y receiver_capacitance2_rise | 2.9596 fF (ref 3.1327 fF) | -5.52 % | ±0.1566 fF | 1.10 | listed 1 |
-| combinational | AC | 36 | B fall held C2 (A=0 C=0) | 2.6641 fF (ref 2.4923 fF) | +6.89 % | ±0.2492 fF | 0.69 | pass |
-| combinational | replay | 30 | B fall replay strong | 2.3437 fF (ref 2.2356 fF) | +4.83 % | ±0.1118 fF | 0.97 | pass |
-| combinational | receiver replay | 12 | A fall receiver replay | 40.487 ps (ref 43.104 ps) | -6.07 % | ±2.155 ps | 1.21 | listed 2 |
-| combinational | range | 18 | B fall_capacitance_range min | 1.5077 fF (ref 1.5110 fF) | -0.22 % | ±0.0755 fF | 0.04 | pass |
-| combinational | max_capacitance | 3 | C->Y max_capacitance | 1483.505 ps (ref 1500.000 ps) | -1.10 % | ±75.000 ps | 0.22 | pass |
-| combinational | timing_sense | 3 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 12 | tt: A->Y cell_rise | 701.331 ps (ref 710.393 ps) | -1.28 % | ±35.520 ps | 0.26 | pass |
+| combinational | receiver tables | 12 | tt: A->Y receiver_capacitance2_rise | 3.0657 fF (ref 3.1388 fF) | -2.33 % | ±0.1569 fF | 0.47 | pass |
+| combinational | AC | 36 | tt: B fall held C2 (A=0 C=0) | 2.6641 fF (ref 2.4923 fF) | +6.89 % | ±0.2492 fF | 0.69 | pass |
+| combinational | replay | 30 | tt: B fall replay strong | 2.3443 fF (ref 2.2354 fF) | +4.87 % | ±0.1118 fF | 0.97 | pass |
+| combinational | receiver replay | 12 | tt: A fall receiver replay | 40.734 ps (ref 43.508 ps) | -6.38 % | ±2.175 ps | 1.28 | listed 2 |
+| combinational | range | 18 | tt: B fall_capacitance_range min | 1.5049 fF (ref 1.5082 fF) | -0.22 % | ±0.0754 fF | 0.04 | pass |
+| combinational | max_capacitance | 3 | tt: C->Y max_capacitance | 1483.505 ps (ref 1500.000 ps) | -1.10 % | ±75.000 ps | 0.22 | pass |
+| combinational | timing_sense | 3 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_nand3_1__tt_025C_1v80.svg](miller_cs_nand3_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +7.9 % (+0.201 fF) at 1500 ps, 1 fF; lowest +0.1 % | +44.1 % (+1.431 fF) at 1500 ps, 5.05 fF; lowest -1.5 % |
-| A | fall | +27.0 % (+0.662 fF) at 1500 ps, 1 fF; lowest +21.8 % | +30.0 % (+0.976 fF) at 1500 ps, 5.05 fF; lowest +1.6 % |
-| B | rise | +4.9 % (+0.136 fF) at 1500 ps, 1 fF; lowest -1.5 % | +23.3 % (+0.780 fF) at 651 ps, 1 fF; lowest -6.1 % |
-| B | fall | +7.7 % (+0.171 fF) at 10 ps, 128 fF; lowest +2.1 % | +20.5 % (+0.686 fF) at 1500 ps, 5.05 fF; lowest -7.7 % |
-| C | rise | +5.4 % (+0.150 fF) at 1500 ps, 1 fF; lowest -2.2 % | +21.0 % (+0.679 fF) at 651 ps, 1 fF; lowest -1.0 % |
-| C | fall | +4.3 % (+0.095 fF) at 10 ps, 128 fF; lowest +1.9 % | +17.9 % (+0.580 fF) at 1500 ps, 5.05 fF; lowest -8.7 % |
+| A | rise | +8.1 % (+0.207 fF) at 1500 ps, 0.5 fF; lowest -0.3 % | +44.3 % (+1.440 fF) at 1500 ps, 8.01 fF; lowest -1.5 % |
+| A | fall | +27.1 % (+0.666 fF) at 1500 ps, 0.5 fF; lowest +21.2 % | +30.0 % (+0.977 fF) at 651 ps, 0.5 fF; lowest +1.5 % |
+| B | rise | +5.1 % (+0.140 fF) at 1500 ps, 0.5 fF; lowest -1.8 % | +23.3 % (+0.780 fF) at 651 ps, 0.794 fF; lowest -6.7 % |
+| B | fall | +7.7 % (+0.171 fF) at 10 ps, 128 fF; lowest +2.1 % | +20.7 % (+0.691 fF) at 651 ps, 0.5 fF; lowest -7.7 % |
+| C | rise | +5.5 % (+0.153 fF) at 1500 ps, 0.5 fF; lowest -2.5 % | +21.1 % (+0.681 fF) at 651 ps, 0.5 fF; lowest -1.3 % |
+| C | fall | +4.3 % (+0.095 fF) at 10 ps, 128 fF; lowest +1.9 % | +18.0 % (+0.580 fF) at 1500 ps, 3.18 fF; lowest -8.7 % |
 
 ## cs_aoi22_1
 
 2.76 x 2.72 um; arcs: 4 combinational.
 
+max_capacitance, with the input at the kit's max transition: Y 74.2 fF (the kit's sky130_fd_sc_hd__a22oi_1: 88.8 fF, ratio 0.84).
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | per-cell = merged | 1 | Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 16 | B1->Y cell_fall | 399.891 ps (ref 418.306 ps) | -4.40 % | ±20.915 ps | 0.88 | pass |
-| combinational | receiver tables | 16 | A1->Y receiver_capacitance2_rise | 2.9252 fF (ref 3.1096 fF) | -5.93 % | ±0.1555 fF | 1.19 | listed 1 |
-| combinational | AC | 80 | A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
-| combinational | replay | 40 | B1 fall replay strong | 2.2183 fF (ref 2.1138 fF) | +4.94 % | ±0.1057 fF | 0.99 | pass |
-| combinational | receiver replay | 16 | B1 rise receiver replay | 54.473 ps (ref 58.642 ps) | -7.11 % | ±2.932 ps | 1.42 | listed 3 |
-| combinational | range | 24 | B2 rise_capacitance_range min | 1.4867 fF (ref 1.4928 fF) | -0.41 % | ±0.0746 fF | 0.08 | pass |
-| combinational | max_capacitance | 4 | B2->Y max_capacitance | 1519.887 ps (ref 1500.000 ps) | +1.33 % | ±75.000 ps | 0.27 | pass |
-| combinational | timing_sense | 4 | A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 16 | tt: B1->Y rise_transition | 109.677 ps (ref 111.405 ps) | -1.55 % | ±5.570 ps | 0.31 | pass |
+| combinational | receiver tables | 16 | tt: A1->Y receiver_capacitance2_rise | 2.9536 fF (ref 3.0275 fF) | -2.44 % | ±0.1514 fF | 0.49 | pass |
+| combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
+| combinational | replay | 40 | tt: B1 fall replay strong | 2.2194 fF (ref 2.1142 fF) | +4.98 % | ±0.1057 fF | 1.00 | pass |
+| combinational | receiver replay | 16 | tt: B1 rise receiver replay | 54.604 ps (ref 58.897 ps) | -7.29 % | ±2.945 ps | 1.46 | listed 3 |
+| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4862 fF (ref 1.4924 fF) | -0.41 % | ±0.0746 fF | 0.08 | pass |
+| combinational | max_capacitance | 4 | tt: B2->Y max_capacitance | 1519.887 ps (ref 1500.000 ps) | +1.33 % | ±75.000 ps | 0.27 | pass |
+| combinational | timing_sense | 4 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](miller_cs_aoi22_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A1 | rise | +2.8 % (+0.072 fF) at 1500 ps, 0.58 fF; lowest -1.6 % | +23.2 % (+0.730 fF) at 651 ps, 1.3 fF; lowest -14.8 % |
-| A1 | fall | +5.9 % (+0.124 fF) at 10 ps, 74.2 fF; lowest +1.2 % | +21.3 % (+0.698 fF) at 1500 ps, 0.58 fF; lowest -11.0 % |
-| A2 | rise | +5.0 % (+0.134 fF) at 1500 ps, 0.58 fF; lowest -1.1 % | +16.6 % (+0.494 fF) at 651 ps, 1.3 fF; lowest -0.1 % |
-| A2 | fall | +3.7 % (+0.079 fF) at 10 ps, 74.2 fF; lowest +1.1 % | +15.6 % (+0.488 fF) at 1500 ps, 0.58 fF; lowest -10.7 % |
-| B1 | rise | +11.9 % (+0.319 fF) at 1500 ps, 0.58 fF; lowest +3.4 % | +37.7 % (+1.267 fF) at 651 ps, 2.92 fF; lowest +4.0 % |
-| B1 | fall | +9.5 % (+0.232 fF) at 1500 ps, 0.58 fF; lowest +3.7 % | +33.6 % (+1.170 fF) at 1500 ps, 0.58 fF; lowest -3.9 % |
-| B2 | rise | +6.7 % (+0.184 fF) at 1500 ps, 0.58 fF; lowest -0.8 % | +21.3 % (+0.693 fF) at 282 ps, 0.58 fF; lowest -0.8 % |
-| B2 | fall | +5.3 % (+0.114 fF) at 10 ps, 74.2 fF; lowest +1.3 % | +21.7 % (+0.716 fF) at 1500 ps, 0.58 fF; lowest -13.2 % |
+| A1 | rise | +2.9 % (+0.073 fF) at 1500 ps, 0.5 fF; lowest -1.7 % | +23.2 % (+0.729 fF) at 988 ps, 3.69 fF; lowest -14.8 % |
+| A1 | fall | +5.9 % (+0.124 fF) at 10 ps, 74.2 fF; lowest +1.2 % | +21.4 % (+0.698 fF) at 1500 ps, 0.5 fF; lowest -11.0 % |
+| A2 | rise | +5.0 % (+0.135 fF) at 1500 ps, 0.5 fF; lowest -1.1 % | +16.6 % (+0.494 fF) at 651 ps, 1.36 fF; lowest -0.1 % |
+| A2 | fall | +3.7 % (+0.079 fF) at 10 ps, 74.2 fF; lowest +1.1 % | +15.6 % (+0.488 fF) at 1500 ps, 0.5 fF; lowest -10.7 % |
+| B1 | rise | +12.0 % (+0.322 fF) at 1500 ps, 0.5 fF; lowest +3.2 % | +37.7 % (+1.270 fF) at 651 ps, 3.69 fF; lowest +4.0 % |
+| B1 | fall | +9.5 % (+0.233 fF) at 1500 ps, 0.5 fF; lowest +3.6 % | +33.6 % (+1.171 fF) at 1500 ps, 0.824 fF; lowest -3.9 % |
+| B2 | rise | +6.8 % (+0.185 fF) at 1500 ps, 0.5 fF; lowest -0.9 % | +21.5 % (+0.691 fF) at 429 ps, 0.824 fF; lowest -0.8 % |
+| B2 | fall | +5.3 % (+0.114 fF) at 10 ps, 74.2 fF; lowest +1.3 % | +21.7 % (+0.716 fF) at 1500 ps, 0.824 fF; lowest -13.2 % |
 
 ## Library and design (shift)
 
-- Whole paths, max analysis: 36 paths, mean signed error +0.05 %, worst -8.87 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error +4.75 %, worst +20.95 % (f fall -> y1 fall).
+- Whole paths, max analysis: 36 paths, mean signed error +0.83 %, worst -8.32 % (f fall -> y4 fall).
+- Whole paths, min analysis: 36 paths, mean signed error +4.68 %, worst +21.19 % (f fall -> y1 fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
-| tools | 7 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 36 | path shift f fall -> y4 fall (max) | 307.690 ps (ref 337.638 ps) | -8.87 % | ±33.764 ps | 0.89 | pass |
-| whole paths min | 36 | path shift f fall -> y1 fall (min) | 192.636 ps (ref 159.275 ps) | +20.95 % | ±15.927 ps | 2.09 | listed 17 |
+| deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 7 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| whole paths max | 36 | tt: path shift f fall -> y4 fall (max) | 309.535 ps (ref 337.638 ps) | -8.32 % | ±33.764 ps | 0.83 | pass |
+| whole paths min | 36 | tt: path shift f fall -> y1 fall (min) | 193.027 ps (ref 159.275 ps) | +21.19 % | ±15.927 ps | 2.12 | listed 17 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
