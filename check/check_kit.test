@@ -51,14 +51,14 @@ test check-kit-follows-header {the header decides: temperature, supply, a thresh
 
 test check-kit-not-corner-table {the corner table pointing tt at the ff FET section moves the measurement's kit, not the check kit} -body {
     array set saved [array get ::chargesheet::kit::memo]
+    set spec [::chargesheet::common::spec]
     try {
-        set c [::chargesheet::kit::corners]
-        dict set c tt fet ff
-        set ::chargesheet::kit::memo(corners) $c
+        dict set ::chargesheet::common::spec corners tt fet ff
         array unset ::chargesheet::kit::memo load,*
         list [dict get [::chargesheet::kit::load -corner tt] models section] \
             [dict get [::chargesheet::check::kit_of_written $header] models section]
     } finally {
+        set ::chargesheet::common::spec $spec
         array unset ::chargesheet::kit::memo
         array set ::chargesheet::kit::memo [array get saved]
     }

@@ -76,28 +76,18 @@ proc ::chargesheet::kit::load {args} {
     if {[llength [dict get $a rest]]} {
         return -code error "kit::load: unexpected arguments [dict get $a rest]"
     }
-    set o [dict merge {-kit sky130A} [dict get $a opts]]
+    set o [dict get $a opts]
     set corner [expr {[dict exists $o -corner] ? [corner_name [dict get $o -corner]] : [default_corner]}]
-    if {![dict exists $o -pdk_root]} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            return -code error "kit::load: PDK_ROOT is not set and no -pdk_root given"
-        }
-        dict set o -pdk_root $::env(PDK_ROOT)
-    }
-    set kit [dict get $o -kit]
-    set pdk_root [file normalize [dict get $o -pdk_root]]
+    set w [where {*}[dict remove $o -corner] -caller kit::load]
+    set kit [dict get $w kit]
+    set pdk_root [dict get $w pdk_root]
     set mkey [list $pdk_root $kit $corner]
     if {[info exists memo(load,$mkey)]} { return $memo(load,$mkey) }
 
-    set kitdir [file join $pdk_root $kit]
-    set model_lib [file join $kitdir [dict get $layout model_lib]]
-    if {![file isdirectory $kitdir] || ![file isfile $model_lib]} {
-        return -code error "kit $kit: not found under $pdk_root (looked for\
-            $kitdir with [dict get $layout model_lib])"
-    }
+    set model_lib [dict get $w model_lib]
     set c [dict get [corners] $corner]
     set libname [dict get $layout std_lib]__[dict get $c liberty]
-    set liberty [file join $kitdir [dict get $layout liberty] $libname.lib]
+    set liberty [file join [dict get $w liberty_dir] $libname.lib]
     if {![file isfile $liberty]} {
         return -code error "kit $kit corner $corner: Liberty file $liberty not found"
     }
@@ -119,21 +109,22 @@ proc ::chargesheet::kit::load {args} {
     return $result
 }
 
-# where ?-kit sky130A? ?-pdk_root DIR? -- where the kit's files lie, for
-# readers that start from a written Liberty rather than the corner table
-# (check::kit_of_written): dict {kit K pdk_root DIR model_lib PATH
+# where ?-kit sky130A? ?-pdk_root DIR? ?-caller NAME? -- where the kit's
+# files lie (kit::load, and readers that start from a written Liberty rather
+# than the corner table: check::kit_of_written); -caller names the proc in
+# the error of a missing PDK_ROOT. Result: dict {kit K pdk_root DIR model_lib PATH
 # liberty_dir DIR std_lib NAME slew_cell CELL}. pdk_root defaults to
 # $PDK_ROOT; a missing kit is an error naming it.
 proc ::chargesheet::kit::where {args} {
     variable layout
-    set a [::chargesheet::common::parse_key_args kit::where $args {-kit -pdk_root} {}]
+    set a [::chargesheet::common::parse_key_args kit::where $args {-kit -pdk_root -caller} {}]
     if {[llength [dict get $a rest]]} {
         return -code error "kit::where: unexpected arguments [dict get $a rest]"
     }
-    set o [dict merge {-kit sky130A} [dict get $a opts]]
+    set o [dict merge {-kit sky130A -caller kit::where} [dict get $a opts]]
     if {![dict exists $o -pdk_root]} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            return -code error "kit::where: PDK_ROOT is not set and no -pdk_root given"
+            return -code error "[dict get $o -caller]: PDK_ROOT is not set and no -pdk_root given"
         }
         dict set o -pdk_root $::env(PDK_ROOT)
     }

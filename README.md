@@ -138,10 +138,21 @@ log).
   `cs_inv_1`), so that stage is an instance of its library cell, as `shift.v`
   places `cs_inv_8`. A gate of the main job reads back the cell of every stage
   (`flow/chain.test` maps each single cell and the CI sample with Yosys).
-- **Per-cell Liberty files** are libraries of their own name,
-  `chargesheet_sky130a_<cell>`, so that OpenSTA reads them together with no
-  warning (a gate of the main job); the merged library is
-  `chargesheet_sky130a`.
+- **Library names carry the corner**, as the kit's do
+  (`sky130_fd_sc_hd__tt_025C_1v80`): the merged library is
+  `chargesheet_sky130a__<LC>`, each per-cell file a library of its own name,
+  `chargesheet_sky130a_<cell>__<LC>`, so that OpenSTA reads the per-cell
+  files together (a gate of the main job), and the three corners in one
+  session (`define_corners`), with no warning 1140 (a library name read
+  twice). **`run -all`** ends with that session (`check::sta_corners`: each
+  corner's merged library with `read_liberty -corner`, its SDF with
+  `read_sdf -scene`, as OpenSTA 3.1.0 names it: a corner of
+  `define_corners` is a scene; `read_sdf` has no `-corner`) and prints each
+  corner's worst max and min path; a warning or an unannotated arc fails the
+  run. `tests/corners.test` runs the same session on the committed samples:
+  no warning, every arc annotated at every corner, one mapped netlist for
+  all three, ss slower than tt slower than ff, and each corner's paths equal
+  to a session of that corner alone.
 - **Marked models.** A run in which a gate fails (one UNMET.md does not list
   within its pinned figure)
   writes every model file with a header comment naming its failed gates
