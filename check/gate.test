@@ -299,8 +299,8 @@ test unmet-corner-3 {a row's subject: its corner, and its cell or design; what a
         [::chargesheet::check::unmet_absent {tt: path sample_chain a rise -> * (min)} tt {cs_inv_1 cs_aoi22_1} sample_chain]
 } -result {{corner tt cell cs_inv_8} {corner ss design shift} {corner ff} {} {corner ss} {cell cs_inv_8} {corner ss design shift} {}}
 
-test unmet-real {every row of the real UNMET.md starts with a corner of the table} -body {
+test unmet-real {every row of the real UNMET.md starts with a corner of the table, and the rows hold each corner} -body {
     lsort -unique [lmap u [::chargesheet::check::unmet] { lindex [::chargesheet::check::unmet_corner [lindex $u 0]] 0 }]
-} -result tt
+} -result [lsort [dict keys [::chargesheet::kit::corners]]]
 
 cleanupTests

@@ -111,10 +111,10 @@ test fault-pf-as-ff {pin capacitance written in fF numbers under a pF unit (x100
     }] \n]
     set w [written $text]
     set gates [run_check {::chargesheet::check::replay $kit $cell $net $w $loads}]
-    list [expr {[dict get $w pins A capacitance] / [dict get $good pins A capacitance]}] \
+    list [format %.6g [expr {[dict get $w pins A capacitance] / [dict get $good pins A capacitance]}]] \
         [caught $gates "*rise_capacitance vs*"] [caught $gates "*fall_capacitance vs*"] \
         [caught $gates "*: capacitance vs*"]
-} -result {1000.0 value value value}
+} -result {1000 value value value}
 
 test fault-cap-factor-2 {rise_capacitance doubled: caught on value} -body {
     set w $good

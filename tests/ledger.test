@@ -12,12 +12,17 @@ package require chargesheet::flow
 
 set ledger [dict get [::chargesheet::check::spec] ledger]
 
-# main_gates -- dict corner -> gate names of the main job's result: the
-# installed one (flow::load) until flow::sample_result, the CI sample's
-# result, exists; {} when none is installed (gate evidence then fails).
+# main_gates -- dict corner -> gate names of the main job's result at each
+# corner of the CI sample (flow::sample_result: the session's run, or run
+# here when this file runs alone); a corner whose run stopped has none
+# (its gate evidence then fails).
 proc main_gates {} {
-    if {[catch {::chargesheet::flow::load} r]} { return {} }
-    return [dict create [dict get $r corner] [lmap g [dict get $r gates] { dict get $g name }]]
+    set out [dict create]
+    foreach c [dict keys [::chargesheet::flow::ci_sample]] {
+        if {[catch {::chargesheet::flow::sample_result -corner $c} r]} continue
+        dict set out $c [lmap g [dict get $r gates] { dict get $g name }]
+    }
+    return $out
 }
 
 set gates [main_gates]

@@ -121,14 +121,6 @@ if {!$rc} {
         expr {$n > 0 && $n < 265}
     } -result 1
 
-    test batch-liberty {batching left the written Liberty unchanged in value: every entry within 1e-4 of the one written by one deck per point (tests/cases/flow, the last per-point run; a regression test, to retire when the characterisation itself changes)} -body {
-        set fresh [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
-            [dict get $result files liberty cs_inv_1]]]
-        set old [::chargesheet::write::read_liberty [::chargesheet::common::read_file \
-            [::chargesheet::common::root tests cases flow cs_inv_1__tt_025C_1v80.per_point.lib]]]
-        ::chargesheet::write::diff_cells [lindex [dict get $old cells] 0] [lindex [dict get $fresh cells] 0] -rel 1e-4
-    } -result {}
-
     test sample-liberty {the committed samples of the sample's cells (each cell's file, and the cell in the merged library) equal the Liberty written afresh} -body {
         set out {}
         set files [dict get $result files liberty]

@@ -76,7 +76,7 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `ff: cs_nand3_1 B fall held C2 (A=0 C=0)*` (AC confirmation of a held value on an input of the series stack) | 10 % (class `cap_stack_ac`, widened 2x: check/widen.tcl) | +10.39 % (transient 2.783 fF, AC 2.521 fF) | +10.39 % ± 1 | The widening's reason, colder: with A and C at 0 both stack nodes are cut off; at 1 MHz AC holds them at their leakage-biased DC points, which at -40 C (ff) leak less than at 25 C, while the transient charges them through B. No wider bound is allowed (widen_max 2). |
 | `ff: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -6.57 % (cell 42.48 ps, model 39.68 ps: drive-1 inverter through 10 kOhm, 0.5 fF); A rise -6.06 %, B fall -5.71 %, C rise -5.52 % | -6.57 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ff: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B1 rise -12.08 % (cell 63.35 ps, model 55.69 ps: drive-1 inverter through 10 kOhm, 0.5 fF); B2 rise -7.01 %, B1 fall -5.70 % | -12.08 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.64 % (OpenSTA 245.0 ps, slowest state 217.5 ps) | +12.64 % ± 1 | Late (pessimistic): at ff the `cs_aoi22_1` stages with a rising output are +11.75 % on average against their slowest state (tt +5.46 %, ss +4.78 %), where at tt the `cs_nand3_1` falling stages (-9.5 % at ff) offset them. Each pin's max is its range's upper end, reached on the axis's 0.5 fF load. Next: ranges per driver class, and issue 16's per-state arcs. |
+| `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.64 % (OpenSTA 245.0 ps, slowest state 217.5 ps) | +12.64 % ± 1 | Late (pessimistic), from the capacitance ranges: max analysis loads each net with its pins' range upper ends. The same OpenSTA run on the ff library with the ranges taken out gives 223.7 ps (+2.9 %; d fall -> y4 fall 221.4 ps, +3.8 %). At ff a pin's delay-equivalent cap spreads widest over the documented conditions (`cs_inv_1` A rising 1.80 to 3.16 fF, against 1.84 to 2.62 fF at tt), its upper end on the lightest load of the axis (0.5 fF), where the receiving output switches inside window 2. Next: ranges per driver and load class (a net's own conditions), and issue 16's per-state arcs |
 | `ff: path shift d fall -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | d fall -> y4 fall +13.04 % (240.9 ps, slowest 213.2 ps) | +13.04 % ± 1 | As above. |
 | `ff: path shift e rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +15.97 % (164.4 ps, fastest 141.7 ps), y2 +14.13 %, y1 +11.02 %, y4 +10.97 % | +15.97 % ± 1 | As at tt: min analysis reads the same worst-state tables as max; each late path has a `cs_aoi22_1` stage with a rising output, 19 to 32 % faster in its fastest side state than its table (issue 16's state-dependent arcs). |
 | `ff: path shift f fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +18.90 % (149.6 ps, fastest 125.8 ps), y3 +12.81 %, y2 +11.52 %, y4 +11.36 % | +18.90 % ± 1 | As above. |
@@ -87,7 +87,7 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `ff: path shift c fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +17.66 % (148.0 ps, fastest 125.8 ps), y2 +12.26 %, y4 +12.18 % | +17.66 % ± 1 | As above. |
 | `ff: path shift d fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +13.79 % (175.1 ps, fastest 153.9 ps) | +13.79 % ± 1 | As above. |
 | `ff: path shift a rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -10.69 % (122.8 ps, fastest 137.5 ps) | -10.69 % ± 1 | As at tt: early, min analysis reads each pin's capacitance range at its minimum (the delay-equivalent cap under a drive-8 driver on the fastest input). |
-| `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y1 fall +11.04 % (OpenSTA 124.1 ps, ngspice 111.8 ps), y3 fall +10.67 % | +11.04 % ± 1 | Late (pessimistic): net n1 carries three `cs_inv_1` pins read at their range's upper end (3.16 fF rising at ff, reached on the 0.5 fF load where the output switches inside window 2), against about 2.3 fF each in the design; at tt and ss max is within 3 %. |
+| `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y1 fall +11.04 % (OpenSTA 124.1 ps, ngspice 111.8 ps), y3 fall +10.67 % | +11.04 % ± 1 | Late (pessimistic), from the capacitance ranges: net n1 carries three `cs_inv_1` pins read at their range's upper end (3.16 fF rising at ff, on the 0.5 fF load). The same OpenSTA run with the ranges taken out gives 106.3 ps (-4.9 %) and 161.1 ps (-5.6 %). At tt and ss max is within 3 % |
 | `ff: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -13.64 % (97.1 ps, ngspice 112.4 ps), y3 rise -12.41 % | -13.64 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
 | `ff: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.83 % (143.6 ps, ngspice 170.6 ps), y1 fall -14.24 %, y2 rise -13.05 % | -15.83 % ± 1 | As above. |
 
