@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 7b3dda599660128d0444fae832672be873e9ae44989079a5781cc9d762ed5fca
+// chargesheet inputs sha256 882f8bb53ca7fe8e67824f4b1571a95ce0224327bc676f4b2e9cde652e3dd228
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 4b6a1ecd68794f44363c84de7690146e10742164d800f8649d3709aad515925a
+// chargesheet inputs sha256 4b877286b8b759f9021595eaed47fff7e3d0ec82ae1b5c22ac02d53c6e1c4042
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

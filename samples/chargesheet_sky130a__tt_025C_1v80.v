@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2ab1bb8f8dadf71dedd6b03c6c7642b53b8343e2ec2ab8d96ecabd82664b18c7
+// chargesheet inputs sha256 72b69a857d25acafd043396609345f6a36c899c87a0fa730f0ec2d4a56437bce
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

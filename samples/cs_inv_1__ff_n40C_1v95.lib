@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 353e95f450225b01960dcc04094538566b842ca6dc0d212f455629e0acbf529c */
+/* chargesheet inputs sha256 5309c1171c0852c05674504d237d592cf83c551144863fedda1911b53e3a24e9 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

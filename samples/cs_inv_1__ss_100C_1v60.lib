@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 8b627f2950054e465579ac9403b277d8209f99285aef832d50871156db189e2f */
+/* chargesheet inputs sha256 f7cd11fbb2f29206131a702e9c61a0d43d4615f7b641f5ec456011036e50a0a8 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

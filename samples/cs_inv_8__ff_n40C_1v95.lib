@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 3920862e215bc6469f9b52b3f0266eb48b338aa64c2a19120491a2bfd34e0087 */
+/* chargesheet inputs sha256 bed65d722ce040ca176316f61ad054054cfb4cbae3d1a44b16c516a217b723e6 */
 /* chargesheet_sky130a_cs_inv_8__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_8. */

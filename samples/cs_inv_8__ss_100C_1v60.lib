@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 2342f29957e8e1294cadb013a0239a04ae1bb0687fadd6909505ed5340bed586 */
+/* chargesheet inputs sha256 cee0dcef5dd59906f733b17f66d69e40a0919f25fef0f31b04e60ab8113c1f17 */
 /* chargesheet_sky130a_cs_inv_8__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_8. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2abeb88d2931e3b1676296fd8a64582676de75b547952c255133c15fe7e6c8cc
+// chargesheet inputs sha256 428ec49b867b73eb9674d16c863cb227482efb2b3ee61ff1296c676d713bac61
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 00b181906795adc53b9c3ecba4115fa0cc2db25942b83996cdc903fb7c43f213
+// chargesheet inputs sha256 f4f070b238895eb473e94a9c33a1b473e85bd084edf67a89d278aecc14fa1723
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

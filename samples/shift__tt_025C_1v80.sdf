@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 4eea16c4512f74c049f09f190c45a9c08d39b64f16335e5e4f09b3e786db755e
+// chargesheet inputs sha256 10eebcff91f66cef89946c36be2385d28df955bad876db3766d1187fdf5368b0
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
