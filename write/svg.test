@@ -267,14 +267,17 @@ test svg-miller-1 {the map of the largest cell is under 60 kB and well-formed, o
     list [expr {[string length [encoding convertto utf-8 $msvg]] < 60 * 1024}] [lindex $mparsed 0] [llength $mparsed]
 } -result {1 svg 17}
 
-test svg-miller-2 {every panel keeps its title and every value, in fF to 1 aF, on its colour level} -body {
+test svg-miller-2 {every panel keeps its title and every value of its points (flow::map_points: every other table point, and the last), in fF to 1 aF, on its colour level} -body {
     set want {}
     set limit 0.0
     dict for {pin p} [dict get $case receiver] {
         dict for {to a} [dict get $p arcs] {
+            set si [::chargesheet::flow::map_points [llength [dict get $p slews]]]
+            set li [::chargesheet::flow::map_points [llength [dict get $p loads $to]]]
             foreach w {1 2} {
                 foreach e {rise fall} {
-                    set vals [concat {*}[dict get $a $e miller_c$w]]
+                    set t [dict get $a $e miller_c$w]
+                    set vals [concat {*}[lmap i $si { lmap j $li { lindex $t $i $j } }]]
                     foreach v $vals { set limit [expr {max($limit, abs($v * 1e15))}] }
                     lappend want [list "$pin $e, C$w: switching - held" $vals]
                 }

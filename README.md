@@ -51,9 +51,10 @@ inputs):
 
 The whole library, every cell of the spec at every corner of its corner table
 (tt, ss and ff), one main job per corner, republishing `samples/` and
-`reports/` (cold, at tt alone: 570 s on 2 cores, 563 s on 8; the pool's two
-workers set the pace; refused while a gate fails at any corner, as ss's do
-today, UNMET.md):
+`reports/` (refused while a gate fails at any corner that UNMET.md does not
+list; cold on 2 cores: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
+after a change that leaves the decks alone, about 3 min; the pool's two
+workers set the pace):
 
     tclsh bin/chargesheet run -all -publish
 
@@ -102,9 +103,10 @@ every corner of its `corners` (tt, ss and ff; `-corner C` for one), one main
 job per corner; `run -all -publish` republishes `samples/` and `reports/`
 from every corner (refused when a gate failed at any of them). `-all` with
 `-cells` is a usage error (exit 2). `run -all -corner tt` is the four cells'
-main job at tt, cold: 570 s on 2 cores and 563 s on 8 (`taskset`, run one
-after the other in the same hour, empty build folders; 418 to 528 s on 2
-cores in other hours, Speed below), 16 s warm. The pool runs the brief's two workers
+main job at tt, cold: 782 s on 2 cores (`taskset`, an empty build folder;
+856 ngspice processes; 570 s before issue 15's denser table axes), 27 s
+warm; at ss 1,415 s and at ff 1,009 s cold (ss's slow corner runs the
+longest transients: its slew axis ends at 5 ns). The pool runs the brief's two workers
 (`spec/brief.tcl` `pool`), so 8 cores run it no faster. Exit status: **0** every gate
 passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
