@@ -838,31 +838,32 @@ the summary line.
 from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
-- CI today, at most 30 min: `.ci/run` on a clean clone took 664 s (11.1
-  min, 1,122 tests; 584 s in a faster half hour), of which the CI sample's
-  main job (`cs_inv_1`, `cs_aoi22_1` at tt, cold) 291 s (252 s) and 534
-  ngspice processes, the rest 373 s (`tests/runs.test` 98 s, two cold runs
-  in a build folder of their own; `cells/signoff.test` 72 s, sign-off of
-  planted faults; every other file at most 21 s).
-  Before the sample it was 24.5 min when issue 14 was filed (12.1 min after
-  issue 13), with the main job run twice on four cells.
-- One more sample cell at one corner: about 110 to 125 s and 224 ngspice
-  processes (`cs_nand3_1` added to the CI sample, cold: 358 s against 250 s,
-  and 328 s against 207 s, two pairs run back to back). The CI sample at one
-  more corner costs its main job again without sign-off (which no corner
-  changes): about 125 s per cell, the same figure per cell and corner.
+- CI today, at most 30 min: `.ci/run` on a clean clone with an empty HOME
+  took 813 s (13.6 min, 1,227 tests) on 2 cores, of which the CI sample's
+  main job 445 s: tt 385 s (`cs_inv_1` and `cs_aoi22_1`, cold, with
+  sign-off), ss 32 s and ff 27 s (`cs_inv_1`, its sign-off from the tt run's
+  cache: no corner changes a layout); the rest 368 s (`tests/runs.test` 88
+  s, `cells/signoff.test` 57 s, every other file at most 29 s). A copy run
+  in a slower half hour took 924 s (main job 496 s). Before issue 15 (7 x 7
+  tables, tt only) the main job took 252 to 291 s and CI 375 to 664 s.
+- Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
+  about 400 s at tt (13 slews x 11 loads in each of its table decks,
+  then 144 midpoints per table and state in the independent check, about
+  half of it), where it was about 125 s on 7 x 7 tables. The table axes
+  (issue 15) cost 3.4x the NLDM points and 4x the midpoints.
 - A committed cell outside the sample is checked without characterisation
   (OpenSTA reads it, header and provenance, Yosys maps it, a spot check of
   two off-grid points per arc and edge against an independent deck):
-  `tests/samples.test` took 5 s for `cs_inv_8` and `cs_nand3_1` at tt, cold
-  (2 and 6 decks): 2.5 s per cell and corner. The budget below counts 10 s,
-  4x that, for the cells with more arcs (MUX2, tri-state, latch) until they
-  are measured.
-- The planned library, 10 cells x 3 corners committed, with a sample of one
-  cell per arc kind at each of the 3 corners (`cs_inv_1`, `cs_aoi22_1`, the
-  MUX2, the tri-state inverter and the latch: 15 cells x corners): 380 s for
-  the other tests (today's 302 s and a quarter more) + 15 x 125 s + 15 x 10 s
-  = 2,400 s, 40 min, under 45. The bound is (2,700 - 380 - 30 x 10) / (125 -
-  10) = 17 sampled cells x corners; a sample of 4 cells (12) leaves 6 min
-  more. A sequential or tri-state cell has more arcs than `cs_nand3_1`, so
-  its own cost is to be measured when it is built and this sum redone.
+  `tests/samples.test` took 20 s for the seven (`cs_inv_8` and `cs_nand3_1`
+  at tt, the three at ss and ff): about 3 s per cell and corner. The budget
+  below counts 10 s for the cells with more arcs (MUX2, tri-state, latch)
+  until they are measured.
+- The planned library, 10 cells x 3 corners committed: the sample holds one
+  cell of each arc kind at tt and `cs_inv_1` at ss and ff (every corner,
+  the cheapest cell). 430 s for the other tests + 90 s for `cs_inv_1` at
+  three corners + 400 s for `cs_aoi22_1` + 25 x 10 s outside the sample =
+  1,170 s, which leaves 1,530 s of the 45 min for the MUX2, the tri-state
+  inverter and the latch at tt: about 500 s each, 1.25x `cs_aoi22_1`. A
+  sequential or tri-state cell has more arcs, so its cost is to be measured
+  when it is built and this sum redone; the first lever is the midpoint
+  check's share (a midpoint per table interval and state).
