@@ -166,14 +166,20 @@ proc ::chargesheet::flow::corners_session {corners} {
     set s [::chargesheet::check::sta_corners $files -verilog [dict get $first files mapped] \
         -top [dict get $d top] -sdc [dict get $d sdc] \
         -build [::chargesheet::common::build flow sta_corners]]
-    set bad [expr {[dict get $s warnings] + [dict get $s errors]}]
     puts "OpenSTA, one session over [join $corners {, }]: [dict get $s warnings] warnings, [dict get $s errors] errors"
     dict for {c p} [dict get $s corners] {
-        incr bad [dict get $p unannotated]
         puts [format "  %s: worst max path %.1f ps, worst min path %.1f ps, %d arcs annotated, %d not" \
             $c [dict get $p max] [dict get $p min] [dict get $p annotated] [dict get $p unannotated]]
     }
-    return [expr {$bad ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
+    return [expr {[session_faults $s] ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
+}
+
+# session_faults s -- what fails a session of check::sta_corners: its
+# warnings and errors, and every arc left unannotated at any corner.
+proc ::chargesheet::flow::session_faults {s} {
+    set n [expr {[dict get $s warnings] + [dict get $s errors]}]
+    dict for {c p} [dict get $s corners] { incr n [dict get $p unannotated] }
+    return $n
 }
 
 # run_jobs opts -- the main jobs `run` makes of its options: a list of

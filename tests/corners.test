@@ -75,6 +75,49 @@ test corners-session {one OpenSTA session over every corner (define_corners, rea
         [expr {[dict get $per ss max] > [dict get $per tt max] && [dict get $per tt max] > [dict get $per ff max]}]
 } -result [list 0 0 [lmap c $corners { string cat 0 }] 1]
 
+test corners-session-clean {the session's faults (flow::session_faults, what fails run -all): none on the samples} -body {
+    ::chargesheet::flow::session_faults $session
+} -result 0
+
+# planted c what -- a copy of corner c's files with one fault: `name`, its
+# library named as the first corner's (OpenSTA warning 1140); `iopath`, one
+# IOPATH of its SDF taken out (an arc left unannotated).
+proc planted {c what} {
+    variable files
+    variable build
+    variable corners
+    set f [dict get $files $c]
+    set dir [file join $build planted_$what]
+    file mkdir $dir
+    switch -- $what {
+        name {
+            set lc0 [dict get [::chargesheet::kit::corners] [lindex $corners 0] liberty]
+            set lc [dict get [::chargesheet::kit::corners] $c liberty]
+            set text [string map [list "library (\"chargesheet_sky130a__$lc\")" "library (\"chargesheet_sky130a__$lc0\")"] \
+                [::chargesheet::common::read_file [dict get $f liberty]]]
+            dict set f liberty [::chargesheet::common::write_file [file join $dir [file tail [dict get $f liberty]]] $text]
+        }
+        iopath {
+            set lines [split [::chargesheet::common::read_file [dict get $f sdf]] \n]
+            set k [lsearch -regexp $lines {^\s*\(IOPATH }]
+            dict set f sdf [::chargesheet::common::write_file [file join $dir [file tail [dict get $f sdf]]] \
+                [join [lreplace $lines $k $k] \n]]
+        }
+    }
+    return $f
+}
+
+test corners-session-faults {a fault just past each limit fails the session: two corners under one library name (one warning), one arc of one corner's SDF unannotated (one arc)} -body {
+    set m [mapped [lindex $corners 0]]
+    set c [lindex $corners end]
+    lmap what {name iopath} {
+        set s [::chargesheet::check::sta_corners [dict replace $files $c [planted $c $what]] \
+            -verilog [dict get $m netlist] -top [dict get $m design top] -sdc [dict get $m design sdc] \
+            -build [file join $build session_$what]]
+        list $what [dict get $s warnings] [dict get $s corners $c unannotated] [expr {[::chargesheet::flow::session_faults $s] > 0}]
+    }
+} -result {{name 1 0 1} {iopath 0 1 1}}
+
 test corners-apart {each corner's worst paths in the session equal a session of that corner alone} -body {
     set m [mapped [lindex $corners 0]]
     lmap c $corners {
