@@ -274,6 +274,66 @@ proc ::chargesheet::cells::state_label {side} {
     return [join [lmap {p v} $side { string cat $p = $v }] " "]
 }
 
+# when_expr side -- a side state as Liberty's `when`: the minterm of every
+# side input, in the state's order ("A2&!B1&!B2"). Every side input is named,
+# so a group's `when` selects exactly the state whose tables it holds.
+proc ::chargesheet::cells::when_expr {side} {
+    if {![dict size $side]} { return -code error "when_expr: an empty side state has no condition" }
+    return [join [lmap {p v} $side { expr {$v ? $p : "!$p"} }] "&"]
+}
+
+# sdf_cond_expr side -- the same minterm as an SDF COND / Verilog specify
+# condition ("A2 & !B1 & !B2"): the `sdf_cond` of the group, the COND of
+# its SDF entry and the `if` of its specify path are this one text, so a
+# simulator that matches COND to the module path by text finds it.
+proc ::chargesheet::cells::sdf_cond_expr {side} {
+    if {![dict size $side]} { return -code error "sdf_cond_expr: an empty side state has no condition" }
+    return [join [lmap {p v} $side { expr {$v ? $p : "!$p"} }] " & "]
+}
+
+# condition_states expr pins syntax -- the assignments of pins (every 0/1
+# state, in cells::states order) under which a condition is true. syntax:
+# liberty (a `when`, read by the one Liberty function parser) or verilog (an
+# `sdf_cond` or specify condition: names, 1'b0/1'b1, !, ~, &, &&, |, ||, ==,
+# !=, parentheses). A name outside pins, or any other token, is an error
+# naming the condition.
+proc ::chargesheet::cells::condition_states {cond pins syntax} {
+    switch -- $syntax {
+        liberty {
+            set e [function_expr $cond]
+        }
+        verilog {
+            set toks [regexp -all -inline {1'[bB][01]|[A-Za-z_][A-Za-z0-9_]*|&&|\|\||==|!=|[!~&|()]|\S} $cond]
+            set e {}
+            foreach t $toks {
+                switch -regexp -- $t {
+                    {^1'[bB]([01])$} { lappend e [string index $t end] }
+                    {^[A-Za-z_]} { lappend e "\$v($t)" }
+                    {^(&&|\|\||==|!=|[!&|()])$} { lappend e $t }
+                    {^~$} { lappend e "!" }
+                    default { return -code error "condition \"$cond\": token \"$t\" is not a Verilog condition" }
+                }
+            }
+            set e [join $e " "]
+        }
+        default { return -code error "condition_states: syntax $syntax is not liberty or verilog" }
+    }
+    foreach name [regexp -all -inline {\$v\(([^)]+)\)} $e] {
+        if {[string match {$v(*} $name]} continue
+        if {$name ni $pins} { return -code error "condition \"$cond\": $name is not one of {$pins}" }
+    }
+    set out {}
+    foreach s [states $pins] {
+        array unset v
+        array set v $s
+        if {[catch {expr "($e) ? 1 : 0"} r]} {
+            return -code error "condition \"$cond\": $r"
+        }
+        if {$r} { lappend out $s }
+    }
+    return $out
+}
+
 # self_driver cell edge -- how the cell's own output drives a pin edge: its
 # first arc in its first sensitising state. Result: dict {from to side sense
 # in_edge}, in_edge being the edge at the driving cell's input.

@@ -4,12 +4,15 @@
 # state. The same transients give the input's charge over the receiver
 # windows that the written char_config states.
 #
-#   arc_points  the four NLDM tables and the four receiver tables,
-#               bilinearly interpolated, against the worst state at each
-#               midpoint (classes delay and cap; a best-state table written
-#               for the worst fails); timing_sense from the observed edges
-#               in every state (count, sense_disagreements: a unate arc
-#               seen both ways, a non_unate arc whose states show one sense)
+#   arc_points  the four NLDM tables and the four receiver tables of the
+#               default group, bilinearly interpolated, against the worst
+#               state at each midpoint (classes delay and cap; a best-state
+#               table written for the worst fails); each `when` group's
+#               against the state its `when` names (a swapped `when` fails),
+#               its `sdf_cond` against its `when`; timing_sense from the
+#               observed edges in every state (count, sense_disagreements: a
+#               unate arc seen both ways, a non_unate arc whose states show
+#               one sense), a when group's in its own state
 #   max_cap     the worse output transition at max_capacitance and the
 #               slowest input, every state, vs the kit's max transition
 
@@ -204,9 +207,9 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
             }
         }
         set res [::chargesheet::pool::run $jobs]
-        # The worst state at each point, per table: dict table -> i,j -> value.
+        # Each state's value at each point, per table: dict k -> table -> i,j -> value.
         set sim [dict create]
-        set seen {}
+        set seen [dict create]
         dict for {name se} $meta {
             lassign $se state e
             for {set p 0} {$p < [llength $grid]} {incr p} {
@@ -214,48 +217,118 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
                 set i [lsearch -exact -real $slews $s]; set j [lsearch -exact -real $loads $l]
                 set r [point_measures $res $name $p]
                 lassign [observed $kit $r] oe tr
-                lappend seen [list $state $e $oe]
+                dict lappend seen $state [list $state $e $oe]
                 set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
                 if {$receiver} {
                     lassign [window_caps $kit $config $e $r] c1 c2
                     lappend vals receiver_capacitance1_$e $c1 receiver_capacitance2_$e $c2
                 }
-                foreach {table v} $vals {
-                    if {![dict exists $sim $table "$i,$j"] || $v > [dict get $sim $table "$i,$j"]} {
-                        dict set sim $table "$i,$j" $v
+                foreach {table v} $vals { dict set sim $state $table "$i,$j" $v }
+            }
+        }
+        set nstates [llength [dict get $arc switching]]
+        # The default group against the worst state at each point.
+        set worst [dict create]
+        dict for {k tables} $sim {
+            dict for {table byp} $tables {
+                dict for {ij v} $byp {
+                    if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
+                        dict set worst $table $ij $v
                     }
                 }
             }
         }
-        set nstates [llength [dict get $arc switching]]
-        dict for {table byp} $sim {
-            if {![dict exists $warc $table]} {
-                return -code error "cell $cname arc $from -> $to: no $table written for an observed output"
-            }
-            set class [expr {[string match receiver_* $table] ? "cap" : "delay"}]
-            set worst {}
-            dict for {ij v} $byp {
-                lassign [split $ij ,] i j
-                set s [lindex $slews $i]; set l [lindex $loads $j]
-                set lib [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
-                    [dict get $warc $table] $s $l]
-                set c [compare $lib $v [limit $class]]
-                lappend points [dict create arc "$from->$to" table $table slew $s load $l \
-                    lib $lib sim $v err [dict get $c err] pass [dict get $c pass]]
-                # Keep the point with the largest error relative to its bound.
-                set score [expr {abs([dict get $c err]) / [dict get $c bound]}]
-                if {$worst eq "" || $score > [dict get $worst score]} {
-                    set worst [dict create score $score lib $lib sim $v s $s l $l]
-                }
-            }
-            set unit [expr {$class eq "cap" ? 1e15 : 1e12}]
-            lappend gates [gate "$cname $from->$to $table: bilinear table vs independent deck (worst of [dict size $byp] midpoints, worst of $nstates states each)" $class \
-                [dict get $worst lib] [dict get $worst sim] \
-                [format "worst at slew %.4g ns, load %.4g fF" [expr {[dict get $worst s] * 1e9}] [expr {[dict get $worst l] * 1e15}]]]
-        }
+        set g [table_gates $cname $warc $worst $slews $loads \
+            "bilinear table vs independent deck (worst of %d midpoints, worst of $nstates states each)"]
+        lappend gates {*}[dict get $g gates]
+        lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to" }]
         set ws [dict get $warc timing_sense]
         lappend gates [count_gate "$cname $from->$to timing_sense $ws: observed edges that disagree ($nstates states)" \
-            [sense_disagreements $ws $seen] 0]
+            [sense_disagreements $ws [concat {*}[dict values $seen]]] 0]
+        # Each when group against the state its `when` names.
+        if {[dict exists $warc when_groups]} {
+            set r [when_group_gates $cname $arc $warc $sim $seen $slews $loads]
+            lappend gates {*}[dict get $r gates]
+            lappend points {*}[dict get $r points]
+        }
+    }
+    return [dict create gates $gates points $points]
+}
+
+# table_gates cname warc sim slews loads label -- a gate per written
+# table of a timing group (warc: its tables and axes) against simulated
+# values (sim: table -> "i,j" -> value at midpoint slews(i), loads(j)),
+# bilinearly interpolated, each gate on its worst point; label: the gate's
+# text after the table's name, %d taking the number of midpoints.
+# Result: dict {gates {...} points {{table slew load lib sim err pass} ...}}.
+proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
+    set what "$cname [dict get $warc from]->[dict get $warc to]"
+    if {[dict exists $warc when]} { append what " when [dict get $warc when]" }
+    set gates {}
+    set points {}
+    dict for {table byp} $sim {
+        if {![dict exists $warc $table]} {
+            return -code error "$what: no $table written for an observed output"
+        }
+        set class [expr {[string match receiver_* $table] ? "cap" : "delay"}]
+        set worst {}
+        dict for {ij v} $byp {
+            lassign [split $ij ,] i j
+            set s [lindex $slews $i]; set l [lindex $loads $j]
+            set lib [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
+                [dict get $warc $table] $s $l]
+            set c [compare $lib $v [limit $class]]
+            lappend points [dict create table $table slew $s load $l \
+                lib $lib sim $v err [dict get $c err] pass [dict get $c pass]]
+            # Keep the point with the largest error relative to its bound.
+            set score [expr {abs([dict get $c err]) / [dict get $c bound]}]
+            if {$worst eq "" || $score > [dict get $worst score]} {
+                set worst [dict create score $score lib $lib sim $v s $s l $l]
+            }
+        }
+        lappend gates [gate "$what $table: [format $label [dict size $byp]]" $class \
+            [dict get $worst lib] [dict get $worst sim] \
+            [format "worst at slew %.4g ns, load %.4g fF" [expr {[dict get $worst s] * 1e9}] [expr {[dict get $worst l] * 1e15}]]]
+    }
+    return [dict create gates $gates points $points]
+}
+
+# when_group_gates cname arc warc sim seen slews loads -- the written when
+# groups of an arc, each against the simulation of the state its `when`
+# names (read from the written text, not from the group's order): the
+# `when` must name exactly one state of the side inputs and that state must
+# sensitise the arc (count gate); the group's `sdf_cond` must be true in
+# exactly the states its `when` is (count gate: states where they differ);
+# its tables against that state's values at every midpoint (table_gates);
+# its timing_sense against that state's observed edges. sim and seen are
+# arc_points' per state index (the arc's switching order).
+proc ::chargesheet::check::when_group_gates {cname arc warc sim seen slews loads} {
+    set from [dict get $arc from]; set to [dict get $arc to]
+    set sides [lmap st [dict get $arc switching] { dict get $st side }]
+    set pins [dict keys [lindex $sides 0]]
+    set gates {}
+    set points {}
+    foreach g [dict get $warc when_groups] {
+        set w [dict get $g when]
+        set what "$cname $from->$to when $w"
+        set named [::chargesheet::cells::condition_states $w $pins liberty]
+        set k [expr {[llength $named] == 1 ? [lsearch -exact $sides [lindex $named 0]] + 1 : 0}]
+        lappend gates [count_gate "$what: names one sensitising state of {$pins}" [expr {$k > 0}] 1 \
+            "the when is true in [llength $named] states[expr {$k ? "" : ", none a sensitising one alone"}]"]
+        set sc [::chargesheet::cells::condition_states [dict get $g sdf_cond] $pins verilog]
+        set differ [llength [lmap s [::chargesheet::cells::states $pins] {
+            expr {(($s in $named) != ($s in $sc)) ? $s : [continue]}
+        }]]
+        lappend gates [count_gate "$what: states where sdf_cond \"[dict get $g sdf_cond]\" and when differ" $differ 0]
+        if {!$k} continue
+        set gd [dict merge [dict filter $warc key from to slews loads] $g]
+        set r [table_gates $cname $gd [dict get $sim $k] $slews $loads \
+            "bilinear table vs independent deck of the state the when names (worst of %d midpoints)"]
+        lappend gates {*}[dict get $r gates]
+        lappend points {*}[lmap pt [dict get $r points] { dict set pt arc "$from->$to"; dict set pt when $w }]
+        set ws [dict get $g timing_sense]
+        lappend gates [count_gate "$what timing_sense $ws: observed edges that disagree" \
+            [sense_disagreements $ws [dict get $seen $k]] 0]
     }
     return [dict create gates $gates points $points]
 }

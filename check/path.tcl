@@ -213,9 +213,9 @@ proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
 #     later than OpenSTA by more than the class (the slowest is not).
 #   min: OpenSTA's min arrival (pin capacitance ranges at their minimum)
 #     against the fastest side state, within the path class, both sides
-#     (gate `path`). The tables are the worst state (best-state tables for
-#     early analysis are not written), so a min path through a cell whose
-#     side states differ much fails: UNMET.md lists those.
+#     (gate `path`). An arc with several side states has a `when` group
+#     per state: min analysis takes the fastest group, max the slowest (the
+#     default group, the worst state, for tools that ignore conditions).
 # Result: dict {gates {GATE ...} paths {PATH ...} summary {max SUM min SUM}
 #   circuit PATH sta_log TEXT}
 #   PATH = {from IN from_edge E to OUT to_edge E analysis max|min sta s
@@ -411,7 +411,9 @@ proc ::chargesheet::check::stage_delays {d in points arrivals} {
 # path it is on) with OpenSTA's delay against the simulated one.
 # Result: dict {paths N mean_err REL worst_err REL worst NAME
 # mean_err_per_stage REL mean_err_s_per_stage s stages {"CELL EDGE" {n N
-# mean_err REL min_err REL max_err REL mean_err_s s}}}; empty figures ("")
+# mean_err REL min_err REL max_err REL mean_err_s s mean_sta s mean_sim s}}}
+# (mean_sta, mean_sim: OpenSTA's stage delay and the simulated one in the
+# analysis's reference state, max the slowest, min the fastest); empty figures ("")
 # when there is no path.
 proc ::chargesheet::check::path_summary {paths analysis} {
     set errs {}
@@ -440,7 +442,7 @@ proc ::chargesheet::check::path_summary {paths analysis} {
             if {[dict get $st sim] eq "" || [dict get $st sim] <= 0} continue
             dict lappend by "[dict get $st cell] [dict get $st edge]" \
                 [list [expr {([dict get $st sta] - [dict get $st sim]) / [dict get $st sim]}] \
-                    [expr {[dict get $st sta] - [dict get $st sim]}]]
+                    [expr {[dict get $st sta] - [dict get $st sim]}] [dict get $st sta] [dict get $st sim]]
         }
     }
     set stages [dict create]
@@ -448,7 +450,9 @@ proc ::chargesheet::check::path_summary {paths analysis} {
         set rel [lmap x [dict get $by $k] { lindex $x 0 }]
         dict set stages $k [dict create n [llength $rel] mean_err [{*}$mean $rel] \
             min_err [tcl::mathfunc::min {*}$rel] max_err [tcl::mathfunc::max {*}$rel] \
-            mean_err_s [{*}$mean [lmap x [dict get $by $k] { lindex $x 1 }]]]
+            mean_err_s [{*}$mean [lmap x [dict get $by $k] { lindex $x 1 }]] \
+            mean_sta [{*}$mean [lmap x [dict get $by $k] { lindex $x 2 }]] \
+            mean_sim [{*}$mean [lmap x [dict get $by $k] { lindex $x 3 }]]]
     }
     return [dict create paths [llength $errs] mean_err [{*}$mean $errs] worst_err $worst worst $wname \
         mean_err_per_stage [{*}$mean $eps] mean_err_s_per_stage [{*}$mean $epss] stages $stages]

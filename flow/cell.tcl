@@ -95,9 +95,14 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     foreach arc $cellarcs {
         set from [dict get $arc from]
         set to [dict get $arc to]
-        lappend arcs [dict merge [dict create from $from to $to \
+        set t [dict get $tables [list $from $to]]
+        set warc [dict merge [dict create from $from to $to \
             timing_sense [dict get $arc timing_sense] timing_type [dict get $arc timing_type]] \
-            [dict remove [dict get $tables [list $from $to]] states]]
+            [dict remove $t states]]
+        if {[dict size [dict get $t states]] > 1} {
+            dict set warc when_groups [when_groups [dict get $t states]]
+        }
+        lappend arcs $warc
     }
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
     set rpins [dict keys $receiver]
@@ -116,6 +121,24 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     set char [dict create name $name area $area pins $pins \
         port_order [dict get $cell port_order] arcs $arcs]
     return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables]
+}
+
+# when_groups states -- the state-dependent timing groups of an arc with
+# more than one sensitising side state, in the arc's state order: per
+# state {when sdf_cond timing_sense TABLE ROWS ...}, its tables (NLDM and
+# receiver) from that state's own transients (measure::nldm's `states`).
+# The arc's own (default) group keeps the largest over the states.
+proc ::chargesheet::flow::when_groups {states} {
+    set out {}
+    dict for {label st} $states {
+        set side [dict get $st side]
+        lappend out [dict merge [dict create \
+            when [::chargesheet::cells::when_expr $side] \
+            sdf_cond [::chargesheet::cells::sdf_cond_expr $side] \
+            timing_sense [dict get $st sense]_unate] \
+            [dict remove $st side sense]]
+    }
+    return $out
 }
 
 # cell_run kit name dir -- sign-off of one cell in dir, then, unless it was

@@ -133,10 +133,10 @@ proc ::chargesheet::flow::design_lines {result} {
         it said: $said." ""
     lappend L "### Whole paths: OpenSTA vs ngspice on the extracted cells" ""
     lappend L "Every state of the inputs that reach the moving input's cone is simulated. Max analysis is gated" \
-        "within 10 % of the slowest state (so no state is later than OpenSTA by more); min analysis, which reads" \
-        "the same worst-state tables with each pin's capacitance range at its minimum, within 10 % of the fastest" \
-        "state, both sides (UNMET.md lists the paths it misses). Error = (STA - ngspice) / ngspice: negative is" \
-        "OpenSTA early (fast); for min, against the fastest state." ""
+        "within 10 % of the slowest state (so no state is later than OpenSTA by more); min analysis, which takes" \
+        "each arc's fastest \`when\` group and each pin's capacitance range at its minimum, within 10 % of the" \
+        "fastest state, both sides (UNMET.md lists the paths it misses). Error = (STA - ngspice) / ngspice:" \
+        "negative is OpenSTA early (fast); for min, against the fastest state." ""
     foreach an {max min} {
         if {![dict exists $result path_summary $an]} continue
         set sm [dict get $result path_summary $an]
@@ -146,12 +146,22 @@ proc ::chargesheet::flow::design_lines {result} {
             [dict get $sm paths] [expr {100 * [dict get $sm mean_err_per_stage]}] [expr {1e12 * [dict get $sm mean_err_s_per_stage]}]] ""
     }
     if {[dict exists $result path_summary max stages]} {
-        lappend L "Per cell and output edge (max analysis; each stage once per path it is on): OpenSTA's stage delay vs the simulated one." ""
-        lappend L "| cell, output edge | stages | mean error | min | max | mean error (ps) |" "|---|---|---|---|---|---|"
+        lappend L "Per cell and output edge (each stage once per path it is on): OpenSTA's stage delay beside the" \
+            "simulated one, min analysis against the path's fastest state, max against its slowest (means over" \
+            "the stages, with the range of the stage errors)." ""
+        lappend L "| cell, output edge | stages | min: OpenSTA | fastest state | error (range) | max: OpenSTA | slowest state | error (range) |" \
+            "|---|---|---|---|---|---|---|---|"
         dict for {k st} [dict get $result path_summary max stages] {
-            lappend L [format "| %s | %d | %+.2f %% | %+.2f %% | %+.2f %% | %+.2f |" $k [dict get $st n] \
-                [expr {100 * [dict get $st mean_err]}] [expr {100 * [dict get $st min_err]}] \
-                [expr {100 * [dict get $st max_err]}] [expr {1e12 * [dict get $st mean_err_s]}]]
+            set row [list $k [dict get $st n]]
+            foreach an {min max} {
+                if {![dict exists $result path_summary $an stages $k]} { lappend row - - -; continue }
+                set s [dict get $result path_summary $an stages $k]
+                lappend row [format "%.2f ps" [expr {1e12 * [dict get $s mean_sta]}]] \
+                    [format "%.2f ps" [expr {1e12 * [dict get $s mean_sim]}]] \
+                    [format "%+.2f %% (%+.2f to %+.2f %%)" [expr {100 * [dict get $s mean_err]}] \
+                        [expr {100 * [dict get $s min_err]}] [expr {100 * [dict get $s max_err]}]]
+            }
+            lappend L "| [join $row { | }] |"
         }
         lappend L ""
     }

@@ -21,6 +21,7 @@ namespace eval ::chargesheet::flow {
         range             {capacitance_range}
         max_capacitance   {max_capacitance:}
         timing_sense      {timing_sense}
+        "when groups"     {when \S+: (names one|states where sdf_cond)}
         "per-cell = merged" {^Liberty \S+ equals its cell in }
         "deck setup"      {^deck setup:}
         tools             {^(OpenSTA|Yosys|Icarus) }
@@ -204,6 +205,45 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
     return "max_capacitance, with the input at the kit's max transition: [join $parts {; }]."
 }
 
+# state_spread_lines char -- what an arc's default group (the worst side
+# state) hides: per arc with when groups and delay table, the state that
+# is fastest at the table's centre, the default's value there beside it,
+# and the largest shortfall (default - state) / default of any state at any
+# point of the table. Empty when no arc has when groups.
+proc ::chargesheet::flow::state_spread_lines {char} {
+    set rows {}
+    foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] {
+        if {![dict exists $a when_groups]} continue
+        foreach kind {cell_rise cell_fall} {
+            set t [dict get $a $kind]
+            set i [expr {[llength $t] / 2}]; set j [expr {[llength [lindex $t 0]] / 2}]
+            set dc [lindex $t $i $j]
+            set fast ""
+            set worst 0.0
+            foreach g [dict get $a when_groups] {
+                set gt [dict get $g $kind]
+                set v [lindex $gt $i $j]
+                if {$fast eq "" || $v < [lindex $fast 1]} { set fast [list [dict get $g when] $v] }
+                foreach rd $t rg $gt {
+                    foreach d $rd x $rg {
+                        if {$d > 0} { set worst [expr {max($worst, ($d - $x) / $d)}] }
+                    }
+                }
+            }
+            lappend rows [format "| %s->%s | %s | %d | %s | %.2f ps | %.2f ps | %.1f %% | %.1f %% |" \
+                [dict get $a from] [dict get $a to] $kind [llength [dict get $a when_groups]] [lindex $fast 0] \
+                [expr {$dc * 1e12}] [expr {[lindex $fast 1] * 1e12}] \
+                [expr {100 * ($dc - [lindex $fast 1]) / $dc}] [expr {100 * $worst}]]
+        }
+    }
+    if {![llength $rows]} { return {} }
+    return [list "State-dependent arcs: one \`when\` group per sensitising side state beside the default group" \
+        "(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the" \
+        "default, and the largest shortfall of any state at any point: what min analysis would lose without them." "" \
+        "| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |" \
+        "|---|---|---|---|---|---|---|---|" {*}$rows ""]
+}
+
 # summary result ?-unmet LIST? -- the Markdown text of reports/summary_<LC>.md
 # from a corner's merged result (load). -unmet: the patterns of
 # check::unmet (default: UNMET.md's).
@@ -246,6 +286,7 @@ proc ::chargesheet::flow::summary {result args} {
         } else {
             set m [maxcap_line [dict get $result kit] $name $char]
             if {$m ne ""} { lappend L $m "" }
+            lappend L {*}[state_spread_lines $char]
         }
         if {[llength [dict get $own $name]]} {
             lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""

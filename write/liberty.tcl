@@ -82,8 +82,10 @@ namespace eval ::chargesheet::write {
         receiver_capacitance1_fall cap
         receiver_capacitance2_fall cap
     }
-    # Arc keys besides the tables.
-    variable arc_keys {from to timing_sense timing_type slews loads}
+    # Arc keys besides the tables; a when group's keys besides its tables
+    # (it shares the arc's pins, timing_type and axes).
+    variable arc_keys {from to timing_sense timing_type slews loads when_groups}
+    variable when_keys {when sdf_cond timing_sense}
     variable cell_keys {name area pins port_order arcs}
 }
 

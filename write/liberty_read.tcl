@@ -150,14 +150,51 @@ proc ::chargesheet::write::read_cell {c templates scale} {
             dict set pd receiver_capacitance [read_receiver [lindex $rg 0] $what $templates $scale]
         }
         dict set pins $pin $pd
-        foreach t [groups $pbody timing] {
-            lappend arcs [read_timing $t $pin "cell $name pin $pin" $templates $scale]
-        }
+        set timings [lmap t [groups $pbody timing] {
+            read_timing $t $pin "cell $name pin $pin" $templates $scale
+        }]
+        lappend arcs {*}[fold_when_groups $timings "cell $name pin $pin"]
     }
     dict set cell pins $pins
     dict set cell port_order $order
     dict set cell arcs $arcs
     return $cell
+}
+
+# fold_when_groups timings what -- the timing groups of one pin as the
+# writer's arcs: a group with `when` goes into the `when_groups` of the
+# group without `when` of the same related pin and timing_type (in file
+# order), keeping when, sdf_cond, timing_sense and its tables; its axes must
+# be the default group's. A conditional group without a default group is
+# an error naming the arc.
+proc ::chargesheet::write::fold_when_groups {timings what} {
+    variable when_keys
+    variable table_kinds
+    set arcs {}
+    foreach a $timings {
+        if {![dict exists $a when]} { lappend arcs $a }
+    }
+    foreach a $timings {
+        if {![dict exists $a when]} continue
+        set w "read_liberty $what timing from [dict get $a from] when \"[dict get $a when]\""
+        set k [lsearch -exact [lmap d $arcs {
+            expr {[dict get $d from] eq [dict get $a from]
+                && [dict get $d timing_type] eq [dict get $a timing_type]}
+        }] 1]
+        if {$k < 0} { return -code error "$w: no timing group without `when` for this arc" }
+        set d [lindex $arcs $k]
+        foreach ax {slews loads} {
+            if {[dict exists $a $ax] && (![dict exists $d $ax] || [dict get $d $ax] ne [dict get $a $ax])} {
+                return -code error "$w: other $ax than the default group's"
+            }
+        }
+        set g [dict filter $a script {key v} {
+            expr {$key in $when_keys || [dict exists $table_kinds $key]}
+        }]
+        dict lappend d when_groups $g
+        lset arcs $k $d
+    }
+    return $arcs
 }
 
 # read_receiver group what templates scale -- a pin-level receiver_capacitance
@@ -336,8 +373,30 @@ proc ::chargesheet::write::diff_cells {want got args} {
         }
         if {$match eq ""} { lappend out "$what: missing"; continue }
         dict for {k v} $arc {
-            lappend out {*}[diff_value "$what $k" $v $match $k $tol]
+            if {$k eq "when_groups"} {
+                lappend out {*}[diff_when_groups $what $v $match $tol]
+            } else {
+                lappend out {*}[diff_value "$what $k" $v $match $k $tol]
+            }
         }
+    }
+    return $out
+}
+
+# diff_when_groups what want got tol -- messages for an arc's when groups,
+# matched by their `when`, each key as diff_value compares it.
+proc ::chargesheet::write::diff_when_groups {what want got tol} {
+    set out {}
+    set have [expr {[dict exists $got when_groups] ? [dict get $got when_groups] : {}}]
+    if {[llength $have] != [llength $want]} {
+        lappend out "$what when_groups: [llength $want] groups, got [llength $have]"
+    }
+    foreach g $want {
+        set w "$what when \"[dict get $g when]\""
+        set m [lsearch -inline -exact -index 1 [lmap h $have { list when [dict get $h when] $h }] [dict get $g when]]
+        if {$m eq ""} { lappend out "$w: missing"; continue }
+        set m [lindex $m 2]
+        dict for {k v} $g { lappend out {*}[diff_value "$w $k" $v $m $k $tol] }
     }
     return $out
 }

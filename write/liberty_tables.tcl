@@ -172,24 +172,57 @@ proc ::chargesheet::write::receiver_text {what r units templates} {
     return $out
 }
 
-# timing_text what arc units templates -- one timing group: the arc's
-# attributes, then its tables in table_kinds order (delay tables, then the
-# CCS receiver tables), each a scalar or rows by slew, columns by load.
+# timing_text what arc units templates -- the arc's timing groups: its own
+# (default) group, then, where the arc has `when_groups`, one group per
+# side state with its `when` and `sdf_cond` (Liberty: a group without `when`
+# is what a tool that ignores conditions uses; OpenSTA takes the slowest
+# condition for max, the fastest for min).
 proc ::chargesheet::write::timing_text {what arc units templates} {
     variable table_kinds
     variable arc_keys
+    variable when_keys
     set what "$what arc [dict get $arc from]->[dict get $arc to]"
     foreach k [dict keys $arc] {
         if {$k ni $arc_keys && ![dict exists $table_kinds $k]} {
             return -code error "$what: no Liberty rule for key $k"
         }
     }
+    set groups {}
+    if {[dict exists $arc when_groups]} { set groups [dict get $arc when_groups] }
+    set out [timing_group_text $what [dict remove $arc when_groups] $units $templates]
+    set shared [dict filter $arc script {k v} { expr {$k in {from to timing_type slews loads}} }]
+    set seen {}
+    foreach g $groups {
+        foreach k [dict keys $g] {
+            if {$k ni $when_keys && ![dict exists $table_kinds $k]} {
+                return -code error "$what: no Liberty rule for key $k in a when group"
+            }
+        }
+        ::chargesheet::common::require_keys "$what when group" $g {when sdf_cond}
+        if {[dict get $g when] in $seen} {
+            return -code error "$what: when \"[dict get $g when]\" given twice"
+        }
+        lappend seen [dict get $g when]
+        append out [timing_group_text "$what when [dict get $g when]" [dict merge $shared $g] $units $templates]
+    }
+    return $out
+}
+
+# timing_group_text what arc units templates -- one timing group: the
+# arc's attributes, then its tables in table_kinds order (delay tables,
+# then the CCS receiver tables), each a scalar or rows by slew, columns by
+# load.
+proc ::chargesheet::write::timing_group_text {what arc units templates} {
+    variable table_kinds
     set out "            timing () \{\n"
     append out "                related_pin : \"[dict get $arc from]\";\n"
     if {[dict exists $arc timing_sense]} {
         append out "                timing_sense : [dict get $arc timing_sense];\n"
     }
     append out "                timing_type : [dict get $arc timing_type];\n"
+    foreach k {when sdf_cond} {
+        if {[dict exists $arc $k]} { append out "                $k : \"[dict get $arc $k]\";\n" }
+    }
     set tmpl ""
     if {[dict exists $arc slews]} {
         set key [axes_key $arc $units]

@@ -2,7 +2,8 @@
 #
 # One module per cell: the Liberty function as a continuous assignment and a
 # specify block with one module path per arc, so that an SDF IOPATH
-# annotates it. The specify values are the tables read at a nominal point
+# annotates it; an arc with when groups has a state-dependent path per
+# group (`if (SDF_COND)`) and an `ifnone` path with the default group. The specify values are the tables read at a nominal point
 # (see ::chargesheet::write::verilog); SDF replaces them.
 
 package require Tcl 8.6
@@ -74,19 +75,33 @@ proc ::chargesheet::write::model_text {cell opts} {
             return -code error "verilog: cell $name arc $from->$to:\
                 timing_type [dict get $arc timing_type] not supported yet"
         }
-        set v {}
-        foreach kind {cell_rise cell_fall} {
-            set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
-            set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
-            set d [table_at $arc $kind $slew $load]
-            lappend v [format %.6f [expr {$d / 1e-9}]]
+        set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
+        set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
+        # A state-dependent path per when group, its condition the group's
+        # sdf_cond (the text an SDF COND names); ifnone keeps the default
+        # group for any other state.
+        set head ""
+        if {[dict exists $arc when_groups]} {
+            foreach g [dict get $arc when_groups] {
+                set ga [dict merge [dict filter $arc key slews loads] $g]
+                append spec "        if ([dict get $g sdf_cond]) ($from => $to) = ([specify_delays $ga $slew $load]);\n"
+            }
+            set head "ifnone "
         }
-        append spec "        ($from => $to) = ([join $v {, }]);\n"
+        append spec "        ${head}($from => $to) = ([specify_delays $arc $slew $load]);\n"
     }
     set out "`celldefine\nmodule $name ([join $ports {, }]);\n$decl$body"
     if {$spec ne ""} { append out "    specify\n$spec    endspecify\n" }
     append out "endmodule\n`endcelldefine\n"
     return $out
+}
+
+# specify_delays arc slew load -- "RISE, FALL": cell_rise and cell_fall of
+# a timing group at (slew, load), in ns to the femtosecond.
+proc ::chargesheet::write::specify_delays {arc slew load} {
+    return [join [lmap kind {cell_rise cell_fall} {
+        format %.6f [expr {[table_at $arc $kind $slew $load] / 1e-9}]
+    }] {, }]
 }
 
 # verilog_expr func -- a Liberty function as a Verilog expression, through
