@@ -36,6 +36,30 @@ test cells-1.2 {arcs: every input to Y, negative unate; sensitising and holding 
     }
 } -result {{{A negative_unate {{B=1 C=1}} 3} {B negative_unate {{A=1 C=1}} 3} {C negative_unate {{A=1 B=1}} 3}} {{A1 negative_unate {{A2=1 B1=0 B2=0} {A2=1 B1=0 B2=1} {A2=1 B1=1 B2=0}} 5} {A2 negative_unate {{A1=1 B1=0 B2=0} {A1=1 B1=0 B2=1} {A1=1 B1=1 B2=0}} 5} {B1 negative_unate {{A1=0 A2=0 B2=1} {A1=0 A2=1 B2=1} {A1=1 A2=0 B2=1}} 5} {B2 negative_unate {{A1=0 A2=0 B1=1} {A1=0 A2=1 B1=1} {A1=1 A2=0 B1=1}} 5}}}
 
+test cells-1.3 {a side state as a when and an sdf_cond: every side input named, each selecting that state alone} -body {
+    set side {A2 1 B1 0 B2 1}
+    set w [::chargesheet::cells::when_expr $side]
+    set c [::chargesheet::cells::sdf_cond_expr $side]
+    list $w $c [::chargesheet::cells::condition_states $w {A2 B1 B2} liberty] \
+        [::chargesheet::cells::condition_states $c {A2 B1 B2} verilog]
+} -result {A2&!B1&B2 {A2 & !B1 & B2} {{A2 1 B1 0 B2 1}} {{A2 1 B1 0 B2 1}}}
+
+test cells-1.4 {condition_states reads the SDF/Verilog forms: ==, 1'b0/1'b1, ~, &&, ||} -body {
+    list [::chargesheet::cells::condition_states "A == 1'b1 && B == 1'b0" {A B} verilog] \
+        [::chargesheet::cells::condition_states "~A || B" {A B} verilog] \
+        [::chargesheet::cells::condition_states "A' B + !A" {A B} liberty]
+} -result {{{A 1 B 0}} {{A 0 B 0} {A 0 B 1} {A 1 B 1}} {{A 0 B 0} {A 0 B 1}}}
+
+test cells-1.5 {condition_states: a pin outside the side inputs, a foreign token, an empty state; each an error naming it} -body {
+    set out {}
+    foreach {c syn} {"A & D" verilog "A # B" verilog "A&D" liberty} {
+        catch {::chargesheet::cells::condition_states $c {A B} $syn} m
+        lappend out $m
+    }
+    catch {::chargesheet::cells::when_expr {}} m
+    lappend out $m
+} -result {{condition "A & D": D is not one of {A B}} {condition "A # B": token "#" is not a Verilog condition} {condition "A&D": D is not one of {A B}} {when_expr: an empty side state has no condition}}
+
 test cells-2.1 {the LVS reference is derived from the devices: ports in port_order, one line per finger} -body {
     set text [::chargesheet::cells::reference_netlist [::chargesheet::cells::describe cs_inv_8]]
     list [regexp -line -inline {^\.subckt.*$} $text] \

@@ -165,6 +165,15 @@ test summary-publish-2 {publish's reports at two corners stand side by side: a s
         [regexp {\(miller_tcell_1__tt} $ss] [regexp {`build/flow/ss/report.md`} $ss]
 } -result {6 {miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
 
+test summary-when-1 {what the default group hid: per arc with when groups, the fastest state at the table's centre and the largest shortfall over the table (a regression of our own output on a hand-made cell)} -body {
+    set c [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
+    lrange [::chargesheet::flow::state_spread_lines $c] 6 end
+} -result {{| A->Y | cell_rise | 3 | B&C | 100.00 ps | 70.00 ps | 30.0 % | 30.0 % |} {| A->Y | cell_fall | 3 | B&C | 80.00 ps | 56.00 ps | 30.0 % | 30.0 % |} {}}
+
+test summary-when-2 {no when groups, no lines} -body {
+    ::chargesheet::flow::state_spread_lines [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+} -result {}
+
 file delete -force $build
 }
 cleanupTests

@@ -134,4 +134,71 @@ test when-fault-sdf-cond {an sdf_cond that disagrees with its when: caught on va
     list [caught $gates "*when [dict get [lindex $gs 0] when]: states where sdf_cond*"] [dict get $g got]
 } -result {value 2}
 
+# ---- OpenSTA: min takes the fastest group, max the slowest
+
+set sdir [::chargesheet::common::build tests when sta]
+file mkdir $sdir
+set one_v [::chargesheet::common::write_file [file join $sdir one.v] {module one (a1, a2, b1, b2, y);
+    input a1, a2, b1, b2;
+    output y;
+    cs_aoi22_1 u1 (.A1(a1), .A2(a2), .B1(b1), .B2(b2), .Y(y));
+endmodule
+}]
+
+# sta_one slew load -- OpenSTA on one cs_aoi22_1 (input transition slew,
+# load on y, both at table points): per analysis and edge of y, the A1 ->
+# Y arrival (ps) and report_dcalc's delays of every A1 -> Y timing group.
+proc sta_one {slew load} {
+    global kit libtext sdir one_v
+    set u [dict get $kit units]
+    set lib [::chargesheet::common::write_file [file join $sdir lib.lib] $libtext]
+    set s "read_liberty [list $lib]\nread_verilog [list $one_v]\nlink_design one\n"
+    append s "set_input_transition [expr {$slew / [dict get $u time]}] \[all_inputs\]\n"
+    append s "set_load [expr {$load / [dict get $u cap]}] \[get_ports y\]\n"
+    append s "set_cmd_units -time ps\n"
+    foreach an {min max} {
+        foreach {ie oe} {fall rise rise fall} {
+            append s "set p \[find_timing_paths -unconstrained -path_delay $an -${ie}_from \[get_ports a1\] -${oe}_to \[get_ports y\]\]\n"
+            append s "set pts \[get_property \[lindex \$p 0\] points\]\n"
+            append s "puts \"ARR $an $oe \[expr {\[get_property \[lindex \$pts end\] arrival\] - \[get_property \[lindex \$pts 0\] arrival\]}\]\"\n"
+        }
+        append s "puts \"DCALC $an\"\nreport_dcalc -from u1/A1 -to u1/Y -$an -digits 6\n"
+    }
+    set r [::chargesheet::write::run_sta "when sta" $s -build $sdir]
+    set out [dict create warnings [dict get $r warnings] errors [dict get $r errors]]
+    set an ""
+    set edge ""
+    foreach line [split [dict get $r log] \n] {
+        if {[regexp {^ARR (\S+) (\S+) (\S+)} $line -> a e v]} { dict set out arrival $a $e $v }
+        if {[regexp {^DCALC (\S+)} $line -> an]} continue
+        if {[regexp {^A1 (\S) -> Y (\S)} $line -> i o]} { set edge [expr {$o eq "^" ? "rise" : "fall"}] }
+        if {[regexp {^Delay = (\S+)} $line -> v]} { dict lappend out "dcalc $an $edge" [expr {$v * [dict get $u time] * 1e12}] }
+    }
+    return $out
+}
+
+test when-sta-min-max {OpenSTA on a cs_aoi22_1 arc: report_dcalc lists every group; min analysis takes the fastest state's table, max the slowest (the default), both edges (validation against the written tables)} -body {
+    set arc [arc_of $good A1]
+    set i [expr {[llength [dict get $arc slews]] / 2}]
+    set j [expr {[llength [dict get $arc loads]] / 2}]
+    set r [sta_one [lindex [dict get $arc slews] $i] [lindex [dict get $arc loads] $j]]
+    set out [list [dict get $r warnings] [dict get $r errors]]
+    foreach oe {rise fall} {
+        set gv [lmap g [dict get $arc when_groups] { expr {[lindex [dict get $g cell_$oe] $i $j] * 1e12} }]
+        set dv [expr {[lindex [dict get $arc cell_$oe] $i $j] * 1e12}]
+        set want [lsort -real [concat $gv $dv]]
+        foreach an {min max} {
+            # report_dcalc: every group's value, to 1 fs.
+            set got [lsort -real [dict get $r "dcalc $an $oe"]]
+            lappend out [expr {[llength $got] == [llength $want]
+                && [tcl::mathfunc::max {*}[lmap a $got b $want { expr {abs($a - $b)} }]] < 0.002}]
+        }
+        lappend out [expr {abs([dict get $r arrival min $oe] - [tcl::mathfunc::min {*}$gv]) < 0.01}] \
+            [expr {abs([dict get $r arrival max $oe] - $dv) < 0.01}] \
+            [expr {abs($dv - [tcl::mathfunc::max {*}$gv]) < 1e-6}] \
+            [expr {[tcl::mathfunc::min {*}$gv] < 0.95 * $dv}]
+    }
+    set out
+} -result {0 0 1 1 1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -22,11 +22,13 @@ proc clone {name {func ""}} {
     if {$func ne ""} { dict set c pins Y function $func }
     return $c
 }
-# sta_counts text: OpenSTA reads a Liberty text; "warnings errors rc".
-proc sta_counts {text tag} {
+# sta_counts text tag ?cell?: OpenSTA reads a Liberty text and reports the
+# cell (default the sample's); "warnings errors rc".
+proc sta_counts {text tag {cell ""}} {
+    if {$cell eq ""} { set cell [dict get $::sample name] }
     set f [::chargesheet::common::write_file [file join $::build $tag.lib] $text]
     set r [::chargesheet::write::run_sta "test $tag" \
-        "read_liberty [list $f]\nreport_lib_cell [list [dict get $::sample name]]\n" \
+        "read_liberty [list $f]\nreport_lib_cell [list $cell]\n" \
         -build [file join $::build $tag]]
     return [list [dict get $r warnings] [dict get $r errors] [dict get $r rc]]
 }
@@ -394,5 +396,68 @@ test liberty-rcv-diff-3 {timing receiver tables swapped in the text are caught o
                          "receiver_capacitance1_fall (\"cs_del" "receiver_capacitance1_rise (\"cs_del"} $rtext]
     ::chargesheet::write::diff_cells $rcv [lindex [dict get [::chargesheet::write::read_liberty $bad] cells] 0]
 } -result {{cell cs_inv_1 arc A->Y (combinational) receiver_capacitance1_rise: value 0 want 2.05e-15, got 1.96e-15} {cell cs_inv_1 arc A->Y (combinational) receiver_capacitance1_fall: value 0 want 1.96e-15, got 2.05e-15}}
+
+# ---- state-dependent timing groups (when, sdf_cond)
+
+set wcell [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
+set wtext [::chargesheet::write::liberty [lib_of [list $wcell]]]
+
+test liberty-when-1 {an arc's default group first, then one group per state with when and sdf_cond; OpenSTA reads it clean} -body {
+    set i [string first "pin (\"Y\")" $wtext]
+    set heads [regexp -all -inline {related_pin : "A";\s+timing_sense : \S+;\s+timing_type : \S+;(?:\s+when : "[^"]*";\s+sdf_cond : "[^"]*";)?} [string range $wtext $i end]]
+    list [llength $heads] [lmap h $heads { regexp {when : "([^"]*)"} $h -> w; expr {[info exists w] ? $w : "-"} }] \
+        [llength [regexp -all -inline {related_pin : "B"} $wtext]] [sta_counts $wtext when tcell_when]
+} -result {4 {- !B&C B&!C B&C} 1 {0 0 0}}
+
+test liberty-when-2 {round trip: the when groups read back into the arc's when_groups, diff_cells gives nothing} -body {
+    set got [lindex [dict get [::chargesheet::write::read_liberty $wtext] cells] 0]
+    list [::chargesheet::write::diff_cells $wcell $got] \
+        [lmap g [dict get [lindex [dict get $got arcs] 0] when_groups] { dict get $g sdf_cond }]
+} -result {{} {{!B & C} {B & !C} {B & C}}}
+
+test liberty-when-3 {diff_cells sees a when group's table changed and a group missing} -body {
+    set g $wcell
+    set arc [lindex [dict get $g arcs] 0]
+    set gs [dict get $arc when_groups]
+    lset gs 1 [dict replace [lindex $gs 1] cell_rise {{1e-12 1e-12} {1e-12 1e-12}}]
+    dict set arc when_groups [lrange $gs 0 1]
+    dict set g arcs [lreplace [dict get $g arcs] 0 0 $arc]
+    ::chargesheet::write::diff_cells $wcell $g
+} -result {{cell tcell_when arc A->Y (combinational) when_groups: 3 groups, got 2} {cell tcell_when arc A->Y (combinational) when "B&!C" cell_rise: value 0 want 1.8e-11, got 1e-12} {cell tcell_when arc A->Y (combinational) when "B&C": missing}}
+
+test liberty-when-4 {merge_liberty keeps the when groups} -body {
+    set m [::chargesheet::write::merge_liberty [dict create name m kit $kit] [list $wtext $one]]
+    set got [lindex [dict get [::chargesheet::write::read_liberty $m] cells] 0]
+    list [::chargesheet::write::diff_cells $wcell $got] [sta_counts $m when_merged]
+} -result {{} {0 0 0}}
+
+test liberty-when-err-1 {a when group: an unknown key, no sdf_cond, the same when twice; each refused naming the arc} -body {
+    set out {}
+    foreach change {
+        {lset gs 0 [dict replace [lindex $gs 0] index_3 1]}
+        {lset gs 0 [dict remove [lindex $gs 0] sdf_cond]}
+        {lset gs 1 [dict replace [lindex $gs 1] when [dict get [lindex $gs 0] when]]}
+    } {
+        set c $wcell
+        set arc [lindex [dict get $c arcs] 0]
+        set gs [dict get $arc when_groups]
+        eval $change
+        dict set arc when_groups $gs
+        dict set c arcs [lreplace [dict get $c arcs] 0 0 $arc]
+        catch {::chargesheet::write::liberty [lib_of [list $c]]} m
+        lappend out $m
+    }
+    set out
+} -match glob -result {{cell tcell_when arc A->Y: no Liberty rule for key index_3 in a when group} {cell tcell_when arc A->Y when group*sdf_cond*} {cell tcell_when arc A->Y: when "!B&C" given twice}}
+
+test liberty-when-read-1 {a conditional group without a default group is refused by the reader, naming the arc} -body {
+    # Drop the default group of A->Y: from its opening line to the first group with a when.
+    set i [string first "related_pin : \"A\"" $wtext]
+    set i [string last "timing () \{" $wtext $i]
+    set j [string first "related_pin : \"A\"" $wtext [expr {$i + 40}]]
+    set j [string last "timing () \{" $wtext $j]
+    catch {::chargesheet::write::read_liberty [string replace $wtext $i [expr {$j - 1}] ""]} m
+    set m
+} -result {read_liberty cell tcell_when pin Y timing from A when "!B&C": no timing group without `when` for this arc}
 
 cleanupTests

@@ -104,4 +104,33 @@ test verilog-9 {a non-combinational arc is refused until it is modelled} -body {
     ::chargesheet::write::verilog [list $c]
 } -returnCodes error -match glob -result {verilog: cell cs_inv_1 arc A->Y: timing_type rising_edge not supported yet}
 
+test verilog-when-1 {an arc with when groups: one state-dependent path per group (its sdf_cond), ifnone with the default} -body {
+    set wcell [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
+    set t [::chargesheet::write::verilog [list $wcell]]
+    regexp -all -inline -line {^\s+(?:if \([^)]*\) |ifnone )?\(A => Y\).*$} $t
+} -result {{        if (!B & C) (A => Y) = (0.016000, 0.012000);} {        if (B & !C) (A => Y) = (0.018000, 0.013500);} {        if (B & C) (A => Y) = (0.014000, 0.010500);} {        ifnone (A => Y) = (0.020000, 0.015000);}}
+
+test verilog-when-2 {Icarus -gspecify gives each side state its own group's delay, to the fs (no SDF)} -body {
+    set wcell [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
+    set wf [::chargesheet::common::write_file [file join $build when.v] [::chargesheet::write::verilog [list $wcell]]]
+    set tb [::chargesheet::common::write_file [file join $build tb_when.v] {`timescale 1ns/1fs
+module tb;
+    reg a, b, c; wire y;
+    tcell_when u (.A(a), .B(b), .C(c), .Y(y));
+    initial begin
+        $timeformat(-15, 0, "", 0);
+        a = 0; b = 0; c = 1;
+        #1 a = 1; #1 a = 0;
+        #1 b = 1; c = 0; #1 a = 1; #1 a = 0;
+        #1 c = 1; #1 a = 1; #1 a = 0; #1 $finish;
+    end
+    always @(y) $strobe("Y %t %b", $realtime, y);
+endmodule
+}]
+    # Each state's delays after the input edges at 1, 2 ns (!B&C: fall 12 ps,
+    # rise 16 ps), 4, 5 ns (B&!C: 13.5, 18 ps), 7, 8 ns (B&C: 10.5, 14 ps);
+    # the first line is the power-up value after the !B&C rise path.
+    regexp -all -inline -line {^Y .*$} [sim tb_when $tb $wf]
+} -result {{Y 16000 1} {Y 1012000 0} {Y 2016000 1} {Y 4013500 0} {Y 5018000 1} {Y 7010500 0} {Y 8014000 1}}
+
 cleanupTests

@@ -35,21 +35,9 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `tt: cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | -7.11 % ± 0.5 | As above. |
 | `tt: cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | -5.36 % ± 0.5 | As above. |
 | `tt: cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 %, -2.12 ps (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load; 5 % of 38.94 ps is under the 2 ps floor, so the floor is the bound and the pin is in ps); delay -1.8 % | -2.12 ps ± 0.2 | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
-| `tt: path shift e rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +17.62 % (OpenSTA 216.5 ps, fastest state 184.1 ps), y2 fall +15.78 %, y1 fall +11.61 %, y4 fall +10.76 % | +17.62 % ± 1 | Min analysis reads the same tables as max: each arc's slowest side state, the only one written (best-state tables for early analysis are not written). Every late path is a `cs_aoi22_1` stage with a rising output then an inverter; in its fastest side state that stage is 19 to 32 % faster than its table (mean +25.4 %, the report's min stages). Issue 16's state-dependent arcs are meant to close it. |
-| `tt: path shift f fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +20.95 % (192.6 ps, fastest 159.3 ps), y3 fall +13.62 %, y2 fall +12.35 %, y4 fall +12.07 % | +20.95 % ± 1 | As above. |
-| `tt: path shift a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +12.91 % (224.8 ps, fastest 199.1 ps); y4 fall +8.20 % passes | +12.91 % ± 1 | As above. |
-| `tt: path shift b fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +19.79 % (200.6 ps, fastest 167.4 ps), y2 fall +17.81 %, y4 fall +11.73 % | +19.79 % ± 1 | As above. |
-| `tt: path shift c fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +19.86 % (190.6 ps, fastest 159.0 ps), y2 fall +12.98 %, y4 fall +11.98 % | +19.86 % ± 1 | As above. |
-| `tt: path shift d fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +14.49 % (222.8 ps, fastest 194.6 ps); y4 fall +7.74 % passes | +14.49 % ± 1 | As above. |
-| `tt: path shift a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.99 % (161.2 ps, fastest state 183.2 ps; max analysis -0.60 % of the slowest); y1 rise -5.23 % passes | -11.99 % ± 1 | Early: min analysis reads each pin's capacitance range at its minimum, as the `chain` rows below show with one side state. |
+| `tt: path shift * (min)` (min analysis, whole paths of `shift`: every failing one) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond, all early but two: a rise -> y4 rise -18.88 % (OpenSTA 148.6 ps, fastest state 183.2 ps), d rise -> y4 rise -15.74 %, e fall -> y1 rise -14.45 %, the rest -10.1 to -13.7 %; mean -10.0 % | -18.88 % ± 1 | Early now, from the capacitance ranges. Issue 16's `when` groups let min analysis take each arc's fastest side state (before them every late path was a `cs_aoi22_1` stage timed on its slowest state: +10.8 to +21.0 % late at tt); what remains is early: min analysis loads each net with its pins' `rise/fall_capacitance_range` lower ends, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input), while on `shift` the nets are driven by a drive-1 `cs_aoi22_1` under which the pins sit near their range's upper end. Per stage (the report's table): `cs_aoi22_1` -10.0 % falling, -9.1 % rising; `cs_inv_1` (on the AOI's faster slew) -12.2 / -17.6 %; max analysis within +0.5 to +5.5 %. The same OpenSTA run on the library with the ranges taken out: min mean -3.4 %, 4 of 36 paths beyond 10 % (worst -12.4 % a rise -> y4 rise, +14.9 % b rise -> y4 rise: the `cs_nand3_1` stage on reconvergent paths, where two of its inputs fall together). Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class). |
 | `tt: path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
 | `tt: path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
-| `tt: path sample_chain a rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y rise +26.63 % (OpenSTA 161.1 ps, fastest state 127.3 ps); max analysis on the same runs -0.33 % | +26.63 % ± 1 | The CI sample's generated chain (`a` -> `cs_inv_1` -> `cs_aoi22_1` A1, the AOI22's other inputs primary inputs `s2_*`). As on `shift`: every late path ends in the `cs_aoi22_1` stage with a rising output, timed on its slowest side state's table, the only one written; its fastest state is up to 30 % faster (best-state tables for early analysis are not written; issue 16's state-dependent arcs are meant to close it). Max analysis on these paths is within -0.8 %. |
-| `tt: path sample_chain s2_a2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_a2 fall -> y rise +41.80 % (128.6 ps, fastest 90.7 ps) | +41.80 % ± 1 | As above. |
-| `tt: path sample_chain s2_b1 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 rise -> y fall +11.19 % (89.9 ps, fastest 80.8 ps) | +11.19 % ± 1 | As above; a falling output, 11 % late. |
-| `tt: path sample_chain s2_b1 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b1 fall -> y rise +27.72 % (168.6 ps, fastest 132.0 ps) | +27.72 % ± 1 | As above. |
-| `tt: path sample_chain s2_b2 rise -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 rise -> y fall +11.67 % (85.7 ps, fastest 76.7 ps) | +11.67 % ± 1 | As the `s2_b1 rise` row. |
-| `tt: path sample_chain s2_b2 fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | s2_b2 fall -> y rise +30.56 % (160.7 ps, fastest 123.1 ps) | +30.56 % ± 1 | As above. |
 | `ss: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -7.07 % (cell 67.97 ps, model 63.16 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.07 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ss: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -5.47 % (cell 48.02 ps, model 45.39 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.47 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ss: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.35 fF, delay-equivalent 18.24 fF (-10.3 %), node delay -7.8 %; fall -9.1 % and -6.1 % | -10.34 % ± 0.5 | As the tt row: a drive-1 gate through 1 kOhm gives this pin a slow edge during which the 8x output draws Miller charge. |
@@ -58,13 +46,7 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `ss: cs_nand3_1 A fall receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -2.02 ps (cell -38.20 ps, model -40.22 ps: the node crosses before the driver's source, a slow input) | -2.02 ps ± 0.2 | 0.02 ps past the 2 ps floor on a negative node delay; the slew there is the row below. |
 | `ss: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -5.42 % (cell 44.45 ps, model 42.04 ps: drive-1 inverter through 10 kOhm, B=C=1, 0.5 fF) | -5.42 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ss: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B2 rise -5.48 % (cell 69.88 ps, model 66.05 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.48 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: path shift e rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +18.60 % (OpenSTA 305.7 ps, fastest state 257.8 ps), y2 fall +17.05 %, y1 fall +11.84 % | +18.60 % ± 1 | As at tt: min analysis reads the same worst-state tables as max; each late path has a `cs_aoi22_1` stage with a rising output, 19 to 32 % faster in its fastest side state than its table (issue 16's state-dependent arcs). |
-| `ss: path shift f fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +22.92 % (269.9 ps, fastest 219.5 ps), y3 +14.48 %, y2 +13.47 %, y4 +11.83 % | +22.92 % ± 1 | As above. |
-| `ss: path shift a fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +13.60 % (311.8 ps, fastest 274.5 ps) | +13.60 % ± 1 | As above. |
-| `ss: path shift b fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +22.03 % (281.1 ps, fastest 230.4 ps), y2 +20.04 %, y4 +11.38 % | +22.03 % ± 1 | As above. |
-| `ss: path shift c fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +21.77 % (266.7 ps, fastest 219.0 ps), y2 +13.81 %, y4 +11.42 % | +21.77 % ± 1 | As above. |
-| `ss: path shift d fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +15.00 % (308.7 ps, fastest 268.4 ps) | +15.00 % ± 1 | As above. |
-| `ss: path shift a rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -11.97 % (238.9 ps, fastest 271.4 ps) | -11.97 % ± 1 | As at tt: early, min analysis reads each pin's capacitance range at its minimum (the delay-equivalent cap under a drive-8 driver on the fastest input). |
+| `ss: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond, all early: a rise -> y4 rise -19.68 % (OpenSTA 218.0 ps, fastest state 271.4 ps), d rise -> y4 rise -16.04 %, e fall -> y1 rise -14.53 %, the rest -10.1 to -13.6 % | -19.68 % ± 1 | As at tt: the ranges' lower ends (without them: min mean -4.2 %, 3 of 36 beyond 10 %, worst -12.9 % and +12.7 %, the y4 paths); before issue 16, +11.8 to +22.9 % late. |
 | `ss: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -16.26 % (OpenSTA 173.3 ps, ngspice 206.9 ps), y3 rise -15.96 %, y1 rise -13.11 % | -16.26 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
 | `ss: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -16.18 % (244.4 ps, ngspice 291.5 ps), y1 fall -14.33 %, y2 rise -13.83 % | -16.18 % ± 1 | As above. |
 | `ff: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -9.46 % (cell 53.13 ps, model 48.11 ps: drive-8 inverter through 10 kOhm, 0.5 fF) | -9.46 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
@@ -78,15 +60,7 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `ff: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B1 rise -12.08 % (cell 63.35 ps, model 55.69 ps: drive-1 inverter through 10 kOhm, 0.5 fF); B2 rise -7.01 %, B1 fall -5.70 % | -12.08 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.64 % (OpenSTA 245.0 ps, slowest state 217.5 ps) | +12.64 % ± 1 | Late (pessimistic), from the capacitance ranges: max analysis loads each net with its pins' range upper ends. The same OpenSTA run on the ff library with the ranges taken out gives 223.7 ps (+2.9 %; d fall -> y4 fall 221.4 ps, +3.8 %). At ff a pin's delay-equivalent cap spreads widest over the documented conditions (`cs_inv_1` A rising 1.80 to 3.16 fF, against 1.84 to 2.62 fF at tt), its upper end on the lightest load of the axis (0.5 fF), where the receiving output switches inside window 2. Next: ranges per driver and load class (a net's own conditions), and issue 16's per-state arcs |
 | `ff: path shift d fall -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | d fall -> y4 fall +13.04 % (240.9 ps, slowest 213.2 ps) | +13.04 % ± 1 | As above. |
-| `ff: path shift e rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | e rise -> y3 fall +15.97 % (164.4 ps, fastest 141.7 ps), y2 +14.13 %, y1 +11.02 %, y4 +10.97 % | +15.97 % ± 1 | As at tt: min analysis reads the same worst-state tables as max; each late path has a `cs_aoi22_1` stage with a rising output, 19 to 32 % faster in its fastest side state than its table (issue 16's state-dependent arcs). |
-| `ff: path shift f fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f fall -> y1 fall +18.90 % (149.6 ps, fastest 125.8 ps), y3 +12.81 %, y2 +11.52 %, y4 +11.36 % | +18.90 % ± 1 | As above. |
-| `ff: path shift f rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | f rise -> y4 rise +16.43 % (109.6 ps, fastest 94.1 ps) | +16.43 % ± 1 | As above. |
-| `ff: path shift a fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall +12.24 % (176.7 ps, fastest 157.4 ps) | +12.24 % ± 1 | As above. |
-| `ff: path shift b rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b rise -> y4 rise +13.13 % (111.8 ps, fastest 98.8 ps) | +13.13 % ± 1 | As above. |
-| `ff: path shift b fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | b fall -> y1 fall +17.60 % (156.3 ps, fastest 132.9 ps), y2 +15.66 %, y4 +11.04 % | +17.60 % ± 1 | As above. |
-| `ff: path shift c fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | c fall -> y3 fall +17.66 % (148.0 ps, fastest 125.8 ps), y2 +12.26 %, y4 +12.18 % | +17.66 % ± 1 | As above. |
-| `ff: path shift d fall -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | d fall -> y3 fall +13.79 % (175.1 ps, fastest 153.9 ps) | +13.79 % ± 1 | As above. |
-| `ff: path shift a rise -> * (min)` (min analysis) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y4 rise -10.69 % (122.8 ps, fastest 137.5 ps) | -10.69 % ± 1 | As at tt: early, min analysis reads each pin's capacitance range at its minimum (the delay-equivalent cap under a drive-8 driver on the fastest input). |
+| `ff: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond: a rise -> y4 rise -16.32 % (OpenSTA 115.1 ps, fastest state 137.5 ps), d rise -> y4 rise -14.16 %, the rest early -10.3 to -13.5 % but f rise -> y4 rise +13.80 % and b rise -> y4 rise +10.65 % (late: the `cs_nand3_1` stage, two of its inputs falling together on reconvergent paths) | -16.32 % ± 1 | As at tt: the ranges' lower ends (without them: min mean -2.0 %, 5 of 36 beyond 10 %, worst -10.4 % and +22.0 % f rise -> y4 rise); before issue 16, +11.0 to +18.9 % late. |
 | `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y1 fall +11.04 % (OpenSTA 124.1 ps, ngspice 111.8 ps), y3 fall +10.67 % | +11.04 % ± 1 | Late (pessimistic), from the capacitance ranges: net n1 carries three `cs_inv_1` pins read at their range's upper end (3.16 fF rising at ff, on the 0.5 fF load). The same OpenSTA run with the ranges taken out gives 106.3 ps (-4.9 %) and 161.1 ps (-5.6 %). At tt and ss max is within 3 % |
 | `ff: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -13.64 % (97.1 ps, ngspice 112.4 ps), y3 rise -12.41 % | -13.64 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
 | `ff: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.83 % (143.6 ps, ngspice 170.6 ps), y1 fall -14.24 %, y2 rise -13.05 % | -15.83 % ± 1 | As above. |
