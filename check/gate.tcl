@@ -8,6 +8,7 @@
 
 package require Tcl 8.6
 package require chargesheet::common
+package provide chargesheet::check 0.1
 
 namespace eval ::chargesheet::check {
     # Widened classes: class -> {factor F reason "..."}; empty: none widened.

@@ -10,9 +10,10 @@
 #                     the SDC's load on every output, the other inputs held
 #                     in each state that lets an output follow; input 50 % to
 #                     each switching output's 50 % against OpenSTA's arrival
-#                     on the same edges: max within the path class of the
-#                     slowest state, min (pin capacitance ranges at their
-#                     minimum) within the path class of the fastest state
+#                     on the same edges (consume::sta_arrivals): max within
+#                     the path class of the slowest state, min (pin
+#                     capacitance ranges at their minimum) within the path
+#                     class of the fastest state
 #
 # Which outputs switch, and on which edge, comes from the cells' Liberty
 # functions evaluated over the netlist (not from STA); the simulation must
@@ -26,7 +27,7 @@ package require chargesheet::cells
 package require chargesheet::decks
 package require chargesheet::pool
 package require chargesheet::kit
-package require chargesheet::write
+package require chargesheet::consume
 
 namespace eval ::chargesheet::check {
     # Whole-path settings (documented in README):
@@ -122,71 +123,6 @@ proc ::chargesheet::check::sdc_values {sdc kit d} {
     return $out
 }
 
-# ---------------------------------------------------------------------- STA
-
-# sta_arrivals liberty netlist top sdc queries dir -- OpenSTA's path delay
-# per query {IN IN_EDGE OUT OUT_EDGE max|min}: find_timing_paths
-# -unconstrained with the edges given, the worst path's arrival at its end
-# minus at its start (the input delay), the output port's slew for that
-# analysis and edge (the port's, i.e. the worst over its paths), the
-# instances the worst path goes through, in order, and its points (pins)
-# with their arrival from the start.
-# Result: dict {results {QUERY {delay s slew s through {INST ...} points
-# {{PIN s} ...}} | QUERY {} (no path) ...}
-# log TEXT}. Any OpenSTA warning or error is an error naming the design.
-proc ::chargesheet::check::sta_arrivals {liberty netlist top sdc queries dir} {
-    set s "read_liberty [list [file normalize $liberty]]\n"
-    append s "read_verilog [list [file normalize $netlist]]\n"
-    append s "link_design [list $top]\n"
-    append s "read_sdc [list [file normalize $sdc]]\n"
-    # After read_sdc (the SDC stays in the Liberty's units): times in ps below.
-    append s "set_cmd_units -time ps\n"
-    append s {proc cs_path {in ie out oe an} {
-    set pes [find_timing_paths -unconstrained -path_delay $an -${ie}_from [get_ports $in] -${oe}_to [get_ports $out]]
-    if {![llength $pes]} { puts "CSPATH [list [list $in $ie $out $oe $an]] none"; return }
-    set pts [get_property [lindex $pes 0] points]
-    set p0 [lindex $pts 0]
-    set p1 [lindex $pts end]
-    puts "CSPATH [list [list $in $ie $out $oe $an]] [list [get_full_name [get_property $p0 pin]] \
-        [get_property $p0 arrival] [get_full_name [get_property $p1 pin]] [get_property $p1 arrival] \
-        [get_property [get_ports $out] slew_${an}_$oe] \
-        [lmap pt $pts { list [get_full_name [get_property $pt pin]] [get_property $pt arrival] }]]"
-}
-}
-    foreach q $queries { append s "cs_path [join [lmap x $q { list $x }] { }]\n" }
-    set r [::chargesheet::write::run_sta "path_check $top" $s -build $dir]
-    if {[dict get $r rc] || [dict get $r warnings] || [dict get $r errors]} {
-        return -code error "path_check $top: OpenSTA reported [dict get $r warnings] warnings,\
-            [dict get $r errors] errors (exit [dict get $r rc]):\n[dict get $r log]"
-    }
-    set res [dict create]
-    foreach line [split [dict get $r log] \n] {
-        if {![string match "CSPATH *" $line]} continue
-        lassign $line - q pin0 a0 pin1 a1 slew pins
-        if {$pin0 eq "none"} { dict set res $q {}; continue }
-        lassign $q in - out
-        if {$pin0 ne $in || $pin1 ne $out} {
-            return -code error "path_check $top: OpenSTA's path for $q runs $pin0 -> $pin1"
-        }
-        # The cells the path goes through: the instances of its pins.
-        set through {}
-        foreach pa $pins {
-            set pin [lindex $pa 0]
-            set i [string range $pin 0 [string last / $pin]-1]
-            if {$i ne "" && $i ni $through} { lappend through $i }
-        }
-        dict set res $q [dict create delay [expr {($a1 - $a0) * 1e-12}] slew [expr {$slew * 1e-12}] \
-            through $through points [lmap pa $pins {
-                list [lindex $pa 0] [expr {([lindex $pa 1] - $a0) * 1e-12}] }]]
-    }
-    foreach q $queries {
-        if {![dict exists $res $q]} {
-            return -code error "path_check $top: no OpenSTA answer for $q (log [dict get $r script])"
-        }
-    }
-    return [dict create results $res log [dict get $r log]]
-}
-
 # ------------------------------------------------------------------ the gate
 
 # path_gate name sta sim ?note? -- the whole-path gate: got = OpenSTA's
@@ -279,7 +215,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
     if {![llength $jobs]} { return -code error "path_check $top: no output follows any input" }
     set queries {}
     foreach key $keys { lappend queries [concat $key max] [concat $key min] }
-    set sta [sta_arrivals $liberty $netlist $top $sdc $queries $dir]
+    set sta [::chargesheet::consume::sta_arrivals $liberty $netlist $top $sdc $queries $dir]
     set res [::chargesheet::pool::run $jobs]
 
     # Simulated arrivals: per path key, one entry per side state.
@@ -374,7 +310,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
 
 # stage_delays d in points arrivals -- OpenSTA's path, stage by stage, next
 # to the simulation: per cell on the path (points: {{PIN s} ...} as
-# sta_arrivals gives them) OpenSTA's delay from its input pin to its output
+# consume::sta_arrivals gives them) OpenSTA's delay from its input pin to its output
 # pin and the simulated delay between the same nets' 50 % crossings
 # (arrivals: NET -> {s EDGE}, s from the input's 50 %; the input itself at
 # 0), with the simulated output edge; sim and edge "" where the simulated

@@ -13,6 +13,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # sides, as max is of the slowest.
 
 package require chargesheet::check
+package require chargesheet::consume
 package require chargesheet::kit
 package require chargesheet::flow
 
@@ -69,7 +70,7 @@ proc brief {r} {
 }
 
 set lib [write_lib real $char]
-set map [::chargesheet::check::yosys_map $chain chain $lib -build [file join $build yosys]]
+set map [::chargesheet::consume::yosys_map $chain chain $lib -build [file join $build yosys]]
 set mapped [dict get $map netlist]
 set good [run_check good $lib]
 set good_pool [::chargesheet::pool::last_run]
@@ -105,7 +106,7 @@ test path-assign-1 {path_check through an assign: both paths, both edges, max an
     lsort [brief $r]
 } -result {{a fall y1 fall max 1} {a fall y1 fall min 1} {a fall y2 rise max 1} {a fall y2 rise min 1} {a rise y1 rise max 1} {a rise y1 rise min 1} {a rise y2 fall max 1} {a rise y2 fall min 1}}
 
-# read_netlist (check/tools.tcl) cannot yet read a file of two modules (its
+# read_netlist (consume/netlist.tcl) cannot yet read a file of two modules (its
 # module regexp is greedy: Tcl's ARE takes greediness from the first
 # quantifier), so the refusal may come from there; either way it is an error.
 test path-refuse-1 {a netlist that is not flat is refused} -body {
@@ -146,7 +147,7 @@ test path-sensitise-2 {an input outside the cone is held at 0, not searched; bot
                iv {pins {A {direction input} Y {direction output function "!A"}}}}]
     list [lmap s [::chargesheet::check::sensitising $d a] { list [dict get $s side] [dict get $s outputs] }] \
         [lmap s [::chargesheet::check::sensitising $d b] { dict get $s side }] \
-        [::chargesheet::check::cone_side_inputs [dict get $d module] \
+        [::chargesheet::consume::cone_side_inputs [dict get $d module] \
             {nd {A input B input Y output} iv {A input Y output}} c]
 } -result {{{{b 1 c 0} {y 0}}} {{a 1 c 0}} {}}
 

@@ -3,6 +3,7 @@
 # point per side state, its measures, and the nets the logic moves.
 
 package require Tcl 8.6
+package require chargesheet::consume
 
 namespace eval ::chargesheet::check {}
 
@@ -103,7 +104,7 @@ proc ::chargesheet::check::path_measures {kit d in edge sens tstop} {
 proc ::chargesheet::check::path_nets {d sens edge} {
     set out {}
     foreach net [lsort [dict keys [dict get $sens after]]] {
-        if {$net in [dict get $d ins] || [constant_value $net] ne ""} continue
+        if {$net in [dict get $d ins] || [::chargesheet::consume::constant_value $net] ne ""} continue
         set b [dict get $sens before $net]
         set a [dict get $sens after $net]
         if {$a == $b} continue

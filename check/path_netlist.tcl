@@ -6,20 +6,11 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::cells
+package require chargesheet::consume
 
 namespace eval ::chargesheet::check {}
 
 # ------------------------------------------------------------- the netlist
-
-# constant_value net -- 0 or 1 for a Verilog constant (1'h0, 1'b1), "" for
-# a net; an x or z constant is an error.
-proc ::chargesheet::check::constant_value {net} {
-    if {![regexp {^[0-9]*'[sS]?([bBhHdDoO])([0-9a-zA-Z_]+)$} $net -> base digits]} { return "" }
-    if {![regexp {^[01]$} $digits]} {
-        return -code error "constant $net: only 1'b0/1'b1 (or 1'h0/1'h1) can be tied to a rail"
-    }
-    return $digits
-}
 
 # spice_node name -- a Verilog net name as a SPICE node name: characters
 # other than letters, digits and _ become _, a leading digit gets n_.
@@ -49,7 +40,7 @@ proc ::chargesheet::check::subckt_ports {path cell} {
 
 # design_of netlist top cells_netlists -- the flat module `top` of a mapped
 # structural Verilog file with everything the SPICE side needs:
-#   dict {top T module {read_netlist dict} ins {P ...} outs {P ...}
+#   dict {top T module {consume::read_netlist dict} ins {P ...} outs {P ...}
 #         cells {TYPE description} netlists {TYPE PATH} nodes {NET NODE}}
 # Each instance type must be in cells_netlists (dict cell -> SPICE netlist)
 # with a .subckt whose ports are the description's port_order. Refused with
@@ -58,7 +49,7 @@ proc ::chargesheet::check::subckt_ports {path cell} {
 # shared by two nets once made SPICE-safe (ngspice ignores case).
 proc ::chargesheet::check::design_of {netlist top cells_netlists} {
     set what "netlist $top ([file tail $netlist])"
-    set all [read_netlist [::chargesheet::common::read_file $netlist]]
+    set all [::chargesheet::consume::read_netlist [::chargesheet::common::read_file $netlist]]
     if {![dict exists $all $top]} {
         return -code error "$what: no module $top (modules: [dict keys $all])"
     }
@@ -108,7 +99,7 @@ proc ::chargesheet::check::design_of {netlist top cells_netlists} {
             if {![dict exists $c pins $pin] || [dict exists $c pins $pin pg_type]} {
                 return -code error "$what: instance $inst connects $pin, not a signal pin of $t"
             }
-            if {[constant_value $net] eq ""} { lappend nets $net }
+            if {[::chargesheet::consume::constant_value $net] eq ""} { lappend nets $net }
         }
         foreach pin [::chargesheet::cells::inputs $c] {
             if {![dict exists $id pins $pin]} {
@@ -118,7 +109,7 @@ proc ::chargesheet::check::design_of {netlist top cells_netlists} {
     }
     dict for {l r} [dict get $n assigns] {
         lappend nets $l
-        if {[constant_value $r] eq ""} { lappend nets $r }
+        if {[::chargesheet::consume::constant_value $r] eq ""} { lappend nets $r }
     }
     # Nodes: unique once case is ignored, and apart from the rails.
     set nodes [dict create]
@@ -141,7 +132,7 @@ proc ::chargesheet::check::design_of {netlist top cells_netlists} {
 
 # spice_conn d net -- the SPICE node a Verilog connection stands for.
 proc ::chargesheet::check::spice_conn {d net} {
-    set v [constant_value $net]
+    set v [::chargesheet::consume::constant_value $net]
     if {$v ne ""} { return [expr {$v ? "VPWR" : "VGND"}] }
     return [dict get $d nodes $net]
 }
@@ -218,7 +209,7 @@ proc ::chargesheet::check::logic_values {d state} {
     set n [dict get $d module]
     set v $state
     set val {apply {{v net} {
-        set c [::chargesheet::check::constant_value $net]
+        set c [::chargesheet::consume::constant_value $net]
         if {$c ne ""} { return $c }
         if {[dict exists $v $net]} { return [dict get $v $net] }
         return ""
@@ -262,7 +253,7 @@ proc ::chargesheet::check::logic_values {d state} {
 }
 
 # sensitising d in -- the side states in which outputs follow input `in`:
-# every state of the inputs that reach `in`'s fan-out cone (side_states;
+# every state of the inputs that reach `in`'s fan-out cone (consume::side_states;
 # exhaustive up to max_side_inputs of them, else all-zero only; the other
 # inputs at 0) in which at least one output follows it. Multi-input cells
 # and reconvergent fan-out make the arrival depend on the state, so every
@@ -274,7 +265,7 @@ proc ::chargesheet::check::sensitising {d in} {
         dict map {p pa} [dict get $c pins] { dict get $pa direction }
     }]
     set out {}
-    foreach s [side_states [dict get $d module] $dirs $in [setting path max_side_inputs]] {
+    foreach s [::chargesheet::consume::side_states [dict get $d module] $dirs $in [setting path max_side_inputs]] {
         set v0 [logic_values $d [dict merge $s [dict create $in 0]]]
         set v1 [logic_values $d [dict merge $s [dict create $in 1]]]
         set sw {}

@@ -1,6 +1,10 @@
-# Every check/*.tcl belongs to the package (the gates, the independent
-# checks, the tool gates: tools.tcl, yosys.tcl, icarus.tcl; whole paths:
-# path.tcl, path_decks.tcl, path_netlist.tcl; the brief's ledger: ledger.tcl).
+# Every check/*.tcl belongs to the package: the gates (gate.tcl, widened
+# classes in widen.tcl), the independent simulations that compare with what
+# was written (char.tcl, arcs.tcl, receiver.tcl, miller.tcl; whole paths:
+# path.tcl, path_decks.tcl, path_netlist.tcl), the deck and kit checks and
+# the brief's ledger (ledger.tcl). The tools that read the written models
+# (OpenSTA, Yosys, SDF, Icarus) are chargesheet::consume's, which check/
+# may call; consume/ never calls check/.
 package ifneeded chargesheet::check 0.1 [list apply {{dir} {
     foreach f [lsort [glob -nocomplain -directory $dir *.tcl]] {
         if {[file tail $f] ne "pkgIndex.tcl"} { source $f }

@@ -20,6 +20,7 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::cells
+package require chargesheet::consume
 
 namespace eval ::chargesheet::flow {
     # The generated design's top module (not a cell name: gate_cell must
@@ -71,14 +72,14 @@ proc ::chargesheet::flow::chain_stages {cells} {
 proc ::chargesheet::flow::shared_function {name others} {
     set key [function_class $name {}]
     foreach o $others {
-        foreach ties [::chargesheet::check::tie_sets [::chargesheet::cells::inputs [::chargesheet::cells::describe $o]]] {
+        foreach ties [::chargesheet::consume::tie_sets [::chargesheet::cells::inputs [::chargesheet::cells::describe $o]]] {
             if {[function_class $o $ties] eq $key} { return $o }
         }
     }
     return ""
 }
 
-# function_class name ties -- the function class (check::class_key) of cell
+# function_class name ties -- the function class (consume::class_key) of cell
 # name's first output with the pins of `ties` tied, or "" when it does not
 # depend on every free input.
 proc ::chargesheet::flow::function_class {name ties} {
@@ -89,8 +90,8 @@ proc ::chargesheet::flow::function_class {name ties} {
     set tt [lmap st [::chargesheet::cells::states $free] {
         ::chargesheet::cells::evaluate $func [dict merge $st $ties]
     }]
-    if {![::chargesheet::check::depends_on_all $tt [llength $free]]} { return "" }
-    return [::chargesheet::check::class_key $tt [llength $free]]
+    if {![::chargesheet::consume::depends_on_all $tt [llength $free]]} { return "" }
+    return [::chargesheet::consume::class_key $tt [llength $free]]
 }
 
 # verilog_function func -- a Liberty function as a Verilog expression.
@@ -156,12 +157,12 @@ proc ::chargesheet::flow::chain_sdc {kit} {
 }
 
 # chain_mapping netlist cells -- each stage's cell in a mapped netlist of the
-# chain (check::read_netlist): the instance driving the stage's output net.
+# chain (consume::read_netlist): the instance driving the stage's output net.
 # Result: list of {stage K want CELL got TYPE} (got "" when no instance
 # drives the net: the stage was mapped away).
 proc ::chargesheet::flow::chain_mapping {netlist cells} {
     variable chain_top
-    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file $netlist]] $chain_top]
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file $netlist]] $chain_top]
     set out {}
     foreach s [chain_stages $cells] {
         set got ""

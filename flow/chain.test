@@ -26,7 +26,7 @@ proc mapped {cells} {
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
     # The generator itself: design_for gives cs_inv_1 alone the hand-written chain.
     set v [::chargesheet::common::write_file [file join $build $tag.v] [::chargesheet::flow::chain_verilog $cells]]
-    set m [::chargesheet::check::yosys_map $v sample_chain $lib \
+    set m [::chargesheet::consume::yosys_map $v sample_chain $lib \
         -build [file join $build yosys_$tag]]
     set stages [concat {*}[lmap s [::chargesheet::flow::chain_mapping [dict get $m netlist] $cells] {
         list [dict get $s stage] [dict get $s want] [dict get $s got]
@@ -85,7 +85,7 @@ test chain-mapping-wrong {chain_mapping names the cell a stage became (the main 
     set texts [lmap c {cs_inv_8 cs_nand3_1} { ::chargesheet::common::read_file [::chargesheet::common::root samples ${c}__$lc.lib] }]
     set lib [::chargesheet::common::write_file [file join $build wrong.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
-    set m [::chargesheet::check::yosys_map $v sample_chain $lib -build [file join $build yosys_wrong]]
+    set m [::chargesheet::consume::yosys_map $v sample_chain $lib -build [file join $build yosys_wrong]]
     lmap s [::chargesheet::flow::chain_mapping [dict get $m netlist] {cs_inv_8 cs_nand3_1}] { dict get $s got }
 } -result {cs_nand3_1 cs_nand3_1}
 

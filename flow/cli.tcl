@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require chargesheet::common
+package require chargesheet::consume
 
 namespace eval ::chargesheet::flow {
     # Exit statuses (also in the help text).
@@ -151,7 +152,7 @@ proc ::chargesheet::flow::cli_run {o} {
 }
 
 # corners_session corners -- one OpenSTA session over the corners' installed
-# results (check::sta_corners: each corner's merged library and SDF of the
+# results (consume::sta_corners: each corner's merged library and SDF of the
 # design, mapped at the first corner): a line per corner on stdout. Result:
 # the exit code, failed when OpenSTA warned or left an arc unannotated.
 proc ::chargesheet::flow::corners_session {corners} {
@@ -163,7 +164,7 @@ proc ::chargesheet::flow::corners_session {corners} {
     }
     set first [installed_result [lindex $corners 0]]
     set d [design_for [dict keys [dict get $first cells]] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
-    set s [::chargesheet::check::sta_corners $files -verilog [dict get $first files mapped] \
+    set s [::chargesheet::consume::sta_corners $files -verilog [dict get $first files mapped] \
         -top [dict get $d top] -sdc [dict get $d sdc] \
         -build [::chargesheet::common::build flow sta_corners]]
     puts "OpenSTA, one session over [join $corners {, }]: [dict get $s warnings] warnings, [dict get $s errors] errors"
@@ -174,7 +175,7 @@ proc ::chargesheet::flow::corners_session {corners} {
     return [expr {[session_faults $s] ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
 }
 
-# session_faults s -- what fails a session of check::sta_corners: its
+# session_faults s -- what fails a session of consume::sta_corners: its
 # warnings and errors, and every arc left unannotated at any corner.
 proc ::chargesheet::flow::session_faults {s} {
     set n [expr {[dict get $s warnings] + [dict get $s errors]}]

@@ -6,11 +6,13 @@
 #   measure   max_capacitance, NLDM and receiver tables on the kit's slew
 #             axis (a table per ngspice process), held sweep, Miller part,
 #             single pin capacitances, capacitance ranges
-#   write     Liberty (per cell and merged), Verilog specify models, SDF of a
-#             small design mapped by Yosys
-#   check     OpenSTA reads, Icarus vs SDF, AC, replay, independent NLDM and
-#             receiver tables, timing_sense, max_capacitance, receiver
-#             replay under gate drivers, capacitance range, whole paths
+#   write     Liberty (per cell and merged), Verilog specify models
+#   consume   the field's tools on the written models: Yosys maps a small
+#             design, OpenSTA writes its SDF and reads every file, Icarus
+#             runs the models with the SDF (each counted here, as gates)
+#   check     AC, replay, independent NLDM and receiver tables,
+#             timing_sense, max_capacitance, receiver replay under gate
+#             drivers, capacitance range, whole paths
 #
 # Each run works in a folder of its own, <build>/runs/<id> (runs.tcl), and
 # installs its results at the end into the corner's folder,
@@ -24,6 +26,7 @@ package require chargesheet::kit
 package require chargesheet::cells
 package require chargesheet::measure
 package require chargesheet::write
+package require chargesheet::consume
 package require chargesheet::check
 package provide chargesheet::flow 0.1
 
@@ -256,13 +259,13 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         ::chargesheet::check::same_cells_gate $f $lib
     }
     foreach f [concat [dict values [dict get $files liberty]] [list $lib]] {
-        set r [::chargesheet::check::sta_read $f -build [file join $out sta_lib]]
+        set r [::chargesheet::consume::sta_read $f -build [file join $out sta_lib]]
         ::chargesheet::check::count_gate "OpenSTA read_liberty [file tail $f]: warnings + errors" \
             [expr {[dict get $r warnings] + [dict get $r errors]}] 0
     }
     set percell [dict values [dict get $files liberty]]
     if {[llength $percell] > 1} {
-        set r [::chargesheet::check::sta_read [lindex $percell 0] -more [lrange $percell 1 end] \
+        set r [::chargesheet::consume::sta_read [lindex $percell 0] -more [lrange $percell 1 end] \
             -build [file join $out sta_cells]]
         ::chargesheet::check::count_gate "OpenSTA read_liberty of the [llength $percell] per-cell files together: warnings + errors" \
             [expr {[dict get $r warnings] + [dict get $r errors]}] 0
@@ -273,7 +276,7 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     set models [::chargesheet::common::write_file [file join $out "${library}.v"] \
         [::chargesheet::write::verilog $chars]]
     dict set files verilog $models
-    set map [::chargesheet::check::yosys_map [dict get $design verilog] $top $lib \
+    set map [::chargesheet::consume::yosys_map [dict get $design verilog] $top $lib \
         -build [file join $out yosys]]
     ::chargesheet::check::count_gate "Yosys maps $top onto $library: unmapped cells" \
         [dict get $map unmapped] 0
@@ -284,17 +287,17 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
             [join [lmap s $wrong { string cat "stage " [dict get $s stage] " ([dict get $s want]) became " [dict get $s got] }] "; "]
     }
     dict set files mapped [dict get $map netlist]
-    set sdf [::chargesheet::write::sdf $kit [dict get $map netlist] $top $lib \
+    set sdf [::chargesheet::consume::sdf $kit [dict get $map netlist] $top $lib \
         [dict get $design sdc] -build [file join $out sdf_sta]]
     set sdffile [::chargesheet::common::write_file [file join $out "${top}__$lc.sdf"] [dict get $sdf text]]
     dict set files sdf $sdffile
-    set r [::chargesheet::check::sta_read $lib -verilog [dict get $map netlist] -top $top \
+    set r [::chargesheet::consume::sta_read $lib -verilog [dict get $map netlist] -top $top \
         -sdc [dict get $design sdc] -sdf $sdffile -build [file join $out sta_sdf]]
     ::chargesheet::check::count_gate "OpenSTA read_sdf [file tail $sdffile]: warnings + errors" \
         [expr {[dict get $r warnings] + [dict get $r errors]}] 0
     ::chargesheet::check::count_gate "OpenSTA read_sdf [file tail $sdffile]: unannotated arcs" \
         [dict get $r unannotated] 0
-    set ic [::chargesheet::check::icarus_vs_sdf [dict get $map netlist] $models $sdffile $top \
+    set ic [::chargesheet::consume::icarus_vs_sdf [dict get $map netlist] $models $sdffile $top \
         -build [file join $out icarus]]
     ::chargesheet::check::count_gate "Icarus -gspecify path delays that differ from the SDF ([dict get $ic compared] paths)" \
         [dict get $ic mismatches] 0

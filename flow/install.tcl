@@ -20,6 +20,7 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::write
+package require chargesheet::consume
 package require chargesheet::check
 
 namespace eval ::chargesheet::flow {}
@@ -137,7 +138,7 @@ proc ::chargesheet::flow::install {result kit args} {
         if {[llength $texts]} {
             set libtext [::chargesheet::write::merge_liberty [dict create name [library_name $lc] kit $kit] $texts]
             set lib [::chargesheet::common::write_file [file join $work "${library}__$lc.lib"] $libtext]
-            set r [::chargesheet::check::sta_read $lib -build [file join $work sta]]
+            set r [::chargesheet::consume::sta_read $lib -build [file join $work sta]]
             dict lappend result gates [dict replace [::chargesheet::check::count_gate \
                 "OpenSTA read_liberty installed ${library}__$lc.lib ([llength $texts] cells): warnings + errors" \
                 [expr {[dict get $r warnings] + [dict get $r errors]}] 0] corner $corner]

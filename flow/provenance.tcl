@@ -20,7 +20,8 @@
 #   library  <lib>__<LC>.lib         its cells' liberty lines and the merging code
 #   verilog  <lib>__<LC>.v           its cells' liberty lines and the Verilog writer
 #   sdf      <design>__<LC>.sdf      the library's line, the design (Verilog and SDC),
-#                                    the mapping and SDF code, yosys -V, sta -version
+#                                    the mapping, OpenSTA and SDF code (consume/),
+#                                    yosys -V, sta -version
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -38,7 +39,10 @@ namespace eval ::chargesheet::flow {
         }
         library { write/liberty.tcl write/liberty_tables.tcl write/liberty_read.tcl flow/install.tcl flow/flow.tcl }
         verilog { write/verilog.tcl flow/install.tcl flow/flow.tcl }
-        sdf     { check/yosys.tcl check/tools.tcl write/sdf.tcl write/liberty_read.tcl flow/install.tcl flow/flow.tcl }
+        sdf     {
+            consume/yosys.tcl consume/genlib.tcl consume/netlist.tcl consume/sta.tcl consume/sdf.tcl
+            write/liberty_read.tcl flow/install.tcl flow/flow.tcl
+        }
     }
     # The command that republishes every sample (contract: one command).
     variable republish "tclsh bin/chargesheet run -all -publish"

@@ -15,7 +15,7 @@
 # Last line: "N passed, N failed". Exit status 1 on any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set order {common kit cells decks pool measure fit write check flow tests}
+set order {common kit cells decks pool measure fit write consume check flow tests}
 
 set files {}
 foreach dir $order {

@@ -46,7 +46,7 @@ proc mapped {c} {
     variable build
     if {![dict exists $mapped $c]} {
         set d [::chargesheet::flow::hand_design [dict get $::chargesheet::flow::designs [dict get $files $c top] cells]]
-        set m [::chargesheet::check::yosys_map [dict get $d verilog] [dict get $d top] \
+        set m [::chargesheet::consume::yosys_map [dict get $d verilog] [dict get $d top] \
             [dict get $files $c liberty] -build [file join $build yosys_$c]]
         dict set mapped $c [dict create design $d netlist [dict get $m netlist] unmapped [dict get $m unmapped]]
     }
@@ -63,7 +63,7 @@ test corners-same-netlist {the design maps onto every corner's library alike (th
 
 test corners-session {one OpenSTA session over every corner (define_corners, read_liberty -corner, read_sdf -scene): no warning, no error, every arc annotated at every corner, and the slow corner the slowest} -body {
     set m [mapped [lindex $corners 0]]
-    variable session [::chargesheet::check::sta_corners $files -verilog [dict get $m netlist] \
+    variable session [::chargesheet::consume::sta_corners $files -verilog [dict get $m netlist] \
         -top [dict get $m design top] -sdc [dict get $m design sdc] -build [file join $build session]]
     foreach c $corners {
         puts [format "corner %s: worst max path %.1f ps, worst min path %.1f ps" $c \
@@ -111,7 +111,7 @@ test corners-session-faults {a fault just past each limit fails the session: two
     set m [mapped [lindex $corners 0]]
     set c [lindex $corners end]
     lmap what {name iopath} {
-        set s [::chargesheet::check::sta_corners [dict replace $files $c [planted $c $what]] \
+        set s [::chargesheet::consume::sta_corners [dict replace $files $c [planted $c $what]] \
             -verilog [dict get $m netlist] -top [dict get $m design top] -sdc [dict get $m design sdc] \
             -build [file join $build session_$what]]
         list $what [dict get $s warnings] [dict get $s corners $c unannotated] [expr {[::chargesheet::flow::session_faults $s] > 0}]
@@ -121,7 +121,7 @@ test corners-session-faults {a fault just past each limit fails the session: two
 test corners-apart {each corner's worst paths in the session equal a session of that corner alone} -body {
     set m [mapped [lindex $corners 0]]
     lmap c $corners {
-        set alone [::chargesheet::check::sta_corners [dict create $c [dict get $files $c]] \
+        set alone [::chargesheet::consume::sta_corners [dict create $c [dict get $files $c]] \
             -verilog [dict get $m netlist] -top [dict get $m design top] -sdc [dict get $m design sdc] \
             -build [file join $build alone_$c]]
         list $c [expr {[dict get $alone corners $c max] == [dict get $session corners $c max]}] \

@@ -79,7 +79,7 @@ test held-by-side-state {the output is held by the side input (B=0 for A, A=0 fo
 } -result {{B=0 1} {A=0 1}}
 
 test held-in-liberty {the held values reach the Liberty as the pin-level receiver_capacitance group, and OpenSTA reads it with no warning} -body {
-    set r [::chargesheet::check::sta_read $libfile -build [file join $build sta]]
+    set r [::chargesheet::consume::sta_read $libfile -build [file join $build sta]]
     set pl [dict get $w pins A receiver_capacitance]
     list [expr {[llength [dict get $pl receiver_capacitance2_rise]] == [llength $slews]}] \
         [::chargesheet::write::within [lindex [dict get $pl receiver_capacitance2_rise] end] \

@@ -212,7 +212,7 @@ test runs-signoff-3 {the failed run's merged Liberty, Verilog and SDF carry its 
 } -result {3 3 3 3 3 3 1 0}
 
 test runs-signoff-4 {OpenSTA reads the marked merged library with no warning (the mark is a comment)} -body {
-    set r [::chargesheet::check::sta_read [file join $build flow tt chargesheet_sky130a__tt_025C_1v80.lib] \
+    set r [::chargesheet::consume::sta_read [file join $build flow tt chargesheet_sky130a__tt_025C_1v80.lib] \
         -build [file join $build sta_marked]]
     list [dict get $r warnings] [dict get $r errors]
 } -result {0 0}

@@ -67,7 +67,7 @@ foreach o $outside {
     set kit [::chargesheet::kit::load -corner $corner]
 
     test samples-sta-$cell-$corner "OpenSTA reads [file tail $file] with no warning and no error" -body {
-        set r [::chargesheet::check::sta_read $file -build [file join $build sta_$cell]]
+        set r [::chargesheet::consume::sta_read $file -build [file join $build sta_$cell]]
         list [dict get $r warnings] [dict get $r errors]
     } -result {0 0}
 
@@ -82,7 +82,7 @@ foreach o $outside {
 
     test samples-yosys-$cell-$corner "Yosys maps a small design with [file tail $file]: no unmapped cell, check -assert" -body {
         lassign [design_of $cell $corner $file] d lib what
-        set m [::chargesheet::check::yosys_map [dict get $d verilog] [dict get $d top] $lib \
+        set m [::chargesheet::consume::yosys_map [dict get $d verilog] [dict get $d top] $lib \
             -build [file join $build yosys_$cell]]
         puts "yosys: $what, method [dict get $m method], cells [dict get $m cells]"
         list [dict get $m unmapped] [expr {[dict exists $m cells $cell] && [dict get $m cells $cell] > 0}]
@@ -120,7 +120,7 @@ set merged [file join $dir chargesheet_sky130a__$lc.lib]
 test samples-readers-liberty {a stamped Liberty: our reader gives what it gives unstamped; OpenSTA reads it with no warning} -body {
     set text [::chargesheet::common::read_file $merged]
     set f [stamped_copy [file tail $merged] library $text]
-    set r [::chargesheet::check::sta_read $f -build [file join $build sta_stamped]]
+    set r [::chargesheet::consume::sta_read $f -build [file join $build sta_stamped]]
     list [expr {[::chargesheet::write::read_liberty $text] eq [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]]}] \
         [llength [::chargesheet::flow::stamped [::chargesheet::common::read_file $f]]] \
         [dict get $r warnings] [dict get $r errors]
@@ -132,14 +132,14 @@ test samples-readers-design {stamped Liberty, SDF and Verilog models: Yosys maps
     set d [::chargesheet::flow::design_for $cells]
     set top [dict get $d top]
     set kit [::chargesheet::kit::load -corner tt]
-    set m [::chargesheet::check::yosys_map [dict get $d verilog] $top $lib -build [file join $build yosys_stamped]]
-    set sdf [::chargesheet::write::sdf $kit [dict get $m netlist] $top $lib [dict get $d sdc] -build [file join $build sdf_stamped]]
+    set m [::chargesheet::consume::yosys_map [dict get $d verilog] $top $lib -build [file join $build yosys_stamped]]
+    set sdf [::chargesheet::consume::sdf $kit [dict get $m netlist] $top $lib [dict get $d sdc] -build [file join $build sdf_stamped]]
     set sdffile [stamped_copy ${top}__$lc.sdf sdf [dict get $sdf text]]
     set chars [dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $lib]] cells]
     set models [stamped_copy chargesheet_sky130a__$lc.v verilog [::chargesheet::write::verilog $chars]]
-    set r [::chargesheet::check::sta_read $lib -verilog [dict get $m netlist] -top $top -sdc [dict get $d sdc] \
+    set r [::chargesheet::consume::sta_read $lib -verilog [dict get $m netlist] -top $top -sdc [dict get $d sdc] \
         -sdf $sdffile -build [file join $build sta_sdf_stamped]]
-    set ic [::chargesheet::check::icarus_vs_sdf [dict get $m netlist] $models $sdffile $top -build [file join $build icarus_stamped]]
+    set ic [::chargesheet::consume::icarus_vs_sdf [dict get $m netlist] $models $sdffile $top -build [file join $build icarus_stamped]]
     list [dict get $m unmapped] [dict get $r warnings] [dict get $r errors] [dict get $r unannotated] \
         [expr {[dict get $ic compared] > 0}] [dict get $ic mismatches] [dict get $ic sdf_messages]
 } -result {0 0 0 0 1 0 0}

@@ -110,7 +110,7 @@ if {!$rc} {
     }
 
     test mapped-every-cell {the design is mapped onto every cell of the sample} -body {
-        set mapped [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $result files mapped]]]
+        set mapped [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $result files mapped]]]
         set types [lsort -unique [lmap {i d} [dict get $mapped $top instances] { dict get $d type }]]
         expr {$types eq [lsort [dict keys [dict get $result cells]]] ? 1 : $types}
     } -result 1
@@ -204,7 +204,7 @@ if {!$rc} {
 
     test percell-together {OpenSTA reads every per-cell Liberty of the run together with no warning (each its own library name)} -body {
         set fs [dict values [dict get $result files liberty]]
-        set r [::chargesheet::check::sta_read [lindex $fs 0] -more [lrange $fs 1 end] \
+        set r [::chargesheet::consume::sta_read [lindex $fs 0] -more [lrange $fs 1 end] \
             -build [::chargesheet::common::build tests spine percell]]
         list [expr {[llength $fs] == [dict size [dict get $result cells]]}] \
             [lsort -unique [lmap f $fs { dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]] name }]] \
@@ -220,7 +220,7 @@ if {!$rc} {
             regsub {library \("[^"]+"\)} $text {library ("chargesheet_sky130a")} text
             lappend fs [::chargesheet::common::write_file [file join $dir [file tail $f]] $text]
         }
-        set r [::chargesheet::check::sta_read [lindex $fs 0] -more [lrange $fs 1 end] -build [file join $dir sta]]
+        set r [::chargesheet::consume::sta_read [lindex $fs 0] -more [lrange $fs 1 end] -build [file join $dir sta]]
         expr {[dict get $r warnings] + [dict get $r errors] > 0}
     } -result 1
 

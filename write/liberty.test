@@ -4,6 +4,8 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 package require chargesheet::write
 package require chargesheet::kit
+# OpenSTA reads what is written: through the one runner, consume::sta_run.
+package require chargesheet::consume
 
 set kit [::chargesheet::kit::load -corner tt]
 set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
@@ -25,7 +27,7 @@ proc clone {name {func ""}} {
 # sta_counts text: OpenSTA reads a Liberty text; "warnings errors rc".
 proc sta_counts {text tag} {
     set f [::chargesheet::common::write_file [file join $::build $tag.lib] $text]
-    set r [::chargesheet::write::run_sta "test $tag" \
+    set r [::chargesheet::consume::sta_run "test $tag" \
         "read_liberty [list $f]\nreport_lib_cell [list [dict get $::sample name]]\n" \
         -build [file join $::build $tag]]
     return [list [dict get $r warnings] [dict get $r errors] [dict get $r rc]]

@@ -2,23 +2,26 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
-package require chargesheet::write
-package require chargesheet::check
+# SDF of a mapped netlist (consume/sdf.tcl): OpenSTA's write_sdf written
+# again with full triples and the kit's header; the reader; the parser's
+# refusals. The library: the writer sample (writer test input).
+
+package require chargesheet::consume
 package require chargesheet::kit
 
 set kit [::chargesheet::kit::load -corner tt]
 set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
-set build [::chargesheet::common::build tests write sdf]
+set build [::chargesheet::common::build tests consume sdf]
 file delete -force $build
 file mkdir $build
 set lib [::chargesheet::common::write_file [file join $build cs.lib] \
     [::chargesheet::write::liberty [dict create name chargesheet_sky130a kit $kit cells [list $sample]]]]
 set sdc [::chargesheet::common::root flow designs chain.sdc]
-set netlist [dict get [::chargesheet::check::yosys_map \
+set netlist [dict get [::chargesheet::consume::yosys_map \
     [::chargesheet::common::root flow designs chain.v] chain $lib -build [file join $build yosys]] netlist]
-set r [::chargesheet::write::sdf $kit $netlist chain $lib $sdc -build [file join $build sta]]
-set ours [::chargesheet::write::read_sdf [dict get $r text]]
-set sta [::chargesheet::write::read_sdf [::chargesheet::common::read_file [dict get $r sta_sdf]]]
+set r [::chargesheet::consume::sdf $kit $netlist chain $lib $sdc -build [file join $build sta]]
+set ours [::chargesheet::consume::read_sdf [dict get $r text]]
+set sta [::chargesheet::consume::read_sdf [::chargesheet::common::read_file [dict get $r sta_sdf]]]
 
 # entries sd kind: the entries of one kind, as {INSTANCE FROM TO VALUES}.
 proc entries {sd kind} {
@@ -79,22 +82,22 @@ test sdf-triple-1 {value rewriting: (a::b) -> (a:b:b), (a) -> (a:a:a), () kept, 
     set t {(DELAYFILE (SDFVERSION "3.0") (TIMESCALE 1ps)
         (CELL (CELLTYPE "x") (INSTANCE u1)
           (DELAY (ABSOLUTE (IOPATH A Y (10::20) (5)) (IOPATH B Y () (1:2:3))))))}
-    regexp -all -inline {\(IOPATH[^\n]*\)} [::chargesheet::write::sdf_text \
-        [::chargesheet::write::parse_sdf $t] $kit x 6]
+    regexp -all -inline {\(IOPATH[^\n]*\)} [::chargesheet::consume::sdf_text \
+        [::chargesheet::consume::parse_sdf $t] $kit x 6]
 } -result {{(IOPATH A Y (0.010000:0.020000:0.020000) (0.005000:0.005000:0.005000))} {(IOPATH B Y () (0.001000:0.002000:0.003000))}}
 
 test sdf-triple-2 {triple_parts of the SDF value forms} -body {
-    lmap w {1.5 1:2:3 1::3 :2: -0.5 A 1:2 .} { ::chargesheet::write::triple_parts $w }
+    lmap w {1.5 1:2:3 1::3 :2: -0.5 A 1:2 .} { ::chargesheet::consume::triple_parts $w }
 } -result {{1.5 1.5 1.5} {1 2 3} {1 {} 3} {{} 2 {}} {-0.5 -0.5 -0.5} {} {} {}}
 
 test sdf-parse-1 {unbalanced parentheses are an error} -body {
-    ::chargesheet::write::parse_sdf {(DELAYFILE (CELL (CELLTYPE "x")}
+    ::chargesheet::consume::parse_sdf {(DELAYFILE (CELL (CELLTYPE "x")}
 } -returnCodes error -result {parse_sdf: unbalanced parentheses or several top-level lists}
 
 test sdf-sta-1 {an OpenSTA warning while computing the SDF is an error naming the design} -body {
     set bad [::chargesheet::common::write_file [file join $build bad.v] \
         "module chain (a, y1);\n  input a;\n  output y1;\n  cs_nosuch u (.A(a), .Y(y1));\nendmodule\n"]
-    ::chargesheet::write::sdf $kit $bad chain $lib $sdc -build [file join $build bad]
+    ::chargesheet::consume::sdf $kit $bad chain $lib $sdc -build [file join $build bad]
 } -returnCodes error -match glob -result {sdf chain: OpenSTA reported 1 warnings, 0 errors*Warning*cs_nosuch*}
 
 cleanupTests

@@ -1,45 +1,18 @@
-# chargesheet::write -- SDF of a mapped netlist at a corner.
+# chargesheet::consume SDF -- SDF of a mapped netlist at a corner, and an
+# SDF reader for the checks.
 #
 # OpenSTA does the delay calculation (read_liberty, read_verilog,
-# link_design, read_sdc, optional read_spef, write_sdf). Its SDF carries
-# (min::max) with no typ, which Icarus does not apply, so the file is parsed
-# and written again: every value a full (min:typ:max) triple, INTERCONNECT
-# entries kept, the header naming the kit's corner.
+# link_design, read_sdc, optional read_spef, write_sdf; through sta_run,
+# consume/sta.tcl). Its SDF carries (min::max) with no typ, which Icarus
+# does not apply, so the file is parsed and written again: every value a
+# full (min:typ:max) triple, INTERCONNECT entries kept, the header naming
+# the kit's corner.
 
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::kit
-package provide chargesheet::write 0.1
 
-namespace eval ::chargesheet::write {}
-
-# run_sta what script ?-build DIR? -- run `sta -exit` on a script text.
-# Result: dict {log TEXT warnings N errors N rc N script PATH}. OpenSTA
-# prints its warnings and errors on stdout ("Warning 198: ..."), exits 0 on
-# warnings and 1 on an uncaught error; stderr is kept in the log too.
-proc ::chargesheet::write::run_sta {what script args} {
-    set a [::chargesheet::common::parse_key_args run_sta $args {-build} {}]
-    set dir [dict get [dict get $a opts] -build]
-    file mkdir $dir
-    set path [file join $dir sta_script.tcl]
-    ::chargesheet::common::write_file $path $script
-    set rc 0
-    if {[catch {exec {*}[::chargesheet::common::child] sta -no_init -no_splash -exit $path 2>@1} log opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] ne "CHILDSTATUS"} {
-            return -code error "$what: cannot run sta: $log"
-        }
-        set rc [lindex $ec 2]
-    }
-    ::chargesheet::common::write_file [file join $dir sta.log] $log
-    set w 0
-    set e 0
-    foreach line [split $log \n] {
-        if {[regexp {^\s*Warning\M} $line]} { incr w }
-        if {[regexp {^\s*Error\M} $line]} { incr e }
-    }
-    return [dict create log $log warnings $w errors $e rc $rc script $path]
-}
+namespace eval ::chargesheet::consume {}
 
 # sdf kit netlist top liberty sdc ?-spef P? ?-build DIR? ?-digits N? --
 # SDF 3.0 text of a mapped netlist (structural Verilog, module top, cells of
@@ -51,7 +24,7 @@ proc ::chargesheet::write::run_sta {what script args} {
 # analysis; OpenSTA gives min = max unless it merges slews at a multi-input
 # gate). Result: dict {text SDF sta_sdf PATH sta_log TEXT}. Any OpenSTA
 # warning or error is an error naming the design.
-proc ::chargesheet::write::sdf {kit netlist top liberty sdc args} {
+proc ::chargesheet::consume::sdf {kit netlist top liberty sdc args} {
     set a [::chargesheet::common::parse_key_args sdf $args {-spef -build -digits} {}]
     set opts [dict merge {-digits 6} [dict get $a opts]]
     set what "sdf $top"
@@ -70,7 +43,7 @@ proc ::chargesheet::write::sdf {kit netlist top liberty sdc args} {
         append script "read_spef [list [file normalize [dict get $opts -spef]]]\n"
     }
     append script "write_sdf -digits [dict get $opts -digits] -no_timestamp [list $staout]\n"
-    set r [run_sta $what $script -build $dir]
+    set r [sta_run $what $script -build $dir]
     if {[dict get $r rc] || [dict get $r warnings] || [dict get $r errors]} {
         return -code error "$what: OpenSTA reported [dict get $r warnings] warnings,\
             [dict get $r errors] errors (exit [dict get $r rc]):\n[dict get $r log]"
@@ -83,7 +56,7 @@ proc ::chargesheet::write::sdf {kit netlist top liberty sdc args} {
 # parse_sdf text -- SDF as a tree. A node is {L {node ...}} for a
 # parenthesised list, {A word} for an atom, {Q text} for a quoted string.
 # Result: the DELAYFILE node.
-proc ::chargesheet::write::parse_sdf {text} {
+proc ::chargesheet::consume::parse_sdf {text} {
     regsub -all {//[^\n]*} $text " " text
     regsub -all {/\*.*?\*/} $text " " text
     set toks [regexp -all -inline {"(?:[^"\\]|\\.)*"|[()]|[^\s()"]+} $text]
@@ -119,7 +92,7 @@ proc ::chargesheet::write::parse_sdf {text} {
 }
 
 # head node -- keyword of a list node ("" if none).
-proc ::chargesheet::write::head {node} {
+proc ::chargesheet::consume::head {node} {
     lassign $node k kids
     if {$k ne "L" || ![llength $kids]} { return "" }
     lassign [lindex $kids 0] kk w
@@ -127,12 +100,12 @@ proc ::chargesheet::write::head {node} {
 }
 
 # children node -- a list node's children.
-proc ::chargesheet::write::children {node} {
+proc ::chargesheet::consume::children {node} {
     return [lindex $node 1]
 }
 
 # sdf_timescale root -- seconds per SDF time unit (TIMESCALE, default 1ns).
-proc ::chargesheet::write::sdf_timescale {root} {
+proc ::chargesheet::consume::sdf_timescale {root} {
     foreach n [children $root] {
         if {[head $n] eq "TIMESCALE"} {
             set w [join [lmap k [lrange [children $n] 1 end] { lindex $k 1 }] ""]
@@ -144,7 +117,7 @@ proc ::chargesheet::write::sdf_timescale {root} {
 
 # triple_parts atom -- {min typ max} of "a", "a:b:c" or "a::c" (empty for
 # missing); "" if the atom is not a value.
-proc ::chargesheet::write::triple_parts {w} {
+proc ::chargesheet::consume::triple_parts {w} {
     set num {-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     if {[regexp "^($num)\$" $w -> v]} { return [list $v $v $v] }
     if {[regexp "^($num)?:($num)?:($num)?\$" $w -> a b c] && "$a$b$c" ne ""} {
@@ -155,7 +128,7 @@ proc ::chargesheet::write::triple_parts {w} {
 
 # sdf_text root kit top digits -- our SDF: kit header, cells of root with
 # every value rewritten as a full triple in the kit's time unit.
-proc ::chargesheet::write::sdf_text {root kit top digits} {
+proc ::chargesheet::consume::sdf_text {root kit top digits} {
     set scale [expr {[sdf_timescale $root] / [dict get $kit units time]}]
     set tu [dict get $kit units time]
     set tsu ""
@@ -169,7 +142,7 @@ proc ::chargesheet::write::sdf_text {root kit top digits} {
     append out " (SDFVERSION \"3.0\")\n"
     append out " (DESIGN \"$top\")\n"
     append out " (VENDOR \"chargesheet\")\n"
-    append out " (PROGRAM \"chargesheet write/sdf.tcl, delays by OpenSTA\")\n"
+    append out " (PROGRAM \"chargesheet consume/sdf.tcl, delays by OpenSTA\")\n"
     append out " (VERSION \"0.1\")\n"
     append out " (DIVIDER /)\n"
     append out " (VOLTAGE $v:$v:$v)\n"
@@ -186,7 +159,7 @@ proc ::chargesheet::write::sdf_text {root kit top digits} {
 
 # node_text node indent scale digits -- one node as SDF text; value lists
 # become full triples scaled by `scale`. Lists up to two deep go on one line.
-proc ::chargesheet::write::node_text {node indent scale digits} {
+proc ::chargesheet::consume::node_text {node indent scale digits} {
     lassign $node k x
     switch -- $k {
         A { return $x }
@@ -221,7 +194,7 @@ proc ::chargesheet::write::node_text {node indent scale digits} {
 # value_parts node -- {min typ max} of an SDF value list such as (1.0),
 # (1:2:3) or (1::3) (missing parts empty), "empty" for (), "" if the node is
 # not a value list.
-proc ::chargesheet::write::value_parts {node} {
+proc ::chargesheet::consume::value_parts {node} {
     lassign $node k x
     if {$k ne "L"} { return "" }
     if {![llength $x]} { return empty }
@@ -232,7 +205,7 @@ proc ::chargesheet::write::value_parts {node} {
 }
 
 # depth node -- nesting depth of lists (a value list or a flat list is 1).
-proc ::chargesheet::write::depth {node} {
+proc ::chargesheet::consume::depth {node} {
     if {[lindex $node 0] ne "L"} { return 0 }
     set d 0
     foreach c [lindex $node 1] { set d [expr {max($d, [depth $c])}] }
@@ -244,7 +217,7 @@ proc ::chargesheet::write::depth {node} {
 #    cells {{celltype C instance I entries {ENTRY ...}} ...}}
 # ENTRY: {kind IOPATH|INTERCONNECT from P to P values {{min typ max} ...}}
 # with values in seconds ("" where missing), one triple per SDF value list.
-proc ::chargesheet::write::read_sdf {text} {
+proc ::chargesheet::consume::read_sdf {text} {
     set root [parse_sdf $text]
     set ts [sdf_timescale $root]
     set header [dict create]
@@ -277,7 +250,7 @@ proc ::chargesheet::write::read_sdf {text} {
 }
 
 # sdf_entry node ts -- one delay entry as a dict (see read_sdf).
-proc ::chargesheet::write::sdf_entry {node ts} {
+proc ::chargesheet::consume::sdf_entry {node ts} {
     set kids [children $node]
     set kind [head $node]
     set e [dict create kind $kind]

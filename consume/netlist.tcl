@@ -1,104 +1,19 @@
-# chargesheet::check -- the tool gates: OpenSTA reads what we wrote (here),
-# Yosys maps a design onto our library (yosys.tcl), Icarus with our models
-# and SDF gives the path delays the SDF says (icarus.tcl). Each proc runs the
-# tool and counts; the tests decide what count passes. Here too: the
-# structural Verilog reader and the side inputs of a path (shared by the
-# Icarus and whole-path checks).
+# chargesheet::consume netlist -- the structural Verilog reader (as Yosys
+# writes a mapped netlist, and our models' port lists), Verilog constants,
+# and the side inputs and side states of a path (shared by the Icarus
+# testbench, consume/icarus.tcl, and the whole-path check, check/path.tcl).
 
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::cells
-package require chargesheet::write
-package provide chargesheet::check 0.1
 
-namespace eval ::chargesheet::check {}
-
-# ---------------------------------------------------------------- OpenSTA
-
-# sta_read liberty ?-more {LIB ...}? ?-verilog V -top T? ?-sdc S? ?-spef P?
-# ?-sdf F? ?-build DIR? -- OpenSTA reads the files (sta -exit; -more: more
-# Liberty files read after the first, in one session; a netlist needs -top
-# for link_design; -sdf and -spef need the netlist).
-# Result: dict {warnings N errors N rc N log TEXT} and, with -sdf, also
-#   {annotated N unannotated N unannotated_arcs {LINE ...}
-#    unannotated_checks N}
-# from report_annotated_delay / report_annotated_check -report_unannotated.
-# OpenSTA prints warnings and errors on stdout and exits 0 on warnings: the
-# counts, not the exit code, are the gate.
-proc ::chargesheet::check::sta_read {liberty args} {
-    set a [::chargesheet::common::parse_key_args sta_read $args \
-        {-more -verilog -top -sdc -spef -sdf -build} {}]
-    set o [dict get $a opts]
-    if {[llength [dict get $a rest]]} {
-        return -code error "sta_read: unexpected arguments [dict get $a rest]"
-    }
-    foreach k {-sdc -spef -sdf -top} {
-        if {[dict exists $o $k] && ![dict exists $o -verilog]} {
-            return -code error "sta_read $liberty: $k needs -verilog"
-        }
-    }
-    if {[dict exists $o -verilog] && ![dict exists $o -top]} {
-        return -code error "sta_read $liberty: -verilog needs -top"
-    }
-    if {![dict exists $o -build]} {
-        dict set o -build [::chargesheet::common::build check sta [file rootname [file tail $liberty]]]
-    }
-    set s "read_liberty [list [file normalize $liberty]]\n"
-    if {[dict exists $o -more]} {
-        foreach f [dict get $o -more] { append s "read_liberty [list [file normalize $f]]\n" }
-    }
-    if {[dict exists $o -verilog]} {
-        append s "read_verilog [list [file normalize [dict get $o -verilog]]]\n"
-        append s "link_design [list [dict get $o -top]]\n"
-    }
-    foreach {k cmd} {-sdc read_sdc -spef read_spef -sdf read_sdf} {
-        if {[dict exists $o $k]} { append s "$cmd [list [file normalize [dict get $o $k]]]\n" }
-    }
-    if {[dict exists $o -sdf]} {
-        append s "puts \"== annotated delay\"\nreport_annotated_delay -report_unannotated\n"
-        append s "puts \"== annotated check\"\nreport_annotated_check -report_unannotated\n"
-    }
-    set r [::chargesheet::write::run_sta "sta_read $liberty" $s -build [dict get $o -build]]
-    set out [dict create warnings [dict get $r warnings] errors [dict get $r errors] \
-        rc [dict get $r rc] log [dict get $r log]]
-    if {[dict exists $o -sdf]} {
-        set out [dict merge $out [annotation_counts [dict get $r log]]]
-    }
-    return $out
-}
-
-# annotation_counts log -- totals of the two annotation reports in a log.
-proc ::chargesheet::check::annotation_counts {log} {
-    set d [dict create annotated -1 unannotated -1 unannotated_arcs {} unannotated_checks -1]
-    set section ""
-    set listing 0
-    foreach line [split $log \n] {
-        if {[regexp {^== annotated (delay|check)} $line -> section]} { set listing 0; continue }
-        if {[regexp {^\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $line -> tot ann not]} {
-            if {$section eq "delay"} {
-                dict set d annotated $ann
-                dict set d unannotated $not
-            } elseif {$section eq "check"} {
-                dict set d unannotated_checks $not
-            }
-            continue
-        }
-        if {[string match "Unannotated Arcs*" $line]} { set listing 1; continue }
-        if {$listing && $section eq "delay" && [string trim $line] ne ""} {
-            dict lappend d unannotated_arcs [string trim $line]
-        }
-    }
-    if {[dict get $d unannotated] < 0 || [dict get $d unannotated_checks] < 0} {
-        return -code error "sta_read: no annotation totals in the OpenSTA log"
-    }
-    return $d
-}
+namespace eval ::chargesheet::consume {}
 
 # read_netlist text -- structural Verilog (as Yosys writes it, and our
 # models' port lists) as a dict: module -> {ports {P ...} dirs {P input|output}
 # instances {NAME {type T pins {PIN NET ...}}} assigns {LHS RHS ...}}.
 # Escaped identifiers lose the backslash. Vectors are an error.
-proc ::chargesheet::check::read_netlist {text} {
+proc ::chargesheet::consume::read_netlist {text} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {//[^\n]*} $text " " text
     regsub -all {\(\*.*?\*\)} $text " " text
@@ -144,12 +59,21 @@ proc ::chargesheet::check::read_netlist {text} {
 }
 
 # ident s -- a Verilog identifier without the escape backslash.
-proc ::chargesheet::check::ident {s} {
+proc ::chargesheet::consume::ident {s} {
     set s [string trim $s]
     if {[string index $s 0] eq "\\"} { return [string range $s 1 end] }
     return $s
 }
 
+# constant_value net -- 0 or 1 for a Verilog constant (1'h0, 1'b1), "" for
+# a net; an x or z constant is an error.
+proc ::chargesheet::consume::constant_value {net} {
+    if {![regexp {^[0-9]*'[sS]?([bBhHdDoO])([0-9a-zA-Z_]+)$} $net -> base digits]} { return "" }
+    if {![regexp {^[01]$} $digits]} {
+        return -code error "constant $net: only 1'b0/1'b1 (or 1'h0/1'h1) can be tied to a rail"
+    }
+    return $digits
+}
 
 # ------------------------------------------------------ side inputs of a path
 
@@ -159,7 +83,7 @@ proc ::chargesheet::check::ident {s} {
 # Only these can change what an edge of `in` meets on its way: every other
 # cell keeps its nets and its state whatever they do. Result: the inputs
 # in port order.
-proc ::chargesheet::check::cone_side_inputs {n dirs in} {
+proc ::chargesheet::consume::cone_side_inputs {n dirs in} {
     set loads [dict create]
     set drv [dict create]
     set ins [dict create]
@@ -222,7 +146,7 @@ proc ::chargesheet::check::cone_side_inputs {n dirs in} {
 # in: every 0/1 assignment of cone_side_inputs (all at 0 when there are
 # more than `limit`), every other input at 0. Result: list of dicts over
 # every input but `in`, in port order, the all-zero state first.
-proc ::chargesheet::check::side_states {n dirs in limit} {
+proc ::chargesheet::consume::side_states {n dirs in limit} {
     set rel [cone_side_inputs $n $dirs $in]
     set others [lmap p [dict get $n ports] {
         expr {$p ne $in && [dict get $n dirs $p] eq "input" ? $p : [continue]}

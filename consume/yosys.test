@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
-# Yosys onto the four-cell set (check/yosys.tcl): what ABC answers to
+# Yosys onto the four-cell set (consume/yosys.tcl, its genlib consume/genlib.tcl): what ABC answers to
 # `abc -liberty` (recorded, and the reason the genlib is used), the genlib
 # and its derived gates generated from the Liberty, the product's design
 # mapped with every cell kind and none unmapped, and a design that needs a
@@ -11,12 +11,12 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # four cells' names and functions on the writer sample's tables (writer
 # test input, not a characterisation), areas in the cells' order.
 
-package require chargesheet::check
+package require chargesheet::consume
 package require chargesheet::kit
 
 set kit [::chargesheet::kit::load -corner tt]
 set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
-set build [::chargesheet::common::build tests check yosys]
+set build [::chargesheet::common::build tests consume yosys]
 file delete -force $build
 file mkdir $build
 set cases [::chargesheet::common::root tests cases]
@@ -51,7 +51,7 @@ set four [list $sample [gate cs_inv_8 !A A 12.5] [gate cs_nand3_1 "!(A&B&C)" {A 
 set lib [file_in_build four.lib [::chargesheet::write::liberty [dict create name four kit $kit cells $four]]]
 set models [file_in_build four_models.v [::chargesheet::write::verilog $four]]
 set shift [::chargesheet::common::root flow designs shift.v]
-set map [::chargesheet::check::yosys_map $shift shift $lib -build [file join $build shift]]
+set map [::chargesheet::consume::yosys_map $shift shift $lib -build [file join $build shift]]
 
 test yosys-abc-1 {ABC's answer to abc -liberty on the four cells (no buffer) is recorded: the genlib reader's warnings, then a crash in &nf} -body {
     set a [dict get $map abc_liberty]
@@ -67,7 +67,7 @@ test yosys-four-1 {shift maps onto the four cells by the genlib: every cell kind
 } -result {abc_genlib 0 {cs_aoi22_1 3 cs_inv_1 3 cs_inv_8 1 cs_nand3_1 1} 1}
 
 test yosys-four-2 {the mapped shift: three and-or stages, their inverters, the flag's NAND3 on the stages, the hand-placed drive-8 on the enable e} -body {
-    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
     set out {}
     dict for {i d} [dict get $n instances] {
         set t [dict get $d type]
@@ -79,7 +79,7 @@ test yosys-four-2 {the mapped shift: three and-or stages, their inverters, the f
 } -result {{cs_aoi22_1 4 0} {cs_aoi22_1 4 0} {cs_aoi22_1 4 0} {cs_inv_1 1 0} {cs_inv_1 1 0} {cs_inv_1 1 0} {cs_inv_8 1 1} {cs_nand3_1 3 0}}
 
 test yosys-four-3 {each and-or stage gets the enable f and g (e's complement from the drive-8)} -body {
-    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
     lsort -unique [lmap {i d} [dict get $n instances] {
         expr {[dict get $d type] eq "cs_aoi22_1" ? [lsort [lsearch -all -inline -regexp [dict values [dict get $d pins]] {^[fg]$}]] : [continue]}
     }]
@@ -103,14 +103,14 @@ test yosys-genlib-3 {without a derived gate ABC's map cannot run: a genlib of th
     set g [file_in_build plain.genlib [regsub -all {GATE (\S+__\S+)[^\n]*\n(    PIN[^\n]*\n)*} \
         [::chargesheet::common::read_file [dict get $map genlib]] ""]]
     set dir [file join $build plain]
-    set r [::chargesheet::check::yosys_run "test" $dir "read_liberty -lib [list $lib]\nread_verilog [list $shift]\nsynth -top shift\nabc -genlib [list $g] -script [list [file join $build shift map.abc]]\n"]
+    set r [::chargesheet::consume::yosys_run "test" $dir "read_liberty -lib [list $lib]\nread_verilog [list $shift]\nsynth -top shift\nabc -genlib [list $g] -script [list [file join $build shift map.abc]]\n"]
     list [expr {[dict get $r rc] != 0}] [regexp {Could not match both phases of AIG node} [dict get $r log]]
 } -result {1 1}
 
-set mux [::chargesheet::check::yosys_map [file join $cases mux2.v] mux2 $lib -build [file join $build mux2]]
+set mux [::chargesheet::consume::yosys_map [file join $cases mux2.v] mux2 $lib -build [file join $build mux2]]
 
 test yosys-derived-1 {a design that needs NAND2, AOI21 and NOR2: derived gates mapped back onto cs_nand3_1 and cs_aoi22_1 with the tied pins on 1'h1} -body {
-    set n [dict get [::chargesheet::check::read_netlist [::chargesheet::common::read_file [dict get $mux netlist]]] mux2]
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $mux netlist]]] mux2]
     set ties {}
     dict for {i d} [dict get $n instances] {
         dict for {p net} [dict get $d pins] {
@@ -123,35 +123,90 @@ test yosys-derived-1 {a design that needs NAND2, AOI21 and NOR2: derived gates m
 test yosys-derived-2 {tied pins: OpenSTA reads the netlist and its SDF with no warning and every arc annotated; Icarus equals the SDF} -body {
     set sdc [::chargesheet::common::root flow designs chain.sdc]
     set nl [dict get $mux netlist]
-    set sdf [file_in_build mux2.sdf [dict get [::chargesheet::write::sdf $kit $nl mux2 $lib $sdc \
+    set sdf [file_in_build mux2.sdf [dict get [::chargesheet::consume::sdf $kit $nl mux2 $lib $sdc \
         -build [file join $build mux2_sdf]] text]]
-    set r [::chargesheet::check::sta_read $lib -verilog $nl -top mux2 -sdc $sdc -sdf $sdf -build [file join $build mux2_sta]]
-    set ic [::chargesheet::check::icarus_vs_sdf $nl $models $sdf mux2 -build [file join $build mux2_icarus]]
+    set r [::chargesheet::consume::sta_read $lib -verilog $nl -top mux2 -sdc $sdc -sdf $sdf -build [file join $build mux2_sta]]
+    set ic [::chargesheet::consume::icarus_vs_sdf $nl $models $sdf mux2 -build [file join $build mux2_icarus]]
     list [lmap k {warnings errors unannotated} { dict get $r $k }] \
         [expr {[dict get $ic compared] > 0}] [dict get $ic mismatches] [dict get $ic sdf_messages]
 } -result {{0 0 0} 1 0 0}
 
 test yosys-one-1 {an inverter-only library: ABC refuses it (one class), the genlib has no two-input gate, the techmap maps} -body {
     set l1 [file_in_build one.lib [::chargesheet::write::liberty [dict create name one kit $kit cells [list $sample]]]]
-    set r [::chargesheet::check::yosys_map [::chargesheet::common::root flow designs chain.v] chain $l1 \
+    set r [::chargesheet::consume::yosys_map [::chargesheet::common::root flow designs chain.v] chain $l1 \
         -build [file join $build one]]
     list [dict get $r method] [dict get $r cells] [dict get $r abc_liberty status] \
         [expr {"Library with only 1 cell classes cannot be used." in [dict get $r abc_liberty messages]}]
 } -result {techmap {cs_inv_1 8} error 1}
 
-test yosys-class-1 {function classes: input order does not matter, the phase does} -body {
-    set k {apply {{f pins} { ::chargesheet::check::class_key [::chargesheet::check::truth $f $pins] [llength $pins] }}}
-    list [expr {[{*}$k "!(A&B&C)" {A B C}] eq [{*}$k "!(C&A&B)" {A B C}]}] \
-        [expr {[{*}$k "!(A1&A2 | B1&B2)" {A1 A2 B1 B2}] eq [{*}$k "!(A1&B1 | A2&B2)" {A1 A2 B1 B2}]}] \
-        [expr {[{*}$k "A&!B" {A B}] eq [{*}$k "!A&B" {A B}]}] \
-        [expr {[{*}$k "A&B" {A B}] eq [{*}$k "!(A&B)" {A B}]}]
-} -result {1 1 1 0}
+# ---- the chain design on a one-cell library (the writer sample) and
+# made-up libraries of its values with other functions
 
-test yosys-sop-1 {sum of products of a truth table, phases and dependence} -body {
-    set tt [::chargesheet::check::truth "!(A&B)" {A B}]
-    list [::chargesheet::check::sop $tt {A B}] [::chargesheet::check::phases $tt 2] \
-        [::chargesheet::check::phases [::chargesheet::check::truth "A^B" {A B}] 2] \
-        [::chargesheet::check::depends_on_all [::chargesheet::check::truth "A|(A&B)" {A B}] 2]
-} -result {!(A*B) {INV INV} {UNKNOWN UNKNOWN} 0}
+set cbuild [file join $build chain]
+file mkdir $cbuild
+set chain [::chargesheet::common::root flow designs chain.v]
+set csdc [::chargesheet::common::root flow designs chain.sdc]
+
+# cgate name func ins: a made-up cell of the sample's values with another
+# function and inputs (writer test input, not a characterisation).
+proc cgate {name func ins} {
+    set s $::sample
+    set pins [dict create]
+    set arcs {}
+    foreach i $ins {
+        dict set pins $i [dict get $s pins A]
+        lappend arcs [dict replace [lindex [dict get $s arcs] 0] from $i]
+    }
+    dict set pins Y [dict replace [dict get $s pins Y] function $func]
+    dict set pins VPWR [dict get $s pins VPWR]
+    dict set pins VGND [dict get $s pins VGND]
+    return [dict replace $s name $name pins $pins arcs $arcs port_order [concat $ins Y VPWR VGND]]
+}
+proc write_lib {tag cells} {
+    ::chargesheet::common::write_file [file join $::cbuild $tag.lib] [::chargesheet::write::liberty \
+        [dict create name chargesheet_$tag kit $::kit cells $cells]]
+}
+proc chain_file {name text} {
+    ::chargesheet::common::write_file [file join $::cbuild $name] $text
+}
+
+set clib [write_lib one [list $sample]]
+set cmap [::chargesheet::consume::yosys_map $chain chain $clib -build [file join $cbuild yosys]]
+set cnetlist [dict get $cmap netlist]
+
+test yosys-chain-1 {chain.v maps onto the one-cell library: 8 inverters kept, none unmapped (ABC refuses one class; no two-input gate for its mapper: the techmap)} -body {
+    lmap k {cells unmapped method} { dict get $cmap $k }
+} -result {{cs_inv_1 8} 0 techmap}
+
+test yosys-chain-2 {the mapped netlist is flat, with plain instance names, and OpenSTA links it clean} -body {
+    set n [::chargesheet::consume::read_netlist [::chargesheet::common::read_file $cnetlist]]
+    set r [::chargesheet::consume::sta_read $clib -verilog $cnetlist -top chain -sdc $csdc -build [file join $cbuild sta8]]
+    list [dict keys $n] [lsort [dict keys [dict get $n chain instances]]] \
+        [lmap k {warnings errors} { dict get $r $k }]
+} -result {chain {inst0 inst1 inst2 inst3 inst4 inst5 inst6 inst7} {0 0}}
+
+test yosys-chain-3 {a gate the library lacks is an error naming it} -body {
+    set v [chain_file nand.v "module nd (input a, input b, output y);\n  assign y = ~(a & b);\nendmodule\n"]
+    ::chargesheet::consume::yosys_map $v nd $clib -build [file join $cbuild yosys3]
+} -returnCodes error -match glob -result {yosys_map nd onto one.lib: unmapped cells $_NAND_ x1 (method techmap;*}
+
+test yosys-chain-4 {>= 3 cell classes with a buffer: abc -liberty maps the chain (ABC's answer: ok)} -body {
+    set l [write_lib four [list $sample [cgate cs_buf_1 A A] [cgate cs_nand2 "!(A&B)" {A B}] [cgate cs_nor2 "!(A|B)" {A B}]]]
+    set r [::chargesheet::consume::yosys_map $chain chain $l -build [file join $cbuild yosys4]]
+    concat [lmap k {cells unmapped method} { dict get $r $k }] [dict get $r abc_liberty status]
+} -result {{cs_inv_1 8} 0 abc_liberty ok}
+
+test yosys-chain-5 {3 classes and no buffer (ABC dies on -liberty, recorded): the genlib written from the Liberty maps} -body {
+    set l [write_lib nobuf [list $sample [cgate cs_nand2 "!(A&B)" {A B}] [cgate cs_nor2 "!(A|B)" {A B}]]]
+    set v [chain_file nd2.v "module nd2 (input a, input b, input c, output y, output z);\n  assign y = ~(a & b);\n  assign z = ~(b | c);\nendmodule\n"]
+    set r [::chargesheet::consume::yosys_map $v nd2 $l -build [file join $cbuild yosys5]]
+    list [lsort -stride 2 [dict get $r cells]] [dict get $r method] [dict get $r abc_liberty status]
+} -result {{cs_nand2 1 cs_nor2 1} abc_genlib crashed}
+
+test yosys-gates-1 {gate matching from Liberty functions, pins permuted where needed} -body {
+    set l [write_lib perm [list $sample [cgate cs_inv_2 !A A] [cgate cs_andn "B&!A" {A B}] [cgate cs_aoi "!((A&B)|C)" {C A B}]]]
+    set m [::chargesheet::consume::gate_matches [::chargesheet::write::read_liberty [::chargesheet::common::read_file $l]]]
+    list [dict get $m classes] [dict get $m gates]
+} -result {3 {{$_NOT_} {cell cs_inv_1 pins {A A} out Y} {$_ANDNOT_} {cell cs_andn pins {A B B A} out Y} {$_AOI3_} {cell cs_aoi pins {A A B B C C} out Y}}}
 
 cleanupTests

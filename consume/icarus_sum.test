@@ -1,0 +1,69 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+
+# The SDF sum Icarus is held to (consume/icarus_sum.tcl), in isolation: no
+# simulation, synthetic events on the hand-written netlist and SDF of
+# consume/icarus.test (tests/cases/icarus_reconv.*), and a model's assign
+# expression evaluated as Icarus would.
+
+package require chargesheet::consume
+
+set sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
+set build [::chargesheet::common::build tests consume icarus_sum]
+file delete -force $build
+file mkdir $build
+set cases [::chargesheet::common::root tests cases]
+
+# gate name func ins: a made-up cell of the sample's values with another
+# function and inputs (writer test input, not a characterisation).
+proc gate {name func ins} {
+    set s $::sample
+    set pins [dict create]
+    set arcs {}
+    foreach i $ins {
+        dict set pins $i [dict get $s pins A]
+        lappend arcs [dict replace [lindex [dict get $s arcs] 0] from $i]
+    }
+    dict set pins Y [dict replace [dict get $s pins Y] function $func]
+    dict set pins VPWR [dict get $s pins VPWR]
+    dict set pins VGND [dict get $s pins VGND]
+    return [dict replace $s name $name pins $pins arcs $arcs port_order [concat $ins Y VPWR VGND]]
+}
+
+set rmodels [::chargesheet::common::write_file [file join $build reconv_models.v] \
+    [::chargesheet::write::verilog [list $sample [gate tnand2 "!(A&B)" {A B}]]]]
+
+test icarus-sum-1 {the rule in isolation: a NAND's output edge follows the edge that made its function change} -body {
+    # Synthetic events (fs), no simulation: a -> A directly and through an
+    # inverter chain to B (as in icarus_reconv), one toggle of a at 1000.
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file \
+        [file join $cases icarus_reconv.v]]] icarus_reconv]
+    set mods [::chargesheet::consume::read_netlist [::chargesheet::common::read_file $rmodels]]
+    set sd [::chargesheet::consume::read_sdf [::chargesheet::common::read_file [file join $cases icarus_reconv.sdf]]]
+    set ev [dict create a {{0 0} {1000 1}} n1 {{0 1} {121000 0}} n2 {{0 0} {231000 1}} y {{0 1} {328000 0}}]
+    set ctx [dict create what test n $n mods $mods drv [::chargesheet::consume::drivers $n $mods] \
+        iop [::chargesheet::consume::sdf_delays $sd] ev $ev in a t0 1000 t1 10001000]
+    set r [::chargesheet::consume::net_arrival $ctx y 328000 0]
+    list [dict get $r sum] [dict get $r via]
+} -result {327000 {inst0/A inst1/A inst2/B}}
+
+test icarus-sum-2 {an output edge with no input change behind it is an error naming the cell} -body {
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file \
+        [file join $cases icarus_reconv.v]]] icarus_reconv]
+    set mods [::chargesheet::consume::read_netlist [::chargesheet::common::read_file $rmodels]]
+    set sd [::chargesheet::consume::read_sdf [::chargesheet::common::read_file [file join $cases icarus_reconv.sdf]]]
+    # n2 does not move: y cannot fall.
+    set ev [dict create a {{0 0} {1000 1}} n1 {{0 1} {121000 0}} n2 {{0 0}} y {{0 1} {328000 0}}]
+    set ctx [dict create what test n $n mods $mods drv [::chargesheet::consume::drivers $n $mods] \
+        iop [::chargesheet::consume::sdf_delays $sd] ev $ev in a t0 1000 t1 10001000]
+    ::chargesheet::consume::net_arrival $ctx y 328000 0
+} -returnCodes error -match glob -result {test: inst2/Y went to 0 at * ns with no input change that makes its function 0}
+
+test icarus-sum-value-1 {a model's assign expression evaluated as Icarus would} -body {
+    lmap v {{A1 1 A2 1 B1 0 B2 0} {A1 0 A2 1 B1 0 B2 1} {A1 0 A2 0 B1 1 B2 1}} {
+        ::chargesheet::consume::verilog_value "~ ( A1 & A2 | B1 & B2 )" $v
+    }
+} -result {0 1 0}
+
+cleanupTests
