@@ -486,7 +486,8 @@ cell_fall -48 %).
   the sample's (`flow::design_for`): `shift` for the four cells, `chain.v`
   (eight inverters) for `-cells cs_inv_1` and in the tests; any other sample
   gets a generated chain (the command line, above).
-- Tool gates: OpenSTA reads every Liberty and the SDF with no warning or error
+- Tool gates (the tools run by `consume/`, the gates made by the main job):
+  OpenSTA reads every Liberty and the SDF with no warning or error
   and every arc annotated. Yosys maps with no unmapped cell and `check
   -assert`. `abc -liberty` is tried first and ABC's answer is kept in the
   result and the report: on the four cells (three classes, no buffer)
