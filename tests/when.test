@@ -164,7 +164,7 @@ proc sta_one {slew load} {
         }
         append s "puts \"DCALC $an\"\nreport_dcalc -from u1/A1 -to u1/Y -$an -digits 6\n"
     }
-    set r [::chargesheet::write::run_sta "when sta" $s -build $sdir]
+    set r [::chargesheet::consume::sta_run "when sta" $s -build $sdir]
     set out [dict create warnings [dict get $r warnings] errors [dict get $r errors]]
     set an ""
     set edge ""
