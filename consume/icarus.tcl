@@ -32,8 +32,12 @@ namespace eval ::chargesheet::consume {}
 # the input edge against the SDF sum along the edges that caused it (see
 # above): per cell the IOPATH value (typ) for the output's edge, per net the
 # INTERCONNECT value (typ) from its driver to the load pin for that edge.
+# The SDF is annotated as Icarus reads it: its COND entries taken out
+# (icarus_sdf; every state takes the IOPATH without COND). sdf "": no SDF,
+# the models' own specify delays (state-dependent paths included); PATH's
+# sdf_fs, through and via are then empty and nothing is compared.
 # Result: dict {paths {PATH ...} compared N mismatches N sdf_messages N
-#   log TEXT testbench PATH}; PATH = {from IN from_edge rise|fall side STATE
+#   cond_dropped N log TEXT testbench PATH}; PATH = {from IN from_edge rise|fall side STATE
 #   to OUT to_edge rise|fall final 0|1 through {INST ...} via {INST/PIN ...}
 #   icarus_fs N sdf_fs N}: through the cells from the input, via the input
 #   pin of each that the edge came in by; final 0 marks an edge the output
@@ -51,7 +55,16 @@ proc ::chargesheet::consume::icarus_vs_sdf {netlist models sdf top args} {
     if {![dict exists $all $top]} { return -code error "$what: no module $top in $netlist" }
     set n [dict get $all $top]
     set mods [read_netlist [::chargesheet::common::read_file $models]]
-    set sd [::chargesheet::consume::read_sdf [::chargesheet::common::read_file $sdf]]
+    set sd [dict create cells {}]
+    set dropped 0
+    set annotate ""
+    if {$sdf ne ""} {
+        set stext [::chargesheet::common::read_file $sdf]
+        set sd [read_sdf $stext]
+        set view [icarus_sdf $stext]
+        set dropped [dict get $view dropped]
+        set annotate [::chargesheet::common::write_file [file join $dir icarus.sdf] [dict get $view text]]
+    }
     set step_fs [expr {round([dict get $o -step] / 1e-15)}]
 
     set ins {}
@@ -80,7 +93,7 @@ proc ::chargesheet::consume::icarus_vs_sdf {netlist models sdf top args} {
     foreach p $outs { append s "    wire [vname $p];\n" }
     append s "    $top dut ([join [lmap p [dict get $n ports] { string cat ".[vname $p]([vname $p])" }] {, }]);\n"
     append s "    initial begin\n"
-    append s "        \$sdf_annotate(\"[file normalize $sdf]\", dut);\n"
+    if {$annotate ne ""} { append s "        \$sdf_annotate(\"[file normalize $annotate]\", dut);\n" }
     append s "        \$timeformat(-15, 0, \"\", 0);\n"
     foreach p $ins { append s "        [vname $p] = 1'b0;\n" }
     set t 0
@@ -132,7 +145,7 @@ proc ::chargesheet::consume::icarus_vs_sdf {netlist models sdf top args} {
     # A port's edges at its driver's pin: an input's as set, an output's
     # less its port INTERCONNECT.
     foreach p [dict get $n ports] {
-        if {![dict exists $pev $p]} continue
+        if {![dict exists $pev $p] || $annotate eq ""} continue
         set src [source_of $ctx $p]
         dict set ev $p [lmap e [dict get $pev $p] {
             lassign $e te ve
@@ -162,9 +175,13 @@ proc ::chargesheet::consume::icarus_vs_sdf {netlist models sdf top args} {
                 if {$ty - $t0 > 0.9 * $step_fs} {
                     return -code error "$what: $y moved [ns [expr {$ty - $t0}]] ns after $p; -step too short"
                 }
-                set tr [port_arrival $ctx $y $ty $vy]
                 set d [expr {$ty - $t0}]
-                if {$d != [dict get $tr sum]} { incr mism }
+                if {$annotate eq ""} {
+                    set tr [dict create through {} via {} sum ""]
+                } else {
+                    set tr [port_arrival $ctx $y $ty $vy]
+                    if {$d != [dict get $tr sum]} { incr mism }
+                }
                 lappend paths [dict create from $p from_edge $edge side $side to $y \
                     to_edge [expr {$vy eq "1" ? "rise" : "fall"}] final [expr {$k == [llength $win]}] \
                     through [dict get $tr through] via [dict get $tr via] icarus_fs $d \
@@ -173,8 +190,8 @@ proc ::chargesheet::consume::icarus_vs_sdf {netlist models sdf top args} {
         }
     }
     if {![llength $paths]} { return -code error "$what: no output moved" }
-    return [dict create paths $paths compared [llength $paths] mismatches $mism \
-        sdf_messages $msgs log $log testbench $tb]
+    return [dict create paths $paths compared [expr {$annotate eq "" ? 0 : [llength $paths]}] \
+        mismatches $mism sdf_messages $msgs cond_dropped $dropped log $log testbench $tb]
 }
 
 # vname x -- a net name as a Verilog identifier (escaped if needed).

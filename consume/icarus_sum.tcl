@@ -39,7 +39,9 @@ proc ::chargesheet::consume::drivers {n mods} {
 }
 
 # sdf_delays sdf -- {iopath {INST FROM TO} VALUES interconnect {FROM TO} VALUES}
-# (VALUES as in read_sdf), instance paths joined with "/".
+# (VALUES as in read_sdf), instance paths joined with "/". COND entries are
+# left out: Icarus reads the SDF without them (icarus_sdf), so every state
+# takes the IOPATH without COND.
 proc ::chargesheet::consume::sdf_delays {sd} {
     set d [dict create iopath {} interconnect {}]
     foreach c [dict get $sd cells] {
@@ -47,6 +49,7 @@ proc ::chargesheet::consume::sdf_delays {sd} {
         foreach e [dict get $c entries] {
             switch -- [dict get $e kind] {
                 IOPATH {
+                    if {[dict exists $e cond]} continue
                     dict set d iopath [list $inst [dict get $e from] [dict get $e to]] [dict get $e values]
                 }
                 INTERCONNECT {

@@ -6,7 +6,8 @@
 # consume/sta.tcl). Its SDF carries (min::max) with no typ, which Icarus
 # does not apply, so the file is parsed and written again: every value a
 # full (min:typ:max) triple, INTERCONNECT entries kept, the header naming
-# the kit's corner.
+# the kit's corner. A state-dependent arc's COND entries (one per Liberty
+# `sdf_cond`, written by OpenSTA) follow the IOPATH without COND (cond_last).
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -151,10 +152,29 @@ proc ::chargesheet::consume::sdf_text {root kit top digits} {
     append out " (TIMESCALE $tsu)\n"
     foreach n [children $root] {
         if {[head $n] ne "CELL"} continue
-        append out [node_text $n " " $scale $digits] "\n"
+        append out [node_text [cond_last $n] " " $scale $digits] "\n"
     }
     append out ")\n"
     return $out
+}
+
+# cond_last node -- node with, in every ABSOLUTE or INCREMENT list, the
+# COND entries after the entries without COND. OpenSTA's write_sdf (3.1.0)
+# writes a state-dependent arc's COND entries first and its IOPATH without
+# COND last, and its read_sdf applies an IOPATH without COND to every
+# timing group of those pins: read back in that order, the last entry
+# overwrites each COND value, and min analysis loses the fastest state
+# (measured, tests/when.test). Written first, the IOPATH without COND sets
+# the default group and the COND entries then their own groups.
+proc ::chargesheet::consume::cond_last {node} {
+    if {[lindex $node 0] ne "L"} { return $node }
+    set kids [lmap c [children $node] { cond_last $c }]
+    if {[head $node] in {ABSOLUTE INCREMENT}} {
+        set plain [lmap c $kids { expr {[head $c] eq "COND" ? [continue] : $c} }]
+        set conds [lmap c $kids { expr {[head $c] eq "COND" ? $c : [continue]} }]
+        set kids [concat $plain $conds]
+    }
+    return [list L $kids]
 }
 
 # node_text node indent scale digits -- one node as SDF text; value lists
@@ -215,8 +235,10 @@ proc ::chargesheet::consume::depth {node} {
 # read_sdf text -- the entries of an SDF text, for checks:
 #   {timescale S header {KEY value ...}
 #    cells {{celltype C instance I entries {ENTRY ...}} ...}}
-# ENTRY: {kind IOPATH|INTERCONNECT from P to P values {{min typ max} ...}}
-# with values in seconds ("" where missing), one triple per SDF value list.
+# ENTRY: {kind IOPATH|INTERCONNECT from P to P values {{min typ max} ...}
+# ?cond TEXT?} with values in seconds ("" where missing), one triple per SDF
+# value list; cond is the condition of a COND entry (a state-dependent
+# IOPATH: OpenSTA's write_sdf writes one per Liberty `sdf_cond`).
 proc ::chargesheet::consume::read_sdf {text} {
     set root [parse_sdf $text]
     set ts [sdf_timescale $root]
@@ -249,10 +271,21 @@ proc ::chargesheet::consume::read_sdf {text} {
     return [dict create timescale $ts header $header cells $cells]
 }
 
-# sdf_entry node ts -- one delay entry as a dict (see read_sdf).
+# sdf_entry node ts -- one delay entry as a dict (see read_sdf). A COND
+# entry is its IOPATH with the condition's text as `cond`.
 proc ::chargesheet::consume::sdf_entry {node ts} {
     set kids [children $node]
     set kind [head $node]
+    if {$kind eq "COND"} {
+        set inner [lsearch -inline -index 0 [lrange $kids 1 end] L]
+        set cond [join [lmap c [lrange $kids 1 end] { expr {[lindex $c 0] eq "A" ? [lindex $c 1] : [continue]} }] " "]
+        if {$inner eq "" || $cond eq ""} {
+            return -code error "read_sdf: a COND entry without a condition or an IOPATH"
+        }
+        set e [sdf_entry $inner $ts]
+        dict set e cond $cond
+        return $e
+    }
     set e [dict create kind $kind]
     set rest [lrange $kids 1 end]
     set ports {}
@@ -272,4 +305,42 @@ proc ::chargesheet::consume::sdf_entry {node ts} {
     dict set e to [lindex $ports 1]
     dict set e values $values
     return $e
+}
+
+# icarus_sdf text -- the SDF as Icarus 13 reads it: every COND entry taken
+# out. Its SDF parser rejects a COND whose condition is an expression
+# ("Invalid/malformed COND", the whole annotation abandoned) and ignores a
+# COND it can parse ("COND not supported"); an IOPATH without COND
+# annotates every module path between its ports, the state-dependent ones
+# too (measured on Icarus 13). The rest is kept verbatim.
+# Result: dict {text SDF dropped N}.
+proc ::chargesheet::consume::icarus_sdf {text} {
+    set root [parse_sdf $text]
+    set n 0
+    set root [drop_cond $root n]
+    return [dict create text "[raw_text $root]\n" dropped $n]
+}
+
+# drop_cond node countVar -- node without its COND lists (counted).
+proc ::chargesheet::consume::drop_cond {node countVar} {
+    upvar 1 $countVar n
+    if {[lindex $node 0] ne "L"} { return $node }
+    set kids {}
+    foreach c [children $node] {
+        if {[head $c] eq "COND"} { incr n; continue }
+        lappend kids [drop_cond $c n]
+    }
+    return [list L $kids]
+}
+
+# raw_text node -- a parse_sdf node as text, atoms verbatim, one line per
+# CELL.
+proc ::chargesheet::consume::raw_text {node} {
+    lassign $node k x
+    switch -- $k {
+        A { return $x }
+        Q { return "\"$x\"" }
+    }
+    set s "([join [lmap c $x { raw_text $c }] { }])"
+    return [expr {[head $node] in {CELL SDFVERSION DESIGN} ? "\n$s" : $s}]
 }

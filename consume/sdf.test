@@ -100,4 +100,36 @@ test sdf-sta-1 {an OpenSTA warning while computing the SDF is an error naming th
     ::chargesheet::consume::sdf $kit $bad chain $lib $sdc -build [file join $build bad]
 } -returnCodes error -match glob -result {sdf chain: OpenSTA reported 1 warnings, 0 errors*Warning*cs_nosuch*}
 
+set cond_sdf {(DELAYFILE (SDFVERSION "3.0") (DESIGN "one") (DIVIDER /) (TIMESCALE 1ns)
+ (CELL (CELLTYPE "cs_aoi22_1") (INSTANCE u1)
+  (DELAY (ABSOLUTE
+    (COND A2 & !B1 & !B2
+     (IOPATH A1 Y (0.090000:0.090000:0.090000) (0.040000:0.040000:0.040000)))
+    (IOPATH A1 Y (0.099510:0.099510:0.099510) (0.049684:0.049684:0.049684))))))
+}
+
+test sdf-cond-1 {read_sdf: a COND entry is its IOPATH with the condition's text} -body {
+    set e [dict get [lindex [dict get [::chargesheet::consume::read_sdf $cond_sdf] cells] 0] entries]
+    lmap x $e { list [expr {[dict exists $x cond] ? [dict get $x cond] : "-"}] [dict get $x from] [format %.4g [lindex [dict get $x values] 0 1]]}
+} -result {{{A2 & !B1 & !B2} A1 9e-11} {- A1 9.951e-11}}
+
+test sdf-cond-2 {icarus_sdf: every COND entry out, the rest verbatim; sdf_delays takes the IOPATH without COND} -body {
+    set v [::chargesheet::consume::icarus_sdf $cond_sdf]
+    set d [::chargesheet::consume::sdf_delays [::chargesheet::consume::read_sdf [dict get $v text]]]
+    list [dict get $v dropped] [regexp {COND} [dict get $v text]] [regexp {\(IOPATH A1 Y \(0.099510:0.099510:0.099510\)} [dict get $v text]] \
+        [dict map {k v} [dict get [::chargesheet::consume::sdf_delays [::chargesheet::consume::read_sdf $cond_sdf]] iopath] {
+            lmap tr $v { lmap x $tr { format %.6g $x } } }] \
+        [expr {[dict get $d iopath] eq [dict get [::chargesheet::consume::sdf_delays [::chargesheet::consume::read_sdf $cond_sdf]] iopath]}]
+} -result {1 0 1 {{u1 A1 Y} {{9.951e-11 9.951e-11 9.951e-11} {4.9684e-11 4.9684e-11 4.9684e-11}}} 1}
+
+test sdf-cond-3 {a COND without an IOPATH is an error} -body {
+    ::chargesheet::consume::read_sdf {(DELAYFILE (CELL (CELLTYPE "x") (INSTANCE u) (DELAY (ABSOLUTE (COND A)))))}
+} -returnCodes error -result {read_sdf: a COND entry without a condition or an IOPATH}
+
+test sdf-cond-4 {our SDF puts the IOPATH without COND before the COND entries (OpenSTA reads the last entry for a pin pair over every group it matches)} -body {
+    set text [::chargesheet::consume::sdf_text [::chargesheet::consume::parse_sdf $cond_sdf] $kit one 6]
+    list [expr {[string first "(IOPATH A1 Y (0.099510" $text] < [string first "(COND" $text]}] \
+        [llength [regexp -all -inline {\(COND } $text]]
+} -result {1 1}
+
 cleanupTests

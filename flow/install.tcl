@@ -173,9 +173,10 @@ proc ::chargesheet::flow::install {result kit args} {
         if {$libtext ne ""} {
             dict set files library [::chargesheet::common::write_file [file join $dir "${library}__$lc.lib"] \
                 [mark liberty $libtext $mfailed]]
-            set chars [lmap {n c} $cells { expr {[dict exists $c char] ? [dict get $c char] : [continue]} }]
+            # The models from the merged Liberty as written (write_models).
+            set wcells [dict get [::chargesheet::write::read_liberty $libtext] cells]
             dict set files verilog [::chargesheet::common::write_file [file join $dir "${library}.v"] \
-                [mark verilog [::chargesheet::write::verilog $chars] $mfailed]]
+                [mark verilog [::chargesheet::write::verilog $wcells] $mfailed]]
         }
         if {[dict exists $result files sdf]} {
             set top [dict get $result design]

@@ -201,4 +201,105 @@ test when-sta-min-max {OpenSTA on a cs_aoi22_1 arc: report_dcalc lists every gro
     set out
 } -result {0 0 1 1 1 1 1 1 1 1 1 1 1 1}
 
+# ---- SDF COND entries, OpenSTA read_sdf, Icarus per state
+
+set sdftext [::chargesheet::common::read_file [dict get $result files sdf]]
+set sd [::chargesheet::consume::read_sdf $sdftext]
+
+test when-sdf-cond {the design's SDF: per instance of a cell with when groups, a COND entry per group (its sdf_cond, written by OpenSTA's write_sdf) beside the IOPATH without COND} -body {
+    set out {}
+    foreach c [dict get $sd cells] {
+        if {[dict get $c celltype] ni [lmap x [dict get $written cells] { dict get $x name }]} continue
+        set w [::chargesheet::flow::written_cell $written [dict get $c celltype]]
+        foreach arc [dict get $w arcs] {
+            if {![dict exists $arc when_groups]} continue
+            set es [lmap e [dict get $c entries] {
+                expr {[dict get $e kind] eq "IOPATH" && [dict get $e from] eq [dict get $arc from] ? $e : [continue]}
+            }]
+            set conds [lsort [lmap e $es { expr {[dict exists $e cond] ? [dict get $e cond] : [continue]} }]]
+            set plain [llength [lmap e $es { expr {[dict exists $e cond] ? [continue] : 1} }]]
+            lappend out [expr {$conds eq [lsort [lmap g [dict get $arc when_groups] { dict get $g sdf_cond }]] && $plain == 1}]
+        }
+    }
+    list [llength $out] [lsort -unique $out]
+} -result {4 1}
+
+# annotated_a1 sdf dir -- OpenSTA reads the sample design with an SDF;
+# result: {unannotated N warnings N rise {PS ...} fall {PS ...}}, the
+# values report_dcalc shows annotated on every A1 -> Y timing group of the
+# design's cs_aoi22_1, per edge of Y.
+proc annotated_a1 {sdf dir} {
+    global result sd
+    set inst [lindex [lmap c [dict get $sd cells] { expr {[dict get $c celltype] eq "cs_aoi22_1" ? [dict get $c instance] : [continue]} }] 0]
+    set top [dict get $result design]
+    set s "read_liberty [list [dict get $result files library]]\nread_verilog [list [dict get $result files mapped]]\n"
+    append s "link_design $top\nread_sdf [list $sdf]\nreport_dcalc -from $inst/A1 -to $inst/Y -max -digits 6\n"
+    append s "puts \"== annotated delay\"\nreport_annotated_delay -report_unannotated\n"
+    append s "puts \"== annotated check\"\nreport_annotated_check -report_unannotated\n"
+    set r [::chargesheet::consume::sta_run "when sdf" $s -build $dir]
+    set out [dict create warnings [dict get $r warnings] unannotated [dict get [::chargesheet::consume::annotation_counts [dict get $r log]] unannotated] rise {} fall {}]
+    set edge ""
+    foreach line [split [dict get $r log] \n] {
+        if {[regexp {^A1 \S -> Y (\S)} $line -> o]} { set edge [expr {$o eq "^" ? "rise" : "fall"}] }
+        if {[regexp {^Annotated value = (\S+)} $line -> v]} { dict lappend out $edge [format %.3f [expr {$v * 1000}]] }
+    }
+    return $out
+}
+
+# cond_first node -- an SDF tree in OpenSTA's write_sdf order: in each
+# ABSOLUTE list the COND entries before the others.
+proc cond_first {node} {
+    if {[lindex $node 0] ne "L"} { return $node }
+    set kids [lmap c [lindex $node 1] { cond_first $c }]
+    if {[::chargesheet::consume::head $node] eq "ABSOLUTE"} {
+        set head [lrange $kids 0 0]
+        set conds [lmap c [lrange $kids 1 end] { expr {[::chargesheet::consume::head $c] eq "COND" ? $c : [continue]} }]
+        set plain [lmap c [lrange $kids 1 end] { expr {[::chargesheet::consume::head $c] eq "COND" ? [continue] : $c} }]
+        set kids [concat $head $conds $plain]
+    }
+    return [list L $kids]
+}
+
+test when-sdf-annotated {OpenSTA read_sdf annotates every arc (none unannotated) and each COND value reaches its own timing group; without the COND entries, or in OpenSTA's own write order (COND first), every group takes the IOPATH's value} -body {
+    set dir [::chargesheet::common::build tests when sdf]
+    set r [annotated_a1 [dict get $result files sdf] [file join $dir full]]
+    set v [::chargesheet::consume::icarus_sdf $sdftext]
+    set f [::chargesheet::common::write_file [file join $dir nocond.sdf] [dict get $v text]]
+    set r2 [annotated_a1 $f [file join $dir nocond]]
+    # The SDF's own A1 -> Y values of that instance, in ps.
+    set c [lindex [lmap c [dict get $sd cells] { expr {[dict get $c celltype] eq "cs_aoi22_1" ? $c : [continue]} }] 0]
+    set want [dict create rise {} fall {}]
+    foreach e [dict get $c entries] {
+        if {[dict get $e kind] ne "IOPATH" || [dict get $e from] ne "A1"} continue
+        foreach edge {rise fall} k {0 1} {
+            dict lappend want $edge [format %.3f [expr {[lindex [dict get $e values] $k 2] * 1e12}]]
+        }
+    }
+    # OpenSTA's own order (write_sdf: COND entries before the IOPATH without
+    # COND): read back, the last entry overwrites every group.
+    set f3 [::chargesheet::common::write_file [file join $dir opensta_order.sdf] \
+        [::chargesheet::consume::raw_text [cond_first [::chargesheet::consume::parse_sdf $sdftext]]]]
+    set r3 [annotated_a1 $f3 [file join $dir opensta_order]]
+    list [dict get $r warnings] [dict get $r unannotated] \
+        [expr {[lsort [dict get $r rise]] eq [lsort [dict get $want rise]]}] \
+        [expr {[lsort [dict get $r fall]] eq [lsort [dict get $want fall]]}] \
+        [llength [lsort -unique [dict get $r rise]]] [llength [lsort -unique [dict get $r2 rise]]] [dict get $r2 unannotated] \
+        [llength [lsort -unique [dict get $r3 rise]]]
+} -result {0 0 1 1 3 1 0 1}
+
+test when-icarus-states {Icarus -gspecify on the written models: every side state's edge takes its own group's delay, to the fs; two states' conditions swapped in the models: caught on value} -body {
+    set dir [::chargesheet::common::build tests when icarus]
+    set models [dict get $result files verilog]
+    set r [::chargesheet::check::specify_states $written $models [file join $dir good]]
+    # Swap the conditions of the first two state-dependent A1 -> Y paths.
+    set text [::chargesheet::common::read_file $models]
+    set conds [regexp -all -inline {if \(([^)]*)\) \(A1 => Y\)} $text]
+    lassign $conds - c1 - c2
+    set bad [string map [list "if ($c1) (A1" "if (@@) (A1" "if ($c2) (A1" "if ($c1) (A1"] $text]
+    set bad [string map [list "if (@@) (A1" "if ($c2) (A1"] $bad]
+    set f [::chargesheet::common::write_file [file join $dir swapped.v] $bad]
+    set r2 [::chargesheet::check::specify_states $written $f [file join $dir bad]]
+    list [dict get $r compared] [dict get $r mismatches] [expr {[dict get $r2 mismatches] > 0}]
+} -result {24 0 1}
+
 cleanupTests
