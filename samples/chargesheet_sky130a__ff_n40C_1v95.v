@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 882f8bb53ca7fe8e67824f4b1571a95ce0224327bc676f4b2e9cde652e3dd228
+// chargesheet inputs sha256 c02b1dd65a1ea3de27805beb753f50280c894799d9bb093473413215b47cb14e
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -9,7 +9,7 @@ module cs_inv_1 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.018883, 0.011535);
+        (A => Y) = (0.018883, 0.011536);
     endspecify
 endmodule
 `endcelldefine
@@ -49,10 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        (A1 => Y) = (0.083308, 0.032249);
-        (A2 => Y) = (0.091876, 0.035856);
-        (B1 => Y) = (0.058480, 0.019766);
-        (B2 => Y) = (0.067071, 0.023327);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.059472, 0.032249);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.068269, 0.025675);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.083308, 0.026203);
+        ifnone (A1 => Y) = (0.083308, 0.032249);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.068248, 0.035856);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.081637, 0.029221);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.091876, 0.029844);
+        ifnone (A2 => Y) = (0.091876, 0.035856);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.035356, 0.019453);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.043026, 0.019529);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.058480, 0.019766);
+        ifnone (B1 => Y) = (0.058480, 0.019766);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.043250, 0.023002);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.056528, 0.023116);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.067072, 0.023327);
+        ifnone (B2 => Y) = (0.067072, 0.023327);
     endspecify
 endmodule
 `endcelldefine

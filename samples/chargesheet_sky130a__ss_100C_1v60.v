@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 4b877286b8b759f9021595eaed47fff7e3d0ec82ae1b5c22ac02d53c6e1c4042
+// chargesheet inputs sha256 b70e2ecbdba7e7abc7c8727c2cfa550ba501b6b3420adb82b04a5cf064cc2626
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -20,7 +20,7 @@ module cs_inv_8 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.022547, 0.018797);
+        (A => Y) = (0.022547, 0.018798);
     endspecify
 endmodule
 `endcelldefine
@@ -49,10 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        (A1 => Y) = (0.130554, 0.083655);
-        (A2 => Y) = (0.144287, 0.091694);
-        (B1 => Y) = (0.091752, 0.046278);
-        (B2 => Y) = (0.105336, 0.054934);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.094311, 0.083655);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.109079, 0.068165);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.130554, 0.068920);
+        ifnone (A1 => Y) = (0.130554, 0.083655);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.106756, 0.091694);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.128136, 0.076164);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.144287, 0.077016);
+        ifnone (A2 => Y) = (0.144287, 0.091694);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.055894, 0.045730);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.069823, 0.045833);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.091752, 0.046278);
+        ifnone (B1 => Y) = (0.091752, 0.046278);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.066871, 0.054372);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.088762, 0.054514);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.105336, 0.054934);
+        ifnone (B2 => Y) = (0.105336, 0.054934);
     endspecify
 endmodule
 `endcelldefine

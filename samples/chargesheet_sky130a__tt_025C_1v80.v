@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 72b69a857d25acafd043396609345f6a36c899c87a0fa730f0ec2d4a56437bce
+// chargesheet inputs sha256 37d6e4cae77a68fa24900406a2137e632d1fbb469bfe978ad23674a1a8b82b90
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -49,10 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        (A1 => Y) = (0.099510, 0.049684);
-        (A2 => Y) = (0.109511, 0.054876);
-        (B1 => Y) = (0.070024, 0.028786);
-        (B2 => Y) = (0.080016, 0.034126);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.071352, 0.049684);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.082275, 0.040011);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.099510, 0.040601);
+        ifnone (A1 => Y) = (0.099510, 0.049684);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.081163, 0.054876);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.097494, 0.045161);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.109511, 0.045858);
+        ifnone (A2 => Y) = (0.109511, 0.054876);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.042336, 0.028398);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.052319, 0.028493);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.070024, 0.028786);
+        ifnone (B1 => Y) = (0.070024, 0.028786);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.051058, 0.033722);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.067596, 0.033854);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.080017, 0.034126);
+        ifnone (B2 => Y) = (0.080017, 0.034126);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 5309c1171c0852c05674504d237d592cf83c551144863fedda1911b53e3a24e9 */
+/* chargesheet inputs sha256 9bdf4c63561e6f99639537e97fc982db182778c793dd5be4bf7ef793c7035c9a */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 781762335b5229c79b484bef0689cb56cb5a084292e9cd9aa602a8be28e67501 */
+/* chargesheet inputs sha256 92621d56e3bc22f232bed4c6a60e8a82cce7b11a8750a5e70acac93fd50ea966 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

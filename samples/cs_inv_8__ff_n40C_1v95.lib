@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 bed65d722ce040ca176316f61ad054054cfb4cbae3d1a44b16c516a217b723e6 */
+/* chargesheet inputs sha256 cabb99b5e2b01f32520f6115475fa20f961e822cd53692d555b124c2ce183023 */
 /* chargesheet_sky130a_cs_inv_8__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_8. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 cee0dcef5dd59906f733b17f66d69e40a0919f25fef0f31b04e60ab8113c1f17 */
+/* chargesheet inputs sha256 4530d14ee0a125c6cb24054bba55183d0d196f4bde55ff28818c8f290f8ee965 */
 /* chargesheet_sky130a_cs_inv_8__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_8. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 0d84141bb4393469154de71fa96c4c09f01f07b4dc56b2402078a9d2f3bbe79b */
+/* chargesheet inputs sha256 5dc343b0d9371e6acf0e3ddeb4767d21a83513e52ef9085da658798cbc58bfdc */
 /* chargesheet_sky130a_cs_inv_8__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_8. */

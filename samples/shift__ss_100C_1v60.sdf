@@ -1,9 +1,9 @@
-// chargesheet inputs sha256 f4f070b238895eb473e94a9c33a1b473e85bd084edf67a89d278aecc14fa1723
+// chargesheet inputs sha256 9c6f784dd158078b4b565838d639eda09a1749d6a1bfcbfc9ceb028057dfdd35
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
  (VENDOR "chargesheet")
- (PROGRAM "chargesheet write/sdf.tcl, delays by OpenSTA")
+ (PROGRAM "chargesheet consume/sdf.tcl, delays by OpenSTA")
  (VERSION "0.1")
  (DIVIDER /)
  (VOLTAGE 1.6:1.6:1.6)
@@ -50,6 +50,42 @@
     (IOPATH A2 Y (0.217370:0.236650:0.236650) (0.138530:0.152228:0.152228))
     (IOPATH B1 Y (0.164179:0.184619:0.184619) (0.091465:0.104745:0.104745))
     (IOPATH B2 Y (0.165641:0.185350:0.185350) (0.092154:0.106517:0.106517))
+    (COND A2 & B1 & !B2
+     (IOPATH A1 Y (0.206149:0.226506:0.226506) (0.116010:0.129908:0.129908))
+    )
+    (COND A2 & !B1 & B2
+     (IOPATH A1 Y (0.184159:0.204562:0.204562) (0.115331:0.129246:0.129246))
+    )
+    (COND A2 & !B1 & !B2
+     (IOPATH A1 Y (0.156388:0.172195:0.172195) (0.130144:0.143858:0.143858))
+    )
+    (COND A1 & B1 & !B2
+     (IOPATH A2 Y (0.217370:0.236650:0.236650) (0.124404:0.138284:0.138284))
+    )
+    (COND A1 & !B1 & B2
+     (IOPATH A2 Y (0.203269:0.223407:0.223407) (0.123606:0.137499:0.137499))
+    )
+    (COND A1 & !B1 & !B2
+     (IOPATH A2 Y (0.167871:0.183135:0.183135) (0.138530:0.152228:0.152228))
+    )
+    (COND A1 & !A2 & B2
+     (IOPATH B1 Y (0.164179:0.184619:0.184619) (0.091465:0.104745:0.104745))
+    )
+    (COND !A1 & A2 & B2
+     (IOPATH B1 Y (0.141881:0.162438:0.162438) (0.090973:0.104240:0.104240))
+    )
+    (COND !A1 & !A2 & B2
+     (IOPATH B1 Y (0.114021:0.129299:0.129299) (0.090507:0.103781:0.103781))
+    )
+    (COND A1 & !A2 & B1
+     (IOPATH B2 Y (0.165641:0.185350:0.185350) (0.092154:0.106517:0.106517))
+    )
+    (COND !A1 & A2 & B1
+     (IOPATH B2 Y (0.151472:0.172040:0.172040) (0.091775:0.106139:0.106139))
+    )
+    (COND !A1 & !A2 & B1
+     (IOPATH B2 Y (0.113117:0.128087:0.128087) (0.091398:0.105730:0.105730))
+    )
    )
   )
  )
@@ -58,7 +94,7 @@
   (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.089955:0.106894:0.106894) (0.106179:0.115784:0.115784))
+    (IOPATH A Y (0.084060:0.106894:0.106894) (0.088009:0.115784:0.115784))
    )
   )
  )
@@ -71,6 +107,42 @@
     (IOPATH A2 Y (0.204763:0.224303:0.224303) (0.127231:0.145678:0.145678))
     (IOPATH B1 Y (0.163817:0.184022:0.184022) (0.088417:0.105168:0.105168))
     (IOPATH B2 Y (0.175099:0.194246:0.194246) (0.097285:0.113985:0.113985))
+    (COND A2 & B1 & !B2
+     (IOPATH A1 Y (0.205788:0.225912:0.225912) (0.112813:0.130351:0.130351))
+    )
+    (COND A2 & !B1 & B2
+     (IOPATH A1 Y (0.183798:0.203967:0.203967) (0.112130:0.129689:0.129689))
+    )
+    (COND A2 & !B1 & !B2
+     (IOPATH A1 Y (0.156108:0.171734:0.171734) (0.126994:0.144295:0.144295))
+    )
+    (COND A1 & B1 & !B2
+     (IOPATH A2 Y (0.204763:0.224303:0.224303) (0.113142:0.131811:0.131811))
+    )
+    (COND A1 & !B1 & B2
+     (IOPATH A2 Y (0.190814:0.211176:0.211176) (0.112342:0.131030:0.131030))
+    )
+    (COND A1 & !B1 & !B2
+     (IOPATH A2 Y (0.155200:0.170772:0.170772) (0.127231:0.145678:0.145678))
+    )
+    (COND A1 & !A2 & B2
+     (IOPATH B1 Y (0.163817:0.184022:0.184022) (0.088417:0.105168:0.105168))
+    )
+    (COND !A1 & A2 & B2
+     (IOPATH B1 Y (0.141517:0.161838:0.161838) (0.087929:0.104663:0.104663))
+    )
+    (COND !A1 & !A2 & B2
+     (IOPATH B1 Y (0.113750:0.128853:0.128853) (0.087461:0.104204:0.104204))
+    )
+    (COND A1 & !A2 & B1
+     (IOPATH B2 Y (0.175099:0.194246:0.194246) (0.097285:0.113985:0.113985))
+    )
+    (COND !A1 & A2 & B1
+     (IOPATH B2 Y (0.160611:0.180658:0.180658) (0.096931:0.113627:0.113627))
+    )
+    (COND !A1 & !A2 & B1
+     (IOPATH B2 Y (0.123604:0.138019:0.138019) (0.096377:0.113070:0.113070))
+    )
    )
   )
  )
@@ -79,7 +151,7 @@
   (INSTANCE inst3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.088398:0.107074:0.107074) (0.106038:0.115618:0.115618))
+    (IOPATH A Y (0.082498:0.107074:0.107074) (0.087868:0.115618:0.115618))
    )
   )
  )
@@ -92,6 +164,42 @@
     (IOPATH A2 Y (0.214905:0.232737:0.232737) (0.134317:0.151557:0.151557))
     (IOPATH B1 Y (0.161565:0.180470:0.180470) (0.087386:0.104094:0.104094))
     (IOPATH B2 Y (0.163175:0.181435:0.181435) (0.088121:0.105872:0.105872))
+    (COND A2 & B1 & !B2
+     (IOPATH A1 Y (0.203546:0.222375:0.222375) (0.111723:0.129227:0.129227))
+    )
+    (COND A2 & !B1 & B2
+     (IOPATH A1 Y (0.181550:0.200421:0.200421) (0.111038:0.128564:0.128564))
+    )
+    (COND A2 & !B1 & !B2
+     (IOPATH A1 Y (0.154366:0.168987:0.168987) (0.125925:0.143187:0.143187))
+    )
+    (COND A1 & B1 & !B2
+     (IOPATH A2 Y (0.214905:0.232737:0.232737) (0.120125:0.137604:0.137604))
+    )
+    (COND A1 & !B1 & B2
+     (IOPATH A2 Y (0.200693:0.219320:0.219320) (0.119322:0.136818:0.136818))
+    )
+    (COND A1 & !B1 & !B2
+     (IOPATH A2 Y (0.165919:0.180037:0.180037) (0.134317:0.151557:0.151557))
+    )
+    (COND A1 & !A2 & B2
+     (IOPATH B1 Y (0.161565:0.180470:0.180470) (0.087386:0.104094:0.104094))
+    )
+    (COND !A1 & A2 & B2
+     (IOPATH B1 Y (0.139252:0.158266:0.158266) (0.086899:0.103590:0.103590))
+    )
+    (COND !A1 & !A2 & B2
+     (IOPATH B1 Y (0.112067:0.126198:0.126198) (0.086431:0.103131:0.103131))
+    )
+    (COND A1 & !A2 & B1
+     (IOPATH B2 Y (0.163175:0.181435:0.181435) (0.088121:0.105872:0.105872))
+    )
+    (COND !A1 & A2 & B1
+     (IOPATH B2 Y (0.148895:0.167948:0.167948) (0.087743:0.105495:0.105495))
+    )
+    (COND !A1 & !A2 & B1
+     (IOPATH B2 Y (0.111263:0.125143:0.125143) (0.087366:0.105086:0.105086))
+    )
    )
   )
  )
@@ -100,7 +208,7 @@
   (INSTANCE inst5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.087877:0.106641:0.106641) (0.105158:0.114364:0.114364))
+    (IOPATH A Y (0.081971:0.106641:0.106641) (0.086994:0.114364:0.114364))
    )
   )
  )
@@ -109,9 +217,9 @@
   (INSTANCE inst6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.100898:0.120495:0.120495) (0.177029:0.188962:0.188962))
-    (IOPATH B Y (0.111912:0.131828:0.131828) (0.193202:0.204006:0.204006))
-    (IOPATH C Y (0.119665:0.138059:0.138059) (0.195621:0.204814:0.204814))
+    (IOPATH A Y (0.094863:0.120495:0.120495) (0.154516:0.188962:0.188962))
+    (IOPATH B Y (0.105855:0.131828:0.131828) (0.173358:0.204006:0.204006))
+    (IOPATH C Y (0.113540:0.138059:0.138059) (0.178705:0.204814:0.204814))
    )
   )
  )

@@ -38,6 +38,7 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 | `tt: path shift * (min)` (min analysis, whole paths of `shift`: every failing one) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond, all early but two: a rise -> y4 rise -18.88 % (OpenSTA 148.6 ps, fastest state 183.2 ps), d rise -> y4 rise -15.74 %, e fall -> y1 rise -14.45 %, the rest -10.1 to -13.7 %; mean -10.0 % | -18.88 % ± 1 | Early now, from the capacitance ranges. Issue 16's `when` groups let min analysis take each arc's fastest side state (before them every late path was a `cs_aoi22_1` stage timed on its slowest state: +10.8 to +21.0 % late at tt); what remains is early: min analysis loads each net with its pins' `rise/fall_capacitance_range` lower ends, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input), while on `shift` the nets are driven by a drive-1 `cs_aoi22_1` under which the pins sit near their range's upper end. Per stage (the report's table): `cs_aoi22_1` -10.0 % falling, -9.1 % rising; `cs_inv_1` (on the AOI's faster slew) -12.2 / -17.6 %; max analysis within +0.5 to +5.5 %. The same OpenSTA run on the library with the ranges taken out: min mean -3.4 %, 4 of 36 paths beyond 10 % (worst -12.4 % a rise -> y4 rise, +14.9 % b rise -> y4 rise: the `cs_nand3_1` stage on reconvergent paths, where two of its inputs fall together). Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class). |
 | `tt: path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
 | `tt: path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
+| `tt: path sample_chain a fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y fall -10.05 % (OpenSTA 105.2 ps, fastest state 117.0 ps); a rise -> y rise -3.97 %; max on the same paths -0.49 / -0.26 % | -10.05 % ± 1 | The CI sample's generated chain: `a` -> `cs_inv_1` -> `cs_aoi22_1` A1. Early, from the `cs_aoi22_1` pin's capacitance range read at its minimum on the net the drive-1 inverter drives (as the `chain` rows). The paths from the primary inputs straight into the AOI22 are now within -0.3 to +0.2 % in min analysis (issue 16's `when` groups; before, +11.2 to +41.8 % late on 6 of 8 paths). |
 | `ss: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -7.07 % (cell 67.97 ps, model 63.16 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.07 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ss: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -5.47 % (cell 48.02 ps, model 45.39 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.47 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
 | `ss: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.35 fF, delay-equivalent 18.24 fF (-10.3 %), node delay -7.8 %; fall -9.1 % and -6.1 % | -10.34 % ± 0.5 | As the tt row: a drive-1 gate through 1 kOhm gives this pin a slow edge during which the 8x output draws Miller charge. |

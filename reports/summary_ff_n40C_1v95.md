@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **498 gates: 0 failed, 39 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.95 V, -40.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **631 gates: 0 failed, 44 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
 
@@ -98,19 +98,35 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1__ff_n40C_1v95.svg](
 
 max_capacitance, with the input at the kit's max transition: Y 86.4 fF (the kit's sky130_fd_sc_hd__a22oi_1: 119.9 fF, ratio 0.72).
 
+State-dependent arcs: one `when` group per sensitising side state beside the default group
+(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
+default, and the largest shortfall of any state at any point: what min analysis would lose without them.
+
+| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
+|---|---|---|---|---|---|---|---|
+| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 207.28 ps | 167.35 ps | 19.3 % | 28.6 % |
+| A1->Y | cell_fall | 3 | A2&!B1&B2 | 100.74 ps | 94.98 ps | 5.7 % | 41.8 % |
+| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 212.11 ps | 174.51 ps | 17.7 % | 25.7 % |
+| A2->Y | cell_fall | 3 | A1&!B1&B2 | 99.62 ps | 93.59 ps | 6.1 % | 39.5 % |
+| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 181.24 ps | 140.38 ps | 22.5 % | 39.5 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 85.06 ps | 84.19 ps | 1.0 % | 1809.4 % |
+| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 184.91 ps | 145.04 ps | 21.6 % | 35.5 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 84.13 ps | 83.37 ps | 0.9 % | 134.1 % |
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | per-cell = merged | 1 | ff: Liberty cs_aoi22_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ff: OpenSTA read_liberty cs_aoi22_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 16 | ff: B1->Y cell_fall | 41.767 ps (ref 43.012 ps) | -2.89 % | ±2.151 ps | 0.58 | pass |
-| combinational | receiver tables | 16 | ff: B1->Y receiver_capacitance2_rise | 3.2038 fF (ref 3.2841 fF) | -2.44 % | ±0.1642 fF | 0.49 | pass |
+| combinational | NLDM midpoints | 64 | ff: B1->Y when !A1&A2&B2 cell_fall | 35.720 ps (ref 36.989 ps) | -3.43 % | ±2.000 ps | 0.63 | pass |
+| combinational | receiver tables | 64 | ff: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 2.9882 fF (ref 3.0768 fF) | -2.88 % | ±0.1538 fF | 0.58 | pass |
 | combinational | AC | 80 | ff: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7726 fF (ref 1.8713 fF) | -5.27 % | ±0.1871 fF | 0.53 | pass |
 | combinational | replay | 40 | ff: B1 fall replay strong | 2.2795 fF (ref 2.1973 fF) | +3.74 % | ±0.1099 fF | 0.75 | pass |
 | combinational | receiver replay | 16 | ff: B1 rise receiver replay | 55.695 ps (ref 63.346 ps) | -12.08 % | ±3.167 ps | 2.42 | listed 3 |
 | combinational | range | 24 | ff: B2 rise_capacitance_range min | 1.4718 fF (ref 1.4804 fF) | -0.58 % | ±0.0740 fF | 0.12 | pass |
 | combinational | max_capacitance | 4 | ff: B1->Y max_capacitance | 1526.880 ps (ref 1500.000 ps) | +1.79 % | ±75.000 ps | 0.36 | pass |
-| combinational | timing_sense | 4 | ff: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | timing_sense | 16 | ff: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 24 | ff: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](miller_cs_aoi22_1__ff_n40C_1v95.svg).
@@ -129,13 +145,13 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](
 ## Library and design (shift)
 
 - Whole paths, max analysis: 36 paths, mean signed error +4.20 %, worst +13.04 % (d fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error +4.94 %, worst +18.90 % (f fall -> y1 fall).
+- Whole paths, min analysis: 36 paths, mean signed error -8.91 %, worst -16.32 % (a rise -> y4 rise).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ff: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| tools | 7 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 8 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | ff: path shift d fall -> y4 fall (max) | 240.947 ps (ref 213.161 ps) | +13.04 % | ±21.316 ps | 1.30 | listed 2 |
-| whole paths min | 36 | ff: path shift f fall -> y1 fall (min) | 149.627 ps (ref 125.846 ps) | +18.90 % | ±12.585 ps | 1.89 | listed 19 |
+| whole paths min | 36 | ff: path shift a rise -> y4 rise (min) | 115.103 ps (ref 137.548 ps) | -16.32 % | ±13.755 ps | 1.63 | listed 24 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

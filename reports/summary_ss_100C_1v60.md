@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **498 gates: 0 failed, 28 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **631 gates: 0 failed, 36 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -98,19 +98,35 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1__ss_100C_1v60.svg](
 
 max_capacitance, with the input at the kit's max transition: Y 57.3 fF (the kit's sky130_fd_sc_hd__a22oi_1: 55.9 fF, ratio 1.03).
 
+State-dependent arcs: one `when` group per sensitising side state beside the default group
+(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
+default, and the largest shortfall of any state at any point: what min analysis would lose without them.
+
+| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
+|---|---|---|---|---|---|---|---|
+| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 285.18 ps | 235.10 ps | 17.6 % | 27.8 % |
+| A1->Y | cell_fall | 3 | A2&!B1&B2 | 214.78 ps | 200.61 ps | 6.6 % | 18.5 % |
+| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 298.23 ps | 248.29 ps | 16.7 % | 26.0 % |
+| A2->Y | cell_fall | 3 | A1&!B1&B2 | 214.12 ps | 199.64 ps | 6.8 % | 16.9 % |
+| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 244.36 ps | 193.97 ps | 20.6 % | 39.1 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 175.12 ps | 173.81 ps | 0.7 % | 5.1 % |
+| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 256.24 ps | 204.32 ps | 20.3 % | 36.5 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 173.88 ps | 172.69 ps | 0.7 % | 4.4 % |
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_aoi22_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_aoi22_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 16 | ss: B1->Y cell_rise | 1985.915 ps (ref 2019.216 ps) | -1.65 % | ±100.961 ps | 0.33 | pass |
-| combinational | receiver tables | 16 | ss: A1->Y receiver_capacitance2_rise | 2.9471 fF (ref 3.0479 fF) | -3.31 % | ±0.1524 fF | 0.66 | pass |
+| combinational | NLDM midpoints | 64 | ss: B1->Y when !A1&!A2&B2 cell_rise | 1722.315 ps (ref 1753.244 ps) | -1.76 % | ±87.662 ps | 0.35 | pass |
+| combinational | receiver tables | 64 | ss: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 2.8980 fF (ref 3.0157 fF) | -3.90 % | ±0.1508 fF | 0.78 | pass |
 | combinational | AC | 80 | ss: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8283 fF (ref 1.9184 fF) | -4.70 % | ±0.1918 fF | 0.47 | pass |
 | combinational | replay | 40 | ss: B1 fall replay strong | 2.1879 fF (ref 2.1119 fF) | +3.60 % | ±0.1056 fF | 0.72 | pass |
 | combinational | receiver replay | 16 | ss: B2 rise receiver replay | 66.055 ps (ref 69.881 ps) | -5.48 % | ±3.494 ps | 1.10 | listed 1 |
 | combinational | range | 24 | ss: B1 fall_capacitance_range | 1.4432 fF (ref 1.4376 fF) | +0.39 % | ±0.0719 fF | 0.08 | pass |
 | combinational | max_capacitance | 4 | ss: B2->Y max_capacitance | 1516.078 ps (ref 1500.000 ps) | +1.07 % | ±75.000 ps | 0.21 | pass |
-| combinational | timing_sense | 4 | ss: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | timing_sense | 16 | ss: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 24 | ss: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](miller_cs_aoi22_1__ss_100C_1v60.svg).
@@ -129,13 +145,13 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](
 ## Library and design (shift)
 
 - Whole paths, max analysis: 36 paths, mean signed error +0.61 %, worst -8.87 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error +4.97 %, worst +22.92 % (f fall -> y1 fall).
+- Whole paths, min analysis: 36 paths, mean signed error -10.30 %, worst -19.68 % (a rise -> y4 rise).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| tools | 7 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 8 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | ss: path shift f fall -> y4 fall (max) | 441.464 ps (ref 484.456 ps) | -8.87 % | ±48.446 ps | 0.89 | pass |
-| whole paths min | 36 | ss: path shift f fall -> y1 fall (min) | 269.855 ps (ref 219.530 ps) | +22.92 % | ±21.953 ps | 2.29 | listed 16 |
+| whole paths min | 36 | ss: path shift a rise -> y4 rise (min) | 217.985 ps (ref 271.384 ps) | -19.68 % | ±27.138 ps | 1.97 | listed 24 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

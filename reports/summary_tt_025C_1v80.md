@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **498 gates: 0 failed, 31 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **631 gates: 0 failed, 38 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -98,19 +98,35 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1__tt_025C_1v80.svg](
 
 max_capacitance, with the input at the kit's max transition: Y 74.2 fF (the kit's sky130_fd_sc_hd__a22oi_1: 88.8 fF, ratio 0.84).
 
+State-dependent arcs: one `when` group per sensitising side state beside the default group
+(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
+default, and the largest shortfall of any state at any point: what min analysis would lose without them.
+
+| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
+|---|---|---|---|---|---|---|---|
+| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 211.59 ps | 169.37 ps | 20.0 % | 28.3 % |
+| A1->Y | cell_fall | 3 | A2&!B1&B2 | 123.96 ps | 115.36 ps | 6.9 % | 19.5 % |
+| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 219.19 ps | 178.45 ps | 18.6 % | 25.9 % |
+| A2->Y | cell_fall | 3 | A1&!B1&B2 | 124.35 ps | 115.49 ps | 7.1 % | 17.7 % |
+| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 179.48 ps | 136.88 ps | 23.7 % | 39.5 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 101.59 ps | 100.73 ps | 0.8 % | 5.4 % |
+| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 186.45 ps | 143.84 ps | 22.9 % | 36.2 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 101.62 ps | 100.81 ps | 0.8 % | 4.3 % |
+
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 16 | tt: B1->Y rise_transition | 109.677 ps (ref 111.405 ps) | -1.55 % | ±5.570 ps | 0.31 | pass |
-| combinational | receiver tables | 16 | tt: A1->Y receiver_capacitance2_rise | 2.9536 fF (ref 3.0275 fF) | -2.44 % | ±0.1514 fF | 0.49 | pass |
+| combinational | NLDM midpoints | 64 | tt: B1->Y when !A1&!A2&B2 rise_transition | 71.700 ps (ref 72.872 ps) | -1.61 % | ±3.644 ps | 0.32 | pass |
+| combinational | receiver tables | 64 | tt: A1->Y receiver_capacitance2_rise | 2.9536 fF (ref 3.0275 fF) | -2.44 % | ±0.1514 fF | 0.49 | pass |
 | combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
 | combinational | replay | 40 | tt: B1 fall replay strong | 2.2194 fF (ref 2.1142 fF) | +4.98 % | ±0.1057 fF | 1.00 | pass |
 | combinational | receiver replay | 16 | tt: B1 rise receiver replay | 54.604 ps (ref 58.897 ps) | -7.29 % | ±2.945 ps | 1.46 | listed 3 |
 | combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4862 fF (ref 1.4924 fF) | -0.41 % | ±0.0746 fF | 0.08 | pass |
 | combinational | max_capacitance | 4 | tt: B2->Y max_capacitance | 1519.887 ps (ref 1500.000 ps) | +1.33 % | ±75.000 ps | 0.27 | pass |
-| combinational | timing_sense | 4 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | timing_sense | 16 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 24 | tt: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](miller_cs_aoi22_1__tt_025C_1v80.svg).
@@ -129,13 +145,13 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 ## Library and design (shift)
 
 - Whole paths, max analysis: 36 paths, mean signed error +0.83 %, worst -8.32 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error +4.68 %, worst +21.19 % (f fall -> y1 fall).
+- Whole paths, min analysis: 36 paths, mean signed error -10.02 %, worst -18.88 % (a rise -> y4 rise).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| tools | 7 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 8 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | tt: path shift f fall -> y4 fall (max) | 309.535 ps (ref 337.638 ps) | -8.32 % | ±33.764 ps | 0.83 | pass |
-| whole paths min | 36 | tt: path shift f fall -> y1 fall (min) | 193.027 ps (ref 159.275 ps) | +21.19 % | ±15.927 ps | 2.12 | listed 17 |
+| whole paths min | 36 | tt: path shift a rise -> y4 rise (min) | 148.571 ps (ref 183.155 ps) | -18.88 % | ±18.315 ps | 1.89 | listed 24 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
