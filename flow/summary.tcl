@@ -209,8 +209,14 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
 # state) hides: per arc with when groups and delay table, the state that
 # is fastest at the table's centre, the default's value there beside it,
 # and the largest shortfall (default - state) / default of any state at any
-# point of the table. Empty when no arc has when groups.
+# point of the table (of 40 ps where the default is below it: the delay
+# floor over its bound). Empty when no arc has when groups.
 proc ::chargesheet::flow::state_spread_lines {char} {
+    # Near zero (a slow input at ff) a share means nothing: below the delay
+    # class's floor over its relative bound (2 ps / 5 % = 40 ps) the
+    # shortfall is taken of that.
+    set lim [::chargesheet::check::limit delay]
+    set floor [expr {[dict get $lim abs] / [dict get $lim rel]}]
     set rows {}
     foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] {
         if {![dict exists $a when_groups]} continue
@@ -226,7 +232,7 @@ proc ::chargesheet::flow::state_spread_lines {char} {
                 if {$fast eq "" || $v < [lindex $fast 1]} { set fast [list [dict get $g when] $v] }
                 foreach rd $t rg $gt {
                     foreach d $rd x $rg {
-                        if {$d > 0} { set worst [expr {max($worst, ($d - $x) / $d)}] }
+                        set worst [expr {max($worst, ($d - $x) / max($d, $floor))}]
                     }
                 }
             }
@@ -239,7 +245,8 @@ proc ::chargesheet::flow::state_spread_lines {char} {
     if {![llength $rows]} { return {} }
     return [list "State-dependent arcs: one \`when\` group per sensitising side state beside the default group" \
         "(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the" \
-        "default, and the largest shortfall of any state at any point: what min analysis would lose without them." "" \
+        "default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the" \
+        "delay class's floor over its bound): what min analysis would lose without them." "" \
         "| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |" \
         "|---|---|---|---|---|---|---|---|" {*}$rows ""]
 }

@@ -167,7 +167,7 @@ test summary-publish-2 {publish's reports at two corners stand side by side: a s
 
 test summary-when-1 {what the default group hid: per arc with when groups, the fastest state at the table's centre and the largest shortfall over the table (a regression of our own output on a hand-made cell)} -body {
     set c [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
-    lrange [::chargesheet::flow::state_spread_lines $c] 6 end
+    lrange [::chargesheet::flow::state_spread_lines $c] 7 end
 } -result {{| A->Y | cell_rise | 3 | B&C | 100.00 ps | 70.00 ps | 30.0 % | 30.0 % |} {| A->Y | cell_fall | 3 | B&C | 80.00 ps | 56.00 ps | 30.0 % | 30.0 % |} {}}
 
 test summary-when-2 {no when groups, no lines} -body {

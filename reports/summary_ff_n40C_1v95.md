@@ -100,7 +100,8 @@ max_capacitance, with the input at the kit's max transition: Y 86.4 fF (the kit'
 
 State-dependent arcs: one `when` group per sensitising side state beside the default group
 (the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
-default, and the largest shortfall of any state at any point: what min analysis would lose without them.
+default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
+delay class's floor over its bound): what min analysis would lose without them.
 
 | arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
 |---|---|---|---|---|---|---|---|
@@ -109,9 +110,9 @@ default, and the largest shortfall of any state at any point: what min analysis 
 | A2->Y | cell_rise | 3 | A1&!B1&!B2 | 212.11 ps | 174.51 ps | 17.7 % | 25.7 % |
 | A2->Y | cell_fall | 3 | A1&!B1&B2 | 99.62 ps | 93.59 ps | 6.1 % | 39.5 % |
 | B1->Y | cell_rise | 3 | !A1&!A2&B2 | 181.24 ps | 140.38 ps | 22.5 % | 39.5 % |
-| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 85.06 ps | 84.19 ps | 1.0 % | 1809.4 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 85.06 ps | 84.19 ps | 1.0 % | 27.4 % |
 | B2->Y | cell_rise | 3 | !A1&!A2&B1 | 184.91 ps | 145.04 ps | 21.6 % | 35.5 % |
-| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 84.13 ps | 83.37 ps | 0.9 % | 134.1 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 84.13 ps | 83.37 ps | 0.9 % | 23.4 % |
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|

@@ -100,7 +100,8 @@ max_capacitance, with the input at the kit's max transition: Y 74.2 fF (the kit'
 
 State-dependent arcs: one `when` group per sensitising side state beside the default group
 (the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
-default, and the largest shortfall of any state at any point: what min analysis would lose without them.
+default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
+delay class's floor over its bound): what min analysis would lose without them.
 
 | arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
 |---|---|---|---|---|---|---|---|
