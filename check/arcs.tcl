@@ -293,46 +293,6 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
     return [dict create gates $gates points $points]
 }
 
-# when_group_gates cname arc warc sim seen slews loads -- the written when
-# groups of an arc, each against the simulation of the state its `when`
-# names (read from the written text, not from the group's order): the
-# `when` must name exactly one state of the side inputs and that state must
-# sensitise the arc (count gate); the group's `sdf_cond` must be true in
-# exactly the states its `when` is (count gate: states where they differ);
-# its tables against that state's values at every midpoint (table_gates);
-# its timing_sense against that state's observed edges. sim and seen are
-# arc_points' per state index (the arc's switching order).
-proc ::chargesheet::check::when_group_gates {cname arc warc sim seen slews loads} {
-    set from [dict get $arc from]; set to [dict get $arc to]
-    set sides [lmap st [dict get $arc switching] { dict get $st side }]
-    set pins [dict keys [lindex $sides 0]]
-    set gates {}
-    set points {}
-    foreach g [dict get $warc when_groups] {
-        set w [dict get $g when]
-        set what "$cname $from->$to when $w"
-        set named [::chargesheet::cells::condition_states $w $pins liberty]
-        set k [expr {[llength $named] == 1 ? [lsearch -exact $sides [lindex $named 0]] + 1 : 0}]
-        lappend gates [count_gate "$what: names one sensitising state of {$pins}" [expr {$k > 0}] 1 \
-            "the when is true in [llength $named] states[expr {$k ? "" : ", none a sensitising one alone"}]"]
-        set sc [::chargesheet::cells::condition_states [dict get $g sdf_cond] $pins verilog]
-        set differ [llength [lmap s [::chargesheet::cells::states $pins] {
-            expr {(($s in $named) != ($s in $sc)) ? $s : [continue]}
-        }]]
-        lappend gates [count_gate "$what: states where sdf_cond \"[dict get $g sdf_cond]\" and when differ" $differ 0]
-        if {!$k} continue
-        set gd [dict merge [dict filter $warc key from to slews loads] $g]
-        set r [table_gates $cname $gd [dict get $sim $k] $slews $loads \
-            "bilinear table vs independent deck of the state the when names (worst of %d midpoints)"]
-        lappend gates {*}[dict get $r gates]
-        lappend points {*}[lmap pt [dict get $r points] { dict set pt arc "$from->$to"; dict set pt when $w }]
-        set ws [dict get $g timing_sense]
-        lappend gates [count_gate "$what timing_sense $ws: observed edges that disagree" \
-            [sense_disagreements $ws [dict get $seen $k]] 0]
-    }
-    return [dict create gates $gates points $points]
-}
-
 # spot_midpoints slews loads n -- n midpoints {slew load} of the grid
 # slews x loads (midpoint axes), spread along its diagonal: the k-th
 # (from 0) at index floor((k + 0.5) * size / n) of each axis (2 of 6 x 6:

@@ -164,8 +164,9 @@ proc ::chargesheet::consume::sdf_text {root kit top digits} {
 # COND last, and its read_sdf applies an IOPATH without COND to every
 # timing group of those pins: read back in that order, the last entry
 # overwrites each COND value, and min analysis loses the fastest state
-# (measured, tests/when.test). Written first, the IOPATH without COND sets
-# the default group and the COND entries then their own groups.
+# (measured, tests/state_dependent.test). Written first, the IOPATH
+# without COND sets the default group and the COND entries then their own
+# groups.
 proc ::chargesheet::consume::cond_last {node} {
     if {[lindex $node 0] ne "L"} { return $node }
     set kids [lmap c [children $node] { cond_last $c }]

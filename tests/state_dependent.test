@@ -5,7 +5,7 @@
 #     state, its `when` and `sdf_cond` naming that state; arcs with one
 #     state carry none (a structure test of our own output);
 #   - planted faults, each caught on value by the independent check
-#     (check/arcs.tcl when_group_gates): two states' `when` swapped, the
+#     (check/when.tcl when_group_gates): two states' `when` swapped, the
 #     default group written from the fastest state, an `sdf_cond` that
 #     disagrees with its `when` (validations against ngspice, except the
 #     sdf_cond one, which is logic);
