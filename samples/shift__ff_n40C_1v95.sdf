@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3cd4ab3c8659daec9709eebe5762e21ec42268e7d5d845614ef7d45be6213a7c
+// chargesheet inputs sha256 dabc946c1aeb9b3f80d19cd0a40bc618cc436dfb9a93df3d7b944c03bfdd1413
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9c6f784dd158078b4b565838d639eda09a1749d6a1bfcbfc9ceb028057dfdd35
+// chargesheet inputs sha256 418f0de574f53905d3b8dab75214a3c39a29f4fd12f311ba6db64437ef4e9242
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

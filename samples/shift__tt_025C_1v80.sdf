@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1749783ff6629f4433d2ee72bc19629fc5770e3220e6c3d72d8fcda8183d2f21
+// chargesheet inputs sha256 66d99e4d1b85a17232dcab35a6949656341b5641f5c41b7aed33bd3c6395b804
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
