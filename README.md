@@ -911,6 +911,10 @@ moves by 20 to 40 % within hours, so each figure is a range):
   s, `cells/signoff.test` 57 s, every other file at most 29 s). A copy run
   in a slower half hour took 924 s (main job 496 s). Before issue 15 (7 x 7
   tables, tt only) the main job took 252 to 291 s and CI 375 to 664 s.
+  Issue 16 (`when` groups, `consume/`) added 144 tests and no ngspice run
+  (each group is checked on the transients the worst state already needs):
+  a clean clone then took 1,122 s (18.7 min, 1,373 tests; main job 581 s,
+  tt 509 s) in an hour when other runs shared the host.
 - Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
