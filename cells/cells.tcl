@@ -291,31 +291,39 @@ proc ::chargesheet::cells::sdf_cond_expr {side} {
     return [join [lmap {p v} $side { expr {$v ? $p : "!$p"} }] " & "]
 }
 
+# verilog_condition cond -- a one-bit Verilog expression (an `sdf_cond`,
+# a specify condition, a model's continuous assignment: names, sized
+# constants such as 1'b0, !, ~, &, &&, |, ||, ^, ==, !=, parentheses) as a
+# Tcl expression over $v(NAME). Any other token is an error naming it.
+proc ::chargesheet::cells::verilog_condition {cond} {
+    set toks [regexp -all -inline {[0-9]+'[bBhH][0-9a-fA-F]+|[A-Za-z_][A-Za-z0-9_$]*|&&|\|\||==|!=|[!~&|^()]|\S} $cond]
+    set e {}
+    foreach t $toks {
+        switch -regexp -- $t {
+            {^[0-9]+'} {
+                regexp {'([bBhH])(.+)$} $t -> base digits
+                lappend e [expr {[scan $digits [expr {$base in {b B} ? "%b" : "%x"}]] ? 1 : 0}]
+            }
+            {^[A-Za-z_]} { lappend e "\$v($t)" }
+            {^(&&|\|\||==|!=|[!^()])$} { lappend e $t }
+            {^~$} { lappend e "!" }
+            {^&$} { lappend e "&&" }
+            {^\|$} { lappend e "||" }
+            default { return -code error "condition \"$cond\": token \"$t\" is not a Verilog condition" }
+        }
+    }
+    return [join $e " "]
+}
+
 # condition_states expr pins syntax -- the assignments of pins (every 0/1
 # state, in cells::states order) under which a condition is true. syntax:
 # liberty (a `when`, read by the one Liberty function parser) or verilog (an
-# `sdf_cond` or specify condition: names, 1'b0/1'b1, !, ~, &, &&, |, ||, ==,
-# !=, parentheses). A name outside pins, or any other token, is an error
-# naming the condition.
+# `sdf_cond` or specify condition, verilog_condition). A name outside pins
+# is an error naming the condition.
 proc ::chargesheet::cells::condition_states {cond pins syntax} {
     switch -- $syntax {
-        liberty {
-            set e [function_expr $cond]
-        }
-        verilog {
-            set toks [regexp -all -inline {1'[bB][01]|[A-Za-z_][A-Za-z0-9_]*|&&|\|\||==|!=|[!~&|()]|\S} $cond]
-            set e {}
-            foreach t $toks {
-                switch -regexp -- $t {
-                    {^1'[bB]([01])$} { lappend e [string index $t end] }
-                    {^[A-Za-z_]} { lappend e "\$v($t)" }
-                    {^(&&|\|\||==|!=|[!&|()])$} { lappend e $t }
-                    {^~$} { lappend e "!" }
-                    default { return -code error "condition \"$cond\": token \"$t\" is not a Verilog condition" }
-                }
-            }
-            set e [join $e " "]
-        }
+        liberty { set e [function_expr $cond] }
+        verilog { set e [verilog_condition $cond] }
         default { return -code error "condition_states: syntax $syntax is not liberty or verilog" }
     }
     foreach name [regexp -all -inline {\$v\(([^)]+)\)} $e] {

@@ -5,6 +5,7 @@
 
 package require Tcl 8.6
 package require chargesheet::common
+package require chargesheet::cells
 
 namespace eval ::chargesheet::consume {}
 
@@ -235,19 +236,11 @@ proc ::chargesheet::consume::net_arrival {ctx net t v} {
 # expression (identifiers, 1'b0/1'b1, ~ ! & | ^ and parentheses) for a
 # dict of pin values.
 proc ::chargesheet::consume::verilog_value {e values} {
-    set out {}
-    foreach t [regexp -all -inline {[0-9]+'[bh][01]|[A-Za-z_][A-Za-z0-9_$]*|[~!&|^()]} $e] {
-        switch -regexp -- $t {
-            {^[0-9]+'} { lappend out [string index $t end] }
-            {^[A-Za-z_]} {
-                if {![dict exists $values $t]} { return -code error "verilog_value: $t has no value in \"$e\"" }
-                lappend out [dict get $values $t]
-            }
-            {^[~!]$} { lappend out ! }
-            {^&$} { lappend out && }
-            {^\|$} { lappend out || }
-            default { lappend out $t }
-        }
+    set x [::chargesheet::cells::verilog_condition $e]
+    foreach name [regexp -all -inline {\$v\(([^)]+)\)} $x] {
+        if {[string match {$v(*} $name]} continue
+        if {![dict exists $values $name]} { return -code error "verilog_value: $name has no value in \"$e\"" }
     }
-    return [expr "([join $out { }]) ? 1 : 0"]
+    array set v $values
+    return [expr "($x) ? 1 : 0"]
 }
