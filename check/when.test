@@ -67,4 +67,14 @@ test when-gates-sdf-cond {an sdf_cond true in one state more than its when fails
         [::wt::case {170 200 210} { lset gs 0 [dict replace [lindex $gs 0] sdf_cond "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"] }]
 } -result {{{ states where sdf_cond "A2 & !B1" and when differ}} {}}
 
+test when-gates-bounds {a group's table against its own state, each side and each kind just inside and just past: relative at 200 ps (5 %), absolute at 30 ps (the 2 ps floor)} -body {
+    set out {}
+    foreach {sim got} {200 209.8 200 210.2 200 190.2 200 189.8 30 31.9 30 32.1 30 28.1 30 27.9} {
+        set x [expr {$got * 1e-12}]
+        set change "lset gs 0 \[dict replace \[lindex \$gs 0\] cell_rise {{$x $x} {$x $x}}\]"
+        lappend out [llength [::wt::case [list $sim 250 300] $change]]
+    }
+    set out
+} -result {0 1 0 1 0 1 0 1}
+
 cleanupTests

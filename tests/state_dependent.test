@@ -134,6 +134,27 @@ test when-fault-sdf-cond {an sdf_cond that disagrees with its when: caught on va
     list [caught $gates "*when [dict get [lindex $gs 0] when]: states where sdf_cond*"] [dict get $g got]
 } -result {value 2}
 
+test when-fault-group-tables {in one when group (the fastest A1->Y rise): cell_rise and cell_fall swapped, a table doubled, timing_sense flipped; each caught on value against that group's own state} -body {
+    set arc [arc_of $good A1]
+    lassign [fastest_slowest $arc cell_rise] f s
+    set g [lindex [dict get $arc when_groups] $f]
+    set w [dict get $g when]
+    set out {}
+    foreach change {
+        {set g [dict replace $g cell_rise [dict get $g cell_fall] cell_fall [dict get $g cell_rise]]}
+        {dict set g cell_rise [lmap r [dict get $g cell_rise] { lmap v $r { expr {2 * $v} } }]}
+        {dict set g timing_sense positive_unate}
+    } pattern [list "* when $w cell_rise:*" "* when $w cell_rise:*" "* when $w timing_sense*"] {
+        set bad [apply [list {g} "$change; return \$g"] $g]
+        set a $arc
+        set gs [dict get $a when_groups]
+        lset gs $f $bad
+        dict set a when_groups $gs
+        lappend out [caught [check_arc [with_arc $good $a]] $pattern]
+    }
+    set out
+} -result {value value value}
+
 # ---- OpenSTA: min takes the fastest group, max the slowest
 
 set sdir [::chargesheet::common::build tests when sta]
@@ -287,7 +308,7 @@ test when-sdf-annotated {OpenSTA read_sdf annotates every arc (none unannotated)
         [llength [lsort -unique [dict get $r3 rise]]]
 } -result {0 0 1 1 3 1 0 1}
 
-test when-icarus-states {Icarus -gspecify on the written models: every side state's edge takes its own group's delay, to the fs; two states' conditions swapped in the models: caught on value} -body {
+test when-icarus-states {Icarus -gspecify on the written models: every side state's edge takes its own group's delay, to the fs; two states' conditions swapped in the models, or one state's delay 1 fs off: caught on value} -body {
     set dir [::chargesheet::common::build tests when icarus]
     set models [dict get $result files verilog]
     set r [::chargesheet::check::specify_states $written $models [file join $dir good]]
@@ -299,7 +320,13 @@ test when-icarus-states {Icarus -gspecify on the written models: every side stat
     set bad [string map [list "if (@@) (A1" "if ($c2) (A1"] $bad]
     set f [::chargesheet::common::write_file [file join $dir swapped.v] $bad]
     set r2 [::chargesheet::check::specify_states $written $f [file join $dir bad]]
-    list [dict get $r compared] [dict get $r mismatches] [expr {[dict get $r2 mismatches] > 0}]
-} -result {24 0 1}
+    # Just past: one state's rise 1 fs off in the models.
+    lassign [regexp -inline {if \(([^)]*)\) \(A1 => Y\) = \(([0-9.]+),} $text] line c v
+    set v1 [format %.6f [expr {$v + 1e-6}]]
+    set f3 [::chargesheet::common::write_file [file join $dir one_fs.v] \
+        [string map [list "if ($c) (A1 => Y) = ($v," "if ($c) (A1 => Y) = ($v1,"] $text]]
+    set r3 [::chargesheet::check::specify_states $written $f3 [file join $dir one_fs]]
+    list [dict get $r compared] [dict get $r mismatches] [expr {[dict get $r2 mismatches] > 0}] [dict get $r3 mismatches]
+} -result {24 0 1 1}
 
 cleanupTests
