@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c02b1dd65a1ea3de27805beb753f50280c894799d9bb093473413215b47cb14e
+// chargesheet inputs sha256 e98feeea9c768390f972df43a8735edb5c80f2ae94b2e1c89702d0232bf520ca
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 b70e2ecbdba7e7abc7c8727c2cfa550ba501b6b3420adb82b04a5cf064cc2626
+// chargesheet inputs sha256 9cb14f00d033f045cef62e9d0a07827d30be3d93b7e94ed92cc0bd76bcbcef24
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 37d6e4cae77a68fa24900406a2137e632d1fbb469bfe978ad23674a1a8b82b90
+// chargesheet inputs sha256 2c46fa66d8d577df74efc897d34f65390e6a6e1e5151500cfa76382ac36aec24
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 9bdf4c63561e6f99639537e97fc982db182778c793dd5be4bf7ef793c7035c9a */
+/* chargesheet inputs sha256 16609aceabf31e69eebf1419036a621bef2b245ec1f58e06e4d29aa87331260e */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 d3a1e54c91be5216b3f6ea82a5e670a19b947ffbb4574eb51342a261703fc1ca */
+/* chargesheet inputs sha256 7fe40a84d1ff7ec6b95cdcb2e1ef6612e55f61aef4bf7f0712806e07ba1efd40 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

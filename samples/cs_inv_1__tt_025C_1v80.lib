@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 92621d56e3bc22f232bed4c6a60e8a82cce7b11a8750a5e70acac93fd50ea966 */
+/* chargesheet inputs sha256 2aaa89defb1237534d800b3e38839529c6d4a3f812fe9f854ba46344dd0236df */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 cabb99b5e2b01f32520f6115475fa20f961e822cd53692d555b124c2ce183023 */
+/* chargesheet inputs sha256 b873c687f74a2420f5254fdc00737990445aac2a56777759da6760916f18bfe7 */
 /* chargesheet_sky130a_cs_inv_8__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_8. */

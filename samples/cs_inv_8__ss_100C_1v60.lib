@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 4530d14ee0a125c6cb24054bba55183d0d196f4bde55ff28818c8f290f8ee965 */
+/* chargesheet inputs sha256 d9cc59a85118a797d1fa3d26f0f41756e94a0ce198f7e4f033b49519cdf7fcf5 */
 /* chargesheet_sky130a_cs_inv_8__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_8. */

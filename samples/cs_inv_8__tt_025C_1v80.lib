@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 5dc343b0d9371e6acf0e3ddeb4767d21a83513e52ef9085da658798cbc58bfdc */
+/* chargesheet inputs sha256 92d57816ac556cb6e5737aca054759a711c5a9db5f912fe1fd7a72e1d751d06c */
 /* chargesheet_sky130a_cs_inv_8__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_8. */

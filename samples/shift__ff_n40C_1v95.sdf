@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 dabc946c1aeb9b3f80d19cd0a40bc618cc436dfb9a93df3d7b944c03bfdd1413
+// chargesheet inputs sha256 2969dab1baa4c1e3f82e7bc20d1d3d5dd77459c49d312cf6dc0b094664a51316
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

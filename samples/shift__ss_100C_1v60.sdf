@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 418f0de574f53905d3b8dab75214a3c39a29f4fd12f311ba6db64437ef4e9242
+// chargesheet inputs sha256 295edc3cfaf89c540124f458d35870f58d7190f24388de773c6d8abf9a3ef95e
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 66d99e4d1b85a17232dcab35a6949656341b5641f5c41b7aed33bd3c6395b804
+// chargesheet inputs sha256 772787e7376b86f4a8384671e5a86e78abfc3cb4d94fab77899011eecccb0732
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
