@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 e98feeea9c768390f972df43a8735edb5c80f2ae94b2e1c89702d0232bf520ca
+// chargesheet inputs sha256 079bae9938df9c54931931e37d9ac512a58ce480fe6812852dff3fb19d63b333
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9cb14f00d033f045cef62e9d0a07827d30be3d93b7e94ed92cc0bd76bcbcef24
+// chargesheet inputs sha256 3c5f2e0c1cd46dbf0c10cbc311394056573c57e057cd030c0f5e318cb8bd2ccf
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2c46fa66d8d577df74efc897d34f65390e6a6e1e5151500cfa76382ac36aec24
+// chargesheet inputs sha256 8b41d5a30fa6c588f3b95927fe5c344541ef744e725af4d68aaa4cadd559003a
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

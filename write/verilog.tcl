@@ -3,7 +3,8 @@
 # One module per cell: the Liberty function as a continuous assignment and a
 # specify block with one module path per arc, so that an SDF IOPATH
 # annotates it; an arc with when groups has a state-dependent path per
-# group (`if (SDF_COND)`) and an `ifnone` path with the default group. The specify values are the tables read at a nominal point
+# group (`if (SDF_COND)`) and an `ifnone` path with the default group. The
+# specify values are the tables read at a nominal point
 # (see ::chargesheet::write::verilog); SDF replaces them.
 
 package require Tcl 8.6
