@@ -1,5 +1,5 @@
 # chargesheet::write -- Liberty writer (templates and tables in
-# liberty_tables.tcl).
+# liberty_tables.tcl, the declared input waveform in liberty_waveform.tcl).
 #
 # The library header (units, thresholds, derate, nominal and operating
 # conditions, delay model, voltage map) is copied from the kit dict of
@@ -67,6 +67,8 @@ namespace eval ::chargesheet::write {
         three_state       string
         related_power_pin string
         related_ground_pin string
+        driver_waveform_rise string
+        driver_waveform_fall string
         receiver_capacitance receiver
     }
     # Timing tables the writer knows, in writing order, and the unit of
@@ -90,11 +92,17 @@ namespace eval ::chargesheet::write {
 }
 
 # liberty lib -- Liberty text of a library.
-#   lib: {name LIBNAME kit KITDICT cells {CHARDICT ...} ?char_config CFG?},
+#   lib: {name LIBNAME kit KITDICT cells {CHARDICT ...} ?char_config CFG?
+#         ?driver_waveform WAVE | driver_waveforms TABLES?},
 #   CHARDICT as in tests/cases/char_writer_sample.tcl and, with the CCS
 #   receiver keys, tests/cases/char_writer_receiver.tcl (SI units); CFG a
 #   dict attribute -> value for the char_config group (char_config_text).
-# Result: the text. Errors name the cell, pin or arc at fault.
+#   WAVE: the measure-side waveform dict (the kit's `waveform`); its names
+#   are also set on every input pin that names no waveform of its own.
+#   TABLES: the tables form read_liberty returns (driver_waveforms), pins
+#   as they come (merge_liberty). See liberty_waveform.tcl.
+# Result: the text. Errors name the library, waveform, cell, pin or arc at
+# fault; a pin naming a waveform the library does not declare is one.
 proc ::chargesheet::write::liberty {lib} {
     ::chargesheet::common::require_keys "liberty" $lib {name kit cells}
     set kit [dict get $lib kit]
@@ -104,6 +112,7 @@ proc ::chargesheet::write::liberty {lib} {
     set header [dict get $kit header]
     set units [dict get $kit units]
     check_units $what $header $units
+    set waves [lib_waveforms $what $lib]
 
     set seen {}
     foreach c [dict get $lib cells] {
@@ -111,6 +120,10 @@ proc ::chargesheet::write::liberty {lib} {
         set n [dict get $c name]
         if {$n in $seen} { return -code error "$what: cell $n given twice" }
         lappend seen $n
+    }
+    if {[dict exists $lib driver_waveform]} {
+        dict set lib cells [pins_with_waveform [dict get $lib cells] \
+            [dict get $lib driver_waveform names]]
     }
 
     set out "/* $libname: written by chargesheet (write/liberty.tcl).\n"
@@ -129,6 +142,9 @@ proc ::chargesheet::write::liberty {lib} {
     }
     lassign [templates_text $lib $units] ttext templates
     append out $ttext
+    lassign [waveform_text $waves $units] wtext wnames
+    append out $wtext
+    dict set templates wave $wnames
     foreach c [dict get $lib cells] {
         append out [cell_text $c [dict get $kit header] $units $templates]
     }
@@ -142,6 +158,9 @@ proc ::chargesheet::write::liberty {lib} {
 # is read back and its header compared with the kit's, so files of another
 # corner or unit system are refused. char_config: the files' own, which must
 # all agree (with CFG too, if given); an error names the file that differs.
+# Driver waveforms: the files' own (read_liberty's driver_waveforms), which
+# must all agree (same names, equal values), declared once, passed to
+# liberty as driver_waveforms; the pins keep their driver_waveform_rise/fall.
 proc ::chargesheet::write::merge_liberty {lib texts} {
     ::chargesheet::common::require_keys "merge_liberty" $lib {name kit}
     set kit [dict get $lib kit]
@@ -167,9 +186,19 @@ proc ::chargesheet::write::merge_liberty {lib texts} {
         } elseif {![same_config $rc $cfg]} {
             return -code error "$what: file $i ([dict get $r name]) has char_config {$rc}, $from {$cfg}"
         }
+        set rw [dict get $r driver_waveforms]
+        if {$i == 1} {
+            set waves $rw
+            set wfrom "file 1 ([dict get $r name])"
+        } else {
+            set d [waveform_mismatch $rw "file $i ([dict get $r name])" $waves $wfrom]
+            if {$d ne ""} { return -code error "$what: $d" }
+        }
         lappend cells {*}[dict get $r cells]
     }
-    return [liberty [dict create name [dict get $lib name] kit $kit char_config $cfg cells $cells]]
+    if {!$i} { set waves {} }
+    return [liberty [dict create name [dict get $lib name] kit $kit char_config $cfg \
+        driver_waveforms $waves cells $cells]]
 }
 
 # header_mismatch kit header -- the library attributes of a header read
@@ -329,6 +358,15 @@ proc ::chargesheet::write::cell_text {cell header units templates} {
         foreach k [dict keys $a] {
             if {![dict exists $pin_attrs $k]} {
                 return -code error "$what: no Liberty rule for key $k"
+            }
+        }
+        foreach k {driver_waveform_rise driver_waveform_fall} {
+            if {![dict exists $a $k]} continue
+            set wn [dict get $a $k]
+            if {$wn eq "" || ![dict exists $templates wave $wn]} {
+                set decl [lsearch -all -inline -not -exact [dict keys [dict get $templates wave]] ""]
+                return -code error "$what: $k \"$wn\" is not a waveform the library declares\
+                    ([expr {[llength $decl] ? "it declares [join $decl {, }]" : "it declares none"}])"
             }
         }
         append out "        $group (\"$p\") \{\n"

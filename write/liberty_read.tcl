@@ -46,13 +46,18 @@ proc ::chargesheet::write::unquote {t} {
 # read_liberty text -- a Liberty text written by ::chargesheet::write::liberty
 # back into dict form, in SI units:
 #   {name LIB header {library attributes, raw, as in the kit dict}
-#    units {time s cap F ...} char_config {ATTR VALUE ...} cells {CELLDICT ...}}
+#    units {time s cap F ...} char_config {ATTR VALUE ...}
+#    driver_waveforms {NAME {slews {S ...} levels {L ...} times {{T ...} ...}} ...}
+#    cells {CELLDICT ...}}
 # with each CELLDICT as the characterisation dict the writer takes (name area
 # pins port_order arcs), pins carrying what the file says (pg pins also
 # voltage_name, signal pins related_power_pin/related_ground_pin; capacitance
 # ranges as {lo hi}, order not checked; receiver_capacitance as a dict
 # {slews {...} receiver_capacitance1_rise {...} ...}). char_config: simple
 # values as written, complex ones as lists; empty if the file has none.
+# driver_waveforms: the normalized_driver_waveform groups (SI, a row of
+# times per slew; liberty_waveform.tcl), an empty dict if none; input pins
+# keep their driver_waveform_rise/fall.
 proc ::chargesheet::write::read_liberty {text} {
     set top [::chargesheet::kit::parse_liberty $text read_liberty closed]
     set libs [groups $top library]
@@ -82,7 +87,8 @@ proc ::chargesheet::write::read_liberty {text} {
         lappend cells [read_cell $c $templates $units]
     }
     return [dict create name $libname header $header units $units \
-        char_config [read_char_config $body $libname] cells $cells]
+        char_config [read_char_config $body $libname] \
+        driver_waveforms [read_waveforms $body $templates $units $libname] cells $cells]
 }
 
 # read_char_config items libname -- the library's char_config group as a
