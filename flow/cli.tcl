@@ -18,6 +18,9 @@ namespace eval ::chargesheet::flow {
             options {
                 -cells       {value "cells to run, a Tcl list"}
                 -corner      {value "corner of the kit"}
+                -waveform    {value "input waveform every characterised pin is driven with: ramp or a\
+                                    shape of spec/brief.tcl input_waveform; another than the declared\
+                                    one installs into <corner>.<waveform> and is never published"}
                 -all         {flag "the whole library: every cell spec/brief.tcl names that has a\
                                     description, at every corner of its `corners` (or at -corner),\
                                     one main job per corner; not with -cells"}
@@ -34,6 +37,7 @@ namespace eval ::chargesheet::flow {
                   where the files are"
             options {
                 -corner {value "corner of the kit"}
+                -waveform {value "the results of a run with this input waveform (run -waveform)"}
                 -debug  {flag "show the Tcl stack of an error"}
             }
         }
@@ -129,15 +133,21 @@ proc ::chargesheet::flow::cli_run {o} {
     if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
     set status [dict get $exit_codes ok]
     set corners {}
+    set waveform ""
     foreach job $jobs {
         set r [run {*}$job]
         lappend corners [dict get $r corner]
+        set waveform [dict get $r waveform]
         set status [expr {max($status, [print_gates [dict get $r gates]])}]
     }
     if {[llength $corners] > 1} {
-        set status [expr {max($status, [corners_session $corners])}]
+        set status [expr {max($status, [corners_session $corners $waveform])}]
     }
     if {[dict get $o -publish]} {
+        if {$waveform ne [::chargesheet::measure::declared_waveform]} {
+            throw {CHARGESHEET USAGE} "publish refused: the samples hold the declared input waveform's library\
+                ([::chargesheet::measure::declared_waveform]), this run drove the pins with $waveform"
+        }
         if {$status != 0} {
             throw {CHARGESHEET FAILED} "publish refused: this run's gates failed"
         }
@@ -151,18 +161,19 @@ proc ::chargesheet::flow::cli_run {o} {
     return $status
 }
 
-# corners_session corners -- one OpenSTA session over the corners' installed
-# results (consume::sta_corners: each corner's merged library and SDF of the
-# design, mapped at the first corner): a line per corner on stdout. Result:
+# corners_session corners ?waveform? -- one OpenSTA session over the
+# corners' installed results of one input waveform (consume::sta_corners:
+# each corner's merged library and SDF of the design, mapped at the first
+# corner): a line per corner on stdout. Result:
 # the exit code, failed when OpenSTA warned or left an arc unannotated.
-proc ::chargesheet::flow::corners_session {corners} {
+proc ::chargesheet::flow::corners_session {corners {waveform ""}} {
     variable exit_codes
     set files [dict create]
     foreach c $corners {
-        set r [installed_result $c]
+        set r [installed_result $c $waveform]
         dict set files $c [dict create liberty [dict get $r files library] sdf [dict get $r files sdf]]
     }
-    set first [installed_result [lindex $corners 0]]
+    set first [installed_result [lindex $corners 0] $waveform]
     set d [design_for [dict keys [dict get $first cells]] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
     set s [::chargesheet::consume::sta_corners $files -verilog [dict get $first files mapped] \
         -top [dict get $d top] -sdc [dict get $d sdc] \
@@ -192,7 +203,7 @@ proc ::chargesheet::flow::session_faults {s} {
 proc ::chargesheet::flow::run_jobs {o} {
     if {![dict get $o -all]} {
         set args {}
-        foreach k {-cells -corner} { if {[dict exists $o $k]} { lappend args $k [dict get $o $k] } }
+        foreach k {-cells -corner -waveform} { if {[dict exists $o $k]} { lappend args $k [dict get $o $k] } }
         return [list $args]
     }
     if {[dict exists $o -cells]} {
@@ -204,13 +215,14 @@ proc ::chargesheet::flow::run_jobs {o} {
     }
     set corners [expr {[dict exists $o -corner] ? [list [::chargesheet::kit::corner_name [dict get $o -corner]]]
         : [dict keys [::chargesheet::kit::corners]]}]
-    return [lmap c $corners { list -cells $cells -corner $c }]
+    set w [expr {[dict exists $o -waveform] ? [list -waveform [dict get $o -waveform]] : {}}]
+    return [lmap c $corners { list -cells $cells -corner $c {*}$w }]
 }
 
 # cli_report opts -- `report`: the corner's merged result (-corner either
 # name: flow::load).
 proc ::chargesheet::flow::cli_report {o} {
-    set r [load {*}[expr {[dict exists $o -corner] ? [list -corner [dict get $o -corner]] : {}}]]
+    set r [load {*}[dict filter $o key -corner -waveform]]
     set status [print_gates [dict get $r gates]]
     puts ""
     puts "Corner [dict get $r corner], installed in [dict get $r installed dir]:"

@@ -94,21 +94,24 @@ proc ::chargesheet::flow::design_left {made kit dir} {
     return $design
 }
 
-# defaults -- the main job's default options: dict {-cells LIST -corner C}
-# (the brief's default sample, spec/brief.tcl; its corner kit::default_corner).
+# defaults -- the main job's default options: dict {-cells LIST -corner C
+# -waveform W} (the brief's default sample, spec/brief.tcl; its corner
+# kit::default_corner; the input waveform the spec declares).
 proc ::chargesheet::flow::defaults {} {
     set sample [dict get [::chargesheet::check::spec] default_sample]
-    return [dict create -cells [dict get $sample cells] -corner [::chargesheet::kit::default_corner]]
+    return [dict create -cells [dict get $sample cells] -corner [::chargesheet::kit::default_corner] \
+        -waveform [::chargesheet::measure::declared_waveform]]
 }
 
 # prepare args -- the main job's options, checked before any tool runs:
-# dict {cells LIST corner C kit KIT}. Every description is read and
-# validated, the kit's corner loaded (-corner either name: C is the short
-# one, kit::corner_name) and the design's cells checked; any error here is
-# the user's input (errorcode CHARGESHEET INPUT).
+# dict {cells LIST corner C kit KIT waveform W}. Every description is read
+# and validated, the kit's corner loaded (-corner either name: C is the
+# short one, kit::corner_name), the design's cells checked and the input
+# waveform named (-waveform, default the one spec/brief.tcl declares); any
+# error here is the user's input (errorcode CHARGESHEET INPUT).
 proc ::chargesheet::flow::prepare {args} {
     try {
-        set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner} {}]
+        set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner -waveform} {}]
         if {[llength [dict get $a rest]]} {
             return -code error "flow::run: unexpected argument [lindex [dict get $a rest] 0] (name cells with -cells)"
         }
@@ -117,6 +120,10 @@ proc ::chargesheet::flow::prepare {args} {
         if {![llength $cells]} { return -code error "flow::run: -cells names no cell" }
         foreach name $cells { ::chargesheet::cells::describe $name }
         set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
+        set waveform [dict get $o -waveform]
+        if {$waveform ni [::chargesheet::measure::waveform_names]} {
+            return -code error "flow::run: input waveform $waveform is not ramp and not a shape of spec/brief.tcl input_waveform (known: [join [::chargesheet::measure::waveform_names] {, }])"
+        }
         # The design is made after sign-off (design_left); a sample that
         # cannot be chained is refused here.
         if {[hand_design $cells] eq ""} { chain_verilog $cells }
@@ -125,11 +132,11 @@ proc ::chargesheet::flow::prepare {args} {
     } on error {msg opts} {
         return -code error -errorcode {CHARGESHEET INPUT} -errorinfo [dict get $opts -errorinfo] $msg
     }
-    return [dict create cells $cells corner [dict get $kit corner] kit $kit]
+    return [dict create cells $cells corner [dict get $kit corner] kit $kit waveform $waveform]
 }
 
-# run ?-cells LIST? ?-corner C? -- the main job (C either name of the
-# corner: prepare), in a run folder of its own
+# run ?-cells LIST? ?-corner C? ?-waveform W? -- the main job (C either
+# name of the corner, W the input waveform: prepare), in a run folder of its own
 # (runs.tcl), installed into the corner's folder at the end (install.tcl).
 # Result: dict {corner kit cells {NAME {...}} files {...} gates {...}
 # run {id dir} installed {dir result}}, also saved to the run folder's
@@ -140,7 +147,8 @@ proc ::chargesheet::flow::run {args} {
     if {[llength [dict get $run cleaned]]} {
         ::chargesheet::common::say "removed [llength [dict get $run cleaned]] old run folder(s): [join [dict get $run cleaned] {, }]"
     }
-    ::chargesheet::common::say "run [dict get $run id]: [join [dict get $p cells] {, }] at [dict get $p corner]"
+    ::chargesheet::common::say "run [dict get $run id]: [join [dict get $p cells] {, }] at [dict get $p corner],\
+        pins driven with input waveform [dict get $p waveform]"
     set before [::chargesheet::pool::configure -rundir [dict get $run dir]]
     try {
         set result [run_in $run $p]
@@ -158,10 +166,14 @@ proc ::chargesheet::flow::run {args} {
 proc ::chargesheet::flow::run_in {run p} {
     variable library
     set corner [dict get $p corner]
-    set kit [dict get $p kit]
     ::chargesheet::check::gates -clear
     ::chargesheet::pool::stats -reset
     set t0 [clock milliseconds]
+    # The input waveform at this corner (its shape simulated once, cached):
+    # every characterisation deck reads it from the kit dict.
+    set kit [dict get $p kit]
+    dict set kit waveform [::chargesheet::measure::driver_waveform $kit [dict get $p waveform] \
+        [::chargesheet::measure::slew_axis $kit]]
     set seconds [dict create signoff 0 characterise 0 write 0 checks 0]
     set lc [dict get $kit header default_operating_conditions]
     set out [file join [dict get $run dir] flow]
@@ -192,7 +204,8 @@ proc ::chargesheet::flow::run_in {run p} {
             dict set cells $name [dict merge [dict get $cells $name] $ch]
         }
     }
-    set result [dict create corner $corner kit [dict remove $kit header models] library $library \
+    set result [dict create corner $corner waveform [dict get $p waveform] \
+        kit [dict remove $kit header models] library $library \
         run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {} \
         provenance_sdf [dict get $prov sdf]]
     set made [lmap c $chars { dict get $c name }]
@@ -219,7 +232,7 @@ proc ::chargesheet::flow::run_in {run p} {
     dict set result pool [::chargesheet::pool::stats]
     # Every gate carries its corner (check::gate_label: "tt: NAME").
     dict set result gates [::chargesheet::check::tag_gates [::chargesheet::check::gates] $corner]
-    ::chargesheet::common::say "installing into [corner_dir $corner]"
+    ::chargesheet::common::say "installing into [corner_dir $corner [dict get $p waveform]]"
     set result [install $result $kit]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
     ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
@@ -244,7 +257,8 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     # several side by side (OpenSTA warns 1140 on a library name read twice).
     foreach ch $chars {
         set text [::chargesheet::write::liberty [dict create name [library_name $lc [dict get $ch name]] \
-            kit $kit cells [list $ch] char_config [::chargesheet::measure::char_config $kit]]]
+            kit $kit cells [list $ch] char_config [::chargesheet::measure::char_config $kit] \
+            driver_waveform [::chargesheet::measure::kit_waveform $kit]]]
         set f [::chargesheet::common::write_file [file join $out "[dict get $ch name]__$lc.lib"] $text]
         dict set files liberty [dict get $ch name] $f
         lappend texts $text
@@ -399,16 +413,18 @@ proc ::chargesheet::flow::written_cell {written name} {
     return -code error "cell $name: not in the written Liberty"
 }
 
-# load ?-corner C? -- the corner's merged result: the last result of every
-# cell run at that corner (install.tcl). C either name of the corner
-# (kit::corner_name; an unknown one is an input error), default the
-# default corner.
+# load ?-corner C? ?-waveform W? -- the corner's merged result: the last
+# result of every cell run at that corner (install.tcl) with that input
+# waveform (default the declared one). C either name of the corner
+# (kit::corner_name; an unknown one is an input error), default the default
+# corner.
 proc ::chargesheet::flow::load {args} {
-    set a [::chargesheet::common::parse_key_args flow::load $args {-corner} {}]
-    set corner [::chargesheet::kit::corner_name [dict get [dict merge [defaults] [dict get $a opts]] -corner]]
-    set r [installed_result $corner]
+    set a [::chargesheet::common::parse_key_args flow::load $args {-corner -waveform} {}]
+    set o [dict merge [defaults] [dict get $a opts]]
+    set corner [::chargesheet::kit::corner_name [dict get $o -corner]]
+    set r [installed_result $corner [dict get $o -waveform]]
     if {$r eq ""} {
-        throw {CHARGESHEET INPUT} "flow: no result at corner $corner in [corner_dir $corner]\
+        throw {CHARGESHEET INPUT} "flow: no result at corner $corner in [corner_dir $corner [dict get $o -waveform]]\
             (run `tclsh bin/chargesheet run -corner $corner` first)"
     }
     return $r

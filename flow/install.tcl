@@ -85,15 +85,21 @@ proc ::chargesheet::flow::split_gates {gates cells} {
     return $out
 }
 
-# corner_dir corner -- <build>/flow/<corner>.
-proc ::chargesheet::flow::corner_dir {corner} {
-    return [::chargesheet::common::build flow $corner]
+# corner_dir corner ?waveform? -- <build>/flow/<corner>, or
+# <build>/flow/<corner>.<waveform> for the results of an input waveform
+# other than the declared one (a study: never merged with the declared
+# library, never published).
+proc ::chargesheet::flow::corner_dir {corner {waveform ""}} {
+    if {$waveform eq "" || $waveform eq [::chargesheet::measure::declared_waveform]} {
+        return [::chargesheet::common::build flow $corner]
+    }
+    return [::chargesheet::common::build flow $corner.$waveform]
 }
 
 # installed_result corner -- the merged result of a corner's folder, or ""
 # when there is none (or it does not read).
-proc ::chargesheet::flow::installed_result {corner} {
-    set f [file join [corner_dir $corner] result.tcl]
+proc ::chargesheet::flow::installed_result {corner {waveform ""}} {
+    set f [file join [corner_dir $corner $waveform] result.tcl]
     if {![file exists $f] || [catch {lindex [::chargesheet::common::read_file $f] 0} r]
             || [catch {dict get $r cells}]} {
         return ""
@@ -116,14 +122,15 @@ proc ::chargesheet::flow::install {result kit args} {
     set a [::chargesheet::common::parse_key_args flow::install $args {-report} {}]
     set write_report [dict get [dict merge {-report 1} [dict get $a opts]] -report]
     set corner [dict get $result corner]
-    set dir [corner_dir $corner]
+    set waveform [expr {[dict exists $result waveform] ? [dict get $result waveform] : ""}]
+    set dir [corner_dir $corner $waveform]
     set lc [dict get $kit header default_operating_conditions]
     set library [dict get $result library]
     set work [file join [dict get $result run dir] installed]
     file mkdir $work
     dict set result gates [::chargesheet::check::tag_gates [dict get $result gates] $corner]
     return [with_lock [file join $dir .lock] {
-        set prev [installed_result $corner]
+        set prev [installed_result $corner $waveform]
         set cells [merged_cells $prev [dict get $result cells] $corner]
         set files [dict create]
         set texts {}

@@ -112,16 +112,18 @@ proc ::chargesheet::measure::char_config {kit} {
     return $out
 }
 
-# window_values kit ramp edge -- the deck values of both windows on a linear
-# ramp (dict v0 v1 t0 t1): W1_FROM W1_TO W1_DV W2_FROM W2_TO W2_DV.
-proc ::chargesheet::measure::window_values {kit r edge} {
-    set v0 [dict get $r v0]; set v1 [dict get $r v1]
-    set t0 [dict get $r t0]; set t1 [dict get $r t1]
+# window_values kit wave edge -- the deck values of both windows on an
+# input source (input_wave, or a linear ramp dict {v0 v1 t0 t1}): W1_FROM
+# W1_TO W1_DV W2_FROM W2_TO W2_DV, the times it passes each window's ends.
+proc ::chargesheet::measure::window_values {kit wave edge} {
+    if {![dict exists $wave points]} {
+        dict set wave points [list 0 [dict get $wave v0] [dict get $wave t0] [dict get $wave v0] \
+            [dict get $wave t1] [dict get $wave v1]]
+    }
     set out [dict create]
     dict for {n w} [windows $kit $edge] {
         foreach k {from to} {
-            set v [dict get $w $k]
-            dict set out W${n}_[string toupper $k] [expr {$t0 + ($t1 - $t0) * ($v - $v0) / ($v1 - $v0)}]
+            dict set out W${n}_[string toupper $k] [wave_time $wave [dict get $w $k]]
         }
         dict set out W${n}_DV [expr {[dict get $w to] - [dict get $w from]}]
     }
@@ -177,30 +179,31 @@ proc ::chargesheet::measure::out_edge {sense in_edge} {
 proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge points tag} {
     set from [dict get $arc from]; set to [dict get $arc to]
     set oe [out_edge [dict get $state sense] $in_edge]
-    set cols [dict create SLEWS {} RAMP_ENDS {} LOADS {} STOPS {} \
+    set cols [dict create SLEWS {} LOADS {} STOPS {} \
         W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set waves {}
     set labels {}
     set rsettle [settle_resistance $cell $to]
     foreach pt $points {
         lassign $pt slew load
-        set r [ramp $kit $slew $in_edge]
+        set r [input_wave $kit $slew $in_edge]
+        lappend waves $r
         set w [window_values $kit $r $in_edge]
-        # Long enough for the slowest output the load allows: the ramp, then
-        # generous RC settling (settle_resistance).
+        # Long enough for the slowest output the load allows: the input's
+        # waveform, then generous RC settling (settle_resistance).
         set tstop [::chargesheet::decks::stop_time [expr {[dict get $r t1] + 0.5e-9 + $rsettle * $load}]]
-        foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] LOADS $load STOPS $tstop \
+        foreach {col v} [list SLEWS $slew LOADS $load STOPS $tstop \
                 W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
                 W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
             dict lappend cols $col [num $v]
         }
         lappend labels "slew [num $slew] load [num $load]"
     }
-    set r [ramp $kit [lindex $points 0 0] $in_edge]
-    set w [window_values $kit $r $in_edge]
-    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
+    set w [window_values $kit [lindex $waves 0] $in_edge]
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
+        [wave_render $kit $waves VIN] [dict create \
         FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $oe \
         STATE [::chargesheet::cells::state_label [dict get $state side]] \
-        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
         W1_DV [dict get $w W1_DV] W2_DV [dict get $w W2_DV] \
         SIDE_SOURCES [side_sources $kit [dict get $state side]] \
         OTHER_LOADS "" \

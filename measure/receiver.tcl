@@ -39,22 +39,23 @@ proc ::chargesheet::measure::held_job {kit cell netlist arc edge cond slews tag}
         lassign [dict get $cond source] out lvl
         set hold "VHOLD_$out $out 0 [expr {$lvl ? [dict get $kit vdd] : 0}]"
     }
-    set cols [dict create SLEWS {} RAMP_ENDS {} STOPS {} W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set cols [dict create SLEWS {} STOPS {} W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set waves {}
     foreach slew $slews {
-        set r [ramp $kit $slew $edge]
+        set r [input_wave $kit $slew $edge]
+        lappend waves $r
         set w [window_values $kit $r $edge]
-        foreach {col v} [list SLEWS $slew RAMP_ENDS [dict get $r t1] \
+        foreach {col v} [list SLEWS $slew \
                 STOPS [::chargesheet::decks::stop_time [expr {[dict get $r t1] + [setting settle]}]] \
                 W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
                 W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
             dict lappend cols $col [num $v]
         }
     }
-    set r [ramp $kit [lindex $slews 0] $edge]
-    set w [window_values $kit $r $edge]
-    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
+    set w [window_values $kit [lindex $waves 0] $edge]
+    set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
+        [dict remove [wave_render $kit $waves VIN] WAVE_NOTE] [dict create \
         PIN $pin EDGE $edge HOLD_NOTE [dict get $cond label] \
-        V0 [dict get $r v0] V1 [dict get $r v1] T0 [dict get $r t0] \
         W1_DV [dict get $w W1_DV] W2_DV [dict get $w W2_DV] \
         SIDE_SOURCES [side_sources $kit [dict get $cond side]] OUTPUT_HOLD $hold \
         TSTEP [setting step]]]

@@ -47,6 +47,21 @@
 # output loads, as indices into its arc's load axis (`mid` its middle point,
 # `end` max_capacitance: cells::axis_index). rc_limited: ideal ramps
 # (slew between the kit's thresholds) through R into the pin, reported only.
+# The drivers' own inputs are linear ramps: they are conditions, not the
+# library's input waveform.
+#
+# input_waveform: the waveform every characterised input pin is driven with,
+# declared in the Liberty (normalized_driver_waveform, driver_waveform_rise/
+# fall): `declared` names it; `ramp` is a linear ramp (Liberty's default, the
+# kit's own); each entry of `shapes` is a recipe the project simulates at
+# every corner (measure/waveform.tcl): a driver of `receiver drivers` (an
+# inverter: its devices, its input a ramp of its kit slew point), through
+# r ohm into c farads; the node's crossing times at `levels` (fractions of the swing)
+# are its shape, the ends 0 and 1 extrapolated linearly from the two nearest
+# levels, scaled so that its time between the slew thresholds is each table
+# transition. Measured choice (README, "Input waveform"): on cs_inv_8 A a
+# decelerating edge met the receiver replay on 37 of 40 gate-driver
+# conditions where ramps met 23.
 
 dict create \
     limits {
@@ -255,4 +270,12 @@ dict create \
         }
         load_indices {0 mid end}
         rc_limited {slews {100e-12 1e-9} r {1000 10000} load_index mid}
+    } \
+    input_waveform {
+        declared inv1_r3k_c20f
+        shapes {
+            inv1_r3k_c20f {driver inv1_fast r 3000 c 20e-15
+                levels {0.01 0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+                        0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 0.98 0.99}}
+        }
     }

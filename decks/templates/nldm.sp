@@ -1,7 +1,6 @@
 * nldm: arc @FROM@ -> @TO@ of @CELL@, input @IN_EDGE@ (output @OUT_EDGE@),
 * side inputs @STATE@. One transient per table point, in a .control loop
-* over the points listed below: a linear input ramp (transition between the
-* slew thresholds = the point's input transition) into @FROM@, the point's
+* over the points listed below: @WAVE_NOTE@ into @FROM@, the point's
 * load on @TO@. Each point prints its delay, output transition and the
 * receiver capacitances: the charge the input source delivers over window 1
 * (start of the swing to the input delay threshold) and window 2 (threshold
@@ -11,31 +10,30 @@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
 VGND VGND 0 0
-VIN @FROM@ 0 PWL(0 @V0@ @T0@ @V0@ 1 @V1@)
+VIN @FROM@ 0 PWL(@WAVE@)
 @SIDE_SOURCES@
 CLOAD @TO@ 0 1e-15
 @OTHER_LOADS@
 XDUT @PORTS@ @CELL@
 .save v(@FROM@) v(@TO@) i(VIN)
 .control
-* The points: input transition (s), end of the input ramp (s), load (F),
+* The points: input transition (s), @WAVE_COLS@, load (F),
 * stop time (s) and the two windows (s), one entry per point.
 * Each list ends with an unused copy of its last entry: ngspice cannot
 * index a vector of one entry, and a deck may have one point.
 compose slew values @SLEWS@
-compose ramp_end values @RAMP_ENDS@
+@WAVE_LISTS@
 compose load values @LOADS@
 compose stop values @STOPS@
 compose w1_from values @W1_FROM@
 compose w1_to values @W1_TO@
 compose w2_from values @W2_FROM@
 compose w2_to values @W2_TO@
-compose ramp values 0 @V0@ @T0@ @V0@ 1 @V1@
+@WAVE_VECTOR@
 let k = 0
 while k < length(load) - 1
   echo "point = $&k"
-  let ramp[4] = ramp_end[k]
-  alter @VIN[pwl] = ramp
+@WAVE_SETS@
   alter CLOAD = load[k]
   let tstop = stop[k]
   let q1a = w1_from[k]

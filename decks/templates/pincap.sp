@@ -8,29 +8,28 @@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
 VGND VGND 0 0
-VIN @PIN@ 0 PWL(0 @V0@ @T0@ @V0@ 1 @V1@)
+VIN @PIN@ 0 PWL(@WAVE@)
 @SIDE_SOURCES@
 @OUTPUT_HOLD@
 XDUT @PORTS@ @CELL@
 .save v(@PIN@) i(VIN)
 .control
-* The points: input transition (s), end of the input ramp (s), stop time
+* The points: input transition (s), @WAVE_COLS@, stop time
 * (s) and the two windows (s), one entry per point.
 * Each list ends with an unused copy of its last entry: ngspice cannot
 * index a vector of one entry, and a deck may have one point.
 compose slew values @SLEWS@
-compose ramp_end values @RAMP_ENDS@
+@WAVE_LISTS@
 compose stop values @STOPS@
 compose w1_from values @W1_FROM@
 compose w1_to values @W1_TO@
 compose w2_from values @W2_FROM@
 compose w2_to values @W2_TO@
-compose ramp values 0 @V0@ @T0@ @V0@ 1 @V1@
+@WAVE_VECTOR@
 let k = 0
 while k < length(stop) - 1
   echo "point = $&k"
-  let ramp[4] = ramp_end[k]
-  alter @VIN[pwl] = ramp
+@WAVE_SETS@
   let tstop = stop[k]
   let q1a = w1_from[k]
   let q1b = w1_to[k]
