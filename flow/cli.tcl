@@ -37,6 +37,18 @@ namespace eval ::chargesheet::flow {
                 -debug  {flag "show the Tcl stack of an error"}
             }
         }
+        compare {
+            help "the corner's installed result with the declared input waveform beside the one\
+                  run with another waveform (`run ... -waveform W`): per pin and edge the receiver\
+                  replay, the whole paths and their per-stage bias, under both, as Markdown on stdout"
+            options {
+                -corner   {value "corner of the kit"}
+                -waveform {value "the waveform to set beside the declared one" ramp}
+                -publish  {flag "also write it to reports/waveforms__LC.md in the repository\
+                                 (LC the corner's Liberty label)"}
+                -debug    {flag "show the Tcl stack of an error"}
+            }
+        }
         help {
             help "this text (also -h, --help)"
             options {}
@@ -229,6 +241,34 @@ proc ::chargesheet::flow::cli_report {o} {
     puts "  report: [file join [dict get $r installed dir] report.md]"
     puts "  last run folder (decks, logs, failed decks): [dict get $r run dir]"
     return $status
+}
+
+# cli_compare opts -- `compare`: waveform_comparison of the corner's result
+# with -waveform's (default ramp; installed_result corner W) and with the
+# declared waveform's (installed_result corner) on stdout; -publish also
+# writes it into the repository (publish_comparison). An input error when
+# either result is missing.
+proc ::chargesheet::flow::cli_compare {o} {
+    variable exit_codes
+    set o [dict merge [dict create -corner [::chargesheet::kit::default_corner] -waveform ramp] $o]
+    set corner [::chargesheet::kit::corner_name [dict get $o -corner]]
+    set w [dict get $o -waveform]
+    set rs {}
+    foreach wf [list $w ""] {
+        set r [installed_result $corner $wf]
+        if {$r eq ""} {
+            set how [expr {$wf eq "" ? "" : " -waveform $wf"}]
+            throw {CHARGESHEET INPUT} "no result at corner $corner in [corner_dir $corner $wf]\
+                (run `tclsh bin/chargesheet run -all -corner $corner$how` first)"
+        }
+        lappend rs $r
+    }
+    lassign $rs other declared
+    puts [join [waveform_comparison $other $declared] \n]
+    if {[dict get $o -publish]} {
+        puts stderr "written: [publish_comparison $other $declared]"
+    }
+    return [dict get $exit_codes ok]
 }
 
 # print_gates gates -- the gate table and its summary line on stdout;

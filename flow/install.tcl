@@ -85,15 +85,23 @@ proc ::chargesheet::flow::split_gates {gates cells} {
     return $out
 }
 
-# corner_dir corner -- <build>/flow/<corner>.
-proc ::chargesheet::flow::corner_dir {corner} {
-    return [::chargesheet::common::build flow $corner]
+# corner_dir corner ?waveform? -- <build>/flow/<corner> for the declared
+# input waveform (waveform "" or measure::declared_waveform's name), else
+# <build>/flow/<corner>.<waveform>.
+proc ::chargesheet::flow::corner_dir {corner {waveform ""}} {
+    set dir [::chargesheet::common::build flow $corner]
+    if {$waveform eq "" || ([llength [info commands ::chargesheet::measure::declared_waveform]]
+            && $waveform eq [::chargesheet::measure::declared_waveform])} {
+        return $dir
+    }
+    return $dir.$waveform
 }
 
-# installed_result corner -- the merged result of a corner's folder, or ""
-# when there is none (or it does not read).
-proc ::chargesheet::flow::installed_result {corner} {
-    set f [file join [corner_dir $corner] result.tcl]
+# installed_result corner ?waveform? -- the merged result of a corner's
+# folder (corner_dir: the declared waveform's, or waveform's), or "" when
+# there is none (or it does not read).
+proc ::chargesheet::flow::installed_result {corner {waveform ""}} {
+    set f [file join [corner_dir $corner $waveform] result.tcl]
     if {![file exists $f] || [catch {lindex [::chargesheet::common::read_file $f] 0} r]
             || [catch {dict get $r cells}]} {
         return ""

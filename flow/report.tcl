@@ -256,16 +256,19 @@ proc ::chargesheet::flow::publish {result args} {
 }
 
 # report_file kind result ?cell? -- the name of a corner's report file in
-# reports/ (kind summary, replay or miller, the Miller map of a cell): each
+# reports/ (kind summary, replay, miller, the Miller map of a cell, or
+# waveforms, the input waveforms side by side: report_waveform.tcl): each
 # carries the corner's label LC (corner_lc), so that every corner's reports
-# stand side by side: summary_LC.md, replay__LC.svg, miller_CELL__LC.svg.
+# stand side by side: summary_LC.md, replay__LC.svg, miller_CELL__LC.svg,
+# waveforms__LC.md.
 proc ::chargesheet::flow::report_file {kind result {cell ""}} {
     set lc [corner_lc $result]
     switch -- $kind {
-        summary { return summary_$lc.md }
-        replay  { return replay__$lc.svg }
-        miller  { return miller_${cell}__$lc.svg }
-        default { return -code error "report_file: unknown kind $kind (summary, replay or miller)" }
+        summary   { return summary_$lc.md }
+        replay    { return replay__$lc.svg }
+        miller    { return miller_${cell}__$lc.svg }
+        waveforms { return waveforms__$lc.md }
+        default   { return -code error "report_file: unknown kind $kind (summary, replay, miller or waveforms)" }
     }
 }
 

@@ -210,20 +210,15 @@ proc ::chargesheet::flow::replay_summary {result name} {
         "capacitance: pessimistic by that much)." ""
     lappend L "| pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | written range | checked min, max |"
     lappend L "|---|---|---|---|---|---|---|---|---|---|"
-    set groups [dict create]
-    foreach r [dict get $c receiver_replay] { dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r }
     set ranges [dict create]
     foreach r [dict get $c range_check] { dict lappend ranges [list [dict get $r pin] [dict get $r edge]] [dict get $r ceq] }
-    dict for {key rs} $groups {
+    dict for {key rs} [replay_groups [dict get $c receiver_replay]] {
         lassign $key pin edge
-        set row [list $pin $edge [llength [::chargesheet::check::rx_worst_states $rs cell_delay]]]
-        foreach {md cd} {model_delay cell_delay model_slew cell_slew} {
-            set worst ""
-            foreach r [::chargesheet::check::rx_worst_states $rs $cd] {
-                set e [pct [dict get $r $md] [dict get $r $cd]]
-                if {$worst eq "" || abs($e) > abs([lindex $worst 0])} { set worst [list $e [dict get $r id]] }
-            }
-            lappend row [format %+.2f [lindex $worst 0]] [lindex $worst 1]
+        set row [list $pin $edge]
+        foreach what {delay slew} {
+            set w [replay_worst $rs $what]
+            if {$what eq "delay"} { lappend row [dict get $w conditions] }
+            lappend row [format %+.2f [dict get $w err]] [dict get $w at]
         }
         set any [lmap r $rs { pct [dict get $r model_delay] [dict get $r cell_delay] }]
         lappend row [format "%+.2f .. %+.2f" [::tcl::mathfunc::min {*}$any] [::tcl::mathfunc::max {*}$any]]
@@ -236,6 +231,37 @@ proc ::chargesheet::flow::replay_summary {result name} {
     }
     lappend L ""
     return $L
+}
+
+# replay_groups runs -- the receiver replay's runs (a cell's
+# receiver_replay) by pin and edge: dict {{PIN EDGE} {RUN ...} ...}, in
+# first-seen order.
+proc ::chargesheet::flow::replay_groups {runs} {
+    set groups [dict create]
+    foreach r $runs { dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r }
+    return $groups
+}
+
+# replay_worst runs what -- the reduction of the replay's gates over one
+# pin and edge's runs (what delay or slew: model_WHAT against cell_WHAT,
+# gate class WHAT): errors against each condition's worst side state
+# (check::rx_worst_states on cell_WHAT). Result: dict {conditions N err E
+# at ID within K}: E the signed error in percent largest in magnitude, ID
+# its condition, K how many of the N conditions meet the class's limit
+# (check::limit: the larger of rel * cell and abs).
+proc ::chargesheet::flow::replay_worst {runs what} {
+    set lim [::chargesheet::check::limit $what]
+    set worst [dict create conditions 0 err 0.0 at "" within 0]
+    foreach r [::chargesheet::check::rx_worst_states $runs cell_$what] {
+        set got [dict get $r model_$what]; set want [dict get $r cell_$what]
+        set e [pct $got $want]
+        if {[dict get $worst at] eq "" || abs($e) > abs([dict get $worst err])} {
+            dict set worst err $e; dict set worst at [dict get $r id]
+        }
+        dict incr worst conditions
+        dict incr worst within [dict get [::chargesheet::check::compare $got $want $lim] pass]
+    }
+    return $worst
 }
 
 # replay_sections result name -- the receiver replay, range and RC-limited

@@ -89,6 +89,7 @@ job pool runs ngspice as child processes on Tcl's event loop).
     tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet run -all ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet report ?-corner C? ?-debug?
+    tclsh bin/chargesheet compare ?-corner C? ?-waveform W? ?-publish? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
 (`-cells` the brief's default sample, `-corner` its corner, tt:
@@ -116,6 +117,15 @@ usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
 the run stopped on a tool or simulator error (the message names the deck or
 log).
+
+**`compare`** sets the corner's installed result with the declared input
+waveform (`build/flow/<corner>/`) beside the one run with `-waveform W`
+(default `ramp`: `build/flow/<corner>.<W>/`; `flow::installed_result corner
+?waveform?`): per cell, pin and edge the receiver replay's worst driven-node
+delay and slew error and the conditions within each gate, the whole paths and
+their per-stage bias, each under both (`flow/report_waveform.tcl`), as
+Markdown on stdout; `-publish` also writes `reports/waveforms__<LC>.md`. A
+result missing from either folder is an input error (exit 2).
 
 - **Progress** on stderr (`-quiet` for none): one line per stage (each
   cell's sign-off and characterisation, writing, checks, install) and, while
