@@ -96,8 +96,9 @@ proc ::chargesheet::flow::corner_dir {corner {waveform ""}} {
     return [::chargesheet::common::build flow $corner.$waveform]
 }
 
-# installed_result corner -- the merged result of a corner's folder, or ""
-# when there is none (or it does not read).
+# installed_result corner ?waveform? -- the merged result of a corner's
+# folder (corner_dir: the declared waveform's, or waveform's), or "" when
+# there is none (or it does not read).
 proc ::chargesheet::flow::installed_result {corner {waveform ""}} {
     set f [file join [corner_dir $corner $waveform] result.tcl]
     if {![file exists $f] || [catch {lindex [::chargesheet::common::read_file $f] 0} r]
