@@ -14,7 +14,11 @@
 #   thresholds   every level a meas line compares against (`when v(N)=V`,
 #                `val=V`) is an input, output or slew threshold of the
 #                header times the supply, for the crossing's edge (cross=:
-#                either edge)
+#                either edge); in a deck that simulates the input
+#                waveform's shape (kind driver_waveform), a level of the
+#                written normalized_driver_waveform's index_2 (a fraction
+#                of the swing) times the supply, so that the shape written
+#                is the one simulated
 #   windows      where a deck integrates its input source's current: each
 #                window's bounds, mapped to volts through the source's own
 #                ramp (its PWL or PULSE, as the deck alters it per point),
@@ -39,7 +43,9 @@ namespace eval ::chargesheet::check {
     # An arc_point deck rendered without the written char_config (the
     # max_capacitance runs, whose charges no check reads) says "(none)" and
     # integrates over the whole swing, which is what it is held to.
+    # levels waveform: its meas levels are the written waveform's.
     variable deck_kinds {
+        driver_waveform {integrates 0 divides 0 levels waveform}
         nldm          {integrates 1 divides 1}
         pincap        {integrates 1 divides 1}
         drive         {integrates 0 divides 0}
@@ -81,9 +87,10 @@ proc ::chargesheet::check::spice_number {text} {
 
 # deck_setup_want library ?-kit K? ?-pdk_root D? -- what every deck must
 # say, from a written library read back (write::read_liberty: header,
-# units, char_config): dict {label process temperature vdd levels {rise
-# {V ...} fall {V ...}} windows {rise {1 {from V to V} 2 {...}} fall {...}}
-# model_dir DIR includes {PATH ...} params {P V ...}}.
+# units, char_config, driver_waveforms): dict {label process temperature
+# vdd levels {rise {V ...} fall {V ...}} waveform_levels {rise {V ...} fall
+# {V ...}} windows {rise {1 {from V to V} 2 {...}} fall {...}} model_dir DIR
+# includes {PATH ...} params {P V ...}}.
 proc ::chargesheet::check::deck_setup_want {library args} {
     set what "written Liberty [dict get $library name]"
     set h [dict get $library header]
@@ -119,9 +126,19 @@ proc ::chargesheet::check::deck_setup_want {library args} {
             dict set windows $e $n [dict create from [lindex $v 0] to [lindex $v 1]]
         }
     }
+    # The written input waveforms' levels, as volts of either edge.
+    set wlevels [dict create rise {} fall {}]
+    if {[dict exists $library driver_waveforms]} {
+        dict for {name w} [dict get $library driver_waveforms] {
+            foreach l [dict get $w levels] {
+                dict lappend wlevels rise [expr {$l * $vdd}]
+                dict lappend wlevels fall [expr {(1.0 - $l) * $vdd}]
+            }
+        }
+    }
     return [dict create label $label process $process vdd $vdd \
         temperature [expr {double([dict get $h nom_temperature])}] \
-        levels $levels windows $windows \
+        levels $levels waveform_levels $wlevels windows $windows \
         model_dir [file dirname [dict get $where model_lib]] \
         includes [dict get $section includes] params [dict get $section params]]
 }
@@ -162,13 +179,17 @@ proc ::chargesheet::check::deck_setup_problems {s want} {
     } elseif {![deck_same [lindex $sup 0] $vdd]} {
         lappend out "VPWR [lindex $sup 0] V, written nom_voltage $vdd V"
     }
+    variable deck_kinds
+    set lkey [expr {[dict exists $deck_kinds [dict get $s kind] levels] ? "waveform_levels" : "levels"}]
     foreach lv [dict get $s levels] {
         lassign $lv v edge name
-        set allowed [expr {$edge eq "cross" ? [concat [dict get $want levels rise] [dict get $want levels fall]]
-                           : [dict get $want levels $edge]}]
+        set allowed [expr {$edge eq "cross" ? [concat [dict get $want $lkey rise] [dict get $want $lkey fall]]
+                           : [dict get $want $lkey $edge]}]
         set ok 0
         foreach a $allowed { if {[deck_same $v $a]} { set ok 1; break } }
-        if {!$ok} { lappend out "meas $name at $v V ($edge): no written threshold x $vdd V" }
+        if {!$ok} {
+            lappend out "meas $name at $v V ($edge): no written [expr {$lkey eq "levels" ? "threshold" : "input waveform level"}] x $vdd V"
+        }
     }
     set p 0
     foreach pt [dict get $s windows] {
