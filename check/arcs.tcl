@@ -1,8 +1,9 @@
 # chargesheet::check arcs -- the written timing groups at points the tables
-# never saw: an independent PULSE deck (check/decks/arc_point.sp) at every
-# midpoint between grid points, both input edges, EVERY sensitising side
-# state. The same transients give the input's charge over the receiver
-# windows that the written char_config states.
+# never saw: an independent deck (check/decks/arc_point.sp, its input the
+# written driver waveform: stimulus.tcl) at every midpoint between grid
+# points, both input edges, EVERY sensitising side state. The same
+# transients give the input's charge over the receiver windows that the
+# written char_config states.
 #
 #   arc_points  the four NLDM tables and the four receiver tables of the
 #               default group, bilinearly interpolated, against the worst
@@ -67,37 +68,53 @@ proc ::chargesheet::check::config_windows {kit config edge} {
 
 # arc_point_job kit cell netlist arc state in_edge points name rsettle
 # ?config? -- one batched independent deck (check/decks/arc_point.sp): every
-# point {slew load} in a side state, a PULSE input taking `in_edge`; with
-# the written char_config, each point also integrates the input's charge
-# over its windows. Each run lasts the ramp, 0.5 ns and rsettle x load
-# (settle_resistance).
+# point {slew load} in a side state, the input taking `in_edge` with the
+# waveform the written library declares for it (input_wave: the kit's
+# PULSE ramp, or a PWL altered per point, batched_source); with the
+# written char_config, each point also integrates the input's charge over
+# its windows, from the times the input crosses their bounds. Each run
+# lasts the input's edge, 0.5 ns and rsettle x load (settle_resistance).
 proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge points name rsettle {config {}}} {
     set td [setting char settle]
-    set cols [dict create TRAMPS {} WIDTHS {} PERIODS {} LOADS {} STOPS {} STEPS {} \
-        Q1_A {} Q1_B {} Q2_A {} Q2_B {}]
+    set from [dict get $arc from]
+    set cols [dict create LOADS {} STOPS {} STEPS {} Q1_A {} Q1_B {} Q2_A {} Q2_B {}]
+    set waves {}
     set labels {}
     set note "none"
     foreach pt $points {
         lassign $pt slew load
-        lassign [ramp_points $kit $slew $in_edge $td] v0 v1 t1
-        # The ramp time as the deck writes it (10 digits), so that the windows
-        # fall on the written thresholds of the ramp ngspice runs.
-        set tramp [format %.10g [expr {$t1 - $td}]]
-        set tstop [::chargesheet::decks::stop_time [expr {$td + $tramp + 0.5e-9 + $rsettle * $load}]]
-        # Without a config the charges run over the whole ramp (unused).
-        set q [dict create Q1_A $td Q1_B [expr {$td + $tramp}] Q2_A $td Q2_B [expr {$td + $tramp}]]
+        set iw [input_wave $kit [dict get $cell name] $from $in_edge $slew $td]
+        lassign [list [dict get $iw v0] [dict get $iw v1]] v0 v1
+        if {[dict get $iw kind] eq "ramp"} {
+            # The ramp time as the deck writes it (10 digits), so that the
+            # windows fall on the written thresholds of the ramp ngspice runs.
+            set tramp [format %.10g [expr {[dict get $iw t1] - $td}]]
+            set tend [expr {$td + $tramp}]
+            set at [list apply {{td tramp v0 v1 v} { expr {$td + $tramp * ($v - $v0) / ($v1 - $v0)} }} $td $tramp $v0 $v1]
+        } else {
+            set tend [lindex [dict get $iw points] end-1]
+            set at [list ::chargesheet::check::pwl_time [dict get $iw points]]
+        }
+        set tstop [::chargesheet::decks::stop_time [expr {$tend + 0.5e-9 + $rsettle * $load}]]
+        if {[dict get $iw kind] eq "ramp"} {
+            dict set iw tramp $tramp
+            dict set iw width [expr {2 * $tstop}]
+            dict set iw period [expr {4 * $tstop}]
+        }
+        lappend waves $iw
+        # Without a config the charges run over the whole edge (unused).
+        set q [dict create Q1_A $td Q1_B $tend Q2_A $td Q2_B $tend]
         if {[dict size $config]} {
             set note {}
             dict for {n w} [config_windows $kit $config $in_edge] {
                 foreach {k end} {A from B to} {
-                    dict set q Q${n}_$k [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]
+                    dict set q Q${n}_$k [{*}$at [dict get $w $end]]
                 }
                 lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
             }
             set note [join $note ", "]
         }
-        foreach {col v} [concat [list TRAMPS $tramp WIDTHS [expr {2 * $tstop}] PERIODS [expr {4 * $tstop}] \
-                LOADS $load STOPS $tstop \
+        foreach {col v} [concat [list LOADS $load STOPS $tstop \
                 STEPS [expr {max([setting char step], $slew / [setting char step_per_slew])}]] $q] {
             # Window edges to 12 digits: at 10 they missed the written
             # thresholds by up to 2e-9 of the level (deck_setup.tcl: 1e-9).
@@ -105,21 +122,20 @@ proc ::chargesheet::check::arc_point_job {kit cell netlist arc state in_edge poi
         }
         lappend labels [format "transition %.4g s, load %.4g F" $slew $load]
     }
-    lassign [ramp_points $kit [lindex $points 0 0] $in_edge $td] v0 v1
     # The edge the function gives the output: where its stop is set (the
     # observed edge decides the check; another edge runs to the stop time).
     set out_edge [expr {[dict get $state sense] eq "positive" ? $in_edge
                         : ($in_edge eq "rise" ? "fall" : "rise")}]
-    set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { ::chargesheet::decks::vector $v }] [dict create \
-        FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $in_edge \
-        STATE [::chargesheet::cells::state_label [dict get $state side]] WINDOWS $note \
-        V0 $v0 V1 $v1 TD $td \
+    set j [job $kit $cell $netlist $name arc_point.sp [dict merge [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
+        [batched_source VIN $from $td $waves] [dict create \
+        FROM $from TO [dict get $arc to] IN_EDGE $in_edge \
+        STATE [::chargesheet::cells::state_label [dict get $state side]] WINDOWS $note TD $td \
         SIDE_SOURCES [sources $kit [dict get $state side]] \
         VIN_TH [vth $kit input $in_edge] \
         VOUT_TH [expr {0.5 * ([vth $kit output rise] + [vth $kit output fall])}] \
         VR_LO [vth $kit slew_lower rise] VR_HI [vth $kit slew_upper rise] \
         VF_HI [vth $kit slew_upper fall] VF_LO [vth $kit slew_lower fall]]] {} \
-        [dict create [dict get $arc from] $in_edge [dict get $arc to] $out_edge]]
+        [dict create $from $in_edge [dict get $arc to] $out_edge]]
     dict set j points $labels
     return $j
 }

@@ -189,7 +189,9 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
 # replay_drive kit arc edge drv waves -- what both replay decks share: the
 # driver, the pin's edge and thresholds and the waveform dump. Result: dict
 # {values PLACEHOLDERS outs FILES d DRIVER t0 S dt1 S} (an inverting
-# driver: its input ramps the other way, t0 to dt1).
+# driver: its input ramps the other way, t0 to dt1). The driver's input
+# stays a linear ramp whatever driver waveform the library declares: it
+# feeds a gate driver (a documented condition), not a characterised pin.
 proc ::chargesheet::check::replay_drive {kit arc edge drv waves} {
     set d [dict get [setting char drivers] $drv]
     set pin [dict get $arc from]

@@ -12,6 +12,8 @@
 #   thresholds      the header's delay and slew thresholds and derate
 #   slews           the slew axis of the kit's own Liberty for that label
 #                   (the written file does not hold it)
+#   input waveform  (-written) the normalized_driver_waveforms and the
+#                   pins' driver_waveform_rise/fall (stimulus.tcl)
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -31,21 +33,25 @@ proc ::chargesheet::check::process_corner {label} {
     return $p
 }
 
-# kit_of_written header ?-kit sky130A? ?-pdk_root DIR? -- the check kit: a
-# dict shaped like kit::load's (kit corner rc liberty liberty_in_kit
-# library_name header units thresholds vdd temperature slews models), built
-# from a written Liberty's header (write::read_liberty's `header`, raw
-# attributes). corner is the label's process corner; header is the written
-# one, with the kit's default_max_transition where the written file has
-# none. An attribute the checks need and the header lacks is an error
-# naming it.
+# kit_of_written header ?-kit sky130A? ?-pdk_root DIR? ?-written LIB? --
+# the check kit: a dict shaped like kit::load's (kit corner rc liberty
+# liberty_in_kit library_name header units thresholds vdd temperature slews
+# models), built from a written Liberty's header (write::read_liberty's
+# `header`, raw attributes). corner is the label's process corner; header
+# is the written one, with the kit's default_max_transition where the
+# written file has none. An attribute the checks need and the header lacks
+# is an error naming it. -written: the same file read back whole
+# (read_liberty's dict); the kit then also holds the input waveforms it
+# declares (kit_waveforms: driver_waveforms, waveform_names), which every
+# check deck's ideal input source follows (stimulus.tcl). Without it the
+# kit declares none: Liberty's default linear ramp everywhere.
 proc ::chargesheet::check::kit_of_written {header args} {
     variable kit_liberty_memo
-    set a [::chargesheet::common::parse_key_args check::kit_of_written $args {-kit -pdk_root} {}]
+    set a [::chargesheet::common::parse_key_args check::kit_of_written $args {-kit -pdk_root -written} {}]
     if {[llength [dict get $a rest]]} {
         return -code error "check::kit_of_written: unexpected arguments [dict get $a rest]"
     }
-    set where [::chargesheet::kit::where {*}[dict get $a opts]]
+    set where [::chargesheet::kit::where {*}[dict remove [dict get $a opts] -written]]
     set what "as written"
     foreach k {default_operating_conditions nom_voltage nom_temperature} {
         if {![dict exists $header $k]} { return -code error "Liberty $what: header has no $k" }
@@ -74,11 +80,43 @@ proc ::chargesheet::check::kit_of_written {header args} {
     set models [::chargesheet::kit::model_section [dict get $where model_lib] $process]
     dict set models files [::chargesheet::kit::closure [dict get $models includes]]
     set in_kit [string range $liberty [string length [dict get $where pdk_root]/] end]
+    set waves [expr {[dict exists $a opts -written] ? [kit_waveforms [dict get $a opts -written]] : {}}]
     return [dict create kit [dict get $where kit] corner $process \
         rc [::chargesheet::kit::section_rc $models] \
         liberty $liberty liberty_in_kit $in_kit library_name $libname header $header \
         units $units thresholds [::chargesheet::kit::thresholds $header $what] \
         vdd [expr {double([dict get $header nom_voltage]) * [dict get $units voltage]}] \
         temperature [expr {double([dict get $header nom_temperature])}] \
-        slews [dict get $kl slews] models $models]
+        slews [dict get $kl slews] models $models {*}$waves]
+}
+
+# kit_waveforms written -- the input waveforms a written library read back
+# (write::read_liberty's dict) declares, as the check kit holds them:
+# {driver_waveforms {NAME {slews levels times} ...} waveform_names {CELL
+# {PIN {EDGE NAME ...} ...} ...}}. driver_waveforms: the library's, as read
+# ("" for an unnamed one; empty when it declares none); waveform_names:
+# every written cell (empty for a cell without names), for each input pin
+# and edge its driver_waveform_<edge>, else its driver_waveform, else the
+# cell's driver_waveform_<edge> or driver_waveform.
+proc ::chargesheet::check::kit_waveforms {written} {
+    set waves [expr {[dict exists $written driver_waveforms] ? [dict get $written driver_waveforms] : {}}]
+    set names [dict create]
+    foreach c [dict get $written cells] {
+        set cname [dict get $c name]
+        dict set names $cname {}
+        dict for {pin pa} [dict get $c pins] {
+            if {[dict exists $pa pg_type]
+                || ([dict exists $pa direction] && [dict get $pa direction] ne "input")} continue
+            foreach e {rise fall} {
+                foreach {d k} [list $pa driver_waveform_$e $pa driver_waveform \
+                        $c driver_waveform_$e $c driver_waveform] {
+                    if {[dict exists $d $k]} {
+                        dict set names $cname $pin $e [string trim [dict get $d $k] \"]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    return [dict create driver_waveforms $waves waveform_names $names]
 }

@@ -3,7 +3,8 @@
 # the measurement used. On a sound file it is kit::load's at that corner
 # (so the check decks render as before and keep their cache keys); it
 # follows the header where the header says otherwise, and ignores the
-# corner table. No simulation.
+# corner table. With -written it also holds the file's input waveforms.
+# No simulation.
 package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
@@ -67,6 +68,18 @@ test check-kit-not-corner-table {the corner table pointing tt at the ff FET sect
 test check-kit-max-transition {default_max_transition: the kit's for the label where the written header has none} -body {
     dict get [::chargesheet::check::kit_of_written [dict remove $header default_max_transition]] header default_max_transition
 } -result 1.5000000000
+
+test check-kit-written {-written: the same kit plus the input waveforms the file declares (check/stimulus.test renders them): the library's driver_waveforms (none here) and every written cell's input pins' names (none here)} -body {
+    set ck [::chargesheet::check::kit_of_written $header -written $written]
+    set w [dict replace $written driver_waveforms {s {slews 1 levels {0 1} times {{0 2}}}}]
+    dict set w cells [lmap c [dict get $w cells] {
+        if {[dict exists $c pins A]} { dict set c pins A driver_waveform_rise s }
+        set c
+    }]
+    set names [dict get [::chargesheet::check::kit_of_written $header -written $w] waveform_names]
+    list [differ $ck [::chargesheet::check::kit_of_written $header]] [dict get $ck driver_waveforms] \
+        [dict get $ck waveform_names] [dict get $names cs_inv_1] [dict get $names cs_nand3_1]
+} -result {{} {} {cs_inv_1 {} cs_inv_8 {} cs_nand3_1 {} cs_aoi22_1 {}} {A {rise s}} {A {rise s}}}
 
 test check-kit-errors {a header without its label, supply or a threshold, a label with no process corner or no kit Liberty: errors naming it} -body {
     lmap h [list [dict remove $header default_operating_conditions] [dict remove $header nom_voltage] \

@@ -1,6 +1,7 @@
 # chargesheet::check Miller part -- the receiver model's Miller part
 # (switching - held window capacitance, measure/receiver.tcl) against the
-# same difference taken from independent decks: the switching charge from
+# same difference taken from independent decks (their input the written
+# driver waveform, stimulus.tcl): the switching charge from
 # check/decks/arc_point.sp in every sensitising side state (the largest, as
 # the written table is), the held charge from check/decks/held_point.sp in
 # every way the output is held (the largest, as the measurement takes),
@@ -16,31 +17,47 @@ package require chargesheet::pool
 namespace eval ::chargesheet::check {}
 
 # held_point_job kit cell netlist arc hold edge slew config name -- one
-# held deck: a PULSE ramp of library transition `slew`, the output held as
-# `hold` (hold_conditions) says, the input's charge over the written
-# windows.
+# held deck: the pin's edge at library transition `slew` with the waveform
+# the written library declares (input_wave: the kit's PULSE ramp or a
+# PWL), the output held as `hold` (hold_conditions) says, the input's
+# charge over the written windows (from the times the input crosses their
+# bounds).
 proc ::chargesheet::check::held_point_job {kit cell netlist arc hold edge slew config name} {
     set td [setting char settle]
-    lassign [ramp_points $kit $slew $edge $td] v0 v1 t1
-    # The ramp time as the deck writes it (10 digits), so that the windows
-    # fall on the written thresholds of the ramp ngspice runs.
-    set tramp [format %.10g [expr {$t1 - $td}]]
-    set stop [expr {$t1 + $td}]
+    set from [dict get $arc from]
+    set iw [input_wave $kit [dict get $cell name] $from $edge $slew $td]
+    lassign [list [dict get $iw v0] [dict get $iw v1]] v0 v1
+    if {[dict get $iw kind] eq "ramp"} {
+        set t1 [dict get $iw t1]
+        # The ramp time as the deck writes it (10 digits), so that the windows
+        # fall on the written thresholds of the ramp ngspice runs.
+        set tramp [format %.10g [expr {$t1 - $td}]]
+        set stop [expr {$t1 + $td}]
+        set tr [format %.10g $tramp]
+        set source "VIN $from 0 PULSE($v0 $v1 $td $tr $tr [format %.10g [expr {2 * $stop}]]\
+            [format %.10g [expr {4 * $stop}]])"
+        set at [list apply {{td tramp v0 v1 v} { expr {$td + $tramp * ($v - $v0) / ($v1 - $v0)} }} $td $tramp $v0 $v1]
+        set input "PULSE ramp"
+    } else {
+        set pts [dict get $iw points]
+        set stop [expr {[lindex $pts end-1] + $td}]
+        set source "VIN $from 0 PWL($pts)"
+        set at [list ::chargesheet::check::pwl_time $pts]
+        set input "PWL edge (the written driver waveform [wave_label [dict get $iw name]])"
+    }
     set hs [sources $kit [dict get $hold side]]
     if {[llength [dict get $hold source]]} {
         lassign [dict get $hold source] out lvl
         append hs "\nVHOLD_$out $out 0 [expr {$lvl ? [dict get $kit vdd] : 0}]"
     }
-    set v [dict create FROM [dict get $arc from] TO [dict get $arc to] IN_EDGE $edge \
-        HOLD_NOTE [dict get $hold label] HOLD_SOURCES $hs \
-        V0 $v0 V1 $v1 TD $td TRAMP [format %.10g $tramp] \
-        WIDTH [format %.10g [expr {2 * $stop}]] PERIOD [format %.10g [expr {4 * $stop}]] \
+    set v [dict create FROM $from TO [dict get $arc to] IN_EDGE $edge \
+        HOLD_NOTE [dict get $hold label] HOLD_SOURCES $hs INPUT $input SOURCE $source \
         STEP [format %.10g [expr {max([setting char step], $slew / [setting char step_per_slew])}]] \
         STOP [format %.10g $stop]]
     set note {}
     dict for {n w} [config_windows $kit $config $edge] {
         foreach {k end} {A from B to} {
-            dict set v Q${n}_$k [format %.12g [expr {$td + $tramp * ([dict get $w $end] - $v0) / ($v1 - $v0)}]]
+            dict set v Q${n}_$k [format %.12g [{*}$at [dict get $w $end]]]
         }
         lappend note [format "%d: %.3g-%.3g V" $n [dict get $w from] [dict get $w to]]
     }

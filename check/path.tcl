@@ -6,20 +6,24 @@
 #                     subcircuits (port order from each cell's description;
 #                     check/path_netlist.tcl)
 #   path_check        one deck per input, edge and side state (check/decks/
-#                     path.sp): a linear ramp with the SDC's input transition,
-#                     the SDC's load on every output, the other inputs held
-#                     in each state that lets an output follow; input 50 % to
-#                     each switching output's 50 % against OpenSTA's arrival
-#                     on the same edges (consume::sta_arrivals): max within
-#                     the path class of the slowest state, min (pin
-#                     capacitance ranges at their minimum) within the path
-#                     class of the fastest state
+#                     path.sp): the input's edge at the SDC's transition,
+#                     with the driver waveform the written library declares
+#                     for the pins it drives (Liberty's default: a linear
+#                     ramp), the SDC's load on every output, the other
+#                     inputs held in each state that lets an output
+#                     follow; input 50 % to each switching output's 50 %
+#                     against OpenSTA's arrival on the same edges
+#                     (consume::sta_arrivals): max within the path class of
+#                     the slowest state, min (pin capacitance ranges at
+#                     their minimum) within the path class of the fastest
+#                     state
 #
 # Which outputs switch, and on which edge, comes from the cells' Liberty
 # functions evaluated over the netlist (not from STA); the simulation must
 # agree with that logic, or the run is an error (a broken translation, not a
-# delay). The ramp is computed here, not with measure::ramp, so that a fault
-# in the characterisation's ramp cannot hide in both sides.
+# delay). The input's waveform is rendered by check/stimulus.tcl, not with
+# measure/'s code, so that a fault in the characterisation's stimulus
+# cannot hide in both sides.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -137,7 +141,9 @@ proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
 # differs) against ngspice on the netlist built from cells_netlists (dict
 # cell -> SPICE netlist), under the SDC's input transition and loads, in
 # every side state that lets the output follow (sensitising).
-#   kit: ::chargesheet::kit::load dict (thresholds, derate, vdd, models).
+#   kit: ::chargesheet::kit::load dict (thresholds, derate, vdd, models),
+#     or the check kit (check::kit_of_written; with -written it also gives
+#     the input waveforms, path_input_wave).
 #   -build: work folder (default <build>/check/path/<top>): the subckt
 #     (<top>.spice) and OpenSTA's script and log.
 # With multi-input cells and reconvergent fan-out the simulated arrival

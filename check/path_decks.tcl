@@ -22,11 +22,18 @@ proc ::chargesheet::check::path_job {kit d sdc in edge states circuit} {
     set nodes [dict get $d nodes]
     set t0 [setting path settle]
     set slew [dict get $sdc transition $in]
-    lassign [ramp_points $kit $slew $edge $t0] v0 v1 t1
-    set t1 [g6 $t1]
+    set iw [path_input_wave $kit $d $in $edge $slew $t0]
+    set node [dict get $nodes $in]
+    if {[dict get $iw kind] eq "ramp"} {
+        lassign [list [dict get $iw v0] [dict get $iw v1] [g6 [dict get $iw t1]]] v0 v1 t1
+        set stim [list "VIN_$node $node 0 PWL(0 $v0 $t0 $v0 $t1 $v1)"]
+    } else {
+        set t1 [lindex [dict get $iw points] end-1]
+        set stim [list "* input $in: the written driver waveform [wave_label [dict get $iw name]]" \
+            "VIN_$node $node 0 PWL([dict get $iw points])"]
+    }
     set tstop [g6 [::chargesheet::decks::stop_time [expr {$t1 + [setting path window]}]]]
     set sides [lsort [dict keys [dict get [lindex $states 1] side]]]
-    set stim [list "VIN_[dict get $nodes $in] [dict get $nodes $in] 0 PWL(0 $v0 $t0 $v0 $t1 $v1)"]
     foreach p $sides { lappend stim "VHOLD_[dict get $nodes $p] [dict get $nodes $p] 0 0" }
     set loads {}
     foreach o [dict get $d outs] {
@@ -62,6 +69,38 @@ proc ::chargesheet::check::path_job {kit d sdc in edge states circuit} {
     return [dict create name "path.$top.$in.$edge.[lindex $states 0]" points $labels \
         deck [::chargesheet::decks::render [deck_path path.sp] $values] \
         models [concat [dict get $kit models files] [lsort -unique [dict values [dict get $d netlists]]]]]
+}
+
+# path_input_wave kit d in edge slew t0 -- the source of input `in` of
+# design d (design_of) at transition slew from t0 (input_wave): the
+# waveform the written library declares for the cell pins its net drives
+# (through assigns too); a net that drives none takes the library's
+# default. Pins whose sources differ are an error naming the net and them.
+proc ::chargesheet::check::path_input_wave {kit d in edge slew t0} {
+    set nets [list $in]
+    set more 1
+    while {$more} {
+        set more 0
+        dict for {l r} [dict get $d module assigns] {
+            if {$r in $nets && $l ni $nets} { lappend nets $l; set more 1 }
+        }
+    }
+    set by [dict create]
+    dict for {inst id} [dict get $d module instances] {
+        set t [dict get $id type]
+        foreach pin [::chargesheet::cells::inputs [dict get $d cells $t]] {
+            if {[dict get $id pins $pin] in $nets} {
+                dict lappend by [input_wave $kit $t $pin $edge $slew $t0] "$inst.$pin ($t)"
+            }
+        }
+    }
+    if {[dict size $by] > 1} {
+        return -code error "path_check [dict get $d top]: input net $in drives pins whose written\
+            driver waveforms differ on $edge: [join [lmap {w p} $by {
+                string cat [join $p ", "] ": " [wave_label [dict get $w name] [dict get $w kind]] }] "; "]"
+    }
+    if {![dict size $by]} { return [input_wave $kit "" "" $edge $slew $t0] }
+    return [lindex [dict keys $by] 0]
 }
 
 # path_measures kit d in edge sens tstop -- the measure lines of one side

@@ -374,9 +374,11 @@ proc ::chargesheet::check::rx_cap_for_delay {caps delays target} {
 # gate): ideal linear ramps (rc_limited slews, each the time between the
 # slew thresholds) through each rc_limited r into the pin, each sensitising
 # state, the arc's output at rc_limited load_index; the cell vs the
-# two-segment model looked up as receiver_replay does. Result: dict {rows
-# {{pin edge slew r label to load cell_delay model_delay delay_err cell_slew
-# model_slew slew_err} ...} pool}.
+# two-segment model looked up as receiver_replay does. The ramps stay
+# linear whatever driver waveform the written library declares: the
+# documented condition (spec/brief.tcl `receiver` rc_limited) states ideal
+# ramps. Result: dict {rows {{pin edge slew r label to load cell_delay
+# model_delay delay_err cell_slew model_slew slew_err} ...} pool}.
 proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
     set receiver [rx_receiver rc_limited $args]
     set rc [dict get $receiver rc_limited]

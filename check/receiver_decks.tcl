@@ -2,7 +2,12 @@
 # and batched (part of chargesheet::check): a condition's driver, the
 # batched receiver.sp deck (points sharing a driver, the swept values in
 # `compose` lists) and the cell runs every receiver procedure shares
-# through the cache.
+# through the cache. The deck's source (drvin) stays a linear ramp
+# whatever driver waveform the written library declares: it feeds a gate
+# driver, or (rc_limited) a resistor or the pin itself, under the
+# documented conditions (spec/brief.tcl `receiver`), which state linear
+# ramps; the arc checks' ideal sources follow the declared waveform
+# (stimulus.tcl).
 
 package require Tcl 8.6
 

@@ -1,5 +1,5 @@
 * arc_point: @FROM@ -> @TO@ of @CELL@, side inputs @STATE@, @IN_EDGE@ input.
-* A PULSE input, one transient per (transition, load) point in a .control
+* A @INPUT@ input, one transient per (transition, load) point in a .control
 * loop over the points listed below. The output edge is observed, not
 * assumed: out_after, the output's level at the run's last point, against
 * out_before (a run stops once the output has passed every threshold the
@@ -10,18 +10,16 @@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
 VGND VGND 0 0
-VIN @FROM@ 0 PULSE(@V0@ @V1@ @TD@ 1e-9 1e-9 1e-6 2e-6)
+@SOURCE@
 @SIDE_SOURCES@
 CL @TO@ 0 1e-15
 XDUT @PORTS@ @CELL@
 .control
-* The points: ramp time (s), pulse width and period (s), load (F), stop
+* The points: @SOURCE_NOTE@, load (F), stop
 * time (s), maximum step (s) and the window edges (s).
 * Each list ends with an unused copy of its last entry: ngspice cannot
 * index a vector of one entry, and a deck may have one point.
-compose tramp values @TRAMPS@
-compose width values @WIDTHS@
-compose period values @PERIODS@
+@SOURCE_LISTS@
 compose cl values @LOADS@
 compose tstop values @STOPS@
 compose tstep values @STEPS@
@@ -29,15 +27,11 @@ compose q1_a values @Q1_A@
 compose q1_b values @Q1_B@
 compose q2_a values @Q2_A@
 compose q2_b values @Q2_B@
-compose pulse values @V0@ @V1@ @TD@ 1e-9 1e-9 1e-6 2e-6
+@SOURCE_VECTOR@
 let n = 0
 while n < length(cl) - 1
   echo "point = $&n"
-  let pulse[3] = tramp[n]
-  let pulse[4] = tramp[n]
-  let pulse[5] = width[n]
-  let pulse[6] = period[n]
-  alter @VIN[pulse] = pulse
+@SOURCE_ALTER@
   alter CL = cl[n]
   let stop_at = tstop[n]
   let step_at = tstep[n]

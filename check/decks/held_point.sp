@@ -1,12 +1,12 @@
 * held_point: pin @FROM@ of @CELL@, @IN_EDGE@ input, output @TO@ held
-* (@HOLD_NOTE@). One PULSE ramp; the input source's charge over the two
+* (@HOLD_NOTE@). One @INPUT@; the input source's charge over the two
 * receiver windows that the written char_config states (@WINDOWS@).
 * Independent of the characterisation's held template.
 @MODELS@
 .include "@NETLIST@"
 VPWR VPWR 0 @VDD@
 VGND VGND 0 0
-VIN @FROM@ 0 PULSE(@V0@ @V1@ @TD@ @TRAMP@ @TRAMP@ @WIDTH@ @PERIOD@)
+@SOURCE@
 @HOLD_SOURCES@
 XDUT @PORTS@ @CELL@
 .control
