@@ -348,7 +348,7 @@ proc ::chargesheet::flow::library_name {lc {cell ""}} {
 # with each cell's check runs and the paths.
 proc ::chargesheet::flow::checks {result kit design out} {
     set written [dict get $result written]
-    set ckit [::chargesheet::check::kit_of_written [dict get $written header] -kit [dict get $kit kit]]
+    set ckit [::chargesheet::check::kit_of_written [dict get $written header] -kit [dict get $kit kit] -written $written]
     set netlists [dict create]
     set scripts {}
     set plan {}
