@@ -17,7 +17,6 @@ package require chargesheet::consume
 package require chargesheet::kit
 package require chargesheet::flow
 
-set kit [::chargesheet::kit::load -corner tt]
 set build [::chargesheet::common::build tests check path]
 file delete -force $build
 file mkdir $build
@@ -30,11 +29,17 @@ set ci [::chargesheet::flow::sample_result -corner tt]
 set pex [dict get $ci cells cs_inv_1 netlist]
 set netlists [dict create cs_inv_1 $pex]
 set char [dict get $ci cells cs_inv_1 char]
+# The checks' kit, as the main job's: the sample's written header and input
+# waveform (the path decks drive the primary inputs with it); every Liberty
+# written here declares that waveform.
+set cilib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $ci files library]]]
+set kit [::chargesheet::check::kit_of_written [dict get $cilib header] -written $cilib]
+set waveform [dict get $ci kit waveform]
 
 # write_lib tag char -- a Liberty of one cell in the build folder.
 proc write_lib {tag char} {
     ::chargesheet::common::write_file [file join $::build $tag.lib] [::chargesheet::write::liberty \
-        [dict create name chargesheet_$tag kit $::kit cells [list $char]]]
+        [dict create name chargesheet_$tag kit $::kit cells [list $char] driver_waveform $::waveform]]]
 }
 # with_tables char body -- the cell with each arc's delay tables changed:
 # body runs with rise and fall (the cell_rise, cell_fall rows) and returns

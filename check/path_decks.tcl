@@ -110,11 +110,15 @@ proc ::chargesheet::check::path_measures {kit d in edge sens tstop} {
     set th [dict get $kit thresholds]
     set nodes [dict get $d nodes]
     set t0 [setting path settle]
+    # The end level one step before the stop: the last time point may fall
+    # a rounding short of tstop (-8e-25 s on a shaped input's breakpoints),
+    # and `find at=` past the last point fails.
+    set tend [g6 [expr {$tstop - [setting path step]}]]
     set meas {}
     set j 0
     foreach o [dict get $d outs] {
         set on [dict get $nodes $o]
-        lappend meas "meas tran b$j find v($on) at=$t0" "meas tran e$j find v($on) at=$tstop"
+        lappend meas "meas tran b$j find v($on) at=$t0" "meas tran e$j find v($on) at=$tend"
         if {[dict exists $sens outputs $o]} {
             set oe [path_out_edge [dict get $sens outputs $o] $edge]
             set lo [g6 [expr {[dict get $th slew_lower_$oe] * $vdd}]]

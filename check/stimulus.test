@@ -9,7 +9,9 @@
 # setup judge passes on shaped decks and fails when a window is off. A
 # ramp library (or none declared) renders today's decks byte for byte:
 # the goldens under tests/cases/check_decks were rendered before the
-# waveform existed (cs_inv_1 and path_mux on the committed tt library; a
+# waveform existed (regression; the path decks' end level since taken one
+# step before the stop: check/path_decks.tcl says why), on cs_inv_1 and
+# path_mux and the committed tt library (a
 # change of that library's header or char_config, of the kit's slew axis
 # or model files renders them anew). One small ngspice run (shaped decks
 # of two points each edge).

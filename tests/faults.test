@@ -8,11 +8,13 @@ package require chargesheet::flow
 
 # The test session's main job on the CI sample (cs_inv_1, cs_aoi22_1).
 set result [::chargesheet::flow::sample_result]
-set kit [::chargesheet::kit::load -corner [dict get $result corner]]
 set cell [::chargesheet::cells::describe cs_inv_1]
 set net [dict get $result cells cs_inv_1 netlist]
 set libtext [::chargesheet::common::read_file [dict get $result files library]]
-set config [dict get [::chargesheet::write::read_liberty $libtext] char_config]
+set library [::chargesheet::write::read_liberty $libtext]
+set config [dict get $library char_config]
+# The checks' kit, as the main job's: the written header and input waveform.
+set kit [::chargesheet::check::kit_of_written [dict get $library header] -written $library]
 set receiver [dict get $result cells cs_inv_1 receiver]
 set loads [dict map {p d} $receiver { dict get $d rep load }]
 set fdir [::chargesheet::common::build faults]
@@ -141,6 +143,60 @@ test fault-held-factor-2 {a held capacitance doubled: the AC check catches it} -
     dict set conds $label c1 [lmap v [dict get $conds $label c1] { expr {2 * $v} }]
     dict set rc A arcs Y rise held_conditions $conds
     caught [run_check {::chargesheet::check::ac_held $kit $cell $net $rc $config}] "*rise held C1*"
+} -result value
+
+# waveform_times_scaled text k -- a Liberty text whose
+# normalized_driver_waveform values (the waveform's time axis) are k times
+# the written ones: a writer fault in the declared input waveform.
+proc waveform_times_scaled {text k} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*normalized_driver_waveform\s*\(} $line]} { set in 1 }
+        if {$in && [regexp {^\s*\}} $line]} { set in 0 }
+        if {$in && ([regexp {^\s*values\s*\(} $line] || [regexp {^\s*"[^"]*"[,)]} $line])} {
+            regexp {^([^"]*")([^"]*)(".*)$} $line -> pre nums post
+            set line "$pre[join [lmap v [split $nums ,] { format %.10g [expr {$k * [string trim $v]}] }] {, }]$post"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# declared_as_ramp lib -- the read-back library rewritten to declare Liberty's
+# linear ramp as its input waveform, its tables unchanged (from the shaped
+# waveform): a library that says ramp while its tables come from the shape.
+proc declared_as_ramp {lib kit} {
+    set w [lindex [dict values [dict get $lib driver_waveforms]] 0]
+    set ramp [::chargesheet::measure::driver_waveform $kit ramp [dict get $w slews]]
+    set cells [lmap c [dict get $lib cells] {
+        dict set c pins [dict map {p a} [dict get $c pins] {
+            foreach e {rise fall} {
+                if {[dict exists $a driver_waveform_$e]} { dict set a driver_waveform_$e ramp }
+            }
+            set a
+        }]
+    }]
+    return [::chargesheet::write::read_liberty [::chargesheet::write::liberty [dict create \
+        name [dict get $lib name] kit [::chargesheet::kit::load -corner [dict get $::result corner]] \
+        cells $cells char_config [dict get $lib char_config] driver_waveform $ramp]]]
+}
+
+test fault-waveform-time-x2 {the declared input waveform's time axis written x2 (the checks read it back and drive every pin with it): caught on value by the independent midpoint tables} -body {
+    set lib [::chargesheet::write::read_liberty [waveform_times_scaled $libtext 2]]
+    set k2 [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
+    set gates [run_check {::chargesheet::check::arc_points $k2 $cell $net [written $libtext] $config}]
+    list [caught $gates "*cell_rise:*"] [caught $gates "*cell_fall:*"] [caught $gates "*_transition:*"]
+} -result {value value value}
+
+test fault-waveform-declared-ramp {a library that declares ramp while its tables come from the shaped waveform: the checks drive ramps; caught on value by the midpoint receiver tables (C2)} -body {
+    set lib [declared_as_ramp $library $kit]
+    set kr [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
+    set gates [run_check {::chargesheet::check::arc_points $kr $cell $net [written $libtext] $config}]
+    foreach g $gates {
+        if {![dict get $g pass]} { puts [format "declared ramp: %s %+.2f %%" [dict get $g name] [expr {100 * [dict get $g rel_err]}]] }
+    }
+    caught $gates "*receiver_capacitance2*"
 } -result value
 
 test fault-doubled-length {one input-stage transistor's L doubled in the extracted netlist: the value checks catch it} -body {

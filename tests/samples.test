@@ -50,8 +50,8 @@ proc ::samples_test::design_of {cell corner file} {
 # Result: dict {gates {...} seconds S decks N}.
 proc ::samples_test::spot {cell corner file} {
     variable dir
-    set kit [::chargesheet::kit::load -corner $corner]
     set written [::chargesheet::write::read_liberty [::chargesheet::common::read_file $file]]
+    set kit [::chargesheet::check::kit_of_written [dict get $written header] -written $written]
     set w [::chargesheet::flow::written_cell $written $cell]
     set t [clock milliseconds]
     set r [::chargesheet::check::arc_points $kit [::chargesheet::cells::describe $cell] \

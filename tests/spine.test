@@ -138,8 +138,8 @@ if {!$rc} {
     } -result {}
 
     test miller-independent {the Miller part (switching - held window capacitance, per window and edge) of every pin, at its table point of the largest window-2 Miller part, against independent decks (check/miller.tcl) within the cap class; the part checked is beyond that class's bound somewhere, so a dropped Miller part fails here} -body {
-        set kit [::chargesheet::kit::load -corner [dict get $result corner]]
         set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
+        set kit [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
         set bad {}
         set beyond 0
         dict for {name c} [dict get $result cells] {

@@ -19,9 +19,10 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
 set result [::chargesheet::flow::sample_result]
-set kit [::chargesheet::kit::load -corner [dict get $result corner]]
 set libtext [::chargesheet::common::read_file [dict get $result files library]]
 set written [::chargesheet::write::read_liberty $libtext]
+# The checks' kit, as the main job's: the written header and input waveform.
+set kit [::chargesheet::check::kit_of_written [dict get $written header] -written $written]
 set config [dict get $written char_config]
 set cell [::chargesheet::cells::describe cs_aoi22_1]
 set net [dict get $result cells cs_aoi22_1 netlist]

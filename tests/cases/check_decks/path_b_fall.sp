@@ -49,7 +49,7 @@ alter VHOLD_a dc = 1.8
 alter VHOLD_c dc = 0
 tran 1e-12 2.14e-09
 meas tran b0 find v(y) at=50e-12
-meas tran e0 find v(y) at=2.14e-09
+meas tran e0 find v(y) at=2.139e-09
 meas tran d0 trig v(b) val=0.9 fall=1 targ v(y) val=0.9 rise=LAST
 meas tran lo0 when v(y)=0.36 rise=LAST
 meas tran hi0 when v(y)=1.44 rise=LAST
@@ -61,7 +61,7 @@ alter VHOLD_a dc = 1.8
 alter VHOLD_c dc = 1.8
 tran 1e-12 2.14e-09
 meas tran b0 find v(y) at=50e-12
-meas tran e0 find v(y) at=2.14e-09
+meas tran e0 find v(y) at=2.139e-09
 meas tran d0 trig v(b) val=0.9 fall=1 targ v(y) val=0.9 rise=LAST
 meas tran lo0 when v(y)=0.36 rise=LAST
 meas tran hi0 when v(y)=1.44 rise=LAST
