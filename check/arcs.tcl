@@ -365,35 +365,47 @@ proc ::chargesheet::check::sense_disagreements {sense seen} {
 # max_cap kit cell netlist written -- at each output's written
 # max_capacitance with the input at the kit's max transition (the slowest
 # input a legal net delivers, the condition max_capacitance is stated at),
-# the worst output transition over both edges and every sensitising state
-# against the kit's max transition (class delay).
+# the worst output transition over every arc into the output, both edges
+# and every sensitising state, against the kit's max transition (class
+# delay): one gate per output (the limit is the output's, its worst arc
+# sets it).
 proc ::chargesheet::check::max_cap {kit cell netlist written} {
     set cname [dict get $cell name]
     set limit [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
     set slew $limit
     set gates {}
+    set outs {}
     foreach warc [dict get $written arcs] {
-        set to [dict get $warc to]
-        set from [dict get $warc from]
+        if {[dict get $warc to] ni $outs} { lappend outs [dict get $warc to] }
+    }
+    foreach to $outs {
         set cmax [dict get $written pins $to max_capacitance]
-        set arc [derived_arc $cell $from $to]
         set jobs {}
-        set k 0
-        foreach state [dict get $arc switching] {
-            incr k
-            foreach e {rise fall} {
-                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e [list [list $slew $cmax]] \
-                    "maxcap.$cname.$from.$to.s$k.$e" [settle_resistance $kit $written $to]]
+        set froms {}
+        set n 0
+        foreach warc [dict get $written arcs] {
+            if {[dict get $warc to] ne $to} continue
+            set from [dict get $warc from]
+            lappend froms $from
+            set arc [derived_arc $cell $from $to]
+            set k 0
+            foreach state [dict get $arc switching] {
+                incr k; incr n
+                foreach e {rise fall} {
+                    lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e [list [list $slew $cmax]] \
+                        "maxcap.$cname.$from.$to.s$k.$e" [settle_resistance $kit $written $to]]
+                }
             }
         }
         set res [::chargesheet::pool::run $jobs]
         set worst 0.0
+        set at ""
         foreach j $jobs {
             lassign [observed $kit [point_measures $res [dict get $j name] 0]] oe tr
-            set worst [expr {max($worst, $tr)}]
+            if {$tr > $worst} { set worst $tr; set at [lindex [split [dict get $j name] .] 2] }
         }
-        lappend gates [gate "$cname $from->$to max_capacitance: worst transition there vs kit max transition ($k states)" delay \
-            $worst $limit [format "at %.4g fF, input transition %.4g ns" [expr {$cmax * 1e15}] [expr {$slew * 1e9}]]]
+        lappend gates [gate "$cname $to max_capacitance: worst transition there vs kit max transition ([llength $froms] arcs, $n states)" delay \
+            $worst $limit [format "at %.4g fF, input transition %.4g ns; the worst from %s" [expr {$cmax * 1e15}] [expr {$slew * 1e9}] $at]]
     }
     return $gates
 }

@@ -51,7 +51,7 @@ proc ::chargesheet::flow::output_tables {kit cell netlist to} {
     set arcs [lmap a [::chargesheet::cells::arcs $cell] {
         expr {[dict get $a to] eq $to ? $a : [continue]}
     }]
-    set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist [lindex $arcs 0]]
+    set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist $arcs]
     set axis [::chargesheet::measure::load_axis $kit [dict get $mc max_capacitance]]
     set tables [dict create]
     foreach arc $arcs {

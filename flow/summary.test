@@ -75,7 +75,7 @@ test summary-kind-1 {every gate name the flow writes falls in its check; an unkn
             "cs_x A rise replay weak: driven-node delay, cap vs cell" "cs_x A replay strong: capacitance vs larger delay-equivalent cap"
             "cs_x A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs)"
             "cs_x A rise_capacitance_range: written range vs delay-equivalent cap (worst of 21 conditions)"
-            "cs_x A->Y max_capacitance: worst transition there vs kit max transition (1 states)"
+            "cs_x Y max_capacitance: worst transition there vs kit max transition (1 arcs, 1 states)"
             "cs_x A->Y timing_sense negative_unate: observed edges that disagree (1 states)"
             "OpenSTA read_sdf chain__tt_025C_1v80.sdf: unannotated arcs" "Yosys maps chain onto chargesheet_sky130a: unmapped cells"
             "Icarus -gspecify path delays that differ from the SDF (8 paths)"

@@ -327,17 +327,22 @@ proc ::chargesheet::measure::table_max {tables} {
     return $out
 }
 
-# transitions kit cell netlist arc slew loads tag -- at each load, the
-# largest output transition over both edges and every sensitising side
-# state (for max_capacitance): one batched deck per state and edge.
-proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
+# transitions kit cell netlist arcs slew loads tag -- at each load, the
+# largest output transition over the arcs (all into one output), both
+# edges and every sensitising side state (for max_capacitance): one
+# batched deck per arc, state and edge. The arcs' inputs differ here: on
+# the declared (decelerating) waveform at the slowest input the output
+# transition of cs_nand3_1 differs by up to 9 % between its inputs (ss).
+proc ::chargesheet::measure::transitions {kit cell netlist arcs slew loads tag} {
     set points [lmap l $loads { list $slew $l }]
     set jobs {}
-    set k 0
-    foreach state [dict get $arc switching] {
-        incr k
-        foreach e [edges] {
-            lappend jobs [dict remove [points_job $kit $cell $netlist $arc $state $e $points $tag.s$k] out_edge]
+    foreach arc $arcs {
+        set k 0
+        foreach state [dict get $arc switching] {
+            incr k
+            foreach e [edges] {
+                lappend jobs [dict remove [points_job $kit $cell $netlist $arc $state $e $points $tag.s$k] out_edge]
+            }
         }
     }
     set res [::chargesheet::pool::run $jobs]
@@ -352,8 +357,9 @@ proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
     return $worst
 }
 
-# max_capacitance kit cell netlist arc -- the load at which the worse output
-# transition reaches the kit's default_max_transition when the input's own
+# max_capacitance kit cell netlist arcs -- the load at which the worst output
+# transition (every arc into the output, both edges, every sensitising
+# state) reaches the kit's default_max_transition when the input's own
 # transition is that limit: the largest load a legal net may hang on the
 # output, driven by the slowest input a legal net delivers. The same
 # meaning at every corner (the last point of the slew axis is not: 1.5 ns
@@ -362,14 +368,14 @@ proc ::chargesheet::measure::transitions {kit cell netlist arc slew loads tag} {
 # 4 more loads at the same ratio up to 10 pF (a drive-8 output reaches past
 # 1 pF). A finer sweep inside the bracket is interpolated (counts, never
 # time). Result: dict {max_capacitance F max_transition s slew s}.
-proc ::chargesheet::measure::max_capacitance {kit cell netlist arc} {
+proc ::chargesheet::measure::max_capacitance {kit cell netlist arcs} {
     set limit [expr {[dict get $kit header default_max_transition] * [dict get $kit units time]}]
     set slew $limit
     set round 0
     foreach {lo hi n} {1e-15 1e-12 10 1e-12 1e-11 4} {
         incr round
         set loads [::chargesheet::fit::geometric $lo $hi $n]
-        set tr [transitions $kit $cell $netlist $arc $slew $loads [expr {$round == 1 ? "mc1" : "mc1.$round"}]]
+        set tr [transitions $kit $cell $netlist $arcs $slew $loads [expr {$round == 1 ? "mc1" : "mc1.$round"}]]
         set i [lsearch -exact -real -sorted -increasing -bisect $tr $limit]
         if {$i < 0} {
             return -code error "cell [dict get $cell name]: output transition [lindex $tr 0] s at $lo F is above the kit's max transition $limit s already"
@@ -380,7 +386,7 @@ proc ::chargesheet::measure::max_capacitance {kit cell netlist arc} {
         return -code error "cell [dict get $cell name]: output transition [lindex $tr end] s stays below the kit's max transition $limit s up to 10 pF"
     }
     set fine [::chargesheet::fit::geometric [lindex $loads $i] [lindex $loads $i+1] 5]
-    set tr2 [transitions $kit $cell $netlist $arc $slew $fine mc2]
+    set tr2 [transitions $kit $cell $netlist $arcs $slew $fine mc2]
     set cmax [::chargesheet::fit::crossing $fine $tr2 $limit]
     return [dict create max_capacitance $cmax max_transition $limit slew $slew]
 }

@@ -32,7 +32,7 @@ set tables [dict create]; set held [dict create]; set warcs {}; set loads [dict 
 foreach arc [::chargesheet::cells::arcs $cell] {
     set from [dict get $arc from]; set to [dict get $arc to]
     if {![dict exists $loads $to]} {
-        set mc [::chargesheet::measure::max_capacitance $kit $cell $net $arc]
+        set mc [::chargesheet::measure::max_capacitance $kit $cell $net [list $arc]]
         dict set pins $to max_capacitance [dict get $mc max_capacitance]
         dict set loads $to [::chargesheet::fit::geometric [expr {[dict get $mc max_capacitance] / 64}] \
             [dict get $mc max_capacitance] 3]

@@ -373,10 +373,49 @@ written in the library's `char_config` group, Liberty's names for them):
   transient stopped past the largest cap's crossing. OpenSTA reads the ranges
   and uses the minimum for min analysis and the maximum for max analysis.
 
+**Input waveform: one declared setting.** Every characterised input pin
+(NLDM, receiver and held decks, max_capacitance) is driven with one
+waveform, which the Liberty declares: a `normalized_driver_waveform` group
+(`driver_waveform_name`, index_1 the tables' transitions, index_2 the
+normalized voltage, values the time) and `driver_waveform_rise` /
+`driver_waveform_fall` on every input pin (`write/liberty_waveform.tcl`;
+OpenSTA reads it with no warning). `spec/brief.tcl` `input_waveform` names
+the declared one and holds its recipe; `measure/waveform.tcl` simulates the
+recipe at each corner (one deck per edge, `decks/templates/driver_waveform.sp`,
+cached like any other) and derives the shape, so no number of it is typed in:
+- the recipe `inv1_r3k_c20f`: the drive-1 inverter of the receiver drivers
+  (`inv1_fast`: its devices, its input a ramp of the kit's slew point 1),
+  through 3 kOhm into 20 fF: the decelerating edge an ordinary gate gives
+  through a short wire (its 50-80 % time is 1.7 times its 20-50 % time at
+  tt, 1.0 on a ramp);
+- its shape: the node's crossing times at 23 levels (1 to 99 % of the swing),
+  the ends 0 and 1 extrapolated linearly from the two nearest levels;
+- normalisation (Liberty's, as the kit's own "ramp" reads): the normalized
+  voltage is the fraction of the swing completed (falling: (VDD - V) / VDD);
+  the time at a level for a table transition s is s x tau(level), tau(0) = 0,
+  scaled so that the time between the slew thresholds is
+  slew_derate_from_library x s. The whole edge lasts 3.5 s (rising) and
+  3.7 s (falling) at tt, where a ramp lasts 1.67 s;
+- the written rows are the transitions of the tables' slew axis, so
+  OpenSTA's interpolation between them is exact;
+- `ramp` (Liberty's default, the kit's declaration) stays a choice:
+  `run -waveform ramp` characterises on linear ramps and renders the decks
+  of before the waveform was declared byte for byte (`measure/waveform.test`
+  holds the goldens; every result comes from the cache). Its results install
+  in `<build>/flow/<corner>.ramp` and are never published.
+
+The choice is measured: `compare` sets the two libraries side by side, each
+checked by the same independent simulations (`reports/waveforms__<LC>.md`,
+receiver replay per pin and edge, whole paths per analysis and stage). The
+figures are in "Known limits" below. The documented drivers of the receiver
+replay and the capacitance range are gate drivers whose own inputs stay
+linear ramps (conditions, not the library's waveform); the RC-limited
+conditions stay ideal ramps through a resistor, as their name says.
+
 **NLDM.** cell_rise, cell_fall, rise_transition, fall_transition, with the
-receiver tables from the same transients. Linear input ramps; delay at the
+receiver tables from the same transients. The declared input waveform; delay at the
 kit's 50 % thresholds, transition between its 20/80 % thresholds divided by
-slew_derate_from_library. Each transient runs the ramp, 0.5 ns and 100
+slew_derate_from_library. Each transient runs the input's edge, 0.5 ns and 100
 kOhm x the load divided by the output's drive (8 for `cs_inv_8`), its stop on
 a 10 ps grid (a stop time half a step past the grid ended ngspice runs with
 "timestep too small").
@@ -408,8 +447,8 @@ every corner):
   absolute, and a sign that differs passes only within 2 ps (at ff the worst
   such midpoint is -1.42 ps, 25.54 against 26.96 ps).
 
-**max_capacitance** is the load at which the worse output transition (both
-edges, every sensitising state) reaches the kit's `default_max_transition`
+**max_capacitance** is the load at which the worst output transition (every
+arc into the output, both edges, every sensitising state) reaches the kit's `default_max_transition`
 when the input's own transition is that same limit: the largest load a
 legal net may hang on the output, driven by the slowest input a legal net
 delivers. It means the same at every corner; the last point of the slew
@@ -433,9 +472,19 @@ from the kit's `combined/sky130.lib.spice`), `nom_temperature`,
 kit's own Liberty for that label. At a sound corner it is `kit::load`'s,
 deck for deck (`check/check_kit.test`); a corner table pointing tt at the
 ff section leaves the checks on tt, and they fail on value (`cs_inv_1`
-cell_fall -48 %).
+cell_fall -48 %). The check kit also carries the input waveform the written
+library declares (`kit_of_written -written`: the `normalized_driver_waveform`
+groups and each pin's `driver_waveform_rise/fall`), and `check/stimulus.tcl`
+renders it with its own code (a pin's name, else the cell's, else an unnamed
+library waveform, else Liberty's default ramp; a row between two index_1
+rows interpolated linearly; an undeclared name or a transition off the axis
+an error naming the pin). Every check deck whose ideal source drives a
+characterised pin uses it: the midpoint and max_capacitance decks, the held
+Miller decks and the primary inputs of the whole paths. A ramp renders the
+decks of before, byte for byte (`check/stimulus.test`).
 - NLDM and receiver tables: every midpoint between grid points (36 per
-  table), both input edges, every sensitising state, PULSE input, TRIG/TARG
+  table), both input edges, every sensitising state, the declared input
+  waveform (PULSE for a ramp, a PWL altered per point otherwise), TRIG/TARG
   measures, output edge observed; the input charge integrated over the
   windows the written `char_config` states. The bilinear value of each
   written table must be within 5 % or 2 ps (delay, transition) or 5 % or
@@ -494,9 +543,12 @@ cell_fall -48 %).
 - RC-limited pins: ideal ramps of 100 ps and 1 ns through 1 and 10 kOhm,
   receiver model against the cell; reported, not gated (where the model is
   known to break).
-- max_capacitance: the worst transition (every state) at the written value,
-  the input at the kit's max transition, against that max transition (5 % or
-  2 ps).
+- max_capacitance: the worst transition (every arc into the output, every
+  state) at the written value, the input at the kit's max transition,
+  against that max transition (5 % or 2 ps): one gate per output. On the
+  declared waveform the inputs of one output differ at the slowest input
+  (`cs_nand3_1` B and C 6 and 9 % below A at ss), so the measurement and the
+  check both take every arc (with ramps the first arc stood for all).
 - Whole paths: the main job's design, `flow/designs/shift.v` (four bits
   passed or shifted by one place, each with its own enable, and an "any set"
   flag: three and-or stages on `cs_aoi22_1` and `cs_inv_1`, the flag on
@@ -570,10 +622,12 @@ cell_fall -48 %).
   includes (or a `.lib` section) are the section of the header's process
   corner, in order, with its `.param` values; the VPWR source is
   `nom_voltage`; every level a `meas` compares against is a written delay
-  or slew threshold times the supply for that crossing's edge; where a deck
+  or slew threshold times the supply for that crossing's edge (in the deck
+  that simulates the input waveform's shape, a level of the written
+  `normalized_driver_waveform`, so the shape written is the one simulated); where a deck
   integrates its input current (`nldm.sp`, `pincap.sp`, `arc_point.sp`,
   `held_point.sp`) each window's ends, mapped to volts through the deck's
-  own ramp (its PWL or PULSE as altered per point), are `char_config`'s
+  own input waveform (its PWL or PULSE as altered per point), are `char_config`'s
   receiver window thresholds times the supply, and each divisor its
   window's step. One count gate per run, its note naming the first three
   decks and what disagrees; a deck kind it does not know (`deck_kinds`) or
