@@ -105,7 +105,7 @@ test deck-setup-kinds {every template (decks/templates, check/decks; test_rc.sp 
         lappend titles $k
     }
     list [lsort $titles] [lsort [dict keys $::chargesheet::check::deck_kinds]]
-} -match glob -result {{ac_cap arc_point drive drive_cell held_point nldm path pincap receiver replay replay_bisect} {ac_cap arc_point drive drive_cell held_point nldm path pincap receiver replay replay_bisect}}
+} -match glob -result {{ac_cap arc_point drive drive_cell driver_waveform held_point nldm path pincap receiver replay replay_bisect} {ac_cap arc_point drive drive_cell driver_waveform held_point nldm path pincap receiver replay replay_bisect}}
 
 test deck-setup-sound {decks rendered by the project's builders at tt (characterisation on kit::load's kit, checks on the check kit of the written header) agree with the written library, windows and divisors included} -body {
     set r [setup [dict merge [char_decks $kit] [check_decks $ckit]]]
@@ -226,6 +226,22 @@ test deck-setup-just-past {each number just past 1e-9 relative fails, just withi
     list [past $n ".temp 25.0" 25.0 ".temp %s"] [past $n "VPWR VPWR 0 1.8" 1.8 "VPWR VPWR 0 %s"] \
         [past $n "v(A)=0.9 rise=1" 0.9 "v(A)=%s rise=1"] $win [past $n "-q1 / 0.9" 0.9 "-q1 / %s"]
 } -result {{1 0 0} {1 0 0} {1 0 0} {1 0 0} {1 0 0}}
+
+test deck-setup-waveform-levels {the decks that simulate the input waveform's shape (kind driver_waveform, both edges): every level they measure is a level of the written normalized_driver_waveform (a fraction of the swing) times the supply; the half-swing level moved just past 1e-9 relative fails, just within passes} -body {
+    set name [::chargesheet::measure::declared_waveform]
+    set recipe [dict get [::chargesheet::measure::waveform_spec] shapes $name]
+    set decks [dict create]
+    foreach e {rise fall} {
+        set j [::chargesheet::measure::waveform_job $kit $name $recipe $e]
+        dict set decks [dict get $j name] [dict get $j deck]
+    }
+    set n waveform.$name.rise
+    set d [dict get $decks $n]
+    set moved [lmap f {1.1e-9 0.9e-9} {
+        llength [bad [dict replace $decks $n [edit $d "v(node)=0.9 rise=1" "v(node)=[off 0.9 $f] rise=1"]]]
+    }]
+    list [dict get [setup $decks] kinds] [bad $decks] $moved
+} -result {{driver_waveform 2} {} {1 0}}
 
 test deck-setup-other-forms {what ngspice reads the same way: the models as a .lib line of the section (tt passes, ff fails, a section the file lacks is an error naming the deck), the temperature as .options temp=; no .temp at all is ngspice's 27 C and fails} -body {
     set decks [char_decks $kit]

@@ -27,7 +27,13 @@ proc ::chargesheet::flow::waveform_name {result} {
 proc ::chargesheet::flow::waveform_text {result} {
     set name [waveform_name $result]
     if {[dict exists $result kit waveform recipe]} {
-        return "**$name** (recipe \`[dict get $result kit waveform recipe]\`)"
+        set r [dict get $result kit waveform recipe]
+        if {[dict exists $r driver] && [dict exists $r r] && [dict exists $r c]} {
+            return [format "**%s** (driver %s through %g kOhm into %g fF, its crossings at %d levels of the swing,\
+                scaled per table transition)" $name [dict get $r driver] [expr {[dict get $r r] / 1e3}] \
+                [expr {[dict get $r c] * 1e15}] [llength [dict get $r levels]]]
+        }
+        return "**$name** (recipe \`$r\`)"
     }
     return "**$name** ([expr {$name eq "ramp" ? "linear ramps" : "the result carries no recipe"}])"
 }

@@ -272,9 +272,15 @@ dict create \
         rc_limited {slews {100e-12 1e-9} r {1000 10000} load_index mid}
     } \
     input_waveform {
-        declared inv1_r3k_c20f
+        declared inv1_r1k_c20f
         shapes {
             inv1_r3k_c20f {driver inv1_fast r 3000 c 20e-15
+                levels {0.01 0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+                        0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 0.98 0.99}}
+            inv1_r1k_c20f {driver inv1_fast r 1000 c 20e-15
+                levels {0.01 0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+                        0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 0.98 0.99}}
+            inv1_c20f {driver inv1_fast r 0 c 20e-15
                 levels {0.01 0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
                         0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 0.98 0.99}}
         }

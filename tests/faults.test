@@ -189,15 +189,15 @@ test fault-waveform-time-x2 {the declared input waveform's time axis written x2 
     list [caught $gates "*cell_rise:*"] [caught $gates "*cell_fall:*"] [caught $gates "*_transition:*"]
 } -result {value value value}
 
-test fault-waveform-declared-ramp {a library that declares ramp while its tables come from the shaped waveform: the checks drive ramps; caught on value by the midpoint receiver tables (C2)} -body {
+test fault-waveform-declared-ramp {a library that declares ramp while its tables come from the shaped waveform: the checks drive ramps; caught on value by the midpoint tables (tt, cs_inv_1: cell_rise +15 %, cell_fall +13 %, transitions +21 to +23 %, receiver C2 +9 to +10 %)} -body {
     set lib [declared_as_ramp $library $kit]
     set kr [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
     set gates [run_check {::chargesheet::check::arc_points $kr $cell $net [written $libtext] $config}]
     foreach g $gates {
         if {![dict get $g pass]} { puts [format "declared ramp: %s %+.2f %%" [dict get $g name] [expr {100 * [dict get $g rel_err]}]] }
     }
-    caught $gates "*receiver_capacitance2*"
-} -result value
+    list [caught $gates "*cell_rise:*"] [caught $gates "*cell_fall:*"] [caught $gates "*receiver_capacitance2_rise*"]
+} -result {value value value}
 
 test fault-doubled-length {one input-stage transistor's L doubled in the extracted netlist: the value checks catch it} -body {
     set text [::chargesheet::common::read_file $net]

@@ -163,6 +163,32 @@ test spec-rc-files {the tt models include the nominal (typical) R and C files} -
     llength [lsearch -all [dict get $kit models includes] *res_typical__cap_typical*]
 } -result 2
 
+test spec-input-waveform {the input waveform in use is the spec's: the run's default (flow::defaults) is the declared one, and each committed merged library declares it: one normalized_driver_waveform per edge whose index_2 is the recipe's levels with 0 and 1, named on every input pin of every cell} -body {
+    set iw [dict get $spec input_waveform]
+    set name [dict get $iw declared]
+    set levels [concat 0 [dict get $iw shapes $name levels] 1]
+    set out [list [expr {[dict get [::chargesheet::flow::defaults] -waveform] eq $name}]]
+    foreach f [lsort [glob [::chargesheet::common::root samples chargesheet_sky130a__*.lib]]] {
+        set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]]
+        set ws [dict get $lib driver_waveforms]
+        set ok [expr {[lsort [dict keys $ws]] eq [list ${name}_fall ${name}_rise]}]
+        dict for {n w} $ws {
+            if {[lmap l [dict get $w levels] { expr {double($l)} }] ne [lmap l $levels { expr {double($l)} }]} { set ok 0 }
+        }
+        foreach c [dict get $lib cells] {
+            dict for {p a} [dict get $c pins] {
+                if {[dict exists $a direction] && [dict get $a direction] eq "input" && ![dict exists $a pg_type]} {
+                    foreach e {rise fall} {
+                        if {![dict exists $a driver_waveform_$e] || [dict get $a driver_waveform_$e] ne "${name}_$e"} { set ok 0 }
+                    }
+                }
+            }
+        }
+        lappend out [file tail $f] $ok
+    }
+    set out
+} -result {1 chargesheet_sky130a__ff_n40C_1v95.lib 1 chargesheet_sky130a__ss_100C_1v60.lib 1 chargesheet_sky130a__tt_025C_1v80.lib 1}
+
 test spec-pool {the pool in use: the spec's workers, one thread per run} -body {
     list [dict get [::chargesheet::pool::settings] workers] \
         [lsearch -inline [split [::chargesheet::pool::spiceinit] \n] *num_threads*]

@@ -691,6 +691,7 @@ with the spec.
 | `measure/range.tcl` | caps swept per range condition, span | 9, 0.5x..2x of the pin's capacitance |
 | `measure/measure.tcl` | max_capacitance sweep; settling resistance | 10 loads 1 fF..1 pF, then 4 to 10 pF; 100 kOhm / drive |
 | `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 mid end}; 100 ps and 1 ns, 1 and 10 kOhm |
+| `spec/brief.tcl` | input waveform: declared; recipes (driver, R, C, levels) | `inv1_r3k_c20f`; `inv1_fast` through 3 kOhm, 1 kOhm or 0 into 20 fF, 23 levels 1-99 % |
 | `measure/measure.tcl` | table axes: slew split, load neighbour ratio | kit's slews split in 2 (13 points); 0.5 fF to max_capacitance, at most 1.65x |
 | `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
 | `check/receiver.tcl` | range check: grounded caps per pin (one sweep per edge and driver for every pin), span | 25 (more over several pins, no coarser), smallest end / 2 .. largest end x 2 |
