@@ -35,9 +35,9 @@ namespace eval ::chargesheet::flow {
         liberty {
             common/*.tcl kit/*.tcl decks/*.tcl decks/templates/* pool/*.tcl
             measure/*.tcl fit/*.tcl flow/cell.tcl flow/flow.tcl
-            write/pkgIndex.tcl write/liberty.tcl write/liberty_tables.tcl
+            write/pkgIndex.tcl write/liberty.tcl write/liberty_tables.tcl write/liberty_waveform.tcl
         }
-        library { write/liberty.tcl write/liberty_tables.tcl write/liberty_read.tcl flow/install.tcl flow/flow.tcl }
+        library { write/liberty.tcl write/liberty_tables.tcl write/liberty_waveform.tcl write/liberty_read.tcl flow/install.tcl flow/flow.tcl }
         verilog { write/verilog.tcl flow/install.tcl flow/flow.tcl }
         sdf     {
             consume/yosys.tcl consume/genlib.tcl consume/netlist.tcl consume/sta.tcl consume/sdf.tcl

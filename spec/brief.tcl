@@ -59,9 +59,10 @@
 # r ohm into c farads; the node's crossing times at `levels` (fractions of the swing)
 # are its shape, the ends 0 and 1 extrapolated linearly from the two nearest
 # levels, scaled so that its time between the slew thresholds is each table
-# transition. Measured choice (README, "Input waveform"): on cs_inv_8 A a
-# decelerating edge met the receiver replay on 37 of 40 gate-driver
-# conditions where ramps met 23.
+# transition. Measured choice (README, "Input waveform"): at tt the receiver
+# replay's slew meets the gate on 469 of 476 conditions through 1 kOhm (451
+# on ramps, 472 through 3 kOhm), and max analysis on `shift` stays within
+# 10 % at tt (3 kOhm: +10.6 %; at ff it adds six paths beyond, 1 kOhm one).
 
 dict create \
     limits {

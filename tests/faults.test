@@ -189,7 +189,7 @@ test fault-waveform-time-x2 {the declared input waveform's time axis written x2 
     list [caught $gates "*cell_rise:*"] [caught $gates "*cell_fall:*"] [caught $gates "*_transition:*"]
 } -result {value value value}
 
-test fault-waveform-declared-ramp {a library that declares ramp while its tables come from the shaped waveform: the checks drive ramps; caught on value by the midpoint tables (tt, cs_inv_1: cell_rise +15 %, cell_fall +13 %, transitions +21 to +23 %, receiver C2 +9 to +10 %)} -body {
+test fault-waveform-declared-ramp {a library that declares ramp while its tables come from the shaped waveform: the checks drive ramps; caught on value by the midpoint tables (tt, cs_inv_1: cell_rise +10.8 %, cell_fall +11.5 %, transitions +17 to +19 %, receiver C2 rising +8.3 %, falling +5.7 %)} -body {
     set lib [declared_as_ramp $library $kit]
     set kr [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
     set gates [run_check {::chargesheet::check::arc_points $kr $cell $net [written $libtext] $config}]

@@ -383,19 +383,19 @@ OpenSTA reads it with no warning). `spec/brief.tcl` `input_waveform` names
 the declared one and holds its recipe; `measure/waveform.tcl` simulates the
 recipe at each corner (one deck per edge, `decks/templates/driver_waveform.sp`,
 cached like any other) and derives the shape, so no number of it is typed in:
-- the recipe `inv1_r3k_c20f`: the drive-1 inverter of the receiver drivers
+- the recipe `inv1_r1k_c20f`: the drive-1 inverter of the receiver drivers
   (`inv1_fast`: its devices, its input a ramp of the kit's slew point 1),
-  through 3 kOhm into 20 fF: the decelerating edge an ordinary gate gives
-  through a short wire (its 50-80 % time is 1.7 times its 20-50 % time at
-  tt, 1.0 on a ramp);
+  through 1 kOhm into 20 fF: the decelerating edge an ordinary gate gives
+  through a short wire (its 50-80 % time is 1.48 times its 20-50 % time
+  rising, 1.32 falling, at tt; 1.0 on a ramp);
 - its shape: the node's crossing times at 23 levels (1 to 99 % of the swing),
   the ends 0 and 1 extrapolated linearly from the two nearest levels;
 - normalisation (Liberty's, as the kit's own "ramp" reads): the normalized
   voltage is the fraction of the swing completed (falling: (VDD - V) / VDD);
   the time at a level for a table transition s is s x tau(level), tau(0) = 0,
   scaled so that the time between the slew thresholds is
-  slew_derate_from_library x s. The whole edge lasts 3.5 s (rising) and
-  3.7 s (falling) at tt, where a ramp lasts 1.67 s;
+  slew_derate_from_library x s. The whole edge lasts 3.2 s at tt, where a
+  ramp lasts 1.67 s;
 - the written rows are the transitions of the tables' slew axis, so
   OpenSTA's interpolation between them is exact;
 - `ramp` (Liberty's default, the kit's declaration) stays a choice:
@@ -404,10 +404,30 @@ cached like any other) and derives the shape, so no number of it is typed in:
   holds the goldens; every result comes from the cache). Its results install
   in `<build>/flow/<corner>.ramp` and are never published.
 
-The choice is measured: `compare` sets the two libraries side by side, each
-checked by the same independent simulations (`reports/waveforms__<LC>.md`,
-receiver replay per pin and edge, whole paths per analysis and stage). The
-figures are in "Known limits" below. The documented drivers of the receiver
+The choice is measured: `compare` sets two libraries side by side, each
+checked by the same independent simulations (`reports/waveforms__<LC>.md`:
+ramp against the declared shape at each corner, receiver replay per pin and
+edge, whole paths per analysis and stage). Four inputs at tt, each the whole
+library characterised and checked (`run -waveform`):
+
+| input waveform | 50-80 / 20-50 % time, rise, fall | receiver replay within the slew gate (of 476 conditions) | within the delay gate | `shift` max: mean, worst, beyond 10 % | `shift` min: mean, worst, beyond 10 % |
+|---|---|---|---|---|---|
+| `ramp` (before this issue) | 1.0, 1.0 | 451 | 476 | +0.83 %, -8.32 %, 0 | -10.02 %, -18.88 %, 24 |
+| `inv1_c20f` (no resistor) | 0.94, 0.88 | 450 | 476 | +0.63 %, -8.71 %, 0 | -9.74 %, -18.04 %, 25 |
+| `inv1_r1k_c20f` (declared) | 1.48, 1.32 | 469 | 474 | +3.69 %, +8.66 %, 0 | -6.15 %, -13.39 %, 4 |
+| `inv1_r3k_c20f` | 1.66, 1.75 | 472 | 474 | +5.04 %, +10.64 %, 1 | -4.73 %, +15.43 %, 4 |
+
+The more the edge decelerates, the better the receiver model replays an
+RC-shaped pin, and the later max analysis runs: per stage, `cs_inv_1`
+rising (its input driven by a `cs_aoi22_1` output, no wire) is -1.3 % on
+ramps, +7.0 % on 1 kOhm and +11.5 % on 3 kOhm, `cs_nand3_1` rising -3.3,
++8.3 and +13.3 %. A gate driving its fan-out directly gives an edge between
+a ramp and the 3 kOhm shape. The declared one keeps max analysis on
+`shift` within the brief's 10 % at tt (3 kOhm: +10.6 %) and adds one path
+beyond it at ff (b rise -> y4 rise +10.3 %, where 3 kOhm added six, up to
++13.2 %, beside the two the ramps already missed, UNMET.md), while taking
+most of the receiver slew's gain (the slew class is our bar beyond the
+brief); min analysis goes from 24 paths beyond 10 % to 4 at tt. The documented drivers of the receiver
 replay and the capacitance range are gate drivers whose own inputs stay
 linear ramps (conditions, not the library's waveform); the RC-limited
 conditions stay ideal ramps through a resistor, as their name says.
@@ -691,7 +711,7 @@ with the spec.
 | `measure/range.tcl` | caps swept per range condition, span | 9, 0.5x..2x of the pin's capacitance |
 | `measure/measure.tcl` | max_capacitance sweep; settling resistance | 10 loads 1 fF..1 pF, then 4 to 10 pF; 100 kOhm / drive |
 | `spec/brief.tcl` | receiver conditions: drivers, load indices, RC-limited ramps and R | 7 drivers (above), {0 mid end}; 100 ps and 1 ns, 1 and 10 kOhm |
-| `spec/brief.tcl` | input waveform: declared; recipes (driver, R, C, levels) | `inv1_r3k_c20f`; `inv1_fast` through 3 kOhm, 1 kOhm or 0 into 20 fF, 23 levels 1-99 % |
+| `spec/brief.tcl` | input waveform: declared; recipes (driver, R, C, levels) | `inv1_r1k_c20f`; `inv1_fast` through 1 kOhm, 3 kOhm or none into 20 fF, 23 levels 1-99 % |
 | `measure/measure.tcl` | table axes: slew split, load neighbour ratio | kit's slews split in 2 (13 points); 0.5 fF to max_capacitance, at most 1.65x |
 | `check/char.tcl` | replay drivers, driver slew, bisection steps/span, AC frequency/intervals | above; index 2; 12, 2x; 1 MHz, 18 |
 | `check/receiver.tcl` | range check: grounded caps per pin (one sweep per edge and driver for every pin), span | 25 (more over several pins, no coarser), smallest end / 2 .. largest end x 2 |
@@ -881,8 +901,8 @@ anywhere computes the same line. Per sample (`LC` the kit's corner label,
 | sample | inputs |
 |---|---|
 | `<cell>.pex.spice` | the sign-off cache's: `cells/<cell>/*`, `cells/{cells,signoff,magic_lib,stack,signoff_cache}.tcl`, the kit's magicrc, tech file, device generators, KLayout DRC deck and Netgen setup; the version lines of magic, netgen and klayout |
-| `<cell>__LC.lib` | its netlist's line; `common/`, `kit/`, `decks/` and `decks/templates/`, `pool/`, `measure/`, `fit/`, `flow/cell.tcl`, `flow/flow.tcl`, `write/liberty.tcl`, `write/liberty_tables.tcl`; `spec/brief.tcl` (whole: an edit to any key makes every Liberty, Verilog and SDF sample stale); the kit's Liberty of the corner and the model include closure `kit::load` names; `ngspice -v` |
-| `chargesheet_sky130a__LC.lib` | its cells' Liberty lines; `write/liberty.tcl`, `write/liberty_tables.tcl`, `write/liberty_read.tcl`, `flow/install.tcl`, `flow/flow.tcl` |
+| `<cell>__LC.lib` | its netlist's line; `common/`, `kit/`, `decks/` and `decks/templates/`, `pool/`, `measure/`, `fit/`, `flow/cell.tcl`, `flow/flow.tcl`, `write/liberty.tcl`, `write/liberty_tables.tcl`, `write/liberty_waveform.tcl`; `spec/brief.tcl` (whole: an edit to any key makes every Liberty, Verilog and SDF sample stale); the kit's Liberty of the corner and the model include closure `kit::load` names; `ngspice -v` |
+| `chargesheet_sky130a__LC.lib` | its cells' Liberty lines; `write/liberty.tcl`, `write/liberty_tables.tcl`, `write/liberty_waveform.tcl`, `write/liberty_read.tcl`, `flow/install.tcl`, `flow/flow.tcl` |
 | `chargesheet_sky130a__LC.v` | its cells' Liberty lines; `write/verilog.tcl`, `flow/install.tcl`, `flow/flow.tcl` |
 | `<design>__LC.sdf` | the merged library's line; the design (`flow/designs/<design>.v` and `.sdc`); `consume/yosys.tcl`, `consume/genlib.tcl`, `consume/netlist.tcl`, `consume/sta.tcl`, `consume/sdf.tcl`, `write/liberty_read.tcl`, `flow/install.tcl`, `flow/flow.tcl`; `yosys -V`, `sta -version` |
 

@@ -25,46 +25,36 @@ A row of a corner, cell or design that a run does not hold (CI runs the
 
 | figure | limit | measured | pinned | note |
 |---|---|---|---|---|
-| `tt: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -13.03 % (cell 66.26 ps, model 57.63 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 0.5 fF); -9.25 % when that load was 1.21 fF; delay is met (worst -0.79 %) | -13.03 % ± 0.5 | The two-segment model is characterised with linear ramps. Through 10 kOhm the pin's edge is RC-shaped: it crawls into window 2 while the lightly loaded output has already switched, so the Miller charge comes at higher pin voltage, where the resistor delivers less current, than on a ramp; the lighter the output's load, the earlier it switches (The smallest condition load is the load axis's first point, the kit's 0.5 fF since issue 15's axes (was max_capacitance/128): -9.25 % became -13.03 %). Other windows do not cure it: on this driver, window 1 from 20 % gave -8.2 % but cost +2 to +3.5 % of delay elsewhere; window 2 to 100 % was worse than to 80 % at every condition tried. Next: characterise with a driver-shaped input (issue 17: Liberty's normalized_driver_waveform). |
-| `tt: cs_inv_1 A fall receiver replay: driven-node slew*` (receiver model, falling pin, worst of 21 driver conditions) | 5 % or 2 ps | -7.03 % (cell 43.10 ps, model 40.07 ps: drive-1 inverter through 10 kOhm, smallest load 0.5 fF); -5.88 % at 1.21 fF | -7.03 % ± 0.5 | As above. |
-| `tt: cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 16.18 fF, delay-equivalent 18.70 fF (-13.5 %), node delay 122.2 ps with the cap vs 136.8 ps with the cell (-10.7 %); fall: 15.66 vs 17.58 fF (-10.9 %), 78.4 vs 84.8 ps (-7.6 %); `capacitance` -13.5 %. Behind the *strong* (drive-8) driver all pass | -13.50 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: its delay-equivalent cap is 12 % above the strong driver's, so no one number meets both within 5 %. The pin's receiver tables and range cover it (the written rise range 14.88-20.42 fF holds 18.70). Next: a representative condition per drive (the weak driver is 8x under-sized for this pin), or state the single value's driver in the datasheet. |
-| `tt: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -4.34 ps, -16.08 % (cell 27.00 ps, model 22.66 ps: drive-8 inverter on the fastest input, no resistor, output on 0.5 fF; 5 % of 27 ps is under the 2 ps floor, so the pin is in ps); -14.75 % before issue 15, at 107 fF through 10 kOhm | -4.34 ps ± 0.2 | As the `cs_inv_1` rows: the Miller charge of a lightly loaded output comes late in the pin's edge. The smallest condition load is the load axis's first point, the kit's 0.5 fF since issue 15's axes (was max_capacitance/128): 9.45 fF then, 0.5 fF now, where the drive-8 output switches fastest. |
-| `tt: cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -12.28 % (cell 352.3 ps, model 309.1 ps: drive-8 inverter through 10 kOhm, output on the axis's middle load, 24.6 fF); -7.31 % before issue 15, at 107 fF | -12.28 % ± 0.5 | As above; the middle load of the 17-point axis (0.5 fF to 1.2 pF) is 24.6 fF where the 7-point axis's was 107 fF. |
-| `tt: cs_nand3_1 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -6.07 % (cell 43.10 ps, model 40.49 ps: drive-1 inverter through 10 kOhm, B=C=1, smallest load 1.0 fF); delay there -0.6 % | -6.07 % ± 0.5 | As the `cs_inv_1` rows (10 kOhm into a lightly loaded cell). |
-| `tt: cs_nand3_1 B fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.45 % (cell 40.55 ps, model 38.35 ps: drive-8 inverter through 10 kOhm, A=C=1, 1.0 fF); delay -1.4 % | -5.45 % ± 0.5 | As above. |
-| `tt: cs_aoi22_1 B1 rise receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -7.11 % (cell 58.64 ps, model 54.47 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.58 fF); delay +0.7 % | -7.11 % ± 0.5 | As above. |
-| `tt: cs_aoi22_1 B1 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.36 % (cell 41.72 ps, model 39.49 ps: drive-1 inverter through 10 kOhm, A1=A2=0 B2=1, 0.58 fF); delay -0.7 % | -5.36 % ± 0.5 | As above. |
-| `tt: cs_aoi22_1 B2 fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -5.44 %, -2.12 ps (cell 38.94 ps, model 36.82 ps: drive-8 inverter through 10 kOhm, held A1=A2=0 B1=0, largest load; 5 % of 38.94 ps is under the 2 ps floor, so the floor is the bound and the pin is in ps); delay -1.8 % | -2.12 ps ± 0.2 | As above; a held state: the pin-level table (largest holding state) read at the node's own transition. |
-| `tt: path shift * (min)` (min analysis, whole paths of `shift`: every failing one) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond, all early but two: a rise -> y4 rise -18.88 % (OpenSTA 148.6 ps, fastest state 183.2 ps), d rise -> y4 rise -15.74 %, e fall -> y1 rise -14.45 %, the rest -10.1 to -13.7 %; mean -10.0 % | -18.88 % ± 1 | Early now, from the capacitance ranges. Issue 16's `when` groups let min analysis take each arc's fastest side state (before them every late path was a `cs_aoi22_1` stage timed on its slowest state: +10.8 to +21.0 % late at tt); what remains is early: min analysis loads each net with its pins' `rise/fall_capacitance_range` lower ends, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input), while on `shift` the nets are driven by a drive-1 `cs_aoi22_1` under which the pins sit near their range's upper end. Per stage (the report's table): `cs_aoi22_1` -10.0 % falling, -9.1 % rising; `cs_inv_1` (on the AOI's faster slew) -12.2 / -17.6 %; max analysis within +0.5 to +5.5 %. The same OpenSTA run on the library with the ranges taken out: min mean -3.4 %, 4 of 36 paths beyond 10 % (worst -12.4 % a rise -> y4 rise, +14.9 % b rise -> y4 rise: the `cs_nand3_1` stage on reconvergent paths, where two of its inputs fall together). Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class). |
-| `tt: path chain a rise -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -14.60 % (OpenSTA 125.0 ps, ngspice 146.4 ps), y3 rise -14.01 %, y1 rise -11.25 %; max analysis on the same runs -1.99 to -2.69 % | -14.60 % ± 1 | Early, with one side state (so not the tables' state): min analysis reads each pin's capacitance range at its minimum, the delay-equivalent cap under the fastest documented driver (a drive-8 inverter on the fastest input: `cs_inv_1` A 1.88 fF rising, 1.77 fF falling, against 2.25 / 2.19 fF written as the single values and up to 2.58 / 2.43 fF). In `chain` a drive-1 inverter drives three such pins (net n1), where the pin behaves as the range's upper end. Issue 16 does not close this. Next: a range whose lower end is the pin under a driver of the net's own strength (a range per driver class), or min analysis of the single value. |
-| `tt: path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.52 % (179.3 ps, ngspice 212.2 ps), y1 fall -13.89 %, y2 rise -13.08 %; max analysis -0.20 to -1.24 % | -15.52 % ± 1 | As above. |
-| `tt: path sample_chain a fall -> * (min)` (min analysis, whole path, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y fall -10.05 % (OpenSTA 105.2 ps, fastest state 117.0 ps); a rise -> y rise -3.97 %; max on the same paths -0.49 / -0.26 % | -10.05 % ± 1 | The CI sample's generated chain: `a` -> `cs_inv_1` -> `cs_aoi22_1` A1. Early, from the `cs_aoi22_1` pin's capacitance range read at its minimum on the net the drive-1 inverter drives (as the `chain` rows). The paths from the primary inputs straight into the AOI22 are now within -0.3 to +0.2 % in min analysis (issue 16's `when` groups; before, +11.2 to +41.8 % late on 6 of 8 paths). |
-| `ss: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -7.07 % (cell 67.97 ps, model 63.16 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.07 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -5.47 % (cell 48.02 ps, model 45.39 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.47 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.35 fF, delay-equivalent 18.24 fF (-10.3 %), node delay -7.8 %; fall -9.1 % and -6.1 % | -10.34 % ± 0.5 | As the tt row: a drive-1 gate through 1 kOhm gives this pin a slow edge during which the 8x output draws Miller charge. |
-| `ss: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -4.74 ps, -14.39 % (cell 32.92 ps, model 28.18 ps: drive-8 inverter on the fastest input, 0.5 fF) | -4.74 ps ± 0.2 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -15.51 % (cell 352.8 ps, model 298.1 ps: drive-8 inverter through 10 kOhm, the middle load) | -15.51 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: cs_nand3_1 A fall receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -2.02 ps (cell -38.20 ps, model -40.22 ps: the node crosses before the driver's source, a slow input) | -2.02 ps ± 0.2 | 0.02 ps past the 2 ps floor on a negative node delay; the slew there is the row below. |
-| `ss: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -5.42 % (cell 44.45 ps, model 42.04 ps: drive-1 inverter through 10 kOhm, B=C=1, 0.5 fF) | -5.42 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B2 rise -5.48 % (cell 69.88 ps, model 66.05 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -5.48 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ss: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond, all early: a rise -> y4 rise -19.68 % (OpenSTA 218.0 ps, fastest state 271.4 ps), d rise -> y4 rise -16.04 %, e fall -> y1 rise -14.53 %, the rest -10.1 to -13.6 % | -19.68 % ± 1 | As at tt: the ranges' lower ends (without them: min mean -4.2 %, 3 of 36 beyond 10 %, worst -12.9 % and +12.7 %, the y4 paths); before issue 16, +11.8 to +22.9 % late. |
-| `ss: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -16.26 % (OpenSTA 173.3 ps, ngspice 206.9 ps), y3 rise -15.96 %, y1 rise -13.11 % | -16.26 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
-| `ss: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -16.18 % (244.4 ps, ngspice 291.5 ps), y1 fall -14.33 %, y2 rise -13.83 % | -16.18 % ± 1 | As above. |
-| `ff: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -9.46 % (cell 53.13 ps, model 48.11 ps: drive-8 inverter through 10 kOhm, 0.5 fF) | -9.46 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -7.43 % (cell 42.37 ps, model 39.22 ps: drive-1 inverter through 10 kOhm, 0.5 fF) | -7.43 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.36 fF, delay-equivalent 19.45 fF (-15.9 %), node delay -12.7 %; fall -10.2 % and -6.8 % | -15.90 % ± 0.5 | As the tt row; at ff the output moves sooner within the slow edge, so more Miller charge. |
-| `ff: cs_inv_8 A rise receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -5.42 % (cell 190.5 ps, model 180.2 ps) | -5.42 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -4.08 ps, -17.58 % (cell 23.18 ps, model 19.11 ps: drive-8 inverter on the fastest input, 0.5 fF) | -4.08 ps ± 0.2 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -9.64 % (cell 350.5 ps, model 316.7 ps) | -9.64 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_nand3_1 B fall held C2 (A=0 C=0)*` (AC confirmation of a held value on an input of the series stack) | 10 % (class `cap_stack_ac`, widened 2x: check/widen.tcl) | +10.39 % (transient 2.783 fF, AC 2.521 fF) | +10.39 % ± 1 | The widening's reason, colder: with A and C at 0 both stack nodes are cut off; at 1 MHz AC holds them at their leakage-biased DC points, which at -40 C (ff) leak less than at 25 C, while the transient charges them through B. No wider bound is allowed (widen_max 2). |
-| `ff: cs_nand3_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | A fall -6.57 % (cell 42.48 ps, model 39.68 ps: drive-1 inverter through 10 kOhm, 0.5 fF); A rise -6.06 %, B fall -5.71 %, C rise -5.52 % | -6.57 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B1 rise -12.08 % (cell 63.35 ps, model 55.69 ps: drive-1 inverter through 10 kOhm, 0.5 fF); B2 rise -7.01 %, B1 fall -5.70 % | -12.08 % ± 0.5 | As the tt row of the same pin: the receiver model, characterised with linear ramps, against an RC-shaped or lightly loaded edge (issue 17). |
-| `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.64 % (OpenSTA 245.0 ps, slowest state 217.5 ps) | +12.64 % ± 1 | Late (pessimistic), from the capacitance ranges: max analysis loads each net with its pins' range upper ends. The same OpenSTA run on the ff library with the ranges taken out gives 223.7 ps (+2.9 %; d fall -> y4 fall 221.4 ps, +3.8 %). At ff a pin's delay-equivalent cap spreads widest over the documented conditions (`cs_inv_1` A rising 1.80 to 3.16 fF, against 1.84 to 2.62 fF at tt), its upper end on the lightest load of the axis (0.5 fF), where the receiving output switches inside window 2. Next: ranges per driver and load class (a net's own conditions), and issue 16's per-state arcs |
-| `ff: path shift d fall -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | d fall -> y4 fall +13.04 % (240.9 ps, slowest 213.2 ps) | +13.04 % ± 1 | As above. |
-| `ff: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 24 of 36 paths beyond: a rise -> y4 rise -16.32 % (OpenSTA 115.1 ps, fastest state 137.5 ps), d rise -> y4 rise -14.16 %, the rest early -10.3 to -13.5 % but f rise -> y4 rise +13.80 % and b rise -> y4 rise +10.65 % (late: the `cs_nand3_1` stage, two of its inputs falling together on reconvergent paths) | -16.32 % ± 1 | As at tt: the ranges' lower ends (without them: min mean -2.0 %, 5 of 36 beyond 10 %, worst -10.4 % and +22.0 % f rise -> y4 rise); before issue 16, +11.0 to +18.9 % late. |
-| `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y1 fall +11.04 % (OpenSTA 124.1 ps, ngspice 111.8 ps), y3 fall +10.67 % | +11.04 % ± 1 | Late (pessimistic), from the capacitance ranges: net n1 carries three `cs_inv_1` pins read at their range's upper end (3.16 fF rising at ff, on the 0.5 fF load). The same OpenSTA run with the ranges taken out gives 106.3 ps (-4.9 %) and 161.1 ps (-5.6 %). At tt and ss max is within 3 % |
-| `ff: path chain a rise -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a rise -> y2 fall -13.64 % (97.1 ps, ngspice 112.4 ps), y3 rise -12.41 % | -13.64 % ± 1 | As the tt `chain` rows (the CI sample at this corner is `cs_inv_1` alone, so its design is `chain`): min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins. Issue 16 does not close this. |
-| `ff: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y3 fall -15.83 % (143.6 ps, ngspice 170.6 ps), y1 fall -14.24 %, y2 rise -13.05 % | -15.83 % ± 1 | As above. |
+| `tt: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`, our bar beyond the brief) | -9.01 % (cell 66.26 ps, model 60.29 ps: drive-1 inverter through 10 kOhm, output on the smallest load, 0.5 fF); delay is met (worst -0.86 %) | -9.01 % ± 0.5 | Since issue 17 the model is characterised on the declared input waveform (`inv1_r1k_c20f`: a drive-1 inverter through 1 kOhm into 20 fF, scaled per table transition), no longer on linear ramps, which left -13.03 % here. Through 10 kOhm the pin's edge decelerates more than the declared shape: the lightly loaded output switches while the pin still crawls into window 2, so the Miller charge comes at a higher pin voltage, where the resistor delivers less current. The 3 kOhm shape leaves -8.13 % (README, "Input waveform": it costs whole paths more than it gains here). Other windows do not cure it (window 2 to 100 % was worse than to 80 % at every condition tried). |
+| `tt: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps | -5.09 % (cell 43.10 ps, model 40.90 ps: drive-1 inverter through 10 kOhm, 0.5 fF); -7.03 % on ramps | -5.09 % ± 0.5 | As above. |
+| `tt: cs_inv_8 A*replay weak*` (rise_capacitance, fall_capacitance and capacitance of the drive-8 inverter's pin, replayed behind the *weak* driver: a drive-1 inverter through 1 kOhm; 5 gates) | 5 % or 2 ps (node delay), 5 % or 0.05 fF (written value vs delay-equivalent cap) | rise: written 15.76 fF, delay-equivalent 18.70 fF (-15.75 %), node delay -12.46 %; fall: 15.36 vs 17.58 fF (-12.62 %), -8.77 %; `capacitance` -15.75 % | -15.75 % ± 0.5 | The single value is the C1 table at the representative condition (a 23 ps edge, what a drive-matched gate gives). A drive-1 gate through 1 kOhm gives this 16 fF pin a 205 ps edge, during which the 8x output moves and draws Miller charge: no one number meets both drivers within 5 %. On the declared waveform the single value is 2.6 % below the ramps' (16.18 fF, -13.5 % here): window 1 (0-50 %) of a decelerating edge with the same 20-80 % time is shorter, and the output moves less within it. The pin's receiver tables and range cover the weak driver (the written rise range holds 18.70 fF). Next: a representative condition per drive, or the single value's driver in the datasheet. |
+| `tt: cs_inv_8 A*replay strong*` (rise_capacitance and capacitance of the drive-8 inverter's pin behind the *strong* driver: a drive-8 inverter on the fastest input, no resistor; 2 gates) | 5 % or 0.05 fF | -5.83 % (written 15.76 fF, delay-equivalent 16.73 fF); +3.6 % on ramps (16.18 fF written) | -5.83 % ± 0.5 | New with issue 17: the single value, window 1 at the representative condition on the declared (decelerating) edge, is lower than on a ramp (above), while the drive-8 gate gives this pin an edge close to a ramp (its own output unresisted: the no-resistor recipe's 50-80 / 20-50 % ratio is 0.9). Between the weak driver's 18.70 fF and the strong one's 16.73 fF no single value meets both; the receiver tables meet both drivers. Next: as the row above. |
+| `tt: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -3.00 ps, -11.10 % (cell 27.00 ps, model 24.01 ps: drive-8 inverter on the fastest input, no resistor, output on 0.5 fF; 5 % of 27 ps is under the 2 ps floor, so the pin is in ps); -4.34 ps on ramps | -3.00 ps ± 0.2 | As the `cs_inv_1` rows, the other way round: the drive-8 gate's unresisted edge is close to a ramp, the tables' shape decelerates, and the Miller charge of the lightly loaded output comes late in the pin's swing. |
+| `tt: cs_inv_8 A fall receiver replay: driven-node slew*` | 5 % or 2 ps (class `slew`) | -8.17 % (cell 351.3 ps, model 322.6 ps: drive-8 inverter through 10 kOhm, output on the axis's middle load, 24.6 fF); -12.28 % on ramps | -8.17 % ± 0.5 | As the `cs_inv_1` rows: through 10 kOhm the pin's edge decelerates more than the declared shape. |
+| `tt: cs_inv_8 A fall receiver replay: driven-node delay*` | 5 % or 2 ps | -2.14 ps, -48.4 % (cell 4.42 ps, model 2.28 ps: drive-8 inverter through 1 kOhm, output on max_capacitance; 5 % of 4.4 ps is under the 2 ps floor, so the pin is in ps); on ramps -47.9 %, within the floor | -2.14 ps ± 0.2 | New with issue 17, 0.14 ps past the floor: a node delay of 4.4 ps (the driver's source crossing to the pin's), where the model's C1 on the declared waveform (window 1 shorter, less Miller charge in it) is a few percent lower than on ramps. |
+| `tt: path shift * (min)` (min analysis, whole paths of `shift`: every failing one) | 10 % (class `path`), both sides, of the fastest side state | 4 of 36 paths beyond, all into y4: a rise -> y4 rise -13.39 % (OpenSTA 166.2 ps, fastest state 191.8 ps), f rise -> y4 rise +12.73 %, b rise -> y4 rise +10.99 %, d rise -> y4 rise -10.82 %; mean -6.15 % | -13.39 % ± 1 | Issue 17's declared waveform took this from 24 of 36 paths beyond (mean -10.0 %, worst -18.88 % on ramps). What remains are the paths into y4 through the `cs_nand3_1` stage, where two of its inputs fall together on reconvergent paths (late) or min analysis reads the pins' capacitance ranges at their lower ends, the delay-equivalent cap under a drive-8 driver on the fastest input, on nets a drive-1 gate drives (early). Next: a range whose lower end is the pin under a driver of the net's own strength. |
+| `tt: path chain a fall -> * (min)` (min analysis, whole path) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall -10.79 % (OpenSTA 129.5 ps, ngspice 145.2 ps); the a rise paths within (worst -8.03 %); max analysis +3.4 to +6.4 % | -10.79 % ± 1 | Early, with one side state: min analysis reads each pin's capacitance range at its minimum (a drive-8 inverter on the fastest input), where a drive-1 inverter drives three such pins (net n1). On ramps -15.52 % (and a rise -> * -14.60 %); the declared waveform's tables took most of it. |
+| `ss: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 16.05 fF, delay-equivalent 18.24 fF (-11.99 %), node delay -9.07 %; fall -10.31 % and -6.94 % | -11.99 % ± 0.5 | As the tt row: a drive-1 gate through 1 kOhm gives this pin a slow edge during which the 8x output draws Miller charge; on ramps -10.34 %. |
+| `ss: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -3.25 ps, -9.87 % (cell 32.92 ps, model 29.67 ps: drive-8 inverter on the fastest input, 0.5 fF); -4.74 ps on ramps | -3.25 ps ± 0.2 | As the tt row of the same pin. |
+| `ss: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -8.81 % (cell 351.0 ps, model 320.1 ps: drive-8 inverter through 10 kOhm, the axis's middle loads); -15.51 % on ramps | -8.81 % ± 0.5 | As the tt row of the same pin. |
+| `ss: cs_nand3_1 A fall receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -2.04 ps (cell -38.20 ps, model -40.24 ps: the node crosses before the driver's source, a slow input) | -2.04 ps ± 0.2 | 0.04 ps past the 2 ps floor on a negative node delay; on ramps -2.02 ps. |
+| `ss: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 3 of 36 paths beyond, all into y4: a rise -> y4 rise -14.24 % (OpenSTA 241.1 ps, fastest state 281.1 ps), d rise -> y4 rise -10.90 %, b rise -> y4 rise +10.26 %; mean -5.95 % | -14.24 % ± 1 | As at tt; on ramps 24 of 36 beyond, worst -19.68 %. |
+| `ff: cs_inv_1 A rise receiver replay: driven-node slew*` (receiver model, rising pin, worst of 21 driver conditions) | 5 % or 2 ps (class `slew`) | -5.38 % (cell 53.13 ps, model 50.27 ps: drive-8 inverter through 10 kOhm, 0.5 fF); -9.46 % on ramps | -5.38 % ± 0.5 | As the tt row of the same pin: through 10 kOhm the pin's edge decelerates more than the declared shape. |
+| `ff: cs_inv_1 A fall receiver replay: driven-node slew*` (falling pin) | 5 % or 2 ps (class `slew`) | -5.20 % (cell 42.37 ps, model 40.17 ps: drive-1 inverter through 10 kOhm, 0.5 fF); -7.43 % on ramps | -5.20 % ± 0.5 | As above. |
+| `ff: cs_inv_8 A*replay weak*` (the drive-8 pin's single values behind the weak driver; 5 gates) | 5 % or 2 ps, 5 % or 0.05 fF | rise: written 15.95 fF, delay-equivalent 19.46 fF (-18.03 %), node delay -14.42 %; fall -12.20 % and -8.15 % | -18.03 % ± 0.5 | As the tt row; at ff the output moves sooner within the slow edge, so more Miller charge (on ramps -15.90 %). |
+| `ff: cs_inv_8 A*replay strong*` (the drive-8 pin's rise_capacitance and capacitance behind the strong driver; 2 gates) | 5 % or 0.05 fF | -6.18 % (written 15.95 fF, delay-equivalent 17.00 fF) | -6.18 % ± 0.5 | As the tt row (at ss the strong driver is met). |
+| `ff: cs_inv_8 A rise receiver replay: driven-node delay*` (receiver model) | 5 % or 2 ps | -6.04 % (cell 190.5 ps, model 179.0 ps: drive-8 inverter through 10 kOhm, 0.5 fF); -5.42 % on ramps | -6.04 % ± 0.5 | The slowest edge of the set into the lightest load: the pin's edge decelerates far more than the declared shape, and the Miller charge of the drive-8 output comes late. |
+| `ff: cs_inv_8 A rise receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -2.87 ps, -12.38 % (cell 23.18 ps, model 20.31 ps: drive-8 inverter on the fastest input, 0.5 fF); -4.08 ps on ramps | -2.87 ps ± 0.2 | As the tt row of the same pin. |
+| `ff: cs_inv_8 A fall receiver replay: driven-node slew*` (receiver model) | 5 % or 2 ps (class `slew`) | -5.50 % (cell 349.4 ps, model 330.2 ps: drive-8 inverter through 10 kOhm, the axis's middle load); -9.64 % on ramps | -5.50 % ± 0.5 | As the tt row of the same pin. |
+| `ff: cs_nand3_1 B fall held C2 (A=0 C=0)*` (AC confirmation of a held value on an input of the series stack) | 10 % (class `cap_stack_ac`, widened 2x: check/widen.tcl) | +11.08 % (transient 2.801 fF, AC 2.521 fF); +10.39 % on ramps | +11.08 % ± 1 | The widening's reason, colder: with A and C at 0 both stack nodes are cut off; at 1 MHz AC holds them at their leakage-biased DC points, which at -40 C (ff) leak less than at 25 C, while the transient charges them through B. The declared waveform's slow tail at the slowest transition charges them a little more. No wider bound is allowed (widen_max 2). |
+| `ff: cs_aoi22_1 * receiver replay: driven-node slew*` (receiver model, the worst of its pins) | 5 % or 2 ps (class `slew`) | B1 rise -8.17 % (cell 63.35 ps, model 58.17 ps: drive-1 inverter through 10 kOhm, A1=0 A2=1 B2=1, 0.5 fF); -12.08 % on ramps | -8.17 % ± 0.5 | As the tt `cs_inv_1` rows: through 10 kOhm into a lightly loaded cell. |
+| `ff: path shift c fall -> * (max)` (max analysis, whole path) | 10 % (class `path`), both sides, of the slowest side state | c fall -> y4 fall +12.51 % (OpenSTA 251.8 ps, slowest state 223.8 ps); +12.64 % on ramps | +12.51 % ± 1 | Late (pessimistic), from the capacitance ranges: max analysis loads each net with its pins' range upper ends. On the ramp library the same OpenSTA run with the ranges taken out gave +2.9 %. At ff a pin's delay-equivalent cap spreads widest over the documented conditions, its upper end on the lightest load of the axis (0.5 fF), where the receiving output switches inside window 2. Next: ranges per driver and load class (a net's own conditions). |
+| `ff: path shift d fall -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | d fall -> y4 fall +13.84 % (248.8 ps, slowest 218.5 ps); +13.04 % on ramps | +13.84 % ± 1 | As above. |
+| `ff: path shift b rise -> * (max)` (max analysis) | 10 % (class `path`), both sides, of the slowest side state | b rise -> y4 rise +10.29 % (145.8 ps, slowest 132.2 ps) | +10.29 % ± 1 | New with issue 17: the `cs_nand3_1` rising stage is late on the declared waveform (per stage +8.3 % at tt, -3.3 % on ramps: its inputs are driven straight by `cs_inv_1` outputs, whose edges decelerate less than the declared shape), on top of the ranges' upper ends above. The 3 kOhm shape put six more paths here, up to +13.2 % (README, "Input waveform"). |
+| `ff: path shift * (min)` (min analysis, whole paths of `shift`) | 10 % (class `path`), both sides, of the fastest side state | 6 of 36 paths beyond: f rise -> y4 rise +19.09 % (OpenSTA 116.9 ps, fastest state 98.2 ps), b rise -> y4 rise +14.88 %, e fall -> y4 rise +11.13 %, a rise -> y4 rise -11.81 %, b fall -> y2 fall -10.13 %, d rise -> y4 rise -10.10 %; mean -5.81 % | +19.09 % ± 1 | As at tt; on ramps 24 of 36 beyond (mean -8.9 %, worst -16.32 %). The late ones are the `cs_nand3_1` stage on reconvergent paths (two of its inputs falling together). |
+| `ff: path chain a rise -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a rise -> y2 fall +11.61 % (OpenSTA 130.9 ps, ngspice 117.3 ps), y3 rise +11.47 % | +11.61 % ± 1 | New with issue 17 (on ramps within 10 %): the capacitance ranges' upper ends on net n1 (three `cs_inv_1` pins, 3.2 fF rising at ff on the 0.5 fF load), as the row below, and the inverters' late stage bias on the declared waveform (+1.9 to +7.0 % a stage at tt). |
+| `ff: path chain a fall -> * (max)` (max analysis, CI sample) | 10 % (class `path`), both sides, of the slowest side state | a fall -> y3 fall +14.89 % (OpenSTA 205.2 ps, ngspice 178.6 ps), y2 rise +12.82 %, y1 fall +11.48 % | +14.89 % ± 1 | Late (pessimistic), from the capacitance ranges: net n1 carries three `cs_inv_1` pins read at their range's upper end. On ramps +11.04 %, where the same OpenSTA run with the ranges taken out gave -4.9 %; the declared waveform adds the inverters' stage bias (row above). At tt and ss max is within 10 %. |
+| `ff: path chain a fall -> * (min)` (min analysis, CI sample) | 10 % (class `path`), both sides, of the fastest side state | a fall -> y1 fall -12.76 % (OpenSTA 104.5 ps, ngspice 119.8 ps), y3 fall -11.60 %; the a rise paths within | -12.76 % ± 1 | As the tt `chain` row: min analysis reads each pin's range at its minimum, where a drive-1 inverter drives three such pins; on ramps -15.83 % (and a rise -13.64 %). |
 
 ## Speed targets not met
 
