@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 079bae9938df9c54931931e37d9ac512a58ce480fe6812852dff3fb19d63b333
+// chargesheet inputs sha256 14ddfee30c7b9e56297409a77f899073f00670486f8f6666c5928a5d3a19bf19
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -9,7 +9,7 @@ module cs_inv_1 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.018883, 0.011536);
+        (A => Y) = (0.020660, 0.012635);
     endspecify
 endmodule
 `endcelldefine
@@ -20,7 +20,7 @@ module cs_inv_8 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.016226, 0.011014);
+        (A => Y) = (0.017645, 0.011822);
     endspecify
 endmodule
 `endcelldefine
@@ -33,9 +33,9 @@ module cs_nand3_1 (A, B, C, Y);
     output Y;
     assign Y = ~ ( A & B & C );
     specify
-        (A => Y) = (0.028267, 0.026003);
-        (B => Y) = (0.036011, 0.033033);
-        (C => Y) = (0.040945, 0.036171);
+        (A => Y) = (0.030181, 0.027610);
+        (B => Y) = (0.037906, 0.034252);
+        (C => Y) = (0.042814, 0.037095);
     endspecify
 endmodule
 `endcelldefine
@@ -49,22 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        if (A2 & !B1 & !B2) (A1 => Y) = (0.059472, 0.032249);
-        if (A2 & !B1 & B2) (A1 => Y) = (0.068269, 0.025675);
-        if (A2 & B1 & !B2) (A1 => Y) = (0.083308, 0.026203);
-        ifnone (A1 => Y) = (0.083308, 0.032249);
-        if (A1 & !B1 & !B2) (A2 => Y) = (0.068248, 0.035856);
-        if (A1 & !B1 & B2) (A2 => Y) = (0.081637, 0.029221);
-        if (A1 & B1 & !B2) (A2 => Y) = (0.091876, 0.029844);
-        ifnone (A2 => Y) = (0.091876, 0.035856);
-        if (!A1 & !A2 & B2) (B1 => Y) = (0.035356, 0.019453);
-        if (!A1 & A2 & B2) (B1 => Y) = (0.043026, 0.019529);
-        if (A1 & !A2 & B2) (B1 => Y) = (0.058480, 0.019766);
-        ifnone (B1 => Y) = (0.058480, 0.019766);
-        if (!A1 & !A2 & B1) (B2 => Y) = (0.043250, 0.023002);
-        if (!A1 & A2 & B1) (B2 => Y) = (0.056528, 0.023116);
-        if (A1 & !A2 & B1) (B2 => Y) = (0.067072, 0.023327);
-        ifnone (B2 => Y) = (0.067072, 0.023327);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.061429, 0.033811);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.070236, 0.027419);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.085261, 0.027929);
+        ifnone (A1 => Y) = (0.085261, 0.033811);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.070186, 0.036924);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.083567, 0.030364);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.093801, 0.030982);
+        ifnone (A2 => Y) = (0.093801, 0.036924);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.037298, 0.020996);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.044937, 0.021057);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.060337, 0.021309);
+        ifnone (B1 => Y) = (0.060337, 0.021309);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.045140, 0.024056);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.058389, 0.024158);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.068869, 0.024374);
+        ifnone (B2 => Y) = (0.068869, 0.024374);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3c5f2e0c1cd46dbf0c10cbc311394056573c57e057cd030c0f5e318cb8bd2ccf
+// chargesheet inputs sha256 67877feaa1ba4155c70350a198f3763077dc09b979b42fa60393c2c4adc5f7a5
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -9,7 +9,7 @@ module cs_inv_1 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.027946, 0.022137);
+        (A => Y) = (0.029924, 0.024429);
     endspecify
 endmodule
 `endcelldefine
@@ -20,7 +20,7 @@ module cs_inv_8 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.022547, 0.018798);
+        (A => Y) = (0.024499, 0.020879);
     endspecify
 endmodule
 `endcelldefine
@@ -33,9 +33,9 @@ module cs_nand3_1 (A, B, C, Y);
     output Y;
     assign Y = ~ ( A & B & C );
     specify
-        (A => Y) = (0.040975, 0.067051);
-        (B => Y) = (0.051126, 0.086474);
-        (C => Y) = (0.056046, 0.093723);
+        (A => Y) = (0.042869, 0.069114);
+        (B => Y) = (0.053009, 0.088561);
+        (C => Y) = (0.057946, 0.095730);
     endspecify
 endmodule
 `endcelldefine
@@ -49,22 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        if (A2 & !B1 & !B2) (A1 => Y) = (0.094311, 0.083655);
-        if (A2 & !B1 & B2) (A1 => Y) = (0.109079, 0.068165);
-        if (A2 & B1 & !B2) (A1 => Y) = (0.130554, 0.068920);
-        ifnone (A1 => Y) = (0.130554, 0.083655);
-        if (A1 & !B1 & !B2) (A2 => Y) = (0.106756, 0.091694);
-        if (A1 & !B1 & B2) (A2 => Y) = (0.128136, 0.076164);
-        if (A1 & B1 & !B2) (A2 => Y) = (0.144287, 0.077016);
-        ifnone (A2 => Y) = (0.144287, 0.091694);
-        if (!A1 & !A2 & B2) (B1 => Y) = (0.055894, 0.045730);
-        if (!A1 & A2 & B2) (B1 => Y) = (0.069823, 0.045833);
-        if (A1 & !A2 & B2) (B1 => Y) = (0.091752, 0.046278);
-        ifnone (B1 => Y) = (0.091752, 0.046278);
-        if (!A1 & !A2 & B1) (B2 => Y) = (0.066871, 0.054372);
-        if (!A1 & A2 & B1) (B2 => Y) = (0.088762, 0.054514);
-        if (A1 & !A2 & B1) (B2 => Y) = (0.105336, 0.054934);
-        ifnone (B2 => Y) = (0.105336, 0.054934);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.096260, 0.085691);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.111051, 0.070225);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.132491, 0.070978);
+        ifnone (A1 => Y) = (0.132491, 0.085691);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.108712, 0.093677);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.130115, 0.078171);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.146259, 0.079012);
+        ifnone (A2 => Y) = (0.146259, 0.093677);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.057711, 0.047781);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.071612, 0.047868);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.093478, 0.048313);
+        ifnone (B1 => Y) = (0.093478, 0.048313);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.068687, 0.056321);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.090536, 0.056448);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.107098, 0.056865);
+        ifnone (B2 => Y) = (0.107098, 0.056865);
     endspecify
 endmodule
 `endcelldefine

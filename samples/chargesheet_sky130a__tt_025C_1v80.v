@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 8b41d5a30fa6c588f3b95927fe5c344541ef744e725af4d68aaa4cadd559003a
+// chargesheet inputs sha256 b8e6ee87f0ad0c3e5cea6db2153890c108b7095d2a6305244f7e26e28f1b0afe
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -9,7 +9,7 @@ module cs_inv_1 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.021769, 0.015427);
+        (A => Y) = (0.023739, 0.017199);
     endspecify
 endmodule
 `endcelldefine
@@ -20,7 +20,7 @@ module cs_inv_8 (A, Y);
     output Y;
     assign Y = ~ A;
     specify
-        (A => Y) = (0.018233, 0.013954);
+        (A => Y) = (0.019928, 0.015419);
     endspecify
 endmodule
 `endcelldefine
@@ -33,9 +33,9 @@ module cs_nand3_1 (A, B, C, Y);
     output Y;
     assign Y = ~ ( A & B & C );
     specify
-        (A => Y) = (0.032196, 0.039597);
-        (B => Y) = (0.040557, 0.050773);
-        (C => Y) = (0.045206, 0.055425);
+        (A => Y) = (0.034118, 0.041463);
+        (B => Y) = (0.042464, 0.052409);
+        (C => Y) = (0.047106, 0.056827);
     endspecify
 endmodule
 `endcelldefine
@@ -49,22 +49,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
     output Y;
     assign Y = ~ ( A1 & A2 | B1 & B2 );
     specify
-        if (A2 & !B1 & !B2) (A1 => Y) = (0.071352, 0.049684);
-        if (A2 & !B1 & B2) (A1 => Y) = (0.082275, 0.040011);
-        if (A2 & B1 & !B2) (A1 => Y) = (0.099510, 0.040601);
-        ifnone (A1 => Y) = (0.099510, 0.049684);
-        if (A1 & !B1 & !B2) (A2 => Y) = (0.081163, 0.054876);
-        if (A1 & !B1 & B2) (A2 => Y) = (0.097494, 0.045161);
-        if (A1 & B1 & !B2) (A2 => Y) = (0.109511, 0.045858);
-        ifnone (A2 => Y) = (0.109511, 0.054876);
-        if (!A1 & !A2 & B2) (B1 => Y) = (0.042336, 0.028398);
-        if (!A1 & A2 & B2) (B1 => Y) = (0.052319, 0.028493);
-        if (A1 & !A2 & B2) (B1 => Y) = (0.070024, 0.028786);
-        ifnone (B1 => Y) = (0.070024, 0.028786);
-        if (!A1 & !A2 & B1) (B2 => Y) = (0.051058, 0.033722);
-        if (!A1 & A2 & B1) (B2 => Y) = (0.067596, 0.033854);
-        if (A1 & !A2 & B1) (B2 => Y) = (0.080017, 0.034126);
-        ifnone (B2 => Y) = (0.080017, 0.034126);
+        if (A2 & !B1 & !B2) (A1 => Y) = (0.073332, 0.051511);
+        if (A2 & !B1 & B2) (A1 => Y) = (0.084279, 0.041906);
+        if (A2 & B1 & !B2) (A1 => Y) = (0.101485, 0.042488);
+        ifnone (A1 => Y) = (0.101485, 0.051511);
+        if (A1 & !B1 & !B2) (A2 => Y) = (0.083120, 0.056287);
+        if (A1 & !B1 & B2) (A2 => Y) = (0.099462, 0.046606);
+        if (A1 & B1 & !B2) (A2 => Y) = (0.111472, 0.047296);
+        ifnone (A2 => Y) = (0.111472, 0.056287);
+        if (!A1 & !A2 & B2) (B1 => Y) = (0.044232, 0.030291);
+        if (!A1 & A2 & B2) (B1 => Y) = (0.054186, 0.030369);
+        if (A1 & !A2 & B2) (B1 => Y) = (0.071832, 0.030667);
+        ifnone (B1 => Y) = (0.071832, 0.030667);
+        if (!A1 & !A2 & B1) (B2 => Y) = (0.052922, 0.035131);
+        if (!A1 & A2 & B1) (B2 => Y) = (0.069422, 0.035246);
+        if (A1 & !A2 & B1) (B2 => Y) = (0.081808, 0.035516);
+        ifnone (B2 => Y) = (0.081808, 0.035516);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2969dab1baa4c1e3f82e7bc20d1d3d5dd77459c49d312cf6dc0b094664a51316
+// chargesheet inputs sha256 f3c1dcf0dac3b77b58dc04b00f5c4996116d61d621b01d251ec84747fe299f74
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
@@ -46,45 +46,45 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.133961:0.163339:0.163339) (0.058353:0.065840:0.065840))
-    (IOPATH A2 Y (0.140855:0.168094:0.168094) (0.060821:0.068370:0.068370))
-    (IOPATH B1 Y (0.106922:0.136329:0.136329) (0.045005:0.052004:0.052004))
-    (IOPATH B2 Y (0.104167:0.131719:0.131719) (0.040304:0.048423:0.048423))
+    (IOPATH A1 Y (0.139435:0.168874:0.168874) (0.064303:0.072211:0.072211))
+    (IOPATH A2 Y (0.146675:0.173942:0.173942) (0.064165:0.071923:0.071923))
+    (IOPATH B1 Y (0.115185:0.144715:0.144715) (0.048426:0.056610:0.056610))
+    (IOPATH B2 Y (0.106708:0.134520:0.134520) (0.042722:0.051720:0.051720))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.133961:0.163339:0.163339) (0.053008:0.060504:0.060504))
+     (IOPATH A1 Y (0.139435:0.168874:0.168874) (0.058420:0.066570:0.066570))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.119244:0.148880:0.148880) (0.052520:0.059992:0.059992))
+     (IOPATH A1 Y (0.124515:0.154360:0.154360) (0.057839:0.065996:0.065996))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.102771:0.125874:0.125874) (0.058353:0.065840:0.065840))
+     (IOPATH A1 Y (0.109126:0.132622:0.132622) (0.064303:0.072211:0.072211))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.140855:0.168094:0.168094) (0.055343:0.062970:0.062970))
+     (IOPATH A2 Y (0.146675:0.173942:0.173942) (0.058419:0.066348:0.066348))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.132593:0.161604:0.161604) (0.054750:0.062358:0.062358))
+     (IOPATH A2 Y (0.137953:0.167025:0.167025) (0.057777:0.065699:0.065699))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.110748:0.132693:0.132693) (0.060821:0.068370:0.068370))
+     (IOPATH A2 Y (0.117546:0.139771:0.139771) (0.064165:0.071923:0.071923))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.106922:0.136329:0.136329) (0.045005:0.052004:0.052004))
+     (IOPATH B1 Y (0.115185:0.144715:0.144715) (0.048426:0.056610:0.056610))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.092144:0.121852:0.121852) (0.044677:0.051654:0.051654))
+     (IOPATH B1 Y (0.100189:0.130267:0.130267) (0.048005:0.056175:0.056175))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.076455:0.098846:0.098846) (0.044435:0.051426:0.051426))
+     (IOPATH B1 Y (0.084059:0.107324:0.107324) (0.047744:0.055934:0.055934))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.104167:0.131719:0.131719) (0.040304:0.048423:0.048423))
+     (IOPATH B2 Y (0.106708:0.134520:0.134520) (0.042722:0.051720:0.051720))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.096115:0.125508:0.125508) (0.040050:0.048142:0.048142))
+     (IOPATH B2 Y (0.098720:0.128364:0.128364) (0.042456:0.051427:0.051427))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.072418:0.093770:0.093770) (0.039843:0.047921:0.047921))
+     (IOPATH B2 Y (0.075093:0.096721:0.096721) (0.042256:0.051204:0.051204))
     )
    )
   )
@@ -94,7 +94,7 @@
   (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.047543:0.057014:0.057014) (0.038333:0.045473:0.045473))
+    (IOPATH A Y (0.052817:0.063299:0.063299) (0.039695:0.045925:0.045925))
    )
   )
  )
@@ -103,45 +103,45 @@
   (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.133975:0.163906:0.163906) (0.056863:0.066147:0.066147))
-    (IOPATH A2 Y (0.129133:0.157171:0.157171) (0.052303:0.062607:0.062607))
-    (IOPATH B1 Y (0.106936:0.136898:0.136898) (0.043616:0.052297:0.052297))
-    (IOPATH B2 Y (0.113626:0.141462:0.141462) (0.045828:0.054797:0.054797))
+    (IOPATH A1 Y (0.139428:0.169440:0.169440) (0.062640:0.072540:0.072540))
+    (IOPATH A2 Y (0.131734:0.160032:0.160032) (0.054962:0.066199:0.066199))
+    (IOPATH B1 Y (0.115178:0.145281:0.145281) (0.046662:0.056951:0.056951))
+    (IOPATH B2 Y (0.121710:0.149562:0.149562) (0.047805:0.057524:0.057524))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.133975:0.163906:0.163906) (0.051517:0.060812:0.060812))
+     (IOPATH A1 Y (0.139428:0.169440:0.169440) (0.056704:0.066910:0.066910))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.119259:0.149452:0.149452) (0.051034:0.060300:0.060300))
+     (IOPATH A1 Y (0.124508:0.154932:0.154932) (0.056121:0.066336:0.066336))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.102782:0.126320:0.126320) (0.056863:0.066147:0.066147))
+     (IOPATH A1 Y (0.109121:0.133068:0.133068) (0.062640:0.072540:0.072540))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.129133:0.157171:0.157171) (0.046721:0.057190:0.057190))
+     (IOPATH A2 Y (0.131734:0.160032:0.160032) (0.049364:0.060754:0.060754))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.121169:0.150985:0.150985) (0.046111:0.056569:0.056569))
+     (IOPATH A2 Y (0.123733:0.153789:0.153789) (0.048744:0.060120:0.060120))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.098718:0.121376:0.121376) (0.052303:0.062607:0.062607))
+     (IOPATH A2 Y (0.101399:0.124340:0.124340) (0.054962:0.066199:0.066199))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.106936:0.136898:0.136898) (0.043616:0.052297:0.052297))
+     (IOPATH B1 Y (0.115178:0.145281:0.145281) (0.046662:0.056951:0.056951))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.092158:0.122427:0.122427) (0.043292:0.051945:0.051945))
+     (IOPATH B1 Y (0.100182:0.130840:0.130840) (0.046242:0.056516:0.056516))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.076466:0.099279:0.099279) (0.043047:0.051717:0.051717))
+     (IOPATH B1 Y (0.084053:0.107761:0.107761) (0.045976:0.056275:0.056275))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.113626:0.141462:0.141462) (0.045828:0.054797:0.054797))
+     (IOPATH B2 Y (0.121710:0.149562:0.149562) (0.047805:0.057524:0.057524))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.105367:0.135090:0.135090) (0.045592:0.054528:0.054528))
+     (IOPATH B2 Y (0.113492:0.143375:0.143375) (0.047535:0.057226:0.057226))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.083030:0.104451:0.104451) (0.045292:0.054230:0.054230))
+     (IOPATH B2 Y (0.090935:0.112927:0.112927) (0.047218:0.056923:0.056923))
     )
    )
   )
@@ -151,7 +151,7 @@
   (INSTANCE inst3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.047397:0.057127:0.057127) (0.038335:0.045515:0.045515))
+    (IOPATH A Y (0.053183:0.063412:0.063412) (0.039747:0.045995:0.045995))
    )
   )
  )
@@ -160,45 +160,45 @@
   (INSTANCE inst4)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.132602:0.159806:0.159806) (0.056434:0.065777:0.065777))
-    (IOPATH A2 Y (0.139596:0.164813:0.164813) (0.058883:0.068306:0.068306))
-    (IOPATH B1 Y (0.105562:0.132790:0.132790) (0.043199:0.051943:0.051943))
-    (IOPATH B2 Y (0.102906:0.128437:0.128437) (0.038477:0.048362:0.048362))
+    (IOPATH A1 Y (0.138074:0.165345:0.165345) (0.062166:0.072142:0.072142))
+    (IOPATH A2 Y (0.145416:0.170665:0.170665) (0.062096:0.071856:0.071856))
+    (IOPATH B1 Y (0.113819:0.141186:0.141186) (0.046159:0.056539:0.056539))
+    (IOPATH B2 Y (0.105450:0.131245:0.131245) (0.040802:0.051657:0.051657))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.132602:0.159806:0.159806) (0.051091:0.060440:0.060440))
+     (IOPATH A1 Y (0.138074:0.165345:0.165345) (0.056215:0.066499:0.066499))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.117874:0.145315:0.145315) (0.050610:0.059928:0.059928))
+     (IOPATH A1 Y (0.123134:0.150796:0.150796) (0.055631:0.065925:0.065925))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.101702:0.123098:0.123098) (0.056434:0.065777:0.065777))
+     (IOPATH A1 Y (0.108036:0.129833:0.129833) (0.062166:0.072142:0.072142))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.139596:0.164813:0.164813) (0.053386:0.062905:0.062905))
+     (IOPATH A2 Y (0.145416:0.170665:0.170665) (0.056297:0.066279:0.066279))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.131253:0.158109:0.158109) (0.052798:0.062293:0.062293))
+     (IOPATH A2 Y (0.136610:0.163532:0.163532) (0.055654:0.065630:0.065630))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.109734:0.130053:0.130053) (0.058883:0.068306:0.068306))
+     (IOPATH A2 Y (0.116518:0.137123:0.137123) (0.062096:0.071856:0.071856))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.105562:0.132790:0.132790) (0.043199:0.051943:0.051943))
+     (IOPATH B1 Y (0.113819:0.141186:0.141186) (0.046159:0.056539:0.056539))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.090770:0.118275:0.118275) (0.042875:0.051593:0.051593))
+     (IOPATH B1 Y (0.098794:0.126693:0.126693) (0.045739:0.056104:0.056104))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.075421:0.096147:0.096147) (0.042627:0.051365:0.051365))
+     (IOPATH B1 Y (0.082977:0.104584:0.104584) (0.045472:0.055863:0.055863))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.102906:0.128437:0.128437) (0.038477:0.048362:0.048362))
+     (IOPATH B2 Y (0.105450:0.131245:0.131245) (0.040802:0.051657:0.051657))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.094767:0.122005:0.122005) (0.038231:0.048081:0.048081))
+     (IOPATH B2 Y (0.097376:0.124868:0.124868) (0.040543:0.051364:0.051364))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.071445:0.091242:0.091242) (0.038024:0.047860:0.047860))
+     (IOPATH B2 Y (0.074122:0.094199:0.094199) (0.040342:0.051140:0.051140))
     )
    )
   )
@@ -208,7 +208,7 @@
   (INSTANCE inst5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.046740:0.056985:0.056985) (0.038090:0.045177:0.045177))
+    (IOPATH A Y (0.051853:0.063275:0.063275) (0.039555:0.045636:0.045636))
    )
   )
  )
@@ -217,9 +217,9 @@
   (INSTANCE inst6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.055822:0.065748:0.065748) (0.064969:0.081142:0.081142))
-    (IOPATH B Y (0.064070:0.073463:0.073463) (0.070610:0.086068:0.086068))
-    (IOPATH C Y (0.069591:0.078821:0.078821) (0.070015:0.081659:0.081659))
+    (IOPATH A Y (0.061527:0.073927:0.073927) (0.070520:0.083447:0.083447))
+    (IOPATH B Y (0.070966:0.082978:0.082978) (0.074759:0.088171:0.088171))
+    (IOPATH C Y (0.076080:0.089191:0.089191) (0.072447:0.082885:0.082885))
    )
   )
  )
@@ -228,7 +228,7 @@
   (INSTANCE u_en)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.032369:0.037255:0.037255) (0.019002:0.020749:0.020749))
+    (IOPATH A Y (0.032665:0.038263:0.038263) (0.019222:0.021018:0.021018))
    )
   )
  )

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 295edc3cfaf89c540124f458d35870f58d7190f24388de773c6d8abf9a3ef95e
+// chargesheet inputs sha256 54529c29178f75dd33056d650879972b12669feb01eb4dc937d533c99f97fba4
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
@@ -46,45 +46,45 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.206149:0.226506:0.226506) (0.130144:0.143858:0.143858))
-    (IOPATH A2 Y (0.217370:0.236650:0.236650) (0.138530:0.152228:0.152228))
-    (IOPATH B1 Y (0.164179:0.184619:0.184619) (0.091465:0.104745:0.104745))
-    (IOPATH B2 Y (0.165641:0.185350:0.185350) (0.092154:0.106517:0.106517))
+    (IOPATH A1 Y (0.212869:0.233191:0.233191) (0.139906:0.153638:0.153638))
+    (IOPATH A2 Y (0.224186:0.243440:0.243440) (0.144431:0.158157:0.158157))
+    (IOPATH B1 Y (0.172166:0.192556:0.192556) (0.100822:0.114416:0.114416))
+    (IOPATH B2 Y (0.170410:0.190602:0.190602) (0.098120:0.113112:0.113112))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.206149:0.226506:0.226506) (0.116010:0.129908:0.129908))
+     (IOPATH A1 Y (0.212869:0.233191:0.233191) (0.125910:0.139764:0.139764))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.184159:0.204562:0.204562) (0.115331:0.129246:0.129246))
+     (IOPATH A1 Y (0.190886:0.211255:0.211255) (0.125242:0.139110:0.139110))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.156388:0.172195:0.172195) (0.130144:0.143858:0.143858))
+     (IOPATH A1 Y (0.163771:0.179566:0.179566) (0.139906:0.153638:0.153638))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.217370:0.236650:0.236650) (0.124404:0.138284:0.138284))
+     (IOPATH A2 Y (0.224186:0.243440:0.243440) (0.130292:0.144201:0.144201))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.203269:0.223407:0.223407) (0.123606:0.137499:0.137499))
+     (IOPATH A2 Y (0.209903:0.230015:0.230015) (0.129476:0.143398:0.143398))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.167871:0.183135:0.183135) (0.138530:0.152228:0.152228))
+     (IOPATH A2 Y (0.175339:0.190582:0.190582) (0.144431:0.158157:0.158157))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.164179:0.184619:0.184619) (0.091465:0.104745:0.104745))
+     (IOPATH B1 Y (0.172166:0.192556:0.192556) (0.100822:0.114416:0.114416))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.141881:0.162438:0.162438) (0.090973:0.104240:0.104240))
+     (IOPATH B1 Y (0.149943:0.170442:0.170442) (0.100316:0.113906:0.113906))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.114021:0.129299:0.129299) (0.090507:0.103781:0.103781))
+     (IOPATH B1 Y (0.122502:0.137739:0.137739) (0.099884:0.113488:0.113488))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.165641:0.185350:0.185350) (0.092154:0.106517:0.106517))
+     (IOPATH B2 Y (0.170410:0.190602:0.190602) (0.098120:0.113112:0.113112))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.151472:0.172040:0.172040) (0.091775:0.106139:0.106139))
+     (IOPATH B2 Y (0.156224:0.177276:0.177276) (0.097736:0.112729:0.112729))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.113117:0.128087:0.128087) (0.091398:0.105730:0.105730))
+     (IOPATH B2 Y (0.118196:0.133697:0.133697) (0.097360:0.112322:0.112322))
     )
    )
   )
@@ -94,7 +94,7 @@
   (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.084060:0.106894:0.106894) (0.088009:0.115784:0.115784))
+    (IOPATH A Y (0.093152:0.113410:0.113410) (0.094605:0.119386:0.119386))
    )
   )
  )
@@ -103,45 +103,45 @@
   (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.205788:0.225912:0.225912) (0.126994:0.144295:0.144295))
-    (IOPATH A2 Y (0.204763:0.224303:0.224303) (0.127231:0.145678:0.145678))
-    (IOPATH B1 Y (0.163817:0.184022:0.184022) (0.088417:0.105168:0.105168))
-    (IOPATH B2 Y (0.175099:0.194246:0.194246) (0.097285:0.113985:0.113985))
+    (IOPATH A1 Y (0.212585:0.232605:0.232605) (0.136769:0.154067:0.154067))
+    (IOPATH A2 Y (0.210177:0.230158:0.230158) (0.133300:0.152339:0.152339))
+    (IOPATH B1 Y (0.171881:0.191969:0.191969) (0.097716:0.114834:0.114834))
+    (IOPATH B2 Y (0.183004:0.202036:0.202036) (0.102806:0.119730:0.119730))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.205788:0.225912:0.225912) (0.112813:0.130351:0.130351))
+     (IOPATH A1 Y (0.212585:0.232605:0.232605) (0.122744:0.140196:0.140196))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.183798:0.203967:0.203967) (0.112130:0.129689:0.129689))
+     (IOPATH A1 Y (0.190602:0.210668:0.210668) (0.122073:0.139543:0.139543))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.156108:0.171734:0.171734) (0.126994:0.144295:0.144295))
+     (IOPATH A1 Y (0.163550:0.179112:0.179112) (0.136769:0.154067:0.154067))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.204763:0.224303:0.224303) (0.113142:0.131811:0.131811))
+     (IOPATH A2 Y (0.210177:0.230158:0.230158) (0.119201:0.138463:0.138463))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.190814:0.211176:0.211176) (0.112342:0.131030:0.131030))
+     (IOPATH A2 Y (0.196185:0.216972:0.216972) (0.118390:0.137668:0.137668))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.155200:0.170772:0.170772) (0.127231:0.145678:0.145678))
+     (IOPATH A2 Y (0.160695:0.176747:0.176747) (0.133300:0.152339:0.152339))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.163817:0.184022:0.184022) (0.088417:0.105168:0.105168))
+     (IOPATH B1 Y (0.171881:0.191969:0.191969) (0.097716:0.114834:0.114834))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.141517:0.161838:0.161838) (0.087929:0.104663:0.104663))
+     (IOPATH B1 Y (0.149657:0.169852:0.169852) (0.097211:0.114323:0.114323))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.113750:0.128853:0.128853) (0.087461:0.104204:0.104204))
+     (IOPATH B1 Y (0.122290:0.137300:0.137300) (0.096776:0.113906:0.113906))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.175099:0.194246:0.194246) (0.097285:0.113985:0.113985))
+     (IOPATH B2 Y (0.183004:0.202036:0.202036) (0.102806:0.119730:0.119730))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.160611:0.180658:0.180658) (0.096931:0.113627:0.113627))
+     (IOPATH B2 Y (0.168589:0.188522:0.188522) (0.102434:0.119356:0.119356))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.123604:0.138019:0.138019) (0.096377:0.113070:0.113070))
+     (IOPATH B2 Y (0.132063:0.146399:0.146399) (0.101921:0.118847:0.118847))
     )
    )
   )
@@ -151,7 +151,7 @@
   (INSTANCE inst3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.082498:0.107074:0.107074) (0.087868:0.115618:0.115618))
+    (IOPATH A Y (0.092210:0.113554:0.113554) (0.094509:0.119219:0.119219))
    )
   )
  )
@@ -160,45 +160,45 @@
   (INSTANCE inst4)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.203546:0.222375:0.222375) (0.125925:0.143187:0.143187))
-    (IOPATH A2 Y (0.214905:0.232737:0.232737) (0.134317:0.151557:0.151557))
-    (IOPATH B1 Y (0.161565:0.180470:0.180470) (0.087386:0.104094:0.104094))
-    (IOPATH B2 Y (0.163175:0.181435:0.181435) (0.088121:0.105872:0.105872))
+    (IOPATH A1 Y (0.210264:0.229108:0.229108) (0.135731:0.152967:0.152967))
+    (IOPATH A2 Y (0.221719:0.239567:0.239567) (0.140258:0.157487:0.157487))
+    (IOPATH B1 Y (0.169552:0.188465:0.188465) (0.096688:0.113754:0.113754))
+    (IOPATH B2 Y (0.167940:0.186727:0.186727) (0.094107:0.112465:0.112465))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.203546:0.222375:0.222375) (0.111723:0.129227:0.129227))
+     (IOPATH A1 Y (0.210264:0.229108:0.229108) (0.121697:0.139086:0.139086))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.181550:0.200421:0.200421) (0.111038:0.128564:0.128564))
+     (IOPATH A1 Y (0.188276:0.207162:0.207162) (0.121024:0.138433:0.138433))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.154366:0.168987:0.168987) (0.125925:0.143187:0.143187))
+     (IOPATH A1 Y (0.161745:0.176399:0.176399) (0.135731:0.152967:0.152967))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.214905:0.232737:0.232737) (0.120125:0.137604:0.137604))
+     (IOPATH A2 Y (0.221719:0.239567:0.239567) (0.126063:0.143521:0.143521))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.200693:0.219320:0.219320) (0.119322:0.136818:0.136818))
+     (IOPATH A2 Y (0.207327:0.225966:0.225966) (0.125243:0.142718:0.142718))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.165919:0.180037:0.180037) (0.134317:0.151557:0.151557))
+     (IOPATH A2 Y (0.173385:0.187520:0.187520) (0.140258:0.157487:0.157487))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.161565:0.180470:0.180470) (0.087386:0.104094:0.104094))
+     (IOPATH B1 Y (0.169552:0.188465:0.188465) (0.096688:0.113754:0.113754))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.139252:0.158266:0.158266) (0.086899:0.103590:0.103590))
+     (IOPATH B1 Y (0.147315:0.166329:0.166329) (0.096184:0.113243:0.113243))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.112067:0.126198:0.126198) (0.086431:0.103131:0.103131))
+     (IOPATH B1 Y (0.120549:0.134679:0.134679) (0.095747:0.112825:0.112825))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.163175:0.181435:0.181435) (0.088121:0.105872:0.105872))
+     (IOPATH B2 Y (0.167940:0.186727:0.186727) (0.094107:0.112465:0.112465))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.148895:0.167948:0.167948) (0.087743:0.105495:0.105495))
+     (IOPATH B2 Y (0.153643:0.173220:0.173220) (0.093724:0.112081:0.112081))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.111263:0.125143:0.125143) (0.087366:0.105086:0.105086))
+     (IOPATH B2 Y (0.116339:0.130783:0.130783) (0.093348:0.111674:0.111674))
     )
    )
   )
@@ -208,7 +208,7 @@
   (INSTANCE inst5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.081971:0.106641:0.106641) (0.086994:0.114364:0.114364))
+    (IOPATH A Y (0.091203:0.113189:0.113189) (0.093719:0.118090:0.118090))
    )
   )
  )
@@ -217,9 +217,9 @@
   (INSTANCE inst6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.094863:0.120495:0.120495) (0.154516:0.188962:0.188962))
-    (IOPATH B Y (0.105855:0.131828:0.131828) (0.173358:0.204006:0.204006))
-    (IOPATH C Y (0.113540:0.138059:0.138059) (0.178705:0.204814:0.204814))
+    (IOPATH A Y (0.106184:0.130690:0.130690) (0.173043:0.206860:0.206860))
+    (IOPATH B Y (0.119031:0.144951:0.144951) (0.185325:0.215749:0.215749))
+    (IOPATH C Y (0.127105:0.153261:0.153261) (0.186814:0.211880:0.211880))
    )
   )
  )
@@ -228,7 +228,7 @@
   (INSTANCE u_en)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.043121:0.046131:0.046131) (0.037370:0.039281:0.039281))
+    (IOPATH A Y (0.045449:0.049445:0.049445) (0.039644:0.042044:0.042044))
    )
   )
  )

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 772787e7376b86f4a8384671e5a86e78abfc3cb4d94fab77899011eecccb0732
+// chargesheet inputs sha256 6cdf357ffe03225dc6b611f8608896fb36e8d105950fe303f600b488dc3c0ea3
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")
@@ -46,45 +46,45 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.158970:0.179872:0.179872) (0.083088:0.092059:0.092059))
-    (IOPATH A2 Y (0.166926:0.186442:0.186442) (0.087302:0.096268:0.096268))
-    (IOPATH B1 Y (0.126773:0.147748:0.147748) (0.061125:0.069717:0.069717))
-    (IOPATH B2 Y (0.124754:0.144580:0.144580) (0.057798:0.067185:0.067185))
+    (IOPATH A1 Y (0.164868:0.185798:0.185798) (0.091533:0.100700:0.100700))
+    (IOPATH A2 Y (0.173040:0.192577:0.192577) (0.091892:0.101009:0.101009))
+    (IOPATH B1 Y (0.135090:0.156002:0.156002) (0.067851:0.077147:0.077147))
+    (IOPATH B2 Y (0.128020:0.148218:0.148218) (0.061482:0.071620:0.071620))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.158970:0.179872:0.179872) (0.074560:0.083643:0.083643))
+     (IOPATH A1 Y (0.164868:0.185798:0.185798) (0.082804:0.092190:0.092190))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.141696:0.162738:0.162738) (0.074022:0.083103:0.083103))
+     (IOPATH A1 Y (0.147555:0.168646:0.168646) (0.082242:0.091637:0.091637))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.121301:0.137653:0.137653) (0.083088:0.092059:0.092059))
+     (IOPATH A1 Y (0.128046:0.144533:0.144533) (0.091533:0.100700:0.100700))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.166926:0.186442:0.186442) (0.078769:0.087856:0.087856))
+     (IOPATH A2 Y (0.173040:0.192577:0.192577) (0.083231:0.092506:0.092506))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.157003:0.177649:0.177649) (0.078117:0.087205:0.087205))
+     (IOPATH A2 Y (0.162805:0.183465:0.183465) (0.082557:0.091835:0.091835))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.130260:0.145846:0.145846) (0.087302:0.096268:0.096268))
+     (IOPATH A2 Y (0.137277:0.152914:0.152914) (0.091892:0.101009:0.101009))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.126773:0.147748:0.147748) (0.061125:0.069717:0.069717))
+     (IOPATH B1 Y (0.135090:0.156002:0.156002) (0.067851:0.077147:0.077147))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.109290:0.130467:0.130467) (0.060770:0.069340:0.069340))
+     (IOPATH B1 Y (0.117566:0.138789:0.138789) (0.067438:0.076730:0.076730))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.089287:0.105105:0.105105) (0.060441:0.069017:0.069017))
+     (IOPATH B1 Y (0.097573:0.113740:0.113740) (0.067108:0.076416:0.076416))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.124754:0.144580:0.144580) (0.057798:0.067185:0.067185))
+     (IOPATH B2 Y (0.128020:0.148218:0.148218) (0.061482:0.071620:0.071620))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.114891:0.135872:0.135872) (0.057519:0.066897:0.066897))
+     (IOPATH B2 Y (0.118176:0.139528:0.139528) (0.061193:0.071322:0.071322))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.085834:0.101020:0.101020) (0.057248:0.066609:0.066609))
+     (IOPATH B2 Y (0.089285:0.104867:0.104867) (0.060933:0.071040:0.071040))
     )
    )
   )
@@ -94,7 +94,7 @@
   (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.059044:0.073282:0.073282) (0.056557:0.071856:0.071856))
+    (IOPATH A Y (0.065827:0.079649:0.079649) (0.059747:0.072885:0.072885))
    )
   )
  )
@@ -103,45 +103,45 @@
   (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.158939:0.179055:0.179055) (0.081006:0.092268:0.092268))
-    (IOPATH A2 Y (0.154511:0.173629:0.173629) (0.077564:0.089602:0.089602))
-    (IOPATH B1 Y (0.126741:0.146928:0.146928) (0.059161:0.069918:0.069918))
-    (IOPATH B2 Y (0.134725:0.153591:0.153591) (0.063479:0.074311:0.074311))
+    (IOPATH A1 Y (0.164728:0.184978:0.184978) (0.089399:0.100914:0.100914))
+    (IOPATH A2 Y (0.157900:0.177474:0.177474) (0.081401:0.094198:0.094198))
+    (IOPATH B1 Y (0.134950:0.155182:0.155182) (0.065652:0.077364:0.077364))
+    (IOPATH B2 Y (0.142692:0.161632:0.161632) (0.067121:0.078423:0.078423))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.158939:0.179055:0.179055) (0.072447:0.083855:0.083855))
+     (IOPATH A1 Y (0.164728:0.184978:0.184978) (0.080617:0.092410:0.092410))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.141664:0.161915:0.161915) (0.071908:0.083314:0.083314))
+     (IOPATH A1 Y (0.147414:0.167819:0.167819) (0.080052:0.091856:0.091856))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.121277:0.137013:0.137013) (0.081006:0.092268:0.092268))
+     (IOPATH A1 Y (0.127936:0.143887:0.143887) (0.089399:0.100914:0.100914))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.154511:0.173629:0.173629) (0.069013:0.081223:0.081223))
+     (IOPATH A2 Y (0.157900:0.177474:0.177474) (0.072862:0.085818:0.085818))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.144833:0.165009:0.165009) (0.068358:0.080574:0.080574))
+     (IOPATH A2 Y (0.148172:0.168793:0.168793) (0.072201:0.085158:0.085158))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.117665:0.133005:0.133005) (0.077564:0.089602:0.089602))
+     (IOPATH A2 Y (0.121150:0.136950:0.136950) (0.081401:0.094198:0.094198))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.126741:0.146928:0.146928) (0.059161:0.069918:0.069918))
+     (IOPATH B1 Y (0.134950:0.155182:0.155182) (0.065652:0.077364:0.077364))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.109258:0.129640:0.129640) (0.058812:0.069540:0.069540))
+     (IOPATH B1 Y (0.117424:0.137958:0.137958) (0.065239:0.076947:0.076947))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.089263:0.104487:0.104487) (0.058483:0.069217:0.069217))
+     (IOPATH B1 Y (0.097465:0.113107:0.113107) (0.064905:0.076634:0.076634))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.134725:0.153591:0.153591) (0.063479:0.074311:0.074311))
+     (IOPATH B2 Y (0.142692:0.161632:0.161632) (0.067121:0.078423:0.078423))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.124544:0.144562:0.144562) (0.063219:0.074037:0.074037))
+     (IOPATH B2 Y (0.132651:0.152713:0.152713) (0.066837:0.078131:0.078131))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.096821:0.111169:0.111169) (0.062827:0.073639:0.073639))
+     (IOPATH B2 Y (0.105142:0.119787:0.119787) (0.066449:0.077750:0.077750))
     )
    )
   )
@@ -151,7 +151,7 @@
   (INSTANCE inst3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.058122:0.073455:0.073455) (0.056549:0.071674:0.071674))
+    (IOPATH A Y (0.065644:0.079724:0.079724) (0.059718:0.072714:0.072714))
    )
   )
  )
@@ -160,45 +160,45 @@
   (INSTANCE inst4)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.157152:0.175704:0.175704) (0.080384:0.091538:0.091538))
-    (IOPATH A2 Y (0.165229:0.182551:0.182551) (0.084601:0.095748:0.095748))
-    (IOPATH B1 Y (0.124948:0.143565:0.143565) (0.058575:0.069217:0.069217))
-    (IOPATH B2 Y (0.123057:0.140689:0.140689) (0.055239:0.066688:0.066688))
+    (IOPATH A1 Y (0.163038:0.181626:0.181626) (0.088742:0.100166:0.100166))
+    (IOPATH A2 Y (0.171332:0.188683:0.188683) (0.089140:0.100479:0.100479))
+    (IOPATH B1 Y (0.133262:0.151833:0.151833) (0.064970:0.076606:0.076606))
+    (IOPATH B2 Y (0.126313:0.144323:0.144323) (0.058873:0.071114:0.071114))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.157152:0.175704:0.175704) (0.071815:0.083116:0.083116))
+     (IOPATH A1 Y (0.163038:0.181626:0.181626) (0.079945:0.091644:0.091644))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.139865:0.158542:0.158542) (0.071277:0.082575:0.082575))
+     (IOPATH A1 Y (0.145712:0.164442:0.164442) (0.079379:0.091090:0.091090))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.119879:0.134392:0.134392) (0.080384:0.091538:0.091538))
+     (IOPATH A1 Y (0.126605:0.141247:0.141247) (0.088742:0.100166:0.100166))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.165229:0.182551:0.182551) (0.076017:0.087328:0.087328))
+     (IOPATH A2 Y (0.171332:0.188683:0.188683) (0.080418:0.091966:0.091966))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.155207:0.173532:0.173532) (0.075364:0.086678:0.086678))
+     (IOPATH A2 Y (0.160999:0.179347:0.179347) (0.079740:0.091296:0.091296))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.128904:0.142738:0.142738) (0.084601:0.095748:0.095748))
+     (IOPATH A2 Y (0.135911:0.149797:0.149797) (0.089140:0.100479:0.100479))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.124948:0.143565:0.143565) (0.058575:0.069217:0.069217))
+     (IOPATH B1 Y (0.133262:0.151833:0.151833) (0.064970:0.076606:0.076606))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.107448:0.126244:0.126244) (0.058227:0.068842:0.068842))
+     (IOPATH B1 Y (0.115711:0.134559:0.134559) (0.064558:0.076189:0.076189))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.087911:0.101951:0.101951) (0.057897:0.068518:0.068518))
+     (IOPATH B1 Y (0.096160:0.110518:0.110518) (0.064222:0.075875:0.075875))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.123057:0.140689:0.140689) (0.055239:0.066688:0.066688))
+     (IOPATH B2 Y (0.126313:0.144323:0.144323) (0.058873:0.071114:0.071114))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.113093:0.131747:0.131747) (0.054963:0.066400:0.066400))
+     (IOPATH B2 Y (0.116367:0.135399:0.135399) (0.058587:0.070817:0.070817))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.084544:0.098061:0.098061) (0.054694:0.066112:0.066112))
+     (IOPATH B2 Y (0.087987:0.101906:0.101906) (0.058327:0.070534:0.070534))
     )
    )
   )
@@ -208,7 +208,7 @@
   (INSTANCE inst5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.057847:0.073057:0.073057) (0.056103:0.070928:0.070928))
+    (IOPATH A Y (0.064451:0.079463:0.079463) (0.059359:0.072040:0.072040))
    )
   )
  )
@@ -217,9 +217,9 @@
   (INSTANCE inst6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.067961:0.083015:0.083015) (0.095423:0.119080:0.119080))
-    (IOPATH B Y (0.076663:0.091959:0.091959) (0.105135:0.125952:0.125952))
-    (IOPATH C Y (0.082991:0.097316:0.097316) (0.106543:0.123093:0.123093))
+    (IOPATH A Y (0.075680:0.092177:0.092177) (0.106165:0.126135:0.126135))
+    (IOPATH B Y (0.086098:0.102903:0.102903) (0.112097:0.131138:0.131138))
+    (IOPATH C Y (0.092139:0.109673:0.109673) (0.110899:0.125828:0.125828))
    )
   )
  )
@@ -228,7 +228,7 @@
   (INSTANCE u_en)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.036471:0.039877:0.039877) (0.027216:0.028924:0.028924))
+    (IOPATH A Y (0.037403:0.041468:0.041468) (0.027843:0.029751:0.029751))
    )
   )
  )

@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **631 gates: 0 failed, 36 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **626 gates: 0 failed, 11 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -8,20 +8,20 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 
 1.84 x 2.72 um; arcs: 1 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 124.3 fF (the kit's sky130_fd_sc_hd__inv_1: 115.4 fF, ratio 1.08).
+max_capacitance, with the input at the kit's max transition: Y 104.4 fF (the kit's sky130_fd_sc_hd__inv_1: 115.4 fF, ratio 0.90).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.161 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_inv_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_inv_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ss: A->Y cell_rise | 1689.512 ps (ref 1721.107 ps) | -1.84 % | ±86.055 ps | 0.37 | pass |
-| combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 3.0308 fF (ref 3.1016 fF) | -2.28 % | ±0.1551 fF | 0.46 | pass |
-| combinational | AC | 4 | ss: A rise held C2 (Y=1 (ideal source)) | 2.2185 fF (ref 2.2181 fF) | +0.02 % | ±0.1109 fF | 0.00 | pass |
-| combinational | replay | 10 | ss: A fall replay strong | 2.1586 fF (ref 2.1013 fF) | +2.73 % | ±0.1051 fF | 0.55 | pass |
-| combinational | receiver replay | 4 | ss: A rise receiver replay | 63.165 ps (ref 67.970 ps) | -7.07 % | ±3.399 ps | 1.41 | listed 2 |
+| combinational | NLDM midpoints | 4 | ss: A->Y cell_rise | 1127.479 ps (ref 1147.294 ps) | -1.73 % | ±57.365 ps | 0.35 | pass |
+| combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 3.0341 fF (ref 3.1061 fF) | -2.32 % | ±0.1553 fF | 0.46 | pass |
+| combinational | AC | 4 | ss: A rise held C2 (Y=1 (ideal source)) | 2.2187 fF (ref 2.2181 fF) | +0.03 % | ±0.1109 fF | 0.01 | pass |
+| combinational | replay | 10 | ss: A fall replay strong | 2.1516 fF (ref 2.1009 fF) | +2.41 % | ±0.1050 fF | 0.48 | pass |
+| combinational | receiver replay | 4 | ss: A fall receiver replay | -33.528 ps (ref -31.825 ps) | -5.35 % | ±2.000 ps | 0.85 | pass |
 | combinational | range | 6 | ss: A fall_capacitance_range max | 2.4191 fF (ref 2.4150 fF) | +0.17 % | ±0.1207 fF | 0.03 | pass |
-| combinational | max_capacitance | 1 | ss: A->Y max_capacitance | 1499.392 ps (ref 1500.000 ps) | -0.04 % | ±75.000 ps | 0.01 | pass |
 | combinational | timing_sense | 1 | ss: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -29,27 +29,27 @@ transition x load table, and lowest. Map: [miller_cs_inv_1__ss_100C_1v60.svg](mi
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +6.0 % (+0.150 fF) at 5000 ps, 0.5 fF; lowest -9.7 % | +29.9 % (+0.947 fF) at 375 ps, 0.792 fF; lowest -4.1 % |
-| A | fall | +7.0 % (+0.170 fF) at 5000 ps, 0.5 fF; lowest -5.2 % | +30.5 % (+0.963 fF) at 5000 ps, 19.8 fF; lowest -1.9 % |
+| A | rise | +5.8 % (+0.146 fF) at 5000 ps, 0.5 fF; lowest -9.9 % | +31.0 % (+1.003 fF) at 224 ps, 0.5 fF; lowest -2.1 % |
+| A | fall | +6.8 % (+0.164 fF) at 5000 ps, 0.5 fF; lowest -5.5 % | +30.8 % (+0.976 fF) at 5000 ps, 24.3 fF; lowest -0.9 % |
 
 ## cs_inv_8
 
 4.60 x 2.72 um; arcs: 1 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 975.1 fF (the kit's sky130_fd_sc_hd__inv_8: 661.0 fF, ratio 1.48).
+max_capacitance, with the input at the kit's max transition: Y 820.3 fF (the kit's sky130_fd_sc_hd__inv_8: 661.0 fF, ratio 1.24).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.031 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_inv_8__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_inv_8__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ss: A->Y rise_transition | 42.842 ps (ref 43.667 ps) | -1.89 % | ±2.183 ps | 0.38 | pass |
-| combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 24.8798 fF (ref 25.4715 fF) | -2.32 % | ±1.2736 fF | 0.46 | pass |
-| combinational | AC | 4 | ss: A rise held C1 (Y=1 (ideal source)) | 18.6355 fF (ref 18.6463 fF) | -0.06 % | ±0.9323 fF | 0.01 | pass |
-| combinational | replay | 10 | ss: A rise replay weak | 16.3532 fF (ref 18.2392 fF) | -10.34 % | ±0.9120 fF | 2.07 | listed 5 |
-| combinational | receiver replay | 4 | ss: A fall receiver replay | 298.103 ps (ref 352.830 ps) | -15.51 % | ±17.642 ps | 3.10 | listed 2 |
-| combinational | range | 6 | ss: A fall_capacitance_range max | 18.9773 fF (ref 18.9569 fF) | +0.11 % | ±0.9478 fF | 0.02 | pass |
-| combinational | max_capacitance | 1 | ss: A->Y max_capacitance | 1499.389 ps (ref 1500.000 ps) | -0.04 % | ±75.000 ps | 0.01 | pass |
+| combinational | NLDM midpoints | 4 | ss: A->Y cell_rise | 1106.414 ps (ref 1126.125 ps) | -1.75 % | ±56.306 ps | 0.35 | pass |
+| combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 25.0895 fF (ref 25.7079 fF) | -2.41 % | ±1.2854 fF | 0.48 | pass |
+| combinational | AC | 4 | ss: A rise held C2 (Y=1 (ideal source)) | 17.5819 fF (ref 17.5702 fF) | +0.07 % | ±0.8785 fF | 0.01 | pass |
+| combinational | replay | 10 | ss: A rise replay weak | 16.0515 fF (ref 18.2391 fF) | -11.99 % | ±0.9120 fF | 2.40 | listed 5 |
+| combinational | receiver replay | 4 | ss: A fall receiver replay | 320.069 ps (ref 350.999 ps) | -8.81 % | ±17.550 ps | 1.76 | listed 2 |
+| combinational | range | 6 | ss: A rise_capacitance_range max | 19.7873 fF (ref 19.7714 fF) | +0.08 % | ±0.9886 fF | 0.02 | pass |
 | combinational | timing_sense | 1 | ss: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -57,27 +57,27 @@ transition x load table, and lowest. Map: [miller_cs_inv_8__ss_100C_1v60.svg](mi
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +7.2 % (+1.436 fF) at 5000 ps, 0.5 fF; lowest -15.6 % | +34.1 % (+9.125 fF) at 224 ps, 0.803 fF; lowest -14.1 % |
-| A | fall | +9.1 % (+1.769 fF) at 5000 ps, 0.5 fF; lowest -8.3 % | +33.4 % (+8.677 fF) at 2979 ps, 91.4 fF; lowest -7.2 % |
+| A | rise | +7.0 % (+1.392 fF) at 5000 ps, 0.5 fF; lowest -15.4 % | +35.2 % (+9.771 fF) at 133 ps, 0.5 fF; lowest -14.2 % |
+| A | fall | +8.8 % (+1.712 fF) at 5000 ps, 0.5 fF; lowest -8.8 % | +33.7 % (+8.802 fF) at 5000 ps, 187 fF; lowest -7.0 % |
 
 ## cs_nand3_1
 
 2.30 x 2.72 um; arcs: 3 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 76.9 fF (the kit's sky130_fd_sc_hd__nand3_1: 63.2 fF, ratio 1.22).
+max_capacitance, with the input at the kit's max transition: Y 66.3 fF (the kit's sky130_fd_sc_hd__nand3_1: 63.2 fF, ratio 1.05).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.061 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_nand3_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_nand3_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 12 | ss: A->Y cell_rise | 1683.060 ps (ref 1714.642 ps) | -1.84 % | ±85.732 ps | 0.37 | pass |
-| combinational | receiver tables | 12 | ss: A->Y receiver_capacitance2_rise | 3.0963 fF (ref 3.1906 fF) | -2.96 % | ±0.1595 fF | 0.59 | pass |
-| combinational | AC | 36 | ss: B fall held C2 (A=0 C=0) | 2.6023 fF (ref 2.4483 fF) | +6.29 % | ±0.2448 fF | 0.63 | pass |
-| combinational | replay | 30 | ss: B fall replay strong | 2.3077 fF (ref 2.2275 fF) | +3.60 % | ±0.1114 fF | 0.72 | pass |
-| combinational | receiver replay | 12 | ss: A fall receiver replay | 42.044 ps (ref 44.454 ps) | -5.42 % | ±2.223 ps | 1.08 | listed 2 |
-| combinational | range | 18 | ss: A fall_capacitance_range | 1.4272 fF (ref 1.4205 fF) | +0.47 % | ±0.0710 fF | 0.09 | pass |
-| combinational | max_capacitance | 3 | ss: B->Y max_capacitance | 1492.436 ps (ref 1500.000 ps) | -0.50 % | ±75.000 ps | 0.10 | pass |
+| combinational | NLDM midpoints | 12 | ss: A->Y cell_rise | 1163.097 ps (ref 1183.793 ps) | -1.75 % | ±59.190 ps | 0.35 | pass |
+| combinational | receiver tables | 12 | ss: A->Y receiver_capacitance2_rise | 3.0945 fF (ref 3.1921 fF) | -3.06 % | ±0.1596 fF | 0.61 | pass |
+| combinational | AC | 36 | ss: A rise held C2 (B=1 C=0) | 1.8111 fF (ref 1.9506 fF) | -7.15 % | ±0.1951 fF | 0.72 | pass |
+| combinational | replay | 30 | ss: B fall replay strong | 2.2964 fF (ref 2.2271 fF) | +3.11 % | ±0.1114 fF | 0.62 | pass |
+| combinational | receiver replay | 12 | ss: A fall receiver replay | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps | 1.02 | listed 1 |
+| combinational | range | 18 | ss: A fall_capacitance_range | 1.4300 fF (ref 1.4234 fF) | +0.46 % | ±0.0712 fF | 0.09 | pass |
 | combinational | timing_sense | 3 | ss: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -85,18 +85,18 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1__ss_100C_1v60.svg](
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +7.3 % (+0.182 fF) at 5000 ps, 0.5 fF; lowest -0.3 % | +43.3 % (+1.400 fF) at 5000 ps, 12.3 fF; lowest -1.1 % |
-| A | fall | +27.3 % (+0.680 fF) at 5000 ps, 0.5 fF; lowest +18.6 % | +30.7 % (+0.992 fF) at 5000 ps, 19.5 fF; lowest +1.8 % |
-| B | rise | +5.0 % (+0.136 fF) at 5000 ps, 0.5 fF; lowest -1.6 % | +24.0 % (+0.809 fF) at 1057 ps, 0.5 fF; lowest -3.1 % |
-| B | fall | +6.3 % (+0.136 fF) at 10 ps, 76.9 fF; lowest +0.3 % | +21.6 % (+0.713 fF) at 1057 ps, 0.79 fF; lowest -6.6 % |
-| C | rise | +5.4 % (+0.147 fF) at 5000 ps, 0.5 fF; lowest -2.4 % | +20.9 % (+0.668 fF) at 1775 ps, 0.5 fF; lowest -2.3 % |
-| C | fall | +4.5 % (+0.113 fF) at 5000 ps, 0.5 fF; lowest +0.2 % | +19.1 % (+0.611 fF) at 5000 ps, 19.5 fF; lowest -7.6 % |
+| A | rise | +7.1 % (+0.175 fF) at 5000 ps, 0.5 fF; lowest -0.3 % | +44.1 % (+1.433 fF) at 5000 ps, 15.3 fF; lowest -2.3 % |
+| A | fall | +27.1 % (+0.672 fF) at 5000 ps, 0.5 fF; lowest +18.5 % | +31.1 % (+1.009 fF) at 5000 ps, 25 fF; lowest +1.5 % |
+| B | rise | +4.9 % (+0.133 fF) at 5000 ps, 0.5 fF; lowest -1.6 % | +24.6 % (+0.841 fF) at 1057 ps, 0.5 fF; lowest -2.7 % |
+| B | fall | +6.5 % (+0.138 fF) at 10 ps, 66.3 fF; lowest +0.4 % | +22.1 % (+0.734 fF) at 1057 ps, 2.17 fF; lowest -7.1 % |
+| C | rise | +5.2 % (+0.140 fF) at 5000 ps, 0.5 fF; lowest -2.4 % | +21.1 % (+0.683 fF) at 1057 ps, 0.5 fF; lowest -2.2 % |
+| C | fall | +4.3 % (+0.108 fF) at 5000 ps, 0.5 fF; lowest +0.2 % | +19.6 % (+0.628 fF) at 5000 ps, 25 fF; lowest -7.9 % |
 
 ## cs_aoi22_1
 
 2.76 x 2.72 um; arcs: 4 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 57.3 fF (the kit's sky130_fd_sc_hd__a22oi_1: 55.9 fF, ratio 1.03).
+max_capacitance, with the input at the kit's max transition: Y 48.8 fF (the kit's sky130_fd_sc_hd__a22oi_1: 55.9 fF, ratio 0.87).
 
 State-dependent arcs: one `when` group per sensitising side state beside the default group
 (the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
@@ -105,27 +105,27 @@ delay class's floor over its bound): what min analysis would lose without them.
 
 | arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
 |---|---|---|---|---|---|---|---|
-| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 285.18 ps | 235.10 ps | 17.6 % | 27.8 % |
-| A1->Y | cell_fall | 3 | A2&!B1&B2 | 214.78 ps | 200.61 ps | 6.6 % | 18.5 % |
-| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 298.23 ps | 248.29 ps | 16.7 % | 26.0 % |
-| A2->Y | cell_fall | 3 | A1&!B1&B2 | 214.12 ps | 199.64 ps | 6.8 % | 16.9 % |
-| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 244.36 ps | 193.97 ps | 20.6 % | 39.1 % |
-| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 175.12 ps | 173.81 ps | 0.7 % | 5.1 % |
-| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 256.24 ps | 204.32 ps | 20.3 % | 36.5 % |
-| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 173.88 ps | 172.69 ps | 0.7 % | 4.4 % |
+| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 292.13 ps | 243.30 ps | 16.7 % | 27.3 % |
+| A1->Y | cell_fall | 3 | A2&!B1&B2 | 235.69 ps | 218.39 ps | 7.3 % | 18.0 % |
+| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 307.32 ps | 259.20 ps | 15.7 % | 25.7 % |
+| A2->Y | cell_fall | 3 | A1&!B1&B2 | 224.00 ps | 207.70 ps | 7.3 % | 16.6 % |
+| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 260.71 ps | 202.86 ps | 22.2 % | 38.3 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 184.06 ps | 182.38 ps | 0.9 % | 4.6 % |
+| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 274.37 ps | 216.58 ps | 21.1 % | 35.9 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 177.80 ps | 176.44 ps | 0.8 % | 3.9 % |
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.067 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_aoi22_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_aoi22_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 64 | ss: B1->Y when !A1&!A2&B2 cell_rise | 1722.315 ps (ref 1753.244 ps) | -1.76 % | ±87.662 ps | 0.35 | pass |
-| combinational | receiver tables | 64 | ss: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 2.8980 fF (ref 3.0157 fF) | -3.90 % | ±0.1508 fF | 0.78 | pass |
-| combinational | AC | 80 | ss: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8283 fF (ref 1.9184 fF) | -4.70 % | ±0.1918 fF | 0.47 | pass |
-| combinational | replay | 40 | ss: B1 fall replay strong | 2.1879 fF (ref 2.1119 fF) | +3.60 % | ±0.1056 fF | 0.72 | pass |
-| combinational | receiver replay | 16 | ss: B2 rise receiver replay | 66.055 ps (ref 69.881 ps) | -5.48 % | ±3.494 ps | 1.10 | listed 1 |
-| combinational | range | 24 | ss: B1 fall_capacitance_range | 1.4432 fF (ref 1.4376 fF) | +0.39 % | ±0.0719 fF | 0.08 | pass |
-| combinational | max_capacitance | 4 | ss: B2->Y max_capacitance | 1516.078 ps (ref 1500.000 ps) | +1.07 % | ±75.000 ps | 0.21 | pass |
+| combinational | NLDM midpoints | 64 | ss: B1->Y when !A1&!A2&B2 cell_rise | 1214.490 ps (ref 1232.533 ps) | -1.46 % | ±61.627 ps | 0.29 | pass |
+| combinational | receiver tables | 64 | ss: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 2.9282 fF (ref 3.0345 fF) | -3.50 % | ±0.1517 fF | 0.70 | pass |
+| combinational | AC | 80 | ss: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8155 fF (ref 1.9184 fF) | -5.37 % | ±0.1918 fF | 0.54 | pass |
+| combinational | replay | 40 | ss: B1 fall replay strong | 2.1764 fF (ref 2.1115 fF) | +3.08 % | ±0.1056 fF | 0.62 | pass |
+| combinational | receiver replay | 16 | ss: A1 fall receiver replay | -33.938 ps (ref -32.321 ps) | -5.01 % | ±2.000 ps | 0.81 | pass |
+| combinational | range | 24 | ss: B1 fall_capacitance_range | 1.4414 fF (ref 1.4357 fF) | +0.40 % | ±0.0718 fF | 0.08 | pass |
 | combinational | timing_sense | 16 | ss: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | when groups | 24 | ss: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
@@ -134,25 +134,25 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A1 | rise | +2.7 % (+0.066 fF) at 5000 ps, 0.5 fF; lowest -1.2 % | +23.4 % (+0.730 fF) at 2979 ps, 8.6 fF; lowest -13.1 % |
-| A1 | fall | +5.1 % (+0.104 fF) at 10 ps, 57.3 fF; lowest -0.3 % | +22.7 % (+0.728 fF) at 1775 ps, 0.5 fF; lowest -9.4 % |
-| A2 | rise | +5.0 % (+0.132 fF) at 5000 ps, 0.5 fF; lowest -1.4 % | +16.8 % (+0.503 fF) at 1057 ps, 0.5 fF; lowest -0.5 % |
-| A2 | fall | +2.6 % (+0.055 fF) at 10 ps, 57.3 fF; lowest -0.4 % | +16.9 % (+0.516 fF) at 5000 ps, 13.8 fF; lowest -9.1 % |
-| B1 | rise | +10.8 % (+0.230 fF) at 10 ps, 57.3 fF; lowest +2.8 % | +39.8 % (+1.335 fF) at 1775 ps, 5.35 fF; lowest +4.2 % |
-| B1 | fall | +14.0 % (+0.346 fF) at 5000 ps, 0.5 fF; lowest +3.0 % | +33.8 % (+1.160 fF) at 5000 ps, 8.6 fF; lowest -3.7 % |
-| B2 | rise | +6.6 % (+0.177 fF) at 5000 ps, 0.5 fF; lowest -0.9 % | +22.3 % (+0.728 fF) at 630 ps, 0.5 fF; lowest -0.0 % |
-| B2 | fall | +4.3 % (+0.091 fF) at 10 ps, 57.3 fF; lowest -0.4 % | +22.5 % (+0.731 fF) at 5000 ps, 8.6 fF; lowest -12.1 % |
+| A1 | rise | +2.5 % (+0.062 fF) at 5000 ps, 0.5 fF; lowest -1.2 % | +23.9 % (+0.751 fF) at 2979 ps, 12.4 fF; lowest -13.5 % |
+| A1 | fall | +5.2 % (+0.105 fF) at 10 ps, 48.8 fF; lowest -0.3 % | +23.0 % (+0.744 fF) at 1775 ps, 0.791 fF; lowest -9.5 % |
+| A2 | rise | +4.8 % (+0.128 fF) at 5000 ps, 0.5 fF; lowest -1.3 % | +17.3 % (+0.523 fF) at 1057 ps, 0.5 fF; lowest -0.0 % |
+| A2 | fall | +2.5 % (+0.053 fF) at 10 ps, 48.8 fF; lowest -0.4 % | +17.3 % (+0.529 fF) at 5000 ps, 12.4 fF; lowest -9.2 % |
+| B1 | rise | +10.7 % (+0.224 fF) at 10 ps, 48.8 fF; lowest +2.7 % | +40.2 % (+1.357 fF) at 5000 ps, 30.9 fF; lowest +3.3 % |
+| B1 | fall | +13.6 % (+0.336 fF) at 5000 ps, 0.5 fF; lowest +3.0 % | +34.0 % (+1.176 fF) at 5000 ps, 12.4 fF; lowest -4.4 % |
+| B2 | rise | +6.4 % (+0.172 fF) at 5000 ps, 0.5 fF; lowest -0.9 % | +22.9 % (+0.757 fF) at 630 ps, 0.5 fF; lowest +0.0 % |
+| B2 | fall | +4.5 % (+0.094 fF) at 10 ps, 48.8 fF; lowest -0.4 % | +22.9 % (+0.746 fF) at 5000 ps, 12.4 fF; lowest -12.5 % |
 
 ## Library and design (shift)
 
-- Whole paths, max analysis: 36 paths, mean signed error +0.61 %, worst -8.87 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error -10.30 %, worst -19.68 % (a rise -> y4 rise).
+- Whole paths, max analysis: 36 paths, mean signed error +3.34 %, worst +7.87 % (d fall -> y4 fall).
+- Whole paths, min analysis: 36 paths, mean signed error -5.95 %, worst -14.24 % (a rise -> y4 rise).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | tools | 8 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 36 | ss: path shift f fall -> y4 fall (max) | 441.464 ps (ref 484.456 ps) | -8.87 % | ±48.446 ps | 0.89 | pass |
-| whole paths min | 36 | ss: path shift a rise -> y4 rise (min) | 217.985 ps (ref 271.384 ps) | -19.68 % | ±27.138 ps | 1.97 | listed 24 |
+| whole paths max | 36 | ss: path shift d fall -> y4 fall (max) | 435.968 ps (ref 404.144 ps) | +7.87 % | ±40.414 ps | 0.79 | pass |
+| whole paths min | 36 | ss: path shift a rise -> y4 rise (min) | 241.104 ps (ref 281.133 ps) | -14.24 % | ±28.113 ps | 1.42 | listed 3 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **631 gates: 0 failed, 38 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **626 gates: 0 failed, 16 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -8,20 +8,20 @@ Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the 
 
 1.84 x 2.72 um; arcs: 1 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 154.7 fF (the kit's sky130_fd_sc_hd__inv_1: 181.3 fF, ratio 0.85).
+max_capacitance, with the input at the kit's max transition: Y 130.3 fF (the kit's sky130_fd_sc_hd__inv_1: 181.3 fF, ratio 0.72).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.089 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 404.313 ps (ref 410.305 ps) | -1.46 % | ±20.515 ps | 0.29 | pass |
-| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 3.0859 fF (ref 3.1366 fF) | -1.62 % | ±0.1568 fF | 0.32 | pass |
-| combinational | AC | 4 | tt: A rise held C2 (Y=1 (ideal source)) | 2.2120 fF (ref 2.2105 fF) | +0.07 % | ±0.1105 fF | 0.01 | pass |
-| combinational | replay | 10 | tt: A fall replay strong | 2.1946 fF (ref 2.1112 fF) | +3.95 % | ±0.1056 fF | 0.79 | pass |
-| combinational | receiver replay | 4 | tt: A rise receiver replay | 57.628 ps (ref 66.264 ps) | -13.03 % | ±3.313 ps | 2.61 | listed 2 |
-| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4394 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
-| combinational | max_capacitance | 1 | tt: A->Y max_capacitance | 1498.990 ps (ref 1500.000 ps) | -0.07 % | ±75.000 ps | 0.01 | pass |
+| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 162.490 ps (ref 164.679 ps) | -1.33 % | ±8.234 ps | 0.27 | pass |
+| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 3.1200 fF (ref 3.1737 fF) | -1.69 % | ±0.1587 fF | 0.34 | pass |
+| combinational | AC | 4 | tt: A rise held C2 (Y=1 (ideal source)) | 2.2128 fF (ref 2.2105 fF) | +0.10 % | ±0.1105 fF | 0.02 | pass |
+| combinational | replay | 10 | tt: A fall replay strong | 2.1836 fF (ref 2.1113 fF) | +3.42 % | ±0.1056 fF | 0.68 | pass |
+| combinational | receiver replay | 4 | tt: A rise receiver replay | 60.293 ps (ref 66.264 ps) | -9.01 % | ±3.313 ps | 1.80 | listed 2 |
+| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4395 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
 | combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -29,27 +29,27 @@ transition x load table, and lowest. Map: [miller_cs_inv_1__tt_025C_1v80.svg](mi
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +8.4 % (+0.221 fF) at 1500 ps, 0.5 fF; lowest -9.5 % | +30.4 % (+0.970 fF) at 122 ps, 0.5 fF; lowest +0.1 % |
-| A | fall | +3.2 % (+0.077 fF) at 1500 ps, 0.5 fF; lowest -4.3 % | +30.0 % (+0.961 fF) at 1500 ps, 5.45 fF; lowest -1.0 % |
+| A | rise | +8.0 % (+0.208 fF) at 1500 ps, 0.5 fF; lowest -9.9 % | +31.9 % (+1.045 fF) at 122 ps, 0.5 fF; lowest +0.1 % |
+| A | fall | +3.1 % (+0.075 fF) at 1500 ps, 0.5 fF; lowest -4.7 % | +30.3 % (+0.973 fF) at 1500 ps, 8.07 fF; lowest +0.1 % |
 
 ## cs_inv_8
 
 4.60 x 2.72 um; arcs: 1 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 1209.9 fF (the kit's sky130_fd_sc_hd__inv_8: 1035.5 fF, ratio 1.17).
+max_capacitance, with the input at the kit's max transition: Y 1019.4 fF (the kit's sky130_fd_sc_hd__inv_8: 1035.5 fF, ratio 0.98).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.063 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Y rise_transition | 28.050 ps (ref 28.665 ps) | -2.15 % | ±2.000 ps | 0.31 | pass |
-| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 25.8633 fF (ref 26.3180 fF) | -1.73 % | ±1.3159 fF | 0.35 | pass |
-| combinational | AC | 4 | tt: A fall held C1 (Y=0 (ideal source)) | 18.1757 fF (ref 18.2134 fF) | -0.21 % | ±0.9107 fF | 0.04 | pass |
-| combinational | replay | 10 | tt: A rise replay weak | 16.1759 fF (ref 18.7005 fF) | -13.50 % | ±0.9350 fF | 2.70 | listed 5 |
-| combinational | receiver replay | 4 | tt: A fall receiver replay | 309.060 ps (ref 352.337 ps) | -12.28 % | ±17.617 ps | 2.46 | listed 2 |
+| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 152.920 ps (ref 155.043 ps) | -1.37 % | ±7.752 ps | 0.27 | pass |
+| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 26.5987 fF (ref 27.0713 fF) | -1.75 % | ±1.3536 fF | 0.35 | pass |
+| combinational | AC | 4 | tt: A rise held C1 (Y=1 (ideal source)) | 18.9468 fF (ref 18.9914 fF) | -0.23 % | ±0.9496 fF | 0.05 | pass |
+| combinational | replay | 10 | tt: A rise replay weak | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF | 3.15 | listed 7 |
+| combinational | receiver replay | 4 | tt: A fall receiver replay | 322.604 ps (ref 351.312 ps) | -8.17 % | ±17.566 ps | 1.63 | listed 3 |
 | combinational | range | 6 | tt: A rise_capacitance_range max | 20.9330 fF (ref 20.9242 fF) | +0.04 % | ±1.0462 fF | 0.01 | pass |
-| combinational | max_capacitance | 1 | tt: A->Y max_capacitance | 1499.980 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
 | combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -57,27 +57,27 @@ transition x load table, and lowest. Map: [miller_cs_inv_8__tt_025C_1v80.svg](mi
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +10.9 % (+2.324 fF) at 1500 ps, 0.5 fF; lowest -14.8 % | +35.2 % (+9.567 fF) at 122 ps, 2.15 fF; lowest -8.4 % |
-| A | fall | +3.9 % (+0.731 fF) at 1500 ps, 0.5 fF; lowest -6.4 % | +33.1 % (+8.740 fF) at 282 ps, 0.5 fF; lowest -4.7 % |
+| A | rise | +10.4 % (+2.210 fF) at 1500 ps, 0.5 fF; lowest -15.0 % | +37.0 % (+10.674 fF) at 81 ps, 0.5 fF; lowest -7.8 % |
+| A | fall | +3.8 % (+0.712 fF) at 1500 ps, 0.5 fF; lowest -7.0 % | +33.3 % (+8.955 fF) at 186 ps, 0.5 fF; lowest -4.2 % |
 
 ## cs_nand3_1
 
 2.30 x 2.72 um; arcs: 3 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 128.3 fF (the kit's sky130_fd_sc_hd__nand3_1: 146.5 fF, ratio 0.88).
+max_capacitance, with the input at the kit's max transition: Y 111.7 fF (the kit's sky130_fd_sc_hd__nand3_1: 146.5 fF, ratio 0.76).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 12 | tt: A->Y cell_rise | 701.331 ps (ref 710.393 ps) | -1.28 % | ±35.520 ps | 0.26 | pass |
-| combinational | receiver tables | 12 | tt: A->Y receiver_capacitance2_rise | 3.0657 fF (ref 3.1388 fF) | -2.33 % | ±0.1569 fF | 0.47 | pass |
-| combinational | AC | 36 | tt: B fall held C2 (A=0 C=0) | 2.6641 fF (ref 2.4923 fF) | +6.89 % | ±0.2492 fF | 0.69 | pass |
-| combinational | replay | 30 | tt: B fall replay strong | 2.3443 fF (ref 2.2354 fF) | +4.87 % | ±0.1118 fF | 0.97 | pass |
-| combinational | receiver replay | 12 | tt: A fall receiver replay | 40.734 ps (ref 43.508 ps) | -6.38 % | ±2.175 ps | 1.28 | listed 2 |
-| combinational | range | 18 | tt: B fall_capacitance_range min | 1.5049 fF (ref 1.5082 fF) | -0.22 % | ±0.0754 fF | 0.04 | pass |
-| combinational | max_capacitance | 3 | tt: C->Y max_capacitance | 1483.505 ps (ref 1500.000 ps) | -1.10 % | ±75.000 ps | 0.22 | pass |
+| combinational | NLDM midpoints | 12 | tt: A->Y cell_rise | 642.607 ps (ref 649.767 ps) | -1.10 % | ±32.488 ps | 0.22 | pass |
+| combinational | receiver tables | 12 | tt: A->Y receiver_capacitance2_rise | 3.1464 fF (ref 3.2248 fF) | -2.43 % | ±0.1612 fF | 0.49 | pass |
+| combinational | AC | 36 | tt: A rise held C2 (B=1 C=0) | 1.7913 fF (ref 1.9343 fF) | -7.39 % | ±0.1934 fF | 0.74 | pass |
+| combinational | replay | 30 | tt: B fall replay strong | 2.3293 fF (ref 2.2354 fF) | +4.20 % | ±0.1118 fF | 0.84 | pass |
+| combinational | receiver replay | 12 | tt: A fall receiver replay | 41.500 ps (ref 43.508 ps) | -4.61 % | ±2.175 ps | 0.92 | pass |
+| combinational | range | 18 | tt: B fall_capacitance_range min | 1.5021 fF (ref 1.5053 fF) | -0.21 % | ±0.0753 fF | 0.04 | pass |
 | combinational | timing_sense | 3 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -85,18 +85,18 @@ transition x load table, and lowest. Map: [miller_cs_nand3_1__tt_025C_1v80.svg](
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A | rise | +8.1 % (+0.207 fF) at 1500 ps, 0.5 fF; lowest -0.3 % | +44.3 % (+1.440 fF) at 1500 ps, 8.01 fF; lowest -1.5 % |
-| A | fall | +27.1 % (+0.666 fF) at 1500 ps, 0.5 fF; lowest +21.2 % | +30.0 % (+0.977 fF) at 651 ps, 0.5 fF; lowest +1.5 % |
-| B | rise | +5.1 % (+0.140 fF) at 1500 ps, 0.5 fF; lowest -1.8 % | +23.3 % (+0.780 fF) at 651 ps, 0.794 fF; lowest -6.7 % |
-| B | fall | +7.7 % (+0.171 fF) at 10 ps, 128 fF; lowest +2.1 % | +20.7 % (+0.691 fF) at 651 ps, 0.5 fF; lowest -7.7 % |
-| C | rise | +5.5 % (+0.153 fF) at 1500 ps, 0.5 fF; lowest -2.5 % | +21.1 % (+0.681 fF) at 651 ps, 0.5 fF; lowest -1.3 % |
-| C | fall | +4.3 % (+0.095 fF) at 10 ps, 128 fF; lowest +1.9 % | +18.0 % (+0.580 fF) at 1500 ps, 3.18 fF; lowest -8.7 % |
+| A | rise | +7.7 % (+0.197 fF) at 1500 ps, 0.5 fF; lowest -0.3 % | +45.2 % (+1.484 fF) at 1500 ps, 9.56 fF; lowest -2.4 % |
+| A | fall | +27.0 % (+0.663 fF) at 1500 ps, 0.5 fF; lowest +21.0 % | +30.3 % (+0.996 fF) at 651 ps, 1.34 fF; lowest +1.2 % |
+| B | rise | +4.8 % (+0.134 fF) at 1500 ps, 0.5 fF; lowest -1.8 % | +24.3 % (+0.832 fF) at 429 ps, 0.5 fF; lowest -6.1 % |
+| B | fall | +8.0 % (+0.174 fF) at 10 ps, 112 fF; lowest +2.1 % | +21.1 % (+0.710 fF) at 651 ps, 0.818 fF; lowest -8.1 % |
+| C | rise | +5.2 % (+0.143 fF) at 1500 ps, 0.5 fF; lowest -2.5 % | +21.2 % (+0.688 fF) at 651 ps, 0.5 fF; lowest -1.0 % |
+| C | fall | +4.3 % (+0.093 fF) at 10 ps, 112 fF; lowest +1.9 % | +18.3 % (+0.595 fF) at 1500 ps, 5.84 fF; lowest -9.0 % |
 
 ## cs_aoi22_1
 
 2.76 x 2.72 um; arcs: 4 combinational.
 
-max_capacitance, with the input at the kit's max transition: Y 74.2 fF (the kit's sky130_fd_sc_hd__a22oi_1: 88.8 fF, ratio 0.84).
+max_capacitance, with the input at the kit's max transition: Y 62.9 fF (the kit's sky130_fd_sc_hd__a22oi_1: 88.8 fF, ratio 0.71).
 
 State-dependent arcs: one `when` group per sensitising side state beside the default group
 (the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
@@ -105,27 +105,27 @@ delay class's floor over its bound): what min analysis would lose without them.
 
 | arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
 |---|---|---|---|---|---|---|---|
-| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 211.59 ps | 169.37 ps | 20.0 % | 28.3 % |
-| A1->Y | cell_fall | 3 | A2&!B1&B2 | 123.96 ps | 115.36 ps | 6.9 % | 19.5 % |
-| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 219.19 ps | 178.45 ps | 18.6 % | 25.9 % |
-| A2->Y | cell_fall | 3 | A1&!B1&B2 | 124.35 ps | 115.49 ps | 7.1 % | 17.7 % |
-| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 179.48 ps | 136.88 ps | 23.7 % | 39.5 % |
-| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 101.59 ps | 100.73 ps | 0.8 % | 5.4 % |
-| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 186.45 ps | 143.84 ps | 22.9 % | 36.2 % |
-| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 101.62 ps | 100.81 ps | 0.8 % | 4.3 % |
+| A1->Y | cell_rise | 3 | A2&!B1&!B2 | 214.84 ps | 175.23 ps | 18.4 % | 27.7 % |
+| A1->Y | cell_fall | 3 | A2&!B1&B2 | 134.48 ps | 124.28 ps | 7.6 % | 18.6 % |
+| A2->Y | cell_rise | 3 | A1&!B1&!B2 | 223.86 ps | 185.77 ps | 17.0 % | 25.4 % |
+| A2->Y | cell_fall | 3 | A1&!B1&B2 | 128.63 ps | 118.93 ps | 7.5 % | 17.2 % |
+| B1->Y | cell_rise | 3 | !A1&!A2&B2 | 190.00 ps | 145.71 ps | 23.3 % | 38.4 % |
+| B1->Y | cell_fall | 3 | !A1&!A2&B2 | 106.21 ps | 105.13 ps | 1.0 % | 4.4 % |
+| B2->Y | cell_rise | 3 | !A1&!A2&B1 | 197.61 ps | 154.03 ps | 22.1 % | 35.3 % |
+| B2->Y | cell_fall | 3 | !A1&!A2&B1 | 103.13 ps | 102.23 ps | 0.9 % | 3.6 % |
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.070 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 64 | tt: B1->Y when !A1&!A2&B2 rise_transition | 71.700 ps (ref 72.872 ps) | -1.61 % | ±3.644 ps | 0.32 | pass |
-| combinational | receiver tables | 64 | tt: A1->Y receiver_capacitance2_rise | 2.9536 fF (ref 3.0275 fF) | -2.44 % | ±0.1514 fF | 0.49 | pass |
-| combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8073 fF (ref 1.8984 fF) | -4.79 % | ±0.1898 fF | 0.48 | pass |
-| combinational | replay | 40 | tt: B1 fall replay strong | 2.2194 fF (ref 2.1142 fF) | +4.98 % | ±0.1057 fF | 1.00 | pass |
-| combinational | receiver replay | 16 | tt: B1 rise receiver replay | 54.604 ps (ref 58.897 ps) | -7.29 % | ±2.945 ps | 1.46 | listed 3 |
-| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4862 fF (ref 1.4924 fF) | -0.41 % | ±0.0746 fF | 0.08 | pass |
-| combinational | max_capacitance | 4 | tt: B2->Y max_capacitance | 1519.887 ps (ref 1500.000 ps) | +1.33 % | ±75.000 ps | 0.27 | pass |
+| combinational | NLDM midpoints | 64 | tt: B1->Y when !A1&A2&B2 cell_fall | 408.836 ps (ref 413.741 ps) | -1.19 % | ±20.687 ps | 0.24 | pass |
+| combinational | receiver tables | 64 | tt: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0116 fF (ref 3.1019 fF) | -2.91 % | ±0.1551 fF | 0.58 | pass |
+| combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7964 fF (ref 1.8984 fF) | -5.37 % | ±0.1898 fF | 0.54 | pass |
+| combinational | replay | 40 | tt: B1 fall replay strong | 2.2042 fF (ref 2.1140 fF) | +4.27 % | ±0.1057 fF | 0.85 | pass |
+| combinational | receiver replay | 16 | tt: B1 rise receiver replay | 56.395 ps (ref 58.897 ps) | -4.25 % | ±2.945 ps | 0.85 | pass |
+| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4864 fF (ref 1.4919 fF) | -0.37 % | ±0.0746 fF | 0.07 | pass |
 | combinational | timing_sense | 16 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | when groups | 24 | tt: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
@@ -134,25 +134,25 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A1 | rise | +2.9 % (+0.073 fF) at 1500 ps, 0.5 fF; lowest -1.7 % | +23.2 % (+0.729 fF) at 988 ps, 3.69 fF; lowest -14.8 % |
-| A1 | fall | +5.9 % (+0.124 fF) at 10 ps, 74.2 fF; lowest +1.2 % | +21.4 % (+0.698 fF) at 1500 ps, 0.5 fF; lowest -11.0 % |
-| A2 | rise | +5.0 % (+0.135 fF) at 1500 ps, 0.5 fF; lowest -1.1 % | +16.6 % (+0.494 fF) at 651 ps, 1.36 fF; lowest -0.1 % |
-| A2 | fall | +3.7 % (+0.079 fF) at 10 ps, 74.2 fF; lowest +1.1 % | +15.6 % (+0.488 fF) at 1500 ps, 0.5 fF; lowest -10.7 % |
-| B1 | rise | +12.0 % (+0.322 fF) at 1500 ps, 0.5 fF; lowest +3.2 % | +37.7 % (+1.270 fF) at 651 ps, 3.69 fF; lowest +4.0 % |
-| B1 | fall | +9.5 % (+0.233 fF) at 1500 ps, 0.5 fF; lowest +3.6 % | +33.6 % (+1.171 fF) at 1500 ps, 0.824 fF; lowest -3.9 % |
-| B2 | rise | +6.8 % (+0.185 fF) at 1500 ps, 0.5 fF; lowest -0.9 % | +21.5 % (+0.691 fF) at 429 ps, 0.824 fF; lowest -0.8 % |
-| B2 | fall | +5.3 % (+0.114 fF) at 10 ps, 74.2 fF; lowest +1.3 % | +21.7 % (+0.716 fF) at 1500 ps, 0.824 fF; lowest -13.2 % |
+| A1 | rise | +2.6 % (+0.066 fF) at 1500 ps, 0.5 fF; lowest -1.6 % | +23.8 % (+0.754 fF) at 1500 ps, 14.7 fF; lowest -15.5 % |
+| A1 | fall | +6.1 % (+0.125 fF) at 10 ps, 62.9 fF; lowest +1.2 % | +21.5 % (+0.707 fF) at 1500 ps, 1.31 fF; lowest -11.1 % |
+| A2 | rise | +4.8 % (+0.129 fF) at 1500 ps, 0.5 fF; lowest -1.0 % | +17.1 % (+0.518 fF) at 429 ps, 0.5 fF; lowest +0.8 % |
+| A2 | fall | +3.6 % (+0.081 fF) at 15 ps, 62.9 fF; lowest +1.1 % | +15.8 % (+0.497 fF) at 1500 ps, 0.811 fF; lowest -10.8 % |
+| B1 | rise | +11.5 % (+0.307 fF) at 1500 ps, 0.5 fF; lowest +3.2 % | +38.4 % (+1.305 fF) at 988 ps, 9.09 fF; lowest +3.6 % |
+| B1 | fall | +9.3 % (+0.195 fF) at 10 ps, 62.9 fF; lowest +3.6 % | +33.7 % (+1.181 fF) at 1500 ps, 2.13 fF; lowest -4.4 % |
+| B2 | rise | +6.5 % (+0.178 fF) at 1500 ps, 0.5 fF; lowest -0.9 % | +22.3 % (+0.741 fF) at 282 ps, 0.5 fF; lowest -0.5 % |
+| B2 | fall | +5.5 % (+0.117 fF) at 10 ps, 62.9 fF; lowest +1.3 % | +21.9 % (+0.727 fF) at 1500 ps, 1.31 fF; lowest -13.6 % |
 
 ## Library and design (shift)
 
-- Whole paths, max analysis: 36 paths, mean signed error +0.83 %, worst -8.32 % (f fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error -10.02 %, worst -18.88 % (a rise -> y4 rise).
+- Whole paths, max analysis: 36 paths, mean signed error +3.69 %, worst +8.66 % (d fall -> y4 fall).
+- Whole paths, min analysis: 36 paths, mean signed error -6.15 %, worst -13.39 % (a rise -> y4 rise).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | tools | 8 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 36 | tt: path shift f fall -> y4 fall (max) | 309.535 ps (ref 337.638 ps) | -8.32 % | ±33.764 ps | 0.83 | pass |
-| whole paths min | 36 | tt: path shift a rise -> y4 rise (min) | 148.571 ps (ref 183.155 ps) | -18.88 % | ±18.315 ps | 1.89 | listed 24 |
+| whole paths max | 36 | tt: path shift d fall -> y4 fall (max) | 307.761 ps (ref 283.244 ps) | +8.66 % | ±28.324 ps | 0.87 | pass |
+| whole paths min | 36 | tt: path shift a rise -> y4 rise (min) | 166.150 ps (ref 191.830 ps) | -13.39 % | ±19.183 ps | 1.34 | listed 4 |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
