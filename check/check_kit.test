@@ -69,17 +69,22 @@ test check-kit-max-transition {default_max_transition: the kit's for the label w
     dict get [::chargesheet::check::kit_of_written [dict remove $header default_max_transition]] header default_max_transition
 } -result 1.5000000000
 
-test check-kit-written {-written: the same kit plus the input waveforms the file declares (check/stimulus.test renders them): the library's driver_waveforms (none here) and every written cell's input pins' names (none here)} -body {
+test check-kit-written {-written: the same kit plus the input waveforms the file declares (check/stimulus.test renders them): the library's driver_waveforms (the declared shape, one per edge) and every written cell's input pins' names; a pin's planted name replaces its own} -body {
+    set n [dict get [::chargesheet::common::spec] input_waveform declared]
     set ck [::chargesheet::check::kit_of_written $header -written $written]
-    set w [dict replace $written driver_waveforms {s {slews 1 levels {0 1} times {{0 2}}}}]
+    set w [dict replace $written driver_waveforms [dict merge [dict get $written driver_waveforms] \
+        {s {slews 1 levels {0 1} times {{0 2}}}}]]
     dict set w cells [lmap c [dict get $w cells] {
         if {[dict exists $c pins A]} { dict set c pins A driver_waveform_rise s }
         set c
     }]
     set names [dict get [::chargesheet::check::kit_of_written $header -written $w] waveform_names]
-    list [differ $ck [::chargesheet::check::kit_of_written $header]] [dict get $ck driver_waveforms] \
-        [dict get $ck waveform_names] [dict get $names cs_inv_1] [dict get $names cs_nand3_1]
-} -result {{} {} {cs_inv_1 {} cs_inv_8 {} cs_nand3_1 {} cs_aoi22_1 {}} {A {rise s}} {A {rise s}}}
+    list [differ $ck [::chargesheet::check::kit_of_written $header]] \
+        [expr {[lsort [dict keys [dict get $ck driver_waveforms]]] eq [list ${n}_fall ${n}_rise]}] \
+        [expr {[dict get $ck waveform_names cs_inv_1] eq [list A [list rise ${n}_rise fall ${n}_fall]]}] \
+        [expr {[dict get $names cs_inv_1] eq [list A [list rise s fall ${n}_fall]]}] \
+        [lsort [dict keys [dict get $names cs_aoi22_1]]]
+} -result {{} 1 1 1 {A1 A2 B1 B2}}
 
 test check-kit-errors {a header without its label, supply or a threshold, a label with no process corner or no kit Liberty: errors naming it} -body {
     lmap h [list [dict remove $header default_operating_conditions] [dict remove $header nom_voltage] \

@@ -25,7 +25,13 @@ namespace eval ::st {
     variable build [::chargesheet::common::build tmp stimulus_test-[pid]]
     file delete -force $build
     variable library [::chargesheet::common::root samples chargesheet_sky130a__tt_025C_1v80.lib]
+    # Read back without its own declaration (the tests plant theirs): no
+    # driver_waveforms, no pin naming one.
     variable written [::chargesheet::write::read_liberty [::chargesheet::common::read_file $library]]
+    dict set written driver_waveforms {}
+    dict set written cells [lmap c [dict get $written cells] {
+        dict set c pins [dict map {p a} [dict get $c pins] { dict remove $a driver_waveform_rise driver_waveform_fall }]
+    }]
     variable header [dict get $written header]
     variable cases [::chargesheet::common::root tests cases]
     variable cell [::chargesheet::cells::describe cs_inv_1]

@@ -432,7 +432,9 @@ test fault-per-cell-loads {the per-cell file's load axes written 10 % off (a wri
 test per-cell-limit {the per-cell gate's limit (write::diff_cells, relative 1e-6): one table value of the per-cell file moved by 0.9e-6 either way passes, by 1.1e-6 either way fails} -body {
     set f [dict get $result files liberty cs_inv_1]
     set text [::chargesheet::common::read_file $f]
-    regexp -indices {values \("([0-9.eE+-]+)} $text -> span
+    # The first table value of a timing group (the library's waveform comes
+    # before the cells).
+    regexp -indices -start [string first "cell_rise (" $text] {values \("([0-9.eE+-]+)} $text -> span
     set v [string range $text {*}$span]
     set out {}
     foreach k {0.9e-6 -0.9e-6 1.1e-6 -1.1e-6} {

@@ -135,7 +135,7 @@ test runs-two-1 {two cold runs started 0.3 s apart on one build folder (sign-off
 test runs-two-2 {progress: one line per stage and the decks count with cache hits, on stderr, plain text (no carriage return or escape when not a terminal)} -body {
     lmap i {1 2} {
         set e [set progress$i]
-        list [regexp -line {^chargesheet: run tt-\d{8}T\d{6}-\d+: cs_inv_1 at tt$} $e] \
+        list [regexp -line {^chargesheet: run tt-\d{8}T\d{6}-\d+: cs_inv_1 at tt, pins driven with input waveform \w+$} $e] \
             [regexp -line {^chargesheet: sign-off cs_inv_1 passed} $e] \
             [regexp -line {^chargesheet: decks \d+/\d+ done \(\d+ from the cache\), \d+ running$} $e] \
             [regexp -line {^chargesheet: installing into } $e] [regexp -line {^chargesheet: done: } $e] \

@@ -89,8 +89,9 @@ if {!$rc} {
                        receiver_capacitance1_fall receiver_capacitance2_fall} {
                 lappend patterns "$name $pin->$to $t: bilinear*"
             }
-            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*" \
-                "$name $pin->$to max_capacitance*"
+            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*"
+            # One max_capacitance gate per output, over its arcs.
+            if {"$name $to max_capacitance*" ni $patterns} { lappend patterns "$name $to max_capacitance*" }
         }
         lappend patterns "OpenSTA read_liberty ${name}__tt_025C_1v80.lib*"
     }

@@ -86,9 +86,9 @@ job pool runs ngspice as child processes on Tcl's event loop).
 ## The command line
 
     tclsh bin/chargesheet --help
-    tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
-    tclsh bin/chargesheet run -all ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
-    tclsh bin/chargesheet report ?-corner C? ?-debug?
+    tclsh bin/chargesheet run ?-cells LIST? ?-corner C? ?-waveform W? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
+    tclsh bin/chargesheet run -all ?-corner C? ?-waveform W? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
+    tclsh bin/chargesheet report ?-corner C? ?-waveform W? ?-debug?
     tclsh bin/chargesheet compare ?-corner C? ?-waveform W? ?-publish? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
@@ -117,6 +117,16 @@ usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
 the run stopped on a tool or simulator error (the message names the deck or
 log).
+
+**`-waveform W`** drives every characterised pin with another input
+waveform than the declared one (`ramp` or a shape of `spec/brief.tcl`
+`input_waveform`; an unknown name is an input error): its results install
+into `build/flow/<corner>.<W>/`, never merge with the declared library's
+and are never published (`-publish` with it is refused). `report -waveform
+W` shows them. The declared waveform's cold run costs more than the ramps'
+did: each input edge lasts 3.2 times its transition instead of 1.67 (the
+four cells' main job cold on 2 cores: 1,167 s at tt, 1,531 s at ss, 1,147 s
+at ff, against 782, 1,415 and 1,009 s on ramps).
 
 **`compare`** sets the corner's installed result with the declared input
 waveform (`build/flow/<corner>/`) beside the one run with `-waveform W`
@@ -833,47 +843,61 @@ figures.
 
 ## Known limits (measured)
 
-- The receiver model (two windows, characterised with linear ramps) gives the
-  driven node's delay within 1.4 % under every documented driver, and its
-  slew within 5 % or 2 ps except through 10 kOhm into a lightly loaded cell:
-  there the pin's RC-shaped edge draws the Miller charge late, and the model's
-  slew is up to 9.3 % fast (UNMET.md). Ideal ramps through 1 to 10 kOhm
-  (reported, not gated) show node delays 4 to 15 % fast.
-- Whole paths on `shift` (36 per analysis, tt): OpenSTA's max arrival is
-  within -8.3 to +6.5 % of the slowest side state, mean signed error +0.83 %.
-  By cell and output edge (the report's table): the inverters are within
-  -1.3 to +0.3 % a stage, `cs_nand3_1` falling is fast by 11.3 % (3 to 22 %):
-  on the flag, two or three of its inputs rise together where OpenSTA times
-  one input with the others already high; `cs_aoi22_1` rising is late by
-  5.5 % (2 to 16 %): its default group is the worst state and the pins'
+- The receiver model (two windows, characterised on the declared input
+  waveform) gives the driven node's delay within 3.7 % under every
+  documented driver at tt (on `cs_inv_8` A falling, a 4.4 ps node delay
+  behind a drive-8 driver through 1 kOhm, 2.14 ps short: UNMET.md), and its
+  slew within 5 % or 2 ps on 469 of 476 conditions (451 on ramps). The
+  misses are the pins whose edge decelerates far more than the declared
+  shape (a drive-1 or drive-8 inverter through 10 kOhm into a lightly
+  loaded cell: up to 9.0 % fast, 13.0 % on ramps) or less (the drive-8
+  inverter's unresisted edge on `cs_inv_8`: 3.0 ps fast). Ideal ramps
+  through 1 to 10 kOhm (reported, not gated) show node delays -21.8 to
+  +6.2 % (ramps: -21.0 to +3.1 %).
+- Whole paths on `shift` (36 per analysis, tt), on the declared input
+  waveform: OpenSTA's max arrival is within -7.4 to +8.7 % of the slowest
+  side state, mean signed error +3.69 % (+0.83 % on ramps). By cell and
+  output edge (the report's table, `reports/waveforms__tt_025C_1v80.md`
+  beside ramps): `cs_inv_1` rising is late by 7.0 % a stage (-1.3 % on
+  ramps) and `cs_nand3_1` rising by 8.3 % (-3.3 %): their inputs are driven
+  straight by a cell's output, an edge that decelerates less than the
+  declared shape, so the table of the same transition is slow for them;
+  `cs_nand3_1` falling is fast by 8.0 % (3 to 21 %, 11.3 % on ramps): on the
+  flag, two or three of its inputs rise together where OpenSTA times one
+  input with the others already high; `cs_aoi22_1` rising is late by 5.7 %
+  (2 to 15 %): its default group is the worst state and the pins'
   capacitance is read at the range's maximum. Min analysis, gated within
   10 % of the fastest side state on both sides, takes each arc's fastest
-  `when` group (issue 16; before, it read the worst-state tables and was up
-  to +21 % late on 16 paths, every one through a `cs_aoi22_1` rising). It is
-  now early: mean -10.0 %, -18.9 to +1 % (24 of 36 paths beyond 10 %,
-  UNMET.md); per stage `cs_aoi22_1` -9 to -10 %, `cs_inv_1` -12 to -18 %.
-  The cause is the capacitance ranges: min analysis reads each pin's range
-  at its minimum, the delay-equivalent cap under a drive-8 driver on the
-  fastest input (`cs_inv_1` A 1.88 fF rising against 2.25 fF written), which
-  a pin driven by a drive-1 gate does not see. The same OpenSTA run on the
-  library with the ranges taken out: min mean -3.4 %, 4 of 36 beyond 10 %
-  (-12.4 % and +14.9 %, both into y4, where two `cs_nand3_1` inputs fall
-  together on reconvergent paths). On `chain` (one side state, the six paths
-  through net n1) min is -11.3 to -15.5 % for the same reason, where max
-  analysis is within -2.7 %. At ss and ff the same (UNMET.md). Next: a range
-  whose lower end is the pin under a driver of the net's own strength.
-- The single `rise/fall_capacitance` of `cs_inv_8` holds behind a
-  drive-matched driver (+3.6 / -1.0 %) but not behind a drive-1 inverter
-  through 1 kOhm (-13.7 / -11.0 %, UNMET.md): that driver's 205 ps edge lets
-  the 8x output move during the swing. The receiver tables and the range
-  cover it.
+  `when` group: mean -6.15 %, -13.4 to +12.7 %, 4 of 36 paths beyond 10 %,
+  all into y4 (on ramps -10.0 %, 24 beyond: the ramp tables were fast for
+  the gate-driven pins, which the declared shape mends). What remains: min
+  analysis reads each pin's capacitance range at its minimum, the
+  delay-equivalent cap under a drive-8 driver on the fastest input, which a
+  pin driven by a drive-1 gate does not see, and on y4 two `cs_nand3_1`
+  inputs fall together on reconvergent paths. On `chain` (one side state,
+  the six paths through net n1) min is -6.4 to -10.8 % (ramps -11.3 to
+  -15.5 %). At ss the same; at ff max analysis is late beyond 10 % on three
+  `shift` paths and five `chain` paths, from the ranges' upper ends and the
+  stage bias above (UNMET.md). Next: a range whose ends are the pin under a
+  driver of the net's own strength.
+- The single `rise/fall_capacitance` of `cs_inv_8` (window 1 at the
+  representative condition, a 23 ps edge of the declared shape) is 2.6 %
+  below the ramps' value. It meets no single driver now: behind a drive-8
+  inverter (its unresisted edge close to a ramp) -5.8 % rising, behind a
+  drive-1 inverter through 1 kOhm -15.8 / -12.6 % (UNMET.md; on ramps
+  +3.6 % and -13.5 %). The 205 ps edge of the weak driver lets the 8x
+  output move during the swing. The receiver tables and the range cover
+  both.
 - The receiver C2 tables of the inputs nearest the output (`cs_nand3_1` A,
   `cs_aoi22_1` A1) have a knee between the kit's slew points 283 and 651 ps
   at light loads (the output starts to switch inside window 2): bilinear
   interpolation misses the midpoint by 5.5-5.9 % (UNMET.md).
-- NLDM tables are characterised with linear ramps. On gate-driven inputs the
-  table, read at the true input transition, is 4 to 10 % fast for a drive-1
-  inverter (input waveform shape).
+- NLDM tables are characterised on one input shape; a real input's shape
+  depends on its driver and wire. On `shift` at tt, `cs_inv_1` rising (its
+  input driven straight by a `cs_aoi22_1` output) reads -1.3 % a stage in
+  max analysis and -17.6 % in min on ramps, +7.0 % and -8.1 % on the
+  declared shape; falling +0.3 / -12.2 % on ramps, +1.9 / -7.2 % now
+  (`reports/waveforms__<LC>.md`, every cell and edge beside ramps).
 - AC confirms a held value only where the cell's internal nodes do in AC
   what they do in a transient: on a stacked input held by its side input
   (`tnand2` A, B=0) the stack node is charged through the A device during a
