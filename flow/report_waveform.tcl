@@ -26,7 +26,7 @@ proc ::chargesheet::flow::waveform_name {result} {
 # "linear ramps" for a ramp result that carries none.
 proc ::chargesheet::flow::waveform_text {result} {
     set name [waveform_name $result]
-    if {[dict exists $result kit waveform recipe]} {
+    if {[dict exists $result kit waveform recipe] && [dict size [dict get $result kit waveform recipe]]} {
         set r [dict get $result kit waveform recipe]
         if {[dict exists $r driver] && [dict exists $r r] && [dict exists $r c]} {
             return [format "**%s** (driver %s through %g kOhm into %g fF, its crossings at %d levels of the swing,\
