@@ -39,7 +39,7 @@ set waveform [dict get $ci kit waveform]
 # write_lib tag char -- a Liberty of one cell in the build folder.
 proc write_lib {tag char} {
     ::chargesheet::common::write_file [file join $::build $tag.lib] [::chargesheet::write::liberty \
-        [dict create name chargesheet_$tag kit $::kit cells [list $char] driver_waveform $::waveform]]]
+        [dict create name chargesheet_$tag kit $::kit cells [list $char] driver_waveform $::waveform]]
 }
 # with_tables char body -- the cell with each arc's delay tables changed:
 # body runs with rise and fall (the cell_rise, cell_fall rows) and returns
@@ -275,16 +275,16 @@ test path-mux-7 {the summary's stages per cell and output edge: every simulated 
 
 # ---- the chain, real tables
 
-test path-chain-1 {every input -> output path of the chain, both edges, max and min (pin capacitance ranges at their minimum): max within 10 %; min within 10 % where a is not on the path (a's paths: UNMET.md, below)} -body {
+test path-chain-1 {every input -> output path of the chain, both edges, max and min (pin capacitance ranges at their minimum): max within 10 %; min within 10 % but a fall -> y1 fall (UNMET.md; on ramps all six of a's min paths missed it)} -body {
     lsort [brief $good]
 } -result [lsort {
     {a rise y1 rise max 1} {a rise y2 fall max 1} {a rise y3 rise max 1}
     {a fall y1 fall max 1} {a fall y2 rise max 1} {a fall y3 fall max 1}
-    {a rise y1 rise min 0} {a rise y2 fall min 0} {a rise y3 rise min 0}
-    {a fall y1 fall min 0} {a fall y2 rise min 0} {a fall y3 fall min 0}
+    {a rise y1 rise min 1} {a rise y2 fall min 1} {a rise y3 rise min 1}
+    {a fall y1 fall min 0} {a fall y2 rise min 1} {a fall y3 fall min 1}
     {b rise y4 fall max 1} {b fall y4 rise max 1} {b rise y4 fall min 1} {b fall y4 rise min 1}}]
 
-test path-chain-2 {each path has a gate of class path with got = STA, want = ngspice; each passes, or fails on a figure UNMET.md lists within its pin (the early min paths through net n1)} -body {
+test path-chain-2 {each path has a gate of class path with got = STA, want = ngspice; each passes, or fails on a figure UNMET.md lists within its pin (the early min path a fall -> y1 fall through net n1)} -body {
     set bad {}
     foreach p [dict get $good paths] g [dict get $good gates] {
         if {[dict get $g class] ne "path" || [dict get $g got] != [dict get $p sta]
@@ -297,7 +297,7 @@ test path-chain-2 {each path has a gate of class path with got = STA, want = ngs
         [dict get $kit corner]] [::chargesheet::check::unmet]] { dict get $v verdict }]
     list [llength [dict get $good gates]] $bad [lsort -unique $verdicts] \
         [llength [lsearch -all -exact $verdicts listed]]
-} -result {16 {} {listed pass} 6}
+} -result {16 {} {listed pass} 1}
 
 test path-chain-min {min analysis is gated two-sided (class path, no side), each path's early arrival not later than its max arrival} -body {
     set out {}
