@@ -1023,7 +1023,11 @@ moves by 20 to 40 % within hours, so each figure is a range):
   Issue 16 (`when` groups, `consume/`) added 144 tests and no ngspice run
   (each group is checked on the transients the worst state already needs):
   a clean clone then took 1,122 s (18.7 min, 1,373 tests; main job 581 s,
-  tt 509 s) in an hour when other runs shared the host.
+  tt 509 s) in an hour when other runs shared the host. Issue 17 (the
+  declared input waveform: each input edge lasts 3.2 times its transition
+  where a ramp lasted 1.67, and two fault tests simulate the midpoints of
+  `cs_inv_1` again on other waveforms): 1,326 s (22.1 min, 1,380 tests;
+  main job 749 s: tt 645 s, ss 58 s, ff 46 s).
 - Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
