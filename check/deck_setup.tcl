@@ -46,6 +46,7 @@ namespace eval ::chargesheet::check {
     # levels waveform: its meas levels are the written waveform's.
     variable deck_kinds {
         driver_waveform {integrates 0 divides 0 levels waveform}
+        driver_shape    {integrates 0 divides 0 levels waveform}
         nldm          {integrates 1 divides 1}
         pincap        {integrates 1 divides 1}
         drive         {integrates 0 divides 0}

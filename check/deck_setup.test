@@ -105,7 +105,7 @@ test deck-setup-kinds {every template (decks/templates, check/decks; test_rc.sp 
         lappend titles $k
     }
     list [lsort $titles] [lsort [dict keys $::chargesheet::check::deck_kinds]]
-} -match glob -result {{ac_cap arc_point drive drive_cell driver_waveform held_point nldm path pincap receiver replay replay_bisect} {ac_cap arc_point drive drive_cell driver_waveform held_point nldm path pincap receiver replay replay_bisect}}
+} -match glob -result {{ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect} {ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect}}
 
 test deck-setup-sound {decks rendered by the project's builders at tt (characterisation on kit::load's kit, checks on the check kit of the written header) agree with the written library, windows and divisors included} -body {
     set r [setup [dict merge [char_decks $kit] [check_decks $ckit]]]

@@ -116,11 +116,6 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
             if {[dict exists $r $k]} { dict set pins $p $k [dict get $r $k] }
         }
         foreach e {rise fall} { dict set pins $p ${e}_capacitance_range [dict get $rg $e] }
-        # The waveform the pin's tables were measured with (the library
-        # declares it: write_models).
-        if {[dict exists $kit waveform]} {
-            foreach e {rise fall} { dict set pins $p driver_waveform_$e [dict get $kit waveform names $e] }
-        }
         dict set ranges $p $rg
     }
     set char [dict create name $name area $area pins $pins \

@@ -372,6 +372,9 @@ proc ::chargesheet::flow::checks {result kit design out} {
             lappend plan [list $name $key]
         }
     }
+    # The declared input waveform against its recipe, simulated apart.
+    lappend scripts [list ::chargesheet::check::waveform_shape $ckit $written]
+    lappend plan [list "" -]
     set from [llength [::chargesheet::check::gates]]
     lappend scripts [list ::chargesheet::check::path_check $ckit [dict get $result files library] \
         [dict get $result files mapped] [dict get $design top] [dict get $design sdc] $netlists \

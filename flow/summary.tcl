@@ -24,6 +24,7 @@ namespace eval ::chargesheet::flow {
         "when groups"     {when \S+: (names one|states where sdf_cond)}
         "per-cell = merged" {^Liberty \S+ equals its cell in }
         "deck setup"      {^deck setup:}
+        "input waveform"  {^waveform \S+ \S+: written normalized_driver_waveform}
         tools             {^(OpenSTA|Yosys|Icarus) }
         "whole paths max" {^path .*\(max\)}
         "whole paths min" {^path .*\(min\)}

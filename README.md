@@ -512,6 +512,15 @@ an error naming the pin). Every check deck whose ideal source drives a
 characterised pin uses it: the midpoint and max_capacitance decks, the held
 Miller decks and the primary inputs of the whole paths. A ramp renders the
 decks of before, byte for byte (`check/stimulus.test`).
+- The declared input waveform: each written `normalized_driver_waveform`
+  (per edge) against an independent simulation of the recipe its name
+  gives (`check/waveform.tcl`, `check/decks/driver_shape.sp`: the inverter
+  timed TRIG/TARG from its own input, normalised by the check's own code),
+  every level inside 0..1 of the slowest row within 5 % or 2 ps; Liberty's
+  `ramp` against the linear ramp itself. 0.00 % at every corner;
+  `check/waveform.test` plants the time axis x2 and the two edges' shapes
+  swapped (they differ by 12 % at 50 % of the swing, 34 % at 1 %), each
+  failing, and the just-past cases on each side, relative and absolute.
 - NLDM and receiver tables: every midpoint between grid points (36 per
   table), both input edges, every sensitising state, the declared input
   waveform (PULSE for a ramp, a PWL altered per point otherwise), TRIG/TARG
