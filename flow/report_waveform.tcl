@@ -72,6 +72,14 @@ proc ::chargesheet::flow::waveform_comparison {ramp shaped} {
     if {[dict get $ramp corner] ne $corner} {
         return -code error "waveform_comparison: results of two corners ([dict get $ramp corner], $corner)"
     }
+    # The same cells and design, or the paths and pins compare nothing.
+    foreach k {design cells} {
+        set a [expr {[dict exists $ramp $k] ? [lsort [expr {$k eq "cells" ? [dict keys [dict get $ramp $k]] : [dict get $ramp $k]}]] : ""}]
+        set b [expr {[dict exists $shaped $k] ? [lsort [expr {$k eq "cells" ? [dict keys [dict get $shaped $k]] : [dict get $shaped $k]}]] : ""}]
+        if {$a ne $b} {
+            return -code error "waveform_comparison at $corner: the two results hold other $k ($a; $b): run both on the same sample"
+        }
+    }
     lassign [waveform_labels $ramp $shaped] l1 l2
     set L [list "## Input waveforms side by side at $corner: $l1 and $l2" ""]
     lappend L "The corner's library characterised twice, each time checked by the same independent" \

@@ -142,6 +142,15 @@ test report_waveform-missing {a cell only one side characterised: dashes on the 
         [catch {::chargesheet::flow::waveform_comparison $r [dict replace $r corner ss]} msg] $msg
 } -result {{| tcell_1 | A | fall | 1 / - | -6.00 % (fall.d1.Y.switching.s0.l0) | - | +0.00 % (fall.d1.Y.switching.s0.l0) | - | 0 | - | 1 | - |} {| max | 2 / - | -2.00 % | - | -12.00 % (a rise -> y rise) | - | 1 | - |} {Neither result has whole paths.} 1 {waveform_comparison: results of two corners (tt, ss)}}
 
+test report_waveform-other-sample {two results of other designs or other cells (the CI sample's run installed over the library's) are refused, naming what differs} -body {
+    set r [::report_waveform_test::result]
+    set s [dict replace $r design sample_chain]
+    set c $r
+    dict set c cells tcell_2 [dict get $r cells tcell_1]
+    list [catch {::chargesheet::flow::waveform_comparison $r $s} m1] $m1 \
+        [catch {::chargesheet::flow::waveform_comparison $r $c} m2] [string match "*other cells*" $m2]
+} -result {1 {waveform_comparison at tt: the two results hold other design (chain; sample_chain): run both on the same sample} 1 1}
+
 test report_waveform-gates-text {the header states the gate limits as the brief's classes give them, not retyped} -body {
     set L [::chargesheet::flow::waveform_comparison [::report_waveform_test::result] [::report_waveform_test::result]]
     set want [format "delay %g %% or %g ps" [expr {100 * [dict get [::chargesheet::check::limit delay] rel]}] \

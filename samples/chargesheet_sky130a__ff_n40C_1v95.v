@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 14ddfee30c7b9e56297409a77f899073f00670486f8f6666c5928a5d3a19bf19
+// chargesheet inputs sha256 3f0f2d23c1a14f58c51592f30dadd3b197b7f5368fbfc9e857a2a811bcac8fc8
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 67877feaa1ba4155c70350a198f3763077dc09b979b42fa60393c2c4adc5f7a5
+// chargesheet inputs sha256 3508238ea790c11fce5961e49a3b99d4bb452b940cd96bcb1ce31972dba3c40a
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 b8e6ee87f0ad0c3e5cea6db2153890c108b7095d2a6305244f7e26e28f1b0afe
+// chargesheet inputs sha256 08639ec0720043940766c9b4d381a5760b1c503a4fa59944434452e01156b69c
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

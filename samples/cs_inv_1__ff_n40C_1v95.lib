@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 b70555f035de2c2f35eb3b4fff2999580259123f8fab03fe2103737e7eac293b */
+/* chargesheet inputs sha256 935ba1f1b21a7bafbe892c30b9f185c7a54d9665aaa4bbd26dffc6f65b32688f */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

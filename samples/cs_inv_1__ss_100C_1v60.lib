@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 8f45f23a738f845e75f77cee5bd6738a92dbbd388f43a481460ada9503e788b9 */
+/* chargesheet inputs sha256 2666e8c8c59b68aa2aee39e8ee6280d2a3191b622405738ae8ac8a95917aac4c */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 9b42f90163097c0ec6c8b0918f0eee9e9910d244f619178ca7e26d8b600aeccc */
+/* chargesheet inputs sha256 b7920294f70a0e4cb287e155ceb23b53e854df0186f581f216c74601dece8a5a */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 d2d1a6f5ffcbc1fbf8579984a1ad8fb69c4b7828951f21616f3e8c3674321ec8 */
+/* chargesheet inputs sha256 f969e30aee480a2181de648fe858e49c6ae249d642939185b249d9aedda823e7 */
 /* chargesheet_sky130a_cs_inv_8__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_8. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 b7369087c0d73e9a9003bb6be560fb9ea50caf756de77519186a5bd2b2f98772 */
+/* chargesheet inputs sha256 4b122c3027b394b57dbf38e7da7d7aaa7726c371b20f1c399c2345e17bdbbeba */
 /* chargesheet_sky130a_cs_inv_8__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_8. */

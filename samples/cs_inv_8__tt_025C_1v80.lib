@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 3ce54390e0419163e6b5ed6794276a3b7be629d86069ccd579d1e9681ee32c5f */
+/* chargesheet inputs sha256 25965f58ed51e39b5463b4e8a8e22aa4e04416909b79240cb515bf66677d5f0f */
 /* chargesheet_sky130a_cs_inv_8__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_8. */

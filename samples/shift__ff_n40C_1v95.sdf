@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 f3c1dcf0dac3b77b58dc04b00f5c4996116d61d621b01d251ec84747fe299f74
+// chargesheet inputs sha256 631bfb8c765ba00e0386e03bcf665ded3b164c9c97f2f59d24398efb0d9e0cc2
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

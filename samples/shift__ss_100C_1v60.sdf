@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 54529c29178f75dd33056d650879972b12669feb01eb4dc937d533c99f97fba4
+// chargesheet inputs sha256 dd23eccfbdc3dd07b05c25a6d4cc14747e5a3af6a6a77e361ad0148b6c342814
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 6cdf357ffe03225dc6b611f8608896fb36e8d105950fe303f600b488dc3c0ea3
+// chargesheet inputs sha256 9ed1ca4972f335de3d9c02dfcf2e14e93105b4462b4a457db99fd5e1f377f2a7
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "shift")

@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **626 gates: 0 failed, 23 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.95 V, -40.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **628 gates: 0 failed, 23 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
 
@@ -151,6 +151,7 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ff: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| input waveform | 2 | ff: waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
 | tools | 8 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | ff: path shift d fall -> y4 fall (max) | 248.792 ps (ref 218.538 ps) | +13.84 % | ±21.854 ps | 1.38 | listed 3 |
 | whole paths min | 36 | ff: path shift f rise -> y4 rise (min) | 116.942 ps (ref 98.197 ps) | +19.09 % | ±9.820 ps | 1.91 | listed 6 |

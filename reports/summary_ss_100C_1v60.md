@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **626 gates: 0 failed, 11 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **628 gates: 0 failed, 11 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -151,6 +151,7 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| input waveform | 2 | ss: waveform inv1_r1k_c20f_fall fall | 1408.522 ps (ref 1408.520 ps) | +0.00 % | ±70.426 ps | 0.00 | pass |
 | tools | 8 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | ss: path shift d fall -> y4 fall (max) | 435.968 ps (ref 404.144 ps) | +7.87 % | ±40.414 ps | 0.79 | pass |
 | whole paths min | 36 | ss: path shift a rise -> y4 rise (min) | 241.104 ps (ref 281.133 ps) | -14.24 % | ±28.113 ps | 1.42 | listed 3 |

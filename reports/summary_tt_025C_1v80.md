@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **626 gates: 0 failed, 16 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **628 gates: 0 failed, 16 failing on a figure [UNMET.md](../UNMET.md) lists.**
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -151,6 +151,7 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
 | tools | 8 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 36 | tt: path shift d fall -> y4 fall (max) | 307.761 ps (ref 283.244 ps) | +8.66 % | ±28.324 ps | 0.87 | pass |
 | whole paths min | 36 | tt: path shift a rise -> y4 rise (min) | 166.150 ps (ref 191.830 ps) | -13.39 % | ±19.183 ps | 1.34 | listed 4 |

@@ -42,27 +42,27 @@ fastest (the full report's design section); beyond: outside the path limit (10 %
 
 | analysis | paths | mean signed error, ramp | inv1_r1k_c20f | worst, ramp | inv1_r1k_c20f | beyond the limit, ramp | inv1_r1k_c20f |
 |---|---|---|---|---|---|---|---|
-| max | 36 / 8 | +4.20 % | +8.54 % | +13.03 % (d fall -> y4 fall) | +14.89 % (a fall -> y3 fall) | 2 | 5 |
-| min | 36 / 8 | -8.91 % | -6.99 % | -16.32 % (a rise -> y4 rise) | -12.76 % (a fall -> y1 fall) | 24 | 2 |
+| max | 36 | +4.20 % | +7.25 % | +13.03 % (d fall -> y4 fall) | +13.84 % (d fall -> y4 fall) | 2 | 3 |
+| min | 36 | -8.91 % | -5.81 % | -16.32 % (a rise -> y4 rise) | +19.09 % (f rise -> y4 rise) | 24 | 6 |
 
 Per-stage bias per cell and output edge (each stage once per path it is on): the mean stage error
 with its range, and the change of the mean in points.
 
 | cell, output edge | analysis | stages | ramp | inv1_r1k_c20f | change of the mean |
 |---|---|---|---|---|---|
-| cs_inv_1 fall | max | 12 / 10 | +1.65 % (+1.22 to +2.68 %) | +6.26 % (-0.54 to +11.54 %) | +4.61 |
-| cs_inv_1 fall | min | 12 / 10 | -8.61 % (-10.98 to -6.02 %) | -9.21 % (-14.83 to -0.54 %) | -0.60 |
-| cs_inv_1 rise | max | 12 / 10 | -1.39 % (-2.62 to -0.48 %) | +13.95 % (-0.31 to +25.70 %) | +15.33 |
-| cs_inv_1 rise | min | 12 / 10 | -15.24 % (-17.92 to -12.11 %) | -6.61 % (-15.16 to +2.43 %) | +8.63 |
-| cs_aoi22_1 fall | max | 17 / - | +4.58 % (+3.31 to +6.32 %) | - | - |
-| cs_aoi22_1 fall | min | 18 / - | -9.54 % (-15.02 to -5.41 %) | - | - |
-| cs_aoi22_1 rise | max | 18 / - | +11.75 % (+7.54 to +22.17 %) | - | - |
-| cs_aoi22_1 rise | min | 18 / - | -10.94 % (-13.56 to -7.78 %) | - | - |
-| cs_inv_8 fall | max | 4 / - | +3.35 % (+2.93 to +3.61 %) | - | - |
-| cs_inv_8 fall | min | 4 / - | -5.47 % (-5.76 to -5.17 %) | - | - |
-| cs_inv_8 rise | max | 4 / - | +7.07 % (+7.04 to +7.10 %) | - | - |
-| cs_inv_8 rise | min | 4 / - | -6.08 % (-7.01 to -5.11 %) | - | - |
-| cs_nand3_1 fall | max | 6 / - | -9.53 % (-23.71 to +0.67 %) | - | - |
-| cs_nand3_1 fall | min | 6 / - | -12.37 % (-16.05 to -8.83 %) | - | - |
-| cs_nand3_1 rise | max | 5 / - | -2.73 % (-3.11 to -1.98 %) | - | - |
-| cs_nand3_1 rise | min | 6 / - | +16.08 % (-19.35 to +40.78 %) | - | - |
+| cs_aoi22_1 fall | max | 17 / 18 | +4.58 % (+3.31 to +6.32 %) | +5.38 % (+3.44 to +10.19 %) | +0.80 |
+| cs_aoi22_1 fall | min | 18 | -9.54 % (-15.02 to -5.41 %) | -9.49 % (-13.65 to -5.66 %) | +0.05 |
+| cs_aoi22_1 rise | max | 18 | +11.75 % (+7.54 to +22.17 %) | +11.74 % (+7.30 to +21.36 %) | -0.01 |
+| cs_aoi22_1 rise | min | 18 | -10.94 % (-13.56 to -7.78 %) | -10.10 % (-12.89 to -7.26 %) | +0.84 |
+| cs_inv_1 fall | max | 12 | +1.65 % (+1.22 to +2.68 %) | +2.80 % (+2.42 to +3.79 %) | +1.15 |
+| cs_inv_1 fall | min | 12 | -8.61 % (-10.98 to -6.02 %) | -5.24 % (-7.67 to -2.64 %) | +3.37 |
+| cs_inv_1 rise | max | 12 | -1.39 % (-2.62 to -0.48 %) | +8.56 % (+6.18 to +10.18 %) | +9.95 |
+| cs_inv_1 rise | min | 12 | -15.24 % (-17.92 to -12.11 %) | -6.48 % (-9.71 to -3.33 %) | +8.76 |
+| cs_inv_8 fall | max | 4 | +3.35 % (+2.93 to +3.61 %) | +3.53 % (+3.11 to +3.80 %) | +0.18 |
+| cs_inv_8 fall | min | 4 | -5.47 % (-5.76 to -5.17 %) | -5.44 % (-5.74 to -5.13 %) | +0.03 |
+| cs_inv_8 rise | max | 4 | +7.07 % (+7.04 to +7.10 %) | +8.00 % (+7.97 to +8.03 %) | +0.93 |
+| cs_inv_8 rise | min | 4 | -6.08 % (-7.01 to -5.11 %) | -6.80 % (-7.86 to -5.70 %) | -0.72 |
+| cs_nand3_1 fall | max | 6 | -9.53 % (-23.71 to +0.67 %) | -7.67 % (-22.74 to +3.61 %) | +1.86 |
+| cs_nand3_1 fall | min | 6 | -12.37 % (-16.05 to -8.83 %) | -6.45 % (-8.87 to -4.85 %) | +5.92 |
+| cs_nand3_1 rise | max | 5 / 6 | -2.73 % (-3.11 to -1.98 %) | +10.08 % (+9.25 to +12.93 %) | +12.82 |
+| cs_nand3_1 rise | min | 6 | +16.08 % (-19.35 to +40.78 %) | +26.82 % (-11.17 to +55.05 %) | +10.74 |

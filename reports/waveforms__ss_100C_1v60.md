@@ -42,27 +42,27 @@ fastest (the full report's design section); beyond: outside the path limit (10 %
 
 | analysis | paths | mean signed error, ramp | inv1_r1k_c20f | worst, ramp | inv1_r1k_c20f | beyond the limit, ramp | inv1_r1k_c20f |
 |---|---|---|---|---|---|---|---|
-| max | 36 / 8 | +0.61 % | +3.10 % | -8.87 % (f fall -> y4 fall) | +5.61 % (a rise -> y3 rise) | 0 | 0 |
-| min | 36 / 8 | -10.30 % | -5.95 % | -19.68 % (a rise -> y4 rise) | -9.18 % (a fall -> y1 fall) | 24 | 0 |
+| max | 36 | +0.61 % | +3.34 % | -8.87 % (f fall -> y4 fall) | +7.87 % (d fall -> y4 fall) | 0 | 0 |
+| min | 36 | -10.30 % | -5.95 % | -19.68 % (a rise -> y4 rise) | -14.24 % (a rise -> y4 rise) | 24 | 3 |
 
 Per-stage bias per cell and output edge (each stage once per path it is on): the mean stage error
 with its range, and the change of the mean in points.
 
 | cell, output edge | analysis | stages | ramp | inv1_r1k_c20f | change of the mean |
 |---|---|---|---|---|---|
-| cs_inv_1 fall | max | 12 / 10 | -0.37 % (-1.68 to +1.26 %) | +2.87 % (-1.35 to +6.69 %) | +3.24 |
-| cs_inv_1 fall | min | 12 / 10 | -14.29 % (-18.15 to -9.96 %) | -8.19 % (-14.05 to -0.37 %) | +6.10 |
-| cs_inv_1 rise | max | 12 / 10 | +0.28 % (-1.53 to +1.78 %) | +5.27 % (-0.29 to +10.64 %) | +4.99 |
-| cs_inv_1 rise | min | 12 / 10 | -18.02 % (-21.57 to -14.37 %) | -5.59 % (-9.49 to +0.64 %) | +12.44 |
-| cs_aoi22_1 fall | max | 18 / - | +2.32 % (+0.04 to +4.28 %) | - | - |
-| cs_aoi22_1 fall | min | 18 / - | -10.00 % (-15.32 to -5.69 %) | - | - |
-| cs_aoi22_1 rise | max | 18 / - | +4.78 % (+1.05 to +14.62 %) | - | - |
-| cs_aoi22_1 rise | min | 18 / - | -7.34 % (-10.20 to -4.66 %) | - | - |
-| cs_inv_8 fall | max | 4 / - | +1.39 % (+1.31 to +1.43 %) | - | - |
-| cs_inv_8 fall | min | 4 / - | -3.58 % (-3.63 to -3.53 %) | - | - |
-| cs_inv_8 rise | max | 4 / - | +2.04 % (+1.98 to +2.09 %) | - | - |
-| cs_inv_8 rise | min | 4 / - | -4.21 % (-4.60 to -3.09 %) | - | - |
-| cs_nand3_1 fall | max | 6 / - | -11.60 % (-19.87 to -2.42 %) | - | - |
-| cs_nand3_1 fall | min | 6 / - | -14.24 % (-19.50 to -10.17 %) | - | - |
-| cs_nand3_1 rise | max | 6 / - | -2.55 % (-4.59 to -0.39 %) | - | - |
-| cs_nand3_1 rise | min | 6 / - | +3.43 % (-26.78 to +25.53 %) | - | - |
+| cs_aoi22_1 fall | max | 18 / 17 | +2.32 % (+0.04 to +4.28 %) | +2.89 % (+2.04 to +4.85 %) | +0.58 |
+| cs_aoi22_1 fall | min | 18 | -10.00 % (-15.32 to -5.69 %) | -8.81 % (-11.97 to -5.46 %) | +1.19 |
+| cs_aoi22_1 rise | max | 18 | +4.78 % (+1.05 to +14.62 %) | +5.02 % (+1.76 to +14.12 %) | +0.23 |
+| cs_aoi22_1 rise | min | 18 | -7.34 % (-10.20 to -4.66 %) | -6.53 % (-7.92 to -4.46 %) | +0.81 |
+| cs_inv_1 fall | max | 12 | -0.37 % (-1.68 to +1.26 %) | +2.79 % (+1.39 to +4.57 %) | +3.16 |
+| cs_inv_1 fall | min | 12 | -14.29 % (-18.15 to -9.96 %) | -7.74 % (-11.94 to -3.04 %) | +6.55 |
+| cs_inv_1 rise | max | 12 | +0.28 % (-1.53 to +1.78 %) | +6.40 % (+4.52 to +8.03 %) | +6.13 |
+| cs_inv_1 rise | min | 12 | -18.02 % (-21.57 to -14.37 %) | -8.74 % (-12.33 to -5.11 %) | +9.28 |
+| cs_inv_8 fall | max | 4 | +1.39 % (+1.31 to +1.43 %) | +1.58 % (+1.51 to +1.62 %) | +0.19 |
+| cs_inv_8 fall | min | 4 | -3.58 % (-3.63 to -3.53 %) | -4.26 % (-4.31 to -4.21 %) | -0.68 |
+| cs_inv_8 rise | max | 4 | +2.04 % (+1.98 to +2.09 %) | +2.49 % (+2.43 to +2.56 %) | +0.46 |
+| cs_inv_8 rise | min | 4 | -4.21 % (-4.60 to -3.09 %) | -5.26 % (-5.76 to -3.80 %) | -1.05 |
+| cs_nand3_1 fall | max | 6 | -11.60 % (-19.87 to -2.42 %) | -6.65 % (-17.16 to +2.64 %) | +4.95 |
+| cs_nand3_1 fall | min | 6 | -14.24 % (-19.50 to -10.17 %) | -6.50 % (-9.83 to -4.47 %) | +7.74 |
+| cs_nand3_1 rise | max | 6 / 5 | -2.55 % (-4.59 to -0.39 %) | +7.75 % (+7.41 to +8.10 %) | +10.30 |
+| cs_nand3_1 rise | min | 6 | +3.43 % (-26.78 to +25.53 %) | +16.13 % (-17.58 to +39.73 %) | +12.70 |

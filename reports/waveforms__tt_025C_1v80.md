@@ -42,27 +42,27 @@ fastest (the full report's design section); beyond: outside the path limit (10 %
 
 | analysis | paths | mean signed error, ramp | inv1_r1k_c20f | worst, ramp | inv1_r1k_c20f | beyond the limit, ramp | inv1_r1k_c20f |
 |---|---|---|---|---|---|---|---|
-| max | 36 / 8 | +0.83 % | +0.49 % | -8.32 % (f fall -> y4 fall) | +3.08 % (a fall -> y fall) | 0 | 0 |
-| min | 36 / 8 | -10.02 % | -1.37 % | -18.88 % (a rise -> y4 rise) | -8.30 % (a fall -> y fall) | 24 | 0 |
+| max | 36 | +0.83 % | +3.69 % | -8.32 % (f fall -> y4 fall) | +8.66 % (d fall -> y4 fall) | 0 | 0 |
+| min | 36 | -10.02 % | -6.15 % | -18.88 % (a rise -> y4 rise) | -13.39 % (a rise -> y4 rise) | 24 | 4 |
 
 Per-stage bias per cell and output edge (each stage once per path it is on): the mean stage error
 with its range, and the change of the mean in points.
 
 | cell, output edge | analysis | stages | ramp | inv1_r1k_c20f | change of the mean |
 |---|---|---|---|---|---|
-| cs_aoi22_1 fall | max | 17 / 4 | +2.11 % (+0.45 to +3.63 %) | +0.22 % (-0.14 to +1.17 %) | -1.89 |
-| cs_aoi22_1 fall | min | 18 / 4 | -10.03 % (-15.06 to -5.84 %) | -1.09 % (-3.97 to -0.08 %) | +8.94 |
-| cs_aoi22_1 rise | max | 18 / 4 | +5.47 % (+2.03 to +15.80 %) | +0.27 % (-0.65 to +2.27 %) | -5.20 |
-| cs_aoi22_1 rise | min | 18 / 4 | -9.05 % (-11.69 to -6.14 %) | +0.16 % (-0.30 to +1.27 %) | +9.21 |
-| cs_inv_1 fall | max | 12 / 1 | +0.32 % (-0.80 to +1.85 %) | +2.33 % (+2.33 to +2.33 %) | +2.01 |
-| cs_inv_1 fall | min | 12 / 1 | -12.20 % (-15.49 to -8.57 %) | -8.55 % (-8.55 to -8.55 %) | +3.65 |
-| cs_inv_1 rise | max | 12 / 1 | -1.29 % (-3.03 to +0.02 %) | +5.59 % (+5.59 to +5.59 %) | +6.89 |
-| cs_inv_1 rise | min | 12 / 1 | -17.60 % (-20.70 to -14.17 %) | -13.93 % (-13.93 to -13.93 %) | +3.68 |
-| cs_inv_8 fall | max | 4 / - | +1.71 % (+1.51 to +1.83 %) | - | - |
-| cs_inv_8 fall | min | 4 / - | -4.36 % (-4.50 to -4.22 %) | - | - |
-| cs_inv_8 rise | max | 4 / - | +2.85 % (+2.80 to +2.91 %) | - | - |
-| cs_inv_8 rise | min | 4 / - | -5.45 % (-5.90 to -4.14 %) | - | - |
-| cs_nand3_1 fall | max | 6 / - | -11.29 % (-22.47 to -3.30 %) | - | - |
-| cs_nand3_1 fall | min | 6 / - | -14.14 % (-18.93 to -9.99 %) | - | - |
-| cs_nand3_1 rise | max | 5 / - | -3.27 % (-3.90 to -2.18 %) | - | - |
-| cs_nand3_1 rise | min | 6 / - | +7.47 % (-24.26 to +29.83 %) | - | - |
+| cs_aoi22_1 fall | max | 17 | +2.11 % (+0.45 to +3.63 %) | +2.68 % (+1.69 to +5.42 %) | +0.57 |
+| cs_aoi22_1 fall | min | 18 | -10.03 % (-15.06 to -5.84 %) | -9.28 % (-12.75 to -5.76 %) | +0.75 |
+| cs_aoi22_1 rise | max | 18 | +5.47 % (+2.03 to +15.80 %) | +5.68 % (+2.23 to +15.23 %) | +0.21 |
+| cs_aoi22_1 rise | min | 18 | -9.05 % (-11.69 to -6.14 %) | -8.23 % (-10.06 to -5.85 %) | +0.82 |
+| cs_inv_1 fall | max | 12 | +0.32 % (-0.80 to +1.85 %) | +1.85 % (+0.66 to +3.46 %) | +1.53 |
+| cs_inv_1 fall | min | 12 | -12.20 % (-15.49 to -8.57 %) | -7.15 % (-10.70 to -3.40 %) | +5.05 |
+| cs_inv_1 rise | max | 12 | -1.29 % (-3.03 to +0.02 %) | +6.96 % (+4.96 to +8.58 %) | +8.25 |
+| cs_inv_1 rise | min | 12 | -17.60 % (-20.70 to -14.17 %) | -8.13 % (-11.36 to -4.57 %) | +9.47 |
+| cs_inv_8 fall | max | 4 | +1.71 % (+1.51 to +1.83 %) | +1.87 % (+1.67 to +2.00 %) | +0.17 |
+| cs_inv_8 fall | min | 4 | -4.36 % (-4.50 to -4.22 %) | -4.73 % (-4.87 to -4.58 %) | -0.37 |
+| cs_inv_8 rise | max | 4 | +2.85 % (+2.80 to +2.91 %) | +3.51 % (+3.45 to +3.57 %) | +0.65 |
+| cs_inv_8 rise | min | 4 | -5.45 % (-5.90 to -4.14 %) | -6.09 % (-6.61 to -4.58 %) | -0.64 |
+| cs_nand3_1 fall | max | 6 | -11.29 % (-22.47 to -3.30 %) | -8.01 % (-20.87 to +2.21 %) | +3.28 |
+| cs_nand3_1 fall | min | 6 | -14.14 % (-18.93 to -9.99 %) | -6.82 % (-9.75 to -4.86 %) | +7.32 |
+| cs_nand3_1 rise | max | 5 | -3.27 % (-3.90 to -2.18 %) | +8.34 % (+8.09 to +8.59 %) | +11.61 |
+| cs_nand3_1 rise | min | 6 | +7.47 % (-24.26 to +29.83 %) | +19.71 % (-14.98 to +44.45 %) | +12.24 |
