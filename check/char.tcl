@@ -117,14 +117,17 @@ proc ::chargesheet::check::stacked_input {cell pin} {
 # slowly enough to be quasi-static (class cap; cap_stack_ac on an input of a
 # series stack, stacked_input). receiver: the measurement's dict (pin
 # -> arcs -> OUT -> edge -> held_conditions -> LABEL -> {c1 {..} c2 {..}}).
+# skip: the pins whose receiver model (and so their held values) the run
+# left out of the written library (check/left_out.tcl).
 # Result: list of gate dicts.
-proc ::chargesheet::check::ac_held {kit cell netlist receiver config} {
+proc ::chargesheet::check::ac_held {kit cell netlist receiver config {skip {}}} {
     set jobs {}
     set meta {}
     set vdd [dict get $kit vdd]
     set n [setting char ac_points]
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]
+        if {$pin in $skip} continue
         set to [dict get $arc to]
         foreach edge {rise fall} {
             set windows [config_windows $kit $config $edge]

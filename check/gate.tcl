@@ -107,6 +107,18 @@ proc ::chargesheet::check::gates {args} {
     return $out
 }
 
+# gates_drop from -- forget the gates recorded from index `from` on (a run
+# that leaves models out writes and checks again: only the last pass's
+# gates stand). Result: the dropped gates.
+proc ::chargesheet::check::gates_drop {from} {
+    variable log
+    variable tags
+    set out [lrange $log $from end]
+    set log [lrange $log 0 $from-1]
+    set tags [lrange $tags 0 $from-1]
+    return $out
+}
+
 # order_gates from -- put the gates recorded since index `from` by scripts
 # run side by side (pool::together, whose coroutines end in .N, N the
 # script's place) in the order of the scripts: the order they were recorded

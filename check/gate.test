@@ -177,9 +177,9 @@ test independent-decks {the checks' decks share no template with the characteris
     list [lmap f $mine { expr {$f in $theirs ? $f : [continue]} }] $refs
 } -result {{} 0}
 
-# ---- UNMET.md's pins (check/unmet.tcl): a listed gate passes the judge only
-# within its row's pinned figure; just past the margin on either side fails,
-# just inside passes, for each unit.
+# ---- UNMET.md (check/unmet.tcl): no row lets a gate through; the table
+# "Left out of the library" is read and compared with a run's left-out
+# models.
 
 # ::gt::fake class got want -- a failing gate of a class, made by hand.
 proc ::gt::fake {name class got want} {
@@ -187,82 +187,52 @@ proc ::gt::fake {name class got want} {
     return [dict replace $r name $name class $class note "" pass 0]
 }
 
-foreach {unit class want value margin} {
-    %  slew  61.13e-12 -9.25 0.5
-    ps delay 4.77e-12  -2.19 0.2
-    fF cap   0.5e-15   0.031 0.005
-} {
-    test pin-check-$unit "a $class gate pinned in $unit: just past the margin on each side fails, just inside passes" -body {
-        set pin [dict create value $value unit $unit margin $margin text "$value $unit ± $margin"]
-        set out {}
-        foreach {label delta expect} [list plus_out [expr {$margin * 1.01}] 0 minus_out [expr {-$margin * 1.01}] 0 \
-                plus_in [expr {$margin * 0.99}] 1 minus_in [expr {-$margin * 0.99}] 1 at 0 1] {
-            # The got that puts the gate's figure at value + delta.
-            set f [expr {$value + $delta}]
-            set got [expr {$unit eq "%" ? $want * (1 + $f / 100.0)
-                : $want + $f * ($unit eq "ps" ? 1e-12 : 1e-15)}]
-            set c [::chargesheet::check::pin_check [::gt::fake g $class $got $want] $pin]
-            if {[dict get $c ok] != $expect || abs([dict get $c figure] - $f) > 1e-6 * abs($margin)} {
-                lappend out "$label: ok [dict get $c ok] figure [dict get $c figure] want $f"
-            }
-        }
-        set out
-    } -result {}
+# Written as UTF-8, as UNMET.md is, whatever the locale.
+proc ::gt::write_utf8 {path lines} {
+    file mkdir [file dirname $path]
+    set c [open $path w]
+    chan configure $c -encoding utf-8
+    puts -nonewline $c [join $lines \n]
+    close $c
+    return $path
 }
 
-test pin-margin-rule {a margin wider than a tenth of the limit is refused, even with the figure on the pin; a count is pinned with margin 0} -body {
-    set g [::gt::fake g slew 55.47e-12 61.13e-12]
-    set f [::chargesheet::check::pin_figure $g %]
-    list [dict get [::chargesheet::check::pin_check $g [dict create value $f unit % margin 0.5 text t]] ok] \
-        [dict get [::chargesheet::check::pin_check $g [dict create value $f unit % margin 0.51 text t]] ok] \
-        [dict get [::chargesheet::check::pin_check $g [dict create value [::chargesheet::check::pin_figure $g ps] unit ps margin 0.2 text t]] ok] \
-        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit "" margin 0 text t]] ok] \
-        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit "" margin 1 text t]] ok] \
-        [dict get [::chargesheet::check::pin_check [::chargesheet::check::count_gate c 3 0] [dict create value 3 unit % margin 0 text t]] ok]
-} -result {1 0 1 1 0 0}
+set ::gt::head [list "# Unmet" "" "## Left out of the library" "" "Text." "" \
+    "| corner | item | gates missed | measured | what |" "|---|---|---|---|---|"]
+set ::gt::tail [list "" "## Not built yet" "" "| id | kind |" "|---|---|" "| ss | cs_x |"]
 
-test unmet-judge {a row's worst failing gate (largest |figure|) is judged on the pin, the others are listed; an unlisted failure, a row without a pin and a passing gate} -body {
-    set unmet [list \
-        [list {x *} "| x |" [dict create value -13.7 unit % margin 0.5 text "-13.7 % ± 0.5"]] \
-        [list {y *} "| y |" ""]]
-    set gates [list [::gt::fake "x a" cap 16.14e-15 18.70e-15] [::gt::fake "x b" delay 78.4e-12 84.8e-12] \
-        [::gt::fake "y a" cap 1e-15 2e-15] [::gt::fake "z a" cap 1e-15 2e-15] \
-        [dict replace [::gt::fake "x c" cap 1e-15 1e-15] pass 1]]
-    set a [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
-    # x a moves to -20 %: the row's worst is off its pin and fails alone.
-    lset gates 0 [::gt::fake "x a" cap 16e-15 20e-15]
-    set b [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
-    # x a is fixed: x b is the worst now, off the pin.
-    lset gates 0 [dict replace [::gt::fake "x a" cap 1e-15 1e-15] pass 1]
-    set c [lmap v [::chargesheet::check::unmet_judge $gates $unmet] { dict get $v verdict }]
-    list $a $b $c [lmap g [::chargesheet::check::unmet_failed $gates $unmet] { dict get $g name }]
-} -result {{listed listed failed failed pass} {failed listed failed failed pass} {pass failed failed failed pass} {{x b} {y a} {z a}}}
+test left-out-listed {the rows of "Left out of the library": corner and item, in order; the next section's table is not read} -body {
+    set f [::gt::write_utf8 [file join [::chargesheet::common::build tmp gate_test] UNMET.md] [concat $::gt::head \
+        [list "| tt | cs_inv_8 | replay | -15 % | cell |" "| ff | cs_inv_1 A receiver_capacitance | r | -5 % | pin |"] $::gt::tail]]
+    lmap r [::chargesheet::check::left_out_listed $f] { list [dict get $r corner] [dict get $r item] }
+} -result {{tt cs_inv_8} {ff {cs_inv_1 A receiver_capacitance}}}
 
-test unmet-parse {UNMET.md rows: the pattern in backquotes and the pin from the column named pinned; rows without a pattern are skipped; a pin that does not read is an error naming the row} -body {
-    # Written as UTF-8, as UNMET.md is, whatever the locale.
-    proc ::gt::write_utf8 {path lines} {
-        file mkdir [file dirname $path]
-        set c [open $path w]
-        chan configure $c -encoding utf-8
-        puts -nonewline $c [join $lines \n]
-        close $c
-        return $path
-    }
+test left-out-listed-garbled {the table unreadable: no section, no header, a row of an unknown corner, an item listed twice, no item: each an error naming it} -body {
     set f [file join [::chargesheet::common::build tmp gate_test] UNMET.md]
-    set lines [list "# t" "" \
-        "| figure | limit | measured | pinned | note |" "|---|---|---|---|---|" \
-        "| `tt: a *` (x) | 5 % | -9.25 % | -9.25 % \u00b1 0.5 | n |" \
-        "| `ss: b *` | 5 % or 2 ps | -2.19 ps | -2.19 ps +/- 0.2 | n |" \
-        "" "| what | kind |" "|---|---|" "| c | cell |" "" \
-        "| figure | pinned |" "|---|---|"]
-    set rc [catch {::chargesheet::check::unmet [::gt::write_utf8 $f.bad [concat $lines [list "| `tt: d *` | 1 x \u00b1 0 |"]]]} msg]
-    # The same file without its bad row reads.
-    set g [::gt::write_utf8 $f $lines]
-    list $rc [string match "UNMET.md row `tt: d \*`: pinned figure*" $msg] \
-        [lmap u [::chargesheet::check::unmet $g] { list [lindex $u 0] [dict get [lindex $u 2] value] [dict get [lindex $u 2] unit] [dict get [lindex $u 2] margin] }]
-} -result {1 1 {{{tt: a *} -9.25 % 0.5} {{ss: b *} -2.19 ps 0.2}}}
+    set out {}
+    foreach {label lines} [list \
+        nosection [list "# Unmet" "" "| corner | item |" "|---|---|" "| tt | cs_inv_8 |"] \
+        noheader [list "# Unmet" "" "## Left out of the library" "" "| tt | cs_inv_8 |"] \
+        notable [list "# Unmet" "" "## Left out of the library" "" "Nothing."] \
+        corner [concat $::gt::head [list "| nokit | cs_inv_8 | a | b | c |"]] \
+        twice [concat $::gt::head [list "| tt | cs_inv_8 | a | b | c |" "| tt | cs_inv_8 | a | b | c |"]] \
+        noitem [concat $::gt::head [list "| tt |  | a | b | c |"]]] {
+        set rc [catch {::chargesheet::check::left_out_listed [::gt::write_utf8 $f $lines]} msg]
+        lappend out $label $rc [string match "UNMET.md*" $msg]
+    }
+    set out
+} -result {nosection 1 1 noheader 1 1 notable 1 1 corner 1 1 twice 1 1 noitem 1 1}
 
-# ---- gates carry their corner: UNMET.md's rows match "CORNER: NAME"
+test left-out-disagree {a run's left-out models against the table, for its corner and cells: unlisted and written both found; another corner's or cell's row is not in this run} -body {
+    set listed [list [dict create corner tt item cs_inv_8] [dict create corner tt item {cs_inv_1 A receiver_capacitance}] \
+        [dict create corner ff item {cs_inv_1 A receiver_capacitance}] [dict create corner tt item {cs_nand3_1 B receiver_capacitance}]]
+    set items [list [dict create corner tt item {cs_inv_1 A receiver_capacitance} cell cs_inv_1] \
+        [dict create corner tt item {cs_aoi22_1 B1 receiver_capacitance} cell cs_aoi22_1]]
+    list [::chargesheet::check::left_out_disagree $items $listed tt {cs_inv_1 cs_aoi22_1}] \
+        [::chargesheet::check::left_out_disagree $items $listed tt {cs_inv_1 cs_aoi22_1 cs_inv_8}] \
+        [::chargesheet::check::left_out_disagree [lrange $items 0 0] $listed tt {cs_inv_1}] \
+        [::chargesheet::check::left_out_disagree {} $listed ss {cs_inv_1 cs_inv_8}]
+} -result {{unlisted {{cs_aoi22_1 B1 receiver_capacitance}} written {}} {unlisted {{cs_aoi22_1 B1 receiver_capacitance}} written cs_inv_8} {unlisted {} written {}} {unlisted {} written {}}}
 
 test gate-label {a gate's label: its corner and name when it carries a corner (tag_gates), its name alone when not} -body {
     set g [::gt::fake "cs_inv_1 A->Y cell_rise: x" delay 1e-12 2e-12]
@@ -270,37 +240,19 @@ test gate-label {a gate's label: its corner and name when it carries a corner (t
     list [::chargesheet::check::gate_label $g] [lmap x $t { ::chargesheet::check::gate_label $x }]
 } -result {{cs_inv_1 A->Y cell_rise: x} {{ss: cs_inv_1 A->Y cell_rise: x} {ss: cs_inv_1 A->Y cell_rise: x}}}
 
-test unmet-corner-1 {a row of tt lists the gate at tt only: the same gate at ss fails as not listed; so does one that carries no corner} -body {
-    set unmet [list [list {tt: x a*} "| tt row |" [dict create value -13.7 unit % margin 0.5 text "-13.7 % ± 0.5"]]]
-    set g [::gt::fake "x a" cap 16.14e-15 18.70e-15]
-    set gates [concat [::chargesheet::check::tag_gates [list $g] tt] [::chargesheet::check::tag_gates [list $g] ss] [list $g]]
-    lmap v [::chargesheet::check::unmet_judge $gates $unmet] { list [dict get $v verdict] [dict get $v row] [dict get $v why] }
-} -result {{listed {| tt row |} {measured -13.69 %, pinned -13.7 % ± 0.5}} {failed {} {not listed in UNMET.md}} {failed {} {not listed in UNMET.md}}}
+test unmet-real {the real UNMET.md's table reads, every row at a corner of the table, and it holds no gate pattern in backquotes: no row lets a gate through} -body {
+    set rows [::chargesheet::check::left_out_listed]
+    list [expr {[llength [lmap r $rows { expr {[dict get $r corner] in [dict keys [::chargesheet::kit::corners]] ? 1 : [continue]} }]] == [llength $rows]}] \
+        [regexp -line {^\| `[a-z]+: } [::chargesheet::check::unmet_text]]
+} -result {1 0}
 
-test unmet-corner-2 {a row whose pattern does not start with a corner of the table and ": " is refused, naming the row} -body {
-    set f [file join [::chargesheet::common::build tmp gate_test] UNMET.md]
-    set out {}
-    foreach p {{cs_inv_1 A*} {* A*} {xx: cs_inv_1 A*} {tt_025C_1v80: cs_inv_1 A*} {tt:cs_inv_1 A*} {tt: cs_inv_1 A*}} {
-        set lines [list "| figure | pinned |" "|---|---|" "| `$p` | -9.25 % \u00b1 0.5 |"]
-        lappend out [catch {::chargesheet::check::unmet [::gt::write_utf8 $f $lines]} msg]
-        if {[lindex $out end]} { lappend out [string match "UNMET.md row `$p`: the pattern does not start with a corner*known: tt, ss, ff)" $msg] }
-    }
-    set out
-} -result {1 1 1 1 1 1 1 1 1 1 0}
-
-test unmet-corner-3 {a row's subject: its corner, and its cell or design; what a run lacks of it (not in this run): another corner, a cell or design outside the run} -body {
-    list [::chargesheet::check::unmet_subject {tt: cs_inv_8 A*replay weak*}] \
-        [::chargesheet::check::unmet_subject {ss: path shift e rise -> * (min)}] \
-        [::chargesheet::check::unmet_subject {ff: OpenSTA read_sdf *}] \
-        [::chargesheet::check::unmet_absent {tt: cs_inv_1 A rise*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
-        [::chargesheet::check::unmet_absent {ss: cs_inv_1 A rise*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
-        [::chargesheet::check::unmet_absent {tt: cs_inv_8 A*} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
-        [::chargesheet::check::unmet_absent {ss: path shift e rise -> * (min)} tt {cs_inv_1 cs_aoi22_1} sample_chain] \
-        [::chargesheet::check::unmet_absent {tt: path sample_chain a rise -> * (min)} tt {cs_inv_1 cs_aoi22_1} sample_chain]
-} -result {{corner tt cell cs_inv_8} {corner ss design shift} {corner ff} {} {corner ss} {cell cs_inv_8} {corner ss design shift} {}}
-
-test unmet-real {every row of the real UNMET.md starts with a corner of the table, and the rows hold each corner} -body {
-    lsort -unique [lmap u [::chargesheet::check::unmet] { lindex [::chargesheet::check::unmet_corner [lindex $u 0]] 0 }]
-} -result [lsort [dict keys [::chargesheet::kit::corners]]]
+test gates-drop {gates_drop forgets the gates from an index on and returns them} -body {
+    ::chargesheet::check::gates -clear
+    ::chargesheet::check::count_gate a 0 0
+    ::chargesheet::check::count_gate b 0 0
+    ::chargesheet::check::count_gate c 1 0
+    set dropped [::chargesheet::check::gates_drop 1]
+    list [lmap g $dropped { dict get $g name }] [lmap g [::chargesheet::check::gates -clear] { dict get $g name }]
+} -result {{b c} a}
 
 cleanupTests

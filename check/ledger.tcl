@@ -14,7 +14,7 @@ package require chargesheet::kit
 
 namespace eval ::chargesheet::check {
     # Evidence kinds and their number of arguments; item kinds.
-    variable ledger_evidence {file 1 test 2 gate 1 proc 1 grep 2}
+    variable ledger_evidence {file 1 test 2 gate 1 proc 1 grep 2 written 1}
     variable ledger_kinds {cell calibration corner format acceptance fault}
 }
 
@@ -59,6 +59,10 @@ proc ::chargesheet::check::ledger_validate {ledger} {
 #   procs    fully qualified proc names defined in .tcl files
 #   corners  dict corner -> Liberty label (the corner table, kit::corners)
 #   grep     dict {GLOB REGEXP} -> 0|1 (for the ledger's grep evidence)
+#   left_out (optional) CELL__LC of each whole cell UNMET.md's "Left out of
+#            the library" lists at the corner labelled LC (written evidence:
+#            a cell is built at a corner when its Liberty sample is there or
+#            it is left out there)
 # Corner items are judged first: {LC} in an item without a corner stands
 # for each built corner's label in turn.
 proc ::chargesheet::check::ledger_status {ledger project} {
@@ -137,6 +141,13 @@ proc ::chargesheet::check::ledger_evidence_holds {e project scope} {
             return 0
         }
         proc { return [expr {$a in [dict get $project procs]}] }
+        written {
+            # CELL__LC: the cell's Liberty sample at that corner, or the cell
+            # left out of the library there (UNMET.md's "Left out of the
+            # library": built, its model missed).
+            if {"samples/$a.lib" in [dict get $project files]} { return 1 }
+            return [expr {[dict exists $project left_out] && $a in [dict get $project left_out]}]
+        }
         grep {
             set key [list $a $b]
             if {![dict exists $project grep $key]} {
@@ -156,6 +167,7 @@ proc ::chargesheet::check::ledger_missing {e scope} {
         test { return "no test $b in $a" }
         gate { return "no gate $a in the main job's result$at" }
         proc { return "no proc $a" }
+        written { return "no file samples/$a.lib, and UNMET.md does not list [regsub {__.*$} $a {}] as left out there" }
         grep { return "no file $a holds /$b/" }
     }
 }
@@ -189,6 +201,15 @@ proc ::chargesheet::check::ledger_facts {args} {
         }
     }
     set corners [dict map {c d} [::chargesheet::kit::corners] { dict get $d liberty }]
+    # The whole cells UNMET.md lists as left out, as CELL__LC (written evidence).
+    set left_out {}
+    if {"UNMET.md" in $files} {
+        foreach r [left_out_listed [file join $root UNMET.md]] {
+            if {[llength [dict get $r item]] == 1 && [dict exists $corners [dict get $r corner]]} {
+                lappend left_out "[dict get $r item]__[dict get $corners [dict get $r corner]]"
+            }
+        }
+    }
     set grep {}
     dict for {id item} $ledger {
         foreach e [dict get $item evidence] {
@@ -206,7 +227,7 @@ proc ::chargesheet::check::ledger_facts {args} {
         }
     }
     return [dict create files $files tests $tests gates [dict get $o -gates] \
-        procs [lsort -unique $procs] corners $corners grep $grep]
+        procs [lsort -unique $procs] corners $corners grep $grep left_out $left_out]
 }
 
 # ledger_files root rel -- root-relative paths of the files under root/rel,

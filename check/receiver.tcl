@@ -17,7 +17,11 @@
 # (the cell's load, the model's C1 and C2, a grounded cap, the ramp and
 # series R); stimulus and thresholds from
 # check/stimulus.tcl. Nothing from measure/ or decks/templates/. Every
-# procedure takes ?-receiver DICT? (default: the spec's receiver block).
+# procedure takes ?-receiver DICT? (default: the spec's receiver block);
+# receiver_replay and rc_limited also ?-skip PINS?, the pins whose receiver
+# model the run left out (check/left_out.tcl). capacitance_range reads the
+# range from the `written` dict it is given: the flow gives it the measured
+# range it reports (ranges are not written into the Liberty).
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -51,13 +55,21 @@ namespace eval ::chargesheet::check {
 # rx_receiver what argv -- the receiver block in use: -receiver DICT, else
 # the spec's. Error naming the procedure on any other argument.
 proc ::chargesheet::check::rx_receiver {what argv} {
-    set a [::chargesheet::common::parse_key_args $what $argv {-receiver} {}]
+    set a [::chargesheet::common::parse_key_args $what $argv {-receiver -skip} {}]
     if {[llength [dict get $a rest]]} {
         return -code error "$what: unexpected arguments [dict get $a rest]"
     }
     variable rx_pool [dict create calls 0 jobs 0 ran 0 hits 0]
     if {[dict exists $a opts -receiver]} { return [dict get $a opts -receiver] }
     return [dict get [spec] receiver]
+}
+
+# rx_skip what argv -- the pins of -skip: those whose receiver model the
+# run left out of the written library (check::left_out_pins); a check skips
+# exactly them, so a table missing on any other pin stays an error.
+proc ::chargesheet::check::rx_skip {what argv} {
+    set a [::chargesheet::common::parse_key_args $what $argv {-receiver -skip} {}]
+    return [expr {[dict exists $a opts -skip] ? [dict get $a opts -skip] : {}}]
 }
 
 # rx_run jobs -- pool::run, counting calls, jobs, runs and cache hits.
@@ -192,7 +204,7 @@ proc ::chargesheet::check::rx_worst_states {runs key} {
     return [dict values $best]
 }
 
-# receiver_replay kit cell netlist written ?-receiver DICT? -- per input
+# receiver_replay kit cell netlist written ?-receiver DICT? ?-skip PINS? -- per input
 # pin, edge and documented condition: the driven node's delay and slew with
 # the cell (a) and with the written two-segment receiver model (b), C1/C2
 # looked up at the pin's transition measured in (a) and the condition's
@@ -202,8 +214,12 @@ proc ::chargesheet::check::rx_worst_states {runs key} {
 # model_slew lookup_slew c1 c2} ...} pool {calls jobs ran hits}}.
 proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
     set receiver [rx_receiver receiver_replay $args]
+    set skip [rx_skip receiver_replay $args]
     set cname [dict get $cell name]
-    set conds [rx_conditions $cell $written $receiver]
+    set conds {}
+    foreach {pin c} [rx_conditions $cell $written $receiver] {
+        if {$pin ni $skip} { lappend conds $pin $c }
+    }
     foreach {pin c} $conds { rx_lookup $cell $written $pin $c "" }
     set cellruns [rx_cell_round $kit $cell $netlist $receiver $conds]
     set p0 [rx_shared_pin $cell]
@@ -338,7 +354,7 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
             set ceq [dict get $r ceq]
             list [range_nearest $lo $hi $ceq] $ceq [dict get $r id]
         }]
-        lappend gates [rx_worst_gate "$name: written range vs delay-equivalent cap (worst of [llength $rs] conditions)" cap $items]
+        lappend gates [rx_worst_gate "$name: reported range vs delay-equivalent cap (worst of [llength $rs] conditions)" cap $items]
         set ceqs [lmap r $rs { dict get $r ceq }]
         set min [::tcl::mathfunc::min {*}$ceqs]
         set max [::tcl::mathfunc::max {*}$ceqs]
@@ -370,7 +386,7 @@ proc ::chargesheet::check::rx_cap_for_delay {caps delays target} {
     return [list [expr {$c0 + ($c1 - $c0) * ($target - $d0) / ($d1 - $d0)}] ""]
 }
 
-# rc_limited kit cell netlist written ?-receiver DICT? -- report only (no
+# rc_limited kit cell netlist written ?-receiver DICT? ?-skip PINS? -- report only (no
 # gate): ideal linear ramps (rc_limited slews, each the time between the
 # slew thresholds) through each rc_limited r into the pin, each sensitising
 # state, the arc's output at rc_limited load_index; the cell vs the
@@ -381,6 +397,7 @@ proc ::chargesheet::check::rx_cap_for_delay {caps delays target} {
 # model_delay delay_err cell_slew model_slew slew_err} ...} pool}.
 proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
     set receiver [rx_receiver rc_limited $args]
+    set skip [rx_skip rc_limited $args]
     set rc [dict get $receiver rc_limited]
     set cname [dict get $cell name]
     set derate [dict get $kit thresholds slew_derate]
@@ -388,6 +405,7 @@ proc ::chargesheet::check::rc_limited {kit cell netlist written args} {
     set meta {}
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]; set to [dict get $arc to]
+        if {$pin in $skip} continue
         set axis [dict get [rx_written_arc $cell $written $pin $to] loads]
         set k [::chargesheet::cells::axis_index $axis [dict get $rc load_index]]
         set load [expr {$k eq "" ? "" : [lindex $axis $k]}]

@@ -115,7 +115,9 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
         foreach k {capacitance rise_capacitance fall_capacitance receiver_capacitance} {
             if {[dict exists $r $k]} { dict set pins $p $k [dict get $r $k] }
         }
-        foreach e {rise fall} { dict set pins $p ${e}_capacitance_range [dict get $rg $e] }
+        # The range over the documented conditions is reported, not written
+        # (README, "Capacitance ranges": as a Liberty range it made whole
+        # paths miss).
         dict set ranges $p $rg
     }
     set char [dict create name $name area $area pins $pins \

@@ -18,10 +18,25 @@ file mkdir $build
 
 # mapped cells -- the chain of `cells` mapped by Yosys onto a library of
 # those cells: {method {STAGE WANT GOT ...} {CELL N ...}}.
+# cell_text c -- the committed per-cell Liberty of c at tt; for a cell the
+# library leaves out there (UNMET.md: cs_inv_8), a stand-in MADE UP HERE for
+# Yosys mapping only, not a model: cs_inv_1's sample renamed, with the
+# drive-8 layout's area (4.60 x 2.72 um), which is what ABC maps by.
+proc cell_text {c} {
+    global lc
+    set f [::chargesheet::common::root samples ${c}__$lc.lib]
+    if {[file exists $f]} { return [::chargesheet::common::read_file $f] }
+    if {$c ne "cs_inv_8"} { return -code error "no sample $f" }
+    set t [::chargesheet::common::read_file [::chargesheet::common::root samples cs_inv_1__$lc.lib]]
+    set t [string map {cs_inv_1 cs_inv_8} $t]
+    regsub {(\marea\s*:\s*)[0-9.eE+-]+} $t {\112.512} t
+    return $t
+}
+
 proc mapped {cells} {
     global kit lc build
     set tag [join $cells -]
-    set texts [lmap c $cells { ::chargesheet::common::read_file [::chargesheet::common::root samples ${c}__$lc.lib] }]
+    set texts [lmap c $cells { cell_text $c }]
     set lib [::chargesheet::common::write_file [file join $build $tag.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
     # The generator itself: design_for gives cs_inv_1 alone the hand-written chain.
@@ -82,7 +97,7 @@ test chain-mapping-wrong {chain_mapping names the cell a stage became (the main 
     set v [::chargesheet::common::write_file [file join $build wrong.v] [string cat \
         [string map {"cs_inv_8 u1" "sample_chain_cs_inv_8 u1"} [::chargesheet::flow::chain_verilog {cs_inv_8 cs_nand3_1}]] \
         "\n(* keep_hierarchy *)\nmodule sample_chain_cs_inv_8 (input A, output Y);\n    assign Y = ~ A;\nendmodule\n"]]
-    set texts [lmap c {cs_inv_8 cs_nand3_1} { ::chargesheet::common::read_file [::chargesheet::common::root samples ${c}__$lc.lib] }]
+    set texts [lmap c {cs_inv_8 cs_nand3_1} { cell_text $c }]
     set lib [::chargesheet::common::write_file [file join $build wrong.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
     set m [::chargesheet::consume::yosys_map $v sample_chain $lib -build [file join $build yosys_wrong]]

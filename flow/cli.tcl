@@ -53,6 +53,14 @@ namespace eval ::chargesheet::flow {
                 -debug    {flag "show the Tcl stack of an error"}
             }
         }
+        leftout {
+            help "UNMET.md's table \"Left out of the library\" from every corner's installed result:\
+                  each model a run left out, the gates it missed and its worst figure, on stdout"
+            options {
+                -write {flag "also put the table into UNMET.md"}
+                -debug {flag "show the Tcl stack of an error"}
+            }
+        }
         help {
             help "this text (also -h, --help)"
             options {}
@@ -79,7 +87,8 @@ proc ::chargesheet::flow::help_text {} {
             lappend L [format "      %-25s %s" $opt$arg $text]
         }
     }
-    lappend L "" "exit status: 0 every gate passes (or fails on a figure UNMET.md lists), 1 a gate failed," \
+    lappend L "" "exit status: 0 every gate passes (a model that misses is left out of the library and must be" \
+        "listed in UNMET.md's \"Left out of the library\"), 1 a gate failed," \
         "2 a usage or input error (one line on stderr), 3 the run stopped on a tool or simulator error." \
         "" "environment: PDK_ROOT (the kit), CHARGESHEET_BUILD (build folder, default <repository>/build)," \
         "CHARGESHEET_CELL_PATH (colon-separated folders of more cells, <name>/cell.tcl)."
@@ -150,7 +159,7 @@ proc ::chargesheet::flow::cli_run {o} {
         set r [run {*}$job]
         lappend corners [dict get $r corner]
         set waveform [dict get $r waveform]
-        set status [expr {max($status, [print_gates [dict get $r gates]])}]
+        set status [expr {max($status, [print_gates [dict get $r gates] [dict get $r left_out]])}]
     }
     if {[llength $corners] > 1} {
         set status [expr {max($status, [corners_session $corners $waveform])}]
@@ -186,7 +195,7 @@ proc ::chargesheet::flow::corners_session {corners {waveform ""}} {
         dict set files $c [dict create liberty [dict get $r files library] sdf [dict get $r files sdf]]
     }
     set first [installed_result [lindex $corners 0] $waveform]
-    set d [design_for [dict keys [dict get $first cells]] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
+    set d [design_for [written_cells $first] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
     set s [::chargesheet::consume::sta_corners $files -verilog [dict get $first files mapped] \
         -top [dict get $d top] -sdc [dict get $d sdc] \
         -build [::chargesheet::common::build flow sta_corners]]
@@ -235,7 +244,7 @@ proc ::chargesheet::flow::run_jobs {o} {
 # name: flow::load).
 proc ::chargesheet::flow::cli_report {o} {
     set r [load {*}[dict filter $o key -corner -waveform]]
-    set status [print_gates [dict get $r gates]]
+    set status [print_gates [dict get $r gates] [expr {[dict exists $r left_out] ? [dict get $r left_out] : {}}]]
     puts ""
     puts "Corner [dict get $r corner], installed in [dict get $r installed dir]:"
     dict for {name c} [dict get $r cells] {
@@ -283,16 +292,16 @@ proc ::chargesheet::flow::cli_compare {o} {
     return [dict get $exit_codes ok]
 }
 
-# print_gates gates -- the gate table and its summary line on stdout;
-# result: the exit status (failed when a gate fails that UNMET.md does not
-# list).
-proc ::chargesheet::flow::print_gates {gates} {
+# print_gates gates ?left_out? -- the gate table and its summary line on
+# stdout, with the models left out of the library; result: the exit status
+# (failed when a gate fails).
+proc ::chargesheet::flow::print_gates {gates {left_out {}}} {
     variable exit_codes
     puts "| gate | figure | reference | error | limit | result |"
     puts "|---|---|---|---|---|---|"
     foreach g $gates { puts [gate_row $g] }
     set n [gate_counts $gates]
-    set failing [expr {[dict get $n failed] + [dict get $n listed]}]
-    puts "[dict get $n gates] gates, $failing failed ([dict get $n listed] of them listed in UNMET.md)"
+    puts "[dict get $n gates] gates, [dict get $n failed] failed; [llength $left_out] model(s) left out of the\
+        library[expr {[llength $left_out] ? ": [join [lmap u $left_out { string cat [dict get $u corner] ": " [dict get $u item] }] {; }]" : ""}]"
     return [expr {[dict get $n failed] ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
 }

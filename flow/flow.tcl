@@ -32,6 +32,10 @@ package provide chargesheet::flow 0.1
 
 namespace eval ::chargesheet::flow {
     variable library chargesheet_sky130a
+    # Passes of writing and checking at most (write_and_check): the first
+    # leaves out what misses, the second checks what remains; a third only
+    # if the second found a new miss.
+    variable left_out_passes 3
     # The small designs every model is checked on (flow/designs, the
     # project's own), each with the cells it uses; the main job takes the
     # one whose cells are exactly the sample's, else generates a chain
@@ -171,9 +175,7 @@ proc ::chargesheet::flow::run_in {run p} {
     set t0 [clock milliseconds]
     # The input waveform at this corner (its shape simulated once, cached):
     # every characterisation deck reads it from the kit dict.
-    set kit [dict get $p kit]
-    dict set kit waveform [::chargesheet::measure::driver_waveform $kit [dict get $p waveform] \
-        [::chargesheet::measure::slew_axis $kit]]
+    set kit [with_waveform [dict get $p kit] [dict get $p waveform]]
     set seconds [dict create signoff 0 characterise 0 write 0 checks 0]
     set lc [dict get $kit header default_operating_conditions]
     set out [file join [dict get $run dir] flow]
@@ -207,25 +209,10 @@ proc ::chargesheet::flow::run_in {run p} {
     set result [dict create corner $corner waveform [dict get $p waveform] \
         kit [dict remove $kit header models] library $library \
         run [dict remove $run cleaned] cells $cells files {} paths {} path_summary {} design "" mapping {} \
-        provenance_sdf [dict get $prov sdf]]
-    set made [lmap c $chars { dict get $c name }]
-    set design [design_left $made $kit [file join $out design]]
-    if {$design ne ""} {
-        ::chargesheet::common::say "writing Liberty, Verilog and SDF; Yosys, OpenSTA and Icarus read them"
-        set t [clock milliseconds]
-        set result [dict merge $result [write_models $kit $chars $design $out]]
-        dict set seconds write [expr {[clock milliseconds] - $t}]
-        ::chargesheet::common::say "independent checks of [join $made {, }] and whole paths of [dict get $design top]"
-        set t [clock milliseconds]
-        set result [checks $result $kit $design $out]
-        dict set seconds checks [expr {[clock milliseconds] - $t}]
-        # Every deck the run rendered, characterisation and checks, against
-        # the Liberty it wrote (check/deck_setup.tcl).
-        set t [clock milliseconds]
-        ::chargesheet::check::deck_setup_gate [file join [dict get $run dir] decks] \
-            [dict get $result files library] -kit [dict get $kit kit]
-        dict set seconds deck_setup [expr {[clock milliseconds] - $t}]
-    }
+        provenance_sdf [dict get $prov sdf] left_out {}]
+    set result [write_and_check $result $kit $chars $out [dict get $run dir]]
+    dict for {k v} [dict get $result seconds_ms] { dict incr seconds $k $v }
+    set result [dict remove $result seconds_ms]
     dict set seconds total [expr {[clock milliseconds] - $t0}]
     # Milliseconds above; seconds in the result.
     dict set result seconds [dict map {k v} $seconds { expr {$v / 1000.0} }]
@@ -237,9 +224,127 @@ proc ::chargesheet::flow::run_in {run p} {
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
     ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
     set n [gate_counts [dict get $result gates]]
-    ::chargesheet::common::say "done: [dict get $n gates] gates, [dict get $n failed] failed,\
-        [dict get $n listed] on figures UNMET.md lists ([expr {[dict get $seconds total] / 1000}] s)"
+    ::chargesheet::common::say "done: [dict get $n gates] gates, [dict get $n failed] failed;\
+        [llength [dict get $result left_out]] model(s) left out of the library\
+        ([expr {[dict get $seconds total] / 1000}] s)"
     return $result
+}
+
+# with_waveform kit waveform -- the measurement's kit dict with the input
+# waveform at its corner (its shape simulated once, cached), which every
+# characterisation deck and the writer read.
+proc ::chargesheet::flow::with_waveform {kit waveform} {
+    dict set kit waveform [::chargesheet::measure::driver_waveform $kit $waveform \
+        [::chargesheet::measure::slew_axis $kit]]
+    return $kit
+}
+
+# char_liberty kit chars name -- the Liberty text of library `name` holding
+# the characterisation dicts chars (kit: with_waveform's), as write_models
+# writes each cell's file.
+proc ::chargesheet::flow::char_liberty {kit chars name} {
+    return [::chargesheet::write::liberty [dict create name $name kit $kit cells $chars \
+        char_config [::chargesheet::measure::char_config $kit] \
+        driver_waveform [::chargesheet::measure::kit_waveform $kit]]]
+}
+
+# write_and_check result kit chars out rundir -- write the models of the
+# characterised cells, read them with the tools, check them against
+# independent simulations; where an accuracy gate misses, leave its model
+# out (check::left_out_units, spec/brief.tcl `left_out`) and write and check
+# again, on what remains (at most left_out_passes passes, by count: a pass
+# that leaves nothing new out ends it). Only the last pass's gates stand;
+# the gates of each unit left out are kept with it, and a dropped pass's
+# other failing gates (whole paths, counts: no unit) in superseded. The
+# design is made for the cells written (design_left). Result: result with
+# files, written design, paths, each cell's check runs, left_out {UNIT ...},
+# superseded {{pass N design TOP gates {...}} ...} and seconds_ms {write MS
+# checks MS deck_setup MS}.
+proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
+    variable left_out_passes
+    set ms [dict create write 0 checks 0 deck_setup 0]
+    set base $result
+    set units {}
+    set superseded {}
+    set from [llength [::chargesheet::check::gates]]
+    for {set pass 1} {$pass <= $left_out_passes} {incr pass} {
+        set result $base
+        set kept {}
+        foreach ch $chars {
+            set w [::chargesheet::check::left_out_apply $ch $units]
+            if {$w ne ""} { lappend kept $w }
+        }
+        set names [lmap c $kept { dict get $c name }]
+        set design [design_left $names $kit [file join $out design]]
+        if {$design ne ""} {
+            ::chargesheet::common::say "writing Liberty, Verilog and SDF; Yosys, OpenSTA and Icarus read them"
+            set t [clock milliseconds]
+            set result [dict merge $result [write_models $kit $kept $design $out]]
+            dict incr ms write [expr {[clock milliseconds] - $t}]
+            ::chargesheet::common::say "independent checks of [join $names {, }] and whole paths of [dict get $design top]"
+            set t [clock milliseconds]
+            set result [checks $result $kit $design $out $units]
+            dict incr ms checks [expr {[clock milliseconds] - $t}]
+            # Every deck the run rendered, characterisation and checks, against
+            # the Liberty it wrote (check/deck_setup.tcl).
+            set t [clock milliseconds]
+            ::chargesheet::check::deck_setup_gate [file join $rundir decks] \
+                [dict get $result files library] -kit [dict get $kit kit]
+            dict incr ms deck_setup [expr {[clock milliseconds] - $t}]
+        }
+        set had [lmap u $units { dict get $u item }]
+        set new [lmap u [::chargesheet::check::left_out_units \
+            [lrange [::chargesheet::check::gates] $from end] [dict get $kit corner]] {
+            expr {[dict get $u item] in $had ? [continue] : $u}
+        }]
+        if {![llength $new] || $pass == $left_out_passes} break
+        foreach u $new {
+            set w [lindex [worst_gates [dict get $u gates]] 0]
+            ::chargesheet::common::say [format "left out of the library: %s (%d gate(s) missed; worst %s, %+.2f %%)" \
+                [dict get $u item] [llength [dict get $u gates]] [dict get $w name] [expr {100 * [dict get $w rel_err]}]]
+        }
+        lappend units {*}$new
+        # The pass's other misses (no unit: whole paths, counts) are kept, so
+        # that the report can say what the library with its misses did.
+        set other [lmap g [::chargesheet::check::gates_drop $from] {
+            expr {[dict get $g pass] || [::chargesheet::check::left_out_unit $g] ne "" ? [continue] : $g}
+        }]
+        lappend superseded [dict create pass $pass design [expr {$design eq "" ? "" : [dict get $design top]}] \
+            gates [::chargesheet::check::tag_gates $other [dict get $kit corner]]]
+    }
+    dict set result superseded $superseded
+    foreach u $units {
+        dict set u gates [::chargesheet::check::tag_gates [dict get $u gates] [dict get $kit corner]]
+        dict lappend result left_out $u
+    }
+    # The SDF's inputs are the design's and the cells' written (provenance.tcl).
+    if {$design ne ""} {
+        dict set result provenance_sdf [dict get [run_inputs [dict get $kit corner] $names $design] sdf]
+    }
+    left_out_gates $result $kit
+    dict set result seconds_ms $ms
+    return $result
+}
+
+# worst_gates gates -- the gates, the largest error relative to its bound first.
+proc ::chargesheet::flow::worst_gates {gates} {
+    return [lsort -real -decreasing -command {apply {{a b} {
+        expr {[gate_use $a] < [gate_use $b] ? -1 : [gate_use $a] > [gate_use $b]}
+    } ::chargesheet::flow}} $gates]
+}
+
+# left_out_gates result kit -- the run's left-out models against UNMET.md's
+# table "Left out of the library" at the run's corner, for its cells: two
+# count gates, models left out that the table does not list, and listed
+# models the run wrote (check::left_out_disagree).
+proc ::chargesheet::flow::left_out_gates {result kit} {
+    set corner [dict get $kit corner]
+    set d [::chargesheet::check::left_out_disagree [dict get $result left_out] \
+        [::chargesheet::check::left_out_listed] $corner [dict keys [dict get $result cells]]]
+    ::chargesheet::check::count_gate "left out of the library: models UNMET.md does not list" \
+        [llength [dict get $d unlisted]] 0 [join [dict get $d unlisted] "; "]
+    ::chargesheet::check::count_gate "left out of the library: models UNMET.md lists that this run wrote" \
+        [llength [dict get $d written]] 0 [join [dict get $d written] "; "]
 }
 
 # write_models kit chars design out -- per-cell and merged Liberty (read
@@ -256,9 +361,7 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     # Each per-cell file is a library of its own name, so that a tool reads
     # several side by side (OpenSTA warns 1140 on a library name read twice).
     foreach ch $chars {
-        set text [::chargesheet::write::liberty [dict create name [library_name $lc [dict get $ch name]] \
-            kit $kit cells [list $ch] char_config [::chargesheet::measure::char_config $kit] \
-            driver_waveform [::chargesheet::measure::kit_waveform $kit]]]
+        set text [char_liberty $kit [list $ch] [library_name $lc [dict get $ch name]]]
         set f [::chargesheet::common::write_file [file join $out "[dict get $ch name]__$lc.lib"] $text]
         dict set files liberty [dict get $ch name] $f
         lappend texts $text
@@ -346,7 +449,7 @@ proc ::chargesheet::flow::library_name {lc {cell ""}} {
 # corner the written Liberty's header names (check::kit_of_written), not
 # the measurement's kit dict: kit gives only the kit's name. Result: result
 # with each cell's check runs and the paths.
-proc ::chargesheet::flow::checks {result kit design out} {
+proc ::chargesheet::flow::checks {result kit design out {units {}}} {
     set written [dict get $result written]
     set ckit [::chargesheet::check::kit_of_written [dict get $written header] -kit [dict get $kit kit] -written $written]
     set netlists [dict create]
@@ -357,17 +460,24 @@ proc ::chargesheet::flow::checks {result kit design out} {
         set cell [::chargesheet::cells::describe $name]
         set net [dict get $c netlist]
         dict set netlists $name $net
+        if {![written_has $written $name]} continue
         set w [written_cell $written $name]
         set config [dict get $written char_config]
         set rc [dict get $c receiver]
         set loads [dict map {p d} $rc { dict get $d rep load }]
+        set skip [::chargesheet::check::left_out_pins $units $name receiver]
+        # The range is reported, not written: its check reads the measured one.
+        set reported $w
+        dict for {pin rg} [dict get $c range] {
+            foreach e {rise fall} { dict set reported pins $pin ${e}_capacitance_range [dict get $rg $e] }
+        }
         foreach {key script} [list \
-                - [list ::chargesheet::check::ac_held $ckit $cell $net $rc $config] \
+                - [list ::chargesheet::check::ac_held $ckit $cell $net $rc $config $skip] \
                 replay [list ::chargesheet::check::replay $ckit $cell $net $w $loads] \
                 points [list ::chargesheet::check::arc_points $ckit $cell $net $w $config] \
                 - [list ::chargesheet::check::max_cap $ckit $cell $net $w] \
-                receiver [list ::chargesheet::flow::receiver_checks $ckit $cell $net $w] \
-                rc_limited [list ::chargesheet::check::rc_limited $ckit $cell $net $w]] {
+                receiver [list ::chargesheet::flow::receiver_checks $ckit $cell $net $w $reported $skip] \
+                rc_limited [list ::chargesheet::check::rc_limited $ckit $cell $net $w -skip $skip]] {
             lappend scripts $script
             lappend plan [list $name $key]
         }
@@ -399,13 +509,19 @@ proc ::chargesheet::flow::checks {result kit design out} {
     return [dict remove $result written]
 }
 
-# receiver_checks kit cell netlist written -- the receiver replay, then the
-# capacitance range (in turn: the range reuses the replay's cell runs from
-# the cache). Result: dict {receiver_replay RUNS range_check RUNS}.
-proc ::chargesheet::flow::receiver_checks {kit cell netlist written} {
-    set rr [::chargesheet::check::receiver_replay $kit $cell $netlist $written]
-    set cr [::chargesheet::check::capacitance_range $kit $cell $netlist $written]
+# receiver_checks kit cell netlist written reported skip -- the receiver
+# replay of the written model (but the pins in skip, left out), then the
+# reported capacitance range (reported: the written cell with the measured
+# ranges; in turn: the range reuses the replay's cell runs from the cache). Result: dict {receiver_replay RUNS range_check RUNS}.
+proc ::chargesheet::flow::receiver_checks {kit cell netlist written reported skip} {
+    set rr [::chargesheet::check::receiver_replay $kit $cell $netlist $written -skip $skip]
+    set cr [::chargesheet::check::capacitance_range $kit $cell $netlist $reported]
     return [dict create receiver_replay [dict get $rr runs] range_check [dict get $cr runs]]
+}
+
+# written_has written name -- 1 if the written Liberty holds cell name.
+proc ::chargesheet::flow::written_has {written name} {
+    return [expr {$name in [lmap c [dict get $written cells] { dict get $c name }]}]
 }
 
 # written_cell written name -- the cell dict read back from the Liberty.

@@ -36,19 +36,25 @@ proc ::chargesheet::flow::gate_cell {name cells} {
     return ""
 }
 
-# failed_gates gates ?unmet? -- the gates that fail the UNMET.md judge
-# (check::unmet_judge): failing and not listed, or listed with the figure
-# outside its row's pin. Each carries its reason as `why`.
-proc ::chargesheet::flow::failed_gates {gates {unmet ""}} {
-    return [::chargesheet::check::unmet_failed $gates $unmet]
+# failed_gates gates -- the gates that do not pass (no list lets a failing
+# gate through; a model that misses leaves the library instead:
+# write_and_check).
+proc ::chargesheet::flow::failed_gates {gates} {
+    return [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
 }
 
-# gate_counts gates -- dict {gates N failed N listed N}: all, failed
-# (failed_gates) and failing on a figure UNMET.md lists and pins.
+# written_cells result -- the cells of a (merged) result whose models are
+# written: characterised, and not left out whole (write_and_check).
+proc ::chargesheet::flow::written_cells {result} {
+    set whole [lmap u [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}] {
+        expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]}
+    }]
+    return [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] && $n ni $whole ? $n : [continue]} }]
+}
+
+# gate_counts gates -- dict {gates N failed N}.
 proc ::chargesheet::flow::gate_counts {gates} {
-    set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
-    set failed [llength [failed_gates $gates]]
-    return [dict create gates [llength $gates] failed $failed listed [expr {$failing - $failed}]]
+    return [dict create gates [llength $gates] failed [llength [failed_gates $gates]]]
 }
 
 # mark kind text failed -- text with a header comment (kind liberty,
@@ -132,13 +138,22 @@ proc ::chargesheet::flow::install {result kit args} {
     dict set result gates [::chargesheet::check::tag_gates [dict get $result gates] $corner]
     return [with_lock [file join $dir .lock] {
         set prev [installed_result $corner $waveform]
+        # Each cell of the run keeps the models the run left out of it.
+        set leftout [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
+        dict for {name -} [dict get $result cells] {
+            dict set result cells $name left_out [lmap u $leftout {
+                expr {[dict get $u cell] eq $name ? $u : [continue]}
+            }]
+        }
         set cells [merged_cells $prev [dict get $result cells] $corner]
         set files [dict create]
         set texts {}
         dict for {name c} $cells {
             if {![dict exists $c char]} continue
-            set f [expr {[dict exists $result cells $name]
-                ? [dict get $result files liberty $name] : [dict get $prev files liberty $name]}]
+            # A cell left out whole has no Liberty of its own.
+            set from [expr {[dict exists $result cells $name] ? $result : $prev}]
+            if {![dict exists $from files liberty $name]} continue
+            set f [dict get $from files liberty $name]
             lappend texts [::chargesheet::common::read_file $f]
             dict set files liberty $name [file join $dir [file tail $f]]
         }
@@ -163,18 +178,17 @@ proc ::chargesheet::flow::install {result kit args} {
 
         # Marks: a cell's file carries its own and the run's failed gates;
         # the merged files all the failed gates they stand on.
-        set unmet [::chargesheet::check::unmet]
-        set runfailed [failed_gates [dict get $own ""] $unmet]
+        set runfailed [failed_gates [dict get $own ""]]
         dict for {name f} [expr {[dict exists $result files liberty] ? [dict get $result files liberty] : {}}] {
-            remark liberty $f [concat [failed_gates [dict get $own $name] $unmet] $runfailed]
+            remark liberty $f [concat [failed_gates [dict get $own $name]] $runfailed]
         }
-        set allfailed [failed_gates [dict get $result gates] $unmet]
+        set allfailed [failed_gates [dict get $result gates]]
         foreach {key kind} {library liberty verilog verilog sdf sdf} {
             if {[dict exists $result files $key]} { remark $kind [dict get $result files $key] $allfailed }
         }
 
         # The corner's folder.
-        set mfailed [failed_gates $mgates $unmet]
+        set mfailed [failed_gates $mgates]
         dict for {name f} [expr {[dict exists $result files liberty] ? [dict get $result files liberty] : {}}] {
             file copy -force $f [file join $dir [file tail $f]]
         }
@@ -193,7 +207,8 @@ proc ::chargesheet::flow::install {result kit args} {
             dict set files mapped [file join $dir $top.mapped.v]
             file copy -force [dict get $result files mapped] [dict get $files mapped]
         }
-        set merged [dict merge $result [dict create cells $cells gates $mgates files $files]]
+        set merged [dict merge $result [dict create cells $cells gates $mgates files $files \
+            left_out [concat {*}[lmap {n c} $cells { expr {[dict exists $c left_out] ? [dict get $c left_out] : {}} }]]]]
         dict set merged installed [dict create dir $dir result [file join $dir result.tcl]]
         ::chargesheet::common::write_file [file join $dir result.tcl.[pid]] [list $merged]
         file rename -force [file join $dir result.tcl.[pid]] [file join $dir result.tcl]

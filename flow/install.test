@@ -53,14 +53,11 @@ test install-gate-cell-1 {a gate belongs to the cell that starts its name or who
     }
 } -result {cs_inv_1 cs_inv_10 cs_inv_1 {} {}}
 
-test install-failed-1 {a failed gate is one that fails and that UNMET.md does not list within its pin} -body {
-    set unmet [list [list {a listed*} "| row |" [dict create value 1.0 unit "" margin 0.0 text "1 ± 0"]] \
-        [list {d listed*} "| row |" [dict create value 2.0 unit "" margin 0.0 text "2 ± 0"]]]
-    lmap g [::chargesheet::flow::failed_gates [list [gate "a listed gate" 0] [gate "b passes" 1] [gate "c fails" 0] \
-        [gate "d listed off its pin" 0]] $unmet] {
-        list [dict get $g name] [dict get $g why]
+test install-failed-1 {a failed gate is one that does not pass: no list lets a failing gate through} -body {
+    lmap g [::chargesheet::flow::failed_gates [list [gate "a fails" 0] [gate "b passes" 1] [gate "c fails" 0]]] {
+        dict get $g name
     }
-} -match glob -result {{{c fails} {not listed in UNMET.md}} {{d listed off its pin} {measured 1, pinned 2 ± 0: *}}}
+} -result {{a fails} {c fails}}
 
 test install-mark-1 {mark puts the failed gates in a header comment of each format, marked reads them back; none failed leaves the text as written} -body {
     set failed [list [gate "x A->Y cell_rise */ odd" 0] [gate "y drc" 0]]
@@ -117,14 +114,21 @@ test install-corner-1 {every gate of the corner's result carries the corner: the
         [::chargesheet::check::gate_label [lindex [dict get $m cells tcell_a gates] 0]]
 } -result {tt tt tt {tt: tcell_a A->Y cell_rise: z}}
 
-test install-counts-1 {gate_counts: all, failed, and failing on a figure UNMET.md lists and pins} -body {
-    # A gate of the first row of UNMET.md, at its corner, at its pinned figure.
-    lassign [lindex [::chargesheet::check::unmet] 0] pattern row pin
-    lassign [::chargesheet::check::unmet_corner $pattern] corner rest
-    set listed [dict create name [string map {* ""} $rest] corner $corner class slew got 0 want 1 err -1 \
-        rel_err [expr {[dict get $pin value] / 100.0}] bound 0.05 pass 0 note ""]
-    list [dict get $pin unit] [::chargesheet::flow::gate_counts [list $listed [gate "b fails" 0] [gate "c passes" 1]]]
-} -result {% {gates 3 failed 1 listed 1}}
+test install-counts-1 {gate_counts: all and failed} -body {
+    ::chargesheet::flow::gate_counts [list [gate "a fails" 0] [gate "b fails" 0] [gate "c passes" 1]]
+} -result {gates 3 failed 2}
+
+test install-left-out-1 {a cell the run left out whole keeps its measurement and its left-out unit, is not in the merged library, and a kept cell stays in it} -body {
+    set r [fake_run r6 tcell_b [list [gate "tcell_b A->Y cell_rise: z" 1]]]
+    dict unset r files liberty tcell_b
+    dict set r left_out [list [dict create kind cell cell tcell_b item tcell_b corner tt gates {}]]
+    ::chargesheet::flow::install $r $kit -report 0
+    set m [::chargesheet::flow::installed_result tt]
+    set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $m files library]]]
+    list [lmap c [dict get $lib cells] { dict get $c name }] [dict exists $m files liberty tcell_b] \
+        [lmap u [dict get $m left_out] { dict get $u item }] [lmap u [dict get $m cells tcell_b left_out] { dict get $u item }] \
+        [dict exists $m cells tcell_b char]
+} -result {tcell_a 0 tcell_b tcell_b 1}
 
 test install-publish-1 {publish refuses a merged result with a failed gate, naming it, and copies nothing} -body {
     set m [::chargesheet::flow::installed_result tt]

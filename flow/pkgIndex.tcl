@@ -12,4 +12,5 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir provenance.tcl]
     source [file join $dir samples.tcl]
     source [file join $dir summary.tcl]
+    source [file join $dir left_out.tcl]
 }} $dir]

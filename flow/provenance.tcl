@@ -192,8 +192,11 @@ proc ::chargesheet::flow::inputs {sample} {
             set named {}
             foreach k {verilog sdc} {
                 set f [dict get $d $k]
-                # A generated design lies in the build folder: its content counts.
-                if {[catch {prov_name $f} n]} { set n design/[file tail $f] }
+                # A generated design lies in a build or run folder: its content
+                # counts, under one name wherever it was generated.
+                if {([dict exists $d generated] && [dict get $d generated]) || [catch {prov_name $f} n]} {
+                    set n design/[file tail $f]
+                }
                 lappend named $n $f
             }
             foreach f [prov_code sdf] { lappend named [prov_name $f] $f }
@@ -281,7 +284,11 @@ proc ::chargesheet::flow::run_inputs {corner cells design} {
 proc ::chargesheet::flow::publish_lines {result} {
     set corner [dict get $result corner]
     set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
-    set now [run_inputs $corner $made [design_for $made]]
+    # The library, its models and the design hold the cells written (a cell
+    # left out of the library has none: flow::write_and_check).
+    set written [written_cells $result]
+    set now [run_inputs $corner $made ""]
+    dict set now sdf [dict get [run_inputs $corner $written [design_for $written]] sdf]
     set stale {}
     foreach name $made {
         set c [dict get $result cells $name]
@@ -294,10 +301,10 @@ proc ::chargesheet::flow::publish_lines {result} {
     if {![dict exists $result files sdf]} {
         lappend stale "the design's SDF at $corner (none installed)"
     } elseif {![dict exists $result provenance_sdf] || [dict get $result provenance_sdf] ne [dict get $now sdf]} {
-        lappend stale "[file tail [dict get $result files sdf]] (run [dict get $result run id]: mapped onto other cells or inputs than the library's [join $made {, }] now)"
+        lappend stale "[file tail [dict get $result files sdf]] (run [dict get $result run id]: mapped onto other cells or inputs than the library's [join $written {, }] now)"
     }
     foreach k {library verilog} {
-        dict set now $k [dict get [inputs [dict create kind $k corner $corner cells $made]] sha256]
+        dict set now $k [dict get [inputs [dict create kind $k corner $corner cells $written]] sha256]
     }
     dict set now stale $stale
     return $now

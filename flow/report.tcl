@@ -68,8 +68,12 @@ proc ::chargesheet::flow::report {result args} {
         "[dict get $k temperature] C, RC [dict get $k rc]. Every gate: figure beside reference and limit." ""
     set gates [dict get $result gates]
     set nfail [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
-    lappend L "**[llength $gates] gates, $nfail failed.**" ""
+    set leftout [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
+    lappend L "**[llength $gates] gates on what was written, $nfail failed; [llength $leftout] model(s) left out of the library.**" ""
+    lappend L {*}[left_out_lines $leftout]
+    lappend L {*}[superseded_lines $result]
     lappend L {*}[cost_lines $result]
+    set whole [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
 
     dict for {name c} [dict get $result cells] {
         lappend L "## $name" ""
@@ -85,6 +89,11 @@ proc ::chargesheet::flow::report {result args} {
         lappend L {*}[receiver_section $result $name]
         lappend L "!\[Miller map of $name\]([report_file miller $result $name])" ""
         if {$detail} { lappend L {*}[receiver_tables $result $name] }
+        if {$name in $whole} {
+            lappend L "**Left out of the library at this corner** (above): its measurement is shown, no model of it is\
+                written, so no check of a written model ran on it." ""
+            continue
+        }
         lappend L "### Replay of rise/fall_capacitance (grounded cap of the written value vs the cell)" ""
         lappend L "The brief's acceptance: a driver through a resistor (weak: drive-1 sizes, 1 kOhm; strong: drive-8, 100 Ohm)," \
             "the cell's output on the representative load; every sensitising state." ""
@@ -235,7 +244,13 @@ proc ::chargesheet::flow::publish {result args} {
     file mkdir $samples [file join $root reports]
     set put [list [list library [dict get $result files library] [file tail [dict get $result files library]] \
         [dict get $lines library]]]
+    set written [written_cells $result]
     foreach name $made {
+        if {$name ni $written} {
+            # Left out of the library at this corner: no sample of it here.
+            file delete [file join $samples ${name}__$lc.lib]
+            continue
+        }
         set f [dict get $result files liberty $name]
         lappend put [list liberty $f [file tail $f] [dict get $lines cells $name liberty]] \
             [list netlist [dict get $result cells $name netlist] $name.pex.spice [dict get $lines cells $name netlist]]
@@ -251,6 +266,16 @@ proc ::chargesheet::flow::publish {result args} {
         lassign $p kind from tail hex
         lappend copied [::chargesheet::common::write_file [file join $samples $tail] \
             [stamp $kind [::chargesheet::common::read_file $from] $hex]]
+    }
+    # A cell's extracted netlist is a sample while a corner's merged library
+    # holds the cell.
+    foreach name $made {
+        if {$name in $written} continue
+        set held 0
+        foreach f [glob -nocomplain -directory $samples [dict get $result library]__*.lib] {
+            if {$name in [dict get [sample_of $f] cells]} { set held 1 }
+        }
+        if {!$held} { file delete [file join $samples $name.pex.spice] }
     }
     return [concat $copied [publish_reports $result $root]]
 }
@@ -281,8 +306,9 @@ proc ::chargesheet::flow::publish_reports {result root} {
     file mkdir $dir
     set copied [list [::chargesheet::common::write_file [file join $dir [report_file summary $result]] \
         [summary $result]]]
+    set written [lmap n $made { expr {[dict exists $result cells $n replay] ? $n : [continue]} }]
     lappend copied [::chargesheet::common::write_file [file join $dir [report_file replay $result]] \
-        [replay_svg $result [lindex $made 0]]]
+        [replay_svg $result [lindex $written 0]]]
     foreach name $made {
         lappend copied [::chargesheet::common::write_file [file join $dir [report_file miller $result $name]] \
             [miller_svg $result $name]]

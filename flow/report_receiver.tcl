@@ -152,7 +152,7 @@ proc ::chargesheet::flow::receiver_section {result name} {
         foreach e {rise fall} {
             set hmax 0.0
             dict for {to a} [dict get $p arcs] { set hmax [expr {max($hmax, [lindex [dict get $a $e held_c1] $si])}] }
-            lassign [dict get $w $pin ${e}_capacitance_range] lo hi
+            lassign [dict get $c range $pin $e] lo hi
             lappend L [format "| %s | %s | %.1f ps, %.3f fF (fan-out of 4) | %s fF | %s fF | %s, %s fF |" \
                 $pin $e [expr {[dict get $p rep slew] * 1e12}] [expr {[dict get $p rep load] * 1e15}] \
                 [ff [dict get $p ${e}_capacitance]] [ff $hmax] [ff $lo] [ff $hi]]
@@ -194,8 +194,8 @@ proc ::chargesheet::flow::receiver_tables {result name} {
 
 # replay_summary result name -- per pin and edge: the receiver replay's
 # worst driven-node delay and slew error (with its condition) and the
-# written range beside the smallest and largest delay-equivalent cap the
-# independent check found. Markdown lines.
+# reported range (not written: README, "Capacitance ranges") beside the
+# smallest and largest delay-equivalent cap the independent check found. Markdown lines.
 proc ::chargesheet::flow::replay_summary {result name} {
     set c [dict get $result cells $name]
     set L {}
@@ -203,12 +203,13 @@ proc ::chargesheet::flow::replay_summary {result name} {
     lappend L "The drivers of spec/brief.tcl (inverters of drive-1 and drive-8 sizes, inputs across the slew axis, 0 to" \
         "10 kOhm, and the cell's own output) drive the pin, loaded by the cell (each sensitising state at the" \
         "smallest, a middle and the largest load of its axis; each holding state) and then by the two-segment" \
-        "model (C1 until the node crosses the delay threshold, C2 after). Range: the written (min, max) beside" \
+        "model (C1 until the node crosses the delay threshold, C2 after). Range: the reported (min, max), not written" \
+        "into the Liberty (README, \"Capacitance ranges\"), beside" \
         "the smallest and largest delay-equivalent cap the independent bisection found over the same conditions." ""
     lappend L "Errors are against each condition's worst side state (the written tables are the worst state); the" \
         "last delay column is the largest error against any state (a faster side state sees the worst state's" \
         "capacitance: pessimistic by that much)." ""
-    lappend L "| pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | written range | checked min, max |"
+    lappend L "| pin | edge | conditions | worst node delay error | at | worst node slew error | at | delay error, any state | reported range | checked min, max |"
     lappend L "|---|---|---|---|---|---|---|---|---|---|"
     set ranges [dict create]
     foreach r [dict get $c range_check] { dict lappend ranges [list [dict get $r pin] [dict get $r edge]] [dict get $r ceq] }
@@ -222,7 +223,7 @@ proc ::chargesheet::flow::replay_summary {result name} {
         }
         set any [lmap r $rs { pct [dict get $r model_delay] [dict get $r cell_delay] }]
         lappend row [format "%+.2f .. %+.2f" [::tcl::mathfunc::min {*}$any] [::tcl::mathfunc::max {*}$any]]
-        lassign [dict get $c char pins $pin ${edge}_capacitance_range] lo hi
+        lassign [dict get $c range $pin $edge] lo hi
         set ceqs [expr {[dict exists $ranges $key] ? [dict get $ranges $key] : {}}]
         lappend row "[ff $lo], [ff $hi] fF" [expr {[llength $ceqs]
             ? "[ff [::tcl::mathfunc::min {*}$ceqs]], [ff [::tcl::mathfunc::max {*}$ceqs]] fF" : "-"}]

@@ -26,6 +26,7 @@ namespace eval ::chargesheet::flow {
         "deck setup"      {^deck setup:}
         "input waveform"  {^waveform \S+ \S+: written normalized_driver_waveform}
         tools             {^(OpenSTA|Yosys|Icarus) }
+        "left out"        {^left out of the library: }
         "whole paths max" {^path .*\(max\)}
         "whole paths min" {^path .*\(min\)}
     }
@@ -66,11 +67,50 @@ proc ::chargesheet::flow::gate_use {g} {
     return [expr {abs([dict get $g err]) / double([dict get $g bound])}]
 }
 
+# left_out_lines units -- Markdown lines: the models left out of the
+# library (check::left_out_units), each with its gates' count and worst
+# gate; none: one line saying so.
+proc ::chargesheet::flow::left_out_lines {units} {
+    if {![llength $units]} { return [list "Left out of the library: nothing." ""] }
+    set L [list "Left out of the library (each model whose accuracy gate missed; the gates below check what was\
+        written):" "" "| item | unit | gates missed | worst gate | figure | error | bound |" "|---|---|---|---|---|---|---|"]
+    foreach u $units {
+        set w [lindex [worst_gates [dict get $u gates]] 0]
+        set c [dict get $w class]
+        set unit [expr {[string match cap* $c] ? "cap" : $c}]
+        lappend L [format "| %s | %s | %d | %s | %s (ref %s) | %+.2f %% | ±%s |" [dict get $u item] [dict get $u kind] \
+            [llength [dict get $u gates]] [::chargesheet::check::gate_label $w] [fmt $unit [dict get $w got]] \
+            [fmt $unit [dict get $w want]] [expr {100 * [dict get $w rel_err]}] [fmt $unit [dict get $w bound]]]
+    }
+    return [concat $L [list ""]]
+}
+
+# superseded_lines result -- Markdown lines: what a pass before the last
+# (on the library with the models since left out) missed beyond those
+# models, which no unit leaves out: the count per check kind and the worst;
+# none: nothing.
+proc ::chargesheet::flow::superseded_lines {result} {
+    if {![dict exists $result superseded]} { return {} }
+    set L {}
+    foreach p [dict get $result superseded] {
+        set gs [dict get $p gates]
+        if {![llength $gs]} continue
+        set w [lindex [worst_gates $gs] 0]
+        set kinds [dict create]
+        foreach g $gs { dict incr kinds [check_kind [dict get $g name]] }
+        lappend L [format "Before leaving those out (pass %d, the library as measured%s): %d more gate(s) missed, %s;\
+            worst %s, %+.2f %%. The gates above are on what was written." [dict get $p pass] \
+            [expr {[dict get $p design] eq "" ? "" : ", design [dict get $p design]"}] [llength $gs] \
+            [join [lmap {k n} $kinds { string cat "$n " $k }] ", "] [::chargesheet::check::gate_label $w] \
+            [expr {100 * [dict get $w rel_err]}]] ""
+    }
+    return $L
+}
+
 # summary_row kind check gates failed cell -- the Markdown row of one check:
 # its gate count, the worst gate (largest gate_use) with its figure, error
-# and bound, and pass, listed (failing, every one listed in UNMET.md within
-# its pin) or FAIL. failed: the labels of the run's failed gates (the
-# judge's, failed_gates; check::gate_label), as dict keys.
+# and bound, and pass or FAIL. failed: the labels of the run's failed gates
+# (failed_gates; check::gate_label), as dict keys.
 # cell: the gates' cell, whose name the worst gate's label is shown without
 # ("tt: A->Y cell_rise").
 proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
@@ -78,11 +118,8 @@ proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     foreach g $gates {
         if {$worst eq "" || [gate_use $g] > [gate_use $worst]} { set worst $g }
     }
-    set failing [lmap g $gates { expr {[dict get $g pass] ? [continue] : $g} }]
-    set listed [llength [lmap g $failing { expr {[dict exists $failed [::chargesheet::check::gate_label $g]] ? [continue] : 1} }]]
-    set nfail [expr {[llength $failing] - $listed}]
-    set result [expr {$nfail ? "**FAIL** $nfail[expr {$listed ? ", listed $listed" : ""}]"
-        : ($listed ? "listed $listed" : "pass")}]
+    set nfail [llength [lmap g $gates { expr {[dict exists $failed [::chargesheet::check::gate_label $g]] ? 1 : [continue]} }]]
+    set result [expr {$nfail ? "**FAIL** $nfail" : "pass"}]
     set c [dict get $worst class]
     set u [expr {[string match cap* $c] ? "cap" : $c}]
     # The worst gate's name without its cell and its explanation.
@@ -252,29 +289,32 @@ proc ::chargesheet::flow::state_spread_lines {char} {
         "|---|---|---|---|---|---|---|---|" {*}$rows ""]
 }
 
-# summary result ?-unmet LIST? -- the Markdown text of reports/summary_<LC>.md
-# from a corner's merged result (load). -unmet: the patterns of
-# check::unmet (default: UNMET.md's).
-proc ::chargesheet::flow::summary {result args} {
-    set a [::chargesheet::common::parse_key_args flow::summary $args {-unmet} {}]
-    set unmet [expr {[dict exists $a opts -unmet] ? [dict get $a opts -unmet] : [::chargesheet::check::unmet]}]
+# summary result -- the Markdown text of reports/summary_<LC>.md from a
+# corner's merged result (load): the gates of what was written, and the
+# models left out of the library with the gates they missed.
+proc ::chargesheet::flow::summary {result} {
     set k [dict get $result kit]
     set corner [dict get $result corner]
     set cells [dict get $result cells]
     set gates [dict get $result gates]
-    set failing [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
     set failedset [dict create]
-    foreach g [failed_gates $gates $unmet] { dict set failedset [::chargesheet::check::gate_label $g] 1 }
+    foreach g [failed_gates $gates] { dict set failedset [::chargesheet::check::gate_label $g] 1 }
     set failed [dict size $failedset]
+    set leftout [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
+    set whole [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
+    set written [lmap n [dict keys $cells] { expr {$n in $whole || ![dict exists $cells $n char] ? [continue] : $n} }]
     set L {}
     lappend L "# chargesheet at $corner ([dict get $k library_name]): summary" ""
-    lappend L "VDD [dict get $k vdd] V, [dict get $k temperature] C, RC [dict get $k rc]; cells\
-        [join [dict keys $cells] {, }]. Written by \`tclsh bin/chargesheet run -publish\` from the\
-        project's own runs. **[llength $gates] gates: $failed failed,\
-        [expr {$failing - $failed}] failing on a figure \[UNMET.md\](../UNMET.md) lists.**" ""
+    lappend L "VDD [dict get $k vdd] V, [dict get $k temperature] C, RC [dict get $k rc]; cells written:\
+        [join $written {, }][expr {[llength $whole] ? "; left out of the library: [join $whole {, }]" : ""}].\
+        Written by \`tclsh bin/chargesheet run -publish\` from the project's own runs.\
+        **[llength $gates] gates on what was written: $failed failed. [llength $leftout] model(s) left out of\
+        the library** (below, and \[UNMET.md\](../UNMET.md))." ""
+    lappend L {*}[left_out_lines $leftout]
+    lappend L {*}[superseded_lines $result]
     lappend L "Per cell, arc kind (Liberty timing_type; \"cell\": the whole cell) and check: the worst gate\
         (largest error relative to its bound), its figure\
-        beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL).\
+        beside the reference, and the result (pass or FAIL).\
         The full tables (every receiver table, replay and range condition, every path) are in the build\
         folder: \`build/flow/$corner/report.md\`, written by every run." ""
     set own [split_gates [dict get $result gates] [dict keys $cells]]
@@ -288,6 +328,13 @@ proc ::chargesheet::flow::summary {result args} {
             set lay [dict get $c layout]
             lappend L [format "%.2f x %.2f um; arcs: %s." [dict get $lay width] [dict get $lay height] \
                 [expr {$arcs eq "" ? "none (no models)" : $arcs}]] ""
+        }
+        set parts [lmap u $leftout { expr {[dict get $u cell] eq $name && [dict get $u kind] ne "cell" ? [dict get $u item] : [continue]} }]
+        if {$name in $whole} {
+            lappend L "**Left out of the library at this corner** (above): no model of it is written; its sign-off\
+                and measurement are shown." ""
+        } elseif {[llength $parts]} {
+            lappend L "Left out of the library at this corner (above): [join $parts {; }]." ""
         }
         if {![dict exists $c char]} {
             lappend L "**Stopped before extraction: [dict get $c stopped].**" ""

@@ -103,9 +103,8 @@ test summary-use-1 {a gate's error relative to its bound: |err|/bound on either 
     }
 } -result {2.00 2.00 2.00 2.00 0.00 Inf}
 
-test summary-1 {per cell, arc kind and check: the worst gate (by its label, the corner first) beside its bound, pass / listed / FAIL; a new arc kind is a row of its own} -body {
-    set unmet [list [list {tt: tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]
-    set t [::chargesheet::flow::summary [result] -unmet $unmet]
+test summary-1 {per cell, arc kind and check: the worst gate (by its label, the corner first) beside its bound, pass / FAIL; a new arc kind is a row of its own} -body {
+    set t [::chargesheet::flow::summary [result]]
     set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
     join $rows \n
 } -result {| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
@@ -113,7 +112,7 @@ test summary-1 {per cell, arc kind and check: the worst gate (by its label, the 
 | cell | other | 1 | tt: oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 | combinational | NLDM midpoints | 2 | tt: A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
 | combinational | replay | 1 | tt: A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
-| combinational | receiver replay | 1 | tt: A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | listed 1 |
+| combinational | receiver replay | 1 | tt: A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
 | three_state_enable | NLDM midpoints | 1 | tt: EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
 | pin | edge | C1 | C2 |
 | A | rise | +5.0 % (+0.100 fF) at 10 ps, 1 fF; lowest +5.0 % | +25.0 % (+0.500 fF) at 100 ps, 1 fF; lowest -5.0 % |
@@ -124,13 +123,30 @@ test summary-1 {per cell, arc kind and check: the worst gate (by its label, the 
 | whole paths min | 1 | tt: path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
 
 test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
-    set t [::chargesheet::flow::summary [result] -unmet [list [list {tt: tcell_1 A rise receiver replay*} "| row |" [::chargesheet::check::parse_pin "-10.00 % \u00b1 0.5" test]]]]
+    set t [::chargesheet::flow::summary [result]]
     list [string match "# chargesheet at tt (kit__tt_025C_1v80): summary*" $t] \
-        [regexp {\*\*10 gates: 2 failed, 1 failing on a figure \[UNMET.md\]\(../UNMET.md\) lists.\*\*} $t] \
+        [regexp {\*\*10 gates on what was written: 3 failed. 0 model\(s\) left out of\s+the library\*\*} $t] \
         [regexp {`build/flow/tt/report.md`} $t] [regexp {\[miller_tcell_1__tt_025C_1v80.svg\]\(miller_tcell_1__tt_025C_1v80.svg\)} $t] \
         [regexp {\n- Whole paths, max analysis: 1 paths, mean signed error \+5.00 %, worst \+5.00 % \(a rise -> y1 rise\)} $t] \
         [string first [::chargesheet::common::root] $t]
 } -result {1 1 1 1 1 -1}
+
+test summary-worst-gates {worst_gates: the largest error relative to its bound first, whichever order the gates come in, and whatever their signs and classes} -body {
+    set a [gate a delay 104e-12 100e-12]
+    set b [gate b cap 0.90e-15 1.0e-15]
+    set c [gate c slew 93e-12 100e-12]
+    list [lmap g [::chargesheet::flow::worst_gates [list $a $b $c]] { dict get $g name }] \
+        [lmap g [::chargesheet::flow::worst_gates [list $c $b $a]] { dict get $g name }]
+} -result {{b c a} {b c a}}
+
+test summary-left-out {the page names each model left out with its worst gate, and the cell left out whole among the cells not written} -body {
+    set r [result]
+    dict set r left_out [list [dict create kind receiver cell tcell_1 pin A item {tcell_1 A receiver_capacitance} corner tt \
+        gates [list [dict replace [gate "tcell_1 A rise receiver replay: driven-node slew" slew 90e-12 100e-12] corner tt]]]]
+    set t [::chargesheet::flow::summary $r]
+    list [regexp {1 model\(s\) left out} $t] \
+        [regexp {\| tcell_1 A receiver_capacitance \| receiver \| 1 \| tt: tcell_1 A rise receiver replay: driven-node slew \| 90.000 ps \(ref 100.000 ps\) \| -10.00 % \|} $t]
+} -result {1 1}
 
 test summary-lc-1 {the corner label of a result is the corner table's; an unknown corner is an error naming it} -body {
     list [::chargesheet::flow::corner_lc [dict create corner tt]] \

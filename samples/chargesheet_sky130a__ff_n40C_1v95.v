@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3f0f2d23c1a14f58c51592f30dadd3b197b7f5368fbfc9e857a2a811bcac8fc8
+// chargesheet inputs sha256 56814693a4aab84cb0e1f72ac414f097795d0b23a4ca263bd755012fbae784e8
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -10,17 +10,6 @@ module cs_inv_1 (A, Y);
     assign Y = ~ A;
     specify
         (A => Y) = (0.020660, 0.012635);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module cs_inv_8 (A, Y);
-    input A;
-    output Y;
-    assign Y = ~ A;
-    specify
-        (A => Y) = (0.017645, 0.011822);
     endspecify
 endmodule
 `endcelldefine

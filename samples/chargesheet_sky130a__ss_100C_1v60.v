@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3508238ea790c11fce5961e49a3b99d4bb452b940cd96bcb1ce31972dba3c40a
+// chargesheet inputs sha256 cbfb65149cf0462d0cba11919e61e6da12ff15ba54caf3d428e2284cf0c38293
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -10,17 +10,6 @@ module cs_inv_1 (A, Y);
     assign Y = ~ A;
     specify
         (A => Y) = (0.029924, 0.024429);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module cs_inv_8 (A, Y);
-    input A;
-    output Y;
-    assign Y = ~ A;
-    specify
-        (A => Y) = (0.024499, 0.020879);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 08639ec0720043940766c9b4d381a5760b1c503a4fa59944434452e01156b69c
+// chargesheet inputs sha256 eadab169c9d58fdb24e4f24e00ec0848de334d43908bd58c184d068367d35054
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -10,17 +10,6 @@ module cs_inv_1 (A, Y);
     assign Y = ~ A;
     specify
         (A => Y) = (0.023739, 0.017199);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module cs_inv_8 (A, Y);
-    input A;
-    output Y;
-    assign Y = ~ A;
-    specify
-        (A => Y) = (0.019928, 0.015419);
     endspecify
 endmodule
 `endcelldefine

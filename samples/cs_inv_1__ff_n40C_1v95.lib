@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 935ba1f1b21a7bafbe892c30b9f185c7a54d9665aaa4bbd26dffc6f65b32688f */
+/* chargesheet inputs sha256 8dddcbfed3ad1efa7b22b382ba9b81afcde1f48dea4507ae55af3ebfe66df0c5 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */
@@ -115,8 +115,6 @@ library ("chargesheet_sky130a_cs_inv_1__ff_n40C_1v95") {
             capacitance : 0.00227489;
             rise_capacitance : 0.00227489;
             fall_capacitance : 0.00224083;
-            rise_capacitance_range (0.00179882, 0.00315559);
-            fall_capacitance_range (0.00178972, 0.00264051);
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             driver_waveform_rise : "inv1_r1k_c20f_rise";
@@ -199,74 +197,6 @@ library ("chargesheet_sky130a_cs_inv_1__ff_n40C_1v95") {
                             "0.0743753, 0.0775101, 0.0822183, 0.0891609, 0.0992203, 0.113403, 0.133344, 0.161221, 0.200454, 0.255388, 0.333208, 0.447396, 0.622134", \
                             "0.103607, 0.107115, 0.112481, 0.120467, 0.132012, 0.148498, 0.171464, 0.203425, 0.247855, 0.310157, 0.397193, 0.520595, 0.702318", \
                             "0.147417, 0.151025, 0.15679, 0.165728, 0.178998, 0.197934, 0.224602, 0.261426, 0.312331, 0.38287, 0.481544, 0.619206, 0.814878");
-                }
-                receiver_capacitance1_rise ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000801313, 0.0012842, 0.0020581, 0.00329836, 0.00528603, 0.00847153, 0.0135767, 0.0217583, 0.0348705, 0.0558843, 0.0895615, 0.143534");
-                    values ("0.00197418, 0.0019928, 0.00201674, 0.00204428, 0.00207232, 0.00209764, 0.00211809, 0.0021333, 0.00214395, 0.0021511, 0.00215578, 0.00215878, 0.00216069", \
-                            "0.00208238, 0.00209628, 0.00211526, 0.0021388, 0.00216448, 0.002189, 0.00220977, 0.00222568, 0.00223701, 0.00224472, 0.0022498, 0.00225308, 0.00225516", \
-                            "0.00217717, 0.00218505, 0.00219698, 0.0022134, 0.00223318, 0.00225385, 0.00227252, 0.0022875, 0.0022985, 0.00230611, 0.00231117, 0.00231446, 0.00231656", \
-                            "0.00226484, 0.00226661, 0.00227069, 0.00227825, 0.00228964, 0.00230359, 0.00231776, 0.00233008, 0.00233961, 0.00234642, 0.00235104, 0.00235408, 0.00235603", \
-                            "0.00234773, 0.00234421, 0.00234099, 0.00233944, 0.00234102, 0.00234611, 0.00235355, 0.00236144, 0.0023683, 0.00237356, 0.00237729, 0.00237981, 0.00238146", \
-                            "0.00242536, 0.00241793, 0.00240893, 0.00239953, 0.00239168, 0.00238704, 0.00238611, 0.00238786, 0.00239073, 0.00239355, 0.00239584, 0.0023975, 0.00239864", \
-                            "0.00249195, 0.00248322, 0.00247163, 0.00245752, 0.00244246, 0.00242887, 0.00241878, 0.00241302, 0.0024106, 0.00240998, 0.00241015, 0.0024105, 0.00241086", \
-                            "0.00253952, 0.00253029, 0.00251884, 0.00250517, 0.00248874, 0.00247054, 0.00245326, 0.00243965, 0.00243056, 0.00242521, 0.00242224, 0.00242066, 0.00241981", \
-                            "0.00258457, 0.00257256, 0.00255769, 0.00254116, 0.00252393, 0.00250601, 0.00248693, 0.00246812, 0.00245242, 0.00244148, 0.00243439, 0.00243001, 0.00242737", \
-                            "0.00263433, 0.00261898, 0.00259995, 0.00257832, 0.00255601, 0.00253479, 0.00251514, 0.00249574, 0.00247644, 0.00245993, 0.00244772, 0.00243972, 0.00243455", \
-                            "0.00268709, 0.00266997, 0.00264771, 0.00262125, 0.00259292, 0.00256551, 0.00254112, 0.00251989, 0.0025002, 0.00248086, 0.00246393, 0.00245133, 0.00244277", \
-                            "0.0027379, 0.00272152, 0.0026988, 0.00266975, 0.00263644, 0.00260239, 0.00257108, 0.00254444, 0.00252232, 0.00250242, 0.00248301, 0.00246607, 0.00245341", \
-                            "0.00277982, 0.00276673, 0.00274706, 0.00271954, 0.0026847, 0.00264576, 0.00260741, 0.00257349, 0.00254562, 0.00252323, 0.00250301, 0.00248357, 0.00246683");
-                }
-                receiver_capacitance2_rise ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000801313, 0.0012842, 0.0020581, 0.00329836, 0.00528603, 0.00847153, 0.0135767, 0.0217583, 0.0348705, 0.0558843, 0.0895615, 0.143534");
-                    values ("0.00280837, 0.00276742, 0.00271998, 0.00267133, 0.00262716, 0.0025909, 0.00256324, 0.00254325, 0.00252951, 0.00252026, 0.00251417, 0.00251032, 0.00250775", \
-                            "0.00285297, 0.00280037, 0.00273686, 0.00266698, 0.00259841, 0.00253827, 0.00249084, 0.00245603, 0.00243215, 0.0024159, 0.00240555, 0.00239895, 0.00239478", \
-                            "0.00293447, 0.00286682, 0.00278492, 0.00269454, 0.00260503, 0.002525, 0.00246063, 0.00241279, 0.00237924, 0.00235657, 0.00234173, 0.00233203, 0.00232578", \
-                            "0.00307738, 0.00299304, 0.00289009, 0.00277544, 0.00265991, 0.00255518, 0.00246891, 0.00240382, 0.00235769, 0.00232641, 0.00230584, 0.00229254, 0.00228387", \
-                            "0.00329932, 0.00322008, 0.00306678, 0.00291159, 0.00276522, 0.00262908, 0.0025148, 0.00242707, 0.0023639, 0.00232054, 0.0022917, 0.00227304, 0.00226093", \
-                            "0.00326771, 0.00327284, 0.00325902, 0.00316161, 0.00293141, 0.00275208, 0.00260263, 0.00248406, 0.00239669, 0.00233586, 0.0022952, 0.00226853, 0.00225153", \
-                            "0.00317274, 0.00318677, 0.00320462, 0.00322043, 0.00318342, 0.00295779, 0.00273752, 0.00257946, 0.00245934, 0.00237396, 0.00231593, 0.00227765, 0.0022529", \
-                            "0.00310095, 0.00311624, 0.00313529, 0.00315819, 0.00318298, 0.00317482, 0.00297092, 0.00271971, 0.00255769, 0.00243892, 0.00235643, 0.00230119, 0.00226519", \
-                            "0.0030308, 0.00305157, 0.00307631, 0.00310381, 0.00313243, 0.00316078, 0.00316321, 0.00296698, 0.00270036, 0.00253787, 0.00242165, 0.00234238, 0.00229001", \
-                            "0.00295167, 0.00297722, 0.00300892, 0.00304492, 0.00308205, 0.00311729, 0.00314911, 0.00315444, 0.00294972, 0.00268046, 0.00251954, 0.00240679, 0.00233098", \
-                            "0.00286545, 0.00289392, 0.00293104, 0.0029751, 0.00302221, 0.00306786, 0.00310845, 0.00314304, 0.00314678, 0.00292299, 0.0026599, 0.00250343, 0.00239377", \
-                            "0.00278216, 0.00280944, 0.0028473, 0.0028957, 0.00295123, 0.0030079, 0.00306006, 0.00310434, 0.00314046, 0.00313904, 0.00289005, 0.0026394, 0.00248718", \
-                            "0.0027132, 0.00273504, 0.00276781, 0.0028137, 0.00287174, 0.00293665, 0.00300055, 0.00305708, 0.00310347, 0.00314008, 0.00312964, 0.00285289, 0.00261875");
-                }
-                receiver_capacitance1_fall ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000801313, 0.0012842, 0.0020581, 0.00329836, 0.00528603, 0.00847153, 0.0135767, 0.0217583, 0.0348705, 0.0558843, 0.0895615, 0.143534");
-                    values ("0.00205203, 0.00205682, 0.00206374, 0.00207291, 0.00208364, 0.00209494, 0.00210479, 0.00211281, 0.00211864, 0.00212267, 0.00212536, 0.00212715, 0.00212828", \
-                            "0.00215067, 0.00215288, 0.00215643, 0.00216173, 0.00216883, 0.00217706, 0.00218516, 0.00219236, 0.0021978, 0.00220187, 0.00220455, 0.00220632, 0.00220746", \
-                            "0.00222211, 0.00222263, 0.00222373, 0.00222581, 0.00222936, 0.00223424, 0.00223996, 0.00224545, 0.00225019, 0.00225383, 0.00225633, 0.00225805, 0.00225924", \
-                            "0.00227392, 0.00227331, 0.00227292, 0.00227284, 0.00227352, 0.00227528, 0.00227834, 0.00228194, 0.00228534, 0.00228825, 0.00229044, 0.00229196, 0.00229297", \
-                            "0.00231143, 0.00231051, 0.00230933, 0.00230803, 0.00230683, 0.00230621, 0.00230652, 0.00230781, 0.00230969, 0.00231157, 0.00231322, 0.00231444, 0.0023153", \
-                            "0.00233953, 0.00233825, 0.00233647, 0.00233424, 0.00233174, 0.00232958, 0.00232793, 0.00232717, 0.00232734, 0.00232802, 0.0023289, 0.00232968, 0.00233029", \
-                            "0.00236083, 0.0023594, 0.0023575, 0.00235494, 0.00235179, 0.00234839, 0.00234504, 0.00234223, 0.00234057, 0.00233993, 0.00233991, 0.00234021, 0.00234045", \
-                            "0.00237718, 0.00237575, 0.0023737, 0.00237102, 0.00236763, 0.00236367, 0.0023594, 0.00235531, 0.00235194, 0.00234965, 0.00234828, 0.00234761, 0.00234733", \
-                            "0.00238995, 0.00238852, 0.00238652, 0.00238379, 0.00238033, 0.00237616, 0.00237141, 0.00236649, 0.00236186, 0.00235804, 0.00235536, 0.00235361, 0.00235255", \
-                            "0.00239967, 0.00239829, 0.00239637, 0.00239373, 0.00239034, 0.00238619, 0.00238133, 0.00237603, 0.00237067, 0.00236575, 0.00236168, 0.00235869, 0.0023567", \
-                            "0.00240734, 0.00240609, 0.00240431, 0.00240189, 0.00239872, 0.00239478, 0.00239009, 0.00238478, 0.0023791, 0.00237347, 0.00236837, 0.00236421, 0.00236112", \
-                            "0.00241386, 0.00241271, 0.00241109, 0.00240886, 0.00240594, 0.00240227, 0.00239784, 0.00239272, 0.00238705, 0.0023811, 0.00237529, 0.00237011, 0.00236592", \
-                            "0.00241906, 0.00241803, 0.00241656, 0.00241455, 0.0024119, 0.00240854, 0.00240445, 0.00239965, 0.00239421, 0.00238828, 0.00238216, 0.00237627, 0.00237107");
-                }
-                receiver_capacitance2_fall ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000801313, 0.0012842, 0.0020581, 0.00329836, 0.00528603, 0.00847153, 0.0135767, 0.0217583, 0.0348705, 0.0558843, 0.0895615, 0.143534");
-                    values ("0.00254372, 0.00253694, 0.00252962, 0.00252293, 0.00251772, 0.00251394, 0.0025111, 0.00250885, 0.0025069, 0.0025056, 0.00250445, 0.00250347, 0.00250258", \
-                            "0.00253565, 0.00252349, 0.00250857, 0.00249222, 0.00247627, 0.0024623, 0.00245128, 0.0024431, 0.00243728, 0.0024333, 0.00243058, 0.00242876, 0.00242756", \
-                            "0.00253686, 0.00251837, 0.00249719, 0.00247458, 0.0024524, 0.00243193, 0.00241452, 0.00240147, 0.00239216, 0.00238577, 0.00238149, 0.0023787, 0.00237691", \
-                            "0.00257598, 0.00254779, 0.00251544, 0.00248164, 0.00244968, 0.00242146, 0.00239854, 0.00238101, 0.00236739, 0.00235824, 0.0023519, 0.00234775, 0.00234507", \
-                            "0.00265874, 0.00261812, 0.00257077, 0.00252094, 0.00247353, 0.00243268, 0.00240009, 0.00237506, 0.00235707, 0.00234436, 0.00233574, 0.00232993, 0.00232611", \
-                            "0.0027858, 0.00273104, 0.00266618, 0.00259616, 0.00252816, 0.00246844, 0.00242056, 0.00238471, 0.00235894, 0.00234104, 0.00232888, 0.0023208, 0.00231544", \
-                            "0.00301382, 0.00292174, 0.00280913, 0.00270914, 0.00261522, 0.00253101, 0.00246241, 0.00241064, 0.00237352, 0.00234756, 0.00233005, 0.00231851, 0.0023109", \
-                            "0.00319519, 0.0031594, 0.00307382, 0.00290953, 0.00274381, 0.0026272, 0.00253039, 0.00245559, 0.00240154, 0.00236442, 0.00233925, 0.00232259, 0.00231155", \
-                            "0.00322729, 0.00322547, 0.0032136, 0.00316167, 0.00299883, 0.00276922, 0.00263101, 0.00252637, 0.00244852, 0.00239371, 0.00235697, 0.00233273, 0.00231691", \
-                            "0.00322103, 0.003223, 0.00322539, 0.00322505, 0.00319797, 0.00305245, 0.00278263, 0.00262883, 0.00251964, 0.00244093, 0.00238693, 0.00235103, 0.00232756", \
-                            "0.00321287, 0.00321498, 0.00321792, 0.00322182, 0.00322552, 0.00321122, 0.00307707, 0.00278317, 0.00262168, 0.00251158, 0.00243357, 0.00238077, 0.00234626", \
-                            "0.00320578, 0.00320769, 0.00321034, 0.00321405, 0.00321893, 0.00322432, 0.00321569, 0.00308234, 0.00277344, 0.00261137, 0.00250229, 0.00242603, 0.00237516", \
-                            "0.00319955, 0.00320126, 0.0032037, 0.00320706, 0.00321149, 0.00321716, 0.00322349, 0.00321645, 0.00307371, 0.00275713, 0.00259923, 0.00249249, 0.00241866");
                 }
             }
         }

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 2666e8c8c59b68aa2aee39e8ee6280d2a3191b622405738ae8ac8a95917aac4c */
+/* chargesheet inputs sha256 a1de2a36dfa9c50d89e94abc5c92e1b21a662adf5b37a4e922736d491b349877 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */
@@ -116,8 +116,6 @@ library ("chargesheet_sky130a_cs_inv_1__ss_100C_1v60") {
             capacitance : 0.00222266;
             rise_capacitance : 0.00222266;
             fall_capacitance : 0.00215162;
-            rise_capacitance_range (0.00188672, 0.00249269);
-            fall_capacitance_range (0.00173931, 0.00241913);
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             driver_waveform_rise : "inv1_r1k_c20f_rise";

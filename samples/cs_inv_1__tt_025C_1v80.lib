@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 b7920294f70a0e4cb287e155ceb23b53e854df0186f581f216c74601dece8a5a */
+/* chargesheet inputs sha256 389a9cb308987ef883671a762dcd01b13850c4ed74fab2de99de0526addd7e75 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */
@@ -116,8 +116,6 @@ library ("chargesheet_sky130a_cs_inv_1__tt_025C_1v80") {
             capacitance : 0.00223845;
             rise_capacitance : 0.00223845;
             fall_capacitance : 0.00218359;
-            rise_capacitance_range (0.00183707, 0.00262024);
-            fall_capacitance_range (0.00174435, 0.00243952);
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             driver_waveform_rise : "inv1_r1k_c20f_rise";
@@ -200,74 +198,6 @@ library ("chargesheet_sky130a_cs_inv_1__tt_025C_1v80") {
                             "0.0790556, 0.083132, 0.0891205, 0.0977728, 0.110129, 0.127384, 0.151377, 0.184443, 0.230194, 0.294429, 0.387038, 0.525489, 0.73889", \
                             "0.106239, 0.111075, 0.118256, 0.128629, 0.143153, 0.163446, 0.191356, 0.229766, 0.282278, 0.354609, 0.455946, 0.602092, 0.821169", \
                             "0.145174, 0.150754, 0.159098, 0.171362, 0.188828, 0.212863, 0.245685, 0.290348, 0.351329, 0.434312, 0.548302, 0.707909, 0.938551");
-                }
-                receiver_capacitance1_rise ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000794866, 0.00126362, 0.00200882, 0.00319348, 0.00507678, 0.00807072, 0.0128303, 0.0203967, 0.0324252, 0.0515474, 0.0819465, 0.130273");
-                    values ("0.00194228, 0.00196171, 0.00198609, 0.00201374, 0.00204165, 0.00206673, 0.00208708, 0.00210231, 0.002113, 0.00212028, 0.00212507, 0.00212818, 0.00213018", \
-                            "0.00203892, 0.00205514, 0.0020764, 0.00210176, 0.00212876, 0.00215412, 0.00217544, 0.00219172, 0.00220337, 0.00221132, 0.00221659, 0.00222002, 0.00222222", \
-                            "0.00211944, 0.00213109, 0.00214729, 0.00216789, 0.00219125, 0.00221444, 0.00223483, 0.00225092, 0.00226266, 0.00227078, 0.0022762, 0.00227973, 0.00228201", \
-                            "0.0021903, 0.00219712, 0.00220735, 0.00222152, 0.00223909, 0.00225804, 0.0022758, 0.0022905, 0.00230158, 0.00230939, 0.00231467, 0.00231814, 0.00232039", \
-                            "0.00225474, 0.00225716, 0.00226154, 0.00226879, 0.00227931, 0.00229229, 0.00230583, 0.00231797, 0.00232763, 0.00233469, 0.00233956, 0.00234282, 0.00234494", \
-                            "0.00231385, 0.0023128, 0.00231229, 0.00231319, 0.00231648, 0.00232254, 0.00233055, 0.00233896, 0.00234639, 0.00235219, 0.00235637, 0.00235923, 0.00236113", \
-                            "0.00236704, 0.00236351, 0.00235937, 0.00235526, 0.00235226, 0.00235148, 0.00235331, 0.00235703, 0.00236138, 0.00236534, 0.00236847, 0.00237073, 0.00237228", \
-                            "0.00241603, 0.00241049, 0.00240341, 0.00239506, 0.00238653, 0.0023797, 0.00237548, 0.00237394, 0.00237444, 0.00237591, 0.00237752, 0.00237889, 0.00237992", \
-                            "0.00246122, 0.00245464, 0.00244583, 0.00243492, 0.00242257, 0.0024102, 0.00239949, 0.00239182, 0.0023874, 0.00238564, 0.00238519, 0.00238529, 0.00238555", \
-                            "0.00249823, 0.00249158, 0.00248268, 0.00247118, 0.00245718, 0.00244155, 0.00242604, 0.00241264, 0.00240286, 0.00239654, 0.00239292, 0.00239102, 0.00239006", \
-                            "0.00252993, 0.00252224, 0.00251257, 0.00250095, 0.00248729, 0.00247133, 0.00245368, 0.0024362, 0.00242122, 0.00241, 0.00240254, 0.00239788, 0.0023951", \
-                            "0.00256385, 0.0025542, 0.00254215, 0.00252819, 0.00251306, 0.00249709, 0.00247976, 0.00246092, 0.00244222, 0.00242633, 0.00241439, 0.00240621, 0.00240097", \
-                            "0.00260164, 0.00259003, 0.00257532, 0.0025581, 0.00253958, 0.00252099, 0.00250284, 0.00248441, 0.00246473, 0.00244544, 0.00242911, 0.00241684, 0.00240836");
-                }
-                receiver_capacitance2_rise ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000794866, 0.00126362, 0.00200882, 0.00319348, 0.00507678, 0.00807072, 0.0128303, 0.0203967, 0.0324252, 0.0515474, 0.0819465, 0.130273");
-                    values ("0.00262012, 0.00260151, 0.00258261, 0.00256704, 0.00255577, 0.00254819, 0.0025423, 0.00253703, 0.0025325, 0.00252862, 0.00252546, 0.00252304, 0.00252144", \
-                            "0.00271027, 0.00267381, 0.00263019, 0.00258407, 0.00254068, 0.00250413, 0.00247559, 0.0024546, 0.0024397, 0.00242937, 0.00242235, 0.00241767, 0.0024146", \
-                            "0.00276065, 0.00271729, 0.00266417, 0.00260438, 0.00254304, 0.00248715, 0.00244121, 0.00240666, 0.00238248, 0.00236629, 0.00235582, 0.00234906, 0.00234474", \
-                            "0.0028416, 0.00278513, 0.00271679, 0.00264039, 0.00256354, 0.00249411, 0.00243622, 0.00239096, 0.00235843, 0.00233598, 0.00232068, 0.00231066, 0.00230388", \
-                            "0.00298751, 0.00291423, 0.00282446, 0.00272437, 0.00262412, 0.00253284, 0.00245606, 0.00239684, 0.00235377, 0.00232397, 0.00230373, 0.00229005, 0.00228079", \
-                            "0.00322416, 0.00312905, 0.00299629, 0.00286467, 0.00273347, 0.00261113, 0.00250828, 0.00242805, 0.0023691, 0.00232822, 0.00230064, 0.0022822, 0.0022698", \
-                            "0.00327825, 0.00327099, 0.00323355, 0.0031036, 0.00290031, 0.00273758, 0.00259894, 0.00248867, 0.00240715, 0.00234961, 0.0023107, 0.00228492, 0.00226782", \
-                            "0.00321396, 0.00322276, 0.0032325, 0.00323269, 0.00316483, 0.00293239, 0.00273689, 0.00258659, 0.00247264, 0.00239124, 0.00233544, 0.00229841, 0.00227414", \
-                            "0.00314444, 0.00315543, 0.00317009, 0.00318797, 0.00320412, 0.0031753, 0.00295466, 0.0027304, 0.00257394, 0.00245899, 0.00237892, 0.0023252, 0.00228992", \
-                            "0.00308658, 0.00309763, 0.00311232, 0.00313148, 0.0031547, 0.00317898, 0.00317005, 0.00296011, 0.00271767, 0.002559, 0.00244582, 0.00236828, 0.00231711", \
-                            "0.00303571, 0.00304856, 0.00306465, 0.00308403, 0.00310674, 0.00313328, 0.00316178, 0.00316154, 0.00295153, 0.00270332, 0.00254561, 0.00243376, 0.0023594", \
-                            "0.00298083, 0.00299689, 0.00301696, 0.00304017, 0.00306541, 0.00309194, 0.0031208, 0.00315156, 0.0031536, 0.00293371, 0.00268687, 0.00253158, 0.00242289", \
-                            "0.00291889, 0.00293819, 0.00296268, 0.00299136, 0.00302224, 0.0030532, 0.00308342, 0.00311419, 0.00314647, 0.00314599, 0.00290876, 0.00266943, 0.00251784");
-                }
-                receiver_capacitance1_fall ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000794866, 0.00126362, 0.00200882, 0.00319348, 0.00507678, 0.00807072, 0.0128303, 0.0203967, 0.0324252, 0.0515474, 0.0819465, 0.130273");
-                    values ("0.00199181, 0.00199912, 0.00200883, 0.00202078, 0.00203401, 0.00204667, 0.00205755, 0.00206636, 0.00207253, 0.0020768, 0.00207965, 0.00208164, 0.00208289", \
-                            "0.00208247, 0.00208679, 0.00209302, 0.00210135, 0.00211131, 0.00212177, 0.00213152, 0.00213942, 0.00214558, 0.0021498, 0.00215277, 0.00215473, 0.00215597", \
-                            "0.00215031, 0.0021524, 0.00215565, 0.00216032, 0.00216672, 0.00217443, 0.00218207, 0.00218883, 0.00219418, 0.00219824, 0.00220097, 0.00220288, 0.00220414", \
-                            "0.00220111, 0.0022017, 0.00220286, 0.00220478, 0.0022079, 0.00221223, 0.00221733, 0.00222242, 0.0022269, 0.00223039, 0.00223292, 0.00223462, 0.00223574", \
-                            "0.00223929, 0.00223894, 0.00223864, 0.00223861, 0.00223915, 0.00224063, 0.0022431, 0.00224616, 0.00224925, 0.00225192, 0.00225397, 0.00225548, 0.00225657", \
-                            "0.00226821, 0.00226727, 0.00226615, 0.00226485, 0.00226369, 0.00226296, 0.00226298, 0.00226393, 0.00226545, 0.00226717, 0.00226865, 0.00226979, 0.00227062", \
-                            "0.00229164, 0.00229015, 0.00228816, 0.00228569, 0.00228291, 0.00228043, 0.00227869, 0.00227775, 0.00227761, 0.00227805, 0.00227874, 0.00227947, 0.00228006", \
-                            "0.00231112, 0.00230933, 0.00230687, 0.00230376, 0.00230019, 0.00229633, 0.00229256, 0.00228942, 0.0022873, 0.00228651, 0.00228623, 0.00228631, 0.00228651", \
-                            "0.00232711, 0.00232514, 0.00232244, 0.00231895, 0.00231471, 0.00230994, 0.00230499, 0.00230043, 0.00229662, 0.00229387, 0.00229217, 0.00229126, 0.00229092", \
-                            "0.00234016, 0.00233812, 0.00233533, 0.00233166, 0.00232712, 0.00232185, 0.00231616, 0.00231047, 0.00230528, 0.00230099, 0.00229787, 0.00229579, 0.00229453", \
-                            "0.00235205, 0.00234995, 0.0023471, 0.00234338, 0.00233874, 0.00233325, 0.00232712, 0.00232071, 0.00231447, 0.00230889, 0.00230434, 0.00230096, 0.00229868", \
-                            "0.00236235, 0.00236021, 0.00235731, 0.00235358, 0.00234895, 0.00234342, 0.00233716, 0.00233039, 0.00232348, 0.00231689, 0.00231108, 0.00230638, 0.0023029", \
-                            "0.00237169, 0.00236945, 0.00236647, 0.00236269, 0.00235804, 0.00235257, 0.00234634, 0.0023395, 0.00233228, 0.00232503, 0.00231823, 0.00231231, 0.00230757");
-                }
-                receiver_capacitance2_fall ("cs_del_13x13_1") {
-                    index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.987985, 1.5");
-                    index_2 ("0.0005, 0.000794866, 0.00126362, 0.00200882, 0.00319348, 0.00507678, 0.00807072, 0.0128303, 0.0203967, 0.0324252, 0.0515474, 0.0819465, 0.130273");
-                    values ("0.00243908, 0.00243645, 0.0024342, 0.00243354, 0.00243389, 0.00243464, 0.00243498, 0.0024347, 0.00243412, 0.00243337, 0.00243269, 0.002432, 0.00243155", \
-                            "0.00244703, 0.00243719, 0.00242582, 0.00241394, 0.00240287, 0.0023935, 0.00238606, 0.00238044, 0.00237634, 0.00237333, 0.00237122, 0.00236971, 0.00236869", \
-                            "0.00246022, 0.00244547, 0.00242775, 0.00240783, 0.00238883, 0.00237129, 0.00235685, 0.0023459, 0.00233805, 0.00233263, 0.00232897, 0.00232655, 0.00232487", \
-                            "0.0024901, 0.00246831, 0.00244282, 0.00241591, 0.00238958, 0.00236489, 0.00234458, 0.00232866, 0.00231618, 0.00230781, 0.00230234, 0.00229879, 0.00229651", \
-                            "0.00255885, 0.00252637, 0.0024884, 0.00244831, 0.002409, 0.00237498, 0.00234654, 0.00232465, 0.00230851, 0.00229703, 0.00228904, 0.00228362, 0.00228003", \
-                            "0.00267296, 0.00262715, 0.00257253, 0.00251375, 0.00245663, 0.00240607, 0.0023651, 0.00233385, 0.00231088, 0.00229479, 0.00228374, 0.00227622, 0.0022712", \
-                            "0.00284368, 0.00277479, 0.00269896, 0.00261782, 0.00253677, 0.00246368, 0.00240362, 0.00235763, 0.00232449, 0.00230124, 0.00228545, 0.00227483, 0.0022677", \
-                            "0.00310213, 0.00303199, 0.00291205, 0.00276991, 0.00265385, 0.00255149, 0.00246589, 0.00239969, 0.0023515, 0.00231749, 0.00229429, 0.00227904, 0.00226895", \
-                            "0.00320899, 0.0031953, 0.00315462, 0.00304581, 0.00284507, 0.00267907, 0.00255907, 0.00246427, 0.00239403, 0.00234483, 0.00231143, 0.0022892, 0.00227457", \
-                            "0.00321204, 0.00321416, 0.00321424, 0.00320019, 0.00312463, 0.00290997, 0.00269325, 0.00256041, 0.00246038, 0.00238831, 0.00233888, 0.0023064, 0.00228514", \
-                            "0.0031995, 0.00320294, 0.0032075, 0.00321277, 0.00321208, 0.0031623, 0.00294983, 0.00269796, 0.00255735, 0.00245472, 0.00238259, 0.00233419, 0.00230237", \
-                            "0.00318677, 0.00319033, 0.00319515, 0.00320135, 0.00320881, 0.0032141, 0.00317863, 0.00296598, 0.00269431, 0.00255022, 0.00244771, 0.00237675, 0.00232961", \
-                            "0.00317411, 0.00317786, 0.00318284, 0.00318916, 0.00319693, 0.00320588, 0.00321373, 0.00318406, 0.00296444, 0.0026854, 0.00254123, 0.00244018, 0.00237097");
                 }
             }
         }

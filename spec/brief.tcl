@@ -33,6 +33,8 @@
 #                      at the item's corner, or at any corner if it has none
 #   proc NAME          a proc of that name is defined in a .tcl file
 #   grep GLOB REGEXP   a file matching GLOB holds REGEXP
+#   written CELL__{LC} the cell's Liberty sample at that corner, or the cell
+#                      left out of the library there (UNMET.md)
 # {LC} stands for the corner's Liberty label (`corners` below); in an item
 # with no corner, for each built corner in turn. A corner is built when its
 # merged library is in samples/. tests/ledger.test holds UNMET.md's "Not
@@ -49,6 +51,17 @@
 # (slew between the kit's thresholds) through R into the pin, reported only.
 # The drivers' own inputs are linear ramps: they are conditions, not the
 # library's input waveform.
+#
+# left_out: what a run leaves out of the written library when an accuracy
+# gate misses (check/left_out.tcl), per gate family: the smallest unit
+# Liberty and the tools allow, in this order (a gate takes the first unit
+# whose pattern, a regexp on its name, matches; `fields` name the pattern's
+# captures). The run then writes the library without it, runs every gate
+# again on what was written, and every gate must pass; UNMET.md's table
+# "Left out of the library" must list each unit left out at its corner.
+# A failing gate that no pattern matches (whole paths, sign-off, tools,
+# counts) is never left out: it fails the run. The pin capacitance ranges
+# are not written at all (README, "Capacitance ranges").
 #
 # input_waveform: the waveform every characterised input pin is driven with,
 # declared in the Liberty (normalized_driver_waveform, driver_waveform_rise/
@@ -87,6 +100,21 @@ dict create \
         slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
         slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
     } \
+    left_out {
+        when {what "one arc's when group (its timing_sense, sdf_cond and tables)"
+            fields {cell from to when}
+            patterns {{^(\S+) (\S+)->(\S+) when (\S+) (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}}}
+        receiver {what "the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin"
+            fields {cell pin}
+            patterns {{^(\S+) (\S+)->\S+(?: when \S+)? receiver_capacitance[12]_(?:rise|fall): bilinear}
+                      {^(\S+) (\S+) (?:rise|fall) receiver replay: driven-node}
+                      {^(\S+) (\S+) (?:rise|fall) held C[12] \(.*\): pincap at the slowest transition vs AC$}}}
+        cell {what "the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance)"
+            fields {cell}
+            patterns {{^(\S+) \S+->\S+ (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
+                      {^(\S+) \S+ (?:(?:rise|fall) )?replay (?:weak|strong): }
+                      {^(\S+) \S+ max_capacitance: }}}
+    } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
     default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
@@ -94,25 +122,25 @@ dict create \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
             words "an inverter at drive 1"
-            evidence {{file cells/cs_inv_1/cell.tcl} {file samples/cs_inv_1__{LC}.lib}}}
+            evidence {{file cells/cs_inv_1/cell.tcl} {written cs_inv_1__{LC}}}}
         cell.cs_inv_8 {kind cell what "cs_inv_8: the inverter at drive 8"
             words "an inverter at drive 1 and drive 8"
-            evidence {{file cells/cs_inv_8/cell.tcl} {file samples/cs_inv_8__{LC}.lib}}}
+            evidence {{file cells/cs_inv_8/cell.tcl} {written cs_inv_8__{LC}}}}
         cell.cs_nand3_1 {kind cell what "cs_nand3_1: NAND3 at drive 1"
             words "NAND3"
-            evidence {{file cells/cs_nand3_1/cell.tcl} {file samples/cs_nand3_1__{LC}.lib}}}
+            evidence {{file cells/cs_nand3_1/cell.tcl} {written cs_nand3_1__{LC}}}}
         cell.cs_aoi22_1 {kind cell what "cs_aoi22_1: AOI22 at drive 1"
             words "AOI22"
-            evidence {{file cells/cs_aoi22_1/cell.tcl} {file samples/cs_aoi22_1__{LC}.lib}}}
+            evidence {{file cells/cs_aoi22_1/cell.tcl} {written cs_aoi22_1__{LC}}}}
         cell.cs_mux2_1 {kind cell what "cs_mux2_1: the transmission-gate MUX2 (drive 1)"
             words "a transmission-gate MUX2"
-            evidence {{file cells/cs_mux2_1/cell.tcl} {file samples/cs_mux2_1__{LC}.lib}}}
+            evidence {{file cells/cs_mux2_1/cell.tcl} {written cs_mux2_1__{LC}}}}
         cell.cs_einv_1 {kind cell what "cs_einv_1: the tri-state inverter (drive 1), with three_state, enable and disable arcs"
             words "a tri-state inverter"
-            evidence {{file cells/cs_einv_1/cell.tcl} {file samples/cs_einv_1__{LC}.lib}}}
+            evidence {{file cells/cs_einv_1/cell.tcl} {written cs_einv_1__{LC}}}}
         cell.cs_dlxtp_1 {kind cell what "cs_dlxtp_1: the transparent-high D latch (drive 1), with the latch group, setup/hold and min_pulse_width"
             words "a transparent-high D latch"
-            evidence {{file cells/cs_dlxtp_1/cell.tcl} {file samples/cs_dlxtp_1__{LC}.lib}}}
+            evidence {{file cells/cs_dlxtp_1/cell.tcl} {written cs_dlxtp_1__{LC}}}}
         calib.mux2i_1.extracted {kind calibration what "sky130_fd_sc_hd__mux2i_1, extracted from the kit's layout, median error vs the kit's tables"
             words "Three shipped cells run through the same pipeline for calibration"
             evidence {{file samples/sky130_fd_sc_hd__mux2i_1.pex.spice} {gate {sky130_fd_sc_hd__mux2i_1 extracted: median*}}}}

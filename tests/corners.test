@@ -36,7 +36,7 @@ test corners-samples {every corner of the spec has its merged library and one SD
         if {![file exists [dict get $f liberty]] || [dict get $f sdf] eq ""} { lappend out $c }
     }
     list $out [lsort -unique [lmap {c f} $files { dict get $f top }]]
-} -result {{} shift}
+} -result {{} sample_chain}
 
 # The design mapped onto each corner's merged library.
 variable mapped [dict create]
@@ -45,7 +45,16 @@ proc mapped {c} {
     variable files
     variable build
     if {![dict exists $mapped $c]} {
-        set d [::chargesheet::flow::hand_design [dict get $::chargesheet::flow::designs [dict get $files $c top] cells]]
+        # The design of the written cells: a hand-written one of flow/designs,
+        # else the chain generated for them (a cell left out of the library
+        # takes `shift` with it: README, "Left out of the library").
+        set cells [lmap x [dict get [::chargesheet::write::read_liberty \
+            [::chargesheet::common::read_file [dict get $files $c liberty]]] cells] { dict get $x name }]
+        set d [::chargesheet::flow::design_for $cells -kit [::chargesheet::kit::load -corner $c] \
+            -dir [file join $build design_$c]]
+        if {[dict get $d top] ne [dict get $files $c top]} {
+            return -code error "corner $c: the SDF is of [dict get $files $c top], the written cells' design is [dict get $d top]"
+        }
         set m [::chargesheet::consume::yosys_map [dict get $d verilog] [dict get $d top] \
             [dict get $files $c liberty] -build [file join $build yosys_$c]]
         dict set mapped $c [dict create design $d netlist [dict get $m netlist] unmapped [dict get $m unmapped]]

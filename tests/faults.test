@@ -10,7 +10,13 @@ package require chargesheet::flow
 set result [::chargesheet::flow::sample_result]
 set cell [::chargesheet::cells::describe cs_inv_1]
 set net [dict get $result cells cs_inv_1 netlist]
-set libtext [::chargesheet::common::read_file [dict get $result files library]]
+# The faults are planted in the models as measured, every entry written
+# (flow::char_liberty, the writer the main job uses): the written library
+# leaves out what missed its gates (cs_inv_1 A's receiver groups at tt), and
+# a fault in a table must be caught wherever that table is written.
+set mkit [::chargesheet::flow::with_waveform [::chargesheet::kit::load -corner [dict get $result corner]] \
+    [dict get $result waveform]]
+set libtext [::chargesheet::flow::char_liberty $mkit [lmap {n c} [dict get $result cells] { dict get $c char }] faults_full]
 set library [::chargesheet::write::read_liberty $libtext]
 set config [dict get $library char_config]
 # The checks' kit, as the main job's: the written header and input waveform.
@@ -59,6 +65,12 @@ proc swap_tables {w a b} {
 }
 
 set good [written $libtext]
+# The ranges are reported, not written: the range check reads them from the
+# dict it is given (flow::checks gives it the measured ones).
+set reported $good
+dict for {pin rg} [dict get $result cells cs_inv_1 range] {
+    foreach e {rise fall} { dict set reported pins $pin ${e}_capacitance_range [dict get $rg $e] }
+}
 
 test fault-precondition {cell_rise and cell_fall differ beyond the delay tolerance on this arc} -body {
     set arc [lindex [dict get $good arcs] 0]
@@ -230,7 +242,7 @@ test fault-receiver-precondition {the faults below change tables beyond the cap 
     list [{*}$beyond [dict get $arc0 receiver_capacitance2_rise] [lmap h $held { lrepeat [llength [dict get $arc0 loads]] $h }] $lim] \
         [{*}$beyond [dict get $arc0 receiver_capacitance2_rise] [dict get $arc0 receiver_capacitance2_fall] $lim] \
         [{*}$beyond [dict get $arc0 receiver_capacitance1_rise] [dict get $arc0 receiver_capacitance2_rise] $lim] \
-        [expr {![dict get [::chargesheet::check::compare {*}[dict get $good pins A rise_capacitance_range] $lim] pass]}]
+        [expr {![dict get [::chargesheet::check::compare {*}[dict get $reported pins A rise_capacitance_range] $lim] pass]}]
 } -result {1 1 1 1}
 
 test fault-miller-dropped {the Miller part dropped (switching C2 written as the held C2): caught on value by the independent tables} -body {
@@ -279,11 +291,11 @@ test fault-receiver-pf-as-ff {a receiver table written in fF numbers under a pF 
     list [format %.0f $ratio] [caught $gates "*receiver_capacitance1_rise:*"] [caught $gates "*receiver_capacitance2_fall:*"]
 } -result {1000 value value}
 
-test fault-range-swapped {rise_capacitance_range written (max, min): caught on value} -body {
-    lassign [dict get $good pins A rise_capacitance_range] lo hi
-    set text [regsub {rise_capacitance_range \(([^,]+), ([^)]+)\)} $libtext {rise_capacitance_range (\2, \1)}]
-    set w [written $text]
-    list [expr {[lindex [dict get $w pins A rise_capacitance_range] 0] > [lindex [dict get $w pins A rise_capacitance_range] 1]}] \
+test fault-range-swapped {the reported rise range given as (max, min): caught on value} -body {
+    lassign [dict get $reported pins A rise_capacitance_range] lo hi
+    set w $reported
+    dict set w pins A rise_capacitance_range [list $hi $lo]
+    list [expr {$hi > $lo}] \
         [caught [run_check {::chargesheet::check::capacitance_range $kit $cell $net $w}] "*rise_capacitance_range min vs*"]
 } -result {1 value}
 
@@ -370,36 +382,32 @@ test fault-miller-dropped-largest {the Miller part dropped on the pin where the 
     list $window [expr {$rel > 0.05}] [caught $gates "*$pin->Y receiver_capacitance2_*"]
 } -result {2 1 value}
 
-# ---- gates that can fail: a listed figure that moves, a per-cell file that
-# differs from the merged library
+# ---- a fault in the receiver model where its replay passes; a per-cell
+# file that differs from the merged library
 
-test fault-c2-full-swing {C2 divided by the full swing instead of its window's step (measure/receiver.tcl; planted as the written C2 tables scaled by step / swing): the listed receiver-slew gate fails on its pin} -body {
-    set vdd [dict get $kit vdd]
-    set arc $arc0
+test fault-c2-full-swing {C2 divided by the full swing instead of its window's step (measure/receiver.tcl; planted as the C2 tables scaled by step / swing), at ss, where cs_inv_1 A's receiver replay passes as written: the replay catches it on value} -body {
+    set rs [::chargesheet::flow::sample_result -corner ss]
+    set skit [::chargesheet::flow::with_waveform [::chargesheet::kit::load -corner ss] [dict get $rs waveform]]
+    set stext [::chargesheet::flow::char_liberty $skit [list [dict get $rs cells cs_inv_1 char]] faults_ss]
+    set slib [::chargesheet::write::read_liberty $stext]
+    set sk [::chargesheet::check::kit_of_written [dict get $slib header] -written $slib]
+    set snet [dict get $rs cells cs_inv_1 netlist]
+    set w [written $stext]
+    set arc [lindex [dict get $w arcs] 0]
     foreach e {rise fall} {
-        set w2 [dict get [::chargesheet::check::config_windows $kit $config $e] 2]
-        set k [expr {abs([dict get $w2 to] - [dict get $w2 from]) / $vdd}]
+        set w2 [dict get [::chargesheet::check::config_windows $sk [dict get $slib char_config] $e] 2]
+        set k [expr {abs([dict get $w2 to] - [dict get $w2 from]) / [dict get $sk vdd]}]
         dict set arc receiver_capacitance2_$e [lmap row [dict get $arc receiver_capacitance2_$e] {
             lmap v $row { expr {$k * $v} } }]
     }
-    set w $good
-    dict set w arcs [list $arc]
-    # The check's gates at the run's corner, as the main job tags them.
-    set gates [::chargesheet::check::tag_gates \
-        [run_check {::chargesheet::check::receiver_replay $kit $cell $net $w}] [dict get $result corner]]
-    set unmet [::chargesheet::check::unmet]
-    set pattern "[dict get $result corner]: cs_inv_1 A rise receiver replay: driven-node slew*"
-    set row [lsearch -inline -exact -index 0 $unmet $pattern]
-    # The same gate in the unfaulted run is listed, within its pin.
-    set before [lsearch -inline -glob -index 1 [lmap g [dict get $result gates] v \
-        [::chargesheet::check::unmet_judge [dict get $result gates] $unmet] { list $v [::chargesheet::check::gate_label $g] }] $pattern]
-    set after [lsearch -inline -glob -index 1 [lmap g $gates v [::chargesheet::check::unmet_judge $gates $unmet] {
-        list $v [::chargesheet::check::gate_label $g] [dict get $g rel_err] }] $pattern]
-    puts "C2 / full swing: [lindex $after 1]: [format %+.2f [expr {100 * [lindex $after 2]}]] %, pinned [dict get [lindex $row 2] text]"
-    list [expr {$row ne ""}] [dict get [lindex $before 0] verdict] [dict get [lindex $after 0] verdict] \
-        [string match "*moved beyond its margin*" [dict get [lindex $after 0] why]] \
-        [expr {abs([lindex $after 2] * 100 - [dict get [lindex $row 2] value]) > 10 * [dict get [lindex $row 2] margin]}]
-} -result {1 listed failed 1 1}
+    set bad $w
+    dict set bad arcs [list $arc]
+    set before [run_check {::chargesheet::check::receiver_replay $sk $cell $snet $w}]
+    set after [run_check {::chargesheet::check::receiver_replay $sk $cell $snet $bad}]
+    foreach g $after { if {![dict get $g pass]} { puts "C2 / full swing at ss: [dict get $g name]: [format %+.2f [expr {100 * [dict get $g rel_err]}]] %" } }
+    list [lsort -unique [lmap g $before { dict get $g pass }]] [caught $after "*A rise receiver replay: driven-node*"] \
+        [caught $after "*A fall receiver replay: driven-node*"]
+} -result {1 value value}
 
 test per-cell-gates {the main job gates every per-cell Liberty file against its cell in the merged library, and each passes} -body {
     set out {}

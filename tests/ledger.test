@@ -80,18 +80,14 @@ test ledger-unmet-agree {the real UNMET.md and the ledger agree (all items at on
     dict values $disagree
 } -result {}
 
-test ledger-unmet-no-gate {check::unmet takes no row of "Not built yet" as a gate pattern; it still reads the figures table} -body {
-    set rows [lmap u [::chargesheet::check::unmet] { lindex $u 1 }]
-    set hit {}
-    foreach id [dict keys $listed] {
-        foreach r $rows { if {[string match "| $id |*" $r]} { lappend hit $id } }
-    }
-    list $hit [expr {[llength $rows] > 0}]
-} -result {{} 1}
+test ledger-unmet-no-gate {check::left_out_listed reads no row of "Not built yet"} -body {
+    set items [lmap r [::chargesheet::check::left_out_listed] { dict get $r item }]
+    lmap id [dict keys $listed] { expr {$id in $items ? $id : [continue]} }
+} -result {}
 
 # Planted inputs.
 
-set unmet_head "# Unmet figures\n\n| figure | limit | measured | note |\n|---|---|---|---|\n| `tt: x gate*` | 5 % | 6 % | n |\n\n## Not built yet\n\nText.\n\n| id | kind | what | state |\n|---|---|---|---|\n"
+set unmet_head "# Unmet\n## Left out of the library\n| corner | item | note |\n|---|---|---|\n| tt | cs_x | n |\n\n## Not built yet\n\nText.\n\n| id | kind | what | state |\n|---|---|---|---|\n"
 
 test ledger-planted-built-listed {a built item still listed in "Not built yet": fails, naming it} -body {
     set l {a.cell {kind cell what w words w evidence {{file cells/a/cell.tcl}}}}
@@ -123,10 +119,10 @@ test ledger-planted-backquoted {an id in backquotes in "Not built yet" is refuse
     string match "*line 13*plain text*" $e
 } -result 1
 
-test ledger-planted-figures-apart {unmet_not_built reads only its section; check::unmet only the backquoted figure rows} -body {
+test ledger-planted-figures-apart {unmet_not_built reads only its section; check::left_out_listed only the left-out table} -body {
     set f [planted_unmet apart "$unmet_head| a.cell | cell | w | s |\n\n## Later\n\n| b.x | y |\n|---|---|\n| c.y | z |\n"]
-    list [dict keys [::chargesheet::check::unmet_not_built $f]] [lmap u [::chargesheet::check::unmet $f] { lindex $u 0 }]
-} -result {a.cell {{tt: x gate*}}}
+    list [dict keys [::chargesheet::check::unmet_not_built $f]] [lmap u [::chargesheet::check::left_out_listed $f] { list [dict get $u corner] [dict get $u item] }]
+} -result {a.cell {{tt cs_x}}}
 
 test ledger-planted-no-section {an UNMET.md without "Not built yet" is an error naming it} -body {
     set f [planted_unmet nosection "# Unmet figures\n"]

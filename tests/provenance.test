@@ -185,14 +185,14 @@ test provenance-seconds {the check of every sample (all stamped: every line reco
 } -result 1
 
 test provenance-copy-missing-line {a sample without its line fails, named} -body {
-    set f [file join $copy samples cs_inv_8.pex.spice]
+    set f [file join $copy samples cs_nand3_1.pex.spice]
     set keep [::chargesheet::common::read_file $f]
     regsub -line {^\* chargesheet inputs sha256 [0-9a-f]{64}\n} $keep "" cut
     ::chargesheet::common::write_file $f $cut
     set r [in_copy $copy $check]
     ::chargesheet::common::write_file $f $keep
     list [string match "*republish with `$command`*" $r] [lrange [split $r \n] 1 end]
-} -result {1 {{  samples/cs_inv_8.pex.spice: no provenance line}}}
+} -result {1 {{  samples/cs_nand3_1.pex.spice: no provenance line}}}
 
 test provenance-copy-stale {after a comment is appended to measure/measure.tcl, the check fails naming the command that republishes and every sample measure/ makes: each cell's Liberty, the merged library, the Verilog models, the SDF; not the extracted netlists} -body {
     set f [file join $copy measure measure.tcl]

@@ -105,11 +105,18 @@ test runs-usage-2 {-debug shows the stack of the same error} -body {
 test runs-usage-3 {--help lists the subcommands and their options with defaults, and the exit statuses} -body {
     set r [cs --help]
     set t [dict get $r out]
-    list [dict get $r rc] [regexp -line {^  run } $t] [regexp -line {^  report } $t] \
+    list [dict get $r rc] [regexp -line {^  run } $t] [regexp -line {^  report } $t] [regexp -line {^  leftout } $t] \
         [regexp -line {^\s+-cells CELLS .*\(default: cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1\)} $t] \
         [regexp -line {^\s+-corner CORNER .*\(default: tt\)} $t] [regexp -line {^\s+-publish } $t] \
         [regexp {1 a gate failed,\s+2 a usage or input error} $t]
-} -result {0 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1}
+
+test runs-usage-leftout {leftout with no result at any corner is an input error (exit 2), one line naming what to run; an unknown option a usage error} -body {
+    set r [cs leftout]
+    set u [cs leftout -nokit]
+    list [dict get $r rc] [string match "*no corner has a result (run `tclsh bin/chargesheet run -all` first)*" [dict get $r err]] \
+        [dict get $u rc]
+} -result {2 1 2}
 
 # --- two runs on one build folder ----------------------------------------
 

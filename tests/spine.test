@@ -8,61 +8,34 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
-set rc [catch {::chargesheet::flow::sample_result} result]
-
-test spine-runs {the main job runs to the end} -body {
-    expr {$rc ? $result : "ok"}
-} -result ok
-
-if {!$rc} {
-    # A gate passes, or fails on a figure that UNMET.md lists and pins (the
-    # one list of figures not yet met, printed by CI; no release while it
-    # holds a row): the row's worst failing gate within its pinned figure.
-    set unmet [::chargesheet::check::unmet]
-    set verdicts [::chargesheet::check::unmet_judge [dict get $result gates] $unmet]
-    set i 0
-    foreach g [dict get $result gates] {
+# Every corner of the CI sample is judged: each gate of each corner's main
+# job is a test, and must pass (no list lets a failing gate through: a model
+# that misses leaves the library and UNMET.md lists it, two count gates of
+# the run hold that).
+set i 0
+foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
+    set rcs($corner) [catch {::chargesheet::flow::sample_result -corner $corner} rs($corner)]
+    test spine-runs-$corner "the main job runs to the end at $corner" -body {
+        expr {$rcs($corner) ? $rs($corner) : "ok"}
+    } -result ok
+    if {$rcs($corner)} continue
+    foreach g [dict get $rs($corner) gates] {
         test gate-[incr i] [::chargesheet::check::gate_label $g] -body {
-            set g [lindex [dict get $result gates] [expr {$i - 1}]]
-            set v [lindex $verdicts [expr {$i - 1}]]
-            switch -- [dict get $v verdict] {
-                pass { set r pass }
-                listed {
-                    puts "UNMET (listed): [::chargesheet::flow::gate_row $g][expr {[dict get $v why] ne "" ? " [dict get $v why]" : ""}]"
-                    set r pass
-                }
-                default {
-                    set r "got [dict get $g got] want [dict get $g want] bound [dict get $g bound]: [dict get $v why]"
-                }
-            }
-            set r
+            if {[dict get $g pass]} { return pass }
+            string cat "got [dict get $g got] want [dict get $g want] bound [dict get $g bound]" \
+                [expr {[dict get $g note] eq "" ? "" : ": [dict get $g note]"}]
         } -result pass
     }
-    # Each row: its gates fail, the worst within the pin (the gate tests
-    # above). A row of a corner, cell or design this run does not hold
-    # matches no gate here and says so; one whose corner and cell or design
-    # are in the run must match a failing gate.
-    set design [file rootname [file tail [dict get $result files sdf]]]
-    regsub {__.*$} $design {} design
-    foreach u $unmet {
-        set absent [::chargesheet::check::unmet_absent [lindex $u 0] [dict get $result corner] \
-            [dict keys [dict get $result cells]] $design]
-        set here [expr {![llength $absent]}]
-        set label [expr {$here ? "" : " (not in this run: [join $absent { }])"}]
-        test unmet-[incr i] "UNMET.md row still unmet: [lindex $u 0]$label" -body {
-            if {!$here} {
-                puts "UNMET.md row `[lindex $u 0]`: not in this run ([join $absent { }] is not in it)"
-                return "not in this run"
-            }
-            set failing [lmap g [dict get $result gates] v $verdicts {
-                expr {![dict get $g pass] && [dict get $v row] eq [lindex $u 1] ? 1 : [continue]}
-            }]
-            expr {[llength $failing] ? "unmet" : "no failing gate matches: the figure is met, remove the row"}
-        } -result [expr {$here ? "unmet" : "not in this run"}]
+    foreach u [dict get $rs($corner) left_out] {
+        puts "left out of the library at $corner: [dict get $u item] ([llength [dict get $u gates]] gate(s) missed)"
     }
 
     # Every stage of the issue and every Liberty entry type is gated, for
-    # every cell of the sample, every pin and arc, both edges.
+    # every cell of the sample written, every pin and arc, both edges; a
+    # pin whose receiver model the run left out has no receiver gates.
+    set result $rs($corner)
+    set lc [dict get [::chargesheet::kit::corners] $corner liberty]
+    set leftout [dict get $result left_out]
     set patterns {}
     foreach name [dict keys [dict get $result cells]] {
         set cell [::chargesheet::cells::describe $name]
@@ -70,50 +43,70 @@ if {!$rc} {
                    "Netgen LVS: not a unique match" "Netgen LVS: property errors"} {
             lappend patterns "$name $p"
         }
+        if {$name in [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]} continue
+        set skip [::chargesheet::check::left_out_pins $leftout $name receiver]
         foreach arc [::chargesheet::cells::arcs $cell] {
             set pin [dict get $arc from]; set to [dict get $arc to]
+            set rx [expr {$pin ni $skip}]
             foreach e {rise fall} {
-                foreach c {C1 C2} { lappend patterns "$name $pin $e held $c *vs AC" }
+                if {$rx} { foreach c {C1 C2} { lappend patterns "$name $pin $e held $c *vs AC" } }
                 foreach d {weak strong} {
                     lappend patterns "$name $pin $e replay $d: driven-node delay*" \
                         "$name $pin $e replay $d: written ${e}_capacitance*"
                 }
-                lappend patterns "$name $pin $e receiver replay: driven-node delay*" \
-                    "$name $pin $e receiver replay: driven-node slew*" \
-                    "$name $pin ${e}_capacitance_range: written range vs*" \
+                if {$rx} {
+                    lappend patterns "$name $pin $e receiver replay: driven-node delay*" \
+                        "$name $pin $e receiver replay: driven-node slew*"
+                }
+                lappend patterns "$name $pin ${e}_capacitance_range: reported range vs*" \
                     "$name $pin ${e}_capacitance_range min vs*" "$name $pin ${e}_capacitance_range max vs*"
             }
             foreach d {weak strong} { lappend patterns "$name $pin replay $d: capacitance*" }
-            foreach t {cell_rise cell_fall rise_transition fall_transition
-                       receiver_capacitance1_rise receiver_capacitance2_rise
-                       receiver_capacitance1_fall receiver_capacitance2_fall} {
+            foreach t {cell_rise cell_fall rise_transition fall_transition} {
                 lappend patterns "$name $pin->$to $t: bilinear*"
+            }
+            if {$rx} {
+                foreach t {receiver_capacitance1_rise receiver_capacitance2_rise
+                           receiver_capacitance1_fall receiver_capacitance2_fall} {
+                    lappend patterns "$name $pin->$to $t: bilinear*"
+                }
             }
             lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*"
             # One max_capacitance gate per output, over its arcs.
             if {"$name $to max_capacitance*" ni $patterns} { lappend patterns "$name $to max_capacitance*" }
         }
-        lappend patterns "OpenSTA read_liberty ${name}__tt_025C_1v80.lib*"
+        lappend patterns "OpenSTA read_liberty ${name}__$lc.lib*"
     }
     set top [file rootname [file tail [dict get $result files sdf]]]
     regsub {__.*$} $top {} top
-    lappend patterns "OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib*" \
-        "Yosys maps $top*" "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: warnings*" \
-        "OpenSTA read_sdf ${top}__tt_025C_1v80.sdf: unannotated arcs" "Icarus -gspecify*" "path *"
-    if {[dict size [dict get $result cells]] > 1} {
-        lappend patterns "OpenSTA read_liberty of the [dict size [dict get $result cells]] per-cell files together*"
+    lappend patterns "OpenSTA read_liberty chargesheet_sky130a__$lc.lib*" \
+        "Yosys maps $top*" "OpenSTA read_sdf ${top}__$lc.sdf: warnings*" \
+        "OpenSTA read_sdf ${top}__$lc.sdf: unannotated arcs" "Icarus -gspecify*" "path *" \
+        "left out of the library: models UNMET.md does not list" \
+        "left out of the library: models UNMET.md lists that this run wrote"
+    if {[dict size [dict get $result files liberty]] > 1} {
+        lappend patterns "OpenSTA read_liberty of the [dict size [dict get $result files liberty]] per-cell files together*"
     }
     if {$top eq $::chargesheet::flow::chain_top} { lappend patterns "Yosys maps $top: stages not on their own cell" }
     foreach pattern $patterns {
-        test present-[incr i] "gate present: $pattern" -body {
-            expr {[llength [lsearch -all -glob [lmap g [dict get $result gates] { dict get $g name }] $pattern]] > 0}
+        test present-[incr i] "gate present at $corner: $pattern" -body {
+            expr {[llength [lsearch -all -glob [lmap g [dict get $rs($corner) gates] { dict get $g name }] $pattern]] > 0}
         } -result 1
     }
+}
+
+# The rest on the sample's first corner.
+set corner [lindex [dict keys [::chargesheet::flow::ci_sample]] 0]
+set rc $rcs($corner)
+set result $rs($corner)
+if {!$rc} {
+    set top [file rootname [file tail [dict get $result files sdf]]]
+    regsub {__.*$} $top {} top
 
     test mapped-every-cell {the design is mapped onto every cell of the sample} -body {
         set mapped [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $result files mapped]]]
         set types [lsort -unique [lmap {i d} [dict get $mapped $top instances] { dict get $d type }]]
-        expr {$types eq [lsort [dict keys [dict get $result cells]]] ? 1 : $types}
+        expr {$types eq [lsort [dict keys [dict get $result files liberty]]] ? 1 : $types}
     } -result 1
 
     test cold-processes {a cold run of cs_inv_1 starts fewer ngspice processes than the 265 of one deck per point: one per distinct deck, batched} -body {
@@ -163,34 +156,33 @@ if {!$rc} {
         list [expr {$beyond > 0}] $bad
     } -result {1 {}}
 
-    test written-cap {rise_ and fall_capacitance are the written receiver tables' C1 at the representative condition, capacitance the larger} -body {
+    test written-cap {rise_ and fall_capacitance are the measured receiver tables' C1 at the representative condition, capacitance the larger} -body {
         set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
         set w [::chargesheet::flow::written_cell $lib cs_inv_1]
-        set rep [dict get $result cells cs_inv_1 receiver A rep]
-        set arc [lindex [dict get $w arcs] 0]
+        set rx [dict get $result cells cs_inv_1 receiver A]
+        set rep [dict get $rx rep]
         set out {}
         foreach e {rise fall} {
-            set t [::chargesheet::fit::bilinear [dict get $arc slews] [dict get $arc loads] \
-                [dict get $arc receiver_capacitance1_$e] [dict get $rep slew] [dict get $rep load]]
+            set t [::chargesheet::fit::bilinear [dict get $rx slews] [dict get $rx loads Y] \
+                [dict get $rx arcs Y $e c1] [dict get $rep slew] [dict get $rep load]]
             lappend out [::chargesheet::write::within [dict get $w pins A ${e}_capacitance] $t 1e-5 0]
         }
         lappend out [::chargesheet::write::within [dict get $w pins A capacitance] \
             [expr {max([dict get $w pins A rise_capacitance], [dict get $w pins A fall_capacitance])}] 1e-5 0]
     } -result {1 1 1}
 
-    test written-range {the written range holds the measured delay-equivalent capacitance of every condition, and no more} -body {
-        set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
-        set w [::chargesheet::flow::written_cell $lib cs_inv_1]
+    test reported-range {the reported range holds the measured delay-equivalent capacitance of every condition, and no more; no range is written into the Liberty (README, "Capacitance ranges")} -body {
+        set text [::chargesheet::common::read_file [dict get $result files library]]
         set rg [dict get $result cells cs_inv_1 range A]
         set out {}
         foreach e {rise fall} {
             set cs [lmap c [dict get $rg conditions] { expr {[dict get $c edge] eq $e ? [dict get $c ceq] : [continue]} }]
-            lassign [dict get $w pins A ${e}_capacitance_range] lo hi
+            lassign [dict get $rg $e] lo hi
             lappend out [llength $cs] [::chargesheet::write::within $lo [tcl::mathfunc::min {*}$cs] 1e-5 0] \
                 [::chargesheet::write::within $hi [tcl::mathfunc::max {*}$cs] 1e-5 0]
         }
-        set out
-    } -result {21 1 1 21 1 1}
+        lappend out [regexp {capacitance_range} $text]
+    } -result {21 1 1 21 1 1 0}
 
     test char-config-written {the library states the receiver windows in char_config} -body {
         set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]

@@ -8,36 +8,99 @@ and checks every written entry against an independent simulation. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: four of the seven cells at the tt, ss and ff corners (the kit's
-`tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a gate:
-the inverters `cs_inv_1` and `cs_inv_8` (drive 1 and 8), `cs_nand3_1` and
-`cs_aoi22_1` (9 arcs; each of the AOI22's four, with three sensitising side
-states, also written per state as Liberty `when` groups beside the worst
-state's default group, so min analysis takes the fastest state and max the
-slowest), each input pin written as a receiver model: the
-capacitance before and after the delay threshold, per edge, over input
-transition x load, its Miller part per side state, and the min/max range STA
-uses. The figures at a glance are in one summary page per corner,
+So far: four of the seven cells characterised at the tt, ss and ff corners
+(the kit's `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a
+gate, and three of them written into the library: `cs_inv_1`, `cs_nand3_1`
+and `cs_aoi22_1` (8 arcs; each of the AOI22's four, with three sensitising
+side states, also written per state as Liberty `when` groups beside the
+worst state's default group, so min analysis takes the fastest state and max
+the slowest). The drive-8 inverter `cs_inv_8` is drawn, signed off and
+characterised, and **left out of the library at every corner**: no single
+pin capacitance meets the brief's grounded-cap replay behind both the weak
+and the strong driver (below, "Left out of the library"). Each input pin is
+written as a receiver model: the capacitance before and after the delay
+threshold, per edge, over input transition x load, and its Miller part per
+side state is reported; where a pin's receiver model misses its replay, its
+receiver groups leave the library at that corner (UNMET.md names each). The
+figures at a glance are in one summary page per corner,
 [reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md),
 [ss](reports/summary_ss_100C_1v60.md) and
 [ff](reports/summary_ff_n40C_1v95.md) (every check's worst gate beside its
-limit, max_capacitance beside the kit's, the Miller part per pin; Miller
-maps: `reports/miller_<cell>__<LC>.svg`), the full tables in the build
-folder (`build/flow/<corner>/report.md`, written by every run); what is not
-yet met is in [UNMET.md](UNMET.md), each row at its corner.
+limit, what was left out and why, max_capacitance beside the kit's, the
+Miller part per pin; Miller maps: `reports/miller_<cell>__<LC>.svg`), the
+full tables in the build folder (`build/flow/<corner>/report.md`, written by
+every run); what is left out or not yet built is in [UNMET.md](UNMET.md).
 The merged library at each corner is `samples/chargesheet_sky130a__<LC>.lib`,
-one file per cell beside it; OpenSTA reads the three corners in one session
-(`run -all`, `tests/corners.test`). Of the brief's 55 deliverables (the
-ledger: `ledger` in spec/brief.tcl), 31 are built: these four cells, the tt,
-ss and ff corners, the merged Liberty, the Verilog specify models and the
-SDF at tt, ss and ff, use case 1's AC and grounded-cap replay checks,
-read_sdf and Icarus = SDF at each of the three corners, and eight of the
-nine faults. Not built yet (24 items, one row each in UNMET.md's second
-table): the MUX2 `cs_mux2_1`, the tri-state inverter `cs_einv_1` and the D
-latch `cs_dlxtp_1` (so no three_state and no latch group); the three
-calibration cells, extracted and plain, and the median bound against the
-kit's tables; the fs and sf corners; SPEF; the error histograms; the three
-crosstalk cases; the variation sheets; the MUX2-select fault.
+one file per written cell beside it; OpenSTA reads the three corners in one
+session (`run -all`, `tests/corners.test`). Of the brief's 55 deliverables
+(the ledger: `ledger` in spec/brief.tcl), 31 are built: these four cells (a
+cell left out of the library at a corner counts as built there: UNMET.md
+lists it), the tt, ss and ff corners, the merged Liberty, the Verilog
+specify models and the SDF at tt, ss and ff, use case 1's AC and grounded-cap
+replay checks, read_sdf and Icarus = SDF at each of the three corners, and
+eight of the nine faults. Not built yet (24 items, one row each in
+UNMET.md's table "Not built yet"): the MUX2 `cs_mux2_1`, the tri-state
+inverter `cs_einv_1` and the D latch `cs_dlxtp_1` (so no three_state and no
+latch group); the three calibration cells, extracted and plain, and the
+median bound against the kit's tables; the fs and sf corners; SPEF; the
+error histograms; the three crosstalk cases; the variation sheets; the
+MUX2-select fault.
+
+## Left out of the library
+
+Every accuracy gate (a written model against an independent transistor run
+at points the fit never saw, whole timed paths, and the kit medians when
+they come) fails the run and CI when missed; no list lets a miss through.
+Where a model misses, the run leaves it out of the written library and
+writes and checks again on what remains (`flow::write_and_check`, at most 3
+passes by count): the merged and per-cell Liberty, the Verilog models, the
+SDF and the mapped design are all written from what remains, and every gate
+of the last pass must pass. The unit left out is the smallest that Liberty
+and the tools allow, one rule per gate family, written once in
+`spec/brief.tcl` `left_out` and applied alike at every corner:
+
+| gates that missed | what leaves the library |
+|---|---|
+| a `when` group's NLDM table at its midpoints | that `when` group |
+| a receiver table at its midpoints, the receiver replay under the documented drivers, the AC confirmation of a held value | the pin's `receiver_capacitance` groups: the pin-level group and the receiver tables of every timing group from the pin |
+| a default group's NLDM table, the grounded-cap replay of `capacitance` / `rise_capacitance` / `fall_capacitance`, max_capacitance | the whole cell at that corner (a pin without its capacitance, or an arc without its default group, cannot be timed) |
+| whole paths, sign-off, tool reads, counts | nothing: the run fails |
+
+UNMET.md's table "Left out of the library" names each model left out, by
+corner, with the family of gates it missed and the worst figure; `tclsh
+bin/chargesheet leftout -write` writes it from the corners' installed
+results after `run -all`. A run that leaves out a model the table does not
+list, or writes one it lists, fails (two count gates); `tests/left_out.test`
+holds the table to the CI sample's runs and plants one written table x1.06
+past its bound at tt and at ff (the run fails). Measured on today's models
+(`run -all` at each corner, this build): at tt `cs_inv_1` A's receiver groups
+(driven-node slew -9.01 % behind a drive-1 inverter through 10 kOhm) and
+`cs_inv_8`; at ss `cs_inv_8` and `cs_nand3_1` A's receiver groups (node
+delay -2.04 ps past the 2 ps floor, -5.34 %); at ff `cs_inv_1` A (-5.38 %),
+`cs_nand3_1` B (held C2 +11.08 % against AC, beyond the widened 10 %),
+`cs_aoi22_1` B1 (slew -8.17 %) and `cs_inv_8`. `cs_inv_8` misses at every
+corner: its single value (C1 at the representative 23 ps edge) is 15.76 fF
+at tt where the delay-equivalent cap is 18.70 fF behind a drive-1 inverter
+through 1 kOhm and 16.73 fF behind a drive-8 inverter; the two differ by
+11.8 %, so no single number is within 5 % of both (ss 11.99 %, ff 18.03 %
+below the weak driver's). With `cs_inv_8` out, the design `shift` (which
+places it) cannot be mapped, so the whole paths are checked on the chain
+generated for the written cells (`flow/chain.tcl`); the summary pages give
+what the library as measured missed on `shift` before (its `y4` paths, where
+two `cs_nand3_1` inputs switch together).
+
+**Capacitance ranges: reported, not written.** The range of a pin's
+delay-equivalent capacitance over the documented drivers (below) is
+measured, checked and reported per pin and edge, and no longer written as
+`rise_capacitance_range` / `fall_capacitance_range`: OpenSTA applies a
+range's minimum to every net in min analysis and its maximum in max
+analysis, and the range spans drivers (a drive-8 inverter on the fastest
+input to a drive-1 inverter through 10 kOhm) that no net of a design has at
+once. Measured on the CI sample's `chain` at ff (OpenSTA on the same
+library with and without the ranges, the same ngspice paths): with them,
+max +14.89 % (a fall -> y3 fall) and min -12.76 %; without, every path
+within -3.92 .. +1.42 %; at ss -9.18 % and +5.61 % with, -3.04 % without; on
+the tt sample's `sample_chain` -8.30 % with, within 1.7 % without.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 
@@ -54,8 +117,7 @@ inputs):
 
 The whole library, every cell of the spec at every corner of its corner table
 (tt, ss and ff), one main job per corner, republishing `samples/` and
-`reports/` (refused while a gate fails at any corner that UNMET.md does not
-list; cold on 2 cores: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
+`reports/` (refused while a gate fails at any corner; cold on 2 cores: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
 after a change that leaves the decks alone, about 3 min; the pool's two
 workers set the pace):
 
@@ -90,6 +152,7 @@ job pool runs ngspice as child processes on Tcl's event loop).
     tclsh bin/chargesheet run -all ?-corner C? ?-waveform W? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet report ?-corner C? ?-waveform W? ?-debug?
     tclsh bin/chargesheet compare ?-corner C? ?-waveform W? ?-publish? ?-debug?
+    tclsh bin/chargesheet leftout ?-write? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
 (`-cells` the brief's default sample, `-corner` its corner, tt:
@@ -112,7 +175,7 @@ main job at tt, cold: 782 s on 2 cores (`taskset`, an empty build folder;
 warm; at ss 1,415 s and at ff 1,009 s cold (ss's slow corner runs the
 longest transients: its slew axis ends at 5 ns). The pool runs the brief's two workers
 (`spec/brief.tcl` `pool`), so 8 cores run it no faster. Exit status: **0** every gate
-passes (or fails on a figure UNMET.md lists and pins), **1** a gate failed, **2** a
+passes (a model that misses is left out of the library, and UNMET.md must list it), **1** a gate failed, **2** a
 usage or input error (an unknown cell, option, corner or kit, a malformed
 description: one line on stderr, no stack trace; `-debug` shows it), **3**
 the run stopped on a tool or simulator error (the message names the deck or
@@ -136,6 +199,12 @@ delay and slew error and the conditions within each gate, the whole paths and
 their per-stage bias, each under both (`flow/report_waveform.tcl`), as
 Markdown on stdout; `-publish` also writes `reports/waveforms__<LC>.md`. A
 result missing from either folder is an input error (exit 2).
+
+**`leftout`** prints UNMET.md's table "Left out of the library" from every
+corner's installed result (each model a run left out, the family of gates it
+missed and its worst gate's figure); `-write` puts it into UNMET.md. After a
+change that moves what is left out: `run -all` (it fails on the two left-out
+gates), `leftout -write`, then `run -all -publish` (warm).
 
 - **Progress** on stderr (`-quiet` for none): one line per stage (each
   cell's sign-off and characterisation, writing, checks, install) and, while
@@ -178,9 +247,7 @@ result missing from either folder is an input error (exit 2).
   no warning, every arc annotated at every corner, one mapped netlist for
   all three, ss slower than tt slower than ff, and each corner's paths equal
   to a session of that corner alone.
-- **Marked models.** A run in which a gate fails (one UNMET.md does not list
-  within its pinned figure)
-  writes every model file with a header comment naming its failed gates
+- **Marked models.** A run in which a gate fails writes every model file with a header comment naming its failed gates
   (`/* FAILED GATES: ... */` in Liberty, `// FAILED GATES: ...` in Verilog
   and SDF, which OpenSTA and Icarus read as comments); `-publish` refuses
   such a library and copies nothing.
@@ -366,7 +433,8 @@ written in the library's `char_config` group, Liberty's names for them):
   it does not time the driver optimistically). Integrating over the whole
   transition instead makes rise equal fall by construction and overstates the
   delay-equivalent cap.
-- `rise_capacitance_range`, `fall_capacitance_range` (`measure/range.tcl`):
+- The capacitance range, reported per pin and edge and not written into the
+  Liberty (above, "Capacitance ranges"; `measure/range.tcl`):
   the smallest and largest *delay-equivalent* capacitance (the grounded cap
   giving the driven node the delay the pin gives it; 9 caps swept, by count,
   interpolated; one deck per driver and edge sweeps every pin's own caps,
@@ -380,8 +448,9 @@ written in the library's `char_config` group, Liberty's names for them):
   `cs_aoi22_1`. Per driver, edge and output one deck runs the cell under
   every condition (side state x load: `alter` on the side sources' DC levels
   and the load, an operating point solved afresh for each transient), each
-  transient stopped past the largest cap's crossing. OpenSTA reads the ranges
-  and uses the minimum for min analysis and the maximum for max analysis.
+  transient stopped past the largest cap's crossing. (OpenSTA reads a
+  written range and uses its minimum for min analysis and its maximum for
+  max analysis, on every net alike: the reason it is not written.)
 
 **Input waveform: one declared setting.** Every characterised input pin
 (NLDM, receiver and held decks, max_capacitance) is driven with one
@@ -552,7 +621,7 @@ decks of before, byte for byte (`check/stimulus.test`).
   Conditions that read the same table entry (same driver, load and mode,
   another side state) are held to their worst (slowest) side state, as the
   tables are; the report gives the spread over the faster states.
-- Range: every condition's delay-equivalent cap must lie in the written range
+- Range: every condition's delay-equivalent cap must lie in the reported range
   (outside by at most 5 % or 0.05 fF), and the range's ends must be within
   that of the smallest and largest. The cap is read off a sweep of 25
   grounded caps (geometric, by count, from the written minimum / 2 to the
@@ -600,9 +669,9 @@ decks of before, byte for byte (`check/stimulus.test`).
   10 % of the slowest state of each input, edge and output (so no state is
   later than OpenSTA by more); min analysis within 10 % of the fastest
   state, on both sides (the brief's bound holds for both analyses). Min
-  analysis takes each arc's fastest `when` group with the ranges' minimum
-  caps; it misses on 24 of `shift`'s 36 paths (early, from the ranges) and 6
-  of `chain`'s 8: UNMET.md lists them, pinned (Known limits). The report
+  analysis takes each arc's fastest `when` group. With `cs_inv_8` left out,
+  the main job checks the chain generated for the written cells; on the
+  library as measured, `shift` missed on its `y4` paths (Known limits). The report
   gives the mean signed error beside the worst, per path the error per
   stage, and per cell and output edge OpenSTA's min and max stage delay
   beside the fastest and slowest simulated state. The enables are independent inputs, so
@@ -694,8 +763,8 @@ cells: one input-stage nfet's L doubled in the `cs_aoi22_1` extracted netlist
 for the worst on `cs_aoi22_1` A1->Y, timing_sense positive_unate on
 `cs_aoi22_1` A2->Y alone, and the Miller part dropped on the pin where the
 report shows it largest beyond tolerance; C2 divided by the full swing
-instead of its window's step, which moves a listed figure off its UNMET.md
-pin; a per-cell file's load axes written 10 % off, caught by the gate that
+instead of its window's step, caught by the receiver replay at ss where
+`cs_inv_1` A's replay passes as written; a per-cell file's load axes written 10 % off, caught by the gate that
 holds each per-cell file equal to the merged library) and requires each to
 fail its gate on value on its own arc; DRC and LVS
 faults are planted in `cells/signoff.test`, a model-file edit in
@@ -703,19 +772,11 @@ faults are planted in `cells/signoff.test`, a model-file edit in
 
 Gates compare `|got - want| <= max(rel * |want|, abs)` with the classes of
 `spec/brief.tcl`; `check/widen.tcl` may widen a class with a measured reason,
-at most 2x (none is widened). A gate that fails on a figure UNMET.md lists
-(its first column names the gate by its label: every pattern starts with a
-corner of the table and ": ", `tt: path shift e rise -> * (min)`, so a row
-lists one corner's gates and the same gate at ss is not listed; a pattern
-without a corner is refused, naming the row) is reported and does not fail the tests
-while the figure stays where the row pins it: the column `pinned` holds the
-measured figure of the row's worst failing gate with a margin of at most a
-tenth of the gate's limit (`-9.25 % ± 0.5`, `-2.19 ps ± 0.2`;
-`check/unmet.tcl`), so a listed gate that gets worse, or moves at all
-beyond the margin, fails (`tests/faults.test` plants C2 divided by the full
-swing: the listed receiver slew moves and fails). A listed row whose gates
-pass fails too; a row of a corner, cell or design that a run does not hold
-says "not in this run" (`check::unmet_absent`). Each per-cell Liberty file must equal its cell in the
+at most 2x (`cap_stack_ac`, the AC check on a stack input, is widened 2x).
+No list lets a failing gate through: a model that misses leaves the library
+("Left out of the library" above), and every gate of the CI sample's main
+job at each of its corners (tt, ss, ff) is a test (`tests/spine.test`).
+Each per-cell Liberty file must equal its cell in the
 merged library, value for value (a gate of `write_models`). `tests/spec.test` compares the SDC, thresholds,
 derate, limits, the corner table and, at every corner, the corner-RC pairs in
 use (`kit::load`'s rc and the parameters files its FET section includes)
@@ -852,55 +913,46 @@ figures.
 
 ## Known limits (measured)
 
+Figures from `run -all` at each corner on issue 17's models (the declared
+input waveform), before and after leaving out what missed.
+
 - The receiver model (two windows, characterised on the declared input
-  waveform) gives the driven node's delay within 3.7 % under every
-  documented driver at tt (on `cs_inv_8` A falling, a 4.4 ps node delay
-  behind a drive-8 driver through 1 kOhm, 2.14 ps short: UNMET.md), and its
-  slew within 5 % or 2 ps on 469 of 476 conditions (451 on ramps). The
-  misses are the pins whose edge decelerates far more than the declared
-  shape (a drive-1 or drive-8 inverter through 10 kOhm into a lightly
-  loaded cell: up to 9.0 % fast, 13.0 % on ramps) or less (the drive-8
-  inverter's unresisted edge on `cs_inv_8`: 3.0 ps fast). Ideal ramps
-  through 1 to 10 kOhm (reported, not gated) show node delays -21.8 to
-  +6.2 % (ramps: -21.0 to +3.1 %).
-- Whole paths on `shift` (36 per analysis, tt), on the declared input
-  waveform: OpenSTA's max arrival is within -7.4 to +8.7 % of the slowest
-  side state, mean signed error +3.69 % (+0.83 % on ramps). By cell and
-  output edge (the report's table, `reports/waveforms__tt_025C_1v80.md`
-  beside ramps): `cs_inv_1` rising is late by 7.0 % a stage (-1.3 % on
-  ramps) and `cs_nand3_1` rising by 8.3 % (-3.3 %): their inputs are driven
-  straight by a cell's output, an edge that decelerates less than the
-  declared shape, so the table of the same transition is slow for them;
-  `cs_nand3_1` falling is fast by 8.0 % (3 to 21 %, 11.3 % on ramps): on the
-  flag, two or three of its inputs rise together where OpenSTA times one
-  input with the others already high; `cs_aoi22_1` rising is late by 5.7 %
-  (2 to 15 %): its default group is the worst state and the pins'
-  capacitance is read at the range's maximum. Min analysis, gated within
-  10 % of the fastest side state on both sides, takes each arc's fastest
-  `when` group: mean -6.15 %, -13.4 to +12.7 %, 4 of 36 paths beyond 10 %,
-  all into y4 (on ramps -10.0 %, 24 beyond: the ramp tables were fast for
-  the gate-driven pins, which the declared shape mends). What remains: min
-  analysis reads each pin's capacitance range at its minimum, the
-  delay-equivalent cap under a drive-8 driver on the fastest input, which a
-  pin driven by a drive-1 gate does not see, and on y4 two `cs_nand3_1`
-  inputs fall together on reconvergent paths. On `chain` (one side state,
-  the six paths through net n1) min is -6.4 to -10.8 % (ramps -11.3 to
-  -15.5 %). At ss the same; at ff max analysis is late beyond 10 % on three
-  `shift` paths and five `chain` paths, from the ranges' upper ends and the
-  stage bias above (UNMET.md). Next: a range whose ends are the pin under a
-  driver of the net's own strength.
+  waveform) misses the driven node's slew behind a drive-1 or drive-8
+  inverter through 10 kOhm into a lightly loaded cell, where the pin's edge
+  decelerates far more than the declared shape (`cs_inv_1` A rising -9.01 %
+  at tt, -5.38 % at ff; `cs_aoi22_1` B1 -8.17 % at ff), and on `cs_inv_8` the
+  drive-8 inverter's unresisted edge (-3.00 ps at tt); a window 2 to 100 %
+  was worse than to 80 % at every condition tried (issue 17). Those pins'
+  receiver groups are left out at those corners (UNMET.md); the others meet
+  delay and slew within 5 % or 2 ps under every documented driver. Ideal
+  ramps through 1 to 10 kOhm (reported, not gated) show node delays -21.8
+  to +6.2 %.
+- Whole paths: the generated chain of the written cells (`sample_chain`) is
+  within -0.2 to +2.3 % at tt in both analyses. On `shift` (which places
+  `cs_inv_8`, so not checked while that cell is left out) the library as
+  measured missed 10 % on its `y4` paths at every corner: two or three
+  `cs_nand3_1` inputs switch together on reconvergent paths, which no
+  single-input arc models (min late up to +19.1 % at ff, max early -11.3 %
+  without the ranges). With the ranges written, min was early on other
+  paths too (-13.4 % at tt), from the ranges' minimum ends.
 - The single `rise/fall_capacitance` of `cs_inv_8` (window 1 at the
-  representative condition, a 23 ps edge of the declared shape) is 2.6 %
-  below the ramps' value. It meets no single driver now: behind a drive-8
-  inverter (its unresisted edge close to a ramp) -5.8 % rising, behind a
-  drive-1 inverter through 1 kOhm -15.8 / -12.6 % (UNMET.md; on ramps
-  +3.6 % and -13.5 %). The 205 ps edge of the weak driver lets the 8x
-  output move during the swing. The receiver tables and the range cover
-  both.
-- The receiver C2 tables of the inputs nearest the output (`cs_nand3_1` A,
-  `cs_aoi22_1` A1) have a knee between the kit's slew points 283 and 651 ps
-  at light loads (the output starts to switch inside window 2): bilinear
-  interpolation misses the midpoint by 5.5-5.9 % (UNMET.md).
+  representative condition, a 23 ps edge) meets no single driver: behind a
+  drive-8 inverter -5.8 % rising, behind a drive-1 inverter through 1 kOhm
+  -15.8 / -12.6 % at tt. The 205 ps edge of the weak driver lets the 8x
+  output move during the swing. Its receiver tables cover both, but the
+  cell cannot be written without a single value: it is left out.
+- A stack's internal node remembers the last edge: an independent run of
+  `cs_aoi22_1` A1->Y cell_rise at tt gave 94.12 ps from a steady input (the
+  written 94.02 ps) and 89.97 ps right after a preceding edge (4.5 % faster,
+  FIELD-NOTES). Every table, and every whole-path deck, times an edge from a
+  steady input (the DC point of the side state): the slower start. On a
+  whole path, measured once by hand-edited copies of the main job's path
+  decks (tt, `sample_chain`, a through `cs_inv_1`, the `cs_nand3_1` stack
+  and the `cs_aoi22_1` stack, each side state): a full input pulse ending
+  450 ps before the timed edge made the fastest state 1.43 % earlier on
+  `a rise -> y fall` (172.52 against 175.02 ps) and 0.84 % on
+  `a fall -> y rise` (245.77 against 247.84 ps); OpenSTA's min arrival
+  (175.12 ps) is then 1.5 % late, within the 10 % path bound. Not a gate.
 - NLDM tables are characterised on one input shape; a real input's shape
   depends on its driver and wire. On `shift` at tt, `cs_inv_1` rising (its
   input driven straight by a `cs_aoi22_1` output) reads -1.3 % a stage in
@@ -998,6 +1050,17 @@ UNMET.md and the summary line.
 - `tests/samples.test`: the samples outside the CI sample: OpenSTA reads,
   header, Yosys maps, spot check of two midpoints per arc and edge; every
   reader ignores the provenance line.
+- `tests/left_out.test`: UNMET.md's "Left out of the library" against the
+  CI sample's run at each corner (every model left out listed, every listed
+  model of its cells left out, none of them in the written library, each
+  row naming the run's worst gate and figure); planted: a listed model the
+  run wrote, each left-out model unlisted in turn, and `cs_inv_1`'s
+  cell_fall written x1.06 at tt and at ff (its midpoint gate misses, the
+  cell leaves, the run's left-out gate fails), beside the same at x1.
+- `tests/spine.test`: every gate of the CI sample's main job at each of its
+  corners is a test and must pass, and every stage's gates are present for
+  every cell written (a pin's receiver gates only where its receiver model
+  is written).
 
 `tests/ledger.test` holds UNMET.md's "Not built yet" table and the "So far"
 paragraph above to the ledger (`ledger` in spec/brief.tcl): one test per

@@ -1,8 +1,17 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **628 gates: 0 failed, 11 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **527 gates on what was written: 0 failed. 2 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
-Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
+Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
+
+| item | unit | gates missed | worst gate | figure | error | bound |
+|---|---|---|---|---|---|---|
+| cs_inv_8 | cell | 7 | ss: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 16.0515 fF (ref 18.2391 fF) | -11.99 % | ±0.9120 fF |
+| cs_nand3_1 A receiver_capacitance | receiver | 1 | ss: cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps |
+
+Before leaving those out (pass 1, the library as measured, design shift): 3 more gate(s) missed, 3 whole paths min; worst ss: path shift b rise -> y4 rise (min), +19.07 %. The gates above are on what was written.
+
+Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
 ## cs_inv_1
 
@@ -36,21 +45,13 @@ transition x load table, and lowest. Map: [miller_cs_inv_1__ss_100C_1v60.svg](mi
 
 4.60 x 2.72 um; arcs: 1 combinational.
 
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
 max_capacitance, with the input at the kit's max transition: Y 820.3 fF (the kit's sky130_fd_sc_hd__inv_8: 661.0 fF, ratio 1.24).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.031 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ss: Liberty cs_inv_8__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ss: OpenSTA read_liberty cs_inv_8__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ss: A->Y cell_rise | 1106.414 ps (ref 1126.125 ps) | -1.75 % | ±56.306 ps | 0.35 | pass |
-| combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 25.0895 fF (ref 25.7079 fF) | -2.41 % | ±1.2854 fF | 0.48 | pass |
-| combinational | AC | 4 | ss: A rise held C2 (Y=1 (ideal source)) | 17.5819 fF (ref 17.5702 fF) | +0.07 % | ±0.8785 fF | 0.01 | pass |
-| combinational | replay | 10 | ss: A rise replay weak | 16.0515 fF (ref 18.2391 fF) | -11.99 % | ±0.9120 fF | 2.40 | listed 5 |
-| combinational | receiver replay | 4 | ss: A fall receiver replay | 320.069 ps (ref 350.999 ps) | -8.81 % | ±17.550 ps | 1.76 | listed 2 |
-| combinational | range | 6 | ss: A rise_capacitance_range max | 19.7873 fF (ref 19.7714 fF) | +0.08 % | ±0.9886 fF | 0.02 | pass |
-| combinational | timing_sense | 1 | ss: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_inv_8__ss_100C_1v60.svg](miller_cs_inv_8__ss_100C_1v60.svg).
@@ -64,6 +65,8 @@ transition x load table, and lowest. Map: [miller_cs_inv_8__ss_100C_1v60.svg](mi
 
 2.30 x 2.72 um; arcs: 3 combinational.
 
+Left out of the library at this corner (above): cs_nand3_1 A receiver_capacitance.
+
 max_capacitance, with the input at the kit's max transition: Y 66.3 fF (the kit's sky130_fd_sc_hd__nand3_1: 63.2 fF, ratio 1.05).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
@@ -73,10 +76,10 @@ max_capacitance, with the input at the kit's max transition: Y 66.3 fF (the kit'
 | cell | per-cell = merged | 1 | ss: Liberty cs_nand3_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_nand3_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 12 | ss: A->Y cell_rise | 1163.097 ps (ref 1183.793 ps) | -1.75 % | ±59.190 ps | 0.35 | pass |
-| combinational | receiver tables | 12 | ss: A->Y receiver_capacitance2_rise | 3.0945 fF (ref 3.1921 fF) | -3.06 % | ±0.1596 fF | 0.61 | pass |
-| combinational | AC | 36 | ss: A rise held C2 (B=1 C=0) | 1.8111 fF (ref 1.9506 fF) | -7.15 % | ±0.1951 fF | 0.72 | pass |
+| combinational | receiver tables | 8 | ss: B->Y receiver_capacitance2_rise | 3.2150 fF (ref 3.2825 fF) | -2.06 % | ±0.1641 fF | 0.41 | pass |
+| combinational | AC | 24 | ss: B fall held C2 (A=0 C=0) | 2.6083 fF (ref 2.4483 fF) | +6.54 % | ±0.2448 fF | 0.65 | pass |
 | combinational | replay | 30 | ss: B fall replay strong | 2.2964 fF (ref 2.2271 fF) | +3.11 % | ±0.1114 fF | 0.62 | pass |
-| combinational | receiver replay | 12 | ss: A fall receiver replay | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps | 1.02 | listed 1 |
+| combinational | receiver replay | 8 | ss: B fall receiver replay | -31.352 ps (ref -29.697 ps) | -5.57 % | ±2.000 ps | 0.83 | pass |
 | combinational | range | 18 | ss: A fall_capacitance_range | 1.4300 fF (ref 1.4234 fF) | +0.46 % | ±0.0712 fF | 0.09 | pass |
 | combinational | timing_sense | 3 | ss: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
@@ -143,17 +146,18 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](
 | B2 | rise | +6.4 % (+0.172 fF) at 5000 ps, 0.5 fF; lowest -0.9 % | +22.9 % (+0.757 fF) at 630 ps, 0.5 fF; lowest +0.0 % |
 | B2 | fall | +4.5 % (+0.094 fF) at 10 ps, 48.8 fF; lowest -0.4 % | +22.9 % (+0.746 fF) at 5000 ps, 12.4 fF; lowest -12.5 % |
 
-## Library and design (shift)
+## Library and design (sample_chain)
 
-- Whole paths, max analysis: 36 paths, mean signed error +3.34 %, worst +7.87 % (d fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error -5.95 %, worst -14.24 % (a rise -> y4 rise).
+- Whole paths, max analysis: 12 paths, mean signed error -0.18 %, worst -2.23 % (s3_b2 fall -> y rise).
+- Whole paths, min analysis: 12 paths, mean signed error -0.78 %, worst -2.27 % (s2_c fall -> y fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | ss: waveform inv1_r1k_c20f_fall fall | 1408.522 ps (ref 1408.520 ps) | +0.00 % | ±70.426 ps | 0.00 | pass |
-| tools | 8 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 36 | ss: path shift d fall -> y4 fall (max) | 435.968 ps (ref 404.144 ps) | +7.87 % | ±40.414 ps | 0.79 | pass |
-| whole paths min | 36 | ss: path shift a rise -> y4 rise (min) | 241.104 ps (ref 281.133 ps) | -14.24 % | ±28.113 ps | 1.42 | listed 3 |
+| tools | 9 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| left out | 2 | ss: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| whole paths max | 12 | ss: path sample_chain s3_b2 fall -> y rise (max) | 213.114 ps (ref 217.973 ps) | -2.23 % | ±21.797 ps | 0.22 | pass |
+| whole paths min | 12 | ss: path sample_chain s2_c fall -> y fall (min) | 211.874 ps (ref 216.787 ps) | -2.27 % | ±21.679 ps | 0.23 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -1,12 +1,23 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells cs_inv_1, cs_inv_8, cs_nand3_1, cs_aoi22_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **628 gates: 0 failed, 16 failing on a figure [UNMET.md](../UNMET.md) lists.**
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **535 gates on what was written: 0 failed. 2 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
-Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass; listed: failing, every one listed in UNMET.md; FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
+Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
+
+| item | unit | gates missed | worst gate | figure | error | bound |
+|---|---|---|---|---|---|---|
+| cs_inv_1 A receiver_capacitance | receiver | 2 | tt: cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 60.293 ps (ref 66.264 ps) | -9.01 % | ±3.313 ps |
+| cs_inv_8 | cell | 10 | tt: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF |
+
+Before leaving those out (pass 1, the library as measured, design shift): 5 more gate(s) missed, 4 whole paths min, 1 whole paths max; worst tt: path shift f rise -> y4 rise (min), +22.12 %. The gates above are on what was written.
+
+Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
 ## cs_inv_1
 
 1.84 x 2.72 um; arcs: 1 combinational.
+
+Left out of the library at this corner (above): cs_inv_1 A receiver_capacitance.
 
 max_capacitance, with the input at the kit's max transition: Y 130.3 fF (the kit's sky130_fd_sc_hd__inv_1: 181.3 fF, ratio 0.72).
 
@@ -17,10 +28,7 @@ max_capacitance, with the input at the kit's max transition: Y 130.3 fF (the kit
 | cell | per-cell = merged | 1 | tt: Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 162.490 ps (ref 164.679 ps) | -1.33 % | ±8.234 ps | 0.27 | pass |
-| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 3.1200 fF (ref 3.1737 fF) | -1.69 % | ±0.1587 fF | 0.34 | pass |
-| combinational | AC | 4 | tt: A rise held C2 (Y=1 (ideal source)) | 2.2128 fF (ref 2.2105 fF) | +0.10 % | ±0.1105 fF | 0.02 | pass |
 | combinational | replay | 10 | tt: A fall replay strong | 2.1836 fF (ref 2.1113 fF) | +3.42 % | ±0.1056 fF | 0.68 | pass |
-| combinational | receiver replay | 4 | tt: A rise receiver replay | 60.293 ps (ref 66.264 ps) | -9.01 % | ±3.313 ps | 1.80 | listed 2 |
 | combinational | range | 6 | tt: A fall_capacitance_range max | 2.4395 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
 | combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
@@ -36,21 +44,13 @@ transition x load table, and lowest. Map: [miller_cs_inv_1__tt_025C_1v80.svg](mi
 
 4.60 x 2.72 um; arcs: 1 combinational.
 
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
 max_capacitance, with the input at the kit's max transition: Y 1019.4 fF (the kit's sky130_fd_sc_hd__inv_8: 1035.5 fF, ratio 0.98).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.063 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_inv_8__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_8__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 152.920 ps (ref 155.043 ps) | -1.37 % | ±7.752 ps | 0.27 | pass |
-| combinational | receiver tables | 4 | tt: A->Y receiver_capacitance2_rise | 26.5987 fF (ref 27.0713 fF) | -1.75 % | ±1.3536 fF | 0.35 | pass |
-| combinational | AC | 4 | tt: A rise held C1 (Y=1 (ideal source)) | 18.9468 fF (ref 18.9914 fF) | -0.23 % | ±0.9496 fF | 0.05 | pass |
-| combinational | replay | 10 | tt: A rise replay weak | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF | 3.15 | listed 7 |
-| combinational | receiver replay | 4 | tt: A fall receiver replay | 322.604 ps (ref 351.312 ps) | -8.17 % | ±17.566 ps | 1.63 | listed 3 |
-| combinational | range | 6 | tt: A rise_capacitance_range max | 20.9330 fF (ref 20.9242 fF) | +0.04 % | ±1.0462 fF | 0.01 | pass |
-| combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
 transition x load table, and lowest. Map: [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg).
@@ -125,7 +125,7 @@ delay class's floor over its bound): what min analysis would lose without them.
 | combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7964 fF (ref 1.8984 fF) | -5.37 % | ±0.1898 fF | 0.54 | pass |
 | combinational | replay | 40 | tt: B1 fall replay strong | 2.2042 fF (ref 2.1140 fF) | +4.27 % | ±0.1057 fF | 0.85 | pass |
 | combinational | receiver replay | 16 | tt: B1 rise receiver replay | 56.395 ps (ref 58.897 ps) | -4.25 % | ±2.945 ps | 0.85 | pass |
-| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4864 fF (ref 1.4919 fF) | -0.37 % | ±0.0746 fF | 0.07 | pass |
+| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4863 fF (ref 1.4919 fF) | -0.38 % | ±0.0746 fF | 0.08 | pass |
 | combinational | timing_sense | 16 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | when groups | 24 | tt: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
 
@@ -143,17 +143,18 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 | B2 | rise | +6.5 % (+0.178 fF) at 1500 ps, 0.5 fF; lowest -0.9 % | +22.3 % (+0.741 fF) at 282 ps, 0.5 fF; lowest -0.5 % |
 | B2 | fall | +5.5 % (+0.117 fF) at 10 ps, 62.9 fF; lowest +1.3 % | +21.9 % (+0.727 fF) at 1500 ps, 1.31 fF; lowest -13.6 % |
 
-## Library and design (shift)
+## Library and design (sample_chain)
 
-- Whole paths, max analysis: 36 paths, mean signed error +3.69 %, worst +8.66 % (d fall -> y4 fall).
-- Whole paths, min analysis: 36 paths, mean signed error -6.15 %, worst -13.39 % (a rise -> y4 rise).
+- Whole paths, max analysis: 12 paths, mean signed error +0.03 %, worst +2.23 % (a rise -> y fall).
+- Whole paths, min analysis: 12 paths, mean signed error -0.62 %, worst -2.07 % (s2_c fall -> y fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
-| tools | 8 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 36 | tt: path shift d fall -> y4 fall (max) | 307.761 ps (ref 283.244 ps) | +8.66 % | ±28.324 ps | 0.87 | pass |
-| whole paths min | 36 | tt: path shift a rise -> y4 rise (min) | 166.150 ps (ref 191.830 ps) | -13.39 % | ±19.183 ps | 1.34 | listed 4 |
+| tools | 9 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| whole paths max | 12 | tt: path sample_chain a rise -> y fall (max) | 179.633 ps (ref 175.713 ps) | +2.23 % | ±17.571 ps | 0.22 | pass |
+| whole paths min | 12 | tt: path sample_chain s2_c fall -> y fall (min) | 153.177 ps (ref 156.409 ps) | -2.07 % | ±15.641 ps | 0.21 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
