@@ -250,8 +250,8 @@ proc ::chargesheet::check::ledger_files {root rel} {
 
 # unmet_not_built ?path? -- UNMET.md's "Not built yet" table: dict id ->
 # row (the cells of the row, trimmed). A row's first column is the ledger
-# id in plain text, never in backquotes, so that check::unmet (which reads
-# a backquoted first column as a gate pattern) takes no row of it. An error
+# id in plain text, never in backquotes (UNMET.md names items in plain
+# text; a backquoted id reads as a pattern, which no table holds). An error
 # names a malformed row, a repeated id, or a missing section.
 proc ::chargesheet::check::unmet_not_built {{path ""}} {
     if {$path eq ""} { set path [::chargesheet::common::root UNMET.md] }

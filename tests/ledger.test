@@ -113,7 +113,7 @@ test ledger-planted-unknown-row {a row naming no ledger item: fails} -body {
     dict keys [::chargesheet::check::ledger_disagree $st [::chargesheet::check::unmet_not_built $f]]
 } -result {z.gone}
 
-test ledger-planted-backquoted {an id in backquotes in "Not built yet" is refused (check::unmet would read it as a gate)} -body {
+test ledger-planted-backquoted {an id in backquotes in "Not built yet" is refused (UNMET.md names items in plain text)} -body {
     set f [planted_unmet backquoted "$unmet_head| `a.cell` | cell | w | s |\n"]
     catch {::chargesheet::check::unmet_not_built $f} e
     string match "*line 13*plain text*" $e

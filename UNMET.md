@@ -32,6 +32,30 @@ written; each must pass.
 | ff | cs_nand3_1 B receiver_capacitance | AC (1 gates) | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC: 2.8007 fF, reference 2.5213 fF (+11.08 %, bound ±0.2521 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..0.39 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver replay (1 gates) | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs): 58.168 ps, reference 63.346 ps (-8.17 %, bound ±3.167 ps); worst: rise.inv1_10k.Y.switching.A10_A21_B21.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 
+Reasons, as measured (README, "Known limits"):
+
+- `cs_inv_8` (every corner): its single capacitance (C1 at the
+  representative 23 ps edge) is below the delay-equivalent cap behind a
+  drive-1 inverter through 1 kOhm (tt 15.76 against 18.70 fF), whose 205 ps
+  edge lets the 8x output move during the swing and draw Miller charge,
+  and 5.8 % below it behind a drive-8 inverter (16.73 fF): the two drivers'
+  caps differ by 11.8 %, so no one number is within 5 % of both. Its
+  receiver tables cover both, but a cell cannot be written without its pin
+  capacitance.
+- receiver groups of `cs_inv_1` A (tt, ff) and `cs_aoi22_1` B1 (ff): the
+  driven node's slew behind an inverter through 10 kOhm into a lightly
+  loaded cell, whose edge decelerates far more than the declared input
+  waveform; the Miller charge of the switching output comes late in the
+  swing. A window 2 to 100 % was worse than to 80 % at every condition
+  tried (issue 17).
+- receiver groups of `cs_nand3_1` A (ss): a negative node delay (the node
+  crosses before the driver's source, a slow input) 0.04 ps past the 2 ps
+  floor.
+- receiver groups of `cs_nand3_1` B (ff): the held value with A and C at 0
+  (both stack nodes cut off) against AC at 1 MHz, +11.08 % where the
+  widened stack class allows 10 %: at -40 C the nodes leak less in AC than
+  the transient charges them through B (check/widen.tcl).
+
 ## Speed targets not met
 
 Issue 13's targets for a cold run of the default sample on 2 cores, measured by
