@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 56814693a4aab84cb0e1f72ac414f097795d0b23a4ca263bd755012fbae784e8
+// chargesheet inputs sha256 c2d2100ee19902a8f913cea78dab9b8f0a599f0808c12b872979a0e03bec5f15
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

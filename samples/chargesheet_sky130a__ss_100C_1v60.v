@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 cbfb65149cf0462d0cba11919e61e6da12ff15ba54caf3d428e2284cf0c38293
+// chargesheet inputs sha256 2760a56ab2bba6f9eaac26d37b31427df8d6263cbef1bee831336bae21ade6c1
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 eadab169c9d58fdb24e4f24e00ec0848de334d43908bd58c184d068367d35054
+// chargesheet inputs sha256 141ea4c5de3b0ba0b2a341621375ec8007ba57c1561c9f9a097b795c7cfbe882
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 8dddcbfed3ad1efa7b22b382ba9b81afcde1f48dea4507ae55af3ebfe66df0c5 */
+/* chargesheet inputs sha256 abaaf7889c5acb3b32ec611ed48c024611ad8435e9a0fded0b79326025ccce10 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 a1de2a36dfa9c50d89e94abc5c92e1b21a662adf5b37a4e922736d491b349877 */
+/* chargesheet inputs sha256 bfa2173f2000732223fa1923f1610559c524464b5dd7f19a3d5ddd9933f83de9 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 cfa799ce98e693b3934411877b509d515421103fcbfb3c274d175bba10ae320a
+// chargesheet inputs sha256 9d78c81f010c35f1191013c5fdb82a4bd3857d88b2a97168576ce2a31bdf138e
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

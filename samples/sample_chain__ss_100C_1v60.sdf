@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 a950a74eff6cfbd92e993f371bd7d132d046c0d95e4ee915399b8c97dccd3345
+// chargesheet inputs sha256 8e1e46ebed42258cfaa1811a6011e865955ae9566343d3cdadb3d22622f8a543
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 f8ab98161501cb7e5c26bcdb96ad137e603f71d3c23f58f31a9d2e7e793eddb2
+// chargesheet inputs sha256 c59af3c79eeeeb9ec484acac76d54fb8a15e65c217c3e3c0af9e4eb26c210202
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

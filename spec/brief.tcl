@@ -59,8 +59,8 @@
 # captures). The run then writes the library without it, runs every gate
 # again on what was written, and every gate must pass; UNMET.md's table
 # "Left out of the library" must list each unit left out at its corner.
-# A failing gate that no pattern matches (whole paths, sign-off, tools,
-# counts) is never left out: it fails the run. The pin capacitance ranges
+# A failing gate that no pattern matches (whole paths, the declared input
+# waveform, sign-off, tools, counts) is never left out: it fails the run. The pin capacitance ranges
 # are not written at all (README, "Capacitance ranges").
 #
 # input_waveform: the waveform every characterised input pin is driven with,

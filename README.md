@@ -64,7 +64,7 @@ and the tools allow, one rule per gate family, written once in
 | a `when` group's NLDM table at its midpoints | that `when` group |
 | a receiver table at its midpoints, the receiver replay under the documented drivers, the AC confirmation of a held value | the pin's `receiver_capacitance` groups: the pin-level group and the receiver tables of every timing group from the pin |
 | a default group's NLDM table, the grounded-cap replay of `capacitance` / `rise_capacitance` / `fall_capacitance`, max_capacitance | the whole cell at that corner (a pin without its capacitance, or an arc without its default group, cannot be timed) |
-| whole paths, sign-off, tool reads, counts | nothing: the run fails |
+| whole paths, the declared input waveform against its recipe, sign-off, tool reads, counts | nothing: the run fails (a whole path has no one model to blame; the waveform is the corner's) |
 
 UNMET.md's table "Left out of the library" names each model left out, by
 corner, with the family of gates it missed and the worst figure; `tclsh
