@@ -77,7 +77,7 @@ proc ::chargesheet::check::left_out_units {gates corner} {
         if {![dict exists $units $item]} { dict set units $item [dict merge $u [dict create corner $corner gates {}]] }
         dict set units $item gates [linsert [dict get $units $item gates] end $g]
     }
-    set whole [lmap u [dict values $units] { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
+    set whole [left_out_cells [dict values $units]]
     # A part of a cell that leaves whole: its gates go to the cell's unit.
     dict for {item u} $units {
         if {[dict get $u kind] ne "cell" && [dict get $u cell] in $whole} {
@@ -149,6 +149,12 @@ proc ::chargesheet::check::left_out_apply {char units} {
         }
     }
     return $char
+}
+
+# left_out_cells units -- the cells left out whole (their cell unit) among
+# units.
+proc ::chargesheet::check::left_out_cells {units} {
+    return [lmap u $units { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
 }
 
 # left_out_pins units cell kind -- the pins of `cell` whose unit of `kind`

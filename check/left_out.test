@@ -147,12 +147,13 @@ test left-out-apply-missed {a unit naming a pin, arc or group the cell lacks is 
     set out
 } -result {1 1 1 1 1 1 1 1 1 1}
 
-test left-out-pins {the pins of a cell whose unit of a kind is left out, for the checks to skip} -body {
+test left-out-pins {the pins of a cell whose unit of a kind is left out, and the cells left out whole, for the checks to skip} -body {
     set us [list [dict create kind receiver cell a pin X] [dict create kind receiver cell a pin W] \
         [dict create kind receiver cell b pin X] [dict create kind cell cell a]]
     list [::chargesheet::check::left_out_pins $us a receiver] [::chargesheet::check::left_out_pins $us b receiver] \
-        [::chargesheet::check::left_out_pins $us c receiver]
-} -result {{W X} X {}}
+        [::chargesheet::check::left_out_pins $us c receiver] [::chargesheet::check::left_out_cells $us] \
+        [::chargesheet::check::left_out_cells [lrange $us 0 2]]
+} -result {{W X} X {} a {}}
 
 test left-out-rule-spec {the spec's rule: when, receiver, cell, in that order, each with what, fields and patterns; every pattern captures as many as its fields name} -body {
     set out {}

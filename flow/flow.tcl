@@ -328,7 +328,7 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
 
 # worst_gates gates -- the gates, the largest error relative to its bound first.
 proc ::chargesheet::flow::worst_gates {gates} {
-    return [lsort -real -decreasing -command {apply {{a b} {
+    return [lsort -decreasing -command {apply {{a b} {
         expr {[gate_use $a] < [gate_use $b] ? -1 : [gate_use $a] > [gate_use $b]}
     } ::chargesheet::flow}} $gates]
 }
@@ -443,12 +443,15 @@ proc ::chargesheet::flow::library_name {lc {cell ""}} {
     return [expr {$cell eq "" ? "${library}__$lc" : "${library}_${cell}__$lc"}]
 }
 
-# checks result kit design out -- independent simulations of every written
-# entry type, per cell, and the design's whole paths, side by side on the
-# pool's workers (gates put back in script order after). They simulate the
-# corner the written Liberty's header names (check::kit_of_written), not
-# the measurement's kit dict: kit gives only the kit's name. Result: result
-# with each cell's check runs and the paths.
+# checks result kit design out ?units? -- independent simulations of every
+# written entry type, per cell, and the design's whole paths, side by side
+# on the pool's workers (gates put back in script order after). They
+# simulate the corner the written Liberty's header names
+# (check::kit_of_written), not the measurement's kit dict: kit gives only
+# the kit's name. units: what the run left out (check::left_out_units): a
+# cell left out whole is not checked, a pin whose receiver groups left has
+# no receiver checks; the reported ranges are checked for every pin.
+# Result: result with each cell's check runs and the paths.
 proc ::chargesheet::flow::checks {result kit design out {units {}}} {
     set written [dict get $result written]
     set ckit [::chargesheet::check::kit_of_written [dict get $written header] -kit [dict get $kit kit] -written $written]
@@ -460,7 +463,8 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
         set cell [::chargesheet::cells::describe $name]
         set net [dict get $c netlist]
         dict set netlists $name $net
-        if {![written_has $written $name]} continue
+        # A cell left out whole has no model to check; any other must be written.
+        if {$name in [::chargesheet::check::left_out_cells $units]} continue
         set w [written_cell $written $name]
         set config [dict get $written char_config]
         set rc [dict get $c receiver]
@@ -517,11 +521,6 @@ proc ::chargesheet::flow::receiver_checks {kit cell netlist written reported ski
     set rr [::chargesheet::check::receiver_replay $kit $cell $netlist $written -skip $skip]
     set cr [::chargesheet::check::capacitance_range $kit $cell $netlist $reported]
     return [dict create receiver_replay [dict get $rr runs] range_check [dict get $cr runs]]
-}
-
-# written_has written name -- 1 if the written Liberty holds cell name.
-proc ::chargesheet::flow::written_has {written name} {
-    return [expr {$name in [lmap c [dict get $written cells] { dict get $c name }]}]
 }
 
 # written_cell written name -- the cell dict read back from the Liberty.

@@ -46,9 +46,7 @@ proc ::chargesheet::flow::failed_gates {gates} {
 # written_cells result -- the cells of a (merged) result whose models are
 # written: characterised, and not left out whole (write_and_check).
 proc ::chargesheet::flow::written_cells {result} {
-    set whole [lmap u [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}] {
-        expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]}
-    }]
+    set whole [::chargesheet::check::left_out_cells [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]]
     return [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] && $n ni $whole ? $n : [continue]} }]
 }
 

@@ -73,7 +73,7 @@ proc ::chargesheet::flow::report {result args} {
     lappend L {*}[left_out_lines $leftout]
     lappend L {*}[superseded_lines $result]
     lappend L {*}[cost_lines $result]
-    set whole [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
+    set whole [::chargesheet::check::left_out_cells $leftout]
 
     dict for {name c} [dict get $result cells] {
         lappend L "## $name" ""

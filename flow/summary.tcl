@@ -301,7 +301,7 @@ proc ::chargesheet::flow::summary {result} {
     foreach g [failed_gates $gates] { dict set failedset [::chargesheet::check::gate_label $g] 1 }
     set failed [dict size $failedset]
     set leftout [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
-    set whole [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]
+    set whole [::chargesheet::check::left_out_cells $leftout]
     set written [lmap n [dict keys $cells] { expr {$n in $whole || ![dict exists $cells $n char] ? [continue] : $n} }]
     set L {}
     lappend L "# chargesheet at $corner ([dict get $k library_name]): summary" ""

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c2d2100ee19902a8f913cea78dab9b8f0a599f0808c12b872979a0e03bec5f15
+// chargesheet inputs sha256 1b6743f9b8160cd0fa9818fdbfba857c18f7b30712c58cab07e95f018c60b673
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2760a56ab2bba6f9eaac26d37b31427df8d6263cbef1bee831336bae21ade6c1
+// chargesheet inputs sha256 87ef6da3d145a5f61eb47c7dd4bdc6e47a4ac72098689d38a8cecb40f0f20fdc
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 141ea4c5de3b0ba0b2a341621375ec8007ba57c1561c9f9a097b795c7cfbe882
+// chargesheet inputs sha256 16f1a5026b70ae3a852cb19189aea7a59b9cf0e2956785e3c3eed2742e3a991d
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 bfa2173f2000732223fa1923f1610559c524464b5dd7f19a3d5ddd9933f83de9 */
+/* chargesheet inputs sha256 cf78c5fc928811ac92d12faa166e327e34e43ba02e6e26f6b4ff26b89c6b03cd */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 6ae15224b70ce1ec81cbe9a61b2620014174eadf21d179b69331e6485bcec608 */
+/* chargesheet inputs sha256 6f0dd3064a7d1d9e7f8af9b3af8fc525d98962596c95fbc425d85e1dbb0fa041 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

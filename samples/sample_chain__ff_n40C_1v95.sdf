@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9d78c81f010c35f1191013c5fdb82a4bd3857d88b2a97168576ce2a31bdf138e
+// chargesheet inputs sha256 9e86f254fd103bcd7456f0c675af348a3531a5c7ee27e2f5f7757f565c8b7db8
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 8e1e46ebed42258cfaa1811a6011e865955ae9566343d3cdadb3d22622f8a543
+// chargesheet inputs sha256 ff439cae9972daf8086bd3595532d467882c2caf9aee2601960cecbd90d49bf2
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

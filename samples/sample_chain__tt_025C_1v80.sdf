@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c59af3c79eeeeb9ec484acac76d54fb8a15e65c217c3e3c0af9e4eb26c210202
+// chargesheet inputs sha256 d237251105d1b322de2dc5b59f07b729350adf5755ff420c3038c14c25842e19
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -43,7 +43,7 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
                    "Netgen LVS: not a unique match" "Netgen LVS: property errors"} {
             lappend patterns "$name $p"
         }
-        if {$name in [lmap u $leftout { expr {[dict get $u kind] eq "cell" ? [dict get $u cell] : [continue]} }]} continue
+        if {$name in [::chargesheet::check::left_out_cells $leftout]} continue
         set skip [::chargesheet::check::left_out_pins $leftout $name receiver]
         foreach arc [::chargesheet::cells::arcs $cell] {
             set pin [dict get $arc from]; set to [dict get $arc to]
