@@ -49,7 +49,8 @@ proc ::chargesheet::cells::describe {name} {
 # inout); pg pins a primary_power/primary_ground pg_type; port_order lists
 # every pin once; every output has a function naming input pins only;
 # every device a drawable model, terminals d g s b (b on a pg pin), W and L
-# > 0 and nf (if given) a positive integer; every input drives a gate.
+# > 0 and nf (if given) a positive integer; every input drives a gate or
+# is one side of a transmission gate (input_kind).
 proc ::chargesheet::cells::validate {cell} {
     variable models
     set name [dict get $cell name]
@@ -120,11 +121,36 @@ proc ::chargesheet::cells::validate {cell} {
         lappend gates [dict get $d g]
     }
     foreach p $ins {
-        if {$p ni $gates} {
-            return -code error "cell $name pin $p: drives no device gate"
+        if {$p in $gates} continue
+        if {[input_kind $cell $p] eq ""} {
+            return -code error "cell $name pin $p: drives no device gate and is on no transmission gate's diffusion"
         }
     }
     return $cell
+}
+
+# input_kind cell pin -- how an input pin meets the cell: `gate` when it
+# drives a device gate, `diffusion` when it drives none and is one side of
+# a transmission gate (an nfet and a pfet between the pin and the same
+# node, on different gate nets), "" otherwise. A pin on diffusion carries
+# the node beyond the gate while it conducts (README, "Pass-gate inputs").
+proc ::chargesheet::cells::input_kind {cell pin} {
+    set sides {n {} p {}}
+    dict for {m d} [dict get $cell devices] {
+        if {[dict get $d g] eq $pin} { return gate }
+        set kind [expr {[string match *nfet* [dict get $d model]] ? "n" : "p"}]
+        foreach {a b} [list [dict get $d d] [dict get $d s] [dict get $d s] [dict get $d d]] {
+            if {$a eq $pin && $b ne $pin} { dict lappend sides $kind [list $b [dict get $d g]] }
+        }
+    }
+    foreach n [dict get $sides n] {
+        foreach p [dict get $sides p] {
+            if {[lindex $n 0] eq [lindex $p 0] && [lindex $n 1] ne [lindex $p 1]} {
+                return diffusion
+            }
+        }
+    }
+    return ""
 }
 
 # reference_netlist cell -- the LVS reference (schematic view) derived from

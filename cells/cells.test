@@ -96,7 +96,18 @@ test cells-3.6 {a negative W, an unknown direction, a body off the rails, an und
         catch {::chargesheet::cells::validate $bad} msg
         set msg
     }
-} -result {{cell cs_inv_1 device MN: w must be a number > 0 (um), not -0.65} {cell cs_inv_1 pin A: direction sideways is not input, output or inout} {cell cs_inv_1 device MP: body Y is not a pg pin} {cell cs_inv_1 pin A: drives no device gate}}
+} -result {{cell cs_inv_1 device MN: w must be a number > 0 (um), not -0.65} {cell cs_inv_1 pin A: direction sideways is not input, output or inout} {cell cs_inv_1 device MP: body Y is not a pg pin} {cell cs_inv_1 pin A: drives no device gate and is on no transmission gate's diffusion}}
+
+test cells-3.6b {a pin on diffusion: the MUX2's data pins are on transmission gates; a lone pass nfet, or an nfet and pfet on one gate net, is no transmission gate} -body {
+    set m [::chargesheet::cells::describe cs_mux2_1]
+    set kinds [lmap p {A0 A1 S} { ::chargesheet::cells::input_kind $m $p }]
+    # A0 on the nfet of TG0 alone (its pfet moved to node A1's side).
+    set lone [::cells_test::with $m {devices MP0 s} A1]
+    # TG0's pfet gated by sb as its nfet is: one gate net, not complementary.
+    set same [::cells_test::with $m {devices MP0 g} sb]
+    list $kinds [::chargesheet::cells::input_kind $lone A0] [::chargesheet::cells::input_kind $same A0] \
+        [catch {::chargesheet::cells::validate $lone} msg] $msg
+} -result {{diffusion diffusion gate} {} {} 1 {cell cs_mux2_1 pin A0: drives no device gate and is on no transmission gate's diffusion}}
 
 test cells-3.7 {the main job refuses a malformed description before any tool runs} -setup {
     package require chargesheet::flow

@@ -107,7 +107,7 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
     set rpins [dict keys $receiver]
     set got [::chargesheet::measure::capacitance_ranges $kit $cell $netlist \
-        [dict map {p r} $receiver { dict get $r capacitance }] $loads]
+        [dict map {p r} $receiver { ::chargesheet::measure::range_estimate $cell $p $r }] $loads]
     set ranges [dict create]
     foreach p $rpins {
         set rg [dict get $got $p]

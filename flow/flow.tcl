@@ -39,22 +39,25 @@ namespace eval ::chargesheet::flow {
     # The small designs every model is checked on (flow/designs, the
     # project's own), each with the cells it uses; the main job takes the
     # one whose cells are exactly the sample's, else generates a chain
-    # (design_for, chain.tcl).
+    # (design_for, chain.tcl). `instances`: how many instances of a cell
+    # the mapped design must hold (the RTL's muxes must become the MUX2s).
     variable designs {
         shift {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}}
         chain {cells {cs_inv_1}}
+        muxtree {cells {cs_inv_1 cs_aoi22_1 cs_mux2_1} instances {cs_mux2_1 6}}
     }
 }
 
 # hand_design cells -- the hand-written design of `designs` whose cells are
 # exactly the sample's (in any order): dict {top T verilog PATH sdc PATH
-# generated 0}, or "" when none is.
+# generated 0 instances {CELL N ...}}, or "" when none is.
 proc ::chargesheet::flow::hand_design {cells} {
     variable designs
     dict for {top d} $designs {
         if {[lsort [dict get $d cells]] eq [lsort $cells]} {
             return [dict create top $top verilog [::chargesheet::common::root flow designs $top.v] \
-                sdc [::chargesheet::common::root flow designs $top.sdc] generated 0]
+                sdc [::chargesheet::common::root flow designs $top.sdc] generated 0 \
+                instances [expr {[dict exists $d instances] ? [dict get $d instances] : {}}]]
         }
     }
     return ""
@@ -259,13 +262,15 @@ proc ::chargesheet::flow::char_liberty {kit chars name} {
 # design is made for the cells written (design_left). Result: result with
 # files, written design, paths, each cell's check runs, left_out {UNIT ...},
 # superseded {{pass N design TOP gates {...}} ...} and seconds_ms {write MS
-# checks MS deck_setup MS}.
+# checks MS deck_setup MS}. A cell left out whole keeps the check runs of
+# the pass that left it (checked_pass N), for the report.
 proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
     variable left_out_passes
     set ms [dict create write 0 checks 0 deck_setup 0]
     set base $result
     set units {}
     set superseded {}
+    set checked [dict create]
     set from [llength [::chargesheet::check::gates]]
     for {set pass 1} {$pass <= $left_out_passes} {incr pass} {
         set result $base
@@ -285,6 +290,14 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
             set t [clock milliseconds]
             set result [checks $result $kit $design $out $units]
             dict incr ms checks [expr {[clock milliseconds] - $t}]
+            # Each cell's check runs as last checked: a cell left out whole
+            # keeps those of the pass that left it, for the report.
+            dict for {name c} [dict get $result cells] {
+                if {[dict exists $c replay]} {
+                    dict set checked $name [dict merge [dict filter $c key replay points receiver_replay \
+                        range_check rc_limited] [dict create checked_pass $pass]]
+                }
+            }
             # Every deck the run rendered, characterisation and checks, against
             # the Liberty it wrote (check/deck_setup.tcl).
             set t [clock milliseconds]
@@ -313,6 +326,11 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
             gates [::chargesheet::check::tag_gates $other [dict get $kit corner]]]
     }
     dict set result superseded $superseded
+    foreach name [::chargesheet::check::left_out_cells $units] {
+        if {[dict exists $checked $name] && [dict exists $result cells $name]} {
+            dict set result cells $name [dict merge [dict get $result cells $name] [dict get $checked $name]]
+        }
+    }
     foreach u $units {
         dict set u gates [::chargesheet::check::tag_gates [dict get $u gates] [dict get $kit corner]]
         dict lappend result left_out $u
@@ -404,6 +422,11 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
         set wrong [lmap s $stages { expr {[dict get $s got] eq [dict get $s want] ? [continue] : $s} }]
         ::chargesheet::check::count_gate "Yosys maps $top: stages not on their own cell" [llength $wrong] 0 \
             [join [lmap s $wrong { string cat "stage " [dict get $s stage] " ([dict get $s want]) became " [dict get $s got] }] "; "]
+    }
+    dict for {cell want} [expr {[dict exists $design instances] ? [dict get $design instances] : {}}] {
+        set got [expr {[dict exists $map cells $cell] ? [dict get $map cells $cell] : 0}]
+        ::chargesheet::check::count_gate "Yosys maps $top: $cell instances other than the design's $want" \
+            [expr {abs($got - $want)}] 0 "$got mapped"
     }
     dict set files mapped [dict get $map netlist]
     set sdf [::chargesheet::consume::sdf $kit [dict get $map netlist] $top $lib \

@@ -22,7 +22,13 @@ test flow-design-2 {cs_inv_1 alone gets the inverter chain; both hand-written de
         [file exists [dict get [::chargesheet::flow::design_for {cs_aoi22_1 cs_inv_1 cs_nand3_1 cs_inv_8}] verilog]]
 } -result {chain 0 1 1 1}
 
-test flow-design-3 {a sample that is not exactly a hand-written design's cells (a single cell, the CI sample, three of the four) gets a generated chain, written where asked} -body {
+test flow-design-2b {the CI sample at tt (cs_inv_1, cs_aoi22_1, cs_mux2_1), in any order, gets muxtree, which must map its six muxes onto cs_mux2_1} -body {
+    set d [::chargesheet::flow::design_for {cs_mux2_1 cs_inv_1 cs_aoi22_1}]
+    list [dict get $d top] [dict get $d generated] [dict get $d instances] \
+        [dict get [::chargesheet::flow::design_for {cs_inv_1 cs_aoi22_1 cs_mux2_1}] top]
+} -result {muxtree 0 {cs_mux2_1 6} muxtree}
+
+test flow-design-3 {a sample that is not exactly a hand-written design's cells (a single cell, two of the CI sample's cells at tt, three of the four) gets a generated chain, written where asked} -body {
     lmap cells {cs_inv_8 cs_nand3_1 cs_aoi22_1 {cs_inv_1 cs_aoi22_1} {cs_inv_1 cs_inv_8 cs_nand3_1}} {
         set d [::chargesheet::flow::design_for $cells -dir [file join $gen [join $cells -]]]
         list [dict get $d top] [dict get $d generated] \
@@ -56,12 +62,12 @@ proc jobs {args} {
 
 test flow-all-1 {run -all: one main job per corner of the corner table (spec/brief.tcl corners), every cell of the spec that has a description} -body {
     list [jobs -all] [dict keys [::chargesheet::kit::corners]]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner tt} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ss} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ff}} {tt ss ff}}
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} -corner tt} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} -corner ss} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} -corner ff}} {tt ss ff}}
 
 test flow-all-2 {-all -corner C: every cell at C only (C either name, the job gets the short one); without -all, the options as given} -body {
     list [jobs -all -corner ss] [jobs -all -corner ff_n40C_1v95] [jobs -cells cs_inv_8] \
         [jobs -cells {cs_inv_1 cs_aoi22_1} -corner tt] [jobs]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ss}} {{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} -corner ff}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} -corner ss}} {{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} -corner ff}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
 
 test flow-all-3 {-all with -cells is a usage error: exit 2, one line naming both} -body {
     set bin [::chargesheet::common::root bin chargesheet]
@@ -76,12 +82,12 @@ test flow-all-4 {all_cells: the ledger's own cells that have a description, in i
     set spec [::chargesheet::check::spec]
     set saved $::chargesheet::common::spec
     dict set spec ledger [dict create cell.cs_inv_1 {kind cell} format.spef {kind format} \
-        cell.cs_mux2_1 {kind cell} calib.o21ai_2.plain {kind calibration} cell.cs_aoi22_1 {kind cell}]
+        cell.cs_einv_1 {kind cell} calib.o21ai_2.plain {kind calibration} cell.cs_aoi22_1 {kind cell}]
     set ::chargesheet::common::spec $spec
     set r [list [::chargesheet::flow::spec_cells] [::chargesheet::flow::all_cells]]
     set ::chargesheet::common::spec $saved
     set r
-} -result {{cs_inv_1 cs_mux2_1 cs_aoi22_1} {cs_inv_1 cs_aoi22_1}}
+} -result {{cs_inv_1 cs_einv_1 cs_aoi22_1} {cs_inv_1 cs_aoi22_1}}
 
 test flow-all-5 {--help names -all} -body {
     regexp -line {^\s+-all\s+the whole library: every cell spec/brief.tcl names} [::chargesheet::flow::help_text]

@@ -87,12 +87,17 @@ proc ::chargesheet::flow::report {result args} {
             continue
         }
         lappend L {*}[receiver_section $result $name]
+        lappend L {*}[passgate_section $result $name -detail]
         lappend L "!\[Miller map of $name\]([report_file miller $result $name])" ""
         if {$detail} { lappend L {*}[receiver_tables $result $name] }
         if {$name in $whole} {
-            lappend L "**Left out of the library at this corner** (above): its measurement is shown, no model of it is\
-                written, so no check of a written model ran on it." ""
-            continue
+            if {![dict exists $c checked_pass]} {
+                lappend L "**Left out of the library at this corner** (above): its measurement is shown, no model of it is\
+                    written, so no check of a written model ran on it." ""
+                continue
+            }
+            lappend L "**Left out of the library at this corner** (above): no model of it is written; the checks below\
+                ran on its model as measured, in pass [dict get $c checked_pass] of writing and checking, before it left." ""
         }
         lappend L "### Replay of rise/fall_capacitance (grounded cap of the written value vs the cell)" ""
         lappend L "The brief's acceptance: a driver through a resistor (weak: drive-1 sizes, 1 kOhm; strong: drive-8, 100 Ohm)," \

@@ -342,6 +342,7 @@ proc ::chargesheet::flow::summary {result} {
             set m [maxcap_line [dict get $result kit] $name $char]
             if {$m ne ""} { lappend L $m "" }
             lappend L {*}[state_spread_lines $char]
+            lappend L {*}[passgate_section $result $name]
         }
         if {[llength [dict get $own $name]]} {
             lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""

@@ -97,6 +97,57 @@ test receiver-rep {the single values sit at the representative condition: fan-ou
          [expr {[dict get $r A rep slew] == [lindex [dict get $axes slews] 1]}]
 } -result {1 1}
 
+# fake_receiver_inputs held_fF -- made-up tables and held sweeps of
+# cs_mux2_1 (no simulation): pin -> its held window values (fF), the
+# switching tables 3 fF everywhere, so only the representative load differs.
+proc fake_receiver_inputs {held} {
+    set slews {1e-11 2e-11}
+    set loads {1e-15 1e-14}
+    set tables [dict create]
+    set hs [dict create]
+    dict for {pin c} $held {
+        set t [dict create slews $slews loads $loads]
+        foreach k {receiver_capacitance1_rise receiver_capacitance2_rise receiver_capacitance1_fall receiver_capacitance2_fall} {
+            dict set t $k {{3e-15 3e-15} {3e-15 3e-15}}
+        }
+        dict set tables [list $pin X] $t
+        set v [expr {$c * 1e-15}]
+        foreach e {rise fall} {
+            dict set hs [list $pin X] $e [dict create liberty 1 conditions [dict create s [dict create c1 [list $v $v] c2 [list $v $v]]] \
+                c1 [list $v $v] c2 [list $v $v]]
+        }
+    }
+    return [list $tables $hs $slews]
+}
+
+test receiver-rep-passgate {a pin on diffusion takes its representative load from the cell's largest gate pin (S: 4 x 2.5 fF), not from its own held diffusion (0.3 fF); a gate pin keeps its own} -body {
+    set mux [::chargesheet::cells::describe cs_mux2_1]
+    lassign [fake_receiver_inputs {A0 0.3 A1 0.35 S 2.5}] tables hs slews
+    set r [::chargesheet::measure::receiver $kit $mux $tables $hs -rep_slew [lindex $slews 1]]
+    lmap p {A0 A1 S} { format %.3g [dict get $r $p rep load] }
+} -result {1e-14 1e-14 1e-14}
+
+test receiver-rep-passgate-order {with two gate pins of unequal held values the larger sets a diffusion pin's load, in either order} -body {
+    set cell [::chargesheet::cells::describe cs_mux2_1]
+    lassign [fake_receiver_inputs {A0 0.3 S 2.5}] tables hs slews
+    # A made-up second gate pin: S's devices copied onto a pin T of its own.
+    dict set cell pins T {direction input}
+    dict set cell devices MNT {model sky130_fd_pr__nfet_01v8 d sb g T s VGND b VGND w 0.42 l 0.15}
+    set out {}
+    foreach pair {{S 2.5 T 1.5} {S 1.5 T 2.5}} {
+        lassign [fake_receiver_inputs [concat {A0 0.3} $pair]] tables hs slews
+        set r [::chargesheet::measure::receiver $kit $cell $tables $hs -rep_slew [lindex $slews 1]]
+        lappend out [format %.3g [dict get $r A0 rep load]]
+    }
+    set out
+} -result {1e-14 1e-14}
+
+test receiver-rep-no-gate-pin {a cell whose every input is on diffusion has no gate pin to size the load: an error naming the cell and the pin} -body {
+    set cell [::chargesheet::cells::describe cs_mux2_1]
+    lassign [fake_receiver_inputs {A0 0.3}] tables hs slews
+    ::chargesheet::measure::receiver $kit $cell $tables $hs -rep_slew [lindex $slews 1]
+} -returnCodes error -result {cell cs_mux2_1 pin A0: on diffusion, and no input pin of the cell drives a gate to size its representative load}
+
 test held-ideal-source {with no side input to hold it, an ideal source holds the output at its level before the edge} -body {
     lmap e {rise fall} {
         dict get [lindex [::chargesheet::measure::held_conditions $tmiller $arc $e] 0] source

@@ -182,14 +182,32 @@ proc ::chargesheet::measure::cell_job {kit cell netlist pin name d conds tstop t
 
 # capacitance_range kit cell netlist pin loads estimate ?-receiver R? -- the
 # pin's delay-equivalent capacitance under every documented condition and,
-# per edge, the smallest and largest: capacitance_ranges for one pin.
+# per edge, the smallest and largest: capacitance_ranges for one pin
+# (estimate: range_sweep).
 proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estimate args} {
     return [dict get [capacitance_ranges $kit $cell $netlist [dict create $pin $estimate] $loads {*}$args] $pin]
 }
 
+# range_sweep estimate -- the grounded caps a pin's sweep tries: from the
+# estimate's smallest value / range_span to its largest x range_span,
+# geometric. estimate: the pin's single value, or {lo hi} where its
+# conditions reach further (a pass-gate pin held off sees its diffusion
+# only: a few times below its switching value); at least range_caps caps,
+# more over a wider span, so that neighbours are never further apart than
+# on one value's sweep.
+proc ::chargesheet::measure::range_sweep {estimate} {
+    set span [setting range_span]
+    set n [setting range_caps]
+    set lo [expr {min([lindex $estimate 0], [lindex $estimate end]) / $span}]
+    set hi [expr {max([lindex $estimate 0], [lindex $estimate end]) * $span}]
+    set ratio [expr {pow($span * $span, 1.0 / ($n - 1))}]
+    set n [expr {max($n, 1 + int(ceil(log($hi / $lo) / log($ratio) - 1e-9)))}]
+    return [::chargesheet::fit::geometric $lo $hi $n]
+}
+
 # capacitance_ranges kit cell netlist estimates loads ?-receiver R? -- per
-# pin of `estimates` (dict pin -> its single value, the centre of its
-# sweep), its delay-equivalent capacitance under every documented condition
+# pin of `estimates` (dict pin -> its single value or {lo hi}: range_sweep),
+# its delay-equivalent capacitance under every documented condition
 # and, per edge, the smallest and largest. loads: dict output -> load axis.
 # Result: dict pin -> {rise {lo hi} fall {lo hi} conditions {{id edge
 # driver mode label load node_delay ceq} ...}}.
@@ -205,7 +223,6 @@ proc ::chargesheet::measure::capacitance_range {kit cell netlist pin loads estim
 proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates loads args} {
     set a [::chargesheet::common::parse_key_args measure::capacitance_ranges $args {-receiver} {}]
     set rcv [dict get [dict merge [dict create -receiver [receiver_spec]] [dict get $a opts]] -receiver]
-    set span [setting range_span]
     set node [lindex [dict keys $estimates] 0]
     set cname [dict get $cell name]
     # Round 1: the shared sweeps. sweeps: edge.driver -> {caps {...} first
@@ -215,8 +232,7 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
     set sweeps [dict create]
     dict for {pin estimate} $estimates {
         dict set conds $pin [::chargesheet::cells::receiver_conditions $cell $pin $rcv $loads]
-        dict set caps $pin [::chargesheet::fit::geometric [expr {$estimate / $span}] \
-            [expr {$estimate * $span}] [setting range_caps]]
+        dict set caps $pin [range_sweep $estimate]
         foreach c [dict get $conds $pin] {
             set key [dict get $c edge].[dict get $c driver]
             if {![dict exists $sweeps $key]} { dict set sweeps $key [dict create caps {} first {} cond $c] }
@@ -237,7 +253,6 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
     set res [::chargesheet::pool::run $jobs]
     # Round 2: the cell runs. Groups: the conditions of a pin that share a
     # driver, an edge and an output.
-    set n [setting range_caps]
     set jobs {}
     set celljob [dict create]
     dict for {pin cs} $conds {
@@ -247,7 +262,7 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
             lassign $key edge drv to
             set sw [dict get $sweeps $edge.$drv]
             set cr [dict get $res [dict get $sw job]]
-            set last [expr {[dict get $sw first $pin] + $n - 1}]
+            set last [expr {[dict get $sw first $pin] + [llength [dict get $caps $pin]] - 1}]
             set tstop [cell_stop [setting step] [::chargesheet::pool::point_value $cr $last t_src] \
                 [::chargesheet::pool::point_value $cr $last t_pin]]
             set j [cell_job $kit $cell $netlist $pin $drv [dict get $rcv drivers $drv] $gcs $tstop $edge.$drv.cell.$to]
@@ -262,6 +277,7 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
         set out [dict create]
         set rows {}
         set pcaps [dict get $caps $pin]
+        set n [llength $pcaps]
         foreach c $cs {
             lassign [dict get $celljob $pin [dict get $c id]] job k
             set target [::chargesheet::pool::point_value [dict get $res $job] $k node_delay]

@@ -71,6 +71,24 @@ dict for {key cs} $groups {
 }
 set old [::chargesheet::pool::run $old_jobs]
 
+test range-sweep-span {a single value sweeps value/2 .. value*2 in range_caps caps; a pair {lo hi} (a pass-gate pin held off) from lo/2 to hi*2, either order, with more caps so that neighbours are no further apart} -body {
+    set one [::chargesheet::measure::range_sweep 2e-15]
+    set pair [::chargesheet::measure::range_sweep {0.3e-15 2.4e-15}]
+    set rev [::chargesheet::measure::range_sweep {2.4e-15 0.3e-15}]
+    set ratio {apply {{c} { expr {[lindex $c 1] / [lindex $c 0]} }}}
+    list [llength $one] [format %.3g [lindex $one 0]] [format %.3g [lindex $one end]] \
+        [expr {$pair eq $rev}] [format %.3g [lindex $pair 0]] [format %.3g [lindex $pair end]] \
+        [expr {[llength $pair] > [llength $one]}] [expr {[{*}$ratio $pair] <= [{*}$ratio $one] * (1 + 1e-9)}]
+} -result {9 1e-15 4e-15 1 1.5e-16 4.8e-15 1 1}
+
+test range-estimate-passgate {the sweep of a pin on a transmission gate's diffusion reaches down to its smallest held value; a gate pin's is its single value} -body {
+    set mux [::chargesheet::cells::describe cs_mux2_1]
+    set r [dict create capacitance 2e-15 slews {1e-11 2e-11} rep {slew 2e-11 load 8e-15} arcs [dict create X [dict create \
+        rise {held_c1 {0.5e-15 0.31e-15} held_c2 {0.4e-15 0.33e-15}} \
+        fall {held_c1 {0.5e-15 0.35e-15} held_c2 {0.4e-15 0.30e-15}}]]]
+    list [::chargesheet::measure::range_estimate $mux A0 $r] [::chargesheet::measure::range_estimate $mux S $r]
+} -result {{3e-16 2e-15} 2e-15}
+
 test range-batch-decks {the cell runs (the range's last round): one deck per edge and driver instead of one per edge, driver and side state} -body {
     list [llength $conds] [llength $old_jobs] \
         [expr {[dict get $range_run ran] + [dict get $range_run hits]}]

@@ -120,7 +120,8 @@ proc ::chargesheet::measure::held {kit cell netlist arc slews} {
 # Miller part = switching - held, per window, edge and point. The single
 # values are window 1 of the largest state at the representative condition
 # (the kit's slew point pincap_slew_index; a fan-out-of-pincap_fanout load of the pin's largest
-# held window-1 value there), read bilinearly off the written tables; the
+# held window-1 value there, the cell's largest gate pin's for a pin on
+# diffusion), read bilinearly off the written tables; the
 # pin-level tables only where a side input holds the output.
 proc ::chargesheet::measure::receiver {kit cell tables held args} {
     set a [::chargesheet::common::parse_key_args measure::receiver $args {-rep_slew} {}]
@@ -148,20 +149,41 @@ proc ::chargesheet::measure::receiver {kit cell tables held args} {
         dict set out $from slews $slews
         dict set out $from loads $to [dict get $t loads]
     }
+    # The held window-1 value of each pin at the representative slew: the
+    # load of the representative condition is a fan-out of it. A pin on a
+    # transmission gate's diffusion held off sees its diffusion only, which
+    # is no gate input: its condition takes the largest of the cell's gate
+    # pins (the cell driving copies of its own gate inputs).
+    set hmax [dict create]
+    set gmax 0.0
     dict for {pin p} $out {
         # The kit's point is on every table's axis (slew_axis keeps them).
         set si [lsearch -exact -real [dict get $p slews] $rep_slew]
         if {$si < 0} {
             return -code error "pin $pin: the representative slew $rep_slew is not on its tables' axis"
         }
-        set slew [lindex [dict get $p slews] $si]
-        set hmax 0.0
+        set h 0.0
         dict for {to a} [dict get $p arcs] {
             foreach e [edges] {
-                set hmax [expr {max($hmax, [lindex [dict get $a $e held_c1] $si])}]
+                set h [expr {max($h, [lindex [dict get $a $e held_c1] $si])}]
             }
         }
-        set load [expr {[setting pincap_fanout] * $hmax}]
+        dict set hmax $pin $h
+        if {[::chargesheet::cells::input_kind $cell $pin] ne "diffusion"} {
+            set gmax [expr {max($gmax, $h)}]
+        }
+    }
+    dict for {pin p} $out {
+        set si [lsearch -exact -real [dict get $p slews] $rep_slew]
+        set slew [lindex [dict get $p slews] $si]
+        set h [dict get $hmax $pin]
+        if {[::chargesheet::cells::input_kind $cell $pin] eq "diffusion"} {
+            if {$gmax <= 0} {
+                return -code error "cell [dict get $cell name] pin $pin: on diffusion, and no input pin of the cell drives a gate to size its representative load"
+            }
+            set h $gmax
+        }
+        set load [expr {[setting pincap_fanout] * $h}]
         dict set p rep [dict create slew $slew load $load]
         foreach e [edges] {
             set c 0.0
@@ -193,4 +215,24 @@ proc ::chargesheet::measure::receiver {kit cell tables held args} {
         dict set out $pin $p
     }
     return $out
+}
+
+# range_estimate cell pin r -- where a pin's capacitance range sweep is
+# centred (range_sweep): its single value, or for a pin on a transmission
+# gate's diffusion {the smallest held value, the single value}: held off,
+# such a pin sees its diffusion only, a few times below its switching value.
+# r: the pin's receiver model (receiver); held values at its rep slew.
+proc ::chargesheet::measure::range_estimate {cell pin r} {
+    set c [dict get $r capacitance]
+    if {[::chargesheet::cells::input_kind $cell $pin] ne "diffusion"} { return $c }
+    set si [lsearch -exact -real [dict get $r slews] [dict get $r rep slew]]
+    set lo $c
+    dict for {to a} [dict get $r arcs] {
+        foreach e [edges] {
+            foreach w {held_c1 held_c2} {
+                set lo [expr {min($lo, [lindex [dict get $a $e $w] $si])}]
+            }
+        }
+    }
+    return [list $lo $c]
 }

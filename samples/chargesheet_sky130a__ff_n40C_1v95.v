@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1b6743f9b8160cd0fa9818fdbfba857c18f7b30712c58cab07e95f018c60b673
+// chargesheet inputs sha256 b0d595d30eef1335e5ea58cdc9af9a0da85ad4607f5a38e9854f7f4547de8477
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

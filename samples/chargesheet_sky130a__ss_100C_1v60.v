@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 87ef6da3d145a5f61eb47c7dd4bdc6e47a4ac72098689d38a8cecb40f0f20fdc
+// chargesheet inputs sha256 5ce4d8c9322b4d3d426dca965d55b4595a1aea52c3e68140498a4c998c491ada
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

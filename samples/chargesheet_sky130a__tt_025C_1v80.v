@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 16f1a5026b70ae3a852cb19189aea7a59b9cf0e2956785e3c3eed2742e3a991d
+// chargesheet inputs sha256 16befa9177e52a93d5fea29b7653d045efb9900a6e9e2db3d9be563bddf955da
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

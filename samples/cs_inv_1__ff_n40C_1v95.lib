@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 a0f343be709f1229d1e111ee0e55ac5388679aa99b3230cfe12316d33fd3af35 */
+/* chargesheet inputs sha256 dd91092c0d4ab81261c176024277f05665d7fcab14cf7ca1fae0b8c3765c2261 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 cf78c5fc928811ac92d12faa166e327e34e43ba02e6e26f6b4ff26b89c6b03cd */
+/* chargesheet inputs sha256 85f44d19e63821cb3f47dc397ee08991c65f2cae7f765c1d287ce1b67f70e858 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 6f0dd3064a7d1d9e7f8af9b3af8fc525d98962596c95fbc425d85e1dbb0fa041 */
+/* chargesheet inputs sha256 42eebea51086a72e4c6614ba7d9ffd6cf85dddb45ffcf24d12f5354619b213d5 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

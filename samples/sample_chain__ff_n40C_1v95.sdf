@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9e86f254fd103bcd7456f0c675af348a3531a5c7ee27e2f5f7757f565c8b7db8
+// chargesheet inputs sha256 664e0d600bc261fc97f12ab16549bcdf80512ac5804397edc6242712a010d7e2
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

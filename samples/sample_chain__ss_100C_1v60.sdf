@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 ff439cae9972daf8086bd3595532d467882c2caf9aee2601960cecbd90d49bf2
+// chargesheet inputs sha256 3c685aa674bf3ebd2f1645c1e4788cc511086e471182abdb7a04194e87dbef5d
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 d237251105d1b322de2dc5b59f07b729350adf5755ff420c3038c14c25842e19
+// chargesheet inputs sha256 ce42984234c2148d1451911208b19260c24688c963af86a5d0f3f669b7f5c6b8
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

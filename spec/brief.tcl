@@ -117,8 +117,8 @@ dict create \
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
-    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1} corners {tt}} \
-    ci_sample {tt {cs_inv_1 cs_aoi22_1} ss {cs_inv_1} ff {cs_inv_1}} \
+    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} corners {tt}} \
+    ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_mux2_1} ss {cs_inv_1} ff {cs_inv_1}} \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
             words "an inverter at drive 1"
@@ -264,7 +264,7 @@ dict create \
             evidence {{test tests/faults.test fault-miller-dropped-largest}}}
         fault.mux2_select_swapped {kind fault what "rise and fall capacitance swapped on cs_mux2_1's select"
             words "rise and fall capacitance swapped on the MUX2 select"
-            evidence {{test tests/faults.test fault-mux2-select-rise-fall-swapped*}}}
+            evidence {{test tests/faults_mux2.test fault-mux2-select-rise-fall-swapped*}}}
         fault.pf_as_ff {kind fault what "pin capacitance in fF numbers under a pF unit"
             words "pF written as fF"
             evidence {{test tests/faults.test fault-pf-as-ff}}}

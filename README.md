@@ -8,7 +8,7 @@ and checks every written entry against an independent simulation. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: four of the seven cells characterised at the tt, ss and ff corners
+So far: five of the seven cells characterised at the tt, ss and ff corners
 (the kit's `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a
 gate, and three of them written into the library: `cs_inv_1`, `cs_nand3_1`
 and `cs_aoi22_1` (8 arcs; each of the AOI22's four, with three sensitising
@@ -17,7 +17,14 @@ worst state's default group, so min analysis takes the fastest state and max
 the slowest). The drive-8 inverter `cs_inv_8` is drawn, signed off and
 characterised, and **left out of the library at every corner**: no single
 pin capacitance meets the brief's grounded-cap replay behind both the weak
-and the strong driver (below, "Left out of the library"). Each input pin is
+and the strong driver (below, "Left out of the library"). The
+transmission-gate MUX2 `cs_mux2_1` is drawn, signed off, characterised and
+**left out of the library at every corner** too: its data pins are a
+transmission gate's diffusion, and their delay-equivalent capacitance moves
+by 149 to 264 % over the documented drivers where its gate-only select
+moves 23 to 63 % ([docs/mux2.md](docs/mux2.md): the pass-gate pin against
+its driver and load, where the two-segment model stops holding, what a
+gate-driven data input and the select do on whole paths). Each input pin is
 written as a receiver model: the capacitance before and after the delay
 threshold, per edge, over input transition x load, and its Miller part per
 side state is reported; where a pin's receiver model misses its replay, its
@@ -33,18 +40,17 @@ every run); what is left out or not yet built is in [UNMET.md](UNMET.md).
 The merged library at each corner is `samples/chargesheet_sky130a__<LC>.lib`,
 one file per written cell beside it; OpenSTA reads the three corners in one
 session (`run -all`, `tests/corners.test`). Of the brief's 55 deliverables
-(the ledger: `ledger` in spec/brief.tcl), 31 are built: these four cells (a
+(the ledger: `ledger` in spec/brief.tcl), 33 are built: these five cells (a
 cell left out of the library at a corner counts as built there: UNMET.md
 lists it), the tt, ss and ff corners, the merged Liberty, the Verilog
 specify models and the SDF at tt, ss and ff, use case 1's AC and grounded-cap
 replay checks, read_sdf and Icarus = SDF at each of the three corners, and
-eight of the nine faults. Not built yet (24 items, one row each in
-UNMET.md's table "Not built yet"): the MUX2 `cs_mux2_1`, the tri-state
+all nine faults. Not built yet (22 items, one row each in
+UNMET.md's table "Not built yet"): the tri-state
 inverter `cs_einv_1` and the D latch `cs_dlxtp_1` (so no three_state and no
 latch group); the three calibration cells, extracted and plain, and the
 median bound against the kit's tables; the fs and sf corners; SPEF; the
-error histograms; the three crosstalk cases; the variation sheets; the
-MUX2-select fault.
+error histograms; the three crosstalk cases; the variation sheets.
 
 ## Left out of the library
 
@@ -104,7 +110,7 @@ the tt sample's `sample_chain` -8.30 % with, within 1.7 % without.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 
-Main job on the default sample (the four cells at tt: layout, sign-off,
+Main job on the default sample (the five cells at tt: layout, sign-off,
 characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`
 (with `cs_inv_8` left out of the library, the chain generated for the cells
 written), checks, report; `-publish` copies the samples, each with its provenance line
@@ -219,8 +225,11 @@ gates), `leftout -write`, then `run -all -publish` (warm).
   remaining cells: `flow::design_for`, below).
 - **Every cell can run alone** (`run -cells cs_inv_8`, any list). The design
   the models are checked on is the hand-written one of `flow/designs/` that
-  uses exactly the sample's cells (`shift` for the four, `chain` for
-  `cs_inv_1`); for any other sample the main job generates one into the run
+  uses exactly the sample's cells (`shift` for the four gate-input cells,
+  `muxtree` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1` and
+  `cs_mux2_1`: two 4:1 mux trees on shared selects, every mux data pin
+  driven by another cell, and a gate that its six muxes map onto
+  `cs_mux2_1`; `chain` for `cs_inv_1`); for any other sample the main job generates one into the run
   folder (`flow/chain.tcl`, top `sample_chain`, with its SDC of the spec's
   `sdc` values): a chain through every cell in the sample's order, each
   cell's first input driven by the stage before, its side inputs primary
@@ -309,7 +318,7 @@ cells, `build/cache/netlists/` the extracted netlists.
 | `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges, `when` groups), Verilog specify models (state-dependent paths), SVG plots and heat maps |
 | `consume/` | `chargesheet::consume` | the field's tools reading the written models: OpenSTA through one runner (`sta.tcl`), Yosys mapping (`yosys.tcl`, its genlib `genlib.tcl`), SDF writing and reading with COND entries, and the SDF as Icarus 13 reads it (`sdf.tcl`), Icarus against the SDF (`icarus.tcl`, the SDF sum `icarus_sum.tcl`), the structural Verilog reader and side states (`netlist.tcl`) |
 | `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), the unit a missed gate leaves out of the library (`left_out.tcl`, by spec/brief.tcl `left_out`), UNMET.md's tables read (`unmet.tcl`, `ledger.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); the `when` groups against their states and the models' state-dependent paths in Icarus (`when.tcl`); decks in `check/decks/`; the corner the checks run at, from the written header (`check_kit.tcl`); every rendered deck against the written Liberty (`deck_setup.tcl`, the deck reader `deck_read.tcl`) |
-| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`; writing and checking again without what missed: `write_and_check`), UNMET.md's "Left out of the library" from the runs (`left_out.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`; the summary page `summary.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`; writing and checking again without what missed: `write_and_check`), UNMET.md's "Left out of the library" from the runs (`left_out.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`, pins on diffusion `report_passgate.tcl`; the summary page `summary.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once (the corner table among them), read once per process (`common::spec`) |
 
 `consume/` sits after `write/` and before `check/`: the field's tools reading
@@ -331,6 +340,7 @@ requires `chargesheet::check`.
 | `cs_inv_8` | Y = !A | nfet 5.2 and pfet 8.0, 8 fingers each (0.65 / 1.0) | 10 sites, 4.60 x 2.72 um |
 | `cs_nand3_1` | Y = !(A&B&C) | nfets in series Y-A-B-C-VGND, 0.65 each; pfets in parallel, 1.0 each | 5 sites, 2.30 x 2.72 um |
 | `cs_aoi22_1` | Y = !(A1&A2 \| B1&B2) | nfet pairs A1-A2 and B1-B2 in series, 0.65; pfets (A1 \|\| A2) then (B1 \|\| B2) in series, 1.0 | 6 sites, 2.76 x 2.72 um |
+| `cs_mux2_1` | X = S ? A1 : A0 | A0, A1 on transmission gates (nfet 0.42, pfet 0.64) into m; select inverter and first buffer 0.42 / 0.64; output inverter 0.65 / 1.0 | 11 sites, 5.06 x 2.72 um |
 
 Sizing, as the hd library does for drive 1 (said in each `cell.tcl`): every
 input drives one nfet/pfet pair of the inverter's size, so each pin presents
@@ -360,7 +370,9 @@ met1 rails, pins named as the kit's cells name them.
   called by `describe`; the main job validates every cell first): a pin
   without a direction, a function naming a pin that is not an input, an
   output without a function, a device model the layout cannot draw, W or L
-  not > 0, a body off the rails, an input that drives no gate: each an error
+  not > 0, a body off the rails, an input that drives no gate and is on no
+  transmission gate's diffusion (`cells::input_kind`: an nfet and a pfet
+  between the pin and one node, on different gate nets): each an error
   naming the cell and the pin or device (`cells/cells.test`, cases in
   `tests/cases/cells/`). `CHARGESHEET_CELL_PATH` (colon-separated folders of
   `<name>/cell.tcl`) adds a user's own cells.
@@ -1058,6 +1070,11 @@ UNMET.md and the summary line.
   run wrote, each left-out model unlisted in turn, and `cs_inv_1`'s
   cell_fall written x1.06 at tt and at ff (its midpoint gate misses, the
   cell leaves, the run's left-out gate fails), beside the same at x1.
+- `tests/faults_mux2.test`: the MUX2's faults on its model as measured:
+  S's rising and falling receiver tables swapped (its single values differ
+  by less than the tolerance: the test says so with the figures), S->X's
+  group of one state under the other's `when`, A0->X written
+  negative_unate; each caught on value on its own arc.
 - `tests/spine.test`: every gate of the CI sample's main job at each of its
   corners is a test and must pass, and every stage's gates are present for
   every cell written (a pin's receiver gates only where its receiver model
@@ -1070,8 +1087,8 @@ the main job's gates show.
 
 **The CI sample's main job runs once per test session.** `spec/brief.tcl`
 names the sample CI characterises from cold with every check (`ci_sample`,
-corner -> cells: `cs_inv_1` and `cs_aoi22_1` at tt, `cs_inv_1` at ss and
-ff: one cell of each arc kind, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
+corner -> cells: `cs_inv_1`, `cs_aoi22_1` and `cs_mux2_1` at tt, `cs_inv_1`
+at ss and ff: one cell of each arc kind, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
 file that reads it, and hands the result to the test files
 (`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
 test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,

@@ -25,12 +25,15 @@ written; each must pass.
 |---|---|---|---|---|
 | tt | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 60.293 ps, reference 66.264 ps (-9.01 %, bound ±3.313 ps); worst: rise.inv1_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | tt | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.7567 fF, reference 18.7031 fF (-15.75 %, bound ±0.9352 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| tt | cs_mux2_1 | receiver replay, replay (16 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 68.653 ps, reference 97.909 ps (-29.88 %, bound ±4.895 ps); worst: fall.inv8_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_inv_8 | receiver replay, replay (7 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 16.0515 fF, reference 18.2391 fF (-11.99 %, bound ±0.9120 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_nand3_1 A receiver_capacitance | receiver replay (1 gates) | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs): -40.235 ps, reference -38.195 ps (-5.34 %, bound ±2.000 ps); worst: fall.inv8_1k.Y.held.B0_C0.l5 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
+| ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (24 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 50.274 ps, reference 53.134 ps (-5.38 %, bound ±2.657 ps); worst: rise.inv8_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.9509 fF, reference 19.4599 fF (-18.03 %, bound ±0.9730 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_nand3_1 B receiver_capacitance | AC (1 gates) | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC: 2.8007 fF, reference 2.5213 fF (+11.08 %, bound ±0.2521 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..0.39 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver replay (1 gates) | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs): 58.168 ps, reference 63.346 ps (-8.17 %, bound ±3.167 ps); worst: rise.inv1_10k.Y.switching.A10_A21_B21.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
+| ff | cs_mux2_1 | receiver replay, replay (19 gates) | cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 81.319 ps, reference 103.109 ps (-21.13 %, bound ±5.155 ps); worst: rise.inv1_10k.X.switching.A01_S1.l12 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 
 Reasons, as measured (README, "Known limits"):
 
@@ -42,6 +45,21 @@ Reasons, as measured (README, "Known limits"):
   caps differ by 11.8 %, so no one number is within 5 % of both. Its
   receiver tables cover both, but a cell cannot be written without its pin
   capacitance.
+- `cs_mux2_1` (every corner; docs/mux2.md): its data pins A0 and A1 are a
+  transmission gate's diffusion, and their delay-equivalent cap depends on
+  the driver: falling at tt 2.204 fF behind the replay's weak driver and
+  1.763 fF behind the strong one, 25 % apart (ss and ff 25 %), so no single
+  value meets both (written 2.060 fF: -6.53 % and +16.87 %; rising -18.72 %
+  weak). The two-segment receiver model holds through 1 kOhm and misses
+  behind 10 kOhm (A0 slew -30 %, falling delay +17 % at tt). Measured on the
+  library as characterised, before it left: S->X's default `non_unate`
+  group (the worst of both states, as issue 18 asks) makes max analysis
+  +32 % (tt), +27 % (ss), +38 % (ff) pessimistic on S rising -> X falling;
+  the select arc, characterised with the data pins on ideal sources, is 12
+  to 16 % fast when a drive-1 cell holds the data pin (`muxtree` at tt); and
+  at ss the S->X transition tables miss their midpoints by -8 to -14 % at
+  the slowest input. Next: S->X as two unate groups as the kit writes it,
+  and the select arc characterised with its data pins held by a driver.
 - receiver groups of `cs_inv_1` A (tt, ff) and `cs_aoi22_1` B1 (ff): the
   driven node's slew behind an inverter through 10 kOhm into a lightly
   loaded cell, whose edge decelerates far more than the declared input
@@ -83,7 +101,6 @@ when the whole brief is built.
 
 | id | kind | what (the brief's words) | state |
 |---|---|---|---|
-| cell.cs_mux2_1 | cell | `cs_mux2_1`, "a transmission-gate MUX2" | not drawn, not characterised (issue 18) |
 | cell.cs_einv_1 | cell | `cs_einv_1`, "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
 | cell.cs_dlxtp_1 | cell | `cs_dlxtp_1`, "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
 | calib.mux2i_1.extracted | calibration | sky130_fd_sc_hd__mux2i_1, extracted: "median error at most 10% (extracted netlists)" | not run; no median gate against the kit's tables |
@@ -106,4 +123,3 @@ when the whole brief is built.
 | uc4.statistics | acceptance | "the mean, % standard deviation, % worst-case deviation, and the % deviation covering 98, 96 and 95% of points" | not built |
 | uc4.pandas | acceptance | "an independent pandas script recomputes every statistic" | not built |
 | uc4.correlation | acceptance | "the N-to-P drive correlation", skewed corners "realistic or fictitious" | not built |
-| fault.mux2_select_swapped | fault | "rise and fall capacitance swapped on the MUX2 select" | not planted (no MUX2) |

@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **475 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **479 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -10,8 +10,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_inv_8 | cell | 10 | ff: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 15.9509 fF (ref 19.4599 fF) | -18.03 % | ±0.9730 fF |
 | cs_nand3_1 B receiver_capacitance | receiver | 1 | ff: cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC | 2.8007 fF (ref 2.5213 fF) | +11.08 % | ±0.2521 fF |
 | cs_aoi22_1 B1 receiver_capacitance | receiver | 1 | ff: cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 58.168 ps (ref 63.346 ps) | -8.17 % | ±3.167 ps |
+| cs_mux2_1 | cell | 19 | ff: cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 81.319 ps (ref 103.109 ps) | -21.13 % | ±5.155 ps |
 
-Before leaving those out (pass 1, the library as measured, design shift): 5 more gate(s) missed, 4 whole paths min, 1 whole paths max; worst ff: path shift f rise -> y4 rise (min), +28.31 %. The gates above are on what was written.
+Before leaving those out (pass 1, the library as measured, design sample_chain): 5 more gate(s) missed, 2 whole paths min, 3 whole paths max; worst ff: path sample_chain s5_s rise -> y fall (max), +37.76 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
 
@@ -148,6 +149,64 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](
 | B1 | fall | +9.2 % (+0.229 fF) at 1500 ps, 0.5 fF; lowest +3.4 % | +33.3 % (+1.177 fF) at 1500 ps, 3.67 fF; lowest -3.9 % |
 | B2 | rise | +8.6 % (+0.245 fF) at 1500 ps, 0.5 fF; lowest -0.7 % | +21.6 % (+0.711 fF) at 186 ps, 0.5 fF; lowest -4.6 % |
 | B2 | fall | +6.2 % (+0.140 fF) at 15 ps, 72.9 fF; lowest +3.3 % | +21.0 % (+0.704 fF) at 1500 ps, 2.23 fF; lowest -14.0 % |
+
+## cs_mux2_1
+
+5.06 x 2.72 um; arcs: 3 combinational.
+
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
+max_capacitance, with the input at the kit's max transition: X 181.4 fF (the kit's sky130_fd_sc_hd__mux2_1: 230.7 fF, ratio 0.79).
+
+State-dependent arcs: one `when` group per sensitising side state beside the default group
+(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
+default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
+delay class's floor over its bound): what min analysis would lose without them.
+
+| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
+|---|---|---|---|---|---|---|---|
+| A0->X | cell_rise | 2 | !A1&!S | 145.60 ps | 145.59 ps | 0.0 % | 0.0 % |
+| A0->X | cell_fall | 2 | A1&!S | 139.75 ps | 139.75 ps | 0.0 % | 0.0 % |
+| A1->X | cell_rise | 2 | !A0&S | 147.31 ps | 147.30 ps | 0.0 % | 0.0 % |
+| A1->X | cell_fall | 2 | A0&S | 138.59 ps | 138.58 ps | 0.0 % | 0.0 % |
+| S->X | cell_rise | 2 | !A0&A1 | 171.29 ps | 167.88 ps | 2.0 % | 59.2 % |
+| S->X | cell_fall | 2 | A0&!A1 | 172.48 ps | 123.05 ps | 28.7 % | 71.4 % |
+
+### Pass-gate inputs: delay-equivalent capacitance against driver and load
+
+A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries the
+node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
+node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
+`receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
+load; held: the gate off (the other data pin selected).
+
+Spread of the switching figures: over the drivers at one load, and over the loads behind one
+driver (largest over max/min - 1), beside the cell's gate pins:
+
+| pin | kind | edge | switching range | over drivers | over loads |
+|---|---|---|---|---|---|
+| A0 | diffusion | rise | 1.643 .. 4.210 fF | 155.9 % | 0.1 % |
+| A0 | diffusion | fall | 1.140 .. 4.089 fF | 258.5 % | 0.1 % |
+| A1 | diffusion | rise | 1.666 .. 4.154 fF | 149.1 % | 0.1 % |
+| A1 | diffusion | fall | 1.152 .. 4.195 fF | 264.0 % | 0.1 % |
+| S | gate | rise | 2.535 .. 4.488 fF | 62.9 % | 0.0 % |
+| S | gate | fall | 2.466 .. 3.918 fF | 50.3 % | 0.0 % |
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_mux2_1__ff_n40C_1v95.svg](miller_cs_mux2_1__ff_n40C_1v95.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A0 | rise | +77.2 % (+3.526 fF) at 1500 ps, 181 fF; lowest +50.3 % | +80.5 % (+4.355 fF) at 429 ps, 181 fF; lowest +66.5 % |
+| A0 | fall | +77.2 % (+3.618 fF) at 1500 ps, 0.5 fF; lowest +36.3 % | +83.5 % (+5.259 fF) at 122 ps, 0.5 fF; lowest +60.9 % |
+| A1 | rise | +76.9 % (+3.526 fF) at 1500 ps, 181 fF; lowest +49.8 % | +80.3 % (+4.357 fF) at 429 ps, 181 fF; lowest +63.8 % |
+| A1 | fall | +76.9 % (+3.622 fF) at 1500 ps, 0.5 fF; lowest +35.8 % | +83.4 % (+5.309 fF) at 81 ps, 0.5 fF; lowest +63.3 % |
+| S | rise | +5.7 % (+0.232 fF) at 1500 ps, 181 fF; lowest +0.6 % | +15.3 % (+0.706 fF) at 186 ps, 0.5 fF; lowest +7.2 % |
+| S | fall | +5.6 % (+0.204 fF) at 1500 ps, 0.5 fF; lowest +2.3 % | +12.4 % (+0.588 fF) at 651 ps, 15.6 fF; lowest +3.2 % |
 
 ## Library and design (sample_chain)
 

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **535 gates on what was written: 0 failed. 2 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **539 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -8,8 +8,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 |---|---|---|---|---|---|---|
 | cs_inv_1 A receiver_capacitance | receiver | 2 | tt: cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 60.293 ps (ref 66.264 ps) | -9.01 % | ±3.313 ps |
 | cs_inv_8 | cell | 10 | tt: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF |
+| cs_mux2_1 | cell | 16 | tt: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 68.653 ps (ref 97.909 ps) | -29.88 % | ±4.895 ps |
 
-Before leaving those out (pass 1, the library as measured, design shift): 5 more gate(s) missed, 4 whole paths min, 1 whole paths max; worst tt: path shift f rise -> y4 rise (min), +22.12 %. The gates above are on what was written.
+Before leaving those out (pass 1, the library as measured, design sample_chain): 8 more gate(s) missed, 5 whole paths min, 3 whole paths max; worst tt: path sample_chain s5_s rise -> y fall (max), +32.27 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -142,6 +143,64 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 | B1 | fall | +9.3 % (+0.195 fF) at 10 ps, 62.9 fF; lowest +3.6 % | +33.7 % (+1.181 fF) at 1500 ps, 2.13 fF; lowest -4.4 % |
 | B2 | rise | +6.5 % (+0.178 fF) at 1500 ps, 0.5 fF; lowest -0.9 % | +22.3 % (+0.741 fF) at 282 ps, 0.5 fF; lowest -0.5 % |
 | B2 | fall | +5.5 % (+0.117 fF) at 10 ps, 62.9 fF; lowest +1.3 % | +21.9 % (+0.727 fF) at 1500 ps, 1.31 fF; lowest -13.6 % |
+
+## cs_mux2_1
+
+5.06 x 2.72 um; arcs: 3 combinational.
+
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
+max_capacitance, with the input at the kit's max transition: X 163.8 fF (the kit's sky130_fd_sc_hd__mux2_1: 173.0 fF, ratio 0.95).
+
+State-dependent arcs: one `when` group per sensitising side state beside the default group
+(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
+default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
+delay class's floor over its bound): what min analysis would lose without them.
+
+| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
+|---|---|---|---|---|---|---|---|
+| A0->X | cell_rise | 2 | !A1&!S | 191.43 ps | 191.43 ps | 0.0 % | 0.0 % |
+| A0->X | cell_fall | 2 | A1&!S | 182.24 ps | 182.23 ps | 0.0 % | 0.0 % |
+| A1->X | cell_rise | 2 | !A0&S | 193.38 ps | 193.38 ps | 0.0 % | 0.0 % |
+| A1->X | cell_fall | 2 | A0&S | 180.53 ps | 180.53 ps | 0.0 % | 0.0 % |
+| S->X | cell_rise | 2 | A0&!A1 | 217.46 ps | 207.21 ps | 4.7 % | 20.0 % |
+| S->X | cell_fall | 2 | A0&!A1 | 225.44 ps | 172.42 ps | 23.5 % | 38.3 % |
+
+### Pass-gate inputs: delay-equivalent capacitance against driver and load
+
+A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries the
+node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
+node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
+`receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
+load; held: the gate off (the other data pin selected).
+
+Spread of the switching figures: over the drivers at one load, and over the loads behind one
+driver (largest over max/min - 1), beside the cell's gate pins:
+
+| pin | kind | edge | switching range | over drivers | over loads |
+|---|---|---|---|---|---|
+| A0 | diffusion | rise | 1.485 .. 3.804 fF | 155.7 % | 0.1 % |
+| A0 | diffusion | fall | 1.105 .. 3.503 fF | 217.0 % | 0.1 % |
+| A1 | diffusion | rise | 1.505 .. 3.746 fF | 148.5 % | 0.1 % |
+| A1 | diffusion | fall | 1.115 .. 3.560 fF | 219.3 % | 0.1 % |
+| S | gate | rise | 2.611 .. 3.842 fF | 34.1 % | 0.0 % |
+| S | gate | fall | 2.412 .. 3.654 fF | 43.7 % | 0.0 % |
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_mux2_1__tt_025C_1v80.svg](miller_cs_mux2_1__tt_025C_1v80.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A0 | rise | +75.4 % (+3.404 fF) at 1500 ps, 0.5 fF; lowest +42.7 % | +80.5 % (+4.611 fF) at 651 ps, 164 fF; lowest +60.6 % |
+| A0 | fall | +75.6 % (+3.511 fF) at 1500 ps, 0.5 fF; lowest +32.7 % | +82.0 % (+5.039 fF) at 186 ps, 0.5 fF; lowest +52.1 % |
+| A1 | rise | +75.1 % (+3.401 fF) at 1500 ps, 0.5 fF; lowest +42.0 % | +80.3 % (+4.616 fF) at 651 ps, 164 fF; lowest +57.6 % |
+| A1 | fall | +75.3 % (+3.514 fF) at 1500 ps, 0.5 fF; lowest +32.1 % | +81.9 % (+5.089 fF) at 186 ps, 0.5 fF; lowest +54.9 % |
+| S | rise | +4.1 % (+0.160 fF) at 1500 ps, 3.45 fF; lowest +0.6 % | +16.2 % (+0.751 fF) at 282 ps, 0.5 fF; lowest +6.2 % |
+| S | fall | +5.7 % (+0.205 fF) at 1500 ps, 0.5 fF; lowest +2.4 % | +12.5 % (+0.588 fF) at 651 ps, 9.05 fF; lowest +2.6 % |
 
 ## Library and design (sample_chain)
 
