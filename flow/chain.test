@@ -19,18 +19,39 @@ file mkdir $build
 # mapped cells -- the chain of `cells` mapped by Yosys onto a library of
 # those cells: {method {STAGE WANT GOT ...} {CELL N ...}}.
 # cell_text c -- the committed per-cell Liberty of c at tt; for a cell the
-# library leaves out there (UNMET.md: cs_inv_8), a stand-in MADE UP HERE for
-# Yosys mapping only, not a model: cs_inv_1's sample renamed, with the
-# drive-8 layout's area (4.60 x 2.72 um), which is what ABC maps by.
+# library leaves out there (UNMET.md: cs_inv_8, cs_mux2_1), a stand-in MADE
+# UP HERE for Yosys mapping only, not a model: cs_inv_1's sample renamed,
+# with the drive-8 layout's area (4.60 x 2.72 um), which is what ABC maps
+# by; for cs_mux2_1, cs_inv_1's library with its cell replaced by the MUX2's
+# pins, function and layout area (5.06 x 2.72 um), no timing.
 proc cell_text {c} {
     global lc
     set f [::chargesheet::common::root samples ${c}__$lc.lib]
     if {[file exists $f]} { return [::chargesheet::common::read_file $f] }
-    if {$c ne "cs_inv_8"} { return -code error "no sample $f" }
     set t [::chargesheet::common::read_file [::chargesheet::common::root samples cs_inv_1__$lc.lib]]
-    set t [string map {cs_inv_1 cs_inv_8} $t]
-    regsub {(\marea\s*:\s*)[0-9.eE+-]+} $t {\112.512} t
-    return $t
+    switch -- $c {
+        cs_inv_8 {
+            set t [string map {cs_inv_1 cs_inv_8} $t]
+            regsub {(\marea\s*:\s*)[0-9.eE+-]+} $t {\112.512} t
+            return $t
+        }
+        cs_mux2_1 {
+            set head [string range $t 0 [string first {    cell ("cs_inv_1")} $t]-1]
+            set pins {}
+            foreach p {A0 A1 S} {
+                append pins "        pin (\"$p\") \{\n            direction : input;\n            capacitance : 0.0025;\n\
+                    related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n"
+            }
+            return [string cat $head "    cell (\"cs_mux2_1\") \{\n        area : 13.7632;\n" $pins \
+                "        pin (\"X\") \{\n            direction : output;\n            function : \"(A0&!S) | (A1&S)\";\n\
+                related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n" \
+                "        pg_pin (\"VPWR\") \{\n            direction : inout;\n            pg_type : primary_power;\n\
+                voltage_name : \"VPWR\";\n        \}\n" \
+                "        pg_pin (\"VGND\") \{\n            direction : inout;\n            pg_type : primary_ground;\n\
+                voltage_name : \"VGND\";\n        \}\n    \}\n\}\n"]
+        }
+    }
+    return -code error "no sample $f"
 }
 
 proc mapped {cells} {
@@ -83,9 +104,40 @@ foreach cell [dict get [::chargesheet::check::spec] default_sample cells] {
     } -result [list [list 1 $cell $cell] [list $cell 1]]
 }
 
-test chain-map-ci-sample {Yosys maps the CI sample's chain stage by stage: cs_inv_1 (instance), cs_aoi22_1 (RTL, ABC on the genlib)} -body {
-    mapped [dict get [::chargesheet::check::spec] ci_sample tt]
+test chain-map-ci-sample {Yosys maps the chain of two of the CI sample's cells stage by stage: cs_inv_1 (instance), cs_aoi22_1 (RTL, ABC on the genlib)} -body {
+    mapped {cs_inv_1 cs_aoi22_1}
 } -result {abc_genlib {1 cs_inv_1 cs_inv_1 2 cs_aoi22_1 cs_aoi22_1} {cs_aoi22_1 1 cs_inv_1 1}}
+
+test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at tt) onto its three cells: its six muxes onto cs_mux2_1, each data pin driven by cs_inv_1 or cs_aoi22_1, s0 on four selects and s1 on two} -body {
+    set texts [lmap c {cs_inv_1 cs_aoi22_1 cs_mux2_1} { cell_text $c }]
+    set lib [::chargesheet::common::write_file [file join $build muxtree.lib] \
+        [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
+    set m [::chargesheet::consume::yosys_map [::chargesheet::common::root flow designs muxtree.v] muxtree $lib \
+        -build [file join $build yosys_muxtree]]
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $m netlist]]] muxtree]
+    set drivers [dict create]
+    set sel [dict create]
+    dict for {inst d} [dict get $n instances] {
+        dict for {pin net} [dict get $d pins] { dict set drivers $net [list [dict get $d type] $pin] }
+    }
+    set data {}
+    dict for {inst d} [dict get $n instances] {
+        if {[dict get $d type] ne "cs_mux2_1"} continue
+        dict incr sel [dict get $d pins S]
+        foreach p {A0 A1} {
+            set net [dict get $d pins $p]
+            # Which cell drives the data pin (its output pin: Y or X).
+            set by ""
+            dict for {i2 d2} [dict get $n instances] {
+                foreach o {Y X} {
+                    if {[dict exists $d2 pins $o] && [dict get $d2 pins $o] eq $net} { set by [dict get $d2 type] }
+                }
+            }
+            lappend data $by
+        }
+    }
+    list [dict get $m unmapped] [lsort -stride 2 [dict get $m cells]] [lsort -unique $data] [lsort -stride 2 $sel]
+} -result {0 {cs_aoi22_1 1 cs_inv_1 4 cs_mux2_1 6} {cs_aoi22_1 cs_inv_1 cs_mux2_1} {s0 4 s1 2}}
 
 test chain-map-shared {where cells share a function, every stage still lands on its own cell: the drive-8 inverter beside cs_nand3_1 (which ABC took for it as RTL) and beside cs_inv_1} -body {
     list [lindex [mapped {cs_aoi22_1 cs_nand3_1 cs_inv_8}] 1] [lindex [mapped {cs_inv_1 cs_inv_8}] 1]

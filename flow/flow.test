@@ -28,6 +28,15 @@ test flow-design-2b {the CI sample at tt (cs_inv_1, cs_aoi22_1, cs_mux2_1), in a
         [dict get [::chargesheet::flow::design_for {cs_inv_1 cs_aoi22_1 cs_mux2_1}] top]
 } -result {muxtree 0 {cs_mux2_1 6} muxtree}
 
+test flow-design-2c {the muxtree instance gate: six cs_mux2_1 pass; five or seven (one mux mapped onto other cells, or one added) and none fail by the count} -body {
+    lmap mapped {{cs_mux2_1 6 cs_inv_1 4} {cs_mux2_1 5 cs_inv_1 6} {cs_mux2_1 7} {cs_inv_1 4}} {
+        ::chargesheet::check::gates -clear
+        ::chargesheet::flow::instances_gates muxtree {cs_mux2_1 6} $mapped
+        set g [lindex [::chargesheet::check::gates] 0]
+        list [dict get $g got] [dict get $g pass]
+    }
+} -result {{0 1} {1 0} {1 0} {6 0}}
+
 test flow-design-3 {a sample that is not exactly a hand-written design's cells (a single cell, two of the CI sample's cells at tt, three of the four) gets a generated chain, written where asked} -body {
     lmap cells {cs_inv_8 cs_nand3_1 cs_aoi22_1 {cs_inv_1 cs_aoi22_1} {cs_inv_1 cs_inv_8 cs_nand3_1}} {
         set d [::chargesheet::flow::design_for $cells -dir [file join $gen [join $cells -]]]

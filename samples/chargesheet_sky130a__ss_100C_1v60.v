@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 5ce4d8c9322b4d3d426dca965d55b4595a1aea52c3e68140498a4c998c491ada
+// chargesheet inputs sha256 ad434d1c50432bb37f07e8060ae0e651f5b8adca7e65603c5c236287c6f3ec90
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 dd91092c0d4ab81261c176024277f05665d7fcab14cf7ca1fae0b8c3765c2261 */
+/* chargesheet inputs sha256 42eebbf7f0d01ac02d32cfb0db58de9a346f88f8f0d31be0feb1486010a582e8 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

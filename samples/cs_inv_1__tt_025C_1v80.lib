@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 42eebea51086a72e4c6614ba7d9ffd6cf85dddb45ffcf24d12f5354619b213d5 */
+/* chargesheet inputs sha256 10ae6fb3a77e15a4817bec7eb0b09be48a1e0723270e502570ac468f8dd7ce24 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 664e0d600bc261fc97f12ab16549bcdf80512ac5804397edc6242712a010d7e2
+// chargesheet inputs sha256 ac61f498ab6173a3e7de677bc995d07dd172ddae889be7434687a0204332ba09
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3c685aa674bf3ebd2f1645c1e4788cc511086e471182abdb7a04194e87dbef5d
+// chargesheet inputs sha256 fed9c0b1d50ac41b64b3faf7530bd40b0c4c3521f1a6029d2d07ed2d30aa70d2
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

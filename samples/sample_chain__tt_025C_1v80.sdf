@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 ce42984234c2148d1451911208b19260c24688c963af86a5d0f3f669b7f5c6b8
+// chargesheet inputs sha256 09eb5621d71ae305ea0da023e049203b0816599def4473ee0d98707cc004b7dd
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

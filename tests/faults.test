@@ -373,13 +373,15 @@ test fault-miller-dropped-largest {the Miller part dropped on the pin where the 
     set c [::chargesheet::cells::describe $name]
     set w [only_arc [::chargesheet::flow::written_cell [::chargesheet::write::read_liberty $libtext] $name] $pin]
     set arc [lindex [dict get $w arcs] 0]
-    set rc [dict get $result cells $name receiver $pin arcs Y]
+    set to [dict get $arc to]
+    set rc [dict get $result cells $name receiver $pin arcs $to]
     foreach e {rise fall} {
         dict set arc receiver_capacitance2_$e [lmap h [dict get $rc $e held_c2] { lrepeat [llength [dict get $arc loads]] $h }]
     }
     dict set w arcs [list $arc]
     set gates [run_check {::chargesheet::check::arc_points $kit $c [dict get $result cells $name netlist] $w $config}]
-    list $window [expr {$rel > 0.05}] [caught $gates "*$pin->Y receiver_capacitance2_*"]
+    puts "Miller part largest on $name $pin (window $window, [format %+.1f [expr {100 * $rel}]] % of the held value)"
+    list $window [expr {$rel > 0.05}] [caught $gates "*$pin->$to receiver_capacitance2_*"]
 } -result {2 1 value}
 
 # ---- a fault in the receiver model where its replay passes; a per-cell
@@ -409,9 +411,11 @@ test fault-c2-full-swing {C2 divided by the full swing instead of its window's s
         [caught $after "*A fall receiver replay: driven-node*"]
 } -result {1 value value}
 
-test per-cell-gates {the main job gates every per-cell Liberty file against its cell in the merged library, and each passes} -body {
+test per-cell-gates {the main job gates every per-cell Liberty file against its cell in the merged library, and each passes (every cell written: all but those left out whole)} -body {
     set out {}
+    set whole [::chargesheet::check::left_out_cells [dict get $result left_out]]
     foreach name [dict keys [dict get $result cells]] {
+        if {$name in $whole} continue
         set gs [lmap g [dict get $result gates] {
             expr {[string match "Liberty ${name}__*.lib equals its cell in *: values that differ" [dict get $g name]] ? $g : [continue]}
         }]

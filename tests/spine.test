@@ -132,7 +132,13 @@ if {!$rc} {
     } -result {}
 
     test miller-independent {the Miller part (switching - held window capacitance, per window and edge) of every pin, at its table point of the largest window-2 Miller part, against independent decks (check/miller.tcl) within the cap class; the part checked is beyond that class's bound somewhere, so a dropped Miller part fails here} -body {
-        set lib [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
+        # The models as measured, every cell (a cell left out of the
+        # library still reports its Miller part): flow::char_liberty, the
+        # main job's writer.
+        set mkit [::chargesheet::flow::with_waveform [::chargesheet::kit::load -corner [dict get $result corner]] \
+            [dict get $result waveform]]
+        set lib [::chargesheet::write::read_liberty [::chargesheet::flow::char_liberty $mkit \
+            [lmap {n c} [dict get $result cells] { dict get $c char }] spine_full]]
         set kit [::chargesheet::check::kit_of_written [dict get $lib header] -written $lib]
         set bad {}
         set beyond 0
@@ -195,11 +201,15 @@ if {!$rc} {
         }
     } -result {0.0 50.0 50.0 80.0 50.0 100.0 20.0 50.0}
 
-    test percell-together {OpenSTA reads every per-cell Liberty of the run together with no warning (each its own library name)} -body {
+    # The cells written at this corner: all but those left out whole.
+    set whole [::chargesheet::check::left_out_cells [dict get $result left_out]]
+    set written_cells [lmap n [dict keys [dict get $result cells]] { expr {$n in $whole ? [continue] : $n} }]
+
+    test percell-together {OpenSTA reads every per-cell Liberty of the run together with no warning (each its own library name), one per cell written} -body {
         set fs [dict values [dict get $result files liberty]]
         set r [::chargesheet::consume::sta_read [lindex $fs 0] -more [lrange $fs 1 end] \
             -build [::chargesheet::common::build tests spine percell]]
-        list [expr {[llength $fs] == [dict size [dict get $result cells]]}] \
+        list [expr {[lsort [dict keys [dict get $result files liberty]]] eq [lsort $written_cells]}] \
             [lsort -unique [lmap f $fs { dict get [::chargesheet::write::read_liberty [::chargesheet::common::read_file $f]] name }]] \
             [dict get $r warnings] [dict get $r errors]
     } -match glob -result {1 {chargesheet_sky130a_*} 0 0}
@@ -224,13 +234,16 @@ if {!$rc} {
         set merged [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $m files library]]]
         set full [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $result files library]]]
         set diffs {}
-        foreach name [dict keys [dict get $result cells]] {
+        foreach name $written_cells {
             set d [::chargesheet::write::diff_cells [::chargesheet::flow::written_cell $full $name] \
                 [::chargesheet::flow::written_cell $merged $name]]
             if {$d ne ""} { lappend diffs "$name: $d" }
         }
         set others [lsearch -all -inline -not -exact [dict keys [dict get $result cells]] cs_inv_1]
-        list [expr {[lsort [dict keys [dict get $m cells]]] eq [lsort [lmap c [dict get $merged cells] { dict get $c name }]]}] \
+        # The merged library holds every cell of the corner but those left out whole.
+        set mwhole [::chargesheet::check::left_out_cells [dict get $m left_out]]
+        list [expr {[lsort [lmap n [dict keys [dict get $m cells]] { expr {$n in $mwhole ? [continue] : $n} }]]
+                eq [lsort [lmap c [dict get $merged cells] { dict get $c name }]]}] \
             [expr {[llength [lmap n [dict keys [dict get $result cells]] { expr {[dict exists $m cells $n] ? $n : [continue]} }]] == [dict size [dict get $result cells]]}] \
             [expr {[dict get $m cells cs_inv_1 run] eq [dict get $one run id]}] \
             [expr {[llength $others] > 0}] \

@@ -172,7 +172,9 @@ A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries 
 node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
 node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
 `receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
-load; held: the gate off (the other data pin selected).
+load; held: the gate off (the other data pin selected). For these pins the Miller part
+(switching - held, as the brief defines it) is mostly the charge of the node beyond the conducting
+gate, the first inverter's Miller charge among it.
 
 Spread of the switching figures: over the drivers at one load, and over the loads behind one
 driver (largest over max/min - 1), beside the cell's gate pins:
