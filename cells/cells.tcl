@@ -133,7 +133,7 @@ proc ::chargesheet::cells::validate {cell} {
 # drives a device gate, `diffusion` when it drives none and is one side of
 # a transmission gate (an nfet and a pfet between the pin and the same
 # node, on different gate nets), "" otherwise. A pin on diffusion carries
-# the node beyond the gate while it conducts (README, "Pass-gate inputs").
+# the node beyond the gate while it conducts (docs/mux2.md).
 proc ::chargesheet::cells::input_kind {cell pin} {
     set sides {n {} p {}}
     dict for {m d} [dict get $cell devices] {

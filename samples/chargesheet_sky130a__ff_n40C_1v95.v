@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 a86e6561f38b9281c9e85ad32d0df524a14609979474f6cc0be14c3fba901d67
+// chargesheet inputs sha256 61791a098bdd10705ce819e892b27b0249ae8fffd33f5b348d190a5747df4224
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

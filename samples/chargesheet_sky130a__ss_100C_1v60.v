@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 ad434d1c50432bb37f07e8060ae0e651f5b8adca7e65603c5c236287c6f3ec90
+// chargesheet inputs sha256 7b55c1e5bf1cc5025c5152e0d69dbba4117abc396c25a019453b25e52e3bf5f5
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c053bc74e6c65f3f9d66d385faf41ddbf3b8aea539f238c810f8f248a0fc34d9
+// chargesheet inputs sha256 19241d9598ffae86e08bb6ec0b7ce0ab4bcc7f93d68e3454f9814ccdd0d91c40
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

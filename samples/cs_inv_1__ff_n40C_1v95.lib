@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 42eebbf7f0d01ac02d32cfb0db58de9a346f88f8f0d31be0feb1486010a582e8 */
+/* chargesheet inputs sha256 a72b60f16ba329641c74253c53f285aa1496044e5bee7de9937e0888e14b3933 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 f5adf0f77095e3dc2fefae1b598e3fbe90da1c14bde7ddb853f6859294cc11e6 */
+/* chargesheet inputs sha256 67d081c1c0709a205af0b3519bc4d88e465cb30c43527caacdcaa4775ddce81c */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

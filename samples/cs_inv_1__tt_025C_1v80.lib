@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 10ae6fb3a77e15a4817bec7eb0b09be48a1e0723270e502570ac468f8dd7ce24 */
+/* chargesheet inputs sha256 9dc91033b71fe3b8f0a405f1c9d00cba027a50c0ae5395267b1f84cb4910053a */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

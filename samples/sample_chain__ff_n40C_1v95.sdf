@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 ac61f498ab6173a3e7de677bc995d07dd172ddae889be7434687a0204332ba09
+// chargesheet inputs sha256 d6081071615e4d50522ef0102ebb4b98d40eb79b872ef72c211b99b7560f9c34
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 fed9c0b1d50ac41b64b3faf7530bd40b0c4c3521f1a6029d2d07ed2d30aa70d2
+// chargesheet inputs sha256 7b0805efb2087f7732c162240a14e1f3d0a53578e5b542636247a8e99c3dc949
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

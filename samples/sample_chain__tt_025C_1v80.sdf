@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 09eb5621d71ae305ea0da023e049203b0816599def4473ee0d98707cc004b7dd
+// chargesheet inputs sha256 76bb76be26915c946e2251f09c06271c4dc63e96006e085f291c8593eb8fd211
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -442,7 +442,9 @@ written in the library's `char_config` group, Liberty's names for them):
 - `rise_capacitance`, `fall_capacitance`: the written C1 table read bilinearly
   at the representative condition: the kit slew-axis point 1 (23 ps at tt,
   the edge a drive-matched gate gives) and a fan-out-of-4 load (4 x the pin's
-  largest held C1 there); `capacitance` = the larger edge (a tool reading only
+  largest held C1 there; for a pin on a transmission gate's diffusion, whose
+  held value is its diffusion alone, 4 x the largest of the cell's gate
+  pins: docs/mux2.md); `capacitance` = the larger edge (a tool reading only
   it does not time the driver optimistically). Integrating over the whole
   transition instead makes rise equal fall by construction and overstates the
   delay-equivalent cap.
@@ -954,6 +956,16 @@ input waveform), before and after leaving out what missed.
   -15.8 / -12.6 % at tt. The 205 ps edge of the weak driver lets the 8x
   output move during the swing. Its receiver tables cover both, but the
   cell cannot be written without a single value: it is left out.
+- A pin on a transmission gate's diffusion (`cs_mux2_1` A0, A1) has no
+  single capacitance: its delay-equivalent cap moves by 149 to 264 % over
+  the documented drivers (a gate pin of the same cell 23 to 63 %), and
+  behind the replay's weak and strong drivers its falling figures are 25 %
+  apart at every corner; the two-segment receiver model holds through
+  1 kOhm and misses behind 10 kOhm. On whole paths, as characterised (data
+  pins on ideal sources, S->X's default group non_unate as issue 18 asks),
+  the select arc is 12 to 16 % fast when a drive-1 cell holds the data pin,
+  and max analysis +27 to +38 % slow on S rising -> X falling: the cell is
+  left out at every corner (docs/mux2.md, UNMET.md).
 - A stack's internal node remembers the last edge: an independent run of
   `cs_aoi22_1` A1->Y cell_rise at tt gave 94.12 ps from a steady input (the
   written 94.02 ps) and 89.97 ps right after a preceding edge (4.5 % faster,
