@@ -1129,7 +1129,11 @@ moves by 20 to 40 % within hours, so each figure is a range):
   declared input waveform: each input edge lasts 3.2 times its transition
   where a ramp lasted 1.67, and two fault tests simulate the midpoints of
   `cs_inv_1` again on other waveforms): 1,326 s (22.1 min, 1,380 tests;
-  main job 749 s: tt 645 s, ss 58 s, ff 46 s).
+  main job 749 s: tt 645 s, ss 58 s, ff 46 s). Issue 18 (`cs_mux2_1` joins
+  the sample at tt, its design `muxtree`): 1,463 s (24.4 min, 1,626 tests)
+  on a clean clone of 8129d8b; main job 1,158 s: tt 1,105 s, ss 25 s, ff
+  28 s. The MUX2 costs about 720 s at tt: three arcs in two states each, a
+  transient about 4x an inverter's, the muxtree's 16 path decks.
 - Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
@@ -1147,7 +1151,10 @@ moves by 20 to 40 % within hours, so each figure is a range):
   the cheapest cell). 430 s for the other tests + 90 s for `cs_inv_1` at
   three corners + 400 s for `cs_aoi22_1` + 25 x 10 s outside the sample =
   1,170 s, which leaves 1,530 s of the 45 min for the MUX2, the tri-state
-  inverter and the latch at tt: about 500 s each, 1.25x `cs_aoi22_1`. A
+  inverter and the latch at tt: about 500 s each, 1.25x `cs_aoi22_1`. The
+  MUX2 took about 720 s (above): the two cells to come have about 810 s
+  between them in the 45 min, 2,700 s, and the brief's 60 min leave 900 s
+  more. A
   sequential or tri-state cell has more arcs, so its cost is to be measured
   when it is built and this sum redone; the first lever is the midpoint
   check's share (a midpoint per table interval and state).
