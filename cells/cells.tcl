@@ -47,7 +47,8 @@ proc ::chargesheet::cells::describe {name} {
 # validate cell -- the description itself, or an error naming the cell and
 # the pin or device at fault: every pin has a direction (input, output,
 # inout); pg pins a primary_power/primary_ground pg_type; port_order lists
-# every pin once; every output has a function naming input pins only;
+# every pin once; every output has a function (and three_state, if any)
+# naming input pins only;
 # every device a drawable model, terminals d g s b (b on a pg pin), W and L
 # > 0 and nf (if given) a positive integer; every input drives a gate or
 # is one side of a transmission gate (input_kind).
@@ -90,6 +91,16 @@ proc ::chargesheet::cells::validate {cell} {
         }
         if {[catch {evaluate $func [dict create {*}[concat {*}[lmap i $ins { list $i 0 }]]]} err]} {
             return -code error "cell $name pin $o: function \"$func\" does not parse ($err)"
+        }
+        if {![dict exists $pins $o three_state]} continue
+        set ts [dict get $pins $o three_state]
+        foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $ts] {
+            if {$t ni $ins} {
+                return -code error "cell $name pin $o: three_state \"$ts\" names $t, not an input pin"
+            }
+        }
+        if {[catch {evaluate $ts [dict create {*}[concat {*}[lmap i $ins { list $i 0 }]]]} err]} {
+            return -code error "cell $name pin $o: three_state \"$ts\" does not parse ($err)"
         }
     }
     set pg [lmap {p a} $pins { expr {[dict exists $a pg_type] ? $p : [continue]} }]
@@ -171,6 +182,14 @@ proc ::chargesheet::cells::reference_netlist {cell} {
     }
     append out ".ends $name\n"
     return $out
+}
+
+# disabled cell out state -- 1 when output `out` is high impedance in the
+# input state (its Liberty three_state condition is true), 0 otherwise (an
+# output without one never is).
+proc ::chargesheet::cells::disabled {cell out state} {
+    if {![dict exists $cell pins $out three_state]} { return 0 }
+    return [evaluate [dict get $cell pins $out three_state] $state]
 }
 
 # inputs cell / outputs cell -- signal pin names by direction (pg pins left out).
@@ -261,7 +280,8 @@ proc ::chargesheet::cells::states {pins} {
 # a list of dicts {from to timing_sense timing_type switching held}, where
 # switching is a list of side-input states that make the output follow
 # `from` (each {side <dict> sense positive|negative}) and held a list of
-# side-input states that hold it ({side <dict> level 0|1}).
+# side-input states that hold it ({side <dict> level 0|1}, or level z where
+# a three-state output floats). The arcs of every kind: arc_kinds.tcl.
 proc ::chargesheet::cells::arcs {cell} {
     set ins [inputs $cell]
     set arcs {}
@@ -272,6 +292,16 @@ proc ::chargesheet::cells::arcs {cell} {
             set switching {}
             set held {}
             foreach s [states $side] {
+                # A three-state output: where the pin's both values disable
+                # it, it floats (held, level z); where only one does, the
+                # pin is an enable (three_state arcs, arc_kinds.tcl).
+                set z0 [disabled $cell $o [dict merge $s [list $p 0]]]
+                set z1 [disabled $cell $o [dict merge $s [list $p 1]]]
+                if {$z0 && $z1} {
+                    lappend held [dict create side $s level z]
+                    continue
+                }
+                if {$z0 || $z1} continue
                 set f0 [evaluate $func [dict merge $s [list $p 0]]]
                 set f1 [evaluate $func [dict merge $s [list $p 1]]]
                 if {$f0 == $f1} {

@@ -45,20 +45,31 @@ proc ::chargesheet::flow::netlist_store {path} {
 }
 
 # output_tables kit cell netlist to -- max_capacitance of output `to`, then
-# the NLDM and switching receiver tables of every arc into it on its load
-# axis. Result: dict {maxcap {...} axis L tables {"FROM TO" {...} ...}}.
+# the NLDM and switching receiver tables of every combinational arc into it
+# on its load axis, and the tables of its arcs of other kinds (enable,
+# disable), each by its kind's measurement (cells::arc_kind). Result: dict
+# {maxcap {...} axis L tables {"FROM TO" {...} ...} kind_tables {"FROM TO
+# KIND" {...} ...}}.
 proc ::chargesheet::flow::output_tables {kit cell netlist to} {
     set arcs [lmap a [::chargesheet::cells::arcs $cell] {
         expr {[dict get $a to] eq $to ? $a : [continue]}
     }]
     set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist $arcs]
     set axis [::chargesheet::measure::load_axis $kit [dict get $mc max_capacitance]]
+    set slews [::chargesheet::measure::slew_axis $kit]
     set tables [dict create]
     foreach arc $arcs {
         dict set tables [list [dict get $arc from] $to] \
-            [::chargesheet::measure::nldm $kit $cell $netlist $arc [::chargesheet::measure::slew_axis $kit] $axis]
+            [::chargesheet::measure::nldm $kit $cell $netlist $arc $slews $axis]
     }
-    return [dict create maxcap $mc axis $axis tables $tables]
+    set kind_tables [dict create]
+    foreach arc [::chargesheet::cells::all_arcs $cell] {
+        set kind [dict get $arc timing_type]
+        if {[dict get $arc to] ne $to || $kind eq "combinational"} continue
+        dict set kind_tables [list [dict get $arc from] $to $kind] \
+            [[::chargesheet::cells::arc_kind $kind measure] $kit $cell $netlist $arc $slews $axis]
+    }
+    return [dict create maxcap $mc axis $axis tables $tables kind_tables $kind_tables]
 }
 
 # characterise kit cell netlist area -- the characterisation dict of a cell
@@ -80,12 +91,14 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     set got [::chargesheet::pool::together $scripts]
     set maxcap [dict create]
     set tables [dict create]
+    set kind_tables [dict create]
     set loads [dict create]
     foreach to $outs r [lrange $got 0 [llength $outs]-1] {
         dict set maxcap $to [dict get $r maxcap]
         dict set pins $to max_capacitance [dict get $r maxcap max_capacitance]
         dict set loads $to [dict get $r axis]
         set tables [dict merge $tables [dict get $r tables]]
+        set kind_tables [dict merge $kind_tables [dict get $r kind_tables]]
     }
     set held [dict create]
     foreach arc $cellarcs h [lrange $got [llength $outs] end] {
@@ -104,6 +117,17 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
         }
         lappend arcs $warc
     }
+    # The arcs of other kinds (enable, disable): each a timing group of its
+    # own timing_type, its tables the worst over its states.
+    set senses [dict create]
+    foreach a [::chargesheet::cells::all_arcs $cell] {
+        dict set senses [list [dict get $a from] [dict get $a to] [dict get $a timing_type]] [dict get $a timing_sense]
+    }
+    dict for {key t} $kind_tables {
+        lassign $key from to kind
+        lappend arcs [dict merge [dict create from $from to $to \
+            timing_sense [dict get $senses $key] timing_type $kind] [dict remove $t states]]
+    }
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
     set rpins [dict keys $receiver]
     set got [::chargesheet::measure::capacitance_ranges $kit $cell $netlist \
@@ -120,9 +144,15 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
         # paths miss).
         dict set ranges $p $rg
     }
+    # A pin with no combinational arc (an enable) takes its single values
+    # from its own arcs' receiver tables (measure::enable_pin_caps).
+    dict for {pin c} [::chargesheet::measure::enable_pin_caps $kit $cell $kind_tables $receiver] {
+        dict for {k v} $c { dict set pins $pin $k $v }
+    }
     set char [dict create name $name area $area pins $pins \
         port_order [dict get $cell port_order] arcs $arcs]
-    return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables]
+    return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables \
+        kind_tables $kind_tables]
 }
 
 # when_groups states -- the state-dependent timing groups of an arc with

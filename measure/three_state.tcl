@@ -1,0 +1,238 @@
+# chargesheet::measure three_state -- the tables of a three-state output's
+# enable and disable arcs (cells::three_state_arcs), from batched decks
+# (decks/templates/three_state.sp), one per side state, every table point in
+# one ngspice process. The definitions, written into the library's
+# char_config (three_state_config) and the README:
+#
+#   three_state_enable   the enable pin takes the declared input waveform;
+#                        the output starts at the rail opposite the level it
+#                        is driven to, held there by its load's charge alone
+#                        (.ic at the operating point, no driver while
+#                        disabled); delay from the pin's 50 % to the output's
+#                        50 %, transition between the slew thresholds on the
+#                        load. cell_rise where the output goes to 1, cell_fall
+#                        to 0.
+#   three_state_disable  the output clamped by an ideal source at
+#                        disable_clamp x VDD (so the driven current is the
+#                        driver's at mid-swing); delay from the pin's 50 %
+#                        to the clamp current falling to disable_current_rel
+#                        of its driven value (Liberty's char_config:
+#                        three_state_disable_measurement_method current,
+#                        three_state_disable_current_threshold_rel,
+#                        three_state_disable_monitor_node tri_output_node).
+#                        A 50 % current is crossed before the pin's 50 % on
+#                        0->Z (the enable gates the pull-down directly:
+#                        FIELD-NOTES), so a tenth. The clamp holds the
+#                        output: the delay does not depend on the load, and
+#                        each table's columns are one run's value. cell_rise
+#                        for 0->Z, cell_fall for 1->Z; the output makes no
+#                        edge, so its transitions are written as scalar 0
+#                        (OpenSTA needs them: FIELD-NOTES, Warning 1210).
+#
+# Each run also integrates the enable pin's charge over its receiver
+# windows (measure::windows): its capacitance as the library writes it.
+
+package require Tcl 8.6
+
+namespace eval ::chargesheet::measure {
+    variable settings
+    dict set settings disable_clamp 0.5
+    dict set settings disable_current_rel 0.1
+}
+
+# three_state_config kit -- the char_config attributes that state the
+# disable definition (Liberty's names; percent as the thresholds are).
+proc ::chargesheet::measure::three_state_config {kit} {
+    return [dict create \
+        three_state_disable_measurement_method current \
+        three_state_disable_current_threshold_rel [expr {100.0 * [setting disable_current_rel]}] \
+        three_state_disable_monitor_node tri_output_node]
+}
+
+# three_state_job kit cell netlist arc state points tag -- one batched deck
+# of an enable or disable arc in one side state ({side S level L}); points
+# {slew load}. Result: a pool job, plus the output's table (cell_rise or
+# cell_fall) in `table`.
+proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points tag} {
+    set from [dict get $arc from]; set to [dict get $arc to]
+    set kind [dict get $arc timing_type]
+    set in_edge [dict get $arc edge]
+    set level [dict get $state level]
+    set vdd [dict get $kit vdd]
+    set cols [dict create SLEWS {} LOADS {} STOPS {} W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set waves {}
+    set labels {}
+    set rsettle [settle_resistance $cell $to]
+    foreach pt $points {
+        lassign $pt slew load
+        set r [input_wave $kit $slew $in_edge]
+        lappend waves $r
+        set w [window_values $kit $r $in_edge]
+        set tail [expr {$kind eq "three_state_enable" ? 0.5e-9 + $rsettle * $load : 0.5e-9}]
+        foreach {col v} [list SLEWS $slew LOADS $load \
+                STOPS [::chargesheet::decks::stop_time [expr {[dict get $r t1] + $tail}]] \
+                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
+                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
+            dict lappend cols $col [num $v]
+        }
+        lappend labels "slew [num $slew] load [num $load]"
+    }
+    set w [window_values $kit [lindex $waves 0] $in_edge]
+    set windows [join [list \
+        "  meas tran q1 integ i(VIN) from=\$&q1a to=\$&q1b" \
+        "  meas tran q2 integ i(VIN) from=\$&q2a to=\$&q2b" \
+        "  let c1 = -q1 / [dict get $w W1_DV]" \
+        "  let c2 = -q2 / [dict get $w W2_DV]"] \n]
+    set win_lists [join [lmap c {W1_FROM W1_TO W2_FROM W2_TO} {
+        string cat "compose [string tolower $c] values " [::chargesheet::decks::vector [dict get $cols $c]]
+    }] \n]
+    set win_sets [join [list "  let q1a = w1_from\[k\]" "  let q1b = w1_to\[k\]" \
+        "  let q2a = w2_from\[k\]" "  let q2b = w2_to\[k\]"] \n]
+    if {$kind eq "three_state_enable"} {
+        set oe [expr {$level ? "rise" : "fall"}]
+        set table [expr {$level ? "cell_rise" : "cell_fall"}]
+        set load_lines "CLOAD $to 0 1e-15\n.ic v($to)=[expr {$level ? 0 : $vdd}]"
+        set note "The output starts at [expr {$level ? 0 : $vdd}] V on its load, held by its charge (.ic)."
+        set measures [join [list \
+            "  meas tran t_out when v($to)=[level $kit $oe output] $oe=1" \
+            "  meas tran t_lo when v($to)=[level $kit $oe slew_lower] $oe=1" \
+            "  meas tran t_hi when v($to)=[level $kit $oe slew_upper] $oe=1" \
+            $windows \
+            "  let delay = t_out - t_in" \
+            "  let transition = abs(t_hi - t_lo) / [dict get $kit thresholds slew_derate]" \
+            "  print delay transition c1 c2"] \n]
+        set alter "  alter CLOAD = load\[k\]"
+        set save ""
+    } else {
+        set table [expr {$level ? "cell_fall" : "cell_rise"}]
+        set vclamp [expr {[setting disable_clamp] * $vdd}]
+        set load_lines "VCLAMP $to 0 DC [num $vclamp]"
+        set note "The output is clamped at [num $vclamp] V; the delay ends where the clamp's current falls to\n* [setting disable_current_rel] of its driven value."
+        # The driven current flows into the clamp (positive) when the
+        # output is driven high, out of it when driven low.
+        set cedge [expr {$level ? "fall" : "rise"}]
+        set measures [join [list \
+            "  meas tran i0 find i(VCLAMP) at=0" \
+            "  let ith = [setting disable_current_rel] * i0" \
+            "  meas tran t_off when i(VCLAMP)=\$&ith $cedge=1" \
+            $windows \
+            "  let delay = t_off - t_in" \
+            "  print delay i0 c1 c2"] \n]
+        set alter ""
+        set save "i(VCLAMP)"
+    }
+    set values [dict merge [dut_values $kit $cell $netlist] \
+        [dict map {c v} [dict filter $cols key SLEWS LOADS STOPS] { ::chargesheet::decks::vector $v }] \
+        [wave_render $kit $waves VIN] [dict create \
+        FROM $from TO $to KIND $kind IN_EDGE $in_edge LEVEL $level \
+        STATE [::chargesheet::cells::state_label [dict get $state side]] OUTPUT_NOTE $note \
+        SIDE_SOURCES [side_sources $kit [dict get $state side]] OUTPUT_LOAD $load_lines \
+        LOAD_ALTER $alter SAVE_CURRENT $save \
+        VTH_IN [level $kit $in_edge input] MEASURES $measures TSTEP [setting step]]]
+    # The window lists ride with the wave lists; their loop lines with the sets.
+    dict append values WAVE_LISTS \n$win_lists
+    dict append values WAVE_SETS \n$win_sets
+    set name "tri.[dict get $cell name].$from.$to.$kind.$tag"
+    return [dict create name $name table $table points $labels \
+        deck [::chargesheet::decks::render three_state.sp $values] \
+        models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
+}
+
+# three_state kit cell netlist arc slews loads -- the enable or disable
+# arc's tables on the given axes: dict {slews loads cell_rise cell_fall
+# rise_transition fall_transition receiver_capacitance1_EDGE
+# receiver_capacitance2_EDGE states {LABEL {side S level L TABLE ROWS}}}
+# (SI; EDGE the enable pin's edge). The disable's delay does not depend on
+# the load: its deck runs the slews at the first load and each row repeats
+# it; its transitions are scalar 0 (above).
+proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads} {
+    set kind [dict get $arc timing_type]
+    set e [dict get $arc edge]
+    set enable [expr {$kind eq "three_state_enable"}]
+    set runloads [expr {$enable ? $loads : [lrange $loads 0 0]}]
+    set points [::chargesheet::fit::points $slews $runloads]
+    set jobs {}
+    set meta {}
+    set k 0
+    foreach state [dict get $arc switching] {
+        set j [three_state_job $kit $cell $netlist $arc $state $points s[incr k]]
+        lappend jobs [dict remove $j table]
+        lappend meta [dict get $j name] [list $state [dict get $j table]]
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set nl [llength $runloads]
+    set states [dict create]
+    dict for {name m} $meta {
+        lassign $m state table
+        set r [dict get $res $name]
+        set cells [dict create]
+        for {set p 0} {$p < [llength $points]} {incr p} {
+            set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
+            foreach {key q} [list $table delay receiver_capacitance1_$e c1 receiver_capacitance2_$e c2] {
+                dict set cells $key $i $j [::chargesheet::pool::point_value $r $p $q]
+            }
+            if {$enable} {
+                set tk [expr {$table eq "cell_rise" ? "rise_transition" : "fall_transition"}]
+                dict set cells $tk $i $j [::chargesheet::pool::point_value $r $p transition]
+            }
+        }
+        set st [dict create side [dict get $state side] level [dict get $state level]]
+        dict for {key c} $cells {
+            set rows [grid $c [llength $slews] $nl]
+            if {!$enable} { set rows [lmap row $rows { lrepeat [llength $loads] [lindex $row 0] }] }
+            dict set st $key $rows
+        }
+        dict set states [::chargesheet::cells::state_label [dict get $state side]] $st
+    }
+    set out [dict create slews $slews loads $loads]
+    foreach key {cell_rise cell_fall rise_transition fall_transition
+            receiver_capacitance1_rise receiver_capacitance2_rise
+            receiver_capacitance1_fall receiver_capacitance2_fall} {
+        set tables {}
+        dict for {label st} $states {
+            if {[dict exists $st $key]} { lappend tables [dict get $st $key] }
+        }
+        if {[llength $tables]} { dict set out $key [table_max $tables] }
+    }
+    if {!$enable} {
+        dict set out rise_transition 0.0
+        dict set out fall_transition 0.0
+    }
+    dict set out states $states
+    return $out
+}
+
+# enable_pin_caps kit cell kind_tables receiver -- the single pin
+# capacitances of each input with no combinational arc (an enable), from
+# its own arcs' window-1 receiver tables (kind_tables: "FROM TO KIND" ->
+# three_state's result), read bilinearly at the representative condition of
+# the cell's other pins (the kit's slew point pincap_slew_index; the largest
+# representative load among `receiver`'s pins), the largest over its arcs
+# per edge; capacitance the larger edge. Result: dict pin ->
+# {rise_capacitance F fall_capacitance F capacitance F}.
+proc ::chargesheet::measure::enable_pin_caps {kit cell kind_tables receiver} {
+    set slew [lindex [dict get $kit slews] [setting pincap_slew_index]]
+    set load 0.0
+    dict for {p r} $receiver { set load [expr {max($load, [dict get $r rep load])}] }
+    set out [dict create]
+    dict for {key t} $kind_tables {
+        set pin [lindex $key 0]
+        if {[dict exists $receiver $pin]} continue
+        foreach e [edges] {
+            if {![dict exists $t receiver_capacitance1_$e]} continue
+            set v [::chargesheet::fit::bilinear [dict get $t slews] [dict get $t loads] \
+                [dict get $t receiver_capacitance1_$e] $slew $load]
+            if {![dict exists $out $pin ${e}_capacitance] || $v > [dict get $out $pin ${e}_capacitance]} {
+                dict set out $pin ${e}_capacitance $v
+            }
+        }
+    }
+    dict for {pin c} $out {
+        set missing [lmap e [edges] { expr {[dict exists $c ${e}_capacitance] ? [continue] : $e} }]
+        if {[llength $missing]} {
+            return -code error "cell [dict get $cell name] pin $pin: no arc measures its [join $missing {, }] edge"
+        }
+        dict set out $pin capacitance [expr {max([dict get $c rise_capacitance], [dict get $c fall_capacitance])}]
+    }
+    return $out
+}
