@@ -59,19 +59,46 @@ proc ::chargesheet::write::model_text {cell opts} {
         lappend ports $p
         append decl "    $dir $p;\n"
         if {$dir eq "output"} {
-            if {[dict exists $pa three_state]} {
-                return -code error "verilog: cell $name pin $p: three_state not supported yet"
-            }
             if {![dict exists $pa function]} {
                 return -code error "verilog: cell $name pin $p: output without function"
             }
-            append body "    assign $p = [verilog_expr [dict get $pa function]];\n"
+            if {[dict exists $pa three_state]} {
+                # A three-state output: its function through a bufif1 that
+                # the three_state condition turns off (FIELD-NOTES: Icarus
+                # applies the specify paths, z edges too, to a primitive).
+                append body "    wire ${p}_d, ${p}_on;\n"
+                append body "    assign ${p}_d = [verilog_expr [dict get $pa function]];\n"
+                append body "    assign ${p}_on = ~([verilog_expr [dict get $pa three_state]]);\n"
+                append body "    bufif1 (${p}, ${p}_d, ${p}_on);\n"
+            } else {
+                append body "    assign $p = [verilog_expr [dict get $pa function]];\n"
+            }
         }
     }
     set spec ""
+    # The enable and disable groups of one pin pair make one six-value path
+    # (01 10 0z z1 1z z0: SDF's order, FIELD-NOTES).
+    set tri [dict create]
+    foreach arc [dict get $cell arcs] {
+        set kind [dict get $arc timing_type]
+        if {$kind in {three_state_enable three_state_disable}} {
+            dict set tri [list [dict get $arc from] [dict get $arc to]] $kind $arc
+        }
+    }
+    dict for {key groups} $tri {
+        lassign $key from to
+        foreach k {three_state_enable three_state_disable} {
+            if {![dict exists $groups $k]} {
+                return -code error "verilog: cell $name arc $from->$to: $k group missing (a six-value path needs both)"
+            }
+        }
+        append spec "        ($from => $to) = ([specify_three_state [dict get $groups three_state_enable] \
+            [dict get $groups three_state_disable] $opts]);\n"
+    }
     foreach arc [dict get $cell arcs] {
         set from [dict get $arc from]
         set to [dict get $arc to]
+        if {[dict get $arc timing_type] in {three_state_enable three_state_disable}} continue
         if {[dict get $arc timing_type] ne "combinational"} {
             return -code error "verilog: cell $name arc $from->$to:\
                 timing_type [dict get $arc timing_type] not supported yet"
@@ -95,6 +122,24 @@ proc ::chargesheet::write::model_text {cell opts} {
     if {$spec ne ""} { append out "    specify\n$spec    endspecify\n" }
     append out "endmodule\n`endcelldefine\n"
     return $out
+}
+
+# specify_three_state enable disable opts -- "01, 10, 0z, z1, 1z, z0" of a
+# three-state path at the nominal point (verilog's -slew/-load, else each
+# table's entry [0][0]): 01 and z1 the enable's cell_rise, 10 and z0 its
+# cell_fall (an output can leave 0 for 1 only through its drive), 0z the
+# disable's cell_rise, 1z its cell_fall.
+proc ::chargesheet::write::specify_three_state {enable disable opts} {
+    set v [dict create]
+    foreach {name arc kind} [list en $enable cell_rise en $enable cell_fall \
+            dis $disable cell_rise dis $disable cell_fall] {
+        set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
+        set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
+        dict set v $name.$kind [format %.6f [expr {[table_at $arc $kind $slew $load] / 1e-9}]]
+    }
+    return [join [lmap k {en.cell_rise en.cell_fall dis.cell_rise en.cell_rise dis.cell_fall en.cell_fall} {
+        dict get $v $k
+    }] {, }]
 }
 
 # specify_delays arc slew load -- "RISE, FALL": cell_rise and cell_fall of
