@@ -12,6 +12,7 @@
 package require Tcl 8.6
 package require chargesheet::common
 package require chargesheet::kit
+package require chargesheet::write
 
 namespace eval ::chargesheet::consume {}
 
@@ -44,12 +45,23 @@ proc ::chargesheet::consume::sdf {kit netlist top liberty sdc args} {
         append script "read_spef [list [file normalize [dict get $opts -spef]]]\n"
     }
     append script "write_sdf -digits [dict get $opts -digits] -no_timestamp [list $staout]\n"
+    # Three-state pins: their six values from OpenSTA's delay calculation
+    # (sdf_tristate.tcl: its write_sdf keeps the enable arc only).
+    set tri [tristate_queries $netlist $top [tristate_pairs $liberty] [dict get $opts -digits]]
+    append script [dict get $tri script]
     set r [sta_run $what $script -build $dir]
     if {[dict get $r rc] || [dict get $r warnings] || [dict get $r errors]} {
         return -code error "$what: OpenSTA reported [dict get $r warnings] warnings,\
             [dict get $r errors] errors (exit [dict get $r rc]):\n[dict get $r log]"
     }
     set tree [parse_sdf [::chargesheet::common::read_file $staout]]
+    if {[llength [dict get $tri items]]} {
+        set ts [sdf_timescale $tree]
+        if {abs($ts - [dict get $kit units time]) > 1e-6 * $ts} {
+            return -code error "$what: OpenSTA's SDF time unit $ts s is not the library's, in which report_dcalc answers"
+        }
+        set tree [tristate_iopaths $tree [tristate_delays [dict get $r log]]]
+    }
     set text [sdf_text $tree $kit $top [dict get $opts -digits]]
     return [dict create text $text sta_sdf $staout sta_log [dict get $r log]]
 }
