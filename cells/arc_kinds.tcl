@@ -30,12 +30,12 @@ namespace eval ::chargesheet::cells {
         three_state_enable {
             derive three_state_arcs stimulus three_state.sp
             measure ::chargesheet::measure::three_state held ""
-            sdf 6 check "" receiver 0
+            sdf 6 check ::chargesheet::check::three_state_points receiver 0
         }
         three_state_disable {
             derive three_state_arcs stimulus three_state.sp
             measure ::chargesheet::measure::three_state held ""
-            sdf 6 check "" receiver 0
+            sdf 6 check ::chargesheet::check::three_state_points receiver 0
         }
     }
 }

@@ -199,6 +199,8 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
     set gates {}
     set points {}
     foreach warc [dict get $written arcs] {
+        # Other kinds have their own check (cells::arc_kind ... check).
+        if {[dict get $warc timing_type] ne "combinational"} continue
         set from [dict get $warc from]; set to [dict get $warc to]
         set arc [derived_arc $cell $from $to]
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
@@ -376,6 +378,7 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
     set gates {}
     set outs {}
     foreach warc [dict get $written arcs] {
+        if {[dict get $warc timing_type] ne "combinational"} continue
         if {[dict get $warc to] ni $outs} { lappend outs [dict get $warc to] }
     }
     foreach to $outs {
@@ -384,7 +387,7 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
         set froms {}
         set n 0
         foreach warc [dict get $written arcs] {
-            if {[dict get $warc to] ne $to} continue
+            if {[dict get $warc to] ne $to || [dict get $warc timing_type] ne "combinational"} continue
             set from [dict get $warc from]
             lappend froms $from
             set arc [derived_arc $cell $from $to]

@@ -507,6 +507,16 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
         dict for {pin rg} [dict get $c range] {
             foreach e {rise fall} { dict set reported pins $pin ${e}_capacitance_range [dict get $rg $e] }
         }
+        # Each arc kind's own check of its written groups (cells::arc_kind).
+        set kind_checks {}
+        foreach a [dict get $w arcs] {
+            set c [::chargesheet::cells::arc_kind [dict get $a timing_type] check]
+            if {$c ni $kind_checks && $c ne "::chargesheet::check::arc_points"} { lappend kind_checks $c }
+        }
+        foreach c $kind_checks {
+            lappend scripts [list $c $ckit $cell $net $w $config]
+            lappend plan [list $name points]
+        }
         foreach {key script} [list \
                 - [list ::chargesheet::check::ac_held $ckit $cell $net $rc $config $skip] \
                 replay [list ::chargesheet::check::replay $ckit $cell $net $w $loads] \
@@ -531,7 +541,11 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
         lassign $p name key
         switch -- $key {
             replay { dict set result cells $name replay [dict get $r runs] }
-            points { dict set result cells $name points [dict get $r points] }
+            points {
+                # arc_points' and any other kind's check's, together.
+                set prev [expr {[dict exists $result cells $name points] ? [dict get $result cells $name points] : {}}]
+                dict set result cells $name points [concat $prev [dict get $r points]]
+            }
             receiver {
                 dict set result cells $name receiver_replay [dict get $r receiver_replay]
                 dict set result cells $name range_check [dict get $r range_check]

@@ -87,7 +87,8 @@ proc ::chargesheet::measure::windows {kit edge} {
 
 # char_config kit -- Liberty's char_config attributes that state the
 # windows (percent of the supply, lower and upper voltage of each window)
-# and how several side states reduce to one table (the largest).
+# and how several side states reduce to one table (the largest), and the
+# three-state disable's definition (three_state_config).
 proc ::chargesheet::measure::char_config {kit} {
     set h [dict get $kit header]
     set out [dict create]
@@ -109,7 +110,9 @@ proc ::chargesheet::measure::char_config {kit} {
         dict set out capacitance_voltage_upper_threshold_pct_$edge [lindex $w1 1]
     }
     dict set out default_value_selection_method {all max}
-    return $out
+    # The three-state disable's definition (three_state.tcl), library-wide:
+    # the per-cell files merge only with one char_config.
+    return [dict merge $out [three_state_config $kit]]
 }
 
 # window_values kit wave edge -- the deck values of both windows on an

@@ -360,14 +360,15 @@ test liberty-rcv-err-5 {pin-level receiver dict: unknown key, no table, slews no
     set out
 } -result {{cell cs_inv_1 pin A receiver_capacitance: no Liberty rule for key receiver_capacitance3_rise} {cell cs_inv_1 pin A receiver_capacitance: no table (one of receiver_capacitance1_rise, receiver_capacitance2_rise, receiver_capacitance1_fall, receiver_capacitance2_fall)} {cell cs_inv_1 pin A receiver_capacitance: slews not increasing (10e-12 40e-12 20e-12 1e-9)} {cell cs_inv_1 pin A receiver_capacitance receiver_capacitance1_fall: "nan" is not a number}}
 
-test liberty-rcv-err-6 {a char_config value neither one number nor 2+ words is refused, naming it} -body {
+test liberty-rcv-err-6 {a char_config value neither one number or name nor 2+ words is refused, naming it; one name is a simple attribute} -body {
     set out {}
-    foreach v {{} abc {a "b c"}} {
+    foreach v {{} a-b {a "b c"}} {
         catch {::chargesheet::write::liberty [dict create name l kit $kit char_config [list p $v] cells [list $sample]]} e
         lappend out $e
     }
-    set out
-} -result {{liberty l: char_config p "" is neither one number nor a list of 2 or more numbers or names} {liberty l: char_config p "abc" is neither one number nor a list of 2 or more numbers or names} {liberty l: char_config p "a "b c"" is neither one number nor a list of 2 or more numbers or names}}
+    set t [::chargesheet::write::liberty [dict create name l kit $kit char_config {p current} cells [list $sample]]]
+    lappend out [regexp {\n\s+p : current;\n} $t]
+} -result {{liberty l: char_config p "" is neither one number or name nor a list of 2 or more numbers or names} {liberty l: char_config p "a-b" is neither one number or name nor a list of 2 or more numbers or names} {liberty l: char_config p "a "b c"" is neither one number or name nor a list of 2 or more numbers or names} 1}
 
 test liberty-rcv-read-1 {the reader refuses a pin-level receiver table whose values differ from its index, naming cell and pin} -body {
     set bad [string map {"values (\"0.0021, 0.00212, 0.00218, 0.00225\")" "values (\"0.0021, 0.00212, 0.00218\")"} $rtext]

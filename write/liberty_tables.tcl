@@ -18,8 +18,9 @@ namespace eval ::chargesheet::write {
 
 # char_config_text what cfg -- the library-level char_config group.
 #   cfg: dict attribute -> value, in writing order; a value that is one
-#   number is written as a simple attribute (as given), a list of 2+ words
-#   (numbers or names) as a complex one `name (a, b);`.
+#   number or one name (an enumerated value: `current`) is written as a
+#   simple attribute (as given), a list of 2+ words (numbers or names) as a
+#   complex one `name (a, b);`.
 # Result: the group's text, "" for an empty dict. Errors name the attribute.
 proc ::chargesheet::write::char_config_text {what cfg} {
     if {[catch {dict size $cfg} n]} {
@@ -34,7 +35,7 @@ proc ::chargesheet::write::char_config_text {what cfg} {
             return -code error "$what: char_config attribute \"$k\" is not a Liberty name"
         }
         if {[catch {llength $v} len]} { set len 0 }
-        if {$len == 1 && [regexp $number [lindex $v 0]]} {
+        if {$len == 1 && ([regexp $number [lindex $v 0]] || [regexp $word [lindex $v 0]])} {
             append out "        $k : [lindex $v 0];\n"
             continue
         }
@@ -45,7 +46,7 @@ proc ::chargesheet::write::char_config_text {what cfg} {
             }
         }
         if {!$ok} {
-            return -code error "$what: char_config $k \"$v\" is neither one number\
+            return -code error "$what: char_config $k \"$v\" is neither one number or name\
                 nor a list of 2 or more numbers or names"
         }
         append out "        $k ([join $v {, }]);\n"

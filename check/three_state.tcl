@@ -1,0 +1,205 @@
+# chargesheet::check three_state -- the written enable and disable groups of
+# a three-state output at points the tables never saw: an independent deck
+# (check/decks/tristate_point.sp, its input the written driver waveform:
+# stimulus.tcl) per group and side state, at every midpoint of the slew axis
+# (and, for the enable, of the load axis).
+#
+#   enable   the output starts at the rail opposite the level the state
+#            drives it to (.ic), on the load; the pin takes the edge the
+#            written timing_sense says enables (positive_unate: rising).
+#            The tables (delay class) against the delay from the pin's
+#            threshold to the output's and the transition between the slew
+#            thresholds; a count gate of the states where that edge did not
+#            enable the output (it was driven before the edge, or never).
+#            The disable run measures the clamp current's least value, so it
+#            is never stopped early (decks/stop.tcl): the current's fall
+#            comes after the pin's crossing, which a stop would cut.
+#   disable  the output clamped at the check's own clamp level; the pin
+#            takes the edge the written sense says disables; the delay ends
+#            where the clamp current falls to the written char_config's
+#            three_state_disable_current_threshold_rel of its value before
+#            the edge. The tables (delay class) against it; a count gate of
+#            the states where that edge did not release a driven output.
+
+package require Tcl 8.6
+
+namespace eval ::chargesheet::check {
+    # clamp: the disable run's output clamp, a fraction of VDD (the
+    # definition the README states; char_config has no attribute for it).
+    # driven: the least clamp current (A) that counts as driven.
+    variable settings
+    dict set settings three_state [dict create clamp 0.5 driven 1e-6]
+}
+
+# three_state_edge kind sense -- the pin edge a written timing_sense says
+# enables (three_state_enable) or disables (three_state_disable) the output.
+proc ::chargesheet::check::three_state_edge {kind sense} {
+    set pos [expr {$sense eq "positive_unate"}]
+    if {$sense ni {positive_unate negative_unate}} {
+        return -code error "$kind timing_sense $sense: an enable or disable group is positive_unate or negative_unate"
+    }
+    if {$kind eq "three_state_enable"} { return [expr {$pos ? "rise" : "fall"}] }
+    return [expr {$pos ? "rise" : "fall"}]
+}
+
+# three_state_job kit cell netlist warc state edge points name config --
+# one batched independent deck of a written enable/disable group in a side
+# state ({side S level L}).
+proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge points name config} {
+    set td [setting char settle]
+    set from [dict get $warc from]; set to [dict get $warc to]
+    set kind [dict get $warc timing_type]
+    set level [dict get $state level]
+    set vdd [dict get $kit vdd]
+    set cols [dict create LOADS {} STOPS {} STEPS {}]
+    set waves {}
+    foreach pt $points {
+        lassign $pt slew load
+        set iw [input_wave $kit [dict get $cell name] $from $edge $slew $td]
+        if {[dict get $iw kind] eq "ramp"} {
+            set tramp [format %.10g [expr {[dict get $iw t1] - $td}]]
+            set tend [expr {$td + $tramp}]
+        } else {
+            set tend [lindex [dict get $iw points] end-1]
+        }
+        set tstop [::chargesheet::decks::stop_time [expr {$tend + 1e-9 + ($kind eq "three_state_enable" ? 2e5 * $load : 0)}]]
+        if {[dict get $iw kind] eq "ramp"} {
+            dict set iw tramp $tramp
+            dict set iw width [expr {2 * $tstop}]
+            dict set iw period [expr {4 * $tstop}]
+        }
+        lappend waves $iw
+        foreach {col v} [list LOADS $load STOPS $tstop \
+                STEPS [expr {max([setting char step], $slew / [setting char step_per_slew])}]] {
+            dict lappend cols $col [format %.10g $v]
+        }
+    }
+    if {$kind eq "three_state_enable"} {
+        set v0 [expr {$level ? 0 : $vdd}]
+        set oe [expr {$level ? "rise" : "fall"}]
+        set output "CL $to 0 1e-15\n.ic v($to)=$v0"
+        set note "The output starts at $v0 V on the load, held by its charge (.ic)."
+        set measures [join [list \
+            "  meas tran out_before find v($to) at=$td" \
+            "  let out_after = v($to)\[length(v($to)) - 1\]" \
+            "  print out_after" \
+            "  meas tran t_out when v($to)=[vth $kit output $oe] cross=1" \
+            "  meas tran t_lo when v($to)=[vth $kit slew_lower $oe] cross=1" \
+            "  meas tran t_hi when v($to)=[vth $kit slew_upper $oe] cross=1"] \n]
+        set alter "  alter CL = cl\[n\]"
+        set action enables
+        set dirs [dict create $from $edge $to $oe]
+    } else {
+        set rel [expr {[dict get $config three_state_disable_current_threshold_rel] / 100.0}]
+        set vc [format %.6g [expr {[setting three_state clamp] * $vdd}]]
+        set output "VCLAMP $to 0 DC $vc"
+        set note "The output is clamped at $vc V; the delay ends where the clamp current falls to $rel of its\n* value before the edge (the written char_config)."
+        set measures [join [list \
+            "  meas tran i_before find i(VCLAMP) at=[format %.6g [expr {$td / 2}]]" \
+            "  let i_after = i(VCLAMP)\[length(i(VCLAMP)) - 1\]" \
+            "  print i_after" \
+            "  let i_th = $rel * i_before" \
+            "  meas tran t_off when i(VCLAMP)=\$&i_th cross=1" \
+            "  meas tran i_least min i(VCLAMP)"] \n]
+        set alter ""
+        set action disables
+        set dirs [dict create $from $edge]
+    }
+    set j [job $kit $cell $netlist $name tristate_point.sp [dict merge \
+        [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
+        [batched_source VIN $from $td $waves] [dict create \
+        FROM $from TO $to KIND $kind SENSE [dict get $warc timing_sense] IN_EDGE $edge ACTION $action \
+        STATE [::chargesheet::cells::state_label [dict get $state side]] OUTPUT_NOTE $note \
+        SIDE_SOURCES [sources $kit [dict get $state side]] OUTPUT $output LOAD_ALTER $alter \
+        VIN_TH [vth $kit input $edge] MEASURES $measures]] {} $dirs]
+    dict set j points [lmap pt $points { format "transition %.4g s, load %.4g F" {*}$pt }]
+    return $j
+}
+
+# three_state_points kit cell netlist written config -- every written
+# enable and disable group of the cell at the midpoints of its axes (the
+# disable's at the first load midpoint: its delay does not depend on the
+# load), every side state (cells::three_state_arcs). Result: dict {gates
+# {...} points {...}}: a gate per table (its worst point against the worst
+# state there) and a count gate per group for its sense.
+proc ::chargesheet::check::three_state_points {kit cell netlist written config} {
+    set cname [dict get $cell name]
+    set derived [dict create]
+    foreach a [::chargesheet::cells::three_state_arcs $cell] {
+        dict set derived [list [dict get $a from] [dict get $a to] [dict get $a timing_type]] $a
+    }
+    set gates {}
+    set points {}
+    foreach warc [dict get $written arcs] {
+        set kind [dict get $warc timing_type]
+        if {$kind ni {three_state_enable three_state_disable}} continue
+        set from [dict get $warc from]; set to [dict get $warc to]
+        if {![dict exists $derived [list $from $to $kind]]} {
+            return -code error "cell $cname: written $kind group $from -> $to is not in the description's three_state"
+        }
+        set arc [dict get $derived [list $from $to $kind]]
+        set edge [three_state_edge $kind [dict get $warc timing_sense]]
+        set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
+        set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
+        if {$kind eq "three_state_disable"} { set loads [lrange $loads 0 0] }
+        set grid [::chargesheet::fit::points $slews $loads]
+        set jobs {}
+        set k 0
+        foreach state [dict get $arc switching] {
+            lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $grid \
+                "tri.$cname.$from.$to.$kind.s[incr k]" $config]
+        }
+        set res [::chargesheet::pool::run $jobs]
+        set sim [dict create]
+        set wrong 0
+        foreach state [dict get $arc switching] j $jobs {
+            set r [dict get $res [dict get $j name]]
+            set level [dict get $state level]
+            set bad 0
+            for {set p 0} {$p < [llength $grid]} {incr p} {
+                lassign [lindex $grid $p] s l
+                set ij "[lsearch -exact -real $slews $s],[lsearch -exact -real $loads $l]"
+                set m [lindex [dict get $r points] $p]
+                if {$kind eq "three_state_enable"} {
+                    set vdd [dict get $kit vdd]
+                    set v0 [expr {$level ? 0 : $vdd}]
+                    # Enabled by the edge: at the opposite rail before it, past the
+                    # output threshold toward the level at the run's end (a run
+                    # stops once its last threshold is crossed: decks/stop.tcl).
+                    if {abs([dict get $m out_before] - $v0) > 0.1 * $vdd
+                            || abs([dict get $m out_after] - $level * $vdd) > 0.5 * $vdd} { set bad 1; continue }
+                    set tr [expr {abs([dict get $m t_hi] - [dict get $m t_lo]) / [dict get $kit thresholds slew_derate]}]
+                    set t [expr {$level ? "rise" : "fall"}]
+                    dict set sim $state cell_$t $ij [expr {[dict get $m t_out] - [dict get $m t_in]}]
+                    dict set sim $state ${t}_transition $ij $tr
+                } else {
+                    set i0 [dict get $m i_before]
+                    if {abs($i0) < [setting three_state driven]
+                            || abs([dict get $m i_after]) > 0.5 * abs($i0)} { set bad 1; continue }
+                    dict set sim $state cell_[expr {$level ? "fall" : "rise"}] $ij [expr {[dict get $m t_off] - [dict get $m t_in]}]
+                }
+            }
+            incr wrong $bad
+        }
+        # The written group (the worst state) against the worst state.
+        set worst [dict create]
+        dict for {st tables} $sim {
+            dict for {table byp} $tables {
+                dict for {ij v} $byp {
+                    if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
+                        dict set worst $table $ij $v
+                    }
+                }
+            }
+        }
+        set nstates [llength [dict get $arc switching]]
+        # Named "CELL FROM->TO KIND TABLE: ..." (the kind keeps the enable's
+        # and the disable's tables apart; spec/brief.tcl left_out reads it).
+        set label "bilinear table vs independent deck (worst of %d midpoints, worst of $nstates states each)"
+        set g [table_gates $cname [dict replace $warc to "$to $kind"] $worst $slews $loads $label]
+        lappend gates {*}[dict get $g gates]
+        lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to $kind" }]
+        lappend gates [count_gate "$cname $from->$to $kind timing_sense [dict get $warc timing_sense]: states the written edge did not [expr {$kind eq "three_state_enable" ? "enable" : "disable"}] ($nstates states)" $wrong 0]
+    }
+    return [dict create gates $gates points $points]
+}
