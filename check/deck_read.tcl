@@ -1,7 +1,9 @@
 # chargesheet::check deck reader -- the setup of one rendered deck as it
 # reaches ngspice (part of chargesheet::check, sourced by pkgIndex.tcl):
-# its temperatures, model section and includes, supply, the levels its meas
-# lines compare against, and the receiver windows and divisors it
+# its temperatures, model section and includes, supply, the voltage levels
+# its meas lines compare against (a current crossing, `when i(V)=X`, as the
+# three-state disable's, is no voltage threshold), and the receiver windows
+# and divisors it
 # integrates over, mapped to volts through its own input ramp. The judge is
 # deck_setup.tcl (deck_setup_problems, the gate); the deck kinds it knows
 # are its deck_kinds.
@@ -103,7 +105,7 @@ proc ::chargesheet::check::deck_setup_read {text what} {
             set v ""
             if {[regexp -nocase {^val=(.*)$} $tok -> v]
                     || ($i > 0 && [string equal -nocase [lindex $toks $i-1] when]
-                        && [regexp {^[A-Za-z]\([^)]*\)=(.*)$} $tok -> v])} {
+                        && [regexp {^[vV]\([^)]*\)=(.*)$} $tok -> v])} {
                 if {$level ne ""} { return -code error "deck $what: level $level of meas $name has no edge: \"$line\"" }
                 set level [spice_number $v]
                 if {$level eq ""} { return -code error "deck $what: cannot read the level \"$v\" of meas $name: \"$line\"" }

@@ -48,6 +48,8 @@ namespace eval ::chargesheet::check {
         driver_waveform {integrates 0 divides 0 levels waveform}
         driver_shape    {integrates 0 divides 0 levels waveform}
         nldm          {integrates 1 divides 1}
+        three_state   {integrates 1 divides 1}
+        tristate_point {integrates 0 divides 0}
         pincap        {integrates 1 divides 1}
         drive         {integrates 0 divides 0}
         drive_cell    {integrates 0 divides 0}

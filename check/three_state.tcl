@@ -147,7 +147,7 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
         set k 0
         foreach state [dict get $arc switching] {
             lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $grid \
-                "tri.$cname.$from.$to.$kind.s[incr k]" $config]
+                "tripoint.$cname.$from.$to.$kind.s[incr k]" $config]
         }
         set res [::chargesheet::pool::run $jobs]
         set sim [dict create]
