@@ -293,8 +293,10 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
         dict for {ij v} $byp {
             lassign [split $ij ,] i j
             set s [lindex $slews $i]; set l [lindex $loads $j]
-            set lib [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
-                [dict get $warc $table] $s $l]
+            # A scalar table (a disable's transition) is its value everywhere.
+            set t [dict get $warc $table]
+            set lib [expr {[string is double -strict $t] ? $t
+                : [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] $t $s $l]}]
             set c [compare $lib $v [limit $class]]
             lappend points [dict create table $table slew $s load $l \
                 lib $lib sim $v err [dict get $c err] pass [dict get $c pass]]

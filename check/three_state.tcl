@@ -13,7 +13,10 @@
 #            enable the output (it was driven before the edge, or never).
 #            The disable run measures the clamp current's least value, so it
 #            is never stopped early (decks/stop.tcl): the current's fall
-#            comes after the pin's crossing, which a stop would cut.
+#            comes after the pin's crossing, which a stop would cut. An
+#            output the edge found undriven (a written sense that is wrong)
+#            gets no crossing measure (t_off -1): a fault is caught on its
+#            count, never on a failed measure.
 #   disable  the output clamped at the check's own clamp level; the pin
 #            takes the edge the written sense says disables; the delay ends
 #            where the clamp current falls to the written char_config's
@@ -79,13 +82,26 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
         set oe [expr {$level ? "rise" : "fall"}]
         set output "CL $to 0 1e-15\n.ic v($to)=$v0"
         set note "The output starts at $v0 V on the load, held by its charge (.ic)."
+        # Crossings are measured only where the output waited at its start
+        # for the edge and then passed the far slew threshold (a written
+        # sense that is wrong finds it driven, or cuts it off half-way).
         set measures [join [list \
             "  meas tran out_before find v($to) at=$td" \
             "  let out_after = v($to)\[length(v($to)) - 1\]" \
             "  print out_after" \
-            "  meas tran t_out when v($to)=[vth $kit output $oe] cross=1" \
-            "  meas tran t_lo when v($to)=[vth $kit slew_lower $oe] cross=1" \
-            "  meas tran t_hi when v($to)=[vth $kit slew_upper $oe] cross=1"] \n]
+            "  meas tran v_far [expr {$level ? "max" : "min"}] v($to) from=$td" \
+            "  let waited = abs(out_before - $v0)" \
+            "  let short = [expr {$level ? "[vth $kit slew_upper rise] - v_far" : "v_far - [vth $kit slew_lower fall]"}]" \
+            "  if (waited < [expr {0.1 * $vdd}]) & (short < 0)" \
+            "    meas tran t_out when v($to)=[vth $kit output $oe] cross=1" \
+            "    meas tran t_lo when v($to)=[vth $kit slew_lower $oe] cross=1" \
+            "    meas tran t_hi when v($to)=[vth $kit slew_upper $oe] cross=1" \
+            "  else" \
+            "    let t_out = -1" \
+            "    let t_lo = -1" \
+            "    let t_hi = -1" \
+            "    print t_out t_lo t_hi" \
+            "  end"] \n]
         set alter "  alter CL = cl\[n\]"
         set action enables
         set dirs [dict create $from $edge $to $oe]
@@ -99,7 +115,13 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
             "  let i_after = i(VCLAMP)\[length(i(VCLAMP)) - 1\]" \
             "  print i_after" \
             "  let i_th = $rel * i_before" \
-            "  meas tran t_off when i(VCLAMP)=\$&i_th cross=1" \
+            "  let i_abs = abs(i_before)" \
+            "  if i_abs > [setting three_state driven]" \
+            "    meas tran t_off when i(VCLAMP)=\$&i_th cross=1" \
+            "  else" \
+            "    let t_off = -1" \
+            "    print t_off" \
+            "  end" \
             "  meas tran i_least min i(VCLAMP)"] \n]
         set alter ""
         set action disables
