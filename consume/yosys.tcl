@@ -16,6 +16,14 @@
 #                which ABC's mapper aborts): `abc -g` onto the gate types
 #                the library covers, then a techmap of Yosys's internal
 #                gates onto our cells.
+# Tri-state logic (`en ? a : 1'bz`): `tribuf` before `synth` (whose
+# `opt -full`, opt_expr -mux_undef, otherwise takes the 'z for a don't-care
+# and leaves `a`), then, before ABC (which skips three-state cells), a
+# techmap of $_TBUF_ onto the library's three-state cell generated from its
+# three_state and function (tbuf_match); a pin the cell inverts gets a
+# $_NOT_, which opt_expr or ABC merges with the logic before it. Several
+# three-state outputs on one net are a bus, not a conflict: the final
+# `check` is read (three_state_check) instead of asserted.
 # Measured with yosys 0.69 on the four-cell set (no buffer): abc -liberty
 # warns "cannot detect the buffer gate" and "cannot detect the AND2, NAND2,
 # OR2, and NOR2 gate", then yosys-abc dies in &nf (SIGSEGV; Yosys: "ABC
@@ -63,10 +71,14 @@ namespace eval ::chargesheet::consume {
 # Result: dict {netlist PATH cells {CELL N ...} unmapped 0 method
 #   abc_liberty|abc_genlib|techmap abc_liberty ANSWER map PATH genlib PATH
 #   derived {GATE {cell C ties {PIN 0|1 ...}} ...} left_out {CELL WHY ...}
-#   log TEXT warnings N}
+#   tristate MATCH tristate_map PATH buses {NET N ...} log TEXT warnings N}
 # ANSWER (abc_answer): what ABC said to -liberty. map/genlib are "" where
-# the method has none. Any instance that is not a library cell is an error
-# naming its types; Yosys's `check -assert` is part of every script.
+# the method has none. MATCH (tbuf_match) and tristate_map are "" for a
+# library without a three-state cell, where tri-state logic in the design
+# is an error naming it; buses: each net driven by N > 1 three-state
+# outputs. Any instance that is not a library cell is an error
+# naming its types; Yosys's `check` is part of every script, asserted, or
+# with a three-state cell read by three_state_check.
 proc ::chargesheet::consume::yosys_map {design top liberty args} {
     variable abc_genlib_script
     set a [::chargesheet::common::parse_key_args yosys_map $args {-build} {}]
@@ -83,19 +95,39 @@ proc ::chargesheet::consume::yosys_map {design top liberty args} {
     set netlist [file join $dir ${top}_mapped.v]
     set head "read_liberty -lib [list $liberty]\n"
     append head "read_verilog [list [file normalize $design]]\n"
-    append head "synth -top [list $top]\n"
+    append head "proc\ntribuf\nsynth -top [list $top]\n"
+    set tri [tbuf_match $lib]
+    set trimap ""
+    if {$tri eq ""} {
+        # Stops before ABC: a $_TBUF_ left would be a conflict or unmapped.
+        append head "select -assert-none t:\$_TBUF_\n"
+    } else {
+        set trimap [::chargesheet::common::write_file [file join $dir tbuf_techmap.v] \
+            [tbuf_techmap $tri $liberty]]
+        # opt_expr folds the $_NOT_ of an inverted pin into an inversion
+        # before it (else the techmap method keeps both, and ABC -liberty a
+        # buffer for the pair); after synth it changes nothing else.
+        append head "techmap -map [list $trimap]\nopt_expr\n"
+    }
     set tail "opt_clean\n"
     append tail "setattr -mod -unset keep_hierarchy\n"
     append tail "flatten\n"
     append tail "opt_clean -purge\n"
     append tail "rename -enumerate -pattern inst% c:*\n"
-    append tail "check -assert\n"
+    append tail [expr {$tri eq "" ? "check -assert\n" : "check\n"}]
     append tail "write_verilog -noattr -noexpr [list $netlist]\n"
 
     # abc -liberty, kept temp files: ABC's own answer is read from them.
     set pdir [file join $dir abc_liberty]
     file delete -force $pdir
     set r [yosys_run $what $pdir "${head}abc -nocleanup -showtmp -liberty [list $liberty]\n$tail"]
+    if {$tri eq "" && [regexp {Assertion failed: selection is not empty: t:\$_TBUF_\nSelection contains:\n((?:\S+/\S+\n?)+)} \
+            [dict get $r log] -> sel]} {
+        return -code error "$what: the design has tri-state logic ([llength [split [string trim $sel] \n]]\
+            \$_TBUF_ after tribuf) and the library has no three-state cell (an output with\
+            three_state whose function is one input, as it is or inverted, and whose three_state\
+            is one other input)"
+    }
     set answer [abc_answer $pdir $r]
     set mapfile ""
     set genfile ""
@@ -135,6 +167,15 @@ proc ::chargesheet::consume::yosys_map {design top liberty args} {
         set log [dict get $r log]
     }
     set warnings [llength [regexp -all -inline -line {^.*Warning.*$} $log]]
+    set buses [dict create]
+    if {$tri ne ""} {
+        set ck [three_state_check $log [list [dict get $tri cell] [dict get $tri out]]]
+        if {[llength [dict get $ck other]]} {
+            return -code error "$what: Yosys's check found [llength [dict get $ck other]] problem(s)\
+                besides three-state buses (method $method):\n[join [dict get $ck other] \n]"
+        }
+        set buses [dict get $ck buses]
+    }
 
     set n [dict get [read_netlist [::chargesheet::common::read_file $netlist]] $top]
     set cells [dict create]
@@ -158,7 +199,8 @@ proc ::chargesheet::consume::yosys_map {design top liberty args} {
     }
     return [dict create netlist $netlist cells $cells unmapped 0 method $method \
         abc_liberty $answer map $mapfile genlib $genfile derived $derived \
-        left_out [dict get $g left_out] log $log warnings $warnings]
+        left_out [dict get $g left_out] tristate $tri tristate_map $trimap buses $buses \
+        log $log warnings $warnings]
 }
 
 # yosys_run what dir script -- run yosys on a script text in folder dir
@@ -290,4 +332,98 @@ proc ::chargesheet::consume::techmap_text {m liberty} {
         append out "endmodule\n"
     }
     return $out
+}
+
+# ------------------------------------------------------------ three-state
+
+# tbuf_match lib -- the library's cell for Yosys's $_TBUF_ (Y = E ? A : 'z),
+# from the Liberty (lib from ::chargesheet::write::read_liberty): two
+# inputs and one output whose three_state is one input (high impedance
+# while "!EN" or "EN" holds) and whose function is the other, as it is or
+# inverted. The smallest area wins, then the name.
+# Result: "" or dict {cell C out Z data P data_inv 0|1 enable P enable_inv 0|1}
+# (*_inv: the pin takes the complement of $_TBUF_'s A or E).
+proc ::chargesheet::consume::tbuf_match {lib} {
+    set found {}
+    foreach c [dict get $lib cells] {
+        set ins {}
+        set outs {}
+        dict for {p pa} [dict get $c pins] {
+            if {[dict exists $pa pg_type]} continue
+            if {[dict get $pa direction] eq "input"} { lappend ins $p }
+            if {[dict get $pa direction] eq "output"} { lappend outs $p }
+        }
+        if {[llength $outs] != 1 || [llength $ins] != 2} continue
+        set z [lindex $outs 0]
+        set pa [dict get $c pins $z]
+        if {![dict exists $pa three_state] || ![dict exists $pa function]} continue
+        foreach {d e} [list {*}$ins [lindex $ins 1] [lindex $ins 0]] {
+            # Tables over {data enable}: the function must not read the
+            # enable, the three_state must not read the data.
+            set f [truth [dict get $pa function] [list $d $e]]
+            set t [truth [dict get $pa three_state] [list $d $e]]
+            set dinv [lsearch -exact {{0 0 1 1} {1 1 0 0}} $f]
+            set eoff [lsearch -exact {{1 0 1 0} {0 1 0 1}} $t]
+            if {$dinv < 0 || $eoff < 0} continue
+            # eoff 0: high impedance while the enable is 0 (drives on 1).
+            lappend found [dict create cell [dict get $c name] area [dict get $c area] out $z \
+                data $d data_inv $dinv enable $e enable_inv $eoff]
+        }
+    }
+    set found [lsort -command [list apply {{a b} {
+        set x [dict get $a area]; set y [dict get $b area]
+        expr {$x < $y ? -1 : $x > $y ? 1 : [string compare [dict get $a cell] [dict get $b cell]]}}}] $found]
+    if {![llength $found]} { return "" }
+    return [dict remove [lindex $found 0] area]
+}
+
+# tbuf_techmap m liberty -- the Yosys techmap of $_TBUF_ onto tbuf_match's
+# cell; an inverted pin through a $_NOT_ (folded into an inversion before
+# it by opt_expr or ABC: `en ? ~a : 1'bz` costs no gate).
+proc ::chargesheet::consume::tbuf_techmap {m liberty} {
+    set out "// Generated by consume/yosys.tcl from the three_state and function of\n"
+    append out "// [dict get $m cell] in $liberty: Yosys's \$_TBUF_ onto it.\n"
+    append out "module \\\$_TBUF_ (A, E, Y);\n    input A, E;\n    output Y;\n"
+    set conns {}
+    foreach {pin gp k} [list [dict get $m data] A data_inv [dict get $m enable] E enable_inv] {
+        if {[dict get $m $k]} {
+            set w [string tolower $gp]_n
+            append out "    wire $w;\n    \\\$_NOT_ not_$gp (.A($gp), .Y($w));\n"
+            lappend conns ".$pin\($w\)"
+        } else {
+            lappend conns ".$pin\($gp\)"
+        }
+    }
+    lappend conns ".[dict get $m out](Y)"
+    append out "    [dict get $m cell] _TECHMAP_REPLACE_ ([join $conns {, }]);\nendmodule\n"
+    return $out
+}
+
+# three_state_check log tri -- the last CHECK pass of a Yosys log, where a
+# net whose every driver is a three-state output (tri: {CELL PIN ...}) is a
+# bus, not a conflict. Result: dict {buses {NET N ...} other {WARNING ...}}:
+# the buses with their driver counts, and every other problem as Yosys
+# wrote it.
+proc ::chargesheet::consume::three_state_check {log tri} {
+    set at [string last "Executing CHECK pass" $log]
+    if {$at < 0} { return -code error "three_state_check: the log has no CHECK pass" }
+    set text [string range $log $at end]
+    set text [string range $text 0 [string first "Found and reported" $text]-1]
+    set buses [dict create]
+    set other {}
+    # One warning per "Warning:" line, with the indented lines after it.
+    foreach w [lrange [split [string map [list "\nWarning: " \x01] "\n$text"] \x01] 1 end] {
+        set lines [lmap l [split [string trimright $w] \n] { expr {[string trim $l] eq "" ? [continue] : $l} }]
+        set ok [regexp {^multiple conflicting drivers for [^.]+\.(.*):$} [lindex $lines 0] -> net]
+        foreach l [lrange $lines 1 end] {
+            if {![regexp {^\s+port (\S+)\[0\] of cell \S+ \((\S+)\)$} $l -> pin type]
+                    || ![dict exists $tri $type] || [dict get $tri $type] ne $pin} { set ok 0 }
+        }
+        if {$ok} {
+            dict set buses [string trimleft $net \\] [expr {[llength $lines] - 1}]
+        } else {
+            lappend other [join $lines \n]
+        }
+    }
+    return [dict create buses $buses other $other]
 }

@@ -7,7 +7,10 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # and its derived gates generated from the Liberty, the product's design
 # mapped with every cell kind and none unmapped, and a design that needs a
 # derived gate mapped back onto its cell with the pin on a rail, which
-# OpenSTA, the SDF and Icarus then take as they are. The library: the
+# OpenSTA, the SDF and Icarus then take as they are; tri-state logic onto
+# a three-state cell by a techmap generated from its Liberty (a bus, the
+# inverting form at no inverter, renamed stand-ins), and the errors of a
+# library without one and of a bus with a plain driver. The library: the
 # four cells' names and functions on the writer sample's tables (writer
 # test input, not a characterisation), areas in the cells' order.
 
@@ -208,5 +211,100 @@ test yosys-gates-1 {gate matching from Liberty functions, pins permuted where ne
     set m [::chargesheet::consume::gate_matches [::chargesheet::write::read_liberty [::chargesheet::common::read_file $l]]]
     list [dict get $m classes] [dict get $m gates]
 } -result {3 {{$_NOT_} {cell cs_inv_1 pins {A A} out Y} {$_ANDNOT_} {cell cs_andn pins {A B B A} out Y} {$_AOI3_} {cell cs_aoi pins {A A B B C C} out Y}}}
+
+# ---- tri-state logic: $_TBUF_ onto the library's three-state cell, the
+# techmap generated from its three_state and function
+
+# tgate name d e z func three area: a made-up three-state cell of the
+# sample's values (writer test input, not a characterisation): data pin d,
+# enable pin e, output z with the function and three_state given; d->z
+# combinational, e->z three_state_enable and three_state_disable on the
+# sample's tables (the disable arc with scalar transitions, as written for a
+# measured one).
+proc tgate {name d e z func three area} {
+    set s $::sample
+    set arc [lindex [dict get $s arcs] 0]
+    set inv [::chargesheet::cells::evaluate $func [dict create $d 0]]
+    set on1 [expr {![::chargesheet::cells::evaluate $three [dict create $e 1]]}]
+    set pins [dict create $d [dict get $s pins A] $e [dict get $s pins A] \
+        $z [dict replace [dict get $s pins Y] function $func three_state $three] \
+        VPWR [dict get $s pins VPWR] VGND [dict get $s pins VGND]]
+    set sense {positive_unate negative_unate}
+    set arcs [list [dict replace $arc from $d to $z timing_sense [lindex $sense $inv]] \
+        [dict replace $arc from $e to $z timing_type three_state_enable timing_sense [lindex $sense [expr {!$on1}]]] \
+        [dict replace $arc from $e to $z timing_type three_state_disable timing_sense [lindex $sense $on1] \
+            rise_transition 0.0 fall_transition 0.0]]
+    return [dict replace $s name $name pins $pins arcs $arcs port_order [list $d $e $z VPWR VGND] area $area]
+}
+# The layout's area (6 sites, 2.76 x 2.72 um).
+set einv [tgate cs_einvp_1 A TE Z !A !TE 7.5072]
+set tlib [file_in_build tri.lib [::chargesheet::write::liberty [dict create name tri kit $kit cells [concat $four [list $einv]]]]]
+# y: the inverting form; z: the plain one.
+set tv [file_in_build tri2.v "module tri2 (input a, input b, input en, output y, output z);\n    assign y = en ? ~a : 1'bz;\n    assign z = en ? b : 1'bz;\nendmodule\n"]
+# inst type pins, one per instance of a mapped netlist, sorted.
+proc insts {map top} {
+    set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] $top]
+    lsort [lmap {i d} [dict get $n instances] { list [dict get $d type] [dict get $d pins] }]
+}
+
+test yosys-tri-match-1 {the three-state cell read from the Liberty: data and enable pins and which of them the cell inverts; the smaller area wins; a cell with two data inputs is none} -body {
+    set ebufn [tgate xx_ebufn D OE_N Q D OE_N 9.0]
+    set tnand [tgate xx_tnand A TE Z "!(A&B)" !TE 5.0]
+    dict set tnand pins B [dict get $tnand pins A]
+    dict set tnand port_order {A B TE Z VPWR VGND}
+    lmap cells [list [list $sample $einv] [list $ebufn] [list $ebufn $einv] [list $sample $tnand] $four] {
+        ::chargesheet::consume::tbuf_match [dict create cells $cells]
+    }
+} -result {{cell cs_einvp_1 out Z data A data_inv 1 enable TE enable_inv 0} {cell xx_ebufn out Q data D data_inv 0 enable OE_N enable_inv 1} {cell cs_einvp_1 out Z data A data_inv 1 enable TE enable_inv 0} {} {}}
+
+set tmap [::chargesheet::consume::yosys_map $tv tri2 $tlib -build [file join $build tri2]]
+
+test yosys-tri-inv-1 {en ? ~a : 1'bz maps onto cs_einvp_1 with A on a, no inverter; en ? b : 1'bz costs the one inverter on b (genlib method)} -body {
+    list [dict get $tmap method] [lsort -stride 2 [dict get $tmap cells]] [insts $tmap tri2] [dict get $tmap buses]
+} -result {abc_genlib {cs_einvp_1 2 cs_inv_1 1} {{cs_einvp_1 {A _0_ TE en Z z}} {cs_einvp_1 {A a TE en Z y}} {cs_inv_1 {A b Y _0_}}} {}}
+
+test yosys-tri-inv-2 {the same on an inverter-only library with the three-state cell (techmap method, no ABC): opt_expr folds the inverted pin's $_NOT_ into ~a} -body {
+    set l [file_in_build tri_one.lib [::chargesheet::write::liberty [dict create name tri_one kit $kit cells [list $sample $einv]]]]
+    set m [::chargesheet::consume::yosys_map $tv tri2 $l -build [file join $build tri2_one]]
+    list [dict get $m method] [insts $m tri2]
+} -result {techmap {{cs_einvp_1 {A _0_ TE en Z z}} {cs_einvp_1 {A a TE en Z y}} {cs_inv_1 {A b Y _0_}}}}
+
+test yosys-tri-techmap-1 {the $_TBUF_ techmap is generated from the Liberty: the cell, its pins, a $_NOT_ on the pin the cell inverts} -body {
+    regexp -all -inline -line {^\s*(?:module|\\\$_NOT_|cs_einvp_1).*$} [::chargesheet::common::read_file [dict get $tmap tristate_map]]
+} -result {{module \$_TBUF_ (A, E, Y);} {    \$_NOT_ not_A (.A(A), .Y(a_n));} {    cs_einvp_1 _TECHMAP_REPLACE_ (.A(a_n), .TE(E), .Z(Y));}}
+
+test yosys-tri-renamed-1 {stand-ins of other names and pins map too: an inverting one (I, EN, ZN) as cs_einvp_1 does; an active-low buffer (D, OE_N, Q) takes the inverters its Liberty asks for (on a, and one on en for both)} -body {
+    lmap c [list [tgate xx_tinv I EN ZN !I !EN 7.5] [tgate xx_ebufn D OE_N Q D OE_N 7.5]] {
+        set name [dict get $c name]
+        set l [file_in_build $name.lib [::chargesheet::write::liberty [dict create name $name kit $kit cells [concat $four [list $c]]]]]
+        set m [::chargesheet::consume::yosys_map $tv tri2 $l -build [file join $build tri2_$name]]
+        list [lsort -stride 2 [dict get $m cells]] [dict get $m tristate]
+    }
+} -result {{{cs_inv_1 1 xx_tinv 2} {cell xx_tinv out ZN data I data_inv 1 enable EN enable_inv 0}} {{cs_inv_1 2 xx_ebufn 2} {cell xx_ebufn out Q data D data_inv 0 enable OE_N enable_inv 1}}}
+
+test yosys-tri-bus-1 {four drivers on one net are a bus (Yosys's check warns of conflicting drivers; every one is a three-state output)} -body {
+    set v [file_in_build bus4.v "module bus4 (input a, input b, input c, input d, input s0, input s1, output y);\n    assign y = (~s1 & ~s0) ? ~a : 1'bz;\n    assign y = (~s1 & s0) ? ~b : 1'bz;\n    assign y = (s1 & ~s0) ? ~c : 1'bz;\n    assign y = (s1 & s0) ? ~d : 1'bz;\nendmodule\n"]
+    set m [::chargesheet::consume::yosys_map $v bus4 $tlib -build [file join $build bus4]]
+    list [dict get $m buses] [dict get $m cells cs_einvp_1] \
+        [regexp {multiple conflicting drivers for bus4\.\\y:} [dict get $m log]]
+} -result {{y 4} 4 1}
+
+test yosys-tri-conflict-1 {a three-state output and a plain driver on one net stay an error, in Yosys's check's words} -body {
+    set v [file_in_build fight.v "module fight (input a, input b, input en, output y);\n    assign y = en ? ~a : 1'bz;\n    assign y = ~b;\nendmodule\n"]
+    catch {::chargesheet::consume::yosys_map $v fight $tlib -build [file join $build fight]} e
+    set lines [split $e \n]
+    list [lindex $lines 0] [lindex $lines 1] [lsort [lmap l [lrange $lines 2 end] { regsub {cell \S+} [string trim $l] {cell *} }]]
+} -result {{yosys_map fight onto tri.lib: Yosys's check found 1 problem(s) besides three-state buses (method abc_genlib):} {multiple conflicting drivers for fight.\y:} {{port Y[0] of cell * (cs_inv_1)} {port Z[0] of cell * (cs_einvp_1)}}}
+
+test yosys-tri-none-1 {tri-state logic on a library without a three-state cell: an error naming the design, not a silent ~a} -body {
+    ::chargesheet::consume::yosys_map $tv tri2 $lib -build [file join $build tri2_none]
+} -returnCodes error -match glob -result {yosys_map tri2 onto four.lib: the design has tri-state logic (2 $_TBUF_ after tribuf) and the library has no three-state cell*}
+
+test yosys-tri-same-1 {a library with a three-state cell maps shift (no tri-state logic) to the same netlist as the four cells alone} -body {
+    set m [::chargesheet::consume::yosys_map $shift shift $tlib -build [file join $build shift_tri]]
+    set strip {apply {{f} { regsub {^/\*[^*]*\*/} [::chargesheet::common::read_file $f] "" }}}
+    list [dict get $m method] [expr {[{*}$strip [dict get $m netlist]] eq [{*}$strip [dict get $map netlist]]}] \
+        [dict get $m buses]
+} -result {abc_genlib 1 {}}
 
 cleanupTests

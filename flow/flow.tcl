@@ -40,11 +40,13 @@ namespace eval ::chargesheet::flow {
     # project's own), each with the cells it uses; the main job takes the
     # one whose cells are exactly the sample's, else generates a chain
     # (design_for, chain.tcl). `instances`: how many instances of a cell
-    # the mapped design must hold (the RTL's muxes must become the MUX2s).
+    # the mapped design must hold (the RTL's muxes must become the MUX2s,
+    # the bus's drivers the three-state inverters).
     variable designs {
         shift {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}}
         chain {cells {cs_inv_1}}
         muxtree {cells {cs_inv_1 cs_aoi22_1 cs_mux2_1} instances {cs_mux2_1 6}}
+        tribus {cells {cs_inv_1 cs_aoi22_1 cs_einvp_1} instances {cs_einvp_1 4}}
     }
 }
 
