@@ -66,4 +66,23 @@ test icarus-sum-value-1 {a model's assign expression evaluated as Icarus would} 
     }
 } -result {0 1 0}
 
+test icarus-sum-model-1 {a three-state model (bufif1) read and evaluated as Icarus would: z while TE is 0 whatever A is, !A while TE is 1, x where a floating input is driven through} -body {
+    set m [::chargesheet::consume::read_models {
+module cs_einvp_1 (A, TE, Z); input A; input TE; output Z;
+    wire Z_d, Z_on; assign Z_d = ~ A; assign Z_on = ~(~ TE); bufif1 (Z, Z_d, Z_on);
+    specify (TE => Z) = (1, 2, 3, 4, 5, 6); endspecify
+endmodule}]
+    list [dict get $m cs_einvp_1 tristate] [lmap v {{A 0 TE 0} {A 1 TE 0} {A z TE 0} {A 0 TE 1} {A 1 TE 1} {A z TE 1} {A 0 TE z}} {
+        ::chargesheet::consume::model_value $m cs_einvp_1 Z $v
+    }]
+} -result {{Z {prim bufif1 data Z_d en Z_on}} {z z z 1 0 x x}}
+
+test icarus-sum-six-1 {an edge's SDF value: six values by position, an x edge the min or max of two of them; an IOPATH with two values refuses a z edge (naming it), an INTERCONNECT expands them as SDF does} -body {
+    set six [lmap v {1 2 3 4 5 6} { list {} ${v}e-12 {} }]
+    set two [lmap v {1 2} { list {} ${v}e-12 {} }]
+    list [lmap tr {01 10 0z z1 1z z0 0x x1 1x x0 xz zx} { ::chargesheet::consume::transition_value t $six $tr 1 }] \
+        [lmap tr {01 10 0z z1 1z z0} { ::chargesheet::consume::transition_value t $two $tr }] \
+        [catch {::chargesheet::consume::transition_value "IOPATH u1 TE Z" $two 1z 1} e] $e
+} -result {{1000 2000 3000 4000 5000 6000 1000 4000 2000 6000 5000 4000} {1000 2000 1000 1000 2000 2000} 1 {IOPATH u1 TE Z: 2 value(s) for a 1z edge; a three-state path needs six (01 10 0z z1 1z z0)}}
+
 cleanupTests
