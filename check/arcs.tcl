@@ -214,11 +214,12 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
         set jobs {}
         set meta {}
         set k 0
+        set simgrid [lmap pt $grid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
         foreach state [dict get $arc switching] {
             incr k
             foreach e {rise fall} {
                 set name "point.$cname.$from.$to.s$k.$e"
-                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $grid $name \
+                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $simgrid $name \
                     [settle_resistance $kit $written $to] \
                     [expr {$receiver ? $config : {}}]]
                 lappend meta $name [list $k $e]
@@ -313,6 +314,20 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
     return [dict create gates $gates points $points]
 }
 
+# external_load written to load -- the load a check deck hangs on output
+# `to` for a written load index: the index less the output's own written
+# capacitance where the output is three-state (its tables are indexed by
+# the external load plus it: char_config three_state_cap_add_to_load_index,
+# as OpenSTA adds an output pin's capacitance to its net), the index
+# itself otherwise.
+proc ::chargesheet::check::external_load {written to load} {
+    if {![dict exists $written pins $to three_state]} { return $load }
+    if {![dict exists $written pins $to capacitance]} {
+        return -code error "cell [dict get $written name] pin $to: three-state, with no written capacitance"
+    }
+    return [expr {$load - [dict get $written pins $to capacitance]}]
+}
+
 # spot_midpoints slews loads n -- n midpoints {slew load} of the grid
 # slews x loads (midpoint axes), spread along its diagonal: the k-th
 # (from 0) at index floor((k + 0.5) * size / n) of each axis (2 of 6 x 6:
@@ -384,7 +399,7 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
         if {[dict get $warc to] ni $outs} { lappend outs [dict get $warc to] }
     }
     foreach to $outs {
-        set cmax [dict get $written pins $to max_capacitance]
+        set cmax [external_load $written $to [dict get $written pins $to max_capacitance]]
         set jobs {}
         set froms {}
         set n 0

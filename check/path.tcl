@@ -200,8 +200,8 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         foreach sens [sensitising $d $in] {
             dict lappend groups [lsort [dict keys [dict get $sens side]]] [incr k] $sens
             foreach edge {rise fall} {
-                foreach {out after} [dict get $sens outputs] {
-                    set key [list $in $edge $out [path_out_edge $after $edge]]
+                foreach {out oe} [timed_outputs $sens $edge] {
+                    set key [list $in $edge $out $oe]
                     if {$key ni $keys} { lappend keys $key }
                 }
             }
@@ -236,10 +236,16 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         # The simulation must do what the logic says, on every output.
         set j 0
         foreach out [dict get $d outs] {
-            set want0 [expr {[dict get $sens before $out] * $vdd}]
-            set want1 [expr {[dict get $sens after $out] * $vdd}]
-            if {$edge eq "fall"} { lassign [list $want1 $want0] want0 want1 }
-            foreach {key want} [list b$j $want0 e$j $want1] {
+            set l0 [dict get $sens before $out]
+            set l1 [dict get $sens after $out]
+            if {$edge eq "fall"} { lassign [list $l1 $l0] l0 l1 }
+            # A floating output starts where path_job precharged it, and
+            # after a disable holds its charge: only driven levels are held
+            # to the logic.
+            set checks {}
+            if {$l0 ne "z"} { lappend checks b$j [expr {$l0 * $vdd}] }
+            if {$l1 ne "z"} { lappend checks e$j [expr {$l1 * $vdd}] }
+            foreach {key want} $checks {
                 if {abs([dict get $m $key] - $want) > $tol} {
                     return -code error "path_check $top: $out after $in $edge is at\
                         [dict get $m $key] V ([expr {$key eq "b$j" ? "start" : "end"}]), the\
@@ -254,9 +260,9 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
             dict set arr $net [list [expr {[dict get $m n$i] - [dict get $m tin]}] $ne]
             incr i
         }
-        foreach {out after} [dict get $sens outputs] {
+        foreach {out oe} [timed_outputs $sens $edge] {
             set j [lsearch -exact [dict get $d outs] $out]
-            dict lappend sims [list $in $edge $out [path_out_edge $after $edge]] [dict create \
+            dict lappend sims [list $in $edge $out $oe] [dict create \
                 side [dict get $sens side] sim [dict get $m d$j] \
                 sim_slew [expr {abs([dict get $m hi$j] - [dict get $m lo$j]) / $derate}] deck $deckp \
                 arrivals $arr]

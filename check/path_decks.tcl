@@ -40,6 +40,30 @@ proc ::chargesheet::check::path_job {kit d sdc in edge states circuit} {
         set c [dict get $sdc load $o]
         if {$c > 0} { lappend loads "CLOAD_[dict get $nodes $o] [dict get $nodes $o] 0 $c" }
     }
+    # An output that floats before the edge in some state (every driver of
+    # it disabled) is precharged through a switch that opens before the input
+    # moves: to the rail opposite its level after the edge (an enable then
+    # moves it the whole swing, as the enable arc was measured), else to
+    # its own driven level (no effect on a driven net).
+    set before [expr {$edge eq "rise" ? "before" : "after"}]
+    set after [expr {$edge eq "rise" ? "after" : "before"}]
+    # Only outputs: a floating internal net makes its fan-out unknown, and
+    # such a state is not timed (sensitising).
+    set floating {}
+    foreach {k sens} $states {
+        foreach net [dict get $d outs] {
+            if {[dict get $sens $before $net] eq "z" && $net ni $floating} { lappend floating $net }
+        }
+    }
+    if {[llength $floating]} {
+        lappend stim "* precharge of the nets that float before the edge; the switch opens at [g6 [expr {$t0 / 2}]] s" \
+            ".model SWPRE sw vt=0.5 vh=0 ron=1 roff=1e12" \
+            "VSWPRE swpre 0 PWL(0 1 [g6 [expr {$t0 / 2}]] 1 [g6 [expr {$t0 / 2 + 1e-12}]] 0)"
+        foreach net $floating {
+            set nd [dict get $nodes $net]
+            lappend stim "VPRE_$nd pre_$nd 0 0" "SPRE_$nd $nd pre_$nd swpre 0 SWPRE"
+        }
+    }
     set points {}
     set labels {}
     set saves {}
@@ -53,6 +77,12 @@ proc ::chargesheet::check::path_job {kit d sdc in edge states circuit} {
         lappend points "echo \"point = $n\""
         dict for {p lvl} [dict get $sens side] {
             lappend points "alter VHOLD_[dict get $nodes $p] dc = [expr {$lvl ? $vdd : 0}]"
+        }
+        foreach net $floating {
+            set b [dict get $sens $before $net]
+            set a [dict get $sens $after $net]
+            set lvl [expr {$b in {0 1} ? $b : ($a eq "1" ? 0 : 1)}]
+            lappend points "alter VPRE_[dict get $nodes $net] dc = [expr {$lvl ? $vdd : 0}]"
         }
         lappend points "tran [setting path step] $tstop" {*}$meas "destroy all"
         lappend labels "s$k: [expr {[dict size [dict get $sens side]] ? [dict get $sens side] : "no side input"}]"
@@ -116,11 +146,12 @@ proc ::chargesheet::check::path_measures {kit d in edge sens tstop} {
     set tend [g6 [expr {$tstop - [setting path step]}]]
     set meas {}
     set j 0
+    set timed [timed_outputs $sens $edge]
     foreach o [dict get $d outs] {
         set on [dict get $nodes $o]
         lappend meas "meas tran b$j find v($on) at=$t0" "meas tran e$j find v($on) at=$tend"
-        if {[dict exists $sens outputs $o]} {
-            set oe [path_out_edge [dict get $sens outputs $o] $edge]
+        if {[dict exists $timed $o]} {
+            set oe [dict get $timed $o]
             set lo [g6 [expr {[dict get $th slew_lower_$oe] * $vdd}]]
             set hi [g6 [expr {[dict get $th slew_upper_$oe] * $vdd}]]
             lappend meas \
@@ -150,7 +181,8 @@ proc ::chargesheet::check::path_nets {d sens edge} {
         if {$net in [dict get $d ins] || [::chargesheet::consume::constant_value $net] ne ""} continue
         set b [dict get $sens before $net]
         set a [dict get $sens after $net]
-        if {$a == $b} continue
+        # A net that floats or is unknown on either side makes no timed edge.
+        if {$a eq $b || $a ni {0 1} || $b ni {0 1}} continue
         lappend out $net [path_out_edge $a $edge]
     }
     return $out

@@ -85,10 +85,9 @@ proc ::chargesheet::check::design_of {netlist top cells_netlists} {
                     the description's port_order is {[dict get $c port_order]}"
             }
             foreach o [::chargesheet::cells::outputs $c] {
-                set pa [dict get $c pins $o]
-                if {![dict exists $pa function] || [dict exists $pa three_state]} {
-                    return -code error "cell $t: output $o is not a plain combinational function\
-                        (path_check times combinational cells only)"
+                if {![dict exists $c pins $o function]} {
+                    return -code error "cell $t: output $o has no function\
+                        (path_check times combinational and three-state outputs)"
                 }
             }
             dict set cells $t $c
@@ -202,9 +201,13 @@ proc ::chargesheet::check::spice_text {d source} {
     return "[join $lines \n]\n"
 }
 
-# logic_values d state -- every net's value (0/1) for input values `state`
-# (dict port -> 0/1), from the cells' Liberty functions. An output left
-# without a value (a loop or an undriven net) is an error.
+# logic_values d state -- every net's value for input values `state` (dict
+# port -> 0/1), from the cells' Liberty functions and three_state
+# conditions: 0 or 1; z where every driver of the net is disabled (a bus
+# left floating); x where two enabled drivers disagree, or where a cell's
+# input is z or x (its output is then unknown). A net with several drivers
+# takes its value when all of them are known. An output left without a
+# value (a loop or an undriven net) is an error.
 proc ::chargesheet::check::logic_values {d state} {
     set n [dict get $d module]
     set v $state
@@ -214,6 +217,15 @@ proc ::chargesheet::check::logic_values {d state} {
         if {[dict exists $v $net]} { return [dict get $v $net] }
         return ""
     }}}
+    # Each driven net's drivers, and what each has driven so far.
+    set drivers [dict create]
+    dict for {inst id} [dict get $n instances] {
+        set c [dict get $d cells [dict get $id type]]
+        foreach o [::chargesheet::cells::outputs $c] {
+            if {[dict exists $id pins $o]} { dict lappend drivers [dict get $id pins $o] $inst }
+        }
+    }
+    set driven [dict create]
     set pending [dict get $n instances]
     set assigns [dict get $n assigns]
     while {1} {
@@ -232,10 +244,20 @@ proc ::chargesheet::check::logic_values {d state} {
                 dict set pv $pin $x
             }
             if {!$ready} continue
+            set unknown [expr {[llength [lsearch -all -regexp [dict values $pv] {^[zx]$}]] > 0}]
             foreach o [::chargesheet::cells::outputs $c] {
-                if {[dict exists $id pins $o]} {
-                    dict set v [dict get $id pins $o] \
-                        [::chargesheet::cells::evaluate [dict get $c pins $o function] $pv]
+                if {![dict exists $id pins $o]} continue
+                if {$unknown} {
+                    set x x
+                } elseif {[::chargesheet::cells::disabled $c $o $pv]} {
+                    set x z
+                } else {
+                    set x [::chargesheet::cells::evaluate [dict get $c pins $o function] $pv]
+                }
+                set net [dict get $id pins $o]
+                dict lappend driven $net $x
+                if {[llength [dict get $driven $net]] == [llength [dict get $drivers $net]]} {
+                    dict set v $net [resolve [dict get $driven $net]]
                 }
             }
             dict unset pending $inst
@@ -252,13 +274,29 @@ proc ::chargesheet::check::logic_values {d state} {
     return $v
 }
 
+# resolve values -- one net's value from its drivers' (0, 1, z, x): the
+# enabled drivers' common value, z where none is enabled, x where they
+# disagree or one is unknown.
+proc ::chargesheet::check::resolve {values} {
+    set on [lsort -unique [lsearch -all -inline -not -exact $values z]]
+    if {![llength $on]} { return z }
+    if {[llength $on] == 1 && [lindex $on 0] ne "x"} { return [lindex $on 0] }
+    return x
+}
+
 # sensitising d in -- the side states in which outputs follow input `in`:
 # every state of the inputs that reach `in`'s fan-out cone (consume::side_states;
 # exhaustive up to max_side_inputs of them, else all-zero only; the other
 # inputs at 0) in which at least one output follows it. Multi-input cells
 # and reconvergent fan-out make the arrival depend on the state, so every
-# such state is simulated. Result: list of {side STATE outputs {OUT
-# LEVEL_AFTER_RISE ...} before VALUES after VALUES}, the all-zero state
+# such state is simulated. A three-state output that the input enables
+# (z before the edge, 0 or 1 after) is timed on that edge alone, from the
+# rail opposite its level (path_job precharges it); one it disables is not
+# timed (no output edge: the cells' disable arcs are checked apart,
+# check/three_state.tcl); a state where an output is unknown (x: a bus
+# with two drivers on, or logic fed by a floating bus) is left out.
+# Result: list of {side STATE outputs {OUT LEVEL_AFTER_RISE ...} enables
+# {OUT {EDGE LEVEL} ...} before VALUES after VALUES}, the all-zero state
 # first.
 proc ::chargesheet::check::sensitising {d in} {
     set dirs [dict map {t c} [dict get $d cells] {
@@ -269,13 +307,36 @@ proc ::chargesheet::check::sensitising {d in} {
         set v0 [logic_values $d [dict merge $s [dict create $in 0]]]
         set v1 [logic_values $d [dict merge $s [dict create $in 1]]]
         set sw {}
+        set en {}
+        set known 1
         foreach o [dict get $d outs] {
-            if {[dict get $v0 $o] == [dict get $v1 $o]} continue
-            lappend sw $o [dict get $v1 $o]
+            set a [dict get $v0 $o]; set b [dict get $v1 $o]
+            if {$a eq "x" || $b eq "x"} { set known 0; break }
+            if {$a eq $b} continue
+            if {$a ne "z" && $b ne "z"} {
+                lappend sw $o $b
+            } elseif {$a eq "z"} {
+                lappend en $o [list rise $b]
+            } else {
+                lappend en $o [list fall $a]
+            }
         }
-        if {[llength $sw]} {
-            lappend out [dict create side $s outputs $sw before $v0 after $v1]
+        if {$known && ([llength $sw] || [llength $en])} {
+            lappend out [dict create side $s outputs $sw enables $en before $v0 after $v1]
         }
+    }
+    return $out
+}
+
+# timed_outputs sens edge -- the outputs a state times on an input edge,
+# with their edge: {OUT EDGE ...} (switching outputs on either edge, an
+# enabled one on its own).
+proc ::chargesheet::check::timed_outputs {sens edge} {
+    set out {}
+    foreach {o after} [dict get $sens outputs] { lappend out $o [path_out_edge $after $edge] }
+    foreach {o el} [expr {[dict exists $sens enables] ? [dict get $sens enables] : {}}] {
+        lassign $el e level
+        if {$e eq $edge} { lappend out $o [expr {$level ? "rise" : "fall"}] }
     }
     return $out
 }

@@ -165,10 +165,11 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         if {$kind eq "three_state_disable"} { set loads [lrange $loads 0 0] }
         set grid [::chargesheet::fit::points $slews $loads]
+        set simgrid [lmap pt $grid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
         set jobs {}
         set k 0
         foreach state [dict get $arc switching] {
-            lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $grid \
+            lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $simgrid \
                 "tripoint.$cname.$from.$to.$kind.s[incr k]" $config]
         }
         set res [::chargesheet::pool::run $jobs]

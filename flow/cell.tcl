@@ -149,6 +149,19 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     dict for {pin c} [::chargesheet::measure::enable_pin_caps $kit $cell $kind_tables $receiver] {
         dict for {k v} $c { dict set pins $pin $k $v }
     }
+    # A three-state output: its own capacitance (the bus's other drivers
+    # see it, and OpenSTA adds it to its own net too), and its tables
+    # indexed by the external load plus it (measure::output_cap).
+    foreach to $outs {
+        if {![dict exists $pins $to three_state]} continue
+        set cz [dict get [::chargesheet::measure::output_cap $kit $cell $netlist $to] capacitance]
+        dict set pins $to capacitance $cz
+        dict set pins $to max_capacitance [expr {[dict get $pins $to max_capacitance] + $cz}]
+        set arcs [lmap a $arcs {
+            if {[dict get $a to] eq $to} { dict set a loads [lmap l [dict get $a loads] { expr {$l + $cz} }] }
+            set a
+        }]
+    }
     set char [dict create name $name area $area pins $pins \
         port_order [dict get $cell port_order] arcs $arcs]
     return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables \

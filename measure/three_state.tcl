@@ -44,6 +44,7 @@ namespace eval ::chargesheet::measure {
 # disable definition (Liberty's names; percent as the thresholds are).
 proc ::chargesheet::measure::three_state_config {kit} {
     return [dict create \
+        three_state_cap_add_to_load_index true \
         three_state_disable_measurement_method current \
         three_state_disable_current_threshold_rel [expr {100.0 * [setting disable_current_rel]}] \
         three_state_disable_monitor_node tri_output_node]
@@ -235,4 +236,42 @@ proc ::chargesheet::measure::enable_pin_caps {kit cell kind_tables receiver} {
         dict set out $pin capacitance [expr {max([dict get $c rise_capacitance], [dict get $c fall_capacitance])}]
     }
     return $out
+}
+
+# output_cap kit cell netlist out -- a three-state output's own capacitance,
+# as the other drivers of its bus see it: the output disabled, driven by the
+# declared input waveform at the representative slew (pincap_slew_index),
+# window 1 of each edge (held_job's deck, decks/templates/pincap.sp), the
+# largest over the states of the other inputs that disable it (a data
+# input's level decides which internal node the output reaches through the
+# stack). Result: dict {rise_capacitance F fall_capacitance F capacitance
+# F}. OpenSTA adds an output pin's capacitance to its own net's load as well
+# as to its bus neighbours': the tables of the output are indexed by the
+# external load plus this (char_config three_state_cap_add_to_load_index).
+proc ::chargesheet::measure::output_cap {kit cell netlist out} {
+    set slew [lindex [dict get $kit slews] [setting pincap_slew_index]]
+    set others [lsearch -all -inline -not -exact [::chargesheet::cells::inputs $cell] $out]
+    set jobs {}
+    set meta {}
+    set k 0
+    foreach s [::chargesheet::cells::states [::chargesheet::cells::inputs $cell]] {
+        if {![::chargesheet::cells::disabled $cell $out $s]} continue
+        set cond [dict create label "[::chargesheet::cells::state_label $s] (disabled)" side $s source {} liberty 1]
+        foreach e [edges] {
+            set j [held_job $kit $cell $netlist [dict create from $out to $out] $e $cond [list $slew] z[incr k]]
+            lappend jobs $j
+            lappend meta [dict get $j name] $e
+        }
+    }
+    if {![llength $jobs]} {
+        return -code error "cell [dict get $cell name] output $out: no input state disables it"
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set out_caps [dict create rise_capacitance 0.0 fall_capacitance 0.0]
+    dict for {name e} $meta {
+        set c [::chargesheet::pool::point_value [dict get $res $name] 0 c1]
+        dict set out_caps ${e}_capacitance [expr {max([dict get $out_caps ${e}_capacitance], $c)}]
+    }
+    dict set out_caps capacitance [expr {max([dict get $out_caps rise_capacitance], [dict get $out_caps fall_capacitance])}]
+    return $out_caps
 }
