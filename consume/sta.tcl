@@ -150,6 +150,19 @@ proc ::chargesheet::consume::sta_arrivals {liberty netlist top sdc queries dir} 
     append s "read_sdc [list [file normalize $sdc]]\n"
     # After read_sdc (the SDC stays in the Liberty's units): times in ps below.
     append s "set_cmd_units -time ps\n"
+    # A bus changes value when a driver enables, not when the old one lets
+    # go: OpenSTA takes a three-state disable arc (0Z, 1Z) for an output
+    # edge, and its min analysis then reports the release as the new
+    # value's arrival (tribus at tt: 15 ps where the value comes 130 ps
+    # later). The value's arrival is asked with the disable arcs off; the
+    # release is each cell's disable group, checked apart.
+    append s {foreach c [get_cells *] {
+    # (3.1.0 returns the edges as one list element.)
+    foreach e [concat {*}[get_timing_edges -of_objects $c]] {
+        if {[string match "* tristate disable" [get_property $e full_name]]} { set_disable_timing $e }
+    }
+}
+}
     append s {proc cs_path {in ie out oe an} {
     set pes [find_timing_paths -unconstrained -path_delay $an -${ie}_from [get_ports $in] -${oe}_to [get_ports $out]]
     if {![llength $pes]} { puts "CSPATH [list [list $in $ie $out $oe $an]] none"; return }

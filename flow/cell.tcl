@@ -154,8 +154,9 @@ proc ::chargesheet::flow::characterise {kit cell netlist area} {
     # indexed by the external load plus it (measure::output_cap).
     foreach to $outs {
         if {![dict exists $pins $to three_state]} continue
-        set cz [dict get [::chargesheet::measure::output_cap $kit $cell $netlist $to] capacitance]
-        dict set pins $to capacitance $cz
+        set oc [::chargesheet::measure::output_cap $kit $cell $netlist $to]
+        set cz [dict get $oc capacitance]
+        foreach k {capacitance rise_capacitance fall_capacitance} { dict set pins $to $k [dict get $oc $k] }
         dict set pins $to max_capacitance [expr {[dict get $pins $to max_capacitance] + $cz}]
         set arcs [lmap a $arcs {
             if {[dict get $a to] eq $to} { dict set a loads [lmap l [dict get $a loads] { expr {$l + $cz} }] }

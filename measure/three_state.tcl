@@ -245,7 +245,7 @@ proc ::chargesheet::measure::enable_pin_caps {kit cell kind_tables receiver} {
 # largest over the states of the other inputs that disable it (a data
 # input's level decides which internal node the output reaches through the
 # stack). Result: dict {rise_capacitance F fall_capacitance F capacitance
-# F}. OpenSTA adds an output pin's capacitance to its own net's load as well
+# F rise_capacitance_states {F ...} fall_capacitance_states {F ...}}. OpenSTA adds an output pin's capacitance to its own net's load as well
 # as to its bus neighbours': the tables of the output are indexed by the
 # external load plus this (char_config three_state_cap_add_to_load_index).
 proc ::chargesheet::measure::output_cap {kit cell netlist out} {
@@ -267,10 +267,20 @@ proc ::chargesheet::measure::output_cap {kit cell netlist out} {
         return -code error "cell [dict get $cell name] output $out: no input state disables it"
     }
     set res [::chargesheet::pool::run $jobs]
-    set out_caps [dict create rise_capacitance 0.0 fall_capacitance 0.0]
+    set by [dict create]
     dict for {name e} $meta {
-        set c [::chargesheet::pool::point_value [dict get $res $name] 0 c1]
-        dict set out_caps ${e}_capacitance [expr {max([dict get $out_caps ${e}_capacitance], $c)}]
+        dict lappend by $e [::chargesheet::pool::point_value [dict get $res $name] 0 c1]
+    }
+    set out_caps [dict create]
+    foreach e [edges] {
+        set cs [dict get $by $e]
+        dict set out_caps ${e}_capacitance [::tcl::mathfunc::max {*}$cs]
+        # Which internal node the output reaches through the stack moves it
+        # (tt: 1.58 to 2.78 fF). Not written as a range: OpenSTA would apply
+        # the range's low end to the driver's own pin as well, whose tables
+        # hold its own capacitance (tribus at tt: min -23 % with the range,
+        # +15 % without on the bus's rising paths; see UNMET.md).
+        dict set out_caps ${e}_capacitance_states $cs
     }
     dict set out_caps capacitance [expr {max([dict get $out_caps rise_capacitance], [dict get $out_caps fall_capacitance])}]
     return $out_caps
