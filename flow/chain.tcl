@@ -120,7 +120,12 @@ proc ::chargesheet::flow::chain_verilog {cells} {
         set out_pin [dict get $s out]
         set ports [concat [lmap p $ins { string cat "input " $p }] [list "output $out_pin"]]
         append out "\n(* keep_hierarchy *)\nmodule [dict get $s module] ([join $ports {, }]);\n"
-        append out "    assign $out_pin = [verilog_function [dict get $cell pins $out_pin function]];\n"
+        set fn [verilog_function [dict get $cell pins $out_pin function]]
+        if {[dict exists $cell pins $out_pin three_state]} {
+            # A three-state output: Yosys's tribuf maps it onto the cell.
+            set fn "~([verilog_function [dict get $cell pins $out_pin three_state]]) ? ($fn) : 1'bz"
+        }
+        append out "    assign $out_pin = $fn;\n"
         append out "endmodule\n"
     }
     set ins [list a]

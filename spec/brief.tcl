@@ -135,9 +135,9 @@ dict create \
         cell.cs_mux2_1 {kind cell what "cs_mux2_1: the transmission-gate MUX2 (drive 1)"
             words "a transmission-gate MUX2"
             evidence {{file cells/cs_mux2_1/cell.tcl} {written cs_mux2_1__{LC}}}}
-        cell.cs_einv_1 {kind cell what "cs_einv_1: the tri-state inverter (drive 1), with three_state, enable and disable arcs"
+        cell.cs_einvp_1 {kind cell what "cs_einvp_1: the tri-state inverter (drive 1), with three_state, enable and disable arcs"
             words "a tri-state inverter"
-            evidence {{file cells/cs_einv_1/cell.tcl} {written cs_einv_1__{LC}}}}
+            evidence {{file cells/cs_einvp_1/cell.tcl} {written cs_einvp_1__{LC}}}}
         cell.cs_dlxtp_1 {kind cell what "cs_dlxtp_1: the transparent-high D latch (drive 1), with the latch group, setup/hold and min_pulse_width"
             words "a transparent-high D latch"
             evidence {{file cells/cs_dlxtp_1/cell.tcl} {written cs_dlxtp_1__{LC}}}}

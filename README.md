@@ -47,7 +47,7 @@ specify models and the SDF at tt, ss and ff, use case 1's AC and grounded-cap
 replay checks, read_sdf and Icarus = SDF at each of the three corners, and
 all nine faults. Not built yet (22 items, one row each in
 UNMET.md's table "Not built yet"): the tri-state
-inverter `cs_einv_1` and the D latch `cs_dlxtp_1` (so no three_state and no
+inverter `cs_einvp_1` and the D latch `cs_dlxtp_1` (so no three_state and no
 latch group); the three calibration cells, extracted and plain, and the
 median bound against the kit's tables; the fs and sf corners; SPEF; the
 error histograms; the three crosstalk cases; the variation sheets.

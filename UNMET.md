@@ -101,7 +101,7 @@ when the whole brief is built.
 
 | id | kind | what (the brief's words) | state |
 |---|---|---|---|
-| cell.cs_einv_1 | cell | `cs_einv_1`, "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
+| cell.cs_einvp_1 | cell | `cs_einvp_1`, "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
 | cell.cs_dlxtp_1 | cell | `cs_dlxtp_1`, "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
 | calib.mux2i_1.extracted | calibration | sky130_fd_sc_hd__mux2i_1, extracted: "median error at most 10% (extracted netlists)" | not run; no median gate against the kit's tables |
 | calib.mux2i_1.plain | calibration | sky130_fd_sc_hd__mux2i_1, plain netlist: "or 25% (plain)" | not run |
