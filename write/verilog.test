@@ -92,11 +92,41 @@ test verilog-7 {several cells, one module each} -body {
     regexp -all -inline {module \S+} $t
 } -result {{module cs_inv_1} {module cs_inv_2}}
 
-test verilog-8 {three_state is refused until it is modelled} -body {
+# tristate_sample -- the writer sample made a tri-state inverter: Y is
+# three-state ("!TE"), TE an input, with an enable and a disable group of
+# unequal constant tables (ns: enable rise 0.111, fall 0.222; disable rise
+# 0.033, fall 0.044).
+proc tristate_sample {} {
+    global sample
     set c $sample
     dict set c pins Y three_state "!TE"
+    dict set c pins TE {direction input capacitance 2e-15}
+    dict set c port_order [linsert [dict get $c port_order] 1 TE]
+    set a0 [lindex [dict get $c arcs] 0]
+    set n [llength [dict get $a0 slews]]; set m [llength [dict get $a0 loads]]
+    set const {apply {{n m v} { lrepeat $n [lrepeat $m $v] }}}
+    set groups {}
+    foreach {kind sense r f} {three_state_enable positive_unate 0.111e-9 0.222e-9 three_state_disable negative_unate 0.033e-9 0.044e-9} {
+        lappend groups [dict create from TE to Y timing_type $kind timing_sense $sense \
+            slews [dict get $a0 slews] loads [dict get $a0 loads] \
+            cell_rise [{*}$const $n $m $r] cell_fall [{*}$const $n $m $f] \
+            rise_transition [{*}$const $n $m 0.05e-9] fall_transition [{*}$const $n $m 0.05e-9]]
+    }
+    dict set c arcs [concat [dict get $c arcs] $groups]
+    return $c
+}
+
+test verilog-8 {a three-state output: its function through a bufif1 that the three_state condition turns off, and one six-value path from the enable and disable groups in SDF's order 01 10 0z z1 1z z0} -body {
+    set t [::chargesheet::write::verilog [list [tristate_sample]]]
+    list [regexp {bufif1 \(Y, Y_d, Y_on\);} $t] [regexp {assign Y_on = ~\(~ TE\);} $t] \
+        [regexp -line {^\s+\(TE => Y\) = \(([^)]*)\);$} $t -> six] $six
+} -result {1 1 1 {0.111000, 0.222000, 0.033000, 0.111000, 0.044000, 0.222000}}
+
+test verilog-8b {a three-state pin pair with an enable group and no disable group is refused, naming the arc} -body {
+    set c [tristate_sample]
+    dict set c arcs [lrange [dict get $c arcs] 0 end-1]
     ::chargesheet::write::verilog [list $c]
-} -returnCodes error -result {verilog: cell cs_inv_1 pin Y: three_state not supported yet}
+} -returnCodes error -result {verilog: cell cs_inv_1 arc TE->Y: three_state_disable group missing (a six-value path needs both)}
 
 test verilog-9 {a non-combinational arc is refused until it is modelled} -body {
     set c $sample
