@@ -275,7 +275,16 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
     set combos {}
     set jobs {}
     set groups [dict create]
-    foreach arc [::chargesheet::cells::arcs $cell] {
+    # An input with no combinational arc (an enable) is replayed in the
+    # states of its enable arc (the output driven or floating by its edge).
+    set arcs [::chargesheet::cells::arcs $cell]
+    set covered [lsort -unique [lmap a $arcs { dict get $a from }]]
+    foreach a [::chargesheet::cells::all_arcs $cell] {
+        if {[dict get $a timing_type] ne "three_state_enable" || [dict get $a from] in $covered} continue
+        lappend arcs $a
+        lappend covered [dict get $a from]
+    }
+    foreach arc $arcs {
         set pin [dict get $arc from]
         set to [dict get $arc to]
         foreach edge {rise fall} {

@@ -503,6 +503,12 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
         set config [dict get $written char_config]
         set rc [dict get $c receiver]
         set loads [dict map {p d} $rc { dict get $d rep load }]
+        # A pin with no receiver model (an enable) is replayed on the
+        # largest representative load (measure::enable_pin_caps).
+        set lmax [::tcl::mathfunc::max 0.0 {*}[dict values $loads]]
+        foreach p [::chargesheet::cells::inputs $cell] {
+            if {![dict exists $loads $p]} { dict set loads $p $lmax }
+        }
         set skip [::chargesheet::check::left_out_pins $units $name receiver]
         # The range is reported, not written: its check reads the measured one.
         set reported $w
