@@ -21,7 +21,8 @@
 #            takes the edge the written sense says disables; the delay ends
 #            where the clamp current falls to the written char_config's
 #            three_state_disable_current_threshold_rel of its value before
-#            the edge. The tables (delay class) against it; a count gate of
+#            the edge, for the last time. The tables (delay class) against
+#            it; a count gate of
 #            the states where that edge did not release a driven output.
 
 package require Tcl 8.6
@@ -117,7 +118,7 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
             "  let i_th = $rel * i_before" \
             "  let i_abs = abs(i_before)" \
             "  if i_abs > [setting three_state driven]" \
-            "    meas tran t_off when i(VCLAMP)=\$&i_th cross=1" \
+            "    meas tran t_off when i(VCLAMP)=\$&i_th cross=LAST" \
             "  else" \
             "    let t_off = -1" \
             "    print t_off" \

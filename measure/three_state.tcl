@@ -15,8 +15,11 @@
 #   three_state_disable  the output clamped by an ideal source at
 #                        disable_clamp x VDD (so the driven current is the
 #                        driver's at mid-swing); delay from the pin's 50 %
-#                        to the clamp current falling to disable_current_rel
-#                        of its driven value (Liberty's char_config:
+#                        to the clamp current falling for the last time to
+#                        disable_current_rel of its driven value (the enable
+#                        device at the output couples the pin's edge into
+#                        it: the first crossing came 2.6x early at tt)
+#                        (Liberty's char_config:
 #                        three_state_disable_measurement_method current,
 #                        three_state_disable_current_threshold_rel,
 #                        three_state_disable_monitor_node tri_output_node).
@@ -115,7 +118,7 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
         set measures [join [list \
             "  meas tran i0 find i(VCLAMP) at=0" \
             "  let ith = [setting disable_current_rel] * i0" \
-            "  meas tran t_off when i(VCLAMP)=\$&ith $cedge=1" \
+            "  meas tran t_off when i(VCLAMP)=\$&ith $cedge=LAST" \
             $windows \
             "  let delay = t_off - t_in" \
             "  print delay i0 c1 c2"] \n]
