@@ -47,7 +47,8 @@ proc ::chargesheet::flow::check_kind {name} {
 # joined by "/"), or "cell" for a gate of the whole cell (sign-off, tools).
 proc ::chargesheet::flow::arc_kind {name cell char} {
     if {![string match "$cell *" $name]} { return cell }
-    set word [lindex [split [string range $name [string length "$cell "] end] " :"] 0]
+    set words [split [string range $name [string length "$cell "] end] " :"]
+    set word [lindex $words 0]
     if {![regexp {^(\S+)->(\S+)$} $word -> from to]} { set from $word; set to "" }
     set kinds {}
     foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] {
@@ -55,6 +56,9 @@ proc ::chargesheet::flow::arc_kind {name cell char} {
             lappend kinds [dict get $a timing_type]
         }
     }
+    # A gate that names its group's kind after the arc ("A->Z
+    # three_state_enable cell_rise: ...") is of that kind alone.
+    if {[lindex $words 1] in $kinds} { return [lindex $words 1] }
     return [expr {[llength $kinds] ? [join [lsort -unique $kinds] /] : "cell"}]
 }
 

@@ -111,7 +111,7 @@ dict create \
                       {^(\S+) (\S+) (?:rise|fall) held C[12] \(.*\): pincap at the slowest transition vs AC$}}}
         cell {what "the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance)"
             fields {cell}
-            patterns {{^(\S+) \S+->\S+ (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
+            patterns {{^(\S+) \S+->\S+(?: three_state_(?:enable|disable))? (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
                       {^(\S+) \S+ (?:(?:rise|fall) )?replay (?:weak|strong): }
                       {^(\S+) \S+ max_capacitance: }}}
     } \
