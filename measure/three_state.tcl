@@ -32,8 +32,10 @@
 #                        edge, so its transitions are written as scalar 0
 #                        (OpenSTA needs them: FIELD-NOTES, Warning 1210).
 #
-# Each run also integrates the enable pin's charge over its receiver
-# windows (measure::windows): its capacitance as the library writes it.
+# Each enable run also integrates the enable pin's charge over its receiver
+# windows (measure::windows): its capacitance as the library writes it; a
+# disable's charge comes from runs of its own with the output on its load
+# and no clamp (three_state_job mode charge).
 
 package require Tcl 8.6
 
@@ -57,7 +59,7 @@ proc ::chargesheet::measure::three_state_config {kit} {
 # of an enable or disable arc in one side state ({side S level L}); points
 # {slew load}. Result: a pool job, plus the output's table (cell_rise or
 # cell_fall) in `table`.
-proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points tag} {
+proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points tag {mode delay}} {
     set from [dict get $arc from]; set to [dict get $arc to]
     set kind [dict get $arc timing_type]
     set in_edge [dict get $arc edge]
@@ -107,6 +109,17 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
             "  print delay transition c1 c2"] \n]
         set alter "  alter CLOAD = load\[k\]"
         set save ""
+    } elseif {$mode eq "charge"} {
+        # The enable pin's charge as a disable really finds the output:
+        # driven at its level on its load, floating after (a clamp at
+        # mid-swing changes the enable device's gate charge: -8.5 % against
+        # the replay at tt).
+        set table ""
+        set load_lines "CLOAD $to 0 1e-15"
+        set note "The output is driven at its level on its load, and floats after the edge: the pin's charge only."
+        set measures [join [list $windows "  print c1 c2"] \n]
+        set alter "  alter CLOAD = load\[k\]"
+        set save ""
     } else {
         set table [expr {$level ? "cell_fall" : "cell_rise"}]
         set vclamp [expr {[setting disable_clamp] * $vdd}]
@@ -136,7 +149,7 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
     # The window lists ride with the wave lists; their loop lines with the sets.
     dict append values WAVE_LISTS \n$win_lists
     dict append values WAVE_SETS \n$win_sets
-    set name "tri.[dict get $cell name].$from.$to.$kind.$tag"
+    set name "tri.[dict get $cell name].$from.$to.$kind.[expr {$mode eq "charge" ? "q" : ""}]$tag"
     return [dict create name $name table $table points $labels \
         deck [::chargesheet::decks::render three_state.sp $values] \
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
@@ -158,35 +171,54 @@ proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads} {
     set jobs {}
     set meta {}
     set k 0
+    set full [::chargesheet::fit::points $slews $loads]
     foreach state [dict get $arc switching] {
-        set j [three_state_job $kit $cell $netlist $arc $state $points s[incr k]]
+        incr k
+        set j [three_state_job $kit $cell $netlist $arc $state $points s$k]
         lappend jobs [dict remove $j table]
-        lappend meta [dict get $j name] [list $state [dict get $j table]]
+        lappend meta [dict get $j name] [list $state [dict get $j table] delay]
+        if {!$enable} {
+            # The pin's receiver tables: its charge with the output on its load.
+            set j [three_state_job $kit $cell $netlist $arc $state $full s$k charge]
+            lappend jobs [dict remove $j table]
+            lappend meta [dict get $j name] [list $state "" charge]
+        }
     }
     set res [::chargesheet::pool::run $jobs]
-    set nl [llength $runloads]
-    set states [dict create]
+    set cells [dict create]
     dict for {name m} $meta {
-        lassign $m state table
+        lassign $m state table mode
         set r [dict get $res $name]
-        set cells [dict create]
-        for {set p 0} {$p < [llength $points]} {incr p} {
+        set label [::chargesheet::cells::state_label [dict get $state side]]
+        set nl [expr {$mode eq "charge" ? [llength $loads] : [llength $runloads]}]
+        set np [expr {$mode eq "charge" ? [llength $full] : [llength $points]}]
+        set qs [expr {$enable || $mode eq "charge" ? [list receiver_capacitance1_$e c1 receiver_capacitance2_$e c2] : {}}]
+        if {$mode eq "delay"} { lappend qs $table delay }
+        for {set p 0} {$p < $np} {incr p} {
             set i [expr {$p / $nl}]; set j [expr {$p % $nl}]
-            foreach {key q} [list $table delay receiver_capacitance1_$e c1 receiver_capacitance2_$e c2] {
-                dict set cells $key $i $j [::chargesheet::pool::point_value $r $p $q]
+            foreach {key q} $qs {
+                dict set cells $label $key $i $j [::chargesheet::pool::point_value $r $p $q]
             }
             if {$enable} {
                 set tk [expr {$table eq "cell_rise" ? "rise_transition" : "fall_transition"}]
-                dict set cells $tk $i $j [::chargesheet::pool::point_value $r $p transition]
+                dict set cells $label $tk $i $j [::chargesheet::pool::point_value $r $p transition]
             }
         }
-        set st [dict create side [dict get $state side] level [dict get $state level]]
-        dict for {key c} $cells {
-            set rows [grid $c [llength $slews] $nl]
-            if {!$enable} { set rows [lmap row $rows { lrepeat [llength $loads] [lindex $row 0] }] }
+        dict set cells $label "" [dict create side [dict get $state side] level [dict get $state level]]
+    }
+    set states [dict create]
+    dict for {label byk} $cells {
+        set st [dict get $byk ""]
+        dict for {key c} [dict remove $byk ""] {
+            # The disable's delay ran at one load: each row repeats it.
+            if {!$enable && [string match cell_* $key]} {
+                set rows [lmap row [grid $c [llength $slews] 1] { lrepeat [llength $loads] [lindex $row 0] }]
+            } else {
+                set rows [grid $c [llength $slews] [llength $loads]]
+            }
             dict set st $key $rows
         }
-        dict set states [::chargesheet::cells::state_label [dict get $state side]] $st
+        dict set states $label $st
     }
     set out [dict create slews $slews loads $loads]
     foreach key {cell_rise cell_fall rise_transition fall_transition
