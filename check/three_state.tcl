@@ -49,7 +49,7 @@ proc ::chargesheet::check::three_state_edge {kind sense} {
 # three_state_job kit cell netlist warc state edge points name config --
 # one batched independent deck of a written enable/disable group in a side
 # state ({side S level L}).
-proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge points name config} {
+proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge points name config {mode delay}} {
     set td [setting char settle]
     set from [dict get $warc from]; set to [dict get $warc to]
     set kind [dict get $warc timing_type]
@@ -57,14 +57,24 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
     set vdd [dict get $kit vdd]
     set cols [dict create LOADS {} STOPS {} STEPS {}]
     set waves {}
+    # The pin's charge over the written receiver windows (as arc_point_job),
+    # the times its source passes each window's bounds.
+    set qcols [dict create]
+    set cw [config_windows $kit $config $edge]
     foreach pt $points {
         lassign $pt slew load
         set iw [input_wave $kit [dict get $cell name] $from $edge $slew $td]
         if {[dict get $iw kind] eq "ramp"} {
             set tramp [format %.10g [expr {[dict get $iw t1] - $td}]]
             set tend [expr {$td + $tramp}]
+            set at [list apply {{td tramp v0 v1 v} { expr {$td + $tramp * ($v - $v0) / ($v1 - $v0)} }} \
+                $td $tramp [dict get $iw v0] [dict get $iw v1]]
         } else {
             set tend [lindex [dict get $iw points] end-1]
+            set at [list ::chargesheet::check::pwl_time [dict get $iw points]]
+        }
+        dict for {n w} $cw {
+            foreach {k end} {a from b to} { dict lappend qcols q${n}_$k [format %.12g [{*}$at [dict get $w $end]]] }
         }
         set tstop [::chargesheet::decks::stop_time [expr {$tend + 1e-9 + ($kind eq "three_state_enable" ? 2e5 * $load : 0)}]]
         if {[dict get $iw kind] eq "ramp"} {
@@ -78,7 +88,20 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
             dict lappend cols $col [format %.10g $v]
         }
     }
-    if {$kind eq "three_state_enable"} {
+    set charges [join [concat \
+        [lmap {k v} $qcols { string cat "compose $k values " [::chargesheet::decks::vector $v] }] \
+        [list "  let win1_from = q1_a\[n\]" "  let win1_to = q1_b\[n\]" "  let win2_from = q2_a\[n\]" "  let win2_to = q2_b\[n\]" \
+            "  meas tran charge_1 integ i(VIN) from=\$&win1_from to=\$&win1_to" \
+            "  meas tran charge_2 integ i(VIN) from=\$&win2_from to=\$&win2_to"]] \n]
+    if {$mode eq "charge"} {
+        # A disable's charge: the output driven on the load, floating after.
+        set output "CL $to 0 1e-15"
+        set note "The output is driven at its level on the load and floats after the edge: the pin's charge only."
+        set measures ""
+        set alter "  alter CL = cl\[n\]"
+        set action disables
+        set dirs [dict create $from $edge]
+    } elseif {$kind eq "three_state_enable"} {
         set v0 [expr {$level ? 0 : $vdd}]
         set oe [expr {$level ? "rise" : "fall"}]
         set output "CL $to 0 1e-15\n.ic v($to)=$v0"
@@ -128,9 +151,20 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
         set action disables
         set dirs [dict create $from $edge]
     }
+    # The window lists go with the source's, the window bounds are set
+    # before the run (its stop reads them: decks/stop.tcl), the charges
+    # measured after it.
+    set lines [split $charges \n]
+    set lists [lmap line $lines { expr {[string match compose* $line] ? $line : [continue]} }]
+    set lets [lmap line $lines { expr {[string match "  let *" $line] ? $line : [continue]} }]
+    set meas [lmap line $lines { expr {[string match "  meas *" $line] ? $line : [continue]} }]
+    set src [batched_source VIN $from $td $waves]
+    dict append src SOURCE_LISTS \n[join $lists \n]
+    set alter [join [concat [list $alter] $lets] \n]
+    set measures [join [concat [list $measures] $meas] \n]
     set j [job $kit $cell $netlist $name tristate_point.sp [dict merge \
         [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
-        [batched_source VIN $from $td $waves] [dict create \
+        $src [dict create \
         FROM $from TO $to KIND $kind SENSE [dict get $warc timing_sense] IN_EDGE $edge ACTION $action \
         STATE [::chargesheet::cells::state_label [dict get $state side]] OUTPUT_NOTE $note \
         SIDE_SOURCES [sources $kit [dict get $state side]] OUTPUT $output LOAD_ALTER $alter \
@@ -196,6 +230,9 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
                     set t [expr {$level ? "rise" : "fall"}]
                     dict set sim $state cell_$t $ij [expr {[dict get $m t_out] - [dict get $m t_in]}]
                     dict set sim $state ${t}_transition $ij $tr
+                    lassign [window_caps $kit $config $edge $m] c1 c2
+                    dict set sim $state receiver_capacitance1_$edge $ij $c1
+                    dict set sim $state receiver_capacitance2_$edge $ij $c2
                 } else {
                     set i0 [dict get $m i_before]
                     if {abs($i0) < [setting three_state driven]
@@ -205,24 +242,53 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
             }
             incr wrong $bad
         }
-        # The written group (the worst state) against the worst state.
-        set worst [dict create]
-        dict for {st tables} $sim {
-            dict for {table byp} $tables {
-                dict for {ij v} $byp {
-                    if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
-                        dict set worst $table $ij $v
-                    }
-                }
-            }
-        }
         set nstates [llength [dict get $arc switching]]
         # Named "CELL FROM->TO KIND TABLE: ..." (the kind keeps the enable's
         # and the disable's tables apart; spec/brief.tcl left_out reads it).
         set label "bilinear table vs independent deck (worst of %d midpoints, worst of $nstates states each)"
-        set g [table_gates $cname [dict replace $warc to "$to $kind"] $worst $slews $loads $label]
-        lappend gates {*}[dict get $g gates]
-        lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to $kind" }]
+        set sets [list $sim $slews $loads]
+        if {$kind eq "three_state_disable"} {
+            # The pin's charge on a disable: the output on the load, every
+            # midpoint of both axes (a deck of its own per state).
+            set qloads [::chargesheet::fit::midpoints [dict get $warc loads]]
+            set qgrid [::chargesheet::fit::points $slews $qloads]
+            set qsim [lmap pt $qgrid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
+            set jobs {}
+            set k 0
+            foreach state [dict get $arc switching] {
+                lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $qsim \
+                    "tripoint.$cname.$from.$to.$kind.q[incr k]" $config charge]
+            }
+            set res [::chargesheet::pool::run $jobs]
+            set charge [dict create]
+            foreach state [dict get $arc switching] j $jobs {
+                set r [dict get $res [dict get $j name]]
+                for {set p 0} {$p < [llength $qgrid]} {incr p} {
+                    lassign [lindex $qgrid $p] s l
+                    set ij "[lsearch -exact -real $slews $s],[lsearch -exact -real $qloads $l]"
+                    lassign [window_caps $kit $config $edge [lindex [dict get $r points] $p]] c1 c2
+                    dict set charge $state receiver_capacitance1_$edge $ij $c1
+                    dict set charge $state receiver_capacitance2_$edge $ij $c2
+                }
+            }
+            lappend sets $charge $slews $qloads
+        }
+        # The written group (the worst state) against the worst state.
+        foreach {bysim sl ld} $sets {
+            set worst [dict create]
+            dict for {st tables} $bysim {
+                dict for {table byp} $tables {
+                    dict for {ij v} $byp {
+                        if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
+                            dict set worst $table $ij $v
+                        }
+                    }
+                }
+            }
+            set g [table_gates $cname [dict replace $warc to "$to $kind"] $worst $sl $ld $label]
+            lappend gates {*}[dict get $g gates]
+            lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to $kind" }]
+        }
         lappend gates [count_gate "$cname $from->$to $kind timing_sense [dict get $warc timing_sense]: states the written edge did not [expr {$kind eq "three_state_enable" ? "enable" : "disable"}] ($nstates states)" $wrong 0]
     }
     return [dict create gates $gates points $points]
