@@ -56,7 +56,10 @@ Reasons, as measured (README, "Known limits"):
   group (the worst of both states, as issue 18 asks) makes max analysis
   +32 % (tt), +27 % (ss), +38 % (ff) pessimistic on S rising -> X falling;
   the select arc, characterised with the data pins on ideal sources, is 12
-  to 16 % fast when a drive-1 cell holds the data pin (`muxtree` at tt); and
+  to 16 % fast when a drive-1 cell holds the data pin (`muxtree` at tt);
+  paths through a cell into a data pin are -10 to -13 % early in min
+  analysis (`sample_chain` at tt and ss, `muxtree` e -> y1 -10.6 %: the
+  single value under-loads the cell driving the pin); and
   at ss the S->X transition tables miss their midpoints by -8 to -14 % at
   the slowest input. Next: S->X as two unate groups as the kit writes it,
   and the select arc characterised with its data pins held by a driver.
