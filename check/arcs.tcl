@@ -247,16 +247,7 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
         }
         set nstates [llength [dict get $arc switching]]
         # The default group against the worst state at each point.
-        set worst [dict create]
-        dict for {k tables} $sim {
-            dict for {table byp} $tables {
-                dict for {ij v} $byp {
-                    if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
-                        dict set worst $table $ij $v
-                    }
-                }
-            }
-        }
+        set worst [worst_state $sim]
         set g [table_gates $cname $warc $worst $slews $loads \
             "bilinear table vs independent deck (worst of %d midpoints, worst of $nstates states each)"]
         lappend gates {*}[dict get $g gates]
@@ -274,13 +265,31 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
     return [dict create gates $gates points $points]
 }
 
+# worst_state sim -- per table and point the greatest value over the
+# states (sim: state -> table -> "i,j" -> value): table -> "i,j" -> value,
+# what a default group (the worst state) is held to.
+proc ::chargesheet::check::worst_state {sim} {
+    set worst [dict create]
+    dict for {state tables} $sim {
+        dict for {table byp} $tables {
+            dict for {ij v} $byp {
+                if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
+                    dict set worst $table $ij $v
+                }
+            }
+        }
+    }
+    return $worst
+}
+
 # table_gates cname warc sim slews loads label -- a gate per written
 # table of a timing group (warc: its tables and axes) against simulated
 # values (sim: table -> "i,j" -> value at midpoint slews(i), loads(j)),
 # bilinearly interpolated, each gate on its worst point; label: the gate's
-# text after the table's name, %d taking the number of midpoints.
+# text after the table's name, %d taking the number of midpoints; class:
+# the gate class (default: cap for receiver tables, delay for the rest).
 # Result: dict {gates {...} points {{table slew load lib sim err pass} ...}}.
-proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
+proc ::chargesheet::check::table_gates {cname warc sim slews loads label {class ""}} {
     set what "$cname [dict get $warc from]->[dict get $warc to]"
     if {[dict exists $warc when]} { append what " when [dict get $warc when]" }
     set gates {}
@@ -289,7 +298,7 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
         if {![dict exists $warc $table]} {
             return -code error "$what: no $table written for an observed output"
         }
-        set class [expr {[string match receiver_* $table] ? "cap" : "delay"}]
+        set cls [expr {$class ne "" ? $class : [string match receiver_* $table] ? "cap" : "delay"}]
         set worst {}
         dict for {ij v} $byp {
             lassign [split $ij ,] i j
@@ -298,7 +307,7 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
             set t [dict get $warc $table]
             set lib [expr {[string is double -strict $t] ? $t
                 : [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] $t $s $l]}]
-            set c [compare $lib $v [limit $class]]
+            set c [compare $lib $v [limit $cls]]
             lappend points [dict create table $table slew $s load $l \
                 lib $lib sim $v err [dict get $c err] pass [dict get $c pass]]
             # Keep the point with the largest error relative to its bound.
@@ -307,7 +316,7 @@ proc ::chargesheet::check::table_gates {cname warc sim slews loads label} {
                 set worst [dict create score $score lib $lib sim $v s $s l $l]
             }
         }
-        lappend gates [gate "$what $table: [format $label [dict size $byp]]" $class \
+        lappend gates [gate "$what $table: [format $label [dict size $byp]]" $cls \
             [dict get $worst lib] [dict get $worst sim] \
             [format "worst at slew %.4g ns, load %.4g fF" [expr {[dict get $worst s] * 1e9}] [expr {[dict get $worst l] * 1e15}]]]
     }

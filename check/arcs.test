@@ -56,6 +56,13 @@ test sense-negative-one-state-positive {negative_unate: one state positive fails
         [::at::pass negative_unate [concat [::at::seen 1 negative] [::at::seen 2 negative]]]
 } -result {0 0 1}
 
+test worst-state-both-orders {worst_state takes per table and point the greatest over the states, whichever state holds it and in either order; min in its place fails} -body {
+    set a {cell_rise {0,0 1.0 0,1 5.0} cell_fall {0,0 3.0}}
+    set b {cell_rise {0,0 2.0 0,1 4.0} cell_fall {0,0 2.5}}
+    list [::chargesheet::check::worst_state [dict create s1 $a s2 $b]] \
+        [::chargesheet::check::worst_state [dict create s2 $b s1 $a]]
+} -result {{cell_rise {0,0 2.0 0,1 5.0} cell_fall {0,0 3.0}} {cell_rise {0,0 2.0 0,1 5.0} cell_fall {0,0 3.0}}}
+
 test sense-unknown {a sense the gate does not know is an error naming it} -body {
     ::chargesheet::check::sense_disagreements sideways {}
 } -returnCodes error -match glob -result {timing_sense sideways: not*}

@@ -2,7 +2,10 @@
 # reaches ngspice (part of chargesheet::check, sourced by pkgIndex.tcl):
 # its temperatures, model section and includes, supply, the voltage levels
 # its meas lines compare against (a current crossing, `when i(V)=X`, as the
-# three-state disable's, is no voltage threshold), and the receiver windows
+# three-state disable's, is no voltage threshold; nor is a level the deck
+# computes, `when v(N)=$&var`, as the second disable definition's: it is
+# listed under computed, and must be set by a `let` of the deck), and the
+# receiver windows
 # and divisors it
 # integrates over, mapped to volts through its own input ramp. The judge is
 # deck_setup.tcl (deck_setup_problems, the gate); the deck kinds it knows
@@ -28,7 +31,8 @@ proc ::chargesheet::check::deck_lines {text} {
 
 # deck_setup_read text what -- the setup of one rendered deck, as written:
 # dict {kind K temps {T ...} section S|"" includes {PATH ...} params {P V
-# ...} supplies {V ...} levels {{V EDGE MEAS} ...} none 0|1 windows {POINT
+# ...} supplies {V ...} levels {{V EDGE MEAS} ...} computed {{VAR MEAS} ...}
+# none 0|1 windows {POINT
 # ...} divisors {D1 D2}|{}}, each POINT a dict {edge rise|fall 1 {from V to
 # V} 2 {from V to V}} (the window bounds mapped to volts through the input
 # source's ramp). An error naming the deck (what) for a kind not in
@@ -44,7 +48,7 @@ proc ::chargesheet::check::deck_setup_read {text what} {
             (known: [dict keys $deck_kinds])"
     }
     set s [dict create kind $kind temps {} section "" includes {} params {} supplies {} \
-        levels {} none [regexp {char_config states \(none\)} $text] windows {} divisors {}]
+        levels {} computed {} none [regexp {char_config states \(none\)} $text] windows {} divisors {}]
     set meas {}
     set integ {}
     foreach l $lines {
@@ -107,6 +111,16 @@ proc ::chargesheet::check::deck_setup_read {text what} {
                     || ($i > 0 && [string equal -nocase [lindex $toks $i-1] when]
                         && [regexp {^[vV]\([^)]*\)=(.*)$} $tok -> v])} {
                 if {$level ne ""} { return -code error "deck $what: level $level of meas $name has no edge: \"$line\"" }
+                if {[regexp {^\$&(\w+)$} $v -> var]} {
+                    # A level the deck computes per run (the second disable
+                    # definition's departure level): no threshold of the
+                    # Liberty; it must be set in the deck.
+                    if {![llength [lsearch -all -regexp $lines "^\\s*let\\s+$var\\s*="]]} {
+                        return -code error "deck $what: level $v of meas $name is set by no `let $var = ...` line: \"$line\""
+                    }
+                    dict lappend s computed [list $var $name]
+                    continue
+                }
                 set level [spice_number $v]
                 if {$level eq ""} { return -code error "deck $what: cannot read the level \"$v\" of meas $name: \"$line\"" }
             } elseif {[string equal -nocase $tok integ]} {

@@ -49,7 +49,7 @@ namespace eval ::chargesheet::check {
         driver_shape    {integrates 0 divides 0 levels waveform}
         nldm          {integrates 1 divides 1}
         three_state   {integrates 1 divides 1}
-        tristate_point {integrates 0 divides 0}
+        tristate_point {integrates 1 divides 0}
         pincap        {integrates 1 divides 1}
         drive         {integrates 0 divides 0}
         drive_cell    {integrates 0 divides 0}

@@ -105,7 +105,7 @@ test deck-setup-kinds {every template (decks/templates, check/decks; test_rc.sp 
         lappend titles $k
     }
     list [lsort $titles] [lsort [dict keys $::chargesheet::check::deck_kinds]]
-} -match glob -result {{ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect} {ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect}}
+} -match glob -result {{ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect three_state tristate_point} {ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect three_state tristate_point}}
 
 test deck-setup-sound {decks rendered by the project's builders at tt (characterisation on kit::load's kit, checks on the check kit of the written header) agree with the written library, windows and divisors included} -body {
     set r [setup [dict merge [char_decks $kit] [check_decks $ckit]]]
@@ -277,6 +277,16 @@ test deck-setup-unreadable {a deck of a kind the gate does not read, a level it 
     }
     set out
 } -match glob -result {{deck rc.sp: kind test_rc, whose setup the deck setup gate cannot read*} {deck nldm.cs_inv_1.A.Y.rise.t.sp: cannot read the level "v(Y)" of meas t_in*} {deck nldm.cs_inv_1.A.Y.rise.t.sp: kind nldm integrates 1 time(s), where the deck setup gate reads two windows}}
+
+test deck-setup-computed-level {a level the deck computes (`when v(N)=$&var`, the second disable definition's) is read as computed, not as a threshold, when a `let var` of the deck sets it; set by none, it is an error naming the deck} -body {
+    set d [dict get [char_decks $kit] nldm.cs_inv_1.A.Y.rise.t]
+    set with [edit $d "when v(A)=0.9 rise=1" "when v(A)=\$&lv rise=1"]
+    set with [edit $with "  meas tran q2 integ" "  let lv = 0.9\n  meas tran q2 integ"]
+    set r [::chargesheet::check::deck_setup_read $with nldm.t]
+    set without [edit $d "when v(A)=0.9 rise=1" "when v(A)=\$&lv rise=1"]
+    list [dict get $r computed] [expr {[lsearch -index 2 [dict get $r levels] t_in] < 0}] \
+        [catch {::chargesheet::check::deck_setup_read $without nldm.t} msg] $msg
+} -match glob -result {{{lv t_in}} 1 1 {deck nldm.t: level $&lv of meas t_in is set by no `let lv = ...` line*}}
 
 test deck-setup-gate {the count gate: its name, 0 on a sound set with the kinds read in the note; a disagreement counts one deck and the note names it and what disagrees} -body {
     set dir [file join $build gate]

@@ -64,6 +64,23 @@ test gate-path-relative {path gate (relative only), both sides} -body {
     ::gt::run path 500e-12
 } -result {}
 
+test gate-path-bus-handover-relative {path_bus_handover gate (relative only), both sides} -body {
+    ::gt::run path_bus_handover 500e-12
+} -result {}
+
+test gate-path-bus-handover-widened {path_bus_handover is the path figure widened 1.5x with a reason (check/widen.tcl), no further} -body {
+    set w [::chargesheet::check::limit path_bus_handover]
+    set p [::chargesheet::check::limit path]
+    list [dict get $w factor] [expr {abs([dict get $w rel] - 1.5 * [dict get $p rel]) < 1e-12}] [dict get $w abs]
+} -result {1.5 1 0.0}
+
+test gate-disable-voltage {disable_voltage (our bar for two disable definitions): just past on each side and of each kind fails, just inside passes; a table x2 fails} -body {
+    set out [concat [::gt::run disable_voltage 100e-12] [::gt::run disable_voltage 2e-12]]
+    set l [::chargesheet::check::limit disable_voltage]
+    if {[dict get [::chargesheet::check::compare 200e-12 100e-12 $l] pass]} { lappend out "x2 passes" }
+    lappend out [expr {[dict get $l rel] * 100e-12 > [dict get $l abs]}] [expr {[dict get $l rel] * 2e-12 < [dict get $l abs]}]
+} -result {1 1}
+
 # The range gate: got = the written range's nearest point, want = the
 # delay-equivalent cap. Just past the bound outside either end fails, just
 # inside passes, for a large cap (relative kind) and a small one (absolute).

@@ -129,10 +129,25 @@ proc ::chargesheet::check::sdc_values {sdc kit d} {
 
 # ------------------------------------------------------------------ the gate
 
-# path_gate name sta sim ?note? -- the whole-path gate: got = OpenSTA's
-# figure, want = the simulated one, class path.
-proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
-    return [gate $name path $sta $sim $note]
+# path_gate name sta sim ?note? ?class? -- the whole-path gate: got =
+# OpenSTA's figure, want = the simulated one, class path (path_bus_handover
+# for a path through a bus handover: path_handover).
+proc ::chargesheet::check::path_gate {name sta sim {note ""} {class path}} {
+    return [gate $name $class $sta $sim $note]
+}
+
+# path_handover d through nets -- the first of `nets` (bus nets the edge
+# hands over from one driver to another: handovers) that an instance of
+# OpenSTA's path (`through`) drives, or "": such a path is judged in class
+# path_bus_handover (check/widen.tcl says why).
+proc ::chargesheet::check::path_handover {d through nets} {
+    foreach inst $through {
+        set id [dict get $d module instances $inst]
+        foreach o [::chargesheet::cells::outputs [dict get $d cells [dict get $id type]]] {
+            if {[dict exists $id pins $o] && [dict get $id pins $o] in $nets} { return [dict get $id pins $o] }
+        }
+    }
+    return ""
 }
 
 # path_check kit liberty netlist top sdc cells_netlists ?-build DIR? --
@@ -263,7 +278,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         foreach {out oe} [timed_outputs $sens $edge] {
             set j [lsearch -exact [dict get $d outs] $out]
             dict lappend sims [list $in $edge $out $oe] [dict create \
-                side [dict get $sens side] sim [dict get $m d$j] \
+                side [dict get $sens side] handovers [dict get $sens handovers] sim [dict get $m d$j] \
                 sim_slew [expr {abs([dict get $m hi$j] - [dict get $m lo$j]) / $derate}] deck $deckp \
                 arrivals $arr]
         }
@@ -289,7 +304,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
             set gname "path $top $in $edge -> $out $oe ($an)"
             set base [dict merge [dict create from $in from_edge $edge to $out to_edge $oe analysis $an] \
                 [dict filter $ref key sim sim_slew side deck]]
-            set states [lmap st $states { dict remove $st arrivals }]
+            set states [lmap st $states { dict remove $st arrivals handovers }]
             if {$s eq ""} {
                 lappend gates [count_gate "$gname: OpenSTA reports the path" 0 1 \
                     "the logic and ngspice see $out $oe after $in $edge"]
@@ -303,7 +318,9 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
                 [expr {$an eq "max" ? "slowest" : "fastest"}] [dict get $ref side]; input transition\
                 [dict get $sdcv transition $in] s, loads from the SDC; STA slew [dict get $s slew] s,\
                 ngspice slew [dict get $ref sim_slew] s"
-            set g [path_gate $gname $sd [dict get $ref sim] $note]
+            set bus [path_handover $d [dict get $s through] [dict get $ref handovers]]
+            if {$bus ne ""} { append note "; through a handover of bus $bus" }
+            set g [path_gate $gname $sd [dict get $ref sim] $note [expr {$bus ne "" ? "path_bus_handover" : "path"}]]
             lappend gates $g
             set n [llength [dict get $s through]]
             set err [dict get $g rel_err]

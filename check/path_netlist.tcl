@@ -284,6 +284,44 @@ proc ::chargesheet::check::resolve {values} {
     return x
 }
 
+# handovers d v0 v1 -- the nets a bus handover moves between two states
+# (net values as logic_values gives them): a three-state driver of the net
+# on before and off after while another is off before and on after. The
+# new driver's enable then races the old one's disable, and while both
+# are on they fight, which no timing arc holds (check/widen.tcl,
+# path_bus_handover). Result: sorted list of nets.
+proc ::chargesheet::check::handovers {d v0 v1} {
+    set on [dict create]
+    foreach k {0 1} v [list $v0 $v1] {
+        dict for {inst id} [dict get $d module instances] {
+            set c [dict get $d cells [dict get $id type]]
+            foreach o [::chargesheet::cells::outputs $c] {
+                if {![dict exists $id pins $o] || ![dict exists $c pins $o three_state]} continue
+                set pv [dict create]
+                foreach pin [::chargesheet::cells::inputs $c] {
+                    set net [dict get $id pins $pin]
+                    set x [::chargesheet::consume::constant_value $net]
+                    if {$x eq ""} { set x [dict get $v $net] }
+                    dict set pv $pin $x
+                }
+                if {[lsearch -regexp [dict values $pv] {^[zx]$}] >= 0} continue
+                if {![::chargesheet::cells::disabled $c $o $pv]} {
+                    dict lappend on [dict get $id pins $o] [list $k $inst]
+                }
+            }
+        }
+    }
+    set out {}
+    dict for {net l} $on {
+        set before [lmap e $l { expr {[lindex $e 0] == 0 ? [lindex $e 1] : [continue]} }]
+        set after [lmap e $l { expr {[lindex $e 0] == 1 ? [lindex $e 1] : [continue]} }]
+        set off [lmap i $before { expr {$i ni $after ? $i : [continue]} }]
+        set new [lmap i $after { expr {$i ni $before ? $i : [continue]} }]
+        if {[llength $off] && [llength $new]} { lappend out $net }
+    }
+    return [lsort $out]
+}
+
 # sensitising d in -- the side states in which outputs follow input `in`:
 # every state of the inputs that reach `in`'s fan-out cone (consume::side_states;
 # exhaustive up to max_side_inputs of them, else all-zero only; the other
@@ -296,8 +334,9 @@ proc ::chargesheet::check::resolve {values} {
 # check/three_state.tcl); a state where an output is unknown (x: a bus
 # with two drivers on, or logic fed by a floating bus) is left out.
 # Result: list of {side STATE outputs {OUT LEVEL_AFTER_RISE ...} enables
-# {OUT {EDGE LEVEL} ...} before VALUES after VALUES}, the all-zero state
-# first.
+# {OUT {EDGE LEVEL} ...} before VALUES after VALUES handovers {NET ...}}
+# (handovers: the bus nets whose driver the edge changes), the all-zero
+# state first.
 proc ::chargesheet::check::sensitising {d in} {
     set dirs [dict map {t c} [dict get $d cells] {
         dict map {p pa} [dict get $c pins] { dict get $pa direction }
@@ -322,7 +361,8 @@ proc ::chargesheet::check::sensitising {d in} {
             }
         }
         if {$known && ([llength $sw] || [llength $en])} {
-            lappend out [dict create side $s outputs $sw enables $en before $v0 after $v1]
+            lappend out [dict create side $s outputs $sw enables $en before $v0 after $v1 \
+                handovers [handovers $d $v0 $v1]]
         }
     }
     return $out

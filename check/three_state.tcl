@@ -32,7 +32,10 @@ namespace eval ::chargesheet::check {
     # definition the README states; char_config has no attribute for it).
     # driven: the least clamp current (A) that counts as driven.
     variable settings
-    dict set settings three_state [dict create clamp 0.5 driven 1e-6]
+    # pull, travel: the second disable definition's pull resistor (Ohm, to
+    # VDD/2) and the fraction of the way to VDD/2 that ends its delay
+    # (three_state_voltage).
+    dict set settings three_state [dict create clamp 0.5 driven 1e-6 pull 30e3 travel 0.75]
 }
 
 # three_state_edge kind sense -- the pin edge a written timing_sense says
@@ -46,9 +49,12 @@ proc ::chargesheet::check::three_state_edge {kind sense} {
     return [expr {$pos ? "rise" : "fall"}]
 }
 
-# three_state_job kit cell netlist warc state edge points name config --
-# one batched independent deck of a written enable/disable group in a side
-# state ({side S level L}).
+# three_state_job kit cell netlist warc state edge points name config ?mode?
+# -- one batched independent deck of a written enable/disable group in a
+# side state ({side S level L}). mode: delay (the group's definition: the
+# enable from a charged output, the disable into the clamp), charge (a
+# disable's pin charge, the output on its load) or voltage (the disable's
+# second definition, three_state_voltage).
 proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge points name config {mode delay}} {
     set td [setting char settle]
     set from [dict get $warc from]; set to [dict get $warc to]
@@ -93,7 +99,31 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
         [list "  let win1_from = q1_a\[n\]" "  let win1_to = q1_b\[n\]" "  let win2_from = q2_a\[n\]" "  let win2_to = q2_b\[n\]" \
             "  meas tran charge_1 integ i(VIN) from=\$&win1_from to=\$&win1_to" \
             "  meas tran charge_2 integ i(VIN) from=\$&win2_from to=\$&win2_to"]] \n]
-    if {$mode eq "charge"} {
+    if {$mode eq "voltage"} {
+        # The second definition: a weak pull to mid-supply, no load; the
+        # output's first arrival `travel` of the way from its driven level
+        # to VDD/2 (three_state_voltage).
+        set vm [format %.6g [expr {$vdd / 2.0}]]
+        set tr [setting three_state travel]
+        set r [format %.6g [setting three_state pull]]
+        set output "RPULL $to MID $r\nVMID MID 0 DC $vm"
+        set note "The output is pulled to $vm V through $r Ohm, with no load; the delay ends where it\n* has come $tr of the way from its driven level to $vm V, the first time."
+        lassign [expr {$level ? {min fall <} : {max rise >}}] far oe cmp
+        set measures [join [list \
+            "  meas tran v_before find v($to) at=[format %.6g [expr {$td / 2}]]" \
+            "  meas tran v_far $far v($to) from=$td" \
+            "  let v_step = v_before + $tr * ($vm - v_before)" \
+            "  let away = abs(v_before - $vm)" \
+            "  if (away > [format %.6g [expr {0.25 * $vdd}]]) & (v_far $cmp v_step)" \
+            "    meas tran t_dep when v($to)=\$&v_step $oe=1" \
+            "  else" \
+            "    let t_dep = -1" \
+            "    print t_dep" \
+            "  end"] \n]
+        set alter ""
+        set action disables
+        set dirs [dict create $from $edge]
+    } elseif {$mode eq "charge"} {
         # A disable's charge: the output driven on the load, floating after.
         set output "CL $to 0 1e-15"
         set note "The output is driven at its level on the load and floats after the edge: the pin's charge only."
@@ -173,6 +203,19 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
     return $j
 }
 
+# three_state_jobs kit cell netlist warc arc edge points tag config mode --
+# a three_state_job per switching state of the derived arc, named
+# tripoint.CELL.FROM.TO.KIND.<tag><n> (n from 1).
+proc ::chargesheet::check::three_state_jobs {kit cell netlist warc arc edge points tag config mode} {
+    set base "tripoint.[dict get $cell name].[dict get $warc from].[dict get $warc to].[dict get $warc timing_type]"
+    set jobs {}
+    set k 0
+    foreach state [dict get $arc switching] {
+        lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $points $base.$tag[incr k] $config $mode]
+    }
+    return $jobs
+}
+
 # three_state_points kit cell netlist written config -- every written
 # enable and disable group of the cell at the midpoints of its axes (the
 # disable's at the first load midpoint: its delay does not depend on the
@@ -201,12 +244,7 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
         if {$kind eq "three_state_disable"} { set loads [lrange $loads 0 0] }
         set grid [::chargesheet::fit::points $slews $loads]
         set simgrid [lmap pt $grid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
-        set jobs {}
-        set k 0
-        foreach state [dict get $arc switching] {
-            lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $simgrid \
-                "tripoint.$cname.$from.$to.$kind.s[incr k]" $config]
-        }
+        set jobs [three_state_jobs $kit $cell $netlist $warc $arc $edge $simgrid s $config delay]
         set res [::chargesheet::pool::run $jobs]
         set sim [dict create]
         set wrong 0
@@ -253,12 +291,7 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
             set qloads [::chargesheet::fit::midpoints [dict get $warc loads]]
             set qgrid [::chargesheet::fit::points $slews $qloads]
             set qsim [lmap pt $qgrid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
-            set jobs {}
-            set k 0
-            foreach state [dict get $arc switching] {
-                lappend jobs [three_state_job $kit $cell $netlist $warc $state $edge $qsim \
-                    "tripoint.$cname.$from.$to.$kind.q[incr k]" $config charge]
-            }
+            set jobs [three_state_jobs $kit $cell $netlist $warc $arc $edge $qsim q $config charge]
             set res [::chargesheet::pool::run $jobs]
             set charge [dict create]
             foreach state [dict get $arc switching] j $jobs {
@@ -275,21 +308,101 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
         }
         # The written group (the worst state) against the worst state.
         foreach {bysim sl ld} $sets {
-            set worst [dict create]
-            dict for {st tables} $bysim {
-                dict for {table byp} $tables {
-                    dict for {ij v} $byp {
-                        if {![dict exists $worst $table $ij] || $v > [dict get $worst $table $ij]} {
-                            dict set worst $table $ij $v
-                        }
-                    }
-                }
-            }
+            set worst [worst_state $bysim]
             set g [table_gates $cname [dict replace $warc to "$to $kind"] $worst $sl $ld $label]
             lappend gates {*}[dict get $g gates]
             lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to $kind" }]
         }
+        if {$kind eq "three_state_disable"} {
+            lappend gates {*}[three_state_voltage $kit $cell $netlist $written $warc $arc $edge $slews \
+                [lindex $loads 0] $config]
+        }
         lappend gates [count_gate "$cname $from->$to $kind timing_sense [dict get $warc timing_sense]: states the written edge did not [expr {$kind eq "three_state_enable" ? "enable" : "disable"}] ($nstates states)" $wrong 0]
     }
     return [dict create gates $gates points $points]
+}
+
+# three_state_voltage kit cell netlist written warc arc edge slews load config
+# -- the disable by a second, independent definition: per side state the
+# output pulled to VDD/2 through the setting `pull` (30 kOhm, weak against
+# a drive-1 output: the driven level stays within a quarter of the swing of
+# its rail), no load, the pin's edge at each slew midpoint. The delay ends
+# where the output has come `travel` (3/4) of the way from its driven level
+# to VDD/2, less the time that takes behind an ideal switch (R C ln 4, C
+# the output's written capacitance in its direction): when, held quasi-
+# statically against the pull, the driver's current has fallen to 1/4.
+# Not the written criterion (the clamp current falling to 10 %), so not
+# held to the delay class: class disable_voltage is half the error a
+# factor of 2 makes (measured on cs_einvp_1's extracted netlist: 1->Z -2
+# to +20 % of the written table at tt and ss, the most at the fastest
+# edges, where the RC time is most of it). Its gates: at every slew
+# midpoint both definitions release the same edge later (a count: a
+# swapped edge); the later edge's written table (at `load`) within class
+# disable_voltage of it (a factor of 2); a count of states the edge left
+# driven. The earlier edge is held by the clamp check alone: its output
+# departs while the pin's device is still weakening (a few ps, negative
+# at slow edges).
+# Result: list of gates.
+proc ::chargesheet::check::three_state_voltage {kit cell netlist written warc arc edge slews load config} {
+    set cname [dict get $cell name]
+    set from [dict get $warc from]; set to [dict get $warc to]
+    set vdd [dict get $kit vdd]
+    set tr [setting three_state travel]
+    set r [setting three_state pull]
+    set what "$cname $from->$to three_state_disable"
+    set jobs [three_state_jobs $kit $cell $netlist $warc $arc $edge [lmap s $slews { list $s 0 }] v $config voltage]
+    set res [::chargesheet::pool::run $jobs]
+    # Per table, per slew midpoint, the latest release over the states.
+    set rel [dict create]
+    set kept 0
+    foreach state [dict get $arc switching] j $jobs {
+        set level [dict get $state level]
+        set table [expr {$level ? "cell_fall" : "cell_rise"}]
+        set ck [expr {$level ? "fall_capacitance" : "rise_capacitance"}]
+        if {![dict exists $written pins $to $ck]} { set ck capacitance }
+        set cap [dict get $written pins $to $ck]
+        set pts [dict get $res [dict get $j name] points]
+        set bad 0
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set m [lindex $pts $i]
+            if {[dict get $m t_dep] < 0} { set bad 1; continue }
+            set t [expr {[dict get $m t_dep] - [dict get $m t_in] - $r * $cap * log(1.0 / (1.0 - $tr))}]
+            if {![dict exists $rel $table $i] || $t > [dict get $rel $table $i]} { dict set rel $table $i $t }
+        }
+        incr kept $bad
+    }
+    set gates [list [count_gate "$what: states the edge left driven under the second definition's pull\
+        ([llength $jobs] states)" $kept 0]]
+    if {[dict size $rel] < 2} {
+        lappend gates [count_gate "$what: edges the second definition released (both 0->Z and 1->Z)" [dict size $rel] 2]
+        return $gates
+    }
+    # The written tables at the same points.
+    set lib [dict create]
+    foreach table {cell_rise cell_fall} {
+        if {![dict exists $warc $table]} { return -code error "$what: no $table written" }
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            dict set lib $table $i [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
+                [dict get $warc $table] [lindex $slews $i] $load]
+        }
+    }
+    set swapped 0
+    set later {cell_rise 0.0 cell_fall 0.0}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        if {![dict exists $rel cell_rise $i] || ![dict exists $rel cell_fall $i]} continue
+        set vd [expr {[dict get $rel cell_fall $i] - [dict get $rel cell_rise $i]}]
+        set wd [expr {[dict get $lib cell_fall $i] - [dict get $lib cell_rise $i]}]
+        if {$vd * $wd <= 0} { incr swapped }
+        dict set later cell_fall [expr {[dict get $later cell_fall] + $vd}]
+    }
+    lappend gates [count_gate "$what: slew midpoints where the written tables release the other edge\
+        later than the second definition ([llength $slews] midpoints)" $swapped 0]
+    set t [expr {[dict get $later cell_fall] > 0 ? "cell_fall" : "cell_rise"}]
+    set sim [dict create $t [dict create]]
+    dict for {i v} [dict get $rel $t] { dict set sim $t "$i,0" $v }
+    set g [table_gates $cname [dict replace $warc to "$to three_state_disable"] $sim $slews [list $load] \
+        "bilinear table vs the second definition (pull [format %g $r] Ohm to VDD/2, [format %g $tr] of the way,\
+        less its RC time; the later edge; worst of %d midpoints, worst of [llength $jobs] states each)" disable_voltage]
+    lappend gates {*}[dict get $g gates]
+    return $gates
 }

@@ -287,13 +287,7 @@ proc ::chargesheet::consume::gate_matches {lib} {
     foreach c [lsort -command [list apply {{a b} {
             expr {[dict get $a area] < [dict get $b area] ? -1 :
                   [dict get $a area] > [dict get $b area] ? 1 : 0}}}] [dict get $lib cells]] {
-        set ins {}
-        set outs {}
-        dict for {p pa} [dict get $c pins] {
-            if {[dict exists $pa pg_type]} continue
-            if {[dict get $pa direction] eq "input"} { lappend ins $p }
-            if {[dict get $pa direction] eq "output"} { lappend outs $p }
-        }
+        lassign [lib_signal_pins $c] ins outs
         if {[llength $outs] != 1} continue
         set y [lindex $outs 0]
         set pa [dict get $c pins $y]
@@ -336,6 +330,19 @@ proc ::chargesheet::consume::techmap_text {m liberty} {
 
 # ------------------------------------------------------------ three-state
 
+# lib_signal_pins c -- a Liberty cell's (read_liberty) signal pins, pg pins
+# left out: {INPUTS OUTPUTS}, each a list in the cell's pin order.
+proc ::chargesheet::consume::lib_signal_pins {c} {
+    set ins {}
+    set outs {}
+    dict for {p pa} [dict get $c pins] {
+        if {[dict exists $pa pg_type]} continue
+        if {[dict get $pa direction] eq "input"} { lappend ins $p }
+        if {[dict get $pa direction] eq "output"} { lappend outs $p }
+    }
+    return [list $ins $outs]
+}
+
 # tbuf_match lib -- the library's cell for Yosys's $_TBUF_ (Y = E ? A : 'z),
 # from the Liberty (lib from ::chargesheet::write::read_liberty): two
 # inputs and one output whose three_state is one input (high impedance
@@ -346,13 +353,7 @@ proc ::chargesheet::consume::techmap_text {m liberty} {
 proc ::chargesheet::consume::tbuf_match {lib} {
     set found {}
     foreach c [dict get $lib cells] {
-        set ins {}
-        set outs {}
-        dict for {p pa} [dict get $c pins] {
-            if {[dict exists $pa pg_type]} continue
-            if {[dict get $pa direction] eq "input"} { lappend ins $p }
-            if {[dict get $pa direction] eq "output"} { lappend outs $p }
-        }
+        lassign [lib_signal_pins $c] ins outs
         if {[llength $outs] != 1 || [llength $ins] != 2} continue
         set z [lindex $outs 0]
         set pa [dict get $c pins $z]

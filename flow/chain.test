@@ -108,7 +108,7 @@ test chain-map-ci-sample {Yosys maps the chain of two of the CI sample's cells s
     mapped {cs_inv_1 cs_aoi22_1}
 } -result {abc_genlib {1 cs_inv_1 cs_inv_1 2 cs_aoi22_1 cs_aoi22_1} {cs_aoi22_1 1 cs_inv_1 1}}
 
-test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at tt) onto its three cells: its six muxes onto cs_mux2_1, each data pin driven by cs_inv_1 or cs_aoi22_1, s0 on four selects and s1 on two} -body {
+test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at its MUX2 corner) onto its three cells: its six muxes onto cs_mux2_1, each data pin driven by cs_inv_1 or cs_aoi22_1, s0 on four selects and s1 on two} -body {
     set texts [lmap c {cs_inv_1 cs_aoi22_1 cs_mux2_1} { cell_text $c }]
     set lib [::chargesheet::common::write_file [file join $build muxtree.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]

@@ -31,8 +31,18 @@ proc ::chargesheet::flow::ci_cells {corner} {
     return [expr {[dict exists $s $corner] ? [dict get $s $corner] : {}}]
 }
 
-# sample_result ?-corner C? -- the main job's result on the CI sample at
-# corner C (either name, kit::corner_name; default: the sample's first
+# sample_corner cell -- the CI sample's first corner that holds `cell`; an
+# error naming the cell where none does.
+proc ::chargesheet::flow::sample_corner {cell} {
+    dict for {c cells} [ci_sample] {
+        if {$cell in $cells} { return $c }
+    }
+    return -code error "flow: the CI sample holds $cell at no corner (spec/brief.tcl ci_sample)"
+}
+
+# sample_result ?-corner C? ?-holding CELL? -- the main job's result on the
+# CI sample at corner C (either name, kit::corner_name; -holding: the
+# sample's first corner that holds CELL; default: the sample's first
 # corner): from this process's memory,
 # else from the result file CHARGESHEET_SAMPLE_RESULT names for C (when it
 # is the sample's and its files are still there), else run now (flow::run)
@@ -41,9 +51,13 @@ proc ::chargesheet::flow::ci_cells {corner} {
 proc ::chargesheet::flow::sample_result {args} {
     variable sample_results
     variable sample_env
-    set a [::chargesheet::common::parse_key_args flow::sample_result $args {-corner} {}]
-    set corner [::chargesheet::kit::corner_name [expr {[dict exists $a opts -corner]
-        ? [dict get $a opts -corner] : [lindex [dict keys [ci_sample]] 0]}]]
+    set a [::chargesheet::common::parse_key_args flow::sample_result $args {-corner -holding} {}]
+    if {[dict exists $a opts -corner] && [dict exists $a opts -holding]} {
+        return -code error "flow::sample_result: -corner or -holding, not both"
+    }
+    set corner [::chargesheet::kit::corner_name [expr {[dict exists $a opts -corner] ? [dict get $a opts -corner]
+        : [dict exists $a opts -holding] ? [sample_corner [dict get $a opts -holding]]
+        : [lindex [dict keys [ci_sample]] 0]}]]
     if {![llength [ci_cells $corner]]} {
         return -code error "flow: the CI sample holds no cell at corner $corner (spec/brief.tcl ci_sample)"
     }

@@ -173,6 +173,34 @@ proc ::chargesheet::measure::out_edge {sense in_edge} {
     return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
 }
 
+# point_columns kit cell to in_edge points settle -- the per-point columns
+# of a batched deck whose input takes `in_edge` at every point {slew load}:
+# cols (SLEWS LOADS STOPS and the receiver windows' bounds W1_FROM .. W2_TO,
+# each a list), waves (input_wave per point) and labels ("slew S load L").
+# Each run lasts the input's waveform and 0.5 ns, and where settle is 1
+# generous RC settling of the output on its load (settle_resistance).
+proc ::chargesheet::measure::point_columns {kit cell to in_edge points settle} {
+    set cols [dict create SLEWS {} LOADS {} STOPS {} \
+        W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
+    set waves {}
+    set labels {}
+    set rsettle [expr {$settle ? [settle_resistance $cell $to] : 0.0}]
+    foreach pt $points {
+        lassign $pt slew load
+        set r [input_wave $kit $slew $in_edge]
+        lappend waves $r
+        set w [window_values $kit $r $in_edge]
+        set tstop [::chargesheet::decks::stop_time [expr {[dict get $r t1] + 0.5e-9 + $rsettle * $load}]]
+        foreach {col v} [list SLEWS $slew LOADS $load STOPS $tstop \
+                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
+                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
+            dict lappend cols $col [num $v]
+        }
+        lappend labels "slew [num $slew] load [num $load]"
+    }
+    return [dict create cols $cols waves $waves labels $labels]
+}
+
 # points_job kit cell netlist arc state in_edge points tag -- one batched
 # NLDM deck (decks/templates/nldm.sp): the arc's input takes `in_edge` at
 # every point {slew load} in turn, one transient each in a .control loop,
@@ -182,26 +210,8 @@ proc ::chargesheet::measure::out_edge {sense in_edge} {
 proc ::chargesheet::measure::points_job {kit cell netlist arc state in_edge points tag} {
     set from [dict get $arc from]; set to [dict get $arc to]
     set oe [out_edge [dict get $state sense] $in_edge]
-    set cols [dict create SLEWS {} LOADS {} STOPS {} \
-        W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
-    set waves {}
-    set labels {}
-    set rsettle [settle_resistance $cell $to]
-    foreach pt $points {
-        lassign $pt slew load
-        set r [input_wave $kit $slew $in_edge]
-        lappend waves $r
-        set w [window_values $kit $r $in_edge]
-        # Long enough for the slowest output the load allows: the input's
-        # waveform, then generous RC settling (settle_resistance).
-        set tstop [::chargesheet::decks::stop_time [expr {[dict get $r t1] + 0.5e-9 + $rsettle * $load}]]
-        foreach {col v} [list SLEWS $slew LOADS $load STOPS $tstop \
-                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
-                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
-            dict lappend cols $col [num $v]
-        }
-        lappend labels "slew [num $slew] load [num $load]"
-    }
+    set pc [point_columns $kit $cell $to $in_edge $points 1]
+    foreach k {cols waves labels} { set $k [dict get $pc $k] }
     set w [window_values $kit [lindex $waves 0] $in_edge]
     set values [dict merge [dut_values $kit $cell $netlist] [dict map {c v} $cols { ::chargesheet::decks::vector $v }] \
         [wave_render $kit $waves VIN] [dict create \

@@ -65,24 +65,8 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
     set in_edge [dict get $arc edge]
     set level [dict get $state level]
     set vdd [dict get $kit vdd]
-    set cols [dict create SLEWS {} LOADS {} STOPS {} W1_FROM {} W1_TO {} W2_FROM {} W2_TO {}]
-    set waves {}
-    set labels {}
-    set rsettle [settle_resistance $cell $to]
-    foreach pt $points {
-        lassign $pt slew load
-        set r [input_wave $kit $slew $in_edge]
-        lappend waves $r
-        set w [window_values $kit $r $in_edge]
-        set tail [expr {$kind eq "three_state_enable" ? 0.5e-9 + $rsettle * $load : 0.5e-9}]
-        foreach {col v} [list SLEWS $slew LOADS $load \
-                STOPS [::chargesheet::decks::stop_time [expr {[dict get $r t1] + $tail}]] \
-                W1_FROM [dict get $w W1_FROM] W1_TO [dict get $w W1_TO] \
-                W2_FROM [dict get $w W2_FROM] W2_TO [dict get $w W2_TO]] {
-            dict lappend cols $col [num $v]
-        }
-        lappend labels "slew [num $slew] load [num $load]"
-    }
+    set pc [point_columns $kit $cell $to $in_edge $points [expr {$kind eq "three_state_enable"}]]
+    foreach k {cols waves labels} { set $k [dict get $pc $k] }
     set w [window_values $kit [lindex $waves 0] $in_edge]
     set windows [join [list \
         "  meas tran q1 integ i(VIN) from=\$&q1a to=\$&q1b" \

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 7b55c1e5bf1cc5025c5152e0d69dbba4117abc396c25a019453b25e52e3bf5f5
+// chargesheet inputs sha256 f3577540b745f7a63d579dc8a59b7e5b8a0daa71492245bc3d63d06ba9866c76
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 19241d9598ffae86e08bb6ec0b7ce0ab4bcc7f93d68e3454f9814ccdd0d91c40
+// chargesheet inputs sha256 856d6a0cec7f5d78de1a2118f1aacfa80e6e66ae4bbcabef3be1a9d8dc3c19a4
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -54,6 +54,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
         if (!A1 & A2 & B1) (B2 => Y) = (0.069422, 0.035246);
         if (A1 & !A2 & B1) (B2 => Y) = (0.081808, 0.035516);
         ifnone (B2 => Y) = (0.081808, 0.035516);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cs_einvp_1 (A, TE, Z);
+    input A;
+    input TE;
+    output Z;
+    wire Z_d, Z_on;
+    assign Z_d = ~ A;
+    assign Z_on = ~(~ TE);
+    bufif1 (Z, Z_d, Z_on);
+    specify
+        (TE => Z) = (0.056330, 0.020187, 0.005113, 0.056330, 0.040898, 0.020187);
+        (A => Z) = (0.074913, 0.037910);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 a72b60f16ba329641c74253c53f285aa1496044e5bee7de9937e0888e14b3933 */
+/* chargesheet inputs sha256 2752bd276b05219e3b980cd6338e8c3ddbd05e217ab0f0436d36825e97b630d0 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */
@@ -59,6 +59,10 @@ library ("chargesheet_sky130a_cs_inv_1__ff_n40C_1v95") {
         capacitance_voltage_lower_threshold_pct_fall : 50.000000000;
         capacitance_voltage_upper_threshold_pct_fall : 100;
         default_value_selection_method (all, max);
+        three_state_cap_add_to_load_index : true;
+        three_state_disable_measurement_method : current;
+        three_state_disable_current_threshold_rel : 10.0;
+        three_state_disable_monitor_node : tri_output_node;
     }
     lu_table_template ("cs_del_13x13_1") {
         variable_1 : input_net_transition;

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 67d081c1c0709a205af0b3519bc4d88e465cb30c43527caacdcaa4775ddce81c */
+/* chargesheet inputs sha256 f7d623e850a093ba98439bfa5c66a7114660b9702b443c0b3892a4183cf03a8b */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */
@@ -60,6 +60,10 @@ library ("chargesheet_sky130a_cs_inv_1__ss_100C_1v60") {
         capacitance_voltage_lower_threshold_pct_fall : 50.000000000;
         capacitance_voltage_upper_threshold_pct_fall : 100;
         default_value_selection_method (all, max);
+        three_state_cap_add_to_load_index : true;
+        three_state_disable_measurement_method : current;
+        three_state_disable_current_threshold_rel : 10.0;
+        three_state_disable_monitor_node : tri_output_node;
     }
     lu_table_template ("cs_del_13x12_1") {
         variable_1 : input_net_transition;

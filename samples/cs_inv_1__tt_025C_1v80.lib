@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 9dc91033b71fe3b8f0a405f1c9d00cba027a50c0ae5395267b1f84cb4910053a */
+/* chargesheet inputs sha256 95a3e4cc011afac4aae745715756fbb957f1905929cede3ac0aafd64a97eda0a */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */
@@ -60,6 +60,10 @@ library ("chargesheet_sky130a_cs_inv_1__tt_025C_1v80") {
         capacitance_voltage_lower_threshold_pct_fall : 50.000000000;
         capacitance_voltage_upper_threshold_pct_fall : 100;
         default_value_selection_method (all, max);
+        three_state_cap_add_to_load_index : true;
+        three_state_disable_measurement_method : current;
+        three_state_disable_current_threshold_rel : 10.0;
+        three_state_disable_monitor_node : tri_output_node;
     }
     lu_table_template ("cs_del_13x13_1") {
         variable_1 : input_net_transition;

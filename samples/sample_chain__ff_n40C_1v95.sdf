@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 d6081071615e4d50522ef0102ebb4b98d40eb79b872ef72c211b99b7560f9c34
+// chargesheet inputs sha256 2ad4de3008be1ea9bbd950c29c110c015f21b8f23509c64a66ad7e20cd1c3cd1
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 7b0805efb2087f7732c162240a14e1f3d0a53578e5b542636247a8e99c3dc949
+// chargesheet inputs sha256 e86d37dc9de7d4c55f7ea6439968114bb5bc4de45b78e9b7d98ec8fa4dc46c19
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 76bb76be26915c946e2251f09c06271c4dc63e96006e085f291c8593eb8fd211
+// chargesheet inputs sha256 7d41cfe051be8b06f3ed2aa16e0145189c7157518a94f52a6a87616488993e60
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")
@@ -21,9 +21,11 @@
     (INTERCONNECT s3_a2 inst0/B1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s3_b1 inst0/A2 (0.000000:0.000000:0.000000))
     (INTERCONNECT s3_b2 inst0/A1 (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst0/Y y (0.000000:0.000000:0.000000))
+    (INTERCONNECT s4_te u4/TE (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst0/Y u4/A (0.000000:0.000000:0.000000))
     (INTERCONNECT inst1/Y inst0/B2 (0.000000:0.000000:0.000000))
     (INTERCONNECT u1/Y inst1/B (0.000000:0.000000:0.000000))
+    (INTERCONNECT u4/Z y (0.000000:0.000000:0.000000))
    )
   )
  )
@@ -32,45 +34,45 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.166730:0.166730:0.166730) (0.094255:0.094255:0.094255))
-    (IOPATH A2 Y (0.174778:0.174778:0.174778) (0.094599:0.094599:0.094599))
-    (IOPATH B1 Y (0.136950:0.136950:0.136950) (0.070611:0.070611:0.070611))
-    (IOPATH B2 Y (0.151079:0.151972:0.151972) (0.073924:0.077736:0.077736))
+    (IOPATH A1 Y (0.143042:0.143042:0.143042) (0.082743:0.082743:0.082743))
+    (IOPATH A2 Y (0.152738:0.152738:0.152738) (0.083243:0.083243:0.083243))
+    (IOPATH B1 Y (0.113154:0.113154:0.113154) (0.058738:0.058738:0.058738))
+    (IOPATH B2 Y (0.128781:0.129633:0.129633) (0.062429:0.065895:0.065895))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.166730:0.166730:0.166730) (0.085590:0.085590:0.085590))
+     (IOPATH A1 Y (0.143042:0.143042:0.143042) (0.073798:0.073798:0.073798))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.149431:0.149431:0.149431) (0.085031:0.085031:0.085031))
+     (IOPATH A1 Y (0.125470:0.125470:0.125470) (0.073225:0.073225:0.073225))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.129513:0.129513:0.129513) (0.094255:0.094255:0.094255))
+     (IOPATH A1 Y (0.110686:0.110686:0.110686) (0.082743:0.082743:0.082743))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.174778:0.174778:0.174778) (0.085984:0.085984:0.085984))
+     (IOPATH A2 Y (0.152738:0.152738:0.152738) (0.074379:0.074379:0.074379))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.164643:0.164643:0.164643) (0.085311:0.085311:0.085311))
+     (IOPATH A2 Y (0.141320:0.141320:0.141320) (0.073693:0.073693:0.073693))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.138668:0.138668:0.138668) (0.094599:0.094599:0.094599))
+     (IOPATH A2 Y (0.120878:0.120878:0.120878) (0.083243:0.083243:0.083243))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.136950:0.136950:0.136950) (0.070611:0.070611:0.070611))
+     (IOPATH B1 Y (0.113154:0.113154:0.113154) (0.058738:0.058738:0.058738))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.119454:0.119454:0.119454) (0.070197:0.070197:0.070197))
+     (IOPATH B1 Y (0.095256:0.095256:0.095256) (0.058328:0.058328:0.058328))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.099011:0.099011:0.099011) (0.069872:0.069872:0.069872))
+     (IOPATH B1 Y (0.080357:0.080357:0.080357) (0.057978:0.057978:0.057978))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.151079:0.151972:0.151972) (0.073924:0.077736:0.077736))
+     (IOPATH B2 Y (0.128781:0.129633:0.129633) (0.062429:0.065895:0.065895))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.140988:0.141854:0.141854) (0.073638:0.077449:0.077449))
+     (IOPATH B2 Y (0.117079:0.117892:0.117892) (0.062150:0.065612:0.065612))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.112969:0.113825:0.113825) (0.073224:0.076987:0.076987))
+     (IOPATH B2 Y (0.095251:0.096045:0.096045) (0.061730:0.065145:0.065145))
     )
    )
   )
@@ -92,6 +94,16 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.053285:0.053285:0.053285) (0.038711:0.038711:0.038711))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "cs_einvp_1")
+  (INSTANCE u4)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.133382:0.143236:0.143236) (0.084420:0.096796:0.096796))
+    (IOPATH TE Z (0.115514:0.115514:0.115514) (0.060970:0.060970:0.060970) (0.003744:0.003744:0.003744) (0.115514:0.115514:0.115514) (0.057616:0.057616:0.057616) (0.060970:0.060970:0.060970))
    )
   )
  )

@@ -8,6 +8,13 @@
 # class is the brief's cap figure for the AC confirmation of a held value
 # on an input of a series stack, a class of its own so that it can be
 # widened alone (check/widen.tcl says why).
+# The `path_bus_handover` class is the brief's path figure for the whole
+# paths that pass a bus handover (one three-state driver turning on while
+# another turns off), a class of its own so that it can be widened alone
+# (check/widen.tcl). The `disable_voltage` class is our bar for the agreement
+# of the second, independent definition of a three-state disable with the
+# written one (check/three_state.tcl): two criteria cannot be held to the
+# delay figure; 50 % is half the error a factor of 2 makes.
 # widen_max: a wider bound needs a measured reason, is one figure for a class
 # of arcs, and is at most this many times the brief's.
 #
@@ -84,6 +91,8 @@ dict create \
         cap        {rel 0.05 abs 0.05e-15}
         cap_stack_ac {rel 0.05 abs 0.05e-15}
         path       {rel 0.10 abs 0}
+        path_bus_handover {rel 0.10 abs 0}
+        disable_voltage {rel 0.50 abs 2e-12}
         median_extracted {rel 0.10 abs 0}
         median_plain     {rel 0.25 abs 0}
     } \
@@ -117,8 +126,8 @@ dict create \
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
-    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1} corners {tt}} \
-    ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_mux2_1} ss {cs_inv_1} ff {cs_inv_1}} \
+    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} corners {tt}} \
+    ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_einvp_1} ss {cs_inv_1} ff {cs_inv_1 cs_aoi22_1 cs_mux2_1}} \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
             words "an inverter at drive 1"

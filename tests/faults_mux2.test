@@ -12,7 +12,8 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
-set result [::chargesheet::flow::sample_result]
+# The CI sample's corner that holds the MUX2.
+set result [::chargesheet::flow::sample_result -holding cs_mux2_1]
 set cell [::chargesheet::cells::describe cs_mux2_1]
 set net [dict get $result cells cs_mux2_1 netlist]
 set mkit [::chargesheet::flow::with_waveform [::chargesheet::kit::load -corner [dict get $result corner]] \

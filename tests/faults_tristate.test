@@ -11,11 +11,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require chargesheet::flow
 
 # The CI sample's corner that holds the tri-state inverter.
-set corner ""
-dict for {c cells} [::chargesheet::flow::ci_sample] {
-    if {"cs_einvp_1" in $cells && $corner eq ""} { set corner $c }
-}
-set result [::chargesheet::flow::sample_result -corner $corner]
+set result [::chargesheet::flow::sample_result -holding cs_einvp_1]
 set cell [::chargesheet::cells::describe cs_einvp_1]
 set net [dict get $result cells cs_einvp_1 netlist]
 set mkit [::chargesheet::flow::with_waveform [::chargesheet::kit::load -corner [dict get $result corner]] \
@@ -93,6 +89,33 @@ test fault-tristate-disable-x2 {a disable table doubled: caught on value} -body 
     }}}]
     caught [run_check $w] "*three_state_disable cell_fall*"
 } -result value
+
+test fault-tristate-disable-x2-second {a disable table doubled: the second, independent definition alone catches it on value (check/three_state.tcl three_state_voltage)} -body {
+    set w [with_groups $good {apply {{a} {
+        if {[dict get $a timing_type] eq "three_state_disable"} {
+            dict set a cell_fall [lmap row [dict get $a cell_fall] { lmap v $row { expr {2 * $v} } }]
+        }
+        set a
+    }}}]
+    set g [run_check $w]
+    list [caught $g "*three_state_disable cell_fall: bilinear table vs the second definition*"] \
+        [caught [run_check $good] "*three_state_disable*second definition*"]
+} -match glob -result {value {all * pass}}
+
+test fault-tristate-disable-rise-fall {the disable's cell_rise (0->Z) and cell_fall (1->Z) swapped: the second definition releases the other edge later (a count, on value), and the clamp check misses both tables} -body {
+    set w [with_groups $good {apply {{a} {
+        if {[dict get $a timing_type] eq "three_state_disable"} {
+            set r [dict get $a cell_rise]
+            dict set a cell_rise [dict get $a cell_fall]
+            dict set a cell_fall $r
+        }
+        set a
+    }}}]
+    set g [run_check $w]
+    list [caught $g "*three_state_disable: slew midpoints where the written tables release the other edge*"] \
+        [caught $g "*three_state_disable cell_rise: bilinear table vs independent deck*"] \
+        [caught $g "*three_state_disable cell_fall: bilinear table vs independent deck*"]
+} -result {value value value}
 
 test fault-tristate-sense-flipped {TE->Z's senses flipped (the enable negative_unate, the disable positive_unate): the written edge enables and disables nothing; caught on value} -body {
     set w [with_groups $good {apply {{a} {

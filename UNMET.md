@@ -29,11 +29,13 @@ written; each must pass.
 | ss | cs_inv_8 | receiver replay, replay (7 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 16.0515 fF, reference 18.2391 fF (-11.99 %, bound ±0.9120 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_nand3_1 A receiver_capacitance | receiver replay (1 gates) | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs): -40.235 ps, reference -38.195 ps (-5.34 %, bound ±2.000 ps); worst: fall.inv8_1k.Y.held.B0_C0.l5 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (24 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| ss | cs_einvp_1 | NLDM midpoints (1 gates) | cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each): 30.664 ps, reference 38.207 ps (-19.74 %, bound ±2.000 ps); worst at slew 3.859 ns, load 2.327 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 50.274 ps, reference 53.134 ps (-5.38 %, bound ±2.657 ps); worst: rise.inv8_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.9509 fF, reference 19.4599 fF (-18.03 %, bound ±0.9730 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_nand3_1 B receiver_capacitance | AC (1 gates) | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC: 2.8007 fF, reference 2.5213 fF (+11.08 %, bound ±0.2521 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..0.39 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver replay (1 gates) | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs): 58.168 ps, reference 63.346 ps (-8.17 %, bound ±3.167 ps); worst: rise.inv1_10k.Y.switching.A10_A21_B21.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_mux2_1 | receiver replay, replay (19 gates) | cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 81.319 ps, reference 103.109 ps (-21.13 %, bound ±5.155 ps); worst: rise.inv1_10k.X.switching.A01_S1.l12 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| ff | cs_einvp_1 | NLDM midpoints (2 gates) | cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each): 53.640 ps, reference 50.541 ps (+6.13 %, bound ±2.527 ps); worst at slew 0.01232 ns, load 2.147 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 
 Reasons, as measured (README, "Known limits"):
 
@@ -63,6 +65,20 @@ Reasons, as measured (README, "Known limits"):
   at ss the S->X transition tables miss their midpoints by -8 to -14 % at
   the slowest input. Next: S->X as two unate groups as the kit writes it,
   and the select arc characterised with its data pins held by a driver.
+- `cs_einvp_1` (ss, ff; docs/tristate.md): its enable arc (TE rising, the
+  output held at the opposite rail by its charge alone) misses its
+  midpoints at the ends of the slew axis. At ss (100 C, 1.6 V) the enable
+  pulls the output through a device nothing opposes, so a slow TE edge
+  moves the output once TE passes the device's threshold, well before its
+  50 % point: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at 3.86 ns
+  (2.3 fF) and -70 ps at 5 ns, and the chord between the last two slew
+  points lies 7.5 ps under the curve (-19.74 %). At ff the rise
+  transition at the fastest edge and smallest load (+6.13 %) and the
+  Z->0 delay at 1.2 ns (-5.69 %) miss the same way. At tt every group
+  passes (the closest, the enable's cell_fall: -1.79 ps, -4.48 %, against
+  a 2.00 ps bound).
+  Next: the enable tables on a slew axis with more points where the
+  output starts to move before the pin's threshold.
 - receiver groups of `cs_inv_1` A (tt, ff) and `cs_aoi22_1` B1 (ff): the
   driven node's slew behind an inverter through 10 kOhm into a lightly
   loaded cell, whose edge decelerates far more than the declared input

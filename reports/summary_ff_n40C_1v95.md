@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **479 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **483 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -11,8 +11,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_nand3_1 B receiver_capacitance | receiver | 1 | ff: cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC | 2.8007 fF (ref 2.5213 fF) | +11.08 % | ±0.2521 fF |
 | cs_aoi22_1 B1 receiver_capacitance | receiver | 1 | ff: cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 58.168 ps (ref 63.346 ps) | -8.17 % | ±3.167 ps |
 | cs_mux2_1 | cell | 19 | ff: cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 81.319 ps (ref 103.109 ps) | -21.13 % | ±5.155 ps |
+| cs_einvp_1 | cell | 2 | ff: cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each) | 53.640 ps (ref 50.541 ps) | +6.13 % | ±2.527 ps |
 
-Before leaving those out (pass 1, the library as measured, design sample_chain): 5 more gate(s) missed, 2 whole paths min, 3 whole paths max; worst ff: path sample_chain s5_s rise -> y fall (max), +37.76 %. The gates above are on what was written.
+Before leaving those out (pass 1, the library as measured, design sample_chain): 3 more gate(s) missed, 2 whole paths max, 1 whole paths min; worst ff: path sample_chain s5_s rise -> y rise (max), +19.44 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
 
@@ -209,6 +210,26 @@ transition x load table, and lowest. Map: [miller_cs_mux2_1__ff_n40C_1v95.svg](m
 | A1 | fall | +76.9 % (+3.622 fF) at 1500 ps, 0.5 fF; lowest +35.8 % | +83.4 % (+5.309 fF) at 81 ps, 0.5 fF; lowest +63.3 % |
 | S | rise | +5.7 % (+0.232 fF) at 1500 ps, 181 fF; lowest +0.6 % | +15.3 % (+0.706 fF) at 186 ps, 0.5 fF; lowest +7.2 % |
 | S | fall | +5.6 % (+0.204 fF) at 1500 ps, 0.5 fF; lowest +2.3 % | +12.4 % (+0.588 fF) at 651 ps, 15.6 fF; lowest +3.2 % |
+
+## cs_einvp_1
+
+2.76 x 2.72 um; arcs: 1 combinational, 1 three_state_disable, 1 three_state_enable.
+
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
+max_capacitance, with the input at the kit's max transition: Z 88.5 fF (the kit's sky130_fd_sc_hd__einvp_1: 108.0 fF, ratio 0.82).
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40C_1v95.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A | rise | +5.1 % (+0.138 fF) at 1500 ps, 0.5 fF; lowest +1.9 % | +15.7 % (+0.462 fF) at 186 ps, 0.5 fF; lowest -1.9 % |
+| A | fall | +5.9 % (+0.126 fF) at 10 ps, 87 fF; lowest +3.1 % | +14.2 % (+0.436 fF) at 1500 ps, 3.26 fF; lowest -10.4 % |
 
 ## Library and design (sample_chain)
 

@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **531 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **535 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -9,8 +9,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_inv_8 | cell | 7 | ss: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 16.0515 fF (ref 18.2391 fF) | -11.99 % | ±0.9120 fF |
 | cs_nand3_1 A receiver_capacitance | receiver | 1 | ss: cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps |
 | cs_mux2_1 | cell | 24 | ss: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 73.179 ps (ref 122.874 ps) | -40.44 % | ±6.144 ps |
+| cs_einvp_1 | cell | 1 | ss: cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each) | 30.664 ps (ref 38.207 ps) | -19.74 % | ±2.000 ps |
 
-Before leaving those out (pass 1, the library as measured, design sample_chain): 11 more gate(s) missed, 8 whole paths min, 3 whole paths max; worst ss: path sample_chain s5_s rise -> y fall (max), +27.08 %. The gates above are on what was written.
+Before leaving those out (pass 1, the library as measured, design sample_chain): 4 more gate(s) missed, 3 whole paths min, 1 whole paths max; worst ss: path sample_chain s5_s rise -> y rise (max), +15.50 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -206,6 +207,26 @@ transition x load table, and lowest. Map: [miller_cs_mux2_1__ss_100C_1v60.svg](m
 | A1 | fall | +75.1 % (+3.678 fF) at 5000 ps, 0.5 fF; lowest +27.8 % | +80.2 % (+4.817 fF) at 1057 ps, 130 fF; lowest +45.2 % |
 | S | rise | +3.0 % (+0.111 fF) at 5000 ps, 0.5 fF; lowest +0.5 % | +16.3 % (+0.748 fF) at 630 ps, 3.19 fF; lowest +5.0 % |
 | S | fall | +7.0 % (+0.252 fF) at 5000 ps, 0.5 fF; lowest +2.8 % | +12.1 % (+0.552 fF) at 1057 ps, 20.4 fF; lowest +1.6 % |
+
+## cs_einvp_1
+
+2.76 x 2.72 um; arcs: 1 combinational, 1 three_state_disable, 1 three_state_enable.
+
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
+
+max_capacitance, with the input at the kit's max transition: Z 58.2 fF (the kit's sky130_fd_sc_hd__einvp_1: 45.8 fF, ratio 1.27).
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_einvp_1__ss_100C_1v60.svg](miller_cs_einvp_1__ss_100C_1v60.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A | rise | +5.1 % (+0.133 fF) at 5000 ps, 0.5 fF; lowest +0.7 % | +16.2 % (+0.481 fF) at 630 ps, 0.5 fF; lowest +3.2 % |
+| A | fall | +4.5 % (+0.092 fF) at 10 ps, 56.5 fF; lowest +0.6 % | +15.7 % (+0.466 fF) at 1057 ps, 0.5 fF; lowest -6.6 % |
 
 ## Library and design (sample_chain)
 

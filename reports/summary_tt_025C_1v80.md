@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **539 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **608 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -10,7 +10,7 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_inv_8 | cell | 10 | tt: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF |
 | cs_mux2_1 | cell | 16 | tt: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 68.653 ps (ref 97.909 ps) | -29.88 % | ±4.895 ps |
 
-Before leaving those out (pass 1, the library as measured, design sample_chain): 8 more gate(s) missed, 5 whole paths min, 3 whole paths max; worst tt: path sample_chain s5_s rise -> y fall (max), +32.27 %. The gates above are on what was written.
+Before leaving those out (pass 1, the library as measured, design sample_chain): 3 more gate(s) missed, 2 whole paths max, 1 whole paths min; worst tt: path sample_chain s5_s rise -> y rise (max), +17.72 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -204,10 +204,46 @@ transition x load table, and lowest. Map: [miller_cs_mux2_1__tt_025C_1v80.svg](m
 | S | rise | +4.1 % (+0.160 fF) at 1500 ps, 3.45 fF; lowest +0.6 % | +16.2 % (+0.751 fF) at 282 ps, 0.5 fF; lowest +6.2 % |
 | S | fall | +5.7 % (+0.205 fF) at 1500 ps, 0.5 fF; lowest +2.4 % | +12.5 % (+0.588 fF) at 651 ps, 9.05 fF; lowest +2.6 % |
 
+## cs_einvp_1
+
+2.76 x 2.72 um; arcs: 1 combinational, 1 three_state_disable, 1 three_state_enable.
+
+max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit's sky130_fd_sc_hd__einvp_1: 76.9 fF, ratio 0.98).
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | tt: A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
+| combinational | receiver tables | 4 | tt: A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
+| combinational | AC | 4 | tt: A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
+| combinational | replay | 10 | tt: A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
+| combinational | receiver replay | 4 | tt: A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
+| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
+| combinational | timing_sense | 1 | tt: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | NLDM midpoints | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
+| three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | other | 2 | tt: TE->Z three_state_disable | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
+| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 38.227 ps (ref 40.021 ps) | -4.48 % | ±2.001 ps | 0.90 | pass |
+| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.2635 fF (ref 4.2045 fF) | +1.40 % | ±0.2102 fF | 0.28 | pass |
+| three_state_enable | timing_sense | 1 | tt: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_einvp_1__tt_025C_1v80.svg](miller_cs_einvp_1__tt_025C_1v80.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A | rise | +5.2 % (+0.137 fF) at 1500 ps, 0.5 fF; lowest +1.3 % | +15.8 % (+0.468 fF) at 282 ps, 0.5 fF; lowest +0.9 % |
+| A | fall | +5.1 % (+0.108 fF) at 10 ps, 74.1 fF; lowest +1.7 % | +15.0 % (+0.454 fF) at 1500 ps, 3.69 fF; lowest -8.8 % |
+
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 12 paths, mean signed error +0.03 %, worst +2.23 % (a rise -> y fall).
-- Whole paths, min analysis: 12 paths, mean signed error -0.62 %, worst -2.07 % (s2_c fall -> y fall).
+- Whole paths, max analysis: 14 paths, mean signed error +0.49 %, worst +2.40 % (s3_b1 rise -> y rise).
+- Whole paths, min analysis: 14 paths, mean signed error -1.71 %, worst -4.32 % (s3_b2 fall -> y fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
@@ -215,7 +251,7 @@ transition x load table, and lowest. Map: [miller_cs_mux2_1__tt_025C_1v80.svg](m
 | input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
 | tools | 9 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 12 | tt: path sample_chain a rise -> y fall (max) | 179.633 ps (ref 175.713 ps) | +2.23 % | ±17.571 ps | 0.22 | pass |
-| whole paths min | 12 | tt: path sample_chain s2_c fall -> y fall (min) | 153.177 ps (ref 156.409 ps) | -2.07 % | ±15.641 ps | 0.21 | pass |
+| whole paths max | 14 | tt: path sample_chain s3_b1 rise -> y rise (max) | 226.479 ps (ref 221.178 ps) | +2.40 % | ±22.118 ps | 0.24 | pass |
+| whole paths min | 14 | tt: path sample_chain s3_b2 fall -> y fall (min) | 195.107 ps (ref 203.920 ps) | -4.32 % | ±20.392 ps | 0.43 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
