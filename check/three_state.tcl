@@ -309,6 +309,14 @@ proc ::chargesheet::check::three_state_points {kit cell netlist written config} 
         # The written group (the worst state) against the worst state.
         foreach {bysim sl ld} $sets {
             set worst [worst_state $bysim]
+            # A table measured on the written edge that the group lacks (a
+            # wrong sense measures the other edge's): counted, not an error.
+            set missing [lmap t [dict keys $worst] { expr {[dict exists $warc $t] ? [continue] : $t} }]
+            if {[llength $missing]} {
+                lappend gates [count_gate "$cname $from->$to $kind: tables measured on the written edge that\
+                    the group lacks ([join $missing {, }])" [llength $missing] 0]
+                set worst [dict remove $worst {*}$missing]
+            }
             set g [table_gates $cname [dict replace $warc to "$to $kind"] $worst $sl $ld $label]
             lappend gates {*}[dict get $g gates]
             lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to $kind" }]
@@ -352,8 +360,8 @@ proc ::chargesheet::check::three_state_voltage {kit cell netlist written warc ar
     set what "$cname $from->$to three_state_disable"
     set jobs [three_state_jobs $kit $cell $netlist $warc $arc $edge [lmap s $slews { list $s 0 }] v $config voltage]
     set res [::chargesheet::pool::run $jobs]
-    # Per table, per slew midpoint, the latest release over the states.
-    set rel [dict create]
+    # Per state, table and slew midpoint ("i,0") the release time.
+    set bystate [dict create]
     set kept 0
     foreach state [dict get $arc switching] j $jobs {
         set level [dict get $state level]
@@ -366,43 +374,61 @@ proc ::chargesheet::check::three_state_voltage {kit cell netlist written warc ar
         for {set i 0} {$i < [llength $slews]} {incr i} {
             set m [lindex $pts $i]
             if {[dict get $m t_dep] < 0} { set bad 1; continue }
-            set t [expr {[dict get $m t_dep] - [dict get $m t_in] - $r * $cap * log(1.0 / (1.0 - $tr))}]
-            if {![dict exists $rel $table $i] || $t > [dict get $rel $table $i]} { dict set rel $table $i $t }
+            dict set bystate [dict get $j name] $table "$i,0" \
+                [expr {[dict get $m t_dep] - [dict get $m t_in] - $r * $cap * log(1.0 / (1.0 - $tr))}]
         }
         incr kept $bad
     }
     set gates [list [count_gate "$what: states the edge left driven under the second definition's pull\
         ([llength $jobs] states)" $kept 0]]
+    # The latest release over the states, as the written group is the worst.
+    set rel [worst_state $bystate]
     if {[dict size $rel] < 2} {
         lappend gates [count_gate "$what: edges the second definition released (both 0->Z and 1->Z)" [dict size $rel] 2]
         return $gates
     }
     # The written tables at the same points.
     set lib [dict create]
+    set lacks [lmap t {cell_rise cell_fall} { expr {[dict exists $warc $t] ? [continue] : $t} }]
+    if {[llength $lacks]} {
+        lappend gates [count_gate "$what: tables the second definition needs that the group lacks\
+            ([join $lacks {, }])" [llength $lacks] 0]
+        return $gates
+    }
     foreach table {cell_rise cell_fall} {
-        if {![dict exists $warc $table]} { return -code error "$what: no $table written" }
         for {set i 0} {$i < [llength $slews]} {incr i} {
-            dict set lib $table $i [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
+            dict set lib $table "$i,0" [::chargesheet::fit::bilinear [dict get $warc slews] [dict get $warc loads] \
                 [dict get $warc $table] [lindex $slews $i] $load]
         }
     }
-    set swapped 0
-    set later {cell_rise 0.0 cell_fall 0.0}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        if {![dict exists $rel cell_rise $i] || ![dict exists $rel cell_fall $i]} continue
-        set vd [expr {[dict get $rel cell_fall $i] - [dict get $rel cell_rise $i]}]
-        set wd [expr {[dict get $lib cell_fall $i] - [dict get $lib cell_rise $i]}]
-        if {$vd * $wd <= 0} { incr swapped }
-        dict set later cell_fall [expr {[dict get $later cell_fall] + $vd}]
-    }
+    set order [disable_order $rel $lib]
     lappend gates [count_gate "$what: slew midpoints where the written tables release the other edge\
-        later than the second definition ([llength $slews] midpoints)" $swapped 0]
-    set t [expr {[dict get $later cell_fall] > 0 ? "cell_fall" : "cell_rise"}]
-    set sim [dict create $t [dict create]]
-    dict for {i v} [dict get $rel $t] { dict set sim $t "$i,0" $v }
+        later than the second definition ([llength $slews] midpoints)" [dict get $order disagree] 0]
+    set t [dict get $order later]
+    set sim [dict create $t [dict get $rel $t]]
     set g [table_gates $cname [dict replace $warc to "$to three_state_disable"] $sim $slews [list $load] \
         "bilinear table vs the second definition (pull [format %g $r] Ohm to VDD/2, [format %g $tr] of the way,\
         less its RC time; the later edge; worst of %d midpoints, worst of [llength $jobs] states each)" disable_voltage]
     lappend gates {*}[dict get $g gates]
     return $gates
+}
+
+# disable_order release written -- which edge the two disable definitions
+# release later: release (the second definition) and written (the tables
+# at the same points), each table (cell_rise 0->Z, cell_fall 1->Z) -> point
+# -> s. Result: dict {disagree N later TABLE}: the points where the two
+# order the edges differently (or either ties them), and the edge the
+# second definition releases later over all its points (the sum of
+# cell_fall - cell_rise).
+proc ::chargesheet::check::disable_order {release written} {
+    set disagree 0
+    set sum 0.0
+    dict for {ij vr} [dict get $release cell_rise] {
+        if {![dict exists $release cell_fall $ij]} continue
+        set vd [expr {[dict get $release cell_fall $ij] - $vr}]
+        set wd [expr {[dict get $written cell_fall $ij] - [dict get $written cell_rise $ij]}]
+        if {$vd * $wd <= 0} { incr disagree }
+        set sum [expr {$sum + $vd}]
+    }
+    return [dict create disagree $disagree later [expr {$sum > 0 ? "cell_fall" : "cell_rise"}]]
 }

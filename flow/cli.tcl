@@ -184,22 +184,26 @@ proc ::chargesheet::flow::cli_run {o} {
 
 # corners_session corners ?waveform? -- one OpenSTA session over the
 # corners' installed results of one input waveform (consume::sta_corners:
-# each corner's merged library and SDF of the design, mapped at the first
-# corner): a line per corner on stdout. Result:
-# the exit code, failed when OpenSTA warned or left an arc unannotated.
+# each corner's merged library, the design of the cells written at every
+# corner mapped at the first, and each corner's SDF of it: session_files):
+# a line per corner on stdout. Result: the exit code, failed when OpenSTA
+# warned or left an arc unannotated.
 proc ::chargesheet::flow::corners_session {corners {waveform ""}} {
     variable exit_codes
     set files [dict create]
     foreach c $corners {
         set r [installed_result $c $waveform]
-        dict set files $c [dict create liberty [dict get $r files library] sdf [dict get $r files sdf]]
+        dict set files $c [dict create liberty [dict get $r files library] sdf [dict get $r files sdf] \
+            cells [written_cells $r]]
     }
-    set first [installed_result [lindex $corners 0] $waveform]
-    set d [design_for [written_cells $first] -kit [::chargesheet::kit::load -corner [lindex $corners 0]]]
-    set s [::chargesheet::consume::sta_corners $files -verilog [dict get $first files mapped] \
-        -top [dict get $d top] -sdc [dict get $d sdc] \
-        -build [::chargesheet::common::build flow sta_corners]]
-    puts "OpenSTA, one session over [join $corners {, }]: [dict get $s warnings] warnings, [dict get $s errors] errors"
+    set dir [::chargesheet::common::build flow sta_corners]
+    file delete -force $dir
+    set sf [session_files $files $dir]
+    set d [dict get $sf design]
+    set s [::chargesheet::consume::sta_corners [dict map {c f} [dict get $sf files] { dict remove $f own }] \
+        -verilog [dict get $sf netlist] -top [dict get $d top] -sdc [dict get $d sdc] -build [file join $dir session]]
+    puts "OpenSTA, one session over [join $corners {, }] on [dict get $d top] ([join [dict get $sf cells] {, }],\
+        the cells written at every corner): [dict get $s warnings] warnings, [dict get $s errors] errors"
     dict for {c p} [dict get $s corners] {
         puts [format "  %s: worst max path %.1f ps, worst min path %.1f ps, %d arcs annotated, %d not" \
             $c [dict get $p max] [dict get $p min] [dict get $p annotated] [dict get $p unannotated]]

@@ -13,6 +13,7 @@ namespace eval ::chargesheet::flow {
     # matches; a gate none matches is listed as "other", never dropped.
     variable check_kinds {
         sign-off          {Magic DRC|KLayout |Netgen LVS}
+        "second definition" {the second definition}
         "NLDM midpoints"  {(cell_rise|cell_fall|rise_transition|fall_transition|constraint\S*): bilinear}
         "receiver tables" {receiver_capacitance\d_(rise|fall): bilinear}
         AC                {vs AC$}

@@ -307,6 +307,17 @@ proc ::chargesheet::measure::nldm {kit cell netlist arc slews loads} {
         }
         dict set states $label $st
     }
+    set out [dict merge $out [worst_tables $states]]
+    dict set out states $states
+    return $out
+}
+
+# worst_tables states -- per table (the NLDM and receiver tables, in the
+# order the writer takes them) the pointwise largest over the side states
+# that have it (states: label -> {TABLE ROWS ...}): what an arc's default
+# group holds. Result: dict TABLE -> ROWS.
+proc ::chargesheet::measure::worst_tables {states} {
+    set out [dict create]
     foreach key {cell_rise cell_fall rise_transition fall_transition
             receiver_capacitance1_rise receiver_capacitance2_rise
             receiver_capacitance1_fall receiver_capacitance2_fall} {
@@ -316,7 +327,6 @@ proc ::chargesheet::measure::nldm {kit cell netlist arc slews loads} {
         }
         if {[llength $tables]} { dict set out $key [table_max $tables] }
     }
-    dict set out states $states
     return $out
 }
 

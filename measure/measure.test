@@ -186,4 +186,11 @@ test slew-axis {the kit's slews with each interval split: a superset, geometric 
         [near [lindex $a 1] [expr {sqrt([lindex $ks 0] * [lindex $ks 1])}] 1e-12]
 } -result {7 13 1 1}
 
+test worst-tables-both-orders {an arc's default tables: per point the largest over the states that have a table, whichever state holds it and in either order; a table one state lacks comes from the others} -body {
+    set a [dict create cell_rise {{1.0 5.0} {3.0 2.0}} rise_transition {{7.0}}]
+    set b [dict create cell_rise {{2.0 4.0} {1.0 6.0}} cell_fall {{9.0}}]
+    list [::chargesheet::measure::worst_tables [dict create s1 $a s2 $b]] \
+        [::chargesheet::measure::worst_tables [dict create s2 $b s1 $a]]
+} -result {{cell_rise {{2.0 5.0} {3.0 6.0}} cell_fall {{9.0}} rise_transition {{7.0}}} {cell_rise {{2.0 5.0} {3.0 6.0}} cell_fall {{9.0}} rise_transition {{7.0}}}}
+
 cleanupTests

@@ -205,15 +205,7 @@ proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads} {
         dict set states $label $st
     }
     set out [dict create slews $slews loads $loads]
-    foreach key {cell_rise cell_fall rise_transition fall_transition
-            receiver_capacitance1_rise receiver_capacitance2_rise
-            receiver_capacitance1_fall receiver_capacitance2_fall} {
-        set tables {}
-        dict for {label st} $states {
-            if {[dict exists $st $key]} { lappend tables [dict get $st $key] }
-        }
-        if {[llength $tables]} { dict set out $key [table_max $tables] }
-    }
+    set out [dict merge $out [worst_tables $states]]
     if {!$enable} {
         dict set out rise_transition 0.0
         dict set out fall_transition 0.0

@@ -25,6 +25,7 @@ set good [::chargesheet::flow::written_cell $library cs_einvp_1]
 # caught gates pattern -- "value" if some gate whose name matches fails by
 # value (|err| > bound), else a description of what happened.
 proc caught {gates pattern} {
+    if {[lindex $gates 0] eq "error"} { return "the check stopped: [lindex $gates 1]" }
     set hits [lsearch -all -inline -glob [lmap g $gates { dict get $g name }] $pattern]
     if {![llength $hits]} { return "no gate matches $pattern" }
     foreach g $gates {
@@ -116,6 +117,16 @@ test fault-tristate-disable-rise-fall {the disable's cell_rise (0->Z) and cell_f
         [caught $g "*three_state_disable cell_rise: bilinear table vs independent deck*"] \
         [caught $g "*three_state_disable cell_fall: bilinear table vs independent deck*"]
 } -result {value value value}
+
+test fault-tristate-disable-garbled {the written disable group without its cell_rise table: caught by count gates naming it (the clamp check and the second definition), never a pass, never a simulator error} -body {
+    set w [with_groups $good {apply {{a} {
+        if {[dict get $a timing_type] eq "three_state_disable"} { set a [dict remove $a cell_rise] }
+        set a
+    }}}]
+    set g [run_check $w]
+    list [caught $g "*three_state_disable: tables measured on the written edge that the group lacks (cell_rise)"] \
+        [caught $g "*three_state_disable: tables the second definition needs that the group lacks (cell_rise)"]
+} -result {value value}
 
 test fault-tristate-sense-flipped {TE->Z's senses flipped (the enable negative_unate, the disable positive_unate): the written edge enables and disables nothing; caught on value} -body {
     set w [with_groups $good {apply {{a} {

@@ -63,7 +63,7 @@ test ledger-brief {the ledger holds the brief's seven own cells, three calibrati
         [lmap id [dict get $by corner] { dict get $ledger $id corner }] \
         [expr {[llength [dict get $by format]] > 0}] [expr {[llength [dict get $by acceptance]] > 0}] \
         [expr {[llength [dict get $by fault]] >= 9}]
-} -result {{cell.cs_inv_1 cell.cs_inv_8 cell.cs_nand3_1 cell.cs_aoi22_1 cell.cs_mux2_1 cell.cs_einv_1 cell.cs_dlxtp_1} 6 {tt ss ff fs sf} 1 1 1}
+} -result {{cell.cs_inv_1 cell.cs_inv_8 cell.cs_nand3_1 cell.cs_aoi22_1 cell.cs_mux2_1 cell.cs_einvp_1 cell.cs_dlxtp_1} 6 {tt ss ff fs sf} 1 1 1}
 
 # One test per item: built and unlisted, or unbuilt and listed.
 dict for {id s} $status {

@@ -243,8 +243,10 @@ test when-sdf-cond {the design's SDF: per instance of a cell with when groups, a
             lappend out [expr {$conds eq [lsort [lmap g [dict get $arc when_groups] { dict get $g sdf_cond }]] && $plain == 1}]
         }
     }
-    list [llength $out] [lsort -unique $out]
-} -result {4 1}
+    # Four arcs with when groups per cs_aoi22_1 instance of the design.
+    set n [llength [lmap c [dict get $sd cells] { expr {[dict get $c celltype] eq "cs_aoi22_1" ? 1 : [continue]} }]]
+    list [expr {$n > 0 && [llength $out] == 4 * $n}] [lsort -unique $out]
+} -result {1 1}
 
 # annotated_a1 sdf dir -- OpenSTA reads the sample design with an SDF;
 # result: {unannotated N warnings N rise {PS ...} fall {PS ...}}, the

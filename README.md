@@ -8,28 +8,33 @@ and checks every written entry against an independent simulation. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: five of the seven cells characterised at the tt, ss and ff corners
+So far: six of the seven cells characterised at the tt, ss and ff corners
 (the kit's `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a
-gate, and three of them written into the library: `cs_inv_1`, `cs_nand3_1`
+gate, and four of them written into the library: `cs_inv_1`, `cs_nand3_1`
 and `cs_aoi22_1` (8 arcs; each of the AOI22's four, with three sensitising
 side states, also written per state as Liberty `when` groups beside the
 worst state's default group, so min analysis takes the fastest state and max
-the slowest). The drive-8 inverter `cs_inv_8` is drawn, signed off and
-characterised, and **left out of the library at every corner**: no single
-pin capacitance meets the brief's grounded-cap replay behind both the weak
-and the strong driver (below, "Left out of the library"). The
-transmission-gate MUX2 `cs_mux2_1` is drawn, signed off, characterised and
-**left out of the library at every corner** too: its data pins are a
-transmission gate's diffusion, and their delay-equivalent capacitance moves
-by 149 to 264 % over the documented drivers where its gate-only select
-moves 23 to 63 % ([docs/mux2.md](docs/mux2.md): the pass-gate pin against
-its driver and load, where the two-segment model stops holding, what a
-gate-driven data input and the select do on whole paths). Each input pin is
-written as a receiver model: the capacitance before and after the delay
-threshold, per edge, over input transition x load, and its Miller part per
-side state is reported; where a pin's receiver model misses its replay, its
-receiver groups leave the library at that corner (UNMET.md names each). The
-figures at a glance are in one summary page per corner,
+the slowest) at every corner, and the tri-state inverter `cs_einvp_1` at tt
+(`three_state`, its `three_state_enable` and `three_state_disable` groups,
+each by the definition below; [docs/tristate.md](docs/tristate.md)); at ss
+and ff its enable tables miss their midpoints at the slow end of the slew
+axis, and it is left out there. The drive-8 inverter `cs_inv_8` is drawn,
+signed off and characterised, and **left out of the library at every
+corner**: no single pin capacitance meets the brief's grounded-cap replay
+behind both the weak and the strong driver (below, "Left out of the
+library"). The transmission-gate MUX2 `cs_mux2_1` is drawn, signed off,
+characterised and **left out of the library at every corner** too: its data
+pins are a transmission gate's diffusion, and their delay-equivalent
+capacitance moves by 149 to 264 % over the documented drivers where its
+gate-only select moves 23 to 63 % ([docs/mux2.md](docs/mux2.md): the
+pass-gate pin against its driver and load, where the two-segment model
+stops holding, what a gate-driven data input and the select do on whole
+paths). Each input pin is written as a receiver model: the capacitance
+before and after the delay threshold, per edge, over input transition x
+load, and its Miller part per side state is reported; where a pin's
+receiver model misses its replay, its receiver groups leave the library at
+that corner (UNMET.md names each). The figures at a glance are in one
+summary page per corner,
 [reports/summary_tt_025C_1v80.md](reports/summary_tt_025C_1v80.md),
 [ss](reports/summary_ss_100C_1v60.md) and
 [ff](reports/summary_ff_n40C_1v95.md) (every check's worst gate beside its
@@ -39,18 +44,50 @@ full tables in the build folder (`build/flow/<corner>/report.md`, written by
 every run); what is left out or not yet built is in [UNMET.md](UNMET.md).
 The merged library at each corner is `samples/chargesheet_sky130a__<LC>.lib`,
 one file per written cell beside it; OpenSTA reads the three corners in one
-session (`run -all`, `tests/corners.test`). Of the brief's 55 deliverables
-(the ledger: `ledger` in spec/brief.tcl), 33 are built: these five cells (a
+session, on the design of the cells written at every corner (`run -all`,
+`tests/corners.test`; `flow/corners.tcl`: a corner whose library holds more,
+tt with `cs_einvp_1`, gets an SDF of that design written for the session). Of the brief's 55 deliverables
+(the ledger: `ledger` in spec/brief.tcl), 35 are built: these six cells (a
 cell left out of the library at a corner counts as built there: UNMET.md
-lists it), the tt, ss and ff corners, the merged Liberty, the Verilog
-specify models and the SDF at tt, ss and ff, use case 1's AC and grounded-cap
-replay checks, read_sdf and Icarus = SDF at each of the three corners, and
-all nine faults. Not built yet (22 items, one row each in
-UNMET.md's table "Not built yet"): the tri-state
-inverter `cs_einvp_1` and the D latch `cs_dlxtp_1` (so no three_state and no
-latch group); the three calibration cells, extracted and plain, and the
-median bound against the kit's tables; the fs and sf corners; SPEF; the
-error histograms; the three crosstalk cases; the variation sheets.
+lists it), the tt, ss and ff corners, the merged Liberty with
+`three_state`, the Verilog specify models and the SDF at tt, ss and ff, use
+case 1's AC and grounded-cap replay checks, read_sdf and Icarus = SDF at
+each of the three corners, and all nine faults. Not built yet (20 items,
+one row each in UNMET.md's table "Not built yet"): the D latch
+`cs_dlxtp_1` (so no latch group); the three calibration cells, extracted
+and plain, and the median bound against the kit's tables; the fs and sf
+corners; SPEF; the error histograms; the three crosstalk cases; the
+variation sheets.
+
+## The tri-state inverter's definitions
+
+Written into the library's `char_config` with Liberty's names
+(`three_state_disable_measurement_method : current`,
+`three_state_disable_current_threshold_rel : 10.0`,
+`three_state_disable_monitor_node : tri_output_node`,
+`three_state_cap_add_to_load_index : true`); the figures and why in
+[docs/tristate.md](docs/tristate.md).
+
+- **three_state_enable** (TE rising): Z starts at the rail opposite to where
+  it goes, on its load, held there by its charge alone; delay TE 50 % -> Z
+  50 %, transition on Z; `cell_rise` for Z->1, `cell_fall` for Z->0.
+- **three_state_disable** (TE falling): Z clamped at VDD/2 by an ideal
+  source; delay from TE's 50 % to the clamp current falling, for the last
+  time, to 10 % of its driven value (a 50 % current is crossed before TE's
+  50 % on 0->Z; the enable device at the output couples TE's edge into the
+  current); `cell_rise` for 0->Z, `cell_fall` for 1->Z; transitions scalar 0.
+  A second, independent definition (Z pulled to VDD/2 through 30 kOhm, the
+  time it has come 3/4 of the way, less that step's RC time) checks it
+  within 50 %: enough to catch a factor of 2 and a swapped edge, not to hold
+  one criterion to the other's 5 %.
+- **Pin capacitance**: A switching (TE = 1) and held (TE = 0, Z floating),
+  per edge; TE per edge from its own groups' receiver tables; Z's own
+  capacitance (what the bus's other drivers see), added to its tables' load
+  index.
+- **Whole paths through a bus handover** (one driver on while another turns
+  off) are judged in class `path_bus_handover`, the brief's 10 % widened
+  1.5x with a measured reason (`check/widen.tcl`: the two drivers fight,
+  +15.8 % on the enable stage of `tribus` at tt, which no timing arc holds).
 
 ## Left out of the library
 
@@ -110,10 +147,9 @@ the tt sample's `sample_chain` -8.30 % with, within 1.7 % without.
 
 ## Two commands (fresh Debian machine, tools on PATH, `PDK_ROOT` set)
 
-Main job on the default sample (the five cells at tt: layout, sign-off,
-characterisation, Liberty, Verilog, SDF, the design `flow/designs/shift.v`
-(with `cs_inv_8` left out of the library, the chain generated for the cells
-written), checks, report; `-publish` copies the samples, each with its provenance line
+Main job on the default sample (the six cells at tt: layout, sign-off,
+characterisation, Liberty, Verilog, SDF, a design (the chain generated for
+the cells written: `flow/chain.tcl`), checks, report; `-publish` copies the samples, each with its provenance line
 (see Provenance), the summary page `reports/summary_<LC>.md` and the SVGs
 (`reports/replay__<LC>.svg`, `reports/miller_<cell>__<LC>.svg`: every report
 file is named by its corner, so the corners' reports stand side by side) into
@@ -124,7 +160,7 @@ inputs):
 
 The whole library, every cell of the spec at every corner of its corner table
 (tt, ss and ff), one main job per corner, republishing `samples/` and
-`reports/` (refused while a gate fails at any corner; cold on 2 cores: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
+`reports/` (refused while a gate fails at any corner; cold on 2 cores, measured before the tri-state inverter joined: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
 after a change that leaves the decks alone, about 3 min; the pool's two
 workers set the pace):
 
@@ -226,10 +262,13 @@ gates), `leftout -write`, then `run -all -publish` (warm).
 - **Every cell can run alone** (`run -cells cs_inv_8`, any list). The design
   the models are checked on is the hand-written one of `flow/designs/` that
   uses exactly the sample's cells (`shift` for the four gate-input cells,
-  `muxtree` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1` and
+  `muxtree` for the CI sample at ff, `cs_inv_1`, `cs_aoi22_1` and
   `cs_mux2_1`: two 4:1 mux trees on shared selects, every mux data pin
   driven by another cell, and a gate that its six muxes map onto
-  `cs_mux2_1`; `chain` for `cs_inv_1`); for any other sample the main job generates one into the run
+  `cs_mux2_1`; `tribus` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1`
+  and `cs_einvp_1`: four tri-state inverters on one bus, their enables
+  decoded from two selects, a gate that its four drivers map onto
+  `cs_einvp_1`; `chain` for `cs_inv_1`); for any other sample the main job generates one into the run
   folder (`flow/chain.tcl`, top `sample_chain`, with its SDC of the spec's
   `sdc` values): a chain through every cell in the sample's order, each
   cell's first input driven by the stage before, its side inputs primary
@@ -1038,8 +1077,8 @@ where the main job keeps a fresh extraction), so they share the main job's
 cache keys.
 
 **Samples outside the CI sample** (every committed cell and corner not in
-`spec/brief.tcl`'s `ci_sample`; today `cs_inv_8` and `cs_nand3_1` at tt,
-and `cs_inv_8`, `cs_nand3_1` and `cs_aoi22_1` at ss and ff) get
+`spec/brief.tcl`'s `ci_sample`; today `cs_inv_8` and `cs_nand3_1` at tt
+and ff, and `cs_inv_8`, `cs_nand3_1` and `cs_aoi22_1` at ss) get
 in CI what needs no characterisation (`tests/samples.test`): OpenSTA reads the
 sample with no warning, its header is the kit's (thresholds, derate, units,
 operating conditions: the comparison `merge_liberty` makes) and the spec's,
@@ -1099,8 +1138,10 @@ the main job's gates show.
 
 **The CI sample's main job runs once per test session.** `spec/brief.tcl`
 names the sample CI characterises from cold with every check (`ci_sample`,
-corner -> cells: `cs_inv_1`, `cs_aoi22_1` and `cs_mux2_1` at tt, `cs_inv_1`
-at ss and ff: one cell of each arc kind, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
+corner -> cells: `cs_inv_1`, `cs_aoi22_1` and `cs_einvp_1` at tt (the
+tri-state inverter is written at tt only), `cs_inv_1` at ss, `cs_inv_1`,
+`cs_aoi22_1` and `cs_mux2_1` at ff: one cell of each arc kind, each on its
+hand-written design, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
 file that reads it, and hands the result to the test files
 (`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
 test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,

@@ -120,7 +120,6 @@ when the whole brief is built.
 
 | id | kind | what (the brief's words) | state |
 |---|---|---|---|
-| cell.cs_einvp_1 | cell | `cs_einvp_1`, "a tri-state inverter"; three_state, enable and disable arcs | not drawn, not characterised (issue 19) |
 | cell.cs_dlxtp_1 | cell | `cs_dlxtp_1`, "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
 | calib.mux2i_1.extracted | calibration | sky130_fd_sc_hd__mux2i_1, extracted: "median error at most 10% (extracted netlists)" | not run; no median gate against the kit's tables |
 | calib.mux2i_1.plain | calibration | sky130_fd_sc_hd__mux2i_1, plain netlist: "or 25% (plain)" | not run |
@@ -130,7 +129,6 @@ when the whole brief is built.
 | calib.ebufn_4.plain | calibration | sky130_fd_sc_hd__ebufn_4, plain netlist | not run |
 | corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
-| format.three_state | format | "three_state" in the merged Liberty | no tri-state cell |
 | format.latch | format | "the latch group" in the merged Liberty | no latch |
 | format.spef | format | "OpenSTA reads every Liberty, SPEF and SDF file written" | no SPEF written |
 | uc1.median | acceptance | "The calibration cells meet the median bound against shipped tables" | no check against the kit's tables, no just-past-limit cases |

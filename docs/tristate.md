@@ -1,0 +1,148 @@
+# The tri-state inverter `cs_einvp_1`
+
+`cs_einvp_1` (A, TE -> Z): Z = !A while TE = 1, high impedance while TE = 0.
+Liberty: `three_state : "!TE"` on Z, one combinational group A->Z, a
+`three_state_enable` group and a `three_state_disable` group TE->Z. Written
+into the library at tt; left out at ss and ff (below). Figures name the run
+that made them; `run -all` is `tclsh bin/chargesheet run -all -corner C`.
+
+## The cell
+
+Two series stacks with the enable's devices at the output and A's at the
+rails (pfet teb over pfet A, nfet TE over nfet A), and an inverter inside
+making teb from TE (`cells/cs_einvp_1/cell.tcl`, layout `layout.tcl`: 6
+sites, 2.76 x 2.72 um; Magic DRC, KLayout DRC and Netgen LVS clean).
+
+- **Enable at the output.** A disabled driver is a load on its bus. With A's
+  devices at the output (the hd library's order), that load reaches the
+  floating stack node through A's device: 0.55 to 1.82 fF by A's level and
+  the edge on the schematic at tt, 3.3x, which no pin capacitance stands
+  for. With the enable's devices there, a disabled output sees their off
+  drains only: 0.47 to 0.49 fF whatever A is (extracted: 1.55 fF rising,
+  1.59 fF falling, Z's written capacitance). The price: A->Z is slower (A's
+  edge first moves the stack node): +30 % rising, +19 % falling at 4 fF.
+- **Sizing.** Every stack device has `cs_inv_1`'s width (nfet 0.65 um, pfet
+  1.0 um): A presents an inverter's input load, and the output drives as a
+  two-high stack (about half the inverter's current, the cost of the
+  enable). The internal inverter drives one pfet gate, so it takes the
+  narrow sizes of the MUX2's inner stages (nfet 0.42, pfet 0.64 um).
+
+## Definitions (the library's `char_config`, Liberty's names)
+
+| group | stimulus | delay | transition |
+|---|---|---|---|
+| A->Z `combinational` | TE = 1, A takes the declared input waveform | A 50 % -> Z 50 % | Z between the slew thresholds |
+| TE->Z `three_state_enable` (`positive_unate`) | TE rises; Z starts at the rail opposite the level it goes to, on its load, held there only by its charge (`.ic`, no resistor) | TE 50 % -> Z 50 %: `cell_rise` Z->1, `cell_fall` Z->0 | Z between the slew thresholds |
+| TE->Z `three_state_disable` (`negative_unate`) | TE falls; Z clamped by an ideal source at VDD/2 | TE 50 % -> the clamp current falling, for the last time, to 10 % of its driven value: `cell_rise` 0->Z, `cell_fall` 1->Z | scalar 0 (Z makes no edge; OpenSTA needs the tables, FIELD-NOTES Warning 1210) |
+
+`char_config` carries `three_state_disable_measurement_method : current`,
+`three_state_disable_current_threshold_rel : 10.0`,
+`three_state_disable_monitor_node : tri_output_node` and
+`three_state_cap_add_to_load_index : true` (Z's own capacitance is part of
+every load index of its tables, as OpenSTA adds an output pin's capacitance
+to its net). Why 10 % and the last crossing: a 50 % current is crossed
+before TE's 50 % on 0->Z (TE gates the pull-down directly, FIELD-NOTES),
+and the enable device at the output couples TE's edge into the clamp
+current, so its first 10 % crossing came 2.6x early at tt. The clamp holds
+Z, so the disable does not depend on the load: each row of its tables is
+one run's value.
+
+Pin capacitance: A switching (TE = 1) and held (TE = 0, Z floating: the
+AC-confirmed held values), per edge; TE from its own groups' receiver
+tables (the enable's for its rising edge, the disable's, measured with Z on
+its load and no clamp, for falling); Z's own capacitance as the bus's other
+drivers see it (disabled, window 1 of each edge, the largest over A's
+levels). Each single value meets the brief's replay behind the weak and
+the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
+
+## Independent checks (`check/three_state.tcl`, `check/decks/tristate_point.sp`)
+
+- **Enable**: at every midpoint of both axes, each side state, from a
+  charged output as defined: 5 % or 2 ps. tt (run tt-20261218T080359-13535):
+  worst `cell_fall` -4.48 % (38.23 against 40.02 ps at the fastest edge),
+  `cell_rise` -0.72 %, transitions within 1.5 %.
+- **Disable, same definition**: at every slew midpoint, the clamp current
+  in a deck of its own: tt worst `cell_rise` (0->Z) -4.74 % (5.21 against
+  5.47 ps, within the 2 ps floor), `cell_fall` -1.74 %.
+- **Disable, a second definition**: Z pulled to VDD/2 through 30 kOhm, no
+  load; the delay ends where Z has come 3/4 of the way from its driven
+  level to VDD/2, less the time that takes behind an ideal switch
+  (R C ln 4, C Z's written capacitance). Held quasi-statically against the
+  pull, the driver's current has then fallen to 1/4: a different criterion,
+  so not held to 5 %. Gated in class `disable_voltage`, 50 % (half the error
+  a factor of 2 makes), on the edge both definitions release later (1->Z;
+  0->Z releases within a few ps and, under a pull, moves before TE's 50 %
+  at slow edges, so only the clamp check holds it), and by a count of slew
+  midpoints where the two definitions disagree on which edge is later (a
+  swapped edge). Measured, worst at the fastest edge where the RC time is
+  most of it: tt -18.65 % (run tt-20261218T080359-13535), ss -12.99 %, ff
+  -21.08 % (the check on the written cell of runs ss-20261218T080359-13537
+  and ff-20261218T080359-13539 before it left). A table x2 fails it
+  (`tests/faults_tristate.test`).
+- **timing_sense** of both groups from the observed edges: a count of the
+  side states the written edge did not enable (disable).
+- The enable pin's receiver tables of both groups, at every midpoint.
+
+## Writers and tools
+
+- **Verilog** (`write/verilog.tcl`): the function (`!A`) through a `bufif1`
+  that the complement of the `three_state` condition turns on, and specify
+  paths A->Z (two delays) and TE->Z (six: 01, 10, 0z, z1, 1z, z0).
+- **SDF**: six-value IOPATH TE->Z written by the project from OpenSTA's own
+  delay calculation (`consume/sdf_tristate.tcl`), not by OpenSTA's
+  `write_sdf`, which keeps only the enable (FIELD-NOTES).
+- **Yosys**: `tribuf`, then a techmap of `$_TBUF_` generated from the
+  Liberty onto the cell (`consume/yosys.tcl`); `e ? ~x : 1'bz` maps onto the
+  inverting cell with no inverter of its own.
+- **Icarus**: the testbench drives and reads 0, 1 and z, and every edge,
+  z included, equals the SDF (`consume/icarus*.tcl`).
+
+## The bus: `flow/designs/tribus.v`
+
+Four `cs_einvp_1` share y; their enables are the four minterms of {s1, s0}
+(`cs_inv_1` and `cs_aoi22_1` as NOR2); `cs_inv_1` reads the bus. The CI
+sample at tt (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`) is checked on it:
+Yosys maps the four drivers onto the cell, OpenSTA reads Liberty, Verilog
+and SDF with no warning and every arc annotated, Icarus equals the SDF on
+384 path delays, and 64 whole paths (max and min) are timed against
+ngspice (run tt-20261218T074949-9010, the CI sample's main job).
+
+- Data paths (a..d -> y, yn): within -2.74 .. +1.35 %.
+- Select paths go through a **bus handover**: one driver turns on while
+  another turns off. Where the decode turns the new one on first (s0 or s1
+  falling: the new enable is one gate deep, the old one's disable two),
+  they fight. Measured on s1 falling -> y falling: the enable stage took
+  150.3 ps in ngspice with the old driver on the bus, 129.8 ps with it
+  removed and the bus precharged (+15.8 %); OpenSTA's 122.3 (min) to
+  138.7 ps (max) is within 6 to 7 % of the second. No timing arc holds a
+  fight, so these paths are judged in their own class,
+  `path_bus_handover`, the brief's 10 % widened 1.5x with that measured
+  reason (`check/widen.tcl`): worst min -11.90 % (s1 fall -> y fall) and
+  -10.55 % (s0), max +4.23 %.
+- Paths whose disable is the last event are not timed (no output edge);
+  the disable arcs are checked at the cell. OpenSTA's min took an old
+  driver's release as the bus's new value, so the path check disables the
+  "tristate disable" edges when it asks for arrivals.
+
+## Left out at ss and ff
+
+At ss (100 C, 1.6 V) the enable pulls Z through a device nothing opposes,
+so a slow TE edge moves Z once TE passes that device's threshold, well
+before its 50 %: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at
+3.86 ns (2.3 fF) and -70 ps at 5 ns, and the chord between the last two
+slew points lies 7.5 ps under the curve (-19.74 %). At ff the rise
+transition at the fastest edge and smallest load (+6.13 %) and the Z->0
+delay at a 1.2 ns edge (-5.69 %) miss the same way (runs
+ss-20261218T080359-13537, ff-20261218T080359-13539). By the rule of the
+other cells the whole cell leaves the library there (UNMET.md). Next: the
+enable's tables on a slew axis with more points where Z starts to move
+before TE's threshold.
+
+## Faults (`tests/faults_tristate.test`, on the CI sample's tt run)
+
+Each a change to a copy of the written cell, each caught on value: the
+enable and disable groups swapped; the enable's `cell_rise` and
+`cell_fall` swapped; a disable table x2 (by the clamp check and by the
+second definition alone); the disable's `cell_rise` and `cell_fall`
+swapped (the second definition's count and both clamp tables); TE->Z's
+senses flipped.
