@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 8dee9e39cbaa38e3300d2b9d1afca201be5743f0746f9fa4070838d959829e77
+// chargesheet inputs sha256 f42c176cfd9dc1817702690c8d33090c2841e6133b7ab63eb0ffceea08a8c4f2
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

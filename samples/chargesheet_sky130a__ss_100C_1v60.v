@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 f3577540b745f7a63d579dc8a59b7e5b8a0daa71492245bc3d63d06ba9866c76
+// chargesheet inputs sha256 d1ca35eb47ef1689456ef5a4eff7684188e6e4f633dce6cf0fc54927520a71cd
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

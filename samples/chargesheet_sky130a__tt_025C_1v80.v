@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 856d6a0cec7f5d78de1a2118f1aacfa80e6e66ae4bbcabef3be1a9d8dc3c19a4
+// chargesheet inputs sha256 b9d5af61a8df3d0e73a7dce6792228d87df4031d50e4b41244a1c8375791bb00
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 2752bd276b05219e3b980cd6338e8c3ddbd05e217ab0f0436d36825e97b630d0 */
+/* chargesheet inputs sha256 7ded56cad7f0a63f1e2865d4063b0759a53371a462756ad0da57424b5b4a6a36 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 95a3e4cc011afac4aae745715756fbb957f1905929cede3ac0aafd64a97eda0a */
+/* chargesheet inputs sha256 7f9e63dc0eb55b2d88e0ea11aaea271185eb1e58d3f09eef17e359d92d2b4a46 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

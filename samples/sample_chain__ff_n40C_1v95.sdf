@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2ad4de3008be1ea9bbd950c29c110c015f21b8f23509c64a66ad7e20cd1c3cd1
+// chargesheet inputs sha256 3e36fb03d2b81cf7f827f00e00527a45e64ef546cdc7d27451806063f800f727
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 e86d37dc9de7d4c55f7ea6439968114bb5bc4de45b78e9b7d98ec8fa4dc46c19
+// chargesheet inputs sha256 2536dfbdad741b6bd1f82553c4ff76da97dfeaa07b3c24ef2246f7a7c828d432
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

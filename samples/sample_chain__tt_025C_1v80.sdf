@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 7d41cfe051be8b06f3ed2aa16e0145189c7157518a94f52a6a87616488993e60
+// chargesheet inputs sha256 e00631ff594fa9b96410390d5f8b90316fcdbebe082e8b207159ebff1c480208
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -6,10 +6,13 @@
 // The enables e0..e3 are the four minterms of {s1,s0}, decoded by cs_inv_1
 // (the complements of s0, s1) and cs_aoi22_1 (as a NOR2, A2 and B2 tied to
 // 1): the selects reach the bus through the enable and disable arcs (TE->Z),
-// the data through A->Z. Contention is excluded by construction: the
-// minterms of two bits are mutually exclusive and cover every state, so in
-// every input state exactly one driver is on, never two (no fight) and never
-// none (the bus never floats, so yn never reads an undriven net).
+// the data through A->Z. The minterms of two bits are mutually exclusive
+// and cover every state, so in every input state exactly one driver is on:
+// never two at rest, and never none (the bus never floats, so yn never reads
+// an undriven net). While a select moves, though, the new driver's enable
+// (one gate from s0 or s1) can come before the old one's disable (two
+// gates): the two fight for a few tens of ps, which no timing arc holds
+// (check/widen.tcl, path_bus_handover, measured on this design).
 // Each driver is written `e ? ~x : 1'bz`, which maps onto the inverting cell
 // with no inverter of its own (consume/yosys.tcl: tribuf, $_TBUF_ onto the
 // Liberty's three-state cell). Six inputs, so the whole-path check searches

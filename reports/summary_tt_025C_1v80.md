@@ -223,10 +223,10 @@ max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit'
 | combinational | receiver replay | 4 | tt: A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
 | combinational | range | 6 | tt: A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
 | combinational | timing_sense | 1 | tt: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | NLDM midpoints | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | second definition | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | NLDM midpoints | 2 | tt: TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
 | three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
 | three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | other | 2 | tt: TE->Z three_state_disable | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
 | three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 38.227 ps (ref 40.021 ps) | -4.48 % | ±2.001 ps | 0.90 | pass |
 | three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.2635 fF (ref 4.2045 fF) | +1.40 % | ±0.2102 fF | 0.28 | pass |
