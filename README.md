@@ -1155,8 +1155,8 @@ the summary line.
 from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
-- CI today, at most 30 min: `.ci/run` on a clean clone with an empty HOME
-  took 813 s (13.6 min, 1,227 tests) on 2 cores, of which the CI sample's
+- CI, within the brief's 60 min: `.ci/run` on a clean clone with an empty
+  HOME took 813 s (13.6 min, 1,227 tests) on 2 cores, of which the CI sample's
   main job 445 s: tt 385 s (`cs_inv_1` and `cs_aoi22_1`, cold, with
   sign-off), ss 32 s and ff 27 s (`cs_inv_1`, its sign-off from the tt run's
   cache: no corner changes a layout); the rest 368 s (`tests/runs.test` 88
@@ -1174,7 +1174,12 @@ moves by 20 to 40 % within hours, so each figure is a range):
   the sample at tt, its design `muxtree`): 1,463 s (24.4 min, 1,626 tests)
   on a clean clone of 8129d8b; main job 1,158 s: tt 1,105 s, ss 25 s, ff
   28 s. The MUX2 costs about 720 s at tt: three arcs in two states each, a
-  transient about 4x an inverter's, the muxtree's 16 path decks.
+  transient about 4x an inverter's, the muxtree's 16 path decks. Issue 19
+  (`cs_einvp_1` joins the sample at tt with its design `tribus`; the MUX2's
+  sample moves to ff, where `cs_aoi22_1` joins it for `muxtree`): 1,712 s
+  (28.5 min, 2,269 tests) on a clean clone of cc47105; main job 1,411 s:
+  tt 390 s (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`, `tribus`'s 64 paths),
+  ss 23 s, ff 998 s (`cs_inv_1`, `cs_aoi22_1`, `cs_mux2_1`, `muxtree`).
 - Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
@@ -1193,9 +1198,10 @@ moves by 20 to 40 % within hours, so each figure is a range):
   three corners + 400 s for `cs_aoi22_1` + 25 x 10 s outside the sample =
   1,170 s, which leaves 1,530 s of the 45 min for the MUX2, the tri-state
   inverter and the latch at tt: about 500 s each, 1.25x `cs_aoi22_1`. The
-  MUX2 took about 720 s (above): the two cells to come have about 810 s
-  between them in the 45 min, 2,700 s, and the brief's 60 min leave 900 s
-  more. A
-  sequential or tri-state cell has more arcs, so its cost is to be measured
-  when it is built and this sum redone; the first lever is the midpoint
-  check's share (a midpoint per table interval and state).
+  MUX2 took about 720 s (above). Redone with issue 19's sample (the MUX2
+  with `cs_aoi22_1` at ff, the tri-state inverter with `cs_aoi22_1` at tt):
+  1,712 s in all, which leaves about 1,000 s of the 45 min (and 1,900 s of
+  the brief's 60) for the latch. A sequential cell has more arcs, so its
+  cost is to be measured when it is built and this sum redone; the first
+  lever is the midpoint check's share (a midpoint per table interval and
+  state).

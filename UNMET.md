@@ -93,6 +93,18 @@ Reasons, as measured (README, "Known limits"):
   widened stack class allows 10 %: at -40 C the nodes leak less in AC than
   the transient charges them through B (check/widen.tcl).
 
+## Brief figures met only in a widened class
+
+Gates judged in a class the brief's figure was widened for, with a measured
+reason (`check/widen.tcl`; at most 2x, one figure per class); where a
+measured value lies beyond the brief's own figure, it is not met by the
+brief's words and stands here.
+
+| figure (the brief's) | class, bound in use | measured beyond the brief's figure | reason |
+|---|---|---|---|
+| whole timed paths within 10 % of ngspice | path_bus_handover, 15 % | `tribus` at tt (the CI sample): s1 fall -> y fall (min) -11.90 %, s0 fall -> y fall (min) -10.55 % | a bus handover: the new driver's enable comes before the old one's disable, the two fight (+15.8 % on the enable stage, 150.3 against 129.8 ps with the old driver removed), and no timing arc holds a fight (docs/tristate.md) |
+| pin capacitance within 5 % | cap_stack_ac, 10 % | held C2 on the inputs of a series stack against AC: `cs_nand3_1` -5.2 to -6.4 % (window 2, A rising, B or C low) and +6.9 % (B falling, A = C = 0) | the AC linearisation holds the stack's internal node at its leakage level; the transient cuts it off or moves it through a partly-on device (check/widen.tcl) |
+
 ## Speed targets not met
 
 Issue 13's targets for a cold run of the default sample on 2 cores, measured by
