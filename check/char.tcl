@@ -110,6 +110,29 @@ proc ::chargesheet::check::stacked_input {cell pin} {
     return 0
 }
 
+# ac_biases window -- the AC check's bias points over a receiver window
+# ({from V to V}): ac_points equal intervals, both ends included.
+proc ::chargesheet::check::ac_biases {window} {
+    set n [setting char ac_points]
+    set v0 [dict get $window from]; set v1 [dict get $window to]
+    set biases {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend biases [format %.6g [expr {$v0 + ($v1 - $v0) * $i / double($n)}]]
+    }
+    return $biases
+}
+
+# ac_mean cs biases -- the capacitances cs at the bias points averaged over
+# their range (trapezoid): the charge over the window divided by its step.
+proc ::chargesheet::check::ac_mean {cs biases} {
+    set area 0.0
+    for {set i 0} {$i < [llength $cs] - 1} {incr i} {
+        set area [expr {$area + 0.5 * ([lindex $cs $i] + [lindex $cs $i+1]) \
+            * ([lindex $biases $i+1] - [lindex $biases $i])}]
+    }
+    return [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
+}
+
 # ac_held kit cell netlist receiver config -- per input pin, edge, receiver
 # window and hold condition: the AC capacitance averaged (trapezoid) over the
 # window's bias range (as the written char_config states it), against the
@@ -124,7 +147,6 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config {skip {}}} 
     set jobs {}
     set meta {}
     set vdd [dict get $kit vdd]
-    set n [setting char ac_points]
     foreach arc [::chargesheet::cells::arcs $cell] {
         set pin [dict get $arc from]
         if {$pin in $skip} continue
@@ -143,11 +165,7 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config {skip {}}} 
                 set name "ac.[dict get $cell name].$pin.$to.$edge.h$k"
                 set all {}
                 dict for {w win} $windows {
-                    set v0 [dict get $win from]; set v1 [dict get $win to]
-                    set biases {}
-                    for {set i 0} {$i <= $n} {incr i} {
-                        lappend biases [format %.6g [expr {$v0 + ($v1 - $v0) * $i / double($n)}]]
-                    }
+                    set biases [ac_biases $win]
                     lappend meta [list $name [llength $all] $pin $to $edge [dict get $h label] $w $biases]
                     lappend all {*}$biases
                 }
@@ -169,12 +187,7 @@ proc ::chargesheet::check::ac_held {kit cell netlist receiver config {skip {}}} 
         if {[llength $cs] != [llength $biases]} {
             return -code error "ac check $name window $w: [llength $cs] values for [llength $biases] bias points (deck [dict get $res $name deck_path])"
         }
-        set area 0.0
-        for {set i 0} {$i < [llength $cs] - 1} {incr i} {
-            set area [expr {$area + 0.5 * ([lindex $cs $i] + [lindex $cs $i+1]) \
-                * ([lindex $biases $i+1] - [lindex $biases $i])}]
-        }
-        set cac [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
+        set cac [ac_mean $cs $biases]
         set conds [dict get $receiver $pin arcs $to $edge held_conditions]
         if {![dict exists $conds $label]} {
             return -code error "cell [dict get $cell name] pin $pin $edge: no held value measured for hold condition $label (measured: [dict keys $conds])"

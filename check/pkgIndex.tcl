@@ -1,6 +1,7 @@
 # Every check/*.tcl belongs to the package: the gates (gate.tcl, widened
 # classes in widen.tcl), the independent simulations that compare with what
-# was written (char.tcl, arcs.tcl, three_state.tcl, receiver.tcl, miller.tcl; whole paths:
+# was written (char.tcl, arcs.tcl, three_state.tcl with three_state_voltage.tcl and
+# three_state_output.tcl, receiver.tcl, miller.tcl; whole paths:
 # path.tcl, path_decks.tcl, path_netlist.tcl; the declared input waveform
 # against its recipe: waveform.tcl), the deck and kit checks and
 # the brief's ledger (ledger.tcl). The tools that read the written models

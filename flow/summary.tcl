@@ -16,7 +16,7 @@ namespace eval ::chargesheet::flow {
         "second definition" {the second definition}
         "NLDM midpoints"  {(cell_rise|cell_fall|rise_transition|fall_transition|constraint\S*): bilinear}
         "receiver tables" {receiver_capacitance\d_(rise|fall): bilinear}
-        AC                {vs AC$}
+        AC                {vs AC$|output capacitance: written}
         replay            {replay (weak|strong):}
         "receiver replay" {receiver replay:}
         range             {capacitance_range}

@@ -122,7 +122,8 @@ dict create \
             fields {cell}
             patterns {{^(\S+) \S+->\S+(?: three_state_(?:enable|disable))? (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
                       {^(\S+) \S+ (?:(?:rise|fall) )?replay (?:weak|strong): }
-                      {^(\S+) \S+ max_capacitance: }}}
+                      {^(\S+) \S+ max_capacitance: }
+                      {^(\S+) \S+ (?:(?:rise|fall) )?output capacitance: }}}
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \

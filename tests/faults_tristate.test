@@ -128,6 +128,22 @@ test fault-tristate-disable-garbled {the written disable group without its cell_
         [caught $g "*three_state_disable: tables the second definition needs that the group lacks (cell_rise)"]
 } -result {value value}
 
+test fault-tristate-output-cap {Z's own capacitance (what the bus's other drivers see) x2 on its rise value, or its single value written as the smaller edge's halved: each caught on value by the AC check of the disabled output; unfaulted, all pass} -body {
+    set x2 $good
+    dict set x2 pins Z rise_capacitance [expr {2 * [dict get $good pins Z rise_capacitance]}]
+    set half $good
+    dict set half pins Z capacitance [expr {0.5 * min([dict get $good pins Z rise_capacitance], [dict get $good pins Z fall_capacitance])}]
+    list [caught [run_check $good] "*Z*output capacitance: written*"] \
+        [caught [run_check $x2] "*Z rise output capacitance: written*"] \
+        [caught [run_check $half] "*Z output capacitance: written capacitance*"]
+} -match glob -result {{all * pass} value value}
+
+test fault-tristate-output-cap-garbled {Z's fall_capacitance missing: a count gate naming it fails, never a pass or an error} -body {
+    set w $good
+    dict set w pins Z [dict remove [dict get $good pins Z] fall_capacitance]
+    caught [run_check $w] "*Z fall output capacitance: *: no fall_capacitance written"
+} -result value
+
 test fault-tristate-sense-flipped {TE->Z's senses flipped (the enable negative_unate, the disable positive_unate): the written edge enables and disables nothing; caught on value} -body {
     set w [with_groups $good {apply {{a} {
         dict set a timing_sense [expr {[dict get $a timing_sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]

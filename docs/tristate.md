@@ -79,6 +79,11 @@ the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
   -21.08 % (the check on the written cell of runs ss-20261218T080359-13537
   and ff-20261218T080359-13539 before it left). A table x2 fails it
   (`tests/faults_tristate.test`).
+- **Z's own capacitance** (written rise, fall and single values, what the
+  bus's other drivers see): against the small-signal capacitance of the
+  disabled output averaged over receiver window 1, in every state that
+  disables it (`check/three_state_output.tcl`), class cap: RUN_ZCAP. A
+  rise value x2 and a single value below either edge's fail it.
 - **timing_sense** of both groups from the observed edges: a count of the
   side states the written edge did not enable (disable).
 - The enable pin's receiver tables of both groups, at every midpoint.
