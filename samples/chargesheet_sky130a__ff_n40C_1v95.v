@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 f42c176cfd9dc1817702690c8d33090c2841e6133b7ab63eb0ffceea08a8c4f2
+// chargesheet inputs sha256 5489257f83bea1613b06b044de132be4497a893988c5dc11bf16348875dd33c8
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 d1ca35eb47ef1689456ef5a4eff7684188e6e4f633dce6cf0fc54927520a71cd
+// chargesheet inputs sha256 6f24af014344bfeccef46e53b6e28bb3311c22aeff89580bff91b1089e462620
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 b9d5af61a8df3d0e73a7dce6792228d87df4031d50e4b41244a1c8375791bb00
+// chargesheet inputs sha256 b54328020f584f34fd701880a45df8213675ef817e9338ce1ab5311d50eb79e0
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 7ded56cad7f0a63f1e2865d4063b0759a53371a462756ad0da57424b5b4a6a36 */
+/* chargesheet inputs sha256 b6541bfd00e51841f1773ff1b8ac20bbaf7076c9355221d3104a6ee7e131a404 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

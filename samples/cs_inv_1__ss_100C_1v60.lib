@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 318c6de760de667a22934e704c8a391cd09cbf79e53dc16256a8a454ab05c1f9 */
+/* chargesheet inputs sha256 c4b7012e82739601a521f0e3088a479f167c1767388ec3980b9083516e1e1b50 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 3e36fb03d2b81cf7f827f00e00527a45e64ef546cdc7d27451806063f800f727
+// chargesheet inputs sha256 08d12c52917666e20c6b7b9cff6aaf589a714c357d815798f49907b50020f12f
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

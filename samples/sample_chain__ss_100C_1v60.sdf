@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2536dfbdad741b6bd1f82553c4ff76da97dfeaa07b3c24ef2246f7a7c828d432
+// chargesheet inputs sha256 d87687d60f0efdddfd4be327e004ed3c5fc320c0ffce257f2916cb2198d1041b
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

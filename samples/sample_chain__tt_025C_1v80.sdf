@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 e00631ff594fa9b96410390d5f8b90316fcdbebe082e8b207159ebff1c480208
+// chargesheet inputs sha256 39fa07ae149d0c55eb13d11e37cf173947001b788600872039912281e367096b
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -58,7 +58,7 @@ the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
 ## Independent checks (`check/three_state.tcl`, `check/decks/tristate_point.sp`)
 
 - **Enable**: at every midpoint of both axes, each side state, from a
-  charged output as defined: 5 % or 2 ps. tt (run tt-20261218T081725-29056):
+  charged output as defined: 5 % or 2 ps. tt (run tt-20261218T093823-6167):
   worst `cell_fall` -4.48 % (38.23 against 40.02 ps at the fastest edge),
   `cell_rise` -0.72 %, transitions within 1.5 %.
 - **Disable, same definition**: at every slew midpoint, the clamp current
@@ -75,14 +75,17 @@ the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
   at slow edges, so only the clamp check holds it), and by a count of slew
   midpoints where the two definitions disagree on which edge is later (a
   swapped edge). Measured, worst at the fastest edge where the RC time is
-  most of it: tt -18.65 % (run tt-20261218T081725-29056), ss -12.99 %, ff
+  most of it: tt -18.65 % (run tt-20261218T093823-6167), ss -12.99 %, ff
   -21.08 % (the check on the written cell of runs ss-20261218T080359-13537
   and ff-20261218T080359-13539 before it left). A table x2 fails it
   (`tests/faults_tristate.test`).
 - **Z's own capacitance** (written rise, fall and single values, what the
   bus's other drivers see): against the small-signal capacitance of the
   disabled output averaged over receiver window 1, in every state that
-  disables it (`check/three_state_output.tcl`), class cap: RUN_ZCAP. A
+  disables it (`check/three_state_output.tcl`), class cap: tt -3.79 % rising, -3.43 % falling and single (run
+  tt-20261218T093823-6167), ss -4.57 / -4.01 % (the written cell of run
+  ss-20261218T093638-4932), ff -3.02 / -2.82 % (of run ff-20261218T081934-29056), the
+  transient below AC each time. A
   rise value x2 and a single value below either edge's fail it.
 - **timing_sense** of both groups from the observed edges: a count of the
   side states the written edge did not enable (disable).
@@ -138,7 +141,7 @@ before its 50 %: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at
 slew points lies 7.5 ps under the curve (-19.74 %). At ff the rise
 transition at the fastest edge and smallest load (+6.13 %) and the Z->0
 delay at a 1.2 ns edge (-5.69 %) miss the same way (runs
-ss-20261218T081837-29056, ff-20261218T081934-29056). By the rule of the
+ss-20261218T093930-6167, ff-20261218T094034-6167). By the rule of the
 other cells the whole cell leaves the library there (UNMET.md); a design
 that uses it links at tt only, and the one OpenSTA session over the three
 corners times the cells written at every corner (`flow/corners.tcl`). Next: the

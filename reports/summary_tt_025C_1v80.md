@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **608 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **611 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -213,6 +213,7 @@ max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit'
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | AC | 3 | tt: Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
 | cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
