@@ -4,7 +4,7 @@
 # layout.tcl (the Magic script); the LVS reference is derived from cell.tcl
 # (reference_netlist), the one source of device data.
 # Arcs, senses and the side-input states that switch or hold an output are
-# derived from the Liberty function, never listed by hand.
+# derived from the Liberty function, never listed in a description.
 
 package require Tcl 8.6
 package require chargesheet::common

@@ -149,9 +149,40 @@ test signoff-2.3 {the same met1 block at 0.14 um (the limit) passes both} -body 
     list [dict get $r magic] [dict get $r klayout]
 } -result {0 0}
 
+# A layer besides met1, checked by KLayout's front-end rules (feol): poly
+# spacing (poly.2) is 0.21 um. A poly block 0.205 um right of the gate
+# (its right edge at 1.21), between the diffusions, must fail both tools
+# with poly.2 alone (every other layer passes); the same block at 0.21
+# must pass both.
+# drc_rules report -- the rule names of a DRC run's reports: {magic
+# {RULE ...} klayout {RULE ...}}, each sorted, unique.
+proc drc_rules {r} {
+    set m [regexp -all -inline {\(([a-z0-9]+\.[0-9a-z.]+)\):} [::chargesheet::common::read_file [dict get $r magic_report]]]
+    set k [regexp -all -inline {<category>'([^']+)'</category>} [::chargesheet::common::read_file [dict get $r klayout_report]]]
+    return [list magic [lsort -unique [lmap {- x} $m { set x }]] klayout [lsort -unique [lmap {- x} $k { set x }]]]
+}
+
+test signoff-2.4 {planted poly spacing fault 0.205 um (a layer besides met1, a front-end rule): both tools count it, poly.2 the only rule failing (fails when KLayout's front-end rules are off)} -body {
+    set gds [fault_layout $scratch/drc_poly {
+        box values 1.415um 1.0um 1.715um 1.3um
+        paint poly
+    }]
+    set r [::chargesheet::cells::drc $name -build $scratch/drc_poly -gds $gds]
+    list [expr {[dict get $r magic] > 0}] [expr {[dict get $r klayout] > 0}] [drc_rules $r]
+} -result {1 1 {magic poly.2 klayout poly.2}}
+
+test signoff-2.5 {the same poly block at 0.21 um (the limit) passes both} -body {
+    set gds [fault_layout $scratch/drc_poly_edge {
+        box values 1.42um 1.0um 1.72um 1.3um
+        paint poly
+    }]
+    set r [::chargesheet::cells::drc $name -build $scratch/drc_poly_edge -gds $gds]
+    list [dict get $r magic] [dict get $r klayout]
+} -result {0 0}
+
 # --- LVS ------------------------------------------------------------------
 
-test signoff-3.1 {LVS passes against the hand-written reference} -body {
+test signoff-3.1 {LVS passes against the reference derived from the description (cells::reference_netlist)} -body {
     set r [::chargesheet::cells::lvs $name]
     list [dict get $r match] [dict get $r property_errors] [dict get $r pass]
 } -result {1 0 1}

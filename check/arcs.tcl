@@ -427,14 +427,27 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
             }
         }
         set res [::chargesheet::pool::run $jobs]
-        set worst 0.0
-        set at ""
-        foreach j $jobs {
-            lassign [observed $kit [point_measures $res [dict get $j name] 0]] oe tr
-            if {$tr > $worst} { set worst $tr; set at [lindex [split [dict get $j name] .] 2] }
-        }
-        lappend gates [gate "$cname $to max_capacitance: worst transition there vs kit max transition ([llength $froms] arcs, $n states)" delay \
-            $worst $limit [format "at %.4g fF, input transition %.4g ns; the worst from %s" [expr {$cmax * 1e15}] [expr {$slew * 1e9}] $at]]
+        set measured [lmap j $jobs {
+            list [dict get $j name] [lindex [observed $kit [point_measures $res [dict get $j name] 0]] 1]
+        }]
+        lappend gates [max_cap_gate $cname $to $cmax $slew $limit [llength $froms] $n $measured]
     }
     return $gates
+}
+
+# max_cap_gate cname to cmax slew limit narcs nstates measured -- the
+# max_capacitance gate of output `to`: the greatest output transition of
+# measured ({RUN TRANSITION} per run, RUN a max_cap deck's name, its third
+# field the input) against the kit's max transition `limit` (class delay):
+# the worst arc sets the output's limit. cmax, slew: the load and input
+# transition the runs had (for the note).
+proc ::chargesheet::check::max_cap_gate {cname to cmax slew limit narcs nstates measured} {
+    set worst 0.0
+    set at ""
+    foreach m $measured {
+        lassign $m name tr
+        if {$tr > $worst} { set worst $tr; set at [lindex [split $name .] 2] }
+    }
+    return [gate "$cname $to max_capacitance: worst transition there vs kit max transition ($narcs arcs, $nstates states)" delay \
+        $worst $limit [format "at %.4g fF, input transition %.4g ns; the worst from %s" [expr {$cmax * 1e15}] [expr {$slew * 1e9}] $at]]
 }

@@ -349,6 +349,17 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             dict set combos $key $c
         }
     }
+    return [replay_gates $cname $written $combos]
+}
+
+# replay_gates cname written combos -- the replay's judgement on measured
+# values, no simulation. combos: dict {pin to edge driver state} -> {cw
+# target written_delay lo hi cell_slew written_slew ?waves?} (target: the
+# cell's driven-node delay in that state; written_delay: with the grounded
+# written cap; lo, hi: the bisection's bracket of the delay-equivalent cap).
+# Per pin, edge and driver the worst state is gated; capacitance per pin and
+# driver against the larger edge. Result: dict {gates {...} runs {...}}.
+proc ::chargesheet::check::replay_gates {cname written combos} {
     # Per pin, edge and driver, the worst state: the largest cell delay and
     # the largest delay-equivalent cap (the written value is the largest).
     set runs {}

@@ -96,11 +96,10 @@ proc ::ds::off {x f} { format %.17g [expr {$x * (1.0 + $f)}] }
 
 namespace eval ::ds {
 
-test deck-setup-kinds {every template (decks/templates, check/decks; test_rc.sp is the tests' own) names a kind the gate reads, and every kind the gate reads is a template's} -body {
+test deck-setup-kinds {every template (decks/templates, check/decks) names a kind the gate reads, and every kind the gate reads is a template's} -body {
     set titles {}
     foreach f [concat [glob [::chargesheet::common::root decks templates *.sp]] \
             [glob [::chargesheet::common::root check decks *.sp]]] {
-        if {[file tail $f] eq "test_rc.sp"} continue
         regexp {^\*\s*(\w+):} [::chargesheet::common::read_file $f] -> k
         lappend titles $k
     }
@@ -267,7 +266,7 @@ test deck-setup-unreadable {a deck of a kind the gate does not read, a level it 
     set decks [char_decks $kit]
     set n nldm.cs_inv_1.A.Y.rise.t
     set d [dict get $decks $n]
-    set rc [::chargesheet::decks::render test_rc.sp {R 1k C 1p STEP 1p TSTOP 5n}]
+    set rc [::chargesheet::decks::render [::chargesheet::common::root tests cases decks test_rc.sp] {R 1k C 1p STEP 1p TSTOP 5n}]
     set out {}
     foreach extra [list [dict create rc $rc] \
             [dict create $n [edit $d "when v(A)=0.9 rise=1" "when v(A)=v(Y) rise=1"]] \
@@ -297,6 +296,17 @@ test deck-setup-gate {the count gate: its name, 0 on a sound set with the kinds 
     set g2 [dict get [::chargesheet::check::deck_setup_gate $dir $library] gate]
     list [dict get $g1 name] [dict get $g1 pass] [dict get $g1 note] [dict get $g2 got] [dict get $g2 note]
 } -result {{deck setup: rendered decks that disagree with the written Liberty (4 decks read)} 1 {read: pincap 2, nldm 2} 1 {nldm.cs_inv_1.A.Y.fall.t.sp: .temp 27.0, written nom_temperature 25.0}}
+
+# wave_at on waveforms written for this test whose segments all differ in
+# slope: a PWL of 0.2, 0.4 and 0.8 V/ns, and a PULSE rising in 0.4 ns and
+# falling (its last interval) in 0.8 ns; each read off its breakpoints in
+# the first, a middle and the last interval, and past the end.
+test deck-setup-wave-at-off-grid {wave_at between breakpoints, last interval included, on segments of different slopes: fails when the last interval is dropped or the fall takes the rise time} -body {
+    set pwl {0 0.0 1e-9 0.2 3e-9 1.0 4e-9 1.8}
+    set pulse {0.1 1.7 1e-9 0.4e-9 0.8e-9 2e-9}
+    list [lmap t {0.25e-9 2.5e-9 3.75e-9 5e-9} { format %.6g [::chargesheet::check::wave_at pwl $pwl $t] }] \
+        [lmap t {0.5e-9 1.3e-9 2e-9 3.9e-9 5e-9} { format %.6g [::chargesheet::check::wave_at pulse $pulse $t] }]
+} -result {{0.05 0.8 1.6 1.8} {0.1 1.3 1.7 0.7 0.1}}
 
 test deck-setup-empty {a folder without decks is an error naming it} -body {
     file mkdir [file join $build empty]

@@ -198,7 +198,7 @@ test independent-decks {the checks' decks share no template with the characteris
 # "Left out of the library" is read and compared with a run's left-out
 # models.
 
-# ::gt::fake class got want -- a failing gate of a class, made by hand.
+# ::gt::fake class got want -- a failing gate of a class, written for this test.
 proc ::gt::fake {name class got want} {
     set r [::chargesheet::check::compare $got $want [::chargesheet::check::limit $class]]
     return [dict replace $r name $name class $class note "" pass 0]

@@ -82,18 +82,7 @@ proc ::chargesheet::check::miller_points {kit cell netlist receiver written conf
         set slews [dict get $receiver $pin slews]
         set loads [dict get $receiver $pin loads $to]
         foreach e {rise fall} {
-            # The point of the largest measured window-2 Miller part.
-            set best ""
-            set i 0
-            foreach row [dict get $receiver $pin arcs $to $e miller_c2] {
-                set j 0
-                foreach m $row {
-                    if {$best eq "" || $m > [lindex $best 0]} { set best [list $m $i $j] }
-                    incr j
-                }
-                incr i
-            }
-            lassign $best - i j
+            lassign [largest_point [dict get $receiver $pin arcs $to $e miller_c2]] i j
             set slew [lindex $slews $i]; set load [lindex $loads $j]
             set sw {}
             set k 0
@@ -120,17 +109,44 @@ proc ::chargesheet::check::miller_points {kit cell netlist receiver written conf
         set windows [config_windows $kit $config $e]
         foreach w {1 2} {
             set dv [expr {[dict get $windows $w to] - [dict get $windows $w from]}]
-            set s [tcl::mathfunc::max {*}[lmap n $sw {
-                expr {-[dict get [point_measures $res $n 0] charge_$w] / $dv} }]]
-            set h [tcl::mathfunc::max {*}[lmap n $held {
+            set qs [lmap n $sw { dict get [point_measures $res $n 0] charge_$w }]
+            set qh [lmap n $held {
                 if {![dict exists $res $n measures charge_$w]} {
                     return -code error "miller check: deck [dict get $res $n deck_path] has no measure charge_$w"
                 }
-                expr {-[dict get $res $n measures charge_$w] / $dv} }]]
-            lappend out [dict create pin $pin to $to edge $e window $w slew $slew load $load \
-                measured [lindex [dict get $receiver $pin arcs $to $e miller_c$w] $i $j] \
-                independent [expr {$s - $h}] switching $s held $h]
+                dict get $res $n measures charge_$w }]
+            lappend out [dict merge [dict create pin $pin to $to edge $e window $w slew $slew load $load \
+                measured [lindex [dict get $receiver $pin arcs $to $e miller_c$w] $i $j]] \
+                [miller_part $qs $qh $dv]]
         }
     }
     return $out
+}
+
+# largest_point rows -- {i j} of a table's largest entry (rows by slew), the
+# first where several are equal: the point the Miller check runs.
+proc ::chargesheet::check::largest_point {rows} {
+    set best ""
+    set i 0
+    foreach row $rows {
+        set j 0
+        foreach m $row {
+            if {$best eq "" || $m > [lindex $best 0]} { set best [list $m $i $j] }
+            incr j
+        }
+        incr i
+    }
+    return [lrange $best 1 2]
+}
+
+# miller_part qs qh dv -- the independent Miller part of one window from the
+# input charges (C, as the decks measure them: negative while the input
+# charges the pin) over its swing dv (V): the largest switching capacitance
+# over the sensitising states (qs) less the largest held one over the
+# holding conditions (qh), as the written table and the measurement take
+# them. Result: {independent F switching F held F}.
+proc ::chargesheet::check::miller_part {qs qh dv} {
+    set s [tcl::mathfunc::max {*}[lmap q $qs { expr {-$q / $dv} }]]
+    set h [tcl::mathfunc::max {*}[lmap q $qh { expr {-$q / $dv} }]]
+    return [dict create independent [expr {$s - $h}] switching $s held $h]
 }

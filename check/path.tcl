@@ -284,19 +284,41 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         }
     }
 
+    set j [path_judge $top $d $sdcv $keys $sims [dict get $sta results]]
+    return [dict merge $j [dict create circuit $cfile sta_log [dict get $sta log]]]
+}
+
+# side_extremes states -- the slowest and the fastest of a path's side
+# states ({sim s ...} each, in any order): dict {slow STATE fast STATE}.
+# Max analysis is judged against the slowest, min against the fastest.
+proc ::chargesheet::check::side_extremes {states} {
+    set slow ""
+    set fast ""
+    foreach st $states {
+        if {$slow eq "" || [dict get $st sim] > [dict get $slow sim]} { set slow $st }
+        if {$fast eq "" || [dict get $st sim] < [dict get $fast sim]} { set fast $st }
+    }
+    return [dict create slow $slow fast $fast]
+}
+
+# path_judge top d sdcv keys sims results -- path_check's paths, gates and
+# summary from what the tools gave, no tool run: per path key {IN EDGE OUT
+# OUT_EDGE} (keys, in order) its simulated side states (sims: KEY -> {{side
+# STATE handovers {NET ...} sim s sim_slew s deck P arrivals {...}} ...})
+# and OpenSTA's answers (results: consume::sta_arrivals's, per KEY + max|min).
+# Result: dict {gates {GATE ...} paths {PATH ...} summary {max SUM min SUM}}
+# (path_check says what PATH and SUM hold).
+proc ::chargesheet::check::path_judge {top d sdcv keys sims results} {
     set paths {}
     set gates {}
     foreach key $keys {
         lassign $key in edge out oe
         set states [dict get $sims $key]
-        set slow ""
-        set fast ""
-        foreach st $states {
-            if {$slow eq "" || [dict get $st sim] > [dict get $slow sim]} { set slow $st }
-            if {$fast eq "" || [dict get $st sim] < [dict get $fast sim]} { set fast $st }
-        }
-        set smax [dict get $sta results [concat $key max]]
-        set smin [dict get $sta results [concat $key min]]
+        set ext [side_extremes $states]
+        set slow [dict get $ext slow]
+        set fast [dict get $ext fast]
+        set smax [dict get $results [concat $key max]]
+        set smin [dict get $results [concat $key min]]
         # Max against the slowest side state, min against the fastest: the
         # brief's 10 % holds for both analyses over whole timed paths.
         set analyses [list max $smax $slow min $smin $fast]
@@ -334,7 +356,7 @@ proc ::chargesheet::check::path_check {kit liberty netlist top sdc cells_netlist
         }
     }
     set summary [dict create max [path_summary $paths max] min [path_summary $paths min]]
-    return [dict create gates $gates paths $paths summary $summary circuit $cfile sta_log [dict get $sta log]]
+    return [dict create gates $gates paths $paths summary $summary]
 }
 
 # stage_delays d in points arrivals -- OpenSTA's path, stage by stage, next

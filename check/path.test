@@ -158,7 +158,7 @@ test path-sensitise-2 {an input outside the cone is held at 0, not searched; bot
 
 # ---- side states on a reconvergent mux (tests/cases/path_mux.v) with the
 # cells' schematic netlists (cells::reference_netlist) and a Liberty of the
-# writer sample's tables (made up: the figures are not gated here, the
+# writer sample's tables (written for the tests: the figures are not gated here, the
 # handling of the states is).
 
 # mux_gate name func ins: a made-up cell of the sample's values.

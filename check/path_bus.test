@@ -2,6 +2,8 @@
 # a net with several three-state drivers, the side states an input times on
 # a bus, and the handovers that put a path into class path_bus_handover
 # (check/path.tcl path_handover). Logic only: no simulation, no OpenSTA.
+# Also the whole-path check's judging (check/path.tcl side_extremes,
+# path_judge, path_summary) on figures written for these tests.
 # The design is tests/cases/path_bus2.v (two cs_einvp_1 on y, enables s and
 # ~s); the cells' netlists are their schematics (cells::reference_netlist).
 package require tcltest
@@ -71,5 +73,73 @@ test bus-design-garbled {a netlist whose bus driver has no SPICE netlist is refu
         [dict remove $nets cs_einvp_1]} msg
     string match "*no SPICE netlist given for cell cs_einvp_1*" $msg
 } -result 1
+
+# ---- judging whole paths (path_judge, path_summary): figures written for
+# these tests, no simulation and no OpenSTA. An OpenSTA answer without
+# points and instances needs no design (path_handover, stage_delays).
+
+proc jstate {side sim} {
+    dict create side $side handovers {} sim $sim sim_slew 30e-12 deck "deck $side" arrivals {}
+}
+proc janswer {delay} { dict create delay $delay slew 30e-12 through {} points {} }
+set jsdcv {transition {a 50e-12 b 50e-12} load {}}
+# judge keys sims ratios -- path_judge on one state per key (sims: KEY ->
+# s), OpenSTA's max and min at ratio x the state (ratios: KEY -> {MAX MIN}).
+proc judge {keys sims ratios} {
+    set st [dict create]
+    set res [dict create]
+    foreach k $keys {
+        dict set st $k [list [jstate {} [dict get $sims $k]]]
+        lassign [dict get $ratios $k] rmax rmin
+        dict set res [concat $k max] [janswer [expr {$rmax * [dict get $sims $k]}]]
+        dict set res [concat $k min] [janswer [expr {$rmin * [dict get $sims $k]}]]
+    }
+    ::chargesheet::check::path_judge t {} $::jsdcv $keys $st $res
+}
+
+test path-judge-side-extremes {max analysis is judged on the slowest side state, min on the fastest, with the slowest first and then last among three unequal states: fails when the slowest and fastest change places} -body {
+    set k {a rise y fall}
+    set states [list [jstate {b 0 c 0} 200e-12] [jstate {b 1 c 0} 150e-12] [jstate {b 1 c 1} 120e-12]]
+    lmap order [list $states [lreverse $states]] {
+        set r [::chargesheet::check::path_judge t {} $jsdcv [list $k] [dict create $k $order] \
+            [dict create [concat $k max] [janswer 205e-12] [concat $k min] [janswer 118e-12]]]
+        lmap p [dict get $r paths] { list [dict get $p analysis] [dict get $p side] [format %.4g [dict get $p sim]] [dict get $p pass] }
+    }
+} -result [lrepeat 2 {{max {b 0 c 0} 2e-10 1} {min {b 1 c 1} 1.2e-10 1}}]
+
+# Four paths of unequal delays; one of them (first or last, max or min)
+# just past 10 % on one side, every other figure just within 10 %.
+set jkeys {{a rise y1 rise} {a fall y1 fall} {b rise y2 fall} {b fall y2 rise}}
+set jsims [dict create {a rise y1 rise} 100e-12 {a fall y1 fall} 110e-12 {b rise y2 fall} 120e-12 {b fall y2 rise} 130e-12]
+foreach {label an which rout rin} {
+        max-plus-last max end 1.102 1.098 max-minus-first max 0 0.898 0.902
+        min-plus-first min 0 1.102 1.098 min-minus-last min end 0.898 0.902} {
+    test path-judge-one-fails-$label "four whole paths, one ($an, [expr {$which eq "end" ? "the last" : "the first"}]) at $rout x ngspice, the rest at $rin x: that one fails, every other passes (fails when a path or an analysis is not judged)" -body {
+        set bad [lindex $jkeys $which]
+        set ratios [dict create]
+        foreach k $jkeys {
+            dict set ratios $k [list $rin $rin]
+            if {$k eq $bad} { dict set ratios $k [expr {$an eq "max" ? [list $rout $rin] : [list $rin $rout]}] }
+        }
+        set r [judge $jkeys $jsims $ratios]
+        list [llength [dict get $r gates]] \
+            [lmap g [dict get $r gates] { expr {[dict get $g pass] ? [continue] : [dict get $g name]} }] \
+            [lmap p [dict get $r paths] { expr {[dict get $p pass] ? [continue] : [format %.3f [expr {[dict get $p sta] / [dict get $p sim]}]]} }]
+    } -result [list 8 [list "path t [lindex $jkeys $which 0] [lindex $jkeys $which 1] -> [lindex $jkeys $which 2] [lindex $jkeys $which 3] ($an)"] $rout]
+}
+
+# jpath from err -- a max path of path_check's result with error err.
+proc jpath {from err} {
+    dict create from $from from_edge rise to y to_edge fall analysis max sta 100e-12 sim 100e-12 \
+        err $err stages 1 err_per_stage $err err_s_per_stage 0.0 stage_delays {}
+}
+
+test path-summary-worst-both-orders {the summary's worst path is the largest |err| with its sign and name, whether it comes first or last among unequal errors: fails when the least is taken or the sign is dropped} -body {
+    set paths [list [jpath c -0.08] [jpath a 0.02] [jpath b 0.05]]
+    lmap order [list $paths [lreverse $paths]] {
+        set s [::chargesheet::check::path_summary $order max]
+        list [dict get $s worst_err] [dict get $s worst] [dict get $s paths]
+    }
+} -result [lrepeat 2 {-0.08 {c rise -> y fall} 3}]
 
 cleanupTests

@@ -172,15 +172,17 @@ proc ::chargesheet::check::rx_lookup {cell written pin cond slew} {
 }
 
 # rx_worst_gate name class items -- gate the worst of items ({got want
-# note}) by |err| / bound, as arc_points does; the note names it.
+# note}) by |err| / bound, as arc_points does (the first of equal scores);
+# the note names it. No items: an error naming the gate.
 proc ::chargesheet::check::rx_worst_gate {name class items} {
-    set score -1.0
+    set worst {}
     foreach it $items {
         lassign $it got want note
         set c [compare $got $want [limit $class]]
         set s [expr {abs([dict get $c err]) / [dict get $c bound]}]
-        if {$s > $score} { set score $s; set worst $it }
+        if {$worst eq "" || $s > $score} { set score $s; set worst $it }
     }
+    if {$worst eq ""} { return -code error "gate \"$name\": no items to judge" }
     lassign $worst got want note
     return [gate $name $class $got $want "worst: $note"]
 }
@@ -238,14 +240,25 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
             load [dict get $c load] load_index [dict get $c load_index] cell_delay $delay model_delay {} cell_slew $slew \
             model_slew {} lookup_slew $slew c1 $c1 c2 $c2]
     }
-    set groups [dict create]
     set runs [lmap r $runs m [rx_sweep $kit $cell $netlist $items] {
         lassign $m d s
         dict set r model_delay $d
         dict set r model_slew $s
-        dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r
         set r
     }]
+    variable rx_pool
+    return [dict create gates [rx_replay_gates $cname $runs] runs $runs pool $rx_pool]
+}
+
+# rx_replay_gates cname runs -- the receiver replay's judgement on measured
+# runs ({id pin edge driver to mode load_index cell_delay model_delay
+# cell_slew model_slew}, as receiver_replay gives them), no simulation: per
+# pin and edge, the model against each condition's worst side state
+# (rx_worst_states), the worst condition gated, delay (class delay) then
+# slew (class slew). Result: the gates.
+proc ::chargesheet::check::rx_replay_gates {cname runs} {
+    set groups [dict create]
+    foreach r $runs { dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r }
     set gates {}
     dict for {key rs} $groups {
         lassign $key pin edge
@@ -257,8 +270,7 @@ proc ::chargesheet::check::receiver_replay {kit cell netlist written args} {
                 $class [lmap r $worst { list [dict get $r $md] [dict get $r $cd] [dict get $r id] }]]
         }
     }
-    variable rx_pool
-    return [dict create gates $gates runs $runs pool $rx_pool]
+    return $gates
 }
 
 # capacitance_range kit cell netlist written ?-receiver DICT? -- per input
@@ -335,16 +347,26 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
         dict set s at_span_end $end
     }]
     set runs {}
-    set groups [dict create]
     foreach s $state {
         set c [dict get $s cond]
-        set r [dict create id [dict get $c id] pin [dict get $s pin] edge [dict get $c edge] \
+        lappend runs [dict create id [dict get $c id] pin [dict get $s pin] edge [dict get $c edge] \
             driver [dict get $c driver] mode [dict get $c mode] label [dict get $c label] \
             load [dict get $c load] ceq [dict get $s ceq] \
             cell_delay [dict get $s target] at_span_end [dict get $s at_span_end]]
-        lappend runs $r
-        dict lappend groups [list [dict get $s pin] [dict get $c edge]] $r
     }
+    variable rx_pool
+    return [dict create gates [rx_range_gates $cname $written $runs] runs $runs pool $rx_pool]
+}
+
+# rx_range_gates cname written runs -- the range check's judgement on the
+# conditions' delay-equivalent caps (runs: {id pin edge ceq ...}, as
+# capacitance_range gives them), no simulation: per pin and edge (class
+# cap), the cap clamped into the written rise/fall_capacitance_range vs the
+# cap (worst condition), the written min vs the smallest cap, the written
+# max vs the largest. Result: the gates.
+proc ::chargesheet::check::rx_range_gates {cname written runs} {
+    set groups [dict create]
+    foreach r $runs { dict lappend groups [list [dict get $r pin] [dict get $r edge]] $r }
     set gates {}
     dict for {key rs} $groups {
         lassign $key pin edge
@@ -363,8 +385,7 @@ proc ::chargesheet::check::capacitance_range {kit cell netlist written args} {
         lappend gates [gate "$name max vs largest delay-equivalent cap" cap $hi $max \
             "largest: [dict get [lindex $rs [lsearch -real $ceqs $max]] id]"]
     }
-    variable rx_pool
-    return [dict create gates $gates runs $runs pool $rx_pool]
+    return $gates
 }
 
 # rx_cap_for_delay caps delays target -- {cap end}: the cap of a sweep

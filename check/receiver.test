@@ -32,7 +32,7 @@ set rx {
     rc_limited {slews {100e-12 1e-9} r {1000 10000} load_index 1}
 }
 
-# written cell c range ?pinlevel? -- a hand-made written cell dict: every
+# written cell c range ?pinlevel? -- a written cell dict for these tests: every
 # receiver table c (F) on a small axis, both ranges `range`; pinlevel 1
 # adds the pin-level (held) table.
 proc written {cell c range {pinlevel 1}} {
@@ -176,5 +176,128 @@ test rx-deck-window {a model deck's stop time and step grow with its capacitance
     lassign $out s1 t1 s2 t2
     list [expr {$t2 > 20 * 2e4 * 3e-12}] [expr {$s2 > $s1}] [expr {$t1 < 10e-9}]
 } -result {1 1 1}
+
+# Interpolation of the written receiver tables off the grid (rx_linear,
+# rx_lookup), no simulation. Each table is g(slew) x h(load) with g and h
+# piecewise linear of a different slope per interval, so its bilinear value
+# is g(slew) x h(load) and every corner differs; 4 points per axis, so the
+# last interval is neither the first nor the second.
+namespace eval ::rt {
+    variable slews {20e-12 100e-12 300e-12 1e-9}
+    variable loads {1e-15 5e-15 20e-15 50e-15}
+}
+
+# ::rt::written -- arc A->Y with switching tables C1 = g1 x h1, C2 = g2 x h2
+# (fF) on rising A, and the pin-level (held) tables p1, p2 of A.
+proc ::rt::written {} {
+    set g1 {1.0 1.6 2.0 2.7}; set h1 {1.0 1.2 1.5 2.1}
+    set g2 {2.0 2.2 2.9 3.1}; set h2 {1.0 1.4 1.5 1.9}
+    set t1 [lmap g $g1 { lmap h $h1 { expr {$g * $h * 1e-15} } }]
+    set t2 [lmap g $g2 { lmap h $h2 { expr {$g * $h * 1e-15} } }]
+    set arc [dict create from A to Y slews $::rt::slews loads $::rt::loads \
+        receiver_capacitance1_rise $t1 receiver_capacitance2_rise $t2]
+    set rc [dict create slews $::rt::slews receiver_capacitance1_rise {0.9e-15 1.1e-15 1.6e-15 2.4e-15} \
+        receiver_capacitance2_rise {1.2e-15 1.3e-15 1.7e-15 2.5e-15}]
+    dict create arcs [list $arc] pins [dict create A [dict create receiver_capacitance $rc]]
+}
+
+# ::rt::ff values -- values in fF to 6 digits.
+proc ::rt::ff {values} { lmap v $values { format %.6g [expr {$v * 1e15}] } }
+
+test rx-linear-off-grid {rx_linear between grid points in the first, a middle and the last interval of a 4-point axis whose slopes all differ; fails when the last interval is dropped, the first interval's slope is used everywhere, or a constant is read} -body {
+    lmap x {60e-12 200e-12 600e-12} {
+        format %.6g [::chargesheet::check::rx_linear $::rt::slews {1.0 1.6 2.0 2.7} $x]
+    }
+} -result {1.3 1.8 2.3}
+
+test rx-lookup-off-grid {rx_lookup off the grid in both axes: the switching C1/C2 at slew and load both in their last interval (g 2.3 x h 1.8, g 2.98571 x h 1.7), both in a first/middle interval; the held C1/C2 in the last and the first slew interval; fails when the axes are swapped, the last interval is dropped or a constant is read} -body {
+    set w [::rt::written]
+    set cell {name tx}
+    set out {}
+    foreach {slew load} {600e-12 35e-15 60e-12 10e-15} {
+        lappend out [::rt::ff [::chargesheet::check::rx_lookup $cell $w A \
+            [dict create id sw edge rise mode switching to Y load $load] $slew]]
+    }
+    foreach slew {600e-12 60e-12} {
+        lappend out [::rt::ff [::chargesheet::check::rx_lookup $cell $w A \
+            [dict create id held edge rise mode held to Y load 1e-15] $slew]]
+    }
+    set out
+} -result {{4.14 5.07571} {1.69 3.01} {1.94286 2.04286} {1 1.25}}
+
+test rx-worst-gate-both-orders {rx_worst_gate gates the item with the largest error over its bound, first or last (the others passing); fails when min and max change places} -body {
+    set out {}
+    foreach items {{{110e-12 100e-12 a} {103e-12 100e-12 b} {101e-12 100e-12 c}}
+                   {{101e-12 100e-12 c} {103e-12 100e-12 b} {110e-12 100e-12 a}}} {
+        set g [::chargesheet::check::rx_worst_gate t delay $items]
+        lappend out [dict get $g got] [dict get $g note] [dict get $g pass]
+    }
+    set out
+} -result {110e-12 {worst: a} 0 110e-12 {worst: a} 0}
+
+test rx-worst-gate-empty {rx_worst_gate with nothing to judge is an error naming the gate, not a pass} -body {
+    ::chargesheet::check::rx_worst_gate "tx A rise" delay {}
+} -returnCodes error -result {gate "tx A rise": no items to judge}
+
+# ::rt::bound class want -- the gate's bound at a reference.
+proc ::rt::bound {class want} {
+    set l [::chargesheet::check::limit $class]
+    expr {max([dict get $l rel] * abs($want), [dict get $l abs])}
+}
+
+# ::rt::want_past got side k class -- the reference on side + (above got)
+# or - (below) at k times the bound away (the bound depends on it).
+proc ::rt::want_past {got side k class} {
+    set l [::chargesheet::check::limit $class]
+    lassign [list [dict get $l rel] [dict get $l abs]] rel abs
+    if {$side eq "+"} {
+        set w [expr {$got / (1 - $k * $rel)}]
+        if {$rel * $w < $abs} { set w [expr {$got + $k * $abs}] }
+    } else {
+        set w [expr {$got / (1 + $k * $rel)}]
+        if {$rel * $w < $abs} { set w [expr {$got - $k * $abs}] }
+    }
+    return $w
+}
+
+test rx-replay-one-condition {the receiver replay's judgement (rx_replay_gates) over pin B, then pin A's three driver conditions: one condition's model delay or slew just past the bound on either side fails that gate, the other gates and pin B passing; just inside passes; fails when a condition is skipped or an error below its reference is never the worst. Result per case: A delay, A slew, B delay, B slew} -body {
+    set out {}
+    foreach {what cond side k} {delay self + 1.001 delay self + 0.999 delay inv8_fast - 1.001 delay inv8_fast - 0.999
+                                slew self + 1.001 slew inv1_1k - 1.001 slew inv1_1k - 0.999} {
+        set runs {}
+        foreach pin {B A} {
+            foreach drv {inv1_1k inv8_fast self} cd {100e-12 150e-12 200e-12} cs {80e-12 120e-12 160e-12} {
+                set r [dict create id rise.$drv pin $pin edge rise driver $drv to Y mode switching load_index 0 \
+                    cell_delay $cd model_delay [expr {$cd * 1.01}] cell_slew $cs model_slew [expr {$cs * 0.99}]]
+                if {$pin eq "A" && $drv eq $cond} {
+                    set b [::rt::bound $what [dict get $r cell_$what]]
+                    dict set r model_$what [expr {[dict get $r cell_$what] + ($side eq "+" ? $k : -$k) * $b}]
+                }
+                lappend runs $r
+            }
+        }
+        set g [::chargesheet::check::rx_replay_gates tx $runs]
+        lappend out [lmap p {{tx A rise*delay*} {tx A rise*slew*} {tx B rise*delay*} {tx B rise*slew*}} {
+            lindex [lmap x $g { expr {[string match $p [dict get $x name]] ? [dict get $x pass] : [continue]} }] 0
+        }]
+    }
+    set out
+} -result {{0 1 1 1} {1 1 1 1} {0 1 1 1} {1 1 1 1} {1 0 1 1} {1 0 1 1} {1 1 1 1}}
+
+test rx-range-one-condition {the range check's judgement (rx_range_gates) over A falling, then A rising's four conditions spanning the written 2..4 fF: the last condition's cap just past either end fails the range gate and that end's gate, the other end passing; just inside passes; fails when a condition is skipped or a cap above the range is never the worst. Result per case: range, min, max gates of A rise} -body {
+    set w [dict create pins [dict create A [dict create rise_capacitance_range {2e-15 4e-15} fall_capacitance_range {2e-15 4e-15}]]]
+    set out {}
+    foreach {side k} {+ 1.001 + 0.999 - 1.001 - 0.999} {
+        set runs {}
+        foreach c {2e-15 3.1e-15 4e-15} { lappend runs [dict create id fall.$c pin A edge fall ceq $c] }
+        set end [expr {$side eq "+" ? 4e-15 : 2e-15}]
+        foreach c [list 2e-15 3e-15 4e-15 [::rt::want_past $end $side $k cap]] id {c1 c2 c3 c4} {
+            lappend runs [dict create id $id pin A edge rise ceq $c]
+        }
+        set g [::chargesheet::check::rx_range_gates tx $w $runs]
+        lappend out [lmap x $g { expr {[string match "tx A rise_*" [dict get $x name]] ? [dict get $x pass] : [continue]} }]
+    }
+    set out
+} -result {{0 1 0} {1 1 1} {0 0 1} {1 1 1}}
 
 cleanupTests

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # Icarus against the SDF with several switching inputs per cell and
-# reconvergent fan-out (consume/icarus.tcl). A hand-written netlist and SDF
+# reconvergent fan-out (consume/icarus.tcl). A netlist and SDF written for it
 # (tests/cases/icarus_reconv.*) whose every edge is worked out below, then
 # the product's design (flow/designs/shift.v) mapped onto a four-cell
 # library of made-up tables (writer test input) with OpenSTA's SDF.
@@ -52,7 +52,7 @@ set rmodels [file_in_build reconv_models.v [::chargesheet::write::verilog \
 set reconv [::chargesheet::consume::icarus_vs_sdf [file join $cases icarus_reconv.v] $rmodels \
     [file join $cases icarus_reconv.sdf] icarus_reconv -build [file join $build reconv]]
 
-# The hand-written SDF (ns): inst0 A->Y rise 0.150 fall 0.120, inst1 rise
+# The SDF written for this test (ns): inst0 A->Y rise 0.150 fall 0.120, inst1 rise
 # 0.110 fall 0.090; each tnand2 A->Y rise 0.061 fall 0.071, B->Y rise 0.083
 # fall 0.097; INTERCONNECT a -> inst2/A rise 0.002 fall 0.003, inst0/Y ->
 # inst3/B rise 0.004 fall 0.005.
@@ -73,7 +73,7 @@ test icarus-rule-1 {each output edge follows the input edge that made the functi
     {a fall y rise 1 inst2/A 0.064 0.064}
     {a fall w rise 1 inst4/A 0.061 0.061}}]
 
-test icarus-rule-2 {the hand-written case: no mismatch, no SDF message} -body {
+test icarus-rule-2 {the case written for this test: no mismatch, no SDF message} -body {
     lmap k {compared mismatches sdf_messages} { dict get $reconv $k }
 } -result {6 0 0}
 

@@ -108,7 +108,7 @@ proc ::chargesheet::consume::drop_interconnects {node pre pins countVar} {
 }
 
 # ansi_ports text -- structural Verilog with each ANSI port list
-# (`module m (input a, output y);`, which OpenSTA reads and a hand-written
+# (`module m (input a, output y);`, which OpenSTA reads and a test
 # case uses) rewritten as read_netlist reads it: names, then declarations.
 proc ::chargesheet::consume::ansi_ports {text} {
     set id {\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*}

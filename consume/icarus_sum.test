@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # The SDF sum Icarus is held to (consume/icarus_sum.tcl), in isolation: no
-# simulation, synthetic events on the hand-written netlist and SDF of
+# simulation, synthetic events on the netlist and SDF written for
 # consume/icarus.test (tests/cases/icarus_reconv.*), and a model's assign
 # expression evaluated as Icarus would.
 

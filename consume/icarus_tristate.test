@@ -6,7 +6,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # two cs_einvp_1 on one bus (tests/cases/consume/tribus2.v, the cell's
 # Liberty as chargesheet wrote it, the SDF from consume::sdf with its
 # six-value TE->Z IOPATHs), copies of that SDF with planted faults, and a
-# hand-written three-state mux whose select hands the bus from one driver
+# three-state mux written for this test, whose select hands the bus from one driver
 # to the other (tests/cases/consume/trimux.*).
 
 package require chargesheet::consume
@@ -141,7 +141,7 @@ test icarus-tristate-icn-1 {a non-zero INTERCONNECT on the bus, which Icarus 13 
 } -result {1 12 0 {{u1 5000} {u2 0}}}
 
 # ---- a three-state mux: s enables u1, s through the inverter i0 u2, and
-# i1 reads the bus (the hand-written SDF, ns): i0 A->Y rise 0.200 fall
+# i1 reads the bus (the SDF written for this test, ns): i0 A->Y rise 0.200 fall
 # 0.150, INTERCONNECT i0/Y -> u2/TE rise 0.004 fall 0.005; u1 A->Z 0.101
 # 0.061, TE->Z 0.111 0.071 0.011 0.121 0.081 0.051; u2 A->Z 0.102 0.062,
 # TE->Z 0.112 0.072 0.012 0.122 0.082 0.052; i1 A->Y 0.030 0.020,

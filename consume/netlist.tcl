@@ -23,7 +23,14 @@ proc ::chargesheet::consume::read_netlist {text} {
     set out [dict create]
     # A Tcl RE takes its greediness from its first quantifier: split the
     # modules with a non-greedy one first, then read each.
-    foreach chunk [regexp -all -inline {\mmodule\M.*?\mendmodule\M} $text] {
+    set chunks [regexp -all -inline {\mmodule\M.*?\mendmodule\M} $text]
+    # Nothing but modules: a file cut short leaves a module without its
+    # endmodule, which would otherwise vanish.
+    regsub -all {\mmodule\M.*?\mendmodule\M} $text " " rest
+    if {[string trim $rest] ne ""} {
+        return -code error "read_netlist: text outside module ... endmodule (cut short?): [string range [string trim $rest] 0 60]"
+    }
+    foreach chunk $chunks {
         if {![regexp "^module\\s+($id)\\s*(.*)endmodule\$" $chunk -> name body]} {
             return -code error "read_netlist: module not understood: [string range $chunk 0 60]"
         }
@@ -45,8 +52,14 @@ proc ::chargesheet::consume::read_netlist {text} {
                 dict set m assigns [ident $l] [ident $r]
             } elseif {[regexp "^($id)\\s+($id)\\s*\\((.*)\\)\$" $st -> t i conns]} {
                 set pins [dict create]
-                foreach {- p n} [regexp -all -inline "\\.($id)\\s*\\(\\s*(\[^)\]*?)\\s*\\)" $conns] {
+                set conn "\\.($id)\\s*\\(\\s*(\[^)\]*?)\\s*\\)"
+                foreach {- p n} [regexp -all -inline $conn $conns] {
                     dict set pins [ident $p] [ident $n]
+                }
+                # Every connection read: a garbled one is not dropped.
+                regsub -all $conn $conns "" left
+                if {[string trim $left " \t\n,"] ne ""} {
+                    return -code error "read_netlist $name: instance [ident $i]: connections not understood: [string trim $conns]"
                 }
                 dict set m instances [ident $i] [dict create type [ident $t] pins $pins]
             } else {

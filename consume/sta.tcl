@@ -181,11 +181,49 @@ proc ::chargesheet::consume::sta_arrivals {liberty netlist top sdc queries dir} 
         return -code error "path_check $top: OpenSTA reported [dict get $r warnings] warnings,\
             [dict get $r errors] errors (exit [dict get $r rc]):\n[dict get $r log]"
     }
+    set res [sta_path_answers $top [dict get $r log] $queries "log [dict get $r script]"]
+    return [dict create results $res log [dict get $r log]]
+}
+
+# sta_path_answers top log queries where -- sta_arrivals's results from the
+# CSPATH lines of its OpenSTA log (times in ps there, s here). A line it
+# cannot read (not a query and "none", or a query and six fields; an
+# arrival, slew or point time that is no number; a point that is no {PIN
+# TIME}), an answer to no query asked or to one twice, a path that does not
+# run from the query's input to its output, and a query without an answer
+# (a log cut short) are errors naming the design and the query or line
+# (where: the log, named in the error).
+proc ::chargesheet::consume::sta_path_answers {top log queries where} {
     set res [dict create]
-    foreach line [split [dict get $r log] \n] {
+    foreach line [split $log \n] {
         if {![string match "CSPATH *" $line]} continue
+        if {[catch {llength $line} n] || $n ni {3 8}} {
+            return -code error "path_check $top: OpenSTA's line not understood: $line ($where)"
+        }
         lassign $line - q pin0 a0 pin1 a1 slew pins
-        if {$pin0 eq "none"} { dict set res $q {}; continue }
+        if {$q ni $queries} {
+            return -code error "path_check $top: OpenSTA answers $q, which was not asked ($where)"
+        }
+        if {[dict exists $res $q]} {
+            return -code error "path_check $top: OpenSTA answers $q twice ($where)"
+        }
+        if {$n == 3} {
+            if {$pin0 ne "none"} {
+                return -code error "path_check $top: OpenSTA's line for $q not understood: $line ($where)"
+            }
+            dict set res $q {}
+            continue
+        }
+        foreach {what x} [list "start arrival" $a0 "end arrival" $a1 slew $slew] {
+            if {![string is double -strict $x]} {
+                return -code error "path_check $top: OpenSTA's $what for $q is no number: $x ($where)"
+            }
+        }
+        foreach pa $pins {
+            if {[catch {llength $pa} m] || $m != 2 || ![string is double -strict [lindex $pa 1]]} {
+                return -code error "path_check $top: OpenSTA's point $pa of $q is no {PIN TIME} ($where)"
+            }
+        }
         lassign $q in - out
         if {$pin0 ne $in || $pin1 ne $out} {
             return -code error "path_check $top: OpenSTA's path for $q runs $pin0 -> $pin1"
@@ -203,10 +241,10 @@ proc ::chargesheet::consume::sta_arrivals {liberty netlist top sdc queries dir} 
     }
     foreach q $queries {
         if {![dict exists $res $q]} {
-            return -code error "path_check $top: no OpenSTA answer for $q (log [dict get $r script])"
+            return -code error "path_check $top: no OpenSTA answer for $q ($where)"
         }
     }
-    return [dict create results $res log [dict get $r log]]
+    return $res
 }
 
 # ------------------------------------------------------------ every corner
@@ -273,7 +311,10 @@ proc ::chargesheet::consume::corner_reports {log corners} {
             dict set out $c annotated $ann
             dict set out $c unannotated $not
         } elseif {$what ne "annotation" && ![dict exists $out $c $what]
-                && [regexp {^\s*(-?[\d.]+)\s+data arrival time} $line -> t]} {
+                && [regexp {^\s*(\S+)\s+data arrival time} $line -> t]} {
+            if {![string is double -strict $t]} {
+                return -code error "sta_corners: corner $c's $what data arrival time is no number: $t"
+            }
             dict set out $c $what [expr {double($t)}]
         }
     }

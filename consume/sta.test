@@ -91,4 +91,67 @@ test sta-read-7 {-sdf needs a netlist} -body {
     ::chargesheet::consume::sta_read $lib -sdf $sdf
 } -returnCodes error -result "sta_read $lib: -sdf needs -verilog"
 
+# ---- OpenSTA's path answers and path reports, read back (no tool runs)
+
+# A log as sta_arrivals's script prints it, written for this test: two
+# queries answered (times in ps), one with no path.
+set cs_q1 {a rise y1 rise max}
+set cs_q2 {a rise y1 rise min}
+set cs_q3 {b fall y4 rise max}
+set cs_log [join [list "Startpoint-free line OpenSTA may print" \
+    "CSPATH [list $cs_q1] a 0.0 y1 61.5 40.25 {{a 0.0} {inst7/A 0.0} {inst7/Y 30.5} {inst5/A 30.5} {inst5/Y 61.5} {y1 61.5}}" \
+    "CSPATH [list $cs_q2] a 0.0 y1 55.0 38.0 {{a 0.0} {inst7/Y 27.0} {y1 55.0}}" \
+    "CSPATH [list $cs_q3] none"] \n]
+
+test sta-path-answers {sta_arrivals's answers read from its log: delay and slew in s, the instances in order, each point from the start; a query without a path gets {}} -body {
+    set r [::chargesheet::consume::sta_path_answers chain $cs_log [list $cs_q1 $cs_q2 $cs_q3] "log x"]
+    set a [dict get $r $cs_q1]
+    list [format %.4g [dict get $a delay]] [format %.4g [dict get $a slew]] [dict get $a through] \
+        [lindex [dict get $a points] 2] [dict get $r $cs_q3]
+} -result {6.15e-11 4.025e-11 {inst7 inst5} {inst7/Y 3.05e-11} {}}
+
+test sta-path-answers-garbled {OpenSTA's path answers garbled: a log cut short (the last answer missing, or cut inside a line), an arrival that is no number, a point cut short, an answer twice, an empty log: each an error naming the design, never zero paths or a pass} -body {
+    set lines [split $cs_log \n]
+    set qs [list $cs_q1 $cs_q2 $cs_q3]
+    set out {}
+    foreach {log pattern} [list \
+            [join [lrange $lines 0 end-1] \n] "path_check chain: no OpenSTA answer for $cs_q3 (log x)" \
+            [string range $cs_log 0 [string first "inst5/A" $cs_log]] "path_check chain: OpenSTA's line not understood: *" \
+            [string map {"y1 61.5 40.25" "y1 - 40.25"} $cs_log] "path_check chain: OpenSTA's end arrival for $cs_q1 is no number: - *" \
+            [string map {"{inst7/Y 27.0}" "{inst7/Y}"} $cs_log] "path_check chain: OpenSTA's point inst7/Y of $cs_q2 is no {PIN TIME} *" \
+            [string cat $cs_log \n [lindex $lines end]] "path_check chain: OpenSTA answers $cs_q3 twice *" \
+            "" "path_check chain: no OpenSTA answer for $cs_q1 *"] {
+        set rc [catch {::chargesheet::consume::sta_path_answers chain $log $qs "log x"} msg]
+        lappend out [list $rc [string match $pattern $msg]]
+    }
+    set out
+} -result [lrepeat 6 {1 1}]
+
+# The per-corner path reports of one sta_corners session, written for this
+# test in OpenSTA's report_checks layout (times in ps).
+proc cs_corner_log {c max min} {
+    return "== corner $c annotation
+Not
+   Delays         Total  Annotated    Annotated
+----------------------------------------------
+cell arcs             8          8            0
+                      8          8            0
+== corner $c max
+Startpoint: a (input port)
+   $max   data arrival time
+== corner $c min
+Startpoint: a (input port)
+   $min   data arrival time
+"
+}
+
+test sta-corner-reports-garbled {the per-corner path reports garbled: one corner's min report cut off, or its arrival no number, is an error naming the corner; the sound log reads every corner's worst max and min} -body {
+    set good [string cat [cs_corner_log tt 210.5 180.25] [cs_corner_log ss 330.0 290.0]]
+    set cut [string range $good 0 [string last "== corner ss min" $good]-1]
+    set bad [string map {"290.0   data" "29O.0   data"} $good]
+    list [dict get [::chargesheet::consume::corner_reports $good {tt ss}] ss] \
+        [list [catch {::chargesheet::consume::corner_reports $cut {tt ss}} m1] $m1] \
+        [list [catch {::chargesheet::consume::corner_reports $bad {tt ss}} m2] $m2]
+} -result {{annotated 8 unannotated 0 max 330.0 min 290.0} {1 {sta_corners: corner ss has no min report in the OpenSTA log}} {1 {sta_corners: corner ss's min data arrival time is no number: 29O.0}}}
+
 cleanupTests

@@ -64,7 +64,7 @@ namespace eval ::chargesheet::consume {
 
 # yosys_map design top liberty ?-build DIR? -- map a Verilog design onto a
 # library we wrote, flattened, into a structural netlist (methods above).
-# Library cells instantiated in the design (a hand-placed drive-8) are
+# Library cells instantiated in the design's RTL (shift's drive-8) are
 # black boxes under read_liberty -lib and stay as they are.
 # keep_hierarchy modules are mapped first and flattened after, so double
 # inversions survive. Instances get plain names (inst<N>) for Icarus.

@@ -69,7 +69,7 @@ test yosys-four-1 {shift maps onto the four cells by the genlib: every cell kind
         [regexp {Executing CHECK pass.*Found and reported 0 problems} [dict get $map log]]
 } -result {abc_genlib 0 {cs_aoi22_1 3 cs_inv_1 3 cs_inv_8 1 cs_nand3_1 1} 1}
 
-test yosys-four-2 {the mapped shift: three and-or stages, their inverters, the flag's NAND3 on the stages, the hand-placed drive-8 on the enable e} -body {
+test yosys-four-2 {the mapped shift: three and-or stages, their inverters, the flag's NAND3 on the stages, the drive-8 instantiated in the RTL on the enable e} -body {
     set n [dict get [::chargesheet::consume::read_netlist [::chargesheet::common::read_file [dict get $map netlist]]] shift]
     set out {}
     dict for {i d} [dict get $n instances] {
@@ -187,6 +187,19 @@ test yosys-chain-2 {the mapped netlist is flat, with plain instance names, and O
     list [dict keys $n] [lsort [dict keys [dict get $n chain instances]]] \
         [lmap k {warnings errors} { dict get $r $k }]
 } -result {chain {inst0 inst1 inst2 inst3 inst4 inst5 inst6 inst7} {0 0}}
+
+# The stage-on-own-cell gate (flow/flow.tcl, through flow::chain_mapping)
+# and yosys_map's cell count read the mapped netlist with read_netlist.
+test yosys-netlist-garbled {Yosys's mapped netlist garbled (cut short inside its module, or one instance's output connection without its parentheses) is an error naming what it cannot read, never a netlist with its module or a pin gone} -body {
+    set t [::chargesheet::common::read_file $cnetlist]
+    set cut [string range $t 0 [string first "inst5" $t]-1]
+    set garbled [regsub {\.Y\((\w+)\)} $t {.Y \1}]
+    list [expr {$garbled ne $t}] \
+        [list [catch {::chargesheet::consume::read_netlist $cut} m1] \
+            [string match "read_netlist: text outside module ... endmodule (cut short?): module chain*" $m1]] \
+        [list [catch {::chargesheet::consume::read_netlist $garbled} m2] \
+            [string match "read_netlist chain: instance inst*: connections not understood: *.Y *" $m2]]
+} -result {1 {1 1} {1 1}}
 
 test yosys-chain-3 {a gate the library lacks is an error naming it} -body {
     set v [chain_file nand.v "module nd (input a, input b, output y);\n  assign y = ~(a & b);\nendmodule\n"]

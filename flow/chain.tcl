@@ -1,4 +1,4 @@
-# chain.tcl -- the design of a sample that no hand-written design of
+# chain.tcl -- the design of a sample that no committed design of
 # flow/designs fits (part of chargesheet::flow, sourced by pkgIndex.tcl): a
 # chain through every cell of the sample, in the sample's order. Each cell's
 # first input (of its first arc) is driven by the stage before it (the first

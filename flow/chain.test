@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
-# The generated design (flow/chain.tcl) of a sample no hand-written design
+# The generated design (flow/chain.tcl) of a sample no committed design
 # fits: its text, its SDC, and Yosys's mapping of every stage onto the cell
 # it stands for (Yosys only, no ngspice), on a library merged from the
 # committed per-cell Liberty samples (only the functions and areas matter
@@ -60,7 +60,7 @@ proc mapped {cells} {
     set texts [lmap c $cells { cell_text $c }]
     set lib [::chargesheet::common::write_file [file join $build $tag.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
-    # The generator itself: design_for gives cs_inv_1 alone the hand-written chain.
+    # The generator itself: design_for gives cs_inv_1 alone the committed chain.
     set v [::chargesheet::common::write_file [file join $build $tag.v] [::chargesheet::flow::chain_verilog $cells]]
     set m [::chargesheet::consume::yosys_map $v sample_chain $lib \
         -build [file join $build yosys_$tag]]
@@ -144,7 +144,7 @@ test chain-map-shared {where cells share a function, every stage still lands on 
 } -result {{1 cs_aoi22_1 cs_aoi22_1 2 cs_nand3_1 cs_nand3_1 3 cs_inv_8 cs_inv_8} {1 cs_inv_1 cs_inv_1 2 cs_inv_8 cs_inv_8}}
 
 test chain-mapping-wrong {chain_mapping names the cell a stage became (the main job's gate fails on it): the inverter RTL beside cs_nand3_1 becomes cs_nand3_1} -body {
-    # The RTL of both stages, written by hand as the generator would
+    # The RTL of both stages, written out in this test as the generator would
     # without the instance rule.
     set v [::chargesheet::common::write_file [file join $build wrong.v] [string cat \
         [string map {"cs_inv_8 u1" "sample_chain_cs_inv_8 u1"} [::chargesheet::flow::chain_verilog {cs_inv_8 cs_nand3_1}]] \

@@ -50,10 +50,10 @@ namespace eval ::chargesheet::flow {
     }
 }
 
-# hand_design cells -- the hand-written design of `designs` whose cells are
+# committed_design cells -- the committed design of `designs` whose cells are
 # exactly the sample's (in any order): dict {top T verilog PATH sdc PATH
 # generated 0 instances {CELL N ...}}, or "" when none is.
-proc ::chargesheet::flow::hand_design {cells} {
+proc ::chargesheet::flow::committed_design {cells} {
     variable designs
     dict for {top d} $designs {
         if {[lsort [dict get $d cells]] eq [lsort $cells]} {
@@ -66,8 +66,8 @@ proc ::chargesheet::flow::hand_design {cells} {
 }
 
 # design_for cells ?-dir DIR? ?-kit KIT? -- the design the models of a
-# sample are checked on: the hand-written one of flow/designs that uses
-# exactly the sample's cells (hand_design), else a chain through every
+# sample are checked on: the committed one of flow/designs that uses
+# exactly the sample's cells (committed_design), else a chain through every
 # cell generated into DIR (chain.tcl; default <build>/designs/<top>), with
 # its SDC in KIT's units (default: the default corner's kit). Result: dict
 # {top T verilog PATH sdc PATH generated 0|1}. An error naming the cell
@@ -77,7 +77,7 @@ proc ::chargesheet::flow::design_for {cells args} {
     set a [::chargesheet::common::parse_key_args flow::design_for $args {-dir -kit} {}]
     set o [dict get $a opts]
     if {![llength $cells]} { return -code error "flow::design_for: no cell given" }
-    set d [hand_design $cells]
+    set d [committed_design $cells]
     if {$d ne ""} { return $d }
     set dir [expr {[dict exists $o -dir] ? [dict get $o -dir] : [::chargesheet::common::build designs $chain_top]}]
     set kit [expr {[dict exists $o -kit] ? [dict get $o -kit]
@@ -92,13 +92,24 @@ proc ::chargesheet::flow::design_for {cells args} {
 
 # design_left made kit dir -- the design for the cells that came through
 # sign-off (design_for, a generated one written into dir), or "" when none
-# did; when the design cannot be made for them, "" and a failing gate naming
-# them (the design stages do not run).
+# did; when the design cannot be made for them, or its Verilog or SDC is
+# missing or empty, "" and a failing gate naming them (the design stages do
+# not run).
 proc ::chargesheet::flow::design_left {made kit dir} {
     if {![llength $made]} { return "" }
     if {[catch {design_for $made -kit $kit -dir $dir} design]} {
         ::chargesheet::check::count_gate "design: a design for the cells left after sign-off" 0 1 $design
         return ""
+    }
+    # A design whose Verilog or SDC is not there (a committed one removed)
+    # cannot be checked: the gate fails naming the file.
+    foreach k {verilog sdc} {
+        set f [dict get $design $k]
+        if {![file isfile $f] || [file size $f] == 0} {
+            ::chargesheet::check::count_gate "design: a design for the cells left after sign-off" 0 1 \
+                "design [dict get $design top] for [join $made {, }]: its $k [file tail $f] is missing or empty"
+            return ""
+        }
     }
     return $design
 }
@@ -135,7 +146,7 @@ proc ::chargesheet::flow::prepare {args} {
         }
         # The design is made after sign-off (design_left); a sample that
         # cannot be chained is refused here.
-        if {[hand_design $cells] eq ""} { chain_verilog $cells }
+        if {[committed_design $cells] eq ""} { chain_verilog $cells }
     } trap {CHARGESHEET INPUT} {msg opts} {
         return -options $opts $msg
     } on error {msg opts} {
@@ -189,8 +200,7 @@ proc ::chargesheet::flow::run_in {run p} {
     # starts: publish stamps a sample only if the repository holds it still.
     # (The design as the whole sample gives it; a design for fewer cells,
     # after a sign-off failure, is no sample to publish.)
-    if {[catch {design_for [dict get $p cells] -kit $kit -dir [file join $out design]} d]} { set d "" }
-    set prov [run_inputs $corner [dict get $p cells] $d]
+    set prov [run_inputs $corner [dict get $p cells] [run_design [dict get $p cells] $kit [file join $out design]]]
 
     # Cells side by side: one cell's sign-off overlaps the characterisation
     # of those before it (their decks keep the workers busy meanwhile).
@@ -443,17 +453,34 @@ proc ::chargesheet::flow::write_models {kit chars design out} {
     ::chargesheet::check::count_gate "Icarus -gspecify path delays that differ from the SDF ([dict get $ic compared] paths)" \
         [dict get $ic mismatches] 0 "the SDF without its [dict get $ic cond_dropped] COND entries, as Icarus 13 reads it"
     # Each side state's own delay from the models' state-dependent paths.
-    set st [::chargesheet::check::specify_states $written $models [file join $out icarus_states]]
-    if {[dict get $st compared]} {
-        ::chargesheet::check::count_gate "Icarus -gspecify state-dependent delays that differ from the written when groups ([dict get $st compared] edges)" \
-            [dict get $st mismatches] 0 "one instance per cell with when groups, every side state, no SDF"
-    }
+    states_gates $written [::chargesheet::check::specify_states $written $models [file join $out icarus_states]]
     set from [expr {[dict get $design generated] ? "generated by flow/chain.tcl" : "flow/designs/$top.v"}]
     return [dict create files $files written $written design $top design_from $from \
         mapping [dict remove $map log netlist]]
 }
 
-# instances_gates top instances mapped -- a count gate per cell of a hand
+# states_gates written st -- the gates of Icarus's state-dependent delays
+# (check::specify_states result st) against the written library dict's
+# when groups: every cell with when groups has an edge compared (a cell
+# Icarus gave no edge of fails, naming it: nothing compared is no pass),
+# and no compared edge differs. No gate where no when group is written.
+proc ::chargesheet::flow::states_gates {written st} {
+    set want {}
+    foreach c [dict get $written cells] {
+        foreach a [dict get $c arcs] {
+            if {[dict exists $a when_groups]} { lappend want [dict get $c name]; break }
+        }
+    }
+    if {![llength $want]} return
+    set seen [lsort -unique [lmap e [dict get $st edges] { dict get $e cell }]]
+    set none [lmap n $want { expr {$n in $seen ? [continue] : $n} }]
+    ::chargesheet::check::count_gate "Icarus -gspecify state-dependent delays: cells with when groups and no edge compared" \
+        [llength $none] 0 [expr {[llength $none] ? "no edge of [join $none {, }] in Icarus's output" : ""}]
+    ::chargesheet::check::count_gate "Icarus -gspecify state-dependent delays that differ from the written when groups ([dict get $st compared] edges)" \
+        [dict get $st mismatches] 0 "one instance per cell with when groups, every side state, no SDF"
+}
+
+# instances_gates top instances mapped -- a count gate per cell of a committed
 # design's `instances` (dict cell -> how many the mapped design must hold):
 # how far the mapped count (mapped: Yosys's dict cell -> count) is from it,
 # either way (a mux mapped onto other cells, or a cell added).

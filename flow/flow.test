@@ -16,7 +16,7 @@ test flow-design-1 {the four cells, in any order, get shift, the design using ev
         [dict get [::chargesheet::flow::design_for {cs_aoi22_1 cs_inv_1 cs_nand3_1 cs_inv_8}] top]
 } -result {shift shift}
 
-test flow-design-2 {cs_inv_1 alone gets the inverter chain; both hand-written designs are in flow/designs} -body {
+test flow-design-2 {cs_inv_1 alone gets the inverter chain; both designs of flow/designs are there} -body {
     set d [::chargesheet::flow::design_for {cs_inv_1}]
     list [dict get $d top] [dict get $d generated] [file exists [dict get $d verilog]] [file exists [dict get $d sdc]] \
         [file exists [dict get [::chargesheet::flow::design_for {cs_aoi22_1 cs_inv_1 cs_nand3_1 cs_inv_8}] verilog]]
@@ -60,7 +60,7 @@ test flow-design-2c {the muxtree instance gate: six cs_mux2_1 pass; five or seve
     }
 } -result {{0 1} {1 0} {1 0} {6 0}}
 
-test flow-design-3 {a sample that is not exactly a hand-written design's cells (a single cell, two of the CI sample's cells at tt, three of the four) gets a generated chain, written where asked} -body {
+test flow-design-3 {a sample that is not exactly the cells of a design in flow/designs (a single cell, two of the CI sample's cells at tt, three of the four) gets a generated chain, written where asked} -body {
     lmap cells {cs_inv_8 cs_nand3_1 cs_aoi22_1 {cs_inv_1 cs_aoi22_1} {cs_inv_1 cs_inv_8 cs_nand3_1}} {
         set d [::chargesheet::flow::design_for $cells -dir [file join $gen [join $cells -]]]
         list [dict get $d top] [dict get $d generated] \
@@ -81,6 +81,33 @@ test flow-design-4 {after sign-off: the design of the cells left; none left, non
     set g [lindex [::chargesheet::check::gates] end]
     list $a $a2 $b $n $c [dict get $g pass] [string match "*cs_inv_1, cs_inv_1 name a cell twice*" [dict get $g note]]
 } -result {chain sample_chain {} 0 {} 0 1}
+
+set state_note "one instance per cell with when groups, every side state, no SDF"
+
+# states written st -- the gates states_gates records for a written
+# library of cells a and b (an arc with when groups each) and c (none),
+# with Icarus's compared edges of the cells named in `cells`.
+proc states {cells {mismatches 0}} {
+    set g {{when B sdf_cond B cell_rise {{1e-11}}}}
+    set written [dict create cells [list \
+        [dict create name a arcs [list [dict create from A to Y when_groups $g]]] \
+        [dict create name b arcs [list [dict create from A to Y] [dict create from B to Y when_groups $g]]] \
+        [dict create name c arcs [list [dict create from A to Y]]]]]
+    set edges [lmap n $cells { dict create cell $n from A to Y }]
+    ::chargesheet::check::gates -clear
+    ::chargesheet::flow::states_gates $written [dict create compared [llength $edges] mismatches $mismatches edges $edges]
+    lmap g [::chargesheet::check::gates] { list [dict get $g got] [dict get $g pass] [dict get $g note] }
+}
+
+test flow-states-gate {the Icarus state-dependent gate: every cell with when groups compared passes; nothing compared, or one cell (b) with no edge while the other has, fails naming the cells (fails when nothing compared passes quietly); a mismatch fails; no when group written, no gate} -body {
+    set none [dict create cells [list [dict create name c arcs [list [dict create from A to Y]]]]]
+    ::chargesheet::check::gates -clear
+    ::chargesheet::flow::states_gates $none {compared 0 mismatches 0 edges {}}
+    set n [llength [::chargesheet::check::gates]]
+    list [states {a b a}] [states {}] [states {a}] [lrange [lindex [states {a b} 1] 1] 0 1] $n
+} -result [list [list {0 1 {}} [list 0 1 $::state_note]] \
+    [list {2 0 {no edge of a, b in Icarus's output}} [list 0 1 $::state_note]] \
+    [list {1 0 {no edge of b in Icarus's output}} [list 0 1 $::state_note]] {1 0} 0]
 
 test flow-design-5 {an empty sample is an error} -body {
     ::chargesheet::flow::design_for {}

@@ -119,7 +119,7 @@ proc ::chargesheet::flow::installed_result {corner {waveform ""}} {
 # models, the design's SDF and mapped netlist, result.tcl, report.md.
 #   result: the run's result (flow::run), with cells {NAME {... ?char?}}
 #     (a cell stopped at sign-off has none), files and gates.
-# -report 0 writes no report.md (a result made by hand holds too little).
+# -report 0 writes no report.md (a result written for a test holds too little).
 # Result: the run's result with its gates (the new one too), each tagged
 # with the corner, also split by cell (cells NAME gates, run_gates) and
 # {installed {dir D result F}}.

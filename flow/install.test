@@ -4,7 +4,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # Installing runs into the corner's folder (flow/install.tcl): gates by
 # cell, the failed-gates mark, and -cells X keeping the other cells, on
-# results made by hand from the writer's sample cell (tests/cases, NOT a
+# results written for this test from the writer's sample cell (tests/cases, NOT a
 # characterisation result) under two names. OpenSTA reads the merged
 # library; no ngspice run.
 
@@ -18,13 +18,13 @@ namespace eval ::install_test {
     variable sample [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
 }
 
-# gate name pass -- a count gate made by hand.
+# gate name pass -- a count gate written for this test.
 proc ::install_test::gate {name pass} {
     return [dict create name $name class count got [expr {!$pass}] want 0 err [expr {!$pass}] \
         rel_err 0 bound 0 pass $pass note ""]
 }
 
-# fake_run id cells gates -- a run's result made by hand: each cell the
+# fake_run id cells gates -- a run's result written for this test: each cell the
 # sample under that name, its Liberty written in the run's folder.
 proc ::install_test::fake_run {id cells gates} {
     variable build

@@ -275,6 +275,18 @@ proc ::chargesheet::flow::run_inputs {corner cells design} {
     return $out
 }
 
+# run_design cells kit dir -- the design a run's SDF provenance is taken
+# of (design_for the run's cells, written into dir). When it cannot be
+# made: "" and a failing gate naming the cells and why (the run's SDF then
+# has no provenance and publish refuses it), never a silent "".
+proc ::chargesheet::flow::run_design {cells kit dir} {
+    if {[catch {design_for $cells -kit $kit -dir $dir} d]} {
+        ::chargesheet::check::count_gate "provenance: a design for the run's cells [join $cells {, }]" 0 1 $d
+        return ""
+    }
+    return $d
+}
+
 # publish_lines result -- the provenance line of every sample publish
 # copies from a corner's merged result: dict {cells {NAME {netlist H
 # liberty H}} library H verilog H sdf H stale {WHAT ...}}. stale names each

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # The input waveforms side by side (flow/report_waveform.tcl) and
-# `chargesheet compare`, on results made by hand (NOT characterisation
+# `chargesheet compare`, on results written for this test (NOT characterisation
 # results): the receiver replay reduced as the gates and replay_summary
 # reduce it, the gate counts under the brief's delay and slew limits, the
 # whole paths and their per-stage bias, the corner's folder per waveform.
@@ -40,7 +40,7 @@ proc ::report_waveform_test::path {an sta sim} {
         sta [expr {$sta eq "" ? "" : $sta * 1e-12}] sim [expr {$sim * 1e-12}] err $err stages 2]
 }
 
-# result ?key value ...? -- a corner's result made by hand. tcell_1 pin A:
+# result ?key value ...? -- a corner's result written for this test. tcell_1 pin A:
 # rise at load 0 with two side states, s0 the worst (delay +3 %, slew +6 %
 # = 3 ps: beyond the slew gate) and s1 faster (+28.75 %: no worst state,
 # not counted); rise at load 1, +7.5 % but 1.5 ps (within: 2 ps); fall,

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # Run folders (flow/runs.tcl), no tool runs: owners alive or not, which
-# folders the next run cleans, the install lock. Folders made by hand in a
+# folders the next run cleans, the install lock. Folders written for this test in a
 # build folder of this test's own.
 
 package require chargesheet::flow
@@ -16,7 +16,7 @@ namespace eval ::runs_unit {
     variable dead [string trim [::chargesheet::common::read_file /proc/sys/kernel/pid_max]]
 }
 
-# fake id ?owner? ?ended? -- a run folder made by hand.
+# fake id ?owner? ?ended? -- a run folder written for this test.
 proc ::runs_unit::fake {id {owner ""} {ended 0}} {
     set dir [file join [::chargesheet::flow::runs_dir] $id]
     file mkdir $dir

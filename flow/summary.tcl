@@ -227,13 +227,23 @@ proc ::chargesheet::flow::corner_lc {result} {
 # maxcap_line kit name char -- each output's max_capacitance (taken with the
 # input at the kit's max transition) beside the kit's equivalent cell's
 # (the description's kit_equivalent), as a ratio: a sanity figure, no gate.
+# A ratio that cannot be made is said, naming what is missing (no
+# description, or the kit's figure not read), never left out silently.
 proc ::chargesheet::flow::maxcap_line {kit name char} {
     set eq ""
-    if {![catch {::chargesheet::cells::describe $name} d] && [dict exists $d kit_equivalent]} {
+    set why ""
+    if {[catch {::chargesheet::cells::describe $name} d]} {
+        set why "no description of $name"
+    } elseif {[dict exists $d kit_equivalent]} {
         set eq [dict get $d kit_equivalent]
     }
     set theirs ""
-    if {$eq ne "" && [catch {::chargesheet::kit::cell_max_capacitance $kit $eq} theirs]} { set theirs "" }
+    if {$eq ne "" && [catch {::chargesheet::kit::cell_max_capacitance $kit $eq} theirs]} {
+        # The kit's file by its name only: a report holds no path of this machine.
+        set lib [expr {[dict exists $kit liberty] ? [dict get $kit liberty] : ""}]
+        set why "the kit's $eq not read from [file tail $lib]: [string map [list $lib [file tail $lib]] $theirs]"
+        set theirs ""
+    }
     set parts {}
     dict for {pin p} [expr {[dict exists $char pins] ? [dict get $char pins] : {}}] {
         if {![dict exists $p max_capacitance]} continue
@@ -245,7 +255,7 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
         lappend parts $t
     }
     if {![llength $parts]} { return "" }
-    return "max_capacitance, with the input at the kit's max transition: [join $parts {; }]."
+    return "max_capacitance, with the input at the kit's max transition: [join $parts {; }].[expr {$why eq "" ? "" : " No ratio: $why."}]"
 }
 
 # state_spread_lines char -- what an arc's default group (the worst side

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 
 # The summary page (flow/summary.tcl) and what publish writes, on results
-# made by hand (NOT a characterisation result): gates grouped by cell, arc
+# written for this test (NOT a characterisation result): gates grouped by cell, arc
 # kind and check, each group's worst gate beside its limit, the Miller
 # headline. No tool runs.
 
@@ -14,7 +14,7 @@ namespace eval ::summary_test {
     file delete -force $build
 }
 
-# gate name class got want -- a gate made by hand through the project's
+# gate name class got want -- a gate written for this test through the project's
 # comparator (count: an exact count).
 proc ::summary_test::gate {name class got want} {
     if {$class eq "count"} {
@@ -39,7 +39,7 @@ proc ::summary_test::rx {} {
         arcs [dict create Y [dict create rise $e fall $f]]]]
 }
 
-# result -- a corner's result made by hand: tcell_1 (pins A and EN; arcs
+# result -- a corner's result written for this test: tcell_1 (pins A and EN; arcs
 # A->Y combinational, EN->Y three_state_enable) and the run's own gates.
 proc ::summary_test::result {} {
     set char [dict create name tcell_1 arcs [list \
@@ -156,7 +156,7 @@ test summary-lc-1 {the corner label of a result is the corner table's; an unknow
         [catch {::chargesheet::flow::corner_lc [dict create corner xx]} e] [string match "corner xx: not in the corner table, spec/brief.tcl `corners`*" $e]
 } -result {tt_025C_1v80 ss_100C_1v60 1 1}
 
-# publishable corner -- a result made by hand at a corner, every gate passing.
+# publishable corner -- a result written for this test at a corner, every gate passing.
 proc ::summary_test::publishable {corner} {
     set r [result]
     dict set r corner $corner
@@ -183,7 +183,7 @@ test summary-publish-2 {publish's reports at two corners stand side by side: a s
         [regexp {\(miller_tcell_1__tt} $ss] [regexp {`build/flow/ss/report.md`} $ss]
 } -result {6 {miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
 
-test summary-when-1 {what the default group hid: per arc with when groups, the fastest state at the table's centre and the largest shortfall over the table (a regression of our own output on a hand-made cell)} -body {
+test summary-when-1 {what the default group hid: per arc with when groups, the fastest state at the table's centre and the largest shortfall over the table (a regression of our own output on a cell written for the tests)} -body {
     set c [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
     lrange [::chargesheet::flow::state_spread_lines $c] 7 end
 } -result {{| A->Y | cell_rise | 3 | B&C | 100.00 ps | 70.00 ps | 30.0 % | 30.0 % |} {| A->Y | cell_fall | 3 | B&C | 80.00 ps | 56.00 ps | 30.0 % | 30.0 % |} {}}
@@ -191,6 +191,23 @@ test summary-when-1 {what the default group hid: per arc with when groups, the f
 test summary-when-2 {no when groups, no lines} -body {
     ::chargesheet::flow::state_spread_lines [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
 } -result {}
+
+# maxcap kit -- maxcap_line of cs_inv_1 (its kit_equivalent: the kit's
+# inv_1) with Y's max_capacitance 100 fF, against the kit Liberty lib.
+proc maxcap {lib {name cs_inv_1}} {
+    set kit [dict create liberty $lib units {cap 1e-12}]
+    return [::chargesheet::flow::maxcap_line $kit $name {pins {A {capacitance 1e-15} Y {max_capacitance 0.1e-12}}}]
+}
+
+test summary-maxcap-ratio {max_capacitance beside the kit's equivalent cell's, as a ratio (a kit Liberty written for this test: inv_1 200 fF)} -body {
+    maxcap [::chargesheet::common::root tests cases summary kit_inv_1.lib]
+} -result {max_capacitance, with the input at the kit's max transition: Y 100.0 fF (the kit's sky130_fd_sc_hd__inv_1: 200.0 fF, ratio 0.50).}
+
+test summary-maxcap-not-read {a ratio that cannot be made names what is missing: the kit's equivalent cell not in its Liberty, the Liberty removed, no description of the cell (fails when the ratio is left out silently on an error)} -body {
+    set gone [file join $build gone kit.lib]
+    list [maxcap [::chargesheet::common::root tests cases summary kit_without_inv_1.lib]] \
+        [maxcap $gone] [maxcap [::chargesheet::common::root tests cases summary kit_inv_1.lib] nosuch_cell]
+} -result {{max_capacitance, with the input at the kit's max transition: Y 100.0 fF. No ratio: the kit's sky130_fd_sc_hd__inv_1 not read from kit_without_inv_1.lib: Liberty kit_without_inv_1.lib: no cell sky130_fd_sc_hd__inv_1.} {max_capacitance, with the input at the kit's max transition: Y 100.0 fF. No ratio: the kit's sky130_fd_sc_hd__inv_1 not read from kit.lib: couldn't open "kit.lib": no such file or directory.} {max_capacitance, with the input at the kit's max transition: Y 100.0 fF. No ratio: no description of nosuch_cell.}}
 
 file delete -force $build
 }

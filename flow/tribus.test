@@ -7,7 +7,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 # the three-state inverter, none with an inverter of its own), exactly one
 # driver on in every input state, and OpenSTA linking the mapped netlist
 # clean (Yosys and OpenSTA only, no ngspice). The library: the committed tt
-# samples of cs_inv_1 and cs_aoi22_1, and a cs_einvp_1 stand-in MADE UP HERE
+# samples of cs_inv_1 and cs_aoi22_1, and a cs_einvp_1 stand-in WRITTEN FOR THIS TEST
 # (not a model): cs_inv_1's pin and A->Y tables for A->Z, TE->Z enable and
 # disable, the layout's area (6 sites, 2.76 x 2.72 um).
 

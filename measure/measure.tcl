@@ -369,12 +369,26 @@ proc ::chargesheet::measure::transitions {kit cell netlist arcs slew loads tag} 
         }
     }
     set res [::chargesheet::pool::run $jobs]
-    set worst [lrepeat [llength $loads] 0.0]
+    set rows {}
     foreach job $jobs {
         set r [dict get $res [dict get $job name]]
+        set row {}
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            set t [::chargesheet::pool::point_value $r $j transition]
-            lset worst $j [expr {max([lindex $worst $j], $t)}]
+            lappend row [::chargesheet::pool::point_value $r $j transition]
+        }
+        lappend rows $row
+    }
+    return [worst_transitions $rows [llength $loads]]
+}
+
+# worst_transitions rows n -- at each of n loads the largest output
+# transition over the runs (rows: one list of n transitions per arc, state
+# and edge).
+proc ::chargesheet::measure::worst_transitions {rows n} {
+    set worst [lrepeat $n 0.0]
+    foreach row $rows {
+        for {set j 0} {$j < $n} {incr j} {
+            lset worst $j [expr {max([lindex $worst $j], [lindex $row $j])}]
         }
     }
     return $worst

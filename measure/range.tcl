@@ -274,7 +274,6 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
     set res [dict merge $res [::chargesheet::pool::run $jobs]]
     set result [dict create]
     dict for {pin cs} $conds {
-        set out [dict create]
         set rows {}
         set pcaps [dict get $caps $pin]
         set n [llength $pcaps]
@@ -297,16 +296,28 @@ proc ::chargesheet::measure::capacitance_ranges {kit cell netlist estimates load
             }
             set ceq [::chargesheet::fit::crossing $pcaps $delays $target]
             lappend rows [dict merge [dict remove $c side] [dict create node_delay $target ceq $ceq]]
-            set e [dict get $c edge]
-            if {![dict exists $out $e]} {
-                dict set out $e [list $ceq $ceq]
-            } else {
-                lassign [dict get $out $e] lo hi
-                dict set out $e [list [expr {min($lo, $ceq)}] [expr {max($hi, $ceq)}]]
-            }
         }
+        set out [range_ends $rows]
         dict set out conditions $rows
         dict set result $pin $out
     }
     return $result
+}
+
+# range_ends rows -- per edge, the smallest and largest delay-equivalent
+# capacitance over the conditions (rows: dicts with edge and ceq): dict
+# edge -> {lo hi}, edges in the order they first appear.
+proc ::chargesheet::measure::range_ends {rows} {
+    set out [dict create]
+    foreach r $rows {
+        set e [dict get $r edge]
+        set ceq [dict get $r ceq]
+        if {![dict exists $out $e]} {
+            dict set out $e [list $ceq $ceq]
+        } else {
+            lassign [dict get $out $e] lo hi
+            dict set out $e [list [expr {min($lo, $ceq)}] [expr {max($hi, $ceq)}]]
+        }
+    }
+    return $out
 }

@@ -89,6 +89,17 @@ test range-estimate-passgate {the sweep of a pin on a transmission gate's diffus
     list [::chargesheet::measure::range_estimate $mux A0 $r] [::chargesheet::measure::range_estimate $mux S $r]
 } -result {{3e-16 2e-15} 2e-15}
 
+test range-ends-both-orders {each edge's range is the smallest and largest delay-equivalent cap over its conditions, the smallest and largest in the middle, first or last, and the same with the conditions reversed: fails when min and max change places or one condition is read for all} -body {
+    set rows {}
+    foreach e {rise fall rise fall rise fall} c {2.0 6.0 1.0 5.0 3.0 4.0} {
+        lappend rows [dict create id $e.$c edge $e ceq $c]
+    }
+    lmap rs [list $rows [lreverse $rows]] {
+        set g [::chargesheet::measure::range_ends $rs]
+        list [dict get $g rise] [dict get $g fall]
+    }
+} -result {{{1.0 3.0} {4.0 6.0}} {{1.0 3.0} {4.0 6.0}}}
+
 test range-batch-decks {the cell runs (the range's last round): one deck per edge and driver instead of one per edge, driver and side state} -body {
     list [llength $conds] [llength $old_jobs] \
         [expr {[dict get $range_run ran] + [dict get $range_run hits]}]

@@ -96,10 +96,19 @@ proc ::chargesheet::measure::held {kit cell netlist arc slews} {
         }
     }
     foreach e [edges] {
-        foreach w {c1 c2} {
-            set rows [lmap {label c} [dict get $out $e conditions] { dict get $c $w }]
-            dict set out $e $w [lindex [table_max [lmap r $rows { list $r }]] 0]
-        }
+        dict for {w v} [held_worst [dict get $out $e conditions]] { dict set out $e $w $v }
+    }
+    return $out
+}
+
+# held_worst conditions -- the held window values the measurement takes:
+# per window, at each slew, the largest over the holding conditions
+# (conditions: LABEL -> {c1 {per slew} c2 {per slew}}). Result: {c1 L c2 L}.
+proc ::chargesheet::measure::held_worst {conditions} {
+    set out [dict create]
+    foreach w {c1 c2} {
+        set rows [lmap {label c} $conditions { dict get $c $w }]
+        dict set out $w [lindex [table_max [lmap r $rows { list $r }]] 0]
     }
     return $out
 }

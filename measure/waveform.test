@@ -81,6 +81,16 @@ test wave-time-1 {a window bound is the exact time the PWL passes its voltage} -
         [near [::chargesheet::measure::wave_time $w [expr {0.35 * $vdd}]] [expr {($t20 + $t50) / 2}] 1e-12]
 } -result {1 1}
 
+# A source written for this test whose segments all differ in slope (after
+# the settle: 0.3 V in 10 ps, 0.9 V in 20 ps, 0.6 V in 40 ps, the last),
+# rising and falling; each voltage lies inside a segment, off its ends.
+test wave-time-last-interval {wave_time inside the first, a middle and the last segment of a PWL of different slopes, both edges: fails when the last segment is dropped (its voltage given the end time)} -body {
+    set rise [dict create v0 0.0 v1 1.8 points {0 0.0 20e-12 0.0 30e-12 0.3 50e-12 1.2 90e-12 1.8}]
+    set fall [dict create v0 1.8 v1 0.0 points {0 1.8 20e-12 1.8 30e-12 1.5 50e-12 0.6 90e-12 0.0}]
+    list [lmap v {0.15 0.75 1.5} { format %.6g [expr {[::chargesheet::measure::wave_time $rise $v] / 1e-12}] }] \
+        [lmap v {1.65 1.05 0.3} { format %.6g [expr {[::chargesheet::measure::wave_time $fall $v] / 1e-12}] }]
+} -result {{25 40 70} {25 40 70}}
+
 # The goldens' model lines and netlist path are replaced by markers (no path
 # of this machine in a committed file).
 proc golden_decks {kit} {

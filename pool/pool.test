@@ -22,7 +22,7 @@ proc area {name} {
 
 # rc_job name r -- an RC step-response job (tau = r * 1 pF).
 proc rc_job {name r} {
-    dict create name $name deck [::chargesheet::decks::render test_rc.sp \
+    dict create name $name deck [::chargesheet::decks::render [::chargesheet::common::root tests cases decks test_rc.sp] \
         [dict create R $r C 1p STEP 10p TSTOP 10n]]
 }
 

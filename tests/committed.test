@@ -95,6 +95,34 @@ proc ::committed_test::hits {name text needles} {
     return $out
 }
 
+# large_reports root files -- the reports among files (relative to root)
+# at or over their size limit: reports/*.md 20 kB, reports/*.svg 60 kB. A
+# listed report not on disk, or no report at all, is a complaint too.
+proc ::committed_test::large_reports {root files} {
+    set out {}
+    set n 0
+    foreach f $files {
+        if {![string match reports/* $f]} continue
+        if {![file isfile [file join $root $f]]} { lappend out "$f: listed, not on disk"; continue }
+        set size [file size [file join $root $f]]
+        switch -glob -- $f {
+            *.md  { incr n; if {$size >= 20 * 1024} { lappend out "$f: $size bytes" } }
+            *.svg { incr n; if {$size >= 60 * 1024} { lappend out "$f: $size bytes" } }
+        }
+    }
+    if {!$n && ![llength $out]} { lappend out "no report under reports/" }
+    return $out
+}
+
+# person_words -- {label regexp}: words that say a person made a file
+# (written here in pieces, so that this file does not hold them itself).
+proc ::committed_test::person_words {} {
+    set h hand
+    set u up
+    return [list "$h-made" "(?i)\\m$h\[- \]?(written|made|placed|drawn|edited|typed|picked)\\M" \
+        "by $h" "(?i)\\mby $h\\M" "made $u" "(?i)\\mmade $u\\M"]
+}
+
 # read_bytes path -- a file's bytes (any file: binary too).
 proc ::committed_test::read_bytes {path} {
     set f [open $path rb]
@@ -136,19 +164,41 @@ test committed-outputs-no-install-folder {the committed samples and reports name
     join $out \n
 } -result {}
 
-test committed-reports-small {every committed report is short: reports/*.md under 20 kB, reports/*.svg under 60 kB} -body {
+test committed-words-scan {the word scan finds each way of saying a person made a file, in any case, and not a handover or a hand-off of the bus (fails when a pattern is dropped)} -body {
+    set h hand
+    set u up
+    set t [join [list "a $h-written netlist" "[string toupper $h] WRITTEN" "made by $h" "$h-placed cell" \
+        "values made $u for it" "the bus handover" "a $h-off" "written for this test"] \n]
+    lmap x [hits probe $t [person_words]] { lindex [split $x :] 1 }
+} -result {1 2 3 4 5}
+
+test committed-words {no committed file says a person made it: a test input is "written for this test" (rules of the field, words)} -body {
+    set needles [person_words]
     set out {}
-    set n 0
     foreach f [committed_files] {
-        if {![string match reports/* $f]} continue
-        set size [file size [file join $root $f]]
-        switch -glob -- $f {
-            *.md  { incr n; if {$size >= 20 * 1024} { lappend out "$f: $size bytes" } }
-            *.svg { incr n; if {$size >= 60 * 1024} { lappend out "$f: $size bytes" } }
-        }
+        if {![file isfile [file join $root $f]]} continue
+        lappend out {*}[hits $f [read_bytes [file join $root $f]] $needles]
     }
-    list [expr {$n > 0}] $out
-} -result {1 {}}
+    join $out \n
+} -result {}
+
+test committed-reports-small {every committed report is short: reports/*.md under 20 kB, reports/*.svg under 60 kB} -body {
+    large_reports $root [committed_files]
+} -result {}
+
+test committed-reports-small-planted {reports written for this test: a page of 20 kB and a map of 60 kB (each at its limit) fail, a byte less passes; a listed report removed fails, naming it; no report at all fails (fails when the limits move or a missing report passes)} -setup {
+    set d [file join [::chargesheet::common::build tmp committed_test-[pid]]]
+    file delete -force $d
+    file mkdir [file join $d reports]
+    foreach {f n} {a.md 20480 b.md 20479 c.svg 61440 d.svg 61439 e.txt 99999} {
+        set fh [open [file join $d reports $f] wb]; puts -nonewline $fh [string repeat x $n]; close $fh
+    }
+} -body {
+    list [large_reports $d {README.md reports/a.md reports/b.md reports/c.svg reports/d.svg reports/e.txt}] \
+        [large_reports $d {reports/b.md reports/gone.md}] [large_reports $d {README.md}]
+} -cleanup {
+    file delete -force $d
+} -result {{{reports/a.md: 20480 bytes} {reports/c.svg: 61440 bytes}} {{reports/gone.md: listed, not on disk}} {{no report under reports/}}}
 
 }
 cleanupTests

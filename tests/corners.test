@@ -92,13 +92,39 @@ test corners-session-no-common {corners with no cell written at all of them: an 
     set msg
 } -result {flow: no cell is written at every corner of the session (tt, ss)}
 
-test corners-same-netlist {the session's design maps onto every corner's library alike (the same cells, area and function): one netlist for the session} -body {
-    set ref [::chargesheet::common::read_file [dict get $sf netlist]]
-    lmap c $corners {
-        list $c [dict get [mapped $c] unmapped] \
-            [expr {[::chargesheet::common::read_file [dict get [mapped $c] netlist]] eq $ref}]
+# netlist_faults ref corners mapped -- where the session's design mapped
+# onto each corner's library (mapped: corner -> {netlist PATH unmapped N})
+# is not the session's netlist ref (a path): unmapped cells, another text,
+# no mapping or no netlist file. Result: list of complaints naming the corner.
+proc netlist_faults {ref corners mapped} {
+    set want [::chargesheet::common::read_file $ref]
+    set out {}
+    foreach c $corners {
+        if {![dict exists $mapped $c]} { lappend out "corner $c: no mapping"; continue }
+        set m [dict get $mapped $c]
+        if {[dict get $m unmapped]} { lappend out "corner $c: [dict get $m unmapped] unmapped cells" }
+        if {![file isfile [dict get $m netlist]]} { lappend out "corner $c: no netlist [file tail [dict get $m netlist]]"; continue }
+        if {[::chargesheet::common::read_file [dict get $m netlist]] ne $want} { lappend out "corner $c: netlist differs from the session's" }
     }
-} -result [lmap c $corners { list $c 0 1 }]
+    return $out
+}
+
+test corners-same-netlist {the session's design maps onto every corner's library alike (the same cells, area and function): one netlist for the session} -body {
+    netlist_faults [dict get $sf netlist] $corners [dict map {c -} $files { mapped $c }]
+} -result {}
+
+test corners-same-netlist-planted {mappings written for this test: the last corner's netlist with one instance on another cell, the same with an unmapped cell, the first corner's netlist removed, each fail naming that corner alone (fails when a corner's netlist is not compared)} -body {
+    set all [dict map {c -} $files { mapped $c }]
+    set c [lindex $corners end]
+    set text [::chargesheet::common::read_file [dict get $all $c netlist]]
+    if {![regsub {\mcs_nand3_1\M} $text cs_aoi22_1 other]} { error "no cs_nand3_1 instance in the session's netlist" }
+    set f [::chargesheet::common::write_file [file join $build planted_netlist $c.v] $other]
+    set c0 [lindex $corners 0]
+    list [netlist_faults [dict get $sf netlist] $corners [dict replace $all $c [dict create netlist $f unmapped 0]]] \
+        [netlist_faults [dict get $sf netlist] $corners [dict replace $all $c [dict create netlist [dict get $all $c netlist] unmapped 1]]] \
+        [netlist_faults [dict get $sf netlist] $corners [dict replace $all $c0 [dict create netlist [file join $build gone.v] unmapped 0]]]
+} -result [list [list "corner [lindex $corners end]: netlist differs from the session's"] \
+    [list "corner [lindex $corners end]: 1 unmapped cells"] [list "corner [lindex $corners 0]: no netlist gone.v"]]
 
 test corners-session {one OpenSTA session over every corner (define_corners, read_liberty -corner, read_sdf -scene): no warning, no error, every arc annotated at every corner, and the slow corner the slowest} -body {
     variable session [::chargesheet::consume::sta_corners $sfiles -verilog [dict get $sf netlist] \
@@ -155,15 +181,39 @@ test corners-session-faults {a fault just past each limit fails the session: two
     }
 } -result {{name 1 0 1} {iopath 0 1 1}}
 
-test corners-apart {each corner's worst paths in the session equal a session of that corner alone} -body {
-    lmap c $corners {
-        set alone [::chargesheet::consume::sta_corners [dict create $c [dict get $sfiles $c]] \
-            -verilog [dict get $sf netlist] -top [dict get $design top] -sdc [dict get $design sdc] \
-            -build [file join $build alone_$c]]
-        list $c [expr {[dict get $alone corners $c max] == [dict get $session corners $c max]}] \
-            [expr {[dict get $alone corners $c min] == [dict get $session corners $c min]}]
+# apart_faults corners session alone -- where a corner's worst max and min
+# paths in the session (a sta_corners result) differ from a session of that
+# corner alone (alone: corner -> sta_corners result), or either lacks it.
+proc apart_faults {corners session alone} {
+    set out {}
+    foreach c $corners {
+        if {![dict exists $alone $c corners $c]} { lappend out "corner $c: no session of it alone"; continue }
+        if {![dict exists $session corners $c]} { lappend out "corner $c: not in the session"; continue }
+        foreach an {max min} {
+            set a [dict get $alone $c corners $c $an]
+            set s [dict get $session corners $c $an]
+            if {$a != $s} { lappend out "corner $c $an: session $s, alone $a" }
+        }
     }
-} -result [lmap c $corners { list $c 1 1 }]
+    return $out
+}
+
+test corners-apart {each corner's worst paths in the session equal a session of that corner alone} -body {
+    apart_faults $corners $session [dict map {c -} $files {
+        ::chargesheet::consume::sta_corners [dict create $c [dict get $sfiles $c]] \
+            -verilog [dict get $sf netlist] -top [dict get $design top] -sdc [dict get $design sdc] \
+            -build [file join $build alone_$c]
+    }]
+} -result {}
+
+test corners-apart-planted {sessions written for this test (worst paths in ps): the last corner's min off by 0.001 ps alone, the first corner's max; no session of one corner alone; each fails naming that corner alone (fails when a corner or an analysis is not compared)} -body {
+    set s {corners {tt {max 100.0 min 50.0} ss {max 150.0 min 70.0} ff {max 80.0 min 40.0}}}
+    set alone [dict map {c v} [dict get $s corners] { dict create corners [dict create $c $v] }]
+    set a1 $alone; dict set a1 ff corners ff min 40.001
+    set a2 $alone; dict set a2 tt corners tt max 99.999
+    list [apart_faults {tt ss ff} $s $alone] [apart_faults {tt ss ff} $s $a1] [apart_faults {tt ss ff} $s $a2] \
+        [apart_faults {tt ss ff} $s [dict remove $alone ss]]
+} -result {{} {{corner ff min: session 40.0, alone 40.001}} {{corner tt max: session 100.0, alone 99.999}} {{corner ss: no session of it alone}}}
 
 }
 

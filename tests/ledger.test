@@ -12,20 +12,28 @@ package require chargesheet::flow
 
 set ledger [dict get [::chargesheet::check::spec] ledger]
 
-# main_gates -- dict corner -> gate names of the main job's result at each
-# corner of the CI sample (flow::sample_result: the session's run, or run
-# here when this file runs alone); a corner whose run stopped has none
-# (its gate evidence then fails).
-proc main_gates {} {
+# main_gates ?result? -- dict corner -> gate names of the main job's result
+# at each corner of the CI sample (`result -corner C`, default
+# flow::sample_result: the session's run, or run here when this file runs
+# alone). A corner whose run stopped is an error naming it: a stopped
+# corner is no evidence, never a corner skipped.
+proc main_gates {{result ::chargesheet::flow::sample_result}} {
     set out [dict create]
     foreach c [dict keys [::chargesheet::flow::ci_sample]] {
-        if {[catch {::chargesheet::flow::sample_result -corner $c} r]} continue
+        if {[catch {{*}$result -corner $c} r]} {
+            return -code error "ledger: no result of the CI sample at $c: $r"
+        }
         dict set out $c [lmap g [dict get $r gates] { dict get $g name }]
     }
     return $out
 }
 
-set gates [main_gates]
+# The evidence: every corner's gates, or none and why (ledger-result fails).
+set gates_error ""
+if {[catch {main_gates} gates]} {
+    set gates_error $gates
+    set gates [dict create]
+}
 set facts [::chargesheet::check::ledger_facts -gates $gates]
 set status [::chargesheet::check::ledger_status $ledger $facts]
 set listed [::chargesheet::check::unmet_not_built]
@@ -51,9 +59,19 @@ proc built {status} {
     return [dict keys [dict filter $status script {k v} { dict get $v built }]]
 }
 
-test ledger-result {the main job's result is installed (its gates are evidence)} -body {
-    expr {[dict size $gates] > 0 ? "" : "no result: run `tclsh bin/chargesheet run` first"}
+test ledger-result {the main job's result at every corner of the CI sample is there (its gates are evidence)} -body {
+    expr {$gates_error ne "" ? $gates_error : [dict size $gates] > 0 ? "" : "no result: run `tclsh bin/chargesheet run` first"}
 } -result {}
+
+test ledger-result-stopped {a corner of the CI sample whose run stopped (a result written for this test: the last corner stops, the others give one gate) is an error naming it, not a corner skipped (fails when a stopped corner is skipped quietly)} -body {
+    set last [lindex [dict keys [::chargesheet::flow::ci_sample]] end]
+    set stub [list apply {{last - c} {
+        if {$c eq $last} { error "the run stopped" }
+        return [dict create gates [list [dict create name "g at $c"]]]
+    }} $last]
+    set ok [list apply {{- c} { dict create gates [list [dict create name "g at $c"]] }}]
+    list [catch {main_gates $stub} e] $e [dict size [main_gates $ok]]
+} -result [list 1 "ledger: no result of the CI sample at [lindex [dict keys [::chargesheet::flow::ci_sample]] end]: the run stopped" [dict size [::chargesheet::flow::ci_sample]]]
 
 test ledger-brief {the ledger holds the brief's seven own cells, three calibration cells extracted and plain, five corners} -body {
     ::chargesheet::check::ledger_validate $ledger

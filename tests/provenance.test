@@ -184,6 +184,16 @@ test provenance-seconds {the check of every sample (all stamped: every line reco
     expr {$s < 20}
 } -result 1
 
+test provenance-run-design {the design a run's SDF provenance is taken of: the run's cells' design, no gate; one that cannot be made (a cell named twice), "" and a failing gate naming the cells and why (fails when the design becomes "" quietly)} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    ::chargesheet::check::gates -clear
+    set a [dict get [::chargesheet::flow::run_design {cs_inv_1} $kit [file join $build run_design a]] top]
+    set n [llength [::chargesheet::check::gates]]
+    set b [::chargesheet::flow::run_design {cs_inv_1 cs_inv_1} $kit [file join $build run_design b]]
+    set g [::chargesheet::check::gates]
+    list $a $n $b [lmap x $g { list [dict get $x name] [dict get $x pass] [dict get $x note] }]
+} -result {chain 0 {} {{{provenance: a design for the run's cells cs_inv_1, cs_inv_1} 0 {flow: the cells cs_inv_1, cs_inv_1 name a cell twice (design_for)}}}}
+
 test provenance-copy-missing-line {a sample without its line fails, named} -body {
     set f [file join $copy samples cs_nand3_1.pex.spice]
     set keep [::chargesheet::common::read_file $f]

@@ -1,5 +1,5 @@
 # The receiver model on a two-input cell: tests/cases/measure/tnand2.spice,
-# a hand-written NAND (transistors only). Its side input B=0 holds the
+# a NAND written for the tests (transistors only). Its side input B=0 holds the
 # output while A moves, so the held value is a condition a user meets: it
 # must come out clearly below the switching one, reach the Liberty as the
 # pin-level receiver_capacitance group, and every check must visit every

@@ -21,6 +21,8 @@ namespace eval ::setup_test {
         yosys    {"Yosys 0.69+post (git sha1 v0.69)" "Yosys 0.68 (git sha1 v0.68)"}
         iverilog {"Icarus Verilog version 13.0 (stable)" "Icarus Verilog version 12.0 (stable)"}
         vvp      {"Icarus Verilog runtime version 13.0 (stable)" "Icarus Verilog runtime version 12.0 (stable)"}
+        setpriv  {"setpriv from util-linux 2.33" "setpriv from util-linux 2.32.1"}
+        patch    {"GNU patch 2.7" "GNU patch 2.6.1"}
     }
 }
 
@@ -54,7 +56,7 @@ test setup-2 {each tool at its minimum passes; one step below fails, naming the 
             [regexp "setup: $tool \[0-9.\]+ is older than" [dict get $b out]]]
     }
     set out
-} -result {{ngspice 0 1 1} {magic 0 1 1} {netgen 0 1 1} {klayout 0 1 1} {sta 0 1 1} {yosys 0 1 1} {iverilog 0 1 1} {vvp 0 1 1}}
+} -result {{ngspice 0 1 1} {magic 0 1 1} {netgen 0 1 1} {klayout 0 1 1} {sta 0 1 1} {yosys 0 1 1} {iverilog 0 1 1} {vvp 0 1 1} {setpriv 0 1 1} {patch 0 1 1}}
 
 }
 

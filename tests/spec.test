@@ -13,13 +13,19 @@ package require chargesheet::flow
 set spec [source [::chargesheet::common::root spec brief.tcl]]
 
 # sdc_values path -- the numbers the SDC file sets, in SI.
+# A setting the file does not make is an error naming the file and it
+# (never a value of zero).
 proc sdc_values {path} {
     set t [::chargesheet::common::read_file $path]
-    regexp {create_clock\s.*-period\s+([0-9.eE+-]+)} $t -> period
-    regexp {set_input_transition\s+([0-9.eE+-]+)} $t -> tr
-    regexp {set_load\s+([0-9.eE+-]+)} $t -> load
-    regexp {set_input_delay\s+([0-9.eE+-]+)} $t -> idel
-    regexp {set_output_delay\s+([0-9.eE+-]+)} $t -> odel
+    foreach {var what re} {
+        period create_clock {create_clock\s.*-period\s+([0-9.eE+-]+)}
+        tr set_input_transition {set_input_transition\s+([0-9.eE+-]+)}
+        load set_load {set_load\s+([0-9.eE+-]+)}
+        idel set_input_delay {set_input_delay\s+([0-9.eE+-]+)}
+        odel set_output_delay {set_output_delay\s+([0-9.eE+-]+)}
+    } {
+        if {![regexp -line $re $t -> $var]} { return -code error "SDC [file tail $path]: no $what" }
+    }
     # The SDC is in the kit's units (ns, pF).
     set kit [::chargesheet::kit::load -corner tt]
     set ts [dict get $kit units time]; set cs [dict get $kit units cap]
@@ -28,45 +34,72 @@ proc sdc_values {path} {
         input_delay [expr {$idel * $ts}] output_delay [expr {$odel * $ts}]]
 }
 
-test spec-sdc {the SDCs in use (the hand-written designs, a generated chain's) set the spec's transition, load and clock} -body {
+# sdc_mismatch spec path -- where an SDC file and the spec's `sdc` differ.
+proc sdc_mismatch {spec f} {
+    set out {}
+    set got [sdc_values $f]
+    dict for {k v} [dict get $spec sdc] {
+        if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "[file tail $f] $k: [format %.4g [dict get $got $k]] vs $v" }
+    }
+    # Arrivals are measured from the input: zero input and output delays.
+    foreach k {input_delay output_delay} {
+        if {[dict get $got $k] != 0} { lappend out "[file tail $f] $k: [format %.4g [dict get $got $k]] vs 0" }
+    }
+    return $out
+}
+
+test spec-sdc {the SDCs in use (the designs of flow/designs, a generated chain's) set the spec's transition, load and clock} -body {
     set out {}
     set gen [::chargesheet::flow::design_for {cs_inv_8} -dir [::chargesheet::common::build tests spec chain]]
     foreach f [list [::chargesheet::common::root flow designs chain.sdc] \
             [::chargesheet::common::root flow designs shift.sdc] [dict get $gen sdc]] {
-        set got [sdc_values $f]
-        dict for {k v} [dict get $spec sdc] {
-            if {abs([dict get $got $k] - $v) > 1e-9 * abs($v)} { lappend out "[file tail $f] $k: [dict get $got $k] vs $v" }
-        }
-        # Arrivals are measured from the input: zero input and output delays.
-        foreach k {input_delay output_delay} {
-            if {[dict get $got $k] != 0} { lappend out "[file tail $f] $k: [dict get $got $k] vs 0" }
-        }
+        lappend out {*}[sdc_mismatch $spec $f]
     }
     set out
 } -result {}
 
-test spec-kit-header {thresholds and derate read from the kit equal the spec's} -body {
-    set kit [::chargesheet::kit::load -corner tt]
+test spec-sdc-garbled {SDCs written for this test: a load of 5 fF for 4, an input delay of 0.1 ns, and one without set_input_transition fail, naming the file and the value (fails when the comparison passes a garbled or missing value)} -body {
+    set d [::chargesheet::common::root tests cases spec]
+    list [sdc_mismatch $spec [file join $d load_5ff.sdc]] [sdc_mismatch $spec [file join $d input_delay.sdc]] \
+        [catch {sdc_mismatch $spec [file join $d no_transition.sdc]} e] $e
+} -result {{{load_5ff.sdc output_load: 5e-15 vs 4e-15}} {{input_delay.sdc input_delay: 1e-10 vs 0}} 1 {SDC no_transition.sdc: no set_input_transition}}
+
+# header_mismatch spec header what -- where a header dict and the spec's
+# kit_header differ (a key it lacks too).
+proc header_mismatch {spec header what} {
     set out {}
     dict for {k v} [dict get $spec kit_header] {
-        if {[dict get $kit header $k] != $v} { lappend out "$k: kit [dict get $kit header $k], spec $v" }
+        if {![dict exists $header $k]} { lappend out "$k: $what has none, spec $v"; continue }
+        if {[dict get $header $k] != $v} { lappend out "$k: $what [dict get $header $k], spec $v" }
     }
-    set out
+    return $out
+}
+
+test spec-kit-header {thresholds and derate read from the kit equal the spec's} -body {
+    set kit [::chargesheet::kit::load -corner tt]
+    header_mismatch $spec [dict get $kit header] kit
 } -result {}
+
+test spec-kit-header-garbled {a kit header with one threshold moved by 1 % and one without its derate fails, naming each (fails when the comparison passes a garbled or missing value)} -body {
+    set h [dict get [::chargesheet::kit::load -corner tt] header]
+    set k [lindex [dict keys [dict get $spec kit_header]] 0]
+    set v [dict get $spec kit_header $k]
+    set d [lsearch -inline [dict keys [dict get $spec kit_header]] *derate*]
+    list [expr {[header_mismatch $spec [dict replace $h $k [expr {$v + 1}]] kit] eq [list "$k: kit [expr {$v + 1}], spec $v"]}] \
+        [header_mismatch $spec [dict remove $h $d] kit] $d
+} -result {1 {{slew_derate_from_library: kit has none, spec 1.0}} slew_derate_from_library}
 
 test spec-derate-written {the written Liberty carries the kit's derate and thresholds} -body {
     set kit [::chargesheet::kit::load -corner tt]
     set cell [source [::chargesheet::common::root tests cases char_writer_sample.tcl]]
     set text [::chargesheet::write::liberty [dict create name t kit $kit cells [list $cell]]]
     set w [::chargesheet::write::read_liberty $text]
-    set out {}
-    dict for {k v} [dict get $spec kit_header] {
-        if {[dict get $w header $k] != $v} { lappend out "$k: written [dict get $w header $k], spec $v" }
-    }
-    set out
+    header_mismatch $spec [dict get $w header] written
 } -result {}
 
-test spec-limits {every gate class in use has the brief's limit (none widened beyond widen_max)} -body {
+# limits_mismatch spec -- where the gate classes in use and the spec's
+# limits differ, or a class is widened beyond widen_max.
+proc limits_mismatch {spec} {
     set out {}
     dict for {class l} [dict get $spec limits] {
         set u [::chargesheet::check::limit $class]
@@ -78,8 +111,22 @@ test spec-limits {every gate class in use has the brief's limit (none widened be
             }
         }
     }
-    set out
+    return $out
+}
+
+test spec-limits {every gate class in use has the brief's limit (none widened beyond widen_max)} -body {
+    limits_mismatch $spec
 } -result {}
+
+test spec-limits-garbled {a spec whose delay class says 6 % (the 5 % in use), or whose widen_max is below a widening in use, fails naming the class (fails when the comparison passes a garbled value)} -body {
+    set g [dict replace $spec limits [dict replace [dict get $spec limits] delay {rel 0.06 abs 2e-12}]]
+    set widened [lmap c [dict keys [dict get $spec limits]] {
+        expr {[dict get [::chargesheet::check::limit $c] factor] > 1 ? $c : [continue]}
+    }]
+    set w [dict replace $spec widen_max 1]
+    list [lsearch -all -inline [limits_mismatch $g] {delay *}] \
+        [expr {[llength $widened] == 0 || [llength [lsearch -all [limits_mismatch $w] "* widened *"]] == [llength $widened]}]
+} -result {{{delay rel: in use 0.05, spec 0.06 x 1.0}} 1}
 
 test spec-limits-values {the brief's figures themselves} -body {
     set l [dict get $spec limits]
@@ -138,7 +185,10 @@ test spec-corners {the corner table in use (kit::corners) is the spec's, all thr
     list [dict keys $t] [dict keys [dict get $spec corners]] [expr {$t eq [dict get $spec corners]}]
 } -result {{tt ss ff} {tt ss ff} 1}
 
-test spec-corner-rc {the corner-RC pairs in use equal the spec's at every corner: what kit::load gives (its rc, Liberty, model section) and the parameters files its FET section includes (parameters_fet_<fet>, and the res and cap files of its rc)} -body {
+# corner_rc_mismatch spec -- {n complaints}: at every corner of the spec,
+# what kit::load gives (rc, Liberty, model section) and the parameters files
+# its FET section includes against the spec's pair; n files compared.
+proc corner_rc_mismatch {spec} {
     set out {}
     set n 0
     dict for {c want} [dict get $spec corners] {
@@ -163,8 +213,17 @@ test spec-corner-rc {the corner-RC pairs in use equal the spec's at every corner
             incr n
         }
     }
-    list $n $out
+    return [list $n $out]
+}
+
+test spec-corner-rc {the corner-RC pairs in use equal the spec's at every corner: what kit::load gives (its rc, Liberty, model section) and the parameters files its FET section includes (parameters_fet_<fet>, and the res and cap files of its rc)} -body {
+    corner_rc_mismatch $spec
 } -result {9 {}}
+
+test spec-corner-rc-garbled {a spec that pairs ss with the low RC corner (tt and ff as they are) fails at ss alone, naming the rc and the res and cap files (fails when the comparison passes a garbled pair)} -body {
+    set g [dict replace $spec corners [dict replace [dict get $spec corners] ss {liberty ss_100C_1v60 fet ss rc low}]]
+    corner_rc_mismatch $g
+} -result {9 {{ss rc loaded nominal, spec low} {ss parameters_res_: section includes nom, spec low} {ss parameters_cap_: section includes nom, spec low}}}
 
 test spec-rc-files {the tt models include the nominal (typical) R and C files} -body {
     set kit [::chargesheet::kit::load -corner tt]

@@ -3,12 +3,13 @@
 # check the EDA tools' versions against the minimum each (the README's table).
 #
 # Debian packages: tcl (tclsh 8.6), tcl-dev, tcllib, coreutils (sha256sum),
-# util-linux (setpriv: every tool runs as a child that dies with the main job).
+# util-linux (setpriv: every tool runs as a child that dies with the main job),
+# patch (tests/mutant.tcl applies the planted code bugs to a copy of the tree).
 # The EDA tools are not Debian's (too old or absent): they must be on PATH,
 # with the sky130A kit in $PDK_ROOT. Debian's iverilog 12, yosys 0.52 and
 # ngspice 44 are refused by name and version.
 set -u
-pkgs="tcl tcl-dev tcllib coreutils util-linux"
+pkgs="tcl tcl-dev tcllib coreutils util-linux patch"
 missing=""
 for p in $pkgs; do
     dpkg -s "$p" >/dev/null 2>&1 || missing="$missing $p"
@@ -61,6 +62,7 @@ need iverilog 13.0    "iverilog -V"                           "Icarus Verilog ve
 need vvp      13.0    "vvp -V"                                "runtime version ([0-9]+\.[0-9]+)"
 need tclsh    8.6     "echo 'puts [info patchlevel]' | tclsh" "^([0-9]+\.[0-9]+)"
 need setpriv  2.33    "setpriv --version"                     "util-linux ([0-9]+\.[0-9]+)"
+need patch    2.7     "patch --version"                       "GNU patch ([0-9]+\.[0-9]+)"
 if ! echo 'package require tcltest; package require sha256; puts ok' | tclsh 2>/dev/null | grep -q ok; then
     echo "setup: tcllib not found by tclsh" >&2; fail=1
 fi

@@ -203,7 +203,7 @@ test liberty-scalar-1 {a scalar value is written with the scalar template and re
 } -result {{0 0 0} 1 {}}
 
 # CCS receiver model and capacitance ranges (tests/cases/char_writer_receiver.tcl,
-# made up by hand) and the library-level char_config group.
+# written for this test) and the library-level char_config group.
 set rcv [source [::chargesheet::common::root tests cases char_writer_receiver.tcl]]
 set cfg {
     receiver_capacitance1_voltage_lower_threshold_pct_rise 0

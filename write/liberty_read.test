@@ -49,6 +49,24 @@ test liberty_read-roundtrip-3 {the reader follows the template's variable order 
     }
 } -result {{1e-12 1e-11 6e-11} {1e-14 1e-13 1.5e-12} {2e-11 4e-11 3e-10}}
 
+test liberty_read-when-groups {the read-back comparison compares each when group present in both files: none differs after a round trip; one value changed in the second group is the one message, naming its when (fails when the matched group is read as its when string, lindex 1 for 2)} -body {
+    set cell [source [::chargesheet::common::root tests cases char_writer_when.tcl]]
+    set got [lindex [dict get [::chargesheet::write::read_liberty [::chargesheet::write::liberty [lib_of [list $cell]]]] cells] 0]
+    set same [::chargesheet::write::diff_cells $cell $got -rel 1e-9]
+    set arcs [dict get $got arcs]
+    set k [lsearch -exact [lmap a $arcs { dict get $a from }] A]
+    set arc [lindex $arcs $k]
+    set gs [dict get $arc when_groups]
+    set g [lindex $gs 1]
+    set t [dict get $g cell_rise]
+    lset t 0 0 [expr {[lindex $t 0 0] * 1.01}]
+    dict set g cell_rise $t
+    dict set arc when_groups [lreplace $gs 1 1 $g]
+    lset arcs $k $arc
+    dict set got arcs $arcs
+    list $same [lmap m [::chargesheet::write::diff_cells $cell $got -rel 1e-9] { lindex [split $m :] 0 }] [dict get $g when]
+} -result {{} {{cell tcell_when arc A->Y (combinational) when "B&!C" cell_rise}} B&!C}
+
 # diff_cells gate: |got - want| <= max(rel*|want|, abs); just past on each side and kind.
 # diff_cells gate: |got - want| <= max(rel*|want|, abs); just past on each side and kind.
 test liberty_read-gate-1 {diff_cells relative limit: just inside passes, just past fails (+ and -)} -body {

@@ -206,6 +206,18 @@ test svg-heatmaps-11 {-columns lays the panels out in a grid: one column is narr
     list [expr {$w1 < $w2 && $w2 < $w3}] [expr {$h1 > $h2 && $h2 > $h3}]
 } -result {1 1}
 
+# cell_width svg -- the cell width of the first panel (its cells group's scale).
+proc cell_width {svg} {
+    regexp {<g class="cells" transform="translate\([0-9]+ [0-9]+\) scale\(([0-9]+) [0-9]+\)">} $svg -> cw
+    return $cw
+}
+
+test svg-heatmaps-width {the value column is as wide as the widest printed value (10 characters: 78 px), whether it comes first or last among values of 5; fails when max becomes min (the width of one character, 48 px)} -body {
+    lmap row {{123456.789 1 2} {1 2 123456.789}} {
+        cell_width [::chargesheet::write::svg_heatmaps [list [panel W {a b c} {r} [list $row]]] -format %.3f]
+    }
+} -result {78 78}
+
 test svg-heatmaps-12 {a value row count that does not match ys is an error naming the panel} -body {
     ::chargesheet::write::svg_heatmaps [list $A [panel "B short" {a b} {r s t} {{1 2} {3 4}}]]
 } -returnCodes error -result {svg_heatmaps: panel "B short": 2 value rows for 3 ys}

@@ -59,6 +59,18 @@ test verilog-5 {table_at hits table entries exactly at the axis points} -body {
     }
 } -result {1.5e-11 8e-11 6e-10 2.5e-10}
 
+# The sample's last cell (slews 100..1500 ps, loads 10..60 fF) has four
+# different corners: cell_rise 100 420 / 380 700 ps, cell_fall 80 320 /
+# 330 600 ps. At slew 1150 ps (fx 0.75) and load 22.5 fF (fy 0.25), off the
+# grid on both axes: rise 180 + 0.75 (460 - 180) = 390 ps, fall 140 +
+# 0.75 (397.5 - 140) = 333.125 ps.
+test verilog-table-last-interval {table_at in the last interval of both axes, off the grid, on a cell whose corners all differ: fails when the last interval is dropped (the one before extrapolated) or the axes change places} -body {
+    set arc [lindex [dict get $sample arcs] 0]
+    lmap kind {cell_rise cell_fall} {
+        format %.6g [expr {[::chargesheet::write::table_at $arc $kind 1150e-12 22.5e-15] / 1e-12}]
+    }
+} -result {390 333.125}
+
 test verilog-6 {Liberty functions become Verilog with the same truth table (Icarus vs cells::evaluate)} -body {
     set funcs {{!A} {!(A&B)} {(A+B)'} {A^B} {!((A&B)|(C&D))} {A B + C} {A&!B|C'}}
     set v "`timescale 1ns/1fs\nmodule tt;\n    reg A, B, C, D;\n    integer i;\n"

@@ -6,7 +6,7 @@
 //                                            cs_aoi22_1 + cs_inv_1)
 //   y4     = y1 | y2 | y3                    (cs_nand3_1 on the stages'
 //                                            inverted outputs)
-// g is the complement of the enable e, made by a hand-placed cs_inv_8 (a
+// g is the complement of the enable e, made by a cs_inv_8 instantiated here (a
 // library cell instance, a black box under `read_liberty -lib`: ABC maps
 // for area and would never choose the drive-8 over cs_inv_1) that drives
 // the three stages. f is an input of its own, not g's complement: with

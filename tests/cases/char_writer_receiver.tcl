@@ -1,4 +1,4 @@
-# Writer unit-test input with the CCS receiver keys, MADE UP BY HAND (NOT a
+# Writer unit-test input with the CCS receiver keys, WRITTEN FOR THE TESTS (NOT a
 # characterisation result, not from any simulation): char_writer_sample.tcl's
 # cell plus the capacitance ranges and receiver tables, in SI units (s, F).
 #   pins A rise_/fall_capacitance_range  {lo hi}

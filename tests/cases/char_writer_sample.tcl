@@ -1,4 +1,4 @@
-# Writer unit-test input, made up by hand (NOT a characterisation result):
+# Writer unit-test input, written for the tests (NOT a characterisation result):
 # the shape of the dict the characterisation writes, in SI units.
 dict create \
     name cs_inv_1 \

@@ -1,4 +1,4 @@
-# Writer unit-test input, MADE UP BY HAND (NOT a measured waveform, not from
+# Writer unit-test input, WRITTEN FOR THE TESTS (NOT a measured waveform, not from
 # any simulation): two measure-side driver waveform dicts (the kit's
 # `waveform`, see write/liberty_waveform.tcl) on the slews of
 # char_writer_sample.tcl, SI seconds.
@@ -15,7 +15,7 @@ dict create \
         fall {levels {0 1} tau {0 1.6666666667}}
     } \
     shaped {
-        name cs_inv3k kind shaped recipe {made up by hand}
+        name cs_inv3k kind shaped recipe {written for the tests}
         slews {10e-12 100e-12 1500e-12}
         names {rise cs_inv3k_rise fall cs_inv3k_fall}
         rise {levels {0 0.1 0.2 0.5 0.8 0.9 1} tau {0 0.55 0.8 1.2 1.8 2.2 3.4}}

@@ -1,4 +1,4 @@
-# Writer unit-test input, made up by hand (NOT a characterisation result):
+# Writer unit-test input, written for the tests (NOT a characterisation result):
 # a three-input cell (Y = !(A & (B | C))) whose arc A->Y has three
 # sensitising side states, each a `when` group beside the default group (the
 # largest of the three); B->Y and C->Y have one state each (no groups). SI units.

@@ -2,7 +2,7 @@
  (SDFVERSION "3.0")
  (DESIGN "icarus_reconv")
  (VENDOR "chargesheet")
- (PROGRAM "written by hand for consume/icarus.test")
+ (PROGRAM "written for consume/icarus.test")
  (VERSION "0.1")
  (DIVIDER /)
  (TIMESCALE 1ns)

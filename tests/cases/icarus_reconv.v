@@ -1,4 +1,4 @@
-// icarus_reconv.v -- a mapped netlist written by hand for consume/icarus.test:
+// icarus_reconv.v -- a mapped netlist written for consume/icarus.test:
 // input a reconverges at two-input NANDs (tnand2) through inverters, so
 // that an output edge follows the later input edge (y falls after a rises:
 // both NAND inputs must be high), the earlier one (y rises after a falls),

@@ -1,4 +1,4 @@
-// path_assign.v -- input of check/path.test (written by hand, Yosys style):
+// path_assign.v -- input of check/path.test (written for it, in Yosys's style):
 // a direct port connection (assign y2 = n1) and a tied input (1'h0), which
 // verilog_to_spice turns into a 0 V source and a rail. y3 never switches.
 module path_assign(a, y1, y2, y3);

@@ -1,4 +1,4 @@
-// path_mux.v -- a mapped netlist written by hand for check/path.test: an
+// path_mux.v -- a mapped netlist written for check/path.test: an
 // inverting 2:1 mux, y = !(a b | !a c), on cs_aoi22_1 and cs_inv_1. Input
 // a reconverges at inst1 (directly and through inst0), so its arrival at y
 // depends on the side state (b, c); b and c each follow in two states.

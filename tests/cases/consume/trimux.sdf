@@ -2,7 +2,7 @@
  (SDFVERSION "3.0")
  (DESIGN "trimux")
  (VENDOR "chargesheet")
- (PROGRAM "written by hand for consume/icarus_tristate.test")
+ (PROGRAM "written for consume/icarus_tristate.test")
  (VERSION "0.1")
  (DIVIDER /)
  (TIMESCALE 1ns)

@@ -1,4 +1,4 @@
-// tests/cases/consume/trimux.v -- written by hand for consume/icarus_tristate.test:
+// tests/cases/consume/trimux.v -- written for consume/icarus_tristate.test:
 // two cs_einvp_1 on one bus z, enabled by s and by s through an inverter,
 // so that s hands the bus from one driver to the other (a three-state mux),
 // and an inverter reading the bus (zn), which sees it float in a handover.

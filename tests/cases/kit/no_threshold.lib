@@ -1,4 +1,4 @@
-/* Hand-written Liberty for kit.test: other units and thresholds than the
+/* Liberty written for kit.test: other units and thresholds than the
    kit's, a multi-line comment, and a cell whose delay tables carry the real
    slew axis while the template carries placeholders. */
 library ("no_slew_upper_fall") {

@@ -1,4 +1,4 @@
-* tnand2 -- a hand-written two-input NAND, transistors only (no layout): the
+* tnand2 -- a two-input NAND written for the tests, transistors only (no layout): the
 * small two-input cell of the receiver tests. A drives the nfet next to the
 * output; B=0 holds Y high while A switches. Sizes in um (scale=1u models).
 .subckt tnand2 A B Y VPWR VGND

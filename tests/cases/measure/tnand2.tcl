@@ -1,4 +1,4 @@
-# tnand2 -- description of the hand-written test NAND (tnand2.spice), in the
+# tnand2 -- description of the test NAND (tnand2.spice), in the
 # form of cells/<name>/cell.tcl. Test input only: it has no layout.
 dict create \
     name tnand2 \

@@ -1,10 +1,10 @@
 # chargesheet
 
-Pin-capacitance datasheets and timing models for a small home-made sky130A cell
-set, in Tcl 8.6. Each cell is drawn in Magic by a Tcl script, signed off (DRC,
+Pin-capacitance datasheets and timing models for a small sky130A cell
+set of its own, in Tcl 8.6. Each cell is drawn in Magic by a Tcl script, signed off (DRC,
 LVS), extracted with parasitics and simulated by ngspice; chargesheet writes
 Liberty, Verilog specify models and SDF that OpenSTA, Yosys and Icarus read,
-and checks every written entry against an independent simulation. Every number
+and checks the written tables, capacitances and arcs against independent simulations. Every number
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
@@ -26,7 +26,7 @@ library"). The transmission-gate MUX2 `cs_mux2_1` is drawn, signed off,
 characterised and **left out of the library at every corner** too: its data
 pins are a transmission gate's diffusion, and their delay-equivalent
 capacitance moves by 149 to 264 % over the documented drivers where its
-gate-only select moves 23 to 63 % ([docs/mux2.md](docs/mux2.md): the
+gate-only select moves 23 to 63 % (issue 18's `run -all`; [docs/mux2.md](docs/mux2.md): the
 pass-gate pin against its driver and load, where the two-segment model
 stops holding, what a gate-driven data input and the select do on whole
 paths). Each input pin is written as a receiver model: the capacitance
@@ -87,7 +87,7 @@ Written into the library's `char_config` with Liberty's names
 - **Whole paths through a bus handover** (one driver on while another turns
   off) are judged in class `path_bus_handover`, the brief's 10 % widened
   1.5x with a measured reason (`check/widen.tcl`: the two drivers fight,
-  +15.8 % on the enable stage of `tribus` at tt, which no timing arc holds).
+  +15.8 % on the enable stage of `tribus` at tt in issue 19, which no timing arc holds).
 
 ## Left out of the library
 
@@ -116,7 +116,7 @@ results after `run -all`. A run that leaves out a model the table does not
 list, or writes one it lists, fails (two count gates); `tests/left_out.test`
 holds the table to the CI sample's runs and plants one written table x1.06
 past its bound at tt and at ff (the run fails). Measured on today's models
-(`run -all` at each corner, this build): at tt `cs_inv_1` A's receiver groups
+(issue 27's `run -all` at each corner): at tt `cs_inv_1` A's receiver groups
 (driven-node slew -9.01 % behind a drive-1 inverter through 10 kOhm) and
 `cs_inv_8`; at ss `cs_inv_8` and `cs_nand3_1` A's receiver groups (node
 delay -2.04 ps past the 2 ps floor, -5.34 %); at ff `cs_inv_1` A (-5.38 %),
@@ -139,7 +139,7 @@ measured, checked and reported per pin and edge, and no longer written as
 range's minimum to every net in min analysis and its maximum in max
 analysis, and the range spans drivers (a drive-8 inverter on the fastest
 input to a drive-1 inverter through 10 kOhm) that no net of a design has at
-once. Measured on the CI sample's `chain` at ff (OpenSTA on the same
+once. Measured in issue 27 on the CI sample's `chain` at ff (OpenSTA on the same
 library with and without the ranges, the same ngspice paths): with them,
 max +14.89 % (a fall -> y3 fall) and min -12.76 %; without, every path
 within -3.92 .. +1.42 %; at ss -9.18 % and +5.61 % with, -3.04 % without; on
@@ -160,7 +160,7 @@ inputs):
 
 The whole library, every cell of the spec at every corner of its corner table
 (tt, ss and ff), one main job per corner, republishing `samples/` and
-`reports/` (refused while a gate fails at any corner; cold on 2 cores, measured before the tri-state inverter joined: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
+`reports/` (refused while a gate fails at any corner; cold on 2 cores, issue 15's runs of four cells on ramps: tt 782 s, ss 1,415 s, ff 1,009 s, about 54 min; warm,
 after a change that leaves the decks alone, about 3 min; the pool's two
 workers set the pace):
 
@@ -171,7 +171,8 @@ Tests (ends with `N passed, N failed`, exit status 1 on any failure):
     tools/setup.sh && tclsh tests/all.tcl
 
 `tools/setup.sh` installs the Debian packages used (`tcl`, `tcl-dev`,
-`tcllib`, `coreutils`, `util-linux` for `setpriv`) and checks each tool's
+`tcllib`, `coreutils`, `util-linux` for `setpriv`, `patch` for the planted
+code bugs) and checks each tool's
 version against its minimum, naming any that is missing or older
 (`tests/setup.test` plants each one step below its minimum):
 
@@ -182,6 +183,7 @@ version against its minimum, naming any that is missing or older
 | netgen | 1.5.321 | iverilog, vvp | 13.0 |
 | klayout | 0.30 | tclsh | 8.6 |
 | setpriv (util-linux) | 2.33 | `$PDK_ROOT/sky130A` | present |
+| patch | 2.7 | | |
 
 Package substitutions: none. Debian's own ngspice (44), yosys (0.52) and
 iverilog (12) are older than these and Debian has no magic; the machine
@@ -212,8 +214,8 @@ whole library: every cell `spec/brief.tcl` names that has a description, at
 every corner of its `corners` (tt, ss and ff; `-corner C` for one), one main
 job per corner; `run -all -publish` republishes `samples/` and `reports/`
 from every corner (refused when a gate failed at any of them). `-all` with
-`-cells` is a usage error (exit 2). `run -all -corner tt` is the four cells'
-main job at tt, cold: 782 s on 2 cores (`taskset`, an empty build folder;
+`-cells` is a usage error (exit 2). `run -all -corner tt` was the four cells'
+main job at tt in issue 15, cold: 782 s on 2 cores (`taskset`, an empty build folder;
 856 ngspice processes; 570 s before issue 15's denser table axes), 27 s
 warm; at ss 1,415 s and at ff 1,009 s cold (ss's slow corner runs the
 longest transients: its slew axis ends at 5 ns). The pool runs the brief's two workers
@@ -230,8 +232,8 @@ waveform than the declared one (`ramp` or a shape of `spec/brief.tcl`
 into `build/flow/<corner>.<W>/`, never merge with the declared library's
 and are never published (`-publish` with it is refused). `report -waveform
 W` shows them. The declared waveform's cold run costs more than the ramps'
-did: each input edge lasts 3.2 times its transition instead of 1.67 (the
-four cells' main job cold on 2 cores: 1,167 s at tt, 1,531 s at ss, 1,147 s
+did: each input edge lasts 3.2 times its transition instead of 1.67 (issue 17's
+runs of the four cells cold on 2 cores: 1,167 s at tt, 1,531 s at ss, 1,147 s
 at ff, against 782, 1,415 and 1,009 s on ramps).
 
 **`compare`** sets the corner's installed result with the declared input
@@ -260,7 +262,7 @@ gates), `leftout -write`, then `run -all -publish` (warm).
   the run goes on with the other cells (the design is made for the
   remaining cells: `flow::design_for`, below).
 - **Every cell can run alone** (`run -cells cs_inv_8`, any list). The design
-  the models are checked on is the hand-written one of `flow/designs/` that
+  the models are checked on is the committed one of `flow/designs/` that
   uses exactly the sample's cells (`shift` for the four gate-input cells,
   `muxtree` for the CI sample at ff, `cs_inv_1`, `cs_aoi22_1` and
   `cs_mux2_1`: two 4:1 mux trees on shared selects, every mux data pin
@@ -438,10 +440,11 @@ ignore conditions. Arcs with one state have the default group only. OpenSTA
 takes the slowest group for max analysis (the default) and the fastest for
 min (`tests/state_dependent.test`: `report_dcalc` lists every group, and the min and max
 arrivals are the fastest group's and the default's table values). What the
-default hid, at the table's centre (tt): on `cs_aoi22_1` the fastest state is
-18.6 to 23.7 % below the default for a rising output (A1->Y 169.4 against
-211.6 ps) and 0.8 to 7.1 % for a falling one; over the whole table up to 39.5 %
-(B1->Y rising). The summary page lists it per arc. The pin-level (held)
+default hid, at the table's centre (tt, run tt-20261218T093823-6167 on the declared
+waveform): on `cs_aoi22_1` the fastest state is
+17.0 to 23.3 % below the default for a rising output (A1->Y 175.23 against
+214.84 ps) and 0.9 to 7.6 % for a falling one; over the whole table up to 38.4 %
+(B1->Y rising); issue 16's runs on ramps gave 18.6 to 23.7 %, 0.8 to 7.1 % and 39.5 %. The summary page lists it per arc. The pin-level (held)
 receiver table is the largest holding state. Every check runs every state:
 the default group is held to the worst state at each point, so a best-state
 table written for the worst fails (min for max), and each `when` group to the
@@ -457,7 +460,7 @@ written in the library's `char_config` group, Liberty's names for them):
 - window 2 (`receiver_capacitance2_*`, C2): from that threshold to the kit's
   slew threshold that ends the timed swing (50-80 % rising, 50-20 % falling).
   No timing quantity is measured past it; charge drawn later (the output
-  still swinging after the input arrived) slows no timed edge. Measured:
+  still swinging after the input arrived) slows no timed edge. Measured in issue 5:
   ending window 2 at 100 % left the receiver replay's slew up to 5.8 % fast
   where 80 % gave 3.8 %.
 - *Switching* (the output moves): taken from the NLDM transients themselves
@@ -520,14 +523,14 @@ cached like any other) and derives the shape, so no number of it is typed in:
   (`inv1_fast`: its devices, its input a ramp of the kit's slew point 1),
   through 1 kOhm into 20 fF: the decelerating edge an ordinary gate gives
   through a short wire (its 50-80 % time is 1.48 times its 20-50 % time
-  rising, 1.32 falling, at tt; 1.0 on a ramp);
+  rising, 1.32 falling, at tt in issue 17; 1.0 on a ramp);
 - its shape: the node's crossing times at 23 levels (1 to 99 % of the swing),
   the ends 0 and 1 extrapolated linearly from the two nearest levels;
 - normalisation (Liberty's, as the kit's own "ramp" reads): the normalized
   voltage is the fraction of the swing completed (falling: (VDD - V) / VDD);
   the time at a level for a table transition s is s x tau(level), tau(0) = 0,
   scaled so that the time between the slew thresholds is
-  slew_derate_from_library x s. The whole edge lasts 3.2 s at tt, where a
+  slew_derate_from_library x s. The whole edge lasts 3.2 s at tt (issue 17), where a
   ramp lasts 1.67 s;
 - the written rows are the transitions of the tables' slew axis, so
   OpenSTA's interpolation between them is exact;
@@ -541,7 +544,7 @@ The choice is measured: `compare` sets two libraries side by side, each
 checked by the same independent simulations (`reports/waveforms__<LC>.md`:
 ramp against the declared shape at each corner, receiver replay per pin and
 edge, whole paths per analysis and stage). Four inputs at tt, each the whole
-library characterised and checked (`run -waveform`):
+library characterised and checked (issue 17's `run -waveform` runs):
 
 | input waveform | 50-80 / 20-50 % time, rise, fall | receiver replay within the slew gate (of 476 conditions) | within the delay gate | `shift` max: mean, worst, beyond 10 % | `shift` min: mean, worst, beyond 10 % |
 |---|---|---|---|---|---|
@@ -558,7 +561,8 @@ ramps, +7.0 % on 1 kOhm and +11.5 % on 3 kOhm, `cs_nand3_1` rising -3.3,
 a ramp and the 3 kOhm shape. The declared one keeps max analysis on
 `shift` within the brief's 10 % at tt (3 kOhm: +10.6 %) and adds one path
 beyond it at ff (b rise -> y4 rise +10.3 %, where 3 kOhm added six, up to
-+13.2 %, beside the two the ramps already missed, UNMET.md), while taking
++13.2 %, beside the two the ramps already missed; issue 17's runs, before
+`cs_inv_8`, and with it `shift`, left the library), while taking
 most of the receiver slew's gain (the slew class is our bar beyond the
 brief); min analysis goes from 24 paths beyond 10 % to 4 at tt. The documented drivers of the receiver
 replay and the capacitance range are gate drivers whose own inputs stay
@@ -582,9 +586,9 @@ every corner):
 - index_2 (output load): geometric from the kit's first load (0.5 fF at every
   corner and drive, less than one gate input, so a lightly loaded output is
   read on the table, not extrapolated) to the output's max_capacitance, with
-  neighbours at most 1.65x apart: 13 points for `cs_inv_1` (155 fF at tt),
+  neighbours at most 1.65x apart: 13 points for `cs_inv_1` (155 fF at tt in issue 15; 130.3 fF in run tt-20261218T093823-6167),
   more for a larger drive.
-- Why: on the kit's 7 slews and 7 loads from 0.5 fF, bilinear interpolation
+- Why (measured in issue 15): on the kit's 7 slews and 7 loads from 0.5 fF, bilinear interpolation
   misses the independent deck at a midpoint by up to 2.3x the 5 % / 2 ps
   bound (`cs_inv_1` cell_fall at ff, slow input and small load, where the
   delay bends through zero), 1.4x at ss (cell_rise at 3 ns input) and 1.1x at
@@ -592,7 +596,7 @@ every corner):
   loads 1.61x apart leave at most 0.72 of the bound at ff, 0.45 at ss and
   0.32 at tt; either alone does not (slews alone 1.8x at ff, loads alone 1.75x).
   The cost: 169 points per table deck instead of 49.
-- Near-zero and negative delays: at ff with a slow input and a light load the
+- Near-zero and negative delays (issue 15's ff run): at ff with a slow input and a light load the
   output crosses its 50 % point before the input does (cell_fall of
   `cs_inv_1` at 1.5 ns input and 0.5 fF: -65 ps). Such entries are written as
   measured. At a midpoint whose delay is within 40 ps of zero, 5 % of it is
@@ -606,7 +610,7 @@ when the input's own transition is that same limit: the largest load a
 legal net may hang on the output, driven by the slowest input a legal net
 delivers. It means the same at every corner; the last point of the slew
 axis does not (1.5 ns at tt and ff, 5 ns at ss, where the old rule gave
-`cs_inv_1` 43 fF). A geometric sweep of 10 loads from 1 fF to 1 pF brackets
+`cs_inv_1` 43 fF in issue 15). A geometric sweep of 10 loads from 1 fF to 1 pF brackets
 it, 4 more loads at the same ratio up to 10 pF for a drive-8 output; a finer
 sweep is interpolated. The summary page shows it per corner beside the
 kit's equivalent cell's value, as a sanity ratio (not a gate).
@@ -614,8 +618,8 @@ kit's equivalent cell's value, as a sanity ratio (not a gate).
 **Independent checks** (decks in `check/decks/`, stimulus code in
 `check/stimulus.tcl`, sharing nothing with `decks/templates/` or `measure/`).
 Where the measurement takes the worst over several side states, the check
-runs every state (`tests/receiver_two_input.test` shows it on a hand-written
-NAND, `tests/cases/measure/tnand2.spice`).
+runs every state (`tests/receiver_two_input.test` shows it on a NAND
+written for the tests, `tests/cases/measure/tnand2.spice`).
 The checks simulate the corner the written Liberty names, not the kit dict
 the measurement was handed: `check::kit_of_written` (`check/check_kit.tcl`)
 builds their kit from the written header: the FET section of the process
@@ -625,7 +629,7 @@ from the kit's `combined/sky130.lib.spice`), `nom_temperature`,
 kit's own Liberty for that label. At a sound corner it is `kit::load`'s,
 deck for deck (`check/check_kit.test`); a corner table pointing tt at the
 ff section leaves the checks on tt, and they fail on value (`cs_inv_1`
-cell_fall -48 %). The check kit also carries the input waveform the written
+cell_fall -48 % in issue 15). The check kit also carries the input waveform the written
 library declares (`kit_of_written -written`: the `normalized_driver_waveform`
 groups and each pin's `driver_waveform_rise/fall`), and `check/stimulus.tcl`
 renders it with its own code (a pin's name, else the cell's, else an unnamed
@@ -640,12 +644,12 @@ decks of before, byte for byte (`check/stimulus.test`).
   gives (`check/waveform.tcl`, `check/decks/driver_shape.sp`: the inverter
   timed TRIG/TARG from its own input, normalised by the check's own code),
   every level inside 0..1 of the slowest row within 5 % or 2 ps; Liberty's
-  `ramp` against the linear ramp itself. 0.00 % at every corner;
+  `ramp` against the linear ramp itself. 0.00 % at every corner (issue 17's runs);
   `check/waveform.test` plants the time axis x2 and the two edges' shapes
   swapped (they differ by 12 % at 50 % of the swing, 34 % at 1 %), each
   failing, and the just-past cases on each side, relative and absolute.
-- NLDM and receiver tables: every midpoint between grid points (36 per
-  table), both input edges, every sensitising state, the declared input
+- NLDM and receiver tables: every midpoint between grid points (144 per
+  13 x 13 table), both input edges, every sensitising state, the declared input
   waveform (PULSE for a ramp, a PWL altered per point otherwise), TRIG/TARG
   measures, output edge observed; the input charge integrated over the
   windows the written `char_config` states. The bilinear value of each
@@ -684,8 +688,8 @@ decks of before, byte for byte (`check/stimulus.test`).
   cell (from the smallest pin's end to the largest's, no coarser than any
   pin's own 25): a driver into a grounded cap depends on neither the pin,
   the side state nor the load, so one sweep serves them all (a bisection
-  per condition cost 7x as many transients; per pin, the sweep moved no
-  condition's cap by more than 0.046 %).
+  per condition cost 7x as many transients in issue 7; per pin, the sweep moved no
+  condition's cap by more than 0.046 % in issue 13).
 - Replay of `rise/fall_capacitance` (the brief's acceptance): an inverting
   driver and series resistor drive the pin, loaded by the cell (output on the
   representative load, every sensitising state) and then by a grounded cap of
@@ -709,12 +713,12 @@ decks of before, byte for byte (`check/stimulus.test`).
   state) at the written value, the input at the kit's max transition,
   against that max transition (5 % or 2 ps): one gate per output. On the
   declared waveform the inputs of one output differ at the slowest input
-  (`cs_nand3_1` B and C 6 and 9 % below A at ss), so the measurement and the
+  (`cs_nand3_1` B and C 6 and 9 % below A at ss in issue 17), so the measurement and the
   check both take every arc (with ramps the first arc stood for all).
 - Whole paths: the main job's design, `flow/designs/shift.v` (four bits
   passed or shifted by one place, each with its own enable, and an "any set"
   flag: three and-or stages on `cs_aoi22_1` and `cs_inv_1`, the flag on
-  `cs_nand3_1`, one enable's complement from a hand-placed `cs_inv_8`; b and c
+  `cs_nand3_1`, one enable's complement from a `cs_inv_8` instantiated in the RTL; b and c
   reach y4 through two different stages, the enable through all three),
   mapped by Yosys, built from the extracted cells and simulated in ngspice
   under `flow/designs/shift.sdc`, in every state of the inputs that reach the
@@ -731,7 +735,7 @@ decks of before, byte for byte (`check/stimulus.test`).
   beside the fastest and slowest simulated state. The enables are independent inputs, so
   every side state a table was taken over can occur in the design (a mux
   select and its complement would rule some out, and move two pins of one
-  cell at once: OpenSTA was then up to 26 % late on the schematic cells).
+  cell at once: OpenSTA was then up to 26 % late on the schematic cells in issue 7).
   The main job takes the design of `flow/designs/` whose cells are exactly
   the sample's (`flow::design_for`): `shift` for the four cells, `chain.v`
   (eight inverters) for `-cells cs_inv_1` and in the tests; any other sample
@@ -793,7 +797,7 @@ decks of before, byte for byte (`check/stimulus.test`).
   receiver window thresholds times the supply, and each divisor its
   window's step. One count gate per run, its note naming the first three
   decks and what disagrees; a deck kind it does not know (`deck_kinds`) or
-  a line it cannot read is an error naming the deck. The CI sample's run:
+  a line it cannot read is an error naming the deck. The CI sample's run in issue 15:
   534 decks in 1.4 s. A 27 C deck temperature planted in the
   characterisation alone (25 C written) fails this gate only (36 of
   `cs_inv_1`'s 100 decks). `check/deck_setup.test` plants faults on decks
@@ -866,7 +870,7 @@ count, never a time.
 
 ## Speed
 
-**Each transient stops at its last measured crossing** (`decks/stop.tcl`,
+**Each transient stops at its last measured crossing** (issue 13; `decks/stop.tcl`,
 applied by `decks::render` to every deck the project renders,
 characterisation and checks alike). Stop times are sized so that a
 capacitance written 1000x too large still crosses every threshold; on a sound
@@ -901,7 +905,7 @@ printed measure the same.
 
 **More runs per process.** Every table is one ngspice process per side
 state and edge: a `.control` loop (`alter` on the input's PWL or PULSE vector
-and the load, `tran`, `meas`, `destroy all`) runs all 49 points after
+and the load, `tran`, `meas`, `destroy all`) runs all 169 points after
 loading the models once; each point echoes `point = K`, and its measures
 come back apart (a failed point is an error naming the deck and the point).
 The same for the held sweep, max_capacitance's sweeps, the range's runs (per
@@ -915,9 +919,9 @@ bias points in one deck, the whole-path check one deck per input and edge
 with a point per side state (the hold sources altered), and the replay's
 bisection runs inside ngspice (`while`, `if`). The path decks also use KLU
 and save only the nodes they measure. A cold run of the four cells and the
-design starts 856 processes, where it started 1,352.
+design starts 856 processes, where it started 1,352 (issue 13).
 
-**A per-point step where it moves nothing written.** The checks' midpoint
+**A per-point step where it moves nothing written** (issue 13). The checks' midpoint
 and max_capacitance decks step at max(1 ps, input transition / 200). The
 table decks keep 1 ps: there the same rule saved 55 % of the NLDM decks'
 time but moved the written Liberty by up to 0.145 % (`cs_aoi22_1` A1->Y
@@ -937,7 +941,7 @@ process (`check/path.test` path-warm). `pool::together` runs independent
 stages side by side (Tcl coroutines on the shared workers), so that no
 stage waits idle for another's last job.
 
-**The cost, whole default sample, cold, 2 cores** (`bench/speed.tcl`, a
+**The cost, whole default sample, cold, 2 cores** (`bench/speed.tcl` in issue 13, a
 benchmark, not a test; [reports/speed.md](reports/speed.md) has the cost by
 deck kind and by cell, and each cut's saving and the largest value it
 moves):
@@ -954,7 +958,7 @@ moves):
 | pool busy fraction, cold run | 0.977 | 0.978 | 0.978 | >= 0.9: met |
 | warm rerun / cold run | 0.026 | 0.030 | 0.032 | <= 0.05: met |
 
-The same code ran its cold job in 338 s and in 468 s (median) within two
+The same code (issue 13) ran its cold job in 338 s and in 468 s (median) within two
 hours: this host's speed moved by 40 % (the host reference went from 0.17 to
 0.29 s). Run side by side in one hour, before this work and after it: 1,340
 s and 444 s wall, 2,644 and 853 s of ngspice CPU (3.0x); CI's test command
@@ -982,7 +986,7 @@ input waveform), before and after leaving out what missed.
   ramps through 1 to 10 kOhm (reported, not gated) show node delays -21.8
   to +6.2 %.
 - Whole paths: the generated chain of the written cells (`sample_chain`) is
-  within -0.2 to +2.3 % at tt in both analyses. On `shift` (which places
+  within -4.32 to +2.40 % at tt in both analyses (run tt-20261218T093823-6167). On `shift` (which places
   `cs_inv_8`, so not checked while that cell is left out) the library as
   measured missed 10 % on its `y4` paths at every corner: two or three
   `cs_nand3_1` inputs switch together on reconvergent paths, which no
@@ -995,7 +999,8 @@ input waveform), before and after leaving out what missed.
   -15.8 / -12.6 % at tt. The 205 ps edge of the weak driver lets the 8x
   output move during the swing. Its receiver tables cover both, but the
   cell cannot be written without a single value: it is left out.
-- A pin on a transmission gate's diffusion (`cs_mux2_1` A0, A1) has no
+- A pin on a transmission gate's diffusion (`cs_mux2_1` A0, A1; issue 18's
+  `run -all`) has no
   single capacitance: its delay-equivalent cap moves by 149 to 264 % over
   the documented drivers (a gate pin of the same cell 23 to 63 %), and
   behind the replay's weak and strong drivers its falling figures are 25 %
@@ -1005,7 +1010,7 @@ input waveform), before and after leaving out what missed.
   the select arc is 12 to 16 % fast when a drive-1 cell holds the data pin,
   and max analysis +27 to +38 % slow on S rising -> X falling: the cell is
   left out at every corner (docs/mux2.md, UNMET.md).
-- A stack's internal node remembers the last edge: an independent run of
+- A stack's internal node remembers the last edge (measured in issue 27): an independent run of
   `cs_aoi22_1` A1->Y cell_rise at tt gave 94.12 ps from a steady input (the
   written 94.02 ps) and 89.97 ps right after a preceding edge (4.5 % faster,
   FIELD-NOTES). Every table, and every whole-path deck, times an edge from a
@@ -1022,17 +1027,20 @@ input waveform), before and after leaving out what missed.
   input driven straight by a `cs_aoi22_1` output) reads -1.3 % a stage in
   max analysis and -17.6 % in min on ramps, +7.0 % and -8.1 % on the
   declared shape; falling +0.3 / -12.2 % on ramps, +1.9 / -7.2 % now
-  (`reports/waveforms__<LC>.md`, every cell and edge beside ramps).
+  (issue 17's `compare`, `reports/waveforms__<LC>.md`, every cell and edge beside ramps).
 - AC confirms a held value only where the cell's internal nodes do in AC
   what they do in a transient: on a stacked input held by its side input
   (`tnand2` A, B=0) the stack node is charged through the A device during a
   rising edge but frozen at its leakage-biased DC point in AC at 1 MHz
-  (window 2: 1.34 fF transient, 1.41 fF AC, 5.0 %); at 1 kHz the node
+  (window 2: 1.34 fF transient, 1.41 fF AC, 5.0 %; issue 5); at 1 kHz the node
   follows, and the falling windows then miss by 6.5 % instead. On the
-  extracted `cs_nand3_1`: -5.2 to -6.4 % (A rising) and +6.9 % (B falling,
-  A=C=0, both stack nodes cut off): the class `cap_stack_ac` is widened 2x
+  extracted `cs_nand3_1` (issue 7): -5.2 to -6.4 % (A rising) and +6.9 % (B falling,
+  A=C=0, both stack nodes cut off); on today's cells (run tt-20261218T093823-6167 and
+  its ss and ff runs) -7.39 % (A rising, tt), -7.60 % (ff), +6.54 % (B falling, ss),
+  and `cs_aoi22_1` A1 rising -5.37 to -5.73 %: the class `cap_stack_ac` is widened 2x
   for such inputs, with this reason (`check/widen.tcl`).
-- `cs_inv_1` A's single rise and fall capacitance differ by 2.6 %, less than
+- `cs_inv_1` A's single rise and fall capacitance differ by 2.5 % (2.238 / 2.184 fF,
+  run tt-20261218T093823-6167; 2.6 % in issue 5), less than
   the 5 % tolerance; the receiver tables differ by far more (window 2: up to
   0.44 fF), and the rise/fall swap fault is planted on them and on the delay
   tables.
@@ -1064,7 +1072,7 @@ one command that republishes every sample:
     tclsh bin/chargesheet run -all -publish
 
 `tests/provenance.test` recomputes every line, for every committed sample,
-cell and corner, and checks each corner's set is whole (about 1 s, no
+cell and corner, and checks each corner's set is whole (about 1 s in issue 14, no
 simulation: file sums and the tools' version commands); it fails naming each
 stale, unstamped or missing sample and that command. On a copy of the
 repository's files it stamps the samples afresh (passes), takes one line out
@@ -1086,7 +1094,7 @@ Yosys maps a small design with it, and a spot check against the independent
 deck (`check::arc_points -midpoints 2`: two midpoints per arc and edge, on the
 grid's diagonal, every sensitising state, on `samples/<cell>.pex.spice`) holds
 the written tables' bilinear values to the worst state there (5 % or 2 ps,
-5 % or 0.05 fF). Cold, 2 cores: `cs_inv_8` 0.6 s (2 decks, 16 table points,
+5 % or 0.05 fF). Cold, 2 cores, at tt in issue 14: `cs_inv_8` 0.6 s (2 decks, 16 table points,
 worst cell_fall -2.86 %), `cs_nand3_1` 1.3 s (6 decks, 48 points, worst
 rise_transition +3.00 %).
 
@@ -1100,8 +1108,15 @@ project writes itself are in `tests/cases/`; files taken from elsewhere in
 UNMET.md and the summary line.
 
 - `tests/committed.test`: every committed file holds no path of this
-  machine; the committed reports keep their size (summary pages under 20 kB,
-  SVGs under 60 kB).
+  machine and no words saying a person made it; the committed reports keep
+  their size (summary pages under 20 kB, SVGs under 60 kB).
+- `tests/mutants.test`: the planted code bugs, `tests/cases/mutants/*.patch`
+  (each a unified diff whose first line says it is a deliberate test bug and
+  whose `guarded by:` lines name the tests that must catch it):
+  `tests/mutant.tcl` applies each to a copy of the tree and runs the tests
+  it names there, which must fail on value (a test that fails by an error,
+  a patch that no longer applies or a guard that does not run fails this
+  file). `tclsh tests/mutant.tcl PATCH` runs one.
 - `tests/provenance.test`: every committed sample's provenance line against
   its inputs now, each corner's set whole; on a copy, a stale and an
   unstamped sample fail naming the republish command (no simulation).
@@ -1141,7 +1156,7 @@ names the sample CI characterises from cold with every check (`ci_sample`,
 corner -> cells: `cs_inv_1`, `cs_aoi22_1` and `cs_einvp_1` at tt (the
 tri-state inverter is written at tt only), `cs_inv_1` at ss, `cs_inv_1`,
 `cs_aoi22_1` and `cs_mux2_1` at ff: one cell of each arc kind, each on its
-hand-written design, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
+committed design, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
 file that reads it, and hands the result to the test files
 (`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every
 test that needs a main-job result (`tests/spine.test`, `tests/faults.test`,
@@ -1156,12 +1171,12 @@ from a fresh clone with an empty build folder and HOME; the host's speed
 moves by 20 to 40 % within hours, so each figure is a range):
 
 - CI, within the brief's 60 min: `.ci/run` on a clean clone with an empty
-  HOME took 813 s (13.6 min, 1,227 tests) on 2 cores, of which the CI sample's
+  HOME took 813 s (13.6 min, 1,227 tests) on 2 cores in issue 15, of which the CI sample's
   main job 445 s: tt 385 s (`cs_inv_1` and `cs_aoi22_1`, cold, with
   sign-off), ss 32 s and ff 27 s (`cs_inv_1`, its sign-off from the tt run's
   cache: no corner changes a layout); the rest 368 s (`tests/runs.test` 88
   s, `cells/signoff.test` 57 s, every other file at most 29 s). A copy run
-  in a slower half hour took 924 s (main job 496 s). Before issue 15 (7 x 7
+  in a slower half hour took 924 s (main job 496 s). In issue 14 (7 x 7
   tables, tt only) the main job took 252 to 291 s and CI 375 to 664 s.
   Issue 16 (`when` groups, `consume/`) added 144 tests and no ngspice run
   (each group is checked on the transients the worst state already needs):
@@ -1180,7 +1195,7 @@ moves by 20 to 40 % within hours, so each figure is a range):
   (28.5 min, 2,269 tests) on a clean clone of cc47105; main job 1,411 s:
   tt 390 s (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`, `tribus`'s 64 paths),
   ss 23 s, ff 998 s (`cs_inv_1`, `cs_aoi22_1`, `cs_mux2_1`, `muxtree`).
-- Cost per sampled cell and corner, cold: `cs_inv_1` about 30 s; `cs_aoi22_1`
+- Cost per sampled cell and corner, cold, in issue 15: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
   half of it), where it was about 125 s on 7 x 7 tables. The table axes
@@ -1188,8 +1203,8 @@ moves by 20 to 40 % within hours, so each figure is a range):
 - A committed cell outside the sample is checked without characterisation
   (OpenSTA reads it, header and provenance, Yosys maps it, a spot check of
   two off-grid points per arc and edge against an independent deck):
-  `tests/samples.test` took 20 s for the seven (`cs_inv_8` and `cs_nand3_1`
-  at tt, the three at ss and ff): about 3 s per cell and corner. The budget
+  `tests/samples.test` took 20 s in issue 15 for the seven cell samples it then
+  checked outside the CI sample: about 3 s per cell and corner. The budget
   below counts 10 s for the cells with more arcs (MUX2, tri-state, latch)
   until they are measured.
 - The planned library, 10 cells x 3 corners committed: the sample holds one

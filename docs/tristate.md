@@ -4,7 +4,7 @@
 Liberty: `three_state : "!TE"` on Z, one combinational group A->Z, a
 `three_state_enable` group and a `three_state_disable` group TE->Z. Written
 into the library at tt; left out at ss and ff (below). Figures name the run
-that made them; `run -all` is `tclsh bin/chargesheet run -all -corner C`.
+or issue that made them; `run -all` is `tclsh bin/chargesheet run -all -corner C`.
 
 ## The cell
 
@@ -13,13 +13,13 @@ rails (pfet teb over pfet A, nfet TE over nfet A), and an inverter inside
 making teb from TE (`cells/cs_einvp_1/cell.tcl`, layout `layout.tcl`: 6
 sites, 2.76 x 2.72 um; Magic DRC, KLayout DRC and Netgen LVS clean).
 
-- **Enable at the output.** A disabled driver is a load on its bus. With A's
+- **Enable at the output** (measured in issue 19). A disabled driver is a load on its bus. With A's
   devices at the output (the hd library's order), that load reaches the
   floating stack node through A's device: 0.55 to 1.82 fF by A's level and
   the edge on the schematic at tt, 3.3x, which no pin capacitance stands
   for. With the enable's devices there, a disabled output sees their off
   drains only: 0.47 to 0.49 fF whatever A is (extracted: 1.55 fF rising,
-  1.59 fF falling, Z's written capacitance). The price: A->Z is slower (A's
+  1.59 fF falling, Z's written capacitance in run tt-20261218T093823-6167). The price: A->Z is slower (A's
   edge first moves the stack node): +30 % rising, +19 % falling at 4 fF.
 - **Sizing.** Every stack device has `cs_inv_1`'s width (nfet 0.65 um, pfet
   1.0 um): A presents an inverter's input load, and the output drives as a
@@ -43,7 +43,7 @@ every load index of its tables, as OpenSTA adds an output pin's capacitance
 to its net). Why 10 % and the last crossing: a 50 % current is crossed
 before TE's 50 % on 0->Z (TE gates the pull-down directly, FIELD-NOTES),
 and the enable device at the output couples TE's edge into the clamp
-current, so its first 10 % crossing came 2.6x early at tt. The clamp holds
+current, so its first 10 % crossing came 2.6x early at tt (issue 19). The clamp holds
 Z, so the disable does not depend on the load: each row of its tables is
 one run's value.
 
@@ -53,7 +53,7 @@ tables (the enable's for its rising edge, the disable's, measured with Z on
 its load and no clamp, for falling); Z's own capacitance as the bus's other
 drivers see it (disabled, window 1 of each edge, the largest over A's
 levels). Each single value meets the brief's replay behind the weak and
-the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
+the strong driver at tt (run tt-20261218T093823-6167: A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
 
 ## Independent checks (`check/three_state.tcl`, `check/decks/tristate_point.sp`)
 
@@ -62,7 +62,7 @@ the strong driver at tt (A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
   worst `cell_fall` -4.48 % (38.23 against 40.02 ps at the fastest edge),
   `cell_rise` -0.72 %, transitions within 1.5 %.
 - **Disable, same definition**: at every slew midpoint, the clamp current
-  in a deck of its own: tt worst `cell_rise` (0->Z) -4.74 % (5.21 against
+  in a deck of its own: tt (the same run) worst `cell_rise` (0->Z) -4.74 % (5.21 against
   5.47 ps, within the 2 ps floor), `cell_fall` -1.74 %.
 - **Disable, a second definition**: Z pulled to VDD/2 through 30 kOhm, no
   load; the delay ends where Z has come 3/4 of the way from its driven
@@ -119,7 +119,7 @@ ngspice (run tt-20261218T074949-9010, the CI sample's main job).
 - Select paths go through a **bus handover**: one driver turns on while
   another turns off. Where the decode turns the new one on first (s0 or s1
   falling: the new enable is one gate deep, the old one's disable two),
-  they fight. Measured on s1 falling -> y falling: the enable stage took
+  they fight. Measured in issue 19 on s1 falling -> y falling: the enable stage took
   150.3 ps in ngspice with the old driver on the bus, 129.8 ps with it
   removed and the bus precharged (+15.8 %); OpenSTA's 122.3 (min) to
   138.7 ps (max) is within 6 to 7 % of the second. No timing arc holds a
