@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 5489257f83bea1613b06b044de132be4497a893988c5dc11bf16348875dd33c8
+// chargesheet inputs sha256 9305fa847bf3aabeda8afba293ecd7b6eb67df87ecc1f0519a553aa7194b5f1d
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

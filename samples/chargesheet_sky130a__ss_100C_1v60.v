@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 6f24af014344bfeccef46e53b6e28bb3311c22aeff89580bff91b1089e462620
+// chargesheet inputs sha256 1b090407af4abfd85650f4f84c81b3c20246ca83b3e6086ee02eef9df75c3c12
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 c4b7012e82739601a521f0e3088a479f167c1767388ec3980b9083516e1e1b50 */
+/* chargesheet inputs sha256 e4313eabe6970dfb7089f01e8f9ec91f6cddad1a87189fb3e468fd6e20fa485f */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 0f7fb5f86a926375c83bce39f9089855ee66bb4f73bc1d5f1a8f7c615dcee588 */
+/* chargesheet inputs sha256 7bd71a9358a8d967f9652813b45f237595966496e40a3e1267a8361f3b283b95 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

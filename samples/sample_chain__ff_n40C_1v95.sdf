@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 08d12c52917666e20c6b7b9cff6aaf589a714c357d815798f49907b50020f12f
+// chargesheet inputs sha256 2de746b406afc0e6f9faada5caebe7723c511d5c74594616308537819525f3aa
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 d87687d60f0efdddfd4be327e004ed3c5fc320c0ffce257f2916cb2198d1041b
+// chargesheet inputs sha256 bc89024ed786955ed4e0c52b46b17f4e248613a71eae5ff089ebb9647d923847
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

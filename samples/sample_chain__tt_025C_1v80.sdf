@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 39fa07ae149d0c55eb13d11e37cf173947001b788600872039912281e367096b
+// chargesheet inputs sha256 82dbbd69a16997a7635019d5310ea554f9c930d0fe7283f483874bad17c5bc52
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **483 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **484 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -240,7 +240,7 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__ff_n40C_1v95.svg](
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ff: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | ff: waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
-| tools | 9 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 10 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | ff: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 12 | ff: path sample_chain a rise -> y fall (max) | 136.621 ps (ref 132.873 ps) | +2.82 % | ±13.287 ps | 0.28 | pass |
 | whole paths min | 12 | ff: path sample_chain s2_c fall -> y fall (min) | 123.347 ps (ref 125.701 ps) | -1.87 % | ±12.570 ps | 0.19 | pass |

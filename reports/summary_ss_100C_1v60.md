@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **535 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **536 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -237,7 +237,7 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__ss_100C_1v60.svg](
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | ss: waveform inv1_r1k_c20f_fall fall | 1408.522 ps (ref 1408.520 ps) | +0.00 % | ±70.426 ps | 0.00 | pass |
-| tools | 9 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| tools | 10 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | ss: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 12 | ss: path sample_chain s3_b2 fall -> y rise (max) | 213.114 ps (ref 217.973 ps) | -2.23 % | ±21.797 ps | 0.22 | pass |
 | whole paths min | 12 | ss: path sample_chain s2_c fall -> y fall (min) | 211.874 ps (ref 216.787 ps) | -2.27 % | ±21.679 ps | 0.23 | pass |
