@@ -133,6 +133,10 @@ test runs-two-1 {two cold runs started 0.3 s apart on one build folder (sign-off
         set text [read $ch]
         set rc [expr {[catch {close $ch} m o] ? [lindex [dict get $o -errorcode] 2] : 0}]
         set e [::chargesheet::common::read_file $errfile($i)]
+        # A run that stopped shows why in the log (its stderr is gone after).
+        if {$rc != 0} {
+            puts "runs-two-1: run $i exited $rc; its stderr ends:\n[join [lrange [split [string trimright $e \n] \n] end-15 end] \n]"
+        }
         lappend out [list $rc [regexp -line {^\d+ gates, \d+ failed} $text]]
         variable progress$i $e
     }

@@ -1194,7 +1194,13 @@ moves by 20 to 40 % within hours, so each figure is a range):
   sample moves to ff, where `cs_aoi22_1` joins it for `muxtree`): 1,712 s
   (28.5 min, 2,269 tests) on a clean clone of cc47105; main job 1,411 s:
   tt 390 s (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`, `tribus`'s 64 paths),
-  ss 23 s, ff 998 s (`cs_inv_1`, `cs_aoi22_1`, `cs_mux2_1`, `muxtree`).
+  ss 23 s, ff 998 s (`cs_inv_1`, `cs_aoi22_1`, `cs_mux2_1`, `muxtree`). Issue 28 (tests and planted code bugs, no new
+  simulation beyond a few DRC runs; `tests/mutants.test` 32 s): 3,100 s
+  (51.7 min, 2,411 tests) on a clean clone of its first candidate; main job
+  2,592 s: tt 720 s, ss 35 s, ff 1,837 s, in an hour when the host
+  reference (`bench/speed.tcl`: one process loading the models, an
+  operating point) was 0.395 s, against 0.17 to 0.29 s in issues 13 to 19:
+  the main job on the same decks took 1,700 s in issue 19.
 - Cost per sampled cell and corner, cold, in issue 15: `cs_inv_1` about 30 s; `cs_aoi22_1`
   about 400 s at tt (13 slews x 11 loads in each of its table decks,
   then 144 midpoints per table and state in the independent check, about
