@@ -341,6 +341,11 @@ proc ::chargesheet::measure::grid {cells ni nj} {
     return $rows
 }
 
+# row_max rows -- the entry-wise largest of rows (lists) of one length.
+proc ::chargesheet::measure::row_max {rows} {
+    return [lindex [table_max [lmap r $rows { list $r }]] 0]
+}
+
 # table_max tables -- the entry-wise largest of tables of one shape.
 proc ::chargesheet::measure::table_max {tables} {
     set out [lindex $tables 0]
@@ -378,20 +383,7 @@ proc ::chargesheet::measure::transitions {kit cell netlist arcs slew loads tag} 
         }
         lappend rows $row
     }
-    return [worst_transitions $rows [llength $loads]]
-}
-
-# worst_transitions rows n -- at each of n loads the largest output
-# transition over the runs (rows: one list of n transitions per arc, state
-# and edge).
-proc ::chargesheet::measure::worst_transitions {rows n} {
-    set worst [lrepeat $n 0.0]
-    foreach row $rows {
-        for {set j 0} {$j < $n} {incr j} {
-            lset worst $j [expr {max([lindex $worst $j], [lindex $row $j])}]
-        }
-    }
-    return $worst
+    return [row_max $rows]
 }
 
 # max_capacitance kit cell netlist arcs -- the load at which the worst output

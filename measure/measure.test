@@ -195,8 +195,8 @@ test worst-tables-both-orders {an arc's default tables: per point the largest ov
 
 test worst-transitions-both-orders {max_capacitance's output transition at each load is the largest over the runs (arcs, states, edges), the largest in the first run at one load, the last at another, a middle one at the third, and the same with the runs reversed: fails when min and max change places or one run is read for all} -body {
     set runs {{3.0 1.0 2.0} {1.0 2.0 5.0} {2.0 4.0 1.0}}
-    list [::chargesheet::measure::worst_transitions $runs 3] \
-        [::chargesheet::measure::worst_transitions [lreverse $runs] 3]
+    list [::chargesheet::measure::row_max $runs] \
+        [::chargesheet::measure::row_max [lreverse $runs]]
 } -result {{3.0 4.0 5.0} {3.0 4.0 5.0}}
 
 cleanupTests

@@ -108,7 +108,7 @@ proc ::chargesheet::measure::held_worst {conditions} {
     set out [dict create]
     foreach w {c1 c2} {
         set rows [lmap {label c} $conditions { dict get $c $w }]
-        dict set out $w [lindex [table_max [lmap r $rows { list $r }]] 0]
+        dict set out $w [row_max $rows]
     }
     return $out
 }

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9305fa847bf3aabeda8afba293ecd7b6eb67df87ecc1f0519a553aa7194b5f1d
+// chargesheet inputs sha256 554cbb9fdb829b2bed6beab73d541eddd9b5ff55655ed712708a544d73639949
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

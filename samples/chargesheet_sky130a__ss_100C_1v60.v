@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1b090407af4abfd85650f4f84c81b3c20246ca83b3e6086ee02eef9df75c3c12
+// chargesheet inputs sha256 c049c3b844f8c107fffd89601e05e2fa01f24a7e33a0b72810a012c508cf855b
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

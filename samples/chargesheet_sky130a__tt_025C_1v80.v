@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 45e7dcfc98f8b687985c827707222dc16a6d5a80900639613e15f8b2a73a628b
+// chargesheet inputs sha256 223c2b30e9d80d99ca35effcfd9b4180092815395bc880097dbff5eb4448babc
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

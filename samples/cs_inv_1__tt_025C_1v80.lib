@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 7bd71a9358a8d967f9652813b45f237595966496e40a3e1267a8361f3b283b95 */
+/* chargesheet inputs sha256 019843f0eb5b177b3a33ed45d89cf4534a2f909ecd2e3b314f99dd683cc0d4f7 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2de746b406afc0e6f9faada5caebe7723c511d5c74594616308537819525f3aa
+// chargesheet inputs sha256 e551518881339281ab9293856034993d08b4d64ac9a4054609b27e86485a2dd8
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 bc89024ed786955ed4e0c52b46b17f4e248613a71eae5ff089ebb9647d923847
+// chargesheet inputs sha256 d5eab2fb4a6f4221c78b794e22050d5693f6095d73b5dac0534ca2ba7518dffb
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

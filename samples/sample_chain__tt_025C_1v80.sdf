@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 82dbbd69a16997a7635019d5310ea554f9c930d0fe7283f483874bad17c5bc52
+// chargesheet inputs sha256 a27569fd6f282cc4027c919f5efea3179bf6587d0bf769dfdb2a74b620456fb9
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -54,12 +54,8 @@ proc ::mutant::header {path} {
 proc ::mutant::copy_tree {dest} {
     variable root
     file mkdir $dest
-    foreach f [glob -nocomplain -directory $root *] {
-        if {[file tail $f] in {build .git}} continue
-        file copy $f $dest
-    }
-    foreach f [glob -nocomplain -directory $root -types hidden .*] {
-        if {[file tail $f] in {. .. .git}} continue
+    foreach f [glob -nocomplain -directory $root * .*] {
+        if {[file tail $f] in {. .. build .git}} continue
         file copy $f $dest
     }
 }
