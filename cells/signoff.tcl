@@ -151,28 +151,7 @@ proc ::chargesheet::cells::drc {name args} {
     set krep [file join $dir drc klayout.lyrdb]
     need_mag $name $dir drc
     file delete -force $mrep $krep
-
-    # Magic: one report line per error box, in um.
-    magic_run $name drc_magic [string map [list @NAME@ $name @REP@ [list $mrep]] {
-    load @NAME@
-    box values 0 0 1um 1um
-    set perum [lindex [box values] 2]
-    select top cell
-    box grow c 1um
-    drc style drc(full)
-    drc check
-    drc catchup
-    set f [open @REP@ w]
-    foreach {why boxes} [drc listall why] {
-        foreach b $boxes {
-            puts $f "$why: [lmap v $b {expr {double($v) / $perum}}]"
-        }
-    }
-    close $f
-}] -build $dir
-    if {![file exists $mrep]} {
-        fail $name drc [file join $dir drc_magic.log] "no Magic report"
-    }
+    drc_magic $name $dir $mrep drc_magic
     set mtext [string trim [::chargesheet::common::read_file $mrep]]
     set nmagic [expr {$mtext eq "" ? 0 : [llength [split $mtext \n]]}]
 
@@ -191,6 +170,35 @@ proc ::chargesheet::cells::drc {name args} {
     }
     set nk [regexp -all {<item>} [::chargesheet::common::read_file $krep]]
     return [dict create magic $nmagic klayout $nk magic_report $mrep klayout_report $krep]
+}
+
+# drc_magic name dir rep step -- Magic drc(full) on DIR/<name>.mag: one
+# line "WHY: x1 y1 x2 y2" (um) per error box, written to rep; step names
+# the script and log (DIR/<step>.tcl, .log). Result: rep.
+proc ::chargesheet::cells::drc_magic {name dir rep step} {
+    need_mag $name $dir drc
+    file delete -force $rep
+    magic_run $name $step [string map [list @NAME@ $name @REP@ [list $rep]] {
+    load @NAME@
+    box values 0 0 1um 1um
+    set perum [lindex [box values] 2]
+    select top cell
+    box grow c 1um
+    drc style drc(full)
+    drc check
+    drc catchup
+    set f [open @REP@ w]
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            puts $f "$why: [lmap v $b {expr {double($v) / $perum}}]"
+        }
+    }
+    close $f
+}] -build $dir
+    if {![file exists $rep]} {
+        fail $name drc [file join $dir $step.log] "no Magic report"
+    }
+    return $rep
 }
 
 # extract_lvs name dir -- Magic's LVS netlist (no parasitics) of

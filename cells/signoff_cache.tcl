@@ -108,19 +108,27 @@ proc ::chargesheet::cells::flat_values {d} {
 # dict plus {hit 0|1 key SHA}; on a hit the files are copied back into the
 # build folder and the result names them there.
 proc ::chargesheet::cells::signoff_cached {name args} {
-    variable signoff_magic
     set o [step_opts $name signoff_cached $args {-build -cache}]
     set dir [build_dir $name $o]
     set cache [expr {[dict exists $o -cache] ? [dict get $o -cache]
         : [::chargesheet::common::build cache signoff]}]
     set key [signoff_key [signoff_inputs $name]]
+    return [cache_run $cache $key $dir [list signoff $name -build $dir]]
+}
+
+# cache_run cache key dir cmd -- the result of `cmd` (a sign-off whose
+# files lie under dir), served from entry cache/key when it checks out
+# (signoff_restore), else run and stored there with its files and their
+# sha256. Result: cmd's dict plus {hit 0|1 key SHA}.
+proc ::chargesheet::cells::cache_run {cache key dir cmd} {
+    variable signoff_magic
     set entry [file join $cache $key]
     set hit [signoff_restore $entry $dir]
     if {$hit ne ""} {
         return [dict merge $hit [dict create hit 1 key $key]]
     }
     file delete -force $entry
-    set r [signoff $name -build $dir]
+    set r [namespace eval ::chargesheet::cells $cmd]
     set rel [result_paths $r $dir]
     set tmp $entry.[pid].tmp
     file delete -force $tmp

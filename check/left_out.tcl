@@ -26,7 +26,7 @@ proc ::chargesheet::check::left_out_rules {} {
 # `cs_aoi22_1 A1->Y when A2&!B1&!B2`.
 proc ::chargesheet::check::left_out_item {unit} {
     switch -- [dict get $unit kind] {
-        cell     { return [dict get $unit cell] }
+        cell - calibration { return [dict get $unit cell] }
         receiver { return "[dict get $unit cell] [dict get $unit pin] receiver_capacitance" }
         when     { return "[dict get $unit cell] [dict get $unit from]->[dict get $unit to] when [dict get $unit when]" }
         default  { return -code error "left out: unknown unit kind [dict get $unit kind]" }

@@ -155,14 +155,15 @@ test left-out-pins {the pins of a cell whose unit of a kind is left out, and the
         [::chargesheet::check::left_out_cells [lrange $us 0 2]]
 } -result {{W X} X {} a {}}
 
-test left-out-rule-spec {the spec's rule: when, receiver, cell, in that order, each with what, fields and patterns; every pattern captures as many as its fields name} -body {
+test left-out-rule-spec {the spec's rule: when, receiver, cell, in that order, each with what, fields and patterns; every pattern captures as many as its fields name; calibration last, with no pattern (the calibration job names its units: flow/calibrate.tcl)} -body {
     set out {}
     dict for {k r} [::chargesheet::check::left_out_rules] {
         foreach re [dict get $r patterns] {
             lappend out [expr {[lindex [regexp -about $re] 0] == [llength [dict get $r fields]]}]
         }
     }
-    list [dict keys [::chargesheet::check::left_out_rules]] [lsort -unique $out]
-} -result {{when receiver cell} 1}
+    list [dict keys [::chargesheet::check::left_out_rules]] [lsort -unique $out] \
+        [dict get [::chargesheet::check::left_out_rules] calibration patterns]
+} -result {{when receiver cell calibration} 1 {}}
 
 cleanupTests

@@ -44,19 +44,27 @@ proc ::chargesheet::flow::netlist_store {path} {
     return $out
 }
 
-# output_tables kit cell netlist to -- max_capacitance of output `to`, then
-# the NLDM and switching receiver tables of every combinational arc into it
-# on its load axis, and the tables of its arcs of other kinds (enable,
-# disable), each by its kind's measurement (cells::arc_kind). Result: dict
+# output_tables kit cell netlist to ?axes? -- max_capacitance of output
+# `to`, then the NLDM and switching receiver tables of every combinational
+# arc into it on its load axis, and the tables of its arcs of other kinds
+# (enable, disable), each by its kind's measurement (cells::arc_kind).
+# axes: {slews L loads L} (SI) the tables are taken on instead of the
+# project's own (slew_axis, load_axis up to max_capacitance): a calibration
+# cell's, a superset of the kit's points (calib/calib.tcl). Result: dict
 # {maxcap {...} axis L tables {"FROM TO" {...} ...} kind_tables {"FROM TO
 # KIND" {...} ...}}.
-proc ::chargesheet::flow::output_tables {kit cell netlist to} {
+proc ::chargesheet::flow::output_tables {kit cell netlist to {axes ""}} {
     set arcs [lmap a [::chargesheet::cells::arcs $cell] {
         expr {[dict get $a to] eq $to ? $a : [continue]}
     }]
     set mc [::chargesheet::measure::max_capacitance $kit $cell $netlist $arcs]
-    set axis [::chargesheet::measure::load_axis $kit [dict get $mc max_capacitance]]
-    set slews [::chargesheet::measure::slew_axis $kit]
+    if {$axes eq ""} {
+        set axis [::chargesheet::measure::load_axis $kit [dict get $mc max_capacitance]]
+        set slews [::chargesheet::measure::slew_axis $kit]
+    } else {
+        set axis [dict get $axes loads]
+        set slews [dict get $axes slews]
+    }
     set tables [dict create]
     foreach arc $arcs {
         dict set tables [list [dict get $arc from] $to] \
@@ -72,19 +80,23 @@ proc ::chargesheet::flow::output_tables {kit cell netlist to} {
     return [dict create maxcap $mc axis $axis tables $tables kind_tables $kind_tables]
 }
 
-# characterise kit cell netlist area -- the characterisation dict of a cell
-# (SI) plus the figures behind it: {char {...} receiver {...} range {...}
-# maxcap {...} tables {...}}. Side by side on the pool's workers: per
+# characterise kit cell netlist area ?axes? -- the characterisation dict of
+# a cell (SI) plus the figures behind it: {char {...} receiver {...} range
+# {...} maxcap {...} tables {...}}. Side by side on the pool's workers: per
 # output, max_capacitance then the NLDM and switching receiver tables of
 # its arcs (one set of transients); per arc, the held sweep. Then per input
 # pin: the receiver model (single values, Miller part) and the capacitance
-# range over the documented conditions.
-proc ::chargesheet::flow::characterise {kit cell netlist area} {
+# range over the documented conditions. axes: dict output -> {slews loads}
+# of the tables (output_tables), "" for the project's own.
+proc ::chargesheet::flow::characterise {kit cell netlist area {axes ""}} {
     set name [dict get $cell name]
     set pins [dict get $cell pins]
     set cellarcs [::chargesheet::cells::arcs $cell]
     set outs [lsort -unique [lmap a $cellarcs { dict get $a to }]]
-    set scripts [lmap to $outs { list ::chargesheet::flow::output_tables $kit $cell $netlist $to }]
+    set scripts [lmap to $outs {
+        list ::chargesheet::flow::output_tables $kit $cell $netlist $to \
+            [expr {$axes ne "" && [dict exists $axes $to] ? [dict get $axes $to] : ""}]
+    }]
     foreach arc $cellarcs {
         lappend scripts [list ::chargesheet::measure::held $kit $cell $netlist $arc [::chargesheet::measure::slew_axis $kit]]
     }

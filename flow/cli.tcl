@@ -23,7 +23,8 @@ namespace eval ::chargesheet::flow {
                                     one installs into <corner>.<waveform> and is never published"}
                 -all         {flag "the whole library: every cell spec/brief.tcl names that has a\
                                     description, at every corner of its `corners` (or at -corner),\
-                                    one main job per corner; not with -cells"}
+                                    one main job per corner, then the calibration job (calibrate) at\
+                                    the spec's calibration corners among them; not with -cells"}
                 -publish     {flag "copy the corner's samples and report into the repository\
                                     (refused when a gate failed; with -all, when one failed at any\
                                     corner)"}
@@ -51,6 +52,21 @@ namespace eval ::chargesheet::flow {
                 -publish  {flag "also write it to reports/waveforms__LC.md in the repository\
                                  (LC the corner's Liberty label)"}
                 -debug    {flag "show the Tcl stack of an error"}
+            }
+        }
+        calibrate {
+            help "the kit's calibration cells (spec/brief.tcl `calibration`) through the pipeline,\
+                  extracted and plain, their tables against the kit's shipped ones (medians, worst\
+                  point, histograms), in a run folder of its own; installed into the corner's\
+                  calibration folder"
+            options {
+                -cells   {value "calibration cells to run, a Tcl list" "spec/brief.tcl calibration cells"}
+                -corner  {value "corner of the kit" "the spec's first calibration corner"}
+                -publish {flag "copy the calibration samples, report and histograms into the repository\
+                                (refused when a gate failed)"}
+                -publish_dir {value "where -publish copies to" "the repository"}
+                -quiet   {flag "no progress lines on stderr"}
+                -debug   {flag "show the Tcl stack of an error"}
             }
         }
         leftout {
@@ -164,6 +180,17 @@ proc ::chargesheet::flow::cli_run {o} {
     if {[llength $corners] > 1} {
         set status [expr {max($status, [corners_session $corners $waveform])}]
     }
+    # The whole library holds the calibration cells at the spec's
+    # calibration corners (calibrate.tcl).
+    set calibrated {}
+    if {[dict get $o -all] && $waveform eq [::chargesheet::measure::declared_waveform]} {
+        foreach c [dict get [::chargesheet::check::calibration_spec] corners] {
+            if {$c ni $corners} continue
+            set r [calibrate -corner $c]
+            lappend calibrated $c
+            set status [expr {max($status, [print_gates [dict get $r gates] [dict get $r left_out]])}]
+        }
+    }
     if {[dict get $o -publish]} {
         if {$waveform ne [::chargesheet::measure::declared_waveform]} {
             throw {CHARGESHEET USAGE} "publish refused: the samples hold the declared input waveform's library\
@@ -177,7 +204,25 @@ proc ::chargesheet::flow::cli_run {o} {
         foreach corner $corners {
             incr n [llength [publish [installed_result $corner] {*}$pargs]]
         }
+        foreach corner $calibrated {
+            incr n [llength [calibration_publish [calibration_result $corner] {*}$pargs]]
+        }
         puts "published $n files"
+    }
+    return $status
+}
+
+# cli_calibrate opts -- `calibrate`: the calibration job, its gate table,
+# -publish.
+proc ::chargesheet::flow::cli_calibrate {o} {
+    variable exit_codes
+    if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
+    set r [calibrate {*}[dict filter $o key -cells -corner]]
+    set status [print_gates [dict get $r gates] [dict get $r left_out]]
+    if {[dict get $o -publish]} {
+        if {$status != 0} { throw {CHARGESHEET FAILED} "publish refused: this run's gates failed" }
+        set pargs [expr {[dict exists $o -publish_dir] ? [list -dir [dict get $o -publish_dir]] : {}}]
+        puts "published [llength [calibration_publish [calibration_result [dict get $r corner]] {*}$pargs]] files"
     }
     return $status
 }

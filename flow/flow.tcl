@@ -169,17 +169,7 @@ proc ::chargesheet::flow::run {args} {
     }
     ::chargesheet::common::say "run [dict get $run id]: [join [dict get $p cells] {, }] at [dict get $p corner],\
         pins driven with input waveform [dict get $p waveform]"
-    set before [::chargesheet::pool::configure -rundir [dict get $run dir]]
-    try {
-        set result [run_in $run $p]
-    } on error {msg opts} {
-        run_close $run error
-        return -options $opts $msg
-    } finally {
-        ::chargesheet::pool::configure {*}$before
-    }
-    run_close $run ok
-    return $result
+    return [in_run $run [list ::chargesheet::flow::run_in $run $p]]
 }
 
 # run_in run prepared -- the main job's stages in the run's folder.

@@ -20,7 +20,10 @@ namespace eval ::chargesheet::flow {}
 # condition, and what the unit takes out of the library.
 proc ::chargesheet::flow::left_out_row {u} {
     set gates [worst_gates [dict get $u gates]]
-    set w [lindex $gates 0]
+    # The worst figure: of its accuracy gates where it has any (a
+    # calibration cell leaves with its counts too: calibrate.tcl).
+    set figures [lmap g $gates { expr {[dict get $g class] eq "count" ? [continue] : $g} }]
+    set w [lindex [expr {[llength $figures] ? $figures : $gates}] 0]
     set c [dict get $w class]
     set unit [expr {[string match cap* $c] ? "cap" : $c}]
     set kinds [lsort -unique [lmap g $gates { check_kind [dict get $g name] }]]
@@ -33,20 +36,25 @@ proc ::chargesheet::flow::left_out_row {u} {
 }
 
 # left_out_rows ?corners? -- the table's rows from each corner's installed
-# result (default: every corner of the corner table that has one), in the
-# corner table's order, each result's cells in their order. Result: dict
+# results, the main job's and the calibration job's (default: every corner
+# of the corner table that has one), in the corner table's order, each
+# result's cells in their order. Result: dict
 # {rows {LINE ...} corners {C ...}} (corners: those read).
 proc ::chargesheet::flow::left_out_rows {{corners ""}} {
     if {$corners eq ""} { set corners [dict keys [::chargesheet::kit::corners]] }
     set rows {}
     set read {}
     foreach corner $corners {
-        set r [installed_result $corner]
-        if {$r eq ""} continue
-        lappend read $corner
-        foreach u [expr {[dict exists $r left_out] ? [dict get $r left_out] : {}}] {
-            lappend rows [left_out_row $u]
+        set got 0
+        # The main job's result, then the calibration job's (calibrate.tcl).
+        foreach r [list [installed_result $corner] [calibration_result $corner]] {
+            if {$r eq ""} continue
+            set got 1
+            foreach u [expr {[dict exists $r left_out] ? [dict get $r left_out] : {}}] {
+                lappend rows [left_out_row $u]
+            }
         }
+        if {$got} { lappend read $corner }
     }
     return [dict create rows $rows corners $read]
 }

@@ -15,4 +15,6 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir samples.tcl]
     source [file join $dir summary.tcl]
     source [file join $dir left_out.tcl]
+    source [file join $dir calibrate.tcl]
+    source [file join $dir report_calibration.tcl]
 }} $dir]

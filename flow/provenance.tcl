@@ -37,6 +37,11 @@ namespace eval ::chargesheet::flow {
             measure/*.tcl fit/*.tcl flow/cell.tcl flow/flow.tcl
             write/pkgIndex.tcl write/liberty.tcl write/liberty_tables.tcl write/liberty_waveform.tcl
         }
+        calibration {
+            common/*.tcl kit/*.tcl decks/*.tcl decks/templates/* pool/*.tcl
+            measure/*.tcl fit/*.tcl flow/cell.tcl flow/flow.tcl flow/calibrate.tcl cells/kit_cell.tcl
+            write/pkgIndex.tcl write/liberty.tcl write/liberty_tables.tcl write/liberty_waveform.tcl
+        }
         library { write/liberty.tcl write/liberty_tables.tcl write/liberty_waveform.tcl write/liberty_read.tcl flow/install.tcl flow/flow.tcl }
         verilog { write/verilog.tcl flow/install.tcl flow/flow.tcl }
         sdf     {
@@ -180,6 +185,48 @@ proc ::chargesheet::flow::inputs {sample} {
             set lines [list "$head $cell [dict get $kit kit] $corner" "sample netlist $cell $net" \
                 {*}[prov_files $named] "tool ngspice [prov_tool ngspice]"]
         }
+        kit_netlist {
+            # A calibration cell's extraction: the kit's .mag and subcircuit
+            # through the sign-off (cells::kit_signoff).
+            set cell [dict get $sample cell]
+            set ref [::chargesheet::common::write_file [::chargesheet::common::build tmp prov-ref.[pid].[clock microseconds].spice] \
+                [::chargesheet::cells::kit_netlist $cell]]
+            try {
+                set named {}
+                foreach f [::chargesheet::cells::kit_signoff_inputs $cell [::chargesheet::cells::kit_mag $cell] $ref] {
+                    lappend named [expr {$f eq $ref ? "kit-subckt/$cell.spice" : [prov_name $f]}] $f
+                }
+                set lines [list "$head $cell" {*}[prov_files $named]]
+            } finally {
+                file delete $ref
+            }
+            foreach t {magic netgen klayout} { lappend lines "tool $t [prov_tool $t]" }
+        }
+        calibration {
+            # A calibration cell's Liberty under one netlist kind: its netlist
+            # (the extraction's line, or the kit's subcircuit as shipped), the
+            # measuring and writing code, the spec, the kit's Liberty and models.
+            set cell [dict get $sample cell]
+            set corner [dict get $sample corner]
+            lassign [::chargesheet::cells::calibration_split $cell] kitcell kind
+            if {$kitcell eq ""} { return -code error "provenance: $cell is not a calibration cell (<kit cell>__<netlist kind>)" }
+            set kit [::chargesheet::kit::load -corner $corner]
+            if {$kind eq "extracted"} {
+                set net "sample netlist $kitcell [dict get [inputs [dict create kind kit_netlist cell $kitcell]] sha256]"
+            } else {
+                set ref [::chargesheet::common::write_file [::chargesheet::common::build tmp prov-ref.[pid].[clock microseconds].spice] \
+                    [::chargesheet::cells::kit_netlist $kitcell]]
+                set net "kit subckt $kitcell [dict get [::chargesheet::common::sha256_files [list $ref]] $ref]"
+                file delete $ref
+            }
+            set named {}
+            foreach f [prov_code calibration] { lappend named [prov_name $f] $f }
+            lappend named spec/brief.tcl [::chargesheet::common::root spec brief.tcl]
+            lappend named [prov_name [dict get $kit liberty]] [dict get $kit liberty]
+            foreach f [dict get $kit models files] { lappend named [prov_name $f] $f }
+            set lines [list "$head $cell [dict get $kit kit] $corner" $net \
+                {*}[prov_files $named] "tool ngspice [prov_tool ngspice]"]
+        }
         library - verilog {
             set corner [dict get $sample corner]
             set lines [list "$head $corner" {*}[prov_parts $sample]]
@@ -203,7 +250,7 @@ proc ::chargesheet::flow::inputs {sample} {
             set lines [list "$head [dict get $d top] $corner" "sample library $corner $lib" {*}[prov_files $named]]
             foreach t {yosys sta} { lappend lines "tool $t [prov_tool $t]" }
         }
-        default { return -code error "provenance: unknown sample kind $kind (netlist, liberty, library, verilog, sdf)" }
+        default { return -code error "provenance: unknown sample kind $kind (netlist, liberty, library, verilog, sdf, kit_netlist, calibration)" }
     }
     return [dict create sha256 [prov_hash $lines] manifest $lines]
 }
@@ -224,8 +271,8 @@ proc ::chargesheet::flow::prov_parts {sample} {
 # prov_syntax kind -- {prefix suffix} of a comment line in the kind's format.
 proc ::chargesheet::flow::prov_syntax {kind} {
     switch -- $kind {
-        liberty - library { return {"/* " " */"} }
-        netlist           { return {"* " ""} }
+        liberty - library - calibration { return {"/* " " */"} }
+        netlist - kit_netlist { return {"* " ""} }
         verilog - sdf     { return {"// " ""} }
         default { return -code error "provenance: unknown sample kind $kind" }
     }

@@ -318,5 +318,8 @@ proc ::chargesheet::flow::publish_reports {result root} {
         lappend copied [::chargesheet::common::write_file [file join $dir [report_file miller $result $name]] \
             [miller_svg $result $name]]
     }
+    # The error histogram of the corner's own checks (report_calibration.tcl).
+    lappend copied [::chargesheet::common::write_file [file join $dir histograms_[corner_lc $result].svg] \
+        [checks_histogram $result]]
     return $copied
 }

@@ -71,6 +71,24 @@ proc ::chargesheet::flow::run_close {run status} {
         [list status $status at [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]]
 }
 
+# in_run run cmd -- the command prefix cmd called with the run's folder as
+# the pool's run folder (pool::configure -rundir), the run marked ended ok
+# or error after it (run_close), the pool's setting restored. Result: the
+# command's; its error passes through.
+proc ::chargesheet::flow::in_run {run cmd} {
+    set before [::chargesheet::pool::configure -rundir [dict get $run dir]]
+    try {
+        set result [{*}$cmd]
+    } on error {msg opts} {
+        run_close $run error
+        return -options $opts $msg
+    } finally {
+        ::chargesheet::pool::configure {*}$before
+    }
+    run_close $run ok
+    return $result
+}
+
 # clean_runs -- delete the folders of killed runs (no `ended`, owner not
 # running) and the ended runs beyond the newest keep_ended of each corner.
 # Folders of live runs are never touched. Result: the ids deleted.

@@ -29,7 +29,9 @@ proc ::chargesheet::flow::sample_of {path} {
     variable library
     set tail [file tail $path]
     if {[regexp {^(.+)\.pex\.spice$} $tail -> cell]} {
-        return [dict create kind netlist file $tail cell $cell]
+        # A calibration cell's extraction (the kit's layout) or one of ours.
+        set kind [expr {$cell in [dict get [::chargesheet::check::calibration_spec] cells] ? "kit_netlist" : "netlist"}]
+        return [dict create kind $kind file $tail cell $cell]
     }
     if {![regexp {^(.+)__([^_].*)\.(lib|v|sdf)$} $tail -> name lc ext]} {
         return -code error "sample $tail: not a sample name (<cell>.pex.spice or <name>__<corner label>.lib|.v|.sdf)"
@@ -38,6 +40,9 @@ proc ::chargesheet::flow::sample_of {path} {
     set text [::chargesheet::common::read_file $path]
     switch -- $ext {
         lib {
+            if {[::chargesheet::cells::calibration_split $name] ne ""} {
+                return [dict merge $s [dict create kind calibration cell $name]]
+            }
             if {$name eq $library} {
                 return [dict merge $s [dict create kind library \
                     cells [lmap {- c} [regexp -all -inline {\mcell \("([^"]+)"\)} $text] { set c }]]]
@@ -116,6 +121,16 @@ proc ::chargesheet::flow::samples_check {{dir ""}} {
         } else {
             dict set want [dict get $d top]__$lc.sdf 1
         }
+    }
+    # The calibration library: each cell and netlist kind of the spec's
+    # calibration cells, an extracted one with its kit cell's extraction.
+    set ccells [dict get [::chargesheet::check::calibration_spec] cells]
+    dict for {tail s} $found {
+        if {[dict get $s kind] ne "calibration"} continue
+        lassign [::chargesheet::cells::calibration_split [dict get $s cell]] kitcell kind
+        if {$kitcell ni $ccells} continue
+        dict set want $tail 1
+        if {$kind eq "extracted"} { dict set want $kitcell.pex.spice 1 }
     }
     foreach tail [lsort [dict keys $want]] {
         if {![dict exists $found $tail]} { lappend problems [list $tail "missing"] }

@@ -28,6 +28,7 @@ namespace eval ::chargesheet::flow {
         "input waveform"  {^waveform \S+ \S+: written normalized_driver_waveform}
         tools             {^(OpenSTA|Yosys|Icarus) }
         "left out"        {^left out of the library: }
+        "kit medians"     {median \S+: project vs the kit's shipped tables}
         "whole paths max" {^path .*\(max\)}
         "whole paths min" {^path .*\(min\)}
     }

@@ -163,6 +163,10 @@ proc ::summary_test::publishable {corner} {
     dict set r gates [::chargesheet::check::tag_gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }] $corner]
     dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
+    # Two checked midpoints, for the histogram of the corner's own checks.
+    dict set r cells tcell_1 points [list \
+        [dict create table cell_rise slew 2e-11 load 1e-15 lib 41e-12 sim 40e-12 err 1e-12 pass 1 arc A->Y] \
+        [dict create table cell_fall slew 2e-11 load 1e-15 lib 29e-12 sim 30e-12 err -1e-12 pass 1 arc A->Y]]
     return $r
 }
 
@@ -172,7 +176,7 @@ test summary-publish-1 {publish's reports: the corner's summary page and the SVG
     set copied [::chargesheet::flow::publish_reports $r $to]
     list [lsort [glob -tails -directory [file join $to reports] *]] \
         [expr {[::chargesheet::common::read_file [file join $to reports summary_tt_025C_1v80.md]] eq [::chargesheet::flow::summary $r]}]
-} -result {{miller_tcell_1__tt_025C_1v80.svg replay__tt_025C_1v80.svg summary_tt_025C_1v80.md} 1}
+} -result {{histograms_tt_025C_1v80.svg miller_tcell_1__tt_025C_1v80.svg replay__tt_025C_1v80.svg summary_tt_025C_1v80.md} 1}
 
 test summary-publish-2 {publish's reports at two corners stand side by side: a summary page and SVGs per corner, each page at its own corner, linking its own corner's Miller map} -body {
     set to [file join $build published2]
@@ -181,7 +185,21 @@ test summary-publish-2 {publish's reports at two corners stand side by side: a s
     list [llength $copied] [lsort [glob -tails -directory [file join $to reports] *]] \
         [string match "# chargesheet at ss *" $ss] [regexp {\(miller_tcell_1__ss_100C_1v60.svg\)} $ss] \
         [regexp {\(miller_tcell_1__tt} $ss] [regexp {`build/flow/ss/report.md`} $ss]
-} -result {6 {miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
+} -result {8 {histograms_ss_100C_1v60.svg histograms_tt_025C_1v80.svg miller_tcell_1__ss_100C_1v60.svg miller_tcell_1__tt_025C_1v80.svg replay__ss_100C_1v60.svg replay__tt_025C_1v80.svg summary_ss_100C_1v60.md summary_tt_025C_1v80.md} 1 1 0 1}
+
+test summary-checks-histogram {the own checks' histogram judges each point as its gate does: over max(|deck|, 2 ps / 5 %), points just inside the 2 ps floor and 5 % within, just past them outside, each side} -body {
+    set pts {}
+    foreach {lib sim} {11.99e-12 10e-12  8.01e-12 10e-12  104.99e-12 100e-12  95.01e-12 100e-12
+            12.01e-12 10e-12  7.99e-12 10e-12  105.01e-12 100e-12  94.99e-12 100e-12} {
+        lappend pts [dict create table cell_rise slew 1e-11 load 1e-15 lib $lib sim $sim err [expr {$lib - $sim}] pass 1 arc A->Y]
+    }
+    set r [dict create corner tt cells [dict create tcell_1 [dict create points $pts]]]
+    regexp -inline {\d+ of \d+ within} [::chargesheet::flow::checks_histogram $r]
+} -result {{4 of 8 within}}
+
+test summary-checks-histogram-none {a result whose cells hold no checked point has no histogram: an error, never an empty one} -body {
+    ::chargesheet::flow::checks_histogram [dict create corner tt cells [dict create tcell_1 {}]]
+} -returnCodes error -result {checks histogram: no cell of the result has checked points}
 
 test summary-when-1 {what the default group hid: per arc with when groups, the fastest state at the table's centre and the largest shortfall over the table (a regression of our own output on a cell written for the tests)} -body {
     set c [source [::chargesheet::common::root tests cases char_writer_when.tcl]]

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 554cbb9fdb829b2bed6beab73d541eddd9b5ff55655ed712708a544d73639949
+// chargesheet inputs sha256 7150d9d8dfc0c3397e599e7d01a80b62f705aa4e165e532b3edec63140d2f343
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

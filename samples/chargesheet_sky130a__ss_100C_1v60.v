@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c049c3b844f8c107fffd89601e05e2fa01f24a7e33a0b72810a012c508cf855b
+// chargesheet inputs sha256 c9ada47019e5b873c0e61fdc840ad257f9dc90f9e5504c0136ae2d07d017cb33
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 223c2b30e9d80d99ca35effcfd9b4180092815395bc880097dbff5eb4448babc
+// chargesheet inputs sha256 2ec3218345c6a01bda3ee90da3bca62e381bb04bfcf6710ee49b74b40f55bd14
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 27421622e932cbc4b146c56d677379b0d720b25e14c8c92078b0d95a8492c2ad */
+/* chargesheet inputs sha256 bb4becb2b70d406842fa41b58c14e0a932326e12fd229928501113524c66a9f2 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 019843f0eb5b177b3a33ed45d89cf4534a2f909ecd2e3b314f99dd683cc0d4f7 */
+/* chargesheet inputs sha256 30572b4e986ae3557900463f7ada38d5acf99da8cb788f5702e779aee56cb47c */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 e551518881339281ab9293856034993d08b4d64ac9a4054609b27e86485a2dd8
+// chargesheet inputs sha256 9eee14e2f27f2b6aca796333f0c821a6e755abfe2a523e60f3a3abb243f361ed
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

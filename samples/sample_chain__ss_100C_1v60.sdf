@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 d5eab2fb4a6f4221c78b794e22050d5693f6095d73b5dac0534ca2ba7518dffb
+// chargesheet inputs sha256 eb65bc1a19d4ac6a1ea29c6d0c021de66a8d4d859c36da63885da20deb0ca7fa
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 a27569fd6f282cc4027c919f5efea3179bf6587d0bf769dfdb2a74b620456fb9
+// chargesheet inputs sha256 719029b188bc810da03622ba5558c97f8350a48ccee6870870aaca9412e09bd4
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -124,11 +124,21 @@ dict create \
                       {^(\S+) \S+ (?:(?:rise|fall) )?replay (?:weak|strong): }
                       {^(\S+) \S+ max_capacitance: }
                       {^(\S+) \S+ (?:(?:rise|fall) )?output capacitance: }}}
+        calibration {what "the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl)"
+            fields {cell} patterns {}}
+    } \
+    calibration {
+        cells {sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__o21ai_2 sky130_fd_sc_hd__ebufn_4}
+        netlists {extracted plain}
+        corners {tt}
+        floor 2e-12
+        classes {extracted median_extracted plain median_plain}
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
     default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} corners {tt}} \
     ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_einvp_1} ss {cs_inv_1} ff {cs_inv_1 cs_aoi22_1 cs_mux2_1}} \
+    ci_calibration {tt {sky130_fd_sc_hd__o21ai_2}} \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
             words "an inverter at drive 1"
@@ -151,24 +161,24 @@ dict create \
         cell.cs_dlxtp_1 {kind cell what "cs_dlxtp_1: the transparent-high D latch (drive 1), with the latch group, setup/hold and min_pulse_width"
             words "a transparent-high D latch"
             evidence {{file cells/cs_dlxtp_1/cell.tcl} {written cs_dlxtp_1__{LC}}}}
-        calib.mux2i_1.extracted {kind calibration what "sky130_fd_sc_hd__mux2i_1, extracted from the kit's layout, median error vs the kit's tables"
+        calib.mux2i_1.extracted {kind calibration corner tt what "sky130_fd_sc_hd__mux2i_1, extracted from the kit's layout, its tables against the kit's (median gates)"
             words "Three shipped cells run through the same pipeline for calibration"
-            evidence {{file samples/sky130_fd_sc_hd__mux2i_1.pex.spice} {gate {sky130_fd_sc_hd__mux2i_1 extracted: median*}}}}
-        calib.mux2i_1.plain {kind calibration what "sky130_fd_sc_hd__mux2i_1, the kit's plain netlist, median error vs the kit's tables"
+            evidence {{written sky130_fd_sc_hd__mux2i_1__extracted__{LC}} {file reports/calibration_{LC}.md}}}
+        calib.mux2i_1.plain {kind calibration corner tt what "sky130_fd_sc_hd__mux2i_1, the kit's plain netlist, its tables against the kit's (median gates)"
             words "median error at most ... 25% (plain)"
-            evidence {{gate {sky130_fd_sc_hd__mux2i_1 plain: median*}}}}
-        calib.o21ai_2.extracted {kind calibration what "sky130_fd_sc_hd__o21ai_2, extracted, median error vs the kit's tables"
+            evidence {{written sky130_fd_sc_hd__mux2i_1__plain__{LC}} {file reports/calibration_{LC}.md}}}
+        calib.o21ai_2.extracted {kind calibration corner tt what "sky130_fd_sc_hd__o21ai_2, extracted from the kit's layout, its tables against the kit's (median gates)"
             words "Three shipped cells run through the same pipeline for calibration"
-            evidence {{file samples/sky130_fd_sc_hd__o21ai_2.pex.spice} {gate {sky130_fd_sc_hd__o21ai_2 extracted: median*}}}}
-        calib.o21ai_2.plain {kind calibration what "sky130_fd_sc_hd__o21ai_2, plain netlist, median error vs the kit's tables"
+            evidence {{written sky130_fd_sc_hd__o21ai_2__extracted__{LC}} {file reports/calibration_{LC}.md}}}
+        calib.o21ai_2.plain {kind calibration corner tt what "sky130_fd_sc_hd__o21ai_2, the kit's plain netlist, its tables against the kit's (median gates)"
             words "median error at most ... 25% (plain)"
-            evidence {{gate {sky130_fd_sc_hd__o21ai_2 plain: median*}}}}
-        calib.ebufn_4.extracted {kind calibration what "sky130_fd_sc_hd__ebufn_4, extracted, median error vs the kit's tables"
+            evidence {{written sky130_fd_sc_hd__o21ai_2__plain__{LC}} {file reports/calibration_{LC}.md}}}
+        calib.ebufn_4.extracted {kind calibration corner tt what "sky130_fd_sc_hd__ebufn_4, extracted from the kit's layout, its tables against the kit's (median gates)"
             words "Three shipped cells run through the same pipeline for calibration"
-            evidence {{file samples/sky130_fd_sc_hd__ebufn_4.pex.spice} {gate {sky130_fd_sc_hd__ebufn_4 extracted: median*}}}}
-        calib.ebufn_4.plain {kind calibration what "sky130_fd_sc_hd__ebufn_4, plain netlist, median error vs the kit's tables"
+            evidence {{written sky130_fd_sc_hd__ebufn_4__extracted__{LC}} {file reports/calibration_{LC}.md}}}
+        calib.ebufn_4.plain {kind calibration corner tt what "sky130_fd_sc_hd__ebufn_4, the kit's plain netlist, its tables against the kit's (median gates)"
             words "median error at most ... 25% (plain)"
-            evidence {{gate {sky130_fd_sc_hd__ebufn_4 plain: median*}}}}
+            evidence {{written sky130_fd_sc_hd__ebufn_4__plain__{LC}} {file reports/calibration_{LC}.md}}}
         corner.tt {kind corner corner tt what "tt: the merged library at tt"
             words "SDF for the tt, ss and ff corners"
             evidence {{file samples/chargesheet_sky130a__{LC}.lib}}}
@@ -226,10 +236,12 @@ dict create \
             evidence {{gate {* replay *: written *capacitance vs delay-equivalent cap}}}}
         uc1.median {kind acceptance what "use case 1: the median bound against the kit's shipped tables (10 % extracted, 25 % plain), with its just-past-limit cases"
             words "The calibration cells meet the median bound against shipped tables"
-            evidence {{proc ::chargesheet::check::kit_median} {test tests/calibration.test calibration-median-past-limit*}}}
+            evidence {{proc ::chargesheet::check::kit_median} {test tests/calibration.test calibration-median-past-limit*}
+                {test tests/calibration_run.test calibration-run-gates*}}}
         uc1.histograms {kind acceptance what "use case 1: error histograms per corner (reports/)"
             words "Report error histograms"
-            evidence {{file reports/histograms_{LC}.svg}}}
+            evidence {{file reports/histograms_{LC}.svg} {file reports/calibration_extracted__tt_025C_1v80.svg}
+                {file reports/calibration_plain__tt_025C_1v80.svg}}}
         uc2.read_sdf.tt {kind acceptance corner tt what "use case 2: OpenSTA reads the SDF at tt with no warning"
             words "OpenSTA reads each file with read_sdf"
             evidence {{gate {OpenSTA read_sdf *__{LC}.sdf: warnings + errors}}}}

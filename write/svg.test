@@ -325,4 +325,95 @@ test svg-miller-4 {no repeated styles: shared attributes sit on groups, one cell
         [expr {[regexp -all {<path fill} $msvg] <= 16 * 49 / 2}] [regexp {\sstyle=} $msvg] [regexp {\d\.\d{2,}} [regexp -all -inline {(?:x|y|width|height)="[^"]*"} $msvg]]
 } -result {17 16 1 0 0}
 
+# --- Error histograms (svg_histogram.tcl) --------------------------------
+namespace eval hist { namespace path ::chargesheet::write }
+
+# hist::bins errors width -- {code result} of histogram_bins: an error is a
+# value to compare, not a crash of the test.
+proc hist::bins {args} { list [catch {histogram_bins {*}$args} r] $r }
+
+test svg-histogram-bins-order {histogram_bins counts unequal errors exactly over the range the largest |error| sets, whether it comes first or last; fails when max becomes min or the range comes from one error only} -body {
+    set e {0.13 -0.05 0.01 0.03 -0.01 0.03}
+    list [hist::bins $e 0.02] [hist::bins [lreverse $e] 0.02]
+} -result [lrepeat 2 {0 {edges {-0.14 -0.12 -0.1 -0.08 -0.06 -0.04 -0.02 0 0.02 0.04 0.06 0.08 0.1 0.12 0.14} counts {0 0 0 0 1 0 1 1 2 0 0 0 0 1}}}]
+
+test svg-histogram-bins-edges {a value on an edge goes to the bin above it (0.3 / 0.1 is 2.9999999999999996 in floating point), the bottom edge into the first bin and the top edge into the last, in both orders; fails when the last bin loses its upper edge or an edge value falls into the lower bin} -body {
+    set e {0.7 0.3 0.3 -0.3 -0.7 0 0.2}
+    list [hist::bins $e 0.1] [hist::bins [lreverse $e] 0.1]
+} -result [lrepeat 2 {0 {edges {-0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7} counts {1 0 0 0 1 0 0 1 0 1 2 0 0 1}}}]
+
+test svg-histogram-width {bins are bound/5 wide up to 60 bins (errors to 6 x bound), then the bound wide up to 30 x bound (the bound on an edge either way), then whole multiples of the bound; fails when the cap counts one side's bins only} -body {
+    lmap r {0.13 0.6 0.61 3.0 3.01} { ::chargesheet::write::histogram_width 0.1 $r }
+} -result {0.02 0.02 0.1 0.1 0.2}
+
+# hist::panels svg -- the text of each panel group.
+proc hist::panels {svg} {
+    lrange [regexp -all -inline {<g class="panel"(?:(?!<g class="panel").)*} $svg] 0 end
+}
+# hist::plot_x panel v R -- where value v sits on the panel's frame
+# (class plot) for the range -R..R.
+proc hist::plot_x {panel v R} {
+    regexp {<rect class="plot" x="([0-9.]+)" y="[0-9.]+" width="([0-9.]+)"} $panel -> px pw
+    expr {$px + ($v + $R) / (2.0 * $R) * $pw}
+}
+proc hist::panel {label errors median {bound 0.1}} {
+    dict create label $label errors $errors median $median bound $bound
+}
+
+test svg-histogram-lines {the dashed bound lines sit at -bound and +bound, the median line where its value is (+3.2 % and -4.6 %), on the frame's scale of the shared range -0.14..0.14, labelled "bound +-10 %" and "median +3.2 %"; fails when the median is drawn at its absolute value or the bound read as a percentage} -body {
+    set svg [::chargesheet::write::svg_histogram [list \
+        [hist::panel cell_rise {0.13 -0.05 0.01 0.03 -0.01 0.03} 0.032] \
+        [hist::panel cell_fall {-0.09 -0.046 0.02} -0.046]] -title "o21ai_2 <extracted>"]
+    xml_tree $svg
+    xml_check $svg
+    set got {}
+    foreach p [hist::panels $svg] want {{-0.1 0.1 0.032} {-0.1 0.1 -0.046}} {
+        set xs [lmap {- c x1 x2} [regexp -all -inline {<line class="(bound|median)" x1="([-0-9.]+)" y1="[0-9.]+" x2="([-0-9.]+)"} $p] {
+            if {$x1 ne $x2} { error "slanted $c line" }
+            list $c $x1
+        }]
+        set row {}
+        foreach l $xs v $want {
+            lappend row [lindex $l 0] [expr {abs([lindex $l 1] - [hist::plot_x $p $v 0.14]) <= 0.051}]
+        }
+        lappend row [regexp -all {>bound &#177;10 %</text>} $p] \
+            [lindex [regexp -inline {<text class="median"[^>]*>([^<]*)</text>} $p] 1]
+        lappend got $row
+    }
+    set got
+} -result {{bound 1 bound 1 median 1 1 {median +3.2 %}} {bound 1 bound 1 median 1 1 {median -4.6 %}}}
+
+test svg-histogram-within {"K of N within +-10 %" counts a point exactly at +bound and at -bound inside, one just past either outside, with the point count; fails when the bound itself is counted outside (< for <=) or the count is signed (-0.1001 inside)} -body {
+    set svg [::chargesheet::write::svg_histogram [list \
+        [hist::panel plus {0.1 0.1001 0.02 -0.05} 0.02] \
+        [hist::panel minus {-0.1 -0.1001 0.02 0.05} 0.02]]]
+    lmap p [hist::panels $svg] {
+        list [lindex [regexp -inline {</tspan>: (\d+) points} $p] 1] \
+            [lindex [regexp -inline {<text class="within"[^>]*>([^<]*)</text>} $p] 1]
+    }
+} -result {{4 {3 of 4 within &#177;10 %}} {4 {3 of 4 within &#177;10 %}}}
+
+test svg-histogram-counts {each bar's count is written above it, a bin with none gets no bar and no count; fails when empty bins are drawn with a 0} -body {
+    set e {0.13 -0.05 0.01 0.03 -0.01 0.03}
+    set p [lindex [hist::panels [::chargesheet::write::svg_histogram [list [hist::panel cell_rise $e 0.02]]]] 0]
+    set counts [lindex [regexp -inline {<g class="counts"[^>]*>((?:(?!</g>).)*)</g>} $p] 1]
+    set bars [lindex [regexp -inline {<g class="bars"[^>]*>((?:(?!</g>).)*)</g>} $p] 1]
+    list [lmap {- c} [regexp -all -inline {>(\d+)</text>} $counts] { set c }] [regexp -all {<rect } $bars]
+} -result {{1 1 1 2 1} 5}
+
+test svg-histogram-bad-input {an empty errors list, a value that is not a number and a bound of 0 each fail naming the panel (the first panel is good); fails when any of them is let through or not named} -body {
+    set good [hist::panel cell_rise {0.01 -0.02} 0.01]
+    set r {}
+    foreach bad [list [hist::panel cell_fall {} 0.0] [hist::panel cell_fall {0.01 0.x2} 0.01] \
+            [hist::panel cell_fall {0.01 0.02} 0.01 0]] {
+        lappend r [catch {::chargesheet::write::svg_histogram [list $good $bad]} e] $e
+    }
+    join $r \n
+} -result {1
+svg_histogram: panel "cell_fall": no errors (nothing compared is no histogram)
+1
+svg_histogram: panel "cell_fall": error value "0.x2" is not a finite number
+1
+svg_histogram: panel "cell_fall": bound must be a positive fraction, got "0"}
+
 cleanupTests

@@ -47,17 +47,43 @@ one file per written cell beside it; OpenSTA reads the three corners in one
 session, on the design of the cells written at every corner (`run -all`,
 `tests/corners.test`; `flow/corners.tcl`: a corner whose library holds more,
 tt with `cs_einvp_1`, gets an SDF of that design written for the session). Of the brief's 55 deliverables
-(the ledger: `ledger` in spec/brief.tcl), 35 are built: these six cells (a
+(the ledger: `ledger` in spec/brief.tcl), 43 are built: these six cells (a
 cell left out of the library at a corner counts as built there: UNMET.md
-lists it), the tt, ss and ff corners, the merged Liberty with
+lists it), the three calibration cells extracted and plain with the median
+bound against the kit's tables and the error histograms (below), the tt,
+ss and ff corners, the merged Liberty with
 `three_state`, the Verilog specify models and the SDF at tt, ss and ff, use
 case 1's AC and grounded-cap replay checks, read_sdf and Icarus = SDF at
-each of the three corners, and all nine faults. Not built yet (20 items,
+each of the three corners, and all nine faults. Not built yet (12 items,
 one row each in UNMET.md's table "Not built yet"): the D latch
-`cs_dlxtp_1` (so no latch group); the three calibration cells, extracted
-and plain, and the median bound against the kit's tables; the fs and sf
-corners; SPEF; the error histograms; the three crosstalk cases; the
-variation sheets.
+`cs_dlxtp_1` (so no latch group); the fs and sf corners; SPEF; the three
+crosstalk cases; the variation sheets.
+
+## Calibration against the kit's shipped tables
+
+`tclsh bin/chargesheet calibrate` (and `run -all`, at tt) runs the kit's
+`sky130_fd_sc_hd__mux2i_1`, `__o21ai_2` and `__ebufn_4` through the same
+pipeline, each twice: extracted (the kit's .mag through this project's
+sign-off, abutted to the kit's tap cell, and R+C extraction) and plain (the
+kit's subcircuit as shipped), on the kit's own driver waveform `ramp`, and
+compares every point of the kit's 7 x 7 tables with the project's: the
+median error per table kind and pooled must lie within 10 % (extracted) or
+25 % (plain). A cell and netlist kind that misses is left out of the
+calibration library and stands in UNMET.md. At tt (run tt-20261218T210323-6862) the
+plain netlists of mux2i_1 and o21ai_2 meet their bound (pooled medians
+-7.9 % and -6.9 %) and are in the calibration library
+(`samples/<cell>__plain__tt_025C_1v80.lib`); on this project's extraction
+every cell lies above the kit's tables (pooled +15.6 %, +14.6 %, +7.8 %,
+with table kinds up to +22 %) and misses 10 %, and ebufn_4's plain netlist
+misses on rise_transition and its disable: four of six are left out
+(UNMET.md says why). How it is made, the
+load index of a three-state output, the 2 ps floor of near-zero kit
+entries: [docs/calibration.md](docs/calibration.md); every median:
+[reports/calibration_tt_025C_1v80.md](reports/calibration_tt_025C_1v80.md);
+histograms: `reports/calibration_extracted__tt_025C_1v80.svg`,
+`reports/calibration_plain__tt_025C_1v80.svg`, and the project's own checks
+(every written table against its independent decks) at each corner,
+`reports/histograms_<LC>.svg`.
 
 ## The tri-state inverter's definitions
 
@@ -197,6 +223,7 @@ job pool runs ngspice as child processes on Tcl's event loop).
     tclsh bin/chargesheet run -all ?-corner C? ?-waveform W? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet report ?-corner C? ?-waveform W? ?-debug?
     tclsh bin/chargesheet compare ?-corner C? ?-waveform W? ?-publish? ?-debug?
+    tclsh bin/chargesheet calibrate ?-cells LIST? ?-corner C? ?-publish? ?-publish_dir DIR? ?-quiet? ?-debug?
     tclsh bin/chargesheet leftout ?-write? ?-debug?
 
 `--help` lists the subcommands and their options with their defaults
@@ -350,16 +377,16 @@ cells, `build/cache/netlists/` the extracted netlists.
 
 | folder | package | what |
 |---|---|---|
-| `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table (`kit::corners`, the spec's `corners`), a corner by either name (`kit::corner_name`) and the default corner |
-| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), validated before any tool runs; arcs, side-input states and the documented receiver conditions derived from the function; the LVS reference derived from the devices; Magic layout scripts and their helpers (`magic_lib.tcl`, the series-stack helper `stack.tcl`), DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`) |
+| `kit/` | `chargesheet::kit` | the kit's Liberty header (units, thresholds, derate, operating conditions, slew axis) and model include list for a corner; the corner table (`kit::corners`, the spec's `corners`), a corner by either name (`kit::corner_name`) and the default corner; a kit cell's pins and tables (`cell_tables.tcl`, for the calibration) |
+| `cells/` | `chargesheet::cells` | cell descriptions (`cells/<name>/cell.tcl`: pins, function, devices), validated before any tool runs; arcs, side-input states and the documented receiver conditions derived from the function; the LVS reference derived from the devices; Magic layout scripts and their helpers (`magic_lib.tcl`, the series-stack helper `stack.tcl`), DRC (Magic `drc(full)` + KLayout `sky130A_mr.drc`), Netgen LVS, R+C extraction; sign-off cached by what it reads (`signoff_cache.tcl`); the kit's calibration cells as cells of the pipeline (`kit_cell.tcl`) and their sign-off abutted to the kit's tap cell (`kit_signoff.tcl`) |
 | `decks/` | `chargesheet::decks` | SPICE deck templates (`decks/templates/`), the renderer (`@NAME@` placeholders) and the stop at each transient's last measured crossing (`stop.tcl`), for every deck the project renders |
 | `pool/` | `chargesheet::pool` | two-worker `ngspice -b` job pool, one thread and one run folder per worker (`pool.tcl`), sha256 cache (`cache.tcl`), log reading with batched decks' points apart (`log.tcl`), shared workers and `together`, which runs stages side by side (`workers.tcl`) |
 | `measure/` | `chargesheet::measure` | NLDM and receiver tables from one set of transients (`measure.tcl`), held sweep, Miller part and single pin capacitances (`receiver.tcl`), capacitance ranges (`range.tcl`), max_capacitance |
 | `fit/` | `chargesheet::fit` | axes, interpolation, crossings, bisection by count, medians |
-| `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges, `when` groups), Verilog specify models (state-dependent paths), SVG plots and heat maps |
+| `write/` | `chargesheet::write` | Liberty writer and reader (`char_config`, receiver tables, ranges, `when` groups), Verilog specify models (state-dependent paths), SVG plots, heat maps and histograms (`svg_histogram.tcl`) |
 | `consume/` | `chargesheet::consume` | the field's tools reading the written models: OpenSTA through one runner (`sta.tcl`), Yosys mapping (`yosys.tcl`, its genlib `genlib.tcl`), SDF writing and reading with COND entries, and the SDF as Icarus 13 reads it (`sdf.tcl`), Icarus against the SDF (`icarus.tcl`, the SDF sum `icarus_sum.tcl`), the structural Verilog reader and side states (`netlist.tcl`) |
-| `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), the unit a missed gate leaves out of the library (`left_out.tcl`, by spec/brief.tcl `left_out`), UNMET.md's tables read (`unmet.tcl`, `ledger.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); the `when` groups against their states and the models' state-dependent paths in Icarus (`when.tcl`); decks in `check/decks/`; the corner the checks run at, from the written header (`check_kit.tcl`); every rendered deck against the written Liberty (`deck_setup.tcl`, the deck reader `deck_read.tcl`) |
-| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`; writing and checking again without what missed: `write_and_check`), UNMET.md's "Left out of the library" from the runs (`left_out.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`, pins on diffusion `report_passgate.tcl`; the summary page `summary.tcl`) |
+| `check/` | `chargesheet::check` | gates (`gate.tcl`, widened classes in `widen.tcl`), the unit a missed gate leaves out of the library (`left_out.tcl`, by spec/brief.tcl `left_out`), UNMET.md's tables read (`unmet.tcl`, `ledger.tcl`), independent simulations: AC and replay (`char.tcl`), tables at midpoints (`arcs.tcl`), receiver replay and range (`receiver.tcl`, decks built in `receiver_decks.tcl`), whole paths (`path.tcl`, its decks in `path_decks.tcl`, netlist translation in `path_netlist.tcl`); the `when` groups against their states and the models' state-dependent paths in Icarus (`when.tcl`); decks in `check/decks/`; the corner the checks run at, from the written header (`check_kit.tcl`); every rendered deck against the written Liberty (`deck_setup.tcl`, the deck reader `deck_read.tcl`); a calibration cell's tables against the kit's, medians and their gates (`calibration.tcl`) |
+| `flow/` | `chargesheet::flow` | the main job (`flow.tcl`; writing and checking again without what missed: `write_and_check`), UNMET.md's "Left out of the library" from the runs (`left_out.tcl`), one cell's sign-off and characterisation (`cell.tcl`), run folders and the install lock (`runs.tcl`), installing a run into the corner's folder with the failed-gates mark (`install.tcl`), the command line (`cli.tcl`), the design it checks the models on (`flow/designs/`, or a chain generated by `chain.tcl`), the CI sample's result for the tests and the whole library for `run -all` (`sample.tcl`) and the reports (the full one `report.tcl`, `report_receiver.tcl`, pins on diffusion `report_passgate.tcl`; the summary page `summary.tcl`); the calibration job, its install and publish (`calibrate.tcl`), its report and the error histograms (`report_calibration.tcl`) |
 | `spec/brief.tcl` | | the brief's limits and settings, written once (the corner table among them), read once per process (`common::spec`) |
 
 `consume/` sits after `write/` and before `check/`: the field's tools reading

@@ -26,6 +26,10 @@ written; each must pass.
 | tt | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 60.293 ps, reference 66.264 ps (-9.01 %, bound ±3.313 ps); worst: rise.inv1_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | tt | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.7567 fF, reference 18.7031 fF (-15.75 %, bound ±0.9352 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | tt | cs_mux2_1 | receiver replay, replay (16 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 68.653 ps, reference 97.909 ps (-29.88 %, bound ±4.895 ps); worst: fall.inv8_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| tt | sky130_fd_sc_hd__mux2i_1__extracted | kit medians (5 gates) | sky130_fd_sc_hd__mux2i_1__extracted median rise_transition: project vs the kit's shipped tables: 22.04 %, reference 0.00 % (+22.04 %, bound ±10.00 %); median of 196 errors. worst point +68.6 % | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
+| tt | sky130_fd_sc_hd__o21ai_2__extracted | kit medians (5 gates) | sky130_fd_sc_hd__o21ai_2__extracted median fall_transition: project vs the kit's shipped tables: 18.96 %, reference 0.00 % (+18.96 %, bound ±10.00 %); median of 147 errors. worst point +50.4 % | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
+| tt | sky130_fd_sc_hd__ebufn_4__extracted | AC, NLDM midpoints, kit medians, second definition (9 gates) | sky130_fd_sc_hd__ebufn_4__extracted Z fall output capacitance: written vs AC while disabled (window 1, worst of 2 states): 7.3026 fF, reference 14.2715 fF (-48.83 %, bound ±0.7136 fF); AC at 1e+06 Hz, 18 bias points over window 1 | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
+| tt | sky130_fd_sc_hd__ebufn_4__plain | AC, kit medians, second definition (7 gates) | sky130_fd_sc_hd__ebufn_4__plain Z fall output capacitance: written vs AC while disabled (window 1, worst of 2 states): 6.5054 fF, reference 9.2768 fF (-29.87 %, bound ±0.4638 fF); AC at 1e+06 Hz, 18 bias points over window 1 | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
 | ss | cs_inv_8 | receiver replay, replay (7 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 16.0515 fF, reference 18.2391 fF (-11.99 %, bound ±0.9120 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_nand3_1 A receiver_capacitance | receiver replay (1 gates) | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs): -40.235 ps, reference -38.195 ps (-5.34 %, bound ±2.000 ps); worst: fall.inv8_1k.Y.held.B0_C0.l5 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (24 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
@@ -92,6 +96,26 @@ Reasons, as measured (README, "Known limits"):
   (both stack nodes cut off) against AC at 1 MHz, +11.08 % where the
   widened stack class allows 10 %: at -40 C the nodes leak less in AC than
   the transient charges them through B (check/widen.tcl).
+- calibration cells (tt; docs/calibration.md, reports/calibration_tt_025C_1v80.md):
+  on this project's R+C extraction of the kit's layouts every cell's tables
+  lie above the kit's, medians per table kind +11.5 to +22.0 % (mux2i_1),
+  +10.8 to +19.0 % (o21ai_2), -0.3 to +13.0 % (ebufn_4), against a 10 %
+  bound; on the kit's plain netlists mux2i_1 and o21ai_2 meet the 25 %
+  bound (-12.5 to +1.0 %, -7.7 to -6.3 %). The extraction moves the tables
+  by +19 to +44 % (medians of extracted against plain per table kind), and
+  the extracted pin capacitances are within 0.4 to 13 % of the kit's (but
+  ebufn_4's TE_B falling, -23 %) where the plain ones are 14 to 35 % low:
+  the kit's capacitances read like an
+  extracted netlist's, its delays like a lighter one. `ebufn_4` plain misses
+  on rise_transition (-26.7 %) and the disable (-32.6 %: medians of the
+  kit's 1->Z and 0->Z delays 37.6 and 83.9 ps against the project's 18.6
+  and 61.3 ps, whose criterion is the clamp current falling to 10 %; the
+  kit's 1->Z delays are negative at its slowest edge, -94 to -70 ps at
+  1.5 ns, and its definition is not stated); both its netlists also miss
+  the project's own checks of Z's
+  output capacitance against AC (-49 %, -30 %) and of the disable's second
+  definition. Next: the extraction's resistance against a C-only
+  extraction on these cells, and Z's capacitance on a drive-4 output.
 
 ## Brief figures met only in a widened class
 
@@ -133,18 +157,10 @@ when the whole brief is built.
 | id | kind | what (the brief's words) | state |
 |---|---|---|---|
 | cell.cs_dlxtp_1 | cell | `cs_dlxtp_1`, "a transparent-high D latch"; the latch group, setup/hold, min_pulse_width | not drawn, not characterised |
-| calib.mux2i_1.extracted | calibration | sky130_fd_sc_hd__mux2i_1, extracted: "median error at most 10% (extracted netlists)" | not run; no median gate against the kit's tables |
-| calib.mux2i_1.plain | calibration | sky130_fd_sc_hd__mux2i_1, plain netlist: "or 25% (plain)" | not run |
-| calib.o21ai_2.extracted | calibration | sky130_fd_sc_hd__o21ai_2, extracted | not run |
-| calib.o21ai_2.plain | calibration | sky130_fd_sc_hd__o21ai_2, plain netlist | not run |
-| calib.ebufn_4.extracted | calibration | sky130_fd_sc_hd__ebufn_4, extracted | not run |
-| calib.ebufn_4.plain | calibration | sky130_fd_sc_hd__ebufn_4, plain netlist | not run |
 | corner.fs | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | corner.sf | corner | "plus the fs and sf corners" (variation sheets) | not in the corner table (spec/brief.tcl `corners`) |
 | format.latch | format | "the latch group" in the merged Liberty | no latch |
 | format.spef | format | "OpenSTA reads every Liberty, SPEF and SDF file written" | no SPEF written |
-| uc1.median | acceptance | "The calibration cells meet the median bound against shipped tables" | no check against the kit's tables, no just-past-limit cases |
-| uc1.histograms | acceptance | "Report error histograms" | not reported |
 | uc3.quiet | acceptance | "the aggressor quiet", its grounded-cap factor, "5% or 2 ps" | crosstalk replay not built |
 | uc3.opposite | acceptance | "switching the opposite way", its factor | not built |
 | uc3.same | acceptance | "switching the same way", its factor | not built |
