@@ -83,16 +83,26 @@ proc ::chargesheet::flow::calibration_report {result} {
                 [expr {$ok ? "pass" : "**miss**"}] |"
         }
     }
-    lappend lines "" "## Per arc" "" "| cell | netlist | arc | group | table | median | worst |" "|---|---|---|---|---|---|---|"
+    lappend lines "" "## Per arc" "" "Median (worst point) of each table of each compared group:" "" \
+        "| cell | netlist | arc | group | cell_rise | cell_fall | rise_transition | fall_transition |" \
+        "|---|---|---|---|---|---|---|---|"
     dict for {name c} [dict get $result cells] {
         if {![dict exists $c compare]} continue
+        set groups [dict create]
         foreach r [dict get $c compare rows] {
             set m [::chargesheet::check::kit_median [lmap pt [dict get $r points] { lindex $pt 4 }]]
-            lappend lines "| [dict get $c kit_cell] | [dict get $c netlist_kind] | [dict get $r from]->[dict get $r to]\
-                [dict get $r timing_type] [dict get $r sense] | [dict get $r group] | [dict get $r table] |\
-                [calib_pct [dict get $m median]] | [calib_pct [dict get $m worst]] |"
+            dict set groups [list [dict get $r from]->[dict get $r to] [dict get $r timing_type] [dict get $r sense] \
+                [dict get $r group]] [dict get $r table] \
+                "[calib_pct [dict get $m median]] ([calib_pct [dict get $m worst]])"
         }
-        foreach s [dict get $c compare skipped] { lappend lines "| [dict get $c kit_cell] | [dict get $c netlist_kind] | $s, not compared | | | | |" }
+        dict for {g tabs} $groups {
+            lassign $g arc type sense group
+            set cols [lmap t {cell_rise cell_fall rise_transition fall_transition} {
+                expr {[dict exists $tabs $t] ? [dict get $tabs $t] : "-"}
+            }]
+            lappend lines "| [dict get $c kit_cell] | [dict get $c netlist_kind] | $arc $type $sense | $group | [join $cols { | }] |"
+        }
+        foreach s [dict get $c compare skipped] { lappend lines "| [dict get $c kit_cell] | [dict get $c netlist_kind] | $s, not compared | | | | | |" }
     }
     lappend lines {*}[calibration_gaps $result]
     lappend lines "" "## Left out of the calibration library" ""

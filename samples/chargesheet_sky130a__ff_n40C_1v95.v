@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 7150d9d8dfc0c3397e599e7d01a80b62f705aa4e165e532b3edec63140d2f343
+// chargesheet inputs sha256 34e42b13a160cce71ebecb3d7bceaa481e73fb951449f8338c33f1eca8008eec
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c9ada47019e5b873c0e61fdc840ad257f9dc90f9e5504c0136ae2d07d017cb33
+// chargesheet inputs sha256 1dd22105438edcda3c012d49602bbe1f3dd3c16348be9a03be3744009ae6f8a3
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2ec3218345c6a01bda3ee90da3bca62e381bb04bfcf6710ee49b74b40f55bd14
+// chargesheet inputs sha256 9294f9f7386b60c9da21244a8f83af65707c5ad1dea459812693619a60d8a8d4
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

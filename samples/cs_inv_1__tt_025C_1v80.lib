@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 30572b4e986ae3557900463f7ada38d5acf99da8cb788f5702e779aee56cb47c */
+/* chargesheet inputs sha256 6404f323a1b7c27f5ae370163bbc312ae31d80240622ca95d931e27a1cc5c3dc */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

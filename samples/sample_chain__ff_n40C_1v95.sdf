@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9eee14e2f27f2b6aca796333f0c821a6e755abfe2a523e60f3a3abb243f361ed
+// chargesheet inputs sha256 f4c78f11100f491344f3909cd3f7d2de2334d30fa3423b8254a3080f440b9812
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 eb65bc1a19d4ac6a1ea29c6d0c021de66a8d4d859c36da63885da20deb0ca7fa
+// chargesheet inputs sha256 ec28a351bdfee022667cec296f172f463c3906b8a7f275a37bd3357f5254578b
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

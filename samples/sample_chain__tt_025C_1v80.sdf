@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 719029b188bc810da03622ba5558c97f8350a48ccee6870870aaca9412e09bd4
+// chargesheet inputs sha256 baf909e8ec79e193d27e28aae519b54f122228be8959d3246328a92b54d90cc8
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -69,7 +69,7 @@ kit's subcircuit as shipped), on the kit's own driver waveform `ramp`, and
 compares every point of the kit's 7 x 7 tables with the project's: the
 median error per table kind and pooled must lie within 10 % (extracted) or
 25 % (plain). A cell and netlist kind that misses is left out of the
-calibration library and stands in UNMET.md. At tt (run tt-20261218T210323-6862) the
+calibration library and stands in UNMET.md. At tt (run tt-20261218T220135-23450) the
 plain netlists of mux2i_1 and o21ai_2 meet their bound (pooled medians
 -7.9 % and -6.9 %) and are in the calibration library
 (`samples/<cell>__plain__tt_025C_1v80.lib`); on this project's extraction

@@ -17,7 +17,7 @@ the project's own checks at each corner is `reports/histograms_<LC>.svg`.
 `run -all` runs it at the spec's calibration corners (tt) after the main
 jobs, and `run -all -publish` publishes it with them.
 
-## Figures (run tt-20261218T210323-6862, `run -all -publish`)
+## Figures (run tt-20261218T220135-23450, `run -all -publish`)
 
 Pooled medians (per table kind in the report): mux2i_1 plain -7.9 %,
 o21ai_2 plain -6.9 % (both within 25 %: in the calibration library);
