@@ -198,6 +198,9 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
     set cname [dict get $cell name]
     set gates {}
     set points {}
+    # One independent run per arc, every state, whatever groups it is written
+    # as: the written groups of an arc share its simulation (sims).
+    set sims [dict create]
     foreach warc [dict get $written arcs] {
         # Other kinds have their own check (cells::arc_kind ... check).
         if {[dict get $warc timing_type] ne "combinational"} continue
@@ -206,63 +209,124 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
         set slews [::chargesheet::fit::midpoints [dict get $warc slews]]
         set loads [::chargesheet::fit::midpoints [dict get $warc loads]]
         set receiver [dict exists $warc receiver_capacitance1_rise]
-        if {$spot eq ""} {
-            set grid [::chargesheet::fit::points $slews $loads]
-        } else {
-            set grid [spot_midpoints $slews $loads $spot]
+        set key [list $from $to]
+        if {![dict exists $sims $key]} {
+            dict set sims $key [arc_sims $kit $cell $netlist $written $config $arc $slews $loads \
+                $receiver $spot]
         }
-        set jobs {}
-        set meta {}
-        set k 0
-        set simgrid [lmap pt $grid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
-        foreach state [dict get $arc switching] {
-            incr k
-            foreach e {rise fall} {
-                set name "point.$cname.$from.$to.s$k.$e"
-                lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $simgrid $name \
-                    [settle_resistance $kit $written $to] \
-                    [expr {$receiver ? $config : {}}]]
-                lappend meta $name [list $k $e]
-            }
+        set sim [dict get $sims $key sim]
+        set seen [dict get $sims $key seen]
+        # The states this default group holds: every state, or, of an arc
+        # written as one group per sense, the states of its own sense.
+        set ks [group_states $arc $warc]
+        dict set sims $key held [concat [dict get $sims $key held] $ks]
+        dict set sims $key groups [expr {[dict get $sims $key groups] + 1}]
+        set nstates [llength $ks]
+        # The default group against the worst of its states at each point.
+        set worst [worst_state [dict filter $sim key {*}$ks]]
+        # A group of an arc written per sense names its sense in its gates.
+        set gw $warc
+        if {[llength $ks] < [llength [dict get $arc switching]] || [dict get $warc timing_sense] ne [dict get $arc timing_sense]} {
+            dict set gw per_sense 1
         }
-        set res [::chargesheet::pool::run $jobs]
-        # Each state's value at each point, per table: dict k -> table -> i,j -> value.
-        set sim [dict create]
-        set seen [dict create]
-        dict for {name se} $meta {
-            lassign $se state e
-            for {set p 0} {$p < [llength $grid]} {incr p} {
-                lassign [lindex $grid $p] s l
-                set i [lsearch -exact -real $slews $s]; set j [lsearch -exact -real $loads $l]
-                set r [point_measures $res $name $p]
-                lassign [observed $kit $r] oe tr
-                dict lappend seen $state [list $state $e $oe]
-                set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
-                if {$receiver} {
-                    lassign [window_caps $kit $config $e $r] c1 c2
-                    lappend vals receiver_capacitance1_$e $c1 receiver_capacitance2_$e $c2
-                }
-                foreach {table v} $vals { dict set sim $state $table "$i,$j" $v }
-            }
-        }
-        set nstates [llength [dict get $arc switching]]
-        # The default group against the worst state at each point.
-        set worst [worst_state $sim]
-        set g [table_gates $cname $warc $worst $slews $loads \
+        set g [table_gates $cname $gw $worst $slews $loads \
             "bilinear table vs independent deck (worst of %d midpoints, worst of $nstates states each)"]
         lappend gates {*}[dict get $g gates]
         lappend points {*}[lmap pt [dict get $g points] { dict set pt arc "$from->$to" }]
         set ws [dict get $warc timing_sense]
         lappend gates [count_gate "$cname $from->$to timing_sense $ws: observed edges that disagree ($nstates states)" \
-            [sense_disagreements $ws [concat {*}[dict values $seen]]] 0]
+            [sense_disagreements $ws [concat {*}[dict values [dict filter $seen key {*}$ks]]]] 0]
         # Each when group against the state its `when` names.
         if {[dict exists $warc when_groups]} {
             set r [when_group_gates $cname $arc $warc $sim $seen $slews $loads]
             lappend gates {*}[dict get $r gates]
-            lappend points {*}[dict get $r points]
+            lappend points {*}[lmap pt [dict get $r points] { dict set pt arc "$from->$to" }]
         }
     }
+    # An arc written as one group per sense (or a unate group where the
+    # function makes it non_unate): every sensitising state held by exactly
+    # one of its default groups.
+    dict for {key s} $sims {
+        lassign $key from to
+        set arc [derived_arc $cell $from $to]
+        set all {}
+        for {set k 1} {$k <= [llength [dict get $arc switching]]} {incr k} { lappend all $k }
+        set held [dict get $s held]
+        if {[dict get $s groups] == 1 && $held eq $all} continue
+        set missing [lmap k $all { expr {$k in $held ? [continue] : $k} }]
+        set twice [expr {[llength $held] - [llength [lsort -unique $held]]}]
+        lappend gates [count_gate "$cname $from->$to timing_sense groups: sensitising states not held by exactly one default group" \
+            [expr {[llength $missing] + $twice}] 0 \
+            "[llength $missing] of [llength $all] held by none, $twice held twice"]
+    }
     return [dict create gates $gates points $points]
+}
+
+# arc_sims kit cell netlist written config arc slews loads receiver spot --
+# the independent runs of one arc at its midpoints (or `spot` of them), both
+# input edges, every sensitising state: dict {sim {K {TABLE {"i,j" V}}}
+# seen {K {{K IN_EDGE OUT_EDGE} ...}} held {} groups 0}, K the state's
+# index (1..) in the arc's switching order (held and groups: what the
+# arc's written default groups hold, filled in by arc_points).
+proc ::chargesheet::check::arc_sims {kit cell netlist written config arc slews loads receiver spot} {
+    set cname [dict get $cell name]
+    set from [dict get $arc from]; set to [dict get $arc to]
+    if {$spot eq ""} {
+        set grid [::chargesheet::fit::points $slews $loads]
+    } else {
+        set grid [spot_midpoints $slews $loads $spot]
+    }
+    set jobs {}
+    set meta {}
+    set k 0
+    set simgrid [lmap pt $grid { list [lindex $pt 0] [external_load $written $to [lindex $pt 1]] }]
+    foreach state [dict get $arc switching] {
+        incr k
+        foreach e {rise fall} {
+            set name "point.$cname.$from.$to.s$k.$e"
+            lappend jobs [arc_point_job $kit $cell $netlist $arc $state $e $simgrid $name \
+                [settle_resistance $kit $written $to] \
+                [expr {$receiver ? $config : {}}]]
+            lappend meta $name [list $k $e]
+        }
+    }
+    set res [::chargesheet::pool::run $jobs]
+    set sim [dict create]
+    set seen [dict create]
+    dict for {name se} $meta {
+        lassign $se state e
+        for {set p 0} {$p < [llength $grid]} {incr p} {
+            lassign [lindex $grid $p] s l
+            set i [lsearch -exact -real $slews $s]; set j [lsearch -exact -real $loads $l]
+            set r [point_measures $res $name $p]
+            lassign [observed $kit $r] oe tr
+            dict lappend seen $state [list $state $e $oe]
+            set vals [list cell_$oe [dict get $r arc_delay] ${oe}_transition $tr]
+            if {$receiver} {
+                lassign [window_caps $kit $config $e $r] c1 c2
+                lappend vals receiver_capacitance1_$e $c1 receiver_capacitance2_$e $c2
+            }
+            foreach {table v} $vals { dict set sim $state $table "$i,$j" $v }
+        }
+    }
+    return [dict create sim $sim seen $seen held {} groups 0]
+}
+
+# group_states arc warc -- the indices (1.., the arc's switching order) of
+# the states a written default group holds: every state, or, where the
+# arc's function makes it non_unate and the group is unate (an arc written
+# as one group per sense), the states of the group's sense.
+proc ::chargesheet::check::group_states {arc warc} {
+    set ws [dict get $warc timing_sense]
+    set all {}
+    set k 0
+    foreach st [dict get $arc switching] {
+        incr k
+        if {[dict get $arc timing_sense] eq "non_unate" && $ws ne "non_unate"
+                && "[dict get $st sense]_unate" ne $ws} continue
+        lappend all $k
+    }
+    return $all
 }
 
 # worst_state sim -- per table and point the greatest value over the
@@ -288,9 +352,12 @@ proc ::chargesheet::check::worst_state {sim} {
 # bilinearly interpolated, each gate on its worst point; label: the gate's
 # text after the table's name, %d taking the number of midpoints; class:
 # the gate class (default: cap for receiver tables, delay for the rest).
+# A group marked per_sense (one of an arc's groups per sense) names its
+# timing_sense after the arc.
 # Result: dict {gates {...} points {{table slew load lib sim err pass} ...}}.
 proc ::chargesheet::check::table_gates {cname warc sim slews loads label {class ""}} {
     set what "$cname [dict get $warc from]->[dict get $warc to]"
+    if {[dict exists $warc per_sense]} { append what " [dict get $warc timing_sense]" }
     if {[dict exists $warc when]} { append what " when [dict get $warc when]" }
     set gates {}
     set points {}
@@ -415,6 +482,8 @@ proc ::chargesheet::check::max_cap {kit cell netlist written} {
         foreach warc [dict get $written arcs] {
             if {[dict get $warc to] ne $to || [dict get $warc timing_type] ne "combinational"} continue
             set from [dict get $warc from]
+            # An arc written as one group per sense is run once.
+            if {$from in $froms} continue
             lappend froms $from
             set arc [derived_arc $cell $from $to]
             set k 0

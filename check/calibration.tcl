@@ -76,7 +76,8 @@ proc ::chargesheet::check::table_kind {timing_type table} {
 
 # calibration_pairs cell kit_timings -- each kit timing group (kit::
 # cell_timings) with the written group it is compared with: the written
-# arc of the same pins and timing_type; where the written arc holds `when`
+# arc of the same pins and timing_type (of one written per sense, the
+# group of the kit group's sense); where the written arc holds `when`
 # groups of the kit group's sense and its own sense differs (a non_unate
 # arc the kit writes as two unate groups), the largest of those when
 # groups, else the arc's own group. Result: list of dicts {from to
@@ -88,9 +89,11 @@ proc ::chargesheet::check::calibration_pairs {cell kit_timings} {
     set out {}
     foreach t $kit_timings {
         lassign [list [dict get $t from] [dict get $t to] [dict get $t timing_type] [dict get $t timing_sense]] from to type sense
+        # Of an arc written as one group per sense, the group of the kit's.
         set arc ""
         foreach a [dict get $cell arcs] {
-            if {[dict get $a from] eq $from && [dict get $a to] eq $to && [dict get $a timing_type] eq $type} { set arc $a }
+            if {[dict get $a from] eq $from && [dict get $a to] eq $to && [dict get $a timing_type] eq $type
+                    && ($arc eq "" || [dict get $a timing_sense] eq $sense)} { set arc $a }
         }
         if {$arc eq ""} {
             return -code error "calibration $name: the kit's $from->$to $type group has no written arc"

@@ -444,3 +444,31 @@ proc ::chargesheet::check::path_summary {paths analysis} {
     return [dict create paths [llength $errs] mean_err [{*}$mean $errs] worst_err $worst worst $wname \
         mean_err_per_stage [{*}$mean $eps] mean_err_s_per_stage [{*}$mean $epss] stages $stages]
 }
+
+# path_other_form paths results -- the whole paths timed on another form of
+# the same library (the other form of an arc written as one group per
+# sense: one non_unate default group), against the same simulation: per
+# path of path_check's `paths` (each with its reference state's sim) the
+# other form's OpenSTA arrival (results: consume::sta_arrivals's on that
+# Liberty) and its error. Reported, not gated: the written form is gated.
+# Result: list of {from E from_edge E to O to_edge E analysis A sim s
+#   sta s err REL other s other_err REL}, err and other_err "" where that
+#   form's OpenSTA reports no path.
+proc ::chargesheet::check::path_other_form {paths results} {
+    set out {}
+    foreach p $paths {
+        set key [list [dict get $p from] [dict get $p from_edge] [dict get $p to] \
+            [dict get $p to_edge] [dict get $p analysis]]
+        if {![dict exists $results $key]} {
+            return -code error "path_other_form: no answer for [join $key { }]"
+        }
+        set s [dict get $results $key]
+        set sim [dict get $p sim]
+        set other [expr {$s eq "" ? "" : [dict get $s delay]}]
+        lappend out [dict create from [dict get $p from] from_edge [dict get $p from_edge] \
+            to [dict get $p to] to_edge [dict get $p to_edge] analysis [dict get $p analysis] \
+            sim $sim sta [dict get $p sta] err [dict get $p err] other $other \
+            other_err [expr {$other eq "" ? "" : ($other - $sim) / $sim}]]
+    }
+    return $out
+}

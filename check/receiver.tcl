@@ -96,12 +96,29 @@ proc ::chargesheet::check::rx_other {edge} {
 }
 
 # rx_written_arc cell written pin to -- the written arc pin -> to, or an
-# error naming the cell, pin and output.
+# error naming the cell, pin and output. An arc written as one group per
+# sense is taken whole: each table the entry-wise largest of its groups'
+# (the worst state at each point, as one default group holds it).
 proc ::chargesheet::check::rx_written_arc {cell written pin to} {
-    foreach a [dict get $written arcs] {
-        if {[dict get $a from] eq $pin && [dict get $a to] eq $to} { return $a }
+    set all [lmap a [dict get $written arcs] {
+        expr {[dict get $a from] eq $pin && [dict get $a to] eq $to ? $a : [continue]}
+    }]
+    if {![llength $all]} {
+        return -code error "cell [dict get $cell name] pin $pin: no written arc $pin -> $to"
     }
-    return -code error "cell [dict get $cell name] pin $pin: no written arc $pin -> $to"
+    set groups [lmap a $all {
+        expr {[dict exists $a timing_type] && [dict get $a timing_type] ne "combinational" ? [continue] : $a}
+    }]
+    if {[llength $groups] < 2} { return [lindex [concat $groups $all] 0] }
+    set out [lindex $groups 0]
+    foreach g [lrange $groups 1 end] {
+        dict for {k t} $g {
+            if {![regexp {^(cell_|receiver_capacitance|rise_tr|fall_tr)} $k]} continue
+            dict set out $k [pointwise_largest [list [dict get $out $k] $t]]
+        }
+        dict set out timing_sense non_unate
+    }
+    return [dict remove $out when_groups]
 }
 
 # rx_conditions cell written receiver -- every input pin's documented

@@ -14,7 +14,8 @@
 #                     the models' nominal point (each arc's first slew and
 #                     load, table entry [0][0]) of the group whose `when`
 #                     holds in that side state, or the default group where
-#                     none does. A condition that selects another state, or
+#                     none does (of an arc written as one group per sense,
+#                     the larger, as the model's one ifnone path holds it). A condition that selects another state, or
 #                     a delay of another group, shows as a mismatch.
 
 package require Tcl 8.6
@@ -48,21 +49,24 @@ proc ::chargesheet::check::specify_states {written models dir} {
         set r [::chargesheet::consume::icarus_vs_sdf $net $models "" one_$name -build $cdir]
         foreach p [dict get $r paths] {
             set from [dict get $p from]
-            set arc [lsearch -inline -index 1 [lmap a $arcs { list from [dict get $a from] $a }] $from]
-            if {$arc eq ""} continue
-            set arc [lindex $arc 2]
+            # The arc's default groups (one, or one per sense) and their when groups.
+            set mine [lmap a $arcs { expr {[dict get $a from] eq $from ? $a : [continue]} }]
+            if {![llength $mine]} continue
             set side [dict get $p side]
             set pins [dict keys $side]
-            set group $arc
+            set kind cell_[dict get $p to_edge]
+            set group ""
             set when ""
-            foreach g [dict get $arc when_groups] {
+            foreach g [concat {*}[lmap a $mine { dict get $a when_groups }]] {
                 if {$side in [::chargesheet::cells::condition_states [dict get $g when] $pins liberty]} {
                     set group $g
                     set when [dict get $g when]
                     break
                 }
             }
-            set d [lindex [dict get $group cell_[dict get $p to_edge]] 0 0]
+            # No when holds: the model's ifnone path, the largest default group's.
+            set d [expr {$group ne "" ? [lindex [dict get $group $kind] 0 0]
+                : [tcl::mathfunc::max {*}[lmap a $mine { lindex [dict get $a $kind] 0 0 }]]}]
             set want [expr {round([format %.6f [expr {$d / 1e-9}]] * 1e6)}]
             if {$want != [dict get $p icarus_fs]} { incr mism }
             lappend edges [dict create cell $name from $from from_edge [dict get $p from_edge] \

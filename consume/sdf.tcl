@@ -164,7 +164,7 @@ proc ::chargesheet::consume::sdf_text {root kit top digits} {
     append out " (TIMESCALE $tsu)\n"
     foreach n [children $root] {
         if {[head $n] ne "CELL"} continue
-        append out [node_text [cond_last $n] " " $scale $digits] "\n"
+        append out [node_text [cond_last [one_plain_iopath $n]] " " $scale $digits] "\n"
     }
     append out ")\n"
     return $out
@@ -188,6 +188,66 @@ proc ::chargesheet::consume::cond_last {node} {
         set kids [concat $plain $conds]
     }
     return [list L $kids]
+}
+
+# one_plain_iopath node -- node with, in every ABSOLUTE or INCREMENT list,
+# the IOPATHs without COND of one port pair made one, each value the larger
+# of theirs. OpenSTA's write_sdf writes an arc written as one Liberty group
+# per sense (the MUX2's select) as two IOPATHs of the same ports, and an
+# IOPATH names no input edge that Icarus can match to a module path: read
+# back, the last would stand for both (measured on the kit's own mux2_1:
+# S falling -> X rising 0.148 ns read back as 0.086). One entry of the
+# larger values is what a tool that ignores conditions must assume; the
+# COND entries keep each state's own.
+proc ::chargesheet::consume::one_plain_iopath {node} {
+    if {[lindex $node 0] ne "L"} { return $node }
+    set kids [lmap c [children $node] { one_plain_iopath $c }]
+    if {[head $node] in {ABSOLUTE INCREMENT}} {
+        set first [dict create]
+        set out {}
+        foreach c $kids {
+            if {[head $c] ne "IOPATH"} { lappend out $c; continue }
+            set parts [children $c]
+            set ports [lrange $parts 1 2]
+            if {![dict exists $first $ports]} {
+                dict set first $ports [llength $out]
+                lappend out $c
+                continue
+            }
+            set k [dict get $first $ports]
+            set kept [children [lindex $out $k]]
+            if {[llength $kept] != [llength $parts]} {
+                return -code error "sdf: IOPATH [join [lmap p $ports { lindex $p 1 }] { }]:\
+                    entries of [expr {[llength $kept] - 3}] and [expr {[llength $parts] - 3}] values"
+            }
+            set merged [lrange $kept 0 2]
+            foreach a [lrange $kept 3 end] b [lrange $parts 3 end] {
+                lappend merged [larger_value $a $b]
+            }
+            lset out $k [list L $merged]
+        }
+        set kids $out
+    }
+    return [list L $kids]
+}
+
+# larger_value a b -- the value list whose min, typ and max are each the
+# larger of a's and b's, each first completed as node_text writes it (a
+# missing max from typ or min, a missing min from typ or max, a missing
+# typ from max).
+proc ::chargesheet::consume::larger_value {a b} {
+    set full {}
+    foreach n [list $a $b] {
+        set p [value_parts $n]
+        if {$p in {"" empty}} { return -code error "sdf: an IOPATH value that is not a value list" }
+        lassign $p mn ty mx
+        if {$mx eq ""} { set mx [expr {$ty ne "" ? $ty : $mn}] }
+        if {$mn eq ""} { set mn [expr {$ty ne "" ? $ty : $mx}] }
+        if {$ty eq ""} { set ty $mx }
+        lappend full [list $mn $ty $mx]
+    }
+    set v [lmap x [lindex $full 0] y [lindex $full 1] { expr {max($x, $y)} }]
+    return [list L [list [list A [join $v :]]]]
 }
 
 # node_text node indent scale digits -- one node as SDF text; value lists

@@ -95,7 +95,18 @@ proc ::chargesheet::consume::yosys_map {design top liberty args} {
     set netlist [file join $dir ${top}_mapped.v]
     set head "read_liberty -lib [list $liberty]\n"
     append head "read_verilog [list [file normalize $design]]\n"
-    append head "proc\ntribuf\nsynth -top [list $top]\n"
+    # A library with a 2:1 MUX cell: the design's muxes become it (Yosys's
+    # $_MUX_ techmapped after synth, as a $_TBUF_ below). synth runs without
+    # its own ABC there, so that every $_MUX_ left is a mux of the design,
+    # not one ABC made of other logic; the project's ABC pass maps the rest.
+    set mux [mux_match $lib]
+    if {$mux eq ""} {
+        append head "proc\ntribuf\nsynth -top [list $top]\n"
+    } else {
+        set muxmap [::chargesheet::common::write_file [file join $dir mux_techmap.v] \
+            [mux_techmap $mux $liberty]]
+        append head "proc\ntribuf\nsynth -top [list $top] -noabc\ntechmap -map [list $muxmap]\n"
+    }
     set tri [tbuf_match $lib]
     set trimap ""
     if {$tri eq ""} {
@@ -343,6 +354,30 @@ proc ::chargesheet::consume::lib_signal_pins {c} {
     return [list $ins $outs]
 }
 
+# one_output_cells lib n -- the library's cells with n signal inputs and one
+# output that has a function: a flat list {CELL OUT PIN_ATTRS INPUTS ...}.
+proc ::chargesheet::consume::one_output_cells {lib n} {
+    set out {}
+    foreach c [dict get $lib cells] {
+        lassign [lib_signal_pins $c] ins outs
+        if {[llength $outs] != 1 || [llength $ins] != $n} continue
+        set pa [dict get $c pins [lindex $outs 0]]
+        if {![dict exists $pa function]} continue
+        lappend out $c [lindex $outs 0] $pa $ins
+    }
+    return $out
+}
+
+# smallest_cell found -- of the matches found (dicts with cell and area),
+# the smallest area, then the first name; without its area. "" for none.
+proc ::chargesheet::consume::smallest_cell {found} {
+    set found [lsort -command [list apply {{a b} {
+        set x [dict get $a area]; set y [dict get $b area]
+        expr {$x < $y ? -1 : $x > $y ? 1 : [string compare [dict get $a cell] [dict get $b cell]]}}}] $found]
+    if {![llength $found]} { return "" }
+    return [dict remove [lindex $found 0] area]
+}
+
 # tbuf_match lib -- the library's cell for Yosys's $_TBUF_ (Y = E ? A : 'z),
 # from the Liberty (lib from ::chargesheet::write::read_liberty): two
 # inputs and one output whose three_state is one input (high impedance
@@ -352,12 +387,8 @@ proc ::chargesheet::consume::lib_signal_pins {c} {
 # (*_inv: the pin takes the complement of $_TBUF_'s A or E).
 proc ::chargesheet::consume::tbuf_match {lib} {
     set found {}
-    foreach c [dict get $lib cells] {
-        lassign [lib_signal_pins $c] ins outs
-        if {[llength $outs] != 1 || [llength $ins] != 2} continue
-        set z [lindex $outs 0]
-        set pa [dict get $c pins $z]
-        if {![dict exists $pa three_state] || ![dict exists $pa function]} continue
+    foreach {c z pa ins} [one_output_cells $lib 2] {
+        if {![dict exists $pa three_state]} continue
         foreach {d e} [list {*}$ins [lindex $ins 1] [lindex $ins 0]] {
             # Tables over {data enable}: the function must not read the
             # enable, the three_state must not read the data.
@@ -371,11 +402,42 @@ proc ::chargesheet::consume::tbuf_match {lib} {
                 data $d data_inv $dinv enable $e enable_inv $eoff]
         }
     }
-    set found [lsort -command [list apply {{a b} {
-        set x [dict get $a area]; set y [dict get $b area]
-        expr {$x < $y ? -1 : $x > $y ? 1 : [string compare [dict get $a cell] [dict get $b cell]]}}}] $found]
-    if {![llength $found]} { return "" }
-    return [dict remove [lindex $found 0] area]
+    return [smallest_cell $found]
+}
+
+# mux_match lib -- the library's cell for Yosys's $_MUX_ (Y = S ? B : A),
+# from the Liberty (lib from ::chargesheet::write::read_liberty): three
+# inputs and one output, not three-state, whose function is a 2:1 mux of
+# them in some order of the pins. The smallest area wins, then the name.
+# Result: "" or dict {cell C out Y a P b P s P} (the cell's pins that take
+# $_MUX_'s A, B and S).
+proc ::chargesheet::consume::mux_match {lib} {
+    set found {}
+    foreach {c y pa ins} [one_output_cells $lib 3] {
+        if {[dict exists $pa three_state]} continue
+        set f [truth [dict get $pa function] $ins]
+        if {$f eq ""} continue
+        foreach order [permutations $ins] {
+            lassign $order a b sel
+            set want [lmap st [::chargesheet::cells::states $ins] {
+                expr {[dict get $st $sel] ? [dict get $st $b] : [dict get $st $a]}
+            }]
+            if {$want ne $f} continue
+            lappend found [dict create cell [dict get $c name] area [dict get $c area] out $y a $a b $b s $sel]
+            break
+        }
+    }
+    return [smallest_cell $found]
+}
+
+# mux_techmap m liberty -- the Yosys techmap of $_MUX_ onto mux_match's cell.
+proc ::chargesheet::consume::mux_techmap {m liberty} {
+    set out "// Generated by consume/yosys.tcl from the function of [dict get $m cell]\n"
+    append out "// in $liberty: Yosys's \$_MUX_ (Y = S ? B : A) onto it.\n"
+    append out "module \\\$_MUX_ (A, B, S, Y);\n    input A, B, S;\n    output Y;\n"
+    append out "    [dict get $m cell] _TECHMAP_REPLACE_ (.[dict get $m a](A), .[dict get $m b](B),\
+        .[dict get $m s](S), .[dict get $m out](Y));\nendmodule\n"
+    return $out
 }
 
 # tbuf_techmap m liberty -- the Yosys techmap of $_TBUF_ onto tbuf_match's

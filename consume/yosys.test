@@ -320,4 +320,31 @@ test yosys-tri-same-1 {a library with a three-state cell maps shift (no tri-stat
         [dict get $m buses]
 } -result {abc_genlib 1 {}}
 
+# mcell name area ins out func ?three_state? -- a cell as read_liberty gives
+# it, with only what mux_match reads (pins with direction, function, area).
+proc mcell {name area ins out func {tri ""}} {
+    set pins [dict create]
+    foreach p $ins { dict set pins $p [dict create direction input] }
+    dict set pins $out [dict create direction output function $func]
+    if {$tri ne ""} { dict set pins $out three_state $tri }
+    dict set pins VPWR [dict create direction inout pg_type primary_power]
+    return [dict create name $name area $area pins $pins]
+}
+
+test yosys-mux-match-1 {the 2:1 mux cell read from the Liberty's function, its select and data pins in any pin order and naming; of two the smaller area wins (both orders); a three-input non-mux, a three-state mux and a two-input cell are none} -body {
+    set g [mcell cs_mux2g_1 16.2656 {A0 A1 S} X "(A0&!S) | (A1&S)"]
+    set d [mcell xx_mux 13.0 {D1 SEL D0} Z "(SEL&D1)|(!SEL&D0)"]
+    set aoi [mcell xx_aoi21 6.0 {A1 A2 B1} Y "!((A1&A2) | B1)"]
+    set tm [mcell xx_tmux 5.0 {A0 A1 S} X "(A0&!S) | (A1&S)" "!S"]
+    set nand [mcell xx_nand2 4.0 {A B} Y "!(A&B)"]
+    lmap cells [list [list $g] [list $d] [list $g $d] [list $d $g] [list $aoi $tm $nand]] {
+        ::chargesheet::consume::mux_match [dict create cells $cells]
+    }
+} -result {{cell cs_mux2g_1 out X a A0 b A1 s S} {cell xx_mux out Z a D0 b D1 s SEL} {cell xx_mux out Z a D0 b D1 s SEL} {cell xx_mux out Z a D0 b D1 s SEL} {}}
+
+test yosys-mux-techmap-1 {the $_MUX_ techmap is generated from the match: Y = S ? B : A onto the cell's data pins in that order and its select} -body {
+    set t [::chargesheet::consume::mux_techmap {cell xx_mux out Z a D0 b D1 s SEL} x.lib]
+    list [regexp {module \\\$_MUX_ \(A, B, S, Y\);} $t] [regexp {xx_mux _TECHMAP_REPLACE_ \(\.D0\(A\), \.D1\(B\), \.SEL\(S\), \.Z\(Y\)\);} $t]
+} -result {1 1}
+
 cleanupTests

@@ -120,14 +120,7 @@ proc ::chargesheet::flow::characterise {kit cell netlist area {axes ""}} {
     foreach arc $cellarcs {
         set from [dict get $arc from]
         set to [dict get $arc to]
-        set t [dict get $tables [list $from $to]]
-        set warc [dict merge [dict create from $from to $to \
-            timing_sense [dict get $arc timing_sense] timing_type [dict get $arc timing_type]] \
-            [dict remove $t states]]
-        if {[dict size [dict get $t states]] > 1} {
-            dict set warc when_groups [when_groups [dict get $t states]]
-        }
-        lappend arcs $warc
+        lappend arcs {*}[written_groups $arc [dict get $tables [list $from $to]]]
     }
     # The arcs of other kinds (enable, disable): each a timing group of its
     # own timing_type, its tables the worst over its states.
@@ -179,6 +172,63 @@ proc ::chargesheet::flow::characterise {kit cell netlist area {axes ""}} {
         port_order [dict get $cell port_order] arcs $arcs]
     return [dict create char $char receiver $receiver range $ranges maxcap $maxcap tables $tables \
         kind_tables $kind_tables]
+}
+
+# written_groups arc t -- the default timing groups an arc is written as,
+# from its measured tables t (measure::nldm: the worst state's tables and
+# `states`): one group of the arc's sense holding the worst state at each
+# point, with a when group per state where it has more than one. A
+# non_unate arc whose states each show one sense (the MUX2's select) is
+# written as one group per sense, as the kit writes its mux2_1's S->X: each
+# the worst of its own sense's states, with a when group per state (its
+# SDF COND). A non_unate group holds one cell_rise and one cell_fall for
+# both input edges, so max analysis gave each edge the slower one's delay
+# (+27 to +38 % on cs_mux2_1's S rise -> X fall, docs/mux2.md).
+proc ::chargesheet::flow::written_groups {arc t} {
+    set base [dict create from [dict get $arc from] to [dict get $arc to] \
+        timing_sense [dict get $arc timing_sense] timing_type [dict get $arc timing_type]]
+    set states [dict get $t states]
+    set senses [lsort -unique [lmap {l st} $states { dict get $st sense }]]
+    if {[dict get $arc timing_sense] ne "non_unate" || [llength $senses] < 2
+            || [llength [lsearch -all -inline -not -regexp $senses {^(positive|negative)$}]]} {
+        set g [dict merge $base [dict remove $t states]]
+        if {[dict size $states] > 1} { dict set g when_groups [when_groups $states] }
+        return [list $g]
+    }
+    set out {}
+    foreach sense {positive negative} {
+        set mine [dict filter $states script {l st} { expr {[dict get $st sense] eq $sense} }]
+        lappend out [dict merge $base [dict filter $t key slews loads] \
+            [::chargesheet::measure::worst_tables $mine] \
+            [dict create timing_sense ${sense}_unate when_groups [when_groups $mine]]]
+    }
+    return $out
+}
+
+# one_default_group char -- char with each arc written as one group per
+# sense made one non_unate default group (each table the entry-wise
+# largest of the groups', their when groups together): the other form of
+# written_groups, timed beside the written one (select_forms). Arcs written
+# once are kept as they are.
+proc ::chargesheet::flow::one_default_group {char} {
+    set arcs {}
+    set at [dict create]
+    foreach a [dict get $char arcs] {
+        set key [list [dict get $a from] [dict get $a to] [dict get $a timing_type]]
+        if {![dict exists $at $key]} {
+            dict set at $key [llength $arcs]
+            lappend arcs $a
+            continue
+        }
+        set k [dict get $at $key]
+        set first [lindex $arcs $k]
+        set merged [dict merge $first \
+            [::chargesheet::measure::worst_tables [dict create 1 $first 2 $a]] \
+            [dict create timing_sense non_unate \
+                when_groups [concat [dict get $first when_groups] [dict get $a when_groups]]]]
+        lset arcs $k $merged
+    }
+    return [dict replace $char arcs $arcs]
 }
 
 # when_groups states -- the state-dependent timing groups of an arc with

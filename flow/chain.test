@@ -108,8 +108,8 @@ test chain-map-ci-sample {Yosys maps the chain of two of the CI sample's cells s
     mapped {cs_inv_1 cs_aoi22_1}
 } -result {abc_genlib {1 cs_inv_1 cs_inv_1 2 cs_aoi22_1 cs_aoi22_1} {cs_aoi22_1 1 cs_inv_1 1}}
 
-test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at its MUX2 corner) onto its three cells: its six muxes onto cs_mux2_1, each data pin driven by cs_inv_1 or cs_aoi22_1, s0 on four selects and s1 on two} -body {
-    set texts [lmap c {cs_inv_1 cs_aoi22_1 cs_mux2_1} { cell_text $c }]
+test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at its MUX2 corner) onto its three cells: its six muxes onto cs_mux2g_1, each data pin driven by cs_inv_1 or cs_aoi22_1, s0 on four selects and s1 on two} -body {
+    set texts [lmap c {cs_inv_1 cs_aoi22_1 cs_mux2g_1} { cell_text $c }]
     set lib [::chargesheet::common::write_file [file join $build muxtree.lib] \
         [::chargesheet::write::merge_liberty [dict create name chain_test kit $kit] $texts]]
     set m [::chargesheet::consume::yosys_map [::chargesheet::common::root flow designs muxtree.v] muxtree $lib \
@@ -122,7 +122,7 @@ test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at its MUX2 c
     }
     set data {}
     dict for {inst d} [dict get $n instances] {
-        if {[dict get $d type] ne "cs_mux2_1"} continue
+        if {[dict get $d type] ne "cs_mux2g_1"} continue
         dict incr sel [dict get $d pins S]
         foreach p {A0 A1} {
             set net [dict get $d pins $p]
@@ -137,7 +137,7 @@ test chain-map-muxtree {Yosys maps muxtree (the CI sample's design at its MUX2 c
         }
     }
     list [dict get $m unmapped] [lsort -stride 2 [dict get $m cells]] [lsort -unique $data] [lsort -stride 2 $sel]
-} -result {0 {cs_aoi22_1 1 cs_inv_1 4 cs_mux2_1 6} {cs_aoi22_1 cs_inv_1 cs_mux2_1} {s0 4 s1 2}}
+} -result {0 {cs_aoi22_1 1 cs_inv_1 4 cs_mux2g_1 6} {cs_aoi22_1 cs_inv_1 cs_mux2g_1} {s0 4 s1 2}}
 
 test chain-map-shared {where cells share a function, every stage still lands on its own cell: the drive-8 inverter beside cs_nand3_1 (which ABC took for it as RTL) and beside cs_inv_1} -body {
     list [lindex [mapped {cs_aoi22_1 cs_nand3_1 cs_inv_8}] 1] [lindex [mapped {cs_inv_1 cs_inv_8}] 1]

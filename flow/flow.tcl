@@ -45,7 +45,7 @@ namespace eval ::chargesheet::flow {
     variable designs {
         shift {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1}}
         chain {cells {cs_inv_1}}
-        muxtree {cells {cs_inv_1 cs_aoi22_1 cs_mux2_1} instances {cs_mux2_1 6}}
+        muxtree {cells {cs_inv_1 cs_aoi22_1 cs_mux2g_1} instances {cs_mux2g_1 6}}
         tribus {cells {cs_inv_1 cs_aoi22_1 cs_einvp_1} instances {cs_einvp_1 4}}
     }
 }
@@ -263,7 +263,9 @@ proc ::chargesheet::flow::char_liberty {kit chars name} {
 # other failing gates (whole paths, counts: no unit) in superseded. The
 # design is made for the cells written (design_left). Result: result with
 # files, written design, paths, each cell's check runs, left_out {UNIT ...},
-# superseded {{pass N design TOP gates {...}} ...} and seconds_ms {write MS
+# superseded {{pass N design TOP gates {...}} ...}, select_forms (as last
+# measured, flow::other_form_paths) with select_forms_pass {PASS LAST}
+# where the result holds them, and seconds_ms {write MS
 # checks MS deck_setup MS}. A cell left out whole keeps the check runs of
 # the pass that left it (checked_pass N), for the report.
 proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
@@ -292,6 +294,11 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
             set t [clock milliseconds]
             set result [checks $result $kit $design $out $units]
             dict incr ms checks [expr {[clock milliseconds] - $t}]
+            # The select arc's two forms as last measured: a pass that left
+            # the cell out has none, and the report says which pass it was.
+            if {[dict exists $result select_forms]} {
+                set forms [dict create pass $pass rows [dict get $result select_forms]]
+            }
             # Each cell's check runs as last checked: a cell left out whole
             # keeps those of the pass that left it, for the report.
             dict for {name c} [dict get $result cells] {
@@ -328,6 +335,10 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
             gates [::chargesheet::check::tag_gates $other [dict get $kit corner]]]
     }
     dict set result superseded $superseded
+    if {[info exists forms]} {
+        dict set result select_forms [dict get $forms rows]
+        dict set result select_forms_pass [list [dict get $forms pass] $pass]
+    }
     foreach name [::chargesheet::check::left_out_cells $units] {
         if {[dict exists $checked $name] && [dict exists $result cells $name]} {
             dict set result cells $name [dict merge [dict get $result cells $name] [dict get $checked $name]]
@@ -581,7 +592,39 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
     set path [lindex $got end]
     dict set result paths [dict get $path paths]
     dict set result path_summary [dict get $path summary]
+    set other [other_form_paths $result $kit $design $out $units]
+    if {[llength $other]} { dict set result select_forms $other }
     return [dict remove $result written]
+}
+
+# other_form_paths result kit design out units -- where the written library
+# holds an arc written as one group per sense (written_groups), the whole
+# paths timed by OpenSTA on its other form (one non_unate default group,
+# one_default_group) against the same simulation (check::path_other_form);
+# "" where it holds none. Both forms are measured; the written one is gated.
+proc ::chargesheet::flow::other_form_paths {result kit design out units} {
+    set chars {}
+    set differ 0
+    dict for {name c} [dict get $result cells] {
+        if {![dict exists $c char]} continue
+        set w [::chargesheet::check::left_out_apply [dict get $c char] $units]
+        if {$w eq ""} continue
+        set o [one_default_group $w]
+        if {[llength [dict get $o arcs]] != [llength [dict get $w arcs]]} { set differ 1 }
+        lappend chars $o
+    }
+    if {!$differ} { return "" }
+    set lc [dict get $kit header default_operating_conditions]
+    set dir [file join $out path_one_default]
+    file mkdir $dir
+    set lib [::chargesheet::common::write_file [file join $dir "one_default__$lc.lib"] \
+        [char_liberty $kit $chars [library_name $lc]]]
+    set queries [lmap p [dict get $result paths] {
+        list [dict get $p from] [dict get $p from_edge] [dict get $p to] [dict get $p to_edge] [dict get $p analysis]
+    }]
+    set sta [::chargesheet::consume::sta_arrivals $lib [dict get $result files mapped] \
+        [dict get $design top] [dict get $design sdc] $queries $dir]
+    return [::chargesheet::check::path_other_form [dict get $result paths] [dict get $sta results]]
 }
 
 # receiver_checks kit cell netlist written reported skip -- the receiver

@@ -22,22 +22,22 @@ test flow-design-2 {cs_inv_1 alone gets the inverter chain; both designs of flow
         [file exists [dict get [::chargesheet::flow::design_for {cs_aoi22_1 cs_inv_1 cs_nand3_1 cs_inv_8}] verilog]]
 } -result {chain 0 1 1 1}
 
-test flow-design-2b {the CI sample's MUX2 corner (cs_inv_1, cs_aoi22_1, cs_mux2_1), in any order, gets muxtree, which must map its six muxes onto cs_mux2_1} -body {
-    set d [::chargesheet::flow::design_for {cs_mux2_1 cs_inv_1 cs_aoi22_1}]
+test flow-design-2b {the CI sample's MUX2 corner (cs_inv_1, cs_aoi22_1, cs_mux2g_1), in any order, gets muxtree, which must map its six muxes onto cs_mux2g_1} -body {
+    set d [::chargesheet::flow::design_for {cs_mux2g_1 cs_inv_1 cs_aoi22_1}]
     list [dict get $d top] [dict get $d generated] [dict get $d instances] \
-        [dict get [::chargesheet::flow::design_for {cs_inv_1 cs_aoi22_1 cs_mux2_1}] top]
-} -result {muxtree 0 {cs_mux2_1 6} muxtree}
+        [dict get [::chargesheet::flow::design_for {cs_inv_1 cs_aoi22_1 cs_mux2g_1}] top]
+} -result {muxtree 0 {cs_mux2g_1 6} muxtree}
 
 test flow-design-2t {the CI sample's tri-state corner (cs_inv_1, cs_aoi22_1, cs_einvp_1), in any order, gets tribus, which must map its four drivers onto cs_einvp_1} -body {
     set d [::chargesheet::flow::design_for {cs_einvp_1 cs_inv_1 cs_aoi22_1}]
     list [dict get $d top] [dict get $d generated] [dict get $d instances] \
         [dict get [::chargesheet::flow::design_for [::chargesheet::flow::ci_cells [::chargesheet::flow::sample_corner cs_einvp_1]]] top] \
-        [dict get [::chargesheet::flow::design_for [::chargesheet::flow::ci_cells [::chargesheet::flow::sample_corner cs_mux2_1]]] top]
+        [dict get [::chargesheet::flow::design_for [::chargesheet::flow::ci_cells [::chargesheet::flow::sample_corner cs_mux2g_1]]] top]
 } -result {tribus 0 {cs_einvp_1 4} tribus muxtree}
 
 test flow-sample-corner {the CI sample's first corner holding a cell; a cell it holds nowhere is an error naming it; -corner with -holding is refused} -body {
     list [::chargesheet::flow::sample_corner cs_inv_1] [::chargesheet::flow::sample_corner cs_einvp_1] \
-        [::chargesheet::flow::sample_corner cs_mux2_1] \
+        [::chargesheet::flow::sample_corner cs_mux2g_1] \
         [catch {::chargesheet::flow::sample_corner cs_inv_8} m1] $m1 \
         [catch {::chargesheet::flow::sample_result -corner tt -holding cs_inv_1} m2] $m2
 } -result {tt tt ff 1 {flow: the CI sample holds cs_inv_8 at no corner (spec/brief.tcl ci_sample)} 1 {flow::sample_result: -corner or -holding, not both}}
@@ -51,10 +51,10 @@ test flow-fmt-classes {every gate class of spec/brief.tcl limits is reported in 
     set out
 } -result {}
 
-test flow-design-2c {the muxtree instance gate: six cs_mux2_1 pass; five or seven (one mux mapped onto other cells, or one added) and none fail by the count} -body {
-    lmap mapped {{cs_mux2_1 6 cs_inv_1 4} {cs_mux2_1 5 cs_inv_1 6} {cs_mux2_1 7} {cs_inv_1 4}} {
+test flow-design-2c {the muxtree instance gate: six cs_mux2g_1 pass; five or seven (one mux mapped onto other cells, or one added) and none fail by the count} -body {
+    lmap mapped {{cs_mux2g_1 6 cs_inv_1 4} {cs_mux2g_1 5 cs_inv_1 6} {cs_mux2g_1 7} {cs_inv_1 4}} {
         ::chargesheet::check::gates -clear
-        ::chargesheet::flow::instances_gates muxtree {cs_mux2_1 6} $mapped
+        ::chargesheet::flow::instances_gates muxtree {cs_mux2g_1 6} $mapped
         set g [lindex [::chargesheet::check::gates] 0]
         list [dict get $g got] [dict get $g pass]
     }
@@ -121,12 +121,12 @@ proc jobs {args} {
 
 test flow-all-1 {run -all: one main job per corner of the corner table (spec/brief.tcl corners), every cell of the spec that has a description} -body {
     list [jobs -all] [dict keys [::chargesheet::kit::corners]]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} -corner tt} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} -corner ss} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} -corner ff}} {tt ss ff}}
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} -corner tt} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} -corner ss} {-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} -corner ff}} {tt ss ff}}
 
 test flow-all-2 {-all -corner C: every cell at C only (C either name, the job gets the short one); without -all, the options as given} -body {
     list [jobs -all -corner ss] [jobs -all -corner ff_n40C_1v95] [jobs -cells cs_inv_8] \
         [jobs -cells {cs_inv_1 cs_aoi22_1} -corner tt] [jobs]
-} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} -corner ss}} {{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} -corner ff}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
+} -result {{{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} -corner ss}} {{-cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} -corner ff}} {{-cells cs_inv_8}} {{-cells {cs_inv_1 cs_aoi22_1} -corner tt}} {{}}}
 
 test flow-all-3 {-all with -cells is a usage error: exit 2, one line naming both} -body {
     set bin [::chargesheet::common::root bin chargesheet]

@@ -159,6 +159,7 @@ proc ::chargesheet::flow::design_lines {result} {
             $an [expr {100 * [dict get $sm mean_err]}] [expr {100 * [dict get $sm worst_err]}] [dict get $sm worst] \
             [dict get $sm paths] [expr {100 * [dict get $sm mean_err_per_stage]}] [expr {1e12 * [dict get $sm mean_err_s_per_stage]}]] ""
     }
+    lappend L {*}[select_form_lines $result -rows] {*}[select_stage_lines $result -table]
     if {[dict exists $result path_summary max stages]} {
         lappend L "Per cell and output edge (each stage once per path it is on): OpenSTA's stage delay beside the" \
             "simulated one, min analysis against the path's fastest state, max against its slowest (means over" \

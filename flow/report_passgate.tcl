@@ -122,3 +122,121 @@ proc ::chargesheet::flow::passgate_detail {c pins} {
     lappend L ""
     return $L
 }
+
+# select_form_lines result -- the whole paths whose OpenSTA arrival depends
+# on how an arc with both senses (a MUX2's select) is written: as one group
+# per sense (written, gated) and as one non_unate default group (measured
+# beside it on the same simulation, flow::other_form_paths). Per analysis
+# the worst error of each form over those paths; with -rows, each path
+# too (the full report; the summary page keeps the worst). Empty where the
+# result holds no such arc.
+proc ::chargesheet::flow::select_form_lines {result args} {
+    set a [::chargesheet::common::parse_key_args select_form_lines $args {} {-rows}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "select_form_lines: unexpected arguments [dict get $a rest]"
+    }
+    if {![dict exists $result select_forms]} { return {} }
+    set rows {}
+    set worst [dict create]
+    foreach p [dict get $result select_forms] {
+        set sta [dict get $p sta]; set other [dict get $p other]
+        if {$sta ne "" && $other ne "" && abs($sta - $other) <= 1e-15} continue
+        set an [dict get $p analysis]
+        foreach form {err other_err} {
+            set e [dict get $p $form]
+            if {$e eq ""} continue
+            if {![dict exists $worst $an $form] || abs($e) > abs([dict get $worst $an $form])} {
+                dict set worst $an $form $e
+            }
+        }
+        lappend rows [format "| %s %s -> %s %s | %s | %.2f | %s | %s |" [dict get $p from] [dict get $p from_edge] \
+            [dict get $p to] [dict get $p to_edge] $an [expr {[dict get $p sim] * 1e12}] \
+            [form_cell $sta [dict get $p err]] [form_cell $other [dict get $p other_err]]]
+    }
+    if {![llength $rows]} { return {} }
+    set when ""
+    if {[dict exists $result select_forms_pass]} {
+        lassign [dict get $result select_forms_pass] pass last
+        if {$pass != $last} {
+            set when " Measured in pass $pass of writing and checking, before a model the select's cell needs left (above)."
+        }
+    }
+    set L [list "Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths the form\
+        changes: written as **one group per sense** (each with its state's \`when\` group), and as **one\
+        non_unate group** (measured on the same simulation, not written).$when" ""]
+    foreach an {max min} {
+        if {![dict exists $worst $an]} continue
+        set w [dict merge {err "" other_err ""} [dict get $worst $an]]
+        lappend L [format "- %s: one group per sense worst %s; one non_unate group worst %s." $an \
+            [pct_or_none [dict get $w err]] [pct_or_none [dict get $w other_err]]]
+    }
+    if {![dict get $a opts -rows]} { return [concat $L [list ""]] }
+    lappend L "" "| path | analysis | ngspice (ps) | per sense: OpenSTA (ps), error | non_unate: OpenSTA (ps), error |" \
+        "|---|---|---|---|---|" {*}$rows ""
+    return $L
+}
+
+# form_cell sta err -- "ps (err %)", or "no path" where OpenSTA gave none.
+proc ::chargesheet::flow::form_cell {sta err} {
+    if {$sta eq ""} { return "no path" }
+    return [format "%.2f (%+.2f %%)" [expr {$sta * 1e12}] [expr {100 * $err}]]
+}
+
+# pct_or_none e -- a signed percentage, or "none".
+proc ::chargesheet::flow::pct_or_none {e} {
+    if {$e eq ""} { return "none" }
+    return [format "%+.2f %%" [expr {100 * $e}]]
+}
+
+# select_stage_lines result -- the select's own stage on whole paths: each
+# stage through an arc written as one group per sense (a MUX2's S -> X), its
+# OpenSTA delay (the tables, characterised with the data pins on ideal
+# sources) against its simulated delay on the path (the data pins held by
+# the design's cells), per analysis and output edge: the number of stages
+# and the smallest and largest error; without -table, one line over all of
+# them (the summary page). Empty where there is none.
+proc ::chargesheet::flow::select_stage_lines {result args} {
+    set o [::chargesheet::common::parse_key_args select_stage_lines $args {} {-table}]
+    if {[llength [dict get $o rest]]} {
+        return -code error "select_stage_lines: unexpected arguments [dict get $a rest]"
+    }
+    set split [dict create]
+    dict for {name c} [dict get $result cells] {
+        if {![dict exists $c char]} continue
+        set seen [dict create]
+        foreach a [dict get $c char arcs] {
+            set k [list [dict get $a from] [dict get $a to]]
+            if {[dict exists $seen $k]} { dict set split [list $name {*}$k] 1 }
+            dict set seen $k 1
+        }
+    }
+    if {![dict size $split] || ![dict exists $result paths]} { return {} }
+    set by [dict create]
+    foreach p [dict get $result paths] {
+        foreach st [dict get $p stage_delays] {
+            if {![dict exists $split [list [dict get $st cell] [dict get $st from] [dict get $st to]]]
+                    || [dict get $st sim] eq ""} continue
+            set e [expr {([dict get $st sta] - [dict get $st sim]) / [dict get $st sim]}]
+            dict lappend by [list [dict get $st cell] [dict get $st from] [dict get $st to] \
+                [dict get $p analysis] [dict get $st edge]] $e
+        }
+    }
+    if {![dict size $by]} { return {} }
+    if {![dict get $o opts -table]} {
+        set all [concat {*}[dict values $by]]
+        return [list [format "- Select stages (%d): the tables (data pins on ideal sources) against the simulated\
+            stage (data pins held by the design's cells), %+.2f to %+.2f %% (every path: the full report)." \
+            [llength $all] [expr {100 * [tcl::mathfunc::min {*}$all]}] \
+            [expr {100 * [tcl::mathfunc::max {*}$all]}]] ""]
+    }
+    set rows {}
+    foreach k [lsort [dict keys $by]] {
+        lassign $k cell from to an edge
+        set es [dict get $by $k]
+        lappend rows [format "| %s %s -> %s %s | %s | %d | %+.2f %% | %+.2f %% |" $cell $from $to $edge $an \
+            [llength $es] [expr {100 * [tcl::mathfunc::min {*}$es]}] [expr {100 * [tcl::mathfunc::max {*}$es]}]]
+    }
+    return [list "The select's own stages on the paths above: OpenSTA's delay (the tables, characterised with the\
+        data pins on ideal sources) against the simulated stage (the data pins held by the design's cells):" "" \
+        "| stage | analysis | stages | smallest error | largest error |" "|---|---|---|---|---|" {*}$rows ""]
+}

@@ -261,10 +261,12 @@ proc ::chargesheet::flow::maxcap_line {kit name char} {
 
 # state_spread_lines char -- what an arc's default group (the worst side
 # state) hides: per arc with when groups and delay table, the state that
-# is fastest at the table's centre, the default's value there beside it,
+# is fastest at the table's centre, the default's value there beside it
+# (a group with one when group, of an arc written per sense, is its state),
 # and the largest shortfall (default - state) / default of any state at any
 # point of the table (of 40 ps where the default is below it: the delay
-# floor over its bound). Empty when no arc has when groups.
+# floor over its bound); an arc whose shortfall stays under 0.05 %
+# everywhere hides nothing and has no row. Empty when no arc has a row.
 proc ::chargesheet::flow::state_spread_lines {char} {
     # Near zero (a slow input at ff) a share means nothing: below the delay
     # class's floor over its relative bound (2 ps / 5 % = 40 ps) the
@@ -273,7 +275,8 @@ proc ::chargesheet::flow::state_spread_lines {char} {
     set floor [expr {[dict get $lim abs] / [dict get $lim rel]}]
     set rows {}
     foreach a [expr {[dict exists $char arcs] ? [dict get $char arcs] : {}}] {
-        if {![dict exists $a when_groups]} continue
+        # A group of an arc written per sense with one state hides nothing.
+        if {![dict exists $a when_groups] || [llength [dict get $a when_groups]] < 2} continue
         foreach kind {cell_rise cell_fall} {
             set t [dict get $a $kind]
             set i [expr {[llength $t] / 2}]; set j [expr {[llength [lindex $t 0]] / 2}]
@@ -290,6 +293,9 @@ proc ::chargesheet::flow::state_spread_lines {char} {
                     }
                 }
             }
+            # An arc whose states all hold the default's values (the MUX2's
+            # data arcs) hides nothing: no row.
+            if {$worst < 0.0005} continue
             lappend rows [format "| %s->%s | %s | %d | %s | %.2f ps | %.2f ps | %.1f %% | %.1f %% |" \
                 [dict get $a from] [dict get $a to] $kind [llength [dict get $a when_groups]] [lindex $fast 0] \
                 [expr {$dc * 1e12}] [expr {[lindex $fast 1] * 1e12}] \
@@ -357,13 +363,20 @@ proc ::chargesheet::flow::summary {result} {
         } else {
             set m [maxcap_line [dict get $result kit] $name $char]
             if {$m ne ""} { lappend L $m "" }
-            lappend L {*}[state_spread_lines $char]
-            lappend L {*}[passgate_section $result $name]
+            # A cell left out whole: its measurements are in the full report
+            # (the page stays short), its Miller map is linked below.
+            if {$name ni $whole} {
+                lappend L {*}[state_spread_lines $char]
+                lappend L {*}[passgate_section $result $name]
+            }
         }
         if {[llength [dict get $own $name]]} {
             lappend L {*}[summary_table [dict get $own $name] $name $char $failedset] ""
         }
-        if {[dict exists $c receiver]} {
+        if {[dict exists $c receiver] && $name in $whole} {
+            lappend L "Miller part: map \[[report_file miller $result $name]\]([report_file miller $result $name]);\
+                the measurements of a cell left out whole are in the full report (\`build/flow/$corner/report.md\`)." ""
+        } elseif {[dict exists $c receiver]} {
             lappend L "Miller part (switching - held) as a share of the switching C1 and C2: largest over the" \
                 "transition x load table, and lowest. Map: \[[report_file miller $result $name]\]([report_file miller $result $name])." ""
             lappend L "| pin | edge | C1 | C2 |" "|---|---|---|---|"
@@ -380,7 +393,8 @@ proc ::chargesheet::flow::summary {result} {
                 $an [dict get $sm paths] [expr {100 * [dict get $sm mean_err]}] \
                 [expr {100 * [dict get $sm worst_err]}] [dict get $sm worst]]
         }
-        lappend L "" {*}[summary_table [dict get $own ""] "" {} $failedset] ""
+        lappend L "" {*}[select_form_lines $result] {*}[select_stage_lines $result]
+        lappend L {*}[summary_table [dict get $own ""] "" {} $failedset] ""
     }
     lappend L "Speed: \[speed.md\](speed.md). Not yet met or not yet built: \[UNMET.md\](../UNMET.md)." ""
     return [join $L \n]

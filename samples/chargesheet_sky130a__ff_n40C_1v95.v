@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 34e42b13a160cce71ebecb3d7bceaa481e73fb951449f8338c33f1eca8008eec
+// chargesheet inputs sha256 da8b7f7a8af21167e1e2741eb9d856bb766307dbbc6d9f4bc0f73f3e15e33291
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -54,6 +54,27 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
         if (!A1 & A2 & B1) (B2 => Y) = (0.058389, 0.024158);
         if (A1 & !A2 & B1) (B2 => Y) = (0.068869, 0.024374);
         ifnone (B2 => Y) = (0.068869, 0.024374);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cs_mux2g_1 (A0, A1, S, X);
+    input A0;
+    input A1;
+    input S;
+    output X;
+    assign X = ( A0 & ~ S ) | ( A1 & S );
+    specify
+        if (!A1 & !S) (A0 => X) = (0.074327, 0.093793);
+        if (A1 & !S) (A0 => X) = (0.074333, 0.093782);
+        ifnone (A0 => X) = (0.074333, 0.093793);
+        if (!A0 & S) (A1 => X) = (0.074678, 0.093941);
+        if (A0 & S) (A1 => X) = (0.074684, 0.093940);
+        ifnone (A1 => X) = (0.074684, 0.093941);
+        if (!A0 & A1) (S => X) = (0.112905, 0.132931);
+        if (A0 & !A1) (S => X) = (0.117509, 0.109525);
+        ifnone (S => X) = (0.117509, 0.132931);
     endspecify
 endmodule
 `endcelldefine

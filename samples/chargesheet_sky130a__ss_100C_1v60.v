@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1dd22105438edcda3c012d49602bbe1f3dd3c16348be9a03be3744009ae6f8a3
+// chargesheet inputs sha256 53325c61e20c1c90b61bcc81a3938fe67a1433965c43b87c38f53570b924faad
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 9294f9f7386b60c9da21244a8f83af65707c5ad1dea459812693619a60d8a8d4
+// chargesheet inputs sha256 881d3d2091ef52378f79d3cb9352c817ab3d7ce332428bb50b771f08f7a7d7ae
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -54,6 +54,27 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
         if (!A1 & A2 & B1) (B2 => Y) = (0.069422, 0.035246);
         if (A1 & !A2 & B1) (B2 => Y) = (0.081808, 0.035516);
         ifnone (B2 => Y) = (0.081808, 0.035516);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cs_mux2g_1 (A0, A1, S, X);
+    input A0;
+    input A1;
+    input S;
+    output X;
+    assign X = ( A0 & ~ S ) | ( A1 & S );
+    specify
+        if (!A1 & !S) (A0 => X) = (0.104093, 0.136728);
+        if (A1 & !S) (A0 => X) = (0.104122, 0.136694);
+        ifnone (A0 => X) = (0.104122, 0.136728);
+        if (!A0 & S) (A1 => X) = (0.104800, 0.137395);
+        if (A0 & S) (A1 => X) = (0.104821, 0.137384);
+        ifnone (A1 => X) = (0.104821, 0.137395);
+        if (!A0 & A1) (S => X) = (0.154805, 0.187061);
+        if (A0 & !A1) (S => X) = (0.158315, 0.156624);
+        ifnone (S => X) = (0.158315, 0.187061);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 b953f661cc7decac859de271601bd734926edc9f1a931fd81a435644ba34b2f3 */
+/* chargesheet inputs sha256 3378df7035f6ab60f5d5eb938329fdc354130581528cf7b09394bb34c0029d85 */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 6404f323a1b7c27f5ae370163bbc312ae31d80240622ca95d931e27a1cc5c3dc */
+/* chargesheet inputs sha256 3e2a1fc9c9c4f92ca054ab3f25de56e09643e16328df85bdfceddf0ce70d1c18 */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 ec28a351bdfee022667cec296f172f463c3906b8a7f275a37bd3357f5254578b
+// chargesheet inputs sha256 c5f44561d8a2750fab0ea65905fe752e915818fbbe24adc40f00eefd4bedb31b
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 baf909e8ec79e193d27e28aae519b54f122228be8959d3246328a92b54d90cc8
+// chargesheet inputs sha256 552a7101705013838baf1771de3016aa6e473824b2ecdaa9ab6fe392a376af25
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")
@@ -16,75 +16,107 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT a u1/A (0.000000:0.000000:0.000000))
-    (INTERCONNECT s2_b inst1/A (0.000000:0.000000:0.000000))
-    (INTERCONNECT s2_c inst1/C (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_a2 inst0/B1 (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_b1 inst0/A2 (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_b2 inst0/A1 (0.000000:0.000000:0.000000))
-    (INTERCONNECT s4_te u4/TE (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst0/Y u4/A (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst1/Y inst0/B2 (0.000000:0.000000:0.000000))
-    (INTERCONNECT u1/Y inst1/B (0.000000:0.000000:0.000000))
-    (INTERCONNECT u4/Z y (0.000000:0.000000:0.000000))
+    (INTERCONNECT s2_b inst2/A (0.000000:0.000000:0.000000))
+    (INTERCONNECT s2_c inst2/C (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_a2 inst1/A1 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_b1 inst1/B2 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_b2 inst1/B1 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s4_a1 inst0/A1 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s4_s inst0/S (0.000000:0.000000:0.000000))
+    (INTERCONNECT s5_te u5/TE (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst0/X u5/A (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst1/Y inst0/A0 (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst2/Y inst1/A2 (0.000000:0.000000:0.000000))
+    (INTERCONNECT u1/Y inst2/B (0.000000:0.000000:0.000000))
+    (INTERCONNECT u5/Z y (0.000000:0.000000:0.000000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "cs_mux2g_1")
+  (INSTANCE inst0)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A0 X (0.148236:0.163035:0.163035) (0.168258:0.181984:0.181984))
+    (IOPATH A1 X (0.140124:0.140124:0.140124) (0.174894:0.174894:0.174894))
+    (IOPATH S X (0.195504:0.195504:0.195504) (0.223323:0.223323:0.223323))
+    (COND A1 & !S
+     (IOPATH A0 X (0.148236:0.163035:0.163035) (0.168223:0.181951:0.181951))
+    )
+    (COND !A1 & !S
+     (IOPATH A0 X (0.148210:0.163008:0.163008) (0.168258:0.181984:0.181984))
+    )
+    (COND A0 & S
+     (IOPATH A1 X (0.140124:0.140124:0.140124) (0.174883:0.174883:0.174883))
+    )
+    (COND !A0 & S
+     (IOPATH A1 X (0.140105:0.140105:0.140105) (0.174894:0.174894:0.174894))
+    )
+    (COND A0 & !A1
+     (IOPATH S X (0.195504:0.195504:0.195504) (0.190955:0.190955:0.190955))
+    )
+    (COND !A0 & A1
+     (IOPATH S X (0.189419:0.189419:0.189419) (0.223323:0.223323:0.223323))
+    )
    )
   )
  )
  (CELL
   (CELLTYPE "cs_aoi22_1")
-  (INSTANCE inst0)
+  (INSTANCE inst1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.143042:0.143042:0.143042) (0.082743:0.082743:0.082743))
-    (IOPATH A2 Y (0.152738:0.152738:0.152738) (0.083243:0.083243:0.083243))
-    (IOPATH B1 Y (0.113154:0.113154:0.113154) (0.058738:0.058738:0.058738))
-    (IOPATH B2 Y (0.128781:0.129633:0.129633) (0.062429:0.065895:0.065895))
+    (IOPATH A1 Y (0.137093:0.137093:0.137093) (0.079684:0.079684:0.079684))
+    (IOPATH A2 Y (0.153015:0.153786:0.153786) (0.082505:0.086638:0.086638))
+    (IOPATH B1 Y (0.107153:0.107153:0.107153) (0.055515:0.055515:0.055515))
+    (IOPATH B2 Y (0.116933:0.116933:0.116933) (0.057532:0.057532:0.057532))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.143042:0.143042:0.143042) (0.073798:0.073798:0.073798))
+     (IOPATH A1 Y (0.137093:0.137093:0.137093) (0.070640:0.070640:0.070640))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.125470:0.125470:0.125470) (0.073225:0.073225:0.073225))
+     (IOPATH A1 Y (0.119419:0.119419:0.119419) (0.070053:0.070053:0.070053))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.110686:0.110686:0.110686) (0.082743:0.082743:0.082743))
+     (IOPATH A1 Y (0.105911:0.105911:0.105911) (0.079684:0.079684:0.079684))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.152738:0.152738:0.152738) (0.074379:0.074379:0.074379))
+     (IOPATH A2 Y (0.153015:0.153786:0.153786) (0.073475:0.077462:0.077462))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.141320:0.141320:0.141320) (0.073693:0.073693:0.073693))
+     (IOPATH A2 Y (0.140907:0.141628:0.141628) (0.072776:0.076760:0.076760))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.120878:0.120878:0.120878) (0.083243:0.083243:0.083243))
+     (IOPATH A2 Y (0.122403:0.123202:0.123202) (0.082505:0.086638:0.086638))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.113154:0.113154:0.113154) (0.058738:0.058738:0.058738))
+     (IOPATH B1 Y (0.107153:0.107153:0.107153) (0.055515:0.055515:0.055515))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.095256:0.095256:0.095256) (0.058328:0.058328:0.058328))
+     (IOPATH B1 Y (0.089092:0.089092:0.089092) (0.055105:0.055105:0.055105))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.080357:0.080357:0.080357) (0.057978:0.057978:0.057978))
+     (IOPATH B1 Y (0.075586:0.075586:0.075586) (0.054746:0.054746:0.054746))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.128781:0.129633:0.129633) (0.062429:0.065895:0.065895))
+     (IOPATH B2 Y (0.116933:0.116933:0.116933) (0.057532:0.057532:0.057532))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.117079:0.117892:0.117892) (0.062150:0.065612:0.065612))
+     (IOPATH B2 Y (0.105105:0.105105:0.105105) (0.057256:0.057256:0.057256))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.095251:0.096045:0.096045) (0.061730:0.065145:0.065145))
+     (IOPATH B2 Y (0.084906:0.084906:0.084906) (0.056865:0.056865:0.056865))
     )
    )
   )
  )
  (CELL
   (CELLTYPE "cs_nand3_1")
-  (INSTANCE inst1)
+  (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.064642:0.064642:0.064642) (0.073485:0.073485:0.073485))
-    (IOPATH B Y (0.063187:0.063187:0.063187) (0.080022:0.080022:0.080022))
-    (IOPATH C Y (0.079953:0.079953:0.079953) (0.083995:0.083995:0.083995))
+    (IOPATH A Y (0.064877:0.064877:0.064877) (0.073558:0.073558:0.073558))
+    (IOPATH B Y (0.063400:0.063400:0.063400) (0.080093:0.080093:0.080093))
+    (IOPATH C Y (0.080181:0.080181:0.080181) (0.084066:0.084066:0.084066))
    )
   )
  )
@@ -99,10 +131,10 @@
  )
  (CELL
   (CELLTYPE "cs_einvp_1")
-  (INSTANCE u4)
+  (INSTANCE u5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.133382:0.143236:0.143236) (0.084420:0.096796:0.096796))
+    (IOPATH A Z (0.132590:0.133501:0.133501) (0.073708:0.074109:0.074109))
     (IOPATH TE Z (0.115514:0.115514:0.115514) (0.060970:0.060970:0.060970) (0.003744:0.003744:0.003744) (0.115514:0.115514:0.115514) (0.057616:0.057616:0.057616) (0.060970:0.060970:0.060970))
    )
   )

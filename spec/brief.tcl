@@ -115,12 +115,12 @@ dict create \
             patterns {{^(\S+) (\S+)->(\S+) when (\S+) (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}}}
         receiver {what "the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin"
             fields {cell pin}
-            patterns {{^(\S+) (\S+)->\S+(?: when \S+)? receiver_capacitance[12]_(?:rise|fall): bilinear}
+            patterns {{^(\S+) (\S+)->\S+(?: (?:positive|negative)_unate)?(?: when \S+)? receiver_capacitance[12]_(?:rise|fall): bilinear}
                       {^(\S+) (\S+) (?:rise|fall) receiver replay: driven-node}
                       {^(\S+) (\S+) (?:rise|fall) held C[12] \(.*\): pincap at the slowest transition vs AC$}}}
         cell {what "the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance)"
             fields {cell}
-            patterns {{^(\S+) \S+->\S+(?: three_state_(?:enable|disable))? (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
+            patterns {{^(\S+) \S+->\S+(?: three_state_(?:enable|disable)| (?:positive|negative)_unate)? (?:cell_rise|cell_fall|rise_transition|fall_transition): bilinear}
                       {^(\S+) \S+ (?:(?:rise|fall) )?replay (?:weak|strong): }
                       {^(\S+) \S+ max_capacitance: }
                       {^(\S+) \S+ (?:(?:rise|fall) )?output capacitance: }}}
@@ -136,8 +136,8 @@ dict create \
     } \
     pool {workers 2 threads_per_run 1} \
     sdc {input_transition 50e-12 output_load 4e-15 clock_period 10e-9} \
-    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1} corners {tt}} \
-    ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_einvp_1} ss {cs_inv_1} ff {cs_inv_1 cs_aoi22_1 cs_mux2_1}} \
+    default_sample {cells {cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1} corners {tt}} \
+    ci_sample {tt {cs_inv_1 cs_aoi22_1 cs_einvp_1} ss {cs_inv_1} ff {cs_inv_1 cs_aoi22_1 cs_mux2g_1}} \
     ci_calibration {tt {sky130_fd_sc_hd__o21ai_2}} \
     ledger {
         cell.cs_inv_1 {kind cell what "cs_inv_1: the inverter at drive 1"
@@ -155,6 +155,9 @@ dict create \
         cell.cs_mux2_1 {kind cell what "cs_mux2_1: the transmission-gate MUX2 (drive 1)"
             words "a transmission-gate MUX2"
             evidence {{file cells/cs_mux2_1/cell.tcl} {written cs_mux2_1__{LC}}}}
+        cell.cs_mux2g_1 {kind cell what "cs_mux2g_1: the MUX2 with every pin on gates (drive 1), transmission gates inside, its select as two unate groups"
+            words "a transmission-gate MUX2"
+            evidence {{file cells/cs_mux2g_1/cell.tcl} {written cs_mux2g_1__{LC}}}}
         cell.cs_einvp_1 {kind cell what "cs_einvp_1: the tri-state inverter (drive 1), with three_state, enable and disable arcs"
             words "a tri-state inverter"
             evidence {{file cells/cs_einvp_1/cell.tcl} {written cs_einvp_1__{LC}}}}
@@ -284,7 +287,7 @@ dict create \
         fault.miller_dropped {kind fault what "the Miller part dropped on the pin where the report shows it largest"
             words "a Miller part dropped on the pin where the report shows it beyond tolerance"
             evidence {{test tests/faults.test fault-miller-dropped-largest}}}
-        fault.mux2_select_swapped {kind fault what "rise and fall capacitance swapped on cs_mux2_1's select"
+        fault.mux2_select_swapped {kind fault what "rise and fall capacitance swapped on cs_mux2g_1's select"
             words "rise and fall capacitance swapped on the MUX2 select"
             evidence {{test tests/faults_mux2.test fault-mux2-select-rise-fall-swapped*}}}
         fault.pf_as_ff {kind fault what "pin capacitance in fF numbers under a pF unit"

@@ -73,7 +73,7 @@ test ledger-result-stopped {a corner of the CI sample whose run stopped (a resul
     list [catch {main_gates $stub} e] $e [dict size [main_gates $ok]]
 } -result [list 1 "ledger: no result of the CI sample at [lindex [dict keys [::chargesheet::flow::ci_sample]] end]: the run stopped" [dict size [::chargesheet::flow::ci_sample]]]
 
-test ledger-brief {the ledger holds the brief's seven own cells, three calibration cells extracted and plain, five corners} -body {
+test ledger-brief {the ledger holds the brief's seven own cells (and the MUX2 with gate pins beside the transmission-gate one), three calibration cells extracted and plain, five corners} -body {
     ::chargesheet::check::ledger_validate $ledger
     set by {}
     dict for {id item} $ledger { dict lappend by [dict get $item kind] $id }
@@ -81,7 +81,7 @@ test ledger-brief {the ledger holds the brief's seven own cells, three calibrati
         [lmap id [dict get $by corner] { dict get $ledger $id corner }] \
         [expr {[llength [dict get $by format]] > 0}] [expr {[llength [dict get $by acceptance]] > 0}] \
         [expr {[llength [dict get $by fault]] >= 9}]
-} -result {{cell.cs_inv_1 cell.cs_inv_8 cell.cs_nand3_1 cell.cs_aoi22_1 cell.cs_mux2_1 cell.cs_einvp_1 cell.cs_dlxtp_1} 6 {tt ss ff fs sf} 1 1 1}
+} -result {{cell.cs_inv_1 cell.cs_inv_8 cell.cs_nand3_1 cell.cs_aoi22_1 cell.cs_mux2_1 cell.cs_mux2g_1 cell.cs_einvp_1 cell.cs_dlxtp_1} 6 {tt ss ff fs sf} 1 1 1}
 
 # One test per item: built and unlisted, or unbuilt and listed.
 dict for {id s} $status {

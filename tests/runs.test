@@ -106,7 +106,7 @@ test runs-usage-3 {--help lists the subcommands and their options with defaults,
     set r [cs --help]
     set t [dict get $r out]
     list [dict get $r rc] [regexp -line {^  run } $t] [regexp -line {^  report } $t] [regexp -line {^  leftout } $t] \
-        [regexp -line {^\s+-cells CELLS .*\(default: cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_einvp_1\)} $t] \
+        [regexp -line {^\s+-cells CELLS .*\(default: cs_inv_1 cs_inv_8 cs_nand3_1 cs_aoi22_1 cs_mux2_1 cs_mux2g_1 cs_einvp_1\)} $t] \
         [regexp -line {^\s+-corner CORNER .*\(default: tt\)} $t] [regexp -line {^\s+-publish } $t] \
         [regexp {1 a gate failed,\s+2 a usage or input error} $t]
 } -result {0 1 1 1 1 1 1 1}

@@ -62,16 +62,27 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
                     "$name $pin ${e}_capacitance_range min vs*" "$name $pin ${e}_capacitance_range max vs*"
             }
             foreach d {weak strong} { lappend patterns "$name $pin replay $d: capacitance*" }
-            foreach t {cell_rise cell_fall rise_transition fall_transition} {
-                lappend patterns "$name $pin->$to $t: bilinear*"
-            }
-            if {$rx} {
-                foreach t {receiver_capacitance1_rise receiver_capacitance2_rise
-                           receiver_capacitance1_fall receiver_capacitance2_fall} {
-                    lappend patterns "$name $pin->$to $t: bilinear*"
+            # An arc whose states show both senses is written one group per
+            # sense (flow::written_groups): each group's gates name its sense.
+            set senses [lsort -unique [lmap st [dict get $arc switching] { dict get $st sense }]]
+            set groups [expr {[dict get $arc timing_sense] eq "non_unate" && [llength $senses] == 2
+                ? {{positive_unate } {negative_unate }} : {{}}}]
+            foreach gr $groups {
+                foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend patterns "$name $pin->$to $gr$t: bilinear*"
                 }
+                if {$rx} {
+                    foreach t {receiver_capacitance1_rise receiver_capacitance2_rise
+                               receiver_capacitance1_fall receiver_capacitance2_fall} {
+                        lappend patterns "$name $pin->$to $gr$t: bilinear*"
+                    }
+                }
+                set ws [expr {$gr eq "" ? [dict get $arc timing_sense] : [string trim $gr]}]
+                lappend patterns "$name $pin->$to timing_sense $ws*"
             }
-            lappend patterns "$name $pin->$to timing_sense [dict get $arc timing_sense]*"
+            if {[llength $groups] > 1} {
+                lappend patterns "$name $pin->$to timing_sense groups: sensitising states not held by exactly one*"
+            }
             # One max_capacitance gate per output, over its arcs.
             if {"$name $to max_capacitance*" ni $patterns} { lappend patterns "$name $to max_capacitance*" }
         }

@@ -170,9 +170,11 @@ proc ::chargesheet::write::read_cell {c templates scale} {
 # fold_when_groups timings what -- the timing groups of one pin as the
 # writer's arcs: a group with `when` goes into the `when_groups` of the
 # group without `when` of the same related pin and timing_type (in file
-# order), keeping when, sdf_cond, timing_sense and its tables; its axes must
-# be the default group's. A conditional group without a default group is
-# an error naming the arc.
+# order; of several such groups, the one of the when group's own
+# timing_sense: an arc written as one group per sense), keeping when,
+# sdf_cond, timing_sense and its tables; its axes must be the default
+# group's. A conditional group without a default group is an error naming
+# the arc.
 proc ::chargesheet::write::fold_when_groups {timings what} {
     variable when_keys
     variable table_kinds
@@ -183,11 +185,20 @@ proc ::chargesheet::write::fold_when_groups {timings what} {
     foreach a $timings {
         if {![dict exists $a when]} continue
         set w "read_liberty $what timing from [dict get $a from] when \"[dict get $a when]\""
-        set k [lsearch -exact [lmap d $arcs {
+        set ks [lsearch -all -exact [lmap d $arcs {
             expr {[dict get $d from] eq [dict get $a from]
                 && [dict get $d timing_type] eq [dict get $a timing_type]}
         }] 1]
-        if {$k < 0} { return -code error "$w: no timing group without `when` for this arc" }
+        if {![llength $ks]} { return -code error "$w: no timing group without `when` for this arc" }
+        set k [lindex $ks 0]
+        if {[llength $ks] > 1} {
+            set k [lsearch -inline [lmap i $ks {
+                expr {[dict get [lindex $arcs $i] timing_sense] eq [dict get $a timing_sense] ? $i : [continue]}
+            }] *]
+            if {$k eq ""} {
+                return -code error "$w: [llength $ks] timing groups without `when` for this arc, none [dict get $a timing_sense]"
+            }
+        }
         set d [lindex $arcs $k]
         foreach ax {slews loads} {
             if {[dict exists $a $ax] && (![dict exists $d $ax] || [dict get $d $ax] ne [dict get $a $ax])} {
@@ -336,7 +347,8 @@ proc ::chargesheet::write::within {got want rel abs} {
 # characterisation dicts (SI), over the keys of want: numbers compared with
 # `within` (default rel 1e-6, the writer's %.6g resolution, abs 0), other
 # values exactly; a pin's receiver_capacitance dict key by key (over want's
-# keys). Arcs are matched by from, to and timing_type.
+# keys). Arcs are matched by from, to and timing_type (of an arc written
+# as one group per sense, by timing_sense too).
 # Result: a list of messages naming cell, pin or arc; empty if they agree.
 proc ::chargesheet::write::diff_cells {want got args} {
     variable pin_attrs
@@ -371,9 +383,11 @@ proc ::chargesheet::write::diff_cells {want got args} {
     foreach arc [dict get $want arcs] {
         set id [list [dict get $arc from] [dict get $arc to] [dict get $arc timing_type]]
         set what "cell $name arc [join [lrange $id 0 1] ->] ([lindex $id 2])"
+        # Of several groups of one arc (one per sense), the one of want's sense.
         set match {}
         foreach g [dict get $got arcs] {
-            if {[list [dict get $g from] [dict get $g to] [dict get $g timing_type]] eq $id} {
+            if {[list [dict get $g from] [dict get $g to] [dict get $g timing_type]] eq $id
+                    && ($match eq "" || [dict get $g timing_sense] eq [dict get $arc timing_sense])} {
                 set match $g
             }
         }

@@ -3,7 +3,8 @@
 # One module per cell: the Liberty function as a continuous assignment and a
 # specify block with one module path per arc, so that an SDF IOPATH
 # annotates it; an arc with when groups has a state-dependent path per
-# group (`if (SDF_COND)`) and an `ifnone` path with the default group. The
+# group (`if (SDF_COND)`) and an `ifnone` path with the default group (an
+# arc written as one group per sense: one ifnone path, the larger). The
 # specify values are the tables read at a nominal point
 # (see ::chargesheet::write::verilog); SDF replaces them.
 
@@ -95,6 +96,9 @@ proc ::chargesheet::write::model_text {cell opts} {
         append spec "        ($from => $to) = ([specify_three_state [dict get $groups three_state_enable] \
             [dict get $groups three_state_disable] $opts]);\n"
     }
+    # The combinational groups per pin pair: one default group, or one per
+    # sense (an arc written as Liberty's two unate groups).
+    set pairs [dict create]
     foreach arc [dict get $cell arcs] {
         set from [dict get $arc from]
         set to [dict get $arc to]
@@ -103,20 +107,31 @@ proc ::chargesheet::write::model_text {cell opts} {
             return -code error "verilog: cell $name arc $from->$to:\
                 timing_type [dict get $arc timing_type] not supported yet"
         }
-        set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
-        set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
+        dict lappend pairs [list $from $to] $arc
+    }
+    dict for {key groups} $pairs {
+        lassign $key from to
         # A state-dependent path per when group, its condition the group's
         # sdf_cond (the text an SDF COND names); ifnone keeps the default
-        # group for any other state.
+        # group for any other state (of two, the larger delay per edge: a
+        # module path has one rise and one fall).
         set head ""
-        if {[dict exists $arc when_groups]} {
-            foreach g [dict get $arc when_groups] {
-                set ga [dict merge [dict filter $arc key slews loads] $g]
-                append spec "        if ([dict get $g sdf_cond]) ($from => $to) = ([specify_delays $ga $slew $load]);\n"
+        set dflt {}
+        foreach arc $groups {
+            set slew [expr {[dict exists $opts -slew] ? [dict get $opts -slew] : [lindex [dict get $arc slews] 0]}]
+            set load [expr {[dict exists $opts -load] ? [dict get $opts -load] : [lindex [dict get $arc loads] 0]}]
+            if {[dict exists $arc when_groups]} {
+                foreach g [dict get $arc when_groups] {
+                    set ga [dict merge [dict filter $arc key slews loads] $g]
+                    append spec "        if ([dict get $g sdf_cond]) ($from => $to) = ([specify_delays $ga $slew $load]);\n"
+                }
+                set head "ifnone "
             }
-            set head "ifnone "
+            lappend dflt [split [string map {" " ""} [specify_delays $arc $slew $load]] ,]
         }
-        append spec "        ${head}($from => $to) = ([specify_delays $arc $slew $load]);\n"
+        set rf [lmap e {0 1} { tcl::mathfunc::max {*}[lmap d $dflt { lindex $d $e }] }]
+        if {[llength $dflt] > 1} { set rf [lmap v $rf { format %.6f $v }] }
+        append spec "        ${head}($from => $to) = ([join $rf {, }]);\n"
     }
     set out "`celldefine\nmodule $name ([join $ports {, }]);\n$decl$body"
     if {$spec ne ""} { append out "    specify\n$spec    endspecify\n" }

@@ -6,8 +6,9 @@
 //   y1 = {s1,s0} picks  nb, nc, nd, q
 // na..nd are the data inputs inverted by cs_inv_1 (each a keep_hierarchy
 // module, so that Yosys cannot move the inversions past the muxes): every
-// mux data pin (a transmission gate's diffusion) is driven by another cell
-// of the library, never by a primary input's ideal ramp. q is a cs_aoi22_1,
+// mux data pin is driven by another cell of the library, never by a
+// primary input's ideal ramp (the MUX2 holds its data pins on gates; the
+// select is characterised with them on ideal sources: docs/mux2g.md). q is a cs_aoi22_1,
 // ~(a&g | d&e), so an and-or stage drives a data pin too. s0 fans out to the
 // four first-level muxes, s1 to the two second-level ones: each select is
 // the shared net of a real mux tree. Eight inputs, so the whole-path check

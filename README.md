@@ -8,13 +8,16 @@ and checks the written tables, capacitances and arcs against independent simulat
 comes from the project's own runs; thresholds, derate, units and operating
 conditions are read from the kit's Liberty header.
 
-So far: six of the seven cells characterised at the tt, ss and ff corners
+So far: six of the seven cells, and a second MUX2, characterised at the tt, ss and ff corners
 (the kit's `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`), every stage a
-gate, and four of them written into the library: `cs_inv_1`, `cs_nand3_1`
+gate, and five of them written into the library: `cs_inv_1`, `cs_nand3_1`
 and `cs_aoi22_1` (8 arcs; each of the AOI22's four, with three sensitising
 side states, also written per state as Liberty `when` groups beside the
 worst state's default group, so min analysis takes the fastest state and max
-the slowest) at every corner, and the tri-state inverter `cs_einvp_1` at tt
+the slowest) and the MUX2 with every pin on gates `cs_mux2g_1` (transmission
+gates inside, its select S->X written as the kit writes its mux2_1's: one
+timing group per sense, each with its state's `when` group;
+[docs/mux2g.md](docs/mux2g.md)) at every corner, and the tri-state inverter `cs_einvp_1` at tt
 (`three_state`, its `three_state_enable` and `three_state_disable` groups,
 each by the definition below; [docs/tristate.md](docs/tristate.md)); at ss
 and ff its enable tables miss their midpoints at the slow end of the slew
@@ -46,8 +49,8 @@ The merged library at each corner is `samples/chargesheet_sky130a__<LC>.lib`,
 one file per written cell beside it; OpenSTA reads the three corners in one
 session, on the design of the cells written at every corner (`run -all`,
 `tests/corners.test`; `flow/corners.tcl`: a corner whose library holds more,
-tt with `cs_einvp_1`, gets an SDF of that design written for the session). Of the brief's 55 deliverables
-(the ledger: `ledger` in spec/brief.tcl), 43 are built: these six cells (a
+tt with `cs_einvp_1`, gets an SDF of that design written for the session). Of the brief's 56 deliverables
+(the ledger: `ledger` in spec/brief.tcl), 44 are built: these seven cells (a
 cell left out of the library at a corner counts as built there: UNMET.md
 lists it), the three calibration cells extracted and plain with the median
 bound against the kit's tables and the error histograms (below), the tt,
@@ -292,9 +295,9 @@ gates), `leftout -write`, then `run -all -publish` (warm).
   the models are checked on is the committed one of `flow/designs/` that
   uses exactly the sample's cells (`shift` for the four gate-input cells,
   `muxtree` for the CI sample at ff, `cs_inv_1`, `cs_aoi22_1` and
-  `cs_mux2_1`: two 4:1 mux trees on shared selects, every mux data pin
+  `cs_mux2g_1`: two 4:1 mux trees on shared selects, every mux data pin
   driven by another cell, and a gate that its six muxes map onto
-  `cs_mux2_1`; `tribus` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1`
+  `cs_mux2g_1`; `tribus` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1`
   and `cs_einvp_1`: four tri-state inverters on one bus, their enables
   decoded from two selects, a gate that its four drivers map onto
   `cs_einvp_1`; `chain` for `cs_inv_1`); for any other sample the main job generates one into the run
@@ -409,6 +412,7 @@ requires `chargesheet::check`.
 | `cs_nand3_1` | Y = !(A&B&C) | nfets in series Y-A-B-C-VGND, 0.65 each; pfets in parallel, 1.0 each | 5 sites, 2.30 x 2.72 um |
 | `cs_aoi22_1` | Y = !(A1&A2 \| B1&B2) | nfet pairs A1-A2 and B1-B2 in series, 0.65; pfets (A1 \|\| A2) then (B1 \|\| B2) in series, 1.0 | 6 sites, 2.76 x 2.72 um |
 | `cs_mux2_1` | X = S ? A1 : A0 | A0, A1 on transmission gates (nfet 0.42, pfet 0.64) into m; select inverter and first buffer 0.42 / 0.64; output inverter 0.65 / 1.0 | 11 sites, 5.06 x 2.72 um |
+| `cs_mux2g_1` | X = S ? A1 : A0 | every pin into one inverter (0.42 / 0.64): A0 -> a0b, A1 -> a1b, S -> sb, then sb -> sbb; transmission gates (nfet 0.42, pfet 0.64) from a0b, a1b into m on sb / sbb; output inverter 0.65 / 1.0 | 13 sites, 5.98 x 2.72 um |
 
 Sizing, as the hd library does for drive 1 (said in each `cell.tcl`): every
 input drives one nfet/pfet pair of the inverter's size, so each pin presents
@@ -463,7 +467,13 @@ per state**, its NLDM and receiver tables from that state's own transients
 its specify `if`), **beside the default group** without `when`, which holds
 **the worst state at each point** (max delay, max transition, max receiver
 capacitance; `default_value_selection_method (all, max)`) for tools that
-ignore conditions. Arcs with one state have the default group only. OpenSTA
+ignore conditions. Arcs with one state have the default group only. An arc
+whose states show both senses (a MUX2's select) has **one default group per
+sense** instead (positive_unate, negative_unate), each the worst of its own
+sense's states, as the kit writes its mux2_1's S->X: a non_unate group holds
+one cell_rise and one cell_fall for both input edges, which made max
+analysis +12.8 to +19.4 % on muxtree (tt, ss, ff; one group per sense within
+1.7 %: [docs/mux2g.md](docs/mux2g.md)). OpenSTA
 takes the slowest group for max analysis (the default) and the fastest for
 min (`tests/state_dependent.test`: `report_dcalc` lists every group, and the min and max
 arrivals are the fastest group's and the default's table values). What the
@@ -1163,11 +1173,13 @@ UNMET.md and the summary line.
   run wrote, each left-out model unlisted in turn, and `cs_inv_1`'s
   cell_fall written x1.06 at tt and at ff (its midpoint gate misses, the
   cell leaves, the run's left-out gate fails), beside the same at x1.
-- `tests/faults_mux2.test`: the MUX2's faults on its model as measured:
+- `tests/faults_mux2.test`: the MUX2's (`cs_mux2g_1`) faults on its model as measured:
   S's rising and falling receiver tables swapped (its single values differ
   by less than the tolerance: the test says so with the figures), S->X's
-  group of one state under the other's `when`, A0->X written
-  negative_unate; each caught on value on its own arc.
+  group of one state under the other's `when`, S->X's two groups under each
+  other's timing_sense, A0->X written negative_unate, each caught on value
+  on its own arc; one S->X group dropped, or both of one sense, caught by the
+  count of states no group (or two) holds.
 - `tests/spine.test`: every gate of the CI sample's main job at each of its
   corners is a test and must pass, and every stage's gates are present for
   every cell written (a pin's receiver gates only where its receiver model
@@ -1182,7 +1194,7 @@ the main job's gates show.
 names the sample CI characterises from cold with every check (`ci_sample`,
 corner -> cells: `cs_inv_1`, `cs_aoi22_1` and `cs_einvp_1` at tt (the
 tri-state inverter is written at tt only), `cs_inv_1` at ss, `cs_inv_1`,
-`cs_aoi22_1` and `cs_mux2_1` at ff: one cell of each arc kind, each on its
+`cs_aoi22_1` and `cs_mux2g_1` at ff: one cell of each arc kind, each on its
 committed design, and each corner the library holds). `tests/all.tcl` runs its main job before the first test
 file that reads it, and hands the result to the test files
 (`CHARGESHEET_SAMPLE_RESULT`, the run's `result.tcl` per corner); every

@@ -26,19 +26,24 @@ written; each must pass.
 | tt | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 60.293 ps, reference 66.264 ps (-9.01 %, bound ±3.313 ps); worst: rise.inv1_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | tt | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.7567 fF, reference 18.7031 fF (-15.75 %, bound ±0.9352 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | tt | cs_mux2_1 | receiver replay, replay (16 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 68.653 ps, reference 97.909 ps (-29.88 %, bound ±4.895 ps); worst: fall.inv8_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| tt | cs_mux2g_1 A0 receiver_capacitance | AC (2 gates) | cs_mux2g_1 A0 rise held C2 (A1=1 S=1): pincap at the slowest transition vs AC: 2.2924 fF, reference 2.0587 fF (+11.35 %, bound ±0.2059 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.9..1.44 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
+| tt | cs_mux2g_1 A1 receiver_capacitance | AC (2 gates) | cs_mux2g_1 A1 rise held C2 (A0=1 S=0): pincap at the slowest transition vs AC: 2.0933 fF, reference 1.8595 fF (+12.58 %, bound ±0.1859 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.9..1.44 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
+| tt | cs_mux2g_1 S receiver_capacitance | AC (2 gates) | cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC: 2.2092 fF, reference 1.9444 fF (+13.62 %, bound ±0.1944 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.9..1.44 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | tt | sky130_fd_sc_hd__mux2i_1__extracted | kit medians (5 gates) | sky130_fd_sc_hd__mux2i_1__extracted median rise_transition: project vs the kit's shipped tables: 22.04 %, reference 0.00 % (+22.04 %, bound ±10.00 %); median of 196 errors. worst point +68.6 % | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
 | tt | sky130_fd_sc_hd__o21ai_2__extracted | kit medians (5 gates) | sky130_fd_sc_hd__o21ai_2__extracted median fall_transition: project vs the kit's shipped tables: 18.96 %, reference 0.00 % (+18.96 %, bound ±10.00 %); median of 147 errors. worst point +50.4 % | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
 | tt | sky130_fd_sc_hd__ebufn_4__extracted | AC, NLDM midpoints, kit medians, second definition (9 gates) | sky130_fd_sc_hd__ebufn_4__extracted Z fall output capacitance: written vs AC while disabled (window 1, worst of 2 states): 7.3026 fF, reference 14.2715 fF (-48.83 %, bound ±0.7136 fF); AC at 1e+06 Hz, 18 bias points over window 1 | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
 | tt | sky130_fd_sc_hd__ebufn_4__plain | AC, kit medians, second definition (7 gates) | sky130_fd_sc_hd__ebufn_4__plain Z fall output capacitance: written vs AC while disabled (window 1, worst of 2 states): 6.5054 fF, reference 9.2768 fF (-29.87 %, bound ±0.4638 fF); AC at 1e+06 Hz, 18 bias points over window 1 | the calibration cell under that netlist kind, from the calibration library (its Liberty is neither installed nor published: flow/calibrate.tcl) |
 | ss | cs_inv_8 | receiver replay, replay (7 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 16.0515 fF, reference 18.2391 fF (-11.99 %, bound ±0.9120 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_nand3_1 A receiver_capacitance | receiver replay (1 gates) | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs): -40.235 ps, reference -38.195 ps (-5.34 %, bound ±2.000 ps); worst: fall.inv8_1k.Y.held.B0_C0.l5 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
-| ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (24 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (26 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| ss | cs_mux2g_1 | AC, NLDM midpoints (12 gates) | cs_mux2g_1 S->X positive_unate rise_transition: bilinear table vs independent deck (worst of 144 midpoints, worst of 1 states each): 49.564 ps, reference 53.073 ps (-6.61 %, bound ±2.654 ps); worst at slew 3.859 ns, load 1.002 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_einvp_1 | NLDM midpoints (1 gates) | cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each): 30.664 ps, reference 38.207 ps (-19.74 %, bound ±2.000 ps); worst at slew 3.859 ns, load 2.327 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 50.274 ps, reference 53.134 ps (-5.38 %, bound ±2.657 ps); worst: rise.inv8_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.9509 fF, reference 19.4599 fF (-18.03 %, bound ±0.9730 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_nand3_1 B receiver_capacitance | AC (1 gates) | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC: 2.8007 fF, reference 2.5213 fF (+11.08 %, bound ±0.2521 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..0.39 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver replay (1 gates) | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs): 58.168 ps, reference 63.346 ps (-8.17 %, bound ±3.167 ps); worst: rise.inv1_10k.Y.switching.A10_A21_B21.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_mux2_1 | receiver replay, replay (19 gates) | cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 81.319 ps, reference 103.109 ps (-21.13 %, bound ±5.155 ps); worst: rise.inv1_10k.X.switching.A01_S1.l12 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
+| ff | cs_mux2g_1 S receiver_capacitance | AC (2 gates) | cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC: 2.1464 fF, reference 1.9392 fF (+10.68 %, bound ±0.1939 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..1.56 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_einvp_1 | NLDM midpoints (2 gates) | cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each): 53.640 ps, reference 50.541 ps (+6.13 %, bound ±2.527 ps); worst at slew 0.01232 ns, load 2.147 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 
 Reasons, as measured (README, "Known limits"):
@@ -67,8 +72,31 @@ Reasons, as measured (README, "Known limits"):
   analysis (`sample_chain` at tt and ss, `muxtree` e -> y1 -10.6 %: the
   single value under-loads the cell driving the pin); and
   at ss the S->X transition tables miss their midpoints by -8 to -14 % at
-  the slowest input. Next: S->X as two unate groups as the kit writes it,
-  and the select arc characterised with its data pins held by a driver.
+  the slowest input. It stays, characterised and listed, as the case of a
+  pin on diffusion; the library's MUX2 is `cs_mux2g_1` (every pin on gates,
+  S->X one group per sense as the kit writes it; docs/mux2g.md).
+- `cs_mux2g_1` (ss; docs/mux2g.md): the select's output transition tables
+  (both groups) miss their midpoints at the slowest input interval (3.86 ns,
+  between the axis' 2.98 and 5 ns) at the lightest loads, by -5.7 to -6.6 %
+  (X rising 49.56 against 53.07 ps at 1.0 fF, positive_unate): the tables
+  stay flat at 43.9 to 47.4 ps from 2.98 to 5 ns where the independent deck
+  at 3.86 ns gives 48.4 to 53.1 ps, a bump between two grid points that a
+  bilinear table cannot hold; `cs_mux2_1` misses there by -8 to -14 %. Next: a slew
+  axis with a point inside that interval, or a select whose transmission
+  gates switch on the second select inverter alone.
+- receiver groups of `cs_mux2g_1` A0, A1 and S (tt), S (ff), A1 and S (ss,
+  where the cell leaves whole): the held C2 (window 2, the other state
+  selected, so the pin's inverter output swings with nothing to hold it)
+  at the slowest input transition against AC at 1 MHz, +10.5 to +13.6 %,
+  beyond even the widened stack class's 10 % (`check/char.tcl`
+  stacked_input counts an inverter driving an internal node as a stack).
+  The AC linearisation puts the inverter's output on its DC curve; in the
+  1.5 ns transient it lags that curve where the gain is high (the 50 %
+  point, window 2's start), so its Miller charge falls later in the swing.
+  The held C1 meets AC within -3.6 % and the switching tables and replays
+  pass: the written figures are the transient's, the check's premise (the
+  slowest transition is quasi-static) does not hold on such a node.
+  Issue 38's AC setup takes it up.
 - `cs_einvp_1` (ss, ff; docs/tristate.md): its enable arc (TE rising, the
   output held at the opposite rail by its charge alone) misses its
   midpoints at the ends of the slew axis. At ss (100 C, 1.6 V) the enable
@@ -127,7 +155,7 @@ brief's words and stands here.
 | figure (the brief's) | class, bound in use | measured beyond the brief's figure | reason |
 |---|---|---|---|
 | whole timed paths within 10 % of ngspice | path_bus_handover, 15 % | `tribus` at tt (the CI sample): s1 fall -> y fall (min) -11.90 %, s0 fall -> y fall (min) -10.55 % | a bus handover: the new driver's enable comes before the old one's disable, the two fight (+15.8 % on the enable stage, 150.3 against 129.8 ps with the old driver removed), and no timing arc holds a fight (docs/tristate.md) |
-| pin capacitance within 5 % | cap_stack_ac, 10 % | held C2 on the inputs of a series stack against AC (runs tt-20261218T093823-6167, ss-20261218T093930-6167, ff-20261218T094034-6167): `cs_nand3_1` A rising -7.39 % (tt, B = 1, C = 0), -7.60 % (ff); B falling +6.54 % (ss, A = C = 0); `cs_aoi22_1` A1 rising -5.37 % (tt, ss), -5.73 % (ff) | the AC linearisation holds the stack's internal node at its leakage level; the transient cuts it off or moves it through a partly-on device (check/widen.tcl) |
+| pin capacitance within 5 % | cap_stack_ac, 10 % | held C2 on the inputs of a series stack against AC (runs tt-20261218T093823-6167, ss-20261218T093930-6167, ff-20261218T094034-6167): `cs_nand3_1` A rising -7.39 % (tt, B = 1, C = 0), -7.60 % (ff); B falling +6.54 % (ss, A = C = 0); `cs_aoi22_1` A1 rising -5.37 % (tt, ss), -5.73 % (ff); `cs_mux2g_1` at ff (run ff-20261219T015616-3358): A1 rising +7.22 %, A0 rising +6.40 % (the other data pin selected; an inverter's input, counted as a stack by its internal output) | the AC linearisation holds the stack's internal node at its leakage level; the transient cuts it off or moves it through a partly-on device (check/widen.tcl) |
 
 ## Speed targets not met
 

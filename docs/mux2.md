@@ -148,8 +148,9 @@ writing and checking, before cs_mux2_1 left; the summary pages'
   nfet). The kit's own `sky130_fd_sc_hd__mux2_1` writes S->X as two
   unconditional groups, one positive_unate and one negative_unate, each
   with its own tables, which pairs each input edge with its own output edge.
-  That form is not built here (UNMET.md, the reasons under the left-out
-  table).
+  That form is built for the MUX2 with gate pins, `cs_mux2g_1`
+  ([docs/mux2g.md](mux2g.md)): max analysis on muxtree then within 1.7 %
+  at every corner where one non_unate group gives +12.8 to +19.4 %.
 
 ## The faults on the MUX2 (tests/faults_mux2.test)
 

@@ -1,6 +1,6 @@
 # Calibration against the kit's shipped tables, tt_025C_1v80
 
-Run tt-20261218T220135-23450 (`tclsh bin/chargesheet calibrate -corner tt`): the kit's cells sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__o21ai_2 through the project's pipeline, the pins driven with the kit's own driver waveform `ramp` (its Liberty's driver_waveform_rise/fall), every point of each kit table (7 x 7) compared with the written table at the same slew and load (the written tables are taken on a superset of the kit's points: each interval split as the project's own).
+Run tt-20261219T015750-3354 (`tclsh bin/chargesheet calibrate -corner tt`): the kit's cells sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__o21ai_2 through the project's pipeline, the pins driven with the kit's own driver waveform `ramp` (its Liberty's driver_waveform_rise/fall), every point of each kit table (7 x 7) compared with the written table at the same slew and load (the written tables are taken on a superset of the kit's points: each interval split as the project's own).
 
 The error of a point is (project - kit) / max(|kit|, 2 ps): a kit entry near zero or negative (the disable delays) is judged against the brief's absolute floor instead of its own size. Bounds: median within ±10 % (extracted), ±25 % (plain), per table kind and pooled; enable and disable kept apart. A three-state output's load index holds its own capacitance, in the kit's tables and the project's (`three_state_cap_add_to_load_index`): the project simulates the kit's external loads (its index less the kit's Z capacitance) and compares the two tables point by point at the same external load.
 
@@ -49,12 +49,12 @@ Median (worst point) of each table of each compared group:
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__mux2i_1 | extracted | A0->Y combinational negative_unate | default | +19.0 % (+24.7 %) | +10.4 % (+16.9 %) | +26.5 % (+50.2 %) | +27.7 % (+55.4 %) |
 | sky130_fd_sc_hd__mux2i_1 | extracted | A1->Y combinational negative_unate | default | +9.6 % (+17.3 %) | +10.5 % (+13.9 %) | +32.4 % (+68.6 %) | +20.7 % (+46.7 %) |
-| sky130_fd_sc_hd__mux2i_1 | extracted | S->Y combinational negative_unate | when !A0&A1 | +21.6 % (+33.6 %) | +10.7 % (+17.9 %) | +21.8 % (+39.7 %) | +13.7 % (+37.4 %) |
-| sky130_fd_sc_hd__mux2i_1 | extracted | S->Y combinational positive_unate | when A0&!A1 | +7.3 % (-14.9 %) | +16.2 % (+32.7 %) | +15.1 % (+23.8 %) | +16.6 % (+26.6 %) |
+| sky130_fd_sc_hd__mux2i_1 | extracted | S->Y combinational negative_unate | default | +21.6 % (+33.6 %) | +10.7 % (+17.9 %) | +21.8 % (+39.7 %) | +13.7 % (+37.4 %) |
+| sky130_fd_sc_hd__mux2i_1 | extracted | S->Y combinational positive_unate | default | +7.3 % (-14.9 %) | +16.2 % (+32.7 %) | +15.1 % (+23.8 %) | +16.6 % (+26.6 %) |
 | sky130_fd_sc_hd__mux2i_1 | plain | A0->Y combinational negative_unate | default | -1.3 % (-18.1 %) | -10.5 % (-52.5 %) | +4.9 % (+15.3 %) | -5.8 % (-25.0 %) |
 | sky130_fd_sc_hd__mux2i_1 | plain | A1->Y combinational negative_unate | default | -6.9 % (-23.3 %) | -14.6 % (-58.3 %) | +2.3 % (+12.7 %) | -8.4 % (-34.2 %) |
-| sky130_fd_sc_hd__mux2i_1 | plain | S->Y combinational negative_unate | when !A0&A1 | -2.2 % (-22.0 %) | -16.9 % (-51.6 %) | -4.6 % (-22.1 %) | -10.9 % (-34.5 %) |
-| sky130_fd_sc_hd__mux2i_1 | plain | S->Y combinational positive_unate | when A0&!A1 | -21.0 % (-54.8 %) | -8.8 % (-25.0 %) | -7.7 % (-25.8 %) | -14.5 % (-28.5 %) |
+| sky130_fd_sc_hd__mux2i_1 | plain | S->Y combinational negative_unate | default | -2.2 % (-22.0 %) | -16.9 % (-51.6 %) | -4.6 % (-22.1 %) | -10.9 % (-34.5 %) |
+| sky130_fd_sc_hd__mux2i_1 | plain | S->Y combinational positive_unate | default | -21.0 % (-54.8 %) | -8.8 % (-25.0 %) | -7.7 % (-25.8 %) | -14.5 % (-28.5 %) |
 | sky130_fd_sc_hd__o21ai_2 | extracted | A1->Y combinational negative_unate | default | +10.5 % (+14.8 %) | +15.6 % (+40.7 %) | +15.3 % (+33.2 %) | +19.0 % (+39.6 %) |
 | sky130_fd_sc_hd__o21ai_2 | extracted | A2->Y combinational negative_unate | default | +10.4 % (+14.7 %) | +17.0 % (+1530.9 %) | +14.5 % (+33.2 %) | +17.9 % (+50.4 %) |
 | sky130_fd_sc_hd__o21ai_2 | extracted | B1->Y combinational negative_unate | default | +13.5 % (+22.7 %) | +16.1 % (+61.3 %) | +16.5 % (+45.5 %) | +19.9 % (+34.3 %) |

@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **484 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **662 gates on what was written: 0 failed. 7 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -11,9 +11,8 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_nand3_1 B receiver_capacitance | receiver | 1 | ff: cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC | 2.8007 fF (ref 2.5213 fF) | +11.08 % | ±0.2521 fF |
 | cs_aoi22_1 B1 receiver_capacitance | receiver | 1 | ff: cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | 58.168 ps (ref 63.346 ps) | -8.17 % | ±3.167 ps |
 | cs_mux2_1 | cell | 19 | ff: cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 81.319 ps (ref 103.109 ps) | -21.13 % | ±5.155 ps |
+| cs_mux2g_1 S receiver_capacitance | receiver | 2 | ff: cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC | 2.1464 fF (ref 1.9392 fF) | +10.68 % | ±0.1939 fF |
 | cs_einvp_1 | cell | 2 | ff: cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each) | 53.640 ps (ref 50.541 ps) | +6.13 % | ±2.527 ps |
-
-Before leaving those out (pass 1, the library as measured, design sample_chain): 3 more gate(s) missed, 2 whole paths max, 1 whole paths min; worst ff: path sample_chain s5_s rise -> y rise (max), +19.44 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
 
@@ -56,13 +55,7 @@ max_capacitance, with the input at the kit's max transition: Y 1122.2 fF (the ki
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_8__ff_n40C_1v95.svg](miller_cs_inv_8__ff_n40C_1v95.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A | rise | +15.3 % (+3.487 fF) at 1500 ps, 0.5 fF; lowest -14.6 % | +37.9 % (+11.194 fF) at 53 ps, 0.5 fF; lowest -2.4 % |
-| A | fall | +2.9 % (+0.550 fF) at 1500 ps, 0.5 fF; lowest -5.5 % | +32.5 % (+8.780 fF) at 186 ps, 0.5 fF; lowest -2.2 % |
+Miller part: map [miller_cs_inv_8__ff_n40C_1v95.svg](miller_cs_inv_8__ff_n40C_1v95.svg); the measurements of a cell left out whole are in the full report (`build/flow/ff/report.md`).
 
 ## cs_nand3_1
 
@@ -153,63 +146,52 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](
 
 ## cs_mux2_1
 
-5.06 x 2.72 um; arcs: 3 combinational.
+5.06 x 2.72 um; arcs: 4 combinational.
 
 **Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
 
 max_capacitance, with the input at the kit's max transition: X 181.4 fF (the kit's sky130_fd_sc_hd__mux2_1: 230.7 fF, ratio 0.79).
 
-State-dependent arcs: one `when` group per sensitising side state beside the default group
-(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
-default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
-delay class's floor over its bound): what min analysis would lose without them.
-
-| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
-|---|---|---|---|---|---|---|---|
-| A0->X | cell_rise | 2 | !A1&!S | 145.60 ps | 145.59 ps | 0.0 % | 0.0 % |
-| A0->X | cell_fall | 2 | A1&!S | 139.75 ps | 139.75 ps | 0.0 % | 0.0 % |
-| A1->X | cell_rise | 2 | !A0&S | 147.31 ps | 147.30 ps | 0.0 % | 0.0 % |
-| A1->X | cell_fall | 2 | A0&S | 138.59 ps | 138.58 ps | 0.0 % | 0.0 % |
-| S->X | cell_rise | 2 | !A0&A1 | 171.29 ps | 167.88 ps | 2.0 % | 59.2 % |
-| S->X | cell_fall | 2 | A0&!A1 | 172.48 ps | 123.05 ps | 28.7 % | 71.4 % |
-
-### Pass-gate inputs: delay-equivalent capacitance against driver and load
-
-A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries the
-node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
-node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
-`receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
-load; held: the gate off (the other data pin selected). For these pins the Miller part
-(switching - held, as the brief defines it) is mostly the charge of the node beyond the conducting
-gate, the first inverter's Miller charge among it.
-
-Spread of the switching figures: over the drivers at one load, and over the loads behind one
-driver (largest over max/min - 1), beside the cell's gate pins:
-
-| pin | kind | edge | switching range | over drivers | over loads |
-|---|---|---|---|---|---|
-| A0 | diffusion | rise | 1.643 .. 4.210 fF | 155.9 % | 0.1 % |
-| A0 | diffusion | fall | 1.140 .. 4.089 fF | 258.5 % | 0.1 % |
-| A1 | diffusion | rise | 1.666 .. 4.154 fF | 149.1 % | 0.1 % |
-| A1 | diffusion | fall | 1.152 .. 4.195 fF | 264.0 % | 0.1 % |
-| S | gate | rise | 2.535 .. 4.488 fF | 62.9 % | 0.0 % |
-| S | gate | fall | 2.466 .. 3.918 fF | 50.3 % | 0.0 % |
-
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
+Miller part: map [miller_cs_mux2_1__ff_n40C_1v95.svg](miller_cs_mux2_1__ff_n40C_1v95.svg); the measurements of a cell left out whole are in the full report (`build/flow/ff/report.md`).
+
+## cs_mux2g_1
+
+5.98 x 2.72 um; arcs: 4 combinational.
+
+Left out of the library at this corner (above): cs_mux2g_1 S receiver_capacitance.
+
+max_capacitance, with the input at the kit's max transition: X 181.5 fF (the kit's sky130_fd_sc_hd__mux2_1: 230.7 fF, ratio 0.79).
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ff: X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | ff: Liberty cs_mux2g_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | ff: OpenSTA read_liberty cs_mux2g_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | ff: A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
+| combinational | receiver tables | 24 | ff: A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
+| combinational | AC | 16 | ff: A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
+| combinational | replay | 30 | ff: A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
+| combinational | receiver replay | 8 | ff: A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
+| combinational | range | 18 | ff: A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
+| combinational | timing_sense | 11 | ff: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 12 | ff: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_mux2_1__ff_n40C_1v95.svg](miller_cs_mux2_1__ff_n40C_1v95.svg).
+transition x load table, and lowest. Map: [miller_cs_mux2g_1__ff_n40C_1v95.svg](miller_cs_mux2g_1__ff_n40C_1v95.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A0 | rise | +77.2 % (+3.526 fF) at 1500 ps, 181 fF; lowest +50.3 % | +80.5 % (+4.355 fF) at 429 ps, 181 fF; lowest +66.5 % |
-| A0 | fall | +77.2 % (+3.618 fF) at 1500 ps, 0.5 fF; lowest +36.3 % | +83.5 % (+5.259 fF) at 122 ps, 0.5 fF; lowest +60.9 % |
-| A1 | rise | +76.9 % (+3.526 fF) at 1500 ps, 181 fF; lowest +49.8 % | +80.3 % (+4.357 fF) at 429 ps, 181 fF; lowest +63.8 % |
-| A1 | fall | +76.9 % (+3.622 fF) at 1500 ps, 0.5 fF; lowest +35.8 % | +83.4 % (+5.309 fF) at 81 ps, 0.5 fF; lowest +63.3 % |
-| S | rise | +5.7 % (+0.232 fF) at 1500 ps, 181 fF; lowest +0.6 % | +15.3 % (+0.706 fF) at 186 ps, 0.5 fF; lowest +7.2 % |
-| S | fall | +5.6 % (+0.204 fF) at 1500 ps, 0.5 fF; lowest +2.3 % | +12.4 % (+0.588 fF) at 651 ps, 15.6 fF; lowest +3.2 % |
+| A0 | rise | +1.0 % (+0.019 fF) at 23 ps, 182 fF; lowest -3.0 % | +4.6 % (+0.104 fF) at 1500 ps, 5.83 fF; lowest -12.3 % |
+| A0 | fall | +0.6 % (+0.010 fF) at 10 ps, 182 fF; lowest -0.3 % | +0.4 % (+0.008 fF) at 10 ps, 182 fF; lowest -14.0 % |
+| A1 | rise | +1.1 % (+0.018 fF) at 23 ps, 182 fF; lowest -3.1 % | +4.7 % (+0.099 fF) at 1500 ps, 5.83 fF; lowest -12.6 % |
+| A1 | fall | +0.6 % (+0.010 fF) at 10 ps, 182 fF; lowest -0.3 % | +0.3 % (+0.007 fF) at 1500 ps, 3.57 fF; lowest -15.4 % |
+| S | rise | +0.0 % (+0.000 fF) at 10 ps, 182 fF; lowest -0.0 % | +0.7 % (+0.017 fF) at 186 ps, 0.817 fF; lowest -0.3 % |
+| S | fall | +0.0 % (+0.000 fF) at 81 ps, 0.817 fF; lowest -0.0 % | +0.7 % (+0.016 fF) at 429 ps, 182 fF; lowest -0.2 % |
 
 ## cs_einvp_1
 
@@ -223,18 +205,18 @@ max_capacitance, with the input at the kit's max transition: Z 88.5 fF (the kit'
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40C_1v95.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A | rise | +5.1 % (+0.138 fF) at 1500 ps, 0.5 fF; lowest +1.9 % | +15.7 % (+0.462 fF) at 186 ps, 0.5 fF; lowest -1.9 % |
-| A | fall | +5.9 % (+0.126 fF) at 10 ps, 87 fF; lowest +3.1 % | +14.2 % (+0.436 fF) at 1500 ps, 3.26 fF; lowest -10.4 % |
+Miller part: map [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40C_1v95.svg); the measurements of a cell left out whole are in the full report (`build/flow/ff/report.md`).
 
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 12 paths, mean signed error +0.26 %, worst +2.82 % (a rise -> y fall).
-- Whole paths, min analysis: 12 paths, mean signed error -0.41 %, worst -1.87 % (s2_c fall -> y fall).
+- Whole paths, max analysis: 18 paths, mean signed error +1.09 %, worst +4.08 % (a rise -> y fall).
+- Whole paths, min analysis: 18 paths, mean signed error -0.93 %, worst -2.53 % (s3_a2 fall -> y rise).
+
+Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths the form changes: written as **one group per sense** (each with its state's `when` group), and as **one non_unate group** (measured on the same simulation, not written).
+
+- max: one group per sense worst -0.15 %; one non_unate group worst +19.42 %.
+
+- Select stages (8): the tables (data pins on ideal sources) against the simulated stage (data pins held by the design's cells), -0.15 to -0.06 % (every path: the full report).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
@@ -242,7 +224,7 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__ff_n40C_1v95.svg](
 | input waveform | 2 | ff: waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
 | tools | 10 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | ff: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 12 | ff: path sample_chain a rise -> y fall (max) | 136.621 ps (ref 132.873 ps) | +2.82 % | ±13.287 ps | 0.28 | pass |
-| whole paths min | 12 | ff: path sample_chain s2_c fall -> y fall (min) | 123.347 ps (ref 125.701 ps) | -1.87 % | ±12.570 ps | 0.19 | pass |
+| whole paths max | 18 | ff: path sample_chain a rise -> y fall (max) | 276.024 ps (ref 265.206 ps) | +4.08 % | ±26.521 ps | 0.41 | pass |
+| whole paths min | 18 | ff: path sample_chain s3_a2 fall -> y rise (min) | 208.019 ps (ref 213.425 ps) | -2.53 % | ±21.342 ps | 0.25 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **536 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_mux2g_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **540 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -8,10 +8,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 |---|---|---|---|---|---|---|
 | cs_inv_8 | cell | 7 | ss: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 16.0515 fF (ref 18.2391 fF) | -11.99 % | ±0.9120 fF |
 | cs_nand3_1 A receiver_capacitance | receiver | 1 | ss: cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps |
-| cs_mux2_1 | cell | 24 | ss: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 73.179 ps (ref 122.874 ps) | -40.44 % | ±6.144 ps |
+| cs_mux2_1 | cell | 26 | ss: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 73.179 ps (ref 122.874 ps) | -40.44 % | ±6.144 ps |
+| cs_mux2g_1 | cell | 12 | ss: cs_mux2g_1 S->X positive_unate rise_transition: bilinear table vs independent deck (worst of 144 midpoints, worst of 1 states each) | 49.564 ps (ref 53.073 ps) | -6.61 % | ±2.654 ps |
 | cs_einvp_1 | cell | 1 | ss: cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each) | 30.664 ps (ref 38.207 ps) | -19.74 % | ±2.000 ps |
-
-Before leaving those out (pass 1, the library as measured, design sample_chain): 4 more gate(s) missed, 3 whole paths min, 1 whole paths max; worst ss: path sample_chain s5_s rise -> y rise (max), +15.50 %. The gates above are on what was written.
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -55,13 +54,7 @@ max_capacitance, with the input at the kit's max transition: Y 820.3 fF (the kit
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_8__ss_100C_1v60.svg](miller_cs_inv_8__ss_100C_1v60.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A | rise | +7.0 % (+1.392 fF) at 5000 ps, 0.5 fF; lowest -15.4 % | +35.2 % (+9.771 fF) at 133 ps, 0.5 fF; lowest -14.2 % |
-| A | fall | +8.8 % (+1.712 fF) at 5000 ps, 0.5 fF; lowest -8.8 % | +33.7 % (+8.802 fF) at 5000 ps, 187 fF; lowest -7.0 % |
+Miller part: map [miller_cs_inv_8__ss_100C_1v60.svg](miller_cs_inv_8__ss_100C_1v60.svg); the measurements of a cell left out whole are in the full report (`build/flow/ss/report.md`).
 
 ## cs_nand3_1
 
@@ -150,63 +143,31 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__ss_100C_1v60.svg](
 
 ## cs_mux2_1
 
-5.06 x 2.72 um; arcs: 3 combinational.
+5.06 x 2.72 um; arcs: 4 combinational.
 
 **Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
 
 max_capacitance, with the input at the kit's max transition: X 130.4 fF (the kit's sky130_fd_sc_hd__mux2_1: 108.0 fF, ratio 1.21).
 
-State-dependent arcs: one `when` group per sensitising side state beside the default group
-(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
-default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
-delay class's floor over its bound): what min analysis would lose without them.
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
-|---|---|---|---|---|---|---|---|
-| A0->X | cell_rise | 2 | A1&!S | 309.16 ps | 309.15 ps | 0.0 % | 0.0 % |
-| A0->X | cell_fall | 2 | A1&!S | 291.10 ps | 291.07 ps | 0.0 % | 0.1 % |
-| A1->X | cell_rise | 2 | A0&S | 311.26 ps | 311.24 ps | 0.0 % | 0.0 % |
-| A1->X | cell_fall | 2 | A0&S | 288.56 ps | 288.54 ps | 0.0 % | 0.0 % |
-| S->X | cell_rise | 2 | A0&!A1 | 345.51 ps | 303.21 ps | 12.2 % | 38.0 % |
-| S->X | cell_fall | 2 | A0&!A1 | 343.10 ps | 284.35 ps | 17.1 % | 27.1 % |
+Miller part: map [miller_cs_mux2_1__ss_100C_1v60.svg](miller_cs_mux2_1__ss_100C_1v60.svg); the measurements of a cell left out whole are in the full report (`build/flow/ss/report.md`).
 
-### Pass-gate inputs: delay-equivalent capacitance against driver and load
+## cs_mux2g_1
 
-A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries the
-node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
-node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
-`receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
-load; held: the gate off (the other data pin selected). For these pins the Miller part
-(switching - held, as the brief defines it) is mostly the charge of the node beyond the conducting
-gate, the first inverter's Miller charge among it.
+5.98 x 2.72 um; arcs: 4 combinational.
 
-Spread of the switching figures: over the drivers at one load, and over the loads behind one
-driver (largest over max/min - 1), beside the cell's gate pins:
+**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
 
-| pin | kind | edge | switching range | over drivers | over loads |
-|---|---|---|---|---|---|
-| A0 | diffusion | rise | 1.383 .. 3.628 fF | 161.8 % | 0.1 % |
-| A0 | diffusion | fall | 1.079 .. 3.796 fF | 251.7 % | 0.1 % |
-| A1 | diffusion | rise | 1.395 .. 3.601 fF | 157.5 % | 0.2 % |
-| A1 | diffusion | fall | 1.088 .. 3.833 fF | 252.3 % | 0.2 % |
-| S | gate | rise | 2.682 .. 3.676 fF | 23.1 % | 0.1 % |
-| S | gate | fall | 2.487 .. 3.615 fF | 36.9 % | 0.0 % |
+max_capacitance, with the input at the kit's max transition: X 130.4 fF (the kit's sky130_fd_sc_hd__mux2_1: 108.0 fF, ratio 1.21).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_mux2_1__ss_100C_1v60.svg](miller_cs_mux2_1__ss_100C_1v60.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A0 | rise | +74.3 % (+3.405 fF) at 5000 ps, 0.5 fF; lowest +33.4 % | +80.7 % (+4.938 fF) at 1057 ps, 130 fF; lowest +51.7 % |
-| A0 | fall | +75.3 % (+3.678 fF) at 5000 ps, 0.5 fF; lowest +28.6 % | +80.4 % (+4.815 fF) at 1057 ps, 130 fF; lowest +42.5 % |
-| A1 | rise | +74.0 % (+3.404 fF) at 5000 ps, 0.5 fF; lowest +32.7 % | +80.5 % (+4.944 fF) at 1057 ps, 130 fF; lowest +48.4 % |
-| A1 | fall | +75.1 % (+3.678 fF) at 5000 ps, 0.5 fF; lowest +27.8 % | +80.2 % (+4.817 fF) at 1057 ps, 130 fF; lowest +45.2 % |
-| S | rise | +3.0 % (+0.111 fF) at 5000 ps, 0.5 fF; lowest +0.5 % | +16.3 % (+0.748 fF) at 630 ps, 3.19 fF; lowest +5.0 % |
-| S | fall | +7.0 % (+0.252 fF) at 5000 ps, 0.5 fF; lowest +2.8 % | +12.1 % (+0.552 fF) at 1057 ps, 20.4 fF; lowest +1.6 % |
+Miller part: map [miller_cs_mux2g_1__ss_100C_1v60.svg](miller_cs_mux2g_1__ss_100C_1v60.svg); the measurements of a cell left out whole are in the full report (`build/flow/ss/report.md`).
 
 ## cs_einvp_1
 
@@ -220,13 +181,7 @@ max_capacitance, with the input at the kit's max transition: Z 58.2 fF (the kit'
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_einvp_1__ss_100C_1v60.svg](miller_cs_einvp_1__ss_100C_1v60.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A | rise | +5.1 % (+0.133 fF) at 5000 ps, 0.5 fF; lowest +0.7 % | +16.2 % (+0.481 fF) at 630 ps, 0.5 fF; lowest +3.2 % |
-| A | fall | +4.5 % (+0.092 fF) at 10 ps, 56.5 fF; lowest +0.6 % | +15.7 % (+0.466 fF) at 1057 ps, 0.5 fF; lowest -6.6 % |
+Miller part: map [miller_cs_einvp_1__ss_100C_1v60.svg](miller_cs_einvp_1__ss_100C_1v60.svg); the measurements of a cell left out whole are in the full report (`build/flow/ss/report.md`).
 
 ## Library and design (sample_chain)
 

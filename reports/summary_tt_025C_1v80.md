@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **612 gates on what was written: 0 failed. 3 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **742 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -9,8 +9,9 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_inv_1 A receiver_capacitance | receiver | 2 | tt: cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | 60.293 ps (ref 66.264 ps) | -9.01 % | ±3.313 ps |
 | cs_inv_8 | cell | 10 | tt: cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | 15.7567 fF (ref 18.7031 fF) | -15.75 % | ±0.9352 fF |
 | cs_mux2_1 | cell | 16 | tt: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 68.653 ps (ref 97.909 ps) | -29.88 % | ±4.895 ps |
-
-Before leaving those out (pass 1, the library as measured, design sample_chain): 3 more gate(s) missed, 2 whole paths max, 1 whole paths min; worst tt: path sample_chain s5_s rise -> y rise (max), +17.72 %. The gates above are on what was written.
+| cs_mux2g_1 A0 receiver_capacitance | receiver | 2 | tt: cs_mux2g_1 A0 rise held C2 (A1=1 S=1): pincap at the slowest transition vs AC | 2.2924 fF (ref 2.0587 fF) | +11.35 % | ±0.2059 fF |
+| cs_mux2g_1 A1 receiver_capacitance | receiver | 2 | tt: cs_mux2g_1 A1 rise held C2 (A0=1 S=0): pincap at the slowest transition vs AC | 2.0933 fF (ref 1.8595 fF) | +12.58 % | ±0.1859 fF |
+| cs_mux2g_1 S receiver_capacitance | receiver | 2 | tt: cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC | 2.2092 fF (ref 1.9444 fF) | +13.62 % | ±0.1944 fF |
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
 
@@ -53,13 +54,7 @@ max_capacitance, with the input at the kit's max transition: Y 1019.4 fF (the ki
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg).
-
-| pin | edge | C1 | C2 |
-|---|---|---|---|
-| A | rise | +10.4 % (+2.210 fF) at 1500 ps, 0.5 fF; lowest -15.0 % | +37.0 % (+10.674 fF) at 81 ps, 0.5 fF; lowest -7.8 % |
-| A | fall | +3.8 % (+0.712 fF) at 1500 ps, 0.5 fF; lowest -7.0 % | +33.3 % (+8.955 fF) at 186 ps, 0.5 fF; lowest -4.2 % |
+Miller part: map [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg); the measurements of a cell left out whole are in the full report (`build/flow/tt/report.md`).
 
 ## cs_nand3_1
 
@@ -146,63 +141,49 @@ transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](
 
 ## cs_mux2_1
 
-5.06 x 2.72 um; arcs: 3 combinational.
+5.06 x 2.72 um; arcs: 4 combinational.
 
 **Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
 
 max_capacitance, with the input at the kit's max transition: X 163.8 fF (the kit's sky130_fd_sc_hd__mux2_1: 173.0 fF, ratio 0.95).
 
-State-dependent arcs: one `when` group per sensitising side state beside the default group
-(the worst state, for tools that ignore conditions). At the table's centre, the fastest state against the
-default, and the largest shortfall of any state at any point (of 40 ps where the default is smaller: the
-delay class's floor over its bound): what min analysis would lose without them.
-
-| arc | table | states | fastest at centre | default | fastest | below default | largest over the table |
-|---|---|---|---|---|---|---|---|
-| A0->X | cell_rise | 2 | !A1&!S | 191.43 ps | 191.43 ps | 0.0 % | 0.0 % |
-| A0->X | cell_fall | 2 | A1&!S | 182.24 ps | 182.23 ps | 0.0 % | 0.0 % |
-| A1->X | cell_rise | 2 | !A0&S | 193.38 ps | 193.38 ps | 0.0 % | 0.0 % |
-| A1->X | cell_fall | 2 | A0&S | 180.53 ps | 180.53 ps | 0.0 % | 0.0 % |
-| S->X | cell_rise | 2 | A0&!A1 | 217.46 ps | 207.21 ps | 4.7 % | 20.0 % |
-| S->X | cell_fall | 2 | A0&!A1 | 225.44 ps | 172.42 ps | 23.5 % | 38.3 % |
-
-### Pass-gate inputs: delay-equivalent capacitance against driver and load
-
-A0, A1 drive a transmission gate's diffusion: while it conducts the pin carries the
-node beyond it through the gate's resistance. Each figure is the grounded cap that gives the driven
-node the cell's 50 % delay (measure::capacitance_ranges) behind a driver of spec/brief.tcl
-`receiver`; switching: the worst sensitising state at the output's smallest, middle and largest
-load; held: the gate off (the other data pin selected). For these pins the Miller part
-(switching - held, as the brief defines it) is mostly the charge of the node beyond the conducting
-gate, the first inverter's Miller charge among it.
-
-Spread of the switching figures: over the drivers at one load, and over the loads behind one
-driver (largest over max/min - 1), beside the cell's gate pins:
-
-| pin | kind | edge | switching range | over drivers | over loads |
-|---|---|---|---|---|---|
-| A0 | diffusion | rise | 1.485 .. 3.804 fF | 155.7 % | 0.1 % |
-| A0 | diffusion | fall | 1.105 .. 3.503 fF | 217.0 % | 0.1 % |
-| A1 | diffusion | rise | 1.505 .. 3.746 fF | 148.5 % | 0.1 % |
-| A1 | diffusion | fall | 1.115 .. 3.560 fF | 219.3 % | 0.1 % |
-| S | gate | rise | 2.611 .. 3.842 fF | 34.1 % | 0.0 % |
-| S | gate | fall | 2.412 .. 3.654 fF | 43.7 % | 0.0 % |
-
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
+Miller part: map [miller_cs_mux2_1__tt_025C_1v80.svg](miller_cs_mux2_1__tt_025C_1v80.svg); the measurements of a cell left out whole are in the full report (`build/flow/tt/report.md`).
+
+## cs_mux2g_1
+
+5.98 x 2.72 um; arcs: 4 combinational.
+
+Left out of the library at this corner (above): cs_mux2g_1 A0 receiver_capacitance; cs_mux2g_1 A1 receiver_capacitance; cs_mux2g_1 S receiver_capacitance.
+
+max_capacitance, with the input at the kit's max transition: X 163.9 fF (the kit's sky130_fd_sc_hd__mux2_1: 173.0 fF, ratio 0.95).
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
+| combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
+| combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
+| combinational | timing_sense | 11 | tt: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 12 | tt: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_mux2_1__tt_025C_1v80.svg](miller_cs_mux2_1__tt_025C_1v80.svg).
+transition x load table, and lowest. Map: [miller_cs_mux2g_1__tt_025C_1v80.svg](miller_cs_mux2g_1__tt_025C_1v80.svg).
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
-| A0 | rise | +75.4 % (+3.404 fF) at 1500 ps, 0.5 fF; lowest +42.7 % | +80.5 % (+4.611 fF) at 651 ps, 164 fF; lowest +60.6 % |
-| A0 | fall | +75.6 % (+3.511 fF) at 1500 ps, 0.5 fF; lowest +32.7 % | +82.0 % (+5.039 fF) at 186 ps, 0.5 fF; lowest +52.1 % |
-| A1 | rise | +75.1 % (+3.401 fF) at 1500 ps, 0.5 fF; lowest +42.0 % | +80.3 % (+4.616 fF) at 651 ps, 164 fF; lowest +57.6 % |
-| A1 | fall | +75.3 % (+3.514 fF) at 1500 ps, 0.5 fF; lowest +32.1 % | +81.9 % (+5.089 fF) at 186 ps, 0.5 fF; lowest +54.9 % |
-| S | rise | +4.1 % (+0.160 fF) at 1500 ps, 3.45 fF; lowest +0.6 % | +16.2 % (+0.751 fF) at 282 ps, 0.5 fF; lowest +6.2 % |
-| S | fall | +5.7 % (+0.205 fF) at 1500 ps, 0.5 fF; lowest +2.4 % | +12.5 % (+0.588 fF) at 651 ps, 9.05 fF; lowest +2.6 % |
+| A0 | rise | +1.0 % (+0.020 fF) at 35 ps, 164 fF; lowest -1.4 % | +2.0 % (+0.047 fF) at 1500 ps, 5.59 fF; lowest -11.0 % |
+| A0 | fall | +0.6 % (+0.010 fF) at 15 ps, 164 fF; lowest -0.5 % | +0.7 % (+0.014 fF) at 10 ps, 164 fF; lowest -13.7 % |
+| A1 | rise | +1.1 % (+0.019 fF) at 35 ps, 164 fF; lowest -1.5 % | +2.1 % (+0.045 fF) at 1500 ps, 5.59 fF; lowest -11.2 % |
+| A1 | fall | +0.6 % (+0.010 fF) at 10 ps, 164 fF; lowest -0.5 % | +0.6 % (+0.011 fF) at 10 ps, 0.5 fF; lowest -14.0 % |
+| S | rise | +0.0 % (+0.000 fF) at 10 ps, 164 fF; lowest -0.0 % | +0.6 % (+0.014 fF) at 282 ps, 0.5 fF; lowest -0.2 % |
+| S | fall | +0.0 % (+0.000 fF) at 122 ps, 3.45 fF; lowest -0.0 % | +0.6 % (+0.014 fF) at 651 ps, 164 fF; lowest -0.3 % |
 
 ## cs_einvp_1
 
@@ -243,8 +224,14 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__tt_025C_1v80.svg](
 
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 14 paths, mean signed error +0.49 %, worst +2.40 % (s3_b1 rise -> y rise).
-- Whole paths, min analysis: 14 paths, mean signed error -1.71 %, worst -4.32 % (s3_b2 fall -> y fall).
+- Whole paths, max analysis: 20 paths, mean signed error +0.98 %, worst +3.26 % (a rise -> y rise).
+- Whole paths, min analysis: 20 paths, mean signed error -0.76 %, worst -2.87 % (s2_c rise -> y fall).
+
+Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths the form changes: written as **one group per sense** (each with its state's `when` group), and as **one non_unate group** (measured on the same simulation, not written).
+
+- max: one group per sense worst +1.06 %; one non_unate group worst +11.14 %.
+
+- Select stages (8): the tables (data pins on ideal sources) against the simulated stage (data pins held by the design's cells), -0.59 to -0.27 % (every path: the full report).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
@@ -252,7 +239,7 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__tt_025C_1v80.svg](
 | input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
 | tools | 10 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 14 | tt: path sample_chain s3_b1 rise -> y rise (max) | 226.479 ps (ref 221.178 ps) | +2.40 % | ±22.118 ps | 0.24 | pass |
-| whole paths min | 14 | tt: path sample_chain s3_b2 fall -> y fall (min) | 195.107 ps (ref 203.920 ps) | -4.32 % | ±20.392 ps | 0.43 | pass |
+| whole paths max | 20 | tt: path sample_chain a rise -> y rise (max) | 504.233 ps (ref 488.316 ps) | +3.26 % | ±48.832 ps | 0.33 | pass |
+| whole paths min | 20 | tt: path sample_chain s2_c rise -> y fall (min) | 428.386 ps (ref 441.047 ps) | -2.87 % | ±44.105 ps | 0.29 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
