@@ -95,17 +95,17 @@ proc ::chargesheet::consume::yosys_map {design top liberty args} {
     set netlist [file join $dir ${top}_mapped.v]
     set head "read_liberty -lib [list $liberty]\n"
     append head "read_verilog [list [file normalize $design]]\n"
+    append head "proc\ntribuf\nsynth -top [list $top]\n"
     # A library with a 2:1 MUX cell: the design's muxes become it (Yosys's
-    # $_MUX_ techmapped after synth, as a $_TBUF_ below). synth runs without
-    # its own ABC there, so that every $_MUX_ left is a mux of the design,
-    # not one ABC made of other logic; the project's ABC pass maps the rest.
+    # $_MUX_, which synth keeps for a mux of the design, techmapped after it
+    # as a $_TBUF_ below); else ABC's area mapper may build a mux of
+    # smaller cells (three of muxtree's six onto AOI22s and inverters, on a
+    # 13-site MUX2). A design without a $_MUX_ maps as on any library.
     set mux [mux_match $lib]
-    if {$mux eq ""} {
-        append head "proc\ntribuf\nsynth -top [list $top]\n"
-    } else {
+    if {$mux ne ""} {
         set muxmap [::chargesheet::common::write_file [file join $dir mux_techmap.v] \
             [mux_techmap $mux $liberty]]
-        append head "proc\ntribuf\nsynth -top [list $top] -noabc\ntechmap -map [list $muxmap]\n"
+        append head "techmap -map [list $muxmap]\n"
     }
     set tri [tbuf_match $lib]
     set trimap ""

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 c5f44561d8a2750fab0ea65905fe752e915818fbbe24adc40f00eefd4bedb31b
+// chargesheet inputs sha256 1f0f22dc1e8e8e18dbc3356f5bc24150516d1f14a17e986904ee17cf4e56b27b
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

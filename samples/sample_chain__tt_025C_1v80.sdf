@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 552a7101705013838baf1771de3016aa6e473824b2ecdaa9ab6fe392a376af25
+// chargesheet inputs sha256 2f76883a60a00805cd8f949bd9e3882c75ba242fd8b81719ee6f6178f4b1dd83
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")
@@ -18,15 +18,15 @@
     (INTERCONNECT a u1/A (0.000000:0.000000:0.000000))
     (INTERCONNECT s2_b inst2/A (0.000000:0.000000:0.000000))
     (INTERCONNECT s2_c inst2/C (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_a2 inst1/A1 (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_b1 inst1/B2 (0.000000:0.000000:0.000000))
-    (INTERCONNECT s3_b2 inst1/B1 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_a2 inst1/B1 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_b1 inst1/A2 (0.000000:0.000000:0.000000))
+    (INTERCONNECT s3_b2 inst1/A1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s4_a1 inst0/A1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s4_s inst0/S (0.000000:0.000000:0.000000))
     (INTERCONNECT s5_te u5/TE (0.000000:0.000000:0.000000))
     (INTERCONNECT inst0/X u5/A (0.000000:0.000000:0.000000))
     (INTERCONNECT inst1/Y inst0/A0 (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst2/Y inst1/A2 (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst2/Y inst1/B2 (0.000000:0.000000:0.000000))
     (INTERCONNECT u1/Y inst2/B (0.000000:0.000000:0.000000))
     (INTERCONNECT u5/Z y (0.000000:0.000000:0.000000))
    )
@@ -37,14 +37,14 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A0 X (0.148236:0.163035:0.163035) (0.168258:0.181984:0.181984))
+    (IOPATH A0 X (0.148236:0.163460:0.163460) (0.168625:0.181984:0.181984))
     (IOPATH A1 X (0.140124:0.140124:0.140124) (0.174894:0.174894:0.174894))
     (IOPATH S X (0.195504:0.195504:0.195504) (0.223323:0.223323:0.223323))
     (COND A1 & !S
-     (IOPATH A0 X (0.148236:0.163035:0.163035) (0.168223:0.181951:0.181951))
+     (IOPATH A0 X (0.148236:0.163460:0.163460) (0.168590:0.181951:0.181951))
     )
     (COND !A1 & !S
-     (IOPATH A0 X (0.148210:0.163008:0.163008) (0.168258:0.181984:0.181984))
+     (IOPATH A0 X (0.148210:0.163433:0.163433) (0.168625:0.181984:0.181984))
     )
     (COND A0 & S
      (IOPATH A1 X (0.140124:0.140124:0.140124) (0.174883:0.174883:0.174883))
@@ -67,9 +67,9 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A1 Y (0.137093:0.137093:0.137093) (0.079684:0.079684:0.079684))
-    (IOPATH A2 Y (0.153015:0.153786:0.153786) (0.082505:0.086638:0.086638))
+    (IOPATH A2 Y (0.147230:0.147230:0.147230) (0.080241:0.080241:0.080241))
     (IOPATH B1 Y (0.107153:0.107153:0.107153) (0.055515:0.055515:0.055515))
-    (IOPATH B2 Y (0.116933:0.116933:0.116933) (0.057532:0.057532:0.057532))
+    (IOPATH B2 Y (0.123149:0.123988:0.123988) (0.059340:0.062693:0.062693))
     (COND A2 & B1 & !B2
      (IOPATH A1 Y (0.137093:0.137093:0.137093) (0.070640:0.070640:0.070640))
     )
@@ -80,13 +80,13 @@
      (IOPATH A1 Y (0.105911:0.105911:0.105911) (0.079684:0.079684:0.079684))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.153015:0.153786:0.153786) (0.073475:0.077462:0.077462))
+     (IOPATH A2 Y (0.147230:0.147230:0.147230) (0.071281:0.071281:0.071281))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.140907:0.141628:0.141628) (0.072776:0.076760:0.076760))
+     (IOPATH A2 Y (0.135474:0.135474:0.135474) (0.070585:0.070585:0.070585))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.122403:0.123202:0.123202) (0.082505:0.086638:0.086638))
+     (IOPATH A2 Y (0.116390:0.116390:0.116390) (0.080241:0.080241:0.080241))
     )
     (COND A1 & !A2 & B2
      (IOPATH B1 Y (0.107153:0.107153:0.107153) (0.055515:0.055515:0.055515))
@@ -98,13 +98,13 @@
      (IOPATH B1 Y (0.075586:0.075586:0.075586) (0.054746:0.054746:0.054746))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.116933:0.116933:0.116933) (0.057532:0.057532:0.057532))
+     (IOPATH B2 Y (0.123149:0.123988:0.123988) (0.059340:0.062693:0.062693))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.105105:0.105105:0.105105) (0.057256:0.057256:0.057256))
+     (IOPATH B2 Y (0.111033:0.111830:0.111830) (0.059062:0.062410:0.062410))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.084906:0.084906:0.084906) (0.056865:0.056865:0.056865))
+     (IOPATH B2 Y (0.090699:0.091472:0.091472) (0.058642:0.061942:0.061942))
     )
    )
   )
@@ -114,9 +114,9 @@
   (INSTANCE inst2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.064877:0.064877:0.064877) (0.073558:0.073558:0.073558))
-    (IOPATH B Y (0.063400:0.063400:0.063400) (0.080093:0.080093:0.080093))
-    (IOPATH C Y (0.080181:0.080181:0.080181) (0.084066:0.084066:0.084066))
+    (IOPATH A Y (0.064642:0.064642:0.064642) (0.073485:0.073485:0.073485))
+    (IOPATH B Y (0.063187:0.063187:0.063187) (0.080022:0.080022:0.080022))
+    (IOPATH C Y (0.079953:0.079953:0.079953) (0.083995:0.083995:0.083995))
    )
   )
  )
@@ -134,7 +134,7 @@
   (INSTANCE u5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.132590:0.133501:0.133501) (0.073708:0.074109:0.074109))
+    (IOPATH A Z (0.132590:0.133501:0.133501) (0.073708:0.074115:0.074115))
     (IOPATH TE Z (0.115514:0.115514:0.115514) (0.060970:0.060970:0.060970) (0.003744:0.003744:0.003744) (0.115514:0.115514:0.115514) (0.057616:0.057616:0.057616) (0.060970:0.060970:0.060970))
    )
   )

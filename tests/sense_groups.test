@@ -6,8 +6,8 @@
 # fold_when_groups (and a Liberty round trip), the Verilog model's one
 # ifnone path, consume::one_plain_iopath and larger_value, check::
 # path_other_form, check::calibration_pairs and flow::select_form_lines.
-# Unit tests of the project's own code on tables and results made up for
-# this file (no ngspice, no tool run): not validations of any model. The
+# Unit tests of the project's own code on tables and results written for
+# this test (no ngspice, no tool run): not validations of any model. The
 # tables' entries all differ and a state's table is the larger at some
 # points and the smaller at others, and each case runs in both orders, so
 # that min taken for max, one sense's state put in the other's group, or

@@ -5,8 +5,8 @@ result: `run -cells "cs_inv_1 cs_aoi22_1 cs_mux2g_1"` (the CI sample's
 cells, on `muxtree`) at tt (tt-20261219T011831-24049), ss
 (ss-20261219T014114-29664) and ff (ff-20261219T011831-24053), and
 `run -all -publish` (every cell, on the generated `sample_chain`) at tt
-(tt-20261219T015616-3354), ss (ss-20261219T015616-3356) and ff
-(ff-20261219T015616-3358), whose summary pages `reports/summary_<LC>.md`
+(tt-20261219T022233-30015), ss (ss-20261219T022233-30017) and ff
+(ff-20261219T022233-30019), whose summary pages `reports/summary_<LC>.md`
 carry the same figures.
 
 ## The cell
@@ -135,7 +135,7 @@ The worst gate of each check on the written cell (`reports/summary_<LC>.md`):
 
 Whole paths (every state of every input): muxtree max -2.16 to +3.14 %
 at tt, +2.52 to +3.77 % at ff (worst of max and min), sample_chain
-+3.26 % / -2.87 % at tt and +4.08 % / -2.53 % at ff; Icarus = SDF on every
++2.92 % / -3.03 % at tt and +3.40 % / -2.69 % at ff; Icarus = SDF on every
 path; Yosys maps muxtree's six muxes onto `cs_mux2g_1` (below).
 
 ## What misses
@@ -159,9 +159,12 @@ path; Yosys maps muxtree's six muxes onto `cs_mux2g_1` (below).
 - **Yosys** mapped three of muxtree's six muxes onto AOI22s and inverters
   once the cell grew to 13 sites (ABC's area mapper: 16.27 um² against the
   AOI22's 7.51). `consume::yosys_map` now maps the design's muxes onto the
-  library's 2:1 MUX cell (`mux_match`, `mux_techmap`: Yosys's `$_MUX_`
-  after `synth -noabc`, as a `$_TBUF_` onto the three-state cell), the rest
-  by the project's ABC pass.
+  library's 2:1 MUX cell (`mux_match`, `mux_techmap`: the `$_MUX_` that
+  `synth` keeps for a mux of the design, techmapped after it as a
+  `$_TBUF_` is onto the three-state cell), the rest by the project's ABC
+  pass; a design without a mux maps as on a library without one (a first
+  try without synth's own ABC mapped the multi-corner session's design
+  differently at ss, whose library has no MUX2: tests/corners.test).
 
 ## Faults (tests/faults_mux2.test)
 

@@ -209,8 +209,8 @@ Miller part: map [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40
 
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 18 paths, mean signed error +1.09 %, worst +4.08 % (a rise -> y fall).
-- Whole paths, min analysis: 18 paths, mean signed error -0.93 %, worst -2.53 % (s3_a2 fall -> y rise).
+- Whole paths, max analysis: 18 paths, mean signed error +0.91 %, worst +3.40 % (s3_b1 rise -> y fall).
+- Whole paths, min analysis: 18 paths, mean signed error -0.70 %, worst -2.69 % (s3_b2 fall -> y rise).
 
 Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths the form changes: written as **one group per sense** (each with its state's `when` group), and as **one non_unate group** (measured on the same simulation, not written).
 
@@ -224,7 +224,7 @@ Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths th
 | input waveform | 2 | ff: waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
 | tools | 10 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | ff: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 18 | ff: path sample_chain a rise -> y fall (max) | 276.024 ps (ref 265.206 ps) | +4.08 % | ±26.521 ps | 0.41 | pass |
-| whole paths min | 18 | ff: path sample_chain s3_a2 fall -> y rise (min) | 208.019 ps (ref 213.425 ps) | -2.53 % | ±21.342 ps | 0.25 | pass |
+| whole paths max | 18 | ff: path sample_chain s3_b1 rise -> y fall (max) | 189.798 ps (ref 183.550 ps) | +3.40 % | ±18.355 ps | 0.34 | pass |
+| whole paths min | 18 | ff: path sample_chain s3_b2 fall -> y rise (min) | 208.019 ps (ref 213.764 ps) | -2.69 % | ±21.376 ps | 0.27 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -224,8 +224,8 @@ transition x load table, and lowest. Map: [miller_cs_einvp_1__tt_025C_1v80.svg](
 
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 20 paths, mean signed error +0.98 %, worst +3.26 % (a rise -> y rise).
-- Whole paths, min analysis: 20 paths, mean signed error -0.76 %, worst -2.87 % (s2_c rise -> y fall).
+- Whole paths, max analysis: 20 paths, mean signed error +0.88 %, worst +2.92 % (s3_b1 rise -> y rise).
+- Whole paths, min analysis: 20 paths, mean signed error -0.54 %, worst -3.03 % (s3_b2 fall -> y fall).
 
 Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths the form changes: written as **one group per sense** (each with its state's `when` group), and as **one non_unate group** (measured on the same simulation, not written).
 
@@ -239,7 +239,7 @@ Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths th
 | input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
 | tools | 10 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 20 | tt: path sample_chain a rise -> y rise (max) | 504.233 ps (ref 488.316 ps) | +3.26 % | ±48.832 ps | 0.33 | pass |
-| whole paths min | 20 | tt: path sample_chain s2_c rise -> y fall (min) | 428.386 ps (ref 441.047 ps) | -2.87 % | ±44.105 ps | 0.29 | pass |
+| whole paths max | 20 | tt: path sample_chain s3_b1 rise -> y rise (max) | 395.727 ps (ref 384.486 ps) | +2.92 % | ±38.449 ps | 0.29 | pass |
+| whole paths min | 20 | tt: path sample_chain s3_b2 fall -> y fall (min) | 327.828 ps (ref 338.064 ps) | -3.03 % | ±33.806 ps | 0.30 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
