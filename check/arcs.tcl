@@ -249,17 +249,37 @@ proc ::chargesheet::check::arc_points {kit cell netlist written config args} {
     dict for {key s} $sims {
         lassign $key from to
         set arc [derived_arc $cell $from $to]
-        set all {}
-        for {set k 1} {$k <= [llength [dict get $arc switching]]} {incr k} { lappend all $k }
-        set held [dict get $s held]
-        if {[dict get $s groups] == 1 && $held eq $all} continue
-        set missing [lmap k $all { expr {$k in $held ? [continue] : $k} }]
-        set twice [expr {[llength $held] - [llength [lsort -unique $held]]}]
-        lappend gates [count_gate "$cname $from->$to timing_sense groups: sensitising states not held by exactly one default group" \
-            [expr {[llength $missing] + $twice}] 0 \
-            "[llength $missing] of [llength $all] held by none, $twice held twice"]
+        lappend gates {*}[held_states_gate $cname $from $to [llength [dict get $arc switching]] \
+            [dict get $s held] [dict get $s groups]]
     }
     return [dict create gates $gates points $points]
+}
+
+# held_states_gate cname from to nstates held groups -- the count gate of
+# an arc written as several default groups (or as one that holds fewer than
+# its nstates states): every state 1..nstates held by exactly one group.
+# held: the states' indices the arc's groups hold, concatenated; groups:
+# how many groups. Result: {} for one group holding every state once (the
+# ordinary arc, no gate), else a list of the one gate. An index outside
+# 1..nstates is an error naming the arc (a garbled group, never a count).
+proc ::chargesheet::check::held_states_gate {cname from to nstates held groups} {
+    if {![string is integer -strict $nstates] || $nstates < 1
+            || ![string is integer -strict $groups] || $groups < 1} {
+        return -code error "check::held_states_gate: $cname $from->$to: $nstates states in $groups groups"
+    }
+    foreach k $held {
+        if {![string is integer -strict $k] || $k < 1 || $k > $nstates} {
+            return -code error "check::held_states_gate: $cname $from->$to: state \"$k\" is not one of 1..$nstates"
+        }
+    }
+    set all {}
+    for {set k 1} {$k <= $nstates} {incr k} { lappend all $k }
+    if {$groups == 1 && $held eq $all} { return {} }
+    set missing [lmap k $all { expr {$k in $held ? [continue] : $k} }]
+    set twice [expr {[llength $held] - [llength [lsort -unique $held]]}]
+    list [count_gate "$cname $from->$to timing_sense groups: sensitising states not held by exactly one default group" \
+        [expr {[llength $missing] + $twice}] 0 \
+        "[llength $missing] of $nstates held by none, $twice held twice"]
 }
 
 # arc_sims kit cell netlist written config arc slews loads receiver spot --
@@ -315,9 +335,13 @@ proc ::chargesheet::check::arc_sims {kit cell netlist written config arc slews l
 # group_states arc warc -- the indices (1.., the arc's switching order) of
 # the states a written default group holds: every state, or, where the
 # arc's function makes it non_unate and the group is unate (an arc written
-# as one group per sense), the states of the group's sense.
+# as one group per sense), the states of the group's sense. A sense other
+# than Liberty's three is an error naming the arc.
 proc ::chargesheet::check::group_states {arc warc} {
     set ws [dict get $warc timing_sense]
+    if {$ws ni {positive_unate negative_unate non_unate}} {
+        return -code error "check::group_states: [dict get $arc from]->[dict get $arc to]: timing_sense \"$ws\" is not positive_unate, negative_unate or non_unate"
+    }
     set all {}
     set k 0
     foreach st [dict get $arc switching] {

@@ -261,6 +261,46 @@ test sense-group-states-derived {on cs_mux2g_1's own derived S->X arc (cells::ar
         [lmap ws {positive_unate negative_unate} { ::chargesheet::check::group_states $arc [dict create timing_sense $ws] }]
 } -result {{{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}} {1 2}}
 
+# ---- 3b. check::held_states_gate: every state held by exactly one group
+
+# ::sg::held_verdict cname from to n held groups -- {got pass note} of the
+# gate, or "none" where no gate is made.
+proc ::sg::held_verdict {n held groups {from S}} {
+    set g [::chargesheet::check::held_states_gate cs_mux2g_1 $from X $n $held $groups]
+    if {![llength $g]} { return none }
+    set g [lindex $g 0]
+    list [dict get $g got] [dict get $g pass] [dict get $g note]
+}
+
+test sense-held-gate-limit {the count gate at its limit and just past it, on each term: two groups holding states 2 and 1 (in either order) pass at 0; one state held by none (1 of 2) and one held twice (1 1 2 in three groups) each fail at 1; a single group holding one of two states fails at 1; one group holding both makes no gate (the ordinary arc): fails when a term is dropped, the limit moves, or order matters} -body {
+    list [::sg::held_verdict 2 {1 2} 2] [::sg::held_verdict 2 {2 1} 2] \
+        [::sg::held_verdict 2 {1} 2] [::sg::held_verdict 2 {1 1 2} 3] \
+        [::sg::held_verdict 2 {1} 1] [::sg::held_verdict 2 {1 2} 1]
+} -result {{0 1 {0 of 2 held by none, 0 held twice}} {0 1 {0 of 2 held by none, 0 held twice}} {1 0 {1 of 2 held by none, 0 held twice}} {1 0 {0 of 2 held by none, 1 held twice}} {1 0 {1 of 2 held by none, 0 held twice}} none}
+
+test sense-held-gate-one-miss {three arcs checked (S, A0, A1 as the gate sees them): a planted miss on one, the rest pass, for each term (a state held by none; one held twice): exactly the planted arc fails: fails when one arc's verdict leaks into another's} -body {
+    lmap plant {none twice} {
+        lmap from {S A0 A1} {
+            set held [expr {$from ne "A0" ? {1 2} : ($plant eq "none" ? {2} : {1 2 2})}]
+            lindex [::sg::held_verdict 2 $held [llength $held] $from] 1
+        }
+    }
+} -result {{1 0 1} {1 0 1}}
+
+test sense-held-gate-garbled {garbled input to the gate: a state index that is not a number, one outside 1..n, no states, no groups: each an error naming the arc, never a count: fails when a garbled index is counted as held or missing} -body {
+    lmap args {{2 {1 x} 2} {2 {1 3} 2} {0 {} 1} {2 {1 2} 0}} {
+        list [catch { ::sg::held_verdict {*}$args } msg] [string match "*cs_mux2g_1 S->X*" $msg]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test sense-group-states-garbled {a written group whose timing_sense is garbled ("positive", "") or missing: an error naming the arc, never a group that holds no state (which the count gate would report as a miss, not as a garbled file): fails when an unknown sense is read as unate} -body {
+    set out [lmap ws {positive {}} {
+        list [catch { ::chargesheet::check::group_states $::sg::select [dict create timing_sense $ws] } msg] \
+            [string match "*S->X*timing_sense*" $msg]
+    }]
+    lappend out [catch { ::chargesheet::check::group_states $::sg::select [dict create] }]
+} -result {{1 1} {1 1} 1}
+
 # ---- 4. write::fold_when_groups and a Liberty round trip
 
 # ::sg::timing sense base ?when? -- a timing group as read_timing gives it:

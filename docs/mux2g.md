@@ -87,7 +87,11 @@ and falling reached the gates through different numbers of stages.
   group of a sense against the worst state of that sense at every
   midpoint, its timing_sense against that state's observed edges, and a
   count of the arc's states held by no default group, or by two
-  (`check::arc_points`, `group_states`).
+  (`check::arc_points`, `group_states`, `held_states_gate`). The count's
+  unit tests (tests/sense_groups.test) hold it at 0 and just past it (1)
+  on each term, one arc of three planted to miss, and a garbled group (a
+  state index outside the arc's, a timing_sense Liberty does not name)
+  an error naming the arc, never a count.
 - **SDF.** OpenSTA 3.1's `write_sdf` writes two IOPATHs `S X` (no COND),
   one per group, and an IOPATH names no input edge: read back (OpenSTA's
   `read_sdf`, Icarus) the last stands for both. Measured on the kit's own
