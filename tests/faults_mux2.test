@@ -136,13 +136,13 @@ test fault-mux2-when-swapped {S->X's group of one state written with the other s
         [caught $gates "*S->X when [dict get $g0 when] timing_sense*"]
 } -result {2 A0&!A1 value value}
 
-test fault-mux2-select-senses-swapped {S->X's two groups written with each other's timing_sense (the positive state's tables under negative_unate and the reverse): caught on value (each group's tables against the states of the sense it names)} -body {
+test fault-mux2-select-senses-swapped {S->X's two groups written with each other's timing_sense (the positive state's tables under negative_unate and the reverse): caught on value in each group, by its tables against the state of the sense it names (each group is held to that state, whose observed edges agree with the sense it names: the timing_sense gates cannot see this swap, the tables do)} -body {
     set w [map_groups $sgood S {apply {{g} {
         dict set g timing_sense [expr {[dict get $g timing_sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
     }}}]
     set gates [run_check {::chargesheet::check::arc_points $kit $cell $net $w $config}]
-    list [lmap a [dict get $w arcs] { dict get $a timing_sense }] [caught $gates "*S->X *cell_*"] \
-        [caught $gates "*S->X timing_sense *"]
+    list [lmap a [dict get $w arcs] { dict get $a timing_sense }] \
+        [caught $gates "*S->X positive_unate cell_*"] [caught $gates "*S->X negative_unate cell_*"]
 } -result {{negative_unate positive_unate} value value}
 
 test fault-mux2-select-group-dropped {S->X's negative_unate group left out (the positive one alone): the state it held is held by none} -body {
