@@ -27,7 +27,11 @@ namespace eval ::chargesheet::flow {
                                     the spec's calibration corners among them; not with -cells"}
                 -publish     {flag "copy the corner's samples and report into the repository\
                                     (refused when a gate failed; with -all, when one failed at any\
-                                    corner)"}
+                                    corner). A publish writes the corner's whole library: the run must\
+                                    name every cell of the corner's set (every cell spec/brief.tcl names\
+                                    that has a description; one unchanged since its last run comes from\
+                                    the cache) and drive the declared input waveform, else it is refused\
+                                    before anything runs. It names each file it replaces and deletes none"}
                 -publish_dir {value "where -publish copies to" "the repository"}
                 -quiet       {flag "no progress lines on stderr"}
                 -debug       {flag "show the Tcl stack of an error"}
@@ -63,7 +67,9 @@ namespace eval ::chargesheet::flow {
                 -cells   {value "calibration cells to run, a Tcl list" "spec/brief.tcl calibration cells"}
                 -corner  {value "corner of the kit" "the spec's first calibration corner"}
                 -publish {flag "copy the calibration samples, report and histograms into the repository\
-                                (refused when a gate failed)"}
+                                (refused when a gate failed). The report covers every calibration cell:\
+                                one the run does not name must be installed from the repository's current\
+                                inputs, else it is refused before anything runs"}
                 -publish_dir {value "where -publish copies to" "the repository"}
                 -quiet   {flag "no progress lines on stderr"}
                 -debug   {flag "show the Tcl stack of an error"}
@@ -167,6 +173,13 @@ proc ::chargesheet::flow::main {argv} {
 proc ::chargesheet::flow::cli_run {o} {
     variable exit_codes
     set jobs [run_jobs $o]
+    # A publish that cannot succeed is refused before anything runs.
+    if {[dict get $o -publish]} {
+        foreach job $jobs {
+            set why [publish_refusal {*}$job]
+            if {$why ne ""} { throw {CHARGESHEET INPUT} $why }
+        }
+    }
     if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
     set status [dict get $exit_codes ok]
     set corners {}
@@ -192,22 +205,19 @@ proc ::chargesheet::flow::cli_run {o} {
         }
     }
     if {[dict get $o -publish]} {
-        if {$waveform ne [::chargesheet::measure::declared_waveform]} {
-            throw {CHARGESHEET USAGE} "publish refused: the samples hold the declared input waveform's library\
-                ([::chargesheet::measure::declared_waveform]), this run drove the pins with $waveform"
-        }
+        # Failed gates come first: no refusal hides them (exit 1).
         if {$status != 0} {
             throw {CHARGESHEET FAILED} "publish refused: this run's gates failed"
         }
-        set pargs [expr {[dict exists $o -publish_dir] ? [list -dir [dict get $o -publish_dir]] : {}}]
-        set n 0
+        set root [expr {[dict exists $o -publish_dir] ? [dict get $o -publish_dir] : [::chargesheet::common::root]}]
         foreach corner $corners {
-            incr n [llength [publish [installed_result $corner] {*}$pargs]]
+            puts [join [publish_said [publish [installed_result $corner] -dir $root] $root] \n]
         }
         foreach corner $calibrated {
-            incr n [llength [calibration_publish [calibration_result $corner] {*}$pargs]]
+            set before [publish_snapshot $root]
+            set files [calibration_publish [calibration_result $corner] -dir $root]
+            puts [join [publish_said [publish_changes $before $root $files] $root] \n]
         }
-        puts "published $n files"
     }
     return $status
 }
@@ -216,13 +226,20 @@ proc ::chargesheet::flow::cli_run {o} {
 # -publish.
 proc ::chargesheet::flow::cli_calibrate {o} {
     variable exit_codes
+    # A publish that cannot succeed is refused before anything runs.
+    if {[dict get $o -publish]} {
+        set why [calibration_refusal {*}[dict filter $o key -cells -corner]]
+        if {$why ne ""} { throw {CHARGESHEET INPUT} $why }
+    }
     if {![dict get $o -quiet]} { ::chargesheet::common::progress_to stderr }
     set r [calibrate {*}[dict filter $o key -cells -corner]]
     set status [print_gates [dict get $r gates] [dict get $r left_out]]
     if {[dict get $o -publish]} {
         if {$status != 0} { throw {CHARGESHEET FAILED} "publish refused: this run's gates failed" }
-        set pargs [expr {[dict exists $o -publish_dir] ? [list -dir [dict get $o -publish_dir]] : {}}]
-        puts "published [llength [calibration_publish [calibration_result [dict get $r corner]] {*}$pargs]] files"
+        set root [expr {[dict exists $o -publish_dir] ? [dict get $o -publish_dir] : [::chargesheet::common::root]}]
+        set before [publish_snapshot $root]
+        set files [calibration_publish [calibration_result [dict get $r corner]] -dir $root]
+        puts [join [publish_said [publish_changes $before $root $files] $root] \n]
     }
     return $status
 }

@@ -8,6 +8,7 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir cli.tcl]
     source [file join $dir corners.tcl]
     source [file join $dir report.tcl]
+    source [file join $dir publish.tcl]
     source [file join $dir report_receiver.tcl]
     source [file join $dir report_passgate.tcl]
     source [file join $dir report_waveform.tcl]

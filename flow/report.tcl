@@ -1,7 +1,8 @@
 # chargesheet::flow report -- the full report (build/flow/<corner>/report.md),
 # the replay and Miller SVGs from a flow result (report_receiver.tcl writes
-# the receiver sections), and `publish`, which copies the samples, the
-# summary page (summary.tcl) and the SVGs into the repository.
+# the receiver sections), and the report files `publish` (publish.tcl)
+# copies into the repository with the samples: the summary page
+# (summary.tcl) and the SVGs.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -218,74 +219,6 @@ proc ::chargesheet::flow::replay_svg {result cell} {
         -xlabel "time (ps)" -ylabel "driven node (V)"]
 }
 
-# publish result ?-dir DIR? -- copy what the repository keeps from a
-# corner's merged result (load): every cell's Liberty and extracted
-# netlist, the merged library, the Verilog models and the design's SDF to
-# samples/ (each stamped with its provenance line, provenance.tcl), the
-# report and SVGs to reports/, under DIR (default: the repository).
-# Refused, with an error naming the gates or samples and nothing copied,
-# when a gate failed that UNMET.md does not list, when no cell has models,
-# or when a sample was made from other inputs than the repository holds
-# now (a cell run before a code change: run them all again).
-proc ::chargesheet::flow::publish {result args} {
-    set a [::chargesheet::common::parse_key_args flow::publish $args {-dir} {}]
-    set root [dict get [dict merge [dict create -dir [::chargesheet::common::root]] [dict get $a opts]] -dir]
-    set failed [failed_gates [dict get $result gates]]
-    if {[llength $failed]} {
-        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: [llength $failed] gate(s) failed\
-            ([join [lmap g [lrange $failed 0 2] { ::chargesheet::check::gate_label $g }] {; }][expr {[llength $failed] > 3 ? "; ..." : ""}])"
-    }
-    set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
-    if {![llength $made] || ![dict exists $result files library]} {
-        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: no cell has models"
-    }
-    set lines [publish_lines $result]
-    if {[llength [dict get $lines stale]]} {
-        return -code error -errorcode {CHARGESHEET FAILED} "publish refused: made from other inputs than the\
-            repository holds now: [join [dict get $lines stale] {; }]. Run `[republish_command]`"
-    }
-    set lc [corner_lc $result]
-    set samples [file join $root samples]
-    set copied {}
-    file mkdir $samples [file join $root reports]
-    set put [list [list library [dict get $result files library] [file tail [dict get $result files library]] \
-        [dict get $lines library]]]
-    set written [written_cells $result]
-    foreach name $made {
-        if {$name ni $written} {
-            # Left out of the library at this corner: no sample of it here.
-            file delete [file join $samples ${name}__$lc.lib]
-            continue
-        }
-        set f [dict get $result files liberty $name]
-        lappend put [list liberty $f [file tail $f] [dict get $lines cells $name liberty]] \
-            [list netlist [dict get $result cells $name netlist] $name.pex.spice [dict get $lines cells $name netlist]]
-    }
-    lappend put [list verilog [dict get $result files verilog] [dict get $result library]__$lc.v [dict get $lines verilog]]
-    set sdf [file tail [dict get $result files sdf]]
-    lappend put [list sdf [dict get $result files sdf] $sdf [dict get $lines sdf]]
-    # One design's SDF per corner: another design's is no sample of this library.
-    foreach f [glob -nocomplain -directory $samples *__$lc.sdf] {
-        if {[file tail $f] ne $sdf} { file delete $f }
-    }
-    foreach p $put {
-        lassign $p kind from tail hex
-        lappend copied [::chargesheet::common::write_file [file join $samples $tail] \
-            [stamp $kind [::chargesheet::common::read_file $from] $hex]]
-    }
-    # A cell's extracted netlist is a sample while a corner's merged library
-    # holds the cell.
-    foreach name $made {
-        if {$name in $written} continue
-        set held 0
-        foreach f [glob -nocomplain -directory $samples [dict get $result library]__*.lib] {
-            if {$name in [dict get [sample_of $f] cells]} { set held 1 }
-        }
-        if {!$held} { file delete [file join $samples $name.pex.spice] }
-    }
-    return [concat $copied [publish_reports $result $root]]
-}
-
 # report_file kind result ?cell? -- the name of a corner's report file in
 # reports/ (kind summary, replay, miller, the Miller map of a cell, or
 # waveforms, the input waveforms side by side: report_waveform.tcl): each
@@ -307,20 +240,27 @@ proc ::chargesheet::flow::report_file {kind result {cell ""}} {
 # and each characterised cell's Miller map, written to root/reports under
 # the corner's names (report_file). Result: the files written.
 proc ::chargesheet::flow::publish_reports {result root} {
+    set copied {}
+    foreach {path text} [report_texts $result $root] {
+        lappend copied [::chargesheet::common::write_file $path $text]
+    }
+    return $copied
+}
+
+# report_texts result root -- what publish_reports writes, made and not
+# written: {PATH TEXT ...}, each under root/reports by the corner's names
+# (report_file): the summary page, the replay plot, each characterised
+# cell's Miller map and the histogram of the corner's own checks.
+proc ::chargesheet::flow::report_texts {result root} {
     set made [lmap {n c} [dict get $result cells] { expr {[dict exists $c char] ? $n : [continue]} }]
     set dir [file join $root reports]
-    file mkdir $dir
-    set copied [list [::chargesheet::common::write_file [file join $dir [report_file summary $result]] \
-        [summary $result]]]
+    set out [list [file join $dir [report_file summary $result]] [summary $result]]
     set written [lmap n $made { expr {[dict exists $result cells $n replay] ? $n : [continue]} }]
-    lappend copied [::chargesheet::common::write_file [file join $dir [report_file replay $result]] \
-        [replay_svg $result [lindex $written 0]]]
+    lappend out [file join $dir [report_file replay $result]] [replay_svg $result [lindex $written 0]]
     foreach name $made {
-        lappend copied [::chargesheet::common::write_file [file join $dir [report_file miller $result $name]] \
-            [miller_svg $result $name]]
+        lappend out [file join $dir [report_file miller $result $name]] [miller_svg $result $name]
     }
     # The error histogram of the corner's own checks (report_calibration.tcl).
-    lappend copied [::chargesheet::common::write_file [file join $dir histograms_[corner_lc $result].svg] \
-        [checks_histogram $result]]
-    return $copied
+    lappend out [file join $dir histograms_[corner_lc $result].svg] [checks_histogram $result]
+    return $out
 }

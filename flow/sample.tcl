@@ -135,3 +135,15 @@ proc ::chargesheet::flow::spec_cells {} {
 proc ::chargesheet::flow::all_cells {} {
     return [lmap c [spec_cells] { expr {[catch {::chargesheet::cells::dir $c}] ? [continue] : $c} }]
 }
+
+# corner_set corner -- the cell set of a corner (either name,
+# kit::corner_name; an unknown one is an input error): the cells
+# spec/brief.tcl writes there, in its order. The spec writes every cell it
+# names that has a description (all_cells) at every corner of its corner
+# table (`run -all`; the ledger's `written CELL__{LC}` evidence), and
+# UNMET.md says which of them a corner leaves out of its written library.
+# A publish holds a corner's whole set (publish, publish_refusal).
+proc ::chargesheet::flow::corner_set {corner} {
+    ::chargesheet::kit::corner_name $corner
+    return [all_cells]
+}

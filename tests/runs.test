@@ -183,8 +183,7 @@ test runs-kill-1 {SIGTERM to the main job ends the ngspice (and Magic, KLayout) 
 # --- sign-off failures stop the cell, mark the models --------------------
 
 test runs-signoff-1 {planted DRC and LVS faults stop their cells before extraction: exit 1, the gates printed FAIL (by their label, the corner first; at once on stderr too), cs_inv_1 goes on; this run removed the killed run's folder} -body {
-    variable F [cs -env [list CHARGESHEET_CELL_PATH=$cases] run -cells {cs_inv_1 cs_drcfault_1 cs_lvsfault_1} \
-        -publish -publish_dir [file join $build published]]
+    variable F [cs -env [list CHARGESHEET_CELL_PATH=$cases] run -cells {cs_inv_1 cs_drcfault_1 cs_lvsfault_1}]
     set out [dict get $F out]
     set err [dict get $F err]
     list [dict get $F rc] \
@@ -210,7 +209,7 @@ test runs-signoff-2 {the stopped cells ran no extraction and have no models; cs_
         [dict keys [dict get $r files liberty]]
 } -result {0 0 1 0 1 cs_inv_1}
 
-test runs-signoff-3 {the failed run's merged Liberty, Verilog and SDF carry its failed gates in a header comment; -publish refused and copied nothing} -body {
+test runs-signoff-3 {the failed run's merged Liberty, Verilog and SDF carry its failed gates in a header comment; publish refuses the corner's result (its failed gates) and writes nothing} -body {
     set dir [file join $build flow tt]
     set want [list "tt: cs_drcfault_1 Magic DRC drc(full) errors*" "tt: cs_drcfault_1 KLayout sky130A_mr.drc items*" \
         "tt: cs_lvsfault_1 Netgen LVS: property errors*"]
@@ -219,8 +218,11 @@ test runs-signoff-3 {the failed run's merged Liberty, Verilog and SDF carry its 
         set names [::chargesheet::flow::marked [::chargesheet::common::read_file [file join $dir $f]]]
         lappend out [llength $names] [llength [lmap p $want { expr {[lsearch -glob $names $p] >= 0 ? 1 : [continue]} }]]
     }
-    lappend out [string match "*publish refused*" [dict get $F err]] [file exists [file join $build published]]
-} -result {3 3 3 3 3 3 1 0}
+    set r [lindex [::chargesheet::common::read_file [file join $dir result.tcl]] 0]
+    lappend out [catch {::chargesheet::flow::publish $r -dir [file join $build published]} msg opts] \
+        [dict get $opts -errorcode] [string match "publish refused: * gate(s) failed (tt: *" $msg] \
+        [file exists [file join $build published]]
+} -result {3 3 3 3 3 3 1 {CHARGESHEET FAILED} 1 0}
 
 test runs-signoff-4 {OpenSTA reads the marked merged library with no warning (the mark is a comment)} -body {
     set r [::chargesheet::consume::sta_read [file join $build flow tt chargesheet_sky130a__tt_025C_1v80.lib] \
