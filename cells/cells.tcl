@@ -17,35 +17,126 @@ namespace eval ::chargesheet::cells {
     }
 }
 
-# dir name -- the cell's source folder: cells/<name>, or <dir>/<name> for
-# the first dir of CHARGESHEET_CELL_PATH (colon-separated) that holds it
-# (a user's own cells outside the repository). Error naming the cell if
-# absent.
-proc ::chargesheet::cells::dir {name} {
+# folders -- the folders cells are looked up in, first to last: cells/,
+# then each folder of CHARGESHEET_CELL_PATH (colon-separated: a user's own
+# cells outside the repository).
+proc ::chargesheet::cells::folders {} {
     set dirs [list [::chargesheet::common::root cells]]
     if {[info exists ::env(CHARGESHEET_CELL_PATH)]} {
         lappend dirs {*}[lsearch -all -inline -not [split $::env(CHARGESHEET_CELL_PATH) :] ""]
     }
-    foreach d $dirs {
-        set c [file join $d $name]
-        if {[file exists [file join $c cell.tcl]]} { return [file normalize $c] }
+    return $dirs
+}
+
+# known -- the names of every cell described in folders (a folder <name>
+# holding cell.tcl), sorted, each once.
+proc ::chargesheet::cells::known {} {
+    set out {}
+    foreach d [folders] {
+        foreach f [glob -nocomplain -directory $d -types f */cell.tcl] {
+            lappend out [file tail [file dirname $f]]
+        }
     }
-    return -code error "cell $name: no description at [file join [lindex $dirs 0] $name cell.tcl]"
+    return [lsort -unique $out]
+}
+
+# dir name -- the cell's source folder: <dir>/<name> for the first of
+# folders that holds <name>/cell.tcl. An unknown cell is an input error
+# (errorcode CHARGESHEET INPUT) naming it and every known cell.
+proc ::chargesheet::cells::dir {name} {
+    foreach d [folders] {
+        set c [file join $d $name]
+        if {$name ne "" && [file exists [file join $c cell.tcl]]} { return [file normalize $c] }
+    }
+    set where [expr {[info exists ::env(CHARGESHEET_CELL_PATH)] ? "cells/ and CHARGESHEET_CELL_PATH" : "cells/"}]
+    throw {CHARGESHEET INPUT} "unknown cell \"$name\": no $name/cell.tcl in $where (known: [join [known] {, }])"
 }
 
 # describe name -- the cell's description dict (see cells/cs_inv_1/cell.tcl),
-# validated (validate).
+# validated (validate). Every fault of the description is an input error
+# (errorcode CHARGESHEET INPUT) naming the cell: an unknown cell (dir), a
+# cell.tcl that Tcl cannot run (named with the line Tcl gives), a missing
+# key, another name inside, and every fault validate finds.
 proc ::chargesheet::cells::describe {name} {
-    set d [source [file join [dir $name] cell.tcl]]
-    ::chargesheet::common::require_keys "cell $name" $d {name pins devices port_order}
+    set file [file join [dir $name] cell.tcl]
+    try {
+        set d [source $file]
+    } on error {msg opts} {
+        throw {CHARGESHEET INPUT} "cell $name: [source_error $file $msg $opts]"
+    }
+    if {[catch {dict size $d}]} {
+        throw {CHARGESHEET INPUT} "cell $name: [shown_path $file] gives no dict (its last command must be\
+            the description's dict create)"
+    }
+    foreach k {name pins devices port_order} {
+        if {![dict exists $d $k]} { throw {CHARGESHEET INPUT} "cell $name: [shown_path $file] has no $k" }
+    }
     if {[dict get $d name] ne $name} {
-        return -code error "cell $name: description names [dict get $d name]"
+        throw {CHARGESHEET INPUT} "cell $name: description names [dict get $d name]"
     }
     return [validate $d]
 }
 
-# validate cell -- the description itself, or an error naming the cell and
-# the pin or device at fault: every pin has a direction (input, output,
+# shown_path path -- a path as a message shows it: relative to the
+# repository when inside it, else as it is.
+proc ::chargesheet::cells::shown_path {path} {
+    set root [::chargesheet::common::root]/
+    set p [file normalize $path]
+    return [expr {[string first $root $p] == 0 ? [string range $p [string length $root] end] : $p}]
+}
+
+# source_error file msg opts -- the error of `source file` on one line: the
+# file, the line Tcl gives for it (its errorinfo's innermost `(file "F"
+# line N)` of that file: the line of the command that failed) and Tcl's
+# message on one line. For a missing close-brace, whose command Tcl names
+# by its first line, the line of the brace left open (unclosed_brace).
+proc ::chargesheet::cells::source_error {file msg opts} {
+    set where [shown_path $file]
+    set info [expr {[dict exists $opts -errorinfo] ? [dict get $opts -errorinfo] : ""}]
+    set n [file normalize $file]
+    set line ""
+    foreach {- f l} [regexp -all -inline {\(file "([^"]*)" line (\d+)\)} $info] {
+        if {[file normalize $f] eq $n} { set line $l; break }
+    }
+    set text [regsub -all {\s*\n\s*} [string trim $msg] " "]
+    if {$msg eq "missing close-brace" && $line ne ""
+            && ![catch {::chargesheet::common::read_file $file} src]} {
+        set open [unclosed_brace $src $line]
+        if {$open ne ""} {
+            return "$where line $open: missing close-brace (the \{ opened there is never closed;\
+                the command starts at line $line)"
+        }
+    }
+    return [expr {$line eq "" ? "$where: $text" : "$where line $line: $text"}]
+}
+
+# unclosed_brace text from -- the line (counted from 1) of the outermost
+# open brace that is never closed, scanning text from line `from` (the
+# start of the command Tcl found open) as Tcl counts braces: a brace after
+# a backslash does not count; a comment line outside any brace is skipped.
+# "" when every brace closes.
+proc ::chargesheet::cells::unclosed_brace {text from} {
+    set stack {}
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        if {$ln < $from} continue
+        if {![llength $stack] && [string match "#*" [string trimleft $line]]} continue
+        set esc 0
+        foreach ch [split $line ""] {
+            if {$esc} { set esc 0; continue }
+            switch -- $ch {
+                "\\" { set esc 1 }
+                "\{" { lappend stack $ln }
+                "\}" { if {[llength $stack]} { set stack [lrange $stack 0 end-1] } }
+            }
+        }
+    }
+    return [expr {[llength $stack] ? [lindex $stack 0] : ""}]
+}
+
+# validate cell -- the description itself, or an input error (errorcode
+# CHARGESHEET INPUT) naming the cell and the pin or device at fault: every pin has a direction (input, output,
 # inout); pg pins a primary_power/primary_ground pg_type; port_order lists
 # every pin once; every output has a function (and three_state, if any)
 # naming input pins only;
@@ -58,49 +149,49 @@ proc ::chargesheet::cells::validate {cell} {
     set pins [dict get $cell pins]
     dict for {p a} $pins {
         if {![dict exists $a direction]} {
-            return -code error "cell $name pin $p: no direction"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: no direction"
         }
         if {[dict get $a direction] ni {input output inout}} {
-            return -code error "cell $name pin $p: direction [dict get $a direction] is not input, output or inout"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: direction [dict get $a direction] is not input, output or inout"
         }
         if {[dict exists $a pg_type] && [dict get $a pg_type] ni {primary_power primary_ground}} {
-            return -code error "cell $name pin $p: pg_type [dict get $a pg_type] is not primary_power or primary_ground"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: pg_type [dict get $a pg_type] is not primary_power or primary_ground"
         }
     }
     set order [dict get $cell port_order]
     foreach p [dict keys $pins] {
         if {[llength [lsearch -all -exact $order $p]] != 1} {
-            return -code error "cell $name pin $p: listed [llength [lsearch -all -exact $order $p]] times in port_order"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: listed [llength [lsearch -all -exact $order $p]] times in port_order"
         }
     }
     foreach p $order {
         if {![dict exists $pins $p]} {
-            return -code error "cell $name pin $p: in port_order but not described"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: in port_order but not described"
         }
     }
     set ins [inputs $cell]
     foreach o [outputs $cell] {
         if {![dict exists $pins $o function] || [string trim [dict get $pins $o function]] eq ""} {
-            return -code error "cell $name pin $o: output with no function"
+            throw {CHARGESHEET INPUT} "cell $name pin $o: output with no function"
         }
         set func [dict get $pins $o function]
         foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $func] {
             if {$t ni $ins} {
-                return -code error "cell $name pin $o: function \"$func\" names $t, not an input pin"
+                throw {CHARGESHEET INPUT} "cell $name pin $o: function \"$func\" names $t, not an input pin"
             }
         }
         if {[catch {evaluate $func [dict create {*}[concat {*}[lmap i $ins { list $i 0 }]]]} err]} {
-            return -code error "cell $name pin $o: function \"$func\" does not parse ($err)"
+            throw {CHARGESHEET INPUT} "cell $name pin $o: function \"$func\" does not parse ($err)"
         }
         if {![dict exists $pins $o three_state]} continue
         set ts [dict get $pins $o three_state]
         foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $ts] {
             if {$t ni $ins} {
-                return -code error "cell $name pin $o: three_state \"$ts\" names $t, not an input pin"
+                throw {CHARGESHEET INPUT} "cell $name pin $o: three_state \"$ts\" names $t, not an input pin"
             }
         }
         if {[catch {evaluate $ts [dict create {*}[concat {*}[lmap i $ins { list $i 0 }]]]} err]} {
-            return -code error "cell $name pin $o: three_state \"$ts\" does not parse ($err)"
+            throw {CHARGESHEET INPUT} "cell $name pin $o: three_state \"$ts\" does not parse ($err)"
         }
     }
     set pg [lmap {p a} $pins { expr {[dict exists $a pg_type] ? $p : [continue]} }]
@@ -108,33 +199,33 @@ proc ::chargesheet::cells::validate {cell} {
     dict for {m d} [dict get $cell devices] {
         foreach k {model d g s b w l} {
             if {![dict exists $d $k]} {
-                return -code error "cell $name device $m: missing $k"
+                throw {CHARGESHEET INPUT} "cell $name device $m: missing $k"
             }
         }
         if {[dict get $d model] ni $models} {
-            return -code error "cell $name device $m: unknown model [dict get $d model] (drawable: [join $models {, }])"
+            throw {CHARGESHEET INPUT} "cell $name device $m: unknown model [dict get $d model] (drawable: [join $models {, }])"
         }
         foreach k {w l} {
             set v [dict get $d $k]
             if {![string is double -strict $v] || $v <= 0} {
-                return -code error "cell $name device $m: $k must be a number > 0 (um), not $v"
+                throw {CHARGESHEET INPUT} "cell $name device $m: $k must be a number > 0 (um), not $v"
             }
         }
         if {[dict exists $d nf]} {
             set nf [dict get $d nf]
             if {![string is integer -strict $nf] || $nf < 1} {
-                return -code error "cell $name device $m: nf must be an integer >= 1, not $nf"
+                throw {CHARGESHEET INPUT} "cell $name device $m: nf must be an integer >= 1, not $nf"
             }
         }
         if {[dict get $d b] ni $pg} {
-            return -code error "cell $name device $m: body [dict get $d b] is not a pg pin"
+            throw {CHARGESHEET INPUT} "cell $name device $m: body [dict get $d b] is not a pg pin"
         }
         lappend gates [dict get $d g]
     }
     foreach p $ins {
         if {$p in $gates} continue
         if {[input_kind $cell $p] eq ""} {
-            return -code error "cell $name pin $p: drives no device gate and is on no transmission gate's diffusion"
+            throw {CHARGESHEET INPUT} "cell $name pin $p: drives no device gate and is on no transmission gate's diffusion"
         }
     }
     return $cell

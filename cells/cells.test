@@ -121,8 +121,31 @@ test cells-3.7 {the main job refuses a malformed description before any tool run
     file delete -force $build
 } -result {1 {cell cs_bad_nofunc pin Y: output with no function} 0 0}
 
-test cells-3.8 {an unknown cell names where its description was looked for} -body {
-    ::chargesheet::cells::describe cs_nocell
-} -returnCodes error -match glob -result {cell cs_nocell: no description at */cells/cs_nocell/cell.tcl}
+test cells-3.8 {an unknown cell is an input error naming it, where it was looked for and every known cell (those of cells/ and of CHARGESHEET_CELL_PATH, each once, sorted)} -body {
+    set known [lsort -unique [lmap f [concat [glob [::chargesheet::common::root cells * cell.tcl]] \
+        [glob [file join $::cells_test::cases * cell.tcl]]] { file tail [file dirname $f] }]]
+    list [catch {::chargesheet::cells::describe cs_nocell} e o] \
+        [expr {$e eq "unknown cell \"cs_nocell\": no cs_nocell/cell.tcl in cells/ and CHARGESHEET_CELL_PATH (known: [join $known {, }])"}] \
+        [dict get $o -errorcode]
+} -result {1 1 {CHARGESHEET INPUT}}
+
+test cells-3.9 {a cell.tcl Tcl cannot run is an input error naming the cell, the file and the line: for a missing close-brace the brace left open; for another error the line of the command} -setup {
+    set dir [file join [::tcltest::temporaryDirectory] cells_syntax_[pid]]
+    file mkdir [file join $dir cs_syn_1] [file join $dir cs_syn_2]
+    ::chargesheet::common::write_file [file join $dir cs_syn_1 cell.tcl] \
+        "# a comment with a \{ brace\ndict create \\\n    name cs_syn_1 \\\n    pins \{\n        A \{direction input\n    \}\n"
+    ::chargesheet::common::write_file [file join $dir cs_syn_2 cell.tcl] "set a 1\nset b \[expr \{1 +\}\]\n"
+    set saved $::env(CHARGESHEET_CELL_PATH)
+    set ::env(CHARGESHEET_CELL_PATH) $dir
+} -body {
+    lmap n {cs_syn_1 cs_syn_2} {
+        list [catch {::chargesheet::cells::describe $n} e o] [string map [list [::chargesheet::cells::shown_path $dir] DIR] $e] [dict get $o -errorcode]
+    }
+} -cleanup {
+    set ::env(CHARGESHEET_CELL_PATH) $saved
+    file delete -force $dir
+} -result [list \
+    [list 1 "cell cs_syn_1: DIR/cs_syn_1/cell.tcl line 4: missing close-brace (the \{ opened there is never closed; the command starts at line 2)" {CHARGESHEET INPUT}] \
+    [list 1 {cell cs_syn_2: DIR/cs_syn_2/cell.tcl line 2: missing operand at _@_ in expression "1 +_@_"} {CHARGESHEET INPUT}]]
 
 cleanupTests

@@ -60,6 +60,7 @@ namespace eval ::chargesheet::check {
         replay_bisect {integrates 0 divides 0}
         receiver      {integrates 0 divides 0}
         path          {integrates 0 divides 0}
+        function      {integrates 0 divides 0}
     }
     # Zero tolerance, up to float formatting.
     variable deck_setup_rel 1e-9

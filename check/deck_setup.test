@@ -104,7 +104,7 @@ test deck-setup-kinds {every template (decks/templates, check/decks) names a kin
         lappend titles $k
     }
     list [lsort $titles] [lsort [dict keys $::chargesheet::check::deck_kinds]]
-} -match glob -result {{ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect three_state tristate_point} {ac_cap arc_point drive drive_cell driver_shape driver_waveform held_point nldm path pincap receiver replay replay_bisect three_state tristate_point}}
+} -match glob -result {{ac_cap arc_point drive drive_cell driver_shape driver_waveform function held_point nldm path pincap receiver replay replay_bisect three_state tristate_point} {ac_cap arc_point drive drive_cell driver_shape driver_waveform function held_point nldm path pincap receiver replay replay_bisect three_state tristate_point}}
 
 test deck-setup-sound {decks rendered by the project's builders at tt (characterisation on kit::load's kit, checks on the check kit of the written header) agree with the written library, windows and divisors included} -body {
     set r [setup [dict merge [char_decks $kit] [check_decks $ckit]]]

@@ -9,8 +9,9 @@ package provide chargesheet::common 0.1
 namespace eval ::chargesheet::common {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Progress lines (see progress_to): the channel ("" off), whether it is
-    # a terminal, the last decks line and the deck count it was printed at.
-    variable progress {chan "" tty 0 line "" at -1}
+    # a terminal, the last decks line and the deck count it was printed at,
+    # and the stage the decks line names (progress_stage).
+    variable progress {chan "" tty 0 line "" at -1 stage ""}
     # Decks finished between two progress lines when not on a terminal.
     variable progress_every 25
     # The brief's limits and settings (spec/brief.tcl), once read ("" until
@@ -194,8 +195,17 @@ proc ::chargesheet::common::progress_to {chan} {
     variable progress
     set old [dict get $progress chan]
     set tty [expr {$chan ne "" && [dict exists [fconfigure $chan] -mode]}]
-    set progress [dict create chan $chan tty $tty line "" at -1]
+    set progress [dict create chan $chan tty $tty line "" at -1 stage ""]
     return $old
+}
+
+# progress_stage text -- the stage the decks line names from now on (""
+# for none): "stage S of N: WHAT" (flow::stage). The decks count stays the
+# job's: the stage says where in the job the count stands, since each
+# stage adds the decks it plans to the total.
+proc ::chargesheet::common::progress_stage {text} {
+    variable progress
+    dict set progress stage $text
 }
 
 # say text -- one progress line (a stage starting or ending).
@@ -211,17 +221,20 @@ proc ::chargesheet::common::say {text} {
     flush $chan
 }
 
-# decks_progress asked hits ran running -- the decks count: asked so far,
-# served from the cache, run, running now. On a terminal the line is
-# rewritten at every call; elsewhere a line every progress_every decks
-# finished, and when all asked have finished.
+# decks_progress asked hits ran running -- the decks count of the job
+# (pool::stats -reset starts it): done of those asked so far, served from
+# the cache, running now, and the stage (progress_stage):
+#   decks 63/88 so far (12 from the cache), 2 running; stage 4 of 5: writing, tool reads and checks, pass 1
+# On a terminal the line is rewritten at every call; elsewhere a line every
+# progress_every decks finished, and when all asked have finished.
 proc ::chargesheet::common::decks_progress {asked hits ran running} {
     variable progress
     variable progress_every
     set chan [dict get $progress chan]
     if {$chan eq ""} return
     set done [expr {$hits + $ran}]
-    set line "decks $done/$asked done ($hits from the cache), $running running"
+    set line "decks $done/$asked so far ($hits from the cache), $running running"
+    if {[dict get $progress stage] ne ""} { append line "; [dict get $progress stage]" }
     if {[dict get $progress tty]} {
         set pad [expr {max(0, [string length [dict get $progress line]] - [string length $line])}]
         puts -nonewline $chan "\rchargesheet: $line[string repeat { } $pad]"

@@ -32,7 +32,20 @@ test common-progress-2 {into a file (not a terminal): a stage line, then a decks
     close $ch
     set t [::chargesheet::common::read_file $f]
     list [split [string trimright $t \n] \n] [regexp {[\r\x1b]} $t]
-} -result {{{chargesheet: sign-off x passed} {chargesheet: decks 25/60 done (10 from the cache), 2 running} {chargesheet: decks 50/60 done (10 from the cache), 2 running} {chargesheet: decks 60/60 done (10 from the cache), 0 running}} 0}
+} -result {{{chargesheet: sign-off x passed} {chargesheet: decks 25/60 so far (10 from the cache), 2 running} {chargesheet: decks 50/60 so far (10 from the cache), 2 running} {chargesheet: decks 60/60 so far (10 from the cache), 0 running}} 0}
+
+test common-progress-3 {the stage set by progress_stage ends every decks line; progress_to starts with none} -body {
+    set f [file join $tmp progress3.log]
+    set ch [open $f w]
+    ::chargesheet::common::progress_to $ch
+    ::chargesheet::common::progress_stage "stage 2 of 5: each cell's function at DC"
+    ::chargesheet::common::decks_progress 3 2 1 0
+    ::chargesheet::common::progress_to $ch
+    ::chargesheet::common::decks_progress 4 2 2 0
+    ::chargesheet::common::progress_to ""
+    close $ch
+    split [string trimright [::chargesheet::common::read_file $f] \n] \n
+} -result {{chargesheet: decks 3/3 so far (2 from the cache), 0 running; stage 2 of 5: each cell's function at DC} {chargesheet: decks 4/4 so far (2 from the cache), 0 running}}
 
 test common-spec-1 {the spec (spec/brief.tcl) is read once per process: every later call returns the dict held, the file is not read again} -body {
     set first [::chargesheet::common::spec]

@@ -223,22 +223,29 @@ proc ::chargesheet::flow::calibration_units {gates cells corner} {
 # run seconds installed}.
 proc ::chargesheet::flow::calibrate {args} {
     set spec [::chargesheet::check::calibration_spec]
+    set a [::chargesheet::common::parse_key_args flow::calibrate $args {-cells -corner} {}]
+    if {[llength [dict get $a rest]]} {
+        throw {CHARGESHEET INPUT} "unexpected argument [lindex [dict get $a rest] 0] (name cells with -cells)"
+    }
+    set o [dict merge [dict create -cells [dict get $spec cells] -corner [lindex [dict get $spec corners] 0]] [dict get $a opts]]
+    if {![llength [dict get $o -cells]]} {
+        throw {CHARGESHEET INPUT} "-cells names no cell (known calibration cells: [join [dict get $spec cells] {, }])"
+    }
+    foreach c [dict get $o -cells] {
+        if {$c ni [dict get $spec cells]} {
+            throw {CHARGESHEET INPUT} "unknown calibration cell \"$c\": not one of spec/brief.tcl calibration cells\
+                (known: [join [dict get $spec cells] {, }])"
+        }
+    }
+    set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
     try {
-        set a [::chargesheet::common::parse_key_args flow::calibrate $args {-cells -corner} {}]
-        if {[llength [dict get $a rest]]} {
-            return -code error "flow::calibrate: unexpected argument [lindex [dict get $a rest] 0]"
-        }
-        set o [dict merge [dict create -cells [dict get $spec cells] -corner [lindex [dict get $spec corners] 0]] [dict get $a opts]]
-        foreach c [dict get $o -cells] {
-            if {$c ni [dict get $spec cells]} {
-                return -code error "flow::calibrate: $c is not a calibration cell of spec/brief.tcl (known: [join [dict get $spec cells] {, }])"
-            }
-        }
-        set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
         set waves [lsort -unique [lmap c [dict get $o -cells] { kit_driver_waveform $kit $c }]]
-        if {[llength $waves] != 1} { return -code error "flow::calibrate: the cells declare driver waveforms [join $waves {, }]" }
-    } on error {msg opts} {
-        return -code error -errorcode {CHARGESHEET INPUT} $msg
+    } on error {msg} {
+        throw {CHARGESHEET INPUT} $msg
+    }
+    if {[llength $waves] != 1} {
+        throw {CHARGESHEET INPUT} "the calibration cells [join [dict get $o -cells] {, }] declare driver waveforms\
+            [join $waves {, }]: run them apart"
     }
     set corner [dict get $kit corner]
     set run [run_open $corner]
@@ -250,8 +257,10 @@ proc ::chargesheet::flow::calibrate {args} {
 # calibrate_in run kit cells waveform -- the calibration job's stages in the run's folder.
 proc ::chargesheet::flow::calibrate_in {run kit cells waveform} {
     ::chargesheet::check::gates -clear
+    ::chargesheet::pool::stats -reset
     set t0 [clock milliseconds]
     set corner [dict get $kit corner]
+    stage calibrate waveform
     set kit [with_waveform $kit $waveform]
     set lc [dict get $kit header default_operating_conditions]
     set out [file join [dict get $run dir] calibration]
@@ -267,6 +276,7 @@ proc ::chargesheet::flow::calibrate_in {run kit cells waveform} {
         }
         dict set prov $c.pex.spice [dict get [inputs [dict create kind kit_netlist cell $c]] sha256]
     }
+    stage calibrate cells
     set got [::chargesheet::pool::together [lmap c $cells {
         list ::chargesheet::flow::calibration_cell_run $kit $c [file join [dict get $run dir] cells $c]
     }]]
@@ -295,6 +305,7 @@ proc ::chargesheet::flow::calibrate_in {run kit cells waveform} {
         }
     }
     set from [llength [::chargesheet::check::gates]]
+    stage calibrate checks
     set checked [::chargesheet::pool::together $scripts]
     ::chargesheet::check::order_gates $from
     foreach name [dict keys $made] c $checked {
@@ -329,10 +340,9 @@ proc ::chargesheet::flow::calibrate_in {run kit cells waveform} {
     dict set result gates [::chargesheet::check::tag_gates [::chargesheet::check::gates] $corner]
     dict set result seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
+    stage calibrate install
     set result [calibration_install $result]
-    set n [gate_counts [dict get $result gates]]
-    ::chargesheet::common::say "calibration done: [dict get $n gates] gates, [dict get $n failed] failed;\
-        [llength $left] left out of the calibration library ([dict get $result seconds] s)"
+    ::chargesheet::common::say "calibration [run_end $result [expr {1000 * [dict get $result seconds]}]]"
     return $result
 }
 

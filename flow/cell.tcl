@@ -274,3 +274,108 @@ proc ::chargesheet::flow::cell_run {kit name dir} {
     return [list $so $ch $ms]
 }
 
+
+# function_job kit cell dir -- the DC deck of function_check for one cell:
+# its LVS reference (cells::reference_netlist: the devices of the
+# description, which LVS holds the layout to) written into dir, every
+# input state an operating point, the voltage of each output the state
+# drives (not one its three_state condition floats). Result: dict {job
+# POOLJOB states {{state DICT outs {PIN ...}} ...}}: the states in the
+# deck's order (point k), each with the outputs printed as out0, out1 ...
+proc ::chargesheet::flow::function_job {kit cell dir} {
+    set name [dict get $cell name]
+    set ins [::chargesheet::cells::inputs $cell]
+    set outs [::chargesheet::cells::outputs $cell]
+    set vdd [dict get $kit vdd]
+    file mkdir $dir
+    set net [::chargesheet::common::write_file [file join $dir $name.reference.spice] \
+        [::chargesheet::cells::reference_netlist $cell]]
+    set sources [join [lmap p $ins { string cat "VIN_$p $p 0 0" }] \n]
+    set lines {}
+    set states {}
+    foreach st [::chargesheet::cells::states $ins] {
+        set driven [lmap o $outs { expr {[::chargesheet::cells::disabled $cell $o $st] ? [continue] : $o} }]
+        if {![llength $driven]} continue
+        lappend lines "echo \"point = [llength $states]\""
+        dict for {p v} $st { lappend lines "alter VIN_$p dc = [expr {$v ? $vdd : 0}]" }
+        lappend lines op
+        set k 0
+        foreach o $driven {
+            lappend lines "let out$k = v($o)" "print out$k"
+            incr k
+        }
+        lappend states [dict create state $st outs $driven]
+    }
+    set funcs [join [lmap o $outs { string cat "$o = " [dict get $cell pins $o function] }] ", "]
+    set values [dict merge [::chargesheet::measure::dut_values $kit $cell $net] [dict create \
+        FUNCTIONS $funcs INPUT_SOURCES $sources STATES [join $lines \n]]]
+    set job [dict create name "function.$name" deck [::chargesheet::decks::render function.sp $values -stop 0] \
+        models [concat [dict get $kit models files] [list [file normalize $net]]] outputs {} \
+        points [lmap s $states { ::chargesheet::cells::state_label [dict get $s state] }]]
+    return [dict create job $job states $states]
+}
+
+# function_level kit v -- the logic level a DC output voltage v stands
+# for: 1 at or above 90 % of the supply, 0 at or below 10 %, "" between
+# (a fight, or a level no gate restores).
+proc ::chargesheet::flow::function_level {kit v} {
+    set vdd [dict get $kit vdd]
+    if {$v >= 0.9 * $vdd} { return 1 }
+    if {$v <= 0.1 * $vdd} { return 0 }
+    return ""
+}
+
+# function_disagree kit cell states points -- where the simulated outputs
+# (points: the function deck's per-state measures, out0 ...; states: its
+# function_job states) disagree with the description's functions: a list
+# of dicts {out PIN state DICT want 0|1 got 0|1|"" v VOLTS}, in state order.
+proc ::chargesheet::flow::function_disagree {kit cell states points} {
+    set out {}
+    foreach s $states pt $points {
+        set k 0
+        foreach o [dict get $s outs] {
+            set v [dict get $pt out$k]
+            incr k
+            set want [::chargesheet::cells::evaluate [dict get $cell pins $o function] [dict get $s state]]
+            set got [function_level $kit $v]
+            if {$got ne $want} {
+                lappend out [dict create out $o state [dict get $s state] want $want got $got v $v]
+            }
+        }
+    }
+    return $out
+}
+
+# function_check kit names dir -- every cell's function against its own
+# devices, before any cell is signed off or characterised: one DC deck per
+# cell (function_job, its netlist in dir/<cell>), an operating point per
+# input state. A cell whose simulated output contradicts its function is a
+# description error (errorcode CHARGESHEET INPUT: the command line exits
+# 2), one line naming the cell, the output, the first state that
+# disagrees and how many do: never the .meas failures its characterisation
+# would stop on. Result: the number of states checked.
+proc ::chargesheet::flow::function_check {kit names dir} {
+    set made [lmap n $names {
+        set cell [::chargesheet::cells::describe $n]
+        dict merge [function_job $kit $cell [file join $dir $n]] [dict create cell $cell]
+    }]
+    set res [::chargesheet::pool::run [lmap m $made { dict get $m job }]]
+    set n 0
+    foreach m $made {
+        set cell [dict get $m cell]
+        set r [dict get $res [dict get $m job name]]
+        set bad [function_disagree $kit $cell [dict get $m states] [dict get $r points]]
+        incr n [llength [dict get $m states]]
+        if {![llength $bad]} continue
+        set b [lindex $bad 0]
+        set nbad [llength [lsort -unique [lmap x $bad { dict get $x state }]]]
+        set o [dict get $b out]
+        set state [join [lmap {p v} [dict get $b state] { string cat $p = $v }] " "]
+        set got [expr {[dict get $b got] eq "" ? "neither 0 nor 1" : [dict get $b got]}]
+        throw {CHARGESHEET INPUT} [format "cell %s: function \"%s\" of %s: with %s the simulated %s is %s (%.3f V at DC),\
+            the function says %s (%d of %d input states disagree: the devices of its description contradict\
+            its function)" [dict get $cell name] [dict get $cell pins $o function] $o $state $o $got \
+            [dict get $b v] [dict get $b want] $nbad [llength [dict get $m states]]]
+    }
+    return $n
+}

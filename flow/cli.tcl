@@ -14,7 +14,9 @@ namespace eval ::chargesheet::flow {
         run {
             help "layout, sign-off, characterisation, Liberty, Verilog, SDF, checks and report of\
                   a sample of cells at a corner, in a run folder of its own; installed into\
-                  the corner's folder, where the corner's other cells keep their last results"
+                  the corner's folder, where the corner's other cells keep their last results.\
+                  First each cell's function against its own devices at DC (every input state):\
+                  a description that contradicts itself is an input error"
             options {
                 -cells       {value "cells to run, a Tcl list"}
                 -corner      {value "corner of the kit"}
@@ -78,78 +80,151 @@ namespace eval ::chargesheet::flow {
             }
         }
         help {
-            help "this text (also -h, --help)"
+            help "this text (also -h, --help); `help SUBCOMMAND` (also SUBCOMMAND --help or -h) that\
+                  subcommand's"
             options {}
         }
     }
+    # The options every subcommand takes for its own help.
+    variable help_flags {-h --help}
 }
 
-# help_text -- the help: subcommands, options with their defaults, exit
-# statuses, environment.
-proc ::chargesheet::flow::help_text {} {
+# usage_text -- the usage on one line (what `chargesheet` with no
+# arguments prints on stderr).
+proc ::chargesheet::flow::usage_text {} {
+    variable commands
+    return "usage: tclsh bin/chargesheet SUBCOMMAND ?OPTION ...? (subcommands: [join [dict keys $commands] {, }];\
+        --help lists them all, SUBCOMMAND --help one)"
+}
+
+# command_lines cmd -- a subcommand's lines of the help: its name and what it
+# does, then each option with its default (the main job's, flow::defaults,
+# where the option gives none).
+proc ::chargesheet::flow::command_lines {cmd} {
     variable commands
     set defaults [defaults]
-    set L [list "chargesheet: pin-capacitance datasheets and timing models of the chargesheet cells on sky130A" "" \
-        "usage: tclsh bin/chargesheet SUBCOMMAND ?OPTION ...?" "" "subcommands:"]
-    dict for {cmd d} $commands {
-        lappend L [format "  %-8s %s" $cmd [regsub -all {\s+} [dict get $d help] " "]]
-        dict for {opt o} [dict get $d options] {
-            lassign $o kind text default
-            if {$default eq "" && [dict exists $defaults $opt]} { set default [dict get $defaults $opt] }
-            set arg [expr {$kind eq "value" ? " [string toupper [string range $opt 1 end]]" : ""}]
-            set text [regsub -all {\s+} $text " "]
-            if {$default ne ""} { append text " (default: $default)" }
-            if {$opt eq "-corner"} { append text " (either name; known: [::chargesheet::kit::corners_known])" }
-            lappend L [format "      %-25s %s" $opt$arg $text]
-        }
+    set d [dict get $commands $cmd]
+    set L [list [format "  %-8s %s" $cmd [regsub -all {\s+} [dict get $d help] " "]]]
+    dict for {opt o} [dict get $d options] {
+        lassign $o kind text default
+        if {$default eq "" && [dict exists $defaults $opt]} { set default [dict get $defaults $opt] }
+        set arg [expr {$kind eq "value" ? " [string toupper [string range $opt 1 end]]" : ""}]
+        set text [regsub -all {\s+} $text " "]
+        if {$default ne ""} { append text " (default: $default)" }
+        if {$opt eq "-corner"} { append text " (either name; known: [::chargesheet::kit::corners_known])" }
+        lappend L [format "      %-25s %s" $opt$arg $text]
     }
-    lappend L "" "exit status: 0 every gate passes (a model that misses is left out of the library and must be" \
+    return $L
+}
+
+# footer_lines ?cmd? -- the help's closing lines: exit statuses, the
+# progress lines (for the subcommands that run jobs: run, calibrate; all
+# of them without cmd), the environment.
+proc ::chargesheet::flow::footer_lines {{cmd ""}} {
+    set L [list "" "exit status: 0 every gate passes (a model that misses is left out of the library and must be" \
         "listed in UNMET.md's \"Left out of the library\"), 1 a gate failed," \
-        "2 a usage or input error (one line on stderr), 3 the run stopped on a tool or simulator error." \
-        "" "environment: PDK_ROOT (the kit), CHARGESHEET_BUILD (build folder, default <repository>/build)," \
-        "CHARGESHEET_CELL_PATH (colon-separated folders of more cells, <name>/cell.tcl)."
-    return [join $L \n]
+        "2 a usage or input error (one line on stderr: an unknown subcommand, option, cell, corner or" \
+        "waveform, an empty -cells, PDK_ROOT unset or without the kit, a malformed description or one whose" \
+        "devices contradict its function), 3 the run stopped on a tool or simulator error." \
+        "The verdict under the gate table (stdout), the progress's last line and report.md say it in the same words:" \
+        "\"N gates, F failed (K of them on models UNMET.md lists); L model(s) left out of the library\"."]
+    if {$cmd in {"" run calibrate}} {
+        lappend L "" "progress (stderr; -quiet for none): a line per stage, and while decks run" \
+            "\"decks D/T so far (H from the cache), R running; stage S of N: WHAT\": D of the T ngspice decks the" \
+            "job's stages have asked for so far (each stage adds its decks when it plans them, so T grows" \
+            "until the last stage), stage S of the job's N. Per main job (one per corner with -all). On a" \
+            "terminal one line rewritten in place; elsewhere a line every 25 decks and when all asked have ended."
+    }
+    lappend L "" "environment: PDK_ROOT (the folder holding the kit sky130A), CHARGESHEET_BUILD (build folder," \
+        "default <repository>/build), CHARGESHEET_CELL_PATH (colon-separated folders of more cells, <name>/cell.tcl)."
+    return $L
+}
+
+# help_text ?cmd? -- the help: subcommands, options with their defaults,
+# exit statuses, progress, environment; with cmd, that subcommand's alone.
+proc ::chargesheet::flow::help_text {{cmd ""}} {
+    variable commands
+    if {$cmd ne ""} {
+        set L [list "usage: tclsh bin/chargesheet $cmd ?OPTION ...?" ""]
+        lappend L {*}[command_lines $cmd]
+        return [join [concat $L [footer_lines $cmd]] \n]
+    }
+    set L [list "chargesheet: pin-capacitance datasheets and timing models of the chargesheet cells on sky130A" "" \
+        "usage: tclsh bin/chargesheet SUBCOMMAND ?OPTION ...?" \
+        "       tclsh bin/chargesheet SUBCOMMAND --help   (or -h: that subcommand's help)" "" "subcommands:"]
+    foreach c [dict keys $commands] { lappend L {*}[command_lines $c] }
+    return [join [concat $L [footer_lines]] \n]
 }
 
 # cli_options cmd argv -- a subcommand's options as a dict (flags 0/1), or
-# a usage error (CHARGESHEET USAGE) naming what is wrong.
+# a usage error (CHARGESHEET USAGE) naming what is wrong. -h or --help
+# among them gives {-help 1} alone: the subcommand's help is asked for
+# (even beside a wrong option); `help SUBCOMMAND` gives {-help 1 -of
+# SUBCOMMAND}.
 proc ::chargesheet::flow::cli_options {cmd argv} {
     variable commands
+    variable help_flags
     set opts [dict get $commands $cmd options]
     set keys [lmap {k o} $opts { expr {[lindex $o 0] eq "value" ? $k : [continue]} }]
     set flags [lmap {k o} $opts { expr {[lindex $o 0] eq "flag" ? $k : [continue]} }]
-    if {[catch {::chargesheet::common::parse_key_args "chargesheet $cmd" $argv $keys $flags} a]} {
-        throw {CHARGESHEET USAGE} $a
+    if {[catch {::chargesheet::common::parse_key_args "chargesheet $cmd" $argv $keys [concat $flags $help_flags]} a]} {
+        foreach h $help_flags { if {$h in $argv} { return {-help 1} } }
+        # (The help flags are no option to list among the known.)
+        throw {CHARGESHEET USAGE} [string map [list " [join $help_flags])" ")"] $a]
+    }
+    # help SUBCOMMAND: that subcommand's help.
+    if {$cmd eq "help" && [llength [dict get $a rest]] == 1} {
+        set of [lindex [dict get $a rest] 0]
+        if {![dict exists $commands $of]} {
+            throw {CHARGESHEET USAGE} "chargesheet help: unknown subcommand \"$of\" (known: [join [dict keys $commands] {, }])"
+        }
+        return [list -help 1 -of $of]
+    }
+    foreach h $help_flags {
+        if {[dict get $a opts $h]} { return {-help 1} }
     }
     if {[llength [dict get $a rest]]} {
         set hint [expr {$cmd eq "run" ? " (name cells with -cells)" : ""}]
-        throw {CHARGESHEET USAGE} "chargesheet $cmd: unexpected argument [lindex [dict get $a rest] 0]$hint"
+        # (help takes one subcommand: the one after it is the unexpected.)
+        set extra [lindex [dict get $a rest] [expr {$cmd eq "help" ? 1 : 0}]]
+        throw {CHARGESHEET USAGE} "chargesheet $cmd: unexpected argument $extra$hint"
     }
-    return [dict get $a opts]
+    return [dict remove [dict get $a opts] {*}$help_flags]
 }
 
 # main argv -- run the command line; result: the exit status. Output:
-# the gate table on stdout, progress and errors on stderr.
+# the gate table on stdout, progress and errors on stderr; the help on
+# stdout (exit 0: `help`, -h, --help, SUBCOMMAND --help); with no
+# arguments the usage on stderr (exit 2).
 proc ::chargesheet::flow::main {argv} {
     variable commands
     variable exit_codes
     set debug [expr {"-debug" in $argv}]
     set cmd [lindex $argv 0]
-    if {$cmd in {"" -h --help help}} {
+    if {![llength $argv]} {
+        puts stderr [usage_text]
+        return [dict get $exit_codes input]
+    }
+    if {$cmd in {-h --help}} {
         puts [help_text]
-        return [expr {$cmd eq "" ? [dict get $exit_codes input] : 0}]
+        return [dict get $exit_codes ok]
     }
     try {
         if {![dict exists $commands $cmd]} {
             throw {CHARGESHEET USAGE} "chargesheet: unknown subcommand \"$cmd\" (known: [join [dict keys $commands] {, }]; see --help)"
         }
         set o [cli_options $cmd [lrange $argv 1 end]]
+        if {$cmd eq "help" || [dict exists $o -help]} {
+            set of [expr {[dict exists $o -of] ? [dict get $o -of] : ($cmd eq "help" ? "" : $cmd)}]
+            puts [help_text $of]
+            return [dict get $exit_codes ok]
+        }
         return [cli_$cmd $o]
     } trap {CHARGESHEET USAGE} {msg} {
         puts stderr $msg
         return [dict get $exit_codes input]
     } trap {CHARGESHEET INPUT} {msg opts} {
-        puts stderr "chargesheet $cmd: $msg"
+        puts stderr "chargesheet $cmd: [one_line $msg]"
         if {$debug} { puts stderr [dict get $opts -errorinfo] }
         return [dict get $exit_codes input]
     } trap {CHARGESHEET FAILED} {msg} {
@@ -160,6 +235,12 @@ proc ::chargesheet::flow::main {argv} {
         if {$debug} { puts stderr [dict get $opts -errorinfo] } else { puts stderr "(-debug shows where)" }
         return [dict get $exit_codes error]
     }
+}
+
+# one_line text -- text on one line (its line breaks and the blanks around
+# them one space): an input error is one line on stderr.
+proc ::chargesheet::flow::one_line {text} {
+    return [regsub -all {\s*\n\s*} [string trim $text] " "]
 }
 
 # cli_run opts -- `run`: the main job (one per corner with -all), its gate
@@ -341,16 +422,18 @@ proc ::chargesheet::flow::cli_compare {o} {
     return [dict get $exit_codes ok]
 }
 
-# print_gates gates ?left_out? -- the gate table and its summary line on
-# stdout, with the models left out of the library; result: the exit status
-# (failed when a gate fails).
+# print_gates gates ?left_out? -- the gate table and the verdict line
+# (verdict) on stdout, then the models left out of the library, one line;
+# result: the exit status (failed when a gate fails).
 proc ::chargesheet::flow::print_gates {gates {left_out {}}} {
     variable exit_codes
     puts "| gate | figure | reference | error | limit | result |"
     puts "|---|---|---|---|---|---|"
     foreach g $gates { puts [gate_row $g] }
+    puts [verdict $gates $left_out]
+    if {[llength $left_out]} {
+        puts "left out of the library: [join [lmap u $left_out { string cat [dict get $u corner] ": " [dict get $u item] }] {; }]"
+    }
     set n [gate_counts $gates]
-    puts "[dict get $n gates] gates, [dict get $n failed] failed; [llength $left_out] model(s) left out of the\
-        library[expr {[llength $left_out] ? ": [join [lmap u $left_out { string cat [dict get $u corner] ": " [dict get $u item] }] {; }]" : ""}]"
     return [expr {[dict get $n failed] ? [dict get $exit_codes failed] : [dict get $exit_codes ok]}]
 }

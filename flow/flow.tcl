@@ -36,6 +36,23 @@ namespace eval ::chargesheet::flow {
     # leaves out what misses, the second checks what remains; a third only
     # if the second found a new miss.
     variable left_out_passes 3
+    # The stages of each job, in order (stage): the decks line of the
+    # progress names the one running, as "stage S of N: WHAT".
+    variable job_stages {
+        run {
+            waveform "the input waveform's shape"
+            function "each cell's function at DC"
+            cells    "sign-off and characterisation"
+            models   "writing, tool reads and checks"
+            install  "install"
+        }
+        calibrate {
+            waveform "the input waveform's shape"
+            cells    "sign-off and characterisation"
+            checks   "checks"
+            install  "install"
+        }
+    }
     # The small designs every model is checked on (flow/designs, the
     # project's own), each with the cells it uses; the main job takes the
     # one whose cells are exactly the sample's, else generates a chain
@@ -125,32 +142,35 @@ proc ::chargesheet::flow::defaults {} {
 
 # prepare args -- the main job's options, checked before any tool runs:
 # dict {cells LIST corner C kit KIT waveform W}. Every description is read
-# and validated, the kit's corner loaded (-corner either name: C is the
-# short one, kit::corner_name), the design's cells checked and the input
-# waveform named (-waveform, default the one spec/brief.tcl declares); any
-# error here is the user's input (errorcode CHARGESHEET INPUT).
+# and validated (cells::describe), the kit's corner loaded (-corner either
+# name: C is the short one, kit::corner_name), the design's cells checked
+# and the input waveform named (-waveform, default the one spec/brief.tcl
+# declares). Every fault of the input is an input error (errorcode
+# CHARGESHEET INPUT: the command line exits 2) naming the object and what is
+# known: an empty -cells, an unknown cell, corner or waveform, a malformed
+# description, a missing kit, a sample that cannot be chained. Any other
+# error is the code's, and passes through as it is.
 proc ::chargesheet::flow::prepare {args} {
-    try {
-        set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner -waveform} {}]
-        if {[llength [dict get $a rest]]} {
-            return -code error "flow::run: unexpected argument [lindex [dict get $a rest] 0] (name cells with -cells)"
-        }
-        set o [dict merge [defaults] [dict get $a opts]]
-        set cells [dict get $o -cells]
-        if {![llength $cells]} { return -code error "flow::run: -cells names no cell" }
-        foreach name $cells { ::chargesheet::cells::describe $name }
-        set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
-        set waveform [dict get $o -waveform]
-        if {$waveform ni [::chargesheet::measure::waveform_names]} {
-            return -code error "flow::run: input waveform $waveform is not ramp and not a shape of spec/brief.tcl input_waveform (known: [join [::chargesheet::measure::waveform_names] {, }])"
-        }
-        # The design is made after sign-off (design_left); a sample that
-        # cannot be chained is refused here.
-        if {[committed_design $cells] eq ""} { chain_verilog $cells }
-    } trap {CHARGESHEET INPUT} {msg opts} {
-        return -options $opts $msg
-    } on error {msg opts} {
-        return -code error -errorcode {CHARGESHEET INPUT} -errorinfo [dict get $opts -errorinfo] $msg
+    set a [::chargesheet::common::parse_key_args flow::run $args {-cells -corner -waveform} {}]
+    if {[llength [dict get $a rest]]} {
+        throw {CHARGESHEET INPUT} "unexpected argument [lindex [dict get $a rest] 0] (name cells with -cells)"
+    }
+    set o [dict merge [defaults] [dict get $a opts]]
+    set cells [dict get $o -cells]
+    if {![llength $cells]} {
+        throw {CHARGESHEET INPUT} "-cells names no cell (known: [join [::chargesheet::cells::known] {, }])"
+    }
+    foreach name $cells { ::chargesheet::cells::describe $name }
+    set kit [::chargesheet::kit::load -corner [dict get $o -corner]]
+    set waveform [dict get $o -waveform]
+    if {$waveform ni [::chargesheet::measure::waveform_names]} {
+        throw {CHARGESHEET INPUT} "unknown input waveform $waveform: not ramp and not a shape of spec/brief.tcl\
+            input_waveform (known: [join [::chargesheet::measure::waveform_names] {, }])"
+    }
+    # The design is made after sign-off (design_left); a sample that
+    # cannot be chained is refused here.
+    if {[committed_design $cells] eq "" && [catch {chain_verilog $cells} msg]} {
+        throw {CHARGESHEET INPUT} $msg
     }
     return [dict create cells $cells corner [dict get $kit corner] kit $kit waveform $waveform]
 }
@@ -181,7 +201,14 @@ proc ::chargesheet::flow::run_in {run p} {
     set t0 [clock milliseconds]
     # The input waveform at this corner (its shape simulated once, cached):
     # every characterisation deck reads it from the kit dict.
+    stage run waveform
     set kit [with_waveform [dict get $p kit] [dict get $p waveform]]
+    # Each cell's function against its own devices, at DC: a description
+    # that contradicts itself stops here, an input error, before any
+    # sign-off or characterisation deck.
+    stage run function
+    ::chargesheet::common::say "function of [join [dict get $p cells] {, }] at DC: every input state"
+    function_check $kit [dict get $p cells] [file join [dict get $run dir] function]
     set seconds [dict create signoff 0 characterise 0 write 0 checks 0]
     set lc [dict get $kit header default_operating_conditions]
     set out [file join [dict get $run dir] flow]
@@ -197,6 +224,7 @@ proc ::chargesheet::flow::run_in {run p} {
     set cells [dict create]
     set chars {}
     set from [llength [::chargesheet::check::gates]]
+    stage run cells
     set got [::chargesheet::pool::together [lmap name [dict get $p cells] {
         list ::chargesheet::flow::cell_run $kit $name [file join [dict get $run dir] cells $name]
     }]]
@@ -224,15 +252,24 @@ proc ::chargesheet::flow::run_in {run p} {
     dict set result pool [::chargesheet::pool::stats]
     # Every gate carries its corner (check::gate_label: "tt: NAME").
     dict set result gates [::chargesheet::check::tag_gates [::chargesheet::check::gates] $corner]
+    stage run install
     ::chargesheet::common::say "installing into [corner_dir $corner [dict get $p waveform]]"
     set result [install $result $kit]
     ::chargesheet::common::write_file [file join $out result.tcl] [list $result]
     ::chargesheet::common::write_file [file join $out report.md] [report $result -detail]
-    set n [gate_counts [dict get $result gates]]
-    ::chargesheet::common::say "done: [dict get $n gates] gates, [dict get $n failed] failed;\
-        [llength [dict get $result left_out]] model(s) left out of the library\
-        ([expr {[dict get $seconds total] / 1000}] s)"
+    ::chargesheet::common::say [run_end $result [dict get $seconds total]]
     return $result
+}
+
+# stage job key ?note? -- from now on the progress's decks line names the
+# stage `key` of job (run or calibrate: job_stages), with note after it
+# (", pass 2").
+proc ::chargesheet::flow::stage {job key {note ""}} {
+    variable job_stages
+    set st [dict get $job_stages $job]
+    set i [lsearch -exact [dict keys $st] $key]
+    if {$i < 0} { return -code error "flow::stage: $job has no stage $key (known: [dict keys $st])" }
+    ::chargesheet::common::progress_stage "stage [expr {$i + 1}] of [dict size $st]: [dict get $st $key]$note"
 }
 
 # with_waveform kit waveform -- the measurement's kit dict with the input
@@ -278,6 +315,7 @@ proc ::chargesheet::flow::write_and_check {result kit chars out rundir} {
     set from [llength [::chargesheet::check::gates]]
     for {set pass 1} {$pass <= $left_out_passes} {incr pass} {
         set result $base
+        stage run models ", pass $pass"
         set kept {}
         foreach ch $chars {
             set w [::chargesheet::check::left_out_apply $ch $units]

@@ -55,6 +55,45 @@ proc ::chargesheet::flow::gate_counts {gates} {
     return [dict create gates [llength $gates] failed [llength [failed_gates $gates]]]
 }
 
+# listed_failures gates ?listed? -- the failed gates whose model UNMET.md's
+# "Left out of the library" lists at the gate's corner: the unit the gate
+# would leave out (check::left_out_unit), or that unit's whole cell, is a
+# row of listed (check::left_out_listed; default UNMET.md's rows). A gate
+# no rule names (counts, whole paths, tools) is on no listed model.
+proc ::chargesheet::flow::listed_failures {gates {listed -}} {
+    if {$listed eq "-"} { set listed [::chargesheet::check::left_out_listed] }
+    set rows [lmap r $listed { list [dict get $r corner] [dict get $r item] }]
+    set rules [::chargesheet::check::left_out_rules]
+    return [lmap g [failed_gates $gates] {
+        set u [::chargesheet::check::left_out_unit $g $rules]
+        set c [expr {[dict exists $g corner] ? [dict get $g corner] : ""}]
+        expr {$u ne "" && ([list $c [dict get $u item]] in $rows || [list $c [dict get $u cell]] in $rows)
+            ? $g : [continue]}
+    }]
+}
+
+# verdict gates left_out ?listed? -- the one line that sums up a result,
+# in the same words wherever one is summed up: the end of the progress
+# (run_end), the gate table on stdout (print_gates) and report.md (report):
+#   N gates, F failed (K of them on models UNMET.md lists); L model(s) left out of the library
+# The parenthesis stands when a gate failed (K: listed_failures, from
+# listed, default UNMET.md's rows); left_out: the result's left-out units.
+proc ::chargesheet::flow::verdict {gates left_out {listed -}} {
+    set n [gate_counts $gates]
+    set text "[dict get $n gates] gates, [dict get $n failed] failed"
+    if {[dict get $n failed]} {
+        append text " ([llength [listed_failures $gates $listed]] of them on models UNMET.md lists)"
+    }
+    return "$text; [llength $left_out] model(s) left out of the library"
+}
+
+# run_end result ms -- the progress line that ends a job: its wall time
+# (ms, milliseconds) and its verdict.
+proc ::chargesheet::flow::run_end {result ms} {
+    set left [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
+    return [format "done (%.0f s): %s" [expr {$ms / 1000.0}] [verdict [dict get $result gates] $left]]
+}
+
 # mark kind text failed -- text with a header comment (kind liberty,
 # verilog or sdf: its comment syntax) naming each failed gate with its
 # figure, reference and bound; text itself when none failed.

@@ -67,9 +67,9 @@ proc ::chargesheet::flow::report {result args} {
         "KLayout, OpenSTA, Yosys, Icarus). Kit corner [dict get $k library_name]: VDD [dict get $k vdd] V," \
         "[dict get $k temperature] C, RC [dict get $k rc]. Every gate: figure beside reference and limit." ""
     set gates [dict get $result gates]
-    set nfail [llength [lmap g $gates { expr {[dict get $g pass] ? [continue] : 1} }]]
     set leftout [expr {[dict exists $result left_out] ? [dict get $result left_out] : {}}]
-    lappend L "**[llength $gates] gates on what was written, $nfail failed; [llength $leftout] model(s) left out of the library.**" ""
+    lappend L "**[verdict $gates $leftout]**" "" \
+        "(The gates are those on what was written: a model left out takes its gates with it, below.)" ""
     lappend L {*}[left_out_lines $leftout]
     lappend L {*}[superseded_lines $result]
     lappend L {*}[cost_lines $result]

@@ -67,7 +67,9 @@ proc ::chargesheet::kit::default_corner {} {
 # corner: either name (corner_name), default default_corner; the result's
 # corner is the short name. units, slews and loads (the kit's table axes)
 # are SI; thresholds are fractions. pdk_root defaults to $PDK_ROOT.
-# Memoised per process.
+# Memoised per process. An unknown corner, no kit where PDK_ROOT (or
+# -pdk_root) points (where) and a missing Liberty file of the corner are
+# input errors (errorcode CHARGESHEET INPUT).
 proc ::chargesheet::kit::load {args} {
     variable layout
     variable memo
@@ -78,7 +80,7 @@ proc ::chargesheet::kit::load {args} {
     }
     set o [dict get $a opts]
     set corner [expr {[dict exists $o -corner] ? [corner_name [dict get $o -corner]] : [default_corner]}]
-    set w [where {*}[dict remove $o -corner] -caller kit::load]
+    set w [where {*}[dict remove $o -corner]]
     set kit [dict get $w kit]
     set pdk_root [dict get $w pdk_root]
     set mkey [list $pdk_root $kit $corner]
@@ -89,7 +91,7 @@ proc ::chargesheet::kit::load {args} {
     set libname [dict get $layout std_lib]__[dict get $c liberty]
     set liberty [file join [dict get $w liberty_dir] $libname.lib]
     if {![file isfile $liberty]} {
-        return -code error "kit $kit corner $corner: Liberty file $liberty not found"
+        throw {CHARGESHEET INPUT} "kit $kit corner $corner: Liberty file $liberty not found"
     }
     set lib [read_liberty $liberty [dict get $layout slew_cell]]
     if {[dict get $lib library_name] ne $libname} {
@@ -109,31 +111,36 @@ proc ::chargesheet::kit::load {args} {
     return $result
 }
 
-# where ?-kit sky130A? ?-pdk_root DIR? ?-caller NAME? -- where the kit's
-# files lie (kit::load, and readers that start from a written Liberty rather
-# than the corner table: check::kit_of_written); -caller names the proc in
-# the error of a missing PDK_ROOT. Result: dict {kit K pdk_root DIR model_lib PATH
-# liberty_dir DIR std_lib NAME slew_cell CELL}. pdk_root defaults to
-# $PDK_ROOT; a missing kit is an error naming it.
+# where ?-kit sky130A? ?-pdk_root DIR? -- where the kit's files lie
+# (kit::load, and readers that start from a written Liberty rather than the
+# corner table: check::kit_of_written). Result: dict {kit K pdk_root DIR
+# model_lib PATH liberty_dir DIR std_lib NAME slew_cell CELL}. pdk_root
+# defaults to the environment variable PDK_ROOT. PDK_ROOT unset or empty,
+# or a kit not found under the folder, is an input error (errorcode
+# CHARGESHEET INPUT: the command line exits 2) naming the variable or the
+# folder and what was looked for.
 proc ::chargesheet::kit::where {args} {
     variable layout
-    set a [::chargesheet::common::parse_key_args kit::where $args {-kit -pdk_root -caller} {}]
+    set a [::chargesheet::common::parse_key_args kit::where $args {-kit -pdk_root} {}]
     if {[llength [dict get $a rest]]} {
         return -code error "kit::where: unexpected arguments [dict get $a rest]"
     }
-    set o [dict merge {-kit sky130A -caller kit::where} [dict get $a opts]]
+    set o [dict merge {-kit sky130A} [dict get $a opts]]
+    set kit [dict get $o -kit]
+    set from ""
     if {![dict exists $o -pdk_root]} {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            return -code error "[dict get $o -caller]: PDK_ROOT is not set and no -pdk_root given"
+            throw {CHARGESHEET INPUT} "the environment variable PDK_ROOT is not set: it must name the folder\
+                that holds the kit $kit"
         }
         dict set o -pdk_root $::env(PDK_ROOT)
+        set from "PDK_ROOT="
     }
-    set kit [dict get $o -kit]
     set pdk_root [file normalize [dict get $o -pdk_root]]
     set kitdir [file join $pdk_root $kit]
     set model_lib [file join $kitdir [dict get $layout model_lib]]
     if {![file isfile $model_lib]} {
-        return -code error "kit $kit: not found under $pdk_root (looked for\
+        throw {CHARGESHEET INPUT} "kit $kit: not found under $from$pdk_root (looked for\
             $kitdir with [dict get $layout model_lib])"
     }
     return [dict create kit $kit pdk_root $pdk_root model_lib $model_lib \

@@ -116,9 +116,9 @@ test kit-corner-name {either name of a corner gives its short name; kit::load ta
         [expr {[::chargesheet::kit::load -corner ss_100C_1v60] eq [::chargesheet::kit::load -corner ss]}]
 } -result {{tt ss ff tt ss ff} ss sky130_fd_sc_hd__ss_100C_1v60 1}
 
-test kit-err-nokit {an unknown kit names the kit and where it looked} -body {
-    ::chargesheet::kit::load -kit nokit
-} -returnCodes error -result "kit nokit: not found under $pdk (looked for $pdk/nokit with libs.tech/combined/sky130.lib.spice)"
+test kit-err-nokit {an unknown kit is an input error naming the kit, the environment variable PDK_ROOT it looked under and what it looked for} -body {
+    list [catch {::chargesheet::kit::load -kit nokit} e o] $e [dict get $o -errorcode]
+} -result [list 1 "kit nokit: not found under PDK_ROOT=$pdk (looked for $pdk/nokit with libs.tech/combined/sky130.lib.spice)" {CHARGESHEET INPUT}]
 
 test kit-err-corner {an unknown corner is an input error listing the known ones by both names} -body {
     list [catch {::chargesheet::kit::load -corner xx} e o] $e [dict get $o -errorcode] \
@@ -134,14 +134,14 @@ test kit-err-liberty {a missing Liberty file is named} -setup {
     ::chargesheet::kit::load -pdk_root $fake
 } -returnCodes error -result "kit sky130A corner tt: Liberty file $tmp/fakepdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib not found"
 
-test kit-err-pdk-root {no PDK_ROOT and no -pdk_root is an error} -setup {
+test kit-err-pdk-root {no PDK_ROOT (and no -pdk_root) is an input error naming the environment variable, not an option the command line does not have} -setup {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
 } -body {
-    ::chargesheet::kit::load -corner ss
+    list [catch {::chargesheet::kit::load -corner ss} e o] $e [dict get $o -errorcode]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
-} -returnCodes error -result {kit::load: PDK_ROOT is not set and no -pdk_root given}
+} -result {1 {the environment variable PDK_ROOT is not set: it must name the folder that holds the kit sky130A} {CHARGESHEET INPUT}}
 
 test kit-err-option {an unknown option is an error} -body {
     ::chargesheet::kit::load -cornr tt

@@ -26,7 +26,7 @@ if {!$rc} {
             [lsort [dict keys [dict get $r kinds]]] \
             [expr {[lindex $g 1] eq "deck setup: rendered decks that disagree with the written Liberty ([dict get $r decks] decks read)"}] \
             [dict get [lindex $g 0] pass]
-    } -result {{} {ac_cap arc_point drive drive_cell driver_shape driver_waveform nldm path pincap receiver replay replay_bisect three_state tristate_point} 1 1}
+    } -result {{} {ac_cap arc_point drive drive_cell driver_shape driver_waveform function nldm path pincap receiver replay replay_bisect three_state tristate_point} 1 1}
 }
 
 cleanupTests

@@ -78,7 +78,7 @@ test runs-usage-1 {each user error exits 2 with one line on stderr naming what i
     set out {}
     foreach {what envs argv pattern} [list \
             positional {} {run cs_x_1} "*unexpected argument cs_x_1*-cells*" \
-            unknown-cell {} {run -cells cs_x_1} "*cell cs_x_1: no description*" \
+            unknown-cell {} {run -cells cs_x_1} "*unknown cell \"cs_x_1\": * (known: cs_aoi22_1, *)" \
             malformed-cell [list CHARGESHEET_CELL_PATH=$cases] {run -cells cs_bad_nofunc} "*cell cs_bad_nofunc pin Y: output with no function*" \
             unknown-corner {} {run -corner xx} "chargesheet run: unknown corner xx (known: tt (tt_025C_1v80), ss (ss_100C_1v60), ff (ff_n40C_1v95))" \
             unknown-corner-all {} {run -all -corner xx} "chargesheet run: unknown corner xx (known: *)" \
@@ -148,8 +148,9 @@ test runs-two-2 {progress: one line per stage and the decks count with cache hit
         set e [set progress$i]
         list [regexp -line {^chargesheet: run tt-\d{8}T\d{6}-\d+: cs_inv_1 at tt, pins driven with input waveform \w+$} $e] \
             [regexp -line {^chargesheet: sign-off cs_inv_1 passed} $e] \
-            [regexp -line {^chargesheet: decks \d+/\d+ done \(\d+ from the cache\), \d+ running$} $e] \
-            [regexp -line {^chargesheet: installing into } $e] [regexp -line {^chargesheet: done: } $e] \
+            [regexp -line {^chargesheet: decks \d+/\d+ so far \(\d+ from the cache\), \d+ running; stage [1-5] of 5: .+$} $e] \
+            [regexp -line {^chargesheet: installing into } $e] \
+            [regexp -line {^chargesheet: done \(\d+ s\): \d+ gates, \d+ failed(?: \(\d+ of them on models UNMET.md lists\))?; \d+ model\(s\) left out of the library$} $e] \
             [regexp {[\r\x1b]} $e]
     }
 } -result {{1 1 1 1 1 0} {1 1 1 1 1 0}}
