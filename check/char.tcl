@@ -220,7 +220,8 @@ proc ::chargesheet::check::replay_drive {kit arc edge drv waves} {
     set wl ""
     set outs {}
     if {$waves ne ""} {
-        set wl "wrdata $waves v($pin) v(drv_in)"
+        # The driven node only: the report plots it (flow::replay_panel).
+        set wl "wrdata $waves v($pin)"
         set outs [list $waves]
     }
     return [dict create d $d t0 $t0 dt1 $dt1 outs $outs values [dict create \
@@ -304,7 +305,10 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             set cw [dict get $written pins $pin ${edge}_capacitance]
             foreach drv [dict keys [setting char drivers]] {
                 set wtag "$cname.$pin.$edge.$drv"
-                set waves [expr {$drv eq "weak" ? "replay.dat" : ""}]
+                # Every condition dumps its driven node: which state is
+                # the slowest is known after the runs (flow::cap_replay_worst
+                # plots each pin and edge at its worst condition).
+                set waves replay.dat
                 dict set groups $wtag [dict create arc $arc edge $edge drv $drv cw $cw waves $waves keys {}]
                 set k 0
                 foreach s [dict get $arc switching] {
@@ -314,7 +318,7 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
                     dict set combos $key [dict create arc $arc cw $cw tag $tag wtag $wtag]
                     dict set groups $wtag keys [linsert [dict get $groups $wtag keys] end $key]
                     lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [dict get $s side] \
-                        [dict get $loads $pin] "replay.$tag.cell" [expr {$k == 1 ? $waves : ""}]]
+                        [dict get $loads $pin] "replay.$tag.cell" $waves]
                 }
             }
         }
@@ -334,6 +338,10 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
     set bres [::chargesheet::pool::run $jobs]
     dict for {wtag g} $groups {
         set r [dict get $bres replay.$wtag.bisect]
+        # The result keeps the waveforms of the state the gate holds (the
+        # largest cell delay, replay_gates), the one the report can plot.
+        set slowest [lindex [lsort -real -decreasing -index 1 [lmap key [dict get $g keys] {
+            list $key [dict get $combos $key target] }]] 0 0]
         set k 0
         foreach key [dict get $g keys] {
             incr k
@@ -342,7 +350,7 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             dict set c written_slew [::chargesheet::pool::point_value $r 0 node_slew]
             dict set c lo [::chargesheet::pool::point_value $r $k lo]
             dict set c hi [::chargesheet::pool::point_value $r $k hi]
-            if {[dict exists $res replay.[dict get $c tag].cell files replay.dat]} {
+            if {$key eq $slowest && [dict exists $res replay.[dict get $c tag].cell files replay.dat]} {
                 dict set c waves [list cell [dict get $res replay.[dict get $c tag].cell files replay.dat] \
                     written [dict get $r files replay.dat]]
             }

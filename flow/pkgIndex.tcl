@@ -11,6 +11,7 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir report_receiver.tcl]
     source [file join $dir report_passgate.tcl]
     source [file join $dir report_waveform.tcl]
+    source [file join $dir report_replay.tcl]
     source [file join $dir provenance.tcl]
     source [file join $dir samples.tcl]
     source [file join $dir summary.tcl]

@@ -1,7 +1,8 @@
 # chargesheet::flow report -- the full report (build/flow/<corner>/report.md),
-# the replay and Miller SVGs from a flow result (report_receiver.tcl writes
-# the receiver sections), and `publish`, which copies the samples, the
-# summary page (summary.tcl) and the SVGs into the repository.
+# the Miller SVGs from a flow result (report_receiver.tcl writes the
+# receiver sections, report_replay.tcl the replay plot), and `publish`,
+# which copies the samples, the summary page (summary.tcl) and the SVGs
+# into the repository.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -192,32 +193,6 @@ proc ::chargesheet::flow::design_lines {result} {
     return $L
 }
 
-# replay_svg result cell -- the driven node's waveforms of the weak driver's
-# rising replay: the cell's pin and the grounded cap of the written value.
-proc ::chargesheet::flow::replay_svg {result cell} {
-    set series {}
-    foreach r [dict get $result cells $cell replay] {
-        if {[dict get $r driver] ne "weak" || [dict get $r edge] ne "rise" || ![llength [dict get $r waves]]} continue
-        foreach {which colour dash} {cell "#1f5fbf" "" written "#d04020" "6,3"} {
-            # The edge and its settling: the cap run lasts longer (its
-            # deck allows for any cap), so both are cut at the same time.
-            set tmax [expr {5 * [dict get $r cell_delay] + 100e-12}]
-            set pts {}
-            foreach line [split [dict get $r waves $which] \n] {
-                if {[llength $line] < 2 || [lindex $line 0] > $tmax} continue
-                lappend pts [expr {[lindex $line 0] * 1e12}] [lindex $line 1]
-            }
-            set s [dict create colour $colour points $pts label [expr {$which eq "cell"
-                ? "pin [dict get $r pin] of $cell (transistor load)"
-                : [format "grounded cap %.4f fF (written)" [expr {[dict get $r written] * 1e15}]]}]]
-            if {$dash ne ""} { dict set s dash $dash }
-            lappend series $s
-        }
-    }
-    return [::chargesheet::write::svg_plot $series -title "$cell replay: weak driver, rising pin" \
-        -xlabel "time (ps)" -ylabel "driven node (V)"]
-}
-
 # publish result ?-dir DIR? -- copy what the repository keeps from a
 # corner's merged result (load): every cell's Liberty and extracted
 # netlist, the merged library, the Verilog models and the design's SDF to
@@ -312,9 +287,8 @@ proc ::chargesheet::flow::publish_reports {result root} {
     file mkdir $dir
     set copied [list [::chargesheet::common::write_file [file join $dir [report_file summary $result]] \
         [summary $result]]]
-    set written [lmap n $made { expr {[dict exists $result cells $n replay] ? $n : [continue]} }]
     lappend copied [::chargesheet::common::write_file [file join $dir [report_file replay $result]] \
-        [replay_svg $result [lindex $written 0]]]
+        [replay_svg $result]]
     foreach name $made {
         lappend copied [::chargesheet::common::write_file [file join $dir [report_file miller $result $name]] \
             [miller_svg $result $name]]

@@ -161,7 +161,12 @@ proc ::summary_test::publishable {corner} {
     set r [result]
     dict set r corner $corner
     dict set r gates [::chargesheet::check::tag_gates [lmap g [dict get $r gates] { expr {[dict get $g pass] ? $g : [continue]} }] $corner]
-    dict set r cells tcell_1 replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
+    # One replay run (check::replay_gates's form) and the kit's thresholds,
+    # which the replay plot reads.
+    dict set r kit thresholds [dict create input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5 \
+        slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8 slew_derate 1.0]
+    dict set r cells tcell_1 replay [list [dict create pin A to Y edge rise driver weak state - \
+        written 2e-15 ceq 2e-15 cell_delay 10e-12 cap_delay 9e-12 cell_slew 12e-12 cap_slew 11e-12 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
     # Two checked midpoints, for the histogram of the corner's own checks.
     dict set r cells tcell_1 points [list \

@@ -1,4 +1,6 @@
-# chargesheet::write SVG -- a line plot written from Tcl, for reports.
+# chargesheet::write SVG -- a line plot written from Tcl, for reports; heat
+# maps side by side; line plots side by side (small multiples) on axes
+# ticked at round values.
 
 package require Tcl 8.6
 package require chargesheet::common
@@ -317,6 +319,244 @@ proc ::chargesheet::write::svg_heatmaps {panels args} {
         lappend out "<text x=\"[expr {$bx + 23}]\" y=\"[expr {$ty + 4}]\">[xml $v]</text>"
     }
     lappend out "</g>"
+    lappend out "</svg>"
+    return [join $out \n]\n
+}
+
+# svg_ticks lo hi ?count? -- "nice" axis ticks over lo..hi: the step is 1, 2
+# or 5 times a power of ten, the one nearest (hi - lo) / count (default 5)
+# on a log scale; the ticks are the step's multiples inside lo..hi (ends
+# included). Each tick is printed to 12 digits, so 3 x 0.1 is 0.3. Result:
+# {step {tick ...}}; an error unless lo < hi, both finite, count >= 1.
+proc ::chargesheet::write::svg_ticks {lo hi {count 5}} {
+    foreach v [list $lo $hi] {
+        if {![string is double -strict $v] || $v != $v || abs($v) == Inf} {
+            return -code error "svg_ticks: \"$v\" is not a finite number"
+        }
+    }
+    if {!($lo < $hi)} { return -code error "svg_ticks: empty range $lo..$hi" }
+    if {![string is integer -strict $count] || $count < 1} {
+        return -code error "svg_ticks: count must be a positive integer, got \"$count\""
+    }
+    set raw [expr {(double($hi) - $lo) / $count}]
+    set mag [expr {10.0 ** floor(log10($raw))}]
+    set f [expr {$raw / $mag}]
+    # Nearest on a log scale: the boundaries are the geometric means.
+    set m [expr {$f < sqrt(2.0) ? 1 : ($f < sqrt(10.0) ? 2 : ($f < sqrt(50.0) ? 5 : 10))}]
+    set step [expr {$m * $mag}]
+    # A bound within 1e-9 steps of a multiple counts as that multiple.
+    set k0 [expr {int(ceil($lo / $step - 1e-9))}]
+    set k1 [expr {int(floor($hi / $step + 1e-9))}]
+    set ticks {}
+    for {set k $k0} {$k <= $k1} {incr k} {
+        set t [format %.12g [expr {$k * $step}]]
+        # No "-0".
+        if {$t == 0} { set t 0 }
+        lappend ticks $t
+    }
+    return [list [format %.12g $step] $ticks]
+}
+
+# svg_tick_label v step -- a tick printed with as many decimals as its step
+# needs (step 0.5: "1.5"; step 50: "150"; step 0.02: "0.06").
+proc ::chargesheet::write::svg_tick_label {v step} {
+    set d [expr {max(0, -int(floor(log10($step) + 1e-9)))}]
+    return [svg_number %.${d}f $v]
+}
+
+# svg_simplify pts tol -- the polyline pts ({x y ...}) less every point that
+# lies within tol of the line its kept neighbours draw (Ramer-Douglas-
+# Peucker): the ends are kept, and so is any point that changes the drawing
+# by more than tol. Result: {x y ...}.
+proc ::chargesheet::write::svg_simplify {pts tol} {
+    set n [expr {[llength $pts] / 2}]
+    if {$n < 3} { return $pts }
+    set keep [lrepeat $n 0]
+    lset keep 0 1; lset keep end 1
+    set todo [list [list 0 [expr {$n - 1}]]]
+    while {[llength $todo]} {
+        lassign [lindex $todo end] a b
+        set todo [lrange $todo 0 end-1]
+        lassign [lrange $pts [expr {2 * $a}] [expr {2 * $a + 1}]] xa ya
+        lassign [lrange $pts [expr {2 * $b}] [expr {2 * $b + 1}]] xb yb
+        set dx [expr {$xb - $xa}]; set dy [expr {$yb - $ya}]
+        set len [expr {hypot($dx, $dy)}]
+        set far -1.0; set at -1
+        for {set i [expr {$a + 1}]} {$i < $b} {incr i} {
+            lassign [lrange $pts [expr {2 * $i}] [expr {2 * $i + 1}]] x y
+            set d [expr {$len > 0 ? abs($dy * ($x - $xa) - $dx * ($y - $ya)) / $len : hypot($x - $xa, $y - $ya)}]
+            if {$d > $far} { set far $d; set at $i }
+        }
+        if {$at >= 0 && $far > $tol} {
+            lset keep $at 1
+            lappend todo [list $a $at] [list $at $b]
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $keep $i]} { lappend out {*}[lrange $pts [expr {2 * $i}] [expr {2 * $i + 1}]] }
+    }
+    return $out
+}
+
+# svg_line_panels panels -yrange {y0 y1} ?-guides {y ...}? ?-title T? ?-notes
+# {LINE ...}? ?-legend {{label colour ?dash?} ...}? ?-columns N? -- small
+# line plots side by side in one SVG, one per panel, on one y axis (-yrange,
+# drawn once and used by every panel: the panels compare at a glance) and
+# each on its own x axis. panels: list of dicts {title TEXT ?notes {LINE
+# ...}? ?alert 0|1? xrange {x0 x1} series {{colour C ?dash D? points {x y
+# ...}} ...} ?guides {y ...}? ?marks {{xa xb y TEXT ?below 0|1?} ...}?
+# ?empty TEXT?}: title (bold) and notes above the plot, both red when
+# alert; the axes are ticked at svg_ticks's round values (4 intervals);
+# points outside the ranges are drawn on the frame; guides are dotted
+# horizontal lines (-guides: in every panel); a mark is a thick short line
+# from xa to xb at height y (a gap between two curves) with its text right
+# of it, above the line or below it; empty is written in place of a plot
+# with no series. -notes are lines under the title, -legend one line of
+# line styles. Panels fill a grid of -columns (default 4). Result: the SVG
+# text (SVG 1.1, no scripts, generic font).
+proc ::chargesheet::write::svg_line_panels {panels args} {
+    set a [::chargesheet::common::parse_key_args svg_line_panels $args {-yrange -guides -title -notes -legend -columns} {}]
+    if {[llength [dict get $a rest]]} {
+        return -code error "svg_line_panels: unexpected argument(s) [dict get $a rest]"
+    }
+    set o [dict merge {-yrange "" -guides {} -title "" -notes {} -legend {} -columns 4} [dict get $a opts]]
+    set cols [dict get $o -columns]
+    if {![string is integer -strict $cols] || $cols < 1} {
+        return -code error "svg_line_panels: -columns must be a positive integer, got \"$cols\""
+    }
+    if {![llength $panels]} { return -code error "svg_line_panels: no panels" }
+    if {[llength [dict get $o -yrange]] != 2} { return -code error "svg_line_panels: -yrange {y0 y1} is required" }
+    lassign [dict get $o -yrange] y0 y1
+    # Slot and plot geometry (px): title and note lines above the frame
+    # (as many as the panel with the most), tick labels left of it and under it.
+    set lines 0
+    foreach p $panels {
+        if {![catch {dict size $p}] && [dict exists $p notes]} { set lines [expr {max($lines, [llength [dict get $p notes]])}] }
+    }
+    set gx 40; set gy [expr {24 + 13 * $lines}]; set gw 246; set gh 128
+    set sw 300; set sh [expr {$gy + $gh + 32}]
+    set n [llength $panels]
+    set ncol [expr {min($cols, $n)}]; set nrow [expr {($n + $cols - 1) / $cols}]
+    set mx 12
+    set top [expr {12 + ([dict get $o -title] ne "" ? 22 : 0) + 15 * [llength [dict get $o -notes]] \
+        + ([llength [dict get $o -legend]] ? 20 : 0)}]
+    set W [expr {2 * $mx + $ncol * $sw}]
+    set H [expr {$top + $nrow * $sh + 8}]
+    set py [list apply {{y0 y1 gy gh y} {format %.1f [expr {$gy + $gh - ($y - $y0) / ($y1 - $y0) * $gh}]}} $y0 $y1 $gy $gh]
+    set out {}
+    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" xmlns:xlink=\"http://www.w3.org/1999/xlink\" version=\"1.1\" width=\"$W\" height=\"$H\" viewBox=\"0 0 $W $H\" font-family=\"sans-serif\" font-size=\"10\">"
+    # The shared y axis: frame, ticks, labels and guides, once.
+    lappend out "<defs>" "<g id=\"yaxis\">"
+    lappend out "<rect x=\"$gx\" y=\"$gy\" width=\"$gw\" height=\"$gh\" fill=\"none\" stroke=\"#606060\"/>"
+    lassign [svg_ticks $y0 $y1 4] step ticks
+    set marks ""; set yl {}
+    foreach t $ticks {
+        set y [{*}$py $t]
+        append marks "M$gx ${y}h-4"
+        lappend yl "<text x=\"[expr {$gx - 6}]\" y=\"[expr {$y + 3.5}]\">[svg_tick_label $t $step]</text>"
+    }
+    lappend out "<path d=\"$marks\" stroke=\"#606060\"/>" "<g text-anchor=\"end\">" {*}$yl "</g>"
+    set guides ""
+    foreach g [dict get $o -guides] { append guides "M$gx [{*}$py $g]h$gw" }
+    if {$guides ne ""} {
+        lappend out "<path d=\"$guides\" stroke=\"#909090\" stroke-width=\"0.7\" stroke-dasharray=\"1,2\"/>"
+    }
+    lappend out "</g>" "</defs>"
+    lappend out "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"
+    set y 12
+    if {[dict get $o -title] ne ""} {
+        incr y 14
+        lappend out "<text x=\"$mx\" y=\"$y\" font-size=\"15\" font-weight=\"bold\">[xml [dict get $o -title]]</text>"
+        incr y 8
+    }
+    foreach line [dict get $o -notes] {
+        incr y 13
+        lappend out "<text x=\"$mx\" y=\"$y\" font-size=\"11\">[xml $line]</text>"
+        incr y 2
+    }
+    if {[llength [dict get $o -legend]]} {
+        incr y 14
+        set x $mx
+        lappend out "<g font-size=\"11\">"
+        foreach l [dict get $o -legend] {
+            lassign $l label colour dash
+            set d [expr {$dash ne "" ? " stroke-dasharray=\"$dash\"" : ""}]
+            lappend out "<path d=\"M$x [expr {$y - 4}]h24\" stroke=\"$colour\" stroke-width=\"2\"$d/>"
+            lappend out "<text x=\"[expr {$x + 30}]\" y=\"$y\">[xml $label]</text>"
+            incr x [expr {30 + int(ceil([string length $label] * 6.2)) + 24}]
+        }
+        lappend out "</g>"
+    }
+    set k 0
+    foreach p $panels {
+        if {[catch {dict size $p}] || ![dict exists $p title]} {
+            return -code error "svg_line_panels: panel #[expr {$k + 1}] is not a dict with a title"
+        }
+        set p [dict merge {notes {} alert 0 series {} guides {} marks {} empty "" xrange {0 1}} $p]
+        set ox [expr {$mx + ($k % $cols) * $sw}]
+        set oy [expr {$top + ($k / $cols) * $sh}]
+        incr k
+        lappend out "<g class=\"panel\" transform=\"translate($ox $oy)\">"
+        set ink [expr {[dict get $p alert] ? " fill=\"#b2182b\"" : ""}]
+        lappend out "<text x=\"4\" y=\"13\" font-size=\"11\" font-weight=\"bold\"$ink>[xml [dict get $p title]]</text>"
+        set y 13
+        foreach line [dict get $p notes] {
+            incr y 13
+            lappend out "<text x=\"4\" y=\"$y\"$ink>[xml $line]</text>"
+        }
+        lappend out "<use xlink:href=\"#yaxis\"/>"
+        if {![llength [dict get $p series]]} {
+            lappend out "<text x=\"[expr {$gx + $gw / 2}]\" y=\"[expr {$gy + $gh / 2}]\" text-anchor=\"middle\">[xml [dict get $p empty]]</text>" "</g>"
+            continue
+        }
+        lassign [dict get $p xrange] x0 x1
+        # Panel coordinates, one decimal.
+        set px [list apply {{x0 x1 gx gw x} {format %.1f [expr {$gx + ($x - $x0) / ($x1 - $x0) * $gw}]}} $x0 $x1 $gx $gw]
+        # The x axis: one path of tick marks, the labels in a group.
+        set marks ""
+        set xl {}
+        lassign [svg_ticks $x0 $x1 4] step ticks
+        foreach t $ticks {
+            set x [{*}$px $t]
+            append marks "M$x [expr {$gy + $gh}]v4"
+            lappend xl "<text x=\"$x\">[svg_tick_label $t $step]</text>"
+        }
+        lappend out "<path d=\"$marks\" stroke=\"#606060\"/>"
+        lappend out "<g text-anchor=\"middle\" transform=\"translate(0 [expr {$gy + $gh + 14}])\">" {*}$xl "</g>"
+        set guides ""
+        foreach g [dict get $p guides] { append guides "M$gx [{*}$py $g]h$gw" }
+        if {$guides ne ""} {
+            lappend out "<path d=\"$guides\" stroke=\"#909090\" stroke-width=\"0.7\" stroke-dasharray=\"1,2\"/>"
+        }
+        # The curves, clipped by the frame (no clipPath: the caller's
+        # points lie in the ranges, less a point at either end).
+        # A curve keeps the points that change its drawing by more than
+        # 0.3 px (svg_simplify): a few dozen per edge, the report stays small.
+        lappend out "<g fill=\"none\" stroke-width=\"1.5\">"
+        foreach s [dict get $p series] {
+            set pts {}
+            foreach {x y} [dict get $s points] {
+                set x [expr {min(max($x, $x0), $x1)}]; set y [expr {min(max($y, $y0), $y1)}]
+                lappend pts [{*}$px $x] [{*}$py $y]
+            }
+            set pts [lmap {x y} [svg_simplify $pts 0.3] { string cat $x , $y }]
+            set d [expr {[dict exists $s dash] ? " stroke-dasharray=\"[dict get $s dash]\"" : ""}]
+            lappend out "<polyline stroke=\"[dict get $s colour]\"$d points=\"[join $pts { }]\"/>"
+        }
+        lappend out "</g>"
+        if {[llength [dict get $p marks]]} {
+            set lines ""; set texts {}
+            foreach m [dict get $p marks] {
+                lassign $m xa xb y text below
+                set xa [{*}$px $xa]; set xb [{*}$px $xb]; set yy [{*}$py $y]
+                append lines "M$xa ${yy}H$xb"
+                lappend texts "<text x=\"[format %.1f [expr {max($xa, $xb) + 5}]]\" y=\"[format %.1f [expr {$yy + ($below eq "1" ? 11 : -3)}]]\">[xml $text]</text>"
+            }
+            lappend out "<path class=\"marks\" d=\"$lines\" stroke=\"#000000\" stroke-width=\"3\" stroke-linecap=\"round\"/>" {*}$texts
+        }
+        lappend out "</g>"
+    }
     lappend out "</svg>"
     return [join $out \n]\n
 }

@@ -416,4 +416,44 @@ svg_histogram: panel "cell_fall": error value "0.x2" is not a finite number
 1
 svg_histogram: panel "cell_fall": bound must be a positive fraction, got "0"}
 
+# --- Round ticks and small multiples (svg_ticks, svg_line_panels) --------
+
+test svg-ticks-ranges {round ticks on the ranges the old replay plot printed unrounded (-0.03129..1.83 V, 76.26..412.9 ps, in seconds too), on a range where 3 x 0.2 is not 0.6 in floating point, and on a negative one: steps of 1, 2 or 5 times a power of ten, every tick inside the range} -body {
+    lmap r {{-0.03129 1.83} {76.26 412.9} {76.26e-12 412.9e-12} {0 0.9} {-412.9 -76.26}} {
+        ::chargesheet::write::svg_ticks {*}$r
+    }
+} -result {{0.5 {0 0.5 1 1.5}} {50 {100 150 200 250 300 350 400}} {5e-11 {1e-10 1.5e-10 2e-10 2.5e-10 3e-10 3.5e-10 4e-10}} {0.2 {0 0.2 0.4 0.6 0.8}} {50 {-400 -350 -300 -250 -200 -150 -100}}}
+
+test svg-ticks-count {the step nearest (hi - lo) / count on a log scale: 4 intervals of 0..1.8 take 0.5, 10 take 0.2, 2 take 1; ends on a tick are kept (0 and 1.5 of 0..1.5); 1, 2 and 5 each arise} -body {
+    list [::chargesheet::write::svg_ticks 0 1.8 4] [::chargesheet::write::svg_ticks 0 1.8 10] \
+        [::chargesheet::write::svg_ticks 0 1.8 2] [::chargesheet::write::svg_ticks 0 1.5 3] \
+        [lindex [::chargesheet::write::svg_ticks 0 10 10] 0]
+} -result {{0.5 {0 0.5 1 1.5}} {0.2 {0 0.2 0.4 0.6 0.8 1 1.2 1.4 1.6 1.8}} {1 {0 1}} {0.5 {0 0.5 1 1.5}} 1}
+
+test svg-ticks-labels {a tick label has the decimals its step needs: 0.5 V steps "0.0 0.5 1.0 1.5", 50 ps steps "100", 0.02 steps "0.06", no "-0"} -body {
+    list [lmap t {0 0.5 1 1.5} { ::chargesheet::write::svg_tick_label $t 0.5 }] \
+        [::chargesheet::write::svg_tick_label 100 50] [::chargesheet::write::svg_tick_label 0.06 0.02] \
+        [::chargesheet::write::svg_tick_label -1e-17 0.5]
+} -result {{0.0 0.5 1.0 1.5} 100 0.06 0.0}
+
+test svg-ticks-bad {an empty or reversed range, a non-number and a count below 1 are errors} -body {
+    lmap a {{1 1} {2 1} {x 1} {0 1 0}} { list [catch {::chargesheet::write::svg_ticks {*}$a} e] $e }
+} -result {{1 {svg_ticks: empty range 1..1}} {1 {svg_ticks: empty range 2..1}} {1 {svg_ticks: "x" is not a finite number}} {1 {svg_ticks: count must be a positive integer, got "0"}}}
+
+test svg-simplify {points within the tolerance of the line their kept neighbours draw go, the ends and a corner stay; a point just past the tolerance stays} -body {
+    list [::chargesheet::write::svg_simplify {0 0 1 0.1 2 0 3 1 4 2} 0.2] \
+        [::chargesheet::write::svg_simplify {0 0 1 0.3 2 0} 0.2] [::chargesheet::write::svg_simplify {0 0 1 1} 0.2]
+} -result {{0 0 2 0 4 2} {0 0 1 0.3 2 0} {0 0 1 1}}
+
+test svg-line-panels {well-formed, one panel group per panel, each using the one y axis; an empty panel says so; marks and guides drawn; no -yrange is an error} -body {
+    set p [dict create title "a <b>" notes {n1 n2} xrange {0 10} guides {0.9} \
+        series [list [dict create colour "#1f5fbf" points {0 0 5 0.9 10 1.8}] [dict create colour "#d04020" dash 5,3 points {0 0 5 1 10 1.8}]] \
+        marks {{4 5 0.9 "+1 ps" 1}}]
+    set s [::chargesheet::write::svg_line_panels [list $p [dict create title e empty "nothing kept"]] -yrange {0 1.8} \
+        -guides {0.36 1.44} -title T -notes {x} -legend {{cell "#1f5fbf"} {cap "#d04020" 5,3}}]
+    list [lindex [xml_tree $s] 0] [regexp -all {<g class="panel"} $s] [regexp -all {<use xlink:href="#yaxis"/>} $s] \
+        [regexp -all {<polyline } $s] [regexp {a &lt;b&gt;} $s] [regexp {nothing kept} $s] [regexp {class="marks"} $s] \
+        [catch {::chargesheet::write::svg_line_panels [list $p]} e] $e
+} -result {svg 2 2 2 1 1 1 1 {svg_line_panels: -yrange {y0 y1} is required}}
+
 cleanupTests
