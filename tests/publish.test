@@ -121,7 +121,12 @@ proc ::publish_test::result {cells} {
         }
     }
     set first [lindex $written 0]
-    dict set r cells $first replay [list [dict create pin A edge rise driver weak cell_delay 10e-12 written 2e-15 \
+    # One replay run (check::replay_gates's form) and the kit's thresholds,
+    # which the replay plot reads.
+    dict set r kit thresholds [dict create input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5 \
+        slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8 slew_derate 1.0]
+    dict set r cells $first replay [list [dict create pin A to Y edge rise driver weak state - \
+        written 2e-15 ceq 2e-15 cell_delay 10e-12 cap_delay 9e-12 cell_slew 12e-12 cap_slew 11e-12 \
         waves [dict create cell "0 0\n1e-11 0.9\n2e-11 1.8" written "0 0\n1e-11 1.0\n2e-11 1.8"]]]
     dict set r cells $first points [list [dict create table cell_rise slew 2e-11 load 1e-15 lib 41e-12 sim 40e-12 err 1e-12 pass 1 arc A->Y]]
     dict set r files verilog [dict get $files verilog]
