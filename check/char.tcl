@@ -27,7 +27,7 @@ package require chargesheet::kit
 package require chargesheet::fit
 
 namespace eval ::chargesheet::check {
-    # Independent-check settings (documented in README):
+    # Independent-check settings (documented in docs/settings.md):
     #   drivers: the replay's inverting drivers, weak and strong, with the
     #     series resistor between driver and pin.
     #   driver_slew_index: kit slew-axis point at the driver's input.

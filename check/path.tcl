@@ -34,7 +34,7 @@ package require chargesheet::kit
 package require chargesheet::consume
 
 namespace eval ::chargesheet::check {
-    # Whole-path settings (documented in README):
+    # Whole-path settings (documented in docs/settings.md):
     #   settle: time before the input ramp starts (the DC point sets the state).
     #   step: the transient's maximum step (FIELD-NOTES: 1 ps within 0.6 %).
     #   window: simulated time after the ramp; every output must have settled

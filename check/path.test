@@ -275,7 +275,7 @@ test path-mux-7 {the summary's stages per cell and output edge: every simulated 
 
 # ---- the chain, real tables
 
-test path-chain-1 {every input -> output path of the chain, both edges, max and min: each within 10 % (no capacitance range written: README, "Capacitance ranges"; with the ranges, min a fall -> y1 fall missed it)} -body {
+test path-chain-1 {every input -> output path of the chain, both edges, max and min: each within 10 % (no capacitance range written: docs/measurement.md, "Capacitance ranges"; with the ranges, min a fall -> y1 fall missed it)} -body {
     lsort [brief $good]
 } -result [lsort {
     {a rise y1 rise max 1} {a rise y2 fall max 1} {a rise y3 rise max 1}

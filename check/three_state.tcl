@@ -32,7 +32,7 @@ package require Tcl 8.6
 
 namespace eval ::chargesheet::check {
     # clamp: the disable run's output clamp, a fraction of VDD (the
-    # definition the README states; char_config has no attribute for it).
+    # definition docs/measurement.md states; char_config has no attribute for it).
     # driven: the least clamp current (A) that counts as driven.
     variable settings
     # pull, travel: the second disable definition's pull resistor (Ohm, to

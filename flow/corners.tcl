@@ -2,7 +2,7 @@
 # over several corners (part of chargesheet::flow, sourced by pkgIndex.tcl).
 #
 # A library whose corners hold different cells (a cell left out at some
-# corners only: README, "Left out of the library") can be timed at every
+# corners only: docs/checks.md, "Left out of the library") can be timed at every
 # corner only on the cells written at all of them: a design with a cell
 # that a corner's library lacks does not link there. The session's design
 # is the one of those cells (design_for); each corner's SDF is its own

@@ -17,4 +17,5 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir left_out.tcl]
     source [file join $dir calibrate.tcl]
     source [file join $dir report_calibration.tcl]
+    source [file join $dir docs_figures.tcl]
 }} $dir]

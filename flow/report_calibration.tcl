@@ -149,7 +149,7 @@ proc ::chargesheet::flow::calibration_gaps {result} {
         "The project writes each pin's capacitance at its representative condition (the kit slew axis'\
         point [::chargesheet::measure::setting pincap_slew_index], the output loaded with\
         [::chargesheet::measure::setting pincap_fanout] x the pin's held capacitance), from the charge\
-        the input draws over its swing (README, \"Pin capacitance\"); the kit states no condition for\
+        the input draws over its swing (docs/measurement.md, \"Pin capacitance\"); the kit states no condition for\
         its values." "" \
         "| cell | netlist | pin | edge | project | kit | project vs kit |" "|---|---|---|---|---|---|---|"
     dict for {name c} [dict get $result cells] {

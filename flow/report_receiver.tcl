@@ -194,7 +194,7 @@ proc ::chargesheet::flow::receiver_tables {result name} {
 
 # replay_summary result name -- per pin and edge: the receiver replay's
 # worst driven-node delay and slew error (with its condition) and the
-# reported range (not written: README, "Capacitance ranges") beside the
+# reported range (not written: docs/measurement.md, "Capacitance ranges") beside the
 # smallest and largest delay-equivalent cap the independent check found. Markdown lines.
 proc ::chargesheet::flow::replay_summary {result name} {
     set c [dict get $result cells $name]
@@ -204,7 +204,7 @@ proc ::chargesheet::flow::replay_summary {result name} {
         "10 kOhm, and the cell's own output) drive the pin, loaded by the cell (each sensitising state at the" \
         "smallest, a middle and the largest load of its axis; each holding state) and then by the two-segment" \
         "model (C1 until the node crosses the delay threshold, C2 after). Range: the reported (min, max), not written" \
-        "into the Liberty (README, \"Capacitance ranges\"), beside" \
+        "into the Liberty (docs/measurement.md, \"Capacitance ranges\"), beside" \
         "the smallest and largest delay-equivalent cap the independent bisection found over the same conditions." ""
     lappend L "Errors are against each condition's worst side state (the written tables are the worst state); the" \
         "last delay column is the largest error against any state (a faster side state sees the worst state's" \

@@ -311,6 +311,28 @@ proc ::chargesheet::flow::state_spread_lines {char} {
         "|---|---|---|---|---|---|---|---|" {*}$rows ""]
 }
 
+# summary_runs result -- the sentence naming the run(s) whose figures the
+# page shows (" Made by run ID." or " Made by runs ID (CELL, ...), ..."):
+# each cell's last run, which the corner's folder keeps, and the run of the
+# library's own gates (design, whole paths) where no cell names it. ""
+# when the result names no run. flow/docs_figures.tcl reads it, so that
+# README.md and docs/ name the run each figure came from.
+proc ::chargesheet::flow::summary_runs {result} {
+    set by [dict create]
+    dict for {name c} [dict get $result cells] {
+        if {[dict exists $c run] && [dict get $c run] ne ""} { dict lappend by [dict get $c run] $name }
+    }
+    if {![catch {dict get $result run id} last] && $last ne "" && ![dict exists $by $last]} {
+        dict set by $last {}
+    }
+    if {![dict size $by]} { return "" }
+    if {[dict size $by] == 1} { return " Made by run [lindex [dict keys $by] 0]." }
+    set parts [lmap {id cells} $by {
+        string cat $id " (" [expr {[llength $cells] ? [join $cells {, }] : "the library's own gates"}] ")"
+    }]
+    return " Made by runs [join $parts {, }]."
+}
+
 # summary result -- the Markdown text of reports/summary_<LC>.md from a
 # corner's merged result (load): the gates of what was written, and the
 # models left out of the library with the gates they missed.
@@ -331,7 +353,7 @@ proc ::chargesheet::flow::summary {result} {
         [join $written {, }][expr {[llength $whole] ? "; left out of the library: [join $whole {, }]" : ""}].\
         Written by \`tclsh bin/chargesheet run -publish\` from the project's own runs.\
         **[llength $gates] gates on what was written: $failed failed. [llength $leftout] model(s) left out of\
-        the library** (below, and \[UNMET.md\](../UNMET.md))." ""
+        the library** (below, and \[UNMET.md\](../UNMET.md)).[summary_runs $result]" ""
     lappend L {*}[left_out_lines $leftout]
     lappend L {*}[superseded_lines $result]
     lappend L "Per cell, arc kind (Liberty timing_type; \"cell\": the whole cell) and check: the worst gate\

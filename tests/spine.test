@@ -188,7 +188,7 @@ if {!$rc} {
             [expr {max([dict get $w pins A rise_capacitance], [dict get $w pins A fall_capacitance])}] 1e-5 0]
     } -result {1 1 1}
 
-    test reported-range {the reported range holds the measured delay-equivalent capacitance of every condition, and no more; no range is written into the Liberty (README, "Capacitance ranges")} -body {
+    test reported-range {the reported range holds the measured delay-equivalent capacitance of every condition, and no more; no range is written into the Liberty (docs/measurement.md, "Capacitance ranges")} -body {
         set text [::chargesheet::common::read_file [dict get $result files library]]
         set rg [dict get $result cells cs_inv_1 range A]
         set out {}

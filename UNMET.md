@@ -9,7 +9,7 @@ error, until it passes.
 
 ## Left out of the library
 
-Every model a run left out of the written library (README, "Left out of the
+Every model a run left out of the written library ([docs/checks.md](docs/checks.md), "Left out of the
 library"; the unit per gate family is spec/brief.tcl `left_out`): the
 corner, the item (a whole cell, a pin's `receiver_capacitance` groups, or one
 arc's `when` group), the family of gates it missed, the worst gate's figure
@@ -46,7 +46,7 @@ written; each must pass.
 | ff | cs_mux2g_1 S receiver_capacitance | AC (2 gates) | cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC: 2.1464 fF, reference 1.9392 fF (+10.68 %, bound ±0.1939 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..1.56 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_einvp_1 | NLDM midpoints (2 gates) | cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each): 53.640 ps, reference 50.541 ps (+6.13 %, bound ±2.527 ps); worst at slew 0.01232 ns, load 2.147 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 
-Reasons, as measured (README, "Known limits"):
+Reasons, as measured ([docs/known-limits.md](docs/known-limits.md)):
 
 - `cs_inv_8` (every corner): its single capacitance (C1 at the
   representative 23 ps edge) is below the delay-equivalent cap behind a

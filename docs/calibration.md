@@ -17,18 +17,32 @@ the project's own checks at each corner is `reports/histograms_<LC>.svg`.
 `run -all` runs it at the spec's calibration corners (tt) after the main
 jobs, and `run -all -publish` publishes it with them.
 
-## Figures (run tt-20261218T220135-23450, `run -all -publish`)
+## Figures
 
-Pooled medians (per table kind in the report): mux2i_1 plain -7.9 %,
-o21ai_2 plain -6.9 % (both within 25 %: in the calibration library);
-extracted +15.6 % (mux2i_1), +14.6 % (o21ai_2), +7.8 % (ebufn_4, whose
-cell_fall +12.0 %, fall_transition +13.0 % and enable +11.1 % miss); ebufn_4
-plain -22.9 % pooled, its rise_transition -26.7 % and disable -32.6 %
-missing. The extraction adds +19 to +44 % to the tables (medians of
-extracted against plain per table kind; +58 % on ebufn_4's disable), while
-the extracted pin capacitances lie within 0.4 to 13 % of the kit's
-(ebufn_4's TE_B falling -23 %) and the plain ones 14 to 35 % below them. Four of
-the six cell and netlist kinds are left out (UNMET.md).
+From the committed report of the last publish; `tclsh tools/figures.tcl`
+makes this block afresh from it. The extraction adds to every table kind,
+while the extracted pin capacitances lie closer to the kit's than the plain
+ones: the kit's capacitances read like an extracted netlist's, its delays
+like a lighter one. The cells and netlists left out stand in UNMET.md with
+their worst gate.
+
+<!-- figures:calibration (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+
+Run tt-20261219T023032-30015, at tt ([reports/calibration_tt_025C_1v80.md](../reports/calibration_tt_025C_1v80.md)): the pooled median error of every point of the kit's tables, the table kinds whose median is past the bound, and whether the cell and netlist is in the calibration library (a miss of any gate leaves it out).
+
+| kit cell | netlist | pooled median | bound | table kinds past the bound | in the calibration library |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__mux2i_1 | extracted | +15.6 % | ±10 % | cell_fall +11.5 %, cell_rise +14.0 %, fall_transition +17.5 %, rise_transition +22.0 % | no: kit medians (5 gates) |
+| sky130_fd_sc_hd__mux2i_1 | plain | -7.9 % | ±25 % | none | yes |
+| sky130_fd_sc_hd__o21ai_2 | extracted | +14.6 % | ±10 % | cell_fall +16.1 %, cell_rise +10.8 %, fall_transition +19.0 %, rise_transition +15.5 % | no: kit medians (5 gates) |
+| sky130_fd_sc_hd__o21ai_2 | plain | -6.9 % | ±25 % | none | yes |
+| sky130_fd_sc_hd__ebufn_4 | extracted | +7.8 % | ±10 % | cell_fall +12.0 %, fall_transition +13.0 %, three_state_enable +11.1 % | no: AC, NLDM midpoints, kit medians, second definition (9 gates) |
+| sky130_fd_sc_hd__ebufn_4 | plain | -22.9 % | ±25 % | rise_transition -26.7 %, three_state_disable -32.6 % | no: AC, kit medians, second definition (7 gates) |
+
+Extracted against plain, the medians per table kind: sky130_fd_sc_hd__mux2i_1 +22.0 % to +29.3 %; sky130_fd_sc_hd__o21ai_2 +18.9 % to +26.2 %; sky130_fd_sc_hd__ebufn_4 +25.0 % to +58.0 %.
+Pin capacitance against the kit's, over every pin and edge: extracted -23.0 % to +1.5 %; plain -35.4 % to -14.5 %.
+
+<!-- /figures:calibration -->
 
 ## The two netlists
 

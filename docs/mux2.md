@@ -1,13 +1,15 @@
 # The transmission-gate MUX2 (`cs_mux2_1`): what a grounded capacitance can and cannot say about a pass-gate input
 
-Figures from `run -all` at tt, ss and ff, 2026-12-18 (runs
-tt-20261218T045400, ss-20261218T045032, ff-20261218T045034: one main job
-per corner, the five cells), read from each corner's installed result
-(`build/flow/<corner>/result.tcl`) and its full report
-(`build/flow/<corner>/report.md`, section "Pass-gate inputs"); the summary
-pages `reports/summary_<LC>.md` carry the spread table. The `muxtree`
-figures are the CI sample's main job at tt (cs_inv_1, cs_aoi22_1,
-cs_mux2_1; run tt-20261218T043541).
+Figures from issue 18's `run -all` at tt, ss and ff, 2026-12-18 (one main
+job per corner, the five cells of then), read from each corner's installed
+result (`build/flow/<corner>/result.tcl`) and its full report
+(`build/flow/<corner>/report.md`, section "Pass-gate inputs"). The
+`muxtree` figures are the CI sample's main job at tt of then (cs_inv_1,
+cs_aoi22_1, cs_mux2_1). Those runs' outputs are not committed:
+[history.md](history.md) names them. The cell is left out of the library
+at every corner today, so the committed summary pages show its worst
+misses only (the left-out tables), not the spread table; a run of the
+cell writes it into the full report.
 
 ## The cell
 

@@ -1,13 +1,12 @@
 # The MUX2 with gate pins (`cs_mux2g_1`) and its select written per sense
 
-Figures from two sets of runs, 2026-12-19, read from each run's installed
-result: `run -cells "cs_inv_1 cs_aoi22_1 cs_mux2g_1"` (the CI sample's
-cells, on `muxtree`) at tt (tt-20261219T011831-24049), ss
-(ss-20261219T014114-29664) and ff (ff-20261219T011831-24053), and
-`run -all -publish` (every cell, on the generated `sample_chain`) at tt
-(tt-20261219T022233-30015), ss (ss-20261219T022233-30017) and ff
-(ff-20261219T022233-30019), whose summary pages `reports/summary_<LC>.md`
-carry the same figures.
+Figures from two sets of runs of issue 36, 2026-12-19, read from each
+run's installed result: `run -cells "cs_inv_1 cs_aoi22_1 cs_mux2g_1"` (the
+CI sample's cells, on `muxtree`) at tt, ss and ff, whose outputs are not
+committed, and `run -all -publish` (every cell, on the generated
+`sample_chain`) at tt, ss and ff, whose summary pages
+`reports/summary_<LC>.md` carry the same figures (the generated tables
+below). [history.md](history.md) names the runs.
 
 ## The cell
 
@@ -28,11 +27,10 @@ no longer draws m's charge through the cell that holds a data pin.
 
 The first drawing (12 sites) put S on the transmission gates as well as on
 the select inverter, as `cs_mux2_1` does. Its S rising capacitance then
-moved between the replay's drivers (tt: 3.461 fF behind the weak driver,
-3.292 fF behind the strong one), and the written single value missed the
-weak driver's replay at ff (3.347 against 3.544 fF, -5.58 %, run
-ff-20261219T002245-6080): the whole cell left the library there. With a
-second select inverter S presents one inverter's input, as A0 and A1 do.
+moved between the replay's drivers, and the written single value missed the
+weak driver's replay at ff: the whole cell left the library there
+([history.md](history.md) has the figures). With a second select inverter S
+presents one inverter's input, as A0 and A1 do.
 
 Pin capacitance as written (rise / fall, fF; at ss measured, the cell is
 left out there), beside the kit's mux2_1:
@@ -78,8 +76,8 @@ reported, not gated):
 Min analysis is the same in both forms (the `when` groups and the
 fastest state decide it). The non_unate group misses the 10 % path bound
 at every corner on muxtree; the two groups per sense stay within 1.7 %.
-The first drawing (S on the transmission gates too) gave +29.69 % with one
-non_unate group at tt (muxtree, run tt-20261219T003001-9868): its S rising
+The first drawing (S on the transmission gates too) was later still with one
+non_unate group at tt on muxtree ([history.md](history.md)): its S rising
 and falling reached the gates through different numbers of stages.
 `cs_mux2_1`'s non_unate default gave +27 to +38 % (docs/mux2.md).
 
@@ -124,22 +122,51 @@ The data inverters isolate the pins from m: the ideal-source tables hold
 
 ## Accuracy gates per corner
 
-The worst gate of each check on the written cell (`reports/summary_<LC>.md`):
+The worst gate of each check on the written cell, from the summary pages
+(at ss the cell is left out: below):
 
-| check | tt | ff |
-|---|---|---|
-| NLDM midpoints (40 gates) | S->X positive_unate rise_transition -1.74 % | A1->X when !A0&S rise_transition -1.37 % |
-| receiver tables | left out (below) | A1->X receiver_capacitance2_rise -0.95 % |
-| AC (held values) | left out (below) | A1 rise held C2 +7.22 % (the widened stack class, UNMET.md) |
-| grounded-cap replay (30) | A1 fall, strong driver +3.32 % | A1 rise, weak driver -2.59 % |
-| receiver replay | left out (below) | A0 rise -3.36 % |
-| capacitance range (18) | S rise_capacitance_range min -0.49 % | A1 rise_capacitance_range min -0.31 % |
-| max_capacitance | +0.00 % | +0.00 % |
-| timing_sense, when groups, sign-off, tools | 0 misses | 0 misses |
+<!-- figures:gates.cs_mux2g_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+
+`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
+| combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
+| combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
+| combinational | timing_sense | 11 | tt: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 12 | tt: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+
+<!-- /figures:gates.cs_mux2g_1.tt -->
+
+<!-- figures:gates.cs_mux2g_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+
+`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | max_capacitance | 1 | ff: X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | ff: Liberty cs_mux2g_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | ff: OpenSTA read_liberty cs_mux2g_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | ff: A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
+| combinational | receiver tables | 24 | ff: A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
+| combinational | AC | 16 | ff: A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
+| combinational | replay | 30 | ff: A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
+| combinational | receiver replay | 8 | ff: A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
+| combinational | range | 18 | ff: A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
+| combinational | timing_sense | 11 | ff: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | when groups | 12 | ff: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+
+<!-- /figures:gates.cs_mux2g_1.ff -->
 
 Whole paths (every state of every input): muxtree max -2.16 to +3.14 %
-at tt, +2.52 to +3.77 % at ff (worst of max and min), sample_chain
-+2.92 % / -3.03 % at tt and +3.40 % / -2.69 % at ff; Icarus = SDF on every
+at tt, +2.52 to +3.77 % at ff (worst of max and min; the CI sample's
+runs); `sample_chain` in README's table of corners; Icarus = SDF on every
 path; Yosys maps muxtree's six muxes onto `cs_mux2g_1` (below).
 
 ## What misses

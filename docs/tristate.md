@@ -3,8 +3,40 @@
 `cs_einvp_1` (A, TE -> Z): Z = !A while TE = 1, high impedance while TE = 0.
 Liberty: `three_state : "!TE"` on Z, one combinational group A->Z, a
 `three_state_enable` group and a `three_state_disable` group TE->Z. Written
-into the library at tt; left out at ss and ff (below). Figures name the run
-or issue that made them; `run -all` is `tclsh bin/chargesheet run -all -corner C`.
+into the library at tt; left out at ss and ff (below). The figures at tt
+are the committed summary page's, in the generated table below; figures
+named by an issue come from that issue's runs, whose outputs are not
+committed ([history.md](history.md) names the runs and keeps their
+figures). `run -all` is `tclsh bin/chargesheet run -all -corner C`.
+
+<!-- figures:gates.cs_einvp_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+
+`cs_einvp_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+
+| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
+|---|---|---|---|---|---|---|---|---|
+| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | AC | 3 | tt: Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
+| cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | tt: A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
+| combinational | receiver tables | 4 | tt: A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
+| combinational | AC | 4 | tt: A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
+| combinational | replay | 10 | tt: A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
+| combinational | receiver replay | 4 | tt: A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
+| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
+| combinational | timing_sense | 1 | tt: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | NLDM midpoints | 2 | tt: TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
+| three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
+| three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
+| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 38.227 ps (ref 40.021 ps) | -4.48 % | ±2.001 ps | 0.90 | pass |
+| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.2635 fF (ref 4.2045 fF) | +1.40 % | ±0.2102 fF | 0.28 | pass |
+| three_state_enable | timing_sense | 1 | tt: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+
+<!-- /figures:gates.cs_einvp_1.tt -->
 
 ## The cell
 
@@ -18,8 +50,8 @@ sites, 2.76 x 2.72 um; Magic DRC, KLayout DRC and Netgen LVS clean).
   floating stack node through A's device: 0.55 to 1.82 fF by A's level and
   the edge on the schematic at tt, 3.3x, which no pin capacitance stands
   for. With the enable's devices there, a disabled output sees their off
-  drains only: 0.47 to 0.49 fF whatever A is (extracted: 1.55 fF rising,
-  1.59 fF falling, Z's written capacitance in run tt-20261218T093823-6167). The price: A->Z is slower (A's
+  drains only: 0.47 to 0.49 fF whatever A is (extracted: Z's written
+  capacitance, checked against AC in the table above). The price: A->Z is slower (A's
   edge first moves the stack node): +30 % rising, +19 % falling at 4 fF.
 - **Sizing.** Every stack device has `cs_inv_1`'s width (nfet 0.65 um, pfet
   1.0 um): A presents an inverter's input load, and the output drives as a
@@ -53,17 +85,15 @@ tables (the enable's for its rising edge, the disable's, measured with Z on
 its load and no clamp, for falling); Z's own capacitance as the bus's other
 drivers see it (disabled, window 1 of each edge, the largest over A's
 levels). Each single value meets the brief's replay behind the weak and
-the strong driver at tt (run tt-20261218T093823-6167: A -3.38 / +3.92 %, TE -2.46 / +2.24 %).
+the strong driver at tt (the replay rows of the table above).
 
 ## Independent checks (`check/three_state.tcl`, `check/decks/tristate_point.sp`)
 
 - **Enable**: at every midpoint of both axes, each side state, from a
-  charged output as defined: 5 % or 2 ps. tt (run tt-20261218T093823-6167):
-  worst `cell_fall` -4.48 % (38.23 against 40.02 ps at the fastest edge),
-  `cell_rise` -0.72 %, transitions within 1.5 %.
+  charged output as defined: 5 % or 2 ps. At tt the worst is `cell_fall`
+  at the fastest edge (the table above).
 - **Disable, same definition**: at every slew midpoint, the clamp current
-  in a deck of its own: tt (the same run) worst `cell_rise` (0->Z) -4.74 % (5.21 against
-  5.47 ps, within the 2 ps floor), `cell_fall` -1.74 %.
+  in a deck of its own (the table above).
 - **Disable, a second definition**: Z pulled to VDD/2 through 30 kOhm, no
   load; the delay ends where Z has come 3/4 of the way from its driven
   level to VDD/2, less the time that takes behind an ideal switch
@@ -75,17 +105,15 @@ the strong driver at tt (run tt-20261218T093823-6167: A -3.38 / +3.92 %, TE -2.4
   at slow edges, so only the clamp check holds it), and by a count of slew
   midpoints where the two definitions disagree on which edge is later (a
   swapped edge). Measured, worst at the fastest edge where the RC time is
-  most of it: tt -18.65 % (run tt-20261218T093823-6167), ss -12.99 %, ff
-  -21.08 % (the check on the written cell of runs ss-20261218T080359-13537
-  and ff-20261218T080359-13539 before it left). A table x2 fails it
+  most of it: at tt in the table above; at ss and ff on the written cell
+  before it left there ([history.md](history.md)). A table x2 fails it
   (`tests/faults_tristate.test`).
 - **Z's own capacitance** (written rise, fall and single values, what the
   bus's other drivers see): against the small-signal capacitance of the
   disabled output averaged over receiver window 1, in every state that
-  disables it (`check/three_state_output.tcl`), class cap: tt -3.79 % rising, -3.43 % falling and single (run
-  tt-20261218T093823-6167), ss -4.57 / -4.01 % (the written cell of run
-  ss-20261218T093638-4932), ff -3.02 / -2.82 % (of run ff-20261218T081934-29056), the
-  transient below AC each time. A
+  disables it (`check/three_state_output.tcl`), class cap: at tt in the
+  table above; at ss and ff on the written cell before it left
+  ([history.md](history.md)); the transient below AC each time. A
   rise value x2 and a single value below either edge's fail it.
 - **timing_sense** of both groups from the observed edges: a count of the
   side states the written edge did not enable (disable).
@@ -113,7 +141,8 @@ sample at tt (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`) is checked on it:
 Yosys maps the four drivers onto the cell, OpenSTA reads Liberty, Verilog
 and SDF with no warning and every arc annotated, Icarus equals the SDF on
 384 path delays, and 64 whole paths (max and min) are timed against
-ngspice (run tt-20261218T074949-9010, the CI sample's main job).
+ngspice (the CI sample's main job in issue 19; [history.md](history.md)
+names the run).
 
 - Data paths (a..d -> y, yn): within -2.74 .. +1.35 %.
 - Select paths go through a **bus handover**: one driver turns on while
@@ -140,8 +169,8 @@ before its 50 %: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at
 3.86 ns (2.3 fF) and -70 ps at 5 ns, and the chord between the last two
 slew points lies 7.5 ps under the curve (-19.74 %). At ff the rise
 transition at the fastest edge and smallest load (+6.13 %) and the Z->0
-delay at a 1.2 ns edge (-5.69 %) miss the same way (runs
-ss-20261218T093930-6167, ff-20261218T094034-6167). By the rule of the
+delay at a 1.2 ns edge (-5.69 %) miss the same way (issue 19's `run -all`;
+the worst of each stands in the summary pages' left-out tables). By the rule of the
 other cells the whole cell leaves the library there (UNMET.md); a design
 that uses it links at tt only, and the one OpenSTA session over the three
 corners times the cells written at every corner (`flow/corners.tcl`). Next: the
