@@ -20,4 +20,5 @@ package ifneeded chargesheet::flow 0.1 [list apply {{dir} {
     source [file join $dir calibrate.tcl]
     source [file join $dir report_calibration.tcl]
     source [file join $dir docs_figures.tcl]
+    source [file join $dir docs_readme.tcl]
 }} $dir]

@@ -53,9 +53,8 @@ On a fresh Debian machine, with the EDA tools on PATH and `PDK_ROOT` set.
   cells that pass are written, a design through them is mapped (the chain
   generated for the written cells, `sample_chain`), and every check runs:
   independent ngspice decks, whole paths, OpenSTA, Yosys and Icarus.
-- It prints progress on stderr (the run id, each stage, decks done/total
-  with the cache hits, the folder it installs into), then the gate table and
-  a one-line summary.
+- It prints progress on stderr (the run id, each stage, decks done so far),
+  then the gate table and the verdict line, which ends the progress too.
 - It writes under `build/` only (git-ignored; `CHARGESHEET_BUILD` moves it)
   and changes no tracked file:
 
@@ -92,9 +91,9 @@ On a fresh Debian machine, with the EDA tools on PATH and `PDK_ROOT` set.
 
 `tools/setup.sh` installs the Debian packages `tcl`, `tcl-dev`, `tcllib`,
 `coreutils`, `util-linux` (for `setpriv`) and `patch` (for the planted code
-bugs), and checks each tool's version against its minimum, naming any that
-is missing or older (`tests/setup.test` plants each one step below its
-minimum):
+bugs). A tool missing from PATH is installed from Debian where Debian serves
+it at least as new as its minimum; otherwise setup fails naming the tool, the
+version needed and Debian's (`tests/setup.test`):
 
 | tool | minimum | tool | minimum |
 |---|---|---|---|
@@ -105,10 +104,10 @@ minimum):
 | setpriv (util-linux) | 2.33 | `$PDK_ROOT/sky130A` | present |
 | patch | 2.7 | | |
 
-Package substitutions: none. Debian's own ngspice (44), yosys (0.52) and
-iverilog (12) are older than these and Debian has no magic; the machine
-image's own builds, first on PATH, are used. `tcl-thread` is not needed: the
-job pool runs ngspice as child processes on Tcl's event loop.
+On Debian 13 (`apt-cache policy`, 2026-12-19) only KLayout 0.30.0 is served
+new enough; ngspice, yosys, iverilog, netgen-lvs and OpenSTA are older, Magic
+and the sky130A kit are not served: build those and put them on PATH.
+Package substitutions: none ([docs/tests.md](docs/tests.md) has the versions).
 
 ## The library today
 
@@ -203,8 +202,9 @@ Pin capacitance against the kit's, over every pin and edge: extracted -23.0 % to
   and [ff](reports/summary_ff_n40C_1v95.md) (every check's worst gate beside
   its limit, what was left out and why, max_capacitance beside the kit's,
   the Miller part per pin); the Miller maps `miller_<cell>__<LC>.svg`; the
-  checks' error histograms `histograms_<LC>.svg` and the replay map
-  `replay__<LC>.svg`; the calibration report
+  checks' error histograms `histograms_<LC>.svg` and the replay plot
+  `replay__<LC>.svg` (each pin and edge at its worst condition, the error
+  marked at the thresholds); the calibration report
   [calibration_tt_025C_1v80.md](reports/calibration_tt_025C_1v80.md) and
   its histograms; the waveform comparisons `waveforms__<LC>.md`; the speed
   benchmark [speed.md](reports/speed.md).

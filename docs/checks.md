@@ -156,6 +156,12 @@ the decks of before, byte for byte (`check/stimulus.test`).
   Drivers: *weak* nfet/pfet 0.65/1.0 um (drive 1) through 1 kOhm; *strong*
   5.2/8.0 um (drive 8) through 100 Ohm; the driver's input ramp is the kit
   slew-axis point 2 (53 ps).
+  The replay plot `reports/replay__<LC>.svg` (`flow/report_replay.tcl`)
+  draws it for a reader: one panel per cell, pin and edge at the condition
+  (driver, side state) whose gate is worst against its bound, the driven
+  node with the cell and with the grounded cap, the gap between them marked
+  at the kit's slew-lower, delay and slew-upper thresholds, round ticks,
+  the delay error and its bound in the panel's title.
 - **AC**: the held C1 and C2 at the slowest input transition
   (quasi-static) against the AC capacitance at 19 bias points over the same
   window, every hold condition, 1 MHz, trapezoid average; class cap, and

@@ -9,7 +9,10 @@
     tclsh bin/chargesheet leftout ?-write? ?-debug?
     tclsh tools/figures.tcl ?-check?
 
-`--help` lists the subcommands and their options with their defaults.
+`--help` (also `-h`, `help`) prints the subcommands and their options with
+their defaults on stdout and exits 0; `SUBCOMMAND --help` (or `help
+SUBCOMMAND`) prints that subcommand's alone, exit 0. With no arguments the
+command prints one usage line on stderr and exits 2.
 
 ## Defaults, cells and corners
 
@@ -73,25 +76,63 @@
 
 - **0**: every gate passes. A model that misses is left out of the library,
   and UNMET.md must list it.
-- **1**: a gate failed.
-- **2**: a usage or input error: an unknown cell, option, corner or kit, a
-  malformed description. One line on stderr, no stack trace; `-debug`
-  shows it.
+- **1**: a gate failed (also when a publish of the same run is refused: the
+  failed gates decide).
+- **2**: a usage or input error, one line on stderr naming the object and
+  what is known, no stack trace (`-debug` shows it): an unknown subcommand
+  or option; an unknown cell (the line lists the known cells), corner (both
+  names of every corner) or waveform (the declared one and the shapes of
+  `spec/brief.tcl`); an empty `-cells`; `PDK_ROOT` unset or without
+  `sky130A`; a `cell.tcl` that Tcl cannot read (its file and line); a
+  description whose devices contradict its function (below); a publish that
+  cannot succeed (below).
 - **3**: the run stopped on a tool or simulator error. The message names
   the deck or log.
+
+**A function that contradicts the devices.** Before sign-off, `run`
+simulates each cell's LVS reference netlist (the description's devices,
+which LVS holds the layout to) at DC in every input state
+(`decks/templates/function.sp`, one deck per cell, deck kind `function`) and
+holds each output's level to the cell's `function` (and, for a three-state
+output, only in the states that drive it): a level above 90 % of the supply
+reads 1, below 10 % reads 0, anything between is neither. A state that
+disagrees is an input error naming the cell, the output, the state and both
+levels (`flow/cli.test` plants `function "A"` on a copy of `cs_inv_1`).
 
 ## Publishing
 
 `-publish` copies the corner's samples into `samples/`, each with its
 provenance line ([provenance.md](provenance.md)), and the reports into
-`reports/`: the summary page `reports/summary_<LC>.md`, the replay map
-`reports/replay__<LC>.svg`, the Miller maps
+`reports/`: the summary page `reports/summary_<LC>.md`, the replay plot
+`reports/replay__<LC>.svg` (below), the Miller maps
 `reports/miller_<cell>__<LC>.svg` and the checks' histogram
 `reports/histograms_<LC>.svg`. Every report file is named by its corner, so
-the corners' reports stand side by side. `-publish` refuses, copying
-nothing, when a gate failed or when a sample was made from older inputs (a
-cell kept from a run before a code change). The samples hold the declared
+the corners' reports stand side by side. The samples hold the declared
 input waveform's library only.
+
+A publish writes the merged library of the corner's whole cell set or
+nothing (`flow/publish.tcl`):
+
+- **Refused before anything runs** (exit 2, one line;
+  `flow::publish_refusal`): a waveform other than the declared one; a run
+  that leaves out a cell of the corner's set (every cell `spec/brief.tcl`
+  names that has a description: `flow::corner_set`) or names them in
+  another order (a generated design chains the run's cells in its order);
+  a corner folder holding a cell outside the set. A cell unchanged since
+  its last run costs little to name: its decks come from the cache.
+- **Refused after the run** when a gate failed (exit 1) or a sample was made
+  from older inputs (a cell kept from a run before a code change); nothing
+  is copied.
+- **Deletes nothing.** It prints each file it replaced and each new one; a
+  file of the corner that no longer belongs to its library (a cell left
+  out, another design's SDF) is left in place and named, for `git rm`.
+- `calibrate -publish` likewise: a calibration cell the run does not name
+  must be installed from the repository's current inputs
+  (`flow::calibration_refusal`).
+
+`tests/publish.test` publishes one cell into a copy of the samples (refused,
+every sample and report byte for byte as it was) and the committed whole
+set into a copy holding another design's SDF (kept and named).
 
 The one command that republishes every sample and report, then the one that
 makes README's and `docs/`'s figure blocks from them:
@@ -105,9 +146,17 @@ makes README's and `docs/`'s figure blocks from them:
 
 - **Progress** on stderr (`-quiet` for none): one line per stage (each
   cell's sign-off and characterisation, writing, checks, install) and,
-  while decks run, the count done/total for the whole run with the cache
-  hits. On a terminal the count is one line rewritten in place (a carriage
-  return); anywhere else every line is plain text a log keeps.
+  while decks run, `decks D/T so far (H from the cache), R running; stage S
+  of N: WHAT`: D of the T ngspice decks the job's stages have asked for so
+  far (a stage adds its decks when it plans them, so T grows until the last
+  stage) and the stage the job is in, of its N. On a terminal the count is
+  one line rewritten in place (a carriage return); anywhere else a line
+  every 25 decks and when all asked have ended. The last line is `done (N
+  s): VERDICT`.
+- **One verdict** (`flow::verdict`), in the same words under the gate table
+  on stdout, at the end of the progress and in `report.md`: `N gates, F
+  failed (K of them on models UNMET.md lists); L model(s) left out of the
+  library`. The summary page of a publish still words its own line.
 - **Sign-off failures stop and show.** A cell whose layout fails DRC or LVS
   is stopped before extraction (whose tools would only crash on it and hide
   the cause). Its failed gates are printed at once and in the gate table,

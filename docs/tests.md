@@ -98,7 +98,23 @@ corner the library holds.
 - `tests/spec.test`: SDC, thresholds, derate, limits, the corner table and
   the corner-RC pairs in use against the spec.
 - `tests/setup.test`: `tools/setup.sh` plants each tool one step below its
-  minimum.
+  minimum (fails naming both versions); a tool missing from PATH whose
+  Debian package is new enough is installed, once; one whose package is
+  older, or that Debian does not serve (Magic, the kit), fails naming the
+  tool and the version needed; with every tool on PATH nothing is asked of
+  Debian. What Debian 13 served, read with `apt-cache policy` on
+  2026-12-19 (the header of `tools/setup.sh`):
+
+  | tool | Debian 13 package | minimum | taken |
+  |---|---|---|---|
+  | ngspice | ngspice 44.2 | 45 | no, older |
+  | magic | none | 8.3.629 | no: build Magic |
+  | netgen | netgen-lvs 1.5.133 (Debian's `netgen` is a mesher) | 1.5.321 | no, older |
+  | klayout | klayout 0.30.0 | 0.30 | yes |
+  | sta (OpenSTA) | opensta, a 2019 snapshot | 3.1.0 | no, older |
+  | yosys | yosys 0.52 | 0.69 | no, older |
+  | iverilog, vvp | iverilog 12.0 | 13.0 | no, older |
+  | `$PDK_ROOT/sky130A` | none | present | no: open_pdks |
 - `tests/runs.test`: run folders, the install lock, two runs side by side,
   a killed run ([command-line.md](command-line.md), "Run folders").
 
