@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 da8b7f7a8af21167e1e2741eb9d856bb766307dbbc6d9f4bc0f73f3e15e33291
+// chargesheet inputs sha256 1ebcd33c288278031f6e9908c98bc44f8e78d2b7203aa3995d3d8ba93e486101
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

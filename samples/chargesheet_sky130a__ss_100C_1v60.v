@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 53325c61e20c1c90b61bcc81a3938fe67a1433965c43b87c38f53570b924faad
+// chargesheet inputs sha256 31e73e8143adfcb67b6af3baebb3f713f99d13103d39ea169b5ba139939add54
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

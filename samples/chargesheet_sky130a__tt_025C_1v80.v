@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 881d3d2091ef52378f79d3cb9352c817ab3d7ce332428bb50b771f08f7a7d7ae
+// chargesheet inputs sha256 f943d3a2f491ceab828f05e25d3e623b2df6aa344a0e92e2bf9c6deb7d43b0f0
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 3a67af6a752cdd673f3cdc0566be95b47b2e40716f338bd6a5dcd6816cc117c4 */
+/* chargesheet inputs sha256 fb17bdc37561f515585c115817677f17811d084895de7ef39053e6a3d1db203b */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1f569e3cfa2fb0c5245a16db5ee768664dc0327b43391ab804d52a0adbc1a017
+// chargesheet inputs sha256 e19598e37bd288225c5e9abd26c3b558dc1f2d2e76ea668be1b33b8dbc2e6c98
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1f0f22dc1e8e8e18dbc3356f5bc24150516d1f14a17e986904ee17cf4e56b27b
+// chargesheet inputs sha256 79f6cb7888469f00770b16207c9e629c70156c53ac6d15e9d37efc4d4095dcc6
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 2f76883a60a00805cd8f949bd9e3882c75ba242fd8b81719ee6f6178f4b1dd83
+// chargesheet inputs sha256 56c289f651a122538c4b3ed6f132f2e6b67cd1901d5b5cc118900607e0876cdf
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -180,11 +180,12 @@ test docs-figures-planted-no-reports {with no committed report at all the check 
         [string match "figures: no report reports/summary_*" $e]
 } -result {{{no committed report under reports/ or samples/: no figure can be checked}} 1 1}
 
-test docs-figures-planted-summary-run {a summary page that names its run (flow::summary_runs, from the next publish on): the blocks name it per cell and corner, their figures are then checked against that page, and a changed figure fails both checks} -body {
+test docs-figures-planted-summary-run {a summary page that names another run than it did (flow::summary_runs): the blocks name it per cell and corner, their figures are then checked against that page, and a changed figure fails both checks} -body {
     set r [fresh_copy]
     set page [file join $r reports summary_tt_025C_1v80.md]
     set t [::chargesheet::flow::docs_read $page]
-    regsub {(model\(s\) left out of\s+the library\*\* \(below, and \[UNMET\.md\]\(\.\./UNMET\.md\)\)\.)} $t {\1 Made by run tt-20990101T000000-7.} t
+    # The page's own run sentence (flow::summary_runs) made another run's.
+    regsub {(model\(s\) left out of\s+the library\*\* \(below, and \[UNMET\.md\]\(\.\./UNMET\.md\)\)\.)( Made by runs? [^\n]*)?} $t {\1 Made by run tt-20990101T000000-7.} t
     ::chargesheet::flow::docs_write $page $t
     set stale_before [stale $r]
     ::chargesheet::flow::docs_figures_write -root $r

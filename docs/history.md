@@ -36,8 +36,14 @@ blocks.
   tt-20261219T052330-23086): 2,003 s cold, 33 min, 1,596 decks; 742 gates,
   0 failed, 6 models left out, as the committed summary page at tt. Run
   again at once, warm: 62 s, every deck from the cache.
-- No cold `run -all` of the seven cells (three corners and the calibration
-  job) has been measured; the committed figure is the benchmark above.
+- **Issue 31's republish** (`run -all -corner C -publish`, the three corners
+  side by side on 2 cores each, an empty build folder, the host's other cores
+  busy; its samples and reports are the committed ones, its times are in no
+  report): tt 3,625 s (tt-20261219T183223-14093) and then the calibration
+  job 2,004 s (tt-20261219T193253-14093), ss 3,733 s
+  (ss-20261219T183233-14308), ff 2,655 s (ff-20261219T190521-26549). A
+  cold `run -all` on one 2-core host, one corner after another, would add
+  these: about 3.4 hours.
 
 ## CI (`.ci/run` on a clean clone, empty HOME, 2 cores)
 
@@ -52,6 +58,7 @@ The budget is the brief's 60 minutes.
 | 18 | `cs_mux2_1` joins the sample at tt, its design `muxtree` (clean clone of 8129d8b) | 1,463 s (24.4 min) | 1,626 | 1,158 s: tt 1,105 s, ss 25 s, ff 28 s |
 | 19 | `cs_einvp_1` joins at tt on `tribus`; the MUX2 moves to ff with `cs_aoi22_1` (clean clone of cc47105) | 1,712 s (28.5 min) | 2,269 | 1,411 s: tt 390 s, ss 23 s, ff 998 s |
 | 28 | tests and planted code bugs, a few DRC runs (`tests/mutants.test` 32 s; clean clone of its first candidate) | 3,100 s (51.7 min) | 2,411 | 2,592 s: tt 720 s, ss 35 s, ff 1,837 s |
+| 36 | `cs_mux2g_1` in place of `cs_mux2_1` in the sample at ff (clean clone of 8ab7f9c) | 2,043 s (34.1 min) | 2,904 | |
 
 Issue 28's hour was slow: the host reference (`bench/speed.tcl`: one
 process loading the models, an operating point) was 0.395 s, against 0.17 to

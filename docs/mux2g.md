@@ -127,7 +127,7 @@ The worst gate of each check on the written cell, from the summary pages
 
 <!-- figures:gates.cs_mux2g_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T183223-14093): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The worst gate of each check on the written cell, from the summary pages
 
 <!-- figures:gates.cs_mux2g_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T190521-26549): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|

@@ -26,8 +26,10 @@ code that uses them:
 | `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone); one deck per input and edge (a point per side state), KLU, only measured nodes saved | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
 | `flow/runs.tcl` | ended run folders kept per corner; tries at the install lock | 3; 3000, 100 ms apart |
 
-Progress lines: one per stage, and a decks count done/total for the whole
-run ([command-line.md](command-line.md), "What a run shows").
+Progress lines: one per stage, and the decks done of those asked so far with
+the stage, a line every 25 decks off a terminal (`progress_every` in
+`common/common.tcl`; [command-line.md](command-line.md), "What a run
+shows").
 
 **Seeds**: none used yet (no Monte Carlo). The pool refuses a deck that
 draws random numbers (`agauss`, `gauss`, `aunif`, `unif`, or the kit's

@@ -11,7 +11,7 @@ figures). `run -all` is `tclsh bin/chargesheet run -all -corner C`.
 
 <!-- figures:gates.cs_einvp_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_einvp_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (the page names no run): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_einvp_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T183223-14093): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|

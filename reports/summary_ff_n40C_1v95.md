@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **662 gates on what was written: 0 failed. 7 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1; left out of the library: cs_inv_8, cs_mux2_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **662 gates on what was written: 0 failed. 7 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ff-20261219T190521-26549.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 

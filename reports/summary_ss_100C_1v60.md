@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_mux2g_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **540 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_mux2g_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **540 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ss-20261219T183233-14308.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 

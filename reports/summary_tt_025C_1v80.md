@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **742 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)).
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **742 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run tt-20261219T183223-14093.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
