@@ -86,6 +86,26 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
             # One max_capacitance gate per output, over its arcs.
             if {"$name $to max_capacitance*" ni $patterns} { lappend patterns "$name $to max_capacitance*" }
         }
+        # Each three-state group (check/three_state.tcl): its tables at their
+        # midpoints (a disable's transitions are scalar), its sense, the
+        # disable's second definition; each three-state output's own
+        # capacitance while disabled.
+        foreach arc [::chargesheet::cells::three_state_arcs $cell] {
+            set pin [dict get $arc from]; set to [dict get $arc to]
+            set kind [dict get $arc timing_type]; set e [dict get $arc edge]
+            set tables {cell_rise cell_fall}
+            if {$kind eq "three_state_enable"} { lappend tables rise_transition fall_transition }
+            if {$pin ni $skip} { lappend tables receiver_capacitance1_$e receiver_capacitance2_$e }
+            foreach t $tables { lappend patterns "$name $pin->$to $kind $t: bilinear table vs independent deck*" }
+            lappend patterns "$name $pin->$to $kind timing_sense [dict get $arc timing_sense]*"
+            if {$kind eq "three_state_disable"} {
+                lappend patterns "$name $pin->$to $kind *: bilinear table vs the second definition*"
+            }
+        }
+        foreach out [::chargesheet::cells::outputs $cell] {
+            if {![dict exists $cell pins $out three_state]} continue
+            foreach e {"rise " "fall " ""} { lappend patterns "$name $out ${e}output capacitance*" }
+        }
         lappend patterns "OpenSTA read_liberty ${name}__$lc.lib*"
     }
     set top [file rootname [file tail [dict get $result files sdf]]]
@@ -104,6 +124,14 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
             expr {[llength [lsearch -all -glob [lmap g [dict get $rs($corner) gates] { dict get $g name }] $pattern]] > 0}
         } -result 1
     }
+    # From what was written: every table of every timing group the merged
+    # library holds (combinational, its when groups, three_state_enable and
+    # three_state_disable) has its midpoint gate (check/presence.tcl).
+    test present-tables-$corner "every written table of every timing group at $corner, three-state groups included, has its midpoint gate" -body {
+        set written [::chargesheet::write::read_liberty [::chargesheet::common::read_file [dict get $rs($corner) files library]]]
+        set p [::chargesheet::check::midpoint_presence $written [lmap g [dict get $rs($corner) gates] { dict get $g name }]]
+        list [expr {[dict get $p tables] > 0}] [dict get $p missing]
+    } -result {1 {}}
 }
 
 # The rest on the sample's first corner.

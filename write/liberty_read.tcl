@@ -289,6 +289,18 @@ proc ::chargesheet::write::read_timing {t to what templates scale} {
         if {![dict exists $td variable_2]} {
             return -code error "read_liberty $what: $kind template $tmpl is not 2-D"
         }
+        # As the file has it: a row per index_1 value, each row as long as
+        # index_2, every row (a short row anywhere would be read shifted).
+        set n1 [llength [dict get $td index_1]]
+        set n2 [llength [dict get $td index_2]]
+        if {[llength $rows] != $n1} {
+            return -code error "read_liberty $what: $kind has [llength $rows] rows, index_1 $n1 values"
+        }
+        for {set i 0} {$i < [llength $rows]} {incr i} {
+            if {[llength [lindex $rows $i]] != $n2} {
+                return -code error "read_liberty $what: $kind row $i has [llength [lindex $rows $i]] values, index_2 $n2"
+            }
+        }
         # Rows follow variable_1; the dict wants rows by slew.
         set v1 [dict get $td variable_1]
         if {$v1 eq "input_net_transition"} {
@@ -300,11 +312,6 @@ proc ::chargesheet::write::read_timing {t to what templates scale} {
             set rows [transpose $rows]
         } else {
             return -code error "read_liberty $what: $kind variable_1 $v1 not supported"
-        }
-        if {[llength $rows] != [llength $slews]
-                || [llength [lindex $rows 0]] != [llength $loads]} {
-            return -code error "read_liberty $what: $kind is [llength $rows]x[llength [lindex $rows 0]],\
-                axes [llength $slews]x[llength $loads]"
         }
         set slews [from_kit $slews time $scale]
         set loads [from_kit $loads cap $scale]

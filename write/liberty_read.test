@@ -103,4 +103,48 @@ test liberty_read-units-1 {units come from the file's own header} -body {
     list [dict get $r name] [dict get $r units time] [dict get $r units cap]
 } -result {chargesheet_sky130a 1e-9 1e-12}
 
+# read_err text -- the reader's error on text, or "read" when it reads it.
+proc read_err {text} {
+    if {[catch {::chargesheet::write::read_liberty $text} m]} { return $m }
+    return read
+}
+
+test liberty_read-row-width {every row of a table is as long as index_2: a short row 0, a short row 1, a long last row, a row missing are each refused naming the table and the row; the good table reads} -body {
+    list [read_err $one] \
+        [read_err [string map {{"0.02, 0.08, 0.4"} {"0.02, 0.08"}} $one]] \
+        [read_err [string map {{"0.04, 0.1, 0.42"} {"0.04, 0.1"}} $one]] \
+        [read_err [string map {{"0.3, 0.38, 0.7"} {"0.3, 0.38, 0.7, 0.9"}} $one]] \
+        [read_err [string map [list "\"0.04, 0.1, 0.42\", \\\n" ""] $one]]
+} -result {read {read_liberty cell cs_inv_1 pin Y timing from A: cell_rise row 0 has 2 values, index_2 3} {read_liberty cell cs_inv_1 pin Y timing from A: cell_rise row 1 has 2 values, index_2 3} {read_liberty cell cs_inv_1 pin Y timing from A: cell_rise row 2 has 4 values, index_2 3} {read_liberty cell cs_inv_1 pin Y timing from A: cell_rise has 2 rows, index_1 3 values}}
+
+test liberty_read-row-width-transposed {a table indexed loads first is checked as the file has it, before it is turned: a short row 1 is refused, not filled with blanks} -body {
+    set t [string map {
+        "variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;"
+        "variable_1 : total_output_net_capacitance;\n        variable_2 : input_net_transition;"
+    } $one]
+    list [read_err $t] [read_err [string map {{"0.04, 0.16, 0.81"} {"0.04, 0.16"}} $t]]
+} -result {read {read_liberty cell cs_inv_1 pin Y timing from A: rise_transition row 1 has 2 values, index_2 3}}
+
+# with_scalar text kind v -- text with the first table `kind` written as
+# a scalar of value v (as the writer writes a disable's transitions).
+proc with_scalar {text kind v} {
+    set a [string first "$kind (\"cs_del_3x3_1\") \{" $text]
+    set b [string first "\}" $text $a]
+    string replace $text $a $b "$kind (scalar) \{\n                    values (\"$v\");\n                \}"
+}
+
+# scalar_of text kind -- the first arc's table `kind` as read back.
+proc scalar_of {text kind} {
+    dict get [lindex [dict get [lindex [dict get [::chargesheet::write::read_liberty $text] cells] 0] arcs] 0] $kind
+}
+
+test liberty_read-scalar {a scalar table (a disable's transition) reads back as one number in SI, the file's own time unit applied: 0.0125 at 1ns and 12.5 at 1ps are both 12.5 ps; a scalar capacitance takes the capacitive unit (pF)} -body {
+    set ns [scalar_of [with_scalar $one rise_transition 0.0125] rise_transition]
+    set ps [scalar_of [with_scalar [string map {{time_unit : "1ns";} {time_unit : "1ps";}} $one] fall_transition 12.5] fall_transition]
+    set rc [string map {cell_fall receiver_capacitance1_rise} $one]
+    set cap [scalar_of [with_scalar $rc receiver_capacitance1_rise 0.0031] receiver_capacitance1_rise]
+    list [expr {$ns == 0.0125 * 1e-9}] [expr {$ps == 12.5 * 1e-12}] [format %.6g $ns] [format %.6g $ps] \
+        [expr {$cap == 0.0031 * 1e-12}] [format %.6g $cap]
+} -result {1 1 1.25e-11 1.25e-11 1 3.1e-15}
+
 cleanupTests

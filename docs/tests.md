@@ -41,7 +41,11 @@ corner the library holds.
 - `tests/spine.test`: every gate of the CI sample's main job at each of its
   corners is a test and must pass, and every stage's gates are present for
   every cell written (a pin's receiver gates only where its receiver model
-  is written).
+  is written), three-state groups included; and every table the merged
+  library writes (each timing group, `when` groups and three-state groups
+  included; a scalar is not looked for) has its midpoint gate
+  (`check/presence.tcl`, unit-tested in `check/presence.test`, also on the
+  three-state check's own output with its decks stood in for).
 - `tests/faults.test`: the planted faults ([checks.md](checks.md), "Planted
   faults").
 - `tests/faults_mux2.test`: the MUX2's (`cs_mux2g_1`) faults on its model
