@@ -84,3 +84,19 @@ proc ::chargesheet::check::named_any {names prefixes} {
     }
     return 0
 }
+
+# presence_gates written names -- one count gate per written cell: its
+# tables that no midpoint gate names, want 0 (the run's own presence
+# check: flow::checks records it after the cell's checks). Result: the
+# gates.
+proc ::chargesheet::check::presence_gates {written names} {
+    set gates {}
+    foreach cell [dict get $written cells] {
+        set one [dict create cells [list $cell]]
+        set p [midpoint_presence $one $names]
+        set missing [dict get $p missing]
+        lappend gates [count_gate "[dict get $cell name] presence: written tables without their midpoint gate ([dict get $p tables] tables)" \
+            [llength $missing] 0 [expr {[llength $missing] ? "missing: [join $missing {; }]" : ""}]]
+    }
+    return $gates
+}

@@ -147,4 +147,23 @@ test presence-tristate-group-dropped {the written disable group removed from the
     list [llength [lsearch -all -glob $names "*three_state_disable*"]] [dict get [presence $names [dict create cells [list $w]]] tables]
 } -result {0 10}
 
+test presence-gates-per-cell {the run's gates: one count gate per written cell, want 0; two cells, one table of the second missing (planted): the first passes at 0, the second fails at 1 naming the table; all present both pass; either order of the cells} -body {
+    set other [dict replace $tri name cs_einvp_2]
+    set names2 [concat [all_names] [lmap n [all_names] { string map {cs_einvp_1 cs_einvp_2} $n }]]
+    set drop [string map {cs_einvp_1 cs_einvp_2} [gate_name "cs_einvp_1 TE->Z three_state_enable" cell_fall]]
+    set out {}
+    foreach cells [list [list $tri $other] [list $other $tri]] {
+        ::chargesheet::check::gates -clear
+        set gs [::chargesheet::check::presence_gates [dict create cells $cells] [lsearch -all -inline -not -exact $names2 $drop]]
+        lappend out [lmap g $gs { list [lindex [dict get $g name] 0] [dict get $g got] [dict get $g pass] [dict get $g note] }]
+        lappend out [llength [::chargesheet::check::gates]]
+    }
+    set gs [::chargesheet::check::presence_gates [dict create cells [list $tri $other]] $names2]
+    lappend out [lmap g $gs { dict get $g pass }]
+} -result {{{cs_einvp_1 0 1 {}} {cs_einvp_2 1 0 {missing: cs_einvp_2 TE->Z three_state_enable cell_fall}}} 2 {{cs_einvp_2 1 0 {missing: cs_einvp_2 TE->Z three_state_enable cell_fall}} {cs_einvp_1 0 1 {}}} 2 {1 1}}
+
+test presence-gates-name {the gate names the cell and the count of tables looked for} -body {
+    dict get [lindex [::chargesheet::check::presence_gates $lib [all_names]] 0] name
+} -result {cs_einvp_1 presence: written tables without their midpoint gate (14 tables)}
+
 cleanupTests

@@ -611,6 +611,10 @@ proc ::chargesheet::flow::checks {result kit design out {units {}}} {
         -build [file join $out path]]
     set got [::chargesheet::pool::together $scripts]
     ::chargesheet::check::order_gates $from
+    # Every written table has its midpoint gate: a check whose loop ran no
+    # point records none, and all it did record pass.
+    ::chargesheet::check::presence_gates $written \
+        [lmap g [lrange [::chargesheet::check::gates] $from end] { dict get $g name }]
     foreach p $plan r [lrange $got 0 end-1] {
         lassign $p name key
         switch -- $key {

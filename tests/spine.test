@@ -106,7 +106,8 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
             if {![dict exists $cell pins $out three_state]} continue
             foreach e {"rise " "fall " ""} { lappend patterns "$name $out ${e}output capacitance*" }
         }
-        lappend patterns "OpenSTA read_liberty ${name}__$lc.lib*"
+        lappend patterns "OpenSTA read_liberty ${name}__$lc.lib*" \
+            "$name presence: written tables without their midpoint gate*"
     }
     set top [file rootname [file tail [dict get $result files sdf]]]
     regsub {__.*$} $top {} top
