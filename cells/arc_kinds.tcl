@@ -11,12 +11,20 @@
 #   derive    proc (cells::) giving the cell's arcs of this kind
 #   stimulus  the deck template of its measurement (decks/templates/)
 #   measure   proc filling its tables: kit cell netlist arc slews loads
+#             (and TAG, naming its decks, where `refine` names an axis)
 #   held      proc measuring its input with the output held ("" for none)
 #   sdf       the SDF IOPATH form: 2 (rise fall, OpenSTA's write_sdf) or 6
 #             (01 10 0z z1 1z z0, the project's writer)
 #   check     proc of the independent check of its written tables
 #   receiver  1 when its input's capacitance is measured as a receiver
 #             (the replay, the range, the Miller part)
+#   refine    the axes its tables are refined on where bilinear
+#             interpolation cannot follow the measured curve
+#             (measure::refine_axis, measure/refine.tcl: the rule and its
+#             constants), in order; none for the standard axes alone. The
+#             enable's: a slow pin edge moves the output once the enable
+#             device passes its threshold, well before the pin's 50 %
+#             (docs/tristate.md, "At ss and ff").
 
 package require Tcl 8.6
 
@@ -26,16 +34,19 @@ namespace eval ::chargesheet::cells {
             derive arcs stimulus nldm.sp
             measure ::chargesheet::measure::nldm held ::chargesheet::measure::held
             sdf 2 check ::chargesheet::check::arc_points receiver 1
+            refine none
         }
         three_state_enable {
             derive three_state_arcs stimulus three_state.sp
             measure ::chargesheet::measure::three_state held ""
             sdf 6 check ::chargesheet::check::three_state_points receiver 0
+            refine slews
         }
         three_state_disable {
             derive three_state_arcs stimulus three_state.sp
             measure ::chargesheet::measure::three_state held ""
             sdf 6 check ::chargesheet::check::three_state_points receiver 0
+            refine none
         }
     }
 }

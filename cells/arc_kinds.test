@@ -48,4 +48,13 @@ test arc-kinds-5 {a three_state naming a pin that is not an input, or one that d
     list [catch {::chargesheet::cells::validate $bad1} m1] $m1 [catch {::chargesheet::cells::validate $bad2} m2] [string match "cell cs_einvp_1 pin Z: three_state \"!(TE\" does not parse*" $m2]
 } -result {1 {cell cs_einvp_1 pin Z: three_state "!EN" names EN, not an input pin} 1 1}
 
+test arc-kinds-6 {the refine role: the enable refines its slew axis (measure/refine.tcl), the other kinds keep the standard axes; every kind names none or axes of a table} -body {
+    set out {}
+    foreach k {combinational three_state_enable three_state_disable} {
+        set r [::chargesheet::cells::arc_kind $k refine]
+        lappend out $k $r [expr {$r eq "none" || [llength [lmap a $r { expr {$a in {slews loads} ? [continue] : $a} }]] == 0}]
+    }
+    set out
+} -result {combinational none 1 three_state_enable slews 1 three_state_disable none 1}
+
 cleanupTests

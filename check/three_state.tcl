@@ -12,7 +12,10 @@
 #            written timing_sense says enables (positive_unate: rising).
 #            The tables (delay class) against the delay from the pin's
 #            threshold to the output's and the transition between the slew
-#            thresholds; a count gate of the states where that edge did not
+#            thresholds, each the output's last crossing of its level
+#            (the pin's edge couples a bump into the floating output, and
+#            at ff it sits on the lower slew threshold); a count gate of
+#            the states where that edge did not
 #            enable the output (it was driven before the edge, or never).
 #            The disable run measures the clamp current's least value, so it
 #            is never stopped early (decks/stop.tcl): the current's fall
@@ -50,6 +53,27 @@ proc ::chargesheet::check::three_state_edge {kind sense} {
     }
     if {$kind eq "three_state_enable"} { return [expr {$pos ? "rise" : "fall"}] }
     return [expr {$pos ? "rise" : "fall"}]
+}
+
+# last_crossings out level levels -- the enable deck's lines measuring the
+# output's last crossing of each level ({NAME VOLTS ...}) on its way to
+# `level` (1 rising, 0 falling): between its last sample on the starting
+# side of the level and the next, interpolated as a meas is (the pin's edge
+# couples a bump into the floating output, which at ff sits on the lower
+# slew threshold: a first crossing is not the driven edge's). A first
+# crossing is measured as well (NAME_once), so that an output that never
+# crosses fails its deck by name. Each NAME is printed.
+proc ::chargesheet::check::last_crossings {out level levels} {
+    set lines {}
+    set cmp [expr {$level ? "lt" : "gt"}]
+    foreach {t v} $levels {
+        lappend lines "    meas tran ${t}_once when v($out)=$v cross=1" \
+            "    let i0 = vecmax((v($out) $cmp $v) * vector(length(time)))" \
+            "    let i1 = i0 + 1" \
+            "    let $t = time\[i0\] + (time\[i1\] - time\[i0\]) * ($v - v($out)\[i0\]) / (v($out)\[i1\] - v($out)\[i0\])" \
+            "    print $t"
+    }
+    return $lines
 }
 
 # three_state_job kit cell netlist warc state edge points name config ?mode?
@@ -150,9 +174,8 @@ proc ::chargesheet::check::three_state_job {kit cell netlist warc state edge poi
             "  let waited = abs(out_before - $v0)" \
             "  let short = [expr {$level ? "[vth $kit slew_upper rise] - v_far" : "v_far - [vth $kit slew_lower fall]"}]" \
             "  if (waited < [expr {0.1 * $vdd}]) & (short < 0)" \
-            "    meas tran t_out when v($to)=[vth $kit output $oe] cross=1" \
-            "    meas tran t_lo when v($to)=[vth $kit slew_lower $oe] cross=1" \
-            "    meas tran t_hi when v($to)=[vth $kit slew_upper $oe] cross=1" \
+            {*}[last_crossings $to $level [list t_out [vth $kit output $oe] \
+                t_lo [vth $kit slew_lower $oe] t_hi [vth $kit slew_upper $oe]]] \
             "  else" \
             "    let t_out = -1" \
             "    let t_lo = -1" \

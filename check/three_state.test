@@ -1,6 +1,7 @@
-# The three-state check's own logic, no simulation (check/three_state.tcl):
-# the pin edge a written sense names, and the order of the two disable
-# definitions' edges (which is later, where they disagree). The checks on a
+# The three-state check's own logic (check/three_state.tcl): the pin edge a
+# written sense names, the order of the two disable definitions' edges
+# (which is later, where they disagree), and the enable deck's crossings on
+# a synthetic output (a PWL source, so each has an exact answer). The checks on a
 # characterised cell, with their faults, are tests/faults_tristate.test.
 package require tcltest
 namespace import ::tcltest::*
@@ -36,5 +37,34 @@ test tristate-order-missing-point {a point the second definition released on one
     set rel {cell_rise {0,0 5} cell_fall {0,0 50 1,0 90}}
     order $rel {cell_rise {0,0 5 1,0 95} cell_fall {0,0 50 1,0 4}}
 } -result {disagree 0 later cell_fall}
+
+# xrun name pwl lines -- the check's crossing lines run on v(Z) = PWL(pwl)
+# (s, V): dict of the measures ngspice printed.
+proc xrun {name pwl lines} {
+    set deck [join [concat [list "* check::last_crossings on a synthetic output" \
+        "VZ Z 0 PWL($pwl)" "RZ Z 0 1meg" ".control" "tran 1e-12 200e-12"] $lines \
+        [list "quit" ".endc" ".end"]] \n]
+    set r [::chargesheet::pool::run [list [dict create name xcheck.$name deck $deck]]]
+    return [dict get $r xcheck.$name measures]
+}
+proc ps {d names} { lmap n $names { format %.3f [expr {[dict get $d $n] * 1e12}] } }
+set bump {0 0 20e-12 0 30e-12 0.45 45e-12 0.30 100e-12 1.8 200e-12 1.8}
+
+test tristate-last-crossing-bump {the check's enable deck takes the output's last crossing of each level: a bump over the lower threshold and back gives the driven edge's (48.3 ps), not the bump's (28.667 ps)} -body {
+    set m [xrun bump $bump [::chargesheet::check::last_crossings Z 1 {t_out 0.9 t_lo 0.39 t_hi 1.56}]]
+    list [ps $m {t_out t_lo t_hi}] [ps $m t_lo_once]
+} -result {{67.000 48.300 91.200} 28.667}
+
+test tristate-last-crossing-fall {falling (level 0), the bump below the upper threshold and back: its last crossing; a monotonic edge its only one} -body {
+    set pwl [concat {*}[lmap {t v} $bump { list $t [expr {1.8 - $v}] }]]
+    set m [xrun fall $pwl [::chargesheet::check::last_crossings Z 0 {t_out 0.9 t_lo 0.24 t_hi 1.41}]]
+    set n [xrun mono {0 1.8 20e-12 1.8 100e-12 0 200e-12 0} [::chargesheet::check::last_crossings Z 0 {t_out 0.9 t_hi 1.44}]]
+    list [ps $m {t_out t_hi t_lo}] [ps $n {t_out t_hi}]
+} -result {{67.000 48.300 91.200} {60.000 36.000}}
+
+test tristate-last-crossing-never {an output that never crosses fails the check's deck, naming it} -body {
+    list [catch {xrun never {0 0 200e-12 0.2} [::chargesheet::check::last_crossings Z 1 {t_lo 0.39}]} e] \
+        [string match *xcheck.never* $e]
+} -result {1 1}
 
 cleanupTests

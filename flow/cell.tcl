@@ -47,7 +47,9 @@ proc ::chargesheet::flow::netlist_store {path} {
 # output_tables kit cell netlist to ?axes? -- max_capacitance of output
 # `to`, then the NLDM and switching receiver tables of every combinational
 # arc into it on its load axis, and the tables of its arcs of other kinds
-# (enable, disable), each by its kind's measurement (cells::arc_kind).
+# (enable, disable), each by its kind's measurement (cells::arc_kind),
+# on the axes refined where the kind says (its `refine` role: each table's
+# `refine` holds what each refinement did, measure::refine_axis).
 # axes: {slews L loads L} (SI) the tables are taken on instead of the
 # project's own (slew_axis, load_axis up to max_capacitance): a calibration
 # cell's, a superset of the kit's points (calib/calib.tcl). Result: dict
@@ -74,8 +76,22 @@ proc ::chargesheet::flow::output_tables {kit cell netlist to {axes ""}} {
     foreach arc [::chargesheet::cells::all_arcs $cell] {
         set kind [dict get $arc timing_type]
         if {[dict get $arc to] ne $to || $kind eq "combinational"} continue
-        dict set kind_tables [list [dict get $arc from] $to $kind] \
-            [[::chargesheet::cells::arc_kind $kind measure] $kit $cell $netlist $arc $slews $axis]
+        set measure [list [::chargesheet::cells::arc_kind $kind measure] $kit $cell $netlist $arc]
+        set t [{*}$measure $slews $axis]
+        # The axes the kind refines where its tables cannot follow the
+        # curve (cells::arc_kinds `refine`; measure/refine.tcl).
+        set refined {}
+        foreach ax [::chargesheet::cells::arc_kind $kind refine] {
+            if {$ax eq "none"} continue
+            set t [::chargesheet::measure::refine_axis $t $measure $ax]
+            set r [dict get $t refine]
+            lappend refined $r
+            ::chargesheet::common::say [format "%s %s->%s %s: %s refined, %d probe points in %d level(s), %d added (largest miss left %.2f of the bound)" \
+                [dict get $cell name] [dict get $arc from] $to $kind $ax [dict get $r probes] [dict get $r levels] \
+                [llength [dict get $r inserted]] [dict get $r worst miss]]
+        }
+        dict set t refine $refined
+        dict set kind_tables [list [dict get $arc from] $to $kind] $t
     }
     return [dict create maxcap $mc axis $axis tables $tables kind_tables $kind_tables]
 }
@@ -131,7 +147,7 @@ proc ::chargesheet::flow::characterise {kit cell netlist area {axes ""}} {
     dict for {key t} $kind_tables {
         lassign $key from to kind
         lappend arcs [dict merge [dict create from $from to $to \
-            timing_sense [dict get $senses $key] timing_type $kind] [dict remove $t states]]
+            timing_sense [dict get $senses $key] timing_type $kind] [dict remove $t states refine]]
     }
     set receiver [::chargesheet::measure::receiver $kit $cell $tables $held]
     set rpins [dict keys $receiver]

@@ -10,8 +10,10 @@
 #                        (.ic at the operating point, no driver while
 #                        disabled); delay from the pin's 50 % to the output's
 #                        50 %, transition between the slew thresholds on the
-#                        load. cell_rise where the output goes to 1, cell_fall
-#                        to 0.
+#                        load, each threshold the output's last crossing of it
+#                        (enable_crossings: the pin's edge couples a bump into
+#                        the floating output). cell_rise where the output
+#                        goes to 1, cell_fall to 0.
 #   three_state_disable  the output clamped by an ideal source at
 #                        disable_clamp x VDD (so the driven current is the
 #                        driver's at mid-swing); delay from the pin's 50 %
@@ -55,6 +57,33 @@ proc ::chargesheet::measure::three_state_config {kit} {
         three_state_disable_monitor_node tri_output_node]
 }
 
+# enable_crossings out oe levels -- the deck lines measuring an enabled
+# output's crossings on its edge oe: levels {NAME VOLTS ...} (t_out, t_lo,
+# t_hi). The output floats before the edge, and the enable pin's edge
+# couples into it through the enable device at the output: at ff on the
+# fastest edge and smallest load the bump sits on the lower slew threshold
+# (0.396 V against 0.39 V, then back to 0.378 V before the driven edge), so a
+# first crossing made the rise transition 59.9 ps where the driven edge
+# gives 49.4 ps, a step no table follows (docs/tristate.md). Each crossing
+# is therefore the output's last crossing of its level: interpolated, as a
+# meas is, between its last sample on the starting side and the next (the
+# run stops past the far threshold, which the driven output does not cross
+# back; ngspice's td= moves a crossing off its samples and LAST keeps a run
+# from stopping). A first crossing is measured too, so an output that never
+# crosses fails its deck by name. The same definition at every corner;
+# check/three_state.tcl's deck states it in its own lines.
+proc ::chargesheet::measure::enable_crossings {out oe levels} {
+    set lines {}
+    set side [expr {$oe eq "rise" ? "lt" : "gt"}]
+    foreach {name v} $levels {
+        lappend lines "  meas tran ${name}_first when v($out)=$v $oe=1" \
+            "  let ${name}_n = vecmax((v($out) $side $v) * vector(length(time)))" \
+            "  let ${name}_m = ${name}_n + 1" \
+            "  let $name = time\[${name}_n\] + ($v - v($out)\[${name}_n\]) * (time\[${name}_m\] - time\[${name}_n\]) / (v($out)\[${name}_m\] - v($out)\[${name}_n\])"
+    }
+    return $lines
+}
+
 # three_state_job kit cell netlist arc state points tag -- one batched deck
 # of an enable or disable arc in one side state ({side S level L}); points
 # {slew load}. Result: a pool job, plus the output's table (cell_rise or
@@ -84,9 +113,8 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
         set load_lines "CLOAD $to 0 1e-15\n.ic v($to)=[expr {$level ? 0 : $vdd}]"
         set note "The output starts at [expr {$level ? 0 : $vdd}] V on its load, held by its charge (.ic)."
         set measures [join [list \
-            "  meas tran t_out when v($to)=[level $kit $oe output] $oe=1" \
-            "  meas tran t_lo when v($to)=[level $kit $oe slew_lower] $oe=1" \
-            "  meas tran t_hi when v($to)=[level $kit $oe slew_upper] $oe=1" \
+            {*}[enable_crossings $to $oe [list t_out [level $kit $oe output] \
+                t_lo [level $kit $oe slew_lower] t_hi [level $kit $oe slew_upper]]] \
             $windows \
             "  let delay = t_out - t_in" \
             "  let transition = abs(t_hi - t_lo) / [dict get $kit thresholds slew_derate]" \
@@ -139,14 +167,15 @@ proc ::chargesheet::measure::three_state_job {kit cell netlist arc state points 
         models [concat [dict get $kit models files] [list [file normalize $netlist]]]]
 }
 
-# three_state kit cell netlist arc slews loads -- the enable or disable
-# arc's tables on the given axes: dict {slews loads cell_rise cell_fall
+# three_state kit cell netlist arc slews loads ?tag? -- the enable or disable
+# arc's tables on the given axes (tag: a prefix of its decks' names, the
+# probes of an axis refinement: refine.tcl): dict {slews loads cell_rise cell_fall
 # rise_transition fall_transition receiver_capacitance1_EDGE
 # receiver_capacitance2_EDGE states {LABEL {side S level L TABLE ROWS}}}
 # (SI; EDGE the enable pin's edge). The disable's delay does not depend on
 # the load: its deck runs the slews at the first load and each row repeats
 # it; its transitions are scalar 0 (above).
-proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads} {
+proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads {tag ""}} {
     set kind [dict get $arc timing_type]
     set e [dict get $arc edge]
     set enable [expr {$kind eq "three_state_enable"}]
@@ -158,12 +187,12 @@ proc ::chargesheet::measure::three_state {kit cell netlist arc slews loads} {
     set full [::chargesheet::fit::points $slews $loads]
     foreach state [dict get $arc switching] {
         incr k
-        set j [three_state_job $kit $cell $netlist $arc $state $points s$k]
+        set j [three_state_job $kit $cell $netlist $arc $state $points ${tag}s$k]
         lappend jobs [dict remove $j table]
         lappend meta [dict get $j name] [list $state [dict get $j table] delay]
         if {!$enable} {
             # The pin's receiver tables: its charge with the output on its load.
-            set j [three_state_job $kit $cell $netlist $arc $state $full s$k charge]
+            set j [three_state_job $kit $cell $netlist $arc $state $full ${tag}s$k charge]
             lappend jobs [dict remove $j table]
             lappend meta [dict get $j name] [list $state "" charge]
         }

@@ -130,6 +130,33 @@ test liberty-template-2 {a cell with other axes gets a second template} -body {
     regexp -all -inline {cs_del_3x3_\d} $t
 } -result {cs_del_3x3_1 cs_del_3x3_2 cs_del_3x3_1 cs_del_3x3_1 cs_del_3x3_1 cs_del_3x3_1 cs_del_3x3_2 cs_del_3x3_2 cs_del_3x3_2 cs_del_3x3_2}
 
+test liberty-template-refined {one cell whose enable group has a slew axis of its own (a refined axis, 4 points where the other groups have 3): a template per axis, each table on its own, OpenSTA reads it clean and the reader gives the axes back} -body {
+    set rows3 {{20e-12 80e-12 400e-12} {40e-12 100e-12 420e-12} {300e-12 380e-12 700e-12}}
+    set rows4 {{20e-12 80e-12 400e-12} {30e-12 90e-12 410e-12} {40e-12 100e-12 420e-12} {300e-12 380e-12 700e-12}}
+    set c [dict create name cs_tri_t area 7.5 port_order {A TE Y VPWR VGND} pins {
+        A  {direction input capacitance 2.1e-15 rise_capacitance 2.1e-15 fall_capacitance 2.1e-15}
+        TE {direction input capacitance 3.0e-15 rise_capacitance 3.0e-15 fall_capacitance 3.0e-15}
+        Y  {direction output function "!A" three_state "!TE" max_capacitance 60e-15
+            capacitance 1.5e-15 rise_capacitance 1.5e-15 fall_capacitance 1.5e-15}
+        VPWR {direction inout pg_type primary_power}
+        VGND {direction inout pg_type primary_ground}}]
+    set ax3 {slews {10e-12 100e-12 1500e-12} loads {1e-15 10e-15 60e-15}}
+    dict set c arcs [list \
+        [dict merge {from A to Y timing_sense negative_unate timing_type combinational} $ax3 \
+            [dict create cell_rise $rows3 cell_fall $rows3 rise_transition $rows3 fall_transition $rows3]] \
+        [dict create from TE to Y timing_sense positive_unate timing_type three_state_enable \
+            slews {10e-12 40e-12 100e-12 1500e-12} loads {1e-15 10e-15 60e-15} \
+            cell_rise $rows4 cell_fall $rows4 rise_transition $rows4 fall_transition $rows4] \
+        [dict merge {from TE to Y timing_sense negative_unate timing_type three_state_disable} $ax3 \
+            [dict create cell_rise $rows3 cell_fall $rows3 rise_transition 0.0 fall_transition 0.0]]]
+    set t [::chargesheet::write::liberty [lib_of [list $c]]]
+    set back [dict get [lindex [dict get [::chargesheet::write::read_liberty $t] cells] 0] arcs]
+    list [regexp -all -inline {lu_table_template \("cs_del_[^"]+"\)} $t] \
+        [regexp -all -inline {cell_rise \("cs_del_[^"]+"\)} $t] \
+        [lmap a $back { list [dict get $a timing_type] [llength [dict get $a slews]] [llength [dict get $a cell_rise]] }] \
+        [sta_counts $t refined cs_tri_t]
+} -result {{{lu_table_template ("cs_del_3x3_1")} {lu_table_template ("cs_del_4x3_2")}} {{cell_rise ("cs_del_3x3_1")} {cell_rise ("cs_del_4x3_2")} {cell_rise ("cs_del_3x3_1")}} {{combinational 3 3} {three_state_enable 4 4} {three_state_disable 3 3}} {0 0 0}}
+
 test liberty-cell-1 {pins: pg pins with voltage_name, related rails, timing attributes} -body {
     set c [lindex [dict get [::chargesheet::write::read_liberty $one] cells] 0]
     list [dict get $c pins VPWR] [dict get $c pins VGND] \
