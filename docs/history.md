@@ -97,7 +97,10 @@ rise_transition +3.00 %).
     2.5 % apart (2.6 % in issue 5);
   - `cs_einvp_1` at tt: Z's written capacitance 1.55 fF rising, 1.59 fF
     falling; the replay A -3.38 / +3.92 %, TE -2.46 / +2.24 %; the enable's
-    worst `cell_fall` -4.48 % (38.23 against 40.02 ps at the fastest edge),
+    worst `cell_fall` -4.48 % (38.23 against 40.02 ps, at 1.217 ns and
+    2.663 fF, the last slew interval's midpoint: issue 37's run
+    tt-20261219T193504-10297 on the same code; earlier pages said the
+    fastest edge),
     `cell_rise` -0.72 %, transitions within 1.5 %; the disable's worst
     `cell_rise` (0->Z) -4.74 % (5.21 against 5.47 ps, within the 2 ps
     floor), `cell_fall` -1.74 %; the second definition -18.65 %; Z's own
@@ -138,6 +141,60 @@ rise_transition +3.00 %).
   drive-1 inverter through 1 kOhm and 16.73 fF behind a drive-8 inverter:
   the two differ by 11.8 % (ss 11.99 %, ff 18.03 % below the weak
   driver's).
+
+## The tri-state inverter at ss and ff (issue 37)
+
+`tclsh bin/chargesheet run -cells cs_einvp_1 -corner C` on 2 cores, one
+build folder (figures in [tristate.md](tristate.md), "At ss and ff").
+
+- **Before** (the code of f28a38c; cold decks, ss's sign-off cold too):
+  ss-20261219T192040-2313 (enable `cell_fall` -19.74 %, 30.66 against
+  38.21 ps at 3.859 ns and 2.327 fF: left out), ff-20261219T193243-8451
+  (`rise_transition` +6.13 %, 53.64 against 50.54 ps at 12.3 ps and
+  2.147 fF; `cell_fall` -5.69 %, 73.01 against 77.41 ps at 1.217 ns and
+  8.131 fF: left out), tt-20261219T193504-10297 (passes; enable
+  `cell_fall` -4.48 %). 139 decks each; 200.4 s (sign-off 14.2,
+  characterisation 102.5, checks 78.7), 140.6 s (61.2, 74.8), 128.4 s
+  (51.9, 71.6).
+- **The slew refinement alone** (first crossings): ss-20261219T192945-7189
+  passes, `cell_fall` -5.21 % (31.58 against 33.31 ps at 4.587 ns and
+  2.715 fF); ff-20261219T193759-11488 split the fastest interval three
+  levels deep (6 points from 10.47 to 13.21 ps, 8 added in all) and still
+  left the cell out, `rise_transition` +10.81 % at 10.23 ps and 2.147 fF,
+  where the fit's own deck and the check agree (50.79 ps both) and the
+  table, between 59.86 ps on the smallest load (2.003 fF) and 52.78 ps on
+  the next (2.302 fF) at 10 ps, reads 56.28 ps; on the smallest load it
+  steps from 58.97 ps at 10.64 ps to 49.25 ps at 10.80 ps.
+- **The last crossings alone** (no refinement): ff-20261219T194340-13208,
+  `rise_transition` -0.69 % (68.04 against 68.51 ps), `cell_fall` still
+  -5.69 %: left out; ss-20261219T194424-13642, `cell_fall` still -19.74 %.
+  At ff, 10 ps and 0.5 fF (Z rising): the bump of TE's edge on Z peaks at
+  0.396 V (37.9 ps) against the 0.39 V threshold, dips to 0.378 V
+  (43.5 ps); first crossing 36.03 ps, last 46.46 ps, transition 59.86 ps
+  against 49.44 ps.
+- **Both, the code committed** (cold decks, sign-off from its cache):
+  ss-20261219T195246-16698, ff-20261219T195626-17503,
+  tt-20261219T195908-17905, every gate of the cell passing but ss's and
+  ff's UNMET.md gate (the cell written where UNMET.md lists it). Enable
+  worst per table, against its bound: `cell_fall` 0.87 (ss), 0.81 (ff),
+  0.58 (tt); `fall_transition` 0.31, 0.25, 0.28; `cell_rise` 0.16, 0.21,
+  0.12; `rise_transition` 0.27, 0.12, 0.09; receiver tables at most 0.34.
+  Probes: 36 in 2 levels at ss (largest miss left 0.44 of the bound), 30
+  in 2 levels at ff and tt (0.50). 143 decks each; 219.3 s
+  (characterisation 151.5, checks 63.0), 160.6 s (83.3, 71.3), 144.9 s
+  (77.7, 62.2). Two earlier runs on the same code and a warm cache,
+  ss-20261219T194531-14175, ff-20261219T194157-12820,
+  tt-20261219T194721-14600, gave the same figures.
+- **ss's worst midpoint split** (the fit's own deck run at every midpoint
+  the check visits, a script outside the repository): at 4.587 ns and
+  2.715 fF the table 31.58 ps, the fit's deck 33.41 ps, the check
+  33.31 ps: interpolation 0.92 of the bound, decks 0.05. At ff's worst
+  (1.399 ns, 8.131 fF) 0.83 and 0.02.
+- **The load axis refined too** (tried, not kept: `refine {slews loads}`):
+  ss-20261219T194854-14969 adds no load (20 probes, largest miss 0.47 of
+  the bound), worst `cell_fall` 0.87 as before; ff-20261219T195002-15259
+  adds 2 loads (28 probes in 2 levels), `cell_fall` 0.72 (-3.59 %, 54.03
+  against 56.04 ps at 0.8018 ns and 5.659 fF).
 
 ## Calibration (issue 29)
 

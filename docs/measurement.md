@@ -238,6 +238,12 @@ ended ngspice runs with "timestep too small").
   0.72 of the bound at ff, 0.45 at ss and 0.32 at tt; either alone does not
   (slews alone 1.8x at ff, loads alone 1.75x). The cost: 169 points per
   table deck instead of 49.
+- **A refined slew axis** (issue 37), for an arc kind whose `refine` role
+  names it (`cells/arc_kinds.tcl`: the `three_state_enable` kind alone):
+  each interval probed at its two geometric third points in the kind's own
+  decks, both made axis points where the table misses either by more than
+  half the gate's bound, up to 3 levels (`measure/refine.tcl`). The
+  enable's axis and figures per corner: [tristate.md](tristate.md).
 - **Near-zero and negative delays** (issue 15's ff run): at ff with a slow
   input and a light load the output crosses its 50 % point before the input
   does (cell_fall of `cs_inv_1` at 1.5 ns input and 0.5 fF: -65 ps). Such
@@ -273,7 +279,10 @@ Written into the library's `char_config` with Liberty's names
 
 - **three_state_enable** (TE rising): Z starts at the rail opposite to
   where it goes, on its load, held there by its charge alone. Delay TE 50 %
-  -> Z 50 %, transition on Z; `cell_rise` for Z->1, `cell_fall` for Z->0.
+  -> Z 50 %, transition on Z, each Z crossing its last (TE's edge couples
+  a bump into the floating Z); `cell_rise` for Z->1, `cell_fall` for Z->0.
+  Its slew axis is refined where the table cannot follow Z's curve (Table
+  axes, above).
 - **three_state_disable** (TE falling): Z clamped at VDD/2 by an ideal
   source. Delay from TE's 50 % to the clamp current falling, for the last
   time, to 10 % of its driven value (a 50 % current is crossed before TE's

@@ -3,7 +3,9 @@
 `cs_einvp_1` (A, TE -> Z): Z = !A while TE = 1, high impedance while TE = 0.
 Liberty: `three_state : "!TE"` on Z, one combinational group A->Z, a
 `three_state_enable` group and a `three_state_disable` group TE->Z. Written
-into the library at tt; left out at ss and ff (below). The figures at tt
+into the library at tt; at ss and ff it passes every gate from issue 37 on,
+on the enable's refined slew axis and last crossings (below; the committed
+pages of ss and ff show it left out until the next publish). The figures at tt
 are the committed summary page's, in the generated table below; figures
 named by an issue come from that issue's runs, whose outputs are not
 committed ([history.md](history.md) names the runs and keeps their
@@ -64,7 +66,7 @@ sites, 2.76 x 2.72 um; Magic DRC, KLayout DRC and Netgen LVS clean).
 | group | stimulus | delay | transition |
 |---|---|---|---|
 | A->Z `combinational` | TE = 1, A takes the declared input waveform | A 50 % -> Z 50 % | Z between the slew thresholds |
-| TE->Z `three_state_enable` (`positive_unate`) | TE rises; Z starts at the rail opposite the level it goes to, on its load, held there only by its charge (`.ic`, no resistor) | TE 50 % -> Z 50 %: `cell_rise` Z->1, `cell_fall` Z->0 | Z between the slew thresholds |
+| TE->Z `three_state_enable` (`positive_unate`) | TE rises; Z starts at the rail opposite the level it goes to, on its load, held there only by its charge (`.ic`, no resistor) | TE 50 % -> Z 50 %: `cell_rise` Z->1, `cell_fall` Z->0 | Z between the slew thresholds; each Z crossing its last (below) |
 | TE->Z `three_state_disable` (`negative_unate`) | TE falls; Z clamped by an ideal source at VDD/2 | TE 50 % -> the clamp current falling, for the last time, to 10 % of its driven value: `cell_rise` 0->Z, `cell_fall` 1->Z | scalar 0 (Z makes no edge; OpenSTA needs the tables, FIELD-NOTES Warning 1210) |
 
 `char_config` carries `three_state_disable_measurement_method : current`,
@@ -89,9 +91,11 @@ the strong driver at tt (the replay rows of the table above).
 
 ## Independent checks (`check/three_state.tcl`, `check/decks/tristate_point.sp`)
 
-- **Enable**: at every midpoint of both axes, each side state, from a
-  charged output as defined: 5 % or 2 ps. At tt the worst is `cell_fall`
-  at the fastest edge (the table above).
+- **Enable**: at every midpoint of both axes (the refined slew axis's
+  included), each side state, from a charged output as defined: 5 % or
+  2 ps. At tt the worst is `cell_fall` at a slow edge, the last slew
+  interval's midpoint (the table above; [history.md](history.md) names
+  where).
 - **Disable, same definition**: at every slew midpoint, the clamp current
   in a deck of its own (the table above).
 - **Disable, a second definition**: Z pulled to VDD/2 through 30 kOhm, no
@@ -161,21 +165,81 @@ names the run).
   driver's release as the bus's new value, so the path check disables the
   "tristate disable" edges when it asks for arrivals.
 
-## Left out at ss and ff
+## At ss and ff: the enable's refined slew axis and last crossings (issue 37)
 
-At ss (100 C, 1.6 V) the enable pulls Z through a device nothing opposes,
-so a slow TE edge moves Z once TE passes that device's threshold, well
-before its 50 %: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at
-3.86 ns (2.3 fF) and -70 ps at 5 ns, and the chord between the last two
-slew points lies 7.5 ps under the curve (-19.74 %). At ff the rise
-transition at the fastest edge and smallest load (+6.13 %) and the Z->0
-delay at a 1.2 ns edge (-5.69 %) miss the same way (issue 19's `run -all`;
-the worst of each stands in the summary pages' left-out tables). By the rule of the
-other cells the whole cell leaves the library there (UNMET.md); a design
-that uses it links at tt only, and the one OpenSTA session over the three
-corners times the cells written at every corner (`flow/corners.tcl`). Next: the
-enable's tables on a slew axis with more points where Z starts to move
-before TE's threshold.
+What missed (issue 19's `run -all`): at ss (100 C, 1.6 V) the enable pulls
+Z through a device nothing opposes, so a slow TE edge moves Z once TE
+passes that device's threshold, well before its 50 %: Z->0 falls from
+142 ps at a 1.37 ns edge to 30 ps at 3.86 ns (2.3 fF) and -70 ps at 5 ns,
+and the chord between the last two slew points lies 7.5 ps under the curve
+(-19.74 %). At ff the rise transition at the fastest edge and smallest load
+(+6.13 %) and the Z->0 delay at a 1.2 ns edge (-5.69 %) missed. By the rule
+of the other cells the whole cell left the library there (UNMET.md). Issue
+37 measured two causes apart, each mended the same way at every corner, no
+bound touched ([history.md](history.md) names the runs and keeps every
+figure of this section):
+
+- **The slow end of the slew axis** (ss's and ff's Z->0 delay): the curve
+  bends where Z moves before TE's threshold, between the axis's points. The
+  `three_state_enable` kind refines its slew axis (its `refine` role in
+  `cells/arc_kinds.tcl`; the rule and its constants in `measure/refine.tcl`,
+  `measure::refine_axis`): after the table on the standard axis, each slew
+  interval is simulated at its two geometric third points, every load, in
+  the kind's own decks; where the bilinear table misses either probe by
+  more than half the gate's bound (`refine_fraction` 0.5; the bound is the
+  gate's, 5 % or 2 ps, cap class for receiver tables), both become axis
+  points and the next level probes the three new intervals, at most 3
+  levels (`refine_levels`, a count). Thirds, not midpoints: a probe is an
+  axis point or a third of an interval left whole, so no midpoint the
+  independent check visits is a point the fit ran (`measure/refine.test`
+  holds it). Added: at ss 4 points (2.109 and 2.507 ns in 1.775-2.979 ns,
+  3.540 and 4.207 ns in 2.979-5 ns: 17 slews), at ff and tt 2 (1.136 and
+  1.305 ns in 0.988-1.5 ns: 15). The enable's worst `cell_fall`: ss
+  -19.74 % to -5.21 % (31.58 against 33.31 ps at 4.59 ns and 2.7 fF, inside
+  the 2 ps floor: 0.87 of the bound), ff -5.69 % to -4.06 % (0.81), tt
+  -4.48 % to -2.92 % (0.58).
+- **A step in ff's rise transition** (not an axis's fault): TE's edge
+  couples into the floating Z through the enable device at the output. At
+  ff, 10 ps and 0.5 fF the bump peaks at 0.396 V against the 0.39 V lower
+  slew threshold, falls back to 0.378 V, and the driven edge passes it at
+  46.5 ps: the first crossing (36.0 ps) made the transition 59.9 ps where
+  the driven edge gives 49.4 ps, and the table's smallest-load entry at
+  10 ps 59.9 ps against 52.8 ps at the next load. A step no axis follows:
+  the refinement alone split the fastest interval three levels deep (6
+  points) and the gate went from +6.13 % to +10.81 %. So each Z crossing
+  (50 % and both slew thresholds) is its last: between Z's last sample on
+  the starting side of the level and the next, interpolated as a `meas`
+  is (`measure::enable_crossings` in the fit's deck, `check::last_crossings`
+  in the check's own; a first crossing is measured too, so a Z that never
+  crosses fails its deck by name). On a monotonic edge it is the same
+  value. With it and no refinement, ff's rise transition is -0.69 % (0.14
+  of the bound).
+- **The load axis**: the same rule on loads as well (tried, not kept) adds
+  no point at ss (its probes miss at most 0.47 of the bound), and at ff 2
+  points that move `cell_fall` from 0.81 to 0.72 of the bound. ss's worst
+  midpoint (4.59 ns, 2.7 fF) is where both axes bend at once, which probes
+  on the grid lines do not see: there the fit's own deck gives 33.41 ps,
+  the table 31.58 ps and the check 33.31 ps, interpolation 0.92 of the
+  bound, the two decks 0.05 apart.
+- **Other kinds**: no figure asks for the rule. `cs_einvp_1`'s combinational
+  A->Z is within 0.23 to 0.36 of its bound at the three corners; the rule
+  would change every cell's tables, so `combinational` and
+  `three_state_disable` keep the standard axes (`refine none`).
+- **Cost** (cold runs of `cs_einvp_1` alone on 2 cores, sign-off from its
+  cache, the host shared with other jobs): 4 more decks at each corner
+  (139 to 143: two probe levels, one deck per A state each); the enable's
+  transients per state from 143 to 539 at ss (396 probes), 156 to 516 at
+  ff, 143 to 473 at tt; characterisation 102.5 to 151.5 s at ss, 61.2 to
+  83.3 s at ff, 51.9 to 77.7 s at tt; the check's enable midpoints 120 to
+  160 at ss, 132 to 154 at ff, 120 to 140 at tt. Whole runs 186 to 219 s
+  at ss (sign-off left out), 141 to 161 s at ff, 128 to 145 s at tt.
+
+Every gate of the cell passes at tt, ss and ff (worst per arc kind: enable
+`cell_fall` above; the disable's second definition -18.65 %, -12.99 %,
+-21.08 % of a 50 % bound; combinational at most 0.89 of the bound, ff's A
+rise replay). UNMET.md still lists the cell at ss and ff, so until the
+next publish updates it a run there counts it in the gate "left out of the
+library: models UNMET.md lists that this run wrote".
 
 ## Faults (`tests/faults_tristate.test`, on the CI sample's tt run)
 
