@@ -64,15 +64,10 @@ test gate-path-relative {path gate (relative only), both sides} -body {
     ::gt::run path 500e-12
 } -result {}
 
-test gate-path-bus-handover-relative {path_bus_handover gate (relative only), both sides} -body {
-    ::gt::run path_bus_handover 500e-12
-} -result {}
-
-test gate-path-bus-handover-widened {path_bus_handover is the path figure widened 1.5x with a reason (check/widen.tcl), no further} -body {
-    set w [::chargesheet::check::limit path_bus_handover]
+test gate-path-not-widened {whole paths have one class, the brief's 10 % unwidened: a path through a bus handover too (issue 37: the decode is guarded instead); the only widened class is cap_stack_ac} -body {
     set p [::chargesheet::check::limit path]
-    list [dict get $w factor] [expr {abs([dict get $w rel] - 1.5 * [dict get $p rel]) < 1e-12}] [dict get $w abs]
-} -result {1.5 1 0.0}
+    list [dict get $p factor] [dict get $p rel] [dict keys $::chargesheet::check::widened]
+} -result {1.0 0.1 cap_stack_ac}
 
 test gate-disable-voltage {disable_voltage (our bar for two disable definitions): just past on each side and of each kind fails, just inside passes; a table x2 fails} -body {
     set out [concat [::gt::run disable_voltage 100e-12] [::gt::run disable_voltage 2e-12]]

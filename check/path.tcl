@@ -129,17 +129,17 @@ proc ::chargesheet::check::sdc_values {sdc kit d} {
 
 # ------------------------------------------------------------------ the gate
 
-# path_gate name sta sim ?note? ?class? -- the whole-path gate: got =
-# OpenSTA's figure, want = the simulated one, class path (path_bus_handover
-# for a path through a bus handover: path_handover).
-proc ::chargesheet::check::path_gate {name sta sim {note ""} {class path}} {
-    return [gate $name $class $sta $sim $note]
+# path_gate name sta sim ?note? -- the whole-path gate: got = OpenSTA's
+# figure, want = the simulated one, class path (a path through a bus
+# handover too: the design's decode must not let two drivers fight,
+# check/contention.tcl).
+proc ::chargesheet::check::path_gate {name sta sim {note ""}} {
+    return [gate $name path $sta $sim $note]
 }
 
 # path_handover d through nets -- the first of `nets` (bus nets the edge
 # hands over from one driver to another: handovers) that an instance of
-# OpenSTA's path (`through`) drives, or "": such a path is judged in class
-# path_bus_handover (check/widen.tcl says why).
+# OpenSTA's path (`through`) drives, or "": the gate's note names it.
 proc ::chargesheet::check::path_handover {d through nets} {
     foreach inst $through {
         set id [dict get $d module instances $inst]
@@ -342,7 +342,7 @@ proc ::chargesheet::check::path_judge {top d sdcv keys sims results} {
                 ngspice slew [dict get $ref sim_slew] s"
             set bus [path_handover $d [dict get $s through] [dict get $ref handovers]]
             if {$bus ne ""} { append note "; through a handover of bus $bus" }
-            set g [path_gate $gname $sd [dict get $ref sim] $note [expr {$bus ne "" ? "path_bus_handover" : "path"}]]
+            set g [path_gate $gname $sd [dict get $ref sim] $note]
             lappend gates $g
             set n [llength [dict get $s through]]
             set err [dict get $g rel_err]

@@ -1,7 +1,7 @@
 # Bus logic of the whole-path check (check/path_netlist.tcl): resolution of
 # a net with several three-state drivers, the side states an input times on
-# a bus, and the handovers that put a path into class path_bus_handover
-# (check/path.tcl path_handover). Logic only: no simulation, no OpenSTA.
+# a bus, and the handovers a path's gate note names (check/path.tcl
+# path_handover; the class is path, as for any other path). Logic only: no simulation, no OpenSTA.
 # Also the whole-path check's judging (check/path.tcl side_extremes,
 # path_judge, path_summary) on figures written for these tests.
 # The design is tests/cases/path_bus2.v (two cs_einvp_1 on y, enables s and
@@ -63,7 +63,7 @@ test bus-sensitising {s times y through the handover where a != b (y after s ris
     set out
 } -result {s {a 0 b 1} {y 1} y s {a 1 b 0} {y 0} y a {b 0 s 1} {y 0} {}}
 
-test bus-path-handover {a path through the driver of a handed-over net is judged in class path_bus_handover; one through no such driver, or with no handover, is not} -body {
+test bus-path-handover {a path through the driver of a handed-over net names that net; one through no such driver, or with no handover, does not} -body {
     list [::chargesheet::check::path_handover $d {u0 u2} {y}] [::chargesheet::check::path_handover $d {u1} {y}] \
         [::chargesheet::check::path_handover $d {u0} {y}] [::chargesheet::check::path_handover $d {u1} {}]
 } -result {y y {} {}}

@@ -287,9 +287,9 @@ proc ::chargesheet::check::resolve {values} {
 # handovers d v0 v1 -- the nets a bus handover moves between two states
 # (net values as logic_values gives them): a three-state driver of the net
 # on before and off after while another is off before and on after. The
-# new driver's enable then races the old one's disable, and while both
-# are on they fight, which no timing arc holds (check/widen.tcl,
-# path_bus_handover). Result: sorted list of nets.
+# new driver's enable then races the old one's disable; where both are on
+# at once they fight, which no timing arc holds (check/contention.tcl
+# fails such a design). Result: sorted list of nets.
 proc ::chargesheet::check::handovers {d v0 v1} {
     set on [dict create]
     foreach k {0 1} v [list $v0 $v1] {

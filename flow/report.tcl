@@ -15,7 +15,7 @@ namespace eval ::chargesheet::flow {}
 # fmt class value -- a figure in the unit its class reads best in.
 proc ::chargesheet::flow::fmt {class v} {
     switch -- $class {
-        delay - slew - path - path_bus_handover - disable_voltage { return [format "%.3f ps" [expr {$v * 1e12}]] }
+        delay - slew - path - disable_voltage { return [format "%.3f ps" [expr {$v * 1e12}]] }
         cap - cap_stack_ac { return [format "%.4f fF" [expr {$v * 1e15}]] }
         median_extracted - median_plain { return [format "%.2f %%" [expr {$v * 100}]] }
         default      { return $v }

@@ -27,6 +27,7 @@ namespace eval ::chargesheet::flow {
         "deck setup"      {^deck setup:}
         "input waveform"  {^waveform \S+ \S+: written normalized_driver_waveform}
         tools             {^(OpenSTA|Yosys|Icarus) }
+        contention        {^contention }
         "left out"        {^left out of the library: }
         "kit medians"     {median \S+: project vs the kit's shipped tables}
         "whole paths max" {^path .*\(max\)}

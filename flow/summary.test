@@ -79,13 +79,14 @@ test summary-kind-1 {every gate name the flow writes falls in its check; an unkn
             "cs_x A->Y timing_sense negative_unate: observed edges that disagree (1 states)"
             "OpenSTA read_sdf chain__tt_025C_1v80.sdf: unannotated arcs" "Yosys maps chain onto chargesheet_sky130a: unmapped cells"
             "Icarus -gspecify path delays that differ from the SDF (8 paths)"
+            "contention tribus: intervals with two three-state drivers of a net enabled (Icarus with the SDF, 384 single-input changes)"
             "path chain a rise -> y1 rise (max)" "path chain a rise -> y1 rise (min): early arrival not later than ngspice"
             "cs_t TE->Z three_state_disable cell_fall: bilinear table vs the second definition (pull 30000 Ohm to VDD/2, 0.75 of the way)"
             "cs_t Z rise output capacitance: written vs AC while disabled (window 1, worst of 2 states)"
             "cs_x something new"} {
         ::chargesheet::flow::check_kind $n
     }
-} -result {sign-off sign-off sign-off {NLDM midpoints} {NLDM midpoints} {receiver tables} AC replay replay {receiver replay} range max_capacitance timing_sense tools tools tools {whole paths max} {whole paths min} {second definition} AC other}
+} -result {sign-off sign-off sign-off {NLDM midpoints} {NLDM midpoints} {receiver tables} AC replay replay {receiver replay} range max_capacitance timing_sense tools tools tools contention {whole paths max} {whole paths min} {second definition} AC other}
 
 test summary-arc-1 {a gate's arc kind: its arc's timing_type, the kinds of its pin's arcs, or "cell"} -body {
     set char [dict create arcs [list [dict create from D to Q timing_type setup_rising] \

@@ -92,15 +92,15 @@ test tribus-design {cs_inv_1, cs_aoi22_1 and cs_einvp_1, in any order, get tribu
         [file tail [dict get $design sdc]]
 } -result {tribus 0 {cs_einvp_1 4} tribus.sdc}
 
-test tribus-map-1 {Yosys maps tribus onto the three cells: four cs_einvp_1 on one bus y, none unmapped, and the main job's instance gate passes} -body {
+test tribus-map-1 {Yosys maps tribus onto the three cells: four cs_einvp_1 on one bus y, none unmapped, the guard's chains kept (eight cs_aoi22_1, seven cs_inv_1), and the main job's instance gate passes} -body {
     ::chargesheet::check::gates -clear
     ::chargesheet::flow::instances_gates tribus [dict get $design instances] [dict get $map cells]
     set g [lindex [::chargesheet::check::gates] 0]
     list [dict get $map unmapped] [lsort -stride 2 [dict get $map cells]] [dict get $map buses] \
         [dict get $map tristate cell] [dict get $g pass]
-} -result {0 {cs_aoi22_1 4 cs_einvp_1 4 cs_inv_1 3} {y 4} cs_einvp_1 1}
+} -result {0 {cs_aoi22_1 8 cs_einvp_1 4 cs_inv_1 7} {y 4} cs_einvp_1 1}
 
-test tribus-map-2 {e ? ~x : 1'bz costs no inverter: every cs_einvp_1 has its data input on A and drives y; the inverters are the selects' complements and yn} -body {
+test tribus-map-2 {e ? ~x : 1'bz costs no inverter: every cs_einvp_1 has its data input on A and drives y; the inverters are the literal chains' (from s0, s1 and their cs_aoi22_1 stages u, v: the guard, not folded away) and yn} -body {
     set drivers {}
     set invs {}
     dict for {i d} [dict get $netlist instances] {
@@ -111,7 +111,7 @@ test tribus-map-2 {e ? ~x : 1'bz costs no inverter: every cs_einvp_1 has its dat
         }
     }
     list [lsort $drivers] [lsort $invs]
-} -result {{{a y} {b y} {c y} {d y}} {s0 s1 y}}
+} -result {{{a y} {b y} {c y} {d y}} {s0 s1 u0 u1 v0 v1 y}}
 
 test tribus-onehot {in each of the 64 input states exactly one driver is on, y is its data inverted, yn is y inverted} -body {
     set bad {}

@@ -8,10 +8,7 @@
 # class is the brief's cap figure for the AC confirmation of a held value
 # on an input of a series stack, a class of its own so that it can be
 # widened alone (check/widen.tcl says why).
-# The `path_bus_handover` class is the brief's path figure for the whole
-# paths that pass a bus handover (one three-state driver turning on while
-# another turns off), a class of its own so that it can be widened alone
-# (check/widen.tcl). The `disable_voltage` class is our bar for the agreement
+# The `disable_voltage` class is our bar for the agreement
 # of the second, independent definition of a three-state disable with the
 # written one (check/three_state.tcl): two criteria cannot be held to the
 # delay figure; 50 % is half the error a factor of 2 makes.
@@ -91,7 +88,6 @@ dict create \
         cap        {rel 0.05 abs 0.05e-15}
         cap_stack_ac {rel 0.05 abs 0.05e-15}
         path       {rel 0.10 abs 0}
-        path_bus_handover {rel 0.10 abs 0}
         disable_voltage {rel 0.50 abs 2e-12}
         median_extracted {rel 0.10 abs 0}
         median_plain     {rel 0.25 abs 0}

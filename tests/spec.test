@@ -142,10 +142,6 @@ test spec-stack-ac-class {the class of the AC check on stacked inputs is the bri
     expr {[dict get $spec limits cap_stack_ac] eq [dict get $spec limits cap]}
 } -result 1
 
-test spec-bus-handover-class {the class of whole paths through a bus handover is the brief's path figure before widening} -body {
-    expr {[dict get $spec limits path_bus_handover] eq [dict get $spec limits path]}
-} -result 1
-
 test spec-disable-voltage-class {the second disable definition's bar: half the error of a factor of 2, the delay class's absolute floor} -body {
     list [dict get $spec limits disable_voltage rel] [expr {[dict get $spec limits disable_voltage abs] == [dict get $spec limits delay abs]}]
 } -result {0.50 1}

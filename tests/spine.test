@@ -99,6 +99,12 @@ foreach corner [dict keys [::chargesheet::flow::ci_sample]] {
         lappend patterns "OpenSTA read_liberty of the [dict size [dict get $result files liberty]] per-cell files together*"
     }
     if {$top eq $::chargesheet::flow::chain_top} { lappend patterns "Yosys maps $top: stages not on their own cell" }
+    # A design with a bus (several three-state drivers on a net) is signed
+    # off by the contention gates, static and in Icarus (check/contention.tcl).
+    if {[dict size [dict get $result mapping buses]]} {
+        lappend patterns "contention $top: input states with two three-state drivers of a net enabled*" \
+            "contention $top: intervals with two three-state drivers of a net enabled*"
+    }
     foreach pattern $patterns {
         test present-[incr i] "gate present at $corner: $pattern" -body {
             expr {[llength [lsearch -all -glob [lmap g [dict get $rs($corner) gates] { dict get $g name }] $pattern]] > 0}

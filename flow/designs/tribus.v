@@ -3,26 +3,58 @@
 // four cs_einvp_1 share one bus net, y, and the bus drives a cell input:
 //   y  = {s1,s0} picks  ~a, ~b, ~c, ~d   (four three-state outputs on y)
 //   yn = ~y                               (cs_inv_1 reads the bus)
-// The enables e0..e3 are the four minterms of {s1,s0}, decoded by cs_inv_1
-// (the complements of s0, s1) and cs_aoi22_1 (as a NOR2, A2 and B2 tied to
-// 1): the selects reach the bus through the enable and disable arcs (TE->Z),
-// the data through A->Z. The minterms of two bits are mutually exclusive
-// and cover every state, so in every input state exactly one driver is on:
-// never two at rest, and never none (the bus never floats, so yn never reads
-// an undriven net). While a select moves, though, the new driver's enable
-// (one gate from s0 or s1) can come before the old one's disable (two
-// gates): the two fight for a few tens of ps, which no timing arc holds
-// (check/widen.tcl, path_bus_handover, measured on this design).
-// Each driver is written `e ? ~x : 1'bz`, which maps onto the inverting cell
-// with no inverter of its own (consume/yosys.tcl: tribuf, $_TBUF_ onto the
-// Liberty's three-state cell). Six inputs, so the whole-path check searches
-// every side state (check/path.tcl max_side_inputs).
+// The enables e0..e3 are the four minterms of {s1,s0}: exclusive, and one
+// of them on in every input state (the bus never floats at rest, so yn
+// never reads an undriven net). Each is a cs_aoi22_1 as a NOR2 (A2, B2
+// tied to 1) of one literal of each select.
+//
+// The guard (issue 37): while a select moves, the old driver's enable must
+// be off before the new one's is on (break before make), or the two fight
+// for a while, which no timing arc holds (check/contention.tcl fails such a
+// design; the decode this file had until then is the planted case
+// tests/cases/contention/tribus_overlap.v). A delayed copy of the selects
+// ANDed into each enable would do it, but the whole-path check's min
+// analysis would then take the undelayed branch (OpenSTA's earliest arc),
+// early by the whole delay. So no path reconverges: each literal has one
+// chain of its own from its select, and the break comes from the cells'
+// own edges. The enable's NOR rises through two series pfets (slow) and
+// falls through an nfet branch (fast); before it, each literal's chain
+// holds a cs_aoi22_1 used as an inverter (A2 = B2 = 1, B1 = 0: one pfet
+// branch in series, a slow rise) followed by a cs_inv_1, placed so that
+// the literal reaching a new driver's NOR falls through the slow edges and
+// the one reaching the old driver's rises through the fast ones:
+//   p = s  through  cs_aoi22_1, cs_inv_1            (two inversions)
+//   n = ~s through  cs_inv_1, cs_aoi22_1, cs_inv_1  (three inversions)
+// Each select's change then turns the old enable off first, by the margins
+// docs/tristate.md states. These are library-cell instances (black boxes
+// under read_liberty -lib), which Yosys keeps: a logic optimiser would fold
+// the chains into two inverters. The drivers are RTL, `e ? ~x : 1'bz`,
+// mapped onto the inverting cell with no inverter of its own
+// (consume/yosys.tcl: tribuf, $_TBUF_ onto the Liberty's three-state cell).
+// Six inputs, so the whole-path check searches every side state
+// (check/path.tcl max_side_inputs).
 module tribus (input a, input b, input c, input d, input s0, input s1,
                output y, output yn);
-    wire e0 = ~s1 & ~s0;
-    wire e1 = ~s1 & s0;
-    wire e2 = s1 & ~s0;
-    wire e3 = s1 & s0;
+    wire r0, u0, n0, v0, p0;
+    wire r1, u1, n1, v1, p1;
+    wire e0, e1, e2, e3;
+    // s0's literals: n0 = ~s0 (three inversions), p0 = s0 (two).
+    cs_inv_1   g_r0 (.A(s0), .Y(r0));
+    cs_aoi22_1 g_u0 (.A1(r0), .A2(1'b1), .B1(1'b0), .B2(1'b1), .Y(u0));
+    cs_inv_1   g_n0 (.A(u0), .Y(n0));
+    cs_aoi22_1 g_v0 (.A1(s0), .A2(1'b1), .B1(1'b0), .B2(1'b1), .Y(v0));
+    cs_inv_1   g_p0 (.A(v0), .Y(p0));
+    // s1's, the same.
+    cs_inv_1   g_r1 (.A(s1), .Y(r1));
+    cs_aoi22_1 g_u1 (.A1(r1), .A2(1'b1), .B1(1'b0), .B2(1'b1), .Y(u1));
+    cs_inv_1   g_n1 (.A(u1), .Y(n1));
+    cs_aoi22_1 g_v1 (.A1(s1), .A2(1'b1), .B1(1'b0), .B2(1'b1), .Y(v1));
+    cs_inv_1   g_p1 (.A(v1), .Y(p1));
+    // The minterms: e = NOR of the literals that are 1 off the minterm.
+    cs_aoi22_1 g_e0 (.A1(p0), .A2(1'b1), .B1(p1), .B2(1'b1), .Y(e0));  // ~s1 & ~s0
+    cs_aoi22_1 g_e1 (.A1(n0), .A2(1'b1), .B1(p1), .B2(1'b1), .Y(e1));  // ~s1 &  s0
+    cs_aoi22_1 g_e2 (.A1(p0), .A2(1'b1), .B1(n1), .B2(1'b1), .Y(e2));  //  s1 & ~s0
+    cs_aoi22_1 g_e3 (.A1(n0), .A2(1'b1), .B1(n1), .B2(1'b1), .Y(e3));  //  s1 &  s0
     assign y = e0 ? ~a : 1'bz;
     assign y = e1 ? ~b : 1'bz;
     assign y = e2 ? ~c : 1'bz;

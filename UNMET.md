@@ -154,7 +154,6 @@ brief's words and stands here.
 
 | figure (the brief's) | class, bound in use | measured beyond the brief's figure | reason |
 |---|---|---|---|
-| whole timed paths within 10 % of ngspice | path_bus_handover, 15 % | `tribus` at tt (the CI sample): s1 fall -> y fall (min) -11.90 %, s0 fall -> y fall (min) -10.55 % | a bus handover: the new driver's enable comes before the old one's disable, the two fight (+15.8 % on the enable stage, 150.3 against 129.8 ps with the old driver removed), and no timing arc holds a fight (docs/tristate.md) |
 | pin capacitance within 5 % | cap_stack_ac, 10 % | held C2 on the inputs of a series stack against AC (runs tt-20261218T093823-6167, ss-20261218T093930-6167, ff-20261218T094034-6167): `cs_nand3_1` A rising -7.39 % (tt, B = 1, C = 0), -7.60 % (ff); B falling +6.54 % (ss, A = C = 0); `cs_aoi22_1` A1 rising -5.37 % (tt, ss), -5.73 % (ff); `cs_mux2g_1` at ff (run ff-20261219T022233-30019): A1 rising +7.22 %, A0 rising +6.40 % (the other data pin selected; an inverter's input, counted as a stack by its internal output) | the AC linearisation holds the stack's internal node at its leakage level; the transient cuts it off or moves it through a partly-on device (check/widen.tcl) |
 
 ## Speed targets not met

@@ -12,8 +12,10 @@ A gate compares `|got - want| <= max(rel * |want|, abs)` with the classes of
 whole paths 10 %, the kit medians 10 % (extracted) or 25 % (plain).
 
 - `check/widen.tcl` may widen a class with a measured reason, at most 2x.
-  `cap_stack_ac` (the AC check on an input of a series stack) is widened 2x;
-  `path_bus_handover` (whole paths through a bus handover) 1.5x. UNMET.md's
+  `cap_stack_ac` (the AC check on an input of a series stack) is widened 2x,
+  and no other class (whole paths through a bus handover are held to the
+  brief's 10 %: the design's decode must not let two drivers fight,
+  [tristate.md](tristate.md)). UNMET.md's
   table "Brief figures met only in a widened class" lists what lies beyond
   the brief's own figure.
 - No list lets a failing gate through. A model that misses leaves the
@@ -225,6 +227,21 @@ the decks of before, byte for byte (`check/stimulus.test`).
     state: at each cell the sum follows the input edge after which the
     function last took the output's new value; in the same femtosecond the
     shorter IOPATH wins (the rule Icarus applies, `consume/icarus.test`).
+- **Contention** (`check/contention.tcl`; a design with three-state
+  outputs): no net may have two of its drivers enabled at once. Two count
+  gates, limit 0, beside the Icarus gate: *static*, every primary-input
+  state (up to 10 inputs, else an error naming the design) evaluated with
+  the Liberty's `function` and `three_state`, a state with two drivers of a
+  net enabled a finding naming design, net, drivers and state; *dynamic*,
+  Icarus on the mapped netlist with the design's SDF (as the Icarus gate
+  reads it), every single-input change from every state (one walk, an
+  Euler circuit of the input cube), the enable wire of each driver's model
+  watched inside its instance, an interval with two on a finding naming
+  design, net, drivers, the change and the interval (ps after it). An
+  enable that is unknown counts as on; a netlist that does not read, a
+  missing or unreadable SDF or Liberty is an error, never a pass. Static
+  exclusivity is not enough: the decode `tribus` had until issue 37 passes
+  the first and fails the second ([tristate.md](tristate.md)).
 - **State-dependent arcs in the tools.**
   - **SDF**: OpenSTA's `write_sdf` writes a COND entry per `sdf_cond`
     (`(COND A2 & !B1 & !B2 (IOPATH A1 Y ...))`), but before the IOPATH

@@ -288,7 +288,7 @@ Written into the library's `char_config` with Liberty's names
   capacitance (what the bus's other drivers see), added to its tables' load
   index.
 - **Whole paths through a bus handover** (one driver on while another turns
-  off) are judged in class `path_bus_handover`, the brief's 10 % widened
-  1.5x with a measured reason (`check/widen.tcl`: the two drivers fight,
-  +15.8 % on the enable stage of `tribus` at tt in issue 19, which no
-  timing arc holds).
+  off) are judged in class `path`, the brief's 10 %, as every other path:
+  no timing arc holds two drivers fighting, so a design whose drivers can
+  be on at once fails sign-off instead (the contention gates,
+  `check/contention.tcl`; [tristate.md](tristate.md)).

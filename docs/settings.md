@@ -21,9 +21,10 @@ code that uses them:
 | `check/char.tcl` | a midpoint or max_capacitance check run's maximum step | max(1 ps, input transition / 200) |
 | `check/arcs.tcl` | settling resistance of a check run | 10 x the kit's max transition / the written max_capacitance |
 | `check/deck_setup.tcl` | deck setup tolerance (temperature, models, supply, thresholds, windows) | relative 1e-9 |
-| `check/widen.tcl` | widened classes | `cap_stack_ac` 2x (AC check on inputs of a series stack), `path_bus_handover` 1.5x (whole paths through a bus handover) |
+| `check/widen.tcl` | widened classes | `cap_stack_ac` 2x (AC check on inputs of a series stack) |
 | `consume/yosys.tcl` | ABC script of the genlib mapping | `strash; dch -f; map -a; topo` |
 | `check/path.tcl` | settle, step, window, settled, max side inputs (those reaching the cone); one deck per input and edge (a point per side state), KLU, only measured nodes saved | 50 ps, 1 ps, 2 ns, 0.1 VDD, 8 |
+| `check/contention.tcl` | most inputs enumerated (static states, dynamic changes), time between changes in Icarus | 10, 10 ns |
 | `flow/runs.tcl` | ended run folders kept per corner; tries at the install lock | 3; 3000, 100 ms apart |
 
 Progress lines: one per stage, and a decks count done/total for the whole
