@@ -44,8 +44,9 @@ namespace eval ::chargesheet::check {
 # netlist; liberty its cells' Liberty file, models their Verilog models, sdf
 # the design's SDF). -buses: the nets Yosys found with several three-state
 # drivers (consume::yosys_map's buses): the static check must find the same,
-# or it is an error naming both. A design with no three-state output is not
-# enumerated (three_state 0, no findings). Result: dict {design T
+# or it is an error naming both. A design with no three-state output
+# (three_state 0: no gate), or none sharing a net, is not enumerated (no
+# findings). Result: dict {design T
 # three_state N static RESULT dynamic RESULT} (each RESULT as its proc).
 proc ::chargesheet::check::contention {liberty netlist models sdf top args} {
     set a [::chargesheet::common::parse_key_args contention $args {-build -buses} {}]
@@ -61,7 +62,7 @@ proc ::chargesheet::check::contention {liberty netlist models sdf top args} {
         }
     }
     set dyn [dict create design $top buses {} changes 0 findings {}]
-    if {[dict get $st three_state]} {
+    if {[dict get $st three_state] && [dict size [dict get $st buses]]} {
         set dyn [contention_dynamic $netlist $models $sdf $top -build [dict get $o -build]]
     }
     return [dict create design $top three_state [dict get $st three_state] static $st dynamic $dyn]
@@ -173,10 +174,10 @@ proc ::chargesheet::check::design_drivers {n cells what} {
 # findings {{kind static design T net N drivers {INST/PIN ...} state
 # STATE} ...} enabled {NET {min N max N}} floating {NET {STATE ...}}}:
 # enabled the fewest and most drivers on over the states, floating the
-# states with none on. A design with no three-state output is not
-# enumerated (states 0). More inputs than max_inputs (default the
-# contention setting), a loop, a netlist that does not read: errors
-# naming the design.
+# states with none on. A design with no three-state output, or with no
+# net of several drivers, is not enumerated (states 0). More inputs than
+# max_inputs (default the contention setting) where there is a net to
+# check, a loop, a netlist that does not read: errors naming the design.
 proc ::chargesheet::check::contention_static {liberty netlist top args} {
     set a [::chargesheet::common::parse_key_args contention_static $args {-max_inputs} {}]
     set max [expr {[dict exists $a opts -max_inputs] ? [dict get $a opts -max_inputs] : [setting contention max_inputs]}]
@@ -188,7 +189,9 @@ proc ::chargesheet::check::contention_static {liberty netlist top args} {
     set out [dict create design $top inputs [dict get $dd ins] states 0 three_state [dict get $dd three_state] \
         buses [dict map {net l} $buses { lmap d $l { string cat [dict get $d inst] / [dict get $d pin] } }] \
         findings {} enabled {} floating {}]
-    if {![dict get $dd three_state]} { return $out }
+    # Nothing to enumerate without a three-state output, or without a net
+    # of several drivers (a generated chain's lone cs_einvp_1).
+    if {![dict get $dd three_state] || ![dict size $buses]} { return $out }
     if {[llength [dict get $dd ins]] > $max} {
         return -code error "$what: [llength [dict get $dd ins]] inputs, more than the $max whose states the check enumerates"
     }
@@ -363,9 +366,6 @@ proc ::chargesheet::check::contention_dynamic {netlist models sdf top args} {
     }
     set drv [::chargesheet::consume::drivers $n $mods]
     set ins [lmap p [dict get $n ports] { expr {[dict get $n dirs $p] eq "input" ? $p : [continue]} }]
-    if {[llength $ins] > [dict get $o -max_inputs]} {
-        return -code error "$what: [llength $ins] inputs, more than the [dict get $o -max_inputs] whose changes the check makes"
-    }
     # Each bus driver's enable: the model's primitive enable wire, and the
     # level that turns it on.
     set buses [dict create]
@@ -387,6 +387,9 @@ proc ::chargesheet::check::contention_dynamic {netlist models sdf top args} {
     }
     set out [dict create design $top buses $buses changes 0 findings {} testbench "" log ""]
     if {![dict size $buses]} { return $out }
+    if {[llength $ins] > [dict get $o -max_inputs]} {
+        return -code error "$what: [llength $ins] inputs, more than the [dict get $o -max_inputs] whose changes the check makes"
+    }
 
     file mkdir [file join $dir tmp]
     set text [::chargesheet::common::read_file $sdf]

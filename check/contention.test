@@ -125,9 +125,10 @@ test contention-static-0 {static gate at its limit: one_dynamic's drivers are ex
 test contention-static-1 {static gate just past: one_static enables both drivers in state ea = eb = 1 (1 state): fails, naming net, drivers and state} -body {
     set r [check_case one_static]
     set g [lindex [::chargesheet::check::contention_gates $r] 0]
-    set f [lindex [dict get $r static findings] 0]
-    list [dict get $g got] [dict get $g pass] [dict get $f net] [dict get $f drivers] [dict get $f state]
-} -result {1 0 y {u1/Z u2/Z} {ea 1 eb 1}}
+    list [dict get $g got] [dict get $g pass] [lmap f [dict get $r static findings] {
+        list [dict get $f net] [dict get $f drivers] [dict get $f state]
+    }]
+} -result {1 0 {{y {u1/Z u2/Z} {ea 1 eb 1}}}}
 
 test contention-dynamic-0 {dynamic gate at its limit: the clean bus (p NOR q against p AND q) has no interval in 64 changes: passes} -body {
     set r [check_case clean]
@@ -138,10 +139,11 @@ test contention-dynamic-0 {dynamic gate at its limit: the clean bus (p NOR q aga
 test contention-dynamic-1 {dynamic gate just past: one_dynamic overlaps once, on s rising (u1 on at once, u2 off one inverter later): fails, naming the interval} -body {
     set r [check_case one_dynamic]
     set g [lindex [::chargesheet::check::contention_gates $r] 1]
-    set f [lindex [dict get $r dynamic findings] 0]
-    list [dict get $g got] [dict get $g pass] [dict get $f net] [dict get $f drivers] [dict get $f input] [dict get $f edge] \
-        [expr {[dict get $f start_ps] == 0 && [dict get $f end_ps] > 0 && [dict get $f end_ps] < 200}]
-} -result {1 0 y {u1/Z u2/Z} s rise 1}
+    list [dict get $g got] [dict get $g pass] [lmap f [dict get $r dynamic findings] {
+        list [dict get $f net] [dict get $f drivers] [dict get $f input] [dict get $f edge] \
+            [expr {[dict get $f start_ps] == 0 && [dict get $f end_ps] > 0 && [dict get $f end_ps] < 200}]
+    }]
+} -result {1 0 {{y {u1/Z u2/Z} s rise 1}}}
 
 test contention-planted-dynamic {two buses, one overlapping in motion (y1: s against its complement) and one clean (y2): only y1 is named, on s rising only; at rest both clean} -body {
     set r [check_case twobus_dynamic]
@@ -183,6 +185,15 @@ test contention-missing-liberty {a missing Liberty is refused} -body {
 test contention-too-many-inputs {a design with more inputs than the check enumerates is refused, naming it and the count} -body {
     ::chargesheet::check::contention_static $lib [file join $cases one_static.v] one_static -max_inputs 1
 } -returnCodes error -result {contention one_static (static): 2 inputs, more than the 1 whose states the check enumerates}
+
+test contention-lone-driver {a three-state output that shares no net (a generated chain's cs_einvp_1) needs no enumeration, whatever the inputs: two passing gates, 0 states, 0 changes} -body {
+    set f [::chargesheet::common::write_file [file join $build lone.v] \
+        "module lone (input a, input e, output y);\n    cs_einvp_1 u1 (.A(a), .TE(e), .Z(y));\nendmodule\n"]
+    set st [::chargesheet::check::contention_static $lib $f lone -max_inputs 1]
+    set r [::chargesheet::check::contention $lib $f $models "" lone -build [file join $build lone]]
+    list [dict get $st states] [dict get $st three_state] [dict get $r dynamic changes] \
+        [lmap g [::chargesheet::check::contention_gates $r] { list [dict get $g got] [dict get $g pass] }]
+} -result {0 1 0 {{0 1} {0 1}}}
 
 test contention-yosys-buses {the nets with several drivers must be those Yosys reported: another set is an error naming both} -body {
     ::chargesheet::check::contention $lib [file join $cases one_dynamic.v] $models [sdf_of one_dynamic] one_dynamic \

@@ -11,28 +11,32 @@
 // The guard (issue 37): while a select moves, the old driver's enable must
 // be off before the new one's is on (break before make), or the two fight
 // for a while, which no timing arc holds (check/contention.tcl fails such a
-// design; the decode this file had until then is the planted case
+// design; the decode this file had until then, one gate to the new enable
+// and two to the old one's disable on a select's fall, is the planted case
 // tests/cases/contention/tribus_overlap.v). A delayed copy of the selects
-// ANDed into each enable would do it, but the whole-path check's min
-// analysis would then take the undelayed branch (OpenSTA's earliest arc),
-// early by the whole delay. So no path reconverges: each literal has one
-// chain of its own from its select, and the break comes from the cells'
-// own edges. The enable's NOR rises through two series pfets (slow) and
-// falls through an nfet branch (fast); before it, each literal's chain
-// holds a cs_aoi22_1 used as an inverter (A2 = B2 = 1, B1 = 0: one pfet
-// branch in series, a slow rise) followed by a cs_inv_1, placed so that
-// the literal reaching a new driver's NOR falls through the slow edges and
-// the one reaching the old driver's rises through the fast ones:
+// ANDed into each enable would do it, but the enable then waits for the
+// later of two branches from one select and OpenSTA's min analysis takes
+// the earlier: the whole path would be early by the whole delay. So no
+// path reconverges: each literal has one chain of its own from its select,
+// and the break comes from the cells' own edges. The enable's NOR rises
+// through two series pfets (slow) and falls through an nfet branch (fast);
+// each literal's chain holds a cs_aoi22_1 as an inverter (A2 = B2 = 1,
+// B1 = 0: one pfet branch in series, a slow rise), placed so that on
+// either edge of a select that slow rise lies on the way to the new
+// driver's enable and the gate's fall on the way to the old one's:
 //   p = s  through  cs_aoi22_1, cs_inv_1            (two inversions)
 //   n = ~s through  cs_inv_1, cs_aoi22_1, cs_inv_1  (three inversions)
-// Each select's change then turns the old enable off first, by the margins
-// docs/tristate.md states. These are library-cell instances (black boxes
-// under read_liberty -lib), which Yosys keeps: a logic optimiser would fold
-// the chains into two inverters. The drivers are RTL, `e ? ~x : 1'bz`,
-// mapped onto the inverting cell with no inverter of its own
-// (consume/yosys.tcl: tribuf, $_TBUF_ onto the Liberty's three-state cell).
-// Six inputs, so the whole-path check searches every side state
-// (check/path.tcl max_side_inputs).
+// Measured in the CI sample's main job at tt, run tt-20261219T201724-24005:
+// in Icarus with its SDF the old enable is off at least 52.0 ps (s1
+// falling), 56.1 ps (s0 falling), 129.1 and 133.2 ps (rising) before the
+// new one is on, and every whole path is within the brief's 10 % (max
+// +3.64 %, min -6.15 %; docs/tristate.md). These are library-cell
+// instances (black boxes under read_liberty -lib), which Yosys keeps: a
+// logic optimiser would fold each chain into an inverter or a wire. The
+// drivers are RTL, `e ? ~x : 1'bz`, mapped onto the inverting cell with no
+// inverter of its own (consume/yosys.tcl: tribuf, $_TBUF_ onto the
+// Liberty's three-state cell). Six inputs, so the whole-path check searches
+// every side state (check/path.tcl max_side_inputs).
 module tribus (input a, input b, input c, input d, input s0, input s1,
                output y, output yn);
     wire r0, u0, n0, v0, p0;

@@ -186,7 +186,8 @@ makes README's and `docs/`'s figure blocks from them:
     `cs_mux2g_1`;
   - `tribus` for the CI sample at tt, `cs_inv_1`, `cs_aoi22_1` and
     `cs_einvp_1`: four tri-state inverters on one bus, their enables
-    decoded from two selects, a gate that its four drivers map onto
+    decoded from two selects break before make (library-cell chains: the
+    contention gates), a gate that its four drivers map onto
     `cs_einvp_1`;
   - `chain` (eight inverters) for `cs_inv_1`.
 - **Any other sample gets a generated chain** (`flow/chain.tcl`, top

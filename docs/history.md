@@ -139,6 +139,21 @@ rise_transition +3.00 %).
   the two differ by 11.8 % (ss 11.99 %, ff 18.03 % below the weak
   driver's).
 
+## The bus decode with its guard (issue 37)
+
+`flow/designs/tribus.v` with the break-before-make decode
+([tristate.md](tristate.md)), the CI sample's main job at tt (`taskset` on
+2 cores, an empty build folder; run tt-20261219T201724-24005): 938.6 s
+cold, 512 gates, 0 failed, `cs_inv_1` A's receiver groups left out as
+UNMET.md lists. Contention: 0 states of 64, 0 intervals in 384 changes; in
+Icarus with the run's SDF the old enable is off before the new one is on by
+52.0 ps (s1 falling), 56.1 ps (s0 falling), 129.1 ps (s1 rising) and
+133.2 ps (s0 rising) at least. Icarus equals the SDF on 384 path delays.
+The 64 whole paths, class `path` (10 %): max worst +3.64 % (s1 rise -> yn
+rise), min worst -6.15 % (s0 fall -> y fall); select paths -6.15 ..
++3.64 %, data paths -2.74 .. +1.35 %; OpenSTA's select paths 412.9 to
+672.8 ps.
+
 ## Calibration (issue 29)
 
 Run tt-20261218T220135-23450 (`run -all -publish`): pooled medians

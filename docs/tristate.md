@@ -135,27 +135,69 @@ the strong driver at tt (the replay rows of the table above).
 
 ## The bus: `flow/designs/tribus.v`
 
-Four `cs_einvp_1` share y; their enables are the four minterms of {s1, s0}
-(`cs_inv_1` and `cs_aoi22_1` as NOR2); `cs_inv_1` reads the bus. The CI
-sample at tt (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`) is checked on it:
-Yosys maps the four drivers onto the cell, OpenSTA reads Liberty, Verilog
-and SDF with no warning and every arc annotated, Icarus equals the SDF on
-384 path delays, and 64 whole paths (max and min) are timed against
-ngspice (the CI sample's main job in issue 19; [history.md](history.md)
-names the run).
+Four `cs_einvp_1` share y; their enables are the four minterms of {s1, s0},
+each a `cs_aoi22_1` as a NOR2 of one literal per select; `cs_inv_1` reads
+the bus. The CI sample at tt (`cs_inv_1`, `cs_aoi22_1`, `cs_einvp_1`) is
+checked on it (`flow::design_for` picks it by those cells).
 
-- Data paths (a..d -> y, yn): within -2.74 .. +1.35 %.
-- Select paths go through a **bus handover**: one driver turns on while
-  another turns off. Where the decode turns the new one on first (s0 or s1
-  falling: the new enable is one gate deep, the old one's disable two),
-  they fight. Measured in issue 19 on s1 falling -> y falling: the enable stage took
-  150.3 ps in ngspice with the old driver on the bus, 129.8 ps with it
-  removed and the bus precharged (+15.8 %); OpenSTA's 122.3 (min) to
-  138.7 ps (max) is within 6 to 7 % of the second. No timing arc holds a
-  fight, so these paths are judged in their own class,
-  `path_bus_handover`, the brief's 10 % widened 1.5x with that measured
-  reason (`check/widen.tcl`): worst min -11.90 % (s1 fall -> y fall) and
-  -10.55 % (s0), max +4.23 %.
+### Contention: the gate, and why the decode changed (issue 37)
+
+A design with three-state outputs is signed off by two contention gates
+(`check/contention.tcl`, [checks.md](checks.md)), limit 0: no state of the
+inputs with two drivers of a net enabled (the Liberty's functions), and no
+interval with two enabled while an input moves (Icarus with the design's
+SDF, every single-input change from every state, the enable wire of each
+driver's model watched).
+
+- **The decode before** (until issue 37; kept as the planted case
+  `tests/cases/contention/tribus_overlap.v`): the minterms from `cs_inv_1`
+  complements and `cs_aoi22_1` NOR2s. Exclusive at rest (the static check
+  passes: one driver on in each of the 64 states), but on a select's fall
+  the new enable is one gate deep and the old one's disable two. With its
+  SDF on the committed tt samples, Icarus shows both on 125.0 to 140.7 ps
+  after s1 falls and 154.8 to 165.6 ps after s0 falls (64 findings, every
+  state of the other inputs; `check/contention.test`). In ngspice the two
+  fight: issue 19 measured the enable stage at 150.3 ps with the old driver
+  on the bus against 129.8 ps with it removed, and the select paths missed
+  the brief's 10 % in min analysis (-11.90 % s1 fall -> y fall, -10.55 % s0
+  fall -> y fall), which a class of their own, the 10 % widened 1.5x, let
+  through. That class is gone: paths through a handover are held to the
+  10 % as any other, and a design whose drivers fight fails sign-off.
+- **Why no delayed copy.** An enable that is the AND of its minterm and of
+  a delayed copy of the selects breaks before it makes, but its turn-on
+  waits for the later of two branches from the same select, and OpenSTA's
+  min analysis takes the earlier: the whole path would be early by the
+  whole delay, which a guard needs to be large. So nothing reconverges:
+  each literal has one chain of its own from its select, and the break
+  comes from the cells' own edges. The enable's NOR rises through two
+  series pfets and falls through an nfet branch; each literal's chain holds
+  a `cs_aoi22_1` as an inverter (A2 = B2 = 1, B1 = 0: one pfet branch in
+  series, a slow rise), placed so that on either edge of a select that
+  slow rise lies on the way to the new driver's enable and the gate's fall
+  on the way to the old one's: p = s through `cs_aoi22_1`, `cs_inv_1`; n =
+  ~s through `cs_inv_1`, `cs_aoi22_1`, `cs_inv_1`. Library-cell instances,
+  which Yosys keeps (black boxes under `read_liberty -lib`); the drivers
+  stay RTL. Eight `cs_aoi22_1` and seven `cs_inv_1` (four and three before).
+- **Measured**, the CI sample's main job at tt in issue 37 (cold; its run
+  is named in [history.md](history.md), its outputs are not committed):
+  both contention gates 0 (64 states, 384 changes); in Icarus
+  with the run's SDF the old enable is off before the new one is on by at
+  least 52.0 ps (s1 falling), 56.1 ps (s0 falling), 129.1 ps (s1 rising)
+  and 133.2 ps (s0 rising); exactly one driver of y on in each of the 64
+  states. Icarus equals the SDF on 384 path delays, and the 64 whole paths
+  are within the brief's 10 % in class `path`: max worst +3.64 % (s1 rise
+  -> yn rise), min worst -6.15 % (s0 fall -> y fall); every select path
+  (max and min) within -6.15 .. +3.64 %, the data paths within -2.74 ..
+  +1.35 %. The guard costs delay: the select paths take 412.9 to 672.8 ps
+  in OpenSTA.
+- **What overlap is left in ngspice** (a one-off with `check::path_check`
+  on the committed tt samples' Liberty and extracted netlists, the design
+  of commit cca1fb1, not a main-job run): with yn's inverter
+  removed (so that a floating y can be timed), s0 fall -> y fall takes
+  455.7 ps with the old driver on the bus and 451.9 ps with it tied off and
+  the bus precharged: the handover costs 3.8 ps (+0.8 %). The decode before
+  cost 10.8 ps on the same path the same way (275.1 against 264.3 ps,
+  +4.1 %).
 - Paths whose disable is the last event are not timed (no output edge);
   the disable arcs are checked at the cell. OpenSTA's min took an old
   driver's release as the bus's new value, so the path check disables the
