@@ -5,7 +5,8 @@
 # path.tcl, path_decks.tcl, path_netlist.tcl; the declared input waveform
 # against its recipe: waveform.tcl), the deck and kit checks,
 # the brief's ledger (ledger.tcl) and the count of written tables with no
-# midpoint gate (presence.tcl). The tools that read the written models
+# midpoint gate (presence.tcl), the bus contention sign-off
+# (contention.tcl, contention_dynamic.tcl). The tools that read the written models
 # (OpenSTA, Yosys, SDF, Icarus) are chargesheet::consume's, which check/
 # may call; consume/ never calls check/.
 package ifneeded chargesheet::check 0.1 [list apply {{dir} {

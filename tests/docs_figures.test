@@ -27,7 +27,7 @@ namespace eval ::docs_figures_test {
         docs/known-limits.md {left_out}
         docs/measurement.md {states}
         docs/calibration.md {calibration}
-        docs/tristate.md   {gates.cs_einvp_1.tt}
+        docs/tristate.md   {gates.cs_einvp_1.tt gates.cs_einvp_1.ss gates.cs_einvp_1.ff}
         docs/mux2g.md      {gates.cs_mux2g_1.tt gates.cs_mux2g_1.ff}
     }
 }

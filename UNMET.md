@@ -97,20 +97,6 @@ Reasons, as measured ([docs/known-limits.md](docs/known-limits.md)):
   pass: the written figures are the transient's, the check's premise (the
   slowest transition is quasi-static) does not hold on such a node.
   Issue 38's AC setup takes it up.
-- `cs_einvp_1` (ss, ff; docs/tristate.md): its enable arc (TE rising, the
-  output held at the opposite rail by its charge alone) misses its
-  midpoints at the ends of the slew axis. At ss (100 C, 1.6 V) the enable
-  pulls the output through a device nothing opposes, so a slow TE edge
-  moves the output once TE passes the device's threshold, well before its
-  50 % point: Z->0 falls from 142 ps at a 1.37 ns edge to 30 ps at 3.86 ns
-  (2.3 fF) and -70 ps at 5 ns, and the chord between the last two slew
-  points lies 7.5 ps under the curve (-19.74 %). At ff the rise
-  transition at the fastest edge and smallest load (+6.13 %) and the
-  Z->0 delay at 1.2 ns (-5.69 %) miss the same way. At tt every group
-  passes (the closest, the enable's cell_fall: -1.79 ps, -4.48 %, against
-  a 2.00 ps bound).
-  Next: the enable tables on a slew axis with more points where the
-  output starts to move before the pin's threshold.
 - receiver groups of `cs_inv_1` A (tt, ff) and `cs_aoi22_1` B1 (ff): the
   driven node's slew behind an inverter through 10 kOhm into a lightly
   loaded cell, whose edge decelerates far more than the declared input

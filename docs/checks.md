@@ -227,21 +227,22 @@ the decks of before, byte for byte (`check/stimulus.test`).
     state: at each cell the sum follows the input edge after which the
     function last took the output's new value; in the same femtosecond the
     shorter IOPATH wins (the rule Icarus applies, `consume/icarus.test`).
-- **Contention** (`check/contention.tcl`; a design with three-state
-  outputs): no net may have two of its drivers enabled at once. Two count
-  gates, limit 0, beside the Icarus gate: *static*, every primary-input
-  state (up to 10 inputs, else an error naming the design) evaluated with
-  the Liberty's `function` and `three_state`, a state with two drivers of a
-  net enabled a finding naming design, net, drivers and state; *dynamic*,
-  Icarus on the mapped netlist with the design's SDF (as the Icarus gate
-  reads it), every single-input change from every state (one walk, an
-  Euler circuit of the input cube), the enable wire of each driver's model
-  watched inside its instance, an interval with two on a finding naming
-  design, net, drivers, the change and the interval (ps after it). An
-  enable that is unknown counts as on; a netlist that does not read, a
-  missing or unreadable SDF or Liberty is an error, never a pass. Static
-  exclusivity is not enough: the decode `tribus` had until issue 37 passes
-  the first and fails the second ([tristate.md](tristate.md)).
+- **Contention** (`check/contention.tcl`, its Icarus half in
+  `check/contention_dynamic.tcl`; a design with three-state outputs): no net
+  may have two of its drivers enabled at once. Two count gates, limit 0,
+  beside the Icarus gate: *static*, every primary-input state (up to 10
+  inputs, else an error naming the design) evaluated with the Liberty's
+  `function` and `three_state`, a state with two drivers of a net enabled a
+  finding naming design, net, drivers and state; *dynamic*, Icarus on the
+  mapped netlist with the design's SDF (as the Icarus gate reads it), every
+  single-input change from every state (one walk, an Euler circuit of the
+  input cube), the enable wire of each driver's model watched inside its
+  instance, an interval with two on a finding naming design, net, drivers,
+  the change and the interval (ps after it). An enable that is unknown
+  counts as on; a netlist that does not read, a missing or unreadable SDF or
+  Liberty is an error, never a pass. Static exclusivity is not enough: the
+  decode `tribus` had until issue 37 passes the first and fails the second
+  ([tristate.md](tristate.md)).
 - **State-dependent arcs in the tools.**
   - **SDF**: OpenSTA's `write_sdf` writes a COND entry per `sdf_cond`
     (`(COND A2 & !B1 & !B2 (IOPATH A1 Y ...))`), but before the IOPATH

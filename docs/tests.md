@@ -21,7 +21,7 @@ is 60 minutes on 2 cores.
 
 `spec/brief.tcl` names the sample CI characterises from cold with every
 check (`ci_sample`, corner -> cells): `cs_inv_1`, `cs_aoi22_1` and
-`cs_einvp_1` at tt (the tri-state inverter is written at tt only), `cs_inv_1`
+`cs_einvp_1` at tt, `cs_inv_1`
 at ss, `cs_inv_1`, `cs_aoi22_1` and `cs_mux2g_1` at ff: one cell of each arc
 kind, each on its committed design (`tribus`, `chain`, `muxtree`), and each
 corner the library holds.

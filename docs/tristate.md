@@ -3,9 +3,8 @@
 `cs_einvp_1` (A, TE -> Z): Z = !A while TE = 1, high impedance while TE = 0.
 Liberty: `three_state : "!TE"` on Z, one combinational group A->Z, a
 `three_state_enable` group and a `three_state_disable` group TE->Z. Written
-into the library at tt; at ss and ff it passes every gate from issue 37 on,
-on the enable's refined slew axis and last crossings (below; the committed
-pages of ss and ff show it left out until the next publish). The figures at tt
+into the library at tt, ss and ff (at ss and ff from issue 37 on, on the
+enable's refined slew axis and last crossings: below). The figures at tt
 are the committed summary page's, in the generated table below; figures
 named by an issue come from that issue's runs, whose outputs are not
 committed ([history.md](history.md) names the runs and keeps their
@@ -276,12 +275,14 @@ figure of this section):
   160 at ss, 132 to 154 at ff, 120 to 140 at tt. Whole runs 186 to 219 s
   at ss (sign-off left out), 141 to 161 s at ff, 128 to 145 s at tt.
 
-Every gate of the cell passes at tt, ss and ff (worst per arc kind: enable
-`cell_fall` above; the disable's second definition -18.65 %, -12.99 %,
--21.08 % of a 50 % bound; combinational at most 0.89 of the bound, ff's A
-rise replay). UNMET.md still lists the cell at ss and ff, so until the
-next publish updates it a run there counts it in the gate "left out of the
-library: models UNMET.md lists that this run wrote".
+Every gate of the cell passes at tt, ss and ff, and the library holds it
+at each. The committed pages' worst gates at ss and ff:
+
+<!-- figures:gates.cs_einvp_1.ss (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+<!-- /figures:gates.cs_einvp_1.ss -->
+
+<!-- figures:gates.cs_einvp_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
+<!-- /figures:gates.cs_einvp_1.ff -->
 
 ## Faults (`tests/faults_tristate.test`, on the CI sample's tt run)
 
