@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 1ebcd33c288278031f6e9908c98bc44f8e78d2b7203aa3995d3d8ba93e486101
+// chargesheet inputs sha256 ac3f1727fddf89f0ec1c953d6d81f62c9ced64c10729acf33439856a600cf653
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -75,6 +75,22 @@ module cs_mux2g_1 (A0, A1, S, X);
         if (!A0 & A1) (S => X) = (0.112905, 0.132931);
         if (A0 & !A1) (S => X) = (0.117509, 0.109525);
         ifnone (S => X) = (0.117509, 0.132931);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cs_einvp_1 (A, TE, Z);
+    input A;
+    input TE;
+    output Z;
+    wire Z_d, Z_on;
+    assign Z_d = ~ A;
+    assign Z_on = ~(~ TE);
+    bufif1 (Z, Z_d, Z_on);
+    specify
+        (TE => Z) = (0.042901, 0.014426, 0.004095, 0.042901, 0.034044, 0.014426);
+        (A => Z) = (0.062821, 0.025202);
     endspecify
 endmodule
 `endcelldefine

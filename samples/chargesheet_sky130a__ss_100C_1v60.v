@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 31e73e8143adfcb67b6af3baebb3f713f99d13103d39ea169b5ba139939add54
+// chargesheet inputs sha256 2e8fbf32cb63eacc258b32d13e6e9a088d130de490d6e89c0ad8d581dd6f56de
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs
@@ -54,6 +54,22 @@ module cs_aoi22_1 (A1, A2, B1, B2, Y);
         if (!A1 & A2 & B1) (B2 => Y) = (0.090536, 0.056448);
         if (A1 & !A2 & B1) (B2 => Y) = (0.107098, 0.056865);
         ifnone (B2 => Y) = (0.107098, 0.056865);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cs_einvp_1 (A, TE, Z);
+    input A;
+    input TE;
+    output Z;
+    wire Z_d, Z_on;
+    assign Z_d = ~ A;
+    assign Z_on = ~(~ TE);
+    bufif1 (Z, Z_d, Z_on);
+    specify
+        (TE => Z) = (0.082806, 0.030300, 0.006273, 0.082806, 0.053157, 0.030300);
+        (A => Z) = (0.098640, 0.062314);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 f943d3a2f491ceab828f05e25d3e623b2df6aa344a0e92e2bf9c6deb7d43b0f0
+// chargesheet inputs sha256 b84388f9c30f30a60d682a67248400e9b3aefe0b8d0bc3b220abfc1d14ed2bc1
 // chargesheet cell models (write/verilog.tcl). Specify delays: cell_rise/cell_fall at
 // each arc's smallest slew and load (table entry [0][0]); SDF replaces them.
 `timescale 1ns/1fs

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 fb17bdc37561f515585c115817677f17811d084895de7ef39053e6a3d1db203b */
+/* chargesheet inputs sha256 8fe443284ea1da49dd5a7482a1c1ce87911e917abddaca21aa5f78c4aaed4d99 */
 /* chargesheet_sky130a_cs_inv_1__ff_n40C_1v95: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib (sky130A), corner ff.
    Cells: cs_inv_1. */

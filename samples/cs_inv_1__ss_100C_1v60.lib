@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 d8ecfcb7b56d2d8e2290b8f27f15a25440365d2098762b39852f70a26da55361 */
+/* chargesheet inputs sha256 ec88df9409b6ed635935db85e4ef9c819d8ba752c488ad8968c11ec38d89ba2b */
 /* chargesheet_sky130a_cs_inv_1__ss_100C_1v60: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib (sky130A), corner ss.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-/* chargesheet inputs sha256 f05a8e606fdd7480785128c5326a8ce9639e76ea3734e3b33f45c6e8e2cd9525 */
+/* chargesheet inputs sha256 0501b9a678dcaa138cbef26ae77e1a937fc0d0bf477b14c85db25b0bc75d629b */
 /* chargesheet_sky130a_cs_inv_1__tt_025C_1v80: written by chargesheet (write/liberty.tcl).
    Header read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (sky130A), corner tt.
    Cells: cs_inv_1. */

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 e19598e37bd288225c5e9abd26c3b558dc1f2d2e76ea668be1b33b8dbc2e6c98
+// chargesheet inputs sha256 8055e0a83672339acc55ca241b47b1841ce53f361d90d31465d1152a79b87c8c
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")
@@ -23,10 +23,12 @@
     (INTERCONNECT s3_b2 inst1/A1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s4_a1 inst0/A1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s4_s inst0/S (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst0/X y (0.000000:0.000000:0.000000))
+    (INTERCONNECT s5_te u5/TE (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst0/X u5/A (0.000000:0.000000:0.000000))
     (INTERCONNECT inst1/Y inst0/A0 (0.000000:0.000000:0.000000))
     (INTERCONNECT inst2/Y inst1/B2 (0.000000:0.000000:0.000000))
     (INTERCONNECT u1/Y inst2/B (0.000000:0.000000:0.000000))
+    (INTERCONNECT u5/Z y (0.000000:0.000000:0.000000))
    )
   )
  )
@@ -35,26 +37,26 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A0 X (0.117265:0.125593:0.125593) (0.124917:0.134068:0.134068))
-    (IOPATH A1 X (0.113946:0.113946:0.113946) (0.135814:0.135814:0.135814))
-    (IOPATH S X (0.161441:0.161441:0.161441) (0.172470:0.172470:0.172470))
+    (IOPATH A0 X (0.106377:0.114666:0.114666) (0.115707:0.124810:0.124810))
+    (IOPATH A1 X (0.103052:0.103052:0.103052) (0.126481:0.126481:0.126481))
+    (IOPATH S X (0.150501:0.150501:0.150501) (0.163673:0.163673:0.163673))
     (COND A1 & !S
-     (IOPATH A0 X (0.117265:0.125593:0.125593) (0.124900:0.134050:0.134050))
+     (IOPATH A0 X (0.106377:0.114666:0.114666) (0.115692:0.124793:0.124793))
     )
     (COND !A1 & !S
-     (IOPATH A0 X (0.117255:0.125583:0.125583) (0.124917:0.134068:0.134068))
+     (IOPATH A0 X (0.106368:0.114657:0.114657) (0.115707:0.124810:0.124810))
     )
     (COND A0 & S
-     (IOPATH A1 X (0.113946:0.113946:0.113946) (0.135808:0.135808:0.135808))
+     (IOPATH A1 X (0.103052:0.103052:0.103052) (0.126476:0.126476:0.126476))
     )
     (COND !A0 & S
-     (IOPATH A1 X (0.113941:0.113941:0.113941) (0.135814:0.135814:0.135814))
+     (IOPATH A1 X (0.103048:0.103048:0.103048) (0.126481:0.126481:0.126481))
     )
     (COND A0 & !A1
-     (IOPATH S X (0.161441:0.161441:0.161441) (0.144213:0.144213:0.144213))
+     (IOPATH S X (0.150501:0.150501:0.150501) (0.135352:0.135352:0.135352))
     )
     (COND !A0 & A1
-     (IOPATH S X (0.151184:0.151184:0.151184) (0.172470:0.172470:0.172470))
+     (IOPATH S X (0.140416:0.140416:0.140416) (0.163673:0.163673:0.163673))
     )
    )
   )
@@ -124,6 +126,16 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.047232:0.047232:0.047232) (0.027737:0.027737:0.027737))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "cs_einvp_1")
+  (INSTANCE u5)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.109484:0.110811:0.110811) (0.049551:0.049782:0.049782))
+    (IOPATH TE Z (0.090638:0.090638:0.090638) (0.043175:0.043175:0.043175) (0.004564:0.004564:0.004564) (0.090638:0.090638:0.090638) (0.047701:0.047701:0.047701) (0.043175:0.043175:0.043175))
    )
   )
  )

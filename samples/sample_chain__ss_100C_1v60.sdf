@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 79f6cb7888469f00770b16207c9e629c70156c53ac6d15e9d37efc4d4095dcc6
+// chargesheet inputs sha256 4518dfeeafccbf4e31ec7a5ccade5fa865c876e29f789dcb2270940cfd930760
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")
@@ -21,9 +21,11 @@
     (INTERCONNECT s3_a2 inst0/B1 (0.000000:0.000000:0.000000))
     (INTERCONNECT s3_b1 inst0/A2 (0.000000:0.000000:0.000000))
     (INTERCONNECT s3_b2 inst0/A1 (0.000000:0.000000:0.000000))
-    (INTERCONNECT inst0/Y y (0.000000:0.000000:0.000000))
+    (INTERCONNECT s4_te u4/TE (0.000000:0.000000:0.000000))
+    (INTERCONNECT inst0/Y u4/A (0.000000:0.000000:0.000000))
     (INTERCONNECT inst1/Y inst0/B2 (0.000000:0.000000:0.000000))
     (INTERCONNECT u1/Y inst1/B (0.000000:0.000000:0.000000))
+    (INTERCONNECT u4/Z y (0.000000:0.000000:0.000000))
    )
   )
  )
@@ -32,45 +34,45 @@
   (INSTANCE inst0)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.213114:0.213114:0.213114) (0.144078:0.144078:0.144078))
-    (IOPATH A2 Y (0.224418:0.224418:0.224418) (0.148601:0.148601:0.148601))
-    (IOPATH B1 Y (0.172412:0.172412:0.172412) (0.104953:0.104953:0.104953))
-    (IOPATH B2 Y (0.209186:0.209569:0.209569) (0.117369:0.123298:0.123298))
+    (IOPATH A1 Y (0.182614:0.182614:0.182614) (0.126019:0.126019:0.126019))
+    (IOPATH A2 Y (0.195536:0.195536:0.195536) (0.130517:0.130517:0.130517))
+    (IOPATH B1 Y (0.141793:0.141793:0.141793) (0.086893:0.086893:0.086893))
+    (IOPATH B2 Y (0.179541:0.179904:0.179904) (0.099113:0.104628:0.104628))
     (COND A2 & B1 & !B2
-     (IOPATH A1 Y (0.213114:0.213114:0.213114) (0.130118:0.130118:0.130118))
+     (IOPATH A1 Y (0.182614:0.182614:0.182614) (0.111733:0.111733:0.111733))
     )
     (COND A2 & !B1 & B2
-     (IOPATH A1 Y (0.191132:0.191132:0.191132) (0.129455:0.129455:0.129455))
+     (IOPATH A1 Y (0.160550:0.160550:0.160550) (0.111038:0.111038:0.111038))
     )
     (COND A2 & !B1 & !B2
-     (IOPATH A1 Y (0.163961:0.163961:0.163961) (0.144078:0.144078:0.144078))
+     (IOPATH A1 Y (0.140200:0.140200:0.140200) (0.126019:0.126019:0.126019))
     )
     (COND A1 & B1 & !B2
-     (IOPATH A2 Y (0.224418:0.224418:0.224418) (0.134517:0.134517:0.134517))
+     (IOPATH A2 Y (0.195536:0.195536:0.195536) (0.116093:0.116093:0.116093))
     )
     (COND A1 & !B1 & B2
-     (IOPATH A2 Y (0.210146:0.210146:0.210146) (0.133705:0.133705:0.133705))
+     (IOPATH A2 Y (0.180040:0.180040:0.180040) (0.115254:0.115254:0.115254))
     )
     (COND A1 & !B1 & !B2
-     (IOPATH A2 Y (0.175523:0.175523:0.175523) (0.148601:0.148601:0.148601))
+     (IOPATH A2 Y (0.152662:0.152662:0.152662) (0.130517:0.130517:0.130517))
     )
     (COND A1 & !A2 & B2
-     (IOPATH B1 Y (0.172412:0.172412:0.172412) (0.104953:0.104953:0.104953))
+     (IOPATH B1 Y (0.141793:0.141793:0.141793) (0.086893:0.086893:0.086893))
     )
     (COND !A1 & A2 & B2
-     (IOPATH B1 Y (0.150191:0.150191:0.150191) (0.104445:0.104445:0.104445))
+     (IOPATH B1 Y (0.119485:0.119485:0.119485) (0.086386:0.086386:0.086386))
     )
     (COND !A1 & !A2 & B2
-     (IOPATH B1 Y (0.122686:0.122686:0.122686) (0.104018:0.104018:0.104018))
+     (IOPATH B1 Y (0.099581:0.099581:0.099581) (0.085931:0.085931:0.085931))
     )
     (COND A1 & !A2 & B1
-     (IOPATH B2 Y (0.209186:0.209569:0.209569) (0.117369:0.123298:0.123298))
+     (IOPATH B2 Y (0.179541:0.179904:0.179904) (0.099113:0.104628:0.104628))
     )
     (COND !A1 & A2 & B1
-     (IOPATH B2 Y (0.194204:0.194574:0.194574) (0.117003:0.122936:0.122936))
+     (IOPATH B2 Y (0.162842:0.163187:0.163187) (0.098740:0.104255:0.104255))
     )
     (COND !A1 & !A2 & B1
-     (IOPATH B2 Y (0.158205:0.158570:0.158570) (0.116390:0.122247:0.122247))
+     (IOPATH B2 Y (0.134544:0.134878:0.134878) (0.098123:0.103565:0.103565))
     )
    )
   )
@@ -92,6 +94,16 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.064667:0.064667:0.064667) (0.054305:0.054305:0.054305))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "cs_einvp_1")
+  (INSTANCE u4)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.181603:0.196590:0.196590) (0.135683:0.157887:0.157887))
+    (IOPATH TE Z (0.161824:0.161824:0.161824) (0.089361:0.089361:0.089361) (0.004166:0.004166:0.004166) (0.161824:0.161824:0.161824) (0.072547:0.072547:0.072547) (0.089361:0.089361:0.089361))
    )
   )
  )

@@ -1,4 +1,4 @@
-// chargesheet inputs sha256 56c289f651a122538c4b3ed6f132f2e6b67cd1901d5b5cc118900607e0876cdf
+// chargesheet inputs sha256 2e8d80c92401ec09f9988f927041178d27783faf0e1f35eb1b10657fc8c94390
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "sample_chain")

@@ -37,14 +37,12 @@ written; each must pass.
 | ss | cs_nand3_1 A receiver_capacitance | receiver replay (1 gates) | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs): -40.235 ps, reference -38.195 ps (-5.34 %, bound ±2.000 ps); worst: fall.inv8_1k.Y.held.B0_C0.l5 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ss | cs_mux2_1 | NLDM midpoints, receiver replay, replay (26 gates) | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 73.179 ps, reference 122.874 ps (-40.44 %, bound ±6.144 ps); worst: fall.inv1_10k.X.switching.A10_S0.l0 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ss | cs_mux2g_1 | AC, NLDM midpoints (12 gates) | cs_mux2g_1 S->X positive_unate rise_transition: bilinear table vs independent deck (worst of 144 midpoints, worst of 1 states each): 49.564 ps, reference 53.073 ps (-6.61 %, bound ±2.654 ps); worst at slew 3.859 ns, load 1.002 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
-| ss | cs_einvp_1 | NLDM midpoints (1 gates) | cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each): 30.664 ps, reference 38.207 ps (-19.74 %, bound ±2.000 ps); worst at slew 3.859 ns, load 2.327 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_inv_1 A receiver_capacitance | receiver replay (2 gates) | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs): 50.274 ps, reference 53.134 ps (-5.38 %, bound ±2.657 ps); worst: rise.inv8_10k.Y.switching.-.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_inv_8 | receiver replay, replay (10 gates) | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap: 15.9509 fF, reference 19.4599 fF (-18.03 %, bound ±0.9730 fF); driver weak (wn 0.65 wp 1.0 um, 1000 ohm), worst of 1 states, 12 bisection steps | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_nand3_1 B receiver_capacitance | AC (1 gates) | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC: 2.8007 fF, reference 2.5213 fF (+11.08 %, bound ±0.2521 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..0.39 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver replay (1 gates) | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs): 58.168 ps, reference 63.346 ps (-8.17 %, bound ±3.167 ps); worst: rise.inv1_10k.Y.switching.A10_A21_B21.l0 | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
 | ff | cs_mux2_1 | receiver replay, replay (19 gates) | cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs): 81.319 ps, reference 103.109 ps (-21.13 %, bound ±5.155 ps); worst: rise.inv1_10k.X.switching.A01_S1.l12 | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 | ff | cs_mux2g_1 S receiver_capacitance | AC (2 gates) | cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC: 2.1464 fF, reference 1.9392 fF (+10.68 %, bound ±0.1939 fF); input transition 1.5 ns; AC at 1e+06 Hz, 19 bias points 0.975..1.56 V | the pin's receiver_capacitance groups: the pin-level group and the receiver tables of every timing group from the pin |
-| ff | cs_einvp_1 | NLDM midpoints (2 gates) | cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each): 53.640 ps, reference 50.541 ps (+6.13 %, bound ±2.527 ps); worst at slew 0.01232 ns, load 2.147 fF | the whole cell at the corner (its pins' single capacitances, its arcs' default groups, max_capacitance) |
 
 Reasons, as measured ([docs/known-limits.md](docs/known-limits.md)):
 

@@ -20,14 +20,12 @@ Each model left out of the library, from the committed summary pages (the gates 
 | ss | cs_nand3_1 A receiver_capacitance | receiver | 1 | cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -5.34 % | ±2.000 ps |
 | ss | cs_mux2_1 | cell | 26 | cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | -40.44 % | ±6.144 ps |
 | ss | cs_mux2g_1 | cell | 12 | cs_mux2g_1 S->X positive_unate rise_transition: bilinear table vs independent deck (worst of 144 midpoints, worst of 1 states each) | -6.61 % | ±2.654 ps |
-| ss | cs_einvp_1 | cell | 1 | cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each) | -19.74 % | ±2.000 ps |
 | ff | cs_inv_1 A receiver_capacitance | receiver | 2 | cs_inv_1 A rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 21 conditions, 21 runs) | -5.38 % | ±2.657 ps |
 | ff | cs_inv_8 | cell | 10 | cs_inv_8 A rise replay weak: written rise_capacitance vs delay-equivalent cap | -18.03 % | ±0.9730 fF |
 | ff | cs_nand3_1 B receiver_capacitance | receiver | 1 | cs_nand3_1 B fall held C2 (A=0 C=0): pincap at the slowest transition vs AC | +11.08 % | ±0.2521 fF |
 | ff | cs_aoi22_1 B1 receiver_capacitance | receiver | 1 | cs_aoi22_1 B1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 98 runs) | -8.17 % | ±3.167 ps |
 | ff | cs_mux2_1 | cell | 19 | cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | -21.13 % | ±5.155 ps |
 | ff | cs_mux2g_1 S receiver_capacitance | receiver | 2 | cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC | +10.68 % | ±0.1939 fF |
-| ff | cs_einvp_1 | cell | 2 | cs_einvp_1 TE->Z three_state_enable rise_transition: bilinear table vs independent deck (worst of 132 midpoints, worst of 2 states each) | +6.13 % | ±2.527 ps |
 
 <!-- /figures:left_out -->
 

@@ -127,7 +127,7 @@ The worst gate of each check on the written cell, from the summary pages
 
 <!-- figures:gates.cs_mux2g_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T183223-14093): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T204747-7157): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
@@ -135,6 +135,7 @@ The worst gate of each check on the written cell, from the summary pages
 | cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
 | combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
 | combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
@@ -145,7 +146,7 @@ The worst gate of each check on the written cell, from the summary pages
 
 <!-- figures:gates.cs_mux2g_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T190521-26549): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T205513-11453): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
@@ -153,6 +154,7 @@ The worst gate of each check on the written cell, from the summary pages
 | cell | max_capacitance | 1 | ff: X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ff: Liberty cs_mux2g_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ff: OpenSTA read_liberty cs_mux2g_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 40 | ff: A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
 | combinational | receiver tables | 24 | ff: A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
 | combinational | AC | 16 | ff: A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |

@@ -1,6 +1,6 @@
 # chargesheet at ss (sky130_fd_sc_hd__ss_100C_1v60): summary
 
-VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1; left out of the library: cs_inv_8, cs_mux2_1, cs_mux2g_1, cs_einvp_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **540 gates on what was written: 0 failed. 5 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ss-20261219T183233-14308.
+VDD 1.6 V, 100.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1, cs_mux2g_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **614 gates on what was written: 0 failed. 4 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ss-20261219T205513-11451.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -10,7 +10,6 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_nand3_1 A receiver_capacitance | receiver | 1 | ss: cs_nand3_1 A fall receiver replay: driven-node delay, C1/C2 model vs the worst side state (worst of 28 conditions, 42 runs) | -40.235 ps (ref -38.195 ps) | -5.34 % | ±2.000 ps |
 | cs_mux2_1 | cell | 26 | ss: cs_mux2_1 A0 fall receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 73.179 ps (ref 122.874 ps) | -40.44 % | ±6.144 ps |
 | cs_mux2g_1 | cell | 12 | ss: cs_mux2g_1 S->X positive_unate rise_transition: bilinear table vs independent deck (worst of 144 midpoints, worst of 1 states each) | 49.564 ps (ref 53.073 ps) | -6.61 % | ±2.654 ps |
-| cs_einvp_1 | cell | 1 | ss: cs_einvp_1 TE->Z three_state_enable cell_fall: bilinear table vs independent deck (worst of 120 midpoints, worst of 2 states each) | 30.664 ps (ref 38.207 ps) | -19.74 % | ±2.000 ps |
 
 Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ss/report.md`, written by every run.
 
@@ -26,6 +25,7 @@ max_capacitance, with the input at the kit's max transition: Y 104.4 fF (the kit
 | cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.161 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_inv_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_inv_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | ss: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | ss: A->Y cell_rise | 1127.479 ps (ref 1147.294 ps) | -1.73 % | ±57.365 ps | 0.35 | pass |
 | combinational | receiver tables | 4 | ss: A->Y receiver_capacitance2_fall | 3.0341 fF (ref 3.1061 fF) | -2.32 % | ±0.1553 fF | 0.46 | pass |
 | combinational | AC | 4 | ss: A rise held C2 (Y=1 (ideal source)) | 2.2187 fF (ref 2.2181 fF) | +0.03 % | ±0.1109 fF | 0.01 | pass |
@@ -70,6 +70,7 @@ max_capacitance, with the input at the kit's max transition: Y 66.3 fF (the kit'
 | cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.061 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_nand3_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_nand3_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | ss: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 12 | ss: A->Y cell_rise | 1163.097 ps (ref 1183.793 ps) | -1.75 % | ±59.190 ps | 0.35 | pass |
 | combinational | receiver tables | 8 | ss: B->Y receiver_capacitance2_rise | 3.2150 fF (ref 3.2825 fF) | -2.06 % | ±0.1641 fF | 0.41 | pass |
 | combinational | AC | 24 | ss: B fall held C2 (A=0 C=0) | 2.6083 fF (ref 2.4483 fF) | +6.54 % | ±0.2448 fF | 0.65 | pass |
@@ -118,6 +119,7 @@ delay class's floor over its bound): what min analysis would lose without them.
 | cell | max_capacitance | 1 | ss: Y max_capacitance | 1500.067 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | ss: Liberty cs_aoi22_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | ss: OpenSTA read_liberty cs_aoi22_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | ss: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 64 | ss: B1->Y when !A1&!A2&B2 cell_rise | 1214.490 ps (ref 1232.533 ps) | -1.46 % | ±61.627 ps | 0.29 | pass |
 | combinational | receiver tables | 64 | ss: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 2.9282 fF (ref 3.0345 fF) | -3.50 % | ±0.1517 fF | 0.70 | pass |
 | combinational | AC | 80 | ss: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.8155 fF (ref 1.9184 fF) | -5.37 % | ±0.1918 fF | 0.54 | pass |
@@ -173,28 +175,53 @@ Miller part: map [miller_cs_mux2g_1__ss_100C_1v60.svg](miller_cs_mux2g_1__ss_100
 
 2.76 x 2.72 um; arcs: 1 combinational, 1 three_state_disable, 1 three_state_enable.
 
-**Left out of the library at this corner** (above): no model of it is written; its sign-off and measurement are shown.
-
 max_capacitance, with the input at the kit's max transition: Z 58.2 fF (the kit's sky130_fd_sc_hd__einvp_1: 45.8 fF, ratio 1.27).
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
 | cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | AC | 3 | ss: Z rise output capacitance | 1.6451 fF (ref 1.7239 fF) | -4.57 % | ±0.0862 fF | 0.91 | pass |
+| cell | max_capacitance | 1 | ss: Z max_capacitance | 1499.988 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
+| cell | per-cell = merged | 1 | ss: Liberty cs_einvp_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | tools | 1 | ss: OpenSTA read_liberty cs_einvp_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | ss: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | ss: A->Z cell_rise | 1070.915 ps (ref 1084.881 ps) | -1.29 % | ±54.244 ps | 0.26 | pass |
+| combinational | receiver tables | 4 | ss: A->Z receiver_capacitance2_fall | 2.8579 fF (ref 2.8974 fF) | -1.36 % | ±0.1449 fF | 0.27 | pass |
+| combinational | AC | 4 | ss: A rise held C1 (TE=0) | 2.4753 fF (ref 2.4569 fF) | +0.75 % | ±0.2457 fF | 0.07 | pass |
+| combinational | replay | 10 | ss: A fall replay strong | 2.2184 fF (ref 2.1580 fF) | +2.80 % | ±0.1079 fF | 0.56 | pass |
+| combinational | receiver replay | 4 | ss: A fall receiver replay | -33.597 ps (ref -32.122 ps) | -4.59 % | ±2.000 ps | 0.74 | pass |
+| combinational | range | 6 | ss: A fall_capacitance_range max | 2.4153 fF (ref 2.4124 fF) | +0.12 % | ±0.1206 fF | 0.02 | pass |
+| combinational | timing_sense | 1 | ss: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | ss: TE->Z three_state_disable cell_fall | 54.887 ps (ref 63.084 ps) | -12.99 % | ±31.542 ps | 0.26 | pass |
+| three_state_disable | NLDM midpoints | 2 | ss: TE->Z three_state_disable cell_fall | 76.838 ps (ref 78.585 ps) | -2.22 % | ±3.929 ps | 0.44 | pass |
+| three_state_disable | receiver tables | 2 | ss: TE->Z three_state_disable receiver_capacitance2_fall | 3.8146 fF (ref 3.8354 fF) | -0.54 % | ±0.1918 fF | 0.11 | pass |
+| three_state_disable | timing_sense | 1 | ss: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | ss: TE rise replay weak | 3.0947 fF (ref 3.1652 fF) | -2.23 % | ±0.1583 fF | 0.45 | pass |
+| three_state_enable | NLDM midpoints | 4 | ss: TE->Z three_state_enable cell_fall | 31.576 ps (ref 33.312 ps) | -5.21 % | ±2.000 ps | 0.87 | pass |
+| three_state_enable | receiver tables | 2 | ss: TE->Z three_state_enable receiver_capacitance2_rise | 4.5592 fF (ref 4.6384 fF) | -1.71 % | ±0.2319 fF | 0.34 | pass |
+| three_state_enable | timing_sense | 1 | ss: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part: map [miller_cs_einvp_1__ss_100C_1v60.svg](miller_cs_einvp_1__ss_100C_1v60.svg); the measurements of a cell left out whole are in the full report (`build/flow/ss/report.md`).
+Miller part (switching - held) as a share of the switching C1 and C2: largest over the
+transition x load table, and lowest. Map: [miller_cs_einvp_1__ss_100C_1v60.svg](miller_cs_einvp_1__ss_100C_1v60.svg).
+
+| pin | edge | C1 | C2 |
+|---|---|---|---|
+| A | rise | +5.1 % (+0.133 fF) at 5000 ps, 0.5 fF; lowest +0.7 % | +16.2 % (+0.481 fF) at 630 ps, 0.5 fF; lowest +3.2 % |
+| A | fall | +4.5 % (+0.092 fF) at 10 ps, 56.5 fF; lowest +0.6 % | +15.7 % (+0.466 fF) at 1057 ps, 0.5 fF; lowest -6.6 % |
 
 ## Library and design (sample_chain)
 
-- Whole paths, max analysis: 12 paths, mean signed error -0.18 %, worst -2.23 % (s3_b2 fall -> y rise).
-- Whole paths, min analysis: 12 paths, mean signed error -0.78 %, worst -2.27 % (s2_c fall -> y fall).
+- Whole paths, max analysis: 14 paths, mean signed error +0.55 %, worst +2.27 % (s3_b2 rise -> y rise).
+- Whole paths, min analysis: 14 paths, mean signed error -2.04 %, worst -5.06 % (s3_b2 fall -> y fall).
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
 | deck setup | 1 | ss: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | ss: waveform inv1_r1k_c20f_fall fall | 1408.522 ps (ref 1408.520 ps) | +0.00 % | ±70.426 ps | 0.00 | pass |
 | tools | 10 | ss: OpenSTA read_liberty chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| contention | 2 | ss: contention sample_chain | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | ss: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 12 | ss: path sample_chain s3_b2 fall -> y rise (max) | 213.114 ps (ref 217.973 ps) | -2.23 % | ±21.797 ps | 0.22 | pass |
-| whole paths min | 12 | ss: path sample_chain s2_c fall -> y fall (min) | 211.874 ps (ref 216.787 ps) | -2.27 % | ±21.679 ps | 0.23 | pass |
+| whole paths max | 14 | ss: path sample_chain s3_b2 rise -> y rise (max) | 322.609 ps (ref 315.455 ps) | +2.27 % | ±31.545 ps | 0.23 | pass |
+| whole paths min | 14 | ss: path sample_chain s3_b2 fall -> y fall (min) | 275.883 ps (ref 290.573 ps) | -5.06 % | ±29.057 ps | 0.51 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **742 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run tt-20261219T183223-14093.
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **749 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run tt-20261219T204747-7157.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -29,6 +29,7 @@ max_capacitance, with the input at the kit's max transition: Y 130.3 fF (the kit
 | cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.089 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 162.490 ps (ref 164.679 ps) | -1.33 % | ±8.234 ps | 0.27 | pass |
 | combinational | replay | 10 | tt: A fall replay strong | 2.1836 fF (ref 2.1113 fF) | +3.42 % | ±0.1056 fF | 0.68 | pass |
 | combinational | range | 6 | tt: A fall_capacitance_range max | 2.4395 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
@@ -68,6 +69,7 @@ max_capacitance, with the input at the kit's max transition: Y 111.7 fF (the kit
 | cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 12 | tt: A->Y cell_rise | 642.607 ps (ref 649.767 ps) | -1.10 % | ±32.488 ps | 0.22 | pass |
 | combinational | receiver tables | 12 | tt: A->Y receiver_capacitance2_rise | 3.1464 fF (ref 3.2248 fF) | -2.43 % | ±0.1612 fF | 0.49 | pass |
 | combinational | AC | 36 | tt: A rise held C2 (B=1 C=0) | 1.7913 fF (ref 1.9343 fF) | -7.39 % | ±0.1934 fF | 0.74 | pass |
@@ -116,6 +118,7 @@ delay class's floor over its bound): what min analysis would lose without them.
 | cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.070 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 64 | tt: B1->Y when !A1&A2&B2 cell_fall | 408.836 ps (ref 413.741 ps) | -1.19 % | ±20.687 ps | 0.24 | pass |
 | combinational | receiver tables | 64 | tt: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0116 fF (ref 3.1019 fF) | -2.91 % | ±0.1551 fF | 0.58 | pass |
 | combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7964 fF (ref 1.8984 fF) | -5.37 % | ±0.1898 fF | 0.54 | pass |
@@ -167,6 +170,7 @@ max_capacitance, with the input at the kit's max transition: X 163.9 fF (the kit
 | cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
 | combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
 | combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
@@ -198,6 +202,7 @@ max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit'
 | cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
 | cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | combinational | NLDM midpoints | 4 | tt: A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
 | combinational | receiver tables | 4 | tt: A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
 | combinational | AC | 4 | tt: A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
@@ -210,8 +215,8 @@ max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit'
 | three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
 | three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
-| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 38.227 ps (ref 40.021 ps) | -4.48 % | ±2.001 ps | 0.90 | pass |
-| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.2635 fF (ref 4.2045 fF) | +1.40 % | ±0.2102 fF | 0.28 | pass |
+| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 154.024 ps (ref 158.654 ps) | -2.92 % | ±7.933 ps | 0.58 | pass |
+| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.3583 fF (ref 4.2914 fF) | +1.56 % | ±0.2146 fF | 0.31 | pass |
 | three_state_enable | timing_sense | 1 | tt: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part (switching - held) as a share of the switching C1 and C2: largest over the
@@ -238,6 +243,7 @@ Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths th
 | deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
 | tools | 10 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| contention | 2 | tt: contention sample_chain | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 | whole paths max | 20 | tt: path sample_chain s3_b1 rise -> y rise (max) | 395.727 ps (ref 384.486 ps) | +2.92 % | ±38.449 ps | 0.29 | pass |
 | whole paths min | 20 | tt: path sample_chain s3_b2 fall -> y fall (min) | 327.828 ps (ref 338.064 ps) | -3.03 % | ±33.806 ps | 0.30 | pass |
