@@ -2,7 +2,7 @@
 # table of every timing group, three-state groups included, named by a gate
 # of its independent midpoint check; and the three-state check's own output
 # on a small written cell (tests/cases/tristate_written.tcl), its decks
-# answered by a stand-in for the pool (no ngspice: the values are made up,
+# answered by a stand-in for the pool (no ngspice: the values are written for this test,
 # only which gates the check records is looked at).
 package require tcltest
 namespace import ::tcltest::*

@@ -28,6 +28,7 @@ namespace eval ::chargesheet::flow {
         "input waveform"  {^waveform \S+ \S+: written normalized_driver_waveform}
         tools             {^(OpenSTA|Yosys|Icarus) }
         contention        {^contention }
+        presence          {presence: written tables without their midpoint gate}
         "left out"        {^left out of the library: }
         "kit medians"     {median \S+: project vs the kit's shipped tables}
         "whole paths max" {^path .*\(max\)}
@@ -118,8 +119,8 @@ proc ::chargesheet::flow::superseded_lines {result} {
 # its gate count, the worst gate (largest gate_use) with its figure, error
 # and bound, and pass or FAIL. failed: the labels of the run's failed gates
 # (failed_gates; check::gate_label), as dict keys.
-# cell: the gates' cell, whose name the worst gate's label is shown without
-# ("tt: A->Y cell_rise").
+# cell: the gates' cell, whose name the worst gate is shown without, as
+# it is without its corner ("A->Y cell_rise").
 proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     set worst ""
     foreach g $gates {
@@ -133,7 +134,8 @@ proc ::chargesheet::flow::summary_row {kind check gates failed cell} {
     set short [dict get $worst name]
     if {$cell ne "" && [string match "$cell *" $short]} { set short [string range $short [string length "$cell "] end] }
     regsub { vs .*$} [lindex [split $short :] 0] "" short
-    set short [::chargesheet::check::gate_label [dict replace $worst name [string trim $short]]]
+    # Without its corner too: the page is one corner's.
+    set short [string trim $short]
     set use [gate_use $worst]
     if {$c eq "count"} {
         set fig "[dict get $worst got] (want [dict get $worst want])"
@@ -361,7 +363,9 @@ proc ::chargesheet::flow::summary {result} {
         (largest error relative to its bound), its figure\
         beside the reference, and the result (pass or FAIL).\
         The full tables (every receiver table, replay and range condition, every path) are in the build\
-        folder: \`build/flow/$corner/report.md\`, written by every run." ""
+        folder: \`build/flow/$corner/report.md\`, written by every run. Per cell and pin, the Miller part\
+        (switching - held) as a share of the switching C1 and C2: the largest over the transition x load\
+        table, and the lowest." ""
     set own [split_gates [dict get $result gates] [dict keys $cells]]
     dict for {name c} $cells {
         set char [expr {[dict exists $c char] ? [dict get $c char] : {}}]
@@ -400,8 +404,7 @@ proc ::chargesheet::flow::summary {result} {
             lappend L "Miller part: map \[[report_file miller $result $name]\]([report_file miller $result $name]);\
                 the measurements of a cell left out whole are in the full report (\`build/flow/$corner/report.md\`)." ""
         } elseif {[dict exists $c receiver]} {
-            lappend L "Miller part (switching - held) as a share of the switching C1 and C2: largest over the" \
-                "transition x load table, and lowest. Map: \[[report_file miller $result $name]\]([report_file miller $result $name])." ""
+            lappend L "Miller part (as above), map \[[report_file miller $result $name]\]([report_file miller $result $name]):" ""
             lappend L "| pin | edge | C1 | C2 |" "|---|---|---|---|"
             lappend L {*}[miller_headline [dict get $c receiver]] ""
         }

@@ -106,24 +106,24 @@ test summary-use-1 {a gate's error relative to its bound: |err|/bound on either 
     }
 } -result {2.00 2.00 2.00 2.00 0.00 Inf}
 
-test summary-1 {per cell, arc kind and check: the worst gate (by its label, the corner first) beside its bound, pass / FAIL; a new arc kind is a row of its own} -body {
+test summary-1 {per cell, arc kind and check: the worst gate (its name without the cell and the corner: the page is one corner's) beside its bound, pass / FAIL; a new arc kind is a row of its own} -body {
     set t [::chargesheet::flow::summary [result]]
     set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
     join $rows \n
 } -result {| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
-| cell | sign-off | 1 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
-| combinational | NLDM midpoints | 2 | tt: A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
-| combinational | replay | 1 | tt: A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
-| combinational | receiver replay | 1 | tt: A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
-| three_state_enable | NLDM midpoints | 1 | tt: EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
+| cell | sign-off | 1 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | other | 1 | oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| combinational | NLDM midpoints | 2 | A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
+| combinational | replay | 1 | A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
+| combinational | receiver replay | 1 | A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
+| three_state_enable | NLDM midpoints | 1 | EN->Y cell_rise | 110.000 ps (ref 100.000 ps) | +10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
 | pin | edge | C1 | C2 |
 | A | rise | +5.0 % (+0.100 fF) at 10 ps, 1 fF; lowest +5.0 % | +25.0 % (+0.500 fF) at 100 ps, 1 fF; lowest -5.0 % |
 | A | fall | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % | +0.0 % (+0.000 fF) at 10 ps, 1 fF; lowest +0.0 % |
 | check | gates | worst gate | figure | error | bound | err/bound | result |
-| tools | 1 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
-| whole paths max | 1 | tt: path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
-| whole paths min | 1 | tt: path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
+| tools | 1 | OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 2 (want 0) | 2 | = 0 | - | **FAIL** 1 |
+| whole paths max | 1 | path chain a rise -> y1 rise (max) | 105.000 ps (ref 100.000 ps) | +5.00 % | ±10.000 ps | 0.50 | pass |
+| whole paths min | 1 | path chain a rise -> y1 rise (min) | 92.000 ps (ref 100.000 ps) | -8.00 % | ±10.000 ps | 0.80 | pass |}
 
 test summary-2 {the page's head: corner, kit corner, the gate counts and where the full report is; no path of this machine} -body {
     set t [::chargesheet::flow::summary [result]]

@@ -1,6 +1,6 @@
 # The three-state measurement's own logic (measure/three_state.tcl), no
 # simulation: its decks' measures are answered here (a stand-in for the
-# pool, values made up per deck and point), so that what is looked at is how
+# pool, values written for this test per deck and point), so that what is looked at is how
 # the tables and the output's capacitance are put together from them: which
 # state's run fills which table, the worst of the states at each point (in
 # both orders), a disable's rows repeated over the loads, its scalar

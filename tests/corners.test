@@ -82,9 +82,9 @@ test corners-own-sdf {each corner's committed SDF, of the design of the cells wr
     }
 } -result [lmap c $corners { list $c 0 0 0 }]
 
-test corners-session-design {today's samples: the session times the cells written at every corner (cs_einvp_1 is written at tt alone, cs_mux2g_1 at tt and ff), on tt's and ff's SDF written for the session and ss's own} -body {
+test corners-session-design {today's samples: the session times the cells written at every corner (cs_einvp_1 at all three from issue 37 on, cs_mux2g_1 at tt and ff only), on tt's and ff's SDF written for the session and ss's own} -body {
     list [dict get $sf cells] [dict map {c f} [dict get $sf files] { dict get $f own }]
-} -result {{cs_inv_1 cs_nand3_1 cs_aoi22_1} {tt 0 ss 1 ff 0}}
+} -result {{cs_inv_1 cs_nand3_1 cs_aoi22_1 cs_einvp_1} {tt 0 ss 1 ff 0}}
 
 test corners-session-no-common {corners with no cell written at all of them: an error naming them} -body {
     catch {::chargesheet::flow::session_files [dict create tt {liberty a sdf b cells {cs_inv_1}} \

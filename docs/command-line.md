@@ -217,8 +217,8 @@ makes README's and `docs/`'s figure blocks from them:
   `define_corners` is a scene; `read_sdf` has no `-corner`). It prints each
   corner's worst max and min path; a warning or an unannotated arc fails
   the run. The session times the design of the cells written at every
-  corner (`flow/corners.tcl`): a corner whose library holds more (tt with
-  `cs_einvp_1`) gets an SDF of that design written for the session.
+  corner (`flow/corners.tcl`): a corner whose library holds more (tt and ff
+  with `cs_mux2g_1`) gets an SDF of that design written for the session.
   `tests/corners.test` runs the same session on the committed samples: no
   warning, every arc annotated at every corner, one mapped netlist for all
   three, ss slower than tt slower than ff, and each corner's paths equal to
