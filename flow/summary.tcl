@@ -177,10 +177,42 @@ proc ::chargesheet::flow::summary_table {gates cell char failed} {
     set L [list "| check | gates | worst gate | figure | error | bound | err/bound | result |" \
         "|---|---|---|---|---|---|---|---|"]
     if {$cell ne ""} { set L [lmap l $L p {"| arc kind " "|---"} { string cat $p $l }] }
+    # Per arc kind, the checks whose every gate is a count at its want
+    # (sign-off, tools, ...) share one row: the page stays short.
+    set zero [dict create]
     foreach k $keys {
-        lappend L [summary_row [lindex $k 0] [lindex $k 1] [dict get $groups $k] $failed $cell]
+        if {[zero_counts [dict get $groups $k]]} { dict lappend zero [lindex $k 0] $k }
+    }
+    set done {}
+    foreach k $keys {
+        set kind [lindex $k 0]
+        if {[dict exists $zero $kind] && [llength [dict get $zero $kind]] > 1 && $k in [dict get $zero $kind]} {
+            if {$kind in $done} continue
+            lappend done $kind
+            lappend L [zero_counts_row $kind [dict get $zero $kind] $groups $cell]
+            continue
+        }
+        lappend L [summary_row $kind [lindex $k 1] [dict get $groups $k] $failed $cell]
     }
     return $L
+}
+
+# zero_counts gates -- 1 when every gate is a count that passed at its want.
+proc ::chargesheet::flow::zero_counts {gates} {
+    foreach g $gates {
+        if {[dict get $g class] ne "count" || ![dict get $g pass] || [dict get $g got] != [dict get $g want]} { return 0 }
+    }
+    return 1
+}
+
+# zero_counts_row kind keys groups cell -- one row for the checks `keys`
+# (each {kind check}) of one arc kind whose gates are all counts at their
+# want: the checks named, their gates counted.
+proc ::chargesheet::flow::zero_counts_row {kind keys groups cell} {
+    set n 0
+    foreach k $keys { incr n [llength [dict get $groups $k]] }
+    set row "| counts: [join [lmap k $keys { lindex $k 1 }] {, }] | $n | every one at its want | - | 0 | = want | 0.00 | pass |"
+    return [expr {$cell eq "" ? $row : "| $kind $row"}]
 }
 
 # miller_headline receiver -- per pin and edge, the largest Miller share

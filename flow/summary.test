@@ -106,13 +106,12 @@ test summary-use-1 {a gate's error relative to its bound: |err|/bound on either 
     }
 } -result {2.00 2.00 2.00 2.00 0.00 Inf}
 
-test summary-1 {per cell, arc kind and check: the worst gate (its name without the cell and the corner: the page is one corner's) beside its bound, pass / FAIL; a new arc kind is a row of its own} -body {
+test summary-1 {per cell, arc kind and check: the worst gate (its name without the cell and the corner: the page is one corner's) beside its bound, pass / FAIL; a new arc kind is a row of its own; the cell's checks whose gates are all counts at their want share one row} -body {
     set t [::chargesheet::flow::summary [result]]
     set rows [lmap l [split $t \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }]
     join $rows \n
 } -result {| arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
-| cell | sign-off | 1 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | oddity | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, other | 2 | every one at its want | - | 0 | = want | 0.00 | pass |
 | combinational | NLDM midpoints | 2 | A->Y cell_fall | 96.000 ps (ref 100.000 ps) | -4.00 % | ±5.000 ps | 0.80 | pass |
 | combinational | replay | 1 | A rise replay weak | 2.0500 fF (ref 2.0000 fF) | +2.50 % | ±0.1000 fF | 0.50 | pass |
 | combinational | receiver replay | 1 | A rise receiver replay | 90.000 ps (ref 100.000 ps) | -10.00 % | ±5.000 ps | 2.00 | **FAIL** 1 |
@@ -235,4 +234,14 @@ test summary-maxcap-not-read {a ratio that cannot be made names what is missing:
 
 file delete -force $build
 }
+test summary-zero-counts {checks of one arc kind whose gates are all counts at their want share one row, naming them and counting their gates; a count that failed, or one off its want, keeps its own row; one such check alone keeps its own row} -body {
+    set g [list \
+        [dict create name "Magic DRC drc(full) errors" class count got 0 want 0 err 0 rel_err 0 bound 0 pass 1 note ""] \
+        [dict create name "OpenSTA read_liberty x.lib" class count got 0 want 0 err 0 rel_err 0 bound 0 pass 1 note ""] \
+        [dict create name "Liberty x.lib equals its cell in y.lib" class count got 2 want 0 err 2 rel_err 0 bound 0 pass 0 note ""]]
+    set all [::chargesheet::flow::summary_table $g "" {} {}]
+    set one [::chargesheet::flow::summary_table [lrange $g 0 0] "" {} {}]
+    list [lrange $all 2 end] [lrange $one 2 end]
+} -result {{{| counts: sign-off, tools | 2 | every one at its want | - | 0 | = want | 0.00 | pass |} {| per-cell = merged | 1 | Liberty x.lib equals its cell in y.lib | 2 (want 0) | 2 | = 0 | - | pass |}} {{| sign-off | 1 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |}}}
+
 cleanupTests

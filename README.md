@@ -120,9 +120,9 @@ Per corner, from the committed summary pages of the last publish: the kit's corn
 
 | corner | kit corner | written | left out | gates on what was written | whole paths, worst | run |
 |---|---|---|---|---|---|---|
-| [tt](reports/summary_tt_025C_1v80.md) | tt_025C_1v80 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1 | cs_inv_8, cs_mux2_1 | 749, 0 failed | max +2.92 % (20 paths), min -3.03 % (20 paths) on `sample_chain` | tt-20261219T204747-7157 |
-| [ss](reports/summary_ss_100C_1v60.md) | ss_100C_1v60 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1 | cs_inv_8, cs_mux2_1, cs_mux2g_1 | 614, 0 failed | max +2.27 % (14 paths), min -5.06 % (14 paths) on `sample_chain` | ss-20261219T205513-11451 |
-| [ff](reports/summary_ff_n40C_1v95.md) | ff_n40C_1v95 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1 | cs_inv_8, cs_mux2_1 | 737, 0 failed | max +3.37 % (20 paths), min -2.68 % (20 paths) on `sample_chain` | ff-20261219T205513-11453 |
+| [tt](reports/summary_tt_025C_1v80.md) | tt_025C_1v80 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1 | cs_inv_8, cs_mux2_1 | 749, 0 failed | max +2.92 % (20 paths), min -3.03 % (20 paths) on `sample_chain` | tt-20261219T212100-18840 |
+| [ss](reports/summary_ss_100C_1v60.md) | ss_100C_1v60 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_einvp_1 | cs_inv_8, cs_mux2_1, cs_mux2g_1 | 614, 0 failed | max +2.27 % (14 paths), min -5.06 % (14 paths) on `sample_chain` | ss-20261219T212100-18837 |
+| [ff](reports/summary_ff_n40C_1v95.md) | ff_n40C_1v95 | cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1 | cs_inv_8, cs_mux2_1 | 737, 0 failed | max +3.37 % (20 paths), min -2.68 % (20 paths) on `sample_chain` | ff-20261219T212100-18839 |
 
 <!-- /figures:corners -->
 
@@ -132,27 +132,27 @@ Per cell and corner, from the same pages ([tt](reports/summary_tt_025C_1v80.md),
 
 | cell | corner | in the library | worst gate on what was written | error | share of bound | left out (worst error) | run |
 |---|---|---|---|---|---|---|---|
-| `cs_inv_1` | tt | yes | replay: A fall replay strong | +3.42 % | 0.68 | A's receiver groups (-9.01 %) | tt-20261219T204747-7157 |
-| `cs_inv_1` | ss | yes | receiver replay: A fall receiver replay | -5.35 % | 0.85 | - | ss-20261219T205513-11451 |
-| `cs_inv_1` | ff | yes | NLDM midpoints: A->Y cell_fall | -4.07 % | 0.62 | A's receiver groups (-5.38 %) | ff-20261219T205513-11453 |
-| `cs_inv_8` | tt | no | - | - | - | the whole cell (-15.75 %) | tt-20261219T204747-7157 |
-| `cs_inv_8` | ss | no | - | - | - | the whole cell (-11.99 %) | ss-20261219T205513-11451 |
-| `cs_inv_8` | ff | no | - | - | - | the whole cell (-18.03 %) | ff-20261219T205513-11453 |
-| `cs_nand3_1` | tt | yes | receiver replay: A fall receiver replay | -4.61 % | 0.92 | - | tt-20261219T204747-7157 |
-| `cs_nand3_1` | ss | yes | receiver replay: B fall receiver replay | -5.57 % | 0.83 | A's receiver groups (-5.34 %) | ss-20261219T205513-11451 |
-| `cs_nand3_1` | ff | yes | receiver replay: A fall receiver replay | -4.55 % | 0.91 | B's receiver groups (+11.08 %) | ff-20261219T205513-11453 |
-| `cs_aoi22_1` | tt | yes | replay: B1 fall replay strong | +4.27 % | 0.85 | - | tt-20261219T204747-7157 |
-| `cs_aoi22_1` | ss | yes | receiver replay: A1 fall receiver replay | -5.01 % | 0.81 | - | ss-20261219T205513-11451 |
-| `cs_aoi22_1` | ff | yes | replay: B2 rise replay weak | -4.39 % | 0.88 | B1's receiver groups (-8.17 %) | ff-20261219T205513-11453 |
-| `cs_mux2_1` | tt | no | - | - | - | the whole cell (-29.88 %) | tt-20261219T204747-7157 |
-| `cs_mux2_1` | ss | no | - | - | - | the whole cell (-40.44 %) | ss-20261219T205513-11451 |
-| `cs_mux2_1` | ff | no | - | - | - | the whole cell (-21.13 %) | ff-20261219T205513-11453 |
-| `cs_mux2g_1` | tt | yes | replay: A1 fall replay strong | +3.32 % | 0.66 | A0's receiver groups (+11.35 %); A1's receiver groups (+12.58 %); S's receiver groups (+13.62 %) | tt-20261219T204747-7157 |
-| `cs_mux2g_1` | ss | no | - | - | - | the whole cell (-6.61 %) | ss-20261219T205513-11451 |
-| `cs_mux2g_1` | ff | yes | AC: A1 rise held C2 (A0=1 S=0) | +7.22 % | 0.72 | S's receiver groups (+10.68 %) | ff-20261219T205513-11453 |
-| `cs_einvp_1` | tt | yes | receiver replay: A fall receiver replay | -4.13 % | 0.80 | - | tt-20261219T204747-7157 |
-| `cs_einvp_1` | ss | yes | AC: Z rise output capacitance | -4.57 % | 0.91 | - | ss-20261219T205513-11451 |
-| `cs_einvp_1` | ff | yes | replay: A rise replay weak | -4.45 % | 0.89 | - | ff-20261219T205513-11453 |
+| `cs_inv_1` | tt | yes | replay: A fall replay strong | +3.42 % | 0.68 | A's receiver groups (-9.01 %) | tt-20261219T212100-18840 |
+| `cs_inv_1` | ss | yes | receiver replay: A fall receiver replay | -5.35 % | 0.85 | - | ss-20261219T212100-18837 |
+| `cs_inv_1` | ff | yes | NLDM midpoints: A->Y cell_fall | -4.07 % | 0.62 | A's receiver groups (-5.38 %) | ff-20261219T212100-18839 |
+| `cs_inv_8` | tt | no | - | - | - | the whole cell (-15.75 %) | tt-20261219T212100-18840 |
+| `cs_inv_8` | ss | no | - | - | - | the whole cell (-11.99 %) | ss-20261219T212100-18837 |
+| `cs_inv_8` | ff | no | - | - | - | the whole cell (-18.03 %) | ff-20261219T212100-18839 |
+| `cs_nand3_1` | tt | yes | receiver replay: A fall receiver replay | -4.61 % | 0.92 | - | tt-20261219T212100-18840 |
+| `cs_nand3_1` | ss | yes | receiver replay: B fall receiver replay | -5.57 % | 0.83 | A's receiver groups (-5.34 %) | ss-20261219T212100-18837 |
+| `cs_nand3_1` | ff | yes | receiver replay: A fall receiver replay | -4.55 % | 0.91 | B's receiver groups (+11.08 %) | ff-20261219T212100-18839 |
+| `cs_aoi22_1` | tt | yes | replay: B1 fall replay strong | +4.27 % | 0.85 | - | tt-20261219T212100-18840 |
+| `cs_aoi22_1` | ss | yes | receiver replay: A1 fall receiver replay | -5.01 % | 0.81 | - | ss-20261219T212100-18837 |
+| `cs_aoi22_1` | ff | yes | replay: B2 rise replay weak | -4.39 % | 0.88 | B1's receiver groups (-8.17 %) | ff-20261219T212100-18839 |
+| `cs_mux2_1` | tt | no | - | - | - | the whole cell (-29.88 %) | tt-20261219T212100-18840 |
+| `cs_mux2_1` | ss | no | - | - | - | the whole cell (-40.44 %) | ss-20261219T212100-18837 |
+| `cs_mux2_1` | ff | no | - | - | - | the whole cell (-21.13 %) | ff-20261219T212100-18839 |
+| `cs_mux2g_1` | tt | yes | replay: A1 fall replay strong | +3.32 % | 0.66 | A0's receiver groups (+11.35 %); A1's receiver groups (+12.58 %); S's receiver groups (+13.62 %) | tt-20261219T212100-18840 |
+| `cs_mux2g_1` | ss | no | - | - | - | the whole cell (-6.61 %) | ss-20261219T212100-18837 |
+| `cs_mux2g_1` | ff | yes | AC: A1 rise held C2 (A0=1 S=0) | +7.22 % | 0.72 | S's receiver groups (+10.68 %) | ff-20261219T212100-18839 |
+| `cs_einvp_1` | tt | yes | receiver replay: A fall receiver replay | -4.13 % | 0.80 | - | tt-20261219T212100-18840 |
+| `cs_einvp_1` | ss | yes | AC: Z rise output capacitance | -4.57 % | 0.91 | - | ss-20261219T212100-18837 |
+| `cs_einvp_1` | ff | yes | replay: A rise replay weak | -4.45 % | 0.89 | - | ff-20261219T212100-18839 |
 
 <!-- /figures:library -->
 
@@ -173,7 +173,7 @@ median error per table kind and pooled must lie within 10 % (extracted) or
 
 <!-- figures:calibration (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-Run tt-20261219T205053-7157, at tt ([reports/calibration_tt_025C_1v80.md](reports/calibration_tt_025C_1v80.md)): the pooled median error of every point of the kit's tables, the table kinds whose median is past the bound, and whether the cell and netlist is in the calibration library (a miss of any gate leaves it out).
+Run tt-20261219T212347-18840, at tt ([reports/calibration_tt_025C_1v80.md](reports/calibration_tt_025C_1v80.md)): the pooled median error of every point of the kit's tables, the table kinds whose median is past the bound, and whether the cell and netlist is in the calibration library (a miss of any gate leaves it out).
 
 | kit cell | netlist | pooled median | bound | table kinds past the bound | in the calibration library |
 |---|---|---|---|---|---|

@@ -28,7 +28,7 @@ their worst gate.
 
 <!-- figures:calibration (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-Run tt-20261219T205053-7157, at tt ([reports/calibration_tt_025C_1v80.md](../reports/calibration_tt_025C_1v80.md)): the pooled median error of every point of the kit's tables, the table kinds whose median is past the bound, and whether the cell and netlist is in the calibration library (a miss of any gate leaves it out).
+Run tt-20261219T212347-18840, at tt ([reports/calibration_tt_025C_1v80.md](../reports/calibration_tt_025C_1v80.md)): the pooled median error of every point of the kit's tables, the table kinds whose median is past the bound, and whether the cell and netlist is in the calibration library (a miss of any gate leaves it out).
 
 | kit cell | netlist | pooled median | bound | table kinds past the bound | in the calibration library |
 |---|---|---|---|---|---|

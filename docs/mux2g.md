@@ -127,42 +127,34 @@ The worst gate of each check on the written cell, from the summary pages
 
 <!-- figures:gates.cs_mux2g_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T204747-7157): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T212100-18840): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
-| combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
-| combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
-| combinational | timing_sense | 11 | tt: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 12 | tt: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
+| combinational | replay | 30 | A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
+| combinational | range | 18 | S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
+| combinational | counts: timing_sense, when groups | 23 | every one at its want | - | 0 | = want | 0.00 | pass |
 
 <!-- /figures:gates.cs_mux2g_1.tt -->
 
 <!-- figures:gates.cs_mux2g_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T205513-11453): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_mux2g_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T212100-18839): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ff: X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_mux2g_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_mux2g_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 40 | ff: A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
-| combinational | receiver tables | 24 | ff: A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
-| combinational | AC | 16 | ff: A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
-| combinational | replay | 30 | ff: A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
-| combinational | receiver replay | 8 | ff: A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
-| combinational | range | 18 | ff: A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
-| combinational | timing_sense | 11 | ff: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 12 | ff: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
+| combinational | receiver tables | 24 | A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
+| combinational | AC | 16 | A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
+| combinational | replay | 30 | A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
+| combinational | receiver replay | 8 | A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
+| combinational | range | 18 | A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
+| combinational | counts: timing_sense, when groups | 23 | every one at its want | - | 0 | = want | 0.00 | pass |
 
 <!-- /figures:gates.cs_mux2g_1.ff -->
 

@@ -12,31 +12,28 @@ figures). `run -all` is `tclsh bin/chargesheet run -all -corner C`.
 
 <!-- figures:gates.cs_einvp_1.tt (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_einvp_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T204747-7157): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_einvp_1` at tt, from [tt](../reports/summary_tt_025C_1v80.md) (run tt-20261219T212100-18840): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | AC | 3 | tt: Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
-| cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
-| combinational | receiver tables | 4 | tt: A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
-| combinational | AC | 4 | tt: A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
-| combinational | replay | 10 | tt: A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
-| combinational | receiver replay | 4 | tt: A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
-| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
-| combinational | timing_sense | 1 | tt: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | second definition | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
-| three_state_disable | NLDM midpoints | 2 | tt: TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
-| three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
-| three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
-| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 154.024 ps (ref 158.654 ps) | -2.92 % | ±7.933 ps | 0.58 | pass |
-| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.3583 fF (ref 4.2914 fF) | +1.56 % | ±0.2146 fF | 0.31 | pass |
-| three_state_enable | timing_sense | 1 | tt: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | AC | 3 | Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
+| cell | max_capacitance | 1 | Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
+| combinational | receiver tables | 4 | A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
+| combinational | AC | 4 | A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
+| combinational | replay | 10 | A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
+| combinational | receiver replay | 4 | A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
+| combinational | range | 6 | A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
+| combinational | timing_sense | 1 | A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | NLDM midpoints | 2 | TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
+| three_state_disable | receiver tables | 2 | TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
+| three_state_disable | timing_sense | 1 | TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
+| three_state_enable | NLDM midpoints | 4 | TE->Z three_state_enable cell_fall | 154.024 ps (ref 158.654 ps) | -2.92 % | ±7.933 ps | 0.58 | pass |
+| three_state_enable | receiver tables | 2 | TE->Z three_state_enable receiver_capacitance2_rise | 4.3583 fF (ref 4.2914 fF) | +1.56 % | ±0.2146 fF | 0.31 | pass |
+| three_state_enable | timing_sense | 1 | TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 <!-- /figures:gates.cs_einvp_1.tt -->
 
@@ -281,61 +278,55 @@ at each. The committed pages' worst gates at ss and ff:
 
 <!-- figures:gates.cs_einvp_1.ss (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_einvp_1` at ss, from [ss](../reports/summary_ss_100C_1v60.md) (run ss-20261219T205513-11451): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_einvp_1` at ss, from [ss](../reports/summary_ss_100C_1v60.md) (run ss-20261219T212100-18837): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ss: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | AC | 3 | ss: Z rise output capacitance | 1.6451 fF (ref 1.7239 fF) | -4.57 % | ±0.0862 fF | 0.91 | pass |
-| cell | max_capacitance | 1 | ss: Z max_capacitance | 1499.988 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ss: Liberty cs_einvp_1__ss_100C_1v60.lib equals its cell in chargesheet_sky130a__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ss: OpenSTA read_liberty cs_einvp_1__ss_100C_1v60.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ss: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ss: A->Z cell_rise | 1070.915 ps (ref 1084.881 ps) | -1.29 % | ±54.244 ps | 0.26 | pass |
-| combinational | receiver tables | 4 | ss: A->Z receiver_capacitance2_fall | 2.8579 fF (ref 2.8974 fF) | -1.36 % | ±0.1449 fF | 0.27 | pass |
-| combinational | AC | 4 | ss: A rise held C1 (TE=0) | 2.4753 fF (ref 2.4569 fF) | +0.75 % | ±0.2457 fF | 0.07 | pass |
-| combinational | replay | 10 | ss: A fall replay strong | 2.2184 fF (ref 2.1580 fF) | +2.80 % | ±0.1079 fF | 0.56 | pass |
-| combinational | receiver replay | 4 | ss: A fall receiver replay | -33.597 ps (ref -32.122 ps) | -4.59 % | ±2.000 ps | 0.74 | pass |
-| combinational | range | 6 | ss: A fall_capacitance_range max | 2.4153 fF (ref 2.4124 fF) | +0.12 % | ±0.1206 fF | 0.02 | pass |
-| combinational | timing_sense | 1 | ss: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | second definition | 3 | ss: TE->Z three_state_disable cell_fall | 54.887 ps (ref 63.084 ps) | -12.99 % | ±31.542 ps | 0.26 | pass |
-| three_state_disable | NLDM midpoints | 2 | ss: TE->Z three_state_disable cell_fall | 76.838 ps (ref 78.585 ps) | -2.22 % | ±3.929 ps | 0.44 | pass |
-| three_state_disable | receiver tables | 2 | ss: TE->Z three_state_disable receiver_capacitance2_fall | 3.8146 fF (ref 3.8354 fF) | -0.54 % | ±0.1918 fF | 0.11 | pass |
-| three_state_disable | timing_sense | 1 | ss: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable/three_state_enable | replay | 10 | ss: TE rise replay weak | 3.0947 fF (ref 3.1652 fF) | -2.23 % | ±0.1583 fF | 0.45 | pass |
-| three_state_enable | NLDM midpoints | 4 | ss: TE->Z three_state_enable cell_fall | 31.576 ps (ref 33.312 ps) | -5.21 % | ±2.000 ps | 0.87 | pass |
-| three_state_enable | receiver tables | 2 | ss: TE->Z three_state_enable receiver_capacitance2_rise | 4.5592 fF (ref 4.6384 fF) | -1.71 % | ±0.2319 fF | 0.34 | pass |
-| three_state_enable | timing_sense | 1 | ss: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | AC | 3 | Z rise output capacitance | 1.6451 fF (ref 1.7239 fF) | -4.57 % | ±0.0862 fF | 0.91 | pass |
+| cell | max_capacitance | 1 | Z max_capacitance | 1499.988 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Z cell_rise | 1070.915 ps (ref 1084.881 ps) | -1.29 % | ±54.244 ps | 0.26 | pass |
+| combinational | receiver tables | 4 | A->Z receiver_capacitance2_fall | 2.8579 fF (ref 2.8974 fF) | -1.36 % | ±0.1449 fF | 0.27 | pass |
+| combinational | AC | 4 | A rise held C1 (TE=0) | 2.4753 fF (ref 2.4569 fF) | +0.75 % | ±0.2457 fF | 0.07 | pass |
+| combinational | replay | 10 | A fall replay strong | 2.2184 fF (ref 2.1580 fF) | +2.80 % | ±0.1079 fF | 0.56 | pass |
+| combinational | receiver replay | 4 | A fall receiver replay | -33.597 ps (ref -32.122 ps) | -4.59 % | ±2.000 ps | 0.74 | pass |
+| combinational | range | 6 | A fall_capacitance_range max | 2.4153 fF (ref 2.4124 fF) | +0.12 % | ±0.1206 fF | 0.02 | pass |
+| combinational | timing_sense | 1 | A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | TE->Z three_state_disable cell_fall | 54.887 ps (ref 63.084 ps) | -12.99 % | ±31.542 ps | 0.26 | pass |
+| three_state_disable | NLDM midpoints | 2 | TE->Z three_state_disable cell_fall | 76.838 ps (ref 78.585 ps) | -2.22 % | ±3.929 ps | 0.44 | pass |
+| three_state_disable | receiver tables | 2 | TE->Z three_state_disable receiver_capacitance2_fall | 3.8146 fF (ref 3.8354 fF) | -0.54 % | ±0.1918 fF | 0.11 | pass |
+| three_state_disable | timing_sense | 1 | TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | TE rise replay weak | 3.0947 fF (ref 3.1652 fF) | -2.23 % | ±0.1583 fF | 0.45 | pass |
+| three_state_enable | NLDM midpoints | 4 | TE->Z three_state_enable cell_fall | 31.576 ps (ref 33.312 ps) | -5.21 % | ±2.000 ps | 0.87 | pass |
+| three_state_enable | receiver tables | 2 | TE->Z three_state_enable receiver_capacitance2_rise | 4.5592 fF (ref 4.6384 fF) | -1.71 % | ±0.2319 fF | 0.34 | pass |
+| three_state_enable | timing_sense | 1 | TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 <!-- /figures:gates.cs_einvp_1.ss -->
 
 <!-- figures:gates.cs_einvp_1.ff (made by tclsh tools/figures.tcl from the committed reports; do not edit) -->
 
-`cs_einvp_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T205513-11453): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
+`cs_einvp_1` at ff, from [ff](../reports/summary_ff_n40C_1v95.md) (run ff-20261219T212100-18839): per arc kind and check, the worst gate, its figure beside the independent reference, its error and bound.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | AC | 3 | ff: Z rise output capacitance | 1.4648 fF (ref 1.5104 fF) | -3.02 % | ±0.0755 fF | 0.60 | pass |
-| cell | max_capacitance | 1 | ff: Z max_capacitance | 1499.851 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_einvp_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_einvp_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ff: A->Z cell_fall | 40.997 ps (ref 41.739 ps) | -1.78 % | ±2.087 ps | 0.36 | pass |
-| combinational | receiver tables | 4 | ff: A->Z receiver_capacitance2_rise | 2.7822 fF (ref 2.7455 fF) | +1.34 % | ±0.1373 fF | 0.27 | pass |
-| combinational | AC | 4 | ff: A rise held C1 (TE=0) | 2.5629 fF (ref 2.5516 fF) | +0.44 % | ±0.2552 fF | 0.04 | pass |
-| combinational | replay | 10 | ff: A rise replay weak | 2.3154 fF (ref 2.4232 fF) | -4.45 % | ±0.1212 fF | 0.89 | pass |
-| combinational | receiver replay | 4 | ff: A fall receiver replay | 39.900 ps (ref 41.405 ps) | -3.63 % | ±2.070 ps | 0.73 | pass |
-| combinational | range | 6 | ff: A rise_capacitance_range max | 3.1342 fF (ref 3.0801 fF) | +1.75 % | ±0.1540 fF | 0.35 | pass |
-| combinational | timing_sense | 1 | ff: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | second definition | 3 | ff: TE->Z three_state_disable cell_fall | 34.863 ps (ref 44.175 ps) | -21.08 % | ±22.088 ps | 0.42 | pass |
-| three_state_disable | NLDM midpoints | 2 | ff: TE->Z three_state_disable cell_fall | 40.871 ps (ref 41.795 ps) | -2.21 % | ±2.090 ps | 0.44 | pass |
-| three_state_disable | receiver tables | 2 | ff: TE->Z three_state_disable receiver_capacitance2_fall | 3.9571 fF (ref 3.9739 fF) | -0.42 % | ±0.1987 fF | 0.08 | pass |
-| three_state_disable | timing_sense | 1 | ff: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable/three_state_enable | replay | 10 | ff: TE rise replay weak | 3.1654 fF (ref 3.2715 fF) | -3.25 % | ±0.1636 fF | 0.65 | pass |
-| three_state_enable | NLDM midpoints | 4 | ff: TE->Z three_state_enable cell_fall | 62.255 ps (ref 64.889 ps) | -4.06 % | ±3.244 ps | 0.81 | pass |
-| three_state_enable | receiver tables | 2 | ff: TE->Z three_state_enable receiver_capacitance2_rise | 4.2054 fF (ref 4.1406 fF) | +1.56 % | ±0.2070 fF | 0.31 | pass |
-| three_state_enable | timing_sense | 1 | ff: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | AC | 3 | Z rise output capacitance | 1.4648 fF (ref 1.5104 fF) | -3.02 % | ±0.0755 fF | 0.60 | pass |
+| cell | max_capacitance | 1 | Z max_capacitance | 1499.851 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Z cell_fall | 40.997 ps (ref 41.739 ps) | -1.78 % | ±2.087 ps | 0.36 | pass |
+| combinational | receiver tables | 4 | A->Z receiver_capacitance2_rise | 2.7822 fF (ref 2.7455 fF) | +1.34 % | ±0.1373 fF | 0.27 | pass |
+| combinational | AC | 4 | A rise held C1 (TE=0) | 2.5629 fF (ref 2.5516 fF) | +0.44 % | ±0.2552 fF | 0.04 | pass |
+| combinational | replay | 10 | A rise replay weak | 2.3154 fF (ref 2.4232 fF) | -4.45 % | ±0.1212 fF | 0.89 | pass |
+| combinational | receiver replay | 4 | A fall receiver replay | 39.900 ps (ref 41.405 ps) | -3.63 % | ±2.070 ps | 0.73 | pass |
+| combinational | range | 6 | A rise_capacitance_range max | 3.1342 fF (ref 3.0801 fF) | +1.75 % | ±0.1540 fF | 0.35 | pass |
+| combinational | timing_sense | 1 | A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | TE->Z three_state_disable cell_fall | 34.863 ps (ref 44.175 ps) | -21.08 % | ±22.088 ps | 0.42 | pass |
+| three_state_disable | NLDM midpoints | 2 | TE->Z three_state_disable cell_fall | 40.871 ps (ref 41.795 ps) | -2.21 % | ±2.090 ps | 0.44 | pass |
+| three_state_disable | receiver tables | 2 | TE->Z three_state_disable receiver_capacitance2_fall | 3.9571 fF (ref 3.9739 fF) | -0.42 % | ±0.1987 fF | 0.08 | pass |
+| three_state_disable | timing_sense | 1 | TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | TE rise replay weak | 3.1654 fF (ref 3.2715 fF) | -3.25 % | ±0.1636 fF | 0.65 | pass |
+| three_state_enable | NLDM midpoints | 4 | TE->Z three_state_enable cell_fall | 62.255 ps (ref 64.889 ps) | -4.06 % | ±3.244 ps | 0.81 | pass |
+| three_state_enable | receiver tables | 2 | TE->Z three_state_enable receiver_capacitance2_rise | 4.2054 fF (ref 4.1406 fF) | +1.56 % | ±0.2070 fF | 0.31 | pass |
+| three_state_enable | timing_sense | 1 | TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 <!-- /figures:gates.cs_einvp_1.ff -->
 

@@ -1,6 +1,6 @@
 # Calibration against the kit's shipped tables, tt_025C_1v80
 
-Run tt-20261219T205053-7157 (`tclsh bin/chargesheet calibrate -corner tt`): the kit's cells sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__o21ai_2 through the project's pipeline, the pins driven with the kit's own driver waveform `ramp` (its Liberty's driver_waveform_rise/fall), every point of each kit table (7 x 7) compared with the written table at the same slew and load (the written tables are taken on a superset of the kit's points: each interval split as the project's own).
+Run tt-20261219T212347-18840 (`tclsh bin/chargesheet calibrate -corner tt`): the kit's cells sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__o21ai_2 through the project's pipeline, the pins driven with the kit's own driver waveform `ramp` (its Liberty's driver_waveform_rise/fall), every point of each kit table (7 x 7) compared with the written table at the same slew and load (the written tables are taken on a superset of the kit's points: each interval split as the project's own).
 
 The error of a point is (project - kit) / max(|kit|, 2 ps): a kit entry near zero or negative (the disable delays) is judged against the brief's absolute floor instead of its own size. Bounds: median within ±10 % (extracted), ±25 % (plain), per table kind and pooled; enable and disable kept apart. A three-state output's load index holds its own capacitance, in the kit's tables and the project's (`three_state_cap_add_to_load_index`): the project simulates the kit's external loads (its index less the kit's Z capacitance) and compares the two tables point by point at the same external load.
 

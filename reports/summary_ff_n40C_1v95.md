@@ -1,6 +1,6 @@
 # chargesheet at ff (sky130_fd_sc_hd__ff_n40C_1v95): summary
 
-VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **737 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ff-20261219T205513-11453.
+VDD 1.95 V, -40.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **737 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run ff-20261219T212100-18839.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -13,7 +13,7 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_mux2_1 | cell | 19 | ff: cs_mux2_1 A1 rise receiver replay: driven-node slew, C1/C2 model vs the worst side state (worst of 28 conditions, 56 runs) | 81.319 ps (ref 103.109 ps) | -21.13 % | ±5.155 ps |
 | cs_mux2g_1 S receiver_capacitance | receiver | 2 | ff: cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC | 2.1464 fF (ref 1.9392 fF) | +10.68 % | ±0.1939 fF |
 
-Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run.
+Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/ff/report.md`, written by every run. Per cell and pin, the Miller part (switching - held) as a share of the switching C1 and C2: the largest over the transition x load table, and the lowest.
 
 ## cs_inv_1
 
@@ -25,18 +25,14 @@ max_capacitance, with the input at the kit's max transition: Y 143.5 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ff: Y max_capacitance | 1500.032 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_inv_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_inv_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ff: A->Y cell_fall | 29.053 ps (ref 30.287 ps) | -4.07 % | ±2.000 ps | 0.62 | pass |
-| combinational | replay | 10 | ff: A rise replay weak | 2.2749 fF (ref 2.3338 fF) | -2.52 % | ±0.1167 fF | 0.50 | pass |
-| combinational | range | 6 | ff: A rise_capacitance_range max | 3.1556 fF (ref 3.1447 fF) | +0.35 % | ±0.1572 fF | 0.07 | pass |
-| combinational | timing_sense | 1 | ff: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1500.032 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Y cell_fall | 29.053 ps (ref 30.287 ps) | -4.07 % | ±2.000 ps | 0.62 | pass |
+| combinational | replay | 10 | A rise replay weak | 2.2749 fF (ref 2.3338 fF) | -2.52 % | ±0.1167 fF | 0.50 | pass |
+| combinational | range | 6 | A rise_capacitance_range max | 3.1556 fF (ref 3.1447 fF) | +0.35 % | ±0.1572 fF | 0.07 | pass |
+| combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_1__ff_n40C_1v95.svg](miller_cs_inv_1__ff_n40C_1v95.svg).
+Miller part (as above), map [miller_cs_inv_1__ff_n40C_1v95.svg](miller_cs_inv_1__ff_n40C_1v95.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -53,7 +49,7 @@ max_capacitance, with the input at the kit's max transition: Y 1122.2 fF (the ki
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part: map [miller_cs_inv_8__ff_n40C_1v95.svg](miller_cs_inv_8__ff_n40C_1v95.svg); the measurements of a cell left out whole are in the full report (`build/flow/ff/report.md`).
 
@@ -67,21 +63,17 @@ max_capacitance, with the input at the kit's max transition: Y 141.1 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ff: Y max_capacitance | 1500.035 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_nand3_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_nand3_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 12 | ff: C->Y cell_fall | 44.378 ps (ref 44.974 ps) | -1.33 % | ±2.249 ps | 0.27 | pass |
-| combinational | receiver tables | 8 | ff: A->Y receiver_capacitance2_rise | 3.0707 fF (ref 3.1418 fF) | -2.26 % | ±0.1571 fF | 0.45 | pass |
-| combinational | AC | 24 | ff: A rise held C2 (B=1 C=0) | 1.7667 fF (ref 1.9121 fF) | -7.60 % | ±0.1912 fF | 0.76 | pass |
-| combinational | replay | 30 | ff: C rise replay weak | 2.4034 fF (ref 2.4984 fF) | -3.80 % | ±0.1249 fF | 0.76 | pass |
-| combinational | receiver replay | 8 | ff: A fall receiver replay | 40.544 ps (ref 42.476 ps) | -4.55 % | ±2.124 ps | 0.91 | pass |
-| combinational | range | 18 | ff: C rise_capacitance_range | 1.9672 fF (ref 1.9588 fF) | +0.43 % | ±0.0979 fF | 0.09 | pass |
-| combinational | timing_sense | 3 | ff: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1500.035 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 12 | C->Y cell_fall | 44.378 ps (ref 44.974 ps) | -1.33 % | ±2.249 ps | 0.27 | pass |
+| combinational | receiver tables | 8 | A->Y receiver_capacitance2_rise | 3.0707 fF (ref 3.1418 fF) | -2.26 % | ±0.1571 fF | 0.45 | pass |
+| combinational | AC | 24 | A rise held C2 (B=1 C=0) | 1.7667 fF (ref 1.9121 fF) | -7.60 % | ±0.1912 fF | 0.76 | pass |
+| combinational | replay | 30 | C rise replay weak | 2.4034 fF (ref 2.4984 fF) | -3.80 % | ±0.1249 fF | 0.76 | pass |
+| combinational | receiver replay | 8 | A fall receiver replay | 40.544 ps (ref 42.476 ps) | -4.55 % | ±2.124 ps | 0.91 | pass |
+| combinational | range | 18 | C rise_capacitance_range | 1.9672 fF (ref 1.9588 fF) | +0.43 % | ±0.0979 fF | 0.09 | pass |
+| combinational | timing_sense | 3 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_nand3_1__ff_n40C_1v95.svg](miller_cs_nand3_1__ff_n40C_1v95.svg).
+Miller part (as above), map [miller_cs_nand3_1__ff_n40C_1v95.svg](miller_cs_nand3_1__ff_n40C_1v95.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -118,22 +110,17 @@ delay class's floor over its bound): what min analysis would lose without them.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ff: Y max_capacitance | 1499.987 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_aoi22_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_aoi22_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 64 | ff: B1->Y when !A1&A2&B2 cell_fall | 48.759 ps (ref 50.059 ps) | -2.60 % | ±2.503 ps | 0.52 | pass |
-| combinational | receiver tables | 48 | ff: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0520 fF (ref 3.1356 fF) | -2.67 % | ±0.1568 fF | 0.53 | pass |
-| combinational | AC | 60 | ff: A1 rise held C2 (A2=0 B1=1 B2=0) | 1.7641 fF (ref 1.8713 fF) | -5.73 % | ±0.1871 fF | 0.57 | pass |
-| combinational | replay | 40 | ff: B2 rise replay weak | 2.3304 fF (ref 2.4373 fF) | -4.39 % | ±0.1219 fF | 0.88 | pass |
-| combinational | receiver replay | 12 | ff: B2 rise receiver replay | 58.868 ps (ref 61.393 ps) | -4.11 % | ±3.070 ps | 0.82 | pass |
-| combinational | range | 24 | ff: B2 rise_capacitance_range min | 1.4720 fF (ref 1.4811 fF) | -0.61 % | ±0.0741 fF | 0.12 | pass |
-| combinational | timing_sense | 16 | ff: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 24 | ff: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1499.987 ps (ref 1500.000 ps) | -0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 64 | B1->Y when !A1&A2&B2 cell_fall | 48.759 ps (ref 50.059 ps) | -2.60 % | ±2.503 ps | 0.52 | pass |
+| combinational | receiver tables | 48 | A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0520 fF (ref 3.1356 fF) | -2.67 % | ±0.1568 fF | 0.53 | pass |
+| combinational | AC | 60 | A1 rise held C2 (A2=0 B1=1 B2=0) | 1.7641 fF (ref 1.8713 fF) | -5.73 % | ±0.1871 fF | 0.57 | pass |
+| combinational | replay | 40 | B2 rise replay weak | 2.3304 fF (ref 2.4373 fF) | -4.39 % | ±0.1219 fF | 0.88 | pass |
+| combinational | receiver replay | 12 | B2 rise receiver replay | 58.868 ps (ref 61.393 ps) | -4.11 % | ±3.070 ps | 0.82 | pass |
+| combinational | range | 24 | B2 rise_capacitance_range min | 1.4720 fF (ref 1.4811 fF) | -0.61 % | ±0.0741 fF | 0.12 | pass |
+| combinational | counts: timing_sense, when groups | 40 | every one at its want | - | 0 | = want | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_aoi22_1__ff_n40C_1v95.svg](miller_cs_aoi22_1__ff_n40C_1v95.svg).
+Miller part (as above), map [miller_cs_aoi22_1__ff_n40C_1v95.svg](miller_cs_aoi22_1__ff_n40C_1v95.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -156,7 +143,7 @@ max_capacitance, with the input at the kit's max transition: X 181.4 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part: map [miller_cs_mux2_1__ff_n40C_1v95.svg](miller_cs_mux2_1__ff_n40C_1v95.svg); the measurements of a cell left out whole are in the full report (`build/flow/ff/report.md`).
 
@@ -170,22 +157,17 @@ max_capacitance, with the input at the kit's max transition: X 181.5 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | ff: X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_mux2g_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_mux2g_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 40 | ff: A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
-| combinational | receiver tables | 24 | ff: A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
-| combinational | AC | 16 | ff: A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
-| combinational | replay | 30 | ff: A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
-| combinational | receiver replay | 8 | ff: A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
-| combinational | range | 18 | ff: A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
-| combinational | timing_sense | 11 | ff: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 12 | ff: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | X max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | A1->X when !A0&S rise_transition | 42.984 ps (ref 43.581 ps) | -1.37 % | ±2.179 ps | 0.27 | pass |
+| combinational | receiver tables | 24 | A1->X when !A0&S receiver_capacitance2_rise | 2.1292 fF (ref 2.1497 fF) | -0.95 % | ±0.1075 fF | 0.19 | pass |
+| combinational | AC | 16 | A1 rise held C2 (A0=1 S=0) | 1.9882 fF (ref 1.8543 fF) | +7.22 % | ±0.1854 fF | 0.72 | pass |
+| combinational | replay | 30 | A1 rise replay weak | 1.6736 fF (ref 1.7180 fF) | -2.59 % | ±0.0859 fF | 0.52 | pass |
+| combinational | receiver replay | 8 | A0 rise receiver replay | 46.090 ps (ref 47.692 ps) | -3.36 % | ±2.385 ps | 0.67 | pass |
+| combinational | range | 18 | A1 rise_capacitance_range min | 1.4317 fF (ref 1.4361 fF) | -0.31 % | ±0.0718 fF | 0.06 | pass |
+| combinational | counts: timing_sense, when groups | 23 | every one at its want | - | 0 | = want | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_mux2g_1__ff_n40C_1v95.svg](miller_cs_mux2g_1__ff_n40C_1v95.svg).
+Miller part (as above), map [miller_cs_mux2g_1__ff_n40C_1v95.svg](miller_cs_mux2g_1__ff_n40C_1v95.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -204,30 +186,26 @@ max_capacitance, with the input at the kit's max transition: Z 88.5 fF (the kit'
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | ff: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | AC | 3 | ff: Z rise output capacitance | 1.4648 fF (ref 1.5104 fF) | -3.02 % | ±0.0755 fF | 0.60 | pass |
-| cell | max_capacitance | 1 | ff: Z max_capacitance | 1499.851 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | ff: Liberty cs_einvp_1__ff_n40C_1v95.lib equals its cell in chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | ff: OpenSTA read_liberty cs_einvp_1__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | ff: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | ff: A->Z cell_fall | 40.997 ps (ref 41.739 ps) | -1.78 % | ±2.087 ps | 0.36 | pass |
-| combinational | receiver tables | 4 | ff: A->Z receiver_capacitance2_rise | 2.7822 fF (ref 2.7455 fF) | +1.34 % | ±0.1373 fF | 0.27 | pass |
-| combinational | AC | 4 | ff: A rise held C1 (TE=0) | 2.5629 fF (ref 2.5516 fF) | +0.44 % | ±0.2552 fF | 0.04 | pass |
-| combinational | replay | 10 | ff: A rise replay weak | 2.3154 fF (ref 2.4232 fF) | -4.45 % | ±0.1212 fF | 0.89 | pass |
-| combinational | receiver replay | 4 | ff: A fall receiver replay | 39.900 ps (ref 41.405 ps) | -3.63 % | ±2.070 ps | 0.73 | pass |
-| combinational | range | 6 | ff: A rise_capacitance_range max | 3.1342 fF (ref 3.0801 fF) | +1.75 % | ±0.1540 fF | 0.35 | pass |
-| combinational | timing_sense | 1 | ff: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | second definition | 3 | ff: TE->Z three_state_disable cell_fall | 34.863 ps (ref 44.175 ps) | -21.08 % | ±22.088 ps | 0.42 | pass |
-| three_state_disable | NLDM midpoints | 2 | ff: TE->Z three_state_disable cell_fall | 40.871 ps (ref 41.795 ps) | -2.21 % | ±2.090 ps | 0.44 | pass |
-| three_state_disable | receiver tables | 2 | ff: TE->Z three_state_disable receiver_capacitance2_fall | 3.9571 fF (ref 3.9739 fF) | -0.42 % | ±0.1987 fF | 0.08 | pass |
-| three_state_disable | timing_sense | 1 | ff: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable/three_state_enable | replay | 10 | ff: TE rise replay weak | 3.1654 fF (ref 3.2715 fF) | -3.25 % | ±0.1636 fF | 0.65 | pass |
-| three_state_enable | NLDM midpoints | 4 | ff: TE->Z three_state_enable cell_fall | 62.255 ps (ref 64.889 ps) | -4.06 % | ±3.244 ps | 0.81 | pass |
-| three_state_enable | receiver tables | 2 | ff: TE->Z three_state_enable receiver_capacitance2_rise | 4.2054 fF (ref 4.1406 fF) | +1.56 % | ±0.2070 fF | 0.31 | pass |
-| three_state_enable | timing_sense | 1 | ff: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | AC | 3 | Z rise output capacitance | 1.4648 fF (ref 1.5104 fF) | -3.02 % | ±0.0755 fF | 0.60 | pass |
+| cell | max_capacitance | 1 | Z max_capacitance | 1499.851 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Z cell_fall | 40.997 ps (ref 41.739 ps) | -1.78 % | ±2.087 ps | 0.36 | pass |
+| combinational | receiver tables | 4 | A->Z receiver_capacitance2_rise | 2.7822 fF (ref 2.7455 fF) | +1.34 % | ±0.1373 fF | 0.27 | pass |
+| combinational | AC | 4 | A rise held C1 (TE=0) | 2.5629 fF (ref 2.5516 fF) | +0.44 % | ±0.2552 fF | 0.04 | pass |
+| combinational | replay | 10 | A rise replay weak | 2.3154 fF (ref 2.4232 fF) | -4.45 % | ±0.1212 fF | 0.89 | pass |
+| combinational | receiver replay | 4 | A fall receiver replay | 39.900 ps (ref 41.405 ps) | -3.63 % | ±2.070 ps | 0.73 | pass |
+| combinational | range | 6 | A rise_capacitance_range max | 3.1342 fF (ref 3.0801 fF) | +1.75 % | ±0.1540 fF | 0.35 | pass |
+| combinational | timing_sense | 1 | A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | TE->Z three_state_disable cell_fall | 34.863 ps (ref 44.175 ps) | -21.08 % | ±22.088 ps | 0.42 | pass |
+| three_state_disable | NLDM midpoints | 2 | TE->Z three_state_disable cell_fall | 40.871 ps (ref 41.795 ps) | -2.21 % | ±2.090 ps | 0.44 | pass |
+| three_state_disable | receiver tables | 2 | TE->Z three_state_disable receiver_capacitance2_fall | 3.9571 fF (ref 3.9739 fF) | -0.42 % | ±0.1987 fF | 0.08 | pass |
+| three_state_disable | timing_sense | 1 | TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | TE rise replay weak | 3.1654 fF (ref 3.2715 fF) | -3.25 % | ±0.1636 fF | 0.65 | pass |
+| three_state_enable | NLDM midpoints | 4 | TE->Z three_state_enable cell_fall | 62.255 ps (ref 64.889 ps) | -4.06 % | ±3.244 ps | 0.81 | pass |
+| three_state_enable | receiver tables | 2 | TE->Z three_state_enable receiver_capacitance2_rise | 4.2054 fF (ref 4.1406 fF) | +1.56 % | ±0.2070 fF | 0.31 | pass |
+| three_state_enable | timing_sense | 1 | TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40C_1v95.svg).
+Miller part (as above), map [miller_cs_einvp_1__ff_n40C_1v95.svg](miller_cs_einvp_1__ff_n40C_1v95.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -247,12 +225,9 @@ Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths th
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
-| deck setup | 1 | ff: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| input waveform | 2 | ff: waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
-| tools | 10 | ff: OpenSTA read_liberty chargesheet_sky130a__ff_n40C_1v95.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| contention | 2 | ff: contention sample_chain | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| left out | 2 | ff: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 20 | ff: path sample_chain s3_b1 rise -> y rise (max) | 291.352 ps (ref 281.858 ps) | +3.37 % | ±28.186 ps | 0.34 | pass |
-| whole paths min | 20 | ff: path sample_chain s3_b2 fall -> y fall (min) | 246.682 ps (ref 253.472 ps) | -2.68 % | ±25.347 ps | 0.27 | pass |
+| counts: deck setup, tools, contention, left out | 15 | every one at its want | - | 0 | = want | 0.00 | pass |
+| input waveform | 2 | waveform inv1_r1k_c20f_fall fall | 75.781 ps (ref 75.781 ps) | +0.00 % | ±3.789 ps | 0.00 | pass |
+| whole paths max | 20 | path sample_chain s3_b1 rise -> y rise (max) | 291.352 ps (ref 281.858 ps) | +3.37 % | ±28.186 ps | 0.34 | pass |
+| whole paths min | 20 | path sample_chain s3_b2 fall -> y fall (min) | 246.682 ps (ref 253.472 ps) | -2.68 % | ±25.347 ps | 0.27 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).

@@ -1,6 +1,6 @@
 # chargesheet at tt (sky130_fd_sc_hd__tt_025C_1v80): summary
 
-VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **749 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run tt-20261219T204747-7157.
+VDD 1.8 V, 25.0 C, RC nominal; cells written: cs_inv_1, cs_nand3_1, cs_aoi22_1, cs_mux2g_1, cs_einvp_1; left out of the library: cs_inv_8, cs_mux2_1. Written by `tclsh bin/chargesheet run -publish` from the project's own runs. **749 gates on what was written: 0 failed. 6 model(s) left out of the library** (below, and [UNMET.md](../UNMET.md)). Made by run tt-20261219T212100-18840.
 
 Left out of the library (each model whose accuracy gate missed; the gates below check what was written):
 
@@ -13,7 +13,7 @@ Left out of the library (each model whose accuracy gate missed; the gates below 
 | cs_mux2g_1 A1 receiver_capacitance | receiver | 2 | tt: cs_mux2g_1 A1 rise held C2 (A0=1 S=0): pincap at the slowest transition vs AC | 2.0933 fF (ref 1.8595 fF) | +12.58 % | ±0.1859 fF |
 | cs_mux2g_1 S receiver_capacitance | receiver | 2 | tt: cs_mux2g_1 S rise held C2 (A0=1 A1=1): pincap at the slowest transition vs AC | 2.2092 fF (ref 1.9444 fF) | +13.62 % | ±0.1944 fF |
 
-Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run.
+Per cell, arc kind (Liberty timing_type; "cell": the whole cell) and check: the worst gate (largest error relative to its bound), its figure beside the reference, and the result (pass or FAIL). The full tables (every receiver table, replay and range condition, every path) are in the build folder: `build/flow/tt/report.md`, written by every run. Per cell and pin, the Miller part (switching - held) as a share of the switching C1 and C2: the largest over the transition x load table, and the lowest.
 
 ## cs_inv_1
 
@@ -25,18 +25,14 @@ max_capacitance, with the input at the kit's max transition: Y 130.3 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.089 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_inv_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_inv_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Y cell_fall | 162.490 ps (ref 164.679 ps) | -1.33 % | ±8.234 ps | 0.27 | pass |
-| combinational | replay | 10 | tt: A fall replay strong | 2.1836 fF (ref 2.1113 fF) | +3.42 % | ±0.1056 fF | 0.68 | pass |
-| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4395 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
-| combinational | timing_sense | 1 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1500.089 ps (ref 1500.000 ps) | +0.01 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Y cell_fall | 162.490 ps (ref 164.679 ps) | -1.33 % | ±8.234 ps | 0.27 | pass |
+| combinational | replay | 10 | A fall replay strong | 2.1836 fF (ref 2.1113 fF) | +3.42 % | ±0.1056 fF | 0.68 | pass |
+| combinational | range | 6 | A fall_capacitance_range max | 2.4395 fF (ref 2.4375 fF) | +0.08 % | ±0.1219 fF | 0.02 | pass |
+| combinational | timing_sense | 1 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_inv_1__tt_025C_1v80.svg](miller_cs_inv_1__tt_025C_1v80.svg).
+Miller part (as above), map [miller_cs_inv_1__tt_025C_1v80.svg](miller_cs_inv_1__tt_025C_1v80.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -53,7 +49,7 @@ max_capacitance, with the input at the kit's max transition: Y 1019.4 fF (the ki
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part: map [miller_cs_inv_8__tt_025C_1v80.svg](miller_cs_inv_8__tt_025C_1v80.svg); the measurements of a cell left out whole are in the full report (`build/flow/tt/report.md`).
 
@@ -65,21 +61,17 @@ max_capacitance, with the input at the kit's max transition: Y 111.7 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_nand3_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_nand3_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 12 | tt: A->Y cell_rise | 642.607 ps (ref 649.767 ps) | -1.10 % | ±32.488 ps | 0.22 | pass |
-| combinational | receiver tables | 12 | tt: A->Y receiver_capacitance2_rise | 3.1464 fF (ref 3.2248 fF) | -2.43 % | ±0.1612 fF | 0.49 | pass |
-| combinational | AC | 36 | tt: A rise held C2 (B=1 C=0) | 1.7913 fF (ref 1.9343 fF) | -7.39 % | ±0.1934 fF | 0.74 | pass |
-| combinational | replay | 30 | tt: B fall replay strong | 2.3293 fF (ref 2.2354 fF) | +4.20 % | ±0.1118 fF | 0.84 | pass |
-| combinational | receiver replay | 12 | tt: A fall receiver replay | 41.500 ps (ref 43.508 ps) | -4.61 % | ±2.175 ps | 0.92 | pass |
-| combinational | range | 18 | tt: B fall_capacitance_range min | 1.5021 fF (ref 1.5053 fF) | -0.21 % | ±0.0753 fF | 0.04 | pass |
-| combinational | timing_sense | 3 | tt: A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1500.003 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 12 | A->Y cell_rise | 642.607 ps (ref 649.767 ps) | -1.10 % | ±32.488 ps | 0.22 | pass |
+| combinational | receiver tables | 12 | A->Y receiver_capacitance2_rise | 3.1464 fF (ref 3.2248 fF) | -2.43 % | ±0.1612 fF | 0.49 | pass |
+| combinational | AC | 36 | A rise held C2 (B=1 C=0) | 1.7913 fF (ref 1.9343 fF) | -7.39 % | ±0.1934 fF | 0.74 | pass |
+| combinational | replay | 30 | B fall replay strong | 2.3293 fF (ref 2.2354 fF) | +4.20 % | ±0.1118 fF | 0.84 | pass |
+| combinational | receiver replay | 12 | A fall receiver replay | 41.500 ps (ref 43.508 ps) | -4.61 % | ±2.175 ps | 0.92 | pass |
+| combinational | range | 18 | B fall_capacitance_range min | 1.5021 fF (ref 1.5053 fF) | -0.21 % | ±0.0753 fF | 0.04 | pass |
+| combinational | timing_sense | 3 | A->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_nand3_1__tt_025C_1v80.svg](miller_cs_nand3_1__tt_025C_1v80.svg).
+Miller part (as above), map [miller_cs_nand3_1__tt_025C_1v80.svg](miller_cs_nand3_1__tt_025C_1v80.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -114,22 +106,17 @@ delay class's floor over its bound): what min analysis would lose without them.
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: Y max_capacitance | 1500.070 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_aoi22_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_aoi22_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 64 | tt: B1->Y when !A1&A2&B2 cell_fall | 408.836 ps (ref 413.741 ps) | -1.19 % | ±20.687 ps | 0.24 | pass |
-| combinational | receiver tables | 64 | tt: A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0116 fF (ref 3.1019 fF) | -2.91 % | ±0.1551 fF | 0.58 | pass |
-| combinational | AC | 80 | tt: A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7964 fF (ref 1.8984 fF) | -5.37 % | ±0.1898 fF | 0.54 | pass |
-| combinational | replay | 40 | tt: B1 fall replay strong | 2.2042 fF (ref 2.1140 fF) | +4.27 % | ±0.1057 fF | 0.85 | pass |
-| combinational | receiver replay | 16 | tt: B1 rise receiver replay | 56.395 ps (ref 58.897 ps) | -4.25 % | ±2.945 ps | 0.85 | pass |
-| combinational | range | 24 | tt: B2 rise_capacitance_range min | 1.4863 fF (ref 1.4919 fF) | -0.38 % | ±0.0746 fF | 0.08 | pass |
-| combinational | timing_sense | 16 | tt: A1->Y timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 24 | tt: A1->Y when A2&!B1&!B2 | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | Y max_capacitance | 1500.070 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 64 | B1->Y when !A1&A2&B2 cell_fall | 408.836 ps (ref 413.741 ps) | -1.19 % | ±20.687 ps | 0.24 | pass |
+| combinational | receiver tables | 64 | A1->Y when A2&!B1&!B2 receiver_capacitance2_rise | 3.0116 fF (ref 3.1019 fF) | -2.91 % | ±0.1551 fF | 0.58 | pass |
+| combinational | AC | 80 | A1 rise held C2 (A2=0 B1=0 B2=0) | 1.7964 fF (ref 1.8984 fF) | -5.37 % | ±0.1898 fF | 0.54 | pass |
+| combinational | replay | 40 | B1 fall replay strong | 2.2042 fF (ref 2.1140 fF) | +4.27 % | ±0.1057 fF | 0.85 | pass |
+| combinational | receiver replay | 16 | B1 rise receiver replay | 56.395 ps (ref 58.897 ps) | -4.25 % | ±2.945 ps | 0.85 | pass |
+| combinational | range | 24 | B2 rise_capacitance_range min | 1.4863 fF (ref 1.4919 fF) | -0.38 % | ±0.0746 fF | 0.08 | pass |
+| combinational | counts: timing_sense, when groups | 40 | every one at its want | - | 0 | = want | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_aoi22_1__tt_025C_1v80.svg](miller_cs_aoi22_1__tt_025C_1v80.svg).
+Miller part (as above), map [miller_cs_aoi22_1__tt_025C_1v80.svg](miller_cs_aoi22_1__tt_025C_1v80.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -152,7 +139,7 @@ max_capacitance, with the input at the kit's max transition: X 163.8 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | sign-off | 4 | Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
 Miller part: map [miller_cs_mux2_1__tt_025C_1v80.svg](miller_cs_mux2_1__tt_025C_1v80.svg); the measurements of a cell left out whole are in the full report (`build/flow/tt/report.md`).
 
@@ -166,19 +153,14 @@ max_capacitance, with the input at the kit's max transition: X 163.9 fF (the kit
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | max_capacitance | 1 | tt: X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_mux2g_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_mux2g_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 40 | tt: S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
-| combinational | replay | 30 | tt: A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
-| combinational | range | 18 | tt: S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
-| combinational | timing_sense | 11 | tt: A0->X timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | when groups | 12 | tt: A0->X when !A1&!S | 1 (want 1) | 0 | = 1 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | max_capacitance | 1 | X max_capacitance | 1500.004 ps (ref 1500.000 ps) | +0.00 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 40 | S->X positive_unate rise_transition | 30.895 ps (ref 31.443 ps) | -1.74 % | ±2.000 ps | 0.27 | pass |
+| combinational | replay | 30 | A1 fall replay strong | 1.5994 fF (ref 1.5480 fF) | +3.32 % | ±0.0774 fF | 0.66 | pass |
+| combinational | range | 18 | S rise_capacitance_range min | 1.5738 fF (ref 1.5815 fF) | -0.49 % | ±0.0791 fF | 0.10 | pass |
+| combinational | counts: timing_sense, when groups | 23 | every one at its want | - | 0 | = want | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_mux2g_1__tt_025C_1v80.svg](miller_cs_mux2g_1__tt_025C_1v80.svg).
+Miller part (as above), map [miller_cs_mux2g_1__tt_025C_1v80.svg](miller_cs_mux2g_1__tt_025C_1v80.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -197,30 +179,26 @@ max_capacitance, with the input at the kit's max transition: Z 75.7 fF (the kit'
 
 | arc kind | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|---|
-| cell | sign-off | 4 | tt: Magic DRC drc(full) errors | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | AC | 3 | tt: Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
-| cell | max_capacitance | 1 | tt: Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
-| cell | per-cell = merged | 1 | tt: Liberty cs_einvp_1__tt_025C_1v80.lib equals its cell in chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | tools | 1 | tt: OpenSTA read_liberty cs_einvp_1__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| cell | other | 1 | tt: presence | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| combinational | NLDM midpoints | 4 | tt: A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
-| combinational | receiver tables | 4 | tt: A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
-| combinational | AC | 4 | tt: A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
-| combinational | replay | 10 | tt: A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
-| combinational | receiver replay | 4 | tt: A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
-| combinational | range | 6 | tt: A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
-| combinational | timing_sense | 1 | tt: A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable | second definition | 3 | tt: TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
-| three_state_disable | NLDM midpoints | 2 | tt: TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
-| three_state_disable | receiver tables | 2 | tt: TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
-| three_state_disable | timing_sense | 1 | tt: TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| three_state_disable/three_state_enable | replay | 10 | tt: TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
-| three_state_enable | NLDM midpoints | 4 | tt: TE->Z three_state_enable cell_fall | 154.024 ps (ref 158.654 ps) | -2.92 % | ±7.933 ps | 0.58 | pass |
-| three_state_enable | receiver tables | 2 | tt: TE->Z three_state_enable receiver_capacitance2_rise | 4.3583 fF (ref 4.2914 fF) | +1.56 % | ±0.2146 fF | 0.31 | pass |
-| three_state_enable | timing_sense | 1 | tt: TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| cell | counts: sign-off, per-cell = merged, tools, presence | 7 | every one at its want | - | 0 | = want | 0.00 | pass |
+| cell | AC | 3 | Z rise output capacitance | 1.5484 fF (ref 1.6094 fF) | -3.79 % | ±0.0805 fF | 0.76 | pass |
+| cell | max_capacitance | 1 | Z max_capacitance | 1499.869 ps (ref 1500.000 ps) | -0.01 % | ±75.000 ps | 0.00 | pass |
+| combinational | NLDM midpoints | 4 | A->Z cell_fall | 421.951 ps (ref 426.781 ps) | -1.13 % | ±21.339 ps | 0.23 | pass |
+| combinational | receiver tables | 4 | A->Z receiver_capacitance2_rise | 2.7062 fF (ref 2.6747 fF) | +1.18 % | ±0.1337 fF | 0.24 | pass |
+| combinational | AC | 4 | A rise held C1 (TE=0) | 2.5197 fF (ref 2.5080 fF) | +0.47 % | ±0.2508 fF | 0.05 | pass |
+| combinational | replay | 10 | A fall replay strong | 2.2446 fF (ref 2.1600 fF) | +3.92 % | ±0.1080 fF | 0.78 | pass |
+| combinational | receiver replay | 4 | A fall receiver replay | 37.330 ps (ref 38.936 ps) | -4.13 % | ±2.000 ps | 0.80 | pass |
+| combinational | range | 6 | A fall_capacitance_range max | 2.4688 fF (ref 2.4674 fF) | +0.06 % | ±0.1234 fF | 0.01 | pass |
+| combinational | timing_sense | 1 | A->Z timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable | second definition | 3 | TE->Z three_state_disable cell_fall | 42.280 ps (ref 51.973 ps) | -18.65 % | ±25.987 ps | 0.37 | pass |
+| three_state_disable | NLDM midpoints | 2 | TE->Z three_state_disable cell_fall | 62.487 ps (ref 63.590 ps) | -1.74 % | ±3.180 ps | 0.35 | pass |
+| three_state_disable | receiver tables | 2 | TE->Z three_state_disable receiver_capacitance2_fall | 3.8085 fF (ref 3.8272 fF) | -0.49 % | ±0.1914 fF | 0.10 | pass |
+| three_state_disable | timing_sense | 1 | TE->Z three_state_disable timing_sense negative_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
+| three_state_disable/three_state_enable | replay | 10 | TE rise replay weak | 3.1187 fF (ref 3.1973 fF) | -2.46 % | ±0.1599 fF | 0.49 | pass |
+| three_state_enable | NLDM midpoints | 4 | TE->Z three_state_enable cell_fall | 154.024 ps (ref 158.654 ps) | -2.92 % | ±7.933 ps | 0.58 | pass |
+| three_state_enable | receiver tables | 2 | TE->Z three_state_enable receiver_capacitance2_rise | 4.3583 fF (ref 4.2914 fF) | +1.56 % | ±0.2146 fF | 0.31 | pass |
+| three_state_enable | timing_sense | 1 | TE->Z three_state_enable timing_sense positive_unate | 0 (want 0) | 0 | = 0 | 0.00 | pass |
 
-Miller part (switching - held) as a share of the switching C1 and C2: largest over the
-transition x load table, and lowest. Map: [miller_cs_einvp_1__tt_025C_1v80.svg](miller_cs_einvp_1__tt_025C_1v80.svg).
+Miller part (as above), map [miller_cs_einvp_1__tt_025C_1v80.svg](miller_cs_einvp_1__tt_025C_1v80.svg):
 
 | pin | edge | C1 | C2 |
 |---|---|---|---|
@@ -240,12 +218,9 @@ Arcs with both senses (a MUX2's select), OpenSTA against ngspice on the paths th
 
 | check | gates | worst gate | figure | error | bound | err/bound | result |
 |---|---|---|---|---|---|---|---|
-| deck setup | 1 | tt: deck setup | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| input waveform | 2 | tt: waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
-| tools | 10 | tt: OpenSTA read_liberty chargesheet_sky130a__tt_025C_1v80.lib | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| contention | 2 | tt: contention sample_chain | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| left out | 2 | tt: left out of the library | 0 (want 0) | 0 | = 0 | 0.00 | pass |
-| whole paths max | 20 | tt: path sample_chain s3_b1 rise -> y rise (max) | 395.727 ps (ref 384.486 ps) | +2.92 % | ±38.449 ps | 0.29 | pass |
-| whole paths min | 20 | tt: path sample_chain s3_b2 fall -> y fall (min) | 327.828 ps (ref 338.064 ps) | -3.03 % | ±33.806 ps | 0.30 | pass |
+| counts: deck setup, tools, contention, left out | 15 | every one at its want | - | 0 | = want | 0.00 | pass |
+| input waveform | 2 | waveform inv1_r1k_c20f_fall fall | 234.919 ps (ref 234.919 ps) | +0.00 % | ±11.746 ps | 0.00 | pass |
+| whole paths max | 20 | path sample_chain s3_b1 rise -> y rise (max) | 395.727 ps (ref 384.486 ps) | +2.92 % | ±38.449 ps | 0.29 | pass |
+| whole paths min | 20 | path sample_chain s3_b2 fall -> y fall (min) | 327.828 ps (ref 338.064 ps) | -3.03 % | ±33.806 ps | 0.30 | pass |
 
 Speed: [speed.md](speed.md). Not yet met or not yet built: [UNMET.md](../UNMET.md).
