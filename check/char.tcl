@@ -305,9 +305,11 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             set cw [dict get $written pins $pin ${edge}_capacitance]
             foreach drv [dict keys [setting char drivers]] {
                 set wtag "$cname.$pin.$edge.$drv"
-                # Every condition dumps its driven node: which state is
-                # the slowest is known after the runs (flow::cap_replay_worst
-                # plots each pin and edge at its worst condition).
+                # The driven node's waveform is dumped once the runs say
+                # which state is the slowest (flow::cap_replay_worst plots
+                # each pin and edge at its worst condition): a deck that
+                # dumps runs to its end, one that does not stops at its
+                # last crossing (decks/stop.tcl).
                 set waves replay.dat
                 dict set groups $wtag [dict create arc $arc edge $edge drv $drv cw $cw waves $waves keys {}]
                 set k 0
@@ -315,10 +317,10 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
                     set tag "$cname.$pin.$to.$edge.$drv.s[incr k]"
                     set label [::chargesheet::cells::state_label [dict get $s side]]
                     set key [list $pin $to $edge $drv $label]
-                    dict set combos $key [dict create arc $arc cw $cw tag $tag wtag $wtag]
+                    dict set combos $key [dict create arc $arc cw $cw tag $tag wtag $wtag side [dict get $s side]]
                     dict set groups $wtag keys [linsert [dict get $groups $wtag keys] end $key]
                     lappend jobs [replay_job $kit $cell $netlist $arc $edge $drv [dict get $s side] \
-                        [dict get $loads $pin] "replay.$tag.cell" $waves]
+                        [dict get $loads $pin] "replay.$tag.cell"]
                 }
             }
         }
@@ -334,14 +336,19 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
         set targets [lmap key [dict get $g keys] { dict get $combos $key target }]
         lappend jobs [replay_bisect_job $kit $cell $netlist [dict get $g arc] [dict get $g edge] \
             [dict get $g drv] [dict get $g cw] $targets "replay.$wtag.bisect" [dict get $g waves]]
+        # The state the gate holds (the largest cell delay, replay_gates)
+        # run again, its driven node dumped: the one the report plots.
+        set slowest [lindex [lsort -real -decreasing -index 1 [lmap key [dict get $g keys] {
+            list $key [dict get $combos $key target] }]] 0 0]
+        dict set groups $wtag slowest $slowest
+        set c [dict get $combos $slowest]
+        lappend jobs [replay_job $kit $cell $netlist [dict get $g arc] [dict get $g edge] [dict get $g drv] \
+            [dict get $c side] [dict get $loads [dict get $g arc from]] "replay.[dict get $c tag].wave" [dict get $g waves]]
     }
     set bres [::chargesheet::pool::run $jobs]
     dict for {wtag g} $groups {
         set r [dict get $bres replay.$wtag.bisect]
-        # The result keeps the waveforms of the state the gate holds (the
-        # largest cell delay, replay_gates), the one the report can plot.
-        set slowest [lindex [lsort -real -decreasing -index 1 [lmap key [dict get $g keys] {
-            list $key [dict get $combos $key target] }]] 0 0]
+        set slowest [dict get $g slowest]
         set k 0
         foreach key [dict get $g keys] {
             incr k
@@ -350,10 +357,11 @@ proc ::chargesheet::check::replay {kit cell netlist written loads} {
             dict set c written_slew [::chargesheet::pool::point_value $r 0 node_slew]
             dict set c lo [::chargesheet::pool::point_value $r $k lo]
             dict set c hi [::chargesheet::pool::point_value $r $k hi]
-            if {$key eq $slowest && [dict exists $res replay.[dict get $c tag].cell files replay.dat]} {
-                dict set c waves [list cell [dict get $res replay.[dict get $c tag].cell files replay.dat] \
+            if {$key eq $slowest} {
+                dict set c waves [list cell [dict get $bres replay.[dict get $c tag].wave files replay.dat] \
                     written [dict get $r files replay.dat]]
             }
+            dict unset c side
             dict set combos $key $c
         }
     }
