@@ -110,8 +110,10 @@ passes, are in [history.md](history.md).
   samples' `rise_capacitance` and `fall_capacitance`); the receiver tables
   differ by far more (window 2: up to 0.44 fF), so the
   rise/fall swap fault is planted on them and on the delay tables.
-- **The tri-state inverter at ss and ff**: its enable tables miss their
-  midpoints at the slow end of the slew axis, and it is left out there
-  ([tristate.md](tristate.md)).
+- **The tri-state inverter's enable tables** follow their curve at ss and
+  ff only on a slew axis refined for that arc kind alone (issue 37,
+  [tristate.md](tristate.md)); the other arc kinds keep the standard axes,
+  and a curve that bends on both axes at once between grid lines is not
+  probed (at ss the enable's worst midpoint is 0.87 of its bound there).
 - **The MUX2 with gate pins at ss**: its select's transition tables miss a
   bump between two slew points ([mux2g.md](mux2g.md), UNMET.md).
