@@ -109,9 +109,9 @@ test signoff-1.1 {layout builds on 4 hd sites, 2.72 um high} -body {
         [file exists [dict get $L mag]] [file exists [dict get $L gds]]
 } -result {1.84 2.72 5.0048 1 1}
 
-test signoff-1.2 {an unknown cell is an error naming it} -body {
+test signoff-1.2 {an unknown cell is an error naming it and the known cells} -body {
     ::chargesheet::cells::layout nosuch_cell -build $scratch/nosuch
-} -returnCodes error -match glob -result {cell nosuch_cell:*}
+} -returnCodes error -match glob -result {unknown cell "nosuch_cell": * (known: *cs_inv_1*)}
 
 test signoff-1.3 {a Magic failure names the cell, the step and the log} -body {
     set bad $cell
