@@ -148,6 +148,7 @@ backquoted pattern). [reports/speed.md](reports/speed.md) has the figures.
 
 | figure | limit | measured | note |
 |---|---|---|---|
+| CI on 2 cores (the .ci/run of a clean clone, empty HOME) | at most 60 min (the brief's budget) | over 60 min on 15cb53d (2026-12-19, cores 4-5, the host otherwise idle but for the first 10 min): 50 min in it was still in the CI sample's ff job; its tt job took 997 s (1,118 s in a run beside it), ss 48 s. On 8ab7f9c it was 2,043 s | Since then the tt job's design tribus has its bus guard (15 more cells on the decode, 64 whole paths) and the enable's slew refinement, and the replay plot's decks dump the driven node, so they run to their end (decks/stop.tcl sets no stop with wrdata: one cell deck per pin, edge and driver, and every bisection deck). Next: stop the dumping decks at their last crossing and measure the jobs' split |
 | four cells cold, wall | at most 360 s | 782 s at tt on issue 15's table axes (one run, `run -all -corner tt`, 2 cores, 856 processes; 13 x 13 tables and 144 midpoints per table where there were 7 x 7 and 36); before them 467.9 s median of 3 (417.7 to 528.1 s; host reference 0.29 s per process), 338.5 s in a faster hour | The axes are the price of interpolating within the bound at ss and ff (UNMET.md's first table no longer lists a midpoint). Before them: The code's cost is 856 processes and about 650 s of ngspice CPU in a fast hour, 900 to 1,000 s in a slow one: this host's speed moved by 40 % within two hours (bench/speed.tcl's host reference, one process loading the models: 0.17 s, then 0.29 s). Before and after this work, run side by side in one hour on this host: 1,340 s and 444 s wall (2,644 and 853 s of CPU), 3.0x; an hour earlier, 1,116 s and 338 s, 3.3x. Next: the checks' share (below) and the per-process cost. |
 | characterisation wall / its transient floor | at most 1.2x | 1.78x median of 3 (1.33 to 1.81x; characterisation 180.7 s over a 135.6 s floor of 304 decks, repeat 2) | The floor is ngspice's own transient time; the rest is, per process, loading the kit's models and the first operating point (0.13 to 0.17 s on one inverter deck in a fast hour: 0.17 s with the kit's whole `models_fet.spice`, 0.13 s with only the two devices the cells use) times 304 characterisation processes, one per driver, edge, output and pin (a circuit's topology cannot change inside one process). Next: model files trimmed to the devices a deck uses (built at run time from the kit's, never committed), and fewer range decks. |
 | independent checks' share of a run (checks stage wall / cold wall) | at most 0.5 | 0.540 median of 3 (0.532 to 0.591) | The whole-path decks are a quarter of the CPU (253 of 1,013 s, repeat 1): they measure LAST crossings and end levels, so they run their 2 ns window at 1 ps with no stop. Next: a window sized from the design, or a settled condition that also proves no later crossing. |
